@@ -1,0 +1,35 @@
+# Tyrvik receive lane
+
+SHELL := /bin/bash
+PDK ?= ihp-sg13g2
+export PDK
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+PYTHON := build/venv/bin/python
+CORNER ?= tt
+
+CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(CELLS:%=build/netlists/%.spice)
+
+.PHONY: all netlists venv lane deser input test trim budget ff-layout datasheet clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# xschem needs its own folder in HOME, and undo in memory for parallel runs
+build/netlists/%.spice: cells/%.sch
+	@mkdir -p $(@D) "$(HOME)/.xschem"
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  -o $(abspath $(@D)) -N $(notdir $@) $< > $@.log 2>&1
+	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no subcircuit for $*, see $@.log"; rm -f $@; exit 1; }
+
+venv: build/venv/.done
+
+build/venv/.done: scripts/requirements.txt
+	python3 -m venv build/venv
+	build/venv/bin/pip install -q -r scripts/requirements.txt
+	touch $@
+
+clean:
+	rm -rf build
