@@ -10,7 +10,7 @@ CORNER ?= tt
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 
-.PHONY: all netlists venv lane deser input test trim budget ff-layout datasheet clean
+.PHONY: all netlists venv lane deser input channel test trim budget ff-layout datasheet clean
 
 all: netlists
 
@@ -33,3 +33,32 @@ build/venv/.done: scripts/requirements.txt
 
 clean:
 	rm -rf build
+
+# Lane on transistors at one corner: slow, typical and fast name ss_hot, tt and ff_cold
+CORNER_slow := ss_hot
+CORNER_typical := tt
+CORNER_fast := ff_cold
+LANE_CORNER = $(or $(CORNER_$(CORNER)),$(CORNER))
+
+lane: netlists venv
+	signoff sim signoff/tyrvik.toml lane --corner $(LANE_CORNER)
+
+deser: netlists venv
+	signoff sim signoff/tyrvik.toml deser --corner $(LANE_CORNER)
+
+input: netlists
+	signoff sim signoff/tyrvik.toml input --corner $(LANE_CORNER)
+
+channel: venv
+	$(PYTHON) channel/fit.py
+
+test: netlists venv
+	$(PYTHON) -m pytest -q tests
+	$(PYTHON) channel/fit.py
+	@echo "== signoff/pending"
+	@cat signoff/pending
+	signoff run signoff/tyrvik.toml
+
+trim budget ff-layout datasheet:
+	@echo "make $@: not built yet, see signoff/pending" >&2
+	@exit 1

@@ -1,0 +1,252 @@
+"""Waveform measurements for the benches: bits, eyes, PRBS alignment and energy."""
+
+import math
+from pathlib import Path
+from typing import NamedTuple
+
+import numpy as np
+from scipy.optimize import linear_sum_assignment
+
+
+class WrdataError(ValueError):
+    pass
+
+
+def read_wrdata(path):
+    """Read a wrdata file written with wr_singlescale and wr_vecnames.
+
+    Returns a dict of numpy arrays keyed by vector name, the scale (time or
+    frequency) first. ngspice writes a complex vector as two columns under the
+    same name, real then imaginary, and these come back as one complex array.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"no wrdata file at {path}")
+    lines = path.read_text().splitlines()
+    if not lines or not lines[0].strip():
+        raise WrdataError(f"{path}: empty file or blank header line")
+    names = lines[0].split()
+    if is_number(names[0]):
+        raise WrdataError(f"{path}: no vector names on line 1 (set wr_vecnames before wrdata)")
+
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        if not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != len(names):
+            raise WrdataError(f"{path}:{number}: {len(fields)} columns, header has {len(names)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise WrdataError(f"{path}:{number}: not a number in {line.strip()!r}") from None
+    if not rows:
+        raise WrdataError(f"{path}: header but no data")
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise WrdataError(f"{path}: NaN or infinite values")
+
+    data = {}
+    column = 0
+    while column < len(names):
+        name = names[column]
+        if name in data:
+            raise WrdataError(f"{path}: vector {name} appears twice (set wr_singlescale before wrdata)")
+        if column + 1 < len(names) and names[column + 1] == name:
+            data[name] = table[:, column] + 1j * table[:, column + 1]
+            column += 2
+        else:
+            data[name] = table[:, column]
+            column += 1
+    scale = data[names[0]]
+    if np.iscomplexobj(scale) or np.any(np.diff(scale) < 0):
+        raise WrdataError(f"{path}: scale {names[0]} is not real and ascending")
+    return data
+
+
+def is_number(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
+
+
+def crossings(t, v, level, edge):
+    """Interpolated times where v crosses level, edge 'rise', 'fall' or 'both'."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.shape != v.shape or t.ndim != 1:
+        raise ValueError("t and v must be 1-D arrays of equal length")
+    if edge not in ("rise", "fall", "both"):
+        raise ValueError(f"edge must be 'rise', 'fall' or 'both', got {edge!r}")
+    above = v >= level
+    rising = ~above[:-1] & above[1:]
+    falling = above[:-1] & ~above[1:]
+    if edge == "rise":
+        index = np.flatnonzero(rising)
+    elif edge == "fall":
+        index = np.flatnonzero(falling)
+    else:
+        index = np.flatnonzero(rising | falling)
+    fraction = (level - v[index]) / (v[index + 1] - v[index])
+    return t[index] + fraction * (t[index + 1] - t[index])
+
+
+def sample_at(t, v, times, threshold):
+    """Logic values (0 or 1) of v at the given times, by linear interpolation."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    times = np.atleast_1d(np.asarray(times, dtype=float))
+    if times.size and (times.min() < t[0] or times.max() > t[-1]):
+        raise ValueError(f"sample times {times.min():.4g} to {times.max():.4g} s "
+                         f"fall outside the waveform, {t[0]:.4g} to {t[-1]:.4g} s")
+    return (np.interp(times, t, v) > threshold).astype(int)
+
+
+class Alignment(NamedTuple):
+    errors: int
+    bits: int
+    alignment: dict
+
+
+def align_prbs(streams, pattern, period_bits=8):
+    """Compare demultiplexed streams with a periodic pattern at the best alignment.
+
+    streams holds K bit lists sampled on the same clock edges. period_bits is
+    the number of serial bits per clock (the demux ratio): stream k carries
+    serial bits period_bits*i + latency + slot[k], with the slots distinct and
+    in 0..period_bits-1. pattern is one period of the serial sequence. A K=1
+    stream at the serial rate uses period_bits=1.
+
+    The latency and the slots are chosen together for the fewest mismatches, so
+    a stream that matches nothing, or two streams carrying the same slot,
+    count their mismatches as errors. Returns (errors, bits, alignment) with
+    alignment = {latency, slots, stream_errors}. A run shorter than the pattern
+    proves little, so callers should hold bits to at least len(pattern).
+    """
+    pattern = np.asarray(pattern, dtype=int)
+    if pattern.ndim != 1 or pattern.size == 0 or not np.all((pattern == 0) | (pattern == 1)):
+        raise ValueError("pattern must be a non-empty list of 0 and 1")
+    if len(streams) == 0:
+        raise ValueError("no streams")
+    if period_bits < len(streams):
+        raise ValueError(f"{len(streams)} streams cannot share {period_bits} serial slots")
+    arrays = []
+    for index, stream in enumerate(streams):
+        array = np.asarray(stream, dtype=int)
+        if array.ndim != 1 or array.size == 0:
+            raise ValueError(f"stream {index} is empty")
+        if not np.all((array == 0) | (array == 1)):
+            raise ValueError(f"stream {index} holds values other than 0 and 1")
+        arrays.append(array)
+
+    period = pattern.size
+    offsets = np.arange(period)
+    # mismatch[k, o]: errors of stream k against serial offset o
+    mismatch = np.empty((len(arrays), period), dtype=int)
+    for index, array in enumerate(arrays):
+        serial = (period_bits * np.arange(array.size)[None, :] + offsets[:, None]) % period
+        mismatch[index] = np.sum(pattern[serial] != array[None, :], axis=1)
+
+    best = None
+    for latency in range(period):
+        cost = mismatch[:, (latency + np.arange(period_bits)) % period]
+        rows, slots = linear_sum_assignment(cost)
+        total = int(cost[rows, slots].sum())
+        if best is None or total < best[0]:
+            best = (total, latency, slots.tolist(), cost[rows, slots].tolist())
+    total, latency, slots, stream_errors = best
+    bits = int(sum(array.size for array in arrays))
+    return Alignment(total, bits, {"latency": latency, "slots": slots,
+                                   "stream_errors": stream_errors})
+
+
+def eye_height(t, v, ui, phase=None, window=None, threshold=0.0, phases=64):
+    """Inner vertical eye opening of a differential waveform and its phase.
+
+    Sampling instants are phase + n*ui (absolute time) for every unit interval
+    whose window lies inside the waveform. Each bit is called 1 or 0 by v
+    against threshold at the instant itself, and the height is the lowest 1
+    minus the highest 0 over the window around the instants (ui/10 wide by
+    default). With phase None the phase with the largest height is taken from
+    a grid of phases per unit interval. Returns (height, phase).
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.shape != v.shape or t.ndim != 1 or t.size < 2:
+        raise ValueError("t and v must be 1-D arrays of equal length")
+    if ui <= 0:
+        raise ValueError("ui must be positive")
+    if window is None:
+        window = ui / 10
+    if not 0 <= window < ui:
+        raise ValueError("window must lie within one unit interval")
+
+    def height_at(candidate):
+        first = math.ceil((t[0] + window / 2 - candidate) / ui)
+        last = math.floor((t[-1] - window / 2 - candidate) / ui)
+        if last < first:
+            return None
+        instants = candidate + ui * np.arange(first, last + 1)
+        ones = np.interp(instants, t, v) > threshold
+        if ones.all() or not ones.any():
+            return None
+        spread = np.linspace(-window / 2, window / 2, 9)
+        values = np.interp(instants[:, None] + spread[None, :], t, v)
+        return values[ones].min() - values[~ones].max()
+
+    if phase is not None:
+        phase = phase % ui
+        height = height_at(phase)
+        if height is None:
+            raise ValueError(f"no 1 and 0 both present at phase {phase:.4g} s")
+        return float(height), phase
+
+    best = None
+    for candidate in ui * np.arange(phases) / phases:
+        height = height_at(candidate)
+        if height is not None and (best is None or height > best[0]):
+            best = (height, candidate)
+    if best is None:
+        raise ValueError("no phase has both a 1 and a 0 (waveform too short or stuck)")
+    return float(best[0]), float(best[1])
+
+
+def energy_pj_per_bit(t, currents_and_voltages, t0, t1, bits):
+    """Supply energy per bit in pJ over [t0, t1].
+
+    currents_and_voltages holds (current, voltage) pairs, one per supply
+    source, as a list or a dict of pairs. The current is the source's ngspice
+    branch current, which flows into its positive node, so a supply that
+    delivers power has a negative current. The voltage is an array on t or a
+    number. A negative total means the currents were given with the wrong sign
+    and raises.
+    """
+    t = np.asarray(t, dtype=float)
+    if not t[0] <= t0 < t1 <= t[-1]:
+        raise ValueError(f"window {t0:.4g} to {t1:.4g} s is not inside the waveform")
+    if bits <= 0:
+        raise ValueError("bits must be positive")
+    pairs = currents_and_voltages.values() if isinstance(currents_and_voltages, dict) \
+        else currents_and_voltages
+    power = np.zeros_like(t)
+    count = 0
+    for current, voltage in pairs:
+        current = np.asarray(current, dtype=float)
+        if current.shape != t.shape:
+            raise ValueError("every current must be sampled on t")
+        voltage = np.broadcast_to(np.asarray(voltage, dtype=float), t.shape)
+        power += -current * voltage
+        count += 1
+    if count == 0:
+        raise ValueError("no supplies given")
+
+    inside = (t > t0) & (t < t1)
+    times = np.concatenate(([t0], t[inside], [t1]))
+    values = np.concatenate(([np.interp(t0, t, power)], power[inside],
+                             [np.interp(t1, t, power)]))
+    energy = np.trapezoid(values, times)
+    if energy < 0:
+        raise ValueError("supplies absorb net energy, check the current sign")
+    return energy / bits * 1e12
