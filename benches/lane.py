@@ -20,9 +20,10 @@ DATA_VPPD = 40e-3
 CLOCK_VPPD = 400e-3
 PATTERN_START = 0.2e-9
 CLOCK_START = 0.1e-9
-PHASE_STOP = 6e-9
-LANE_STOP = 15e-9
-SETTLE = 4.5e-9
+PHASE_STOP = 3.5e-9
+PHASE_SETTLE = 1.2e-9
+LANE_STOP = 12e-9
+SETTLE = 3e-9
 PAD_DC_LIMIT = 0.5e-3
 
 LEVELS = ["spice/div2.spice", "spice/demux_1to2.spice", "spice/demux_tree.spice",
@@ -75,6 +76,10 @@ cck_n ck_ac_n ckn 100n
 vcc vcc 0 {{vdd}}
 vdd vdd 0 {{vdd_lv}}
 
+* Newton finds no operating point for the whole lane unless every node has a
+* path to ground; 1 Gohm per node adds about 2 nA, far below any bias here.
+.option rshunt=1e9
+
 * logic inputs: mute off, offset code 32
 vmute mute 0 0
 vdac0 dac0 0 0
@@ -95,17 +100,28 @@ def run_ngspice(folder, deck_name, text, output):
     deck = folder / deck_name
     deck.write_text(text)
     log = folder / (deck.stem + ".log")
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT)
-    body = log.read_text(errors="replace")
+    (folder / output).unlink(missing_ok=True)
+    result, body = ngspice(folder, deck, log)
+
+    # The trapezoidal rule can stall on a tail HBT's self-heating node; rerun with
+    # Gear, which is about half as fast again but gets through.
+    if "Timestep too small" in body:
+        deck.write_text(text.replace("set num_threads=1", "set num_threads=1\noption method=gear"))
+        result, body = ngspice(folder, deck, log)
     fatal = [line for line in body.splitlines()
              if re.match(r"\s*(error|fatal)", line, re.IGNORECASE)
-             and "could not find a valid modelname" not in line.lower()]
+             or "Timestep too small" in line or "aborted" in line]
     if result.returncode != 0 or fatal or not (folder / output).is_file():
         raise BenchError(f"ngspice failed on {deck}, see {log}: "
                          + (fatal[0] if fatal else f"exit {result.returncode}"))
     return measure.read_wrdata(folder / output)
+
+
+def ngspice(folder, deck, log):
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT)
+    return result, log.read_text(errors="replace")
 
 
 def run_phase(setting, folder):
@@ -124,14 +140,14 @@ cckd_n ckd_n 0 40f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 0.25p """ + f"{PHASE_STOP:.4e}" + """ 0 0.5p
+tran 0.5p """ + f"{PHASE_STOP:.4e}" + """ 0 1p
 wrdata phase.dat v(xcore.la3_p,xcore.la3_n) v(xcore.ckf_p,xcore.ckf_n)
 .endc
 .end
 """])
     data = run_ngspice(folder, "phase.sp", text, "phase.dat")
     t = data["time"]
-    keep = t > PATTERN_START + 2e-9
+    keep = t > PHASE_SETTLE
     data_names = [name for name in data if "la3" in name]
     clock_names = [name for name in data if "ckf" in name]
     if not data_names or not clock_names:
@@ -167,7 +183,7 @@ cck2g ck2g 0 10f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 0.25p """ + f"{LANE_STOP:.4e}" + """ 0 0.5p
+tran 0.5p """ + f"{LANE_STOP:.4e}" + """ 0 1p
 wrdata lane.dat """ + outputs + """ v(ck2g) v(rxp,rxn) v(xlane.xcore.pre_p,xlane.xcore.pre_n) i(vcc) i(vdd)
 .endc
 .end
@@ -206,33 +222,42 @@ def compare(data, vdd_lv):
     return result, edges, setup, hold
 
 
-def deser_power(setting, folder):
-    """Run the deserialiser bench at this corner for deser8 and div8 power."""
+def start_deser(setting, folder):
+    """Start the deserialiser bench at this corner, beside the lane run."""
     deck = (ROOT / "benches/deser.spice").read_text().splitlines()
     body = [line.replace("$ROOT", str(ROOT)) for line in deck[1:]]
     text = "\n".join([f"* Deserialiser bench at {setting['SIGNOFF_CORNER']}",
                       f".include {setting['SIGNOFF_HEADER']}",
                       f".include {setting['SIGNOFF_NETLIST']}"] + body) + "\n"
     (folder / "run.sp").write_text(text)
+    log = open(folder / "run.log", "w")
+    return subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                            stderr=subprocess.STDOUT)
+
+
+def deser_power(process, folder):
+    """deser8 and div8 power from the deserialiser bench started by start_deser."""
     log = folder / "run.log"
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT)
-    if result.returncode != 0:
+    if process.wait() != 0:
         raise BenchError(f"deserialiser deck failed, see {log}")
+    body = log.read_text(errors="replace")
+    if "Timestep too small" in body or "aborted" in body:
+        raise BenchError(f"deserialiser deck stopped early, see {log}")
     environment = dict(os.environ, SIGNOFF_DIR=str(folder))
     post = subprocess.run([sys.executable, str(ROOT / "benches/deser_post.py")], cwd=ROOT,
                           env=environment, capture_output=True, text=True)
     if post.returncode != 0:
         raise BenchError(f"deserialiser post script failed: {post.stderr.strip()}")
     figures = {}
-    for line in (log.read_text(errors="replace") + post.stdout).splitlines():
+    for line in (body + post.stdout).splitlines():
         match = re.match(r"\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", line)
         if match:
             figures[match.group(1)] = float(match.group(2))
-    for name in ("deser8_mw", "div8_mw"):
+    for name in ("deser8_mw", "div8_mw", "errors"):
         if name not in figures:
             raise BenchError(f"the deserialiser bench printed no {name}")
+    if figures["errors"] != 0:
+        raise BenchError(f"the deserialiser bench saw {figures['errors']:g} errors")
     return figures["deser8_mw"], figures["div8_mw"]
 
 
@@ -251,9 +276,17 @@ def main():
     print(f"eye_la3_mv = {eye_la3 * 1e3:.3f}")
     print(f"clock_shift_ps = {shift * 1e12:.2f}")
 
+    deser_folder = folder / "deser"
+    deser_folder.mkdir(exist_ok=True)
+    deser = start_deser(setting, deser_folder)
+
     lane_folder = folder / "lane"
     lane_folder.mkdir(exist_ok=True)
-    data = run_lane(setting, lane_folder, clock_delay)
+    try:
+        data = run_lane(setting, lane_folder, clock_delay)
+    except BenchError:
+        deser.kill()
+        raise
     t = data["time"]
 
     pad = column(data, "rxp")
@@ -278,9 +311,7 @@ def main():
     lane_energy = measure.energy_pj_per_bit(
         t, [(column(data, "i(vcc)"), vdd), (column(data, "i(vdd)"), vdd_lv)],
         window[0], window[1], bits_in_window)
-    deser_folder = folder / "deser"
-    deser_folder.mkdir(exist_ok=True)
-    deser8_mw, div8_mw = deser_power(setting, deser_folder)
+    deser8_mw, div8_mw = deser_power(deser, deser_folder)
     deser_energy = (8 * deser8_mw + div8_mw) * 1e-3 / CLOCK_HZ * 1e12
     print(f"lane_mw = {lane_energy * CLOCK_HZ * 1e-9:.2f}")
     print(f"deser_mw = {8 * deser8_mw + div8_mw:.2f}")
