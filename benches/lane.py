@@ -162,6 +162,88 @@ wrdata phase.dat v(xcore.la3_p,xcore.la3_n) v(xcore.ckf_p,xcore.ckf_n)
     return eye, data_phase, clock_phase
 
 
+def netlist_table(text):
+    """Instance names and the subcircuit each one calls, for every .subckt in text."""
+    table, scope, lines = {}, None, []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        key = words[0].lower()
+        if key == ".subckt":
+            scope = words[1].lower()
+            table[scope] = {}
+        elif key.startswith(".ends"):
+            scope = None
+        elif key.startswith("x"):
+            calls = [word for word in words[1:] if "=" not in word]
+            table.setdefault(scope, {})[key] = calls[-1].lower()
+    return table
+
+
+def circuit_node(name, table):
+    """True for a node of the project's own netlists, False for a kit device's inner node."""
+    scope = None
+    for part in name.lower().split(".")[:-1]:
+        called = table.get(scope, {}).get(part)
+        if called not in table:
+            return False
+        scope = called
+    return True
+
+
+def seed_operating_point(setting, folder, clock_delay):
+    """Nodesets for the whole lane from the lane with only its first converter.
+
+    Newton finds no operating point for the whole lane from scratch: at DC the
+    dividers rest at their balanced point, so the clock converter and some data
+    converters sit at the middle of their gain. The lane with one converter on
+    d0 solves, and its voltages, with the first converter's copied to the other
+    eight, start the whole lane's operating point.
+    """
+    lane = (ROOT / "spice/tyrvik_lane.spice").read_text()
+    seed = re.sub(r"(?m)^\.subckt tyrvik_lane", ".subckt lane_seed", lane)
+    seed = re.sub(r"(?m)^\.ends tyrvik_lane", ".ends lane_seed", seed)
+    seed = re.sub(r"(?m)^xcv[1-7k] .*\n", "", seed)
+    text = "\n".join(prelude(setting, "Lane operating point seed") + [sources(clock_delay), seed, """
+xlane rxp rxn ckp ckn d0 d1 d2 d3 d4 d5 d6 d7 ck2g mute dac0 dac1 dac2 dac3 dac4 dac5 vcc vdd 0 lane_seed
+
+.control
+set num_threads=1
+op
+wrnodev seed.ic
+.endc
+.end
+"""])
+    deck = folder / "seed.sp"
+    deck.write_text(text)
+    (folder / "seed.ic").unlink(missing_ok=True)
+    result, body = ngspice(folder, deck, folder / "seed.log")
+    if result.returncode != 0 or not (folder / "seed.ic").is_file():
+        raise BenchError(f"no operating point for the lane with one converter, see {folder / 'seed.log'}")
+
+    table = netlist_table(Path(setting["SIGNOFF_NETLIST"]).read_text()
+                          + "".join((ROOT / level).read_text() for level in LEVELS) + text)
+    lines = []
+    for line in (folder / "seed.ic").read_text().splitlines():
+        match = re.match(r"\.ic v\(([^)]+)\) = (\S+)", line)
+        if not match or not circuit_node(match.group(1), table):
+            continue
+        node, value = match.groups()
+        lines.append(f".nodeset v({node})={value}")
+        if node.startswith("xlane.xcv0."):
+            for converter in ("1", "2", "3", "4", "5", "6", "7", "k"):
+                lines.append(f".nodeset v({node.replace('xcv0.', 'xcv' + converter + '.')})={value}")
+    if not any("xlane.xcv0." in line for line in lines):
+        raise BenchError("the seed operating point holds no converter nodes")
+    (folder / "nodeset.spice").write_text("\n".join(lines) + "\n")
+
+
 def run_lane(setting, folder, clock_delay):
     write_source(folder, int(LANE_STOP / UI))
     outputs = " ".join(f"v(d{index})" for index in range(8))
@@ -178,6 +260,8 @@ cd5 d5 0 5f
 cd6 d6 0 5f
 cd7 d7 0 5f
 cck2g ck2g 0 10f
+
+.include nodeset.spice
 
 .control
 set num_threads=1
@@ -283,6 +367,8 @@ def main():
     lane_folder = folder / "lane"
     lane_folder.mkdir(exist_ok=True)
     try:
+        write_source(lane_folder, int(LANE_STOP / UI))
+        seed_operating_point(setting, lane_folder, clock_delay)
         data = run_lane(setting, lane_folder, clock_delay)
     except BenchError:
         deser.kill()

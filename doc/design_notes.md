@@ -22,3 +22,31 @@ Failures met while designing the first transistor lane, each with its cause and 
 - 2 um stage-one loads would carry 2.8 mA at ff_cold, above rppd's 1.2 mA per um. They are 3 um wide, and 4 um where they carry more than 3 mA.
 - The reference npn of the clock-gate replica reached 1.62 V of VCE at ff_cold with 6 um mirror PMOS. 4 um mirror devices take about 0.9 V of source-gate drop and lower its collector.
 - At 1 Vppd of clock the latch current fell 19% at ss_hot. 0.7 to 0.8 Vppd leaves the idle clock device about 10% of the on current and holds the latch current within 16% of tt.
+
+## Limiting stages, offset DAC and bias
+
+- The plan's DAC reach was off by a factor of 2. A DAC that only sinks changes each tail half by I_dac and R_E carries half the difference, so the reach is I_dac x R_E / 2 at the first stage's input. 0.5 mA and 130 ohm give only 16 mV input-referred. The DAC now carries 1.45 mA with R_E = 92 ohm, which also raises the first stage's split gain from 2 to 4.4 dB.
+- The DAC's switch gates were driven high at 1.2 V on one side and at vbn on the other, so the unit sinks saw different drain voltages and code 32 was one unit off (0.5 mV). Both switch gates now come from inverters on vbn, and the dummy unit has its own held-on switch.
+- The DAC's reference PMOS had 1.30 V of VGS at 4 um, close to the 1.32 V limit. It is 30 um wide.
+- A start-up resistor into the PTAT ratio made the bias move 3.4% over vcc +/-5%. A 500 um rppd at 4 uA brings it to 1%.
+- Single followers took most of la_stage1's offset (2.55 mV sigma). Two Nx=1 followers per side bring it to 1.71 mV sigma and raise the bandwidth from 27 to 32 GHz.
+- Tails that are a voltage across rppd move with the sheet resistance, so they spread -12% to +9% over corners instead of 10%. The tracking that keeps I_dac x R_E constant was kept.
+
+## Demultiplexer
+
+- An instance multiplier on a cml_latch does not scale its transistors: the kit's npn13G2 subcircuit writes m=1 on the device inside, so m scaled the resistors alone. A latch at m=4 gave 1.41 mA and 0.21 V of swing. Rates are scaled with parallel cells in `spice/div2.spice` instead.
+- The base current of the tree's 94 tail units took 11% of a plain replica's 0.5 mA in the demux bench. The bench drives vbn from a buffered replica, and bias_gen drives vbn through a follower.
+- 1 and 2 mA clock followers gave 68.6 and 33.2 ps edges at ss_hot on the 2 and 4 GHz clocks. They run at 2 and 4 mA.
+- Clocking each level from its divider's master put level 1 only 8 ps after the data transition. Each level is clocked from the divider's slave.
+- The 8 GHz clock edges stay at 16 to 26 ps against a quarter of the half period (15.6 ps). The 16>8 divider's own output is that slow, because parallel Nx=1 latch devices run at 0.5 mA, far below their fT peak. Level 1 still has 21 to 29 ps of margin. A denser divider latch is the fix and is open.
+
+## Converters, deserialiser and divider
+
+- The replica loop of cml2cmos sat in triode with 16/0.5 um current sinks, which left the converter's input common mode 21 mV low. 4/0.5 um sinks and a 6/0.5 um amplifier tail put it at 0.85 V.
+- A non-inverting ck2g tree delays the clock by 214 ps at tt. With d changing on the falling ck2g edge, sampling on the rising buffered edge left 30 ps of hold. The tree has five inverting stages, so the shift registers sample one tree delay after the data edge, with at least 172 ps either side at every corner.
+- Retiming the divider on the falling clock would put the load strobe within 80 ps of a shift edge. It is retimed on the rising clock ahead of the tree.
+
+## Lane
+
+- The whole lane's operating point failed in ngspice (gmin and source stepping), although every block and the lane without its converters solved. The lane decks set `rshunt=1e9`, 1 Gohm from every node to ground, which is far below any bias current here.
+- The trapezoidal rule stalled with "timestep too small" on a tail HBT's self-heating node in one lane run. The lane bench reruns such a run with Gear integration.
