@@ -96,18 +96,23 @@ def write_source(folder, bits):
     (folder / "source.spice").write_text(text)
 
 
+# Integration settings tried in turn when a run stops with "timestep too small".
+# The tail units of la_stage run with about 0.5 V forward on their base-collector
+# junction, and the kit's self-heating HBT model now and then gives no solution
+# there after a time step; another method or tolerance gets past the same point.
+RETRIES = ["", "option method=gear", "option abstol=1e-10 vntol=1e-5", "option gmin=1e-15",
+           "option method=gear abstol=1e-10 vntol=1e-5"]
+
+
 def run_ngspice(folder, deck_name, text, output):
     deck = folder / deck_name
-    deck.write_text(text)
     log = folder / (deck.stem + ".log")
-    (folder / output).unlink(missing_ok=True)
-    result, body = ngspice(folder, deck, log)
-
-    # The trapezoidal rule can stall on a tail HBT's self-heating node; rerun with
-    # Gear, which is about half as fast again but gets through.
-    if "Timestep too small" in body:
-        deck.write_text(text.replace("set num_threads=1", "set num_threads=1\noption method=gear"))
+    for setting in RETRIES:
+        (folder / output).unlink(missing_ok=True)
+        deck.write_text(text.replace("set num_threads=1", "set num_threads=1\n" + setting))
         result, body = ngspice(folder, deck, log)
+        if "Timestep too small" not in body:
+            break
     fatal = [line for line in body.splitlines()
              if re.match(r"\s*(error|fatal)", line, re.IGNORECASE)
              or "Timestep too small" in line or "aborted" in line]

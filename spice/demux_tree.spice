@@ -3,8 +3,9 @@
 
 * Serial order
 * Output dk carries serial bit 8i+k, where bit 0 of a word is the one taken
-* by path a of every level. The start states of the three dividers rotate
-* the word boundary by 0 to 7 bits, which the logic finds.
+* by path a of every level. The start states of the three dividers should
+* only rotate the word boundary by 0 to 7 bits, which the logic finds; no run
+* has shown the other start states yet.
 
 .subckt demux_tree dp dn ck16p ck16n d0p d0n d1p d1n d2p d2n d3p d3n d4p d4n
 + d5p d5n d6p d6n d7p d7n ck2p ck2n vbn vcc vss
