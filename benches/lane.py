@@ -359,6 +359,8 @@ def main():
     phase_folder = folder / "phase"
     phase_folder.mkdir(exist_ok=True)
     eye_la3, data_phase, clock_phase = run_phase(setting, phase_folder)
+    # The flip-flop bench puts its aperture within 0.7 ps of the clock crossing at
+    # every corner, a hundredth of a unit interval, so the bench takes it as zero.
     aperture = 0.0
     shift = (data_phase - clock_phase - aperture) % UI
     clock_delay = CLOCK_START + shift

@@ -15,7 +15,32 @@ Supplies are 2.5 V (vcc) and 1.2 V (vdd), 5% either way, over 0 to 100 C.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (xschem netlists with estimated wire and pad loads), simulated in ngspice with the kit's corner models. The lane figures come from the lane bench of `signoff run signoff/tyrvik.toml` run on a clean clone of commit bdfc2d5, the others from `signoff sim signoff/tyrvik.toml BENCH --corner CORNER` for each bench and corner named. No layout is drawn yet, and the real-number model and the logic are not built (see `signoff/pending`). The lane's 136 bits at tt prove the path carries data, not a low error rate. The lane has no result yet at ff_cold, where ngspice finds no operating point, and at ss_hot it was still running when this table was written.
+
+![Preamplifier eye at tt](doc/plots/eye_preamp_tt.png)
+
+The eye above is drawn by `scripts/plot_eye.py` from the tt lane run in that CI run. The channel's loss is in `doc/plots/channel_loss.png`, drawn by `channel/fit.py`.
+
+| Figure | Specification or budget | Result | Corners | Run |
+|---|---|---|---|---|
+| PRBS7 errors at the eight demux outputs, 40 mVppd source | 0 | 0 in 136 bits compared (tt), 0 in 144 (ss_cold) | tt, ss_cold | lane |
+| Energy per bit, lane and deserialisers | at most 25 pJ/bit at tt | 16.0 pJ/bit (252 mW lane, 4.3 mW deser8 and div8) | tt | lane |
+| Pad differential DC through the operating point | at most 0.5 mV | 0.000 mV | tt, ss_cold | lane |
+| Inner eye at the pad, 40 mVppd source | about 18 mV budget | 19.1 mV | tt | lane |
+| Inner eye at the preamplifier output | | 38.3 mV | tt | lane |
+| Input return loss, 10 MHz to 4 GHz | at most -10 dB | -17.4 dB worst (ss_hot) | all four | input |
+| Input return loss, 4 to 8 GHz | at most -8 dB | -11.7 dB worst (ss_hot) | all four | input |
+| Capacitance per side on the pad | at most 250 fF | 195 to 208 fF | all four | input |
+| Trim range, input-referred, smaller direction | at least 25 mV | 30.3 mV worst (ff_cold) | all four | frontend |
+| DAC step, input-referred | about 1 mV | 0.98 to 1.25 mV | all four | frontend |
+| Raw input offset, one sigma | 3 mV budget | 3.9 mV at tt, ten fixed seeds | tt | frontend, run by hand with the kit's mismatch libraries |
+| Deserialiser errors at 2 Gb/s | 0 | 0 in 160 bits | all four | deser |
+| Converter input common mode | 0.85 V +/- 50 mV | 0.814 to 0.886 V | all four | deser |
+| Flip-flop decision of 30 mVppd | within 25 ps (0.4 UI) at ss_hot | 14.5 ps at ss_hot | all four | ff_retime |
+| Largest sg13_lv terminal pair | at most 1.32 V | 1.288 V (preamp mute driver, ff_cold) | all four | preamp, ff_retime, clk_buf |
+| First divider clock common mode | at least 1.1 V at ss_cold | 1.293 V at ss_cold | all four | clk_buf |
+| Demux errors at its eight outputs | 0 | 0 in 560 bits | all four | demux |
+| Demux level-one sampling margin | positive | 21 to 29 ps | all four | demux |
 
 ## Set-up
 

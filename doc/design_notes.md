@@ -50,3 +50,5 @@ Failures met while designing the first transistor lane, each with its cause and 
 
 - The whole lane's operating point failed in ngspice (gmin and source stepping), although every block and the lane without its converters solved. The lane decks set `rshunt=1e9`, 1 Gohm from every node to ground, which is far below any bias current here.
 - The trapezoidal rule stalled with "timestep too small" on a tail HBT's self-heating node in one lane run. The lane bench reruns such a run with Gear integration.
+- Whole-lane transients stopped with "timestep too small" on a tail unit of la_stage 2 (first tail device on `ep`), at random points between 5 and 450 ps, with either integration method. That tail unit runs with 0.51 V forward on its base-collector junction at tt (VCE 0.32 V), because the DAC's 1.45 mA through la_stage1's loads lowers the first stage's output, and so the next pair's emitters, by 80 mV. The lane bench now retries a stalled run with other integration settings. The fix at the cause is more headroom under the la_stage pairs, which is open.
+- At ff_cold even the lane with a single converter finds no operating point, so that corner's lane run has no result yet. Seeding it from the lane without converters and a converter on its own is the next step.
