@@ -96,7 +96,7 @@ def write_source(folder, bits):
     (folder / "source.spice").write_text(text)
 
 
-# Integration settings tried in turn when a run stops with "timestep too small".
+# Integration settings tried in turn when a transient stops with "timestep too small".
 # The tail units of la_stage run with about 0.5 V forward on their base-collector
 # junction, and the kit's self-heating HBT model now and then gives no solution
 # there after a time step; another method or tolerance gets past the same point.
@@ -111,7 +111,9 @@ def run_ngspice(folder, deck_name, text, output):
         (folder / output).unlink(missing_ok=True)
         deck.write_text(text.replace("set num_threads=1", "set num_threads=1\n" + setting))
         result, body = ngspice(folder, deck, log)
-        if "Timestep too small" not in body:
+
+        # a failed operating point is not helped by another integration method
+        if "Timestep too small; time =" not in body:
             break
     fatal = [line for line in body.splitlines()
              if re.match(r"\s*(error|fatal)", line, re.IGNORECASE)
