@@ -15,7 +15,7 @@ Supplies are 2.5 V (vcc) and 1.2 V (vdd), 5% either way, over 0 to 100 C.
 
 ## Results
 
-Every figure below comes from the schematic (xschem netlists with estimated wire and pad loads), simulated in ngspice with the kit's corner models. The lane figures come from the lane bench of `signoff run signoff/tyrvik.toml` run on a clean clone of commit bdfc2d5, the others from `signoff sim signoff/tyrvik.toml BENCH --corner CORNER` for each bench and corner named. No layout is drawn yet, and the real-number model and the logic are not built (see `signoff/pending`). The lane's 136 bits at tt prove the path carries data, not a low error rate. The lane has no result yet at ff_cold, where ngspice finds no operating point, and at ss_hot it was still running when this table was written.
+Every figure below comes from the schematic (xschem netlists with estimated wire and pad loads), simulated in ngspice with the kit's corner models. The lane figures come from the lane bench of `signoff run signoff/tyrvik.toml` run on a clean clone of commit bdfc2d5, the others from `signoff sim signoff/tyrvik.toml BENCH --corner CORNER` for each bench and corner named. No layout is drawn yet, and the real-number model and the logic are not built (see `signoff/pending`). The lane's 136 bits at tt prove the path carries data, not a low error rate. The lane has no result yet at ff_cold, where ngspice finds no operating point, nor at ss_hot, where the operating point was still stepping after half an hour and the run was stopped.
 
 ![Preamplifier eye at tt](doc/plots/eye_preamp_tt.png)
 
@@ -33,7 +33,7 @@ The eye above is drawn by `scripts/plot_eye.py` from the tt lane run in that CI 
 | Capacitance per side on the pad | at most 250 fF | 195 to 208 fF | all four | input |
 | Trim range, input-referred, smaller direction | at least 25 mV | 30.3 mV worst (ff_cold) | all four | frontend |
 | DAC step, input-referred | about 1 mV | 0.98 to 1.25 mV | all four | frontend |
-| Raw input offset, one sigma | 3 mV budget | 3.9 mV at tt, ten fixed seeds | tt | frontend, run by hand with the kit's mismatch libraries |
+| Raw input offset, one sigma | 3 mV budget | 5.0 mV at tt, 3.8 to 7.3 mV over the corners | all four, ten fixed seeds each | frontend |
 | Deserialiser errors at 2 Gb/s | 0 | 0 in 160 bits | all four | deser |
 | Converter input common mode | 0.85 V +/- 50 mV | 0.814 to 0.886 V | all four | deser |
 | Flip-flop decision of 30 mVppd | within 25 ps (0.4 UI) at ss_hot | 14.5 ps at ss_hot | all four | ff_retime |
