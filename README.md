@@ -15,7 +15,7 @@ Supplies are 2.5 V (vcc) and 1.2 V (vdd), 5% either way, over 0 to 100 C.
 
 ## Results
 
-Every figure below comes from the schematic (xschem netlists with estimated wire and pad loads), simulated in ngspice with the kit's corner models. The lane figures come from the lane bench of `signoff run signoff/tyrvik.toml` run on a clean clone of commit bdfc2d5, the others from `signoff sim signoff/tyrvik.toml BENCH --corner CORNER` for each bench and corner named. No layout is drawn yet, and the real-number model and the logic are not built (see `signoff/pending`). The lane's 136 bits at tt prove the path carries data, not a low error rate. The lane has no result yet at ff_cold, where ngspice finds no operating point, nor at ss_hot, where the operating point was still stepping after half an hour and the run was stopped.
+Every figure below comes from the schematic (xschem netlists with estimated wire and pad loads), simulated in ngspice with the kit's corner models. The lane figures come from the lane bench of `signoff run signoff/tyrvik.toml` run on clean clones of commits bdfc2d5 and d02637d (the same lane figures in both), the others from `signoff sim signoff/tyrvik.toml BENCH --corner CORNER` for each bench and corner named. No layout is drawn yet, and the real-number model and the logic are not built (see `signoff/pending`). The lane's 136 bits at tt prove the path carries data, not a low error rate. The lane has no result yet at ff_cold, where ngspice finds no operating point, nor at ss_hot, where the operating point was still stepping after half an hour and the run was stopped.
 
 ![Preamplifier eye at tt](doc/plots/eye_preamp_tt.png)
 
