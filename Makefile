@@ -10,7 +10,7 @@ CORNER ?= tt
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 
-.PHONY: all netlists venv lane deser input channel test trim budget ff-layout datasheet clean
+.PHONY: all netlists venv lane model frontend deser input logic channel test trim budget ff-layout datasheet clean
 
 all: netlists
 
@@ -43,6 +43,22 @@ LANE_CORNER = $(or $(CORNER_$(CORNER)),$(CORNER))
 lane: netlists venv
 	signoff sim signoff/tyrvik.toml lane --corner $(LANE_CORNER)
 
+model: netlists venv
+	signoff sim signoff/tyrvik.toml model --corner $(LANE_CORNER)
+
+frontend: netlists venv
+	signoff sim signoff/tyrvik.toml frontend --corner $(LANE_CORNER)
+
+logic: venv
+	signoff sim signoff/tyrvik.toml logic
+
+# Offset loop around the model at one corner, out-of-range case included, and its trace
+trim: netlists venv
+	signoff sim signoff/tyrvik.toml model --corner $(LANE_CORNER)
+	@trace=$$(ls build/signoff/tyrvik.sim.model/spec/model/$(LANE_CORNER)/training_trace.png 2>/dev/null); \
+	  [ -n "$$trace" ] || { echo "make trim: the model bench drew no training trace" >&2; exit 1; }; \
+	  mkdir -p doc/plots && cp $$trace doc/plots/training_trace.png && echo "wrote doc/plots/training_trace.png"
+
 deser: netlists venv
 	signoff sim signoff/tyrvik.toml deser --corner $(LANE_CORNER)
 
@@ -59,6 +75,6 @@ test: netlists venv
 	@cat signoff/pending
 	signoff run signoff/tyrvik.toml
 
-trim budget ff-layout datasheet:
+budget ff-layout datasheet:
 	@echo "make $@: not built yet, see signoff/pending" >&2
 	@exit 1
