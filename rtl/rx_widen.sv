@@ -1,0 +1,47 @@
+// Last 1:2 of the demultiplexer: two 64-bit words at 250 MHz become one
+// 128-bit word at 125 MHz, with bit 0 the oldest. A divider that starts in
+// another state leaves the bits of every group of eight rotated across the
+// lanes, and the lane rotation puts them back in serial order.
+module rx_widen (
+  input  logic         word_clk,
+  input  logic         word_rst_n,
+  input  logic [63:0]  word,
+  output logic         half_clk,
+  input  logic         half_rst_n,
+  input  logic [2:0]   rotation,
+  output logic [127:0] data
+);
+
+  logic [63:0]  early;
+  logic [127:0] pair;
+  logic [127:0] ordered;
+
+  // Word pairing and the 125 MHz clock
+  // The pair register changes on the edges where half_clk falls, so it holds
+  // for a whole word clock either side of the rising half_clk edge.
+  always_ff @(posedge word_clk or negedge word_rst_n)
+    if (!word_rst_n) begin
+      half_clk <= 1'b0;
+      early    <= '0;
+      pair     <= '0;
+    end else begin
+      half_clk <= ~half_clk;
+      if (!half_clk)
+        early <= word;
+      else
+        pair <= {word, early};
+    end
+
+  // Lane rotation within each group of eight
+  logic [7:0] keep;
+
+  assign keep    = 8'hff << rotation;
+  assign ordered = ((pair << rotation) & {16{keep}}) | ((pair >> (4'd8 - {1'b0, rotation})) & {16{~keep}});
+
+  always_ff @(posedge half_clk or negedge half_rst_n)
+    if (!half_rst_n)
+      data <= '0;
+    else
+      data <= ordered;
+
+endmodule
