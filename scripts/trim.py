@@ -131,7 +131,7 @@ def run(folder, offset_mv, dac_step_mv=None, dac_table_mv=None, leak=0.25, noise
     simulated = subprocess.run(["vvp", "-n", str(image)] + plusargs, cwd=folder, capture_output=True, text=True)
     log = simulated.stdout + simulated.stderr
     (folder / "trim.log").write_text(log)
-    if simulated.returncode != 0 or "FATAL" in log or "ERROR" in log:
+    if simulated.returncode != 0 or any(word in log for word in ("FATAL", "ERROR", "SORRY")):
         raise TrimError(f"simulation failed (exit {simulated.returncode}):\n{log[-2000:]}")
     values = parse(simulated.stdout)
 
