@@ -90,7 +90,7 @@ def parse(text):
 
 def run(folder, offset_mv, dac_step_mv=None, dac_table_mv=None, leak=0.25, noise_mv=0.5,
         traffic="quiet", traffic_mvppd=40.0, step_mv=0.0, tau_us=5.8, seed=1, trace=None):
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     plusargs = [
         f"+offset_mv={number('offset_mv', offset_mv)!r}",

@@ -69,17 +69,19 @@ module trim_harness;
   endtask
 
   // Training trace, one line per 128-bit word while calibrating
-  int  trace_file = 0;
-  bit  calibrating = 1'b0;
+  int      trace_file = 0;
+  bit      calibrating = 1'b0;
+  realtime mute_on = 0;
 
   always @(posedge data_clk)
     if (trace_file != 0 && calibrating)
-      $fdisplay(trace_file, "%.4f,%0d,%0d", $realtime / 1000.0, dac_code, $countones(data));
+      $fdisplay(trace_file, "%.4f,%0d,%0d", ($realtime - mute_on) / 1000.0, dac_code, $countones(data));
 
   // Decaying step from the moment calibration mutes the input
   always @(posedge bus_clk)
     if (!calibrating && dut.sequence_control.state == SETTLE) begin
       calibrating       = 1'b1;
+      mute_on           = $realtime;
       source.step_on    = 1'b1;
       source.step_start = $realtime;
     end

@@ -137,6 +137,7 @@ module tyrvik_logic_tb;
     source.noise_mv      = 0.5;
     source.step_on       = 1'b0;
     source.step_mv       = 0.0;
+    source.tau_us        = 5.8;
     source.rotation      = 0;
     source.inject        = '0;
     source.injected      = 0;
@@ -238,7 +239,7 @@ module tyrvik_logic_tb;
     check({name, "_muted"}, mute === 1'b1, $sformatf("mute %b", mute));
   endtask
 
-  task automatic decaying_step(input real offset_mv, input real step_mv);
+  task automatic decaying_step(input real offset_mv, input real step_mv, input bit retrim);
     string       name;
     logic [15:0] status;
     logic [15:0] cal_time;
@@ -258,6 +259,8 @@ module tyrvik_logic_tb;
           $sformatf("code %0d residual after the step %0.2f mV", dac_code, residual));
     check({name, "_cal_time"}, real'(cal_time) * BUS_PERIOD_NS / 1000.0 < CAL_LIMIT_US,
           $sformatf("%0.2f us", real'(cal_time) * BUS_PERIOD_NS / 1000.0));
+    check({name, "_retrim"}, (dut.sequence_control.rechecks == 2'd2) == retrim,
+          $sformatf("repeats %0d", dut.sequence_control.rechecks));
     step_armed = 1'b0;
   endtask
 
@@ -356,8 +359,34 @@ module tyrvik_logic_tb;
     busy_input("prbs7_during_trim", 4.0, source.PRBS7);
 
     // Decaying step on the muted input
-    decaying_step(6.4, 5.7);
-    decaying_step(-3.6, -5.7);
+    decaying_step(6.4, 5.7, 1'b0);
+    decaying_step(-3.6, -5.7, 1'b0);
+
+    // A larger step moves the code at the first repeat, so trim runs again
+    decaying_step(2.0, 25.0, 1'b1);
+
+    // A level that keeps moving through every repeat
+    start_case("drifting", 2.0, 1'b1);
+    source.step_mv = 30.0;
+    source.tau_us  = 40.0;
+    step_armed     = 1'b1;
+    bus_write(CONTROL, 16'h0001);
+    wait_state(LOCK, 400, status);
+    bus_read(CAL_TIME, cal_time);
+    check("drifting_not_settled", status[3:0] == FAILED && status[7:4] == 4'd6,
+          $sformatf("state %0d error %0d", status[3:0], status[7:4]));
+    check("drifting_muted", mute === 1'b1, $sformatf("mute %b", mute));
+    check("drifting_cal_time", real'(cal_time) * BUS_PERIOD_NS / 1000.0 < CAL_LIMIT_US,
+          $sformatf("%0.2f us to the error", real'(cal_time) * BUS_PERIOD_NS / 1000.0));
+    step_armed = 1'b0;
+
+    // Trim time-out far shorter than a search
+    start_case("trim_timeout", 20.0, 1'b1);
+    bus_write(TRIM_TIMEOUT, 16'd20);
+    bus_write(CONTROL, 16'h0001);
+    wait_state(LOCK, 400, status);
+    check("trim_timeout_error", status[3:0] == FAILED && status[7:4] == 4'd2,
+          $sformatf("state %0d error %0d", status[3:0], status[7:4]));
 
     // No word clock: the bus clock alone reaches the error
     start_case("no_word_clock", 0.0, 1'b0);
@@ -403,6 +432,12 @@ module tyrvik_logic_tb;
     repeat (20) @(posedge bus_clk);
     bus_read(STATUS, status);
     check("all_zero_clears_lock", status[8] == 1'b0, $sformatf("lock %b", status[8]));
+
+    // Manual mute on a running lane
+    bus_write(CONTROL, 16'h0007);
+    bus_read(STATUS, status);
+    check("mute_force", mute === 1'b1 && status[12] == 1'b1 && status[3:0] == READY,
+          $sformatf("mute %b status %h", mute, status));
 
     $display("failures = %0d", failures);
     $display("checks = %0d", checks);

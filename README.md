@@ -67,3 +67,55 @@ Other targets: `make deser` (the deserialiser bench), `make input` (return loss)
 | `signoff/` | sign-off configuration, the copy of the locked limits, the pending list |
 | `doc/` | design review table, design notes, plots |
 | `tests/` | tests of the measurement code |
+
+## Registers
+
+The logic (`rtl/tyrvik_logic.sv`) is controlled over a small synchronous bus on its own clock: a 4-bit word address, a write enable and 16-bit write and read data. A write takes effect on the rising bus clock edge with the write enable high, and read data is registered, so it appears one bus clock after the address. The defaults below assume a 50 MHz bus clock (20 ns). After reset is released, the bus domain stays in reset for two more bus clocks, so the host must wait at least that long before its first write.
+
+Reset is asynchronous. It turns mute on and sets the DAC code to 32 at once, with no clock running. Writing enable starts the sequence, and clearing it returns the sequencer to idle with mute on.
+
+| Address | Name | Access | Bits | Reset | Function |
+|---|---|---|---|---|---|
+| 0x0 | CONTROL | rw | [0] enable, [1] prbs31, [2] mute_force, [3] code_override, [4] count_clear | 0 | enable runs the sequence, prbs31 selects PRBS31 instead of PRBS7, mute_force holds mute on, code_override drives the DAC from OVERRIDE, and count_clear holds the error count at zero while set |
+| 0x1 | OVERRIDE | rw | [5:0] | 32 | DAC code used while code_override is set |
+| 0x2 | BIAS_WAIT | rw | [15:0] | 50 | bus clocks from enable to the word clock check |
+| 0x3 | CLOCK_TIMEOUT | rw | [15:0] | 250 | bus clocks allowed for the word clock to appear |
+| 0x4 | SETTLE_WAIT | rw | [15:0] | 500 | bus clocks with the input muted before the first trim |
+| 0x5 | TRIM_TIMEOUT | rw | [15:0] | 400 | bus clocks allowed for each trim |
+| 0x6 | RECHECK_WAIT | rw | [15:0] | 300 | bus clocks from the end of a trim to its repeat |
+| 0x7 | LOCK_DWELL | rw | [15:0] | 50 | bus clocks spent at each lane rotation while looking for lock |
+| 0x8 | LOCK_TIMEOUT | rw | [15:0] | 1000 | bus clocks allowed for PRBS lock after unmute |
+| 0x9 | STATUS | r | [3:0] state, [7:4] error code, [8] lock, [11:9] lane rotation, [12] mute | | see the tables below |
+| 0xA | CODE | r | [5:0] | 32 | DAC code from the last trim, or OVERRIDE while code_override is set |
+| 0xB | ERROR_COUNT | r | [15:0] | 0 | bit errors counted while locked, saturating at 65535 |
+| 0xC | CAL_TIME | r | [15:0] | 0 | bus clocks from mute on at the settle step to unmute, or to a calibration error |
+
+The sequencer steps through these states:
+
+| State | Name | Mute | What happens |
+|---|---|---|---|
+| 0 | IDLE | on | waits for enable |
+| 1 | BIAS | on | waits BIAS_WAIT for the bias to settle |
+| 2 | CLOCK | on | waits for four edges of a 7.8 MHz heartbeat from the word clock domain |
+| 3 | SETTLE | on | waits SETTLE_WAIT for the coupling network, whose time constant is 5.8 us when muted. CAL_TIME starts counting here |
+| 4 | TRIM | on | offset loop from the present code to a dither point, then the quiet-input check three codes either side |
+| 5 | HOLD | on | waits RECHECK_WAIT |
+| 6 | RECHECK | on | trims again from the present code. A move of more than one code goes back to HOLD, at most twice |
+| 7 | LOCK | off | steps the lane rotation every LOCK_DWELL until the PRBS checker locks |
+| 8 | READY | off | locked, with the error count running |
+| 9 | FAILED | held | stopped with an error code until enable is cleared |
+
+A PRBS lock at any time between SETTLE and RECHECK means that the host is sending while the input is muted, and ends calibration with error 5.
+
+| Error code | Name | Raised in | Cause |
+|---|---|---|---|
+| 0 | none | | |
+| 1 | no_word_clock | CLOCK | no word clock within CLOCK_TIMEOUT |
+| 2 | trim_timeout | TRIM, RECHECK | a trim did not finish within TRIM_TIMEOUT |
+| 3 | code_stuck_low | TRIM, RECHECK | the loop still asked for a lower code at code 0 (offset above the trim range) |
+| 4 | code_stuck_high | TRIM, RECHECK | the loop still asked for a higher code at code 63 (offset below the trim range) |
+| 5 | input_not_quiet | SETTLE to RECHECK | PRBS lock while muted, or the quiet-input check failed |
+| 6 | offset_not_settled | RECHECK | the code still moved by more than one step at the second repeat |
+| 7 | no_lock | LOCK | no PRBS lock within LOCK_TIMEOUT |
+
+With the defaults, calibration takes 17.6 to 20.0 us in the logic testbench (one trim and one repeat, offsets from -27 to +26 mV) and 24.6 us when the repeat finds the code moved and trims a third time. The specification allows 40 us.

@@ -52,3 +52,16 @@ Failures met while designing the first transistor lane, each with its cause and 
 - The trapezoidal rule stalled with "timestep too small" on a tail HBT's self-heating node in one lane run. The lane bench reruns such a run with Gear integration.
 - Whole-lane transients stopped with "timestep too small" on a tail unit of la_stage 2 (first tail device on `ep`), at random points between 5 and 450 ps, with either integration method. That tail unit runs with 0.51 V forward on its base-collector junction at tt (VCE 0.32 V), because the DAC's 1.45 mA through la_stage1's loads lowers the first stage's output, and so the next pair's emitters, by 80 mV. The lane bench now retries a stalled run with other integration settings. The fix at the cause is more headroom under the la_stage pairs, which is open.
 - At ff_cold even the lane with a single converter finds no operating point, so that corner's lane run has no result yet. Seeding it from the lane without converters and a converter on its own is the next step.
+
+## Logic
+
+The logic has three clocks: the 250 MHz word clock from div8, the 125 MHz clock that rx_widen divides from it (a register output, so the flow needs it as a generated clock), and the bus clock. Every crossing goes through `sync_bit` (two flops, false path into the first) or `cdc_handshake` (a toggle request and acknowledge through `sync_bit`, and a hold register that the far side reads only after the request has crossed, so a multicycle path). The mute and DAC code outputs are static controls of the analog lane and need no timing to it.
+
+- The first harness run never left idle, and every flop was unknown. The harness started with reset low, so no falling edge ever reached the asynchronous resets. Reset now starts high and falls once the clocks are stopped, and the testbench counts unknown outputs right after that edge.
+- The first write after reset was lost, because the bus domain's reset synchroniser holds the registers in reset for two bus clocks after reset is released. The testbench waits four bus clocks, and the register section of the README tells the host to wait.
+- In Icarus 13, `$isunknown` inside an `if` was true for a fully known value. The X checks of the testbench and the DAC model use a reduction XOR compared with `1'bx` instead.
+- Icarus 13 cannot pass a parameter on to a `parameter string`, so the DAC model's table name reaches the trim harness as the macro `DAC_TABLE`.
+- Icarus 13 failed at run time on a `case` over a string (an operand width error in vvp) and still exited with 0. The harness uses `if` chains, and the logic bench and the trim script fail on any line with FATAL, ERROR or SORRY in the simulation log.
+- The first calibration took 40 s of CPU for 20 us. Bit-by-bit loops over the 128-bit word (ones count, the PRBS reference, one function call per rotated byte) and a `$dist_normal` call per bit were the cost. `$countones`, the reference extended 6 (PRBS7) or 28 (PRBS31) bits at a time, masked shifts for the rotation and a noise table drawn once from the seed bring it to about 4 s.
+- With the quiet-input check at three codes either side, a result within three codes of 0 or 63 has one side clamped at the end of the range. A side that ends up within one code of the result is not judged, because the residual offset alone scatters its count. Offsets within about 2 mV of the ends of the trim range are therefore checked on one side only.
+- A decaying step of 5.7 mV on the muted input (review D4) leaves 1.0 mV when trim starts after the 10 us wait and 0.3 mV at the repeat 6 us later. In the logic testbench the repeat kept the code within one step of the first trim, and the final code was 0.6 mV and 0.4 mV from the settled answer for the two signs of step, with calibration times of 18.0 and 17.8 us. A 25 mV step moved the code by more than one step at the first repeat, trim ran a third time, and the result was exact at 24.6 us.
