@@ -41,14 +41,21 @@ module offset_dac_model #(
         assert (table_mv[index] > table_mv[index - 1])
           else $fatal(1, "offset_dac_model: table falls from code %0d to %0d", index - 1, index);
     end
+
+    // A code set at time zero may have been read before the table
+    if (^code !== 1'bx)
+      corr_mv = correction(code);
   end
 
   always @(code) begin
     assert (^code !== 1'bx) else $fatal(1, "offset_dac_model: unknown code %b at %t", code, $time);
-    if (use_table)
-      corr_mv = table_mv[code];
-    else
-      corr_mv = (real'(code) - 32.0) * STEP_MV;
+    corr_mv = correction(code);
   end
+
+  function automatic real correction(input logic [5:0] value);
+    if (use_table)
+      return table_mv[value];
+    return (real'(value) - 32.0) * STEP_MV;
+  endfunction
 
 endmodule

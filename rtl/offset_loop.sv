@@ -38,24 +38,24 @@ module offset_loop #(
     FINISHED
   } phase_t;
 
-  phase_t                phase;
+  phase_t                      phase;
   logic [WORD_COUNT_WIDTH-1:0] word_index;
-  logic [WIDTH-1:0]      ones;
-  logic                  last_word;
-  logic [WIDTH-1:0]      total_ones;
-  logic                  high;
-  logic [WIDTH-1:0]      miss;
+  logic [WIDTH-1:0]            ones;
+  logic                        last_word;
+  logic [WIDTH-1:0]            total_ones;
+  logic                        high;
+  logic [WIDTH-1:0]            miss;
 
-  logic                  have_last;
-  logic                  last_down;
-  logic                  reversed;
-  logic [5:0]            last_code;
-  logic [WIDTH-1:0]      last_miss;
-  logic [5:0]            best_code;
-  logic [5:0]            best_now;
-  logic                  high_side_ok;
-  logic [5:0]            check_high_code;
-  logic [5:0]            check_low_code;
+  logic                        have_last;
+  logic                        last_down;
+  logic                        reversed;
+  logic [5:0]                  last_code;
+  logic [WIDTH-1:0]            last_miss;
+  logic [5:0]                  best_code;
+  logic [5:0]                  best_now;
+  logic                        high_side_ok;
+  logic [5:0]                  check_high_code;
+  logic [5:0]                  check_low_code;
 
   // Ones in the counting window
   assign last_word  = word_index == WORD_COUNT_WIDTH'(WORDS - 1);

@@ -32,8 +32,8 @@ module prbs_check #(
   logic [16:0]  error_sum;
 
   // Self-synchronous prediction from the received bits
-  // Bit 31 + n of each stream is bit n of this word, the 31 bits below it
-  // are the end of the previous word.
+  // Bit 31 + n of received_stream is bit n of this word, and the 31 bits
+  // below it end the previous word.
   assign received_stream = {data[121:0], history};
 
   assign predicted = prbs31 ? received_stream[127:0] ^ received_stream[130:3]

@@ -427,6 +427,21 @@ module tyrvik_logic_tb;
     for (int rotation = 0; rotation < 8; rotation++)
       lock_and_count(1'b1, rotation);
 
+    // Error count saturates. The count is forced close to full, because
+    // reaching it through the lane would take 4096 words of errors.
+    @(negedge data_clk);
+    force dut.prbs.error_count = 16'hfff8;
+    @(negedge data_clk);
+    release dut.prbs.error_count;
+    for (int error = 0; error < 12; error++) begin
+      @(posedge word_clk);
+      source.inject[(11 * error + 2) % 64] = 1'b1;
+      repeat (3) @(posedge word_clk);
+    end
+    repeat (20) @(posedge bus_clk);
+    bus_read(ERROR_COUNT, value);
+    check("error_count_saturates", value == 16'hffff, $sformatf("count %h", value));
+
     // All-zero words clear a lock
     source.traffic = source.STUCK;
     repeat (20) @(posedge bus_clk);
