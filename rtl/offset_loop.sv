@@ -5,7 +5,7 @@
 // then checks the input is quiet: three codes up must give nearly all ones
 // and three codes down nearly all zeros, else the result is NOT_QUIET.
 module offset_loop #(
-  parameter int SETTLE_WORDS = 4,
+  parameter int SETTLE_WORDS = 6,
   parameter int COUNT_WORDS  = 8,
   parameter int CHECK_STEPS  = 3
 ) (
@@ -40,9 +40,15 @@ module offset_loop #(
 
   phase_t                      phase;
   logic [WORD_COUNT_WIDTH-1:0] word_index;
+  logic [39:0]                 group_ones;
+  logic [7:0]                  word_ones;
   logic [WIDTH-1:0]            ones;
+  logic [WIDTH-1:0]            window_ones;
+  logic                        decide;
   logic                        last_word;
   logic [WIDTH-1:0]            total_ones;
+  logic                        total_high;
+  logic [WIDTH-1:0]            total_miss;
   logic                        high;
   logic [WIDTH-1:0]            miss;
 
@@ -58,10 +64,13 @@ module offset_loop #(
   logic [5:0]                  check_low_code;
 
   // Ones in the counting window
+  // The count of each word takes two register stages and the window total
+  // one more for timing, so the count lags the word by two cycles, which
+  // SETTLE_WORDS covers, and the decision comes one cycle after the window.
   assign last_word  = word_index == WORD_COUNT_WIDTH'(WORDS - 1);
-  assign total_ones = word_index >= WORD_COUNT_WIDTH'(SETTLE_WORDS) ? ones + WIDTH'($countones(data)) : ones;
-  assign high       = total_ones > WIDTH'(HALF);
-  assign miss       = high ? total_ones - WIDTH'(HALF) : WIDTH'(HALF) - total_ones;
+  assign total_ones = word_index >= WORD_COUNT_WIDTH'(SETTLE_WORDS) ? ones + WIDTH'(word_ones) : ones;
+  assign total_high = total_ones > WIDTH'(HALF);
+  assign total_miss = total_high ? total_ones - WIDTH'(HALF) : WIDTH'(HALF) - total_ones;
   assign best_now   = miss <= last_miss ? code : last_code;
 
   // Check codes, clamped to the DAC range
@@ -72,7 +81,13 @@ module offset_loop #(
     if (!rst_n) begin
       phase        <= IDLE;
       word_index   <= '0;
+      group_ones <= '0;
+      word_ones    <= '0;
       ones         <= '0;
+      window_ones  <= '0;
+      high         <= 1'b0;
+      miss         <= '0;
+      decide       <= 1'b0;
       code         <= 6'd32;
       done         <= 1'b0;
       result       <= RESULT_OK;
@@ -87,9 +102,27 @@ module offset_loop #(
       phase <= IDLE;
       done  <= 1'b0;
     end else begin
+      for (int group = 0; group < 8; group++)
+        group_ones[5*group +: 5] <= count_group(data[16*group +: 16]);
+      word_ones <= sum_groups(group_ones);
+
+      // Window of SETTLE_WORDS skipped and COUNT_WORDS counted, restarted
+      // when the code changes
       if (phase != IDLE && phase != FINISHED) begin
-        word_index <= last_word ? '0 : word_index + 1'b1;
-        ones       <= last_word ? '0 : total_ones;
+        if (decide) begin
+          decide     <= 1'b0;
+          word_index <= '0;
+          ones       <= '0;
+        end else begin
+          word_index <= last_word ? '0 : word_index + 1'b1;
+          ones       <= last_word ? '0 : total_ones;
+          if (last_word) begin
+            window_ones <= total_ones;
+            high        <= total_high;
+            miss        <= total_miss;
+            decide      <= 1'b1;
+          end
+        end
       end
 
       case (phase)
@@ -97,6 +130,7 @@ module offset_loop #(
           phase      <= SEARCH;
           word_index <= '0;
           ones       <= '0;
+          decide     <= 1'b0;
           have_last  <= 1'b0;
           reversed   <= 1'b0;
           result     <= RESULT_OK;
@@ -104,7 +138,7 @@ module offset_loop #(
 
         // Step by sign until the second reversal
         SEARCH:
-          if (last_word) begin
+          if (decide) begin
             if (high && code == 6'd0) begin
               result <= RESULT_STUCK_LOW;
               phase  <= FINISHED;
@@ -130,15 +164,15 @@ module offset_loop #(
         // A side clamped to within one code of the result is not judged,
         // because the residual offset alone can scatter its count.
         CHECK_HIGH:
-          if (last_word) begin
-            high_side_ok <= total_ones >= WIDTH'(TOTAL - MARGIN) || check_high_code - best_code < 6'd2;
+          if (decide) begin
+            high_side_ok <= window_ones >= WIDTH'(TOTAL - MARGIN) || check_high_code - best_code < 6'd2;
             code         <= check_low_code;
             phase        <= CHECK_LOW;
           end
 
         CHECK_LOW:
-          if (last_word) begin
-            if (!high_side_ok || (total_ones > WIDTH'(MARGIN) && best_code - check_low_code >= 6'd2))
+          if (decide) begin
+            if (!high_side_ok || (window_ones > WIDTH'(MARGIN) && best_code - check_low_code >= 6'd2))
               result <= RESULT_NOT_QUIET;
             code  <= best_code;
             phase <= FINISHED;
@@ -151,5 +185,19 @@ module offset_loop #(
           phase <= IDLE;
       endcase
     end
+
+  // Icarus 13 miscounts $countones of a part-select with a variable index,
+  // so each group is passed through a function argument first
+  function automatic logic [4:0] count_group(input logic [15:0] bits);
+    return 5'($countones(bits));
+  endfunction
+
+  function automatic logic [7:0] sum_groups(input logic [39:0] groups);
+    logic [7:0] total;
+    total = '0;
+    for (int group = 0; group < 8; group++)
+      total = total + {3'b0, groups[5*group +: 5]};
+    return total;
+  endfunction
 
 endmodule

@@ -1,8 +1,9 @@
 // PRBS7 (x^7 + x^6 + 1) or PRBS31 (x^31 + x^28 + 1) checker on 128 bits a
 // cycle. Out of lock it predicts each bit from the received bits themselves
 // and locks after LOCK_WORDS clean words. Locked, it runs its own reference
-// from the received state, so every wrong bit is counted exactly once. An
-// all-zero word satisfies both recurrences, so it blocks and clears lock.
+// from the received state, so every wrong bit is counted exactly once, three
+// words later. An all-zero word satisfies both recurrences, so it blocks and
+// clears lock.
 module prbs_check #(
   parameter int LOCK_WORDS  = 4,
   parameter int LOSS_ERRORS = 16
@@ -26,6 +27,8 @@ module prbs_check #(
   logic [152:0] received_stream;
   logic [127:0] predicted;
   logic [127:0] expected;
+  logic [127:0] error_bits;
+  logic [39:0]  group_errors;
   logic [7:0]   errors;
   logic         self_mismatch;
   logic         zero_word;
@@ -44,7 +47,6 @@ module prbs_check #(
 
   // Free-running reference once locked
   assign expected = extend(reference, prbs31);
-  assign errors   = locked ? 8'($countones(data ^ expected)) : 8'd0;
   assign error_sum = {1'b0, error_count} + {9'b0, errors};
 
   // Lock and error count
@@ -55,10 +57,19 @@ module prbs_check #(
       mode        <= 1'b0;
       clean_words <= '0;
       locked      <= 1'b0;
+      error_bits  <= '0;
+      group_errors <= '0;
+      errors      <= '0;
       error_count <= '0;
     end else begin
       history <= data[127:97];
       mode    <= prbs31;
+
+      // Error bits, then their count in two stages, registered for timing
+      error_bits <= locked ? data ^ expected : '0;
+      for (int group = 0; group < 8; group++)
+        group_errors[5*group +: 5] <= count_group(error_bits[16*group +: 16]);
+      errors <= sum_groups(group_errors);
 
       if (mode != prbs31) begin
         locked      <= 1'b0;
@@ -86,18 +97,33 @@ module prbs_check #(
         error_count <= error_sum[15:0];
     end
 
-  // The recurrence reaches back 6 (PRBS7) or 28 (PRBS31) bits, so the
-  // reference is extended that many bits at a time
+  // The reference is extended as many bits at a time as the recurrence
+  // reaches back. For PRBS7 we use its fourth power, x^28 + x^24 + 1, which
+  // every PRBS7 sequence also obeys, so a word takes 6 XOR levels, not 22.
   function automatic logic [127:0] extend(input logic [30:0] state, input logic long_pattern);
-    logic [186:0] stream;
-    stream = {156'b0, state};
+    logic [174:0] stream;
+    stream = {144'b0, state};
     if (long_pattern)
       for (int n = 0; n < 128; n += 28)
         stream[n + 31 +: 28] = stream[n +: 28] ^ stream[n + 3 +: 28];
     else
-      for (int n = 0; n < 128; n += 6)
-        stream[n + 31 +: 6] = stream[n + 24 +: 6] ^ stream[n + 25 +: 6];
+      for (int n = 0; n < 128; n += 24)
+        stream[n + 31 +: 24] = stream[n + 3 +: 24] ^ stream[n + 7 +: 24];
     return stream[158:31];
+  endfunction
+
+  // Icarus 13 miscounts $countones of a part-select with a variable index,
+  // so each group is passed through a function argument first
+  function automatic logic [4:0] count_group(input logic [15:0] bits);
+    return 5'($countones(bits));
+  endfunction
+
+  function automatic logic [7:0] sum_groups(input logic [39:0] groups);
+    logic [7:0] total;
+    total = '0;
+    for (int group = 0; group < 8; group++)
+      total = total + {3'b0, groups[5*group +: 5]};
+    return total;
   endfunction
 
 endmodule

@@ -118,4 +118,4 @@ A PRBS lock at any time between SETTLE and RECHECK means that the host is sendin
 | 6 | offset_not_settled | RECHECK | the code still moved by more than one step at the second repeat |
 | 7 | no_lock | LOCK | no PRBS lock within LOCK_TIMEOUT |
 
-With the defaults, calibration takes 17.6 to 20.0 us in the logic testbench (one trim and one repeat, offsets from -27 to +26 mV) and 24.6 us when the repeat finds the code moved and trims a third time. The specification allows 40 us.
+With the defaults, calibration takes 17.9 to 20.8 us in the logic testbench (one trim and one repeat, offsets from -27 to +26 mV) and 25.2 us when the repeat finds the code moved and trims a third time. The specification allows 40 us.

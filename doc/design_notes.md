@@ -63,9 +63,11 @@ The logic has three clocks: the 250 MHz word clock from div8, the 125 MHz clock 
 - Icarus 13 cannot pass a parameter on to a `parameter string`, so the DAC model's table name reaches the trim harness as the macro `DAC_TABLE`.
 - Icarus 13 failed at run time on a `case` over a string (an operand width error in vvp) and still exited with 0. The harness uses `if` chains, and the logic bench and the trim script fail on any line with FATAL, ERROR or SORRY in the simulation log.
 - The first calibration took 40 s of CPU for 20 us. Bit-by-bit loops over the 128-bit word (ones count, the PRBS reference, one function call per rotated byte) and a `$dist_normal` call per bit were the cost. `$countones`, the reference extended 6 (PRBS7) or 28 (PRBS31) bits at a time, masked shifts for the rotation and a noise table drawn once from the seed bring it to about 4 s.
+- A generic Yosys synthesis of the first RTL had 69 gate levels from the 128-bit word to the DAC code (ones count, window total, sign, distance and code in one cycle), and the PRBS error count was as deep, against an 8 ns cycle. The ones count and the error count now take two register stages (16-bit groups, then their sum), the window's sign and distance are registered with its total, and the PRBS7 reference uses x^28 + x^24 + 1, the fourth power of its polynomial, to extend 24 bits per XOR level. The longest path is now 26 levels, in the bus clock domain. This is a logic-depth count, not a timing run, which the flow makes.
+- After that change 80 checks of the logic testbench failed. Icarus 13 miscounts `$countones` of a part-select with a variable index (a loop over the 16-bit groups), while Verilator and Yosys count it right. Each group now passes through a function argument before it is counted.
 - With the quiet-input check at three codes either side, a result within three codes of 0 or 63 has one side clamped at the end of the range. A side that ends up within one code of the result is not judged, because the residual offset alone scatters its count. Offsets within about 2 mV of the ends of the trim range are therefore checked on one side only.
-- A decaying step of 5.7 mV on the muted input (design review of the first transistor lane, row D4) leaves 1.0 mV when trim starts after the 10 us wait and 0.3 mV at the repeat 6 us later. In the logic testbench the repeat kept the code within one step of the first trim, and the final code was 0.6 mV and 0.4 mV from the settled answer for the two signs of step, with calibration times of 18.0 and 17.8 us. A 25 mV step moved the code by more than one step at the first repeat, trim ran a third time, and the result was exact at 24.6 us.
+- A decaying step of 5.7 mV on the muted input (design review of the first transistor lane, row D4) leaves 1.0 mV when trim starts after the 10 us wait and 0.3 mV at the repeat 6 us later. In the logic testbench the repeat kept the code within one step of the first trim, and the final code was 0.6 mV and 0.4 mV from the settled answer for the two signs of step, with calibration times of 18.4 and 18.1 us. A 25 mV step moved the code by more than one step at the first repeat, trim ran a third time, and the result was exact at 25.2 us.
 
 ![Trim with a decaying step](plots/trim_trace_step.png)
 
-The trace above comes from the trim harness on the DAC model (1 mV step, 0.5 mV rms noise, seed 1), not from the schematic, with a 6.4 mV offset and the 5.7 mV step starting at mute on: `python -m scripts.trim --offset-mv 6.4 --dac-step-mv 1.0 --step-mv 5.7 --trace trace.csv`, drawn by `scripts/plot_trace.py`. The ones count drifts down as the step decays after the first trim, and the repeat at 17.5 us keeps code 25.
+The trace above comes from the trim harness on the DAC model (1 mV step, 0.5 mV rms noise, seed 1), not from the schematic, with a 6.4 mV offset and the 5.7 mV step starting at mute on: `python -m scripts.trim --offset-mv 6.4 --dac-step-mv 1.0 --step-mv 5.7 --trace trace.csv`, drawn by `scripts/plot_trace.py`. The ones count drifts down as the step decays after the first trim, and the repeat at 17.8 us keeps code 25.
