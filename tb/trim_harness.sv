@@ -1,6 +1,4 @@
-// Offset trim around the word source, from reset to the end of calibration.
-// Every setting comes by plusarg, and the result is printed as
-// "result NAME = VALUE" lines for scripts/trim.py.
+// Offset trim from reset to the end of calibration, settings by plusarg
 `timescale 1ns / 1ps
 
 // The DAC comes in by macro, because Icarus cannot pass a parameter on to a

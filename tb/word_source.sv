@@ -1,5 +1,4 @@
-// Lane stand-in for the logic: decides each bit from the host signal, the
-// offset, the DAC and noise, and delivers 64-bit words as deser8 does
+// Lane stand-in that decides each bit and delivers 64-bit words as deser8 does
 `timescale 1ns / 1ps
 
 module word_source #(

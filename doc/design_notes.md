@@ -67,7 +67,4 @@ The logic has three clocks: the 250 MHz word clock from div8, the 125 MHz clock 
 - After that change 80 checks of the logic testbench failed. Icarus 13 miscounts `$countones` of a part-select with a variable index (a loop over the 16-bit groups), while Verilator and Yosys count it right. Each group now passes through a function argument before it is counted.
 - With the quiet-input check at three codes either side, a result within three codes of 0 or 63 has one side clamped at the end of the range. A side that ends up within one code of the result is not judged, because the residual offset alone scatters its count. Offsets within about 2 mV of the ends of the trim range are therefore checked on one side only.
 - A decaying step of 5.7 mV on the muted input (design review of the first transistor lane, row D4) leaves 1.0 mV when trim starts after the 10 us wait and 0.3 mV at the repeat 6 us later. In the logic testbench the repeat kept the code within one step of the first trim, and the final code was 0.6 mV and 0.4 mV from the settled answer for the two signs of step, with calibration times of 18.4 and 18.1 us. A 25 mV step moved the code by more than one step at the first repeat, trim ran a third time, and the result was exact at 25.2 us.
-
-![Trim with a decaying step](plots/trim_trace_step.png)
-
-The trace above comes from the trim harness on the DAC model (1 mV step, 0.5 mV rms noise, seed 1), not from the schematic, with a 6.4 mV offset and the 5.7 mV step starting at mute on: `python -m scripts.trim --offset-mv 6.4 --dac-step-mv 1.0 --step-mv 5.7 --trace trace.csv`, drawn by `scripts/plot_trace.py`. The ones count drifts down as the step decays after the first trim, and the repeat at 17.8 us keeps code 25.
+- The training trace of that case comes from the trim harness on the DAC model (1 mV step, 0.5 mV rms noise, seed 1), not from the schematic: `python -m scripts.trim --offset-mv 6.4 --dac-step-mv 1.0 --step-mv 5.7 --trace trace.csv`, drawn by `scripts/plot_trace.py trace.csv trace.png`. The ones count drifts from about 90 to 35 per word as the step decays after the first trim, and the repeat at 17.8 us keeps code 25.
