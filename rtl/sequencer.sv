@@ -48,7 +48,7 @@ module sequencer (
   localparam logic [3:0] ERROR_NOT_SETTLED = 4'd6;
   localparam logic [3:0] ERROR_NO_LOCK     = 4'd7;
 
-  localparam int RECHECKS    = 2;
+  localparam int RECHECKS   = 2;
   localparam int HEARTBEATS  = 4;
 
   logic [15:0] timer;

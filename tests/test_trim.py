@@ -45,6 +45,21 @@ def test_trace_written(tmp_path):
     assert len(lines) > 100
 
 
+# Host traffic while muted, and the decaying step of a host gone quiet
+def test_traffic_during_trim(tmp_path):
+    result = trim.run(tmp_path, 2.0, dac_step_mv=1.0, traffic="prbs31")
+    assert result["status"] == "input_not_quiet"
+    assert result["error_code"] == 5
+    assert result["stuck"] == 0
+
+
+def test_decaying_step(tmp_path):
+    result = trim.run(tmp_path, 6.4, dac_step_mv=1.0, step_mv=5.7)
+    assert result["status"] == "done"
+    assert abs(result["code"] - 26) <= 1
+    assert result["cal_time_us"] < 40.0
+
+
 # Bad arguments
 def test_both_step_and_table(tmp_path):
     with pytest.raises(trim.TrimError):
