@@ -1,0 +1,170 @@
+"""Pulse response of the host channel at the pad, written as taps for the model."""
+
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from scripts.measure import read_wrdata  # noqa: E402
+from scripts.prbs import EDGE_20_80, UNIT_INTERVAL  # noqa: E402
+
+OUTPUT = ROOT / "channel" / "pulse_taps.txt"
+RUN = ROOT / "build" / "run" / "pulse"
+NETLISTS = ROOT / "build" / "netlists"
+
+STEPS_PER_UI = 16
+STEP = UNIT_INTERVAL / STEPS_PER_UI
+RAMP = EDGE_20_80 / 0.6
+BIT_START = 0.2e-9
+TAPS = 64 * STEPS_PER_UI
+TRANSIENT_STEP = 0.2e-12
+
+# The channel's taps are made once, at the typical corner. rx_term's pad and
+# ESD load moves by about 13 fF over the corners, under 1% of the pulse peak.
+KIT_LIBRARIES = [("cornerMOSlv.lib", "mos_tt"), ("cornerMOShv.lib", "mos_tt"),
+                 ("cornerRES.lib", "res_typ"), ("cornerCAP.lib", "cap_typ"),
+                 ("cornerHBT.lib", "hbt_typ"), ("cornerDIO.lib", "dio_tt")]
+VDD = 2.5
+TEMPERATURE = 27
+
+# A tail longer than this share of the peak at the last tap is cut short
+TAIL_BOUND = 0.005
+
+
+class PulseError(RuntimeError):
+    pass
+
+
+def kit_models():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise PulseError("PDK_ROOT is not set")
+    models = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    if not (models / "models").is_dir():
+        raise PulseError(f"no ihp-sg13g2 ngspice models under {models}")
+    return models
+
+
+def pulse_source(side, amplitude):
+    """One bit of the bench driver, p side up and n side down, 20 ps edges."""
+    level = amplitude if side == "p" else -amplitude
+    points = [(0.0, 0.0), (BIT_START, 0.0), (BIT_START + RAMP, level),
+              (BIT_START + UNIT_INTERVAL, level), (BIT_START + UNIT_INTERVAL + RAMP, 0.0)]
+    return " ".join(f"{time:.9g} {value:.9g}" for time, value in points)
+
+
+def deck(models):
+    stop = BIT_START + (TAPS + 4) * STEP
+    libraries = [f".lib {models / 'models' / name} {section}" for name, section in KIT_LIBRARIES]
+    cells = [f".include {NETLISTS / name}.spice" for name in ("rx_term", "preamp", "bias_gen")]
+    return "\n".join([
+        "* Channel pulse at the pad, rx_term and preamp on transistors at tt",
+        *libraries,
+        f".temp {TEMPERATURE}",
+        f".include {ROOT / 'channel' / 'channel.spice'}",
+        *cells,
+        "",
+        "vcc vcc 0 " + f"{VDD:g}",
+        "vmute mute 0 0",
+        "xbias vbn vcc 0 bias_gen",
+        "cw_vbn vbn 0 200f",
+        "",
+        "* 1 V differential open-circuit bit behind 50 ohm per side",
+        f"vdrv_p drv_p 0 pwl({pulse_source('p', 0.5)})",
+        f"vdrv_n drv_n 0 pwl({pulse_source('n', 0.5)})",
+        "rdrv_p drv_p src_p 50",
+        "rdrv_n drv_n src_n 50",
+        "xchannel src_p src_n padp padn channel",
+        "xrx padp padn ctap vcc 0 rx_term",
+        "xpre padp padn ctap mute pre_p pre_n vbn vcc 0 preamp",
+        "",
+        "* la_stage1 input and wire, estimated",
+        "cpre_p pre_p 0 30f",
+        "cpre_n pre_n 0 30f",
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran {TRANSIENT_STEP:.4g} {stop:.6g} 0 {TRANSIENT_STEP:.4g}",
+        "wrdata pulse.dat v(padp,padn)",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def run(models):
+    RUN.mkdir(parents=True, exist_ok=True)
+    for name in ("rx_term", "preamp", "bias_gen"):
+        if not (NETLISTS / f"{name}.spice").is_file():
+            raise PulseError(f"no netlist of {name} in {NETLISTS}, run make netlists first")
+    shutil.copy(models / ".spiceinit", RUN / ".spiceinit")
+    (RUN / "pulse.sp").write_text(deck(models))
+    (RUN / "pulse.dat").unlink(missing_ok=True)
+    environment = dict(os.environ, PDK="ihp-sg13g2")
+    with open(RUN / "pulse.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "pulse.sp"], cwd=RUN, env=environment,
+                                stdout=log, stderr=subprocess.STDOUT)
+    body = (RUN / "pulse.log").read_text(errors="replace")
+    if result.returncode != 0 or "Timestep too small" in body or "aborted" in body:
+        raise PulseError(f"ngspice failed, see {RUN / 'pulse.log'}")
+    data = read_wrdata(RUN / "pulse.dat")
+    names = [name for name in data if name != "time"]
+    if len(names) != 1:
+        raise PulseError(f"pulse.dat holds {names}, not one pad vector")
+    return data["time"], data[names[0]]
+
+
+def taps_from(time, pad):
+    """Pad voltage per volt of differential source, one tap a step from the bit's start."""
+    baseline = np.interp(BIT_START, time, pad)
+    instants = BIT_START + STEP * np.arange(TAPS)
+    if instants[-1] > time[-1]:
+        raise PulseError("the transient ends before the last tap")
+    return np.interp(instants, time, pad) - baseline
+
+
+def write(taps, path):
+    peak = int(np.argmax(np.abs(taps)))
+    lines = [
+        "# Generated by channel/pulse.py (build/venv/bin/python channel/pulse.py), do not edit",
+        "# Pad differential voltage for one bit of 1 V differential open-circuit source,",
+        "# 50 ohm per side, 20 ps edges, through channel/channel.spice into rx_term and the",
+        f"# preamp on transistors at tt. Peak {taps[peak] * 1e3:.3f} mV at tap {peak}.",
+        f"step_s {STEP:.9e}",
+        f"ui_s {UNIT_INTERVAL:.9e}",
+        f"taps {taps.size}",
+    ]
+    lines += [f"{value:.9e}" for value in taps]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def main():
+    models = kit_models()
+    time, pad = run(models)
+    taps = taps_from(time, pad)
+    peak = float(np.max(np.abs(taps)))
+    tail = float(np.max(np.abs(taps[-STEPS_PER_UI:]))) / peak
+    print(f"pulse_peak_mv = {peak * 1e3:.3f}")
+    print(f"pulse_peak_ps = {np.argmax(np.abs(taps)) * STEP * 1e12:.2f}")
+    print(f"pulse_tail_pct = {tail * 100:.3f}")
+    if tail > TAIL_BOUND:
+        raise PulseError(f"the pulse still holds {tail * 100:.2f}% of its peak at the last tap")
+    write(taps, OUTPUT)
+    print(f"wrote {OUTPUT.relative_to(ROOT)}: {taps.size} taps of {STEP * 1e12:.4f} ps")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (PulseError, ValueError, FileNotFoundError) as error:
+        print(f"pulse: {error}", file=sys.stderr)
+        sys.exit(1)
