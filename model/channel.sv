@@ -1,4 +1,5 @@
 // Host channel from the bench driver to the pad, as its pulse response
+`timescale 1fs / 1fs
 module channel #(
   parameter TAPS_FILE = "channel/pulse_taps.txt",
   parameter int TAPS = 1024,

@@ -1,4 +1,5 @@
 // CML-to-CMOS converters: the demux word reaches 1.2 V logic after a fixed delay
+`timescale 1fs / 1fs
 module cml2cmos #(
   parameter real DELAY_S = 100e-12,
   parameter int DEPTH = 256

@@ -1,4 +1,5 @@
 // 1:8 demultiplexer tree, three levels of CML latches
+`timescale 1fs / 1fs
 module demux #(
   parameter real LATCH_CLK_Q_S = 30e-12
 ) (

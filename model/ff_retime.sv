@@ -1,4 +1,5 @@
 // Retiming flip-flop: windowed sampler with regeneration, so a small input resolves late
+`timescale 1fs / 1fs
 module ff_retime #(
   // clock crossing inside each bit of the step grid, and the sampling instant after it
   parameter real CLOCK_PHASE_S = 31.25e-12,

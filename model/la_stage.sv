@@ -1,4 +1,5 @@
 // Limiting stage: gain, two poles, input offset and a tanh limit
+`timescale 1fs / 1fs
 module la_stage #(
   parameter real GAIN = 2.8,
   parameter real POLE1_HZ = 30e9,

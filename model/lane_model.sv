@@ -2,6 +2,7 @@
 // Every block steps on one sample clock of UI/16. OFFSET_V is the input that
 // nulls the lane at code 32, and the offset DAC's correction comes in referred to
 // the same input, so the offset after trim is OFFSET_V less the correction.
+`timescale 1fs / 1fs
 module lane_model #(
   parameter TAPS_FILE = "channel/pulse_taps.txt",
   parameter real PREAMP_GAIN = 2.0,

@@ -8,13 +8,13 @@ module lane_model_tb;
   localparam int STEPS = tyrvik_model_pkg::STEPS_PER_UI;
   localparam int MAX_BITS = 4096;
 
-  logic clock = 1'b0;
-  logic start = 1'b0;
-  logic bit_in = 1'b0;
-  logic mute = MUTE;
+  logic clock;
+  logic start;
+  logic bit_in;
+  logic mute;
   logic bits [MAX_BITS];
   int bit_count;
-  int step = 0;
+  int step;
   int wave, decisions;
 
   real pad_v, preamp_v, flip_flop_in_v, decision_s, demux_delay_s;
@@ -45,7 +45,11 @@ module lane_model_tb;
   always #1953 clock = ~clock;
 
   initial begin : read_bits
-    int handle, found, value;
+    int handle, value;
+    clock = 1'b0;
+    start = 1'b0;
+    mute = MUTE;
+    step = 0;
     handle = $fopen(BITS_FILE, "r");
     if (handle == 0)
       $fatal(1, "lane_model_tb: cannot open %s", BITS_FILE);
@@ -76,6 +80,7 @@ module lane_model_tb;
       bit_in = bits[step / STEPS];
     if (step >= bit_count * STEPS + TAIL_STEPS) begin
       $fdisplay(decisions, "late %0d", late);
+      $fdisplay(decisions, "demux_delay_s %.6e", demux_delay_s);
       $fclose(wave);
       $fclose(decisions);
       $finish;
@@ -86,6 +91,8 @@ module lane_model_tb;
     $fdisplay(wave, "%0d %.9e %.9e %.9e", step, pad_v, preamp_v, flip_flop_in_v);
     if (q_strobe)
       $fdisplay(decisions, "%0d %0d %.6e", step, q, decision_s);
+    if (word_strobe)
+      $fdisplay(decisions, "word %0d %b", step, word);
     step <= step + 1;
   end
 

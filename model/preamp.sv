@@ -1,4 +1,5 @@
 // Preamplifier with its mute switch: gain, two poles, offset and limit
+`timescale 1fs / 1fs
 module preamp #(
   parameter real GAIN = 2.0,
   parameter real POLE1_HZ = 60e9,

@@ -1,4 +1,5 @@
 // Input termination: the pad voltage reaches the preamplifier unchanged
+`timescale 1fs / 1fs
 module rx_term #(
   // pad and ESD diodes stay linear below this differential level
   parameter real INPUT_MAX_V = 0.4

@@ -1,4 +1,5 @@
 // Shared time base and helpers of the real-number lane model
+`timescale 1fs / 1fs
 package tyrvik_model_pkg;
 
   localparam real UI_S = 62.5e-12;
