@@ -1,0 +1,991 @@
+#!/usr/bin/env python3
+"""Model bench: block runs at the corner, the real-number lane model, and the trim logic on it."""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import brentq, least_squares
+from scipy.special import erfc
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from scripts import measure, prbs  # noqa: E402
+
+UI = prbs.UNIT_INTERVAL
+STEPS_PER_UI = 16
+STEP = UI / STEPS_PER_UI
+TAPS_FILE = ROOT / "channel" / "pulse_taps.txt"
+MODEL = ROOT / "model"
+MODEL_FILES = ["tyrvik_model_pkg.sv", "channel.sv", "rx_term.sv", "preamp.sv", "la_stage.sv",
+               "ff_retime.sv", "demux.sv", "cml2cmos.sv", "lane_model.sv", "lane_model_tb.sv"]
+
+# The lane bench's own source and eye window, so the two eyes compare like for like
+SEED = 0x7F
+SOURCE_VPPD = 40e-3
+PATTERN_START = 0.2e-9
+EYE_AFTER = PATTERN_START + 2e-9
+LANE_STOP = 12e-9
+CLOCK_VPPD = 400e-3
+MODEL_BITS = 16 * 127
+
+# Stage fits: poles up to 50 GHz hold the pulse of a 16 Gb/s bit
+FIT_STOP = 50e9
+
+# Statistical eye
+BER_TARGET = 1e-12
+PULSE_VPPD = 0.2e-3
+PHASES_PER_UI = 256
+# The bench's clock is a clean sine, so random jitter is an assumption for the
+# host clock and clk_buf together, not a simulated figure.
+RJ_ASSUMED = 0.3e-12
+
+# Trim cases: in range near each end, and beyond each end
+IN_RANGE_SHARE = 0.9
+BEYOND_RANGE_MV = 5.0
+COUPLING_CAP = 100e-9
+
+# Flip-flop data steps per side: full swing, 30 and 20 mVppd
+FLIP_FLOP_LEVELS = (0.125, 0.0075, 0.005)
+SOURCE_OHM = 50.0
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+# ---------------------------------------------------------------- corner and ngspice
+
+def corner():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER",
+             "SIGNOFF_VDD", "SIGNOFF_VDD_LV"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise ModelError("run by signoff: " + ", ".join(missing) + " not set")
+    return {name: os.environ[name] for name in names}
+
+
+def check_setting(setting):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if name not in setting or not Path(setting[name]).is_file():
+            raise ModelError(f"{name} names no file: {setting.get(name)}")
+    for name in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_VDD_LV"):
+        if not setting.get(name):
+            raise ModelError(f"{name} is not set")
+
+
+def prelude(setting, title):
+    return "\n".join([f"* {title} at {setting['SIGNOFF_CORNER']}",
+                      f".include {setting['SIGNOFF_HEADER']}",
+                      f".include {setting['SIGNOFF_NETLIST']}", ""])
+
+
+def run_ngspice(folder, name, text):
+    """Run one deck in folder and return its log; any error or early stop raises."""
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(text)
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT)
+    body = log.read_text(errors="replace")
+    fatal = [line for line in body.splitlines()
+             if re.match(r"\s*(error|fatal)", line, re.IGNORECASE)
+             or "Timestep too small" in line or "aborted" in line]
+    if result.returncode != 0 or fatal:
+        raise ModelError(f"ngspice failed on {deck}: "
+                         + (fatal[0].strip() if fatal else f"exit {result.returncode}"))
+    return body
+
+
+def figures(text, names):
+    """Values printed as 'name = number' in a log, every name required."""
+    found = {}
+    for line in text.splitlines():
+        match = re.match(r"\s*(\w+)\s*=\s*(\S+)\s*$", line)
+        if match and match.group(1) in names:
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise ModelError(f"{match.group(1)} printed as {match.group(2)!r}") from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise ModelError("the log holds no " + ", ".join(missing))
+    bad = [name for name in names if not math.isfinite(found[name])]
+    if bad:
+        raise ModelError("not a finite number: " + ", ".join(bad))
+    return found
+
+
+def column(data, name):
+    if name not in data:
+        raise ModelError(f"no vector {name} among {list(data)}")
+    return data[name]
+
+
+# ---------------------------------------------------------------- block runs
+
+CHAIN = """
+xbias vbn vcc 0 bias_gen
+xla1 pre_p pre_n la1_p la1_n la1_ep la1_en vbn vcc 0 la_stage
+xdac la1_ep la1_en d0 d1 d2 d3 d4 d5 vbn vcc 0 offset_dac
+xla2 la1_p la1_n la2_p la2_n la2_e la2_e vbn vcc 0 la_stage
+xla3 la2_p la2_n la3_p la3_n la3_e la3_e vbn vcc 0 la_stage
+
+* stage-to-stage wires, estimated at 0.2 fF/um over 50 um
+cw_pre_p pre_p 0 10f
+cw_pre_n pre_n 0 10f
+cw_la1_p la1_p 0 10f
+cw_la1_n la1_n 0 10f
+cw_la2_p la2_p 0 10f
+cw_la2_n la2_n 0 10f
+cw_la3_p la3_p 0 10f
+cw_la3_n la3_n 0 10f
+
+* ff_retime data pair, estimated
+cff_p la3_p 0 30f
+cff_n la3_n 0 30f
+
+* vbn across the die, estimated
+cw_vbn vbn 0 200f
+"""
+
+DIFFERENTIAL = "v(pre_p,pre_n) v(la1_p,la1_n) v(la2_p,la2_n) v(la3_p,la3_n)"
+
+
+def code_sources(code, vdd_lv):
+    return "\n".join(f"vd{bit} d{bit} 0 {vdd_lv if code >> bit & 1 else 0:g}" for bit in range(6))
+
+
+def code_alters(code, vdd_lv):
+    return "\n".join(f"alter vd{bit} dc = {vdd_lv if code >> bit & 1 else 0:g}" for bit in range(6))
+
+
+def dc_deck(setting):
+    """Front end at DC from a quiet input, swept at codes 0, 63 and 32."""
+    vdd_lv = float(setting["SIGNOFF_VDD_LV"])
+    sweeps = []
+    for code in (0, 63, 32):
+        sweeps += [code_alters(code, vdd_lv), "dc vid -0.08 0.08 0.001",
+                   f"wrdata dc{code}.dat v(inp,inn) {DIFFERENTIAL}"]
+    return prelude(setting, "Model block run, front end at DC") + f"""
+vcc vcc 0 {{vdd}}
+
+* quiet input: centre tap and a differential source behind 50 ohm per side
+vct ctap 0 {{vdd/2}}
+vid sp ctap 0
+eid sn ctap sp ctap -1
+rsp sp inp 50
+rsn sn inn 50
+vmute mute 0 0
+{code_sources(32, vdd_lv)}
+xpre inp inn ctap mute pre_p pre_n vbn vcc 0 preamp
+{CHAIN}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+{chr(10).join(sweeps)}
+.endc
+.end
+"""
+
+
+def driven_input(suffix=""):
+    return f"""
+rsp{suffix} sp{suffix} scp{suffix} 50
+rsn{suffix} sn{suffix} scn{suffix} 50
+csp{suffix} scp{suffix} padp{suffix} 100n
+csn{suffix} scn{suffix} padn{suffix} 100n
+xrx{suffix} padp{suffix} padn{suffix} ctap{suffix} vcc 0 rx_term
+"""
+
+
+def ac_deck(setting):
+    """Small-signal chain from the pad at code 32, and a muted copy for the switch."""
+    vdd_lv = float(setting["SIGNOFF_VDD_LV"])
+    return prelude(setting, "Model block run, front end ac") + f"""
+vcc vcc 0 {{vdd}}
+vmute mute 0 0
+vmuteh muteh 0 {{vdd_lv}}
+{code_sources(32, vdd_lv)}
+
+* live chain behind the bench driver's 50 ohm and coupling capacitors
+vsp sp 0 dc 0 ac 0.5
+vsn sn 0 dc 0 ac -0.5
+{driven_input()}
+xpre padp padn ctap mute pre_p pre_n vbn vcc 0 preamp
+{CHAIN}
+* muted copy, its input sensed for the switch current; la_stage1 input estimated
+vspm spm 0 dc 0 ac 0.5
+vsnm snm 0 dc 0 ac -0.5
+{driven_input("m")}
+vsensep padpm inpm 0
+vsensen padnm innm 0
+xprem inpm innm ctapm muteh prem_p prem_n vbn vcc 0 preamp
+cprem_p prem_p 0 30f
+cprem_n prem_n 0 30f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+ac dec 20 100meg 200g
+let sense = (i(vsensep) - i(vsensen)) / 2
+wrdata ac.dat v(padp,padn) {DIFFERENTIAL} v(inpm,innm) sense
+.endc
+.end
+"""
+
+
+def noise_deck(setting):
+    """Output noise of the chain at la3 with the driver's resistors, Sparse solver."""
+    vdd_lv = float(setting["SIGNOFF_VDD_LV"])
+    return prelude(setting, "Model block run, front end noise") + f"""
+* KLU gives wrong .noise results, so this deck uses the Sparse solver
+.options sparse
+vcc vcc 0 {{vdd}}
+vmute mute 0 0
+{code_sources(32, vdd_lv)}
+vsp sp 0 dc 0 ac 1
+vsn sn 0 dc 0
+{driven_input()}
+xpre padp padn ctap mute pre_p pre_n vbn vcc 0 preamp
+{CHAIN}
+.control
+set num_threads=1
+noise v(la3_p,la3_n) vsp dec 20 1meg 100g
+setplot noise2
+let noise_out_v = onoise_total
+echo "noise_out_v = $&noise_out_v"
+.endc
+.end
+"""
+
+
+def flip_flop_deck(setting):
+    """ff_retime on the real clock buffer: clock edge, decisions at three levels, aperture."""
+    amplitude = CLOCK_VPPD / 2
+    decisions = []
+    for index, level in enumerate(FLIP_FLOP_LEVELS):
+        decisions.append(f"""alterparam amp = {level}
+alterparam tedge = $tcentre
+reset
+tran 0.25p 0.8n 0 0.5p
+let qd = v(qp) - v(qn)
+meas tran t_q{index} when qd=0 cross=1 from=$tck
+let decide = (t_q{index} - $tck) * 1e12
+echo "decide{index}_ps = $&decide"
+""")
+    return prelude(setting, "Model block run, retiming flip-flop") + f"""
+.param tedge=2n amp=0.125 tedge_rise=15p
+.param dcm={{vdd-0.95}}
+vcc vcc 0 {{vdd}}
+xbias vbn vcc 0 bias_gen
+cw_vbn vbn 0 200f
+
+* 16 GHz sine behind 50 ohm per side, AC-coupled outside the die
+vckp ckp_src 0 sin(0 {amplitude} 16g 0 0 0)
+vckn ckn_src 0 sin(0 {amplitude} 16g 0 0 180)
+rckp ckp_src ckp_ac 50
+rckn ckn_src ckn_ac 50
+ccp ckp_ac padp 100n
+ccn ckn_ac padn 100n
+xterm padp padn vcc 0 ck_term
+xbuf padp padn ckfp ckfn ckdp ckdn vbn vcc 0 clk_buf
+cckdp ckdp 0 40f
+cckdn ckdn 0 40f
+
+* data at EF level, one step at tedge, behind a follower's 40 ohm, estimated
+vdp dsp 0 pwl(0 {{dcm-amp}} {{tedge}} {{dcm-amp}} {{tedge+tedge_rise}} {{dcm+amp}})
+vdn dsn 0 pwl(0 {{dcm+amp}} {{tedge}} {{dcm+amp}} {{tedge+tedge_rise}} {{dcm-amp}})
+rdp dsp dp 40
+rdn dsn dn 40
+xff dp dn ckfp ckfn qp qn vbn vcc 0 ff_retime
+* two cml_latch data inputs per side on q, estimated
+cqp qp 0 30f
+cqn qn 0 30f
+
+.control
+set num_threads=1
+save dp dn ckfp ckfn qp qn
+
+* the tenth rising ckf crossing samples; its 20-80% time sets the model's window
+tran 0.25p 0.7n 0 0.5p
+let ckf = v(ckfp) - v(ckfn)
+meas tran t_ck when ckf=0 rise=10
+meas tran ck_top max ckf from=0.45n to=0.7n
+meas tran ck_bottom min ckf from=0.45n to=0.7n
+let low = ck_bottom + 0.2 * (ck_top - ck_bottom)
+let high = ck_bottom + 0.8 * (ck_top - ck_bottom)
+let edge_from = t_ck - 25p
+meas tran t_low when ckf=$&low rise=1 from=$&edge_from
+meas tran t_high when ckf=$&high rise=1 from=$&edge_from
+let window = (t_high - t_low) * 1e12
+echo "ck_edge_ps = $&window"
+set tck = $&t_ck
+let t_centre = t_ck - 31.25p - 7.5p
+set tcentre = $&t_centre
+
+{chr(10).join(decisions)}
+* aperture: bisection on the data edge at full swing, 1 ps at the end
+alterparam amp = 0.125
+let early_v = $tck - 31.25p
+let late_v = $tck + 31.25p
+set early = $&early_v
+set late = $&late_v
+let t_look_v = $tck + 50p
+set t_look = $&t_look_v
+repeat 6
+  let mid = ($early + $late) / 2
+  set tmid = $&mid
+  alterparam tedge = $tmid
+  reset
+  tran 0.25p 0.75n 0 0.5p
+  let qd = v(qp) - v(qn)
+  meas tran q_look find qd at=$t_look
+  if q_look > 0
+    set early = $tmid
+  else
+    set late = $tmid
+  end
+end
+let aperture = (($early + $late) / 2 + 7.5p - $tck) * 1e12
+echo "aperture_ps = $&aperture"
+.endc
+.end
+"""
+
+
+def demux_deck(setting):
+    """The 2 GHz demux latch into a converter: latch delay and converter delay."""
+    half = float(setting["SIGNOFF_VDD_LV"]) / 2
+    return prelude(setting, "Model block run, demux latch and converter") + """
+vcc vcc 0 {vdd}
+vdd vdd 0 {vdd_lv}
+xbias vbn vcc 0 bias_gen
+cw_vbn vbn 0 200f
+
+* 2 GHz clock at EF level from its clk_ef, behind 50 ohm
+vckp ckp_src 0 sin({vdd-0.95} 0.125 2g 0 0 0)
+vckn ckn_src 0 sin({vdd-0.95} 0.125 2g 0 0 180)
+rckp ckp_src ckp 50
+rckn ckn_src ckn 50
+
+* data from a level-two latch, collector level, behind its 150 ohm load
+vdp dsp 0 pwl(0 {vdd-0.3} 0.8n {vdd-0.3} 0.815n {vdd})
+vdn dsn 0 pwl(0 {vdd} 0.8n {vdd} 0.815n {vdd-0.3})
+rdp dsp dp 150
+rdn dsn dn 150
+xlatch dp dn ckp ckn qp qn vbn vcc 0 cml_latch
+xconv qp qn out vbn vcc vdd 0 cml2cmos
+* deser8 data input, estimated
+cout out 0 5f
+
+.control
+set num_threads=1
+tran 1p 1.6n 0 2p
+let dd = v(dp) - v(dn)
+let qd = v(qp) - v(qn)
+let ck = v(ckp) - v(ckn)
+meas tran t_d when dd=0 cross=1
+meas tran t_q when qd=0 cross=1 from=0.8n
+meas tran t_out when v(out)=HALF cross=1 from=0.8n
+meas tran t_ck when ck=0 cross=LAST from=0.8n to=$&t_q
+let start = t_d
+if t_ck > t_d
+  let start = t_ck
+end
+let latch = (t_q - start) * 1e12
+let converter = (t_out - t_q) * 1e12
+echo "latch_delay_ps = $&latch"
+echo "converter_delay_ps = $&converter"
+.endc
+.end
+""".replace("HALF", f"{half:g}")
+
+
+def crossing_zero(x, y):
+    """Input where y crosses zero, by linear interpolation; exactly one crossing expected."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    index = np.flatnonzero(np.sign(y[:-1]) != np.sign(y[1:]))
+    if index.size != 1:
+        raise ModelError(f"expected one zero crossing of the output, found {index.size}")
+    k = index[0]
+    return float(x[k] - y[k] * (x[k + 1] - x[k]) / (y[k + 1] - y[k]))
+
+
+def fit_swing(x, y, gain):
+    """Swing S and offset x0 of y = S tanh(gain (x - x0) / S) over a DC sweep."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if gain <= 0 or x.size < 8:
+        raise ModelError("swing fit needs a positive gain and a sweep of at least 8 points")
+    top = float(np.max(np.abs(y)))
+
+    def residual(parameters):
+        swing, offset = parameters
+        return swing * np.tanh(gain * (x - offset) / swing) - y
+
+    # A stage that stays linear over the sweep is held to ten times its largest output.
+    start = [max(top, 1e-6) * 1.2, 0.0]
+    result = least_squares(residual, start, bounds=([top * 0.5, -0.1], [top * 10, 0.1]))
+    if not result.success:
+        raise ModelError("swing fit did not converge")
+    return float(result.x[0]), float(result.x[1])
+
+
+def fit_poles(frequency, response, stop=FIT_STOP):
+    """Gain and two real poles fitted to |H(f)| up to stop, each pole at most 1 THz.
+
+    The gain is fitted with the poles, so a stage with mild peaking gets its
+    gain over the band rather than at DC. The band ends at stop or where the
+    response falls below a tenth of its low-frequency value.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    magnitude = np.abs(np.asarray(response))
+    if frequency.size < 10 or np.any(frequency <= 0) or not np.all(np.isfinite(magnitude)):
+        raise ModelError("pole fit needs at least 10 finite points at positive frequencies")
+    band = (magnitude >= magnitude[0] / 10) & (frequency <= stop)
+    if band.sum() < 6:
+        raise ModelError("too few points in the band for a pole fit")
+    f = frequency[band]
+    target = np.log(magnitude[band])
+
+    def residual(parameters):
+        gain, first, second = parameters
+        return gain - 0.5 * (np.log1p((f / np.exp(first)) ** 2)
+                             + np.log1p((f / np.exp(second)) ** 2)) - target
+
+    lower = [target.min() - 1, math.log(1e8), math.log(1e8)]
+    upper = [target.max() + 1, math.log(1e12), math.log(1e12)]
+    corner_value = magnitude[0] / math.sqrt(2)
+    guess = np.interp(-corner_value, -magnitude, frequency) if magnitude.min() < corner_value \
+        else frequency[-1]
+    start = np.clip([target[0], math.log(guess), math.log(2e11)],
+                    np.array(lower) + 1e-6, np.array(upper) - 1e-6)
+    result = least_squares(residual, start, bounds=(lower, upper))
+    if not result.success:
+        raise ModelError("pole fit did not converge")
+    first, second = sorted(np.exp(result.x[1:]))
+    return (float(np.exp(result.x[0])), float(first), float(second),
+            float(np.max(np.abs(result.fun))))
+
+
+def bandwidth(frequency, response):
+    """First -3 dB point of |H| against its low-frequency value, log-interpolated."""
+    magnitude = np.abs(np.asarray(response))
+    corner_value = magnitude[0] / math.sqrt(2)
+    below = np.flatnonzero(magnitude < corner_value)
+    if below.size == 0:
+        raise ModelError("the response never falls 3 dB inside the sweep")
+    k = below[0]
+    fraction = (magnitude[k - 1] - corner_value) / (magnitude[k - 1] - magnitude[k])
+    return float(frequency[k - 1] * (frequency[k] / frequency[k - 1]) ** fraction)
+
+
+def block_runs(setting, folder):
+    """Block runs at this corner in folder; returns the model's parameters."""
+    check_setting(setting)
+    folder = Path(folder) / "blocks"
+    folder.mkdir(parents=True, exist_ok=True)
+    params = {"corner": setting["SIGNOFF_CORNER"]}
+
+    # DC: offset, DAC step and each stage's swing
+    run_ngspice(folder, "dc", dc_deck(setting))
+    zeros = {}
+    for code in (0, 63, 32):
+        data = measure.read_wrdata(folder / f"dc{code}.dat")
+        zeros[code] = crossing_zero(column(data, "v(inp,inn)"), column(data, "v(la3_p,la3_n)"))
+    params["offset_mv"] = zeros[32] * 1e3
+    params["trim_up_mv"] = (zeros[0] - zeros[32]) * 1e3
+    params["trim_down_mv"] = (zeros[32] - zeros[63]) * 1e3
+    params["dac_step_mv"] = (zeros[0] - zeros[63]) / 63 * 1e3
+    if params["dac_step_mv"] <= 0:
+        raise ModelError(f"the DAC's correction falls with the code ({params['dac_step_mv']:.3f} mV)")
+    sweep = measure.read_wrdata(folder / "dc32.dat")
+
+    # ac: gain and poles of each stage, each loaded by the next
+    run_ngspice(folder, "ac", ac_deck(setting))
+    data = measure.read_wrdata(folder / "ac.dat")
+    frequency = np.real(column(data, "frequency"))
+    nodes = ["v(padp,padn)", "v(pre_p,pre_n)", "v(la1_p,la1_n)", "v(la2_p,la2_n)",
+             "v(la3_p,la3_n)"]
+    stages = ["preamp", "la1", "la2", "la3"]
+    dc_nodes = ["v(inp,inn)"] + nodes[1:]
+    for index, stage in enumerate(stages):
+        response = column(data, nodes[index + 1]) / column(data, nodes[index])
+        gain, first, second, error = fit_poles(frequency, response)
+        swing, _ = fit_swing(column(sweep, dc_nodes[index]), column(sweep, dc_nodes[index + 1]),
+                             gain)
+        params[f"{stage}_gain"] = gain
+        params[f"{stage}_gain_dc"] = float(abs(response[0]))
+        params[f"{stage}_pole1_ghz"] = first / 1e9
+        params[f"{stage}_pole2_ghz"] = second / 1e9
+        params[f"{stage}_fit_error_db"] = error * 20 / math.log(10)
+        params[f"{stage}_bw_ghz"] = bandwidth(frequency, response) / 1e9
+        params[f"{stage}_swing_mv"] = swing * 1e3
+    chain = column(data, nodes[-1]) / column(data, nodes[0])
+    params["chain_gain_db"] = 20 * math.log10(abs(chain[0]))
+    params["chain_bw_ghz"] = bandwidth(frequency, chain) / 1e9
+    leak = np.abs(column(data, "v(inpm,innm)") / column(data, "v(padp,padn)"))
+    switch = np.abs(column(data, "v(inpm,innm)") / column(data, "sense"))
+    params["mute_leak"] = float(leak[0])
+    params["switch_ohm"] = float(switch[0])
+    # muted, the two coupling capacitors in series see both 50 ohm sources and the switch
+    params["mute_tau_us"] = (2 * SOURCE_OHM + params["switch_ohm"]) * COUPLING_CAP / 2 * 1e6
+
+    # noise at la3, referred to the pad by the chain's gain
+    log = run_ngspice(folder, "noise", noise_deck(setting))
+    if "KLU" in log:
+        raise ModelError("the noise run used KLU, whose .noise results are wrong")
+    noise_out = figures(log, ["noise_out_v"])["noise_out_v"]
+    params["noise_out_mv_rms"] = noise_out * 1e3
+    params["noise_mv_rms"] = noise_out / abs(chain[0]) * 1e3
+
+    # retiming flip-flop: decision time against level gives the regeneration time constant
+    log = run_ngspice(folder, "flip_flop", flip_flop_deck(setting))
+    found = figures(log, ["ck_edge_ps", "decide0_ps", "decide1_ps", "decide2_ps", "aperture_ps"])
+    levels = 2 * np.array(FLIP_FLOP_LEVELS)
+    times = np.array([found["decide0_ps"], found["decide1_ps"], found["decide2_ps"]])
+    slope, _ = np.polyfit(np.log(levels[0] / levels), times, 1)
+    if slope <= 0:
+        raise ModelError(f"decision time does not grow as the input falls: {times} ps")
+    params["ff_full_mv"] = levels[0] * 1e3
+    params["ff_clk_q_ps"] = float(times[0])
+    params["ff_tau_ps"] = float(slope)
+    params["ff_decide_30mv_ps"] = float(times[1])
+    params["ff_aperture_ps"] = found["aperture_ps"]
+    params["ff_window_ps"] = found["ck_edge_ps"]
+
+    # demux latch and converter delays
+    log = run_ngspice(folder, "demux", demux_deck(setting))
+    found = figures(log, ["latch_delay_ps", "converter_delay_ps"])
+    params["demux_latch_ps"] = found["latch_delay_ps"]
+    params["converter_delay_ps"] = found["converter_delay_ps"]
+    return params
+
+
+# ---------------------------------------------------------------- the model in Icarus
+
+def read_taps(path=TAPS_FILE):
+    """Step, unit interval and taps of the channel's pulse file; anything else raises."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"no channel taps at {path}")
+    lines = [line.strip() for line in path.read_text().splitlines()]
+    header, taps = {}, []
+    for number, line in enumerate(lines, start=1):
+        if not line or line.startswith("#"):
+            continue
+        fields = line.split()
+        try:
+            if len(header) < 3:
+                if len(fields) != 2 or fields[0] not in ("step_s", "ui_s", "taps"):
+                    raise ValueError
+                header[fields[0]] = float(fields[1])
+            else:
+                if len(fields) != 1:
+                    raise ValueError
+                taps.append(float(fields[0]))
+        except ValueError:
+            raise ModelError(f"{path}:{number}: unreadable line {line!r}") from None
+    if len(header) < 3 or len(taps) != int(header["taps"]):
+        raise ModelError(f"{path}: expected {header.get('taps')} taps, found {len(taps)}")
+    taps = np.array(taps)
+    if not np.all(np.isfinite(taps)):
+        raise ModelError(f"{path}: taps hold NaN or infinite values")
+    if abs(header["step_s"] / STEP - 1) > 1e-6 or abs(header["ui_s"] / UI - 1) > 1e-6:
+        raise ModelError(f"{path}: step {header['step_s']} s and UI {header['ui_s']} s "
+                         f"differ from the model's {STEP} s and {UI} s")
+    return taps
+
+
+def nrz_waveform(bits, vppd, taps, steps_per_ui=STEPS_PER_UI):
+    """Superposition of +/- vppd bits on a pulse response, one value a step."""
+    if len(bits) == 0 or any(bit not in (0, 1) for bit in bits):
+        raise ModelError("bits must be a non-empty list of 0 and 1")
+    taps = np.asarray(taps, dtype=float)
+    signs = 2 * np.asarray(bits) - 1
+    impulses = np.zeros(len(bits) * steps_per_ui)
+    impulses[::steps_per_ui] = signs * vppd
+    return np.convolve(impulses, taps)[:impulses.size + taps.size - steps_per_ui]
+
+
+def model_parameters(params, amplitude, clock_phase=UI / 2, offset_mv=0.0):
+    """SystemVerilog localparams of one model run."""
+    needed = ["preamp_gain", "la1_gain", "la2_gain", "la3_gain", "mute_leak", "ff_clk_q_ps",
+              "ff_tau_ps", "ff_full_mv", "ff_aperture_ps", "ff_window_ps", "demux_latch_ps",
+              "converter_delay_ps"]
+    missing = [name for name in needed if name not in params]
+    if missing:
+        raise ModelError("block parameters missing: " + ", ".join(missing))
+    values = {"AMPLITUDE_V": amplitude, "CORRECTION_V": 0.0, "OFFSET_V": offset_mv * 1e-3,
+              "MUTE_LEAK": params["mute_leak"], "CLOCK_PHASE_S": clock_phase,
+              "APERTURE_S": params["ff_aperture_ps"] * 1e-12,
+              "WINDOW_S": params["ff_window_ps"] * 1e-12,
+              "CLK_Q_S": params["ff_clk_q_ps"] * 1e-12, "TAU_S": params["ff_tau_ps"] * 1e-12,
+              "FULL_V": params["ff_full_mv"] * 1e-3,
+              "LATCH_CLK_Q_S": params["demux_latch_ps"] * 1e-12,
+              "CONVERTER_DELAY_S": params["converter_delay_ps"] * 1e-12}
+    for stage, name in (("preamp", "PREAMP"), ("la1", "LA1"), ("la2", "LA2"), ("la3", "LA3")):
+        values[f"{name}_GAIN"] = params[f"{stage}_gain"]
+        values[f"{name}_POLE1_HZ"] = params[f"{stage}_pole1_ghz"] * 1e9
+        values[f"{name}_POLE2_HZ"] = params[f"{stage}_pole2_ghz"] * 1e9
+        values[f"{name}_SWING_V"] = params[f"{stage}_swing_mv"] * 1e-3
+    return values
+
+
+def run_model(folder, name, values, bits, tail_steps):
+    """Compile and run the model testbench once; returns (waveform, decisions, words, late)."""
+    folder = Path(folder) / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "bits.txt").write_text("\n".join(str(bit) for bit in bits) + "\n")
+    lines = [f'localparam TAPS_FILE = "{TAPS_FILE}";',
+             'localparam BITS_FILE = "bits.txt";',
+             'localparam WAVE_FILE = "wave.txt";',
+             'localparam DECISION_FILE = "decisions.txt";',
+             f"localparam int TAIL_STEPS = {int(tail_steps)};",
+             "localparam logic MUTE = 1'b0;"]
+    lines += [f"localparam real {key} = {value:.9e};" for key, value in values.items()]
+    (folder / "lane_params.svh").write_text("\n".join(lines) + "\n")
+    for stale in ("wave.txt", "decisions.txt"):
+        (folder / stale).unlink(missing_ok=True)
+
+    sources = [str(MODEL / file) for file in MODEL_FILES]
+    compile_run = subprocess.run(["iverilog", "-g2012", "-I", ".", "-s", "lane_model_tb", "-o",
+                                  "lane.vvp"] + sources, cwd=folder, capture_output=True,
+                                 text=True)
+    if compile_run.returncode != 0:
+        raise ModelError(f"iverilog failed in {folder}: {compile_run.stderr.strip()[:400]}")
+    result = subprocess.run(["vvp", "-n", "lane.vvp"], cwd=folder, capture_output=True,
+                            text=True)
+    (folder / "vvp.log").write_text(result.stdout + result.stderr)
+    complaints = [line for line in (result.stdout + result.stderr).splitlines()
+                  if "ERROR" in line.upper() or "FATAL" in line.upper()]
+    if result.returncode != 0 or complaints:
+        raise ModelError(f"the model run in {folder} failed: "
+                         + (complaints[0] if complaints else f"exit {result.returncode}"))
+    return read_model_output(folder)
+
+
+def read_model_output(folder):
+    wave_path, decision_path = folder / "wave.txt", folder / "decisions.txt"
+    if not wave_path.is_file() or not decision_path.is_file():
+        raise ModelError(f"the model wrote no output in {folder}")
+    try:
+        wave = np.loadtxt(wave_path, skiprows=1, ndmin=2)
+    except ValueError as error:
+        raise ModelError(f"{wave_path}: {error}") from None
+    if wave.shape[1] != 4 or not np.all(np.isfinite(wave)):
+        raise ModelError(f"{wave_path}: expected four finite columns")
+    decisions, words, late = [], [], None
+    for line in decision_path.read_text().splitlines()[1:]:
+        fields = line.split()
+        if fields[0] == "word":
+            words.append([int(bit) for bit in reversed(fields[2])])
+        elif fields[0] == "late":
+            late = int(fields[1])
+        elif fields[0] == "demux_delay_s":
+            continue
+        else:
+            decisions.append((int(fields[0]), int(fields[1]), float(fields[2])))
+    if late is None:
+        raise ModelError(f"{decision_path}: the run did not finish")
+    return wave, decisions, words, late
+
+
+def model_time(steps):
+    return PATTERN_START + np.asarray(steps, dtype=float) * STEP
+
+
+def lane_source_bits(count):
+    return prbs.prbs7(count, SEED)
+
+
+def prbs_run(params, folder, name, clock_phase):
+    bits = lane_source_bits(MODEL_BITS)
+    values = model_parameters(params, SOURCE_VPPD, clock_phase, params.get("offset_mv", 0.0))
+    return run_model(folder, name, values, bits, 8 * STEPS_PER_UI)
+
+
+def preamp_eye_mv(params, folder):
+    """The model's eye height at the preamplifier output for the lane's own source."""
+    wave, _, _, _ = prbs_run(params, folder, "model_eye", UI / 2)
+    t = model_time(wave[:, 0])
+    keep = (t > EYE_AFTER) & (t < LANE_STOP)
+    height, _ = measure.eye_height(t[keep], wave[keep, 2], UI)
+    return height * 1e3
+
+
+def model_lane(params, folder):
+    """PRBS7 through the whole model with the clock at the eye centre of the flip-flop input."""
+    wave, _, _, _ = prbs_run(params, folder, "model_phase", UI / 2)
+    t = model_time(wave[:, 0])
+    keep = t > EYE_AFTER
+    eye, phase = measure.eye_height(t[keep], wave[keep, 3], UI)
+    instant = (phase - PATTERN_START) % UI
+    clock_phase = instant - params["ff_aperture_ps"] * 1e-12
+    _, decisions, words, late = prbs_run(params, folder, "model_lane", clock_phase)
+    if len(words) < 16:
+        raise ModelError(f"the model gave {len(words)} words")
+    streams = [[word[index] for word in words[2:]] for index in range(8)]
+    result = measure.align_prbs(streams, prbs.prbs7(127, SEED), period_bits=8)
+    return {"model_eye_ff_mv": eye * 1e3, "model_errors": result.errors,
+            "model_bits": result.bits, "model_late_decisions": late,
+            "model_decide_max_ps": max(decision[2] for decision in decisions) * 1e12}
+
+
+def model_pulse(params, folder):
+    """The model's own pulse response at the flip-flop input, per volt of source, in its linear range."""
+    values = model_parameters(params, PULSE_VPPD)
+    taps = read_taps()
+    wave, _, _, _ = run_model(folder, "model_pulse", values, [1], taps.size + 4 * STEPS_PER_UI)
+    return wave[:, 3] / PULSE_VPPD, wave[:, 2] / PULSE_VPPD
+
+
+# ---------------------------------------------------------------- statistical eye
+
+def q_function(x):
+    return 0.5 * erfc(np.asarray(x) / math.sqrt(2))
+
+
+def interpolate(pulse, step, times):
+    index = np.arange(pulse.size) * step
+    return np.interp(times, index, pulse, left=0.0, right=0.0)
+
+
+def isi_distribution(cursors, bins=1025):
+    """Grid and probabilities of sum(+/- c_k) for independent equiprobable bits."""
+    cursors = np.asarray(cursors, dtype=float)
+    span = float(np.sum(np.abs(cursors))) or 1e-12
+    grid = np.linspace(-span, span, bins)
+    spacing = grid[1] - grid[0]
+    pdf = np.zeros(bins)
+    pdf[bins // 2] = 1.0
+    for value in cursors:
+        if abs(value) < spacing * 1e-3:
+            continue
+        pdf = 0.5 * (np.interp(grid - value, grid, pdf, left=0, right=0)
+                     + np.interp(grid + value, grid, pdf, left=0, right=0))
+    return grid, pdf / pdf.sum()
+
+
+def eye_set(pulse, step, ui=UI, phases=PHASES_PER_UI):
+    """Main cursor, ISI grid and probabilities at each phase offset from the pulse peak."""
+    pulse = np.asarray(pulse, dtype=float)
+    if pulse.ndim != 1 or pulse.size < 4 or not np.all(np.isfinite(pulse)):
+        raise ModelError("the pulse must be a finite 1-D array")
+    peak = int(np.argmax(pulse))
+    if pulse[peak] <= 0 or pulse[peak] < np.max(np.abs(pulse)):
+        raise ModelError("the pulse has no positive main peak (inverted or empty)")
+    offsets = np.linspace(-ui, ui, 2 * phases + 1)
+    span = pulse.size * step
+    entries = []
+    for offset in offsets:
+        centre = peak * step + offset
+        first = -math.floor(centre / ui)
+        last = math.floor((span - centre) / ui)
+        ks = np.arange(first, last + 1)
+        values = interpolate(pulse, step, centre + ks * ui)
+        main = float(values[ks == 0][0])
+        grid, pdf = isi_distribution(values[ks != 0])
+        entries.append((offset, main, grid, pdf))
+    return entries
+
+
+def ber_curve(entries, vppd, sigma, threshold=0.0, deadband=0.0):
+    """BER at each phase offset: bit 1 below threshold + deadband, bit 0 above threshold - deadband."""
+    if sigma <= 0:
+        raise ModelError("the noise must be positive")
+    rates = []
+    for _, main, grid, pdf in entries:
+        if main <= 0:
+            rates.append(0.5)
+            continue
+        one = q_function((vppd * (main + grid) - threshold - deadband) / sigma)
+        zero = q_function((vppd * (main - grid) + threshold - deadband) / sigma)
+        rates.append(float(0.5 * np.sum(pdf * (one + zero))))
+    return np.minimum(np.array(rates), 0.5)
+
+
+def with_jitter(offsets, rates, rj):
+    """Average the BER over a Gaussian phase jitter of rj rms."""
+    if rj <= 0:
+        return rates
+    spacing = offsets[1] - offsets[0]
+    reach = int(math.ceil(8 * rj / spacing))
+    shifts = np.arange(-reach, reach + 1) * spacing
+    edges = np.concatenate([shifts - spacing / 2, [shifts[-1] + spacing / 2]])
+    weights = np.diff(0.5 * erfc(-edges / (rj * math.sqrt(2))))
+    padded = np.concatenate([np.full(reach, 0.5), rates, np.full(reach, 0.5)])
+    return np.array([np.dot(weights, padded[index:index + 2 * reach + 1])
+                     for index in range(rates.size)])
+
+
+def eye_width(entries, vppd, sigma, rj, threshold=0.0, deadband=0.0, target=BER_TARGET, ui=UI):
+    """Width in UI of the phase interval around the best phase where the BER meets target."""
+    offsets = np.array([entry[0] for entry in entries])
+    rates = with_jitter(offsets, ber_curve(entries, vppd, sigma, threshold, deadband), rj)
+    best = int(np.argmin(rates))
+    if rates[best] > target:
+        return 0.0
+    left = best
+    while left > 0 and rates[left - 1] <= target:
+        left -= 1
+    right = best
+    while right < rates.size - 1 and rates[right + 1] <= target:
+        right += 1
+
+    # interpolate each edge on log10 BER
+    def edge(inside, outside):
+        if outside == inside:
+            return offsets[inside]
+        a, b = math.log10(max(rates[inside], 1e-300)), math.log10(rates[outside])
+        fraction = (math.log10(target) - a) / (b - a)
+        return offsets[inside] + fraction * (offsets[outside] - offsets[inside])
+
+    low = edge(left, max(left - 1, 0))
+    high = edge(right, min(right + 1, rates.size - 1))
+    return float((high - low) / ui)
+
+
+def sensitivity(entries, sigma, rj, threshold=0.0, deadband=0.0, target=BER_TARGET):
+    """Smallest source swing (V ppd) whose best phase meets target."""
+    offsets = np.array([entry[0] for entry in entries])
+
+    def margin(vppd):
+        rates = with_jitter(offsets, ber_curve(entries, vppd, sigma, threshold, deadband), rj)
+        return math.log10(max(float(np.min(rates)), 1e-300)) - math.log10(target)
+
+    low, high = 1e-5, 2.0
+    if margin(high) > 0:
+        raise ModelError("no source swing up to 2 Vppd meets the error rate")
+    if margin(low) < 0:
+        return low
+    return brentq(margin, low, high, xtol=1e-7)
+
+
+def statistical_figures(params, pulse_ff):
+    """Sensitivity and horizontal margin of the model's pulse at the flip-flop input."""
+    gain = 10 ** (params["chain_gain_db"] / 20)
+    sigma = params["noise_out_mv_rms"] * 1e-3
+    # residual offset after trim, half a DAC step, and the smallest input the
+    # flip-flop decides before the slave takes it, both at the flip-flop input
+    threshold = params["dac_step_mv"] / 2 * 1e-3 * gain
+    deadline = UI / 2
+    deadband = params["ff_full_mv"] * 1e-3 * math.exp(
+        -(deadline - params["ff_clk_q_ps"] * 1e-12) / (params["ff_tau_ps"] * 1e-12))
+    entries = eye_set(pulse_ff, STEP)
+    return {
+        "sensitivity_mvppd": sensitivity(entries, sigma, RJ_ASSUMED, threshold, deadband) * 1e3,
+        "h_margin_ui": eye_width(entries, SOURCE_VPPD, sigma, RJ_ASSUMED, threshold, deadband),
+        "rj_ps_rms": RJ_ASSUMED * 1e12,
+        "offset_assumed_mv": params["dac_step_mv"] / 2,
+        "ff_deadband_uv": deadband / gain * 1e6,
+    }
+
+
+# ---------------------------------------------------------------- trim through the logic
+
+def trim_module():
+    try:
+        from scripts import trim
+    except ImportError as error:
+        raise ModelError("the offset loop's trim harness (scripts/trim.py) is not in this tree: "
+                         f"{error}") from None
+    return trim
+
+
+def trim_once(params, folder, offset_mv, trace=None):
+    trim = trim_module()
+    try:
+        return trim.run(folder, offset_mv, dac_step_mv=params["dac_step_mv"],
+                        leak=params["mute_leak"], noise_mv=params["noise_mv_rms"],
+                        tau_us=params["mute_tau_us"], seed=1, trace=trace)
+    except trim.TrimError as error:
+        raise ModelError(f"trim at {offset_mv:.2f} mV failed: {error}") from None
+
+
+def run_trim(params, folder):
+    """The real logic trims the model's own offset at this corner."""
+    folder = Path(folder) / "trim"
+    folder.mkdir(parents=True, exist_ok=True)
+    result = trim_once(params, folder, params["offset_mv"])
+    for key in ("code", "status", "cal_time_us"):
+        if key not in result:
+            raise ModelError(f"the trim harness returned no {key}")
+    return result
+
+
+def trim_cases(params, folder):
+    """Calibration time near each end of the range, and the stuck flag beyond each end."""
+    folder = Path(folder) / "trim_cases"
+    folder.mkdir(parents=True, exist_ok=True)
+    up, down = params["trim_up_mv"], params["trim_down_mv"]
+    trace = folder / "training_trace.csv"
+    inside = [trim_once(params, folder, params["offset_mv"]),
+              trim_once(params, folder, IN_RANGE_SHARE * up, trace=trace),
+              trim_once(params, folder, -IN_RANGE_SHARE * down)]
+    beyond = [trim_once(params, folder, up + BEYOND_RANGE_MV),
+              trim_once(params, folder, -(down + BEYOND_RANGE_MV))]
+    settled = all(not case.get("stuck") and not case.get("error_code") for case in inside)
+    if not settled:
+        raise ModelError("an in-range trim did not finish: "
+                         + "; ".join(f"{case.get('status')}, code {case.get('code')}" for case in inside))
+    return {"cal_time_us": max(case["cal_time_us"] for case in inside),
+            "out_of_range_flagged": int(all(case.get("stuck") for case in beyond)),
+            "trim_code": inside[0]["code"]}, trace
+
+
+def plot_trace(trace, output):
+    script = ROOT / "scripts" / "plot_trace.py"
+    if not script.is_file():
+        raise ModelError("scripts/plot_trace.py is not in this tree")
+    result = subprocess.run([sys.executable, str(script), str(trace), str(output)],
+                            capture_output=True, text=True)
+    if result.returncode != 0 or not Path(output).is_file():
+        raise ModelError(f"plot_trace.py failed: {result.stderr.strip()[:300]}")
+
+
+# ---------------------------------------------------------------- bench
+
+def print_figures(values):
+    for name, value in values.items():
+        if isinstance(value, str):
+            continue
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+def main():
+    setting = corner()
+    check_setting(setting)
+    folder = Path(setting["SIGNOFF_DIR"])
+
+    params = block_runs(setting, folder)
+    print_figures(params)
+
+    print_figures({"preamp_eye_mv": preamp_eye_mv(params, folder)})
+    print_figures(model_lane(params, folder))
+
+    pulse_ff, _ = model_pulse(params, folder)
+    print_figures(statistical_figures(params, pulse_ff))
+
+    cases, trace = trim_cases(params, folder)
+    print_figures(cases)
+    plot_trace(trace, folder / "training_trace.png")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (ModelError, measure.WrdataError, FileNotFoundError, ValueError) as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,249 @@
+import math
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy.optimize import brentq
+from scipy.special import erfc
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import model  # noqa: E402
+from scripts.prbs import prbs7  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+UI = model.UI
+STEP = model.STEP
+Q_1E12 = 7.0345  # Q(x) = 1e-12
+
+
+def q(x):
+    return 0.5 * erfc(x / math.sqrt(2))
+
+
+def cursor_pulse(cursors, steps=16):
+    """Flat-topped pulse holding each cursor for one unit interval, after one empty UI."""
+    return np.concatenate([np.zeros(steps)] + [np.full(steps, value) for value in cursors]
+                          + [np.zeros(steps)])
+
+
+# channel taps
+
+def test_read_taps_committed():
+    taps = model.read_taps()
+    assert taps.size == 1024
+    assert np.argmax(taps) > 0
+    # a 1 V bit reaches the pad as a few hundred mV through 5 dB and the pad load
+    assert 0.2 < taps.max() < 0.5
+    assert abs(taps[-16:]).max() < 0.005 * taps.max()
+
+
+@pytest.mark.parametrize("name", ["taps_garbled.txt", "taps_short.txt", "taps_wrong_step.txt",
+                                  "no_such_file.txt"])
+def test_read_taps_bad_input(name):
+    with pytest.raises(model.ModelError):
+        model.read_taps(CASES / name)
+
+
+def test_nrz_waveform_superposition():
+    taps = np.zeros(40)
+    taps[3:19] = 0.5
+    wave = model.nrz_waveform([1, 1, 0, 1], 0.04, taps)
+    assert wave[3 + 8] == pytest.approx(0.02)
+    assert wave[3 + 16 + 8] == pytest.approx(0.02)
+    assert wave[3 + 32 + 8] == pytest.approx(-0.02)
+    assert wave[3 + 48 + 8] == pytest.approx(0.02)
+
+
+def test_nrz_waveform_rejects_bad_bits():
+    with pytest.raises(model.ModelError):
+        model.nrz_waveform([1, 2, 0], 0.04, np.ones(16))
+    with pytest.raises(model.ModelError):
+        model.nrz_waveform([], 0.04, np.ones(16))
+
+
+# statistical eye
+
+def test_sensitivity_without_isi():
+    # no ISI: BER = Q(0.5 A / sigma), so 1e-12 needs A = 2 x 7.03 sigma
+    entries = model.eye_set(cursor_pulse([0.5]), STEP)
+    sigma = 1e-3
+    found = model.sensitivity(entries, sigma, 0.0)
+    assert found == pytest.approx(2 * Q_1E12 * sigma, rel=0.005)
+
+
+def test_sensitivity_with_postcursor():
+    main, post, sigma = 1.0, 0.25, 1e-3
+    entries = model.eye_set(cursor_pulse([main, post]), STEP)
+    expected = brentq(lambda a: math.log10(0.5 * (q(a * (main - post) / sigma)
+                                                  + q(a * (main + post) / sigma))) + 12,
+                      1e-4, 0.03)
+    assert model.sensitivity(entries, sigma, 0.0) == pytest.approx(expected, rel=0.005)
+
+
+def test_threshold_and_deadband_cost_swing():
+    sigma, offset, deadband = 1e-3, 2e-3, 1e-3
+    entries = model.eye_set(cursor_pulse([1.0]), STEP)
+    # bit 1 is read against offset + deadband and bit 0 against offset - deadband
+    expected = brentq(lambda a: math.log10(0.5 * (q((a - offset - deadband) / sigma)
+                                                  + q((a + offset - deadband) / sigma))) + 12,
+                      1e-4, 0.03)
+    found = model.sensitivity(entries, sigma, 0.0, threshold=offset, deadband=deadband)
+    assert found == pytest.approx(expected, rel=0.005)
+    assert found > model.sensitivity(entries, sigma, 0.0)
+
+
+def triangle(steps_per_ui=64):
+    step = UI / steps_per_ui
+    times = np.arange(4 * steps_per_ui + 1) * step
+    return np.maximum(0.0, 1 - np.abs(times - 2 * UI) / UI), step
+
+
+def test_eye_width_of_triangle():
+    # main 1 - |d|/UI, one neighbour |d|/UI: open while A (1 - 2|d|/UI) > x sigma,
+    # where 0.5 Q(x) = 1e-12 from the transitions that have an opposite neighbour
+    pulse, step = triangle()
+    entries = model.eye_set(pulse, step)
+    sigma = 0.01
+    x = brentq(lambda value: q(value) - 2e-12, 5, 9)
+    assert model.eye_width(entries, 1.0, sigma, 0.0) == pytest.approx(1 - x * sigma, abs=0.005)
+
+
+def test_eye_width_with_jitter():
+    # the edges now move with the jitter: 0.25 Q((W/2 - d) / rj) = 1e-12 at each edge
+    pulse, step = triangle()
+    entries = model.eye_set(pulse, step)
+    rj = 0.5e-12
+    x = brentq(lambda value: q(value) - 4e-12, 5, 9)
+    found = model.eye_width(entries, 1.0, 1e-5, rj)
+    assert found == pytest.approx(1 - 2 * x * rj / UI, abs=0.01)
+
+
+def test_closed_eye_has_no_width():
+    entries = model.eye_set(cursor_pulse([0.5, 0.6]), STEP)
+    assert model.eye_width(entries, 0.04, 1e-3, 0.0) == 0.0
+
+
+@pytest.mark.parametrize("pulse", [-cursor_pulse([0.5]), np.zeros(64),
+                                   np.full(64, np.nan), np.ones(2)])
+def test_eye_set_rejects_bad_pulse(pulse):
+    with pytest.raises(model.ModelError):
+        model.eye_set(pulse, STEP)
+
+
+def test_ber_needs_noise():
+    entries = model.eye_set(cursor_pulse([0.5]), STEP)
+    with pytest.raises(model.ModelError):
+        model.ber_curve(entries, 0.04, 0.0)
+
+
+# block-run fits
+
+def test_crossing_zero():
+    x = np.linspace(-0.08, 0.08, 161)
+    assert model.crossing_zero(x, 30 * (x - 0.0123)) == pytest.approx(0.0123, abs=1e-9)
+    assert model.crossing_zero(x, -30 * (x + 0.005)) == pytest.approx(-0.005, abs=1e-9)
+    with pytest.raises(model.ModelError):
+        model.crossing_zero(x, np.sin(200 * x))
+    with pytest.raises(model.ModelError):
+        model.crossing_zero(x, x + 1)
+
+
+def test_fit_poles_one_and_two():
+    frequency = np.logspace(8, np.log10(200e9), 200)
+    one = 3.0 / (1 + 1j * frequency / 20e9)
+    gain, first, second, error = model.fit_poles(frequency, one)
+    assert gain == pytest.approx(3.0, rel=0.01)
+    assert first == pytest.approx(20e9, rel=0.02)
+    assert second > 500e9
+    two = 2.0 / ((1 + 1j * frequency / 15e9) * (1 + 1j * frequency / 45e9))
+    gain, first, second, error = model.fit_poles(frequency, two)
+    assert (gain, first, second) == pytest.approx((2.0, 15e9, 45e9), rel=0.02)
+    assert error < 1e-3
+
+
+def test_fit_poles_rejects_bad_input():
+    frequency = np.logspace(8, 11, 50)
+    with pytest.raises(model.ModelError):
+        model.fit_poles(frequency, np.full(50, np.nan))
+    with pytest.raises(model.ModelError):
+        model.fit_poles(frequency[:5], np.ones(5))
+
+
+def test_fit_swing():
+    x = np.linspace(-0.08, 0.08, 161)
+    y = 0.3 * np.tanh(4.0 * (x - 0.002) / 0.3)
+    swing, offset = model.fit_swing(x, y, 4.0)
+    assert swing == pytest.approx(0.3, rel=0.01)
+    assert offset == pytest.approx(0.002, abs=1e-4)
+
+
+def test_figures_from_log():
+    text = "noise_out_v = 1.9e-02\nother line\ndecide0_ps = 6.76\n"
+    assert model.figures(text, ["noise_out_v", "decide0_ps"]) == {
+        "noise_out_v": pytest.approx(0.019), "decide0_ps": pytest.approx(6.76)}
+    with pytest.raises(model.ModelError):
+        model.figures(text, ["aperture_ps"])
+    with pytest.raises(model.ModelError):
+        model.figures("aperture_ps = nan\n", ["aperture_ps"])
+    with pytest.raises(model.ModelError):
+        model.figures("aperture_ps = 1.2.3\n", ["aperture_ps"])
+
+
+# the SystemVerilog model against the taps
+
+def linear_params(gain=2.0):
+    params = {"preamp_gain": gain, "mute_leak": 0.25, "ff_clk_q_ps": 7.0, "ff_tau_ps": 1.0,
+              "ff_full_mv": 250.0, "ff_aperture_ps": 0.0, "ff_window_ps": 4.0,
+              "demux_latch_ps": 10.0, "converter_delay_ps": 150.0}
+    for stage in ("preamp", "la1", "la2", "la3"):
+        params[f"{stage}_gain"] = gain if stage == "preamp" else 1.0
+        params[f"{stage}_pole1_ghz"] = 0.0
+        params[f"{stage}_pole2_ghz"] = 0.0
+        params[f"{stage}_swing_mv"] = 1e6
+    return params
+
+
+def test_model_follows_taps(tmp_path):
+    if not shutil.which("iverilog") or not shutil.which("vvp"):
+        pytest.fail("Icarus Verilog (iverilog, vvp) is not installed")
+    bits = prbs7(48)
+    values = model.model_parameters(linear_params(), 0.04)
+    wave, decisions, words, late = model.run_model(tmp_path, "linear", values, bits, 64)
+    taps = model.read_taps()
+    expected = model.nrz_waveform(bits, 0.04, taps)
+    pad, preamp = wave[:, 1], wave[:, 2]
+    count = len(bits) * 16
+    # the channel's output register delays the pad one step, rx_term and the preamp one more each
+    assert np.allclose(pad[1:count], expected[:count - 1], atol=1e-9)
+    assert np.allclose(preamp[3:count], 2.0 * expected[:count - 3], atol=1e-8)
+    # the first bits meet an empty channel, so only the count of decisions is checked
+    assert len(decisions) == len(bits) - 2
+
+
+def test_model_rejects_out_of_range_offset_phase(tmp_path):
+    values = model.model_parameters(linear_params(), 0.04)
+    values["APERTURE_S"] = UI
+    with pytest.raises(model.ModelError):
+        model.run_model(tmp_path, "bad_phase", values, prbs7(8), 16)
+
+
+def test_model_asserts_input_range(tmp_path):
+    values = model.model_parameters(linear_params(), 0.5)
+    with pytest.raises(model.ModelError):
+        model.run_model(tmp_path, "too_large", values, prbs7(16), 16)
+
+
+def test_models_lint():
+    if not shutil.which("verilator"):
+        pytest.fail("Verilator is not installed")
+    sources = [str(model.MODEL / name) for name in model.MODEL_FILES if name != "lane_model_tb.sv"]
+    # Models keep their internal state in blocking assignments on purpose.
+    result = subprocess.run(["verilator", "--lint-only", "-Wall", "-Wno-BLKSEQ", "--top-module",
+                             "lane_model"] + sources, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
