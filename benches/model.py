@@ -904,6 +904,7 @@ def trim_module():
 
 
 def trim_once(params, folder, offset_mv, trace=None):
+    """One trim through the logic. offset_mv is added at the decision, as the harness takes it."""
     trim = trim_module()
     try:
         return trim.run(folder, offset_mv, dac_step_mv=params["dac_step_mv"],
@@ -917,7 +918,8 @@ def run_trim(params, folder):
     """The real logic trims the model's own offset at this corner."""
     folder = Path(folder) / "trim"
     folder.mkdir(parents=True, exist_ok=True)
-    result = trim_once(params, folder, params["offset_mv"])
+    # offset_mv is the input that nulls the lane, so the decision sees its negative
+    result = trim_once(params, folder, -params["offset_mv"])
     for key in ("code", "status", "cal_time_us"):
         if key not in result:
             raise ModelError(f"the trim harness returned no {key}")
@@ -925,23 +927,34 @@ def run_trim(params, folder):
 
 
 def trim_cases(params, folder):
-    """Calibration time near each end of the range, and the stuck flag beyond each end."""
+    """Calibration time near each end of the range, and the stuck flag beyond each end.
+
+    A decision offset x is cancelled while -trim_down_mv <= x <= trim_up_mv, the
+    DAC's reach from code 32 to codes 63 and 0.
+    """
     folder = Path(folder) / "trim_cases"
     folder.mkdir(parents=True, exist_ok=True)
     up, down = params["trim_up_mv"], params["trim_down_mv"]
     trace = folder / "training_trace.csv"
-    inside = [trim_once(params, folder, params["offset_mv"]),
+    inside = [trim_once(params, folder, -params["offset_mv"]),
               trim_once(params, folder, IN_RANGE_SHARE * up, trace=trace),
               trim_once(params, folder, -IN_RANGE_SHARE * down)]
     beyond = [trim_once(params, folder, up + BEYOND_RANGE_MV),
               trim_once(params, folder, -(down + BEYOND_RANGE_MV))]
-    settled = all(not case.get("stuck") and not case.get("error_code") for case in inside)
+    for case in inside + beyond:
+        for key in ("code", "status", "error_code", "cal_time_us", "stuck"):
+            if key not in case:
+                raise ModelError(f"the trim harness returned no {key}")
+    settled = all(case["status"] == "done" and not case["stuck"] for case in inside)
     if not settled:
         raise ModelError("an in-range trim did not finish: "
-                         + "; ".join(f"{case.get('status')}, code {case.get('code')}" for case in inside))
+                         + "; ".join(f"{case['status']}, code {case['code']}" for case in inside))
     return {"cal_time_us": max(case["cal_time_us"] for case in inside),
-            "out_of_range_flagged": int(all(case.get("stuck") for case in beyond)),
-            "trim_code": inside[0]["code"]}, trace
+            "cal_time_own_offset_us": inside[0]["cal_time_us"],
+            "trim_code": inside[0]["code"],
+            "trim_code_high_offset": inside[1]["code"],
+            "trim_code_low_offset": inside[2]["code"],
+            "out_of_range_flagged": int(all(case["stuck"] for case in beyond))}, trace
 
 
 def plot_trace(trace, output):
