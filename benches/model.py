@@ -50,13 +50,27 @@ IN_RANGE_SHARE = 0.9
 BEYOND_RANGE_MV = 5.0
 COUPLING_CAP = 100e-9
 
-# Flip-flop data steps per side: full swing, 30 and 20 mVppd
-FLIP_FLOP_LEVELS = (0.125, 0.0075, 0.005)
+# Flip-flop data steps per side: full swing, then 40, 30 and 20 mVppd
+FLIP_FLOP_LEVELS = (0.125, 0.01, 0.0075, 0.005)
 SOURCE_OHM = 50.0
 
 
 class ModelError(RuntimeError):
     pass
+
+
+def model_errors(function):
+    """Turn any failure of a function the lane bench calls into a ModelError."""
+    def wrapper(*arguments, **keywords):
+        try:
+            return function(*arguments, **keywords)
+        except ModelError:
+            raise
+        except Exception as error:
+            raise ModelError(f"{function.__name__}: {type(error).__name__}: {error}") from error
+    wrapper.__name__ = function.__name__
+    wrapper.__doc__ = function.__doc__
+    return wrapper
 
 
 # ---------------------------------------------------------------- corner and ngspice
@@ -272,7 +286,8 @@ def flip_flop_deck(setting):
     """ff_retime on the real clock buffer: clock edge, decisions at three levels, aperture."""
     amplitude = CLOCK_VPPD / 2
     decisions = []
-    for index, level in enumerate(FLIP_FLOP_LEVELS):
+    # the last run steps the data down, to tell an offset from a dead band
+    for index, level in enumerate(FLIP_FLOP_LEVELS + (-FLIP_FLOP_LEVELS[2],)):
         decisions.append(f"""alterparam amp = {level}
 alterparam tedge = $tcentre
 reset
@@ -490,6 +505,42 @@ def bandwidth(frequency, response):
     return float(frequency[k - 1] * (frequency[k] / frequency[k - 1]) ** fraction)
 
 
+def fit_regeneration(clk_q, levels, times):
+    """Time constant, dead band and knee of the flip-flop's decision time.
+
+    Small inputs follow t = t1 + tau ln((v1 - h) / (v - h)), fitted exactly to
+    three levels v1 > v2 > v3 (differential steps in V) and their decision
+    times. Above the knee the flip-flop decides in clk_q, the time it takes at
+    full swing. Where the small levels resolve no later than a plain logarithm
+    predicts, the dead band h is zero and tau comes from a least-squares fit.
+    Returns (tau, h, knee).
+    """
+    levels = np.asarray(levels, dtype=float)
+    times = np.asarray(times, dtype=float)
+    if levels.shape != (3,) or times.shape != (3,) or not np.all(np.isfinite(times)):
+        raise ModelError("the regeneration fit needs three levels and three finite times")
+    if not levels[0] > levels[1] > levels[2] > 0:
+        raise ModelError("levels must fall")
+    if not clk_q < times[0] < times[1] < times[2]:
+        raise ModelError(f"decision time does not grow as the input falls: {clk_q}, {times}")
+    ratio = (times[2] - times[1]) / (times[1] - times[0])
+
+    def shape(band):
+        return (math.log((levels[1] - band) / (levels[2] - band))
+                / math.log((levels[0] - band) / (levels[1] - band)))
+
+    if shape(0.0) >= ratio:
+        band = 0.0
+        tau, _ = np.polyfit(np.log(levels[0] / levels), times, 1)
+    else:
+        top = levels[2] * (1 - 1e-9)
+        band = brentq(lambda value: shape(value) - ratio, 0.0, top, xtol=levels[2] * 1e-9)
+        tau = (times[1] - times[0]) / math.log((levels[0] - band) / (levels[1] - band))
+    knee = band + (levels[0] - band) * math.exp((times[0] - clk_q) / tau)
+    return float(tau), float(band), float(knee)
+
+
+@model_errors
 def block_runs(setting, folder):
     """Block runs at this corner in folder; returns the model's parameters."""
     check_setting(setting)
@@ -551,16 +602,19 @@ def block_runs(setting, folder):
 
     # retiming flip-flop: decision time against level gives the regeneration time constant
     log = run_ngspice(folder, "flip_flop", flip_flop_deck(setting))
-    found = figures(log, ["ck_edge_ps", "decide0_ps", "decide1_ps", "decide2_ps", "aperture_ps"])
+    found = figures(log, ["ck_edge_ps", "decide0_ps", "decide1_ps", "decide2_ps", "decide3_ps",
+                          "decide4_ps", "aperture_ps"])
     levels = 2 * np.array(FLIP_FLOP_LEVELS)
-    times = np.array([found["decide0_ps"], found["decide1_ps"], found["decide2_ps"]])
-    slope, _ = np.polyfit(np.log(levels[0] / levels), times, 1)
-    if slope <= 0:
-        raise ModelError(f"decision time does not grow as the input falls: {times} ps")
-    params["ff_full_mv"] = levels[0] * 1e3
-    params["ff_clk_q_ps"] = float(times[0])
-    params["ff_tau_ps"] = float(slope)
-    params["ff_decide_30mv_ps"] = float(times[1])
+    times = np.array([found[f"decide{index}_ps"] for index in range(4)]) * 1e-12
+    tau, band, knee = fit_regeneration(times[0], levels[1:], times[1:])
+    params["ff_clk_q_ps"] = float(times[0]) * 1e12
+    params["ff_tau_ps"] = tau * 1e12
+    params["ff_dead_band_mv"] = band * 1e3
+    params["ff_knee_mv"] = knee * 1e3
+    params["ff_decide_40mv_ps"] = found["decide1_ps"]
+    params["ff_decide_30mv_ps"] = found["decide2_ps"]
+    params["ff_decide_20mv_ps"] = found["decide3_ps"]
+    params["ff_decide_30mv_fall_ps"] = found["decide4_ps"]
     params["ff_aperture_ps"] = found["aperture_ps"]
     params["ff_window_ps"] = found["ck_edge_ps"]
 
@@ -621,8 +675,8 @@ def nrz_waveform(bits, vppd, taps, steps_per_ui=STEPS_PER_UI):
 def model_parameters(params, amplitude, clock_phase=UI / 2, offset_mv=0.0):
     """SystemVerilog localparams of one model run."""
     needed = ["preamp_gain", "la1_gain", "la2_gain", "la3_gain", "mute_leak", "ff_clk_q_ps",
-              "ff_tau_ps", "ff_full_mv", "ff_aperture_ps", "ff_window_ps", "demux_latch_ps",
-              "converter_delay_ps"]
+              "ff_tau_ps", "ff_knee_mv", "ff_dead_band_mv", "ff_aperture_ps", "ff_window_ps",
+              "demux_latch_ps", "converter_delay_ps"]
     missing = [name for name in needed if name not in params]
     if missing:
         raise ModelError("block parameters missing: " + ", ".join(missing))
@@ -631,7 +685,8 @@ def model_parameters(params, amplitude, clock_phase=UI / 2, offset_mv=0.0):
               "APERTURE_S": params["ff_aperture_ps"] * 1e-12,
               "WINDOW_S": params["ff_window_ps"] * 1e-12,
               "CLK_Q_S": params["ff_clk_q_ps"] * 1e-12, "TAU_S": params["ff_tau_ps"] * 1e-12,
-              "FULL_V": params["ff_full_mv"] * 1e-3,
+              "KNEE_V": params["ff_knee_mv"] * 1e-3,
+              "DEAD_BAND_V": params["ff_dead_band_mv"] * 1e-3,
               "LATCH_CLK_Q_S": params["demux_latch_ps"] * 1e-12,
               "CONVERTER_DELAY_S": params["converter_delay_ps"] * 1e-12}
     for stage, name in (("preamp", "PREAMP"), ("la1", "LA1"), ("la2", "LA2"), ("la3", "LA3")):
@@ -715,6 +770,7 @@ def prbs_run(params, folder, name, clock_phase):
     return run_model(folder, name, values, bits, 8 * STEPS_PER_UI)
 
 
+@model_errors
 def preamp_eye_mv(params, folder):
     """The model's eye height at the preamplifier output for the lane's own source."""
     wave, _, _, _ = prbs_run(params, folder, "model_eye", UI / 2)
@@ -732,14 +788,19 @@ def model_lane(params, folder):
     eye, phase = measure.eye_height(t[keep], wave[keep, 3], UI)
     instant = (phase - PATTERN_START) % UI
     clock_phase = instant - params["ff_aperture_ps"] * 1e-12
-    _, decisions, words, late = prbs_run(params, folder, "model_lane", clock_phase)
+    _, decisions, words, _ = prbs_run(params, folder, "model_lane", clock_phase)
     if len(words) < 16:
         raise ModelError(f"the model gave {len(words)} words")
     streams = [[word[index] for word in words[2:]] for index in range(8)]
     result = measure.align_prbs(streams, prbs.prbs7(127, SEED), period_bits=8)
+    # the first bits meet an empty channel, so decision times count once the eye is open
+    settled = [decision[2] for decision in decisions if model_time(decision[0]) > EYE_AFTER]
+    if not settled:
+        raise ModelError("the model made no decision after the channel settled")
     return {"model_eye_ff_mv": eye * 1e3, "model_errors": result.errors,
-            "model_bits": result.bits, "model_late_decisions": late,
-            "model_decide_max_ps": max(decision[2] for decision in decisions) * 1e12}
+            "model_bits": result.bits,
+            "model_late_decisions": sum(time > UI / 2 for time in settled),
+            "model_decide_max_ps": max(settled) * 1e12}
 
 
 def model_pulse(params, folder):
@@ -880,7 +941,8 @@ def statistical_figures(params, pulse_ff):
     # flip-flop decides before the slave takes it, both at the flip-flop input
     threshold = params["dac_step_mv"] / 2 * 1e-3 * gain
     deadline = UI / 2
-    deadband = params["ff_full_mv"] * 1e-3 * math.exp(
+    band = params["ff_dead_band_mv"] * 1e-3
+    deadband = band + (params["ff_knee_mv"] * 1e-3 - band) * math.exp(
         -(deadline - params["ff_clk_q_ps"] * 1e-12) / (params["ff_tau_ps"] * 1e-12))
     entries = eye_set(pulse_ff, STEP)
     return {
@@ -914,6 +976,7 @@ def trim_once(params, folder, offset_mv, trace=None):
         raise ModelError(f"trim at {offset_mv:.2f} mV failed: {error}") from None
 
 
+@model_errors
 def run_trim(params, folder):
     """The real logic trims the model's own offset at this corner."""
     folder = Path(folder) / "trim"

@@ -7,7 +7,10 @@ module ff_retime #(
   parameter real WINDOW_S = 4e-12,
   parameter real CLK_Q_S = 7e-12,
   parameter real TAU_S = 1e-12,
-  parameter real FULL_V = 0.5,
+  // inputs above the knee decide in CLK_Q_S
+  parameter real KNEE_V = 0.5,
+  // inputs within the dead band never resolve, so the latch keeps its old bit
+  parameter real DEAD_BAND_V = 0.0,
   // the master must be decided before the slave takes it half a clock later
   parameter real DEADLINE_S = 31.25e-12,
   parameter real INPUT_MAX_V = 1.2
@@ -55,7 +58,7 @@ module ff_retime #(
 
   // Each bit is judged one bit late, once the window around its instant is stored.
   always @(posedge clock) begin
-    real centre, sum, held, resolve;
+    real centre, sum, held, size, resolve;
     assert (in_v >= -INPUT_MAX_V && in_v <= INPUT_MAX_V)
       else $error("ff_retime: input %g V beyond +/- %g V", in_v, INPUT_MAX_V);
     history[step % HISTORY] = in_v;
@@ -67,14 +70,18 @@ module ff_retime #(
         sum += at(centre + WINDOW_S * (point - 4) / 8.0);
       held = sum / 9.0;
 
-      // decision time t = t_cq + tau ln(full / v)
+      // decision time t = t_cq + tau ln((knee - band) / (v - band))
+      size = held < 0.0 ? -held : held;
       resolve = CLK_Q_S;
-      if ((held < 0.0 ? -held : held) < FULL_V)
-        resolve += TAU_S * $ln(FULL_V / ((held < 0.0 ? -held : held) + 1e-12));
+      if (size <= DEAD_BAND_V)
+        resolve = DEADLINE_S * 1e3;
+      else if (size < KNEE_V)
+        resolve += TAU_S * $ln((KNEE_V - DEAD_BAND_V) / (size - DEAD_BAND_V));
       if (resolve > DEADLINE_S)
         late <= late + 1;
       decision_s <= resolve;
-      q <= held > 0.0;
+      if (size > DEAD_BAND_V)
+        q <= held > 0.0;
       strobe <= 1'b1;
       bit_index <= bit_index + 1;
     end

@@ -28,7 +28,8 @@ module lane_model #(
   parameter real WINDOW_S = 4e-12,
   parameter real CLK_Q_S = 7e-12,
   parameter real TAU_S = 1e-12,
-  parameter real FULL_V = 0.5,
+  parameter real KNEE_V = 0.5,
+  parameter real DEAD_BAND_V = 0.0,
   parameter real LATCH_CLK_Q_S = 30e-12,
   parameter real CONVERTER_DELAY_S = 100e-12
 ) (
@@ -79,7 +80,8 @@ module lane_model #(
     la_stage3 (.clock, .in_v(la2_v), .trim_v(0.0), .out_v(flip_flop_in_v));
 
   ff_retime #(.CLOCK_PHASE_S(CLOCK_PHASE_S), .APERTURE_S(APERTURE_S), .WINDOW_S(WINDOW_S),
-              .CLK_Q_S(CLK_Q_S), .TAU_S(TAU_S), .FULL_V(FULL_V))
+              .CLK_Q_S(CLK_Q_S), .TAU_S(TAU_S), .KNEE_V(KNEE_V),
+              .DEAD_BAND_V(DEAD_BAND_V))
     retime (.clock, .start, .in_v(flip_flop_in_v), .q, .strobe(q_strobe), .decision_s, .late);
 
   demux #(.LATCH_CLK_Q_S(LATCH_CLK_Q_S))

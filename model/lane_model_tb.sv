@@ -34,7 +34,7 @@ module lane_model_tb;
     .LA3_GAIN(LA3_GAIN), .LA3_POLE1_HZ(LA3_POLE1_HZ), .LA3_POLE2_HZ(LA3_POLE2_HZ),
     .LA3_SWING_V(LA3_SWING_V),
     .CLOCK_PHASE_S(CLOCK_PHASE_S), .APERTURE_S(APERTURE_S), .WINDOW_S(WINDOW_S),
-    .CLK_Q_S(CLK_Q_S), .TAU_S(TAU_S), .FULL_V(FULL_V),
+    .CLK_Q_S(CLK_Q_S), .TAU_S(TAU_S), .KNEE_V(KNEE_V), .DEAD_BAND_V(DEAD_BAND_V),
     .LATCH_CLK_Q_S(LATCH_CLK_Q_S), .CONVERTER_DELAY_S(CONVERTER_DELAY_S)
   ) lane (
     .clock, .start, .bit_in, .amplitude_v(AMPLITUDE_V), .mute, .correction_v(CORRECTION_V),

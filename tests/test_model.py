@@ -183,6 +183,30 @@ def test_fit_swing():
     assert offset == pytest.approx(0.002, abs=1e-4)
 
 
+def test_fit_regeneration_known_answers():
+    levels = [0.02, 0.015, 0.01]
+    clk_q, knee, tau, band = 6.8e-12, 0.03, 2e-12, 0.008
+    times = [clk_q + tau * math.log((knee - band) / (level - band)) for level in levels]
+    assert model.fit_regeneration(clk_q, levels, times) == pytest.approx((tau, band, knee),
+                                                                          rel=1e-4)
+    # a plain logarithm gives no dead band
+    times = [clk_q + tau * math.log(knee / level) for level in levels]
+    found = model.fit_regeneration(clk_q, levels, times)
+    assert found[0] == pytest.approx(tau, rel=1e-3)
+    assert found[1] == pytest.approx(0.0, abs=1e-5)
+    assert found[2] == pytest.approx(knee, rel=1e-3)
+
+
+@pytest.mark.parametrize("levels, times", [([0.02, 0.015, 0.01], [8e-12, 7e-12, 9e-12]),
+                                           ([0.015, 0.02, 0.01], [8e-12, 8.5e-12, 9e-12]),
+                                           ([0.02, 0.015], [8e-12, 9e-12]),
+                                           ([0.02, 0.015, 0.01], [6e-12, 8e-12, 9e-12]),
+                                           ([0.02, 0.015, 0.01], [8e-12, 8.5e-12, math.nan])])
+def test_fit_regeneration_bad_input(levels, times):
+    with pytest.raises(model.ModelError):
+        model.fit_regeneration(6.8e-12, levels, times)
+
+
 def test_figures_from_log():
     text = "noise_out_v = 1.9e-02\nother line\ndecide0_ps = 6.76\n"
     assert model.figures(text, ["noise_out_v", "decide0_ps"]) == {
@@ -199,7 +223,7 @@ def test_figures_from_log():
 
 def linear_params(gain=2.0):
     params = {"preamp_gain": gain, "mute_leak": 0.25, "ff_clk_q_ps": 7.0, "ff_tau_ps": 1.0,
-              "ff_full_mv": 250.0, "ff_aperture_ps": 0.0, "ff_window_ps": 4.0,
+              "ff_knee_mv": 250.0, "ff_dead_band_mv": 0.0, "ff_aperture_ps": 0.0, "ff_window_ps": 4.0,
               "demux_latch_ps": 10.0, "converter_delay_ps": 150.0}
     for stage in ("preamp", "la1", "la2", "la3"):
         params[f"{stage}_gain"] = gain if stage == "preamp" else 1.0
@@ -247,3 +271,13 @@ def test_models_lint():
     result = subprocess.run(["verilator", "--lint-only", "-Wall", "-Wno-BLKSEQ", "--top-module",
                              "lane_model"] + sources, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
+
+
+def test_lane_calls_fail_as_model_errors(tmp_path):
+    assert issubclass(model.ModelError, RuntimeError)
+    with pytest.raises(model.ModelError):
+        model.block_runs({"SIGNOFF_CORNER": "tt"}, tmp_path)
+    with pytest.raises(model.ModelError):
+        model.preamp_eye_mv({}, tmp_path)
+    with pytest.raises(model.ModelError):
+        model.run_trim({}, tmp_path)

@@ -52,3 +52,10 @@ Failures met while designing the first transistor lane, each with its cause and 
 - The trapezoidal rule stalled with "timestep too small" on a tail HBT's self-heating node in one lane run. The lane bench reruns such a run with Gear integration.
 - Whole-lane transients stopped with "timestep too small" on a tail unit of la_stage 2 (first tail device on `ep`), at random points between 5 and 450 ps, with either integration method. That tail unit runs with 0.51 V forward on its base-collector junction at tt (VCE 0.32 V), because the DAC's 1.45 mA through la_stage1's loads lowers the first stage's output, and so the next pair's emitters, by 80 mV. The lane bench now retries a stalled run with other integration settings. The fix at the cause is more headroom under the la_stage pairs, which is open.
 - At ff_cold even the lane with a single converter finds no operating point, so that corner's lane run has no result yet. Seeding it from the lane without converters and a converter on its own is the next step.
+
+## Model
+
+- A 10 mVppd step never flipped ff_retime within 0.8 ns at tt, and at 20 mVppd it took 11.5 ps against 6.8 ps at full swing, far more than a plain logarithm with the time constant of the larger steps. A step down at 30 mVppd decides exactly as fast as a step up, so this is a dead band and not an offset, and trim cannot remove it. The model's flip-flop now fits its regeneration to three small steps (40, 30 and 20 mVppd) with a dead band, keeps the full-swing clock-to-output above a knee, and holds the old bit inside the band. The statistical eye reads the band as a margin that every bit must clear.
+- la_stage1 peaks by about 8% between 5 and 10 GHz, which two real poles cannot follow. The stage gain is fitted together with the poles, so it is the gain over the band and not at DC (1.65 against 1.60 at tt). Both are printed.
+- The preamp falls faster than two poles above about 80 GHz, and a fit down to a tenth of its gain missed by 2.3 dB. Every stage is now fitted up to 50 GHz, where the preamp fit is within 0.2 dB.
+- ngspice drops a `meas` result once a later `tran` opens a new plot, so the aperture search lost the clock time after its first run. The flip-flop deck carries the clock time in a string variable, as the ff_retime bench does. Parameter braces such as `{vdd_lv/2}` are not evaluated inside `.control`, so the script writes such levels as numbers.
