@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Model bench: block runs at the corner, the real-number lane model, and the trim logic on it."""
 
+import functools
 import math
 import os
 import re
@@ -49,10 +50,10 @@ RJ_ASSUMED = 0.3e-12
 IN_RANGE_SHARE = 0.9
 BEYOND_RANGE_MV = 5.0
 COUPLING_CAP = 100e-9
+SOURCE_OHM = 50.0
 
 # Flip-flop data steps per side: full swing, then 40, 30 and 20 mVppd
 FLIP_FLOP_LEVELS = (0.125, 0.01, 0.0075, 0.005)
-SOURCE_OHM = 50.0
 
 
 class ModelError(RuntimeError):
@@ -61,6 +62,7 @@ class ModelError(RuntimeError):
 
 def model_errors(function):
     """Turn any failure of a function the lane bench calls into a ModelError."""
+    @functools.wraps(function)
     def wrapper(*arguments, **keywords):
         try:
             return function(*arguments, **keywords)
@@ -68,12 +70,10 @@ def model_errors(function):
             raise
         except Exception as error:
             raise ModelError(f"{function.__name__}: {type(error).__name__}: {error}") from error
-    wrapper.__name__ = function.__name__
-    wrapper.__doc__ = function.__doc__
     return wrapper
 
 
-# ---------------------------------------------------------------- corner and ngspice
+# Corner and ngspice
 
 def corner():
     names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER",
@@ -142,7 +142,7 @@ def column(data, name):
     return data[name]
 
 
-# ---------------------------------------------------------------- block runs
+# Block runs
 
 CHAIN = """
 xbias vbn vcc 0 bias_gen
@@ -505,7 +505,7 @@ def bandwidth(frequency, response):
     return float(frequency[k - 1] * (frequency[k] / frequency[k - 1]) ** fraction)
 
 
-def fit_regeneration(clk_q, levels, times):
+def fit_regeneration(clk_q, levels, times, full_swing=0.25):
     """Time constant, dead band and knee of the flip-flop's decision time.
 
     Small inputs follow t = t1 + tau ln((v1 - h) / (v - h)), fitted exactly to
@@ -521,8 +521,20 @@ def fit_regeneration(clk_q, levels, times):
         raise ModelError("the regeneration fit needs three levels and three finite times")
     if not levels[0] > levels[1] > levels[2] > 0:
         raise ModelError("levels must fall")
-    if not clk_q < times[0] < times[1] < times[2]:
-        raise ModelError(f"decision time does not grow as the input falls: {clk_q}, {times}")
+    if not np.all(times > clk_q):
+        raise ModelError(f"a small input decided faster than full swing: {clk_q}, {times}")
+
+    # Where the three times do not rise in turn, regeneration is not what sets
+    # them (ff_cold decides every level within about 1 ps of full swing), so a
+    # plain logarithm is fitted through all four points.
+    if not times[0] < times[1] < times[2]:
+        logs = np.log(levels[0] / levels)
+        slope, intercept = np.polyfit(np.concatenate([[math.log(levels[0] / full_swing)], logs]),
+                                      np.concatenate([[clk_q], times]), 1)
+        if slope <= 0:
+            raise ModelError(f"decision time does not grow as the input falls: {clk_q}, {times}")
+        knee = levels[0] * math.exp((intercept - clk_q) / slope)
+        return float(slope), 0.0, float(knee)
     ratio = (times[2] - times[1]) / (times[1] - times[0])
 
     def shape(band):
@@ -606,7 +618,7 @@ def block_runs(setting, folder):
                           "decide4_ps", "aperture_ps"])
     levels = 2 * np.array(FLIP_FLOP_LEVELS)
     times = np.array([found[f"decide{index}_ps"] for index in range(4)]) * 1e-12
-    tau, band, knee = fit_regeneration(times[0], levels[1:], times[1:])
+    tau, band, knee = fit_regeneration(times[0], levels[1:], times[1:], levels[0])
     params["ff_clk_q_ps"] = float(times[0]) * 1e12
     params["ff_tau_ps"] = tau * 1e12
     params["ff_dead_band_mv"] = band * 1e3
@@ -626,7 +638,7 @@ def block_runs(setting, folder):
     return params
 
 
-# ---------------------------------------------------------------- the model in Icarus
+# The model in Icarus
 
 def read_taps(path=TAPS_FILE):
     """Step, unit interval and taps of the channel's pulse file; anything else raises."""
@@ -811,7 +823,7 @@ def model_pulse(params, folder):
     return wave[:, 3] / PULSE_VPPD, wave[:, 2] / PULSE_VPPD
 
 
-# ---------------------------------------------------------------- statistical eye
+# Statistical eye
 
 def q_function(x):
     return 0.5 * erfc(np.asarray(x) / math.sqrt(2))
@@ -954,7 +966,7 @@ def statistical_figures(params, pulse_ff):
     }
 
 
-# ---------------------------------------------------------------- trim through the logic
+# Trim through the logic
 
 def trim_module():
     try:
@@ -1030,7 +1042,7 @@ def plot_trace(trace, output):
         raise ModelError(f"plot_trace.py failed: {result.stderr.strip()[:300]}")
 
 
-# ---------------------------------------------------------------- bench
+# Bench
 
 def print_figures(values):
     for name, value in values.items():

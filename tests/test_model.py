@@ -197,7 +197,19 @@ def test_fit_regeneration_known_answers():
     assert found[2] == pytest.approx(knee, rel=1e-3)
 
 
-@pytest.mark.parametrize("levels, times", [([0.02, 0.015, 0.01], [8e-12, 7e-12, 9e-12]),
+def test_fit_regeneration_without_order():
+    # times that do not rise in turn get one logarithm through all four points
+    clk_q, tau = 5.76e-12, 0.2e-12
+    levels = [0.04, 0.03, 0.02]
+    times = [clk_q + tau * math.log(0.25 / level) for level in levels]
+    times[1], times[2] = times[2], times[1]
+    found_tau, band, knee = model.fit_regeneration(clk_q, levels, times)
+    assert band == 0.0
+    assert 0.1e-12 < found_tau < 0.3e-12
+    assert knee == pytest.approx(0.25, rel=0.3)
+
+
+@pytest.mark.parametrize("levels, times", [([0.02, 0.015, 0.01], [7e-12, 6e-12, 9e-12]),
                                            ([0.015, 0.02, 0.01], [8e-12, 8.5e-12, 9e-12]),
                                            ([0.02, 0.015], [8e-12, 9e-12]),
                                            ([0.02, 0.015, 0.01], [6e-12, 8e-12, 9e-12]),
