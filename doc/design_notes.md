@@ -76,3 +76,4 @@ The trace above comes from the trim harness on the DAC model (1 mV step, 0.5 mV 
 - la_stage1 peaks by about 8% between 5 and 10 GHz, which two real poles cannot follow. The stage gain is fitted together with the poles, so it is the gain over the band and not at DC (1.65 against 1.60 at tt). Both are printed.
 - The preamp falls faster than two poles above about 80 GHz, and a fit down to a tenth of its gain missed by 2.3 dB. Every stage is now fitted up to 50 GHz, where the preamp fit is within 0.2 dB.
 - ngspice drops a `meas` result once a later `tran` opens a new plot, so the aperture search lost the clock time after its first run. The flip-flop deck carries the clock time in a string variable, as the ff_retime bench does. Parameter braces such as `{vdd_lv/2}` are not evaluated inside `.control`, so the script writes such levels as numbers.
+- At ff_cold the flip-flop decided 40, 30 and 20 mVppd in 6.10, 6.57 and 6.06 ps against 5.76 ps at full swing, so the three small levels do not rise in turn and the dead-band fit had no solution. Regeneration does not set those times there, and the fit falls back to one logarithm through all four points with no dead band (a time constant of 0.16 ps).
