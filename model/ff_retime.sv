@@ -30,7 +30,6 @@ module ff_retime #(
 
   real history [HISTORY];
   int step;
-  int bit_index;
 
   initial begin
     assert (INSTANT_S >= 0.0 && INSTANT_S < UI_S)
@@ -40,7 +39,6 @@ module ff_retime #(
     for (int index = 0; index < HISTORY; index++)
       history[index] = 0.0;
     step = 0;
-    bit_index = 0;
     q = 1'b0;
     strobe = 1'b0;
     decision_s = 0.0;
@@ -73,6 +71,7 @@ module ff_retime #(
       // decision time t = t_cq + tau ln((knee - band) / (v - band))
       size = held < 0.0 ? -held : held;
       resolve = CLK_Q_S;
+      // an input in the dead band never resolves, reported as a thousand deadlines
       if (size <= DEAD_BAND_V)
         resolve = DEADLINE_S * 1e3;
       else if (size < KNEE_V)
@@ -83,7 +82,6 @@ module ff_retime #(
       if (size > DEAD_BAND_V)
         q <= held > 0.0;
       strobe <= 1'b1;
-      bit_index <= bit_index + 1;
     end
     step = step + 1;
   end
