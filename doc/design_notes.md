@@ -68,3 +68,11 @@ The logic has three clocks: the 250 MHz word clock from div8, the 125 MHz clock 
 - With the quiet-input check at three codes either side, a result within three codes of 0 or 63 has one side clamped at the end of the range. A side that ends up within one code of the result is not judged, because the residual offset alone scatters its count. Offsets within about 2 mV of the ends of the trim range are therefore checked on one side only.
 - A decaying step of 5.7 mV on the muted input (design review of the first transistor lane, row D4) leaves 1.0 mV when trim starts after the 10 us wait and 0.3 mV at the repeat 6 us later. In the logic testbench the repeat kept the code within one step of the first trim, and the final code was 0.6 mV and 0.4 mV from the settled answer for the two signs of step, with calibration times of 18.4 and 18.1 us. A 25 mV step moved the code by more than one step at the first repeat, trim ran a third time, and the result was exact at 25.2 us.
 - The training trace of that case comes from the trim harness on the DAC model (1 mV step, 0.5 mV rms noise, seed 1), not from the schematic: `python -m scripts.trim --offset-mv 6.4 --dac-step-mv 1.0 --step-mv 5.7 --trace trace.csv`, drawn by `scripts/plot_trace.py trace.csv trace.png`. The ones count drifts from about 90 to 35 per word as the step decays after the first trim, and the repeat at 17.8 us keeps code 25.
+
+## Model
+
+- A 10 mVppd step never flipped ff_retime within 0.8 ns at tt, and at 20 mVppd it took 11.5 ps against 6.8 ps at full swing, far more than a plain logarithm with the time constant of the larger steps. A step down at 30 mVppd decides exactly as fast as a step up, so this is a dead band and not an offset, and trim cannot remove it. The model's flip-flop now fits its regeneration to three small steps (40, 30 and 20 mVppd) with a dead band, keeps the full-swing clock-to-output above a knee, and holds the old bit inside the band. The statistical eye reads the band as a margin that every bit must clear.
+- la_stage1 peaks by about 8% between 5 and 10 GHz, which two real poles cannot follow. The stage gain is fitted together with the poles, so it is the gain over the band and not at DC (1.65 against 1.60 at tt). Both are printed.
+- The preamp falls faster than two poles above about 80 GHz, and a fit down to a tenth of its gain missed by 2.3 dB. Every stage is now fitted up to 50 GHz, where the preamp fit is within 0.2 dB.
+- ngspice drops a `meas` result once a later `tran` opens a new plot, so the aperture search lost the clock time after its first run. The flip-flop deck carries the clock time in a string variable, as the ff_retime bench does. Parameter braces such as `{vdd_lv/2}` are not evaluated inside `.control`, so the script writes such levels as numbers.
+- At ff_cold the flip-flop decided 40, 30 and 20 mVppd in 6.10, 6.57 and 6.06 ps against 5.76 ps at full swing, so the three small levels do not rise in turn and the dead-band fit had no solution. Regeneration does not set those times there, and the fit falls back to one logarithm through all four points with no dead band (a time constant of 0.16 ps).
