@@ -68,58 +68,6 @@ C {sg13g2_pr/rppd.sym} 640 220 0 0 {name=R3 w=4e-6 l=1.15e-6 model=rppd body=vss
 C {lab_pin.sym} 640 190 0 1 {name=l37 sig_type=std_logic lab=ep}
 C {lab_pin.sym} 640 250 0 1 {name=l38 sig_type=std_logic lab=en}
 T {R_E 92 ohm, DAC reach I_dac x R_E / 2 at this input, bypassed when ep is tied to en} 680 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 960 220 0 0 {name=Q9 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 980 190 0 1 {name=l39 sig_type=std_logic lab=ep}
-C {lab_pin.sym} 940 220 0 0 {name=l40 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 980 250 0 1 {name=l41 sig_type=std_logic lab=tp1}
-C {lab_pin.sym} 980 220 0 1 {name=l42 sig_type=std_logic lab=vss}
-T {tail half, 3 units of 0.5 mA} 1000 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1280 220 0 0 {name=R4 w=1e-6 l=1.28e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1280 190 0 1 {name=l43 sig_type=std_logic lab=tp1}
-C {lab_pin.sym} 1280 250 0 1 {name=l44 sig_type=std_logic lab=vss}
-T {tail unit, 400 ohm, 0.2 V} 1320 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1600 220 0 0 {name=Q10 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1620 190 0 1 {name=l45 sig_type=std_logic lab=ep}
-C {lab_pin.sym} 1580 220 0 0 {name=l46 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 1620 250 0 1 {name=l47 sig_type=std_logic lab=tp2}
-C {lab_pin.sym} 1620 220 0 1 {name=l48 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 1920 220 0 0 {name=R5 w=1e-6 l=1.28e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1920 190 0 1 {name=l49 sig_type=std_logic lab=tp2}
-C {lab_pin.sym} 1920 250 0 1 {name=l50 sig_type=std_logic lab=vss}
-C {sg13g2_pr/npn13G2.sym} 2240 220 0 0 {name=Q11 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 2260 190 0 1 {name=l51 sig_type=std_logic lab=ep}
-C {lab_pin.sym} 2220 220 0 0 {name=l52 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 2260 250 0 1 {name=l53 sig_type=std_logic lab=tp3}
-C {lab_pin.sym} 2260 220 0 1 {name=l54 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 0 440 0 0 {name=R6 w=1e-6 l=1.28e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 410 0 1 {name=l55 sig_type=std_logic lab=tp3}
-C {lab_pin.sym} 0 470 0 1 {name=l56 sig_type=std_logic lab=vss}
-C {sg13g2_pr/npn13G2.sym} 320 440 0 0 {name=Q12 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 340 410 0 1 {name=l57 sig_type=std_logic lab=en}
-C {lab_pin.sym} 300 440 0 0 {name=l58 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 340 470 0 1 {name=l59 sig_type=std_logic lab=tn1}
-C {lab_pin.sym} 340 440 0 1 {name=l60 sig_type=std_logic lab=vss}
-T {tail half, 3 units} 360 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 640 440 0 0 {name=R7 w=1e-6 l=1.28e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 640 410 0 1 {name=l61 sig_type=std_logic lab=tn1}
-C {lab_pin.sym} 640 470 0 1 {name=l62 sig_type=std_logic lab=vss}
-T {tail unit, 400 ohm} 680 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 960 440 0 0 {name=Q13 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 980 410 0 1 {name=l63 sig_type=std_logic lab=en}
-C {lab_pin.sym} 940 440 0 0 {name=l64 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 980 470 0 1 {name=l65 sig_type=std_logic lab=tn2}
-C {lab_pin.sym} 980 440 0 1 {name=l66 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 1280 440 0 0 {name=R8 w=1e-6 l=1.28e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1280 410 0 1 {name=l67 sig_type=std_logic lab=tn2}
-C {lab_pin.sym} 1280 470 0 1 {name=l68 sig_type=std_logic lab=vss}
-C {sg13g2_pr/npn13G2.sym} 1600 440 0 0 {name=Q14 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1620 410 0 1 {name=l69 sig_type=std_logic lab=en}
-C {lab_pin.sym} 1580 440 0 0 {name=l70 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 1620 470 0 1 {name=l71 sig_type=std_logic lab=tn3}
-C {lab_pin.sym} 1620 440 0 1 {name=l72 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 1920 440 0 0 {name=R9 w=1e-6 l=1.28e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1920 410 0 1 {name=l73 sig_type=std_logic lab=tn3}
-C {lab_pin.sym} 1920 470 0 1 {name=l74 sig_type=std_logic lab=vss}
 C {sg13g2_pr/npn13G2.sym} 2240 440 0 0 {name=Q15 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 2260 410 0 1 {name=l75 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 2220 440 0 0 {name=l76 sig_type=std_logic lab=cp}
@@ -196,3 +144,75 @@ C {capa.sym} 1920 880 0 0 {name=C4 m=1 value=10f footprint=1206 device="wire loa
 C {lab_pin.sym} 1920 850 0 1 {name=l121 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1920 910 0 1 {name=l122 sig_type=std_logic lab=vss}
 T {output wire, est. 10 fF} 1960 820 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1100 0 0 {name=M1 l=2u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1070 0 1 {name=l200 sig_type=std_logic lab=ep}
+C {lab_pin.sym} -20 1100 0 0 {name=l201 sig_type=std_logic lab=vbt}
+C {lab_pin.sym} 20 1130 0 1 {name=l202 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 1100 0 1 {name=l203 sig_type=std_logic lab=vss}
+T {tail half, 3 units of 0.5 mA, sg13_lv so that 0.3 V of drain is enough at ss_cold} 40 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 1100 0 0 {name=M2 l=2u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 340 1070 0 1 {name=l204 sig_type=std_logic lab=ep}
+C {lab_pin.sym} 300 1100 0 0 {name=l205 sig_type=std_logic lab=vbt}
+C {lab_pin.sym} 340 1130 0 1 {name=l206 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 340 1100 0 1 {name=l207 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 1100 0 0 {name=M3 l=2u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 660 1070 0 1 {name=l208 sig_type=std_logic lab=ep}
+C {lab_pin.sym} 620 1100 0 0 {name=l209 sig_type=std_logic lab=vbt}
+C {lab_pin.sym} 660 1130 0 1 {name=l210 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 660 1100 0 1 {name=l211 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 1100 0 0 {name=M4 l=2u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 1070 0 1 {name=l212 sig_type=std_logic lab=en}
+C {lab_pin.sym} 940 1100 0 0 {name=l213 sig_type=std_logic lab=vbt}
+C {lab_pin.sym} 980 1130 0 1 {name=l214 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 980 1100 0 1 {name=l215 sig_type=std_logic lab=vss}
+T {tail half, 3 units} 1000 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 1100 0 0 {name=M5 l=2u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1300 1070 0 1 {name=l216 sig_type=std_logic lab=en}
+C {lab_pin.sym} 1260 1100 0 0 {name=l217 sig_type=std_logic lab=vbt}
+C {lab_pin.sym} 1300 1130 0 1 {name=l218 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1300 1100 0 1 {name=l219 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1100 0 0 {name=M6 l=2u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 1070 0 1 {name=l220 sig_type=std_logic lab=en}
+C {lab_pin.sym} 1580 1100 0 0 {name=l221 sig_type=std_logic lab=vbt}
+C {lab_pin.sym} 1620 1130 0 1 {name=l222 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1620 1100 0 1 {name=l223 sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 0 1320 0 0 {name=Q23 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 20 1290 0 1 {name=l224 sig_type=std_logic lab=qc}
+C {lab_pin.sym} -20 1320 0 0 {name=l225 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 20 1350 0 1 {name=l226 sig_type=std_logic lab=qe}
+C {lab_pin.sym} 20 1320 0 1 {name=l227 sig_type=std_logic lab=vss}
+T {tail replica at vbn, half a unit} 40 1260 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 320 1320 0 0 {name=R14 w=1e-6 l=2.56e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 320 1290 0 1 {name=l228 sig_type=std_logic lab=qe}
+C {lab_pin.sym} 320 1350 0 1 {name=l229 sig_type=std_logic lab=vss}
+T {800 ohm, 0.27 mA} 360 1260 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 640 1320 0 0 {name=R15 w=1e-6 l=1.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 640 1290 0 1 {name=l230 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 640 1350 0 1 {name=l231 sig_type=std_logic lab=qc}
+T {keeps Q23 under 1.6 V VCE at ff_cold} 680 1260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 1320 0 0 {name=M7 l=1u w=40u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 980 1290 0 1 {name=l232 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 940 1320 0 0 {name=l233 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 980 1350 0 1 {name=l234 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 980 1320 0 1 {name=l235 sig_type=std_logic lab=vcc}
+T {replica mirror diode, VSG near 0.8 V} 1000 1260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 1320 0 0 {name=M8 l=1u w=40u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1300 1290 0 1 {name=l236 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 1260 1320 0 0 {name=l237 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 1300 1350 0 1 {name=l238 sig_type=std_logic lab=rd}
+C {lab_pin.sym} 1300 1320 0 1 {name=l239 sig_type=std_logic lab=vcc}
+T {replica mirror} 1320 1260 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1600 1320 0 0 {name=R16 w=1e-6 l=14e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1600 1290 0 1 {name=l240 sig_type=std_logic lab=rd}
+C {lab_pin.sym} 1600 1350 0 1 {name=l241 sig_type=std_logic lab=vbt}
+T {drops M8 drain into the 1.32 V limit} 1640 1260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 1320 0 0 {name=M9 l=2u w=46u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1940 1290 0 1 {name=l242 sig_type=std_logic lab=vbt}
+C {lab_pin.sym} 1900 1320 0 0 {name=l243 sig_type=std_logic lab=vbt}
+C {lab_pin.sym} 1940 1350 0 1 {name=l244 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1940 1320 0 1 {name=l245 sig_type=std_logic lab=vss}
+T {sink diode, 46/80 of a unit because the tails run at a higher VDS} 1960 1260 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2240 1320 0 0 {name=C5 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2240 1290 0 1 {name=l246 sig_type=std_logic lab=vbt}
+C {lab_pin.sym} 2240 1350 0 1 {name=l247 sig_type=std_logic lab=vss}
+T {vbt decoupling, 150 fF} 2280 1260 0 0 0.2 0.2 {}

@@ -31,6 +31,16 @@ Failures met while designing the first transistor lane, each with its cause and 
 - A start-up resistor into the PTAT ratio made the bias move 3.4% over vcc +/-5%. A 500 um rppd at 4 uA brings it to 1%.
 - Single followers took most of la_stage1's offset (2.55 mV sigma). Two Nx=1 followers per side bring it to 1.71 mV sigma and raise the bandwidth from 27 to 32 GHz.
 - Tails that are a voltage across rppd move with the sheet resistance, so they spread -12% to +9% over corners instead of 10%. The tracking that keeps I_dac x R_E constant was kept.
+- la_stage's HBT tail units saturated behind the first stage. The next pair's emitters sit two VBE and a load drop below vcc, and la_stage1's loads also carry the DAC's 1.45 mA, so at ss_cold the la_stage2 tail units had 0.22 V of VCE and 0.65 V forward on their base-collector junction (frontend bench, schematic, pad at 40 mV each way). An HBT tail needs its base at VBE plus its emitter drop, so no emitter resistor or device size brings the forward bias under about 0.45 V at that emitter level. The tail units are now sg13_lv NMOS sinks (80/2 um, three per half), which stay saturated with about 0.3 V of drain. Their gate, vbt, comes from a replica inside each la_stage: an HBT at vbn on 800 ohm, a PMOS mirror and an NMOS diode, so the tails still follow bias_gen and the ports are unchanged. The diode is 46/80 of a unit rather than half, because the tails run at a higher VDS than the diode and channel-length modulation adds about 8%.
+
+  | Corner | Smallest VCE, before | Largest forward VBC, before | Smallest VCE, after | Largest forward VBC, after |
+  |---|---|---|---|---|
+  | tt | 0.389 V | 0.457 V | 1.081 V | -0.237 V |
+  | ss_hot | 0.380 V | 0.412 V | 0.986 V | -0.220 V |
+  | ss_cold | 0.221 V | 0.655 V | 0.960 V | -0.086 V |
+  | ff_cold | 0.469 V | 0.393 V | 1.155 V | -0.296 V |
+
+  The figures cover every current-source HBT of the front end (preamp and la_stage follower tails, the la_stage replicas, the DAC reference and bias_gen's output devices) at codes 0, 32 and 63 with the pad at 0 and 40 mV each way. The worst device before was an la_stage2 tail unit, and after it is an la_stage follower tail. The largest gate-drain voltage of any NMOS sink is 0.11 V, well under VTH. The bias cost is 2.3 mA more at tt (26.5 mA for the front end), and la_stage1's gain went from 4.44 to 4.57 dB at tt. The sink drains add capacitance on la_stage1's emitters, which peaks its response by 2.2 dB. From the pad to la_stage3 the gain went from 33.8 to 34.6 dB and the bandwidth from 23 to 31 GHz at tt (a hand-run ac deck on the same circuit at code 32, not part of the bench). The la_stage pair devices still see up to 1.9 V of VCE when off at ff_cold, as before, with their bases driven from followers.
 
 ## Demultiplexer
 
