@@ -18,22 +18,27 @@ from scripts import measure  # noqa: E402
 
 LOOP_NOISE_MV = 0.5
 LOOP_SEED = 1
-FULL_SWING_V = 0.08
-RAW_SPAN_V = 0.05
-CODE_SPAN_V = 0.008
-RESIDUAL_SPAN_V = 0.006
-NOMINAL_STEP_V = 1.1e-3
-SWEEP_STEP_V = 0.5e-3
 
-# The table is built from code 32 and one code for each bit; 0, 31 and 63 are
-# measured as well and bound the superposition error.
+# Sweep spans and steps at the pad. The source sees the 100 ohm termination,
+# so it swings twice the pad's differential voltage.
+SOURCE_PER_PAD = 2
+FULL_SWING_V = 0.04
+RAW_SPAN_V = 0.05
+CODE_SPAN_V = 0.014
+OTHER_SPAN_V = 0.02
+SWEEP_STEP_V = 1e-3
+NOMINAL_STEP_V = 1.3e-3
+
+# The table is built from code 32 and one code for each bit; 31 and 63 are
+# measured as well and bound the superposition error. The index of the
+# sweep selects the code, and the first three carry the headroom check.
+CODES = [32, 0, 63, 33, 34, 36, 40, 48, 31]
 BIT_CODES = [33, 34, 36, 40, 48, 0]
 CHECK_CODES = [31, 63]
 
 # The code found at one end of the temperature range is held at the other.
 OTHER_END = {"ss_cold": 100, "ss_hot": 0}
 
-CELLS = ["rx_term", "bias_gen", "preamp", "la_stage", "offset_dac"]
 INSTANCES = {"xpre": "preamp", "xla1": "la_stage", "xla2": "la_stage", "xla3": "la_stage",
              "xdac": "offset_dac", "xbias": "bias_gen"}
 
@@ -42,26 +47,28 @@ CIRCUIT = """
 vcc vcc 0 {vdd}
 vlv lv 0 {vdd_lv}
 
-* quiet host: a floating differential source behind 50 ohm per side, DC coupled
-vid sp sn 0
+* quiet host: a floating differential source behind 50 ohm per side, DC
+* coupled. The source is the sweep plus a centre, less the nominal reach of
+* the code's distance from codebase, so that every code's sweep sees its zero.
+vsweep sweep 0 0
+vcentre centre 0 0
+bid sp sn v = v(sweep) + v(centre) - (v(code) - v(codebase)) * {SHIFT}
 rsp sp padp 50
 rsn sn padn 50
 xrx padp padn ctap vcc 0 rx_term
 vmute mute 0 0
 
-* offset code, set in the control blocks
-vd0 d0 0 0
-vd1 d1 0 0
-vd2 d2 0 0
-vd3 d3 0 0
-vd4 d4 0 0
-vd5 d5 0 0
+* offset code: codebase plus the step that index selects, as 1.2 V logic
+vcodebase codebase 0 32
+vindex index 0 0
+bcode code 0 v = v(codebase) + pwl(v(index), {STEPS})
+{BITS}
 
 * chain
-xbias vbn vcc 0 bias_gen
+xbias vbn vbp vcc 0 bias_gen
 xpre padp padn ctap mute pre_p pre_n vbn vcc 0 preamp
 xla1 pre_p pre_n la1_p la1_n la1_ep la1_en vbn vcc 0 la_stage
-xdac la1_ep la1_en d0 d1 d2 d3 d4 d5 vbn vcc 0 offset_dac
+xdac la1_ep la1_en d0 d1 d2 d3 d4 d5 vbn vbp vcc 0 offset_dac
 xla2 la1_p la1_n la2_p la2_n la2_e la2_e vbn vcc 0 la_stage
 xla3 la2_p la2_n la3_p la3_n la3_e la3_e vbn vcc 0 la_stage
 
@@ -79,17 +86,26 @@ cw_la3_n la3_n 0 10f
 cff_p la3_p 0 30f
 cff_n la3_n 0 30f
 
-* vbn across the die, est. 200 fF
+* vbn and vbp across the die, est. 200 fF and 50 fF
 cw_vbn vbn 0 200f
+cw_vbp vbp 0 50f
 """
+
+def circuit_text():
+    steps = ", ".join(f"{index}, {code - 32}" for index, code in enumerate(CODES))
+    bits = "\n".join(f"bd{bit} d{bit} 0 v = {{vdd_lv}} * (floor((v(code) + 0.5) / {1 << bit})"
+                     f" - 2 * floor((v(code) + 0.5) / {2 << bit}))" for bit in range(6))
+    return (CIRCUIT.replace("{SHIFT}", f"{NOMINAL_STEP_V * SOURCE_PER_PAD:.6e}")
+            .replace("{STEPS}", steps).replace("{BITS}", bits))
+
 
 TOP_PORTS = {
     "xpre": ["padp", "padn", "ctap", "mute", "pre_p", "pre_n", "vbn", "vcc", "0"],
     "xla1": ["pre_p", "pre_n", "la1_p", "la1_n", "la1_ep", "la1_en", "vbn", "vcc", "0"],
     "xla2": ["la1_p", "la1_n", "la2_p", "la2_n", "la2_e", "la2_e", "vbn", "vcc", "0"],
     "xla3": ["la2_p", "la2_n", "la3_p", "la3_n", "la3_e", "la3_e", "vbn", "vcc", "0"],
-    "xdac": ["la1_ep", "la1_en", "d0", "d1", "d2", "d3", "d4", "d5", "vbn", "vcc", "0"],
-    "xbias": ["vbn", "vcc", "0"],
+    "xdac": ["la1_ep", "la1_en", "d0", "d1", "d2", "d3", "d4", "d5", "vbn", "vbp", "vcc", "0"],
+    "xbias": ["vbn", "vbp", "vcc", "0"],
 }
 
 
@@ -204,10 +220,10 @@ def voltage(node):
 
 # decks
 
-def code_lines(code, vdd_lv):
-    if not 0 <= code <= 63:
-        raise BenchError(f"code {code} is outside 0 to 63")
-    return [f"alter vd{bit} dc = {vdd_lv * ((code >> bit) & 1):g}" for bit in range(6)]
+def code_lines(base, index=0, centre=0.0):
+    if not 0 <= base + CODES[index] - 32 <= 63:
+        raise BenchError(f"code {base + CODES[index] - 32} is outside 0 to 63")
+    return [f"alter vcodebase dc = {base}", f"alter vindex dc = {index}", f"alter vcentre dc = {centre:.6e}"]
 
 
 def deck(setting, title, body):
@@ -225,19 +241,29 @@ def deck(setting, title, body):
                       ".end", ""])
 
 
-def sweep_lines(name, low, high, step):
-    return [f"dc vid {low:.6f} {high:.6f} {step:.6f}",
-            f"wrdata {name}.dat v(padp,padn) v(la3_p,la3_n) v(pre_p,pre_n) v(la1_p,la1_n)"]
+def sweep_lines(name, span, step=SWEEP_STEP_V, codes=1, probes=""):
+    """DC sweep of the source over a span and step given at the pad, through the first codes."""
+    high = span * SOURCE_PER_PAD
+    step = step * SOURCE_PER_PAD
+    outer = f" vindex 0 {codes - 1} 1" if codes > 1 else ""
+    return [f"dc vsweep {-high:.6f} {high:.6f} {step:.6f}{outer}",
+            f"wrdata {name}.dat v(index) v(padp,padn) v(la3_p,la3_n) v(pre_p,pre_n) v(la1_p,la1_n) "
+            f"i(vcc) {probes}".rstrip()]
 
 
-def headroom_lines(nodes, codes, vdd_lv):
-    probes = " ".join(voltage(node) for node in sorted(set(nodes) - {"0"}))
-    lines = []
-    for code in codes:
-        lines += code_lines(code, vdd_lv)
-        lines += [f"dc vid {-FULL_SWING_V} {FULL_SWING_V} {FULL_SWING_V}",
-                  f"wrdata headroom_{code}.dat {probes} v(la3_p,la3_n) i(vcc)"]
-    return lines
+def centre_lines():
+    """Centre later sweeps on the source that zeroed the output in the last one."""
+    return ["let output = v(la3_p) - v(la3_n)",
+            "meas dc zero_source when output=0 cross=1",
+            "alter vcentre dc = $&zero_source"]
+
+
+def fingerprint_lines(label):
+    """Operating point at code 32 with no input, which carries the sample's mismatch."""
+    return code_lines(32) + ["alter vsweep dc = 0", "op",
+                             "let print_pre = v(pre_p) - v(pre_n)",
+                             "let print_la1 = v(la1_p) - v(la1_n)",
+                             f'echo "fingerprint {label} $&print_pre $&print_la1"']
 
 
 def run_ngspice(folder, name, text):
@@ -260,50 +286,71 @@ def run_ngspice(folder, name, text):
 
 # measurements
 
-def zero_input(path):
-    """Input at which the la3 differential output crosses zero, rising or falling."""
-    data = measure.read_wrdata(path)
-    vin = column(data, "padp")
-    vout = column(data, "la3_p")
-    sign = np.sign(vout)
-    change = np.nonzero(sign[:-1] * sign[1:] <= 0)[0]
+def read_sweeps(path):
+    """Rows of a wrdata file from a plain or nested DC sweep, as arrays grouped by code index."""
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"no wrdata file at {path}")
+    text = path.read_text().splitlines()
+    if not text or measure.is_number(text[0].split()[0]):
+        raise BenchError(f"{path}: no vector names on line 1")
+    names = text[0].split()
+    try:
+        table = np.array([[float(field) for field in line.split()] for line in text[1:] if line.strip()])
+    except ValueError:
+        raise BenchError(f"{path}: a field is not a number") from None
+    if table.ndim != 2 or table.shape[0] < 2 or table.shape[1] != len(names):
+        raise BenchError(f"{path}: {table.shape} values under {len(names)} names")
+    if not np.all(np.isfinite(table)):
+        raise BenchError(f"{path}: NaN or infinite values")
+    data = {name: table[:, column] for column, name in enumerate(names)}
+    groups = {}
+    for index in np.unique(np.round(data["v(index)"])):
+        rows = np.round(data["v(index)"]) == index
+        groups[int(index)] = {name: values[rows] for name, values in data.items()}
+    return groups
+
+
+def zero_input(sweep, where):
+    """Pad voltage at which the la3 output crosses zero, and la1's gain there."""
+    vin = sweep["v(padp,padn)"]
+    vout = sweep["v(la3_p,la3_n)"]
+    above = vout >= 0
+    change = np.nonzero(above[:-1] != above[1:])[0]
     if change.size != 1:
-        raise BenchError(f"{path}: the output crosses zero {change.size} times in the sweep, not once")
+        raise BenchError(f"{where}: the output crosses zero {change.size} times in the sweep, not once")
     index = change[0]
     if vout[index] == vout[index + 1]:
-        raise BenchError(f"{path}: flat output at the crossing")
+        raise BenchError(f"{where}: flat output at the crossing")
     weight = vout[index] / (vout[index] - vout[index + 1])
     zero = vin[index] + weight * (vin[index + 1] - vin[index])
 
     # first stage's gain at the crossing, output over input
-    gain = np.gradient(column(data, "la1_p"), column(data, "pre_p"))
+    gain = np.gradient(sweep["v(la1_p,la1_n)"], sweep["v(pre_p,pre_n)"])
     return zero, gain[index] + weight * (gain[index + 1] - gain[index])
 
 
-def source_per_pad(path):
-    """Source volts per pad volt, from the ends of a sweep; the termination halves the source."""
-    data = measure.read_wrdata(path)
-    vin = column(data, "padp")
-    if vin[-1] == vin[0]:
-        raise BenchError(f"{path}: the pad does not follow the source")
-    return (data["v-sweep"][-1] - data["v-sweep"][0]) / (vin[-1] - vin[0])
+def zeros_by_code(path, count):
+    groups = read_sweeps(path)
+    if sorted(groups) != list(range(count)):
+        raise BenchError(f"{path}: code indices {sorted(groups)}, expected 0 to {count - 1}")
+    return {CODES[index]: zero_input(sweep, f"{path} code {CODES[index]}") for index, sweep in groups.items()}
 
 
-def column(data, fragment):
-    if fragment in data:
-        return data[fragment]
-    names = [name for name in data if fragment in name]
-    if len(names) != 1:
-        raise BenchError(f"expected one vector with {fragment!r}, found {names}")
-    return data[names[0]]
+def single_zero(path):
+    groups = read_sweeps(path)
+    if len(groups) != 1:
+        raise BenchError(f"{path}: {len(groups)} codes in a single sweep")
+    return zero_input(next(iter(groups.values())), str(path))
 
 
-def headroom(folder, devices, sinks, low_voltage, codes):
-    """Worst bias of the current sources over the swept input levels and codes.
+def headroom(path, devices, sinks, low_voltage):
+    """Worst bias of the current sources over every code and input level.
 
     Returns the smallest VCE and largest base-collector forward bias of the
-    HBTs, the largest gate-drain voltage of the NMOS sinks, the smallest
-    full-swing output and the supply current, with the worst device of each.
+    HBTs, the largest gate-drain voltage of the NMOS sinks, the largest
+    terminal pair of the sg13_lv devices, the smallest full-swing output at
+    code 32 and the largest supply current, each with where it was found.
     """
     worst = {"vce": (math.inf, ""), "vbc": (-math.inf, ""), "vgd": (-math.inf, ""), "pair": (-math.inf, ""),
              "swing": (math.inf, ""), "icc": (-math.inf, "")}
@@ -312,10 +359,10 @@ def headroom(folder, devices, sinks, low_voltage, codes):
         if (value < worst[key][0]) if lower else (value > worst[key][0]):
             worst[key] = (value, where)
 
-    for code in codes:
-        data = measure.read_wrdata(folder / f"headroom_{code}.dat")
-        if len(next(iter(data.values()))) != 3:
-            raise BenchError(f"headroom_{code}.dat holds no three input levels")
+    for index, data in read_sweeps(path).items():
+        code = CODES[index]
+        if len(data["v(index)"]) != 3:
+            raise BenchError(f"{path}: code {code} holds no three input levels")
 
         def level(node):
             return 0.0 if node == "0" else data[f"v({node})"]
@@ -329,9 +376,9 @@ def headroom(folder, devices, sinks, low_voltage, codes):
             levels = np.array([level(node) * np.ones(3) for node in terminals])
             keep("pair", np.max(levels.max(axis=0) - levels.min(axis=0)), f"{name} code {code}", False)
         if code == 32:
-            output = column(data, "v(la3_p,la3_n)")
+            output = data["v(la3_p,la3_n)"]
             keep("swing", min(abs(output[0]), abs(output[-1])), f"code {code}", True)
-        keep("icc", -np.max(column(data, "i(vcc)")), f"code {code}", False)
+        keep("icc", -np.min(data["i(vcc)"]), f"code {code}", False)
     return worst
 
 
@@ -350,66 +397,122 @@ def code_table(zeros):
     return np.array(table)
 
 
+def fingerprints(log):
+    found = re.findall(r"^fingerprint (\w+) (\S+) (\S+)\s*$", log, re.MULTILINE)
+    if not found:
+        raise BenchError("a deck printed no fingerprint")
+    return {label: (float(pre), float(la1)) for label, pre, la1 in found}
+
+
+def same_mismatch(first, second):
+    """True when two decks solved the same circuit with the same mismatch draw.
+
+    Samples differ by millivolts at these nodes, and two solutions of one
+    circuit by the solver's tolerance.
+    """
+    return all(math.isclose(x, y, rel_tol=1e-4, abs_tol=1e-6) for x, y in zip(first, second))
+
+
+def measure_step(setting, folder, devices, sinks, low_voltage):
+    """Headroom, raw offset and the codes of the table, in one deck."""
+    nodes = sorted({node for group in (devices, sinks, low_voltage) for terminals in group.values()
+                    for node in terminals} - {"0"})
+    probes = " ".join(voltage(node) for node in nodes)
+    body = code_lines(32) + sweep_lines("headroom", FULL_SWING_V, FULL_SWING_V, 3, probes)
+    body += fingerprint_lines("measure")
+    body += code_lines(32) + sweep_lines("raw", RAW_SPAN_V, 2 * SWEEP_STEP_V) + centre_lines()
+    body += sweep_lines("codes", CODE_SPAN_V, codes=len(CODES))
+    log = run_ngspice(folder, "measure", deck(setting, "Front end raw offset and DAC codes", body))
+    return zeros_by_code(folder / "codes.dat", len(CODES)), single_zero(folder / "raw.dat"), fingerprints(log)["measure"]
+
+
+def residual_step(setting, folder, code, expected, other_temp):
+    """Input-referred offset at the loop's code, and at the other end of the range if asked."""
+    body = fingerprint_lines("residual")
+    body += code_lines(code, centre=expected * SOURCE_PER_PAD) + sweep_lines("residual", CODE_SPAN_V)
+    if other_temp is not None:
+        body += [f"option temp={other_temp}"] + fingerprint_lines("other")
+        body += code_lines(code) + sweep_lines("other_residual", RAW_SPAN_V, 2 * SWEEP_STEP_V)
+        body += code_lines(32) + sweep_lines("other_raw", RAW_SPAN_V, 2 * SWEEP_STEP_V) + centre_lines()
+        body += sweep_lines("other_codes", OTHER_SPAN_V, codes=3)
+    log = run_ngspice(folder, "residual", deck(setting, "Front end residual offset", body))
+    return fingerprints(log)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--code", type=int, help="skip the loop and hold this code (by hand only)")
+    parser.add_argument("--code", type=int, help="hold this code instead of running the loop (by hand only)")
     arguments = parser.parse_args()
 
     setting = setting_from_environment()
     folder = Path(setting["SIGNOFF_DIR"])
     corner = setting["SIGNOFF_CORNER"]
-    vdd_lv = float(setting["SIGNOFF_VDD_LV"])
     netlist = Path(setting["SIGNOFF_NETLIST"]).read_text()
     devices, sinks = current_sources(netlist), current_sinks(netlist)
     low_voltage = low_voltage_devices(netlist)
-    (folder / "circuit.spice").write_text(f"* front end under test at {corner}\n" + CIRCUIT)
+    (folder / "circuit.spice").write_text(f"* front end under test at {corner}\n" + circuit_text())
 
-    # step 1: headroom, raw offset and the code sweeps
-    nodes = [node for group in (devices, sinks, low_voltage) for terminals in group.values()
-             for node in terminals]
-    body = headroom_lines(nodes, [0, 32, 63], vdd_lv)
-    body += code_lines(32, vdd_lv) + sweep_lines("zero_32", -RAW_SPAN_V * 2, RAW_SPAN_V * 2,
-                                                          SWEEP_STEP_V * 2)
-    run_ngspice(folder, "raw", deck(setting, "Front end raw offset", body))
-    zero_32, gain_32 = zero_input(folder / "zero_32.dat")
-    scale = source_per_pad(folder / "zero_32.dat")
-
-    body = []
-    for code in BIT_CODES + CHECK_CODES:
-        centre = (zero_32 - (code - 32) * NOMINAL_STEP_V) * scale
-        body += code_lines(code, vdd_lv)
-        body += sweep_lines(f"zero_{code}", centre - CODE_SPAN_V * scale, centre + CODE_SPAN_V * scale,
-                            SWEEP_STEP_V * scale)
-    run_ngspice(folder, "codes", deck(setting, "Front end DAC codes", body))
-    zeros, gains = {32: zero_32}, {32: gain_32}
-    for code in BIT_CODES + CHECK_CODES:
-        zeros[code], gains[code] = zero_input(folder / f"zero_{code}.dat")
+    # step 1: transistors, code 32 and the table
+    zeros_gains, (zero_32, _), print_measure = measure_step(setting, folder, devices, sinks, low_voltage)
+    zeros = {code: zero for code, (zero, _) in zeros_gains.items()}
+    if abs(zeros[32] - zero_32) > 0.05 * SWEEP_STEP_V:
+        raise BenchError(f"code 32 zeroes at {zero_32 * 1e3:.3f} mV in the wide sweep and at "
+                         f"{zeros[32] * 1e3:.3f} mV in the code sweep")
     table = code_table(zeros)
-    table_error = max(abs(table[code] + (zeros[code] - zero_32)) for code in CHECK_CODES)
+    table_error = max(abs(table[code] + (zeros[code] - zeros[32])) for code in CHECK_CODES)
+    worst = headroom(folder / "headroom.dat", devices, sinks, low_voltage)
 
-    worst = headroom(folder, devices, sinks, low_voltage, [0, 32, 63])
-    print(f"offset_raw_mv = {zero_32 * 1e3:.4f}")
-    print(f"reach_code0_mv = {(zeros[0] - zero_32) * 1e3:.4f}")
-    print(f"reach_code63_mv = {(zeros[63] - zero_32) * 1e3:.4f}")
-    print(f"trim_range_mv = {min(abs(zeros[0] - zero_32), abs(zeros[63] - zero_32)) * 1e3:.4f}")
+    # step 2: the offset loop on the model
+    if arguments.code is None:
+        from scripts import trim
+        result = trim.run(folder / "trim", offset_mv=-zeros[32] * 1e3, dac_table_mv=list(table * 1e3),
+                          noise_mv=LOOP_NOISE_MV, seed=LOOP_SEED)
+        code = result["code"]
+        print(f"trim status {result['status']}, code {code}", file=sys.stderr)
+    else:
+        code = arguments.code
+
+    # step 3: transistors at the loop's code
+    other_temp = OTHER_END.get(corner)
+    prints = residual_step(setting, folder, code, zeros[32] - table[code], other_temp)
+    if not same_mismatch(prints["residual"], print_measure):
+        raise BenchError(f"the residual deck's operating point {prints['residual']} differs from "
+                         f"the measuring deck's {print_measure}, so their mismatch differs")
+    residual, _ = single_zero(folder / "residual.dat")
+
+    print(f"offset_raw_mv = {zeros[32] * 1e3:.4f}")
+    print(f"reach_code0_mv = {(zeros[0] - zeros[32]) * 1e3:.4f}")
+    print(f"reach_code63_mv = {(zeros[63] - zeros[32]) * 1e3:.4f}")
+    print(f"trim_range_mv = {min(abs(zeros[0] - zeros[32]), abs(zeros[63] - zeros[32])) * 1e3:.4f}")
     print(f"dac_step_mv = {abs(zeros[63] - zeros[0]) / 63 * 1e3:.4f}")
     print(f"dac_table_error_mv = {table_error * 1e3:.4f}")
-    for code in (0, 32, 63):
-        print(f"la1_gain_db_code{code} = {20 * math.log10(abs(gains[code])):.4f}")
+    for index in (0, 32, 63):
+        print(f"la1_gain_db_code{index} = {20 * math.log10(abs(zeros_gains[index][1])):.4f}")
     print(f"tail_vce_min_v = {worst['vce'][0]:.4f}")
     print(f"tail_vbc_max_v = {worst['vbc'][0]:.4f}")
     print(f"sink_vgd_max_v = {worst['vgd'][0]:.4f}")
     print(f"lv_pair_max_v = {worst['pair'][0]:.4f}")
     print(f"la3_swing_mv = {worst['swing'][0] * 1e3:.2f}")
     print(f"icc_ma = {worst['icc'][0] * 1e3:.3f}")
+    print(f"trim_code = {code}")
+    print(f"offset_residual_mv = {abs(residual) * 1e3:.4f}")
+    if other_temp is not None:
+        drift, _ = single_zero(folder / "other_residual.dat")
+        other_raw, _ = single_zero(folder / "other_raw.dat")
+        other = {code: zero for code, (zero, _) in zeros_by_code(folder / "other_codes.dat", 3).items()}
+        print(f"offset_drift_mv = {abs(drift) * 1e3:.4f}")
+        print(f"offset_raw_other_mv = {other_raw * 1e3:.4f}")
+        print(f"dac_step_other_mv = {abs(other[63] - other[0]) / 63 * 1e3:.4f}")
+        print(f"fingerprint at {other_temp} C: {prints['other']}", file=sys.stderr)
     for key in ("vce", "vbc", "vgd", "pair"):
         print(f"worst {key} at {worst[key][1]}", file=sys.stderr)
+    print(f"fingerprint: {print_measure}", file=sys.stderr)
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, measure.WrdataError, FileNotFoundError, ValueError, KeyError) as error:
+    except (BenchError, measure.WrdataError, FileNotFoundError, ValueError, KeyError, RuntimeError) as error:
         print(f"frontend bench: {error}", file=sys.stderr)
         sys.exit(1)

@@ -5,6 +5,7 @@ V {}
 S {}
 E {}
 C {opin.sym} -600 -400 0 0 {name=p1 lab=vbn}
+C {opin.sym} -600 -440 0 0 {name=p4 lab=vbp}
 C {iopin.sym} -800 -360 0 0 {name=p2 lab=vcc}
 C {iopin.sym} -800 -320 0 0 {name=p3 lab=vss}
 T {tail bias for the lane} -800 -500 0 0 0 0.3 0.3 {}
@@ -15,43 +16,43 @@ C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vss}
 T {PTAT core, 1 unit} 40 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 320 0 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 340 -30 0 1 {name=l5 sig_type=std_logic lab=ng1}
+C {lab_pin.sym} 340 -30 0 1 {name=l5 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 300 0 0 0 {name=l6 sig_type=std_logic lab=a}
 C {lab_pin.sym} 340 30 0 1 {name=l7 sig_type=std_logic lab=e2}
 C {lab_pin.sym} 340 0 0 1 {name=l8 sig_type=std_logic lab=vss}
 T {PTAT core, 8 separate units, VT ln 8 across R1} 360 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 640 0 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 660 -30 0 1 {name=l9 sig_type=std_logic lab=ng1}
+C {lab_pin.sym} 660 -30 0 1 {name=l9 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 620 0 0 0 {name=l10 sig_type=std_logic lab=a}
 C {lab_pin.sym} 660 30 0 1 {name=l11 sig_type=std_logic lab=e2}
 C {lab_pin.sym} 660 0 0 1 {name=l12 sig_type=std_logic lab=vss}
 C {sg13g2_pr/npn13G2.sym} 960 0 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 980 -30 0 1 {name=l13 sig_type=std_logic lab=ng1}
+C {lab_pin.sym} 980 -30 0 1 {name=l13 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 940 0 0 0 {name=l14 sig_type=std_logic lab=a}
 C {lab_pin.sym} 980 30 0 1 {name=l15 sig_type=std_logic lab=e2}
 C {lab_pin.sym} 980 0 0 1 {name=l16 sig_type=std_logic lab=vss}
 C {sg13g2_pr/npn13G2.sym} 1280 0 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1300 -30 0 1 {name=l17 sig_type=std_logic lab=ng1}
+C {lab_pin.sym} 1300 -30 0 1 {name=l17 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1260 0 0 0 {name=l18 sig_type=std_logic lab=a}
 C {lab_pin.sym} 1300 30 0 1 {name=l19 sig_type=std_logic lab=e2}
 C {lab_pin.sym} 1300 0 0 1 {name=l20 sig_type=std_logic lab=vss}
 C {sg13g2_pr/npn13G2.sym} 1600 0 0 0 {name=Q6 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1620 -30 0 1 {name=l21 sig_type=std_logic lab=ng1}
+C {lab_pin.sym} 1620 -30 0 1 {name=l21 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1580 0 0 0 {name=l22 sig_type=std_logic lab=a}
 C {lab_pin.sym} 1620 30 0 1 {name=l23 sig_type=std_logic lab=e2}
 C {lab_pin.sym} 1620 0 0 1 {name=l24 sig_type=std_logic lab=vss}
 C {sg13g2_pr/npn13G2.sym} 1920 0 0 0 {name=Q7 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1940 -30 0 1 {name=l25 sig_type=std_logic lab=ng1}
+C {lab_pin.sym} 1940 -30 0 1 {name=l25 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1900 0 0 0 {name=l26 sig_type=std_logic lab=a}
 C {lab_pin.sym} 1940 30 0 1 {name=l27 sig_type=std_logic lab=e2}
 C {lab_pin.sym} 1940 0 0 1 {name=l28 sig_type=std_logic lab=vss}
 C {sg13g2_pr/npn13G2.sym} 2240 0 0 0 {name=Q8 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 2260 -30 0 1 {name=l29 sig_type=std_logic lab=ng1}
+C {lab_pin.sym} 2260 -30 0 1 {name=l29 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 2220 0 0 0 {name=l30 sig_type=std_logic lab=a}
 C {lab_pin.sym} 2260 30 0 1 {name=l31 sig_type=std_logic lab=e2}
 C {lab_pin.sym} 2260 0 0 1 {name=l32 sig_type=std_logic lab=vss}
 C {sg13g2_pr/npn13G2.sym} 0 220 0 0 {name=Q9 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 20 190 0 1 {name=l33 sig_type=std_logic lab=ng1}
+C {lab_pin.sym} 20 190 0 1 {name=l33 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} -20 220 0 0 {name=l34 sig_type=std_logic lab=a}
 C {lab_pin.sym} 20 250 0 1 {name=l35 sig_type=std_logic lab=e2}
 C {lab_pin.sym} 20 220 0 1 {name=l36 sig_type=std_logic lab=vss}
@@ -71,14 +72,14 @@ C {lab_pin.sym} 960 250 0 1 {name=l44 sig_type=std_logic lab=vss}
 T {helper pull-down, 20 uA} 1000 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1280 220 0 0 {name=M1 l=2u w=32u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1300 190 0 1 {name=l45 sig_type=std_logic lab=vcc}
-C {lab_pin.sym} 1260 220 0 0 {name=l46 sig_type=std_logic lab=ng1}
+C {lab_pin.sym} 1260 220 0 0 {name=l46 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1300 250 0 1 {name=l47 sig_type=std_logic lab=c1}
 C {lab_pin.sym} 1300 220 0 1 {name=l48 sig_type=std_logic lab=vcc}
 T {PTAT mirror, 32/2 for low VDS and lambda} 1320 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 220 0 0 {name=M2 l=2u w=32u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 190 0 1 {name=l49 sig_type=std_logic lab=vcc}
-C {lab_pin.sym} 1580 220 0 0 {name=l50 sig_type=std_logic lab=ng1}
-C {lab_pin.sym} 1620 250 0 1 {name=l51 sig_type=std_logic lab=ng1}
+C {lab_pin.sym} 1580 220 0 0 {name=l50 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1620 250 0 1 {name=l51 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1620 220 0 1 {name=l52 sig_type=std_logic lab=vcc}
 T {PTAT mirror diode} 1640 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1920 220 0 0 {name=R3 w=0.5e-6 l=500e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -119,7 +120,7 @@ C {lab_pin.sym} 1280 470 0 1 {name=l74 sig_type=std_logic lab=y}
 T {start-up, 10 uA, moves VBE by under 10 mV} 1320 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 440 0 0 {name=M5 l=2u w=32u ng=1 m=6 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 410 0 1 {name=l75 sig_type=std_logic lab=vcc}
-C {lab_pin.sym} 1580 440 0 0 {name=l76 sig_type=std_logic lab=ng1}
+C {lab_pin.sym} 1580 440 0 0 {name=l76 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1620 470 0 1 {name=l77 sig_type=std_logic lab=r}
 C {lab_pin.sym} 1620 440 0 1 {name=l78 sig_type=std_logic lab=vcc}
 T {PTAT share, m=6} 1640 380 0 0 0.2 0.2 {}

@@ -13,6 +13,7 @@ C {ipin.sym} -800 -200 0 0 {name=p6 lab=d3}
 C {ipin.sym} -800 -160 0 0 {name=p7 lab=d4}
 C {ipin.sym} -800 -120 0 0 {name=p8 lab=d5}
 C {ipin.sym} -800 -80 0 0 {name=p9 lab=vbn}
+C {ipin.sym} -800 -60 0 0 {name=p12 lab=vbp}
 C {iopin.sym} -800 -40 0 0 {name=p10 lab=vcc}
 C {iopin.sym} -800 0 0 0 {name=p11 lab=vss}
 T {6-bit offset DAC, unit sinks steered between the tail halves} -800 -500 0 0 0 0.3 0.3 {}
@@ -22,10 +23,10 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=re}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vss}
 T {reference, tail unit at vbn on a larger resistor} 40 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 320 0 0 0 {name=R1 w=1e-6 l=4.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 320 0 0 0 {name=R1 w=1e-6 l=9.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 320 -30 0 1 {name=l5 sig_type=std_logic lab=re}
 C {lab_pin.sym} 320 30 0 1 {name=l6 sig_type=std_logic lab=vss}
-T {1.26 kohm, 180 uA, rppd so I_unit x R_E holds} 360 -60 0 0 0.2 0.2 {}
+T {2.7 kohm, 90 uA, the flat half of the reference, rppd so I_unit x R_E holds} 360 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 0 0 0 {name=M1 l=1u w=30u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 -30 0 1 {name=l7 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 620 0 0 0 {name=l8 sig_type=std_logic lab=pg}
@@ -621,3 +622,13 @@ C {lab_pin.sym} 340 3050 0 1 {name=l449 sig_type=std_logic lab=dd5}
 C {lab_pin.sym} 300 3080 0 0 {name=l450 sig_type=std_logic lab=db5}
 C {lab_pin.sym} 340 3110 0 1 {name=l451 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 340 3080 0 1 {name=l452 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3300 0 0 {name=M112 l=2u w=32u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 3270 0 1 {name=l453 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} -20 3300 0 0 {name=l454 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 20 3330 0 1 {name=l455 sig_type=std_logic lab=rd}
+C {lab_pin.sym} 20 3300 0 1 {name=l456 sig_type=std_logic lab=vcc}
+T {PTAT share from the bias core, m=4, so the step grows with the offset from 0 to 100 C} 40 3240 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 320 3300 0 0 {name=C1 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 320 3270 0 1 {name=l457 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 320 3330 0 1 {name=l458 sig_type=std_logic lab=vcc}
+T {vbp decoupling to vcc, 150 fF} 360 3240 0 0 0.2 0.2 {}

@@ -1,0 +1,104 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
+
+import frontend  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+NAMES = ["v-sweep", "v(index)", "v(padp,padn)", "v(la3_p,la3_n)", "v(pre_p,pre_n)", "v(la1_p,la1_n)", "i(vcc)"]
+
+
+def write_sweeps(path, zeros, sign=1.0):
+    """A nested sweep whose la3 output crosses zero at the given pad voltages, one per code index."""
+    rows = []
+    for index, zero in enumerate(zeros):
+        for source in np.arange(-0.016, 0.0161, 0.002):
+            pad = source / 2
+            output = sign * 0.3 * np.tanh((pad - zero) / 5e-3)
+            rows.append([source, index, pad, output, 2 * pad, 3.4 * pad, -0.025])
+    text = " ".join(NAMES) + "\n" + "\n".join(" ".join(f"{x:.10e}" for x in row) for row in rows)
+    path.write_text(text + "\n")
+    return path
+
+
+# zero crossings
+
+def test_zero_at_known_offset(tmp_path):
+    groups = frontend.read_sweeps(write_sweeps(tmp_path / "sweep.txt", [3e-3, -2e-3]))
+    zero, gain = frontend.zero_input(groups[0], "case")
+    assert zero == pytest.approx(3e-3, abs=2e-6)
+    assert gain == pytest.approx(1.7, rel=1e-6)
+    assert frontend.zero_input(groups[1], "case")[0] == pytest.approx(-2e-3, abs=2e-6)
+
+
+def test_zero_of_a_falling_output(tmp_path):
+    groups = frontend.read_sweeps(write_sweeps(tmp_path / "sweep.txt", [-4e-3], sign=-1.0))
+    assert frontend.zero_input(groups[0], "case")[0] == pytest.approx(-4e-3, abs=2e-6)
+
+
+def test_no_crossing_fails(tmp_path):
+    groups = frontend.read_sweeps(write_sweeps(tmp_path / "sweep.txt", [20e-3]))
+    with pytest.raises(frontend.BenchError, match="0 times"):
+        frontend.zero_input(groups[0], "case")
+
+
+def test_zeros_by_code_needs_every_index(tmp_path):
+    path = write_sweeps(tmp_path / "sweep.txt", [1e-3, 2e-3])
+    zeros = frontend.zeros_by_code(path, 2)
+    assert zeros[frontend.CODES[1]][0] == pytest.approx(2e-3, abs=2e-6)
+    with pytest.raises(frontend.BenchError, match="code indices"):
+        frontend.zeros_by_code(path, 3)
+
+
+@pytest.mark.parametrize("name, error", [
+    ("missing.txt", FileNotFoundError),
+    ("frontend_garbled.txt", frontend.BenchError),
+    ("frontend_no_header.txt", frontend.BenchError),
+])
+def test_bad_sweep_files_fail(name, error):
+    with pytest.raises(error):
+        frontend.read_sweeps(CASES / name)
+
+
+# code table
+
+def test_code_table_from_bit_weights():
+    weights = [1.0e-3, 2.1e-3, 3.9e-3, 8.2e-3, 15.8e-3, 32.5e-3]
+    zeros = {32: 4e-3}
+    for bit in range(5):
+        zeros[32 + (1 << bit)] = 4e-3 - weights[bit]
+    zeros[0] = 4e-3 + weights[5]
+    table = frontend.code_table(zeros)
+    assert table[32] == 0
+    assert table[33] == pytest.approx(1.0e-3)
+    assert table[63] == pytest.approx(sum(weights[:5]))
+    assert table[0] == pytest.approx(-32.5e-3)
+    assert table[31] == pytest.approx(sum(weights[:5]) - 32.5e-3)
+    assert np.all(np.diff(table) > 0)
+
+
+# netlist reading
+
+def test_subcircuits_reads_devices_and_continuations():
+    table = frontend.subcircuits((CASES / "frontend_cells.spice").read_text())
+    assert table["la_stage"]["ports"][:2] == ["inp", "inn"]
+    assert table["la_stage"]["npn"]["xq15"] == ["vcc", "cp", "outp"]
+    assert table["la_stage"]["lv"]["xm7"] == ["pg", "pg", "vcc", "vcc"]
+    assert table["bias_gen"]["npn"]["xq14"] == ["vcc", "r", "vbn"]
+
+
+def test_missing_cell_fails():
+    with pytest.raises(frontend.BenchError, match="no subcircuit preamp"):
+        frontend.current_sources((CASES / "frontend_cells.spice").read_text())
+
+
+def test_mismatch_fingerprints():
+    assert frontend.same_mismatch((0.011904, 0.020668), (0.011904, 0.020668))
+    assert not frontend.same_mismatch((0.011904, 0.020668), (0.006717, 0.012664))
+    assert not frontend.same_mismatch((0.006717, 0.012664), (0.011904, 0.020668))
