@@ -35,12 +35,18 @@ Failures met while designing the first transistor lane, each with its cause and 
 
   | Corner | Smallest VCE, before | Largest forward VBC, before | Smallest VCE, after | Largest forward VBC, after |
   |---|---|---|---|---|
-  | tt | 0.389 V | 0.457 V | 1.081 V | -0.237 V |
+  | tt | 0.389 V | 0.457 V | 1.109 V | -0.265 V |
   | ss_hot | 0.380 V | 0.412 V | 0.986 V | -0.220 V |
-  | ss_cold | 0.221 V | 0.655 V | 0.960 V | -0.086 V |
-  | ff_cold | 0.469 V | 0.393 V | 1.155 V | -0.296 V |
+  | ss_cold | 0.221 V | 0.655 V | 0.985 V | -0.112 V |
+  | ff_cold | 0.469 V | 0.393 V | 1.195 V | -0.336 V |
 
-  The figures cover every current-source HBT of the front end (preamp and la_stage follower tails, the la_stage replicas, the DAC reference and bias_gen's output devices) at codes 0, 32 and 63 with the pad at 0 and 40 mV each way. The worst device before was an la_stage2 tail unit, and after it is an la_stage follower tail. The largest gate-drain voltage of any NMOS sink is 0.11 V, well under VTH. The bias cost is 2.3 mA more at tt (26.5 mA for the front end), and la_stage1's gain went from 4.44 to 4.57 dB at tt. The sink drains add capacitance on la_stage1's emitters, which peaks its response by 2.2 dB. From the pad to la_stage3 the gain went from 33.8 to 34.6 dB and the bandwidth from 23 to 31 GHz at tt (a hand-run ac deck on the same circuit at code 32, not part of the bench). The la_stage pair devices still see up to 1.9 V of VCE when off at ff_cold, as before, with their bases driven from followers.
+  The figures cover every current-source HBT of the front end (preamp and la_stage follower tails, the la_stage replicas, the DAC reference and bias_gen's output devices) at codes 0, 32 and 63, nominal at each corner. Before the change the pad was held at 0 and 40 mV each way. After it, in the final bench with the PTAT DAC below, the pad swings 40 mV each way about each code's own zero. Over the ten seeds of each corner the smallest VCE is 0.965 V (ss_hot) and the largest forward bias -0.099 V (ss_cold). The worst device before was an la_stage2 tail unit, and after it is an la_stage follower tail or replica. The largest gate-drain voltage of any NMOS sink is 0.18 V, well under VTH. The front end draws about 2.5 mA more at tt (26.7 mA), and la_stage1's gain went from 4.44 to 4.57 dB at tt. The sink drains add capacitance on la_stage1's emitters, which peaks its response by 2.2 dB. From the pad to la_stage3 the gain went from 33.8 to 34.6 dB and the bandwidth from 23 to 31 GHz at tt (a hand-run ac deck on the same circuit at code 32, not part of the bench). The la_stage pair devices still see up to 1.9 V of VCE when off at ff_cold, as before, with their bases driven from followers.
+
+- The DAC step grew only 1.13 times from 0 to 100 C (dac_step_mv 1.090 mV at ss_cold and 1.235 mV at ss_hot, nominal), while the raw offset of the HBT pairs grows about 1.33 times, because area mismatch gives a VBE difference of VT ln(ratio). A part trimmed cold kept about a fifth of its offset hot. Half of the DAC reference now comes from bias_gen's PTAT core. bias_gen brings the gate of its PTAT mirror out as vbp, offset_dac mirrors four times that current (32/2 um PMOS, m=4) into its reference resistor, and its own HBT reference runs at 90 uA on 2.7 kohm instead of 180 uA on 1.26 kohm. Both bias_gen and offset_dac gained the vbp port before vcc, and lane_core connects it. Over the ten seeds at ss_cold (frontend bench, schematic) the step grows 1.303 to 1.314 times from 0 to 100 C against 1.288 to 1.395 times for the raw offset, and the same seed trims to the same code at both ends in every case. The trim range at ff_cold went from 29.3 to 31.4 mV (nominal) and the step is 1.01 mV at ff_cold and 1.54 mV at ss_hot.
+
+- The offset_drift row holds the code found at one end of the range at the other end. At ss_cold the bench trims at 0 C and measures the residual at 100 C, and at ss_hot the reverse. Both ends of one seed share their mismatch, which the bench's operating-point fingerprints and the raw offsets confirm (seed 1: -10.2109 mV at 100 C in the ss_cold run, -10.2111 mV in the ss_hot run). The first attempt, above, reaches 1.27 mV worst over the twenty runs, against 3 mV.
+
+- The DAC code table for the loop is built from code 32 and one code for each bit, by superposition. Codes 31 and 63 are measured as well, and the table misses them by 0.45 to 1.37 mV (dac_table_error_mv), most at ss_hot where the step is largest. The loop only uses the table to steer, and the residual is measured on transistors at the code it found, so this error shows up in the residual and nowhere else.
 
 ## Demultiplexer
 
