@@ -145,9 +145,9 @@ def column(data, name):
 # Block runs
 
 CHAIN = """
-xbias vbn vcc 0 bias_gen
+xbias vbn vbp vcc 0 bias_gen
 xla1 pre_p pre_n la1_p la1_n la1_ep la1_en vbn vcc 0 la_stage
-xdac la1_ep la1_en d0 d1 d2 d3 d4 d5 vbn vcc 0 offset_dac
+xdac la1_ep la1_en d0 d1 d2 d3 d4 d5 vbn vbp vcc 0 offset_dac
 xla2 la1_p la1_n la2_p la2_n la2_e la2_e vbn vcc 0 la_stage
 xla3 la2_p la2_n la3_p la3_n la3_e la3_e vbn vcc 0 la_stage
 
@@ -301,7 +301,7 @@ echo "decide{index}_ps = $&decide"
 .param tedge=2n amp=0.125 tedge_rise=15p
 .param dcm={{vdd-0.95}}
 vcc vcc 0 {{vdd}}
-xbias vbn vcc 0 bias_gen
+xbias vbn vbp vcc 0 bias_gen
 cw_vbn vbn 0 200f
 
 * 16 GHz sine behind 50 ohm per side, AC-coupled outside the die
@@ -383,7 +383,7 @@ def demux_deck(setting):
     return prelude(setting, "Model block run, demux latch and converter") + """
 vcc vcc 0 {vdd}
 vdd vdd 0 {vdd_lv}
-xbias vbn vcc 0 bias_gen
+xbias vbn vbp vcc 0 bias_gen
 cw_vbn vbn 0 200f
 
 * 2 GHz clock at EF level from its clk_ef, behind 50 ohm

@@ -72,7 +72,7 @@ def deck(models):
         "",
         "vcc vcc 0 " + f"{VDD:g}",
         "vmute mute 0 0",
-        "xbias vbn vcc 0 bias_gen",
+        "xbias vbn vbp vcc 0 bias_gen",
         "cw_vbn vbn 0 200f",
         "",
         "* 1 V differential open-circuit bit behind 50 ohm per side",

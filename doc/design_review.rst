@@ -21,7 +21,7 @@ The plan was reviewed twice before design work, each time by reading the specifi
      - high
      - An sg13_lv mute switch gated from the 1.2 V logic never turns on at a 1.25 V input, and a PMOS gated to 0 V overstresses its oxide. Live data through the switch trims to the eye edge.
      - A driver in the 2.5 V domain moves the switch gate between the centre tap and about 1.2 V above it, with the switch body on the centre tap. Trim needs a quiet input.
-     - preamp bench: switch resistance, the leak of a muted 40 mVppd input and the largest sg13_lv terminal pair. The live-input error code comes with the logic (pending).
+     - preamp bench: switch resistance, the leak of a muted 40 mVppd input and the largest sg13_lv terminal pair. logic bench: PRBS7, PRBS31 and random host traffic while muted end in error 5 (input_not_quiet).
    * - R3
      - high
      - ff_retime's regeneration bases on the latch outputs put the sg13_lv clock-device drains at vcc - VBE, up to 1.9 V.
@@ -46,7 +46,7 @@ The plan was reviewed twice before design work, each time by reading the specifi
      - medium
      - A model channel that is the bare 5 dB ladder reads the eye about 35% high.
      - The budget and the model's channel run from the source to the flip-flop, driver edges, 200 fF and rx_term's pole included.
-     - lane bench: eye at the pad and at the preamplifier output. The model comparison comes with the model (pending).
+     - lane bench: eye at the pad and at the preamplifier output, and the model's eye at the preamplifier output for the same source against the transistors' (eye_error_pct, model_eye_agreement row, every corner).
    * - R8
      - medium
      - The kit's bondpad model is empty, so a deck that relies on it has no pad, and an 80 um pad with Metal1 in its stack alone breaks the 8 GHz match.
@@ -61,17 +61,17 @@ The plan was reviewed twice before design work, each time by reading the specifi
      - medium
      - The sequencer clocked by the word clock reaches no error code when the word clock never starts.
      - The sequencer and regs run on the register bus clock with an asynchronous reset.
-     - Comes with the logic (pending).
+     - logic bench: the no-word-clock case ends in error 1 on the bus clock alone, and every case starts with an asynchronous reset with both clocks stopped that must give mute on, code 32 and no unknown output (logic_reset_unknowns row).
    * - C1
      - high
      - During trim the host sends ordinary traffic or PRBS31 while the checker looks for PRBS7. The switch passes about a quarter of it, the data decides the bits, the ones count scatters around 64, and the loop stops as converged with up to 9 mV left. The checker never locks, so "input not quiet" is never raised.
      - After dither, offset_loop moves the code three steps each way and requires nearly all ones on one side and nearly all zeros on the other, else it reports "input not quiet". Logic tests with PRBS31 and random traffic.
-     - Comes with the logic (pending).
+     - logic bench: PRBS31 and random traffic during trim end in error 5 (input_not_quiet), and offsets of both signs within the range trim to within a step.
    * - C2
      - high
      - All zeros satisfy both PRBS recurrences. A muted input with a large negative offset gives all-zero words, the checker locks, and trim ends in "input not quiet" instead of the stuck-code flag. A data path stuck low after unmute locks with no errors.
      - prbs_check blocks and clears lock on any all-zero 128-bit word. Logic tests with negative offsets in and out of range, and with data stuck low.
-     - Comes with the logic (pending).
+     - logic bench: an offset of -60 mV gives all-zero words and ends in the stuck-code error with no lock, data stuck low after unmute ends in error 7 (no_lock), and an all-zero word clears a lock.
    * - C3
      - medium
      - The 64-bit word changes on the edge that raises the 250 MHz word clock, so a late clock tree in the logic can capture a mix of old and new bits while the flow sees only its own input delay.
