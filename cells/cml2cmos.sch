@@ -37,6 +37,12 @@ C {lab_pin.sym} 1580 0 0 0 {name=l14 sig_type=std_logic lab=vctl}
 C {lab_pin.sym} 1620 30 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1620 0 0 1 {name=l16 sig_type=std_logic lab=vss}
 T {sink, 0.2 mA at vctl near 0.7 V, keeps the error amp out of triode} 1640 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 0 0 0 {name=MCP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 -30 0 1 {name=l113 sig_type=std_logic lab=sp}
+C {lab_pin.sym} 1980 0 0 0 {name=l114 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2020 30 0 1 {name=l115 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2020 0 0 1 {name=l116 sig_type=std_logic lab=sp}
+T {clamp, on only with vdd down: holds sp near 1 V when the sink has no gate drive} 2040 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 0 200 0 0 {name=QFN model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 20 170 0 1 {name=l17 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} -20 200 0 0 {name=l18 sig_type=std_logic lab=inn}
@@ -62,6 +68,12 @@ C {lab_pin.sym} 1580 200 0 0 {name=l30 sig_type=std_logic lab=vctl}
 C {lab_pin.sym} 1620 230 0 1 {name=l31 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1620 200 0 1 {name=l32 sig_type=std_logic lab=vss}
 T {as the p side} 1640 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 200 0 0 {name=MCN l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 170 0 1 {name=l117 sig_type=std_logic lab=sn}
+C {lab_pin.sym} 1980 200 0 0 {name=l118 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2020 230 0 1 {name=l119 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2020 200 0 1 {name=l120 sig_type=std_logic lab=sn}
+T {as the p side} 2040 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 0 400 0 0 {name=QFR model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 20 370 0 1 {name=l33 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} -20 400 0 0 {name=l34 sig_type=std_logic lab=cmin}
@@ -87,6 +99,12 @@ C {lab_pin.sym} 1580 400 0 0 {name=l46 sig_type=std_logic lab=vctl}
 C {lab_pin.sym} 1620 430 0 1 {name=l47 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1620 400 0 1 {name=l48 sig_type=std_logic lab=vss}
 T {as the p side} 1640 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 400 0 0 {name=MCR l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 370 0 1 {name=l121 sig_type=std_logic lab=sr}
+C {lab_pin.sym} 1980 400 0 0 {name=l122 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2020 430 0 1 {name=l123 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2020 400 0 1 {name=l124 sig_type=std_logic lab=sr}
+T {as the p side} 2040 340 0 0 0.2 0.2 {}
 T {input common mode for the replica} -400 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=RCP w=0.5e-6 l=19.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 570 0 0 {name=l49 sig_type=std_logic lab=inp}
