@@ -11,11 +11,9 @@ Vdds vdds 0 {vdd_lv}
 Vddv vddv 0 {vdd_lv}
 Vdd vdd 0 {vdd_lv}
 
-* tail bias replica, 0.5 mA
-Ibias vcc vbn 0.5m
-XQbias vbn vbn ebias 0 npn13G2 Nx=1
-XRbias ebias 0 0 rppd w=1e-6 l=1.28e-6 m=1 b=0
-Cbias vbn 0 10p
+* bias as in the lane, with the wire load of vbn across the die, est.
+Xbias vbn vcc 0 bias_gen
+Cvbn vbn 0 200f
 
 * PRBS7 at 2 Gb/s, collector level behind 400 ohm, seed 0x7F, first bit at 640 ps
 Vdatp datp_o vcc PWL(

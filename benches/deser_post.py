@@ -12,8 +12,11 @@ sys.path.insert(0, str(ROOT))
 from scripts.measure import align_prbs, crossings, read_wrdata, sample_at  # noqa: E402
 from scripts.prbs import PRBS7_PERIOD, prbs7  # noqa: E402
 
-# words before this time belong to start-up (divider phase, shift register filling)
-SETTLE = 6e-9
+# A word is read about 2 ns after its load, and the load takes the 8 bits before
+# it, so a strobe before about 6.7 ns can still hold the idle level sent ahead
+# of the first bit at 640 ps. Where that strobe falls depends on the state in
+# which div8 starts, which differs between corners.
+SETTLE = 8e-9
 
 
 def mean_over(t, v, t0, t1):
