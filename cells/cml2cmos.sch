@@ -114,11 +114,11 @@ C {sg13g2_pr/rppd.sym} 400 600 0 0 {name=RCN w=0.5e-6 l=19.2e-6 model=rppd body=
 C {lab_pin.sym} 400 570 0 0 {name=l51 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 400 630 0 0 {name=l52 sig_type=std_logic lab=cmin}
 T {replica loop holds sr at vref} -400 760 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 800 0 0 {name=RRT w=0.5e-6 l=27.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 800 0 0 {name=RRT w=0.5e-6 l=27.02e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 770 0 0 {name=l53 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 0 830 0 0 {name=l54 sig_type=std_logic lab=vref}
-T {vref 0.842 V at 1.2 V, 8 mV low for the loop offset} 40 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 800 0 0 {name=RRB w=0.5e-6 l=65.28e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {vref 0.849 V at 1.2 V, centres the common mode over corners and both rails} 40 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 800 0 0 {name=RRB w=0.5e-6 l=65.86e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 770 0 0 {name=l55 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 400 830 0 0 {name=l56 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 800 0 0 {name=MEP l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -132,13 +132,13 @@ C {lab_pin.sym} 1220 770 0 1 {name=l61 sig_type=std_logic lab=vctl}
 C {lab_pin.sym} 1180 800 0 0 {name=l62 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 1220 830 0 1 {name=l63 sig_type=std_logic lab=es}
 C {lab_pin.sym} 1220 800 0 1 {name=l64 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 800 0 0 {name=MLD l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 800 0 0 {name=MLD l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 830 0 1 {name=l65 sig_type=std_logic lab=ed}
 C {lab_pin.sym} 1580 800 0 0 {name=l66 sig_type=std_logic lab=ed}
 C {lab_pin.sym} 1620 770 0 1 {name=l67 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1620 800 0 1 {name=l68 sig_type=std_logic lab=vdd}
-T {mirror load, 12 uA per side} 1640 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 800 0 0 {name=MLO l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {mirror load, 12 uA per side, 8 um wide so that its low source-gate drop keeps the error pair out of triode at ss and 1.26 V} 1640 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 800 0 0 {name=MLO l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 830 0 1 {name=l69 sig_type=std_logic lab=vctl}
 C {lab_pin.sym} 1980 800 0 0 {name=l70 sig_type=std_logic lab=ed}
 C {lab_pin.sym} 2020 770 0 1 {name=l71 sig_type=std_logic lab=vdd}

@@ -47,6 +47,7 @@ Failures met while designing the first transistor lane, each with its cause and 
 - Retiming the divider on the falling clock would put the load strobe within 80 ps of a shift edge. It is retimed on the rising clock ahead of the tree.
 - With vcc up and vdd at 0 V the replica loop has no supply and the sinks are off, so the amplifier gates sat one VBE under the demux outputs, 1.80 V at ff_cold against 1.32 V. Each of sp, sn and sr now has a 2/0.13 um sg13_lv PMOS to vss, gated by vdd with its well on its source. It conducts only while vdd is down and then holds those nets at 0.95 to 0.98 V over the four corners (cml2cmos bench, schematic). With vdd up its gate sits at least 0.14 V above its source, and the common mode and duty cycle at ff_cold moved by less than 0.2 mV and 0.2%.
 - With bias_gen in place of the bench's ideal replica, the deser bench counted 1 error in 160 bits at ff_cold. The error sat in the first word after start-up, whose oldest bit had been shifted in before the pattern began. div8 started in another state at that corner, so the first strobe after the 6 ns settling time came at 6.4 ns instead of 8.5 ns. The post script now skips strobes before 8 ns, and the same run reads 0 errors in 152 bits.
+- At a crossed corner (ss transistors with fast passives at 100 C, vcc at 2.375 V and vdd at 1.26 V) the converter's input common mode read 0.903 V, above its 0.85 V +/- 50 mV window. vref is a fixed share of vdd and takes 42 mV of each side of the window, and the error amplifier added 14 mV of systematic offset there, because its 2 um mirror load pulled ed down until the error pair's drain sat 0.19 V above its source. 8 um loads lift ed and bring that offset to between -5 and -1 mV over the corners tried, and vref was raised by 7 mV to centre the window. The locked corners then read 0.813 to 0.883 V (cml2cmos bench, schematic).
 
 ## Lane
 
