@@ -1,0 +1,167 @@
+# Crossed corners
+
+The four locked corners tie each process corner to one end of the supplies and the temperature range. Slow transistors run only at the low supplies and fast ones only at the high supplies and cold. The specification allows any mix of 2.5 V and 1.2 V within 5%, 0 to 100 C and the kit's process corners, so we also run each block's shortest bench at the crossings in the table below. They live in `corners/crossed.toml`, which holds the same cells and block benches as `signoff/tyrvik.toml` but no rows. It sits outside `signoff/` because CI runs every configuration there.
+
+Every figure on this page comes from the schematic (xschem netlists with estimated wire loads) in ngspice with the kit's corner models. The runs were made on commit 5c9ac74 for input, frontend, preamp, clk_buf, ff_retime and demux, and on commit 05ed998 for cml2cmos and deser. The two commits differ only in cml2cmos, which none of the first six benches contains. Branch `frontend` had no commits to merge when the runs started.
+
+## Corners
+
+| Corner | MOS | HBT | res, cap | vcc (V) | vdd (V) | Temperature | Reason |
+|---|---|---|---|---|---|---|---|
+| ss_cold_hv | ss | wcs | wcs | 2.625 | 1.26 | 0 C | slow and cold at the high supplies, where the locked ss_cold has the low ones |
+| ff_hot_lv | ff | bcs | bcs | 2.375 | 1.14 | 100 C | fast and hot at the low supplies, the least headroom for fast devices |
+| ff_hot_hv | ff | bcs | bcs | 2.625 | 1.26 | 100 C | lowest VBE at the highest vcc, so the highest follower levels and sg13_lv terminal pairs |
+| ff_rc_slow | ff | bcs | wcs | 2.625 | 1.14 | 0 C | fast transistors with slow passives, with the highest demux level into the converters against the lowest vref |
+| ss_rc_fast | ss | wcs | bcs | 2.375 | 1.26 | 100 C | slow transistors with fast passives, with the rails split the other way |
+| sf_hot_lv | sf | typ | typ | 2.375 | 1.14 | 100 C | skewed MOS for the sg13_lv clock pairs, the converter's duty cycle and the 1.2 V shift registers |
+| fs_hot_lv | fs | typ | typ | 2.375 | 1.14 | 100 C | the other skew |
+
+## Limits
+
+Each figure is held to the limit that its block meets at the locked corners.
+
+| Figure | Bench | Limit | Source |
+|---|---|---|---|
+| rl_4g_db, rl_8g_db | input | at most -10 dB and -8 dB | specification, binding row |
+| c_side_ff | input | at most 250 fF | plan, pad budget |
+| trim_range_mv | frontend | at least 25 mV | specification, binding row |
+| lv_pair_max_v | frontend, preamp, clk_buf, ff_retime, cml2cmos | at most 1.32 V | kit, sg13_lv terminal pairs |
+| ckf_vppd | clk_buf | at least 0.5 V | plan |
+| ckd_cm_v | clk_buf | at least 1.1 V | plan, first divider clock |
+| latch_ma_master | clk_buf | within 20% of 2.355 mA, its value at tt | plan |
+| decide_ps | ff_retime | at most 25 ps (0.4 UI) for 30 mVppd | plan (set at ss_hot, held here everywhere) |
+| errors, margin of each level | demux | 0, above 0 ps | plan |
+| errors, bits | deser | 0, at least 64 | specification, locked rows deser_errors and deser_bits |
+| setup_ps, hold_ps | deser | above 0 ps | plan |
+| cm_in_v | cml2cmos, deser | 0.80 to 0.90 V | plan |
+| duty_pct | cml2cmos, deser | 40 to 60% | plan |
+| lv_pair_max_v_vdd_off | cml2cmos | at most 1.32 V | plan, 1.2 V rail down |
+
+## Results
+
+### input (rx_term, preamp)
+
+| Corner | rl_4g_db | rl_8g_db | c_side_ff | Result |
+|---|---|---|---|---|
+| ss_cold_hv | -17.46 | -11.88 | 202.1 | pass |
+| ff_hot_lv | -17.91 | -12.51 | 199.5 | pass |
+| ff_hot_hv | -17.94 | -12.55 | 198.6 | pass |
+| ff_rc_slow | -17.79 | -12.21 | 193.3 | pass |
+| ss_rc_fast | -17.50 | -12.11 | 210.0 | pass |
+| sf_hot_lv | -17.97 | -12.19 | 203.8 | pass |
+| fs_hot_lv | -17.98 | -12.20 | 203.6 | pass |
+
+### frontend (bias_gen, preamp, la_stage, offset_dac)
+
+The bench runs without mismatch here, so its raw offset reads zero and only the trim range is judged. The residual offset needs the loop's codes from the model, which is not built, so it was not run.
+
+| Corner | trim_range_mv | dac_step_mv | lv_pair_max_v | Result |
+|---|---|---|---|---|
+| ss_cold_hv | 31.30 | 1.010 | 1.260 | pass |
+| ff_hot_lv | 37.71 | 1.217 | 1.140 | pass |
+| ff_hot_hv | 34.05 | 1.099 | 1.296 | pass |
+| ff_rc_slow | 28.43 | 0.917 | 1.220 | pass |
+| ss_rc_fast | 41.77 | 1.348 | 1.260 | pass |
+| sf_hot_lv | 37.88 | 1.223 | 1.140 | pass |
+| fs_hot_lv | 38.62 | 1.247 | 1.140 | pass |
+
+### preamp
+
+The gain is printed for comparison with the plan's 6 dB budget, which is not a limit of the locked corners. It is lowest at ss_rc_fast (4.28 dB). The locked ss_hot corner reads 4.51 dB in the run named under clk_buf below.
+
+| Corner | gain_db | bw_ghz | switch_ohm | lv_pair_max_v | Result |
+|---|---|---|---|---|---|
+| ss_cold_hv | 6.33 | 66.0 | 15.3 | 1.296 | pass |
+| ff_hot_lv | 5.45 | 77.5 | 20.7 | 1.168 | pass |
+| ff_hot_hv | 6.45 | 78.7 | 18.7 | 1.293 | pass |
+| ff_rc_slow | 7.46 | 86.8 | 15.3 | 1.288 | pass |
+| ss_rc_fast | 4.28 | 58.9 | 21.4 | 1.260 | pass |
+| sf_hot_lv | 4.98 | 66.5 | 21.1 | 1.174 | pass |
+| fs_hot_lv | 4.98 | 66.5 | 20.6 | 1.174 | pass |
+
+### clk_buf (ck_term, clk_buf, ff_retime as load)
+
+The latch current moves from -18% (ss_rc_fast) to +19% (ff_rc_slow) of its tt value, against -16% and +13% at the locked corners (`signoff sim signoff/tyrvik.toml clk_buf preamp --corner tt,ss_hot,ss_cold,ff_cold -j 1`). Note that this bench biases the buffer from a replica of its own, not bias_gen.
+
+| Corner | ckf_vppd | ckd_cm_v | latch_ma_master | lv_pair_max_v | Result |
+|---|---|---|---|---|---|
+| ss_cold_hv | 0.808 | 1.546 | 2.34 | 1.076 | pass |
+| ff_hot_lv | 0.671 | 1.422 | 2.34 | 0.964 | pass |
+| ff_hot_hv | 0.694 | 1.672 | 2.63 | 1.162 | pass |
+| ff_rc_slow | 0.839 | 1.576 | 2.80 | 1.018 | pass |
+| ss_rc_fast | 0.606 | 1.398 | 1.93 | 1.070 | pass |
+| sf_hot_lv | 0.720 | 1.399 | 2.14 | 0.947 | pass |
+| fs_hot_lv | 0.718 | 1.399 | 2.20 | 1.038 | pass |
+
+### ff_retime
+
+| Corner | decide_ps | clk_q_ps | aperture_ps | lv_pair_max_v | Result |
+|---|---|---|---|---|---|
+| ss_cold_hv | 9.97 | 7.48 | -1.04 | 1.008 | pass |
+| ff_hot_lv | 10.06 | 6.08 | 0.48 | 0.868 | pass |
+| ff_hot_hv | 9.31 | 5.90 | -0.20 | 1.115 | pass |
+| ff_rc_slow | 6.95 | 6.47 | -1.09 | 1.017 | pass |
+| ss_rc_fast | 15.78 | 6.12 | 2.74 | 0.933 | pass |
+| sf_hot_lv | 12.10 | 7.02 | 0.30 | 0.936 | pass |
+| fs_hot_lv | 11.93 | 7.02 | 0.31 | 0.875 | pass |
+
+### demux (cml_latch, clk_ef)
+
+The demux bench did not finish at ff_hot_lv. ngspice was still in the 40 ns transient when signoff's 30-minute limit for one run ended it, and it wrote no figures, so this counts as a failure. The log holds no convergence message, so we can't yet tell a stalled transient from a slow one. The run went on to ss_cold_hv and was stopped there, and the other crossings were not run, because each could take as long again and the deserialiser runs came first.
+
+| Corner | errors | margins | Result |
+|---|---|---|---|
+| ff_hot_lv | none | none | fail, time-out after 30 minutes |
+| ss_cold_hv, ff_hot_hv, ff_rc_slow, ss_rc_fast, sf_hot_lv, fs_hot_lv | | | not run |
+
+### cml2cmos
+
+The bench drives the clock converter from a cml_latch at 2 GHz, biased from bias_gen and loaded with div8 as in the lane. It prints the largest terminal pair of every sg13_lv device with vdd up (`lv_pair_max_v`), with vdd at 0 V and vcc up (`lv_pair_max_v_vdd_off`), and over a DC sweep of vdd from 0 V to its corner value with the input held (`lv_pair_max_v_vdd_ramp`).
+
+| Corner | cm_in_v | duty_pct | lv_pair_max_v | lv_pair_max_v_vdd_off | lv_pair_max_v_vdd_ramp | Result |
+|---|---|---|---|---|---|---|
+| ss_cold_hv | 0.894 | 49.7 | 1.309 | 1.029 | 1.26 | pass |
+| ff_hot_lv | 0.804 | 52.0 | 1.168 | 0.898 | 1.14 | pass |
+| ff_hot_hv | 0.885 | 52.4 | 1.288 | 0.968 | 1.26 | pass |
+| ff_rc_slow | 0.804 | 50.3 | 1.176 | 0.914 | 1.14 | pass |
+| ss_rc_fast | 0.896 | 51.5 | 1.298 | 1.014 | 1.26 | pass |
+| sf_hot_lv | 0.810 | 51.0 | 1.175 | 0.908 | 1.14 | pass |
+| fs_hot_lv | 0.811 | 50.5 | 1.170 | 0.969 | 1.14 | pass |
+
+On commit 5c9ac74 the same command without `--out` read 0.903 V of input common mode at ss_rc_fast, 3 mV above the window. The error amplifier's mirror load was widened and vref recentred, and the table above is the converter after that change.
+
+### deser (cml2cmos, deser8, div8)
+
+The deck is the deserialiser bench with the locked rows, biased from bias_gen. A word is counted from 8 ns on, so a corner shows 152 or 160 bits depending on the state in which div8 starts.
+
+| Corner | errors | bits | setup_ps | hold_ps | word delay (ps) | cm_in_v | duty_pct | Result |
+|---|---|---|---|---|---|---|---|---|
+| ss_cold_hv | 0 | 152 | 249.0 | 250.6 | 364.7 to 412.5 | 0.895 | 49.6 | pass |
+| ff_hot_lv | 0 | 152 | 212.4 | 276.4 | 299.3 to 325.1 | 0.805 | 52.0 | pass |
+| ff_hot_hv | 0 | 152 | 181.0 | 306.9 | 252.1 to 273.2 | 0.886 | 52.4 | pass |
+| ff_rc_slow | 0 | 152 | 206.3 | 291.0 | 294.3 to 323.5 | 0.804 | 50.2 | pass |
+| ss_rc_fast | 0 | 160 | 265.1 | 225.7 | 382.9 to 427.3 | 0.896 | 51.5 | pass |
+| sf_hot_lv | 0 | 160 | 253.4 | 240.9 | 365.4 to 405.8 | 0.811 | 50.9 | pass |
+| fs_hot_lv | 0 | 160 | 268.7 | 226.3 | 389.7 to 427.2 | 0.811 | 50.5 | pass |
+
+The word delay after the falling word clock spans 252 to 427 ps here, against 241 to 536 ps at the locked corners, so the flow's input delays taken from the locked corners still cover the crossings.
+
+## Commands
+
+Each bench was run at its crossings with one command, one corner at a time:
+
+```
+signoff sim corners/crossed.toml input --corner ss_cold_hv,ff_hot_lv,ff_hot_hv,ff_rc_slow,ss_rc_fast,sf_hot_lv,fs_hot_lv -j 1
+signoff sim corners/crossed.toml frontend --corner ss_cold_hv,ff_hot_lv,ff_hot_hv,ff_rc_slow,ss_rc_fast,sf_hot_lv,fs_hot_lv -j 1
+signoff sim corners/crossed.toml preamp --corner ss_cold_hv,ff_hot_lv,ff_hot_hv,ff_rc_slow,ss_rc_fast,sf_hot_lv,fs_hot_lv -j 1
+signoff sim corners/crossed.toml clk_buf --corner ss_cold_hv,ff_hot_lv,ff_hot_hv,ff_rc_slow,ss_rc_fast,sf_hot_lv,fs_hot_lv -j 1
+signoff sim corners/crossed.toml ff_retime --corner ss_cold_hv,ff_hot_lv,ff_hot_hv,ff_rc_slow,ss_rc_fast,sf_hot_lv,fs_hot_lv -j 1
+signoff sim corners/crossed.toml demux --corner ss_cold_hv,ff_hot_lv,ff_hot_hv,ff_rc_slow,ss_rc_fast,sf_hot_lv,fs_hot_lv -j 1
+signoff sim corners/crossed.toml cml2cmos --corner ss_cold_hv,ff_hot_lv,ff_hot_hv,ff_rc_slow,ss_rc_fast,sf_hot_lv,fs_hot_lv -j 1 --out build/signoff/crossed.sim.cml2cmos.b
+signoff sim corners/crossed.toml deser --corner ss_cold_hv,ff_hot_lv,sf_hot_lv,fs_hot_lv -j 1 --out build/signoff/crossed.sim.deser.b
+signoff sim corners/crossed.toml deser --corner ff_hot_hv,ff_rc_slow,ss_rc_fast -j 1 --out build/signoff/crossed.sim.deser.a
+```
+
+The demux command was stopped during its second corner, as described above.
+
+Failed: the demux bench at ff_hot_lv (time-out after 30 minutes, no figures), and the demux bench was not run at the other six crossings. Every other block passed at every crossing.
