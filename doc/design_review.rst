@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before design work, each time by reading the specification and the plan and working concrete cases by hand; nothing was simulated in the reviews. Each fault that held is listed here with its fix and the test or run that now covers it. Rows R1 to R10 come from the first review, rows C1 to C5 from the second.
+The plan was reviewed twice before design work, each time by reading the specification and the plan and working concrete cases by hand; nothing was simulated in the reviews. Each fault that held is listed here with its fix and the test or run that now covers it. Rows R1 to R10 come from the first review, rows C1 to C5 from the second, and rows D1 to D8 from the review of the first transistor lane, which read its netlists, benches and one CI run.
 
 .. list-table::
    :header-rows: 1
@@ -41,7 +41,7 @@ The plan was reviewed twice before design work, each time by reading the specifi
      - medium
      - The kit draws one 10% area deviation per HBT instance whatever its Nx or m, so single-instance pairs give 4.6 to 5.7 mV of raw offset sigma and Nx-scaled DAC weights are 10% off.
      - Matched pairs use four separate instances per side, and DAC weights are unit cells.
-     - frontend bench at ten mismatch seeds (offset_raw_sigma row, with the model's loop codes pending).
+     - frontend bench at ten mismatch seeds: raw offset, the DAC's code table per seed, the loop's code on the model and the residual on transistors (offset_raw_sigma and offset_residual rows).
    * - R7
      - medium
      - A model channel that is the bare 5 dB ladder reads the eye about 35% high.
@@ -87,3 +87,43 @@ The plan was reviewed twice before design work, each time by reading the specifi
      - One clock buffer output cannot bias both the flip-flop's sg13_lv clock gates (about 0.75 V) and the first HBT divider's clock pair (at least 1.1 V at ss_cold).
      - clk_buf has a second, level-shifted output for the first divider, counted in its current.
      - clk_buf bench at ss_cold with the flip-flop and the divider load on its two outputs.
+   * - D1
+     - high
+     - Behind la_stage1, whose loads also carry the DAC current, la_stage2's HBT tail units ran at 0.32 V of VCE with 0.51 V forward on the base-collector junction at tt (0.65 V at ss_cold), and whole-lane transients stalled on them.
+     - The la_stage tails are sg13_lv NMOS sinks, biased from a replica of vbn inside each stage, so the ports stay as they were. No emitter drop is needed under the pair.
+     - frontend bench: tail_vce_min_v and tail_vbc_max_v of every current-source HBT of the front end at codes 0, 32 and 63 with full swing, every corner and seed (0.965 V and -0.099 V worst). lane bench: one integration setting at every corner, with no retries.
+   * - D2
+     - high
+     - The whole lane found no operating point at ff_cold, and at ss_hot only after about half an hour of stepping.
+     - The kit's self-heating HBT model sends its thermal nodes to NaN in the first Newton iterations. The lane bench solves the whole lane without self-heating, first at 27 C and then at the corner's temperature, and each run holds every circuit node there while its own operating point solves the thermal and device nodes. The method is the same at every corner.
+     - lane bench at all four corners (prbs7_errors and prbs7_bits rows).
+   * - D3
+     - high
+     - The raw offset grows about 1.33 times from 0 to 100 C and the DAC step only 1.11 times, so a part trimmed cold kept about a fifth of its offset hot.
+     - Half of the DAC reference comes from bias_gen's PTAT core through a new vbp port, so the step grows 1.30 to 1.31 times over the same range.
+     - frontend bench: offset_drift, a row of the project's own configuration at 3 mV, with the code found at 0 C held at 100 C and the reverse, ten seeds (1.27 mV worst).
+   * - D4
+     - medium
+     - A host that goes quiet holding a 1 leaves 5.7 mV decaying with 5.8 us on the muted input, and trim would converge on it.
+     - The sequencer waits 10 us after mute, trims, waits 6 us and trims again, and trims a third time if the code moved by more than one step. The calibration time counts from mute on.
+     - logic bench: the decaying step of both signs ends within 0.6 mV of the settled answer in about 18 us, and a 25 mV step trims three times in 25.2 us. model bench: cal_time row at every corner.
+   * - D5
+     - medium
+     - With vcc up and the 1.2 V rail at 0 V, the converter's sg13_lv gates sat one VBE below the demux outputs, 1.80 V at ff_cold.
+     - A 2/0.13 um sg13_lv PMOS from each amplifier input to ground, gated by vdd, conducts only while vdd is down. No power-up order is needed.
+     - cml2cmos bench: lv_pair_max_v_vdd_off at every corner (0.953 V at ff_cold), and over a ramp of vdd from 0 V.
+   * - D6
+     - medium
+     - The lane bench put the clock at the argmax of a clipped eye over 36 bits, 11.9 ps early at ff_cold.
+     - The phase run covers a whole PRBS7 period after settling, finds the phase interval where the eye at the flip-flop input is at least 90% of its height, and puts the clock in its middle.
+     - lane bench: phase_margin_ps at every corner.
+   * - D7
+     - medium
+     - The deserialiser deck ran inside the lane bench at every corner, beside signoff's own deser bench, and CI took 40 minutes or more.
+     - The lane bench runs the deserialiser deck at tt only, where the energy row is judged.
+     - CI time and each corner's lane CPU time in the README.
+   * - D8
+     - medium
+     - The deser bench biased its blocks from an ideal source into a replica, not from bias_gen.
+     - The deser bench is biased from bias_gen, as in the lane.
+     - deser bench at every corner (deser_errors and deser_bits rows).
