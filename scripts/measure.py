@@ -162,16 +162,23 @@ def align_prbs(streams, pattern, period_bits=8):
                                    "stream_errors": stream_errors})
 
 
-def eye_height(t, v, ui, phase=None, window=None, threshold=0.0, phases=64):
-    """Inner vertical eye opening of a differential waveform and its phase.
+def eye_heights(t, v, ui, phases=64, window=None, threshold=0.0):
+    """Inner vertical eye opening at each of a grid of phases per unit interval.
 
     Sampling instants are phase + n*ui (absolute time) for every unit interval
     whose window lies inside the waveform. Each bit is called 1 or 0 by v
     against threshold at the instant itself, and the height is the lowest 1
     minus the highest 0 over the window around the instants (ui/10 wide by
-    default). With phase None the phase with the largest height is taken from
-    a grid of phases per unit interval. Returns (height, phase).
+    default). Returns (phases, heights), the height NaN where a phase sees no
+    1 or no 0.
     """
+    t, v, window = _eye_input(t, v, ui, window)
+    grid = ui * np.arange(phases) / phases
+    heights = np.array([_height_at(t, v, ui, phase, window, threshold) for phase in grid])
+    return grid, heights
+
+
+def _eye_input(t, v, ui, window):
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
     if t.shape != v.shape or t.ndim != 1 or t.size < 2:
@@ -182,35 +189,96 @@ def eye_height(t, v, ui, phase=None, window=None, threshold=0.0, phases=64):
         window = ui / 10
     if not 0 <= window < ui:
         raise ValueError("window must lie within one unit interval")
+    return t, v, window
 
-    def height_at(candidate):
-        first = math.ceil((t[0] + window / 2 - candidate) / ui)
-        last = math.floor((t[-1] - window / 2 - candidate) / ui)
-        if last < first:
-            return None
-        instants = candidate + ui * np.arange(first, last + 1)
-        ones = np.interp(instants, t, v) > threshold
-        if ones.all() or not ones.any():
-            return None
-        spread = np.linspace(-window / 2, window / 2, 9)
-        values = np.interp(instants[:, None] + spread[None, :], t, v)
-        return values[ones].min() - values[~ones].max()
 
+def _height_at(t, v, ui, phase, window, threshold):
+    first = math.ceil((t[0] + window / 2 - phase) / ui)
+    last = math.floor((t[-1] - window / 2 - phase) / ui)
+    if last < first:
+        return math.nan
+    instants = phase + ui * np.arange(first, last + 1)
+    ones = np.interp(instants, t, v) > threshold
+    if ones.all() or not ones.any():
+        return math.nan
+    spread = np.linspace(-window / 2, window / 2, 9)
+    values = np.interp(instants[:, None] + spread[None, :], t, v)
+    return float(values[ones].min() - values[~ones].max())
+
+
+def eye_height(t, v, ui, phase=None, window=None, threshold=0.0, phases=64):
+    """Inner vertical eye opening of a differential waveform and its phase.
+
+    The height is the one of eye_heights. With phase None the phase with the
+    largest height is taken from a grid of phases per unit interval.
+    Returns (height, phase).
+    """
     if phase is not None:
+        t, v, window = _eye_input(t, v, ui, window)
         phase = phase % ui
-        height = height_at(phase)
-        if height is None:
+        height = _height_at(t, v, ui, phase, window, threshold)
+        if math.isnan(height):
             raise ValueError(f"no 1 and 0 both present at phase {phase:.4g} s")
-        return float(height), phase
+        return height, phase
 
-    best = None
-    for candidate in ui * np.arange(phases) / phases:
-        height = height_at(candidate)
-        if height is not None and (best is None or height > best[0]):
-            best = (height, candidate)
-    if best is None:
+    grid, heights = eye_heights(t, v, ui, phases, window, threshold)
+    if np.all(np.isnan(heights)):
         raise ValueError("no phase has both a 1 and a 0 (waveform too short or stuck)")
-    return float(best[0]), float(best[1])
+    best = int(np.nanargmax(heights))
+    return float(heights[best]), float(grid[best])
+
+
+class PhaseInterval(NamedTuple):
+    centre: float
+    width: float
+    height: float
+
+
+def eye_phase_interval(t, v, ui, fraction=0.9, phases=128, window=0.0, threshold=0.0):
+    """Phase interval where the eye is at least fraction of its largest height.
+
+    Heights come from eye_heights on a grid of phases. The interval is the
+    longest run of grid phases at or above fraction of the largest height,
+    taken round the unit interval, and its ends are interpolated linearly to
+    where the height crosses that level. Returns (centre, width, height) with
+    the centre in 0..ui and height the largest one.
+    """
+    if not 0 < fraction <= 1:
+        raise ValueError(f"fraction must lie in (0, 1], got {fraction}")
+    _, heights = eye_heights(t, v, ui, phases, window, threshold)
+    if np.all(np.isnan(heights)):
+        raise ValueError("no phase has both a 1 and a 0 (waveform too short or stuck)")
+    largest = float(np.nanmax(heights))
+    if largest <= 0:
+        raise ValueError(f"the eye is shut at every phase (largest height {largest:.4g})")
+    level = fraction * largest
+    inside = np.nan_to_num(heights, nan=-math.inf) >= level
+    if inside.all():
+        raise ValueError("the eye holds its height at every phase, so it has no edges")
+
+    # runs of phases inside, scanned from just after one outside so none wraps
+    start = int(np.flatnonzero(~inside)[0]) + 1
+    runs, first = [], None
+    for index in range(start, start + phases + 1):
+        if index < start + phases and inside[index % phases]:
+            if first is None:
+                first = index
+        elif first is not None:
+            runs.append((first, index - 1))
+            first = None
+    first, last = max(runs, key=lambda run: run[1] - run[0])
+
+    def edge(inner, outer):
+        high = heights[inner % phases]
+        low = heights[outer % phases]
+        if math.isnan(low):
+            return float(inner)
+        return inner + (high - level) / (high - low) * (outer - inner)
+
+    step = ui / phases
+    left = edge(first, first - 1) * step
+    right = edge(last, last + 1) * step
+    return PhaseInterval(((left + right) / 2) % ui, right - left, largest)
 
 
 def energy_pj_per_bit(t, currents_and_voltages, t0, t1, bits):

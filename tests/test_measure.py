@@ -202,3 +202,57 @@ def test_energy_wrong_sign_or_window_raises():
         measure.energy_pj_per_bit(t, [(current, 2.5)], 0, 1e-9, 16)
     with pytest.raises(ValueError):
         measure.energy_pj_per_bit(t, [(-current, 2.5)], 0, 2e-9, 16)
+
+
+# eye_phase_interval
+
+def trapezoid(bits, offset, rise, amplitude=0.2, tilt=0.0, ui=UI):
+    """Bits centred at offset + n*ui with linear edges of rise, flat between them.
+
+    tilt lowers a one (and raises a zero) by that fraction at the start of its
+    flat part, so the eye's largest height sits at the end of the flat part.
+    """
+    points = []
+    for index, bit in enumerate(bits):
+        sign = 1.0 if bit else -1.0
+        start = offset + (index - 0.5) * ui + rise / 2
+        stop = offset + (index + 0.5) * ui - rise / 2
+        points.append((start, sign * amplitude * (1 - tilt)))
+        points.append((stop, sign * amplitude))
+    t, v = np.array(points).T
+    return t, v
+
+
+@pytest.mark.parametrize("offset", [20e-12, 2e-12, 61e-12])
+def test_phase_interval_of_a_trapezoid(offset):
+    t, v = trapezoid(PATTERN, offset, rise=20e-12)
+    centre, width, height = measure.eye_phase_interval(t, v, UI)
+    # the height falls linearly inside 0.45 rise of an edge
+    assert width == pytest.approx(UI - 0.9 * 20e-12, abs=1e-15)
+    assert (centre - offset + UI / 2) % UI - UI / 2 == pytest.approx(0, abs=1e-15)
+    assert height == pytest.approx(0.4)
+    _, wider, _ = measure.eye_phase_interval(t, v, UI, fraction=0.5)
+    assert wider == pytest.approx(UI - 0.5 * 20e-12, abs=1e-15)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_phase_interval_ignores_a_tilted_top(reverse):
+    t, v = trapezoid(PATTERN, 30e-12, rise=20e-12, tilt=0.03)
+    if reverse:
+        t, v = 60e-12 - t[::-1], v[::-1]
+    # mirrored in time, the bit centres stay at 30 ps and the tilt turns round
+    _, argmax = measure.eye_height(t, v, UI, window=0.0, phases=128)
+    centre, width, _ = measure.eye_phase_interval(t, v, UI)
+    assert abs(argmax - 30e-12) > 15e-12
+    assert centre == pytest.approx(30e-12, abs=0.5e-12)
+    assert width == pytest.approx(UI - 0.9 * 20e-12, abs=0.5e-12)
+
+
+def test_phase_interval_bad_input_raises():
+    t = np.linspace(0, 20 * UI, 400)
+    with pytest.raises(ValueError):
+        measure.eye_phase_interval(t, np.full_like(t, 0.01), UI)
+    t, v = trapezoid(PATTERN, 20e-12, rise=20e-12)
+    for fraction in (0.0, 1.5):
+        with pytest.raises(ValueError):
+            measure.eye_phase_interval(t, v, UI, fraction=fraction)
