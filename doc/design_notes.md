@@ -31,6 +31,16 @@ Failures met while designing the first transistor lane, each with its cause and 
 - A start-up resistor into the PTAT ratio made the bias move 3.4% over vcc +/-5%. A 500 um rppd at 4 uA brings it to 1%.
 - Single followers took most of la_stage1's offset (2.55 mV sigma). Two Nx=1 followers per side bring it to 1.71 mV sigma and raise the bandwidth from 27 to 32 GHz.
 - Tails that are a voltage across rppd move with the sheet resistance, so they spread -12% to +9% over corners instead of 10%. The tracking that keeps I_dac x R_E constant was kept.
+- la_stage's HBT tail units saturated behind the first stage. The next pair's emitters sit two VBE and a load drop below vcc, and la_stage1's loads also carry the DAC's 1.45 mA, so at ss_cold the la_stage2 tail units had 0.22 V of VCE and 0.65 V forward on their base-collector junction (frontend bench, schematic, pad at 40 mV each way). An HBT tail needs its base at VBE plus its emitter drop, so no emitter resistor or device size brings the forward bias under about 0.45 V at that emitter level. The tail units are now sg13_lv NMOS sinks (80/2 um, three per half), which stay saturated with about 0.3 V of drain. Their gate, vbt, comes from a replica inside each la_stage: an HBT at vbn on 800 ohm, a PMOS mirror and an NMOS diode, so the tails still follow bias_gen and the ports are unchanged. The diode is 46/80 of a unit rather than half, because the tails run at a higher VDS than the diode and channel-length modulation adds about 8%.
+
+  | Corner | Smallest VCE, before | Largest forward VBC, before | Smallest VCE, after | Largest forward VBC, after |
+  |---|---|---|---|---|
+  | tt | 0.389 V | 0.457 V | 1.081 V | -0.237 V |
+  | ss_hot | 0.380 V | 0.412 V | 0.986 V | -0.220 V |
+  | ss_cold | 0.221 V | 0.655 V | 0.960 V | -0.086 V |
+  | ff_cold | 0.469 V | 0.393 V | 1.155 V | -0.296 V |
+
+  The figures cover every current-source HBT of the front end (preamp and la_stage follower tails, the la_stage replicas, the DAC reference and bias_gen's output devices) at codes 0, 32 and 63 with the pad at 0 and 40 mV each way. The worst device before was an la_stage2 tail unit, and after it is an la_stage follower tail. The largest gate-drain voltage of any NMOS sink is 0.11 V, well under VTH. The bias cost is 2.3 mA more at tt (26.5 mA for the front end), and la_stage1's gain went from 4.44 to 4.57 dB at tt. The sink drains add capacitance on la_stage1's emitters, which peaks its response by 2.2 dB. From the pad to la_stage3 the gain went from 33.8 to 34.6 dB and the bandwidth from 23 to 31 GHz at tt (a hand-run ac deck on the same circuit at code 32, not part of the bench). The la_stage pair devices still see up to 1.9 V of VCE when off at ff_cold, as before, with their bases driven from followers.
 
 ## Demultiplexer
 
@@ -59,3 +69,19 @@ Failures met while designing the first transistor lane, each with its cause and 
 - la_stage1 peaks by about 8% between 5 and 10 GHz, which two real poles cannot follow. The stage gain is fitted together with the poles, so it is the gain over the band and not at DC (1.65 against 1.60 at tt). Both are printed.
 - The preamp falls faster than two poles above about 80 GHz, and a fit down to a tenth of its gain missed by 2.3 dB. Every stage is now fitted up to 50 GHz, where the preamp fit is within 0.2 dB.
 - ngspice drops a `meas` result once a later `tran` opens a new plot, so the aperture search lost the clock time after its first run. The flip-flop deck carries the clock time in a string variable, as the ff_retime bench does. Parameter braces such as `{vdd_lv/2}` are not evaluated inside `.control`, so the script writes such levels as numbers.
+
+## Logic
+
+The logic has three clocks: the 250 MHz word clock from div8, the 125 MHz clock that rx_widen divides from it (a register output, so the flow needs it as a generated clock), and the bus clock. Every crossing goes through `sync_bit` (two flops, false path into the first) or `cdc_handshake` (a toggle request and acknowledge through `sync_bit`, and a hold register that the far side reads only after the request has crossed, so a multicycle path). The mute and DAC code outputs are static controls of the analog lane and need no timing to it.
+
+- The first harness run never left idle, and every flop was unknown. The harness started with reset low, so no falling edge ever reached the asynchronous resets. Reset now starts high and falls once the clocks are stopped, and the testbench counts unknown outputs right after that edge.
+- The first write after reset was lost, because the bus domain's reset synchroniser holds the registers in reset for two bus clocks after reset is released. The testbench waits four bus clocks, and the register section of the README tells the host to wait.
+- In Icarus 13, `$isunknown` inside an `if` was true for a fully known value. The X checks of the testbench and the DAC model use a reduction XOR compared with `1'bx` instead.
+- Icarus 13 cannot pass a parameter on to a `parameter string`, so the DAC model's table name reaches the trim harness as the macro `DAC_TABLE`.
+- Icarus 13 failed at run time on a `case` over a string (an operand width error in vvp) and still exited with 0. The harness uses `if` chains, and the logic bench and the trim script fail on any line with FATAL, ERROR or SORRY in the simulation log.
+- The first calibration took 40 s of CPU for 20 us. Bit-by-bit loops over the 128-bit word (ones count, the PRBS reference, one function call per rotated byte) and a `$dist_normal` call per bit were the cost. `$countones`, the reference extended 6 (PRBS7) or 28 (PRBS31) bits at a time, masked shifts for the rotation and a noise table drawn once from the seed bring it to about 4 s.
+- A generic Yosys synthesis of the first RTL had 69 gate levels from the 128-bit word to the DAC code (ones count, window total, sign, distance and code in one cycle), and the PRBS error count was as deep, against an 8 ns cycle. The ones count and the error count now take two register stages (16-bit groups, then their sum), the window's sign and distance are registered with its total, and the PRBS7 reference uses x^28 + x^24 + 1, the fourth power of its polynomial, to extend 24 bits per XOR level. The longest path is now 26 levels, in the bus clock domain. This is a logic-depth count, not a timing run, which the flow makes.
+- After that change 80 checks of the logic testbench failed. Icarus 13 miscounts `$countones` of a part-select with a variable index (a loop over the 16-bit groups), while Verilator and Yosys count it right. Each group now passes through a function argument before it is counted.
+- With the quiet-input check at three codes either side, a result within three codes of 0 or 63 has one side clamped at the end of the range. A side that ends up within one code of the result is not judged, because the residual offset alone scatters its count. Offsets within about 2 mV of the ends of the trim range are therefore checked on one side only.
+- A decaying step of 5.7 mV on the muted input (design review of the first transistor lane, row D4) leaves 1.0 mV when trim starts after the 10 us wait and 0.3 mV at the repeat 6 us later. In the logic testbench the repeat kept the code within one step of the first trim, and the final code was 0.6 mV and 0.4 mV from the settled answer for the two signs of step, with calibration times of 18.4 and 18.1 us. A 25 mV step moved the code by more than one step at the first repeat, trim ran a third time, and the result was exact at 25.2 us.
+- The training trace of that case comes from the trim harness on the DAC model (1 mV step, 0.5 mV rms noise, seed 1), not from the schematic: `python -m scripts.trim --offset-mv 6.4 --dac-step-mv 1.0 --step-mv 5.7 --trace trace.csv`, drawn by `scripts/plot_trace.py trace.csv trace.png`. The ones count drifts from about 90 to 35 per word as the step decays after the first trim, and the repeat at 17.8 us keeps code 25.
