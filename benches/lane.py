@@ -2,14 +2,18 @@
 """Lane bench: PRBS7 from the bench driver through the channel to the eight demux outputs."""
 
 import math
+import numbers
 import os
 import re
 import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
 from scripts import measure, prbs  # noqa: E402
 
@@ -18,13 +22,15 @@ CLOCK_HZ = 16e9
 SEED = 0x7F
 DATA_VPPD = 40e-3
 CLOCK_VPPD = 400e-3
-PATTERN_START = 0.2e-9
+PAD_DC_LIMIT = 0.5e-3
+
 CLOCK_START = 0.1e-9
-PHASE_STOP = 3.5e-9
+PATTERN_START = 0.2e-9
 PHASE_SETTLE = 1.2e-9
+PHASE_STOP = PHASE_SETTLE + 130 * UI
 LANE_STOP = 12e-9
 SETTLE = 3e-9
-PAD_DC_LIMIT = 0.5e-3
+EYE_FRACTION = 0.9
 
 LEVELS = ["spice/div2.spice", "spice/demux_1to2.spice", "spice/demux_tree.spice",
           "spice/lane_core.spice", "spice/tyrvik_lane.spice", "channel/channel.spice"]
@@ -40,7 +46,7 @@ def corner():
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise BenchError("run by signoff: " + ", ".join(missing) + " not set")
-    setting = {name: os.environ[name] for name in names}
+    setting = {name: value for name, value in os.environ.items() if name.startswith("SIGNOFF_")}
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         if not Path(setting[name]).is_file():
             raise BenchError(f"{name} names no file: {setting[name]}")
@@ -55,9 +61,34 @@ def prelude(setting, title):
     return lines
 
 
-def sources(clock_delay):
-    """Driver, channel and clock source; the clock's sine starts at clock_delay."""
+def model_side(setting, folder):
+    """Block runs and the model at this corner: the trim code and the model's preamplifier eye."""
+    try:
+        import model
+    except ImportError as error:
+        raise BenchError(f"no model module on the path: {error}") from None
+    folder.mkdir(exist_ok=True)
+    params = model.block_runs(setting, folder)
+    trim = model.run_trim(params, folder)
+    eye = model.preamp_eye_mv(params, folder)
+    code = trim.get("code") if isinstance(trim, dict) else None
+    if not isinstance(code, numbers.Integral) or isinstance(code, bool) or not 0 <= code <= 63:
+        raise BenchError(f"the model's trim gave no code in 0..63: {trim!r}")
+    if trim.get("status") != "done":
+        raise BenchError(f"the model's trim ended in {trim.get('status')!r} with code {code}")
+    try:
+        eye = float(eye)
+    except (TypeError, ValueError):
+        raise BenchError(f"the model's preamplifier eye is not a number: {eye!r}") from None
+    if not math.isfinite(eye) or eye <= 0:
+        raise BenchError(f"the model's preamplifier eye is {eye} mV")
+    return int(code), eye
+
+
+def sources(code, clock_delay):
+    """Supplies, driver, channel, clock and logic inputs; zero differential at time zero."""
     amplitude = CLOCK_VPPD / 2
+    dac = "\n".join(f"vdac{bit} dac{bit} 0 {{vdd_lv * {code >> bit & 1}}}" for bit in range(6))
     return f"""
 .include source.spice
 xdrv drv_p drv_n prbs_source
@@ -76,185 +107,17 @@ cck_n ck_ac_n ckn 100n
 vcc vcc 0 {{vdd}}
 vdd vdd 0 {{vdd_lv}}
 
-* Newton finds no operating point for the whole lane unless every node has a
-* path to ground; 1 Gohm per node adds about 2 nA, far below any bias here.
+* The lane's nodes need a path to ground for Newton; 1 Gohm per node adds
+* about 2 nA, far below any bias here.
 .option rshunt=1e9
 
-* logic inputs: mute off, offset code 32
+* logic inputs: mute off, offset code {code}
 vmute mute 0 0
-vdac0 dac0 0 0
-vdac1 dac1 0 0
-vdac2 dac2 0 0
-vdac3 dac3 0 0
-vdac4 dac4 0 0
-vdac5 dac5 0 {{vdd_lv}}
+{dac}
 """
 
 
-def write_source(folder, bits):
-    text = prbs.source_text(prbs.prbs7(bits, SEED), DATA_VPPD, PATTERN_START, SEED)
-    (folder / "source.spice").write_text(text)
-
-
-# Integration settings tried in turn when a transient stops with "timestep too small".
-# The tail units of la_stage run with about 0.5 V forward on their base-collector
-# junction, and the kit's self-heating HBT model now and then gives no solution
-# there after a time step; another method or tolerance gets past the same point.
-RETRIES = ["", "option method=gear", "option abstol=1e-10 vntol=1e-5", "option gmin=1e-15",
-           "option method=gear abstol=1e-10 vntol=1e-5"]
-
-
-def run_ngspice(folder, deck_name, text, output):
-    deck = folder / deck_name
-    log = folder / (deck.stem + ".log")
-    for setting in RETRIES:
-        (folder / output).unlink(missing_ok=True)
-        deck.write_text(text.replace("set num_threads=1", "set num_threads=1\n" + setting))
-        result, body = ngspice(folder, deck, log)
-
-        # a failed operating point is not helped by another integration method
-        if "Timestep too small; time =" not in body:
-            break
-    fatal = [line for line in body.splitlines()
-             if re.match(r"\s*(error|fatal)", line, re.IGNORECASE)
-             or "Timestep too small" in line or "aborted" in line]
-    if result.returncode != 0 or fatal or not (folder / output).is_file():
-        raise BenchError(f"ngspice failed on {deck}, see {log}: "
-                         + (fatal[0] if fatal else f"exit {result.returncode}"))
-    return measure.read_wrdata(folder / output)
-
-
-def ngspice(folder, deck, log):
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT)
-    return result, log.read_text(errors="replace")
-
-
-def run_phase(setting, folder):
-    """Front end and clock path alone, to put the clock at the eye centre."""
-    write_source(folder, int(PHASE_STOP / UI))
-    text = "\n".join(prelude(setting, "Lane phase run") + [sources(CLOCK_START), """
-xcore rxp rxn ckp ckn mute dac0 dac1 dac2 dac3 dac4 dac5 q_p q_n ckd_p ckd_n vbn vcc 0 lane_core
-
-* first demux level and first divider, estimated as their input capacitance
-cq_p q_p 0 30f
-cq_n q_n 0 30f
-cckd_p ckd_p 0 40f
-cckd_n ckd_n 0 40f
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-tran 0.5p """ + f"{PHASE_STOP:.4e}" + """ 0 1p
-wrdata phase.dat v(xcore.la3_p,xcore.la3_n) v(xcore.ckf_p,xcore.ckf_n)
-.endc
-.end
-"""])
-    data = run_ngspice(folder, "phase.sp", text, "phase.dat")
-    t = data["time"]
-    keep = t > PHASE_SETTLE
-    data_names = [name for name in data if "la3" in name]
-    clock_names = [name for name in data if "ckf" in name]
-    if not data_names or not clock_names:
-        raise BenchError(f"phase run wrote {list(data)}, not the flip-flop's data and clock")
-    eye, data_phase = measure.eye_height(t[keep], data[data_names[0]][keep], UI)
-    edges = measure.crossings(t[keep], data[clock_names[0]][keep], 0.0, "rise")
-    if len(edges) < 8:
-        raise BenchError("phase run: the flip-flop's clock does not toggle")
-    angle = 2 * math.pi * (edges % UI) / UI
-    clock_phase = (math.atan2(sum(map(math.sin, angle)), sum(map(math.cos, angle)))
-                   / (2 * math.pi) * UI) % UI
-    return eye, data_phase, clock_phase
-
-
-def netlist_table(text):
-    """Instance names and the subcircuit each one calls, for every .subckt in text."""
-    table, scope, lines = {}, None, []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
-    for line in lines:
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        key = words[0].lower()
-        if key == ".subckt":
-            scope = words[1].lower()
-            table[scope] = {}
-        elif key.startswith(".ends"):
-            scope = None
-        elif key.startswith("x"):
-            calls = [word for word in words[1:] if "=" not in word]
-            table.setdefault(scope, {})[key] = calls[-1].lower()
-    return table
-
-
-def circuit_node(name, table):
-    """True for a node of the project's own netlists, False for a kit device's inner node."""
-    scope = None
-    for part in name.lower().split(".")[:-1]:
-        called = table.get(scope, {}).get(part)
-        if called not in table:
-            return False
-        scope = called
-    return True
-
-
-def seed_operating_point(setting, folder, clock_delay):
-    """Nodesets for the whole lane from the lane with only its first converter.
-
-    Newton finds no operating point for the whole lane from scratch: at DC the
-    dividers rest at their balanced point, so the clock converter and some data
-    converters sit at the middle of their gain. The lane with one converter on
-    d0 solves, and its voltages, with the first converter's copied to the other
-    eight, start the whole lane's operating point.
-    """
-    lane = (ROOT / "spice/tyrvik_lane.spice").read_text()
-    seed = re.sub(r"(?m)^\.subckt tyrvik_lane", ".subckt lane_seed", lane)
-    seed = re.sub(r"(?m)^\.ends tyrvik_lane", ".ends lane_seed", seed)
-    seed = re.sub(r"(?m)^xcv[1-7k] .*\n", "", seed)
-    text = "\n".join(prelude(setting, "Lane operating point seed") + [sources(clock_delay), seed, """
-xlane rxp rxn ckp ckn d0 d1 d2 d3 d4 d5 d6 d7 ck2g mute dac0 dac1 dac2 dac3 dac4 dac5 vcc vdd 0 lane_seed
-
-.control
-set num_threads=1
-op
-wrnodev seed.ic
-.endc
-.end
-"""])
-    deck = folder / "seed.sp"
-    deck.write_text(text)
-    (folder / "seed.ic").unlink(missing_ok=True)
-    result, body = ngspice(folder, deck, folder / "seed.log")
-    if result.returncode != 0 or not (folder / "seed.ic").is_file():
-        raise BenchError(f"no operating point for the lane with one converter, see {folder / 'seed.log'}")
-
-    table = netlist_table(Path(setting["SIGNOFF_NETLIST"]).read_text()
-                          + "".join((ROOT / level).read_text() for level in LEVELS) + text)
-    lines = []
-    for line in (folder / "seed.ic").read_text().splitlines():
-        match = re.match(r"\.ic v\(([^)]+)\) = (\S+)", line)
-        if not match or not circuit_node(match.group(1), table):
-            continue
-        node, value = match.groups()
-        lines.append(f".nodeset v({node})={value}")
-        if node.startswith("xlane.xcv0."):
-            for converter in ("1", "2", "3", "4", "5", "6", "7", "k"):
-                lines.append(f".nodeset v({node.replace('xcv0.', 'xcv' + converter + '.')})={value}")
-    if not any("xlane.xcv0." in line for line in lines):
-        raise BenchError("the seed operating point holds no converter nodes")
-    (folder / "nodeset.spice").write_text("\n".join(lines) + "\n")
-
-
-def run_lane(setting, folder, clock_delay):
-    write_source(folder, int(LANE_STOP / UI))
-    outputs = " ".join(f"v(d{index})" for index in range(8))
-    text = "\n".join(prelude(setting, "Lane run") + [sources(clock_delay), """
+LANE_INSTANCE = """
 xlane rxp rxn ckp ckn d0 d1 d2 d3 d4 d5 d6 d7 ck2g mute dac0 dac1 dac2 dac3 dac4 dac5 vcc vdd 0 tyrvik_lane
 
 * deser8 data inputs and div8 clock input, estimated
@@ -267,8 +130,169 @@ cd5 d5 0 5f
 cd6 d6 0 5f
 cd7 d7 0 5f
 cck2g ck2g 0 10f
+"""
 
-.include nodeset.spice
+
+def seed_operating_point(setting, folder, code):
+    """Node voltages of the whole lane at its operating point without self-heating.
+
+    With the kit's self-heating HBT model, Newton finds no operating point for
+    the whole lane at ff_cold and needs about half an hour at ss_hot, because
+    the thermal nodes run to NaN in the first iterations. Without self-heating
+    it converges at every corner. Each run holds every circuit node at this
+    point while its own operating point solves the thermal and inner device
+    nodes, then releases them at time zero.
+    """
+    cells = Path(setting["SIGNOFF_NETLIST"]).read_text() + "".join(
+        (ROOT / level).read_text() for level in LEVELS[:-1])
+    cells, count = re.subn(r"(?im)^(x\S*\s[^\n]*\bnpn13G2\b[^\n]*)$", r"\1 selft=0", cells)
+    if count == 0:
+        raise BenchError("no npn13G2 instance found in the lane's netlists")
+    (folder / "cells_no_heating.spice").write_text(cells)
+    write_source(folder, 0)
+    text = "\n".join([f"* Lane operating point without self-heating at {setting['SIGNOFF_CORNER']}",
+                      f".include {setting['SIGNOFF_HEADER']}",
+                      ".include cells_no_heating.spice",
+                      f".include {ROOT / LEVELS[-1]}",
+                      sources(code, CLOCK_START), LANE_INSTANCE, """
+.control
+set num_threads=1
+op
+wrnodev seed.ic
+rusage time
+.endc
+.end
+"""])
+    deck = folder / "seed.sp"
+    deck.write_text(text)
+    (folder / "seed.ic").unlink(missing_ok=True)
+    result, body, _ = ngspice(folder, deck, folder / "seed.log")
+    if result != 0 or failures(body) or not (folder / "seed.ic").is_file():
+        raise BenchError(f"no operating point for the lane without self-heating, see "
+                         f"{folder / 'seed.log'}: " + (failures(body) or [f"exit {result}"])[0])
+    cpu = analysis_seconds(body, folder / "seed.log")
+
+    # thermal nodes are left to each run's own operating point
+    seed = {}
+    for line in (folder / "seed.ic").read_text().splitlines():
+        match = re.match(r"\.ic v\(([^)#]+)\) = (\S+)\s*$", line)
+        if match and not match.group(1).endswith(".t"):
+            seed[match.group(1)] = float(match.group(2))
+    if not any(node.startswith("xlane.xcv0.") for node in seed):
+        raise BenchError(f"{folder / 'seed.ic'} holds no converter nodes")
+    return seed, cpu
+
+
+def initial(seed, rename=None):
+    """.ic lines from the seed, with node names mapped by rename (None drops a node)."""
+    lines = []
+    for node, value in seed.items():
+        name = rename(node) if rename else node
+        if name:
+            lines.append(f".ic v({name})={value:.9g}")
+    return "\n".join(lines) + "\n"
+
+
+def core_node(node):
+    """A node of the whole lane as named in the phase run, where lane_core is xcore."""
+    if node.startswith("xlane.xcore."):
+        return node[len("xlane."):]
+    if node in ("xlane.q_p", "xlane.q_n", "xlane.ckd_p", "xlane.ckd_n", "xlane.vbn"):
+        return node[len("xlane."):]
+    if node.startswith("xlane.") or node in ("d0", "d1", "d2", "d3", "d4", "d5", "d6", "d7",
+                                             "ck2g", "vdd"):
+        return None
+    return node
+
+
+def failures(body):
+    return [line.strip() for line in body.splitlines()
+            if re.match(r"\s*(error|fatal)", line, re.IGNORECASE)
+            or "Timestep too small" in line or "aborted" in line]
+
+
+def write_source(folder, bits):
+    text = prbs.source_text(prbs.prbs7(bits, SEED), DATA_VPPD, PATTERN_START, SEED)
+    (folder / "source.spice").write_text(text)
+
+
+def run_ngspice(folder, deck_name, text, output):
+    """Run a transient deck; returns its data and its CPU seconds as ngspice logs them
+    and as the kernel counts them for the process."""
+    deck = folder / deck_name
+    log = folder / (deck.stem + ".log")
+    (folder / output).unlink(missing_ok=True)
+    deck.write_text(text)
+    result, body, usage = ngspice(folder, deck, log)
+    fatal = failures(body)
+    if result != 0 or fatal or not (folder / output).is_file():
+        raise BenchError(f"ngspice failed on {deck}, see {log}: "
+                         + (fatal[0] if fatal else f"exit {result}"))
+    return measure.read_wrdata(folder / output), (analysis_seconds(body, log), usage)
+
+
+def ngspice(folder, deck, log):
+    with open(log, "w") as handle:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
+                                   stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, log.read_text(errors="replace"), usage.ru_utime + usage.ru_stime
+
+
+def analysis_seconds(body, log):
+    """ngspice's own CPU time for the analyses of one run, from 'rusage time' in its log."""
+    times = re.findall(r"^Total analysis time \(seconds\) = (\S+)", body, re.MULTILINE)
+    if not times:
+        raise BenchError(f"no analysis time in {log}")
+    return float(times[-1])
+
+
+def run_phase(setting, folder, seed, code):
+    """Front end and clock path alone, to put the clock at the eye centre."""
+    write_source(folder, int(PHASE_STOP / UI))
+    (folder / "initial.spice").write_text(initial(seed, core_node))
+    text = "\n".join(prelude(setting, "Lane phase run") + [sources(code, CLOCK_START), """
+xcore rxp rxn ckp ckn mute dac0 dac1 dac2 dac3 dac4 dac5 q_p q_n ckd_p ckd_n vbn vcc 0 lane_core
+
+* first demux level and first divider, estimated as their input capacitance
+cq_p q_p 0 30f
+cq_n q_n 0 30f
+cckd_p ckd_p 0 40f
+cckd_n ckd_n 0 40f
+
+.include initial.spice
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 0.5p """ + f"{PHASE_STOP:.4e}" + """ 0 1p
+wrdata phase.dat v(xcore.la3_p,xcore.la3_n) v(xcore.ckf_p,xcore.ckf_n)
+rusage time
+.endc
+.end
+"""])
+    data, cpu = run_ngspice(folder, "phase.sp", text, "phase.dat")
+    t = data["time"]
+    keep = t > PHASE_SETTLE
+    eye = measure.eye_phase_interval(t[keep], column(data, "la3")[keep], UI,
+                                     fraction=EYE_FRACTION)
+    edges = measure.crossings(t[keep], column(data, "ckf")[keep], 0.0, "rise")
+    if len(edges) < 8:
+        raise BenchError("phase run: the flip-flop's clock does not toggle")
+    angle = 2 * math.pi * (edges % UI) / UI
+    clock_phase = (math.atan2(sum(map(math.sin, angle)), sum(map(math.cos, angle)))
+                   / (2 * math.pi) * UI) % UI
+    return eye, clock_phase, cpu
+
+
+def run_lane(setting, folder, seed, clock_delay, code):
+    write_source(folder, int(LANE_STOP / UI))
+    (folder / "initial.spice").write_text(initial(seed))
+    outputs = " ".join(f"v(d{index})" for index in range(8))
+    text = "\n".join(prelude(setting, "Lane run") + [sources(code, clock_delay), LANE_INSTANCE, """
+.include initial.spice
 
 .control
 set num_threads=1
@@ -276,6 +300,7 @@ set wr_singlescale
 set wr_vecnames
 tran 0.5p """ + f"{LANE_STOP:.4e}" + """ 0 1p
 wrdata lane.dat """ + outputs + """ v(ck2g) v(rxp,rxn) v(xlane.xcore.pre_p,xlane.xcore.pre_n) i(vcc) i(vdd)
+rusage time
 .endc
 .end
 """])
@@ -352,40 +377,19 @@ def deser_power(process, folder):
     return figures["deser8_mw"], figures["div8_mw"]
 
 
-def main():
-    setting = corner()
-    folder = Path(setting["SIGNOFF_DIR"])
+def lane_figures(setting, folder, seed, clock_delay, code, eye_model, deser):
+    """Whole transistor lane: bits, eyes, pad DC and, beside the deserialiser deck, energy."""
     vdd = float(setting["SIGNOFF_VDD"])
     vdd_lv = float(setting["SIGNOFF_VDD_LV"])
-
-    phase_folder = folder / "phase"
-    phase_folder.mkdir(exist_ok=True)
-    eye_la3, data_phase, clock_phase = run_phase(setting, phase_folder)
-    # The flip-flop bench puts its aperture within 0.7 ps of the clock crossing at
-    # every corner, a hundredth of a unit interval, so the bench takes it as zero.
-    aperture = 0.0
-    shift = (data_phase - clock_phase - aperture) % UI
-    clock_delay = CLOCK_START + shift
-    print(f"eye_la3_mv = {eye_la3 * 1e3:.3f}")
-    print(f"clock_shift_ps = {shift * 1e12:.2f}")
-
-    deser_folder = folder / "deser"
-    deser_folder.mkdir(exist_ok=True)
-    deser = start_deser(setting, deser_folder)
-
-    lane_folder = folder / "lane"
-    lane_folder.mkdir(exist_ok=True)
-    try:
-        write_source(lane_folder, int(LANE_STOP / UI))
-        seed_operating_point(setting, lane_folder, clock_delay)
-        data = run_lane(setting, lane_folder, clock_delay)
-    except BenchError:
-        deser.kill()
-        raise
+    data, lane_cpu = run_lane(setting, folder, seed, clock_delay, code)
     t = data["time"]
+    print(f"cpu_s = {lane_cpu[0]:.1f}")
+    print(f"process_cpu_s = {lane_cpu[1]:.1f}")
 
     pad = column(data, "rxp")
-    pad_dc = abs(pad[0])
+    # the pattern reaches the pad a channel delay after it starts
+    quiet = t <= PATTERN_START
+    pad_dc = float(np.max(np.abs(pad[quiet])))
     print(f"pad_dc_mv = {pad_dc * 1e3:.4f}")
 
     result, edges, setup, hold = compare(data, vdd_lv)
@@ -400,26 +404,71 @@ def main():
     eye_pre, _ = measure.eye_height(t[after], column(data, "pre_p")[after], UI)
     print(f"eye_pad_mv = {eye_pad * 1e3:.3f}")
     print(f"eye_preamp_mv = {eye_pre * 1e3:.3f}")
+    print(f"eye_model_mv = {eye_model:.3f}")
+    print(f"eye_error_pct = {100 * abs(eye_model - eye_pre * 1e3) / (eye_pre * 1e3):.2f}")
 
-    window = (edges[0], edges[-1])
-    bits_in_window = (window[1] - window[0]) * CLOCK_HZ
-    lane_energy = measure.energy_pj_per_bit(
-        t, [(column(data, "i(vcc)"), vdd), (column(data, "i(vdd)"), vdd_lv)],
-        window[0], window[1], bits_in_window)
-    deser8_mw, div8_mw = deser_power(deser, deser_folder)
-    deser_energy = (8 * deser8_mw + div8_mw) * 1e-3 / CLOCK_HZ * 1e12
-    print(f"lane_mw = {lane_energy * CLOCK_HZ * 1e-9:.2f}")
-    print(f"deser_mw = {8 * deser8_mw + div8_mw:.2f}")
-    print(f"energy_pj_per_bit = {lane_energy + deser_energy:.3f}")
+    if deser:
+        window = (edges[0], edges[-1])
+        bits_in_window = (window[1] - window[0]) * CLOCK_HZ
+        lane_energy = measure.energy_pj_per_bit(
+            t, [(column(data, "i(vcc)"), vdd), (column(data, "i(vdd)"), vdd_lv)],
+            window[0], window[1], bits_in_window)
+        deser8_mw, div8_mw = deser_power(deser, Path(setting["SIGNOFF_DIR"]) / "deser")
+        deser_energy = (8 * deser8_mw + div8_mw) * 1e-3 / CLOCK_HZ * 1e12
+        print(f"lane_mw = {lane_energy * CLOCK_HZ * 1e-9:.2f}")
+        print(f"deser_mw = {8 * deser8_mw + div8_mw:.2f}")
+        print(f"energy_pj_per_bit = {lane_energy + deser_energy:.3f}")
 
     if pad_dc > PAD_DC_LIMIT:
         raise BenchError(f"pad differential DC {pad_dc * 1e3:.3f} mV exceeds 0.5 mV")
+
+
+def main():
+    setting = corner()
+    folder = Path(setting["SIGNOFF_DIR"])
+
+    # model first: trim code and the model's preamplifier eye
+    code, eye_model = model_side(setting, folder / "model")
+    print(f"trim_code = {code}")
+
+    seed_folder = folder / "seed"
+    seed_folder.mkdir(exist_ok=True)
+    seed, seed_cpu = seed_operating_point(setting, seed_folder, code)
+    print(f"seed_cpu_s = {seed_cpu:.1f}")
+
+    # clock phase at the middle of the 90% eye at the flip-flop input
+    phase_folder = folder / "phase"
+    phase_folder.mkdir(exist_ok=True)
+    eye, clock_phase, phase_cpu = run_phase(setting, phase_folder, seed, code)
+    # The flip-flop bench puts its aperture within 0.7 ps of the clock crossing at
+    # every corner, a hundredth of a unit interval, so the bench takes it as zero.
+    shift = (eye.centre - clock_phase) % UI
+    clock_delay = CLOCK_START + shift
+    print(f"eye_la3_mv = {eye.height * 1e3:.3f}")
+    print(f"phase_margin_ps = {eye.width * 1e12:.2f}")
+    print(f"clock_shift_ps = {shift * 1e12:.2f}")
+    print(f"phase_cpu_s = {phase_cpu[0]:.1f}")
+
+    # The energy row is judged at tt alone, so the deserialiser deck runs there only.
+    deser = None
+    if setting["SIGNOFF_CORNER"] == "tt":
+        deser_folder = folder / "deser"
+        deser_folder.mkdir(exist_ok=True)
+        deser = start_deser(setting, deser_folder)
+
+    lane_folder = folder / "lane"
+    lane_folder.mkdir(exist_ok=True)
+    try:
+        lane_figures(setting, lane_folder, seed, clock_delay, code, eye_model, deser)
+    finally:
+        if deser and deser.poll() is None:
+            deser.kill()
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, measure.WrdataError, FileNotFoundError, ValueError) as error:
-        print(f"lane bench: {error}", file=sys.stderr)
+    except (RuntimeError, measure.WrdataError, FileNotFoundError, ValueError) as error:
+        print(f"lane bench: {type(error).__name__}: {error}", file=sys.stderr)
         sys.exit(1)
