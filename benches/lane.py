@@ -139,9 +139,10 @@ def seed_operating_point(setting, folder, code):
     With the kit's self-heating HBT model, Newton finds no operating point for
     the whole lane at ff_cold and needs about half an hour at ss_hot, because
     the thermal nodes run to NaN in the first iterations. Without self-heating
-    it converges at every corner. Each run holds every circuit node at this
-    point while its own operating point solves the thermal and inner device
-    nodes, then releases them at time zero.
+    it converges at 27 C at every corner, and from there at the corner's own
+    temperature. Each run holds every circuit node at this point while its own
+    operating point solves the thermal and inner device nodes, then releases
+    them at time zero.
     """
     cells = Path(setting["SIGNOFF_NETLIST"]).read_text() + "".join(
         (ROOT / level).read_text() for level in LEVELS[:-1])
@@ -150,37 +151,53 @@ def seed_operating_point(setting, folder, code):
         raise BenchError("no npn13G2 instance found in the lane's netlists")
     (folder / "cells_no_heating.spice").write_text(cells)
     write_source(folder, 0)
-    text = "\n".join([f"* Lane operating point without self-heating at {setting['SIGNOFF_CORNER']}",
-                      f".include {setting['SIGNOFF_HEADER']}",
-                      ".include cells_no_heating.spice",
-                      f".include {ROOT / LEVELS[-1]}",
-                      sources(code, CLOCK_START), LANE_INSTANCE, """
+    circuit = [f".include {setting['SIGNOFF_HEADER']}", ".include cells_no_heating.spice",
+               f".include {ROOT / LEVELS[-1]}", sources(code, CLOCK_START), LANE_INSTANCE]
+
+    # at 27 C first, then at the corner's temperature from there
+    cpu = 0.0
+    steps = [("room", "option temp=27", ""), ("seed", "", ".include room_nodeset.spice")]
+    for name, option, include in steps:
+        text = "\n".join([f"* Lane operating point without self-heating at "
+                          f"{setting['SIGNOFF_CORNER']}"] + circuit + [include, f"""
 .control
 set num_threads=1
+{option}
 op
-wrnodev seed.ic
+wrnodev {name}.ic
 rusage time
 .endc
 .end
 """])
-    deck = folder / "seed.sp"
-    deck.write_text(text)
-    (folder / "seed.ic").unlink(missing_ok=True)
-    result, body, _ = ngspice(folder, deck, folder / "seed.log")
-    if result != 0 or failures(body) or not (folder / "seed.ic").is_file():
-        raise BenchError(f"no operating point for the lane without self-heating, see "
-                         f"{folder / 'seed.log'}: " + (failures(body) or [f"exit {result}"])[0])
-    cpu = analysis_seconds(body, folder / "seed.log")
+        deck = folder / f"{name}.sp"
+        log = folder / f"{name}.log"
+        deck.write_text(text)
+        (folder / f"{name}.ic").unlink(missing_ok=True)
+        result, body, _ = ngspice(folder, deck, log)
+        if result != 0 or failures(body) or not (folder / f"{name}.ic").is_file():
+            raise BenchError(f"no operating point for the lane without self-heating, see {log}: "
+                             + (failures(body) or [f"exit {result}"])[0])
+        cpu += analysis_seconds(body, log)
+        if name == "room":
+            nodes = read_nodes(folder / "room.ic")
+            (folder / "room_nodeset.spice").write_text(
+                "".join(f".nodeset v({node})={value:.9g}\n" for node, value in nodes.items()))
 
     # thermal nodes are left to each run's own operating point
-    seed = {}
-    for line in (folder / "seed.ic").read_text().splitlines():
-        match = re.match(r"\.ic v\(([^)#]+)\) = (\S+)\s*$", line)
-        if match and not match.group(1).endswith(".t"):
-            seed[match.group(1)] = float(match.group(2))
+    seed = read_nodes(folder / "seed.ic")
     if not any(node.startswith("xlane.xcv0.") for node in seed):
         raise BenchError(f"{folder / 'seed.ic'} holds no converter nodes")
     return seed, cpu
+
+
+def read_nodes(path):
+    """Circuit node voltages from a wrnodev file, without the HBTs' thermal nodes."""
+    nodes = {}
+    for line in path.read_text().splitlines():
+        match = re.match(r"\.ic v\(([^)#]+)\) = (\S+)\s*$", line)
+        if match and not match.group(1).endswith(".t"):
+            nodes[match.group(1)] = float(match.group(2))
+    return nodes
 
 
 def initial(seed, rename=None):
