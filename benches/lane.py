@@ -139,8 +139,8 @@ def seed_operating_point(setting, folder, code):
     With the kit's self-heating HBT model, Newton finds no operating point for
     the whole lane at ff_cold and needs about half an hour at ss_hot, because
     the thermal nodes run to NaN in the first iterations. Without self-heating
-    it converges at 27 C at every corner, and from there at the corner's own
-    temperature. Each run holds every circuit node at this point while its own
+    it converges at 0 C at every corner, and from there at the corner's own
+    temperature. At ff_cold's supplies it does not converge at 27 C. Each run holds every circuit node at this point while its own
     operating point solves the thermal and inner device nodes, then releases
     them at time zero.
     """
@@ -154,9 +154,9 @@ def seed_operating_point(setting, folder, code):
     circuit = [f".include {setting['SIGNOFF_HEADER']}", ".include cells_no_heating.spice",
                f".include {ROOT / LEVELS[-1]}", sources(code, CLOCK_START), LANE_INSTANCE]
 
-    # at 27 C first, then at the corner's temperature from there
+    # at 0 C first, then at the corner's temperature from there
     cpu = 0.0
-    steps = [("room", "option temp=27", ""), ("seed", "", ".include room_nodeset.spice")]
+    steps = [("cold", "option temp=0", ""), ("seed", "", ".include cold_nodeset.spice")]
     for name, option, include in steps:
         text = "\n".join([f"* Lane operating point without self-heating at "
                           f"{setting['SIGNOFF_CORNER']}"] + circuit + [include, f"""
@@ -178,9 +178,9 @@ rusage time
             raise BenchError(f"no operating point for the lane without self-heating, see {log}: "
                              + (failures(body) or [f"exit {result}"])[0])
         cpu += analysis_seconds(body, log)
-        if name == "room":
-            nodes = read_nodes(folder / "room.ic")
-            (folder / "room_nodeset.spice").write_text(
+        if name == "cold":
+            nodes = read_nodes(folder / "cold.ic")
+            (folder / "cold_nodeset.spice").write_text(
                 "".join(f".nodeset v({node})={value:.9g}\n" for node, value in nodes.items()))
 
     # thermal nodes are left to each run's own operating point
@@ -197,6 +197,10 @@ def read_nodes(path):
         match = re.match(r"\.ic v\(([^)#]+)\) = (\S+)\s*$", line)
         if match and not match.group(1).endswith(".t"):
             nodes[match.group(1)] = float(match.group(2))
+    # ngspice writes the last Newton iterate even when the operating point failed
+    bad = [node for node, value in nodes.items() if not math.isfinite(value)]
+    if bad or not nodes:
+        raise BenchError(f"{path} holds no usable operating point ({len(bad)} nodes not finite)")
     return nodes
 
 
