@@ -70,7 +70,8 @@ Failures met while designing the first transistor lane, each with its cause and 
 - The whole lane's operating point failed in ngspice (gmin and source stepping), although every block and the lane without its converters solved. The lane decks set `rshunt=1e9`, 1 Gohm from every node to ground, which is far below any bias current here.
 - Whole-lane transients stopped with "timestep too small" on a tail unit of la_stage 2 (first tail device on `ep`), at random points between 5 and 450 ps, with either integration method. That tail unit ran with 0.51 V forward on its base-collector junction at tt (VCE 0.32 V), because the DAC's 1.45 mA through la_stage1's loads lowers the first stage's output, and so the next pair's emitters, by 80 mV. For a while the bench retried a stalled run with other integration settings. Before the fix the phase run still stalled on `xla2.xq9` at 233 ps at tt with the default settings, and at ff_cold at 430 ps with the defaults, at 119 ps with Gear and in the lane run at 283 ps. With the NMOS tail sinks of la_stage (see the limiting stages above) the retries are gone, and every transient runs with ngspice's default integration at every corner.
 - At ff_cold even the lane with a single converter found no operating point, and at ss_hot the whole lane needed about half an hour of gmin and source stepping. At ff_cold the cause is the kit's self-heating HBT model. In the first Newton iterations the thermal nodes run to NaN ("the temperature limiting function received NaN"), and every stepping method then fails. With `selft=0` on every npn13G2 the whole lane solves at ff_cold in about a minute. At the ss corners that is not enough. Without self-heating the ss_hot operating point still failed after 13 CPU minutes of gmin and source stepping and a transient operating point, while the same circuit at 27 C solved with true gmin stepping in 40 s.
-- The bench now finds the operating point the same way at every corner. It solves the whole lane without self-heating at 27 C, then at the corner's own temperature with the 27 C voltages as nodesets. Each run holds every circuit node at that point with `.ic` while its own operating point solves the thermal and inner device nodes, and releases them at time zero. The self-heating correction settles within about 1 ns (vbn moves by 16 mV at ff_cold), well inside the 3 ns before bits are compared. The seed takes 80 CPU seconds at ss_cold and 582 at ss_hot, where the step from 27 C to 100 C still needs true gmin stepping.
+- The bench now finds the operating point the same way at every corner. It solves the whole lane without self-heating at 0 C, then at the corner's own temperature with those voltages as nodesets. Each run holds every circuit node at that point with `.ic` while its own operating point solves the thermal and inner device nodes, and releases them at time zero. The self-heating correction settles within about 1 ns (vbn moves by 16 mV at ff_cold), well inside the 3 ns before bits are compared.
+- The first version of that method started at 27 C. At ff_cold's supplies the lane has no operating point at 27 C: in a CI run on a clean clone, gmin stepping, source stepping and the transient operating point all failed after 992 s, and ngspice still wrote a node file with NaN for every node. The bench stopped on the error lines of the log. Started at 0 C, the decks of the same run solved at every corner (no-heating operating point, then the corner's temperature, ngspice's own analysis time): tt 109 and 14 s, ss_cold 65 and 16 s, ss_hot 69 and 552 s, ff_cold 69 s. The bench now starts at 0 C and refuses a node file with a value that is not finite.
 - Two other start-up methods were tried at ff_cold and ss_hot and dropped. A transient from a supply ramp, with the driver's common mode precharging the 100 nF coupling capacitors, starts easily but must run for tens of nanoseconds, because vbn discharges through 4.2 kohm and 2.6 pF, the converters' replica loops slew about 0.1 V/ns and the thermal time constant of an Nx=1 HBT is about 5 ns. With coarse steps the same ramp stalls on bias_gen's Q13 and Q14 during start-up, with either integration method. An `optran` from full supply stalls at its first time point.
 - The clock phase came from the argmax of the la3 eye over 64 phases and 36 bits, which lands on a ripple of the clipped eye. The phase run now covers 130 bits after settling and finds the interval of phases where the eye is at least 90% of its largest height (128 phases per bit, edges interpolated). The clock goes to its middle, and its width is printed as `phase_margin_ps`. At tt the interval is 25.0 ps wide, and the argmax lies 6.7 ps before its middle.
 - The deserialiser deck runs inside the lane bench at tt only, where the energy row is judged.
