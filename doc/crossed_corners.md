@@ -2,7 +2,7 @@
 
 The four locked corners tie each process corner to one end of the supplies and the temperature range. Slow transistors run only at the low supplies and fast ones only at the high supplies and cold. The specification allows any mix of 2.5 V and 1.2 V within 5%, 0 to 100 C and the kit's process corners, so we also run each block's shortest bench at the crossings in the table below. They live in `corners/crossed.toml`, which holds the same cells and block benches as `signoff/tyrvik.toml` but no rows. It sits outside `signoff/` because CI runs every configuration there.
 
-Every figure on this page comes from the schematic (xschem netlists with estimated wire loads) in ngspice with the kit's corner models. The runs were made on commit 5c9ac74 for input, frontend, preamp, clk_buf, ff_retime and demux, and on commit 05ed998 for cml2cmos and deser. The two commits differ only in cml2cmos, which none of the first six benches contains. Branch `frontend` had no commits to merge when the runs started.
+Every figure on this page comes from the schematic (xschem netlists with estimated wire loads) in ngspice with the kit's corner models. Each results table names the commit it was run on. Commit 3b0c693 holds the merged design with the new front end (la_stage with NMOS tail sinks, and offset_dac taking half its reference from the PTAT core of bias_gen) and the cml2cmos clamp. Commits 5c9ac74 and 05ed998 came before that merge. Commit 5c9ac74 differs from 3b0c693 in la_stage, offset_dac, bias_gen and cml2cmos, and 05ed998 in the first three. The input, preamp, clk_buf and ff_retime tables come from 5c9ac74 and the deser table from 05ed998, and none of those benches contains la_stage or offset_dac.
 
 ## Corners
 
@@ -51,19 +51,21 @@ Each figure is held to the limit that its block meets at the locked corners.
 | sf_hot_lv | -17.97 | -12.19 | 203.8 | pass |
 | fs_hot_lv | -17.98 | -12.20 | 203.6 | pass |
 
-### frontend (bias_gen, preamp, la_stage, offset_dac)
+### frontend (rx_term, bias_gen, preamp, la_stage, offset_dac)
 
-The bench runs without mismatch here, so its raw offset reads zero and only the trim range is judged. The residual offset needs the loop's codes from the model, which is not built, so it was not run.
+Run on commit 3b0c693. The bench now runs as a script. It measures the front end on transistors, runs the offset loop on the model to pick a code and then measures the residual offset on transistors at that code. These runs have no mismatch, so the raw offset reads zero, the loop keeps code 32 and the residual is printed for completeness only. The tail headroom columns give the smallest collector-emitter voltage and the largest base-collector voltage over the current-source HBTs of la_stage, and the largest gate-drain voltage of its NMOS tail sinks, over a full-swing input. No tail HBT saturates at any crossing, because its VBC stays at -0.13 V or below.
 
-| Corner | trim_range_mv | dac_step_mv | lv_pair_max_v | Result |
-|---|---|---|---|---|
-| ss_cold_hv | 31.30 | 1.010 | 1.260 | pass |
-| ff_hot_lv | 37.71 | 1.217 | 1.140 | pass |
-| ff_hot_hv | 34.05 | 1.099 | 1.296 | pass |
-| ff_rc_slow | 28.43 | 0.917 | 1.220 | pass |
-| ss_rc_fast | 41.77 | 1.348 | 1.260 | pass |
-| sf_hot_lv | 37.88 | 1.223 | 1.140 | pass |
-| fs_hot_lv | 38.62 | 1.247 | 1.140 | pass |
+| Corner | trim_range_mv | dac_step_mv | lv_pair_max_v | tail_vce_min_v | tail_vbc_max_v | sink_vgd_max_v | offset_residual_mv | Result |
+|---|---|---|---|---|---|---|---|---|
+| ss_cold_hv | 32.76 | 1.057 | 1.297 | 1.205 | -0.332 | 0.096 | 0.0004 | pass |
+| ff_hot_lv | 45.48 | 1.468 | 1.169 | 1.033 | -0.271 | 0.044 | 0.0003 | pass |
+| ff_hot_hv | 41.42 | 1.337 | 1.296 | 1.268 | -0.495 | 0.030 | 0.0001 | pass |
+| ff_rc_slow | 29.75 | 0.960 | 1.288 | 1.212 | -0.360 | -0.059 | 0.0003 | pass |
+| ss_rc_fast | 50.46 | 1.629 | 1.260 | 0.911 | -0.135 | 0.200 | 0.0001 | pass |
+| sf_hot_lv | 45.97 | 1.484 | 1.175 | 1.038 | -0.269 | 0.147 | 0.0002 | pass |
+| fs_hot_lv | 46.93 | 1.515 | 1.175 | 0.985 | -0.227 | 0.060 | 0.0002 | pass |
+
+The trim range is smallest at ff_rc_slow (29.75 mV), where the DAC step is also smallest. It is larger at every crossing than in the runs before the merge (28.43 mV at ff_rc_slow), and most so at the hot ones.
 
 ### preamp
 
@@ -116,7 +118,7 @@ The demux bench did not finish at ff_hot_lv. ngspice was still in the 40 ns tran
 
 ### cml2cmos
 
-The bench drives the clock converter from a cml_latch at 2 GHz, biased from bias_gen and loaded with div8 as in the lane. It prints the largest terminal pair of every sg13_lv device with vdd up (`lv_pair_max_v`), with vdd at 0 V and vcc up (`lv_pair_max_v_vdd_off`), and over a DC sweep of vdd from 0 V to its corner value with the input held (`lv_pair_max_v_vdd_ramp`).
+Run on commit 3b0c693. The bench drives the clock converter from a cml_latch at 2 GHz, biased from bias_gen and loaded with div8 as in the lane. It prints the largest terminal pair of every sg13_lv device with vdd up (`lv_pair_max_v`), with vdd at 0 V and vcc up (`lv_pair_max_v_vdd_off`), and over a DC sweep of vdd from 0 V to its corner value with the input held (`lv_pair_max_v_vdd_ramp`). The figures equal those of the run on commit 05ed998 to every printed digit. Neither the converter nor the bench changed in between, and bias_gen changed only by bringing its PTAT net out as the new vbp port, which the bench leaves unloaded.
 
 | Corner | cm_in_v | duty_pct | lv_pair_max_v | lv_pair_max_v_vdd_off | lv_pair_max_v_vdd_ramp | Result |
 |---|---|---|---|---|---|---|
@@ -128,11 +130,11 @@ The bench drives the clock converter from a cml_latch at 2 GHz, biased from bias
 | sf_hot_lv | 0.810 | 51.0 | 1.175 | 0.908 | 1.14 | pass |
 | fs_hot_lv | 0.811 | 50.5 | 1.170 | 0.969 | 1.14 | pass |
 
-On commit 5c9ac74 the same command without `--out` read 0.903 V of input common mode at ss_rc_fast, 3 mV above the window. The error amplifier's mirror load was widened and vref recentred, and the table above is the converter after that change.
+Before the converter's error amplifier got its wider mirror load and recentred vref, the input common mode read 0.903 V at ss_rc_fast, 3 mV above the window.
 
 ### deser (cml2cmos, deser8, div8)
 
-The deck is the deserialiser bench with the locked rows, biased from bias_gen. A word is counted from 8 ns on, so a corner shows 152 or 160 bits depending on the state in which div8 starts.
+Run on commit 05ed998 and not rerun. The deck is the deserialiser bench with the locked rows, biased from bias_gen. Since then, bias_gen has only gained its vbp port, which brings out its PTAT net for offset_dac. The deserialiser does not use it and the bench leaves it open, so the circuit under test is unchanged. A word is counted from 8 ns on, so a corner shows 152 or 160 bits depending on the state in which div8 starts.
 
 | Corner | errors | bits | setup_ps | hold_ps | word delay (ps) | cm_in_v | duty_pct | Result |
 |---|---|---|---|---|---|---|---|---|
