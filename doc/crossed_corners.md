@@ -25,6 +25,7 @@ Each figure is held to the limit that its block meets at the locked corners.
 | rl_4g_db, rl_8g_db | input | at most -10 dB and -8 dB | specification, binding row |
 | c_side_ff | input | at most 250 fF | plan, pad budget |
 | trim_range_mv | frontend | at least 25 mV | specification, binding row |
+| tail_vbc_max_v | frontend | below 0 V | plan, no tail unit of la_stage saturated with full swing |
 | lv_pair_max_v | frontend, preamp, clk_buf, ff_retime, cml2cmos | at most 1.32 V | kit, sg13_lv terminal pairs |
 | ckf_vppd | clk_buf | at least 0.5 V | plan |
 | ckd_cm_v | clk_buf | at least 1.1 V | plan, first divider clock |
@@ -109,12 +110,21 @@ The latch current moves from -18% (ss_rc_fast) to +19% (ff_rc_slow) of its tt va
 
 ### demux (cml_latch, clk_ef)
 
-The demux bench did not finish at ff_hot_lv. ngspice was still in the 40 ns transient when signoff's 30-minute limit for one run ended it, and it wrote no figures, so this counts as a failure. The log holds no convergence message, so we can't yet tell a stalled transient from a slow one. The run went on to ss_cold_hv and was stopped there, and the other crossings were not run, because each could take as long again and the deserialiser runs came first.
+Run on commit 0a082c5, whose circuit is that of 3b0c693. The bench clocks PRBS7 through the tree for 40 ns and checks all eight outputs from 5 ns on, which gives 560 bits at each corner. Note that it biases the tail units from a replica behind an ideal buffer, not from bias_gen.
 
-| Corner | errors | margins | Result |
-|---|---|---|---|
-| ff_hot_lv | none | none | fail, time-out after 30 minutes |
-| ss_cold_hv, ff_hot_hv, ff_rc_slow, ss_rc_fast, sf_hot_lv, fs_hot_lv | | | not run |
+| Corner | errors | bits | margin_l1_ps | margin_l2_ps | margin_l3_ps | out_setup_ps | out_hold_ps | edge_8g_ps | tail_vce_min_v | Run time (s) | Result |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold_hv | 0 | 560 | 26.2 | 55.6 | 103.0 | 215.6 | 284.1 | 23.5 | 0.496 | 686 | pass |
+| ff_hot_lv | 0 | 560 | 23.4 | 56.6 | 105.4 | 220.3 | 279.3 | 17.9 | 0.494 | 1393 | pass |
+| ff_rc_slow | 0 | 560 | 22.6 | 57.7 | 106.2 | 221.0 | 278.8 | 18.6 | 0.540 | 779 | pass |
+| ff_hot_hv | 0 | 560 | 23.3 | 56.6 | 105.5 | 220.4 | 279.2 | 17.9 | 0.743 | about 1100 | pass |
+| sf_hot_lv | 0 | 560 | 25.8 | 55.4 | 102.8 | 216.1 | 283.5 | 21.5 | 0.466 | 936 | pass |
+| ss_rc_fast, fs_hot_lv | | | | | | | | | | | not run |
+
+ss_rc_fast and fs_hot_lv were not run, because the five runs above filled the time set aside for this bench.
+The first attempt at ff_hot_lv was slow, not stalled. Its log shows "the temperature limiting function received NaN" from the self-heating HBT model and dynamic gmin stepping, after which the operating point was found and the transient ran with no convergence message until signoff's 30-minute limit for one run ended it, with eight runs sharing the host. To see where the time goes, we ran the signoff deck by hand with the transient cut to 3 ns and `rusage all` added, at ff_hot_lv and with the temperature and supplies of ff_cold. Both took 1636 time points with none rejected and printed the same NaN message, so neither the NaN nor the step control slows the hot corner. The sparse matrix does. Its fill-in was 47383 non-zeros at ff_hot_lv against 6926 at ff_cold, and the 3 ns took 104 s against 62 s. The bench itself needed no change. Instead, `corners/crossed.toml` gives a demux run an hour, and the run times in the table were taken with a load average of 9 to 11 on the 8 cores.
+
+The level-1 margin spans 22.6 to 26.2 ps here and the 8 GHz edges take 17.9 to 23.5 ps. Both lie inside the spans that the Demultiplexer section of the design notes gives for them (21 to 29 ps and 16 to 26 ps).
 
 ### cml2cmos
 
@@ -150,20 +160,23 @@ The word delay after the falling word clock spans 252 to 427 ps here, against 24
 
 ## Commands
 
-Each bench was run at its crossings with one command, one corner at a time:
+Each bench was run at its crossings one corner at a time. The frontend and cml2cmos runs on commit 3b0c693 and the demux runs were made with these commands:
+
+```
+signoff sim corners/crossed.toml frontend --corner ss_cold_hv,ff_hot_lv,ff_hot_hv,ff_rc_slow,ss_rc_fast,sf_hot_lv,fs_hot_lv -j 1
+signoff sim corners/crossed.toml cml2cmos --corner ss_cold_hv,ff_hot_lv,ff_hot_hv,ff_rc_slow,ss_rc_fast,sf_hot_lv,fs_hot_lv -j 1
+signoff sim corners/crossed.toml demux --corner CORNER -j 1 --out build/signoff/crossed.sim.demux.CORNER
+```
+
+The earlier tables came from these:
 
 ```
 signoff sim corners/crossed.toml input --corner ss_cold_hv,ff_hot_lv,ff_hot_hv,ff_rc_slow,ss_rc_fast,sf_hot_lv,fs_hot_lv -j 1
-signoff sim corners/crossed.toml frontend --corner ss_cold_hv,ff_hot_lv,ff_hot_hv,ff_rc_slow,ss_rc_fast,sf_hot_lv,fs_hot_lv -j 1
 signoff sim corners/crossed.toml preamp --corner ss_cold_hv,ff_hot_lv,ff_hot_hv,ff_rc_slow,ss_rc_fast,sf_hot_lv,fs_hot_lv -j 1
 signoff sim corners/crossed.toml clk_buf --corner ss_cold_hv,ff_hot_lv,ff_hot_hv,ff_rc_slow,ss_rc_fast,sf_hot_lv,fs_hot_lv -j 1
 signoff sim corners/crossed.toml ff_retime --corner ss_cold_hv,ff_hot_lv,ff_hot_hv,ff_rc_slow,ss_rc_fast,sf_hot_lv,fs_hot_lv -j 1
-signoff sim corners/crossed.toml demux --corner ss_cold_hv,ff_hot_lv,ff_hot_hv,ff_rc_slow,ss_rc_fast,sf_hot_lv,fs_hot_lv -j 1
-signoff sim corners/crossed.toml cml2cmos --corner ss_cold_hv,ff_hot_lv,ff_hot_hv,ff_rc_slow,ss_rc_fast,sf_hot_lv,fs_hot_lv -j 1 --out build/signoff/crossed.sim.cml2cmos.b
 signoff sim corners/crossed.toml deser --corner ss_cold_hv,ff_hot_lv,sf_hot_lv,fs_hot_lv -j 1 --out build/signoff/crossed.sim.deser.b
 signoff sim corners/crossed.toml deser --corner ff_hot_hv,ff_rc_slow,ss_rc_fast -j 1 --out build/signoff/crossed.sim.deser.a
 ```
 
-The demux command was stopped during its second corner, as described above.
-
-Failed: the demux bench at ff_hot_lv (time-out after 30 minutes, no figures), and the demux bench was not run at the other six crossings. Every other block passed at every crossing.
+Nothing failed at the crossings that were run. The demux bench was not run at ss_rc_fast and fs_hot_lv.
