@@ -122,7 +122,8 @@ Run on commit 0a082c5, whose circuit is that of 3b0c693. The bench clocks PRBS7 
 | ss_rc_fast, fs_hot_lv | | | | | | | | | | | not run |
 
 ss_rc_fast and fs_hot_lv were not run, because the five runs above filled the time set aside for this bench.
-The first attempt at ff_hot_lv was slow, not stalled. Its log shows "the temperature limiting function received NaN" from the self-heating HBT model and dynamic gmin stepping, after which the operating point was found and the transient ran with no convergence message until signoff's 30-minute limit for one run ended it, with eight runs sharing the host. To see where the time goes, we ran the signoff deck by hand with the transient cut to 3 ns and `rusage all` added, at ff_hot_lv and with the temperature and supplies of ff_cold. Both took 1636 time points with none rejected and printed the same NaN message, so neither the NaN nor the step control slows the hot corner. The sparse matrix does. Its fill-in was 47383 non-zeros at ff_hot_lv against 6926 at ff_cold, and the 3 ns took 104 s against 62 s. The bench itself needed no change. Instead, `corners/crossed.toml` gives a demux run an hour, and the run times in the table were taken with a load average of 9 to 11 on the 8 cores.
+
+The first attempt at ff_hot_lv was slow, not stalled. Its log shows "the temperature limiting function received NaN" from the self-heating HBT model and dynamic gmin stepping, after which the operating point was found and the transient ran with no convergence message until signoff's 30-minute limit for one run ended it. To see where the time goes, we ran the signoff deck by hand with the transient cut to 3 ns and `rusage all` added, at ff_hot_lv and with the temperature and supplies of ff_cold. Both took 1636 time points with none rejected and printed the same NaN message, so neither the NaN nor the step control slows the hot corner. The sparse matrix does. Its fill-in was 47383 non-zeros at ff_hot_lv against 6926 at ff_cold, and the 3 ns took 104 s against 62 s. The bench itself needed no change. Instead, `corners/crossed.toml` gives a demux run an hour, and the run times in the table were taken with a load average of 9 to 11 on the 8 cores.
 
 The level-1 margin spans 22.6 to 26.2 ps here and the 8 GHz edges take 17.9 to 23.5 ps. Both lie inside the spans that the Demultiplexer section of the design notes gives for them (21 to 29 ps and 16 to 26 ps).
 
