@@ -32,6 +32,11 @@ LANE_STOP = 12e-9
 SETTLE = 3e-9
 EYE_FRACTION = 0.9
 
+# Gear integration in every lane transient at every corner. With the
+# trapezoidal rule the phase run at ff_cold stops with "timestep too small"
+# near the first data edge, at clk_buf's followers.
+INTEGRATION = "option method=gear"
+
 LEVELS = ["spice/div2.spice", "spice/demux_1to2.spice", "spice/demux_tree.spice",
           "spice/lane_core.spice", "spice/tyrvik_lane.spice", "channel/channel.spice"]
 
@@ -295,6 +300,7 @@ cckd_n ckd_n 0 40f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+""" + INTEGRATION + """
 tran 0.5p """ + f"{PHASE_STOP:.4e}" + """ 0 1p
 wrdata phase.dat v(xcore.la3_p,xcore.la3_n) v(xcore.ckf_p,xcore.ckf_n)
 rusage time
@@ -326,6 +332,7 @@ def run_lane(setting, folder, seed, clock_delay, code):
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+""" + INTEGRATION + """
 tran 0.5p """ + f"{LANE_STOP:.4e}" + """ 0 1p
 wrdata lane.dat """ + outputs + """ v(ck2g) v(rxp,rxn) v(xlane.xcore.pre_p,xlane.xcore.pre_n) i(vcc) i(vdd)
 rusage time

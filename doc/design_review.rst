@@ -91,11 +91,11 @@ The plan was reviewed twice before design work, each time by reading the specifi
      - high
      - Behind la_stage1, whose loads also carry the DAC current, la_stage2's HBT tail units ran at 0.32 V of VCE with 0.51 V forward on the base-collector junction at tt (0.65 V at ss_cold), and whole-lane transients stalled on them.
      - The la_stage tails are sg13_lv NMOS sinks, biased from a replica of vbn inside each stage, so the ports stay as they were. No emitter drop is needed under the pair.
-     - frontend bench: tail_vce_min_v and tail_vbc_max_v of every current-source HBT of the front end at codes 0, 32 and 63 with full swing, every corner and seed (0.965 V and -0.099 V worst). lane bench: one integration setting at every corner, with no retries.
+     - frontend bench: tail_vce_min_v and tail_vbc_max_v of every current-source HBT of the front end at codes 0, 32 and 63 with full swing, every corner and seed (0.965 V and -0.099 V worst). lane bench: one integration setting (Gear) for every transient at every corner, with no retries.
    * - D2
      - high
      - The whole lane found no operating point at ff_cold, and at ss_hot only after about half an hour of stepping.
-     - The kit's self-heating HBT model sends its thermal nodes to NaN in the first Newton iterations. The lane bench solves the whole lane without self-heating, first at 27 C and then at the corner's temperature, and each run holds every circuit node there while its own operating point solves the thermal and device nodes. The method is the same at every corner.
+     - The kit's self-heating HBT model sends its thermal nodes to NaN in the first Newton iterations. The lane bench solves the whole lane without self-heating, first at 0 C and then at the corner's temperature, and each run holds every circuit node there while its own operating point solves the thermal and device nodes. The method is the same at every corner.
      - lane bench at all four corners (prbs7_errors and prbs7_bits rows).
    * - D3
      - high

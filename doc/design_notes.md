@@ -68,7 +68,7 @@ Failures met while designing the first transistor lane, each with its cause and 
 ## Lane
 
 - The whole lane's operating point failed in ngspice (gmin and source stepping), although every block and the lane without its converters solved. The lane decks set `rshunt=1e9`, 1 Gohm from every node to ground, which is far below any bias current here.
-- Whole-lane transients stopped with "timestep too small" on a tail unit of la_stage 2 (first tail device on `ep`), at random points between 5 and 450 ps, with either integration method. That tail unit ran with 0.51 V forward on its base-collector junction at tt (VCE 0.32 V), because the DAC's 1.45 mA through la_stage1's loads lowers the first stage's output, and so the next pair's emitters, by 80 mV. For a while the bench retried a stalled run with other integration settings. Before the fix the phase run still stalled on `xla2.xq9` at 233 ps at tt with the default settings, and at ff_cold at 430 ps with the defaults, at 119 ps with Gear and in the lane run at 283 ps. With the NMOS tail sinks of la_stage (see the limiting stages above) the retries are gone, and every transient runs with ngspice's default integration at every corner.
+- Whole-lane transients stopped with "timestep too small" on a tail unit of la_stage 2 (first tail device on `ep`), at random points between 5 and 450 ps, with either integration method. That tail unit ran with 0.51 V forward on its base-collector junction at tt (VCE 0.32 V), because the DAC's 1.45 mA through la_stage1's loads lowers the first stage's output, and so the next pair's emitters, by 80 mV. For a while the bench retried a stalled run with other integration settings. Before the fix the phase run still stalled on `xla2.xq9` at 233 ps at tt with the default settings, and at ff_cold at 430 ps with the defaults, at 119 ps with Gear and in the lane run at 283 ps. With the NMOS tail sinks of la_stage (see the limiting stages above) the retries are gone, and every transient runs with one integration setting at every corner (Gear, for the reason under ff_cold below).
 - At ff_cold even the lane with a single converter found no operating point, and at ss_hot the whole lane needed about half an hour of gmin and source stepping. At ff_cold the cause is the kit's self-heating HBT model. In the first Newton iterations the thermal nodes run to NaN ("the temperature limiting function received NaN"), and every stepping method then fails. With `selft=0` on every npn13G2 the whole lane solves at ff_cold in about a minute. At the ss corners that is not enough. Without self-heating the ss_hot operating point still failed after 13 CPU minutes of gmin and source stepping and a transient operating point, while the same circuit at 27 C solved with true gmin stepping in 40 s.
 - The bench now finds the operating point the same way at every corner. It solves the whole lane without self-heating at 0 C, then at the corner's own temperature with those voltages as nodesets. Each run holds every circuit node at that point with `.ic` while its own operating point solves the thermal and inner device nodes, and releases them at time zero. The self-heating correction settles within about 1 ns (vbn moves by 16 mV at ff_cold), well inside the 3 ns before bits are compared.
 - The first version of that method started at 27 C. At ff_cold's supplies the lane has no operating point at 27 C: in a CI run on a clean clone, gmin stepping, source stepping and the transient operating point all failed after 992 s, and ngspice still wrote a node file with NaN for every node. The bench stopped on the error lines of the log. Started at 0 C, the decks of the same run solved at every corner (no-heating operating point, then the corner's temperature, ngspice's own analysis time): tt 109 and 14 s, ss_cold 65 and 16 s, ss_hot 69 and 552 s, ff_cold 69 s. The bench now starts at 0 C and refuses a node file with a value that is not finite.
@@ -78,7 +78,9 @@ Failures met while designing the first transistor lane, each with its cause and 
 
 ### prbs7_errors, prbs7_bits and model_eye_agreement at ff_cold
 
-- With the model's block runs the lane bench stops at ff_cold before the transistor lane, so these rows have no figure there. The model's flip-flop fit finds decision times of 6.10, 6.57 and 6.06 ps for its three small steps, which do not grow as the input falls, and raises. With a stand-in for the model that returns code 32 (the code that the model's trim finds at tt, ss_hot and ss_cold), the transistor lane at ff_cold gave 0 errors in 144 bits, a 43.3 mV preamplifier eye and a 29.0 ps phase margin. That run found its operating point without the 27 C step.
+- First attempt: the lane bench stopped at ff_cold in the model's block runs, because the flip-flop's three small steps did not decide later in turn (6.10, 6.57 and 6.06 ps). The model's fit now falls back to one logarithm through all four levels there (see the model's notes). With a stand-in model that returned code 32, the transistor lane gave 0 errors in 144 bits at ff_cold, with its operating point found at 0 C directly.
+- Second attempt: in a CI run on a clean clone (commit d8b1475) the operating point without self-heating failed at 27 C, the first step of the method of that commit, so the rows had no figure at ff_cold. The method now starts at 0 C (above).
+- Third attempt: with the operating point from 0 C, the phase run at ff_cold stopped with "timestep too small" at 275 ps, on vcc's branch, with the trapezoidal rule. Tighter tolerances moved the stop to 136 ps, at a follower of clk_buf, and Gear integration ran the whole phase run (255 s). Every lane transient now uses Gear at every corner. FF_COLD_RESULT
 
 ## Logic
 
