@@ -8,52 +8,83 @@ rxp/rxn -> rx_term -> preamp -> la_stage -> la_stage -> la_stage -> ff_retime ->
                                                                         |                ^
 ckp/ckn -> ck_term -> clk_buf --- ckf (sg13_lv clock pairs) ------------+                |
                         \------- ckd (EF level) -> div2 16>8 -> div2 8>4 -> div2 4>2 ----+
-d[7:0], ck2g -> 8 x deser8 + div8 -> 64 b at 250 MHz -> logic (not built yet)
+d[7:0], ck2g -> 8 x deser8 + div8 -> 64 b at 250 MHz -> rtl/tyrvik_logic: rx_widen (128 b at 125 MHz), prbs_check, offset_loop, sequencer, regs
 ```
 
-Supplies are 2.5 V (vcc) and 1.2 V (vdd), 5% either way, over 0 to 100 C.
+Supplies are 2.5 V (vcc) and 1.2 V (vdd), 5% either way, over 0 to 100 C. The 1.2 V rail may come up before or after the 2.5 V rail, because the converters clamp their sg13_lv inputs while vdd is down.
+
+## Training
+
+After reset the input is muted and the DAC code is 32. The sequencer, on the register bus clock, waits for the bias and the word clock, waits 10 us for the coupling capacitors to settle behind the mute switch, and lets the offset loop step the code by the sign of the ones count until it dithers. A second trim 6 us later must land within one code of the first, the loop then checks that the input is quiet three codes either side, and the input is unmuted. The PRBS checker steps the lane rotation until it locks. The real logic runs this on the model at each corner in the model bench, with the DAC step, mute leak, noise and coupling time constant measured on the schematic at that corner. The trace below is the model bench's in-range case at tt (`make trim`), an offset of 90% of the trim range.
+
+![Training trace at tt, model](doc/plots/training_trace.png)
 
 ## Results
 
-Every figure below comes from the schematic (xschem netlists with estimated wire and pad loads), simulated in ngspice with the kit's corner models. The lane figures come from the lane bench of `signoff run signoff/tyrvik.toml` run on clean clones of commits bdfc2d5 and d02637d (the same lane figures in both), the others from `signoff sim signoff/tyrvik.toml BENCH --corner CORNER` for each bench and corner named. No layout is drawn yet, and the real-number model and the logic are not built (see `signoff/pending`). The lane's 136 bits at tt prove the path carries data, not a low error rate. The lane has no result yet at ff_cold, where ngspice finds no operating point, nor at ss_hot, where the operating point was still stepping after half an hour and the run was stopped.
+Figures come either from the schematic (xschem netlists with estimated wire and pad loads, simulated in ngspice with the kit's corner models) or from the real-number model, whose parameters come from block runs on the schematic at the same corner. No block is drawn yet, so no figure comes from an extracted layout. The lane rows come from `signoff sim signoff/tyrvik.toml lane --corner tt,ss_hot,ss_cold,ff_cold -j 4` on commit 72c59b2. The other rows come from `make test` in CI on a clean clone of commit d8b1475, whose lane bench differed only in how it started its operating point and which integration method it used, and stopped at ff_cold without a figure (see `doc/design_notes.md`, Lane). The 144 bits compared at each corner show that the path carries data, not a low error rate. Every rate at 1e-12 is a model estimate with the noise and jitter stated beside it.
 
 ![Preamplifier eye at tt](doc/plots/eye_preamp_tt.png)
 
-The eye above is drawn by `scripts/plot_eye.py` from the tt lane run in that CI run. The channel's loss is in `doc/plots/channel_loss.png`, drawn by `channel/fit.py`.
+The eye above is drawn by `scripts/plot_eye.py` from the tt lane run named above. The channel's loss is in `doc/plots/channel_loss.png`, drawn by `channel/fit.py`.
 
-| Figure | Specification or budget | Result | Corners | Run |
+| Figure | Specification or budget | Result | Corners | Source | Bench |
+|---|---|---|---|---|---|
+| PRBS7 errors at the eight demux outputs, 40 mVppd source, trim code from the model | 0 | tt 0 in 144, ss_hot 0 in 144, ss_cold 0 in 144, ff_cold 0 in 144 bits compared | all four | schematic | lane |
+| DAC code that the logic found on the model, applied to the lane | | tt 32, ss_hot 32, ss_cold 32, ff_cold 32 | all four | model | lane |
+| Clock phase margin, width of the phases where the flip-flop's input eye is at least 90% of its height | | tt 25.2, ss_hot 19.9, ss_cold 23.7, ff_cold 29.1 ps | all four | schematic | lane |
+| Pad differential DC through the operating point | at most 0.5 mV | 0.0091 mV worst | all four | schematic | lane |
+| Inner eye at the pad, 40 mVppd source | about 18 mV budget | 18.6 to 19.6 mV | all four | schematic | lane |
+| Eye at the preamplifier output, transistors and model | model within 20% | tt 38.5 and 38.3 mV (0.5%), ss_hot 32.5 and 31.6 mV (2.8%), ss_cold 35.7 and 34.7 mV (2.8%), ff_cold 43.2 and 44.3 mV (2.4%) | all four | schematic and model | lane |
+| Energy per bit, lane and deserialisers | at most 25 pJ/bit at tt | 16.47 pJ/bit (259 mW lane, 4.27 mW deser8 and div8) | tt | schematic | lane |
+| Offset calibration time from mute on | at most 40 us | 20.96 us at every corner (in-range offsets up to 90% of the trim range) | all four | model | model |
+| Offset beyond the trim range flagged as a stuck code | flagged at both ends | flagged (5 mV beyond each end) | all four | model | model |
+| Estimated sensitivity at 1e-12 (stretch) | at most 25 mVppd | 12.6 to 18.8 mVppd (ss_hot), with 0.43 to 0.52 mV rms input noise from `.noise` and 0.3 ps rms random jitter assumed | all four | model | model |
+| Estimated horizontal margin at 1e-12 (stretch) | at least 0.45 UI | 0.58 UI worst (ss_hot), same noise and jitter | all four | model | model |
+| PRBS7 through the model, its own demux | 0 errors | 0 in 2008 bits | all four | model | model |
+| Residual input-referred offset after trim, loop codes from the model | at most 3 mV | 1.27 mV worst (ss_hot, seed 2) | all four, ten seeds each | schematic and model | frontend |
+| Residual with the code found at the other end of the temperature range | at most 3 mV (own row) | 1.27 mV worst (ss_cold seed 2, held at 100 C) | ss_cold, ss_hot, ten seeds each | schematic and model | frontend |
+| Raw input offset, one sigma | 3 mV budget | 5.06 mV at tt, 4.27 to 6.65 mV over the corners | all four, ten seeds each | schematic | frontend |
+| Trim range, input-referred, smaller direction | at least 25 mV | 29.8 mV worst (ff_cold, seed 2) | all four, ten seeds each | schematic | frontend |
+| DAC step, input-referred | about 1 mV | 0.96 to 1.55 mV | all four, ten seeds each | schematic | frontend |
+| Smallest VCE and largest base-collector forward bias of any current-source HBT in the front end | no tail saturated | 0.965 V and -0.099 V | all four, ten seeds each | schematic | frontend |
+| Input return loss, 10 MHz to 4 GHz | at most -10 dB | -17.4 dB worst (ss_hot) | all four | schematic | input |
+| Input return loss, 4 to 8 GHz | at most -8 dB | -11.7 dB worst (ss_hot) | all four | schematic | input |
+| Capacitance per side on the pad | at most 250 fF | 195 to 208 fF | all four | schematic | input |
+| Deserialiser errors at 2 Gb/s | 0 | 0 in 160 bits at each corner | all four | schematic | deser |
+| Converter input common mode | 0.85 V +/- 50 mV | 0.813 to 0.883 V | all four | schematic | deser |
+| Word delay after the falling word clock edge | input delays of the flow | 241 to 536 ps | all four | schematic | deser |
+| Logic testbench around the model | 0 failures, at least 100 checks, no unknown output after reset | 0 failures in 270 checks, 0 unknown outputs | no corner | RTL and model | logic |
+
+The rows below come from block benches that CI does not run, because no locked row uses them. Each was run on the schematic with `signoff sim signoff/tyrvik.toml BENCH --corner tt,ss_hot,ss_cold,ff_cold` while its block was designed. The flip-flop, clock buffer, preamplifier and demultiplexer have not changed since those runs, the converter figures come from the cml2cmos bench on the present circuit, and the frontend figure from the CI run above.
+
+| Figure | Specification or budget | Result | Corners | Bench |
 |---|---|---|---|---|
-| PRBS7 errors at the eight demux outputs, 40 mVppd source | 0 | 0 in 136 bits compared (tt), 0 in 144 (ss_cold) | tt, ss_cold | lane |
-| Energy per bit, lane and deserialisers | at most 25 pJ/bit at tt | 16.0 pJ/bit (252 mW lane, 4.3 mW deser8 and div8) | tt | lane |
-| Pad differential DC through the operating point | at most 0.5 mV | 0.000 mV | tt, ss_cold | lane |
-| Inner eye at the pad, 40 mVppd source | about 18 mV budget | 19.1 mV | tt | lane |
-| Inner eye at the preamplifier output | | 38.3 mV | tt | lane |
-| Input return loss, 10 MHz to 4 GHz | at most -10 dB | -17.4 dB worst (ss_hot) | all four | input |
-| Input return loss, 4 to 8 GHz | at most -8 dB | -11.7 dB worst (ss_hot) | all four | input |
-| Capacitance per side on the pad | at most 250 fF | 195 to 208 fF | all four | input |
-| Trim range, input-referred, smaller direction | at least 25 mV | 30.3 mV worst (ff_cold) | all four | frontend |
-| DAC step, input-referred | about 1 mV | 0.98 to 1.25 mV | all four | frontend |
-| Raw input offset, one sigma | 3 mV budget | 5.0 mV at tt, 3.8 to 7.3 mV over the corners | all four, ten fixed seeds each | frontend |
-| Deserialiser errors at 2 Gb/s | 0 | 0 in 160 bits | all four | deser |
-| Converter input common mode | 0.85 V +/- 50 mV | 0.814 to 0.886 V | all four | deser |
 | Flip-flop decision of 30 mVppd | within 25 ps (0.4 UI) at ss_hot | 14.5 ps at ss_hot | all four | ff_retime |
-| Largest sg13_lv terminal pair | at most 1.32 V | 1.288 V (preamp mute driver, ff_cold) | all four | preamp, ff_retime, clk_buf |
+| Largest sg13_lv terminal pair | at most 1.32 V | 1.295 V (preamp mute driver and the ck2g converter's output, ff_cold) | all four | preamp, ff_retime, clk_buf, frontend, cml2cmos |
+| Largest sg13_lv terminal pair of a converter with vdd at 0 V | at most 1.32 V | 0.978 V worst (ss_hot) | all four | cml2cmos |
 | First divider clock common mode | at least 1.1 V at ss_cold | 1.293 V at ss_cold | all four | clk_buf |
 | Demux errors at its eight outputs | 0 | 0 in 560 bits | all four | demux |
 | Demux level-one sampling margin | positive | 21 to 29 ps | all four | demux |
 
+The same block benches were run at seven crossings of process, supply and temperature outside the locked corners. `doc/crossed_corners.md` has the table and the commands. Nothing failed where they were run, and the demux bench was not run at two of the crossings.
+
+## CI time
+
+CI on a clean clone of commit d8b1475 took 50 minutes on 8 cores (195 CPU minutes), against a 30-minute aim, and its lane at ff_cold stopped after 17 minutes. The lane bench's ngspice time at each corner, as operating point, phase run and lane transient with Gear integration, is tt 62 + 170 + 999 s, ss_hot 466 + 166 + 1315 s, ss_cold 34 + 167 + 1007 s, ff_cold 36 + 250 + 1387 s, besides about 3 CPU minutes of block runs and model at each corner. The frontend bench takes 39 CPU minutes over its 44 runs and the deser bench about 9 a corner. These run side by side on the 8 cores. `signoff/pending` lists the CI time as lane_ci_time.
+
 ## Set-up
 
-The machine needs ngspice, xschem, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff`, the project's sign-off tool. Python packages come from `scripts/requirements.txt` into `build/venv`.
+The machine needs ngspice, xschem, Icarus Verilog 13, Verilator, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff`, the project's sign-off tool. Python packages come from `scripts/requirements.txt` into `build/venv`.
 
 ```
-make lane CORNER=tt     # PRBS7 through the channel on transistors at one corner (slow, typical, fast or a corner name)
+make lane CORNER=slow   # PRBS7 through the channel on transistors at one corner (slow, typical, fast or a corner name)
+make trim CORNER=tt     # offset loop around the model at one corner, out-of-range cases included, and the training trace
 make test               # netlists, own tests, channel check, then signoff run on the whole configuration
 ```
 
 `make test` is the test command that CI runs. It ends with `signoff run signoff/tyrvik.toml`, whose last line is the verdict. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on `signoff/pending`, which lists every row, cell and fault of the specification that is not met or not built yet.
 
-Other targets: `make deser` (the deserialiser bench), `make input` (return loss), `make channel` (fit and check the channel), `make netlists`. `make trim`, `make budget`, `make ff-layout` and `make datasheet` belong to parts not built yet and exit with an error.
+Other targets: `make model`, `make frontend`, `make deser` and `make input` run one bench at `CORNER`, `make logic` runs the logic bench, `make channel` fits and checks the channel, and `make netlists` writes the cell netlists. `make budget`, `make ff-layout` and `make datasheet` belong to parts not built yet and exit with an error. The crossed corners run by hand from `corners/crossed.toml`.
 
 ## Layout of the repository
 
@@ -61,12 +92,16 @@ Other targets: `make deser` (the deserialiser bench), `make input` (return loss)
 |---|---|
 | `cells/` | leaf blocks as xschem schematics, netlisted into `build/netlists/` |
 | `spice/` | SPICE levels above the cells: `div2`, `demux_1to2`, `demux_tree`, `lane_core`, `tyrvik_lane` |
-| `channel/` | the channel fit and its generated netlist |
-| `benches/` | ngspice benches and the lane bench script |
-| `scripts/` | PRBS source and waveform measurements |
+| `channel/` | the channel fit, its generated netlist, and the generator of the model's pulse taps with the taps it wrote |
+| `rtl/` | the logic in SystemVerilog, one module a file |
+| `model/` | real-number SystemVerilog models of the blocks and the channel |
+| `tb/` | the logic's self-checking testbench and the trim harness |
+| `benches/` | ngspice benches and the bench scripts (lane, model, frontend, logic) |
+| `scripts/` | PRBS source, waveform measurements, the trim harness's driver and the trace plot |
 | `signoff/` | sign-off configuration, the copy of the locked limits, the pending list |
-| `doc/` | design review table, design notes, plots |
-| `tests/` | tests of the measurement code |
+| `corners/` | the crossed-corner configuration, run by hand |
+| `doc/` | design review table, design notes, crossed corners, plots |
+| `tests/` | tests of the measurement, model, frontend and trim code |
 
 ## Registers
 

@@ -119,9 +119,10 @@ Run on commit 0a082c5, whose circuit is that of 3b0c693. The bench clocks PRBS7 
 | ff_rc_slow | 0 | 560 | 22.6 | 57.7 | 106.2 | 221.0 | 278.8 | 18.6 | 0.540 | 779 | pass |
 | ff_hot_hv | 0 | 560 | 23.3 | 56.6 | 105.5 | 220.4 | 279.2 | 17.9 | 0.743 | about 1100 | pass |
 | sf_hot_lv | 0 | 560 | 25.8 | 55.4 | 102.8 | 216.1 | 283.5 | 21.5 | 0.466 | 936 | pass |
-| ss_rc_fast, fs_hot_lv | | | | | | | | | | | not run |
+| ss_rc_fast | 0 | 560 | 27.2 | 54.1 | 102.1 | 214.5 | 285.0 | 22.8 | 0.470 | see below | pass |
+| fs_hot_lv | 0 | 560 | 25.8 | 55.4 | 102.8 | 216.1 | 283.5 | 21.5 | 0.466 | see below | pass |
 
-ss_rc_fast and fs_hot_lv were not run, because the five runs above filled the time set aside for this bench.
+ss_rc_fast and fs_hot_lv were run later on commit 72c59b2, whose cml_latch and clk_ef are those of 0a082c5, with `signoff sim corners/crossed.toml demux --corner ss_rc_fast,fs_hot_lv -j 2 --out build/signoff/crossed.sim.demux.rest`. The two ran side by side in about 24 minutes of wall time. fs_hot_lv reads exactly as sf_hot_lv, because the demux tree holds no MOS device and the two corners differ only in MOS.
 
 The first attempt at ff_hot_lv was slow, not stalled. Its log shows "the temperature limiting function received NaN" from the self-heating HBT model and dynamic gmin stepping, after which the operating point was found and the transient ran with no convergence message until signoff's 30-minute limit for one run ended it. To see where the time goes, we ran the signoff deck by hand with the transient cut to 3 ns and `rusage all` added, at ff_hot_lv and with the temperature and supplies of ff_cold. Both took 1636 time points with none rejected and printed the same NaN message, so neither the NaN nor the step control slows the hot corner. The sparse matrix does. Its fill-in was 47383 non-zeros at ff_hot_lv against 6926 at ff_cold, and the 3 ns took 104 s against 62 s. The bench itself needed no change. Instead, `corners/crossed.toml` gives a demux run an hour, and the run times in the table were taken with a load average of 9 to 11 on the 8 cores.
 
@@ -180,4 +181,4 @@ signoff sim corners/crossed.toml deser --corner ss_cold_hv,ff_hot_lv,sf_hot_lv,f
 signoff sim corners/crossed.toml deser --corner ff_hot_hv,ff_rc_slow,ss_rc_fast -j 1 --out build/signoff/crossed.sim.deser.a
 ```
 
-Nothing failed at the crossings that were run. The demux bench was not run at ss_rc_fast and fs_hot_lv.
+Nothing fails at the crossings now. The first cml2cmos circuit missed its common mode at ss_rc_fast (0.903 V against 0.85 V +/- 50 mV) and was mended, and the first demux run at ff_hot_lv was stopped by signoff's 30-minute limit for one run, because the transient is slow there, and passes with an hour.

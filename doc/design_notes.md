@@ -80,7 +80,7 @@ Failures met while designing the first transistor lane, each with its cause and 
 
 - First attempt: the lane bench stopped at ff_cold in the model's block runs, because the flip-flop's three small steps did not decide later in turn (6.10, 6.57 and 6.06 ps). The model's fit now falls back to one logarithm through all four levels there (see the model's notes). With a stand-in model that returned code 32, the transistor lane gave 0 errors in 144 bits at ff_cold, with its operating point found at 0 C directly.
 - Second attempt: in a CI run on a clean clone (commit d8b1475) the operating point without self-heating failed at 27 C, the first step of the method of that commit, so the rows had no figure at ff_cold. The method now starts at 0 C (above).
-- Third attempt: with the operating point from 0 C, the phase run at ff_cold stopped with "timestep too small" at 275 ps, on vcc's branch, with the trapezoidal rule. Tighter tolerances moved the stop to 136 ps, at a follower of clk_buf, and Gear integration ran the whole phase run (255 s). Every lane transient now uses Gear at every corner. FF_COLD_RESULT
+- Third attempt: with the operating point from 0 C, the phase run at ff_cold stopped with "timestep too small" at 275 ps, on vcc's branch, with the trapezoidal rule. Tighter tolerances moved the stop to 136 ps, at a follower of clk_buf, and Gear integration ran the whole phase run (255 s). Every lane transient now uses Gear at every corner. With it the lane at ff_cold gave 0 errors in 144 bits, a 43.2 mV preamplifier eye against the model's 44.3 mV (2.4%) and a 29.1 ps phase margin (`signoff sim signoff/tyrvik.toml lane --corner tt,ss_hot,ss_cold,ff_cold -j 4`, schematic), and the lane transient at tt took 999 CPU seconds against 1557 with the trapezoidal rule.
 
 ## Logic
 
