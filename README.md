@@ -15,7 +15,7 @@ Supplies are 2.5 V (vcc) and 1.2 V (vdd), 5% either way, over 0 to 100 C. The 1.
 
 ## Training
 
-After reset the input is muted and the DAC code is 32. The sequencer, on the register bus clock, waits for the bias and the word clock, waits 10 us for the coupling capacitors to settle behind the mute switch, and lets the offset loop step the code by the sign of the ones count until it dithers. A second trim 6 us later must land within one code of the first, the loop then checks that the input is quiet three codes either side, and the input is unmuted. The PRBS checker steps the lane rotation until it locks. The real logic runs this on the model at each corner in the model bench, with the DAC step, mute leak, noise and coupling time constant measured on the schematic at that corner. The trace below is the model bench's in-range case at tt (`make trim`), an offset of 90% of the trim range.
+After reset the input is muted and the DAC code is 32. The sequencer, on the register bus clock, waits for the bias and the word clock, waits 10 us for the coupling capacitors to settle behind the mute switch, and lets the offset loop step the code by the sign of the ones count until it dithers. Each trim ends by checking that the input is quiet three codes either side of its result. A second trim 6 us later must land within one code of the first, else trim runs again, and the input is then unmuted. The PRBS checker steps the lane rotation until it locks. The real logic runs this on the model at each corner in the model bench, with the DAC step, mute leak, noise and coupling time constant measured on the schematic at that corner. The trace below is the model bench's in-range case at tt (`make trim`), an offset of 90% of the trim range.
 
 ![Training trace at tt, model](doc/plots/training_trace.png)
 
@@ -66,7 +66,7 @@ The rows below come from block benches that CI does not run, because no locked r
 | Demux errors at its eight outputs | 0 | 0 in 560 bits | all four | demux |
 | Demux level-one sampling margin | positive | 21 to 29 ps | all four | demux |
 
-The same block benches were run at seven crossings of process, supply and temperature outside the locked corners. `doc/crossed_corners.md` has the table and the commands. Nothing failed where they were run, and the demux bench was not run at two of the crossings.
+The same block benches were run at seven crossings of process, supply and temperature outside the locked corners. `doc/crossed_corners.md` has the table and the commands. Nothing fails there now. The first converter circuit missed its common mode at one crossing and was mended.
 
 ## CI time
 
