@@ -21,7 +21,7 @@ After reset the input is muted and the DAC code is 32. The sequencer, on the reg
 
 ## Results
 
-Figures come either from the schematic (xschem netlists with estimated wire and pad loads, simulated in ngspice with the kit's corner models) or from the real-number model, whose parameters come from block runs on the schematic at the same corner. No block is drawn yet, so no figure comes from an extracted layout. The lane rows come from `signoff sim signoff/tyrvik.toml lane --corner tt,ss_hot,ss_cold,ff_cold -j 4` on commit 72c59b2. The other rows come from `make test` in CI on a clean clone of commit d8b1475, whose lane bench differed only in how it started its operating point and which integration method it used, and stopped at ff_cold without a figure (see `doc/design_notes.md`, Lane). The 144 bits compared at each corner show that the path carries data, not a low error rate. Every rate at 1e-12 is a model estimate with the noise and jitter stated beside it.
+Figures come either from the schematic (xschem netlists with estimated wire and pad loads, simulated in ngspice with the kit's corner models) or from the real-number model, whose parameters come from block runs on the schematic at the same corner. No block is drawn yet, so no figure comes from an extracted layout. The lane rows come from `signoff sim signoff/tyrvik.toml lane --corner tt,ss_hot,ss_cold,ff_cold -j 4` on commit 72c59b2. The other rows come from `make test` in CI on a clean clone of commit d8b1475, whose lane bench differed only in how it started its operating point and which integration method it used, and stopped at ff_cold without a figure (see `doc/design_notes.md`, Lane). CI on a clean clone of 2382124 then met every lane row at all four corners with the same figures of errors and bits. The 144 bits compared at each corner show that the path carries data, not a low error rate. Every rate at 1e-12 is a model estimate with the noise and jitter stated beside it.
 
 ![Preamplifier eye at tt](doc/plots/eye_preamp_tt.png)
 
@@ -70,7 +70,7 @@ The same block benches were run at seven crossings of process, supply and temper
 
 ## CI time
 
-CI on a clean clone of commit d8b1475 took 50 minutes on 8 cores (195 CPU minutes), against a 30-minute aim, and its lane at ff_cold stopped after 17 minutes. The lane bench's ngspice time at each corner, as operating point, phase run and lane transient with Gear integration, is tt 62 + 170 + 999 s, ss_hot 466 + 166 + 1315 s, ss_cold 34 + 167 + 1007 s, ff_cold 36 + 250 + 1387 s, besides about 3 CPU minutes of block runs and model at each corner. The frontend bench takes 39 CPU minutes over its 44 runs and the deser bench about 9 a corner. These run side by side on the 8 cores. `signoff/pending` lists the CI time as lane_ci_time.
+CI on a clean clone of commit 2382124 took 35 minutes on 8 cores (184 CPU minutes) and ended in SIGNOFF OPEN, against a 30-minute aim. The lane bench's ngspice time at each corner, as operating point, phase run and lane transient with Gear integration, is tt 62 + 170 + 999 s, ss_hot 466 + 166 + 1315 s, ss_cold 34 + 167 + 1007 s and ff_cold 36 + 250 + 1387 s (the lane runs named under Results), besides about 3 CPU minutes of block runs and model at each corner. The frontend bench takes 39 CPU minutes over its 44 runs and the deser bench about 9 a corner. `signoff/pending` lists the CI time as lane_ci_time.
 
 ## Set-up
 
