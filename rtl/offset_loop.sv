@@ -18,6 +18,8 @@ module offset_loop #(
   output logic [1:0]   result
 );
 
+  import bit_count_pkg::*;
+
   localparam logic [1:0] RESULT_OK         = 2'd0;
   localparam logic [1:0] RESULT_STUCK_LOW  = 2'd1;
   localparam logic [1:0] RESULT_STUCK_HIGH = 2'd2;
@@ -185,19 +187,5 @@ module offset_loop #(
           phase <= IDLE;
       endcase
     end
-
-  // Icarus 13 miscounts $countones of a part-select with a variable index,
-  // so each group is passed through a function argument first
-  function automatic logic [4:0] count_group(input logic [15:0] bits);
-    return 5'($countones(bits));
-  endfunction
-
-  function automatic logic [7:0] sum_groups(input logic [39:0] groups);
-    logic [7:0] total;
-    total = '0;
-    for (int group = 0; group < 8; group++)
-      total = total + {3'b0, groups[5*group +: 5]};
-    return total;
-  endfunction
 
 endmodule

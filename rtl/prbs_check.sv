@@ -17,6 +17,8 @@ module prbs_check #(
   output logic [15:0]  error_count
 );
 
+  import bit_count_pkg::*;
+
   localparam int COUNT_WIDTH = $clog2(LOCK_WORDS + 1);
 
   logic [30:0]            history;
@@ -110,20 +112,6 @@ module prbs_check #(
       for (int n = 0; n < 128; n += 24)
         stream[n + 31 +: 24] = stream[n + 3 +: 24] ^ stream[n + 7 +: 24];
     return stream[158:31];
-  endfunction
-
-  // Icarus 13 miscounts $countones of a part-select with a variable index,
-  // so each group is passed through a function argument first
-  function automatic logic [4:0] count_group(input logic [15:0] bits);
-    return 5'($countones(bits));
-  endfunction
-
-  function automatic logic [7:0] sum_groups(input logic [39:0] groups);
-    logic [7:0] total;
-    total = '0;
-    for (int group = 0; group < 8; group++)
-      total = total + {3'b0, groups[5*group +: 5]};
-    return total;
   endfunction
 
 endmodule
