@@ -202,33 +202,4 @@ C {lab_pin.sym} 1980 1200 0 0 {name=l130 sig_type=std_logic lab=ckn}
 C {lab_pin.sym} 2020 1230 0 1 {name=l131 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2020 1200 0 1 {name=l132 sig_type=std_logic lab=vss}
 T {Each latch draws its current through the clock devices alone, so ckp/ckn must carry the common mode set by clk_buf.} 0 -460 0 0 0.2 0.2 {}
-C {capa.sym} 2400 1200 0 0 {name=Cmp m=1 value=5f footprint=1206 device="latch node wiring, est."}
-C {lab_pin.sym} 2400 1170 0 1 {name=l133 sig_type=std_logic lab=mp}
-C {lab_pin.sym} 2400 1230 0 1 {name=l134 sig_type=std_logic lab=vss}
-C {capa.sym} 2800 1200 0 0 {name=Cmn m=1 value=5f footprint=1206 device="latch node wiring, est."}
-C {lab_pin.sym} 2800 1170 0 1 {name=l135 sig_type=std_logic lab=mn}
-C {lab_pin.sym} 2800 1230 0 1 {name=l136 sig_type=std_logic lab=vss}
-C {capa.sym} 0 1500 0 0 {name=Cmfp m=1 value=8f footprint=1206 device="run to slave, est."}
-C {lab_pin.sym} 0 1470 0 1 {name=l137 sig_type=std_logic lab=mfp}
-C {lab_pin.sym} 0 1530 0 1 {name=l138 sig_type=std_logic lab=vss}
-C {capa.sym} 400 1500 0 0 {name=Cmfn m=1 value=8f footprint=1206 device="run to slave, est."}
-C {lab_pin.sym} 400 1470 0 1 {name=l139 sig_type=std_logic lab=mfn}
-C {lab_pin.sym} 400 1530 0 1 {name=l140 sig_type=std_logic lab=vss}
-C {capa.sym} 800 1500 0 0 {name=Cqp m=1 value=5f footprint=1206 device="latch node wiring, est."}
-C {lab_pin.sym} 800 1470 0 1 {name=l141 sig_type=std_logic lab=qp}
-C {lab_pin.sym} 800 1530 0 1 {name=l142 sig_type=std_logic lab=vss}
-C {capa.sym} 1200 1500 0 0 {name=Cqn m=1 value=5f footprint=1206 device="latch node wiring, est."}
-C {lab_pin.sym} 1200 1470 0 1 {name=l143 sig_type=std_logic lab=qn}
-C {lab_pin.sym} 1200 1530 0 1 {name=l144 sig_type=std_logic lab=vss}
-C {capa.sym} 1600 1500 0 0 {name=Cmed m=1 value=3f footprint=1206 device="emitter node, est."}
-C {lab_pin.sym} 1600 1470 0 1 {name=l145 sig_type=std_logic lab=med}
-C {lab_pin.sym} 1600 1530 0 1 {name=l146 sig_type=std_logic lab=vss}
-C {capa.sym} 2000 1500 0 0 {name=Cmer m=1 value=3f footprint=1206 device="emitter node, est."}
-C {lab_pin.sym} 2000 1470 0 1 {name=l147 sig_type=std_logic lab=mer}
-C {lab_pin.sym} 2000 1530 0 1 {name=l148 sig_type=std_logic lab=vss}
-C {capa.sym} 2400 1500 0 0 {name=Csed m=1 value=3f footprint=1206 device="emitter node, est."}
-C {lab_pin.sym} 2400 1470 0 1 {name=l149 sig_type=std_logic lab=sed}
-C {lab_pin.sym} 2400 1530 0 1 {name=l150 sig_type=std_logic lab=vss}
-C {capa.sym} 2800 1500 0 0 {name=Cser m=1 value=3f footprint=1206 device="emitter node, est."}
-C {lab_pin.sym} 2800 1470 0 1 {name=l151 sig_type=std_logic lab=ser}
-C {lab_pin.sym} 2800 1530 0 1 {name=l152 sig_type=std_logic lab=vss}
+T {Wire loads are the extracted layout's (layout/ff_retime.py); the schematic carries none.} 0 -420 0 0 0.2 0.2 {}
