@@ -105,3 +105,52 @@ The logic has three clocks: the 250 MHz word clock from div8, the 125 MHz clock 
 - The preamp falls faster than two poles above about 80 GHz, and a fit down to a tenth of its gain missed by 2.3 dB. Every stage is now fitted up to 50 GHz, where the preamp fit is within 0.2 dB.
 - ngspice drops a `meas` result once a later `tran` opens a new plot, so the aperture search lost the clock time after its first run. The flip-flop deck carries the clock time in a string variable, as the ff_retime bench does. Parameter braces such as `{vdd_lv/2}` are not evaluated inside `.control`, so the script writes such levels as numbers.
 - At ff_cold the flip-flop decided 40, 30 and 20 mVppd in 6.10, 6.57 and 6.06 ps against 5.76 ps at full swing, so the three small levels do not rise in turn and the dead-band fit had no solution. Regeneration does not set those times there, and the fit falls back to one logarithm through all four points with no dead band (a time constant of 0.16 ps).
+
+## Drawn flip-flop
+
+ff_retime is drawn by `layout/ff_retime.py`, a KLayout script that places the kit's own SG13_dev PCells (24 npn13G2 with Nx=1, 10 rppd, 4 sg13_lv_nmos of 12/0.13 um in 6 fingers, 9 ptap1) and draws every wire by hand. `KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/ff_retime.py` writes `build/layout/ff_retime.gds`, and `klayout -zz -r scripts/plot_layout.py` draws `doc/plots/ff_retime_layout.png` from it. The block is 86.5 by 38.3 um (3313 um2).
+
+The master sits left of the centre line and the slave right of it, mirrored. Three bipolar rows share a 5.5 um column pitch. Row A holds the followers and the loads under the vcc strap, row B the data and regeneration pairs, and row C the follower pull-downs over their rppd tails. The master data pair fills the outer end of row B as A B B A A B B A (QMD1-4 on dp, QMD5-8 on dn) with its common emitter med on one Metal2 strip. Each regeneration pair takes the two inner columns of its latch, directly under its followers, so the loop from a follower emitter to a regeneration base is about 11 um of straight Metal3. The four clock NMOS sit at the bottom centre as MMD MMR | MSR MSD. Each clock pin is placed halfway between its two gates, so every path from a clock pin to a gate is 9.07 um long, for ckp and ckn alike.
+
+| Port | Edge | Layer |
+|---|---|---|
+| dp, dn | left, at the data pair's base tracks | Metal2 |
+| vbn | left, on the pull-down row's base track | Metal2 |
+| qp, qn | right | Metal2 |
+| ckp, ckn | bottom, 2.75 um right and left of the centre | Metal3 |
+| vcc | top strap, 3 um wide, labelled at the left end | Metal4 |
+| vss | strap over the tails and clock NMOS, 4.7 um wide, labelled at the left end | Metal4 |
+
+vss is the only ground. Three ptap1 sit beside the clock NMOS for LU.b, and one sits at each end of every bipolar row, tied to Metal3 vss rails along both edges.
+
+`signoff run signoff/ff_retime.toml --only drc,lvs,pex` reports no DRC violation in the kit's deck, an LVS match of 38 devices and 9 ports, and 109.6 fF of extracted wiring. On the extracted netlist the flip-flop bench at tt (`signoff sim signoff/ff_retime.toml ff_retime --corner tt`) gives decide_ps = 9.81 (at most 25) and clk_q_ps = 7.07. The bare schematic, which no longer carries wire loads, gives 8.01 and 6.20 ps in the same bench. Only tt has been run on the extracted netlist.
+
+The table compares the extracted capacitance of each internal net with the estimate it replaces. It is read from `build/extracted/ff_retime.spice`, which holds capacitance only. "To vss" adds the capacitors between the net and vss. "Total" adds every capacitor that has the net on one side, so coupling to other nets is counted as if they were quiet. The coupling between the two sides of a pair (mp to mn 1.30 fF, mfp to mfn 1.56 fF, qp to qn 0.81 fF) is in each side's total once, and it counts twice for a differential swing.
+
+| Net | Estimate (fF) | To vss (fF) | Total (fF) |
+|---|---|---|---|
+| mp | 5 | 6.43 | 9.55 |
+| mn | 5 | 4.43 | 8.35 |
+| mfp | 8 | 2.55 | 7.23 |
+| mfn | 8 | 3.79 | 8.20 |
+| qp | 5 | 3.30 | 5.22 |
+| qn | 5 | 3.08 | 5.32 |
+| med | 3 | 5.34 | 11.24 |
+| mer | 3 | 3.37 | 5.76 |
+| sed | 3 | 3.84 | 5.56 |
+| ser | 3 | 3.36 | 5.78 |
+
+med is almost four times its estimate, because the common emitter of eight devices runs 41 um along the row and 18 um down to MMD. mp carries 1.2 fF more than mn, because its track runs clear of the data pair over open field, while mn's runs over the pair and ends part of its field on med. With the two tracks swapped in a trial extraction the difference followed the tracks.
+
+### Problems met while drawing
+
+- In the first placement probe, `pya.DTrans(0, -6)` was read as a rotation and a mirror flag rather than a shift, so a tie and an NMOS landed on a transistor at the origin and the kit's deck reported 22 rules. Every instance is now placed with a `DVector`.
+- npn13G2 instances at 4.6 by 5.6 um failed Act.b and pSD.b, and at 4.3 by 5.0 um CntB.h1, LU.d1, pSD.d and pSD.l as well. 5.0 by 6.0 um passed. The layout uses 5.5 um columns and 9 um rows, which leaves room for the Metal2 tracks.
+- A ptap1 0.2 um outside an npn13G2's pSD outline failed Act.b and pSD.b, and 0.4 um passed. Every tie keeps at least 0.4 um.
+- The first full drawing failed M2.b of the kit's deck in 8 places. Its 0.4 um via pads on 0.3 um tracks left 0.1 um notches between neighbouring pads of one track. The tracks are now 0.4 um wide, flush with the pads.
+- The first extraction coupled mp to mn by 5.99 fF, because their tracks ran 0.8 um apart along the 50 um data pair row, and mp totalled 12.9 fF. The bench gave decide_ps = 11.04 and clk_q_ps = 7.37 at tt. With the tracks 4.3 um apart the coupling is 1.30 fF and the decision 9.89 ps.
+- mfp and mfn then coupled by 2.98 fF on their 0.8 um spaced tracks across to the slave's data pair. 1.8 um of spacing brings it to 1.56 fF and the decision to 9.81 ps.
+- The four master pull-down emitters (qmfp_e1, qmfp_e2, qmfn_e1, qmfn_e2) come out of the extraction as emitter, emitter_, emitter__ and emitter___. The match resolves the four units as symmetries, and they keep the extractor's names, so a probe on `xff.qmfp_e1` will not find them. Every rppd body also appears as a floating net (net_X_Y, named after the lower left corner of the resistor body in um, n for minus) with 1e15 ohm to ground, and each clock NMOS as six 2 um fingers, which the match merges.
+- LVS matched at the first run. No mismatch was met.
+
+Current density was not checked. The heaviest paths (loads, regeneration collectors and tail drains, up to about 2.4 mA) run on single 0.19 um vias and 0.3 to 0.6 um wires, and they must be checked against the kit's electromigration limits.
