@@ -81,6 +81,8 @@ COLLECTOR_Y, BASE_Y = 1.13, -1.14
 COLLECTOR_X, BASE_X = 0.5, -0.5
 
 
+# Stubs on the pin strips stay 0.3 um wide. A 0.4 um stub would end 0.155 um
+# from the emitter's Metal1, under the 0.18 um of M1.b.
 def collector(x, y, track):
     vwire("Metal1", x + COLLECTOR_X, y + COLLECTOR_Y, track, 0.3)
     via(x + COLLECTOR_X, track, "Metal1", "Metal2")
@@ -92,8 +94,8 @@ def base(x, y, track):
 
 
 # Metal2 tracks, named after the master's nets (MN and MP carry qn and qp in the slave).
-# mn and mp run 4.3 um apart, and mfp and mfn 1.8 um: 0.8 um apart over the data
-# pair row, mn and mp coupled 6 fF and slowed the decision by 1.2 ps at tt.
+# mn and mp run 4.3 um apart and mfp and mfn 1.8 um apart. At 0.8 um, mn and mp
+# coupled 6 fF over the data pair row and slowed the decision by 1.2 ps at tt.
 MN, MP = 2.3, 6.6
 DP, DN = -1.8, -2.6
 MFP_B, MFN_B, SLAVE_B = -1.8, -3.6, -2.7
