@@ -10,9 +10,9 @@ CORNER ?= tt
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 
-.PHONY: all netlists venv lane model frontend deser input logic channel test trim budget ff-layout datasheet clean
+.PHONY: all netlists venv lane model frontend deser input logic channel test trim budget ff-gds ff-layout ff-plot datasheet clean
 
-all: netlists
+all: netlists ff-gds
 
 netlists: $(NETLISTS)
 
@@ -68,13 +68,33 @@ input: netlists
 channel: venv
 	$(PYTHON) channel/fit.py
 
-test: netlists venv
+# Drawn flip-flop: the script's GDS, never committed
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+ff-gds: build/layout/ff_retime.gds
+
+build/layout/ff_retime.gds: layout/ff_retime.py
+	@mkdir -p $(@D)
+	klayout -zz -rd out=$@ -r layout/ff_retime.py > build/layout/ff_retime.log 2>&1 || { cat build/layout/ff_retime.log; exit 1; }
+	@[ -s $@ ] || { echo "layout/ff_retime.py wrote no GDS, see build/layout/ff_retime.log" >&2; exit 1; }
+
+# DRC, LVS and extraction, then the lane at tt on the extracted flip-flop
+ff-layout: netlists venv ff-gds
+	signoff run signoff/ff_retime.toml --only drc,lvs,pex
+	signoff sim signoff/tyrvik.toml lane --corner $(LANE_CORNER)
+
+ff-plot: ff-gds
+	klayout -zz -rd gds=build/layout/ff_retime.gds -rd png=doc/plots/ff_retime_layout.png -r scripts/plot_layout.py
+
+test: netlists venv ff-gds
 	$(PYTHON) -m pytest -q tests
 	$(PYTHON) channel/fit.py
 	@echo "== signoff/pending"
 	@cat signoff/pending
+	signoff run signoff/ff_retime.toml
 	signoff run signoff/tyrvik.toml
 
-budget ff-layout datasheet:
+budget datasheet:
 	@echo "make $@: not built yet, see signoff/pending" >&2
 	@exit 1

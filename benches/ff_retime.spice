@@ -1,4 +1,6 @@
-Retiming flip-flop on the real clock buffer, decision time and aperture
+Retiming flip-flop on the real clock buffer, loaded by the first demux level
+.include $ROOT/spice/div2.spice
+.include $ROOT/spice/demux_1to2.spice
 .option warn=1
 
 * Data edge time, amplitude per side and 0-100% edge time
@@ -10,11 +12,9 @@ vcc vcc 0 {vdd}
 vbuf vcc vcc_buf 0
 vff vcc vcc_ff 0
 
-* Tail bias replica
-ibias vcc vbn 0.5m
-xreplica vbn vbn ereplica 0 npn13G2 Nx=1
-xreplica_r ereplica 0 0 rppd w=1e-6 l=1.28e-6 m=1 b=0
-cvbn vbn 0 10p
+* Bias as in the lane, with the wire load of vbn across the die, est.
+xbias vbn vbp vcc 0 bias_gen
+cvbn vbn 0 200f
 
 * 16 GHz sine, 300 mVppd into a matched 100 ohm load, AC-coupled outside the die
 vckp ckp_src 0 sin(0 0.15 16g 0 0 0)
@@ -25,8 +25,12 @@ ccp ckp_ac padp 100n
 ccn ckn_ac padn 100n
 xterm padp padn vcc 0 ck_term
 xbuf padp padn ckfp ckfn ckdp ckdn vbn vcc_buf 0 clk_buf
-cckdp ckdp 0 40f
-cckdn ckdn 0 40f
+
+* Clock wires as in the lane, 0.2 fF/um over 100 um est.
+cckfp ckfp 0 20f
+cckfn ckfn 0 20f
+cckdp ckdp 0 20f
+cckdn ckdn 0 20f
 
 * Data at EF level, one low-to-high step at tedge, behind a follower's 40 ohm est.
 vdp dsp 0 pwl(0 {dcm-amp} {tedge} {dcm-amp} {tedge+tedge_rise} {dcm+amp})
@@ -34,10 +38,22 @@ vdn dsn 0 pwl(0 {dcm+amp} {tedge} {dcm+amp} {tedge+tedge_rise} {dcm-amp})
 rdp dsp dp 40
 rdn dsn dn 40
 
-* Block under test, two cml_latch data inputs per side on q, est.
+* Block under test
 xff dp dn ckfp ckfn qp qn vbn vcc_ff 0 ff_retime
-cqp qp 0 30f
-cqn qn 0 30f
+
+* Next stage: the first 1:2 level with its 8 GHz divider, as in demux_tree
+* The wires from the flip-flop (lane) and into the tree (demux_tree), 10 fF each est.
+cqp qp 0 20f
+cqn qn 0 20f
+xdiv8 ckdp ckdn m8p m8n s8p s8n vbn vcc 0 div2_x4
+xef8 s8p s8n c8p c8n vbn vcc 0 clk_ef_x4
+cc8p c8p 0 15f
+cc8n c8n 0 15f
+xl1 qp qn c8p c8n l1ap l1an l1bp l1bn vbn vcc 0 demux_1to2_x4
+cl1ap l1ap 0 10f
+cl1an l1an 0 10f
+cl1bp l1bp 0 10f
+cl1bn l1bn 0 10f
 
 .control
 set num_threads=1
