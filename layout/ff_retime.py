@@ -98,8 +98,7 @@ COLLECTOR_Y, BASE_Y = 1.13, -1.14
 COLLECTOR_X, BASE_X = 0.5, -0.5
 STRIP_BOTTOM = 1.01
 
-# Widths for the kit's average current density (Metal1 1 mA/um, Metal2 to
-# Metal4 2 mA/um) at the ff_cold peak currents
+# 2.4 mA of latch tail on Metal2 or Metal3 at 2 mA/um
 TAIL_WIDTH = 1.2
 
 

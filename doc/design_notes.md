@@ -108,7 +108,7 @@ The logic has three clocks: the 250 MHz word clock from div8, the 125 MHz clock 
 
 ## Drawn flip-flop
 
-ff_retime is drawn by `layout/ff_retime.py`, a KLayout script that places the kit's own SG13_dev PCells (24 npn13G2 with Nx=1, 10 rppd, 4 sg13_lv_nmos of 12/0.13 um in 6 fingers, 9 ptap1) and draws every wire by hand. `KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/ff_retime.py` writes `build/layout/ff_retime.gds`, and `klayout -zz -r scripts/plot_layout.py` draws `doc/plots/ff_retime_layout.png` from it. The block is 86.5 by 38.3 um (3313 um2).
+ff_retime is drawn by `layout/ff_retime.py`, a KLayout script that places the kit's own SG13_dev PCells (24 npn13G2 with Nx=1, 10 rppd, 4 sg13_lv_nmos of 12/0.13 um in 6 fingers, 9 ptap1) and draws every wire by hand. `KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/ff_retime.py` writes `build/layout/ff_retime.gds`, and `make ff-plot` draws `doc/plots/ff_retime_layout.png` from it. The block is 86.5 by 38.9 um (3365 um2).
 
 The master sits left of the centre line and the slave right of it, mirrored. Three bipolar rows share a 5.5 um column pitch. Row A holds the followers and the loads under the vcc strap, row B the data and regeneration pairs, and row C the follower pull-downs over their rppd tails. The master data pair fills the outer end of row B as A B B A A B B A (QMD1-4 on dp, QMD5-8 on dn) with its common emitter med on one Metal2 strip. Each regeneration pair takes the two inner columns of its latch, directly under its followers, so the loop from a follower emitter to a regeneration base is about 11 um of straight Metal3. The four clock NMOS sit at the bottom centre as MMD MMR | MSR MSD. Each clock pin is placed halfway between its two gates, so every path from a clock pin to a gate is 9.07 um long, for ckp and ckn alike.
 
@@ -118,29 +118,67 @@ The master sits left of the centre line and the slave right of it, mirrored. Thr
 | vbn | left, on the pull-down row's base track | Metal2 |
 | qp, qn | right | Metal2 |
 | ckp, ckn | bottom, 2.75 um right and left of the centre | Metal3 |
-| vcc | top strap, 3 um wide, labelled at the left end | Metal4 |
-| vss | strap over the tails and clock NMOS, 4.7 um wide, labelled at the left end | Metal4 |
+| vcc | top strap, 4.6 um wide, labelled at the left end | Metal4 |
+| vss | strap over the tails and clock NMOS, 5.2 um wide, labelled at the left end | Metal4 |
 
 vss is the only ground. Three ptap1 sit beside the clock NMOS for LU.b, and one sits at each end of every bipolar row, tied to Metal3 vss rails along both edges.
 
-`signoff run signoff/ff_retime.toml --only drc,lvs,pex` reports no DRC violation in the kit's deck, an LVS match of 38 devices and 9 ports, and 109.6 fF of extracted wiring. On the extracted netlist the flip-flop bench at tt (`signoff sim signoff/ff_retime.toml ff_retime --corner tt`) gives decide_ps = 9.81 (at most 25) and clk_q_ps = 7.07. The bare schematic, which no longer carries wire loads, gives 8.01 and 6.20 ps in the same bench. Only tt has been run on the extracted netlist.
+### Current density
 
-The table compares the extracted capacitance of each internal net with the estimate it replaces. It is read from `build/extracted/ff_retime.spice`, which holds capacitance only. "To vss" adds the capacitors between the net and vss. "Total" adds every capacitor that has the net on one side, so coupling to other nets is counted as if they were quiet. The coupling between the two sides of a pair (mp to mn 1.30 fF, mfp to mfn 1.56 fF, qp to qn 0.81 fF) is in each side's total once, and it counts twice for a differential swing.
+Every wire and via that carries bias current is sized for its peak at ff_cold, the worst corner, against the kit's technology LEF figures for average DC current density: 1 mA/um on Metal1, 2 mA/um on Metal2, Metal3 and Metal4, and 0.4 mA for each Via1, Via2 or Via3 cut. Each via stack gets at least ceil(I / 0.4 mA) cuts on every level, and each wire at least I / J of width. The peaks are taken high on purpose. A latch's whole 2.4 mA can sit in one regeneration device or one side of the data pair during a long run of equal bits, and the straps carry the block's 9.1 mA, the flip-flop bench's figure at ff_cold before this change (ff_cold was not rerun).
+
+| Path | Peak (mA) | Drawn | Needed at the kit's limit |
+|---|---|---|---|
+| vcc and vss straps | 9.1 | 4.6 and 5.2 um Metal4 | 4.55 um |
+| Clock NMOS drain, per device | 2.4 | 6 Via1 (2 on each drain stripe), 0.4 um Metal2 fingers of 0.8 mA, 1.2 um Metal2 bus | 6 cuts, 0.4 and 1.2 um |
+| Clock NMOS source, per device | 2.4 | 8 Via1, Via2 and Via3 (2 on each source stripe, 0.8 mA on an inner stripe) | 6 cuts per level, 2 per inner stripe |
+| Clock NMOS stripes between cuts | 0.26 | 0.27 um Metal1 | 0.26 um |
+| med, mer, sed and ser from the bus to the emitter strip | 2.4 | 6 Via2 at each end, 1.2 um Metal3 | 6 cuts, 1.2 um |
+| mer, sed and ser strips, med next to its riser | 2.4 | 1.2 um Metal2 | 1.2 um |
+| med along the data pair | 1.8, 1.2 | 0.9, 0.6 um Metal2 | 0.9, 0.6 um |
+| Load, head to collector track | 2.4 | 9 Via1 (and 9 Via2 for mn and qn), 3.57 um Metal2 or 1.2 um Metal3, 6 Via2 on mn and qn | 6 cuts, 1.2 um |
+| Load, head to vcc | 2.4 | 9 Via1, Via2 and Via3 | 6 cuts per level |
+| Collector track, load to regeneration collector | 2.4 | 1.2 um Metal2 | 1.2 um |
+| Collector track, data pair end | 1.8, 1.2, 0.6 | 0.9, 0.6, 0.4 um Metal2 | 0.9, 0.6, 0.3 um |
+| Regeneration and slave data collectors | 2.4 | 8 Via1 in 2 rows, 1.52 um Metal2 (QSD2: 8 Via2, 1.52 um Metal3, 8 Via2) | 6 cuts, 1.2 um |
+| Master data pair collectors | 0.6 | 0.6 um Metal1, 2 Via1 | 0.6 um, 2 cuts |
+| Master follower collector | 1.0 | 3 Via1, Via2 and Via3 into the strap | 3 cuts per level |
+| Master follower emitter to the pull-downs | 1.0 | 3 Via2 at each end, 0.5 um Metal3 | 3 cuts, 0.5 um |
+| Slave follower collector and emitter | 0.5 | 2 cuts per level, 0.4 um Metal3 | 2 cuts, 0.25 um |
+| Pull-down collector | 0.5 | 0.5 um Metal1, 2 Via1 | 0.5 um, 2 cuts |
+| Pull-down emitter, tail and tail to vss | 0.5 | 2 cuts per level at each end, 0.4 um Metal3 | 2 cuts, 0.25 um |
+
+The wide stretches add capacitance to fast nodes, so each is only as long as its current. A collector track is 1.2 um wide from its load to the regeneration collector, which is the one that can take the whole tail, and it tapers along the data pair, where each device carries a quarter of the tail. med widens only as the data pair's emitters join it. The signal wires that carry base current alone (dp, dn, vbn, the follower outputs into the bases, the clock gates) keep their 0.4 um.
+
+A few things are not covered. The PCells' own metal (the npn13G2 emitter, collector and base strips and the rppd heads) is taken as the kit drew it, and only the clock NMOS stripes were widened. The cut arrays sit on a 0.41 um pitch, which the deck allows for arrays of up to three rows (V1.b1 to V3.b1 ask 0.29 um only beyond that). The technology LEF is stricter here and asks 0.29 um for a cut with three neighbours within 0.311 um, which the inner cuts of the two-row arrays have.
+
+### Results
+
+`signoff run signoff/ff_retime.toml --only drc,lvs,pex` at commit adb3ab5 reports no DRC violation in the kit's deck, an LVS match of 38 devices and 9 ports, and 130.9 fF of extracted wiring. The flip-flop bench drives the flip-flop into the first demux level, and on the extracted netlist it gives the figures below (`signoff sim signoff/ff_retime.toml ff_retime --corner tt`, then `--corner ss_hot`, at the same commit). Only tt and ss_hot have been run on the extracted netlist.
+
+| Corner | decide_ps (at most 25) | clk_q_ps | ff_icc_ma |
+|---|---|---|---|
+| tt | 13.77 | 9.86 | 7.79 |
+| ss_hot | 24.26 | 12.10 | 6.68 |
+
+The drawing before this change (commit 6ba797e) gives decide_ps = 12.84 and clk_q_ps = 9.38 at tt, and 22.35 and 11.54 ps at ss_hot, in the same bench. Sizing for current therefore costs 0.93 ps of decision at tt and 1.9 ps at ss_hot, which leaves 0.74 ps of margin to the 25 ps limit at ss_hot. The added capacitance sits mostly on the tail nodes and the latch outputs (see below). Which of them costs the most has not been measured.
+
+The table compares the extracted capacitance of each internal net with the estimate it replaces. It is read from `build/signoff/ff_retime/netlists/ff_retime.spice`, the pex netlist, which holds capacitance only. "To vss" adds the capacitors between the net and vss. "Total" adds every capacitor that has the net on one side, so coupling to other nets is counted as if they were quiet. The coupling between the two sides of a pair (mp to mn 2.13 fF, mfp to mfn 1.61 fF, qp to qn 1.74 fF) is in each side's total once, and it counts twice for a differential swing.
 
 | Net | Estimate (fF) | To vss (fF) | Total (fF) |
 |---|---|---|---|
-| mp | 5 | 6.43 | 9.55 |
-| mn | 5 | 4.43 | 8.35 |
-| mfp | 8 | 2.55 | 7.23 |
-| mfn | 8 | 3.79 | 8.20 |
-| qp | 5 | 3.30 | 5.22 |
-| qn | 5 | 3.08 | 5.32 |
-| med | 3 | 5.34 | 11.24 |
-| mer | 3 | 3.37 | 5.76 |
-| sed | 3 | 3.84 | 5.56 |
-| ser | 3 | 3.36 | 5.78 |
+| mp | 5 | 6.90 | 11.98 |
+| mn | 5 | 4.63 | 10.27 |
+| mfp | 8 | 2.40 | 8.14 |
+| mfn | 8 | 3.72 | 9.25 |
+| qp | 5 | 3.47 | 7.74 |
+| qn | 5 | 3.21 | 7.15 |
+| med | 3 | 7.92 | 14.64 |
+| mer | 3 | 5.87 | 9.41 |
+| sed | 3 | 6.46 | 9.20 |
+| ser | 3 | 5.87 | 9.38 |
 
-med is almost four times its estimate, because the common emitter of eight devices runs 41 um along the row and 18 um down to MMD. mp carries 1.2 fF more than mn, because its track runs clear of the data pair over open field, while mn's runs over the pair and ends part of its field on med. With the two tracks swapped in a trial extraction the difference followed the tracks.
+med is almost five times its estimate, because the common emitter of eight devices runs 41 um along the row and 18 um down to MMD. Sizing for current added about 3.5 fF to each of med, mer, sed and ser, most of it to vss from the 1.2 um drain bus and riser under the vss strap, and about 2 fF to each latch output. mp carries 1.7 fF more than mn. Its track runs clear of the data pair over open field, while mn's runs over the pair and ends part of its field on med (with the two tracks swapped in a trial extraction of the first drawing, the difference followed the tracks). Its 1.2 um stretch is also longer, 19 um from RM1 to QMR2 against 7 um from RM2 to QMR1.
 
 ### Problems met while drawing
 
@@ -148,9 +186,9 @@ med is almost four times its estimate, because the common emitter of eight devic
 - npn13G2 instances at 4.6 by 5.6 um failed Act.b and pSD.b, and at 4.3 by 5.0 um CntB.h1, LU.d1, pSD.d and pSD.l as well. 5.0 by 6.0 um passed. The layout uses 5.5 um columns and 9 um rows, which leaves room for the Metal2 tracks.
 - A ptap1 0.2 um outside an npn13G2's pSD outline failed Act.b and pSD.b, and 0.4 um passed. Every tie keeps at least 0.4 um.
 - The first full drawing failed M2.b of the kit's deck in 8 places. Its 0.4 um via pads on 0.3 um tracks left 0.1 um notches between neighbouring pads of one track. The tracks are now 0.4 um wide, flush with the pads.
-- The first extraction coupled mp to mn by 5.99 fF, because their tracks ran 0.8 um apart along the 50 um data pair row, and mp totalled 12.9 fF. The bench gave decide_ps = 11.04 and clk_q_ps = 7.37 at tt. With the tracks 4.3 um apart the coupling is 1.30 fF and the decision 9.89 ps.
-- mfp and mfn then coupled by 2.98 fF on their 0.8 um spaced tracks across to the slave's data pair. 1.8 um of spacing brings it to 1.56 fF and the decision to 9.81 ps.
+- The first extraction coupled mp to mn by 5.99 fF, because their tracks ran 0.8 um apart along the 50 um data pair row, and mp totalled 12.9 fF. The bench of that time gave decide_ps = 11.04 and clk_q_ps = 7.37 at tt. With the tracks 4.3 um apart the coupling was 1.30 fF and the decision 9.89 ps.
+- mfp and mfn then coupled by 2.98 fF on their 0.8 um spaced tracks across to the slave's data pair. 1.8 um of spacing brought it to 1.56 fF and the decision to 9.81 ps.
 - The four master pull-down emitters (qmfp_e1, qmfp_e2, qmfn_e1, qmfn_e2) come out of the extraction as emitter, emitter_, emitter__ and emitter___. The match resolves the four units as symmetries, and they keep the extractor's names, so a probe on `xff.qmfp_e1` will not find them. Every rppd body also appears as a floating net (net_X_Y, named after the lower left corner of the resistor body in um, n for minus) with 1e15 ohm to ground, and each clock NMOS as six 2 um fingers, which the match merges.
-- LVS matched at the first run. No mismatch was met.
-
-Current density was not checked. The heaviest paths (loads, regeneration collectors and tail drains, up to about 2.4 mA) run on single 0.19 um vias and 0.3 to 0.6 um wires, and they must be checked against the kit's electromigration limits.
+- The collectors of QMR2 and QSR2 could not cross mn on Metal3 at 2.4 mA, because their follower outputs already run down that column on Metal3. The column 0 followers now take mn from a tap 4.1 um either side of the centre, so mn stops short of those two collectors and they rise to mp on 1.52 um of Metal2.
+- The first sized drawing failed M2.e of the kit's deck in 24 places on the clock NMOS. A line wider than 0.195 um needs 0.24 um of space over a parallel run of more than 1 um, and the 0.4 um drain fingers ran 1.29 um beside the source strips at 0.21 um. The source cuts now sit 0.7 um apart, so each source strip is 0.99 um long and only M2.b applies. The Metal1 stripes went from 0.25 to 0.27 um to keep the longer stretch to the first source cut within 1 mA/um.
+- LVS matched at every run. No mismatch was met.
