@@ -32,9 +32,13 @@ cckfn ckfn 0 20f
 cckdp ckdp 0 20f
 cckdn ckdn 0 20f
 
-* Data at EF level, one low-to-high step at tedge, behind a follower's 40 ohm est.
-vdp dsp 0 pwl(0 {dcm-amp} {tedge} {dcm-amp} {tedge+tedge_rise} {dcm+amp})
-vdn dsn 0 pwl(0 {dcm+amp} {tedge} {dcm+amp} {tedge+tedge_rise} {dcm-amp})
+* Data at EF level behind a follower's 40 ohm est. It sits at zero differential
+* until tsmall, about five clock cycles before the sampling edge, then takes the step's
+* low level and steps up at tedge. benches/ff_retime.py holds every node at the
+* operating point of this zero-differential start.
+.param tsmall=150p
+vdp dsp 0 pwl(0 {dcm} {tsmall} {dcm} {tsmall+tedge_rise} {dcm-amp} {tedge} {dcm-amp} {tedge+tedge_rise} {dcm+amp})
+vdn dsn 0 pwl(0 {dcm} {tsmall} {dcm} {tsmall+tedge_rise} {dcm+amp} {tedge} {dcm+amp} {tedge+tedge_rise} {dcm-amp})
 rdp dsp dp 40
 rdn dsn dn 40
 

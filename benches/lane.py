@@ -37,6 +37,13 @@ EYE_FRACTION = 0.9
 # near the first data edge, at clk_buf's followers.
 INTEGRATION = "option method=gear"
 
+# Tighter relative tolerance in the lane run. With the default 1e-3 the run on
+# the extracted flip-flop stops with "timestep too small" before the clock
+# starts (43 ps at tt, 99 ps at ss_cold with a 0.9 ps step), at a tail device
+# of the 8 GHz divider, whose base-collector junction sits 0.45 V forward while
+# the clock is balanced and every node drifts from the held operating point.
+LANE_TOLERANCE = "option reltol=5e-4"
+
 LEVELS = ["spice/div2.spice", "spice/demux_1to2.spice", "spice/demux_tree.spice",
           "spice/lane_core.spice", "spice/tyrvik_lane.spice", "channel/channel.spice"]
 
@@ -333,6 +340,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 """ + INTEGRATION + """
+""" + LANE_TOLERANCE + """
 tran 0.5p """ + f"{LANE_STOP:.4e}" + """ 0 1p
 wrdata lane.dat """ + outputs + """ v(ck2g) v(rxp,rxn) v(xlane.xcore.pre_p,xlane.xcore.pre_n) i(vcc) i(vdd)
 rusage time

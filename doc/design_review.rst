@@ -26,7 +26,7 @@ The plan was reviewed twice before design work, each time by reading the specifi
      - high
      - ff_retime's regeneration bases on the latch outputs put the sg13_lv clock-device drains at vcc - VBE, up to 1.9 V.
      - The regeneration pair and the slave's data pair take their bases through followers inside each latch.
-     - ff_retime bench: largest sg13_lv terminal pair over a clock cycle, and the decision of a 30 mVppd input at ss_hot.
+     - ff_retime bench in signoff/ff_retime.toml, on the extracted flip-flop at every corner: largest sg13_lv terminal pair over a clock cycle, and the decision of a 30 mVppd input (row ff_decision_30mv).
    * - R4
      - high
      - Two VBE drops put the converter input common mode between 0.53 and 0.85 V over corners, which no sg13_lv input stage covers.
@@ -41,7 +41,7 @@ The plan was reviewed twice before design work, each time by reading the specifi
      - medium
      - The kit draws one 10% area deviation per HBT instance whatever its Nx or m, so single-instance pairs give 4.6 to 5.7 mV of raw offset sigma and Nx-scaled DAC weights are 10% off.
      - Matched pairs use four separate instances per side, and DAC weights are unit cells.
-     - frontend bench at ten mismatch seeds: raw offset, the DAC's code table per seed, the loop's code on the model and the residual on transistors (offset_raw_sigma and offset_residual rows).
+     - frontend bench at ten mismatch seeds: raw offset, the DAC's code table per seed, the loop's code on the model and the residual on transistors (offset_raw_sigma and offset_residual rows). The drawn ff_retime keeps its data pair as four instances per side, placed A B B A A B B A (lvs check of signoff/ff_retime.toml).
    * - R7
      - medium
      - A model channel that is the bare 5 dB ladder reads the eye about 35% high.

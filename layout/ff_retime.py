@@ -130,7 +130,7 @@ MFP_B, MFN_B, SLAVE_B = -1.8, -3.6, -2.7
 MFN_C, MFP_C = -4.4, -5.2
 VBN = -10.9
 CKP, CKN = -22.0, -22.8
-VCC_STRAP = (9.8, 14.4)
+VCC_STRAP = (9.8, 15.2)
 VSS_STRAP = (-20.5, -15.3)
 
 # Master data pair, A B B A A B B A (A = QMD1-4, dp onto mn; B = QMD5-8, dn onto mp),
@@ -349,7 +349,7 @@ via(PITCH / 2, CKP, "Metal2", "Metal3")
 vwire("Metal3", -PITCH / 2, BOTTOM + 0.2, CKN)
 via(-PITCH / 2, CKN, "Metal2", "Metal3")
 
-# Supplies, 4.6 um and 5.2 um of Metal4 for the block's 9.1 mA
+# Supplies, 5.4 um and 5.2 um of Metal4 for the block's 9.6 mA at ff_cold
 box("Metal4", LEFT, VCC_STRAP[0], RIGHT, VCC_STRAP[1])
 box("Metal4", LEFT, VSS_STRAP[0], RIGHT, VSS_STRAP[1])
 

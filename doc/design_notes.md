@@ -108,7 +108,7 @@ The logic has three clocks: the 250 MHz word clock from div8, the 125 MHz clock 
 
 ## Drawn flip-flop
 
-ff_retime is drawn by `layout/ff_retime.py`, a KLayout script that places the kit's own SG13_dev PCells (24 npn13G2 with Nx=1, 10 rppd, 4 sg13_lv_nmos of 12/0.13 um in 6 fingers, 9 ptap1) and draws every wire by hand. `KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/ff_retime.py` writes `build/layout/ff_retime.gds`, and `make ff-plot` draws `doc/plots/ff_retime_layout.png` from it. The block is 86.5 by 38.9 um (3365 um2).
+ff_retime is drawn by `layout/ff_retime.py`, a KLayout script that places the kit's own SG13_dev PCells (24 npn13G2 with Nx=1, 10 rppd, 4 sg13_lv_nmos of 12/0.13 um in 6 fingers, 9 ptap1) and draws every wire by hand. `KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/ff_retime.py` writes `build/layout/ff_retime.gds`, and `make ff-plot` draws `doc/plots/ff_retime_layout.png` from it. The block is 86.5 by 39.7 um (3434 um2).
 
 The master sits left of the centre line and the slave right of it, mirrored. Three bipolar rows share a 5.5 um column pitch. Row A holds the followers and the loads under the vcc strap, row B the data and regeneration pairs, and row C the follower pull-downs over their rppd tails. The master data pair fills the outer end of row B as A B B A A B B A (QMD1-4 on dp, QMD5-8 on dn) with its common emitter med on one Metal2 strip. Each regeneration pair takes the two inner columns of its latch, directly under its followers, so the loop from a follower emitter to a regeneration base is about 11 um of straight Metal3. The four clock NMOS sit at the bottom centre as MMD MMR | MSR MSD. Each clock pin is placed halfway between its two gates, so every path from a clock pin to a gate is 9.07 um long, for ckp and ckn alike.
 
@@ -118,18 +118,18 @@ The master sits left of the centre line and the slave right of it, mirrored. Thr
 | vbn | left, on the pull-down row's base track | Metal2 |
 | qp, qn | right | Metal2 |
 | ckp, ckn | bottom, 2.75 um right and left of the centre | Metal3 |
-| vcc | top strap, 4.6 um wide, labelled at the left end | Metal4 |
+| vcc | top strap, 5.4 um wide, labelled at the left end | Metal4 |
 | vss | strap over the tails and clock NMOS, 5.2 um wide, labelled at the left end | Metal4 |
 
 vss is the only ground. Three ptap1 sit beside the clock NMOS for LU.b, and one sits at each end of every bipolar row, tied to Metal3 vss rails along both edges.
 
 ### Current density
 
-Every wire and via that carries bias current is sized for its peak at ff_cold, the worst corner, against the kit's technology LEF figures for average DC current density: 1 mA/um on Metal1, 2 mA/um on Metal2, Metal3 and Metal4, and 0.4 mA for each Via1, Via2 or Via3 cut. Each via stack gets at least ceil(I / 0.4 mA) cuts on every level, and each wire at least I / J of width. The peaks are taken high on purpose. A latch's whole 2.4 mA can sit in one regeneration device or one side of the data pair during a long run of equal bits, and the straps carry the block's 9.1 mA, the flip-flop bench's figure at ff_cold before this change (ff_cold was not rerun).
+Every wire and via that carries bias current is sized for its peak at ff_cold, the worst corner, against the kit's technology LEF figures for average DC current density: 1 mA/um on Metal1, 2 mA/um on Metal2, Metal3 and Metal4, and 0.4 mA for each Via1, Via2 or Via3 cut. Each via stack gets at least ceil(I / 0.4 mA) cuts on every level, and each wire at least I / J of width. The peaks are taken high on purpose. A latch's whole 2.4 mA can sit in one regeneration device or one side of the data pair during a long run of equal bits, and the straps carry the block's 9.6 mA, the flip-flop bench's supply current at ff_cold (ff_icc_ma).
 
 | Path | Peak (mA) | Drawn | Needed at the kit's limit |
 |---|---|---|---|
-| vcc and vss straps | 9.1 | 4.6 and 5.2 um Metal4 | 4.55 um |
+| vcc and vss straps | 9.6 | 5.4 and 5.2 um Metal4 | 4.8 um |
 | Clock NMOS drain, per device | 2.4 | 6 Via1 (2 on each drain stripe), 0.4 um Metal2 fingers of 0.8 mA, 1.2 um Metal2 bus | 6 cuts, 0.4 and 1.2 um |
 | Clock NMOS source, per device | 2.4 | 8 Via1, Via2 and Via3 (2 on each source stripe, 0.8 mA on an inner stripe) | 6 cuts per level, 2 per inner stripe |
 | Clock NMOS stripes between cuts | 0.26 | 0.27 um Metal1 | 0.26 um |
