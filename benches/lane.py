@@ -37,12 +37,18 @@ EYE_FRACTION = 0.9
 # near the first data edge, at clk_buf's followers.
 INTEGRATION = "option method=gear"
 
-# Tighter relative tolerance in the lane run. With the default 1e-3 the run on
-# the extracted flip-flop stops with "timestep too small" before the clock
-# starts (43 ps at tt, 99 ps at ss_cold with a 0.9 ps step), at a tail device
-# of the 8 GHz divider, whose base-collector junction sits 0.45 V forward while
-# the clock is balanced and every node drifts from the held operating point.
-LANE_TOLERANCE = "option reltol=5e-4"
+# Solver settings for the phase and lane runs, tried in this order while a run
+# stops with "timestep too small". With the extracted flip-flop the runs stop
+# now and then in the first 200 ps, mostly at a tail device of the 8 GHz
+# divider, whose base-collector junction sits 0.45 V forward while the clock is
+# balanced and every node drifts from the held operating point. Which setting
+# passes changes from corner to corner and with the last digit of a wire load,
+# so none of them is the cause; the divider's tail headroom is.
+SETTINGS = [("default", "", "1p"),
+            ("reltol 5e-4", "option reltol=5e-4", "1p"),
+            ("step 0.9 ps", "", "0.9p"),
+            ("reltol 5e-4, step 0.9 ps", "option reltol=5e-4", "0.9p"),
+            ("step 0.5 ps", "", "0.5p")]
 
 LEVELS = ["spice/div2.spice", "spice/demux_1to2.spice", "spice/demux_tree.spice",
           "spice/lane_core.spice", "spice/tyrvik_lane.spice", "channel/channel.spice"]
@@ -250,21 +256,33 @@ def write_source(folder, bits):
 
 
 def run_ngspice(folder, deck_name, text, output):
-    """Run a transient deck.
+    """Run a transient deck, trying SETTINGS in turn while it stops early.
 
-    Returns its data and its time in seconds twice, as ngspice logs it and as
-    the kernel counts the process's CPU time.
+    The deck holds {tolerance} and {max_step} for the setting. Returns its data,
+    its time in seconds twice (as ngspice logs it, and as the kernel counts the
+    process's CPU time, over every attempt) and the number of the setting that
+    ran through.
     """
     deck = folder / deck_name
     log = folder / (deck.stem + ".log")
-    (folder / output).unlink(missing_ok=True)
-    deck.write_text(text)
-    result, body, usage = ngspice(folder, deck, log)
-    fatal = failures(body)
-    if result != 0 or fatal or not (folder / output).is_file():
-        raise BenchError(f"ngspice failed on {deck}, see {log}: "
-                         + (fatal[0] if fatal else f"exit {result}"))
-    return measure.read_wrdata(folder / output), (analysis_seconds(body, log), usage)
+    total = [0.0, 0.0]
+    for attempt, (label, tolerance, max_step) in enumerate(SETTINGS, start=1):
+        (folder / output).unlink(missing_ok=True)
+        deck.write_text(text.replace("{tolerance}", tolerance).replace("{max_step}", max_step))
+        result, body, usage = ngspice(folder, deck, log)
+        total[1] += usage
+        fatal = failures(body)
+        if any("Timestep too small" in line for line in fatal) and attempt < len(SETTINGS):
+            times = re.findall(r"^Total analysis time \(seconds\) = (\S+)", body, re.MULTILINE)
+            total[0] += float(times[-1]) if times else 0.0
+            (folder / f"{deck.stem}.attempt{attempt}.log").write_text(body)
+            continue
+        if result != 0 or fatal or not (folder / output).is_file():
+            raise BenchError(f"ngspice failed on {deck} with setting {label!r}, see {log}: "
+                             + (fatal[0] if fatal else f"exit {result}"))
+        total[0] += analysis_seconds(body, log)
+        return measure.read_wrdata(folder / output), tuple(total), attempt
+    raise BenchError(f"no setting ran {deck} through")
 
 
 def ngspice(folder, deck, log):
@@ -308,13 +326,14 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 """ + INTEGRATION + """
-tran 0.5p """ + f"{PHASE_STOP:.4e}" + """ 0 1p
+{tolerance}
+tran 0.5p """ + f"{PHASE_STOP:.4e}" + """ 0 {max_step}
 wrdata phase.dat v(xcore.la3_p,xcore.la3_n) v(xcore.ckf_p,xcore.ckf_n)
 rusage time
 .endc
 .end
 """])
-    data, cpu = run_ngspice(folder, "phase.sp", text, "phase.dat")
+    data, cpu, attempt = run_ngspice(folder, "phase.sp", text, "phase.dat")
     t = data["time"]
     keep = t > PHASE_SETTLE
     eye = measure.eye_phase_interval(t[keep], column(data, "la3")[keep], UI,
@@ -325,7 +344,7 @@ rusage time
     angle = 2 * math.pi * (edges % UI) / UI
     clock_phase = (math.atan2(sum(map(math.sin, angle)), sum(map(math.cos, angle)))
                    / (2 * math.pi) * UI) % UI
-    return eye, clock_phase, cpu
+    return eye, clock_phase, cpu, attempt
 
 
 def run_lane(setting, folder, seed, clock_delay, code):
@@ -340,8 +359,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 """ + INTEGRATION + """
-""" + LANE_TOLERANCE + """
-tran 0.5p """ + f"{LANE_STOP:.4e}" + """ 0 1p
+{tolerance}
+tran 0.5p """ + f"{LANE_STOP:.4e}" + """ 0 {max_step}
 wrdata lane.dat """ + outputs + """ v(ck2g) v(rxp,rxn) v(xlane.xcore.pre_p,xlane.xcore.pre_n) i(vcc) i(vdd)
 rusage time
 .endc
@@ -424,8 +443,9 @@ def lane_figures(setting, folder, seed, clock_delay, code, eye_model, deser):
     """Whole transistor lane: bits, eyes, pad DC and, beside the deserialiser deck, energy."""
     vdd = float(setting["SIGNOFF_VDD"])
     vdd_lv = float(setting["SIGNOFF_VDD_LV"])
-    data, lane_cpu = run_lane(setting, folder, seed, clock_delay, code)
+    data, lane_cpu, attempt = run_lane(setting, folder, seed, clock_delay, code)
     t = data["time"]
+    print(f"lane_setting = {attempt}")
     print(f"cpu_s = {lane_cpu[0]:.1f}")
     print(f"process_cpu_s = {lane_cpu[1]:.1f}")
 
@@ -482,7 +502,7 @@ def main():
     # clock phase at the middle of the 90% eye at the flip-flop input
     phase_folder = folder / "phase"
     phase_folder.mkdir(exist_ok=True)
-    eye, clock_phase, phase_cpu = run_phase(setting, phase_folder, seed, code)
+    eye, clock_phase, phase_cpu, phase_attempt = run_phase(setting, phase_folder, seed, code)
     # The flip-flop bench puts its aperture within 0.7 ps of the clock crossing at
     # every corner, a hundredth of a unit interval, so the bench takes it as zero.
     shift = (eye.centre - clock_phase) % UI
@@ -490,6 +510,7 @@ def main():
     print(f"eye_la3_mv = {eye.height * 1e3:.3f}")
     print(f"phase_margin_ps = {eye.width * 1e12:.2f}")
     print(f"clock_shift_ps = {shift * 1e12:.2f}")
+    print(f"phase_setting = {phase_attempt}")
     print(f"phase_cpu_s = {phase_cpu[0]:.1f}")
 
     # The energy row is judged at tt alone, so the deserialiser deck runs there only.

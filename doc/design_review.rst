@@ -91,12 +91,12 @@ The plan was reviewed twice before design work, each time by reading the specifi
      - high
      - Behind la_stage1, whose loads also carry the DAC current, la_stage2's HBT tail units ran at 0.32 V of VCE with 0.51 V forward on the base-collector junction at tt (0.65 V at ss_cold), and whole-lane transients stalled on them.
      - The la_stage tails are sg13_lv NMOS sinks, biased from a replica of vbn inside each stage, so the ports stay as they were. No emitter drop is needed under the pair.
-     - frontend bench: tail_vce_min_v and tail_vbc_max_v of every current-source HBT of the front end at codes 0, 32 and 63 with full swing, every corner and seed (0.965 V and -0.099 V worst). lane bench: one integration setting (Gear) for every transient at every corner, with no retries.
+     - frontend bench: tail_vce_min_v and tail_vbc_max_v of every current-source HBT of the front end at codes 0, 32 and 63 with full swing, every corner and seed (0.965 V and -0.099 V worst). lane bench: one integration setting (Gear) for every transient at every corner, with no retries until the flip-flop was drawn. Not covered: the cml_latch tails of the 8 GHz divider still sit about 0.45 V forward while the clock is balanced, and with the extracted flip-flop the phase and lane runs stop there now and then, so the lane bench again tries up to five solver settings in turn (design notes, Lane on the extracted flip-flop; pending row divider_tail_headroom).
    * - D2
      - high
      - The whole lane found no operating point at ff_cold, and at ss_hot only after about half an hour of stepping.
      - The kit's self-heating HBT model sends its thermal nodes to NaN in the first Newton iterations. The lane bench solves the whole lane without self-heating, first at 0 C and then at the corner's temperature, and each run holds every circuit node there while its own operating point solves the thermal and device nodes. The method is the same at every corner.
-     - lane bench at all four corners (prbs7_errors and prbs7_bits rows).
+     - lane bench at all four corners (prbs7_errors and prbs7_bits rows). The flip-flop bench of signoff/ff_retime.toml uses the same method at every corner.
    * - D3
      - high
      - The raw offset grows about 1.33 times from 0 to 100 C and the DAC step only 1.11 times, so a part trimmed cold kept about a fifth of its offset hot.

@@ -19,9 +19,19 @@ After reset the input is muted and the DAC code is 32. The sequencer, on the reg
 
 ![Training trace at tt, model](doc/plots/training_trace.png)
 
+## Drawn flip-flop
+
+The retiming flip-flop is the block that is drawn, because its regeneration is the lane's weak point at the slow corner. `layout/ff_retime.py` is a KLayout script that places the kit's own SG13_dev devices and draws every wire by hand: the master's data pair as four instances per side in A B B A A B B A, the two latches mirrored about the clock devices, each clock pin halfway between its two gates, and every path that carries bias current sized for its peak at ff_cold against the kit's current density figures. `make ff-layout` writes the GDS, runs DRC, LVS and the extraction (`signoff run signoff/ff_retime.toml --only drc,lvs,pex`) and then the lane at tt on the extracted flip-flop. The kit's deck finds no DRC violation, LVS matches 38 devices and 9 ports, and the block is 86.5 by 39.7 um (3434 um2) with 131.6 fF of extracted wiring, capacitance only.
+
+![ff_retime layout](doc/plots/ff_retime_layout.png)
+
+Every bench of `signoff/tyrvik.toml` that holds ff_retime (lane and model) simulates the extracted netlist, and `signoff/ff_retime.toml` holds the flip-flop's own row on it. Its bench drives the flip-flop from the schematic clock buffer and loads it with the first demux level and its divider. `doc/design_notes.md` (Drawn flip-flop) has the floor plan, the current density table, the extracted capacitance of each net against the estimate it replaced and the problems met while drawing. The layout plot is drawn from the GDS by `make ff-plot`.
+
+`signoff/ff_retime.toml` also plants one layout fault, `tests/cases/ff_layout_missing_via.patch`, applied to a copy of the project. It leaves out the via that lands each slave follower's output on its regeneration base, a slip of the script, and the LVS check catches it.
+
 ## Results
 
-Figures come either from the schematic (xschem netlists with estimated wire and pad loads, simulated in ngspice with the kit's corner models) or from the real-number model, whose parameters come from block runs on the schematic at the same corner. No block is drawn yet, so no figure comes from an extracted layout. The lane rows come from `signoff sim signoff/tyrvik.toml lane --corner tt,ss_hot,ss_cold,ff_cold -j 4` on commit 72c59b2. The other rows come from `make test` in CI on a clean clone of commit d8b1475, whose lane bench differed only in how it started its operating point and which integration method it used, and stopped at ff_cold without a figure (see `doc/design_notes.md`, Lane). CI on a clean clone of 2382124 then met every lane row at all four corners with the same figures of errors and bits. The 144 bits compared at each corner show that the path carries data, not a low error rate. Every rate at 1e-12 is a model estimate with the noise and jitter stated beside it.
+Figures come either from the schematic (xschem netlists with estimated wire and pad loads, simulated in ngspice with the kit's corner models) or from the real-number model, whose parameters come from block runs on the schematic at the same corner. The retiming flip-flop is its extracted layout in every bench that holds it, and the rows marked so below come from it. The lane rows come from `signoff sim signoff/tyrvik.toml lane --corner tt,ss_hot,ss_cold,ff_cold -j 4` on commit 72c59b2. The other rows come from `make test` in CI on a clean clone of commit d8b1475, whose lane bench differed only in how it started its operating point and which integration method it used, and stopped at ff_cold without a figure (see `doc/design_notes.md`, Lane). CI on a clean clone of 2382124 then met every lane row at all four corners with the same figures of errors and bits. The 144 bits compared at each corner show that the path carries data, not a low error rate. Every rate at 1e-12 is a model estimate with the noise and jitter stated beside it.
 
 ![Preamplifier eye at tt](doc/plots/eye_preamp_tt.png)
 
@@ -53,13 +63,16 @@ The eye above is drawn by `scripts/plot_eye.py` from the tt lane run named above
 | Deserialiser errors at 2 Gb/s | 0 | 0 in 160 bits at each corner | all four | schematic | deser |
 | Converter input common mode | 0.85 V +/- 50 mV | 0.813 to 0.883 V | all four | schematic | deser |
 | Word delay after the falling word clock edge | input delays of the flow | 241 to 536 ps | all four | schematic | deser |
+| Flip-flop decision of 30 mVppd at the eye centre, into the first demux level | at most 25 ps (0.4 UI) | tt 11.4, ss_hot 18.9, ss_cold 14.1, ff_cold 8.2 ps | all four | extracted flip-flop, schematic clock buffer and load | ff_retime (ff_retime.toml) |
+| Flip-flop clock to output, full swing | | 7.9 to 11.8 ps | all four | extracted flip-flop | ff_retime (ff_retime.toml) |
+| Flip-flop supply current | 10 mA plan | 6.9 to 9.6 mA | all four | extracted flip-flop | ff_retime (ff_retime.toml) |
+| Area of the drawn flip-flop (stretch) | | 3434 um2 | | extracted layout | lvs (both configurations) |
 | Logic testbench around the model | 0 failures, at least 100 checks, no unknown output after reset | 0 failures in 270 checks, 0 unknown outputs | no corner | RTL and model | logic |
 
-The rows below come from block benches that CI does not run, because no locked row uses them. Each was run on the schematic with `signoff sim signoff/tyrvik.toml BENCH --corner tt,ss_hot,ss_cold,ff_cold` while its block was designed. The flip-flop, clock buffer, preamplifier and demultiplexer have not changed since those runs, the converter figures come from the cml2cmos bench on the present circuit, and the frontend figure from the CI run above.
+The rows below come from block benches that CI does not run, because no locked row uses them. Each was run on the schematic with `signoff sim signoff/tyrvik.toml BENCH --corner tt,ss_hot,ss_cold,ff_cold` while its block was designed. The clock buffer, preamplifier and demultiplexer have not changed since those runs, the converter figures come from the cml2cmos bench on the present circuit, and the flip-flop and frontend figures from the CI run above.
 
 | Figure | Specification or budget | Result | Corners | Bench |
 |---|---|---|---|---|
-| Flip-flop decision of 30 mVppd | within 25 ps (0.4 UI) at ss_hot | 14.5 ps at ss_hot | all four | ff_retime |
 | Largest sg13_lv terminal pair | at most 1.32 V | 1.295 V (preamp mute driver and the ck2g converter's output, ff_cold) | all four | preamp, ff_retime, clk_buf, frontend, cml2cmos |
 | Largest sg13_lv terminal pair of a converter with vdd at 0 V | at most 1.32 V | 0.978 V worst (ss_hot) | all four | cml2cmos |
 | First divider clock common mode | at least 1.1 V at ss_cold | 1.293 V at ss_cold | all four | clk_buf |
@@ -74,34 +87,36 @@ CI on a clean clone of commit 2382124 took 35 minutes on 8 cores (184 CPU minute
 
 ## Set-up
 
-The machine needs ngspice, xschem, Icarus Verilog 13, Verilator, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff`, the project's sign-off tool. Python packages come from `scripts/requirements.txt` into `build/venv`.
+The machine needs ngspice, xschem, Icarus Verilog 13, Verilator, KLayout, Magic, Netgen, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff`, the project's sign-off tool. Python packages come from `scripts/requirements.txt` into `build/venv`.
 
 ```
 make lane CORNER=slow   # PRBS7 through the channel on transistors at one corner (slow, typical, fast or a corner name)
 make trim CORNER=tt     # offset loop around the model at one corner, out-of-range cases included, and the training trace
+make ff-layout          # flip-flop layout script, DRC, LVS and extraction, then the lane at CORNER on the extracted flip-flop
 make test               # netlists, own tests, channel check, then signoff run on the whole configuration
 ```
 
-`make test` is the test command that CI runs. It ends with `signoff run signoff/tyrvik.toml`, whose last line is the verdict. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on `signoff/pending`, which lists every row, cell and fault of the specification that is not met or not built yet.
+`make test` is the test command that CI runs. It ends with `signoff run signoff/ff_retime.toml` and `signoff run signoff/tyrvik.toml`, and the last line of each is its verdict. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on `signoff/pending`, which lists every row, cell and fault of the specification that is not met or not built yet.
 
-Other targets: `make model`, `make frontend`, `make deser` and `make input` run one bench at `CORNER`, `make logic` runs the logic bench, `make channel` fits and checks the channel, and `make netlists` writes the cell netlists. `make budget`, `make ff-layout` and `make datasheet` belong to parts not built yet and exit with an error. The crossed corners run by hand from `corners/crossed.toml`.
+Other targets: `make model`, `make frontend`, `make deser` and `make input` run one bench at `CORNER`, `make logic` runs the logic bench, `make channel` fits and checks the channel, and `make netlists` writes the cell netlists. `make ff-gds` writes the flip-flop's GDS alone and `make ff-plot` draws its plot. `make budget` and `make datasheet` belong to parts not built yet and exit with an error. The crossed corners run by hand from `corners/crossed.toml`.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `cells/` | leaf blocks as xschem schematics, netlisted into `build/netlists/` |
+| `layout/` | the flip-flop's layout script, which writes `build/layout/ff_retime.gds` |
 | `spice/` | SPICE levels above the cells: `div2`, `demux_1to2`, `demux_tree`, `lane_core`, `tyrvik_lane` |
 | `channel/` | the channel fit, its generated netlist, and the generator of the model's pulse taps with the taps it wrote |
 | `rtl/` | the logic in SystemVerilog, one module a file |
 | `model/` | real-number SystemVerilog models of the blocks and the channel |
 | `tb/` | the logic's self-checking testbench and the trim harness |
-| `benches/` | ngspice benches and the bench scripts (lane, model, frontend, logic) |
-| `scripts/` | PRBS source, waveform measurements, the trim harness's driver and the trace plot |
+| `benches/` | ngspice benches and the bench scripts (lane, model, frontend, ff_retime, logic) |
+| `scripts/` | PRBS source, waveform measurements, the trim harness's driver, the trace plot and the layout plot |
 | `signoff/` | sign-off configuration, the copy of the locked limits, the pending list |
 | `corners/` | the crossed-corner configuration, run by hand |
 | `doc/` | design review table, design notes, crossed corners, plots |
-| `tests/` | tests of the measurement, model, frontend and trim code |
+| `tests/` | tests of the measurement, model, frontend and trim code, and in `tests/cases/` their inputs and the layout fault's patch |
 
 ## Registers
 

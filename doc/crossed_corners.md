@@ -98,6 +98,8 @@ The latch current moves from -18% (ss_rc_fast) to +19% (ff_rc_slow) of its tt va
 
 ### ff_retime
 
+This table comes from the flip-flop's schematic with estimated wire loads and the earlier bench, which loaded it with 30 fF and took its operating point at the step's low level. The drawn flip-flop, the first demux level as its load and the bench's held start have not been run at these crossings yet. `corners/crossed.toml` now points at the extracted flip-flop and the present bench.
+
 | Corner | decide_ps | clk_q_ps | aperture_ps | lv_pair_max_v | Result |
 |---|---|---|---|---|---|
 | ss_cold_hv | 9.97 | 7.48 | -1.04 | 1.008 | pass |

@@ -154,14 +154,30 @@ A few things are not covered. The PCells' own metal (the npn13G2 emitter, collec
 
 ### Results
 
-`signoff run signoff/ff_retime.toml --only drc,lvs,pex` at commit adb3ab5 reports no DRC violation in the kit's deck, an LVS match of 38 devices and 9 ports, and 130.9 fF of extracted wiring. The flip-flop bench drives the flip-flop into the first demux level, and on the extracted netlist it gives the figures below (`signoff sim signoff/ff_retime.toml ff_retime --corner tt`, then `--corner ss_hot`, at the same commit). Only tt and ss_hot have been run on the extracted netlist.
+`signoff run signoff/ff_retime.toml` at commit 19ef1a4 reports no DRC violation in the kit's deck, an LVS match of 38 devices and 9 ports, 131.6 fF of extracted wiring and 3434 um2, and the layout fault caught by LVS. The flip-flop bench (`benches/ff_retime.py` around `benches/ff_retime.spice`) drives the extracted flip-flop from the schematic clock buffer and loads it with the first demux level and its 8 GHz divider. Its figures in that run are below. The row ff_decision_30mv is met at every corner, and signoff still lists it as open, because the bench's clock buffer, bias and demux latches have no layout (see `signoff/pending`). Mismatch was not simulated.
 
-| Corner | decide_ps (at most 25) | clk_q_ps | ff_icc_ma |
-|---|---|---|---|
-| tt | 13.77 | 9.86 | 7.79 |
-| ss_hot | 24.26 | 12.10 | 6.68 |
+| Corner | decide_ps (at most 25) | clk_q_ps | aperture_ps | ff_icc_ma | lv_pair_max_v |
+|---|---|---|---|---|---|
+| tt | 11.37 | 9.66 | 0.87 | 8.14 | 0.953 |
+| ss_hot | 18.88 | 11.82 | 1.41 | 6.92 | 0.967 |
+| ss_cold | 14.09 | 11.37 | 0.92 | 6.88 | 0.989 |
+| ff_cold | 8.24 | 7.94 | 0.34 | 9.60 | 1.000 |
 
-The drawing before this change (commit 6ba797e) gives decide_ps = 12.84 and clk_q_ps = 9.38 at tt, and 22.35 and 11.54 ps at ss_hot, in the same bench. Sizing for current therefore costs 0.93 ps of decision at tt and 1.9 ps at ss_hot, which leaves 0.74 ps of margin to the 25 ps limit at ss_hot. The added capacitance sits mostly on the tail nodes and the latch outputs (see below). Which of them costs the most has not been measured.
+Sizing the wires for current cost 0.93 ps of decision at tt and 1.9 ps at ss_hot, measured with the bench's earlier start (held at the step's low level from the operating point, next section) on commits 6ba797e and adb3ab5: 12.84 and 13.77 ps at tt, 22.35 and 24.26 ps at ss_hot. The added capacitance sits mostly on the tail nodes and the latch outputs. A trial at ss_hot with 3 fF added to each node in turn (first drawing, the same earlier start) moved the decision by +0.92 ps for mp and mn, +0.41 ps for mfp and mfn and -0.07 ps for med, and 10 fF on each of qp and qn by +1.4 ps. The tails therefore cost almost nothing, and the latch outputs and the demux load set the decision.
+
+### Flip-flop bench start
+
+The decision of a 30 mVppd step depends on the thermal state of the flip-flop's devices when the step comes. The npn13G2 self-heating network of an Nx=1 device has about 11 K/mW and a 5 ns time constant in the kit's model, so a data pair device that carried its share of the tail (in every other clock phase) for a long time runs, by a hand estimate, about 5 K warmer than its partner. That is several millivolts of VBE against a 15 mV step, and it stays for nanoseconds. The bench first held the step's low level (-15 mV) from the operating point. At ff_cold that operating point found no solution (the kit's HBT model ran its thermal nodes to NaN, and gmin, source and transient stepping all failed, with or without nodesets on the latch nodes). Taking the operating point at full swing instead converged at every corner, but it put the whole tail into one side of the data pair and the decision at ss_hot went from 24.26 to 30.06 ps.
+
+A random data stream keeps the data pair thermally balanced, so the bench now starts there. `benches/ff_retime.py` solves the operating point at zero differential input without self-heating (at 0 C, then at the corner's temperature, as the lane bench does), holds every circuit node at it while each run's own operating point solves the thermal nodes, and releases them at time zero. The data source sits at zero differential until 150 ps, then takes the step's low level for about five clock cycles before the step. This converges at every corner in seconds and gives the table above. The three starts at ss_hot, on the same layout:
+
+| Start | decide_ps at ss_hot |
+|---|---|
+| held, zero differential, thermally balanced (the bench) | 18.88 |
+| operating point at the step's low level, -15 mV | 24.26 |
+| operating point at full swing, -125 mV | 30.06 |
+
+A long run of equal bits moves the data pair toward the last two rows. PRBS7's longest run is 7 bits (0.44 ns) and PRBS31's is 31 bits (1.9 ns), against the 5 ns time constant. This thermal tail is not modelled in the lane model, and the lane bench's 144 bits of PRBS7 cover it only as far as PRBS7 does.
 
 The table compares the extracted capacitance of each internal net with the estimate it replaces. It is read from `build/signoff/ff_retime/netlists/ff_retime.spice`, the pex netlist, which holds capacitance only. "To vss" adds the capacitors between the net and vss. "Total" adds every capacitor that has the net on one side, so coupling to other nets is counted as if they were quiet. The coupling between the two sides of a pair (mp to mn 2.13 fF, mfp to mfn 1.61 fF, qp to qn 1.74 fF) is in each side's total once, and it counts twice for a differential swing.
 
@@ -192,3 +208,8 @@ med is almost five times its estimate, because the common emitter of eight devic
 - The collectors of QMR2 and QSR2 could not cross mn on Metal3 at 2.4 mA, because their follower outputs already run down that column on Metal3. The column 0 followers now take mn from a tap 4.1 um either side of the centre, so mn stops short of those two collectors and they rise to mp on 1.52 um of Metal2.
 - The first sized drawing failed M2.e of the kit's deck in 24 places on the clock NMOS. A line wider than 0.195 um needs 0.24 um of space over a parallel run of more than 1 um, and the 0.4 um drain fingers ran 1.29 um beside the source strips at 0.21 um. The source cuts now sit 0.7 um apart, so each source strip is 0.99 um long and only M2.b applies. The Metal1 stripes went from 0.25 to 0.27 um to keep the longer stretch to the first source cut within 1 mA/um.
 - LVS matched at every run. No mismatch was met.
+- The bench at ff_cold first drew 9.6 mA, more than the 9.2 mA that the 4.6 um vcc strap carries at 2 mA/um. The strap is now 5.4 um wide.
+
+### Lane on the extracted flip-flop
+
+- The lane at tt on the extracted flip-flop stopped with "timestep too small" at 43 ps, before the clock starts, at a tail device of the 8 GHz divider (`signoff sim signoff/tyrvik.toml lane` on 138eeec); ss_hot, ss_cold and ff_cold gave 0 errors in 144 bits each. While the clock is balanced the divider's tails sit with their base-collector junction 0.45 V forward (tt), and every node drifts from the held operating point. A 0.9 ps largest step ran tt past that point in a trial and then stopped ss_cold the same way at 99 ps. A relative tolerance of 5e-4 ran tt and ss_cold through 300 ps in trials, but in CI on a clean clone of 19ef1a4 (with the 5.4 um vcc strap, which moves the extracted loads slightly) it stopped tt at 71 ps and ss_hot at 200 ps at the same divider device, and the phase run at ff_cold, which has no divider and was not changed, stopped at 87 ps on vcc's branch. Only ss_cold ran through. Which setting passes changes from corner to corner and with the last digit of a wire load, so the setting is not the cause. Taking the lane's operating point with self-heating from the no-heating solution as a nodeset, so that nothing drifts at release, ran the thermal nodes to NaN at tt, ss_hot and ff_cold, as in D2. The lane bench now tries five solver settings in turn while a phase or lane run stops with "timestep too small", and prints which one ran through (phase_setting, lane_setting). This is a workaround. The fix at the cause is more headroom for the divider's tails (a higher ckd common mode), which is listed as divider_tail_headroom.
