@@ -31,7 +31,7 @@ Every bench of `signoff/tyrvik.toml` that holds ff_retime (lane and model) simul
 
 ## Results
 
-Figures come either from the schematic (xschem netlists with estimated wire and pad loads, simulated in ngspice with the kit's corner models) or from the real-number model, whose parameters come from block runs on the schematic at the same corner. The retiming flip-flop is its extracted layout in every bench that holds it, and the rows marked so below come from it. The lane rows come from `signoff sim signoff/tyrvik.toml lane --corner tt,ss_hot,ss_cold,ff_cold -j 4` on commit 72c59b2. The other rows come from `make test` in CI on a clean clone of commit d8b1475, whose lane bench differed only in how it started its operating point and which integration method it used, and stopped at ff_cold without a figure (see `doc/design_notes.md`, Lane). CI on a clean clone of 2382124 then met every lane row at all four corners with the same figures of errors and bits. The 144 bits compared at each corner show that the path carries data, not a low error rate. Every rate at 1e-12 is a model estimate with the noise and jitter stated beside it.
+Figures come either from the schematic (xschem netlists with estimated wire and pad loads, simulated in ngspice with the kit's corner models) or from the real-number model, whose parameters come from block runs on the schematic at the same corner. The retiming flip-flop is its extracted layout in every bench that holds it, and the rows marked so below come from it. Every row of the first table comes from `make test` in CI on a clean clone of commit 1519e0c, which ran both `signoff/ff_retime.toml` and `signoff/tyrvik.toml` whole. In that run the lane's phase run at ff_cold needed the second of the lane bench's solver settings, and every other phase and lane run the first (`doc/design_notes.md`, Lane on the extracted flip-flop). The 144 bits compared at each corner show that the path carries data, not a low error rate. Every rate at 1e-12 is a model estimate with the noise and jitter stated beside it.
 
 ![Preamplifier eye at tt](doc/plots/eye_preamp_tt.png)
 
@@ -39,16 +39,16 @@ The eye above is drawn by `scripts/plot_eye.py` from the tt lane run named above
 
 | Figure | Specification or budget | Result | Corners | Source | Bench |
 |---|---|---|---|---|---|
-| PRBS7 errors at the eight demux outputs, 40 mVppd source, trim code from the model | 0 | tt 0 in 144, ss_hot 0 in 144, ss_cold 0 in 144, ff_cold 0 in 144 bits compared | all four | schematic | lane |
+| PRBS7 errors at the eight demux outputs, 40 mVppd source, trim code from the model | 0 | tt 0 in 144, ss_hot 0 in 144, ss_cold 0 in 144, ff_cold 0 in 144 bits compared | all four | schematic, extracted flip-flop | lane |
 | DAC code that the logic found on the model, applied to the lane | | tt 32, ss_hot 32, ss_cold 32, ff_cold 32 | all four | model | lane |
-| Clock phase margin, width of the phases where the flip-flop's input eye is at least 90% of its height | | tt 25.2, ss_hot 19.9, ss_cold 23.7, ff_cold 29.1 ps | all four | schematic | lane |
-| Pad differential DC through the operating point | at most 0.5 mV | 0.0091 mV worst | all four | schematic | lane |
-| Inner eye at the pad, 40 mVppd source | about 18 mV budget | 18.6 to 19.6 mV | all four | schematic | lane |
-| Eye at the preamplifier output, transistors and model | model within 20% | tt 38.5 and 38.3 mV (0.5%), ss_hot 32.5 and 31.6 mV (2.8%), ss_cold 35.7 and 34.7 mV (2.8%), ff_cold 43.2 and 44.3 mV (2.4%) | all four | schematic and model | lane |
-| Energy per bit, lane and deserialisers | at most 25 pJ/bit at tt | 16.47 pJ/bit (259 mW lane, 4.27 mW deser8 and div8) | tt | schematic | lane |
+| Clock phase margin, width of the phases where the flip-flop's input eye is at least 90% of its height | | tt 23.1, ss_hot 19.3, ss_cold 22.1, ff_cold 25.9 ps | all four | schematic, extracted flip-flop | lane |
+| Pad differential DC through the operating point | at most 0.5 mV | 0.0091 mV worst | all four | schematic, extracted flip-flop | lane |
+| Inner eye at the pad, 40 mVppd source | about 18 mV budget | 18.6 to 19.6 mV | all four | schematic, extracted flip-flop | lane |
+| Eye at the preamplifier output, transistors and model | model within 20% | tt 38.5 and 38.3 mV (0.5%), ss_hot 32.5 and 31.6 mV (2.8%), ss_cold 35.7 and 34.7 mV (2.8%), ff_cold 43.2 and 44.3 mV (2.4%) | all four | schematic, extracted flip-flop, and model | lane |
+| Energy per bit, lane and deserialisers | at most 25 pJ/bit at tt | 16.47 pJ/bit (259 mW lane, 4.27 mW deser8 and div8) | tt | schematic, extracted flip-flop | lane |
 | Offset calibration time from mute on | at most 40 us | 20.96 us at every corner (in-range offsets up to 90% of the trim range) | all four | model | model |
 | Offset beyond the trim range flagged as a stuck code | flagged at both ends | flagged (5 mV beyond each end) | all four | model | model |
-| Estimated sensitivity at 1e-12 (stretch) | at most 25 mVppd | 12.6 to 18.8 mVppd (ss_hot), with 0.43 to 0.52 mV rms input noise from `.noise` and 0.3 ps rms random jitter assumed | all four | model | model |
+| Estimated sensitivity at 1e-12 (stretch) | at most 25 mVppd | 13.0 to 18.9 mVppd (ss_hot), with 0.43 to 0.52 mV rms input noise from `.noise` and 0.3 ps rms random jitter assumed | all four | model | model |
 | Estimated horizontal margin at 1e-12 (stretch) | at least 0.45 UI | 0.58 UI worst (ss_hot), same noise and jitter | all four | model | model |
 | PRBS7 through the model, its own demux | 0 errors | 0 in 2008 bits | all four | model | model |
 | Residual input-referred offset after trim, loop codes from the model | at most 3 mV | 1.27 mV worst (ss_hot, seed 2) | all four, ten seeds each | schematic and model | frontend |
@@ -83,7 +83,7 @@ The same block benches were run at seven crossings of process, supply and temper
 
 ## CI time
 
-CI on a clean clone of commit 2382124 took 35 minutes on 8 cores (184 CPU minutes) and ended in SIGNOFF OPEN, against a 30-minute aim. The lane bench's ngspice time at each corner, as operating point, phase run and lane transient with Gear integration, is tt 62 + 170 + 999 s, ss_hot 466 + 166 + 1315 s, ss_cold 34 + 167 + 1007 s and ff_cold 36 + 250 + 1387 s (the lane runs named under Results), besides about 3 CPU minutes of block runs and model at each corner. The frontend bench takes 39 CPU minutes over its 44 runs and the deser bench about 9 a corner. `signoff/pending` lists the CI time as lane_ci_time.
+CI on a clean clone of commit 1519e0c took 49 minutes on 8 cores (248 CPU minutes) and ended in SIGNOFF OPEN for both configurations, against a 30-minute aim. `signoff/ff_retime.toml` takes about 12 minutes of it, most of them the flip-flop bench at ss_hot. The lane bench's ngspice time at each corner, as operating point, phase run and lane transient with Gear integration, was tt 50 + 254 + 1370 s, ss_hot 527 + 217 + 1356 s, ss_cold 34 + 172 + 1200 s and ff_cold 32 + 348 + 1664 s (the phase run at ff_cold includes one attempt that stopped early), besides about 3 CPU minutes of block runs and model at each corner. The frontend bench takes about 39 CPU minutes over its 44 runs and the deser bench about 9 a corner. `signoff/pending` lists the CI time as lane_ci_time.
 
 ## Set-up
 

@@ -154,7 +154,7 @@ A few things are not covered. The PCells' own metal (the npn13G2 emitter, collec
 
 ### Results
 
-`signoff run signoff/ff_retime.toml` at commit 19ef1a4 reports no DRC violation in the kit's deck, an LVS match of 38 devices and 9 ports, 131.6 fF of extracted wiring and 3434 um2, and the layout fault caught by LVS. The flip-flop bench (`benches/ff_retime.py` around `benches/ff_retime.spice`) drives the extracted flip-flop from the schematic clock buffer and loads it with the first demux level and its 8 GHz divider. Its figures in that run are below. The row ff_decision_30mv is met at every corner, and signoff still lists it as open, because the bench's clock buffer, bias and demux latches have no layout (see `signoff/pending`). Mismatch was not simulated.
+`signoff run signoff/ff_retime.toml` at commit 19ef1a4, and again in CI on a clean clone of 1519e0c with the same figures, reports no DRC violation in the kit's deck, an LVS match of 38 devices and 9 ports, 131.6 fF of extracted wiring and 3434 um2, and the layout fault caught by LVS. The flip-flop bench (`benches/ff_retime.py` around `benches/ff_retime.spice`) drives the extracted flip-flop from the schematic clock buffer and loads it with the first demux level and its 8 GHz divider. Its figures in that run are below. The row ff_decision_30mv is met at every corner, and signoff still lists it as open, because the bench's clock buffer, bias and demux latches have no layout (see `signoff/pending`). Mismatch was not simulated.
 
 | Corner | decide_ps (at most 25) | clk_q_ps | aperture_ps | ff_icc_ma | lv_pair_max_v |
 |---|---|---|---|---|---|
@@ -212,4 +212,5 @@ med is almost five times its estimate, because the common emitter of eight devic
 
 ### Lane on the extracted flip-flop
 
-- The lane at tt on the extracted flip-flop stopped with "timestep too small" at 43 ps, before the clock starts, at a tail device of the 8 GHz divider (`signoff sim signoff/tyrvik.toml lane` on 138eeec); ss_hot, ss_cold and ff_cold gave 0 errors in 144 bits each. While the clock is balanced the divider's tails sit with their base-collector junction 0.45 V forward (tt), and every node drifts from the held operating point. A 0.9 ps largest step ran tt past that point in a trial and then stopped ss_cold the same way at 99 ps. A relative tolerance of 5e-4 ran tt and ss_cold through 300 ps in trials, but in CI on a clean clone of 19ef1a4 (with the 5.4 um vcc strap, which moves the extracted loads slightly) it stopped tt at 71 ps and ss_hot at 200 ps at the same divider device, and the phase run at ff_cold, which has no divider and was not changed, stopped at 87 ps on vcc's branch. Only ss_cold ran through. Which setting passes changes from corner to corner and with the last digit of a wire load, so the setting is not the cause. Taking the lane's operating point with self-heating from the no-heating solution as a nodeset, so that nothing drifts at release, ran the thermal nodes to NaN at tt, ss_hot and ff_cold, as in D2. The lane bench now tries five solver settings in turn while a phase or lane run stops with "timestep too small", and prints which one ran through (phase_setting, lane_setting). This is a workaround. The fix at the cause is more headroom for the divider's tails (a higher ckd common mode), which is listed as divider_tail_headroom.
+- The lane at tt on the extracted flip-flop stopped with "timestep too small" at 43 ps, before the clock starts, at a tail device of the 8 GHz divider (`signoff sim signoff/tyrvik.toml lane` on 138eeec); ss_hot, ss_cold and ff_cold gave 0 errors in 144 bits each. While the clock is balanced the divider's tails sit with their base-collector junction 0.45 V forward (tt), and every node drifts from the held operating point. A 0.9 ps largest step ran tt past that point in a trial and then stopped ss_cold the same way at 99 ps. A relative tolerance of 5e-4 ran tt and ss_cold through 300 ps in trials, but in CI on a clean clone of 19ef1a4 (with the 5.4 um vcc strap, which moves the extracted loads slightly) it stopped tt at 71 ps and ss_hot at 200 ps at the same divider device, and the phase run at ff_cold, which has no divider and was not changed, stopped at 87 ps on vcc's branch. Only ss_cold ran through. Which setting passes changes from corner to corner and with the last digit of a wire load, so the setting is not the cause. Taking the lane's operating point with self-heating from the no-heating solution as a nodeset, so that nothing drifts at release, ran the thermal nodes to NaN in the first iterations at tt, ss_hot and ff_cold, as in D2. Gmin and source stepping then failed at tt and ff_cold, and the three runs were stopped unconverged after about 20 minutes. The lane bench now tries five solver settings in turn while a phase or lane run stops with "timestep too small", and prints which one ran through (phase_setting, lane_setting). This is a workaround. The fix at the cause is more headroom for the divider's tails (a higher ckd common mode), which is listed as divider_tail_headroom.
+- In CI on a clean clone of 1519e0c every phase and lane run ran through with the first setting, except the phase run at ff_cold, which stopped at 87 ps and ran through with the second. The lane on the extracted flip-flop gave 0 errors in 144 bits at all four corners, with phase margins of 23.1 (tt), 19.3 (ss_hot), 22.1 (ss_cold) and 25.9 ps (ff_cold) against 25.2, 19.9, 23.7 and 29.1 ps on the schematic with estimated wire loads.
