@@ -2,7 +2,7 @@
 
 The four locked corners tie each process corner to one end of the supplies and the temperature range. Slow transistors run only at the low supplies and fast ones only at the high supplies and cold. The specification allows any mix of 2.5 V and 1.2 V within 5%, 0 to 100 C and the kit's process corners, so we also run each block's shortest bench at the crossings in the table below. They live in `corners/crossed.toml`, which holds the same cells and block benches as `signoff/tyrvik.toml` but no rows. It sits outside `signoff/` because CI runs every configuration there.
 
-Every figure on this page comes from the schematic (xschem netlists with estimated wire loads) in ngspice with the kit's corner models. Each results table names the commit it was run on. Commit 3b0c693 holds the merged design with the new front end (la_stage with NMOS tail sinks, and offset_dac taking half its reference from the PTAT core of bias_gen) and the cml2cmos clamp. Commits 5c9ac74 and 05ed998 came before that merge. Commit 5c9ac74 differs from 3b0c693 in la_stage, offset_dac, bias_gen and cml2cmos, and 05ed998 in the first three. The input, preamp, clk_buf and ff_retime tables come from 5c9ac74 and the deser table from 05ed998, and none of those benches contains la_stage or offset_dac.
+Every figure on this page comes from the schematic (xschem netlists with estimated wire loads) in ngspice with the kit's corner models, except the ff_retime table, which comes from the extracted flip-flop. Each results table names the commit it was run on. Commit 3b0c693 holds the merged design with the new front end (la_stage with NMOS tail sinks, and offset_dac taking half its reference from the PTAT core of bias_gen) and the cml2cmos clamp. Commits 5c9ac74 and 05ed998 came before that merge. Commit 5c9ac74 differs from 3b0c693 in la_stage, offset_dac, bias_gen and cml2cmos, and 05ed998 in the first three. The input, preamp and clk_buf tables come from 5c9ac74 and the deser table from 05ed998, and none of those benches contains la_stage or offset_dac.
 
 ## Corners
 
@@ -98,17 +98,19 @@ The latch current moves from -18% (ss_rc_fast) to +19% (ff_rc_slow) of its tt va
 
 ### ff_retime
 
-This table comes from the flip-flop's schematic with estimated wire loads and the earlier bench, which loaded it with 30 fF and took its operating point at the step's low level. The drawn flip-flop, the first demux level as its load and the bench's held start have not been run at these crossings yet. `corners/crossed.toml` now points at the extracted flip-flop and the present bench.
+Run on commit aedab87 on the extracted flip-flop, with the present bench (`benches/ff_retime.py`: schematic clock buffer, the first demux level and its divider as the load, and the held, thermally balanced start). The table that stood here before came from the schematic with estimated wire loads and the earlier bench.
 
-| Corner | decide_ps | clk_q_ps | aperture_ps | lv_pair_max_v | Result |
-|---|---|---|---|---|---|
-| ss_cold_hv | 9.97 | 7.48 | -1.04 | 1.008 | pass |
-| ff_hot_lv | 10.06 | 6.08 | 0.48 | 0.868 | pass |
-| ff_hot_hv | 9.31 | 5.90 | -0.20 | 1.115 | pass |
-| ff_rc_slow | 6.95 | 6.47 | -1.09 | 1.017 | pass |
-| ss_rc_fast | 15.78 | 6.12 | 2.74 | 0.933 | pass |
-| sf_hot_lv | 12.10 | 7.02 | 0.30 | 0.936 | pass |
-| fs_hot_lv | 11.93 | 7.02 | 0.31 | 0.875 | pass |
+| Corner | decide_ps | clk_q_ps | aperture_ps | lv_pair_max_v | ff_icc_ma | Result |
+|---|---|---|---|---|---|---|
+| ss_cold_hv | 13.35 | 11.04 | 0.46 | 1.004 | 7.56 | pass |
+| ff_hot_lv | 11.00 | 8.44 | 1.75 | 0.892 | 8.80 | pass |
+| ff_hot_hv | 10.22 | 8.23 | 0.83 | 1.096 | 9.61 | pass |
+| ff_rc_slow | 9.34 | 9.08 | 0.07 | 1.006 | 8.34 | pass |
+| ss_rc_fast | 17.83 | 9.99 | 3.10 | 0.998 | 8.05 | pass |
+| sf_hot_lv | 14.57 | 10.05 | 1.81 | 0.959 | 7.72 | pass |
+| fs_hot_lv | 14.38 | 10.03 | 1.58 | 0.897 | 7.84 | pass |
+
+The largest supply current, 9.61 mA at ff_hot_hv, is within the 10.8 and 10.4 mA that the vcc and vss straps carry at the kit's current density.
 
 ### demux (cml_latch, clk_ef)
 
