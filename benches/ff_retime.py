@@ -32,37 +32,11 @@ def seed_operating_point(setting, folder, circuit):
     random data stream would, so the decision starts from no thermal offset.
     """
     cells = Path(setting["SIGNOFF_NETLIST"]).read_text()
-    cells, count = re.subn(r"(?im)^(x\S*\s[^\n]*\bnpn13G2\b[^\n]*)$", r"\1 selft=0", cells)
-    if count == 0:
-        raise lane.BenchError("no npn13G2 instance found in the bench's netlists")
-    (folder / "cells_no_heating.spice").write_text(cells)
-
-    steps = [("cold", "option temp=0", ""), ("seed", "", ".include cold_nodeset.spice")]
-    for name, option, include in steps:
-        text = "\n".join([f"* Flip-flop operating point without self-heating at "
-                          f"{setting['SIGNOFF_CORNER']}",
-                          f".include {setting['SIGNOFF_HEADER']}",
-                          ".include cells_no_heating.spice"] + circuit + [include, f"""
-.control
-set num_threads=1
-{option}
-op
-wrnodev {name}.ic
-.endc
-.end
-"""])
-        deck = folder / f"{name}.sp"
-        log = folder / f"{name}.log"
-        deck.write_text(text)
-        (folder / f"{name}.ic").unlink(missing_ok=True)
-        result, body, _ = lane.ngspice(folder, deck, log)
-        if result != 0 or lane.failures(body) or not (folder / f"{name}.ic").is_file():
-            raise lane.BenchError(f"no operating point for the flip-flop bench, see {log}: "
-                                  + (lane.failures(body) or [f"exit {result}"])[0])
-        if name == "cold":
-            nodes = lane.read_nodes(folder / "cold.ic")
-            (folder / "cold_nodeset.spice").write_text(
-                "".join(f".nodeset v({node})={value:.9g}\n" for node, value in nodes.items()))
+    (folder / "cells_no_heating.spice").write_text(
+        lane.without_self_heating(cells, "the bench's netlists"))
+    lane.cold_start(setting, folder, [f".include {setting['SIGNOFF_HEADER']}",
+                                      ".include cells_no_heating.spice"] + circuit,
+                    "the flip-flop bench")
     return lane.read_nodes(folder / "seed.ic")
 
 

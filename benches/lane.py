@@ -164,19 +164,36 @@ def seed_operating_point(setting, folder, code):
     """
     cells = Path(setting["SIGNOFF_NETLIST"]).read_text() + "".join(
         (ROOT / level).read_text() for level in LEVELS[:-1])
-    cells, count = re.subn(r"(?im)^(x\S*\s[^\n]*\bnpn13G2\b[^\n]*)$", r"\1 selft=0", cells)
-    if count == 0:
-        raise BenchError("no npn13G2 instance found in the lane's netlists")
-    (folder / "cells_no_heating.spice").write_text(cells)
+    (folder / "cells_no_heating.spice").write_text(without_self_heating(cells, "the lane's netlists"))
     write_source(folder, 0)
     circuit = [f".include {setting['SIGNOFF_HEADER']}", ".include cells_no_heating.spice",
                f".include {ROOT / LEVELS[-1]}", sources(code, CLOCK_START), LANE_INSTANCE]
+    cpu = cold_start(setting, folder, circuit, "the lane")
 
-    # at 0 C first, then at the corner's temperature from there
+    # thermal nodes are left to each run's own operating point
+    seed = read_nodes(folder / "seed.ic")
+    if not any(node.startswith("xlane.xcv0.") for node in seed):
+        raise BenchError(f"{folder / 'seed.ic'} holds no converter nodes")
+    return seed, cpu
+
+
+def without_self_heating(cells, where):
+    """The netlist with every npn13G2 instance's self-heating switched off."""
+    cells, count = re.subn(r"(?im)^(x\S*\s[^\n]*\bnpn13G2\b[^\n]*)$", r"\1 selft=0", cells)
+    if count == 0:
+        raise BenchError(f"no npn13G2 instance found in {where}")
+    return cells
+
+
+def cold_start(setting, folder, circuit, what):
+    """Operating point of circuit at 0 C, then from there at the corner's temperature.
+
+    Writes cold.ic and seed.ic in folder and returns the CPU seconds of both runs.
+    """
     cpu = 0.0
     steps = [("cold", "option temp=0", ""), ("seed", "", ".include cold_nodeset.spice")]
     for name, option, include in steps:
-        text = "\n".join([f"* Lane operating point without self-heating at "
+        text = "\n".join([f"* Operating point of {what} without self-heating at "
                           f"{setting['SIGNOFF_CORNER']}"] + circuit + [include, f"""
 .control
 set num_threads=1
@@ -193,19 +210,14 @@ rusage time
         (folder / f"{name}.ic").unlink(missing_ok=True)
         result, body, _ = ngspice(folder, deck, log)
         if result != 0 or failures(body) or not (folder / f"{name}.ic").is_file():
-            raise BenchError(f"no operating point for the lane without self-heating, see {log}: "
+            raise BenchError(f"no operating point for {what} without self-heating, see {log}: "
                              + (failures(body) or [f"exit {result}"])[0])
         cpu += analysis_seconds(body, log)
         if name == "cold":
             nodes = read_nodes(folder / "cold.ic")
             (folder / "cold_nodeset.spice").write_text(
                 "".join(f".nodeset v({node})={value:.9g}\n" for node, value in nodes.items()))
-
-    # thermal nodes are left to each run's own operating point
-    seed = read_nodes(folder / "seed.ic")
-    if not any(node.startswith("xlane.xcv0.") for node in seed):
-        raise BenchError(f"{folder / 'seed.ic'} holds no converter nodes")
-    return seed, cpu
+    return cpu
 
 
 def read_nodes(path):
