@@ -21,7 +21,7 @@ After reset the input is muted and the DAC code is 32. The sequencer, on the reg
 
 ## Drawn flip-flop
 
-The retiming flip-flop is the block that is drawn, because its regeneration is the lane's weak point at the slow corner. `layout/ff_retime.py` is a KLayout script that places the kit's own SG13_dev devices and draws every wire by hand: the master's data pair as four instances per side in A B B A A B B A, the two latches mirrored about the clock devices, each clock pin halfway between its two gates, and every path that carries bias current sized for its peak at ff_cold against the kit's current density figures. `make ff-layout` writes the GDS, runs DRC, LVS and the extraction (`signoff run signoff/ff_retime.toml --only drc,lvs,pex`) and then the lane at tt on the extracted flip-flop. The kit's deck finds no DRC violation, LVS matches 38 devices and 9 ports, and the block is 86.5 by 39.7 um (3434 um2) with 131.6 fF of extracted wiring, capacitance only.
+The retiming flip-flop is the block that is drawn, because its regeneration is the lane's weak point at the slow corner. `layout/ff_retime.py` is a KLayout script that places the kit's own SG13_dev devices and draws every wire by hand: the master's data pair as four instances per side in A B B A A B B A, the two latches mirrored about the clock devices, each clock pin halfway between its two gates, and every path that carries bias current sized for its peak at ff_cold against the kit's current density figures. `make ff-layout` writes the GDS, runs DRC, LVS and the extraction (`signoff run signoff/ff_retime.toml --only drc,lvs,pex`) and then the lane at tt on the extracted flip-flop. In CI on a clean clone of 1519e0c the kit's deck found no DRC violation, LVS matched 38 devices and 9 ports, and the block is 86.5 by 39.7 um (3434 um2, extracted layout) with 131.6 fF of extracted wiring, capacitance only.
 
 ![ff_retime layout](doc/plots/ff_retime_layout.png)
 
