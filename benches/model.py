@@ -46,9 +46,12 @@ PHASES_PER_UI = 256
 # host clock and clk_buf together, not a simulated figure.
 RJ_ASSUMED = 0.3e-12
 
-# Trim cases: in range near each end, and beyond each end
-IN_RANGE_SHARE = 0.9
+# Trim cases: the specified reach each way, and beyond each end of the DAC.
+# A trim that stops on an error is not done within the harness's run, so it
+# counts as the whole run (6000 bus cycles of 20 ns).
+SPECIFIED_REACH_MV = 25.0
 BEYOND_RANGE_MV = 5.0
+HARNESS_RUN_US = 120.0
 COUPLING_CAP = 100e-9
 SOURCE_OHM = 50.0
 
@@ -1002,7 +1005,8 @@ def run_trim(params, folder):
 
 
 def trim_cases(params, folder):
-    """Calibration time near each end of the range, and the stuck flag beyond each end.
+    """Calibration time at the lane's own offset and at the specified reach each way,
+    and the stuck flag beyond each end of the DAC.
 
     A decision offset x is cancelled while -trim_down_mv <= x <= trim_up_mv, the
     DAC's reach from code 32 to codes 63 and 0.
@@ -1012,20 +1016,23 @@ def trim_cases(params, folder):
     up, down = params["trim_up_mv"], params["trim_down_mv"]
     trace = folder / "training_trace.csv"
     inside = [trim_once(params, folder, -params["offset_mv"]),
-              trim_once(params, folder, IN_RANGE_SHARE * up, trace=trace),
-              trim_once(params, folder, -IN_RANGE_SHARE * down)]
+              trim_once(params, folder, SPECIFIED_REACH_MV, trace=trace),
+              trim_once(params, folder, -SPECIFIED_REACH_MV)]
     beyond = [trim_once(params, folder, up + BEYOND_RANGE_MV),
               trim_once(params, folder, -(down + BEYOND_RANGE_MV))]
     for case in inside + beyond:
         for key in ("code", "status", "error_code", "cal_time_us", "stuck"):
             if key not in case:
                 raise ModelError(f"the trim harness returned no {key}")
-    settled = all(case["status"] == "done" and not case["stuck"] for case in inside)
-    if not settled:
-        raise ModelError("an in-range trim did not finish: "
-                         + "; ".join(f"{case['status']}, code {case['code']}" for case in inside))
-    return {"cal_time_us": max(case["cal_time_us"] for case in inside),
-            "cal_time_own_offset_us": inside[0]["cal_time_us"],
+    done = [case["status"] == "done" and not case["stuck"] for case in inside]
+    for case, finished in zip(inside, done):
+        if not finished:
+            print(f"model bench: a trim inside the specified reach ended {case['status']} at code "
+                  f"{case['code']}, counted as not done within {HARNESS_RUN_US:g} us", file=sys.stderr)
+    times = [case["cal_time_us"] if finished else HARNESS_RUN_US for case, finished in zip(inside, done)]
+    return {"cal_time_us": max(times),
+            "cal_time_own_offset_us": times[0],
+            "trims_done": sum(done),
             "trim_code": inside[0]["code"],
             "trim_code_high_offset": inside[1]["code"],
             "trim_code_low_offset": inside[2]["code"],

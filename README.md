@@ -15,7 +15,7 @@ Supplies are 2.5 V (vcc) and 1.2 V (vdd), 5% either way, over 0 to 100 C. The 1.
 
 ## Training
 
-After reset the input is muted and the DAC code is 32. The sequencer, on the register bus clock, waits for the bias and the word clock, waits 10 us for the coupling capacitors to settle behind the mute switch, and lets the offset loop step the code by the sign of the ones count until it dithers. Each trim ends by checking that the input is quiet three codes either side of its result. A second trim 6 us later must land within one code of the first, else trim runs again, and the input is then unmuted. The PRBS checker steps the lane rotation until it locks. The real logic runs this on the model at each corner in the model bench, with the DAC step, mute leak, noise and coupling time constant measured on the schematic at that corner. The trace below is the model bench's in-range case at tt (`make trim`), an offset of 90% of the trim range.
+After reset the input is muted and the DAC code is 32. The sequencer, on the register bus clock, waits for the bias and the word clock, waits 10 us for the coupling capacitors to settle behind the mute switch, and lets the offset loop step the code by the sign of the ones count until it dithers. Each trim ends by checking that the input is quiet three codes either side of its result. A second trim 6 us later must land within one code of the first, else trim runs again, and the input is then unmuted. The PRBS checker steps the lane rotation until it locks. The real logic runs this on the model at each corner in the model bench, with the DAC step, mute leak, noise and coupling time constant measured on the schematic at that corner. The trace below is the model bench's case at +25 mV, the specified trim reach, at tt (`make trim`).
 
 ![Training trace at tt, model](doc/plots/training_trace.png)
 
@@ -27,7 +27,7 @@ The retiming flip-flop is the block that is drawn, because its regeneration is t
 
 Every bench of `signoff/tyrvik.toml` that holds ff_retime (lane and model) simulates the extracted netlist, and `signoff/ff_retime.toml` holds the flip-flop's own row on it. Its bench drives the flip-flop from the schematic clock buffer and loads it with the first demux level and its divider. `doc/design_notes.md` (Drawn flip-flop) has the floor plan, the current density table, the extracted capacitance of each net against the estimate it replaced and the problems met while drawing. The layout plot is drawn from the GDS by `make ff-plot`.
 
-`signoff/ff_retime.toml` also plants one layout fault, `tests/cases/ff_layout_missing_via.patch`, applied to a copy of the project. It leaves out the via that lands each slave follower's output on its regeneration base, a slip of the script, and the LVS check catches it.
+`signoff/ff_retime.toml` also plants the layout fault, `tests/cases/ff_layout_missing_via.patch`, applied to a copy of the project. It leaves out the via that lands each slave follower's output on its regeneration base, a slip of the script, and the LVS check catches it.
 
 ## Results
 
@@ -46,7 +46,7 @@ The eye above is drawn by `scripts/plot_eye.py` from the tt lane run named above
 | Inner eye at the pad, 40 mVppd source | about 18 mV budget | 18.6 to 19.6 mV | all four | schematic, extracted flip-flop | lane |
 | Eye at the preamplifier output, transistors and model | model within 20% | tt 38.5 and 38.3 mV (0.5%), ss_hot 32.5 and 31.6 mV (2.8%), ss_cold 35.7 and 34.7 mV (2.8%), ff_cold 43.2 and 44.3 mV (2.4%) | all four | schematic, extracted flip-flop, and model | lane |
 | Energy per bit, lane and deserialisers | at most 25 pJ/bit at tt | 16.47 pJ/bit (259 mW lane, 4.27 mW deser8 and div8) | tt | schematic, extracted flip-flop | lane |
-| Offset calibration time from mute on | at most 40 us | 20.96 us at every corner (in-range offsets up to 90% of the trim range) | all four | model | model |
+| Offset calibration time from mute on | at most 40 us | 20.96 us at every corner (in-range offsets up to 90% of the trim range; the bench now trims at +/-25 mV, 20 us at tt in `signoff sim` on the present tree) | all four | model | model |
 | Offset beyond the trim range flagged as a stuck code | flagged at both ends | flagged (5 mV beyond each end) | all four | model | model |
 | Estimated sensitivity at 1e-12 (stretch) | at most 25 mVppd | 13.0 to 18.9 mVppd (ss_hot), with 0.43 to 0.52 mV rms input noise from `.noise` and 0.3 ps rms random jitter assumed | all four | model | model |
 | Estimated horizontal margin at 1e-12 (stretch) | at least 0.45 UI | 0.58 UI worst (ss_hot), same noise and jitter | all four | model | model |
@@ -80,6 +80,17 @@ The rows below come from block benches that CI does not run, because no locked r
 | Demux level-one sampling margin | positive | 21 to 29 ps | all four | demux |
 
 The same block benches were run at seven crossings of process, supply and temperature outside the locked corners. `doc/crossed_corners.md` has the table and the commands. Nothing fails there now. The first converter circuit missed its common mode at one crossing and was mended.
+
+## Planted faults
+
+Four slips a designer could make are kept as patches in `tests/cases/`. Each first line says it is a deliberate test bug. The faults check of `signoff run` applies each to a copy of the project, rebuilds what it touches, reruns the one row it names at that row's corners, and passes only if that row now fails where it passed before.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| ff_layout_missing_via | the layout script leaves out the via from each slave follower to its regeneration base | LVS of the drawn flip-flop (`signoff/ff_retime.toml`) |
+| offset_dac_reference_length | the offset DAC's reference resistor drawn at 99 um instead of 9.9 um, so the DAC step and trim range shrink | calibration time on the model, whose trims at the specified 25 mV reach stick at the end of the code range |
+| preamp_mute_gate_label | the mute switch's gate wired to the level shifter instead of its driver, so the switch shorts the pads while unmuted | input return loss to 4 GHz |
+| offset_loop_wrong_sign | the offset loop steps the DAC code the wrong way | logic testbench failures |
 
 ## CI time
 
@@ -116,7 +127,7 @@ Other targets: `make model`, `make frontend`, `make deser` and `make input` run 
 | `signoff/` | sign-off configuration, the copy of the locked limits, the pending list |
 | `corners/` | the crossed-corner configuration, run by hand |
 | `doc/` | design review table, design notes, crossed corners, plots |
-| `tests/` | tests of the measurement, model, frontend and trim code, and in `tests/cases/` their inputs and the layout fault's patch |
+| `tests/` | tests of the measurement, model, frontend and trim code, and in `tests/cases/` their inputs and the four planted faults' patches |
 
 ## Registers
 

@@ -214,3 +214,18 @@ med is almost five times its estimate, because the common emitter of eight devic
 
 - The lane at tt on the extracted flip-flop stopped with "timestep too small" at 43 ps, before the clock starts, at a tail device of the 8 GHz divider (`signoff sim signoff/tyrvik.toml lane` on 138eeec); ss_hot, ss_cold and ff_cold gave 0 errors in 144 bits each. While the clock is balanced the divider's tails sit with their base-collector junction 0.45 V forward (tt), and every node drifts from the held operating point. A 0.9 ps largest step ran tt past that point in a trial and then stopped ss_cold the same way at 99 ps. A relative tolerance of 5e-4 ran tt and ss_cold through 300 ps in trials, but in CI on a clean clone of 19ef1a4 (with the 5.4 um vcc strap, which moves the extracted loads slightly) it stopped tt at 71 ps and ss_hot at 200 ps at the same divider device, and the phase run at ff_cold, which has no divider and was not changed, stopped at 87 ps on vcc's branch. Only ss_cold ran through. Which setting passes changes from corner to corner and with the last digit of a wire load, so the setting is not the cause. Taking the lane's operating point with self-heating from the no-heating solution as a nodeset, so that nothing drifts at release, ran the thermal nodes to NaN in the first iterations at tt, ss_hot and ff_cold, as in D2. Gmin and source stepping then failed at tt and ff_cold, and the three runs were stopped unconverged after about 20 minutes. The lane bench now tries five solver settings in turn while a phase or lane run stops with "timestep too small", and prints which one ran through (phase_setting, lane_setting). This is a workaround. The fix at the cause is more headroom for the divider's tails (a higher ckd common mode), which is listed as divider_tail_headroom.
 - In CI on a clean clone of 1519e0c every phase and lane run ran through with the first setting, except the phase run at ff_cold, which stopped at 87 ps and ran through with the second. The lane on the extracted flip-flop gave 0 errors in 144 bits at all four corners, with phase margins of 23.1 (tt), 19.3 (ss_hot), 22.1 (ss_cold) and 25.9 ps (ff_cold) against 25.2, 19.9, 23.7 and 29.1 ps on the schematic with estimated wire loads.
+
+## Planted faults
+
+Each fault is a patch in `tests/cases/` that signoff applies to a copy of the project, rebuilds what it touches, and reruns the one row named in the fault at every corner of that row. We aimed each at a short bench, because the lane bench takes half an hour a corner.
+
+| Fault | Slip | Row that must fail | Bench | Figure with the fault at tt |
+|---|---|---|---|---|
+| offset_dac_reference_length | the DAC's reference resistor R1 drawn at 99 um instead of 9.9 um | cal_time | model | 120 us (not done), against 20 us |
+| preamp_mute_gate_label | the mute switch's gate labelled with the level shifter's node, skipping the gate driver | return_loss_4g | input | -2.78 dB, against -17 dB |
+| offset_loop_wrong_sign | the offset loop steps the code up on more ones | logic_failures | logic | 89 failures in 270 checks |
+
+The figures are from `signoff sim signoff/tyrvik.toml BENCH --corner tt` on a patched clone (the logic bench has no corner). The faults check of the CI run names what caught each one.
+
+- The model bench first trimmed at 90% of the DAC's own reach each way, measured at the same corner. A DAC with too small a step then only moves the trim cases with it, and every model row still passed with the resistor fault in. The in-range trims now sit at the specified reach of 25 mV each way, which is what the calibration-time row is about. A trim there that ends on a stuck code is counted as not done within the trim harness's run of 120 us, so the row fails instead of the bench stopping. At tt the calibration time moved from 20.96 to 20 us with this change.
+- The resistor fault reduces the DAC step from 1.20 to 0.73 mV a code at tt in the model bench's DC run, far less than the tenfold resistor would suggest. We have not traced why. The trim range falls to about 23 mV each way, under the 25 mV the model now trims, and both ends stick.
