@@ -10,7 +10,7 @@ CORNER ?= tt
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 
-.PHONY: all netlists venv lane model frontend deser input logic channel test trim budget ff-gds ff-layout ff-plot datasheet clean
+.PHONY: all netlists venv lane model frontend deser input logic flow channel test trim budget ff-gds ff-layout ff-plot datasheet clean
 
 all: netlists ff-gds
 
@@ -51,6 +51,10 @@ frontend: netlists venv
 
 logic: venv
 	signoff sim signoff/tyrvik.toml logic
+
+# Logic through the kit's OpenROAD flow (flow/run.sh, work in build/flow)
+flow: venv
+	signoff sim signoff/tyrvik.toml flow
 
 # Offset loop around the model at one corner, out-of-range case included, and its trace
 trim: netlists venv

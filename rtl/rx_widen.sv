@@ -12,6 +12,7 @@ module rx_widen (
   output logic [127:0] data
 );
 
+  logic         half_state;
   logic [63:0]  early;
   logic [127:0] pair;
   logic [127:0] ordered;
@@ -21,16 +22,24 @@ module rx_widen (
   // for a whole word clock either side of the rising half_clk edge.
   always_ff @(posedge word_clk or negedge word_rst_n)
     if (!word_rst_n) begin
-      half_clk <= 1'b0;
-      early    <= '0;
-      pair     <= '0;
+      half_state <= 1'b0;
+      early      <= '0;
+      pair       <= '0;
     end else begin
-      half_clk <= ~half_clk;
-      if (!half_clk)
+      half_state <= ~half_state;
+      if (!half_state)
         early <= word;
       else
         pair <= {word, early};
     end
+
+  // The half clock leaves through a named buffer of the kit, because the
+  // flow's tree builder crashes on a generated clock at a register output
+`ifdef SYNTHESIS
+  sg13g2_buf_4 half_clock_buffer (.A(half_state), .X(half_clk));
+`else
+  assign half_clk = half_state;
+`endif
 
   // Lane rotation within each group of eight
   logic [7:0] keep;

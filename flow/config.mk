@@ -1,0 +1,58 @@
+# Logic of the receive lane on the kit's stock OpenROAD flow (flow/run.sh)
+export DESIGN_NAME     = tyrvik_logic
+export DESIGN_NICKNAME = tyrvik_logic
+export PLATFORM        = ihp-sg13g2
+
+export FLOW_DIR      := $(dir $(abspath $(lastword $(MAKEFILE_LIST))))
+export PROJECT_ROOT  := $(abspath $(FLOW_DIR)/..)
+export VERILOG_FILES  = $(sort $(wildcard $(PROJECT_ROOT)/rtl/*.sv))
+export SDC_FILE       = $(FLOW_DIR)/tyrvik_logic.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# SDC_FILE is unset by the time of the hooks, so they read it under this name
+export TYRVIK_SDC = $(SDC_FILE)
+
+# Both Liberty corners in every timing step
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
+export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
+
+# Floorplan and placement
+# One free site either side of every cell leaves the router room for pin
+# access on Metal2
+export CORE_UTILIZATION = 40
+export PLACE_DENSITY    = 0.65
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
+# Timing-driven global placement aborts in OpenSTA (RequiredCmp assertion)
+# while it undoes its trial buffering near the generated half clock, so
+# placement is routability-driven only and the resizer repairs afterwards
+export GPL_TIMING_DRIVEN = 0
+
+# Repair margins
+export SETUP_SLACK_MARGIN = 0.05
+export HOLD_SLACK_MARGIN  = 0.05
+export TNS_END_PERCENT    = 100
+
+# The half clock's root net keeps no port buffer
+export POST_GLOBAL_PLACE_TCL = $(FLOW_DIR)/post_global_place.tcl
+
+# Clock tree: the Liberty fanout limit of 8 binds the leaves, and the roots
+# need a buffer distance
+export CTS_CLUSTER_SIZE = 8
+export CTS_BUF_DISTANCE = 100
+
+# Timing repair after the tree runs in our hook, with the SDC read again
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL           = $(FLOW_DIR)/post_cts.tcl
+
+# Routing tracks on the cells' grid, and a lighter layer adjustment
+export MAKE_TRACKS   = $(FLOW_DIR)/make_tracks.tcl
+export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
+
+# Fill without decaps, placed before detailed routing
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+
+# Slack at each corner and the derate as OpenSTA holds it
+export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/corner_report.tcl

@@ -1,0 +1,12 @@
+#!/usr/bin/env bash
+# Logic of the receive lane through the kit's OpenROAD flow, into build/flow
+set -euo pipefail
+root="$(cd "$(dirname "$0")/.." && pwd)"
+
+[ -n "${FLOW_HOME:-}" ] && [ -f "$FLOW_HOME/Makefile" ] || { echo "flow/run.sh: FLOW_HOME does not hold OpenROAD-flow-scripts" >&2; exit 1; }
+
+# Fresh work folder, four threads
+work="$root/build/flow"
+rm -rf "$work"
+mkdir -p "$work"
+make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES=4 finish 2>&1 | tee "$work/flow.log"
