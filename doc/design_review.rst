@@ -76,7 +76,7 @@ The plan was reviewed twice before design work, each time by reading the specifi
      - medium
      - The 64-bit word changes on the edge that raises the 250 MHz word clock, so a late clock tree in the logic can capture a mix of old and new bits while the flow sees only its own input delay.
      - deser8's load register changes on the falling edge of the word clock. The deser bench prints the word's smallest and largest delay after that edge, which become the flow's input delays.
-     - deser bench (word delay); the flow's input delays come with the flow (pending).
+     - deser bench (word delay); flow bench, whose SDC sets the word's input delays to 241 and 536 ps after the falling word clock edge from the deser bench at ff_cold and ss_hot.
    * - C4
      - medium
      - The deser bench chose its own data-to-clock phase, so the lane and the deserialiser could each pass while the joined circuit fails.

@@ -81,6 +81,20 @@ The rows below come from block benches that CI does not run, because no locked r
 
 The same block benches were run at seven crossings of process, supply and temperature outside the locked corners. `doc/crossed_corners.md` has the table and the commands. Nothing fails there now. The first converter circuit missed its common mode at one crossing and was mended.
 
+## Logic through the flow
+
+`make flow` runs `flow/run.sh`, the kit's stock OpenROAD flow on `tyrvik_logic`, with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners in every timing step and a 5% derate early and late on cells and nets. The SDC (`flow/tyrvik_logic.sdc`) has the 250 MHz word clock, the 125 MHz half clock generated behind rx_widen's divider, the 50 MHz bus clock, the word's input delays from the deser bench, and the exceptions of the synchronisers. `doc/design_notes.md` (Logic through the flow) has the reasons for each setting.
+
+| Figure | Specification | Result |
+|---|---|---|
+| Routing violations after detailed routing | 0 | 0 |
+| Worst setup slack, slow / fast library | at least 0 | 1.222 / 1.451 ns |
+| Worst hold slack, slow / fast library | at least 0 | 0.259 / 0.106 ns |
+| Derate, early and late, cells and nets | at least 5% | 5% |
+| Standard cells, without fill | | 9631 cells, 146304 um2 (1011 flip-flops) |
+
+The figures come from `signoff sim signoff/tyrvik.toml flow` on commit 8e5f14b. The flow took 21 minutes on four threads, 16 of them in detailed routing.
+
 ## Planted faults
 
 Four slips a designer could make are kept as patches in `tests/cases/`. Each first line says it is a deliberate test bug. The faults check of `signoff run` applies each to a copy of the project, rebuilds what it touches, reruns the one row it names at that row's corners, and passes only if that row now fails where it passed before.
@@ -98,7 +112,7 @@ CI on a clean clone of commit 1519e0c took 49 minutes on 8 cores (248 CPU minute
 
 ## Set-up
 
-The machine needs ngspice, xschem, Icarus Verilog 13, Verilator, KLayout, Magic, Netgen, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff`, the project's sign-off tool. Python packages come from `scripts/requirements.txt` into `build/venv`.
+The machine needs ngspice, xschem, Icarus Verilog 13, Verilator, KLayout, Magic, Netgen, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff`, the project's sign-off tool. Python packages come from `scripts/requirements.txt` into `build/venv`.
 
 ```
 make lane CORNER=slow   # PRBS7 through the channel on transistors at one corner (slow, typical, fast or a corner name)
@@ -109,7 +123,7 @@ make test               # netlists, own tests, channel check, then signoff run o
 
 `make test` is the test command that CI runs. It ends with `signoff run signoff/ff_retime.toml` and `signoff run signoff/tyrvik.toml`, and the last line of each is its verdict. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on `signoff/pending`, which lists every row, cell and fault of the specification that is not met or not built yet.
 
-Other targets: `make model`, `make frontend`, `make deser` and `make input` run one bench at `CORNER`, `make logic` runs the logic bench, `make channel` fits and checks the channel, and `make netlists` writes the cell netlists. `make ff-gds` writes the flip-flop's GDS alone and `make ff-plot` draws its plot. `make budget` and `make datasheet` belong to parts not built yet and exit with an error. The crossed corners run by hand from `corners/crossed.toml`.
+Other targets: `make model`, `make frontend`, `make deser` and `make input` run one bench at `CORNER`, `make logic` runs the logic bench, `make flow` the logic through the flow, `make channel` fits and checks the channel, and `make netlists` writes the cell netlists. `make ff-gds` writes the flip-flop's GDS alone and `make ff-plot` draws its plot. The crossed corners run by hand from `corners/crossed.toml`.
 
 ## Layout of the repository
 
@@ -122,12 +136,13 @@ Other targets: `make model`, `make frontend`, `make deser` and `make input` run 
 | `rtl/` | the logic in SystemVerilog, one module a file |
 | `model/` | real-number SystemVerilog models of the blocks and the channel |
 | `tb/` | the logic's self-checking testbench and the trim harness |
-| `benches/` | ngspice benches and the bench scripts (lane, model, frontend, ff_retime, logic) |
+| `flow/` | the OpenROAD flow's script, configuration, hooks and SDC for the logic, which work in `build/flow/` |
+| `benches/` | ngspice benches and the bench scripts (lane, model, frontend, ff_retime, logic, flow) |
 | `scripts/` | PRBS source, waveform measurements, the trim harness's driver, the trace plot and the layout plot |
 | `signoff/` | sign-off configuration, the copy of the locked limits, the pending list |
 | `corners/` | the crossed-corner configuration, run by hand |
 | `doc/` | design review table, design notes, crossed corners, plots |
-| `tests/` | tests of the measurement, model, frontend and trim code, and in `tests/cases/` their inputs and the four planted faults' patches |
+| `tests/` | tests of the measurement, model, frontend, trim and flow-report code, and in `tests/cases/` their inputs and the four planted faults' patches |
 
 ## Registers
 

@@ -98,6 +98,17 @@ The logic has three clocks: the 250 MHz word clock from div8, the 125 MHz clock 
 - A decaying step of 5.7 mV on the muted input (design review of the first transistor lane, row D4) leaves 1.0 mV when trim starts after the 10 us wait and 0.3 mV at the repeat 6 us later. In the logic testbench the repeat kept the code within one step of the first trim, and the final code was 0.6 mV and 0.4 mV from the settled answer for the two signs of step, with calibration times of 18.4 and 18.1 us. A 25 mV step moved the code by more than one step at the first repeat, trim ran a third time, and the result was exact at 25.2 us.
 - The training trace of that case comes from the trim harness on the DAC model (1 mV step, 0.5 mV rms noise, seed 1), not from the schematic: `python -m scripts.trim --offset-mv 6.4 --dac-step-mv 1.0 --step-mv 5.7 --trace trace.csv`, drawn by `scripts/plot_trace.py trace.csv trace.png`. The ones count drifts from about 90 to 35 per word as the step decays after the first trim, and the repeat at 17.8 us keeps code 25.
 
+## Logic through the flow
+
+`flow/run.sh` runs the kit's stock OpenROAD flow on `tyrvik_logic` with the slow and fast Liberty corners in every timing step and the 5% derate in the SDC. The word's input delays are 241 ps (the deser bench's word_delay_min_ps at ff_cold) and 536 ps (its word_delay_max_ps at ss_hot) after the falling word clock edge, from the deser bench on the schematic in the CI run on 1519e0c. The bus and data ports have assumed budgets of 40% and 25% of their periods, written in the SDC. Between the bus and half clock domains every path ends in `sync_bit` or in a `cdc_handshake` value register, so those paths get a data-path bound of 8 ns and no hold check.
+
+- The first flow stopped in global placement on an OpenSTA assertion in its required-time code while it undid trial buffering near the generated half clock. It is reproducible outside the flow and goes away without the generated clock. Placement is therefore routability-driven only (`GPL_TIMING_DRIVEN = 0`), and the resizer repairs timing afterwards.
+- The half clock is defined on a named kit buffer after its divider register (`widen.half_clock_buffer`, under `SYNTHESIS` only), because the tree builder crashes on a generated clock at a register output.
+- The flow's port buffer on `data_clk` sits on the half clock's root net and looks like an existing clock buffer, so the tree builder skipped the whole net and left 561 registers on one wire. `flow/post_global_place.tcl` removes that buffer before the tree is built.
+- The `pair` register of `rx_widen` loads only on word clock edges where the half clock falls, so its hold margin into the half domain is one word period. Without a hold multicycle the flow packed hold buffers into those paths and then missed setup. With both corners loaded in one session, the half clock's latency up to its divider is taken from the other corner, which adds about 0.9 ns of pessimism to the word-to-half setup paths. Their slack stays positive.
+- Detailed routing takes 976 of the flow's 1222 s on four threads. Its first passes have 1100 to 2900 violations, mostly Metal2 shorts and spacing, and reach zero at pass 16, although global routing shows no overflow.
+- Two word clock tree buffers drive 16 sinks each against the library's fanout limit of 8. No row covers it, and it is not fixed.
+
 ## Model
 
 - A 10 mVppd step never flipped ff_retime within 0.8 ns at tt, and at 20 mVppd it took 11.5 ps against 6.8 ps at full swing, far more than a plain logarithm with the time constant of the larger steps. A step down at 30 mVppd decides exactly as fast as a step up, so this is a dead band and not an offset, and trim cannot remove it. The model's flip-flop now fits its regeneration to three small steps (40, 30 and 20 mVppd) with a dead band, keeps the full-swing clock-to-output above a knee, and holds the old bit inside the band. The statistical eye reads the band as a margin that every bit must clear.
