@@ -10,7 +10,7 @@ CORNER ?= tt
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 
-.PHONY: all netlists venv lane model frontend deser input logic channel test trim budget ff-gds ff-layout ff-plot datasheet clean
+.PHONY: all netlists venv lane model frontend deser input logic channel test trim budget bathtub ff-gds ff-layout ff-plot datasheet clean
 
 all: netlists ff-gds
 
@@ -95,6 +95,34 @@ test: netlists venv ff-gds
 	signoff run signoff/ff_retime.toml
 	signoff run signoff/tyrvik.toml
 
-budget datasheet:
+# Budget at tt from the channel fit, the model bench and the frontend bench's ten samples.
+# Each bench runs once, when its output is missing; make clean or delete it to rerun.
+# JOBS=N limits signoff to N cores.
+MODEL_TT := build/signoff/tyrvik.sim.model/spec/model/tt/command.log
+FRONTEND_TT := build/signoff/tyrvik.sim.frontend/spec/values.csv
+CHANNEL_FIT := build/budget/channel_fit.txt
+BENCH_INPUTS := $(NETLISTS) build/venv/.done build/layout/ff_retime.gds
+JOBS ?=
+SIGNOFF_JOBS := $(if $(JOBS),-j $(JOBS))
+
+$(MODEL_TT): | $(BENCH_INPUTS)
+	signoff sim signoff/tyrvik.toml model --corner tt $(SIGNOFF_JOBS)
+
+$(FRONTEND_TT): | $(BENCH_INPUTS)
+	signoff sim signoff/tyrvik.toml frontend --corner tt --samples 10 $(SIGNOFF_JOBS)
+
+$(CHANNEL_FIT): channel/fit.py | build/venv/.done $(NETLISTS)
+	@mkdir -p $(@D)
+	$(PYTHON) channel/fit.py > $@.part && mv $@.part $@
+
+budget: $(MODEL_TT) $(FRONTEND_TT) $(CHANNEL_FIT)
+	$(PYTHON) scripts/budget.py --channel $(CHANNEL_FIT)
+
+# Bathtub of the model at tt
+bathtub: $(MODEL_TT)
+	@[ -f $(<D)/bathtub.csv ] || { echo "make bathtub: no $(<D)/bathtub.csv; the model run is older than its bathtub, delete $< and rerun" >&2; exit 1; }
+	$(PYTHON) scripts/plot_bathtub.py $(<D)/bathtub.csv doc/plots/bathtub_tt.png
+
+datasheet:
 	@echo "make $@: not built yet, see signoff/pending" >&2
 	@exit 1

@@ -945,8 +945,11 @@ def sensitivity(entries, sigma, rj, threshold=0.0, deadband=0.0, target=BER_TARG
     return brentq(margin, low, high, xtol=1e-7)
 
 
-def statistical_figures(params, pulse_ff):
-    """Sensitivity and horizontal margin of the model's pulse at the flip-flop input."""
+def statistical_figures(params, pulse_ff, folder):
+    """Sensitivity and horizontal margin of the model's pulse at the flip-flop input.
+
+    The bathtub at the lane's source swing goes to bathtub.csv in folder.
+    """
     gain = 10 ** (params["chain_gain_db"] / 20)
     sigma = params["noise_out_mv_rms"] * 1e-3
     # residual offset after trim, half a DAC step, and the smallest input the
@@ -957,6 +960,19 @@ def statistical_figures(params, pulse_ff):
     deadband = band + (params["ff_knee_mv"] * 1e-3 - band) * math.exp(
         -(deadline - params["ff_clk_q_ps"] * 1e-12) / (params["ff_tau_ps"] * 1e-12))
     entries = eye_set(pulse_ff, STEP)
+
+    # bathtub at the lane's own source swing
+    offsets = np.array([entry[0] for entry in entries])
+    rates = with_jitter(offsets, ber_curve(entries, SOURCE_VPPD, sigma, threshold, deadband),
+                        RJ_ASSUMED)
+    lines = [f"# Model bathtub at the flip-flop input, corner {params['corner']}, "
+             f"{SOURCE_VPPD * 1e3:g} mVppd source, noise {sigma * 1e3:.4g} mV rms at the "
+             f"flip-flop input ({params['noise_mv_rms']:.4g} mV rms input-referred), "
+             f"rj {RJ_ASSUMED * 1e12:g} ps rms",
+             "phase_ui,ber"]
+    lines += [f"{offset / UI:.6f},{rate:.6e}" for offset, rate in zip(offsets, rates)]
+    (Path(folder) / "bathtub.csv").write_text("\n".join(lines) + "\n")
+
     return {
         "sensitivity_mvppd": sensitivity(entries, sigma, RJ_ASSUMED, threshold, deadband) * 1e3,
         "h_margin_ui": eye_width(entries, SOURCE_VPPD, sigma, RJ_ASSUMED, threshold, deadband),
@@ -1063,7 +1079,7 @@ def main():
     print_figures(model_lane(params, folder))
 
     pulse_ff, _ = model_pulse(params, folder)
-    print_figures(statistical_figures(params, pulse_ff))
+    print_figures(statistical_figures(params, pulse_ff, folder))
 
     cases, trace = trim_cases(params, folder)
     print_figures(cases)
