@@ -10,7 +10,7 @@ CORNER ?= tt
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 
-.PHONY: all netlists venv lane model frontend deser input logic channel test trim budget bathtub ff-gds ff-layout ff-plot datasheet clean
+.PHONY: all netlists venv lane model frontend deser input logic channel test trim budget bathtub power ff-gds ff-layout ff-plot datasheet clean
 
 all: netlists ff-gds
 
@@ -122,6 +122,12 @@ budget: $(MODEL_TT) $(FRONTEND_TT) $(CHANNEL_FIT)
 bathtub: $(MODEL_TT)
 	@[ -f $(<D)/bathtub.csv ] || { echo "make bathtub: no $(<D)/bathtub.csv; the model run is older than its bathtub, delete $< and rerun" >&2; exit 1; }
 	$(PYTHON) scripts/plot_bathtub.py $(<D)/bathtub.csv doc/plots/bathtub_tt.png
+
+# Static power of each CML block at the four corners
+POWER := build/signoff/tyrvik.sim.power/spec/power/tt/command.log
+
+power $(POWER): | $(BENCH_INPUTS)
+	signoff sim signoff/tyrvik.toml power --corner tt,ss_hot,ss_cold,ff_cold $(SIGNOFF_JOBS)
 
 datasheet:
 	@echo "make $@: not built yet, see signoff/pending" >&2
