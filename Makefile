@@ -129,6 +129,13 @@ POWER := build/signoff/tyrvik.sim.power/spec/power/tt/command.log
 power $(POWER): | $(BENCH_INPUTS)
 	signoff sim signoff/tyrvik.toml power --corner tt,ss_hot,ss_cold,ff_cold $(SIGNOFF_JOBS)
 
-datasheet:
-	@echo "make $@: not built yet, see signoff/pending" >&2
-	@exit 1
+# Datasheet from the last sign-off run; a missing run is made first (about 50 minutes on 8 cores)
+REPORTS := build/signoff/tyrvik/report.json build/signoff/ff_retime/report.json
+
+$(REPORTS) &: | $(BENCH_INPUTS)
+	@echo "make datasheet: no sign-off run in build/signoff, running both configurations (about 50 minutes on 8 cores)"
+	signoff run signoff/ff_retime.toml
+	signoff run signoff/tyrvik.toml
+
+datasheet: $(REPORTS) $(POWER)
+	$(PYTHON) scripts/datasheet.py

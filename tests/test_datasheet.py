@@ -1,0 +1,146 @@
+import shutil
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from scripts import datasheet  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+
+
+def case(name):
+    return (CASES / name).read_text()
+
+
+# Readers
+
+def test_table():
+    rows = datasheet.parse_table(case("datasheet_table.md"), "case")
+    assert len(rows) == 2
+    assert rows[1]["Worst"] == "22.1" and rows[1]["Where"] == "ss_hot"
+    assert rows[1]["Status"].startswith("missed")
+
+
+def test_table_garbled():
+    with pytest.raises(datasheet.DatasheetError, match="expected 8 cells"):
+        datasheet.parse_table(case("datasheet_table_garbled.md"), "case")
+    with pytest.raises(datasheet.DatasheetError, match="no table"):
+        datasheet.parse_table("", "case")
+
+
+def test_report():
+    report = datasheet.parse_report(case("datasheet_report.json"), "case")
+    assert report["verdict"] == "OPEN"
+    assert report["checks"]["faults"]["items"][0]["name"] == "dac_reference_length"
+
+
+def test_report_garbled():
+    with pytest.raises(datasheet.DatasheetError, match="case"):
+        datasheet.parse_report(case("datasheet_report_garbled.json"), "case")
+    with pytest.raises(datasheet.DatasheetError, match="no verdict"):
+        datasheet.parse_report('{"name": "x", "checks": {}}', "case")
+
+
+def test_pending():
+    rows = datasheet.parse_pending(case("datasheet_pending.txt"), "case")
+    assert rows == [("tyrvik:spec:trim_range", "the reach falls short at ss_hot"),
+                    ("make_budget", "make budget: short Python budget")]
+    with pytest.raises(datasheet.DatasheetError, match=":2: a row needs a key and a reason"):
+        datasheet.parse_pending(case("datasheet_pending_garbled.txt"), "case")
+
+
+def test_power(tmp_path):
+    (tmp_path / "tt").mkdir()
+    shutil.copy(CASES / "power.log", tmp_path / "tt" / "command.log")
+    found = datasheet.power_figures("tt", tmp_path)
+    assert found["demux_tree_mw"] == 100 and found["total_mw"] == 246.5
+    (tmp_path / "tt" / "command.log").write_text(case("power.log").replace("la2_mw = 12\n", ""))
+    with pytest.raises(datasheet.DatasheetError, match="la2_mw"):
+        datasheet.power_figures("tt", tmp_path)
+    with pytest.raises(datasheet.DatasheetError, match="make power"):
+        datasheet.power_figures("ss_hot", tmp_path)
+
+
+# The project's own sources
+
+def test_registers_of_the_rtl():
+    registers = datasheet.parse_registers((ROOT / "rtl" / "regs.sv").read_text(), "regs.sv")
+    by_name = {name: (address, reset) for address, name, reset in registers}
+    assert by_name["CONTROL"] == (0x0, "0")
+    assert by_name["OVERRIDE"] == (0x1, "32")
+    assert by_name["LOCK_TIMEOUT"] == (0x8, "1000")
+    assert by_name["CAL_TIME"][0] == 0xC
+    assert [address for address, _, _ in registers] == sorted(address for address, _, _ in registers)
+
+
+def test_ports_of_the_logic_and_lane():
+    ports = datasheet.parse_module_ports((ROOT / "rtl" / "tyrvik_logic.sv").read_text(),
+                                         "tyrvik_logic", "case")
+    assert ("input", "[63:0]", "word") in ports and ("output", "[5:0]", "dac_code") in ports
+    lane = datasheet.parse_subckt((ROOT / "spice" / "tyrvik_lane.spice").read_text(),
+                                  "tyrvik_lane", "case")
+    assert lane[:4] == ["rxp", "rxn", "ckp", "ckn"] and lane[-3:] == ["vcc", "vdd", "vss"]
+
+
+def test_unreadable_port():
+    with pytest.raises(datasheet.DatasheetError, match="unreadable port"):
+        datasheet.parse_module_ports("module m (\n  input wire a\n);", "m", "case")
+
+
+# Sections
+
+def test_unmet_rows_take_their_reason():
+    rows = datasheet.parse_table(case("datasheet_table.md"), "case")
+    spec = {"cal_time": {"about": rows[0]["Row"], "figure": "model.cal_time_us"},
+            "trim_range": {"about": rows[1]["Row"], "figure": "frontend.trim_range_mv"}}
+    pending = datasheet.parse_pending(case("datasheet_pending.txt"), "case")
+    text = datasheet.unmet_section({"tyrvik": (rows, spec)}, pending)
+    assert "| Trim range, input-referred, every corner | at least 25 | 22.1 mV | ss_hot |" in text
+    assert "the reach falls short at ss_hot" in text
+    assert "Offset calibration time" not in text.split("pending list")[0]
+
+
+def test_electrical_corners_and_source():
+    rows = datasheet.parse_table(case("datasheet_table.md"), "case")
+    spec = {"cal_time": {"about": rows[0]["Row"], "figure": "model.cal_time_us"},
+            "trim_range": {"about": rows[1]["Row"], "figure": "frontend.trim_range_mv"}}
+    values = datasheet.parse_values(case("datasheet_values.csv"), "case")
+    text = datasheet.electrical_section("tyrvik", rows, values, spec)
+    assert "| 20.96 | 24.5 |  |  | us | model, parameters from block runs on the schematic" in text
+    assert "| 30.2 | 22.1 |  |  | mV | schematic (frontend bench) |" in text
+
+
+def test_faults_name_the_check():
+    report = datasheet.parse_report(case("datasheet_report.json"), "case")
+    configuration = {"fault": [{"name": "dac_reference_length", "fails": "spec:cal_time"}]}
+    text = datasheet.faults_section({"tyrvik": report}, {"tyrvik": configuration})
+    assert "| tyrvik | `dac_reference_length` | spec:cal_time | spec | pass | caught by spec:cal_time: 48.2 us at tt |" in text
+    assert datasheet.caught_by("no check failed") == ""
+    with pytest.raises(datasheet.DatasheetError, match="no faults check"):
+        datasheet.faults_section({"tyrvik": {"checks": {}}}, {"tyrvik": configuration})
+
+
+def test_power_against_the_lane(tmp_path):
+    (tmp_path / "run" / "spec" / "lane" / "tt").mkdir(parents=True)
+    (tmp_path / "run" / "spec" / "lane" / "tt" / "command.log").write_text(
+        "lane_mw = 259.18\ndeser_mw = 4.27\nenergy_pj_per_bit = 16.466\n")
+    lane, folder = datasheet.lane_power([tmp_path / "none", tmp_path / "run"])
+    assert lane["lane_mw"] == 259.18 and folder.endswith("run")
+    power = {"tt": datasheet.parse_figures((CASES / "power.log").read_text(), [], "case")}
+    text = datasheet.power_section(power, lane, folder)
+    # 246.5 against 259.18 mW
+    assert "-4.9% against the lane run" in text
+    assert "| **total** | 246.50 | not run | not run | not run |" in text
+    assert datasheet.lane_power([tmp_path / "none"]) == (None, None)
+
+
+def test_measured_stretch_rows_are_not_unmet():
+    rows = [{"Row": "Raw offset", "Limit": "no limit", "Worst": "5.06", "Unit": "mV",
+             "Where": "tt", "Least": "5.06", "Greatest": "5.06",
+             "Status": "measured on the schematic (stretch)"}]
+    text = datasheet.unmet_section({"tyrvik": (rows, {"raw": {"about": "Raw offset"}})}, [])
+    assert "Every row of the specification table is met" in text
