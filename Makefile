@@ -129,13 +129,14 @@ POWER := build/signoff/tyrvik.sim.power/spec/power/tt/command.log
 power $(POWER): | $(BENCH_INPUTS)
 	signoff sim signoff/tyrvik.toml power --corner tt,ss_hot,ss_cold,ff_cold $(SIGNOFF_JOBS)
 
-# Datasheet from the last sign-off run; a missing run is made first (about 50 minutes on 8 cores)
+# Datasheet from the last sign-off run; a missing run is made first (about 50 minutes on 8 cores).
+# A run that fails still leaves its report, and the datasheet prints its verdict.
 REPORTS := build/signoff/tyrvik/report.json build/signoff/ff_retime/report.json
 
 $(REPORTS) &: | $(BENCH_INPUTS)
 	@echo "make datasheet: no sign-off run in build/signoff, running both configurations (about 50 minutes on 8 cores)"
-	signoff run signoff/ff_retime.toml
-	signoff run signoff/tyrvik.toml
+	signoff run signoff/ff_retime.toml || [ -f build/signoff/ff_retime/report.json ]
+	signoff run signoff/tyrvik.toml || [ -f build/signoff/tyrvik/report.json ]
 
 datasheet: $(REPORTS) $(POWER)
 	$(PYTHON) scripts/datasheet.py

@@ -114,8 +114,8 @@ def parse_values(text, where):
 def read_file(path, what, how):
     path = Path(path)
     if not path.is_file():
-        raise BudgetError(f"no {what} at {path.relative_to(ROOT) if path.is_relative_to(ROOT) else path}; "
-                          f"{how}")
+        shown = path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
+        raise BudgetError(f"no {what} at {shown}; {how}")
     return path.read_text(errors="replace")
 
 

@@ -272,7 +272,9 @@ def run_section(reports):
     lines = []
     for name, report in reports.items():
         statuses = ", ".join(f"{check} {body['status']}" for check, body in report["checks"].items())
-        line = f"Configuration `{name}`: verdict SIGNOFF {report['verdict']} ({statuses})."
+        kind = "release run" if report.get("release") else "run"
+        line = (f"Configuration `{name}`, {kind}: verdict SIGNOFF {report['verdict']} "
+                f"({statuses}).")
         if report.get("not_run"):
             line += " Not run: " + ", ".join(report["not_run"]) + "."
         lines.append(line)
@@ -415,20 +417,36 @@ def faults_section(reports, configurations):
                            "Outcome"], rows)
 
 
-def unmet_section(tables, pending):
+def pending_reason(pending, key):
+    """Reason of the pending row whose key matches key, * standing for any text."""
+    for pattern, reason in pending:
+        if re.fullmatch(re.escape(pattern).replace(r"\*", ".*"), key):
+            return reason
+    return "not on the pending list"
+
+
+def unmet_section(tables, reports, pending):
+    """Failed spec items of each report, and table rows neither met nor only measured."""
     rows = []
-    reasons = dict(pending)
     for name, (table, spec) in tables.items():
-        by_about = {row["about"]: key for key, row in spec.items()}
+        by_about = {entry["Row"]: entry for entry in table}
+        check = reports[name]["checks"].get("spec", {"items": []})
+        failed = {item["name"]: item["text"] for item in check["items"]
+                  if item["status"] not in ("pass", "n/a")}
         for entry in table:
-            if entry["Status"].startswith(("met", "measured")):
-                continue
-            key = by_about.get(entry["Row"], "")
-            reason = reasons.get(f"{name}:spec:{key}", "not on the pending list")
-            rows.append([entry["Row"], entry["Limit"], f"{entry['Worst']} {entry['Unit']}".strip(),
-                         entry["Where"], entry["Status"], reason])
-    text = (markdown_table(["Row", "Limit", "Best figure", "Where", "Status", "Reason"], rows)
-            if rows else "Every row of the specification table is met in this run.")
+            key = next((key for key, row in spec.items() if row["about"] == entry["Row"]), None)
+            if key is not None and key not in failed and \
+                    not entry["Status"].startswith(("met", "measured")):
+                failed[key] = entry["Status"]
+        for key, text in failed.items():
+            row = spec.get(key.split("/")[0], {})
+            entry = by_about.get(row.get("about"), {})
+            best = f"{entry['Worst']} {entry['Unit']}".strip() if entry.get("Worst") else "none"
+            rows.append([f"`{name}:{key}`", row.get("about", key), best,
+                         entry.get("Where", ""), text,
+                         pending_reason(pending, f"{name}:spec:{key}")])
+    text = (markdown_table(["Item", "Row", "Best figure", "Where", "Sign-off says", "Reason"], rows)
+            if rows else "Every row of the specification is met in this run.")
     text += "\n\nThe project's pending list holds these items, each still run and printed:\n\n"
     text += markdown_table(["Item", "Reason"], [(f"`{key}`", reason) for key, reason in pending])
     return text
@@ -470,8 +488,8 @@ def datasheet(signoff=SIGNOFF, power_run=POWER_RUN, plots=ROOT / "doc" / "plots"
                                                    Path(signoff) / "tyrvik.sim.lane"])),
         "PLOTS": plots_section(plots),
         "FAULTS": faults_section(reports, configurations),
-        "UNMET": unmet_section(tables, parse_pending(need(pending_path, "pending list"),
-                                                     pending_path)),
+        "UNMET": unmet_section(tables, reports,
+                               parse_pending(need(pending_path, "pending list"), pending_path)),
     }
     text = need(template, "datasheet template")
     markers = re.findall(r"^@(\w+)@$", text, re.MULTILINE)

@@ -98,10 +98,24 @@ def test_unmet_rows_take_their_reason():
     spec = {"cal_time": {"about": rows[0]["Row"], "figure": "model.cal_time_us"},
             "trim_range": {"about": rows[1]["Row"], "figure": "frontend.trim_range_mv"}}
     pending = datasheet.parse_pending(case("datasheet_pending.txt"), "case")
-    text = datasheet.unmet_section({"tyrvik": (rows, spec)}, pending)
-    assert "| Trim range, input-referred, every corner | at least 25 | 22.1 mV | ss_hot |" in text
-    assert "the reach falls short at ss_hot" in text
+    report = datasheet.parse_report(case("datasheet_report.json"), "case")
+    text = datasheet.unmet_section({"tyrvik": (rows, spec)}, {"tyrvik": report}, pending)
+    assert ("| `tyrvik:trim_range` | Trim range, input-referred, every corner | 22.1 mV | ss_hot "
+            "| 22.1 mV at ss_hot | the reach falls short at ss_hot |") in text
     assert "Offset calibration time" not in text.split("pending list")[0]
+
+
+def test_failed_item_met_in_the_table_is_unmet():
+    rows = datasheet.parse_table(case("datasheet_table.md"), "case")[:1]
+    spec = {"cal_time": {"about": rows[0]["Row"], "figure": "model.cal_time_us"}}
+    report = {"checks": {"spec": {"status": "fail", "items": [
+        {"name": "cal_time", "status": "fail", "text": "no layout yet; met on the schematic"},
+        {"name": "cal_time/schematic", "status": "pass", "text": "20.96 us"}]}}}
+    text = datasheet.unmet_section({"tyrvik": (rows, spec)}, {"tyrvik": report},
+                                   [("tyrvik:spec:cal*", "waits for the layout")])
+    assert "| `tyrvik:cal_time` | Offset calibration time" in text
+    assert "| 20.96 us | tt | no layout yet; met on the schematic | waits for the layout |" in text
+    assert "cal_time/schematic" not in text
 
 
 def test_electrical_corners_and_source():
@@ -142,5 +156,6 @@ def test_measured_stretch_rows_are_not_unmet():
     rows = [{"Row": "Raw offset", "Limit": "no limit", "Worst": "5.06", "Unit": "mV",
              "Where": "tt", "Least": "5.06", "Greatest": "5.06",
              "Status": "measured on the schematic (stretch)"}]
-    text = datasheet.unmet_section({"tyrvik": (rows, {"raw": {"about": "Raw offset"}})}, [])
-    assert "Every row of the specification table is met" in text
+    text = datasheet.unmet_section({"tyrvik": (rows, {"raw": {"about": "Raw offset"}})},
+                                   {"tyrvik": {"checks": {}}}, [])
+    assert "Every row of the specification is met" in text
