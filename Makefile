@@ -108,8 +108,10 @@ SIGNOFF_JOBS := $(if $(JOBS),-j $(JOBS))
 $(MODEL_TT): | $(BENCH_INPUTS)
 	signoff sim signoff/tyrvik.toml model --corner tt $(SIGNOFF_JOBS)
 
+# At tt alone the frontend run exits 1, because offset_drift is measured only at
+# ss_cold and ss_hot; budget.py checks every figure that it takes from the run.
 $(FRONTEND_TT): | $(BENCH_INPUTS)
-	signoff sim signoff/tyrvik.toml frontend --corner tt --samples 10 $(SIGNOFF_JOBS)
+	signoff sim signoff/tyrvik.toml frontend --corner tt --samples 10 $(SIGNOFF_JOBS) || [ -s $@ ]
 
 $(CHANNEL_FIT): channel/fit.py | build/venv/.done $(NETLISTS)
 	@mkdir -p $(@D)

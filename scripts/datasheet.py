@@ -360,8 +360,10 @@ def power_section(power, lane, lane_folder):
         rows.append([block if block != "total" else "**total**"] +
                     [f"{power[corner][f'{block}_mw']:.2f}" if corner in power else "not run"
                      for corner in CORNERS])
-    text = ("Static power of each CML block in mW, from the power bench (benches/power.spice) "
-            "on the schematic with the extracted flip-flop. The blocks are wired as in the lane "
+    text = ("Static power of each CML block in mW, from the power bench (benches/power.spice, "
+            "run by make power as `signoff sim signoff/tyrvik.toml power --corner "
+            "tt,ss_hot,ss_cold,ff_cold`) on the schematic with the extracted flip-flop. "
+            "The blocks are wired as in the lane "
             "and each is fed from its own sensed branch of the supply. The clock and data "
             "sources are at rest, so the clock pads sit balanced at ck_term's level, and the "
             "figures are the currents at the lane's operating point with self-heating. CML "

@@ -19,7 +19,7 @@ d[7:0], ck2g -> 8 x deser8 + div8 -> word[63:0] at 250 MHz -> tyrvik_logic -> da
                                                                            -> mute, dac_code[5:0] back to the lane
 ```
 
-Every block up to the converters is CML on the 2.5 V supply (vcc), biased from one bias_gen. The converters, deserialisers and divider run from 1.2 V (vdd). The last 1:2 step, from 64 to 128 bits, is in the logic.
+Every block up to the converters is CML on the 2.5 V supply (vcc), biased from one bias_gen. The converters take their input stage from vcc and drive 1.2 V CMOS (vdd), and the deserialisers and their divider run from vdd alone. The last 1:2 step, from 64 to 128 bits, is in the logic.
 
 @RUN@
 
