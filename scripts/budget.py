@@ -223,8 +223,9 @@ class Table:
         return "\n".join(out)
 
 
-def loss_budget(corner, channel, taps, lane):
-    table = Table(f"Loss budget at {corner}")
+def loss_budget(channel, taps, lanes):
+    """The channel's terms (taps from tt) against the lane bench's pad eye at each corner in lanes."""
+    table = Table("Loss budget")
     vppd = SOURCE_VPPD_MV * 1e-3
     eye, main, isi = pad_eye(taps, vppd)
     table.add("Source swing into 100 ohm", SOURCE_VPPD_MV, "mVppd", "specification, binding rows")
@@ -241,11 +242,13 @@ def loss_budget(corner, channel, taps, lane):
     table.add("Pad eye, worst pattern", eye * 1e3, "mV", "budget")
     table.add("Pad eye, PRBS7 by superposition", prbs7_pad_eye(taps, vppd) * 1e3, "mV",
               "budget, the lane bench's pattern and window")
-    if lane is None:
-        table.add("Pad eye, simulated", "not run", "mV", f"no lane bench output at {corner}")
-    else:
-        table.add("Pad eye, simulated", lane["eye_pad_mv"], "mV",
-                  "lane bench eye_pad_mv (transistors)")
+    for corner, lane in lanes.items():
+        if lane is None:
+            table.add(f"Pad eye, simulated at {corner}", "not run", "mV",
+                      f"no lane bench output at {corner}")
+        else:
+            table.add(f"Pad eye, simulated at {corner}", lane["eye_pad_mv"], "mV",
+                      "lane bench eye_pad_mv (transistors)")
     return table
 
 
@@ -309,13 +312,13 @@ def budget(corners, channel_text, taps_path=model.TAPS_FILE, model_run=MODEL_RUN
         taps = model.read_taps(taps_path)
     except model.ModelError as error:
         raise BudgetError(str(error)) from None
-    parts = []
-    for corner in corners:
-        if corner != "tt" and not (Path(model_run) / corner / "command.log").is_file():
-            continue
+    found = [corner for corner in corners
+             if corner == "tt" or (Path(model_run) / corner / "command.log").is_file()]
+    lanes = {corner: lane_figures(corner, lane_run) for corner in found}
+    parts = [loss_budget(channel, taps, lanes).text()]
+    for corner in found:
         figures = model_figures(corner, model_run)
         sigma, residual = frontend_offsets(corner, frontend_run, required=corner == "tt")
-        parts.append(loss_budget(corner, channel, taps, lane_figures(corner, lane_run)).text())
         if sigma is not None:
             parts.append(offset_budget(corner, figures, sigma, residual).text())
         parts.append(sensitivity_budget(corner, figures, taps).text())

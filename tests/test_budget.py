@@ -153,6 +153,7 @@ def test_budget_text(tmp_path):
     write_taps(taps, cursor_taps([0.0, 0.1, 0.4, -0.05] + [0.0] * 12))
     text = budget.budget(["tt", "ss_hot"], (CASES / "budget_channel_fit.txt").read_text(), taps,
                          model_run(tmp_path), frontend_run(tmp_path), tmp_path / "lane")
-    assert "Loss budget at tt" in text and "Offset budget at tt" in text
+    assert "Loss budget" in text and "Offset budget at tt" in text
     assert "ss_hot" not in text
-    assert "not run" in text
+    assert any(line.split()[:6] == ["Pad", "eye,", "simulated", "at", "tt", "not"]
+               for line in text.splitlines())
