@@ -95,7 +95,7 @@ PLOTS = (
     ("bathtub_tt.png", "Bathtub at the flip-flop input at tt, model estimate from the model "
      "bench (make bathtub), with the noise and jitter it assumes in its title."),
     ("training_trace.png", "Offset training at tt, the real logic on the model with an offset of "
-     "90% of the trim range (make trim)."),
+     "+25 mV, the specified trim reach (make trim)."),
     ("ff_retime_layout.png", "Layout of the retiming flip-flop, drawn from the GDS that "
      "layout/ff_retime.py writes (make ff-plot)."),
 )
