@@ -277,6 +277,9 @@ def run_section(reports):
                 f"({statuses}).")
         if report.get("not_run"):
             line += " Not run: " + ", ".join(report["not_run"]) + "."
+        if report.get("release"):
+            line += (" A release run applies the release bars, so every failure is counted, "
+                     "including those on the pending list.")
         lines.append(line)
     intro = ("The figures below come from the last sign-off run in build/signoff "
              "(`signoff run signoff/ff_retime.toml` and `signoff run signoff/tyrvik.toml`), "
@@ -322,7 +325,9 @@ def registers_section(text):
 
 
 def source_of(row, netlists):
-    bench = row["figure"].split(".")[0]
+    bench, figure = row["figure"].split(".", 1)
+    if figure in ("area_um2", "width_um", "height_um"):
+        return f"drawn layout ({row['figure']})"
     kinds = ", ".join(sorted(netlists)) or "no figure"
     if bench == "model":
         return f"model, parameters from block runs on the {kinds} (model bench)"
@@ -349,6 +354,12 @@ def electrical_section(configuration, table, values, rows):
                 cells.append(f"{numbers[0]:.4g} to {numbers[-1]:.4g} ({len(numbers)} samples)")
             else:
                 cells.append(f"{numbers[0]:.4g}" if numbers else "")
+        others = [(where, value) for (key, where), value in values.items()
+                  if key == name and corner_of(where) not in CORNERS]
+        if others and not any(cells):
+            # a figure of no corner, such as a drawn cell's area, goes in the first column
+            cells[0] = ", ".join(f"{value[0]:.4g} ({where})" for where, value in others)
+            netlists.update(value[2] for _, value in others)
         lines.append([entry["Row"], entry["Limit"]] + cells + [entry["Unit"],
                      source_of(rows[name], netlists), entry["Status"]])
     return markdown_table(["Row", "Limit", *CORNERS, "Unit", "Source", "Status"], lines)

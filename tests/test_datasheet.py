@@ -159,3 +159,14 @@ def test_measured_stretch_rows_are_not_unmet():
     text = datasheet.unmet_section({"tyrvik": (rows, {"raw": {"about": "Raw offset"}})},
                                    {"tyrvik": {"checks": {}}}, [])
     assert "Every row of the specification is met" in text
+
+
+def test_area_has_no_corner():
+    table = [{"Row": "Area of the drawn retiming flip-flop", "Limit": "no limit", "Worst": "3434.1",
+              "Unit": "um2", "Where": "the bounding box of ff_retime", "Least": "3434.1",
+              "Greatest": "3434.1", "Status": "measured (stretch)"}]
+    spec = {"ff_retime_area": {"about": table[0]["Row"], "figure": "ff_retime.area_um2"}}
+    values = datasheet.parse_values("row,where,value,unit,netlist\nff_retime_area,"
+                                    "the bounding box of ff_retime,3434.05,um2,configured\n", "case")
+    text = datasheet.electrical_section("tyrvik", table, values, spec)
+    assert "| 3434 (the bounding box of ff_retime) |  |  |  | um2 | drawn layout (ff_retime.area_um2) |" in text
