@@ -95,6 +95,16 @@ The same block benches were run at seven crossings of process, supply and temper
 
 The figures come from `signoff sim signoff/tyrvik.toml flow` on commit 8e5f14b. The flow took 21 minutes on four threads, 16 of them in detailed routing.
 
+## Budget and datasheet
+
+`make budget` prints the lane's loss, offset and sensitivity budgets, each term with its source, beside the simulated figures that they predict. It takes the channel fit, the model bench's block runs at each corner that has run and the frontend bench's ten samples at tt, and runs the model and frontend benches at tt first if their output is missing. In a run on the tree of commit 0c2773d (model bench at the four corners, frontend and lane at tt, all on the schematic with the extracted flip-flop), the PRBS7 pad eye by superposition of the channel's pulse was 19.06 mV against 19.08 mV from the lane bench, 4.5 sigma of raw offset (5.06 mV sigma) was 22.8 mV against the smallest trim reach of 37.1 mV, half a DAC step was 0.60 mV against the worst simulated residual of 0.73 mV, and the noise, residual and dead band asked for 11.1 (main cursor alone) to 18.6 mVppd (worst-pattern ISI) at the source against the model's sensitivity estimate of 14.6 mVppd at tt.
+
+The bathtub below is the model's estimate at tt at the flip-flop input, with the input-referred noise from `.noise` and 0.3 ps rms of random jitter assumed (`make bathtub`, from the model bench's `bathtub.csv`).
+
+![Bathtub at tt, model estimate](doc/plots/bathtub_tt.png)
+
+`make datasheet` writes `doc/datasheet.md` from signoff's own table, values and report of the last `signoff run` in `build/signoff` and from the power bench (`make power`), which gives the static power of each CML block from its own supply branch. It runs both sign-off configurations first when no report is there, which takes about an hour on 8 cores.
+
 ## Planted faults
 
 Four slips a designer could make are kept as patches in `tests/cases/`. Each first line says it is a deliberate test bug. The faults check of `signoff run` applies each to a copy of the project, rebuilds what it touches, reruns the one row it names at that row's corners, and passes only if that row now fails where it passed before.
