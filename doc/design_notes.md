@@ -240,3 +240,8 @@ The figures are from `signoff sim signoff/tyrvik.toml BENCH --corner tt` on a pa
 
 - The model bench first trimmed at 90% of the DAC's own reach each way, measured at the same corner. A DAC with too small a step then only moves the trim cases with it, and every model row still passed with the resistor fault in. The in-range trims now sit at the specified reach of 25 mV each way, which is what the calibration-time row is about. A trim there that ends on a stuck code is counted as not done within the trim harness's run of 120 us, so the row fails instead of the bench stopping. At tt the calibration time moved from 20.96 to 20 us with this change.
 - The resistor fault reduces the DAC step from 1.20 to 0.73 mV a code at tt in the model bench's DC run, far less than the tenfold resistor would suggest, because R1 sets only the flat half of the DAC's reference. An operating point of offset_dac alone at tt gives 97 uA through R1 and 211 uA into the unit mirror, the rest from bias_gen's vbp through M112. With R1 at 99 um these fall to 11.5 and 126 uA. The trim range falls to about 23 mV each way, under the 25 mV the model now trims, and both ends stick.
+
+## Power bench
+
+- The power bench was first a plain deck with an operating point. With the kit's self-heating HBT model, Newton ran the thermal nodes to NaN from a cold start, from a nodeset, with ngspice's transient operating point and with ramped supplies. `benches/power.py` now runs the deck as the lane bench runs its lane: it solves the blocks without self-heating, holds every node there while the deck's own operating point solves the thermal nodes, and reads the supply branches over the last half of 1 ns of transient. At ss_hot the solve without self-heating alone took 14 minutes.
+- The data input sits behind the channel's 100 nF coupling capacitors, so the bench driver cannot set its level at DC. The data path rests at its own offset, and the converters' figure includes whatever CMOS current that leaves.
