@@ -88,12 +88,12 @@ The same block benches were run at seven crossings of process, supply and temper
 | Figure | Specification | Result |
 |---|---|---|
 | Routing violations after detailed routing | 0 | 0 |
-| Worst setup slack, slow / fast library | at least 0 | 1.222 / 1.451 ns |
-| Worst hold slack, slow / fast library | at least 0 | 0.259 / 0.106 ns |
+| Worst setup slack, slow / fast library | at least 0 | 1.066 / 1.480 ns |
+| Worst hold slack, slow / fast library | at least 0 | 0.236 / 0.092 ns |
 | Derate, early and late, cells and nets | at least 5% | 5% |
-| Standard cells, without fill | | 9631 cells, 146304 um2 (1011 flip-flops) |
+| Standard cells, without fill | | 9678 cells, 148253 um2 |
 
-The figures come from `signoff sim signoff/tyrvik.toml flow` on commit 8e5f14b. The flow took 21 minutes on four threads, 16 of them in detailed routing.
+The figures come from `signoff sim signoff/tyrvik.toml flow` on commit c2bff19. The flow took about 12 minutes on four threads, 7 of them in detailed routing.
 
 ## Budget and datasheet
 

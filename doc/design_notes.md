@@ -106,8 +106,8 @@ The logic has three clocks: the 250 MHz word clock from div8, the 125 MHz clock 
 - The half clock is defined on a named kit buffer after its divider register (`widen.half_clock_buffer`, under `SYNTHESIS` only), because the tree builder crashes on a generated clock at a register output.
 - The flow's port buffer on `data_clk` sits on the half clock's root net and looks like an existing clock buffer, so the tree builder skipped the whole net and left 561 registers on one wire. `flow/post_global_place.tcl` removes that buffer before the tree is built.
 - The `pair` register of `rx_widen` loads only on word clock edges where the half clock falls, so its hold margin into the half domain is one word period. Without a hold multicycle the flow packed hold buffers into those paths and then missed setup. With both corners loaded in one session, the half clock's latency up to its divider is taken from the other corner, which adds about 0.9 ns of pessimism to the word-to-half setup paths. Their slack stays positive.
-- Detailed routing takes 976 of the flow's 1222 s on four threads. Its first passes have 1100 to 2900 violations, mostly Metal2 shorts and spacing, and reach zero at pass 16, although global routing shows no overflow.
-- Two word clock tree buffers drive 16 sinks each against the library's fanout limit of 8. No row covers it, and it is not fixed.
+- Detailed routing first took 976 of the flow's 1222 s on four threads. Its first passes had 1100 to 2900 violations, mostly Metal2 shorts and spacing, and reached zero at pass 16, although global routing showed no overflow. The global router does not count the Via1 landings of pin access on Metal2, so Metal2 now has a layer adjustment of 0.6 against 0.3 on the other layers, and placement is spread at 35% utilisation and a density of 0.50 (from 40% and 0.65). Detailed routing then took 404 s and the whole flow about 12 minutes. In that run two word clock tree buffers that had driven 16 sinks each, against the library's fanout limit of 8, were gone as well.
+- Fill cells go in after detailed routing, as in the stock flow, because the antenna repair after routing legalises its diodes with detailed placement, which fails once fillers take every free site.
 
 ## Model
 
