@@ -144,5 +144,6 @@ $(REPORTS) &: | $(BENCH_INPUTS)
 	signoff run signoff/ff_retime.toml || [ -f build/signoff/ff_retime/report.json ]
 	signoff run signoff/tyrvik.toml || [ -f build/signoff/tyrvik/report.json ]
 
+# RUN="CI on a clean clone of abc1234" names the run in the datasheet
 datasheet: $(REPORTS) $(POWER)
-	$(PYTHON) scripts/datasheet.py
+	$(PYTHON) scripts/datasheet.py $(if $(RUN),--run "$(RUN)")

@@ -21,7 +21,8 @@ CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 SIGNOFF = ROOT / "build" / "signoff"
 MODEL_RUN = SIGNOFF / "tyrvik.sim.model" / "spec" / "model"
 FRONTEND_RUN = SIGNOFF / "tyrvik.sim.frontend" / "spec"
-LANE_RUN = SIGNOFF / "tyrvik.sim.lane" / "spec" / "lane"
+# The lane bench of the last sign-off run, else of the last signoff sim
+LANE_RUNS = (SIGNOFF / "tyrvik" / "spec" / "lane", SIGNOFF / "tyrvik.sim.lane" / "spec" / "lane")
 CHANNEL_FIT = ROOT / "build" / "budget" / "channel_fit.txt"
 
 # Figures of the specification (binding and stretch rows)
@@ -126,12 +127,13 @@ def model_figures(corner, run=MODEL_RUN):
     return parse_figures(text, MODEL_FIGURES, path)
 
 
-def lane_figures(corner, run=LANE_RUN):
-    """The lane bench's pad eye and power at corner, or None where it has not run."""
-    path = Path(run) / corner / "command.log"
-    if not path.is_file():
-        return None
-    return parse_figures(path.read_text(errors="replace"), ("eye_pad_mv",), path)
+def lane_figures(corner, runs=LANE_RUNS):
+    """The lane bench's pad eye at corner from the first of runs that holds it, or None."""
+    for run in runs:
+        path = Path(run) / corner / "command.log"
+        if path.is_file():
+            return parse_figures(path.read_text(errors="replace"), ("eye_pad_mv",), path)
+    return None
 
 
 def corner_of(where):
@@ -305,7 +307,7 @@ def sensitivity_budget(corner, figures, taps):
 
 
 def budget(corners, channel_text, taps_path=model.TAPS_FILE, model_run=MODEL_RUN,
-           frontend_run=FRONTEND_RUN, lane_run=LANE_RUN):
+           frontend_run=FRONTEND_RUN, lane_runs=LANE_RUNS):
     """The budget text for corners; tt is needed, others are taken where the model ran."""
     channel = parse_channel_fit(channel_text, "channel fit output")
     try:
@@ -314,7 +316,7 @@ def budget(corners, channel_text, taps_path=model.TAPS_FILE, model_run=MODEL_RUN
         raise BudgetError(str(error)) from None
     found = [corner for corner in corners
              if corner == "tt" or (Path(model_run) / corner / "command.log").is_file()]
-    lanes = {corner: lane_figures(corner, lane_run) for corner in found}
+    lanes = {corner: lane_figures(corner, lane_runs) for corner in found}
     parts = [loss_budget(channel, taps, lanes).text()]
     for corner in found:
         figures = model_figures(corner, model_run)

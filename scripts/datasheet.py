@@ -268,7 +268,7 @@ def markdown_table(header, rows):
     return "\n".join(lines)
 
 
-def run_section(reports):
+def run_section(reports, run="the last sign-off run in build/signoff"):
     lines = []
     for name, report in reports.items():
         statuses = ", ".join(f"{check} {body['status']}" for check, body in report["checks"].items())
@@ -281,7 +281,7 @@ def run_section(reports):
             line += (" A release run applies the release bars, so every failure is counted, "
                      "including those on the pending list.")
         lines.append(line)
-    intro = ("The figures below come from the last sign-off run in build/signoff "
+    intro = (f"The figures below come from {run} "
              "(`signoff run signoff/ff_retime.toml` and `signoff run signoff/tyrvik.toml`), "
              "except the power per block, which comes from the power bench (make power).")
     return intro + "\n\n" + "\n\n".join(lines)
@@ -333,6 +333,8 @@ def source_of(row, netlists):
         return f"model, parameters from block runs on the {kinds} (model bench)"
     if bench == "logic":
         return "RTL in Icarus (logic bench)"
+    if bench == "flow":
+        return "logic placed and routed on the kit's cells (flow bench)"
     return f"{kinds} ({bench} bench)"
 
 
@@ -465,7 +467,7 @@ def unmet_section(tables, reports, pending):
     return text
 
 
-def datasheet(signoff=SIGNOFF, power_run=POWER_RUN, plots=ROOT / "doc" / "plots",
+def datasheet(signoff=SIGNOFF, power_run=POWER_RUN, plots=ROOT / "doc" / "plots", run=None,
               template=TEMPLATE, pending_path=PENDING):
     reports, tables, configurations, values = {}, {}, {}, {}
     for name in CONFIGURATIONS:
@@ -492,7 +494,7 @@ def datasheet(signoff=SIGNOFF, power_run=POWER_RUN, plots=ROOT / "doc" / "plots"
         electrical.append(f"Configuration `{name}`:\n\n"
                           + electrical_section(name, table, values[name], spec))
     sections = {
-        "RUN": run_section(reports),
+        "RUN": run_section(reports, run) if run else run_section(reports),
         "LANE_PORTS": lane_ports_section(need(ROOT / "spice" / "tyrvik_lane.spice", "lane netlist")),
         "LOGIC_PORTS": logic_ports_section(need(ROOT / "rtl" / "tyrvik_logic.sv", "logic RTL")),
         "REGISTERS": registers_section(need(ROOT / "rtl" / "regs.sv", "register RTL")),
@@ -517,9 +519,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--signoff", default=str(SIGNOFF), help="folder of the sign-off reports")
     parser.add_argument("--output", default=str(OUTPUT))
+    parser.add_argument("--run", help="words naming the sign-off run, such as the commit it ran on")
     arguments = parser.parse_args(argv)
     try:
-        text = datasheet(arguments.signoff)
+        text = datasheet(arguments.signoff, run=arguments.run)
     except DatasheetError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

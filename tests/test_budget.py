@@ -152,8 +152,17 @@ def test_budget_text(tmp_path):
     taps = tmp_path / "taps.txt"
     write_taps(taps, cursor_taps([0.0, 0.1, 0.4, -0.05] + [0.0] * 12))
     text = budget.budget(["tt", "ss_hot"], (CASES / "budget_channel_fit.txt").read_text(), taps,
-                         model_run(tmp_path), frontend_run(tmp_path), tmp_path / "lane")
+                         model_run(tmp_path), frontend_run(tmp_path), [tmp_path / "lane"])
     assert "Loss budget" in text and "Offset budget at tt" in text
     assert "ss_hot" not in text
     assert any(line.split()[:6] == ["Pad", "eye,", "simulated", "at", "tt", "not"]
                for line in text.splitlines())
+
+
+def test_lane_eye_from_the_first_run_that_holds_it(tmp_path):
+    for name, eye in (("run", 19.1), ("sim", 18.2)):
+        (tmp_path / name / "tt").mkdir(parents=True)
+        (tmp_path / name / "tt" / "command.log").write_text(f"eye_pad_mv = {eye}\n")
+    assert budget.lane_figures("tt", [tmp_path / "run", tmp_path / "sim"])["eye_pad_mv"] == 19.1
+    assert budget.lane_figures("tt", [tmp_path / "none", tmp_path / "sim"])["eye_pad_mv"] == 18.2
+    assert budget.lane_figures("ss_hot", [tmp_path / "run", tmp_path / "sim"]) is None

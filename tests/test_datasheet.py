@@ -126,6 +126,8 @@ def test_electrical_corners_and_source():
     text = datasheet.electrical_section("tyrvik", rows, values, spec)
     assert "| 20.96 | 24.5 |  |  | us | model, parameters from block runs on the schematic" in text
     assert "| 30.2 | 22.1 |  |  | mV | schematic (frontend bench) |" in text
+    assert datasheet.source_of({"figure": "flow.route_violations"}, {"configured"}) == \
+        "logic placed and routed on the kit's cells (flow bench)"
 
 
 def test_faults_name_the_check():
@@ -170,3 +172,9 @@ def test_area_has_no_corner():
                                     "the bounding box of ff_retime,3434.05,um2,configured\n", "case")
     text = datasheet.electrical_section("tyrvik", table, values, spec)
     assert "| 3434 (the bounding box of ff_retime) |  |  |  | um2 | drawn layout (ff_retime.area_um2) |" in text
+
+
+def test_run_is_named():
+    report = datasheet.parse_report(case("datasheet_report.json"), "case")
+    assert "come from CI on abc1234 (" in datasheet.run_section({"tyrvik": report}, "CI on abc1234")
+    assert "come from the last sign-off run in build/signoff (" in datasheet.run_section({"tyrvik": report})

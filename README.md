@@ -31,11 +31,11 @@ Every bench of `signoff/tyrvik.toml` that holds ff_retime (lane and model) simul
 
 ## Results
 
-Figures come either from the schematic (xschem netlists with estimated wire and pad loads, simulated in ngspice with the kit's corner models) or from the real-number model, whose parameters come from block runs on the schematic at the same corner. The retiming flip-flop is its extracted layout in every bench that holds it, and the rows marked so below come from it. Every row of the first table comes from `make test` in CI on a clean clone of commit 1519e0c, which ran both `signoff/ff_retime.toml` and `signoff/tyrvik.toml` whole. In that run the lane's phase run at ff_cold needed the second of the lane bench's solver settings, and every other phase and lane run the first (`doc/design_notes.md`, Lane on the extracted flip-flop). The 144 bits compared at each corner show that the path carries data, not a low error rate. Every rate at 1e-12 is a model estimate with the noise and jitter stated beside it.
+Figures come either from the schematic (xschem netlists with estimated wire and pad loads, simulated in ngspice with the kit's corner models) or from the real-number model, whose parameters come from block runs on the schematic at the same corner. The retiming flip-flop is its extracted layout in every bench that holds it, and the rows marked so below come from it. Every row of the first table comes from `make test` in CI on a clean clone of commit ff87e58, which ran both `signoff/ff_retime.toml` and `signoff/tyrvik.toml` whole. `signoff/tyrvik.toml` ended SIGNOFF PASS, and `signoff/ff_retime.toml` SIGNOFF OPEN on its one `tool:` row. In that run the lane's phase run at ff_cold needed the second of the lane bench's solver settings, and every other phase and lane run the first (`doc/design_notes.md`, Lane on the extracted flip-flop). The 144 bits compared at each corner show that the path carries data, not a low error rate. Every rate at 1e-12 is a model estimate with the noise and jitter stated beside it.
 
 ![Preamplifier eye at tt](doc/plots/eye_preamp_tt.png)
 
-The eye above is drawn by `scripts/plot_eye.py` from the tt lane run named above. The channel's loss is in `doc/plots/channel_loss.png`, drawn by `channel/fit.py`.
+The eye above is drawn by `scripts/plot_eye.py` from the tt lane run of CI on 1519e0c, whose figures at tt the run on ff87e58 repeated. The channel's loss is in `doc/plots/channel_loss.png`, drawn by `channel/fit.py`.
 
 | Figure | Specification or budget | Result | Corners | Source | Bench |
 |---|---|---|---|---|---|
@@ -46,7 +46,7 @@ The eye above is drawn by `scripts/plot_eye.py` from the tt lane run named above
 | Inner eye at the pad, 40 mVppd source | about 18 mV budget | 18.6 to 19.6 mV | all four | schematic, extracted flip-flop | lane |
 | Eye at the preamplifier output, transistors and model | model within 20% | tt 38.5 and 38.3 mV (0.5%), ss_hot 32.5 and 31.6 mV (2.8%), ss_cold 35.7 and 34.7 mV (2.8%), ff_cold 43.2 and 44.3 mV (2.4%) | all four | schematic, extracted flip-flop, and model | lane |
 | Energy per bit, lane and deserialisers | at most 25 pJ/bit at tt | 16.47 pJ/bit (259 mW lane, 4.27 mW deser8 and div8) | tt | schematic, extracted flip-flop | lane |
-| Offset calibration time from mute on | at most 40 us | 20.96 us at every corner (in-range offsets up to 90% of the trim range; the bench now trims at +/-25 mV, 20 us at tt in `signoff sim` on the present tree) | all four | model | model |
+| Offset calibration time from mute on | at most 40 us | 19.52 to 20.48 us (the lane's own offset and +/-25 mV, the specified reach) | all four | model | model |
 | Offset beyond the trim range flagged as a stuck code | flagged at both ends | flagged (5 mV beyond each end) | all four | model | model |
 | Estimated sensitivity at 1e-12 (stretch) | at most 25 mVppd | 13.0 to 18.9 mVppd (ss_hot), with 0.43 to 0.52 mV rms input noise from `.noise` and 0.3 ps rms random jitter assumed | all four | model | model |
 | Estimated horizontal margin at 1e-12 (stretch) | at least 0.45 UI | 0.58 UI worst (ss_hot), same noise and jitter | all four | model | model |
@@ -93,17 +93,17 @@ The same block benches were run at seven crossings of process, supply and temper
 | Derate, early and late, cells and nets | at least 5% | 5% |
 | Standard cells, without fill | | 9678 cells, 148253 um2 |
 
-The figures come from `signoff sim signoff/tyrvik.toml flow` on commit c2bff19. The flow took about 12 minutes on four threads, 7 of them in detailed routing.
+The figures come from the flow bench in CI on ff87e58 and equal those of `signoff sim signoff/tyrvik.toml flow` on c2bff19, where the flow took about 12 minutes on four threads, 7 of them in detailed routing.
 
 ## Budget and datasheet
 
-`make budget` prints the lane's loss, offset and sensitivity budgets, each term with its source, beside the simulated figures that they predict. It takes the channel fit, the model bench's block runs at each corner that has run and the frontend bench's ten samples at tt, and runs the model and frontend benches at tt first if their output is missing. In a run on the tree of commit 0c2773d (model bench at the four corners, frontend and lane at tt, all on the schematic with the extracted flip-flop), the PRBS7 pad eye by superposition of the channel's pulse was 19.06 mV against 19.08 mV from the lane bench, 4.5 sigma of raw offset (5.06 mV sigma) was 22.8 mV against the smallest trim reach of 37.1 mV, half a DAC step was 0.60 mV against the worst simulated residual of 0.73 mV, and the noise, residual and dead band asked for 11.1 (main cursor alone) to 18.6 mVppd (worst-pattern ISI) at the source against the model's sensitivity estimate of 14.6 mVppd at tt.
+`make budget` prints the lane's loss, offset and sensitivity budgets, each term with its source, beside the simulated figures that they predict. It takes the channel fit, the model bench's block runs at each corner that has run and the frontend bench's ten samples at tt, and runs the model and frontend benches at tt first if their output is missing. `make budget` on the clean clone of ff87e58, after its CI, gave at tt: a PRBS7 pad eye of 19.06 mV by superposition of the channel's pulse against 19.08 mV from the lane bench, 4.5 sigma of raw offset (5.06 mV sigma, frontend bench) of 22.8 mV against the model's smallest trim reach of 37.1 mV, half a DAC step of 0.60 mV against the worst simulated residual of 0.73 mV, and an eye of 7.9 mVppd needed at the pad for the noise, residual and dead band, which asks for 11.1 (main cursor alone) to 18.6 mVppd (worst-pattern ISI) at the source against the model's sensitivity estimate of 14.6 mVppd. The transistor figures are from the schematic with the extracted flip-flop.
 
-The bathtub below is the model's estimate at tt at the flip-flop input, with the input-referred noise from `.noise` and 0.3 ps rms of random jitter assumed (`make bathtub`, from the model bench's `bathtub.csv`).
+The bathtub below is the model's estimate at tt at the flip-flop input, with the input-referred noise from `.noise` and 0.3 ps rms of random jitter assumed (`make bathtub`, from the model bench's `bathtub.csv`, drawn on the clean clone of ff87e58).
 
 ![Bathtub at tt, model estimate](doc/plots/bathtub_tt.png)
 
-`make datasheet` writes `doc/datasheet.md` from signoff's own table, values and report of the last `signoff run` in `build/signoff` and from the power bench (`make power`), which gives the static power of each CML block from its own supply branch. It runs both sign-off configurations first when no report is there, which takes about an hour on 8 cores.
+`make datasheet` writes `doc/datasheet.md` (here from CI on ff87e58) from signoff's own table, values and report of the last `signoff run` in `build/signoff` and from the power bench (`make power`), which gives the static power of each CML block from its own supply branch. It runs both sign-off configurations first when no report is there, which takes about an hour on 8 cores.
 
 ## Planted faults
 
@@ -116,9 +116,15 @@ Four slips a designer could make are kept as patches in `tests/cases/`. Each fir
 | preamp_mute_gate_label | the mute switch's gate wired to the level shifter instead of its driver, so the switch shorts the pads while unmuted | input return loss to 4 GHz |
 | offset_loop_wrong_sign | the offset loop steps the DAC code the wrong way | logic testbench failures |
 
+In CI on ff87e58 the faults checks caught all four: LVS found 27 nets in the layout against 25 in the schematic, the calibration time read 120 us (not done) at three corners of four, the return loss read -3.5 to -2.5 dB at every corner, and the logic testbench failed 89 of its 270 checks.
+
+## Release run
+
+`signoff run CONFIG --release` applies the release bars, under which an item on the pending list fails too. It was tried on a clean clone of commit 3cb7ef6, before the flow and the budget were merged. `signoff/ff_retime.toml` ended SIGNOFF FAIL on its spec check alone, with ff_decision_30mv (the `tool:` row of `signoff/pending`). `signoff/tyrvik.toml` ended SIGNOFF FAIL on its spec check with the six flow rows, because that tree had no flow bench yet. Its other 18 spec items passed and its faults check caught all three faults. In that clone the copy of the shared folder beside it held no lock, so its lock check said N/A and was not compared. No release run was made on the final tree.
+
 ## CI time
 
-CI on a clean clone of commit 1519e0c took 49 minutes on 8 cores (248 CPU minutes) and ended in SIGNOFF OPEN for both configurations, against a 30-minute aim. `signoff/ff_retime.toml` takes about 12 minutes of it, most of them the flip-flop bench at ss_hot. The lane bench's ngspice time at each corner, as operating point, phase run and lane transient with Gear integration, was tt 50 + 254 + 1370 s, ss_hot 527 + 217 + 1356 s, ss_cold 34 + 172 + 1200 s and ff_cold 32 + 348 + 1664 s (the phase run at ff_cold includes one attempt that stopped early), besides about 3 CPU minutes of block runs and model at each corner. The frontend bench takes about 39 CPU minutes over its 44 runs and the deser bench about 9 a corner. `signoff/pending` lists the CI time as lane_ci_time.
+CI on a clean clone of commit ff87e58 took 53 minutes on 8 cores (267 CPU minutes, with the budget and power benches niced beside it for part of the run) against a 30-minute aim. `signoff/ff_retime.toml` took about 14 minutes of it, most of them the flip-flop bench at ss_hot. In `signoff/tyrvik.toml` the spec check took 36 minutes and the faults check 5. The flow bench runs about 12 minutes on four threads beside the lane bench. In CI on 1519e0c the lane bench's ngspice time at each corner, as operating point, phase run and lane transient with Gear integration, was tt 50 + 254 + 1370 s, ss_hot 527 + 217 + 1356 s, ss_cold 34 + 172 + 1200 s and ff_cold 32 + 348 + 1664 s (the phase run at ff_cold includes one attempt that stopped early), besides about 3 CPU minutes of block runs and model at each corner. The frontend bench takes about 39 CPU minutes over its 44 runs and the deser bench about 9 a corner. `signoff/pending` lists the CI time as lane_ci_time.
 
 ## Set-up
 

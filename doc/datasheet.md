@@ -23,11 +23,11 @@ d[7:0], ck2g -> 8 x deser8 + div8 -> word[63:0] at 250 MHz -> tyrvik_logic -> da
 
 Every block up to the converters is CML on the 2.5 V supply (vcc), biased from one bias_gen. The converters take their input stage from vcc and drive 1.2 V CMOS (vdd), and the deserialisers and their divider run from vdd alone. The last 1:2 step, from 64 to 128 bits, is in the logic.
 
-The figures below come from the last sign-off run in build/signoff (`signoff run signoff/ff_retime.toml` and `signoff run signoff/tyrvik.toml`), except the power per block, which comes from the power bench (make power).
+The figures below come from CI on a clean clone of ff87e58 (`signoff run signoff/ff_retime.toml` and `signoff run signoff/tyrvik.toml`), except the power per block, which comes from the power bench (make power).
 
-Configuration `tyrvik`, release run: verdict SIGNOFF FAIL (lock n/a, logic n/a, liberty n/a, arcs n/a, reference n/a, spec fail, rebuilt n/a, goals n/a, faults pass). A release run applies the release bars, so every failure is counted, including those on the pending list.
+Configuration `tyrvik`, run: verdict SIGNOFF PASS (lock pass, logic n/a, liberty n/a, arcs n/a, reference n/a, spec pass, rebuilt n/a, goals n/a, faults pass).
 
-Configuration `ff_retime`, release run: verdict SIGNOFF FAIL (lock n/a, drc pass, lvs pass, pex pass, lef n/a, spec fail, rebuilt n/a, goals n/a, faults pass). A release run applies the release bars, so every failure is counted, including those on the pending list.
+Configuration `ff_retime`, run: verdict SIGNOFF OPEN (lock pass, drc pass, lvs pass, pex pass, lef n/a, spec open, rebuilt n/a, goals n/a, faults pass).
 
 ## Ports of the lane
 
@@ -127,12 +127,12 @@ Configuration `tyrvik`:
 | Failed checks of the logic bench, loops closed around the model | at most 0 | 0 |  |  |  |  | RTL in Icarus (logic bench) | met |
 | Checks that the logic bench evaluated | at least 100 | 270 |  |  |  |  | RTL in Icarus (logic bench) | met |
 | Outputs unknown after reset in Icarus | at most 0 | 0 |  |  |  |  | RTL in Icarus (logic bench) | met |
-| Routing violations after detailed route | at most 0 |  |  |  |  |  | no figure (flow bench) | not measured |
-| Worst setup slack at the slow library corner with a 5% derate | at least 0 |  |  |  |  | ns | no figure (flow bench) | not measured |
-| Worst hold slack at the slow library corner with a 5% derate | at least 0 |  |  |  |  | ns | no figure (flow bench) | not measured |
-| Worst setup slack at the fast library corner with a 5% derate | at least 0 |  |  |  |  | ns | no figure (flow bench) | not measured |
-| Worst hold slack at the fast library corner with a 5% derate | at least 0 |  |  |  |  | ns | no figure (flow bench) | not measured |
-| On-chip variation derate applied in the flow's timing, early and late | at least 5 |  |  |  |  | % | no figure (flow bench) | not measured |
+| Routing violations after detailed route | at most 0 | 0 |  |  |  |  | logic placed and routed on the kit's cells (flow bench) | met |
+| Worst setup slack at the slow library corner with a 5% derate | at least 0 | 1.066 |  |  |  | ns | logic placed and routed on the kit's cells (flow bench) | met |
+| Worst hold slack at the slow library corner with a 5% derate | at least 0 | 0.2357 |  |  |  | ns | logic placed and routed on the kit's cells (flow bench) | met |
+| Worst setup slack at the fast library corner with a 5% derate | at least 0 | 1.48 |  |  |  | ns | logic placed and routed on the kit's cells (flow bench) | met |
+| Worst hold slack at the fast library corner with a 5% derate | at least 0 | 0.0917 |  |  |  | ns | logic placed and routed on the kit's cells (flow bench) | met |
+| On-chip variation derate applied in the flow's timing, early and late | at least 5 | 5 |  |  |  | % | logic placed and routed on the kit's cells (flow bench) | met |
 | Residual input-referred offset at the other end of the temperature range, code found at this end | at most 3 |  | 0.027 to 0.916 (10 samples) | 0.0341 to 1.271 (10 samples) |  | mV | schematic (frontend bench) | met on the schematic |
 
 Configuration `ff_retime`:
@@ -200,32 +200,16 @@ Each fault is a patch applied to a copy of the project, and sign-off requires th
 
 | Item | Row | Best figure | Where | Sign-off says | Reason |
 |---|---|---|---|---|---|
-| `tyrvik:flow_route_violations` | Routing violations after detailed route | none |  | there is no [[bench]] named flow yet | the logic's OpenROAD flow script is not built yet |
-| `tyrvik:flow_setup_slow` | Worst setup slack at the slow library corner with a 5% derate | none |  | there is no [[bench]] named flow yet | the logic's OpenROAD flow script is not built yet |
-| `tyrvik:flow_hold_slow` | Worst hold slack at the slow library corner with a 5% derate | none |  | there is no [[bench]] named flow yet | the logic's OpenROAD flow script is not built yet |
-| `tyrvik:flow_setup_fast` | Worst setup slack at the fast library corner with a 5% derate | none |  | there is no [[bench]] named flow yet | the logic's OpenROAD flow script is not built yet |
-| `tyrvik:flow_hold_fast` | Worst hold slack at the fast library corner with a 5% derate | none |  | there is no [[bench]] named flow yet | the logic's OpenROAD flow script is not built yet |
-| `tyrvik:flow_derate` | On-chip variation derate applied in the flow's timing, early and late | none |  | there is no [[bench]] named flow yet | the logic's OpenROAD flow script is not built yet |
 | `ff_retime:ff_decision_30mv` | Retiming flip-flop decision of 30 mVppd at the eye centre, sampling clock crossing to output crossing, within 0.4 UI | 18.879 ps | ss_hot | bias_gen, ck_term, clk_buf, cml_latch, clk_ef has no layout yet; met on the schematic | tool: signoff counts this row as met after extraction only when every cell of its bench is drawn, and the bench drives the extracted flip-flop from the schematic clock path (ck_term, clk_buf), bias_gen and the first demux level (cml_latch, clk_ef), which are drawn nowhere; the item ff_decision_30mv/schematic holds the row on that bench at every corner, 18.88 ps worst (ss_hot, at most 25) |
 
 The project's pending list holds these items, each still run and printed:
 
 | Item | Reason |
 |---|---|
-| `tyrvik:spec:flow_route_violations` | the logic's OpenROAD flow script is not built yet |
-| `tyrvik:spec:flow_setup_slow` | the logic's OpenROAD flow script is not built yet |
-| `tyrvik:spec:flow_hold_slow` | the logic's OpenROAD flow script is not built yet |
-| `tyrvik:spec:flow_setup_fast` | the logic's OpenROAD flow script is not built yet |
-| `tyrvik:spec:flow_hold_fast` | the logic's OpenROAD flow script is not built yet |
-| `tyrvik:spec:flow_derate` | the logic's OpenROAD flow script is not built yet |
-| `flow` | the kit's OpenROAD flow on the logic, slow and fast libraries with a 5% derate, and its exceptions for the generated 125 MHz clock and the synchronisers |
 | `ff_retime:spec:ff_decision_30mv` | tool: signoff counts this row as met after extraction only when every cell of its bench is drawn, and the bench drives the extracted flip-flop from the schematic clock path (ck_term, clk_buf), bias_gen and the first demux level (cml_latch, clk_ef), which are drawn nowhere; the item ff_decision_30mv/schematic holds the row on that bench at every corner, 18.88 ps worst (ss_hot, at most 25) |
-| `make_budget` | make budget: short Python budget of loss, offset and sensitivity |
-| `make_datasheet` | make datasheet |
-| `flow_input_delays` | the flow's input delays must be the deser bench's word_delay_min_ps and word_delay_max_ps at its fastest and slowest corners (241 and 536 ps, deser bench on the schematic) |
 | `demux_8g_clock_edges` | the 8 GHz clock edges are 16 to 26 ps against a quarter of the half period, 15.6 ps; needs a denser divider latch (review R9) |
 | `divider_tail_headroom` | the 8 GHz divider's cml_latch tails sit about 0.45 V forward on the base-collector junction while the clock is balanced (tt), and with the extracted flip-flop the lane's phase and lane runs stop now and then with "timestep too small" in their first 200 ps; the lane bench tries up to five solver settings in turn (benches/lane.py), which is a workaround; the fix is a higher ckd common mode |
 | `divider_start_state` | no run yet shows that a divider starting in its other state only rotates the word boundary; the logic's lock search steps all eight lane rotations |
 | `bias_tail_spread` | tails spread -12% to +9% over corners against 10%, because they follow rppd so that I_dac x R_E holds |
-| `offset_raw_budget` | the raw offset is 5.1 mV sigma at tt and 4.3 to 6.7 mV over the corners (ten seeds each) against the plan's 3 mV budget; the smallest trim reach, 29.8 mV, covers about four and a half sigma of the worst corner |
-| `lane_ci_time` | CI took 49 minutes on 8 cores on a clean clone of 1519e0c (248 CPU minutes) against its 30-minute aim; the flip-flop's configuration takes about 12 of them, the lane bench at each corner (block runs, model, operating point, phase run and 12 ns of the whole lane) 27 to 38 CPU minutes, the frontend bench 39 CPU minutes over its 44 runs and the deser bench about 9 a corner |
+| `offset_raw_budget` | the raw offset is 5.06 mV sigma at tt and 4.27 to 6.65 mV over the corners (ten seeds each, CI on ff87e58) against the plan's 3 mV budget; the smallest trim reach over the same seeds, 29.8 mV (ff_cold, seed 2), is 7.0 sigma of that corner and 4.5 sigma of the worst corner's spread |
+| `lane_ci_time` | CI took 53 minutes on 8 cores on a clean clone of ff87e58 (267 CPU minutes, with the budget and power benches niced beside it for part of the run) against its 30-minute aim; the flip-flop's configuration takes about 14 of them, the flow about 12 on four threads beside the lane, and on 1519e0c the lane bench at each corner took 27 to 38 CPU minutes, the frontend bench 39 over its 44 runs and the deser bench about 9 a corner |

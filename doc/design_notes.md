@@ -236,7 +236,7 @@ Each fault is a patch in `tests/cases/` that signoff applies to a copy of the pr
 | preamp_mute_gate_label | the mute switch's gate labelled with the level shifter's node, skipping the gate driver | return_loss_4g | input | -2.78 dB, against -17 dB |
 | offset_loop_wrong_sign | the offset loop steps the code up on more ones | logic_failures | logic | 89 failures in 270 checks |
 
-The figures are from `signoff sim signoff/tyrvik.toml BENCH --corner tt` on a patched clone (the logic bench has no corner). The faults check of the CI run names what caught each one.
+The figures are from `signoff sim signoff/tyrvik.toml BENCH --corner tt` on a patched clone (the logic bench has no corner). In CI on ff87e58 the faults check caught each at the same figures, the DAC fault at tt, ss_cold and ff_cold but not at ss_hot (20.48 us there), where the DAC's wider reach still covers 25 mV.
 
 - The model bench first trimmed at 90% of the DAC's own reach each way, measured at the same corner. A DAC with too small a step then only moves the trim cases with it, and every model row still passed with the resistor fault in. The in-range trims now sit at the specified reach of 25 mV each way, which is what the calibration-time row is about. A trim there that ends on a stuck code is counted as not done within the trim harness's run of 120 us, so the row fails instead of the bench stopping. At tt the calibration time moved from 20.96 to 20 us with this change.
 - The resistor fault reduces the DAC step from 1.20 to 0.73 mV a code at tt in the model bench's DC run, far less than the tenfold resistor would suggest, because R1 sets only the flat half of the DAC's reference. An operating point of offset_dac alone at tt gives 97 uA through R1 and 211 uA into the unit mirror, the rest from bias_gen's vbp through M112. With R1 at 99 um these fall to 11.5 and 126 uA. The trim range falls to about 23 mV each way, under the 25 mV the model now trims, and both ends stick.
