@@ -135,11 +135,13 @@ make lane CORNER=slow   # PRBS7 through the channel on transistors at one corner
 make trim CORNER=tt     # offset loop around the model at one corner, out-of-range cases included, and the training trace
 make ff-layout          # flip-flop layout script, DRC, LVS and extraction, then the lane at CORNER on the extracted flip-flop
 make test               # netlists, own tests, channel check, then signoff run on the whole configuration
+make budget             # loss, offset and sensitivity budget beside the simulated figures
+make datasheet          # doc/datasheet.md from the last sign-off run and the power bench
 ```
 
 `make test` is the test command that CI runs. It ends with `signoff run signoff/ff_retime.toml` and `signoff run signoff/tyrvik.toml`, and the last line of each is its verdict. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on `signoff/pending`, which lists every row, cell and fault of the specification that is not met or not built yet.
 
-Other targets: `make model`, `make frontend`, `make deser` and `make input` run one bench at `CORNER`, `make logic` runs the logic bench, `make flow` the logic through the flow, `make channel` fits and checks the channel, and `make netlists` writes the cell netlists. `make ff-gds` writes the flip-flop's GDS alone and `make ff-plot` draws its plot. The crossed corners run by hand from `corners/crossed.toml`.
+Other targets: `make model`, `make frontend`, `make deser` and `make input` run one bench at `CORNER`, `make logic` runs the logic bench, `make flow` the logic through the flow, `make power` the power bench at the four corners, `make bathtub` draws the model's bathtub, `make channel` fits and checks the channel, and `make netlists` writes the cell netlists. `make ff-gds` writes the flip-flop's GDS alone and `make ff-plot` draws its plot. `make frontend` at tt alone exits with 1 after printing its figures, because the offset_drift row is judged only at ss_cold and ss_hot. The crossed corners run by hand from `corners/crossed.toml`.
 
 ## Layout of the repository
 
@@ -158,7 +160,7 @@ Other targets: `make model`, `make frontend`, `make deser` and `make input` run 
 | `signoff/` | sign-off configuration, the copy of the locked limits, the pending list |
 | `corners/` | the crossed-corner configuration, run by hand |
 | `doc/` | design review table, design notes, crossed corners, plots |
-| `tests/` | tests of the measurement, model, frontend, trim and flow-report code, and in `tests/cases/` their inputs and the four planted faults' patches |
+| `tests/` | tests of the measurement, model, frontend, trim, flow-report, budget, power and datasheet code, and in `tests/cases/` their inputs and the four planted faults' patches |
 
 ## Registers
 
