@@ -46,7 +46,7 @@ The plan was reviewed twice before design work, each time by reading the specifi
      - medium
      - A model channel that is the bare 5 dB ladder reads the eye about 35% high.
      - The budget and the model's channel run from the source to the flip-flop, driver edges, 200 fF and rx_term's pole included.
-     - lane bench: eye at the pad and at the preamplifier output, and the model's eye at the preamplifier output for the same source against the transistors' (eye_error_pct, model_eye_agreement row, every corner).
+     - lane bench: eye at the pad and at the preamplifier output, and the model's eye at the preamplifier output for the same source against the transistors' (eye_error_pct, model_eye_agreement row, every corner). make budget on the clean clone of ff87e58: the PRBS7 pad eye by superposition of the channel's pulse, 19.06 mV at tt, against 19.08 mV from the lane bench.
    * - R8
      - medium
      - The kit's bondpad model is empty, so a deck that relies on it has no pad, and an 80 um pad with Metal1 in its stack alone breaks the 8 GHz match.
