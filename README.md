@@ -120,7 +120,7 @@ In CI on ff87e58 the faults checks caught all four: LVS found 27 nets in the lay
 
 ## Release run
 
-`signoff run CONFIG --release` applies the release bars, under which an item on the pending list fails too. It was tried on a clean clone of commit 3cb7ef6, before the flow and the budget were merged. `signoff/ff_retime.toml` ended SIGNOFF FAIL on its spec check alone, with ff_decision_30mv (the `tool:` row of `signoff/pending`). `signoff/tyrvik.toml` ended SIGNOFF FAIL on its spec check with the six flow rows, because that tree had no flow bench yet. Its other 18 spec items passed and its faults check caught all three faults. In that clone the copy of the shared folder beside it held no lock, so its lock check said N/A and was not compared. No release run was made on the final tree.
+`signoff run CONFIG --release` applies the release bars, under which an item on the pending list fails too. On a clean clone of ff87e58, with the shared lock beside it, `signoff run signoff/tyrvik.toml --release` ended SIGNOFF PASS: lock compared, 24 of 24 spec items passed and the faults check caught all three of its faults. `signoff/ff_retime.toml` was tried with `--release` on a clean clone of 3cb7ef6, whose flip-flop, bench and limits are those of ff87e58. It ended SIGNOFF FAIL on its spec check alone, with ff_decision_30mv, the `tool:` row of `signoff/pending`, so the flip-flop's configuration can't be released until the clock path, bias_gen and the first demux level are drawn. The tyrvik release run on 3cb7ef6, before the flow was merged, failed on the six flow rows alone, and the copy of the shared folder beside that clone held no lock, so that run did not compare it.
 
 ## CI time
 
