@@ -91,13 +91,14 @@ PLOTS = (
     ("channel_loss.png", "Loss of the channel model against frequency, drawn by channel/fit.py "
      "from the fitted ladder (model of the channel, no transistors)."),
     ("eye_preamp_tt.png", "Eye at the preamplifier output at tt, from the lane bench on the "
-     "schematic with the extracted flip-flop, drawn by scripts/plot_eye.py."),
+     "schematic with the extracted flip-flop in CI on 1519e0c, drawn by scripts/plot_eye.py."),
     ("bathtub_tt.png", "Bathtub at the flip-flop input at tt, model estimate from the model "
-     "bench (make bathtub), with the noise and jitter it assumes in its title."),
+     "bench on the clean clone of ff87e58 (make bathtub), with the noise and jitter it assumes "
+     "in its title."),
     ("training_trace.png", "Offset training at tt, the real logic on the model with an offset of "
-     "+25 mV, the specified trim reach (make trim)."),
+     "+25 mV, the specified trim reach (make trim, model bench at tt on 3cb7ef6)."),
     ("ff_retime_layout.png", "Layout of the retiming flip-flop, drawn from the GDS that "
-     "layout/ff_retime.py writes (make ff-plot)."),
+     "layout/ff_retime.py writes (make ff-plot), the drawn layout."),
 )
 
 
@@ -375,7 +376,8 @@ def power_section(power, lane, lane_folder):
                      for corner in CORNERS])
     text = ("Static power of each CML block in mW, from the power bench (benches/power.spice, "
             "run by make power as `signoff sim signoff/tyrvik.toml power --corner "
-            "tt,ss_hot,ss_cold,ff_cold`) on the schematic with the extracted flip-flop. "
+            "tt,ss_hot,ss_cold,ff_cold`, in the build folder of the run named above) on the schematic "
+            "with the extracted flip-flop. "
             "The blocks are wired as in the lane "
             "and each is fed from its own sensed branch of the supply. The clock and data "
             "sources are at rest, so the clock pads sit balanced at ck_term's level, and the "

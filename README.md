@@ -15,7 +15,7 @@ Supplies are 2.5 V (vcc) and 1.2 V (vdd), 5% either way, over 0 to 100 C. The 1.
 
 ## Training
 
-After reset the input is muted and the DAC code is 32. The sequencer, on the register bus clock, waits for the bias and the word clock, waits 10 us for the coupling capacitors to settle behind the mute switch, and lets the offset loop step the code by the sign of the ones count until it dithers. Each trim ends by checking that the input is quiet three codes either side of its result. A second trim 6 us later must land within one code of the first, else trim runs again, and the input is then unmuted. The PRBS checker steps the lane rotation until it locks. The real logic runs this on the model at each corner in the model bench, with the DAC step, mute leak, noise and coupling time constant measured on the schematic at that corner. The trace below is the model bench's case at +25 mV, the specified trim reach, at tt (`make trim`).
+After reset the input is muted and the DAC code is 32. The sequencer, on the register bus clock, waits for the bias and the word clock, waits 10 us for the coupling capacitors to settle behind the mute switch, and lets the offset loop step the code by the sign of the ones count until it dithers. Each trim ends by checking that the input is quiet three codes either side of its result. A second trim 6 us later must land within one code of the first, else trim runs again, and the input is then unmuted. The PRBS checker steps the lane rotation until it locks. The real logic runs this on the model at each corner in the model bench, with the DAC step, mute leak, noise and coupling time constant measured on the schematic at that corner. The trace below is the model bench's case at +25 mV, the specified trim reach, at tt (`make trim`, drawn from `signoff sim signoff/tyrvik.toml model --corner tt` on commit 3cb7ef6, model).
 
 ![Training trace at tt, model](doc/plots/training_trace.png)
 
