@@ -220,6 +220,47 @@ rusage time
     return cpu
 
 
+def split_deck(path):
+    """A plain deck's circuit and its control block, with $ROOT filled in."""
+    lines = Path(path).read_text().replace("$ROOT", str(ROOT)).splitlines()
+    start = lines.index(".control")
+    return lines[1:start], lines[start:]
+
+
+def held_deck_run(setting, deck_path, what):
+    """Run a plain deck from an operating point solved without self-heating.
+
+    The deck's circuit is solved without self-heating at 0 C and then at the corner, and
+    the run holds every node there while its own operating point solves the
+    HBTs' thermal nodes. Returns the run's output and its log's path.
+    """
+    folder = Path(setting["SIGNOFF_DIR"])
+    circuit, control = split_deck(deck_path)
+
+    seed_folder = folder / "seed"
+    seed_folder.mkdir(exist_ok=True)
+    cells = Path(setting["SIGNOFF_NETLIST"]).read_text()
+    (seed_folder / "cells_no_heating.spice").write_text(
+        without_self_heating(cells, f"the {what}'s netlists"))
+    cold_start(setting, seed_folder, [f".include {setting['SIGNOFF_HEADER']}",
+                                      ".include cells_no_heating.spice"] + circuit, f"the {what}")
+    (folder / "initial.spice").write_text(initial(read_nodes(seed_folder / "seed.ic")))
+
+    text = "\n".join([f"* {what[0].upper()}{what[1:]} at {setting['SIGNOFF_CORNER']}",
+                      f".include {setting['SIGNOFF_HEADER']}",
+                      f".include {setting['SIGNOFF_NETLIST']}"] + circuit
+                     + [".include initial.spice"] + control) + "\n"
+    deck = folder / "run.sp"
+    log = folder / "run.log"
+    deck.write_text(text)
+    result, body, _ = ngspice(folder, deck, log)
+    fatal = failures(body)
+    if result != 0 or fatal:
+        raise BenchError(f"ngspice failed on {deck}, see {log}: "
+                         + (fatal[0] if fatal else f"exit {result}"))
+    return body, log
+
+
 def read_nodes(path):
     """Circuit node voltages from a wrnodev file, without the HBTs' thermal nodes."""
     nodes = {}

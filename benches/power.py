@@ -20,13 +20,6 @@ FIGURES = [f"{block}_mw" for block in BLOCKS] + ["total_mw", "supply_mw"]
 BALANCE = 1e-3
 
 
-def split_deck():
-    """The deck's circuit and its control block, with $ROOT filled in."""
-    lines = DECK.read_text().replace("$ROOT", str(ROOT)).splitlines()
-    start = lines.index(".control")
-    return lines[1:start], lines[start:]
-
-
 def read_figures(body, log):
     figures = {}
     for line in body.splitlines():
@@ -48,36 +41,11 @@ def read_figures(body, log):
 
 def main():
     setting = lane.corner()
-    folder = Path(setting["SIGNOFF_DIR"])
-    circuit, control = split_deck()
 
     # With self-heating, Newton runs the HBTs' thermal nodes to NaN, even from
-    # a nodeset. As in the lane bench, the blocks are solved without it first,
-    # and the run holds every node there while its own operating point solves
-    # the thermal nodes, then releases them at time zero.
-    seed_folder = folder / "seed"
-    seed_folder.mkdir(exist_ok=True)
-    cells = Path(setting["SIGNOFF_NETLIST"]).read_text()
-    (seed_folder / "cells_no_heating.spice").write_text(
-        lane.without_self_heating(cells, "the power bench's netlists"))
-    lane.cold_start(setting, seed_folder, [f".include {setting['SIGNOFF_HEADER']}",
-                                           ".include cells_no_heating.spice"] + circuit,
-                    "the power bench")
-    seed = lane.read_nodes(seed_folder / "seed.ic")
-    (folder / "initial.spice").write_text(lane.initial(seed))
-
-    text = "\n".join([f"* Power bench at {setting['SIGNOFF_CORNER']}",
-                      f".include {setting['SIGNOFF_HEADER']}",
-                      f".include {setting['SIGNOFF_NETLIST']}"] + circuit
-                     + [".include initial.spice"] + control) + "\n"
-    deck = folder / "run.sp"
-    log = folder / "run.log"
-    deck.write_text(text)
-    result, body, _ = lane.ngspice(folder, deck, log)
-    fatal = lane.failures(body)
-    if result != 0 or fatal:
-        raise lane.BenchError(f"ngspice failed on {deck}, see {log}: "
-                              + (fatal[0] if fatal else f"exit {result}"))
+    # a nodeset, so the run starts from the blocks solved without it, as the
+    # lane bench does.
+    body, log = lane.held_deck_run(setting, DECK, "power bench")
 
     figures = read_figures(body, log)
     if abs(figures["total_mw"] / figures["supply_mw"] - 1) > BALANCE:

@@ -28,7 +28,7 @@ def test_missing_or_garbled_figure_fails():
 
 
 def test_deck_splits_at_its_control_block():
-    circuit, control = power.split_deck()
+    circuit, control = power.lane.split_deck(power.DECK)
     assert control[0] == ".control" and control[-1] == ".end"
     assert any(line.startswith("xdmx ") for line in circuit)
     assert not any("$ROOT" in line for line in circuit)
