@@ -1,7 +1,8 @@
 # Tyrvik receive lane
 
 SHELL := /bin/bash
-PDK ?= ihp-sg13g2
+# These machines set PDK=sky130A in the environment, so the kit is set here
+PDK := ihp-sg13g2
 export PDK
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON := build/venv/bin/python
@@ -10,7 +11,7 @@ CORNER ?= tt
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 
-.PHONY: all netlists venv lane model frontend deser input logic flow channel test trim budget bathtub power ff-gds ff-layout ff-plot datasheet clean
+.PHONY: all netlists venv lane lane-untrimmed model frontend deser input logic flow channel test trim budget bathtub power ff-gds ff-layout ff-plot datasheet clean
 
 all: netlists ff-gds
 
@@ -18,6 +19,7 @@ netlists: $(NETLISTS)
 
 # xschem needs its own folder in HOME, and undo in memory for parallel runs
 build/netlists/%.spice: cells/%.sch
+	@[ -f "$(XSCHEMRC)" ] || { echo "make: no xschemrc at $(XSCHEMRC); set PDK_ROOT to the folder that holds ihp-sg13g2" >&2; exit 1; }
 	@mkdir -p $(@D) "$(HOME)/.xschem"
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set undo_type memory; set top_is_subckt 1' \
@@ -40,10 +42,15 @@ CORNER_typical := tt
 CORNER_fast := ff_cold
 LANE_CORNER = $(or $(CORNER_$(CORNER)),$(CORNER))
 
-lane: netlists venv
+# Benches that hold ff_retime simulate its extraction, so they need its GDS
+lane: netlists venv ff-gds
 	signoff sim signoff/tyrvik.toml lane --corner $(LANE_CORNER)
 
-model: netlists venv
+# Lane at one corner with the trim code held at 32, the middle of the range
+lane-untrimmed: netlists venv ff-gds
+	LANE_CODE=32 signoff sim signoff/tyrvik.toml lane --corner $(LANE_CORNER)
+
+model: netlists venv ff-gds
 	signoff sim signoff/tyrvik.toml model --corner $(LANE_CORNER)
 
 frontend: netlists venv
@@ -57,7 +64,7 @@ flow: venv
 	signoff sim signoff/tyrvik.toml flow
 
 # Offset loop around the model at one corner, out-of-range case included, and its trace
-trim: netlists venv
+trim: netlists venv ff-gds
 	signoff sim signoff/tyrvik.toml model --corner $(LANE_CORNER)
 	@trace=$$(ls build/signoff/tyrvik.sim.model/spec/model/$(LANE_CORNER)/training_trace.png 2>/dev/null); \
 	  [ -n "$$trace" ] || { echo "make trim: the model bench drew no training trace" >&2; exit 1; }; \
@@ -91,13 +98,21 @@ ff-layout: netlists venv ff-gds
 ff-plot: ff-gds
 	klayout -zz -rd gds=build/layout/ff_retime.gds -rd png=doc/plots/ff_retime_layout.png -r scripts/plot_layout.py
 
+# Both configurations run side by side, each in its own folder under build/signoff,
+# on 2 and 6 of the 8 cores. The lane bench runs up to two transients at once.
 test: netlists venv ff-gds
 	$(PYTHON) -m pytest -q tests
 	$(PYTHON) channel/fit.py
 	@echo "== signoff/pending"
 	@cat signoff/pending
-	signoff run signoff/ff_retime.toml
-	signoff run signoff/tyrvik.toml
+	@mkdir -p build
+	@signoff run signoff/tyrvik.toml -j 6 > build/tyrvik.run.log 2>&1 & tyrvik=$$!; \
+	  echo "signoff run signoff/tyrvik.toml -j 6 (output in build/tyrvik.run.log, printed below when it ends)"; \
+	  echo "signoff run signoff/ff_retime.toml -j 2"; \
+	  signoff run signoff/ff_retime.toml -j 2; ff=$$?; \
+	  wait $$tyrvik; status=$$?; \
+	  echo "== signoff run signoff/tyrvik.toml -j 6"; cat build/tyrvik.run.log; \
+	  exit $$(( ff || status ))
 
 # Budget at tt from the channel fit, the model bench and the frontend bench's ten samples.
 # Each bench runs once, when its output is missing; make clean or delete it to rerun.
@@ -121,11 +136,35 @@ $(CHANNEL_FIT): channel/fit.py | build/venv/.done $(NETLISTS)
 	@mkdir -p $(@D)
 	$(PYTHON) channel/fit.py > $@.part && mv $@.part $@
 
-budget: $(MODEL_TT) $(FRONTEND_TT) $(CHANNEL_FIT)
+# Say what will run before the benches start, since make prints nothing while they run
+missing = $(filter-out $(wildcard $(1)),$(1))
+MODEL_NOTE := the model bench at tt
+FRONTEND_NOTE := the frontend bench at tt with ten samples
+
+BUDGET_RUNS := $(if $(call missing,$(MODEL_TT)),model)$(if $(call missing,$(FRONTEND_TT)),frontend)
+BUDGET_NOTE_model := runs $(MODEL_NOTE) first, because its output is missing. It takes
+BUDGET_NOTE_frontend := runs $(FRONTEND_NOTE) first, because its output is missing. It takes
+BUDGET_NOTE_modelfrontend := runs $(MODEL_NOTE) and $(FRONTEND_NOTE) first, because their output is missing. Each takes
+
+ifneq ($(filter budget,$(MAKECMDGOALS)),)
+ifneq ($(BUDGET_RUNS),)
+$(info make budget: $(BUDGET_NOTE_$(BUDGET_RUNS)) a few minutes on a quiet machine, and the channel fit and the budget a few seconds.)
+else
+$(info make budget: the model and frontend benches have run at tt, so only the channel fit and the budget run, in a few seconds.)
+endif
+endif
+
+budget: $(MODEL_TT) $(FRONTEND_TT) $(CHANNEL_FIT) venv
 	$(PYTHON) scripts/budget.py --channel $(CHANNEL_FIT)
 
+ifneq ($(filter bathtub,$(MAKECMDGOALS)),)
+ifneq ($(call missing,$(MODEL_TT)),)
+$(info make bathtub: runs $(MODEL_NOTE) first, because its output is missing, which takes a few minutes on a quiet machine.)
+endif
+endif
+
 # Bathtub of the model at tt
-bathtub: $(MODEL_TT)
+bathtub: $(MODEL_TT) venv
 	@[ -f $(<D)/bathtub.csv ] || { echo "make bathtub: no $(<D)/bathtub.csv; the model run is older than its bathtub, delete $< and rerun" >&2; exit 1; }
 	$(PYTHON) scripts/plot_bathtub.py $(<D)/bathtub.csv doc/plots/bathtub_tt.png
 
@@ -135,15 +174,26 @@ POWER := build/signoff/tyrvik.sim.power/spec/power/tt/command.log
 power $(POWER): | $(BENCH_INPUTS)
 	signoff sim signoff/tyrvik.toml power --corner tt,ss_hot,ss_cold,ff_cold $(SIGNOFF_JOBS)
 
-# Datasheet from the last sign-off run; a missing run is made first (about 50 minutes on 8 cores).
+# Datasheet from the last sign-off run; a missing run is made first.
 # A run that fails still leaves its report, and the datasheet prints its verdict.
 REPORTS := build/signoff/tyrvik/report.json build/signoff/ff_retime/report.json
 
 $(REPORTS) &: | $(BENCH_INPUTS)
-	@echo "make datasheet: no sign-off run in build/signoff, running both configurations (about 50 minutes on 8 cores)"
 	signoff run signoff/ff_retime.toml || [ -f build/signoff/ff_retime/report.json ]
 	signoff run signoff/tyrvik.toml || [ -f build/signoff/tyrvik/report.json ]
 
+ifneq ($(filter datasheet,$(MAKECMDGOALS)),)
+ifneq ($(call missing,$(REPORTS)),)
+$(info make datasheet: runs both sign-off configurations first, because build/signoff holds no report of them, which takes about an hour on 8 cores.)
+endif
+ifneq ($(call missing,$(POWER)),)
+$(info make datasheet: runs the power bench at the four corners first, because its output is missing, and signoff allows it 45 minutes a corner.)
+endif
+ifeq ($(call missing,$(REPORTS) $(POWER)),)
+$(info make datasheet: the sign-off reports and the power bench's output are there, so only the datasheet is written, in a few seconds.)
+endif
+endif
+
 # RUN="CI on a clean clone of abc1234" names the run in the datasheet
-datasheet: $(REPORTS) $(POWER)
+datasheet: $(REPORTS) $(POWER) venv
 	$(PYTHON) scripts/datasheet.py $(if $(RUN),--run "$(RUN)")

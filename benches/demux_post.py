@@ -58,37 +58,49 @@ def edge_time(t, v):
     return float(np.mean(times))
 
 
-directory = Path(os.environ.get("SIGNOFF_DIR", "."))
-data = read_wrdata(directory / "demux.txt")
-t = data["time"]
+def output_bits(data, settle=SETTLE):
+    """Rising ck2 edges after settle, and the bits of d0 to d7 at those edges."""
+    t = data["time"]
+    strobes = crossings(t, data["ck2"], 0.0, "rise")
+    strobes = strobes[strobes > settle]
+    streams = [sample_at(t, data[f"d{k}"], strobes, 0.0).tolist() for k in range(8)]
+    return strobes, streams
 
-# Bits at the rising edges of ck2
-strobes = crossings(t, data["ck2"], 0.0, "rise")
-strobes = strobes[strobes > SETTLE]
-streams = [sample_at(t, data[f"d{k}"], strobes, 0.0).tolist() for k in range(8)]
-result = align_prbs(streams, prbs7(PRBS7_PERIOD))
-print(f"errors = {result.errors}")
-print(f"bits = {result.bits}")
-print("serial slots of d0 to d7: " + " ".join(str(slot) for slot in result.alignment["slots"])
-      + f", latency {result.alignment['latency']}")
 
-for level, (clock, inputs) in LEVELS.items():
-    print(f"margin_{level}_ps = {margin(data, clock, inputs) * 1e12:.1f}")
+def main():
+    directory = Path(os.environ.get("SIGNOFF_DIR", "."))
+    data = read_wrdata(directory / "demux.txt")
+    t = data["time"]
 
-# Output timing against ck2, as the deserialiser sees it after the converters
-changes = np.sort(np.concatenate([crossings(t, data[f"d{k}"], 0.0, "both") for k in range(8)]))
-inside = strobes[(strobes > changes[0]) & (strobes < changes[-1])]
-index = np.searchsorted(changes, inside)
-print(f"out_setup_ps = {np.min(inside - changes[index - 1]) * 1e12:.1f}")
-print(f"out_hold_ps = {np.min(changes[index] - inside) * 1e12:.1f}")
+    # Bits at the rising edges of ck2
+    strobes, streams = output_bits(data)
+    result = align_prbs(streams, prbs7(PRBS7_PERIOD))
+    print(f"errors = {result.errors}")
+    print(f"bits = {result.bits}")
+    print("serial slots of d0 to d7: " + " ".join(str(slot) for slot in result.alignment["slots"])
+          + f", latency {result.alignment['latency']}")
 
-for name, vector in CLOCKS.items():
-    print(f"{name} = {edge_time(t, data[vector]) * 1e12:.1f}")
+    for level, (clock, inputs) in LEVELS.items():
+        print(f"margin_{level}_ps = {margin(data, clock, inputs) * 1e12:.1f}")
 
-# Headroom of the tail units at 8 and 2 GHz
-keep = t > SETTLE
-vce = min(np.min(data[name][keep]) for name in ("vce_div8", "vce_l1", "vce_l3"))
-print(f"tail_vce_min_v = {vce:.3f}")
+    # Output timing against ck2, as the deserialiser sees it after the converters
+    changes = np.sort(np.concatenate([crossings(t, data[f"d{k}"], 0.0, "both") for k in range(8)]))
+    inside = strobes[(strobes > changes[0]) & (strobes < changes[-1])]
+    index = np.searchsorted(changes, inside)
+    print(f"out_setup_ps = {np.min(inside - changes[index - 1]) * 1e12:.1f}")
+    print(f"out_hold_ps = {np.min(changes[index] - inside) * 1e12:.1f}")
 
-icc = np.trapezoid(data["icc"][keep], t[keep]) / (t[keep][-1] - t[keep][0])
-print(f"icc_ma = {icc * 1e3:.2f}")
+    for name, vector in CLOCKS.items():
+        print(f"{name} = {edge_time(t, data[vector]) * 1e12:.1f}")
+
+    # Headroom of the tail units at 8 and 2 GHz
+    keep = t > SETTLE
+    vce = min(np.min(data[name][keep]) for name in ("vce_div8", "vce_l1", "vce_l3"))
+    print(f"tail_vce_min_v = {vce:.3f}")
+
+    icc = np.trapezoid(data["icc"][keep], t[keep]) / (t[keep][-1] - t[keep][0])
+    print(f"icc_ma = {icc * 1e3:.2f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -17,16 +17,37 @@ from scripts.prbs import PRBS7_PERIOD, prbs7  # noqa: E402
 # of the first bit at 640 ps. Where that strobe falls depends on the state in
 # which div8 starts, which differs between corners.
 SETTLE = 8e-9
+SIGNOFF_VARIABLES = ("SIGNOFF_DIR", "SIGNOFF_CORNER")
+VECTORS = ["time", "v(vcc)", "v(vdd)", "v(wclk)", "v(ckt)", "v(d)", "v(ck2g)", "v(xconvd.sp)",
+           "v(xconvd.sn)", "i(vccd)", "i(vddd)", "i(vdds)", "i(vddv)"] + [f"v(q{k})" for k in range(8)]
+
+
+class PostError(RuntimeError):
+    pass
 
 
 def mean_over(t, v, t0, t1):
     keep = (t >= t0) & (t <= t1)
+    if np.count_nonzero(keep) < 2:
+        raise PostError(f"fewer than two samples from {t0:.4g} to {t1:.4g} s")
     return np.trapezoid(v[keep], t[keep]) / (t[keep][-1] - t[keep][0])
 
 
+def read_run():
+    missing = [name for name in SIGNOFF_VARIABLES if not os.environ.get(name)]
+    if missing:
+        raise PostError(f"{', '.join(missing)} not set; signoff runs this script after the deser deck "
+                        "(make deser)")
+    path = Path(os.environ["SIGNOFF_DIR"]) / "deser.txt"
+    data = read_wrdata(path)
+    absent = [name for name in VECTORS if name not in data]
+    if absent:
+        raise PostError(f"{path} has no vector {', '.join(absent)}")
+    return data
+
+
 def main():
-    run = Path(os.environ.get("SIGNOFF_DIR", "."))
-    data = read_wrdata(run / "deser.txt")
+    data = read_run()
     t = data["time"]
     vcc = float(np.mean(data["v(vcc)"]))
     vdd = float(np.mean(data["v(vdd)"]))
@@ -37,7 +58,7 @@ def main():
     strobes = crossings(t, wclk, half, "rise")
     strobes = strobes[strobes > SETTLE]
     if strobes.size < 2:
-        sys.exit("fewer than two words after start-up")
+        raise PostError("fewer than two words after start-up")
     streams = [sample_at(t, data[f"v(q{k})"], strobes, half) for k in range(8)]
     errors, bits, alignment = align_prbs(streams, prbs7(PRBS7_PERIOD), period_bits=8)
     print(f"errors = {errors}")
@@ -69,6 +90,8 @@ def main():
             setup.append(edge - before[-1])
         if after.size:
             hold.append(after[0] - edge)
+    if not setup or not hold:
+        raise PostError("no data edge on both sides of a shift-register clock edge")
     print(f"setup_ps = {min(setup) * 1e12:.1f}")
     print(f"hold_ps = {min(hold) * 1e12:.1f}")
 
@@ -79,6 +102,8 @@ def main():
     rise = rise[rise > SETTLE]
     high = [fall[fall > r][0] - r for r in rise[:-1] if np.any(fall > r)]
     period = np.diff(rise)
+    if not high or period.size == 0:
+        raise PostError("ck2g does not toggle after start-up")
     print(f"duty_pct = {100 * np.mean(high) / np.mean(period):.1f}")
 
     # amplifier input common mode and power over whole words
@@ -92,4 +117,8 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except (PostError, OSError, ValueError) as error:
+        print(f"deser post: {error}", file=sys.stderr)
+        sys.exit(1)

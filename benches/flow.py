@@ -2,6 +2,7 @@
 """Flow bench: the logic through the kit's OpenROAD flow, figures from the flow's own reports."""
 
 import json
+import os
 import re
 import subprocess
 import sys
@@ -12,6 +13,8 @@ WORK = ROOT / "build" / "flow"
 PLATFORM = "ihp-sg13g2"
 DESIGN = "tyrvik_logic"
 CORNERS = ("slow", "fast")
+# What signoff sets for every command bench, no_corners ones included
+SIGNOFF_VARIABLES = ("SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
 
 CORNER_LINE = re.compile(r"^corner (\w+) (setup|hold) worst slack (-?\d+(?:\.\d+)?(?:e[-+]?\d+)?)$")
 DERATE_LINE = re.compile(r"^set_timing_derate\s+(.*)$")
@@ -26,7 +29,7 @@ class BenchError(RuntimeError):
 def read_text(path):
     if not path.is_file():
         raise BenchError(f"missing report {path}")
-    return path.read_text()
+    return path.read_text(errors="replace")
 
 
 def corner_slacks(text):
@@ -152,12 +155,25 @@ def check_against_finish(slacks, metrics_path):
                              f"{key} = {values[key]:.4f} ns")
 
 
+def check_signoff():
+    missing = [name for name in SIGNOFF_VARIABLES if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"{', '.join(missing)} not set; the flow bench runs under signoff (make flow)")
+
+
 def run_flow():
     script = ROOT / "flow" / "run.sh"
     if not script.is_file():
         raise BenchError(f"missing {script}")
-    result = subprocess.run([str(script)], cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    try:
+        result = subprocess.run([str(script)], cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                text=True)
+    except OSError as error:
+        raise BenchError(f"cannot start {script}: {error}") from None
     if result.returncode != 0:
+        lines = result.stdout.strip().splitlines()
+        if len(lines) <= 1:
+            raise BenchError(f"flow/run.sh exited with {result.returncode}: {''.join(lines) or 'no output'}")
         raise BenchError(f"flow/run.sh exited with {result.returncode}:\n{result.stdout[-3000:]}")
 
 
@@ -180,6 +196,7 @@ def figures(work):
 
 
 def main():
+    check_signoff()
     run_flow()
     for name, value in figures(WORK).items():
         if isinstance(value, int):
@@ -191,6 +208,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except BenchError as error:
+    except (BenchError, OSError) as error:
         print(f"flow bench: {error}", file=sys.stderr)
         sys.exit(1)

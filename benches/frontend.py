@@ -39,10 +39,25 @@ CHECK_CODES = [31, 63]
 # The code found at one end of the temperature range is held at the other.
 OTHER_END = {"ss_cold": 100, "ss_hot": 0}
 
-INSTANCES = {"xpre": "preamp", "xla1": "la_stage", "xla2": "la_stage", "xla3": "la_stage",
-             "xdac": "offset_dac", "xbias": "bias_gen"}
+FRONT_END = ROOT / "spice" / "front_end.spice"
 
+# Stage outputs inside the front end, as the decks print them
+PRE = "v(xfe.pre_p,xfe.pre_n)"
+LA1 = "v(xfe.la1_p,xfe.la1_n)"
+
+# The front end is placed first, so that a mismatch seed draws the same part
+# here as in the lane bench's scan and the model bench's block runs.
 CIRCUIT = """
+* front end
+xfe padp padn mute d0 d1 d2 d3 d4 d5 la3_p la3_n vbn vcc 0 front_end
+
+* ff_retime data pair, est. 30 fF per side
+cff_p la3_p 0 30f
+cff_n la3_n 0 30f
+
+* vbn across the die, est. 200 fF
+cw_vbn vbn 0 200f
+
 * supplies
 vcc vcc 0 {vdd}
 vlv lv 0 {vdd_lv}
@@ -55,7 +70,6 @@ vcentre centre 0 0
 bid sp sn v = v(sweep) + v(centre) - (v(code) - v(codebase)) * {SHIFT}
 rsp sp padp 50
 rsn sn padn 50
-xrx padp padn ctap vcc 0 rx_term
 vmute mute 0 0
 
 * offset code: codebase plus the step that index selects, as 1.2 V logic
@@ -63,32 +77,6 @@ vcodebase codebase 0 32
 vindex index 0 0
 bcode code 0 v = v(codebase) + pwl(v(index), {STEPS})
 {BITS}
-
-* chain
-xbias vbn vbp vcc 0 bias_gen
-xpre padp padn ctap mute pre_p pre_n vbn vcc 0 preamp
-xla1 pre_p pre_n la1_p la1_n la1_ep la1_en vbn vcc 0 la_stage
-xdac la1_ep la1_en d0 d1 d2 d3 d4 d5 vbn vbp vcc 0 offset_dac
-xla2 la1_p la1_n la2_p la2_n la2_e la2_e vbn vcc 0 la_stage
-xla3 la2_p la2_n la3_p la3_n la3_e la3_e vbn vcc 0 la_stage
-
-* stage-to-stage wires, est. 10 fF per side
-cw_pre_p pre_p 0 10f
-cw_pre_n pre_n 0 10f
-cw_la1_p la1_p 0 10f
-cw_la1_n la1_n 0 10f
-cw_la2_p la2_p 0 10f
-cw_la2_n la2_n 0 10f
-cw_la3_p la3_p 0 10f
-cw_la3_n la3_n 0 10f
-
-* ff_retime data pair, est. 30 fF per side
-cff_p la3_p 0 30f
-cff_n la3_n 0 30f
-
-* vbn and vbp across the die, est. 200 fF and 50 fF
-cw_vbn vbn 0 200f
-cw_vbp vbp 0 50f
 """
 
 def circuit_text():
@@ -97,16 +85,6 @@ def circuit_text():
                      f" - 2 * floor((v(code) + 0.5) / {2 << bit}))" for bit in range(6))
     return (CIRCUIT.replace("{SHIFT}", f"{NOMINAL_STEP_V * SOURCE_PER_PAD:.6e}")
             .replace("{STEPS}", steps).replace("{BITS}", bits))
-
-
-TOP_PORTS = {
-    "xpre": ["padp", "padn", "ctap", "mute", "pre_p", "pre_n", "vbn", "vcc", "0"],
-    "xla1": ["pre_p", "pre_n", "la1_p", "la1_n", "la1_ep", "la1_en", "vbn", "vcc", "0"],
-    "xla2": ["la1_p", "la1_n", "la2_p", "la2_n", "la2_e", "la2_e", "vbn", "vcc", "0"],
-    "xla3": ["la2_p", "la2_n", "la3_p", "la3_n", "la3_e", "la3_e", "vbn", "vcc", "0"],
-    "xdac": ["la1_ep", "la1_en", "d0", "d1", "d2", "d3", "d4", "d5", "vbn", "vbp", "vcc", "0"],
-    "xbias": ["vbn", "vbp", "vcc", "0"],
-}
 
 
 class BenchError(RuntimeError):
@@ -129,19 +107,29 @@ def setting_from_environment():
 
 # netlist reading
 
+def statements(text):
+    """Line number and words of each statement in SPICE text, continuations joined, comments dropped."""
+    lines = []
+    for number, raw in enumerate(text.splitlines(), 1):
+        if raw.startswith("+") and lines:
+            lines[-1][1].extend(raw[1:].split())
+            continue
+        words = raw.split()
+        if words and not words[0].startswith("*"):
+            lines.append((number, words))
+    return lines
+
+
+def nodes_and_model(words):
+    """Nodes of an instance line and the model or subcircuit it names last, lower case."""
+    nodes = [word.lower() for word in words[1:] if "=" not in word]
+    return nodes[:-1], (nodes[-1] if nodes else "")
+
+
 def subcircuits(text):
     """Ports and npn13G2 instances (collector, base, emitter) of every .subckt in text."""
-    lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
     table, scope = {}, None
-    for line in lines:
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
+    for _, words in statements(text):
         key = words[0].lower()
         if key == ".subckt":
             scope = words[1].lower()
@@ -150,67 +138,125 @@ def subcircuits(text):
         elif key.startswith(".ends"):
             scope = None
         elif scope and key.startswith("x"):
-            nodes = [word.lower() for word in words[1:] if "=" not in word]
-            if nodes and nodes[-1] == "npn13g2":
-                if len(nodes) != 5:
-                    raise BenchError(f"npn13G2 instance {words[0]} in {scope} has {len(nodes) - 1} nodes")
+            nodes, model = nodes_and_model(words)
+            if model == "npn13g2":
+                if len(nodes) != 4:
+                    raise BenchError(f"npn13G2 instance {words[0]} in {scope} has {len(nodes)} nodes")
                 table[scope]["npn"][key] = nodes[:3]
-            elif nodes and nodes[-1] in ("sg13_lv_nmos", "sg13_lv_pmos"):
-                if len(nodes) != 5:
-                    raise BenchError(f"sg13_lv instance {words[0]} in {scope} has {len(nodes) - 1} nodes")
-                table[scope]["lv"][key] = nodes[:4]
-                if nodes[-1] == "sg13_lv_nmos":
+            elif model in ("sg13_lv_nmos", "sg13_lv_pmos"):
+                if len(nodes) != 4:
+                    raise BenchError(f"sg13_lv instance {words[0]} in {scope} has {len(nodes)} nodes")
+                table[scope]["lv"][key] = nodes
+                if model == "sg13_lv_nmos":
                     table[scope]["nmos"][key] = nodes[:2]
     return table
 
 
-def current_sources(netlist_text):
-    """Every current-source HBT of the front end with its top-level node names.
+def front_end_cells(text):
+    """Ports of the front_end subcircuit, and each of its cell instances as (cell, nodes).
+
+    The file must hold front_end alone, and every line inside it must place a
+    cell or a capacitor. Any other line fails, because a garbled line read past
+    would leave a smaller front end that still looks whole.
+    """
+    ports, cells, inside = None, {}, False
+    for number, words in statements(text):
+        key = words[0].lower()
+        line = " ".join(words)
+        if key == ".subckt" and not inside and ports is None and len(words) > 1 \
+                and words[1].lower() == "front_end":
+            ports = [word.lower() for word in words[2:] if "=" not in word]
+            inside = True
+        elif key.startswith(".ends") and inside:
+            inside = False
+        elif inside and key.startswith("x"):
+            nodes, cell = nodes_and_model(words)
+            if not nodes or key in cells:
+                raise BenchError(f"front end line {number} cannot be read: {line}")
+            cells[key] = (cell, nodes)
+        elif not (inside and key.startswith("c") and len(words) == 4):
+            raise BenchError(f"front end line {number} is not a cell or capacitor of front_end: {line}")
+    if ports is None or inside or not cells:
+        raise BenchError("the front end file holds no closed .subckt front_end with cells")
+    return ports, cells
+
+
+def placement(circuit, cell):
+    """Name and nodes of the one instance of cell in the bench's circuit."""
+    found = []
+    for _, words in statements(circuit):
+        if words[0].lower().startswith("x"):
+            nodes, model = nodes_and_model(words)
+            if model == cell:
+                found.append((words[0].lower(), nodes))
+    if len(found) != 1:
+        raise BenchError(f"the circuit places {cell} {len(found)} times, not once")
+    return found[0]
+
+
+def placed_cells(netlist_text, front_end_text, circuit):
+    """Each cell of the front end as the circuit places it, with its ports mapped to node names.
+
+    Nets inside the front end take its instance name (xfe.pre_p), and its own
+    ports the nets that the circuit connects to them.
+    """
+    ports, cells = front_end_cells(front_end_text)
+    name, outside = placement(circuit, "front_end")
+    if len(outside) != len(ports):
+        raise BenchError(f"front_end has {len(ports)} ports, the circuit connects {len(outside)}")
+    outer = dict(zip(ports, outside))
+    table = subcircuits(netlist_text)
+    placed = {}
+    for instance, (cell, nodes) in cells.items():
+        if cell not in table:
+            raise BenchError(f"the netlist holds no subcircuit {cell}")
+        inner = table[cell]["ports"]
+        if len(inner) != len(nodes):
+            raise BenchError(f"{cell} has {len(inner)} ports, front_end connects {len(nodes)} at {instance}")
+        nets = [outer.get(node, f"{name}.{node}") for node in nodes]
+        placed[f"{name}.{instance}"] = (cell, dict(zip(inner, nets)))
+    return placed
+
+
+def current_sources(netlist_text, placed):
+    """Every current-source HBT of the front end with its node names in the circuit.
 
     A current source is an npn13G2 whose base is on vbn; bias_gen's follower,
     whose emitter drives vbn, is counted with them.
     """
     table = subcircuits(netlist_text)
     devices = {}
-    for instance, cell in INSTANCES.items():
-        if cell not in table:
-            raise BenchError(f"the netlist holds no subcircuit {cell}")
-        ports = table[cell]["ports"]
-        if len(ports) != len(TOP_PORTS[instance]):
-            raise BenchError(f"{cell} has {len(ports)} ports, the bench connects {len(TOP_PORTS[instance])}")
-        mapping = dict(zip(ports, TOP_PORTS[instance]))
+    for path, (cell, mapping) in placed.items():
         for name, (collector, base, emitter) in table[cell]["npn"].items():
             if base != "vbn" and not (cell == "bias_gen" and emitter == "vbn"):
                 continue
-            nodes = [mapping.get(node, f"{instance}.{node}") for node in (collector, base, emitter)]
-            devices[f"{instance}.{name}"] = nodes
-    if not any(name.startswith("xla2.") for name in devices):
+            devices[f"{path}.{name}"] = [mapping.get(node, f"{path}.{node}") for node in (collector, base, emitter)]
+    stages = [path for path, (cell, _) in placed.items() if cell == "la_stage"]
+    if not stages or not all(any(name.startswith(f"{path}.") for name in devices) for path in stages):
         raise BenchError("found no tail units in la_stage")
     return devices
 
 
-def low_voltage_devices(netlist_text):
+def low_voltage_devices(netlist_text, placed):
     """Terminal nodes of every sg13_lv device of the front end, for the 1.32 V check."""
     table = subcircuits(netlist_text)
     devices = {}
-    for instance, cell in INSTANCES.items():
-        mapping = dict(zip(table[cell]["ports"], TOP_PORTS[instance]))
+    for path, (cell, mapping) in placed.items():
         for name, nodes in table[cell]["lv"].items():
-            devices[f"{instance}.{name}"] = [mapping.get(node, f"{instance}.{node}") for node in nodes]
+            devices[f"{path}.{name}"] = [mapping.get(node, f"{path}.{node}") for node in nodes]
     return devices
 
 
-def current_sinks(netlist_text):
+def current_sinks(netlist_text, placed):
     """Every sg13_lv current sink of the front end: an NMOS whose gate is a diode's drain."""
     table = subcircuits(netlist_text)
     sinks = {}
-    for instance, cell in INSTANCES.items():
-        mapping = dict(zip(table[cell]["ports"], TOP_PORTS[instance]))
+    for path, (cell, mapping) in placed.items():
         nmos = table[cell]["nmos"]
         diodes = {drain for drain, gate in nmos.values() if drain == gate}
         for name, (drain, gate) in nmos.items():
             if gate in diodes and drain != gate:
-                sinks[f"{instance}.{name}"] = [mapping.get(node, f"{instance}.{node}") for node in (drain, gate)]
+                sinks[f"{path}.{name}"] = [mapping.get(node, f"{path}.{node}") for node in (drain, gate)]
     return sinks
 
 
@@ -230,6 +276,7 @@ def deck(setting, title, body):
     return "\n".join([f"* {title} at {setting['SIGNOFF_CORNER']}",
                       f".include {setting['SIGNOFF_HEADER']}",
                       f".include {setting['SIGNOFF_NETLIST']}",
+                      f".include {FRONT_END}",
                       ".include circuit.spice",
                       ".option warn=1",
                       ".control",
@@ -247,8 +294,7 @@ def sweep_lines(name, span, step=SWEEP_STEP_V, codes=1, probes=""):
     step = step * SOURCE_PER_PAD
     outer = f" vindex 0 {codes - 1} 1" if codes > 1 else ""
     return [f"dc vsweep {-high:.6f} {high:.6f} {step:.6f}{outer}",
-            f"wrdata {name}.dat v(index) v(padp,padn) v(la3_p,la3_n) v(pre_p,pre_n) v(la1_p,la1_n) "
-            f"i(vcc) {probes}".rstrip()]
+            f"wrdata {name}.dat v(index) v(padp,padn) v(la3_p,la3_n) {PRE} {LA1} i(vcc) {probes}".rstrip()]
 
 
 def centre_lines():
@@ -261,8 +307,8 @@ def centre_lines():
 def fingerprint_lines(label):
     """Operating point at code 32 with no input, which carries the sample's mismatch."""
     return code_lines(32) + ["alter vsweep dc = 0", "op",
-                             "let print_pre = v(pre_p) - v(pre_n)",
-                             "let print_la1 = v(la1_p) - v(la1_n)",
+                             "let print_pre = v(xfe.pre_p) - v(xfe.pre_n)",
+                             "let print_la1 = v(xfe.la1_p) - v(xfe.la1_n)",
                              f'echo "fingerprint {label} $&print_pre $&print_la1"']
 
 
@@ -326,7 +372,7 @@ def zero_input(sweep, where):
     zero = vin[index] + weight * (vin[index + 1] - vin[index])
 
     # first stage's gain at the crossing, output over input
-    gain = np.gradient(sweep["v(la1_p,la1_n)"], sweep["v(pre_p,pre_n)"])
+    gain = np.gradient(sweep[LA1], sweep[PRE])
     return zero, gain[index] + weight * (gain[index + 1] - gain[index])
 
 
@@ -448,9 +494,11 @@ def main():
     folder = Path(setting["SIGNOFF_DIR"])
     corner = setting["SIGNOFF_CORNER"]
     netlist = Path(setting["SIGNOFF_NETLIST"]).read_text()
-    devices, sinks = current_sources(netlist), current_sinks(netlist)
-    low_voltage = low_voltage_devices(netlist)
-    (folder / "circuit.spice").write_text(f"* front end under test at {corner}\n" + circuit_text())
+    circuit = circuit_text()
+    placed = placed_cells(netlist, FRONT_END.read_text(), circuit)
+    devices, sinks = current_sources(netlist, placed), current_sinks(netlist, placed)
+    low_voltage = low_voltage_devices(netlist, placed)
+    (folder / "circuit.spice").write_text(f"* front end under test at {corner}\n" + circuit)
 
     # step 1: transistors, code 32 and the table
     zeros_gains, (zero_32, _), print_measure = measure_step(setting, folder, devices, sinks, low_voltage)

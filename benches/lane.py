@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Lane bench: PRBS7 from the bench driver through the channel to the eight demux outputs."""
+"""Lane bench: a mismatched part, trimmed on the model, carries PRBS7 and PRBS31 from the driver to the eight demux outputs."""
 
 import math
 import numbers
@@ -7,6 +7,8 @@ import os
 import re
 import subprocess
 import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -21,7 +23,8 @@ UI = 62.5e-12
 CLOCK_HZ = 16e9
 SEED = 0x7F
 DATA_VPPD = 40e-3
-CLOCK_VPPD = 400e-3
+# the clock port's minimum, as the flip-flop's own bench drives it
+CLOCK_VPPD = 300e-3
 PAD_DC_LIMIT = 0.5e-3
 
 CLOCK_START = 0.1e-9
@@ -32,26 +35,43 @@ LANE_STOP = 12e-9
 SETTLE = 3e-9
 EYE_FRACTION = 0.9
 
+# Mismatch: the seeds of the frontend bench's samples, and how close the
+# lane's own operating point must put the residual to the block runs' figure
+SEEDS = range(1, 11)
+RESIDUAL_TOLERANCE = 0.5e-3
+SAME_PART_TOLERANCE = 0.05e-3
+
+# The flip-flop's row decides 30 mVppd, so the clock margins end where the la3
+# eye at the sampling instant falls below it
+DECISION_VPPD = 30e-3
+MARGIN_STEP = 0.25e-12
+
+# PRBS31 segments: its longest run of ones (31) and of zeros (30), each with
+# the bits after it. The bits ahead of the first run cover the settling time.
+PRBS31_LEAD = int(round(SETTLE / UI))
+PRBS31_GAP = 4
+PRBS31_AFTER = 16
+PRBS31_TRAIL = 24
+
 # Gear integration in every lane transient at every corner. With the
 # trapezoidal rule the phase run at ff_cold stops with "timestep too small"
 # near the first data edge, at clk_buf's followers.
 INTEGRATION = "option method=gear"
 
 # Solver settings for the phase and lane runs, tried in this order while a run
-# stops with "timestep too small". With the extracted flip-flop the runs stop
-# now and then in the first 200 ps, mostly at a tail device of the 8 GHz
-# divider, whose base-collector junction sits 0.45 V forward while the clock is
-# balanced and every node drifts from the held operating point. Which setting
-# passes changes from corner to corner and with the last digit of a wire load,
-# so none of them is the cause; the divider's tail headroom is.
+# stops with "timestep too small". This is a workaround: the 8 GHz divider's
+# tails sit forward-biased on their base-collector junction while the clock is
+# balanced (review row E3), which the divider's own issue mends. Each stall is
+# printed with its node and time.
 SETTINGS = [("default", "", "1p"),
             ("reltol 5e-4", "option reltol=5e-4", "1p"),
             ("step 0.9 ps", "", "0.9p"),
             ("reltol 5e-4, step 0.9 ps", "option reltol=5e-4", "0.9p"),
             ("step 0.5 ps", "", "0.5p")]
 
-LEVELS = ["spice/div2.spice", "spice/demux_1to2.spice", "spice/demux_tree.spice",
-          "spice/lane_core.spice", "spice/tyrvik_lane.spice", "channel/channel.spice"]
+LEVELS = ["spice/front_end.spice", "spice/div2.spice", "spice/demux_1to2.spice",
+          "spice/demux_tree.spice", "spice/lane_core.spice", "spice/tyrvik_lane.spice",
+          "channel/channel.spice"]
 
 
 class BenchError(RuntimeError):
@@ -71,6 +91,16 @@ def corner():
     return setting
 
 
+def forced_code():
+    """LANE_CODE from the environment (make lane-untrimmed), or None to apply the trimmed code."""
+    text = os.environ.get("LANE_CODE", "").strip()
+    if not text:
+        return None
+    if not re.fullmatch(r"\d+", text) or not 0 <= int(text) <= 63:
+        raise BenchError(f"LANE_CODE must be a whole number from 0 to 63, got {text!r}")
+    return int(text)
+
+
 def prelude(setting, title):
     lines = [f"* {title} at {setting['SIGNOFF_CORNER']}",
              f".include {setting['SIGNOFF_HEADER']}",
@@ -79,36 +109,167 @@ def prelude(setting, title):
     return lines
 
 
-def model_side(setting, folder):
-    """Block runs and the model at this corner: the trim code and the model's preamplifier eye."""
+# Mismatch
+
+def mismatch_header(setting, seed, path):
+    """signoff's header for this corner with the kit's mismatch sections and a fixed seed.
+
+    signoff gives a row without samples the nominal libraries, so the bench
+    writes this header itself, as signoff writes a sample's: every .lib section
+    that has a _mismatch twin takes it, and .option seed is the sample's number.
+    """
+    lines = [f"* Written by benches/lane.py from {setting['SIGNOFF_HEADER']}: "
+             f"mismatch sections, seed {seed}"]
+    switched, seeded = 0, False
+    for line in Path(setting["SIGNOFF_HEADER"]).read_text().splitlines():
+        library = re.match(r"\s*\.lib\s+(\S+)\s+(\S+)\s*$", line, re.IGNORECASE)
+        if library:
+            models, section = library.groups()
+            if not section.lower().endswith("_mismatch"):
+                twin = f"{section}_mismatch"
+                found = re.search(rf"^\s*\.lib\s+{re.escape(twin)}\s*$",
+                                  Path(models).read_text(errors="replace"),
+                                  re.IGNORECASE | re.MULTILINE)
+                if found:
+                    line = f".lib {models} {twin}"
+                    switched += 1
+        elif re.match(r"\s*\.option\s+seed\s*=", line, re.IGNORECASE):
+            line = f".option seed={seed}"
+            seeded = True
+        lines.append(line)
+    if not seeded:
+        lines.append(f".option seed={seed}")
+    if not any("cornerHBT.lib" in line and "_mismatch" in line for line in lines):
+        raise BenchError(f"{setting['SIGNOFF_HEADER']} gave no HBT mismatch section")
+    Path(path).write_text("\n".join(lines) + "\n")
+    return Path(path), switched
+
+
+def model_module():
     try:
         import model
     except ImportError as error:
         raise BenchError(f"no model module on the path: {error}") from None
-    folder.mkdir(exist_ok=True)
-    params = model.block_runs(setting, folder)
+    return model
+
+
+def scan(setting, folder):
+    """Raw offset at code 32 of the front end for every seed, by the block runs' own DC deck."""
+    model = model_module()
+    folder.mkdir(parents=True, exist_ok=True)
+    offsets, cpu = {}, 0.0
+    for seed in SEEDS:
+        header, _ = mismatch_header(setting, seed, folder / f"header_seed{seed}.spice")
+        part = dict(setting, SIGNOFF_HEADER=str(header))
+        run = folder / f"seed{seed}"
+        run.mkdir(exist_ok=True)
+        body = model.run_ngspice(run, "dc", model.dc_deck(part, codes=(32,)) .replace(
+            ".endc", "rusage time\n.endc"))
+        cpu += analysis_seconds(body, run / "dc.log")
+        data = model.read_dc(run, 32)
+        offsets[seed] = model.crossing_zero(model.column(data, "v(inp,inn)"),
+                                            model.column(data, "v(la3_p,la3_n)"))
+    worst = max(offsets, key=lambda seed: abs(offsets[seed]))
+    return worst, offsets, cpu
+
+
+# Model side on the part
+
+# The model's preamplifier eye is read ahead of the flip-flop, whose parameters
+# come from the model bench's own characterisation, so this run takes a plain
+# sampler there: no aperture, window or regeneration delay. The model lumps the
+# part's offset at its input, where the transistors spread it over the stages,
+# so the eye run leaves it out.
+PLAIN_SAMPLER = {"ff_clk_q_ps": 0.0, "ff_tau_ps": 1.0, "ff_knee_mv": 1.0, "ff_dead_band_mv": 0.0,
+                 "ff_aperture_ps": 0.0, "ff_window_ps": 0.0, "offset_mv": 0.0}
+
+
+def model_side(part, folder, forced):
+    """Block runs of the front end on the part, the real logic's trim on the model, its eye.
+
+    Returns the code to apply, the model's preamplifier eye in mV, the block
+    parameters and the trim's own result.
+    """
+    model = model_module()
+    folder.mkdir(parents=True, exist_ok=True)
+    params = model.front_end_runs(part, folder)
     trim = model.run_trim(params, folder)
-    eye = model.preamp_eye_mv(params, folder)
     code = trim.get("code") if isinstance(trim, dict) else None
     if not isinstance(code, numbers.Integral) or isinstance(code, bool) or not 0 <= code <= 63:
         raise BenchError(f"the model's trim gave no code in 0..63: {trim!r}")
     if trim.get("status") != "done":
         raise BenchError(f"the model's trim ended in {trim.get('status')!r} with code {code}")
+    eye = model.preamp_eye_mv(dict(params, **PLAIN_SAMPLER), folder)
     try:
         eye = float(eye)
     except (TypeError, ValueError):
         raise BenchError(f"the model's preamplifier eye is not a number: {eye!r}") from None
     if not math.isfinite(eye) or eye <= 0:
         raise BenchError(f"the model's preamplifier eye is {eye} mV")
-    return int(code), eye
+    return (int(code) if forced is None else forced), eye, params, trim
 
 
-def sources(code, clock_delay):
+def block_sweeps(part, folder, code, heating=True):
+    """The block runs' DC sweeps of the part at the applied code and at code 32.
+
+    Returns each code's zero and sweep. Without heating the sweeps run on the
+    netlist with self-heating off, as the lane's held operating points do.
+    """
+    model = model_module()
+    folder.mkdir(parents=True, exist_ok=True)
+    if not heating:
+        cells = Path(part["SIGNOFF_NETLIST"]).read_text()
+        (folder / "cells_no_heating.spice").write_text(without_self_heating(cells, "the netlist"))
+        part = dict(part, SIGNOFF_NETLIST=str(folder / "cells_no_heating.spice"))
+    found = {}
+    for applied, span in ((code, model.RESIDUAL_SPAN), (32, model.DC_SPAN)):
+        run = folder / f"code{applied}"
+        run.mkdir(exist_ok=True)
+        model.run_ngspice(run, "dc", model.dc_deck(part, codes=(applied,), span=span))
+        data = model.read_dc(run, applied)
+        zero = model.crossing_zero(model.column(data, "v(inp,inn)"),
+                                   model.column(data, "v(la3_p,la3_n)"))
+        found[applied] = (zero, data)
+    return found[code], found[32]
+
+
+def input_referred(sweep, node, value, zero):
+    """The input at which the sweep's node would read value, as an offset from the sweep's zero.
+
+    A lane that is the same part reads, at zero input, what the sweep reads at
+    zero input, and so gives back the sweep's own zero. Only the monotonic
+    stretch of the sweep around its zero input is used.
+    """
+    x = np.asarray(sweep["v(inp,inn)"], dtype=float)
+    y = np.asarray(sweep[node], dtype=float)
+    order = np.argsort(x)
+    x, y = x[order], y[order]
+    slope = np.sign(np.diff(y))
+    middle = int(np.clip(np.searchsorted(x, 0.0), 1, x.size - 1)) - 1
+    if slope[middle] == 0:
+        raise BenchError(f"the block runs' {node} is flat at zero input")
+    first, last = middle, middle
+    while first > 0 and slope[first - 1] == slope[middle]:
+        first -= 1
+    while last < slope.size - 1 and slope[last + 1] == slope[middle]:
+        last += 1
+    x, y = x[first:last + 2], y[first:last + 2]
+    if not min(y[0], y[-1]) < value < max(y[0], y[-1]):
+        raise BenchError(f"the lane's {node} of {value * 1e3:.3f} mV lies outside the block runs' "
+                         f"monotonic sweep, {y.min() * 1e3:.3f} to {y.max() * 1e3:.3f} mV")
+    if slope[middle] < 0:
+        x, y = x[::-1], y[::-1]
+    return zero - float(np.interp(value, y, x))
+
+
+# Sources and decks
+
+def sources(code, clock_delay, source="source.spice"):
     """Supplies, driver, channel, clock and logic inputs; zero differential at time zero."""
     amplitude = CLOCK_VPPD / 2
     dac = "\n".join(f"vdac{bit} dac{bit} 0 {{vdd_lv * {code >> bit & 1}}}" for bit in range(6))
     return f"""
-.include source.spice
+.include {source}
 xdrv drv_p drv_n prbs_source
 rdrv_p drv_p src_p 50
 rdrv_n drv_n src_n 50
@@ -135,9 +296,13 @@ vmute mute 0 0
 """
 
 
+# The lane comes first in its decks, so that its front end takes the same
+# mismatch draws as in the scan and block runs.
 LANE_INSTANCE = """
 xlane rxp rxn ckp ckn d0 d1 d2 d3 d4 d5 d6 d7 ck2g mute dac0 dac1 dac2 dac3 dac4 dac5 vcc vdd 0 tyrvik_lane
+"""
 
+LANE_LOADS = """
 * deser8 data inputs and div8 clock input, estimated
 cd0 d0 0 5f
 cd1 d1 0 5f
@@ -150,31 +315,22 @@ cd7 d7 0 5f
 cck2g ck2g 0 10f
 """
 
+CORE_INSTANCE = """
+xcore rxp rxn ckp ckn mute dac0 dac1 dac2 dac3 dac4 dac5 q_p q_n ckd_p ckd_n vbn vcc 0 lane_core
+"""
 
-def seed_operating_point(setting, folder, code):
-    """Node voltages of the whole lane at its operating point without self-heating.
+CORE_LOADS = """
+* first demux level and first divider, estimated as their input capacitance
+cq_p q_p 0 30f
+cq_n q_n 0 30f
+cckd_p ckd_p 0 40f
+cckd_n ckd_n 0 40f
+"""
 
-    With the kit's self-heating HBT model, Newton finds no operating point for
-    the whole lane at ff_cold and needs about half an hour at ss_hot, because
-    the thermal nodes run to NaN in the first iterations. Without self-heating
-    it converges at 0 C at every corner, and from there at the corner's own
-    temperature. At ff_cold's supplies it does not converge at 27 C. Each run holds every circuit node at this point while its own
-    operating point solves the thermal and inner device nodes, then releases
-    them at time zero.
-    """
-    cells = Path(setting["SIGNOFF_NETLIST"]).read_text() + "".join(
-        (ROOT / level).read_text() for level in LEVELS[:-1])
-    (folder / "cells_no_heating.spice").write_text(without_self_heating(cells, "the lane's netlists"))
-    write_source(folder, 0)
-    circuit = [f".include {setting['SIGNOFF_HEADER']}", ".include cells_no_heating.spice",
-               f".include {ROOT / LEVELS[-1]}", sources(code, CLOCK_START), LANE_INSTANCE]
-    cpu = cold_start(setting, folder, circuit, "the lane")
 
-    # thermal nodes are left to each run's own operating point
-    seed = read_nodes(folder / "seed.ic")
-    if not any(node.startswith("xlane.xcv0.") for node in seed):
-        raise BenchError(f"{folder / 'seed.ic'} holds no converter nodes")
-    return seed, cpu
+def write_source(folder, bits, name="source.spice"):
+    text = prbs.source_text(bits, DATA_VPPD, PATTERN_START, SEED)
+    (folder / name).write_text(text)
 
 
 def without_self_heating(cells, where):
@@ -183,6 +339,36 @@ def without_self_heating(cells, where):
     if count == 0:
         raise BenchError(f"no npn13G2 instance found in {where}")
     return cells
+
+
+def cells_no_heating(setting, folder):
+    cells = Path(setting["SIGNOFF_NETLIST"]).read_text() + "".join(
+        (ROOT / level).read_text() for level in LEVELS[:-1])
+    (folder / "cells_no_heating.spice").write_text(without_self_heating(cells, "the lane's netlists"))
+
+
+def circuit_no_heating(setting, instance, loads, code):
+    return [f".include {setting['SIGNOFF_HEADER']}", ".include cells_no_heating.spice",
+            f".include {ROOT / LEVELS[-1]}", instance, sources(code, CLOCK_START), loads]
+
+
+def seed_operating_point(setting, folder, code, instance=LANE_INSTANCE, loads=LANE_LOADS,
+                         what="the lane"):
+    """Node voltages of a deck at its operating point without self-heating.
+
+    With the kit's self-heating HBT model, Newton finds no operating point for
+    the whole lane at ff_cold and needs about half an hour at ss_hot, because
+    the thermal nodes run to NaN in the first iterations. Without self-heating
+    it converges at 0 C at every corner, and from there at the corner's own
+    temperature. At ff_cold's supplies it does not converge at 27 C. Each run
+    holds every circuit node at this point while its own operating point
+    solves the thermal and inner device nodes, then releases them at time zero.
+    """
+    folder.mkdir(parents=True, exist_ok=True)
+    cells_no_heating(setting, folder)
+    write_source(folder, [0])
+    cpu = cold_start(setting, folder, circuit_no_heating(setting, instance, loads, code), what)
+    return read_nodes(folder / "seed.ic"), cpu
 
 
 def cold_start(setting, folder, circuit, what):
@@ -220,6 +406,75 @@ rusage time
     return cpu
 
 
+def core_operating_points(setting, folder, seed, code, vdd_lv):
+    """lane_core muted at the applied code and at code 32, from its own operating point.
+
+    Each solves the phase deck's circuit (the lane's front end, clock path and
+    flip-flop) without self-heating from its seed as a nodeset, and reads la3
+    and la1 at the front end's outputs.
+    """
+    folder.mkdir(parents=True, exist_ok=True)
+    cells_no_heating(setting, folder)
+    write_source(folder, [0])
+    (folder / "seed_nodeset.spice").write_text(
+        "".join(f".nodeset v({node})={value:.9g}\n" for node, value in seed.items()))
+    alters = []
+    for label, applied in (("muted", code), ("muted32", 32)):
+        alters += [f"alter vdac{bit} dc = {vdd_lv if applied >> bit & 1 else 0:g}" for bit in range(6)]
+        alters += ["op",
+                   "let la3 = v(xcore.la3_p) - v(xcore.la3_n)",
+                   "let la1 = v(xcore.xfe.la1_p) - v(xcore.xfe.la1_n)",
+                   f'echo "{label}_la3 = $&la3"', f'echo "{label}_la1 = $&la1"']
+    text = "\n".join([f"* Lane core muted at code {code} and 32, without self-heating, at "
+                      f"{setting['SIGNOFF_CORNER']}"]
+                     + circuit_no_heating(setting, CORE_INSTANCE, CORE_LOADS, code)
+                     + [".include seed_nodeset.spice", ".control", "set num_threads=1",
+                        f"alter vmute dc = {vdd_lv:g}"] + alters
+                     + ["rusage time", ".endc", ".end", ""])
+    deck = folder / "muted.sp"
+    log = folder / "muted.log"
+    deck.write_text(text)
+    result, body, _ = ngspice(folder, deck, log)
+    if result != 0 or failures(body):
+        raise BenchError(f"no muted operating point of the lane core, see {log}: "
+                         + (failures(body) or [f"exit {result}"])[0])
+    values = {}
+    for name in ("muted_la3", "muted_la1", "muted32_la3", "muted32_la1"):
+        found = re.findall(rf"^{name} = (\S+)\s*$", body, re.MULTILINE)
+        if len(found) != 1 or not measure.is_number(found[0]) or not math.isfinite(float(found[0])):
+            raise BenchError(f"{log} printed no single finite {name}")
+        values[name] = float(found[0])
+    return values, analysis_seconds(body, log)
+
+
+def held_start(nominal, core):
+    """The lane's held start: the nominal lane, with lane_core's nodes from the part's own solution.
+
+    With mismatch the whole lane without self-heating finds no operating point:
+    at tt, seed 5, Newton, gmin stepping, source stepping and the transient
+    operating point all fail, from no nodeset or from the nominal solution,
+    while lane_core alone solves in about a second. So the part's front end,
+    clock path and flip-flop come from lane_core's own operating point, and the
+    demux tree and converters from the nominal lane's. Each run's own
+    operating point then holds these with the part's mismatch in every device.
+    """
+    merged = dict(nominal)
+    replaced = 0
+    for node, value in core.items():
+        if node.startswith("xcore.") or node in ("q_p", "q_n", "ckd_p", "ckd_n", "vbn"):
+            name = f"xlane.{node}"
+            replaced += 1
+        else:
+            # sources, channel and clock, which the part's own solution holds at its code
+            name = node
+        if name not in merged:
+            raise BenchError(f"the nominal lane has no node {name}")
+        merged[name] = value
+    if replaced < 100:
+        raise BenchError(f"only {replaced} nodes of lane_core found in its operating point")
+    return merged
+
+
 def split_deck(path):
     """A plain deck's circuit and its control block, with $ROOT filled in."""
     lines = Path(path).read_text().replace("$ROOT", str(ROOT)).splitlines()
@@ -227,15 +482,18 @@ def split_deck(path):
     return lines[1:start], lines[start:]
 
 
-def held_deck_run(setting, deck_path, what):
+def held_deck_run(setting, deck_path, what, control=None, folder=None):
     """Run a plain deck from an operating point solved without self-heating.
 
     The deck's circuit is solved without self-heating at 0 C and then at the corner, and
     the run holds every node there while its own operating point solves the
-    HBTs' thermal nodes. Returns the run's output and its log's path.
+    HBTs' thermal nodes. control, a list of lines from .control to .endc, takes
+    the place of the deck's own. Returns the run's output and its log's path.
     """
-    folder = Path(setting["SIGNOFF_DIR"])
-    circuit, control = split_deck(deck_path)
+    folder = Path(folder or setting["SIGNOFF_DIR"])
+    folder.mkdir(parents=True, exist_ok=True)
+    circuit, own_control = split_deck(deck_path)
+    control = own_control if control is None else list(control) + [".end"]
 
     seed_folder = folder / "seed"
     seed_folder.mkdir(exist_ok=True)
@@ -259,6 +517,20 @@ def held_deck_run(setting, deck_path, what):
         raise BenchError(f"ngspice failed on {deck}, see {log}: "
                          + (fatal[0] if fatal else f"exit {result}"))
     return body, log
+
+
+def flip_flop_aperture(setting, folder):
+    """The flip-flop's aperture from its own row's deck, benches/ff_retime.spice.
+
+    It runs on the corner's nominal libraries: the flip-flop there is a
+    different draw from the lane's in any case, and its row is judged nominal.
+    """
+    body, log = held_deck_run(setting, ROOT / "benches/ff_retime.spice", "flip-flop bench",
+                              folder=folder)
+    found = re.findall(r"^\s*aperture_ps = (\S+)\s*$", body, re.MULTILINE)
+    if len(found) != 1 or not measure.is_number(found[0]):
+        raise BenchError(f"{log} printed no single aperture_ps")
+    return float(found[0]) * 1e-12
 
 
 def read_nodes(path):
@@ -285,41 +557,32 @@ def initial(seed, rename=None):
     return "\n".join(lines) + "\n"
 
 
-def core_node(node):
-    """A node of the whole lane as named in the phase run, where lane_core is xcore."""
-    if node.startswith("xlane.xcore."):
-        return node[len("xlane."):]
-    if node in ("xlane.q_p", "xlane.q_n", "xlane.ckd_p", "xlane.ckd_n", "xlane.vbn"):
-        return node[len("xlane."):]
-    if node.startswith("xlane.") or node in ("d0", "d1", "d2", "d3", "d4", "d5", "d6", "d7",
-                                             "ck2g", "vdd"):
-        return None
-    return node
-
-
 def failures(body):
     return [line.strip() for line in body.splitlines()
             if re.match(r"\s*(error|fatal)", line, re.IGNORECASE)
             or "Timestep too small" in line or "aborted" in line]
 
 
-def write_source(folder, bits):
-    text = prbs.source_text(prbs.prbs7(bits, SEED), DATA_VPPD, PATTERN_START, SEED)
-    (folder / "source.spice").write_text(text)
+def stall(body):
+    """Where a run stopped: ngspice's line with the time and the node in trouble."""
+    for line in body.splitlines():
+        if "Timestep too small" in line or "trouble with node" in line:
+            return line.strip()
+    return "no stall line in the log"
 
 
-def run_ngspice(folder, deck_name, text, output):
+def run_ngspice(folder, deck_name, text, output, label):
     """Run a transient deck, trying SETTINGS in turn while it stops early.
 
-    The deck holds {tolerance} and {max_step} for the setting. Returns its data,
-    its time in seconds twice (as ngspice logs it, and as the kernel counts the
-    process's CPU time, over every attempt) and the number of the setting that
-    ran through.
+    The deck holds {tolerance} and {max_step} for the setting. Every stall is
+    printed with its node and time. Returns the run's data, its time in seconds
+    twice (as ngspice logs it, and as the kernel counts the process's CPU time,
+    over every attempt) and the number of the setting that ran through.
     """
     deck = folder / deck_name
     log = folder / (deck.stem + ".log")
     total = [0.0, 0.0]
-    for attempt, (label, tolerance, max_step) in enumerate(SETTINGS, start=1):
+    for attempt, (setting_label, tolerance, max_step) in enumerate(SETTINGS, start=1):
         (folder / output).unlink(missing_ok=True)
         deck.write_text(text.replace("{tolerance}", tolerance).replace("{max_step}", max_step))
         result, body, usage = ngspice(folder, deck, log)
@@ -329,9 +592,11 @@ def run_ngspice(folder, deck_name, text, output):
             times = re.findall(r"^Total analysis time \(seconds\) = (\S+)", body, re.MULTILINE)
             total[0] += float(times[-1]) if times else 0.0
             (folder / f"{deck.stem}.attempt{attempt}.log").write_text(body)
+            print(f"{label} stalled with setting {attempt} ({setting_label}): {stall(body)}",
+                  file=sys.stderr)
             continue
         if result != 0 or fatal or not (folder / output).is_file():
-            raise BenchError(f"ngspice failed on {deck} with setting {label!r}, see {log}: "
+            raise BenchError(f"ngspice failed on {deck} with setting {setting_label!r}, see {log}: "
                              + (fatal[0] if fatal else f"exit {result}"))
         total[0] += analysis_seconds(body, log)
         return measure.read_wrdata(folder / output), tuple(total), attempt
@@ -359,19 +624,8 @@ def analysis_seconds(body, log):
     return float(times[-1])
 
 
-def run_phase(setting, folder, seed, code):
-    """Front end and clock path alone, to put the clock at the eye centre."""
-    write_source(folder, int(PHASE_STOP / UI))
-    (folder / "initial.spice").write_text(initial(seed, core_node))
-    text = "\n".join(prelude(setting, "Lane phase run") + [sources(code, CLOCK_START), """
-xcore rxp rxn ckp ckn mute dac0 dac1 dac2 dac3 dac4 dac5 q_p q_n ckd_p ckd_n vbn vcc 0 lane_core
-
-* first demux level and first divider, estimated as their input capacitance
-cq_p q_p 0 30f
-cq_n q_n 0 30f
-cckd_p ckd_p 0 40f
-cckd_n ckd_n 0 40f
-
+def transient_control(stop, vectors):
+    return """
 .include initial.spice
 
 .control
@@ -380,13 +634,26 @@ set wr_singlescale
 set wr_vecnames
 """ + INTEGRATION + """
 {tolerance}
-tran 0.5p """ + f"{PHASE_STOP:.4e}" + """ 0 {max_step}
-wrdata phase.dat v(xcore.la3_p,xcore.la3_n) v(xcore.ckf_p,xcore.ckf_n)
+tran 0.5p """ + f"{stop:.4e}" + """ 0 {max_step}
+wrdata run.dat """ + vectors + """
 rusage time
 .endc
 .end
-"""])
-    data, cpu, attempt = run_ngspice(folder, "phase.sp", text, "phase.dat")
+"""
+
+
+# Clock phase
+
+def run_phase(setting, folder, code):
+    """Front end, clock path and flip-flop alone, from their own operating point, to find the eye centre."""
+    seed, op_cpu = seed_operating_point(setting, folder / "seed", code, CORE_INSTANCE, CORE_LOADS,
+                                        "the phase deck")
+    write_source(folder, prbs.prbs7(int(PHASE_STOP / UI), SEED))
+    (folder / "initial.spice").write_text(initial(seed))
+    text = "\n".join(prelude(setting, "Lane phase run") + [CORE_INSTANCE, sources(code, CLOCK_START),
+                                                           CORE_LOADS]) + transient_control(
+        PHASE_STOP, "v(xcore.la3_p,xcore.la3_n) v(xcore.ckf_p,xcore.ckf_n)")
+    data, cpu, attempt = run_ngspice(folder, "phase.sp", text, "run.dat", "phase run")
     t = data["time"]
     keep = t > PHASE_SETTLE
     eye = measure.eye_phase_interval(t[keep], column(data, "la3")[keep], UI,
@@ -394,32 +661,59 @@ rusage time
     edges = measure.crossings(t[keep], column(data, "ckf")[keep], 0.0, "rise")
     if len(edges) < 8:
         raise BenchError("phase run: the flip-flop's clock does not toggle")
-    angle = 2 * math.pi * (edges % UI) / UI
-    clock_phase = (math.atan2(sum(map(math.sin, angle)), sum(map(math.cos, angle)))
-                   / (2 * math.pi) * UI) % UI
-    return eye, clock_phase, cpu, attempt
+    return eye, clock_phase(edges), seed, op_cpu, cpu, attempt
 
 
-def run_lane(setting, folder, seed, clock_delay, code):
-    write_source(folder, int(LANE_STOP / UI))
+def clock_phase(edges):
+    """Mean phase of the clock's rising crossings within a unit interval."""
+    angle = 2 * math.pi * (np.asarray(edges) % UI) / UI
+    return (math.atan2(float(np.sum(np.sin(angle))), float(np.sum(np.cos(angle))))
+            / (2 * math.pi) * UI) % UI
+
+
+# Lane runs
+
+LANE_VECTORS = (" ".join(f"v(d{index})" for index in range(8)) + " v(ck2g)")
+
+
+def lane_deck(setting, code, clock_delay, stop, vectors, title):
+    return "\n".join(prelude(setting, title) + [LANE_INSTANCE, sources(code, clock_delay),
+                                                LANE_LOADS]) + transient_control(stop, vectors)
+
+
+def run_prbs7(setting, folder, seed, code, clock_delay):
+    folder.mkdir(parents=True, exist_ok=True)
+    write_source(folder, prbs.prbs7(int(LANE_STOP / UI), SEED))
     (folder / "initial.spice").write_text(initial(seed))
-    outputs = " ".join(f"v(d{index})" for index in range(8))
-    text = "\n".join(prelude(setting, "Lane run") + [sources(code, clock_delay), LANE_INSTANCE, """
-.include initial.spice
+    vectors = (LANE_VECTORS + " v(rxp,rxn) v(xlane.xcore.xfe.pre_p,xlane.xcore.xfe.pre_n)"
+               " v(xlane.xcore.la3_p,xlane.xcore.la3_n) v(xlane.xcore.ckf_p,xlane.xcore.ckf_n)"
+               " i(vcc) i(vdd)")
+    return run_ngspice(folder, "lane.sp", lane_deck(setting, code, clock_delay, LANE_STOP, vectors,
+                                                  "Lane run, PRBS7"), "run.dat", "lane run")
 
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-""" + INTEGRATION + """
-{tolerance}
-tran 0.5p """ + f"{LANE_STOP:.4e}" + """ 0 {max_step}
-wrdata lane.dat """ + outputs + """ v(ck2g) v(rxp,rxn) v(xlane.xcore.pre_p,xlane.xcore.pre_n) i(vcc) i(vdd)
-rusage time
-.endc
-.end
-"""])
-    return run_ngspice(folder, "lane.sp", text, "lane.dat")
+
+def prbs31_pattern():
+    """The sent PRBS31 bits and the index ranges of the two segments in them."""
+    ones, ones_start, _ = prbs.prbs31_run_segment(True, PRBS31_LEAD, PRBS31_AFTER)
+    zeros, zeros_start, _ = prbs.prbs31_run_segment(False, PRBS31_GAP, PRBS31_AFTER + PRBS31_TRAIL)
+    bits = ones + zeros
+    segments = [(ones_start, len(ones)), (len(ones) + zeros_start,
+                                          len(ones) + zeros_start + 30 + PRBS31_AFTER)]
+    return bits, segments
+
+
+def run_prbs31(setting, folder, seed, code, clock_delay):
+    folder.mkdir(parents=True, exist_ok=True)
+    bits, segments = prbs31_pattern()
+    (folder / "source.spice").write_text(
+        prbs.source_text(bits, DATA_VPPD, PATTERN_START, about="PRBS31 around its longest run of "
+                         "ones, then around its longest run of zeros"))
+    (folder / "initial.spice").write_text(initial(seed))
+    stop = PATTERN_START + len(bits) * UI
+    data, cpu, attempt = run_ngspice(folder, "lane.sp", lane_deck(
+        setting, code, clock_delay, stop, LANE_VECTORS, "Lane run, PRBS31 longest runs"),
+        "run.dat", "PRBS31 run")
+    return data, cpu, attempt, bits, segments
 
 
 def column(data, fragment):
@@ -429,7 +723,7 @@ def column(data, fragment):
     return data[names[0]]
 
 
-def compare(data, vdd_lv):
+def sampled_streams(data, vdd_lv):
     t = data["time"]
     edges = measure.crossings(t, column(data, "ck2g"), vdd_lv / 2, "rise")
     edges = edges[(edges > SETTLE) & (edges < t[-1] - 20e-12)]
@@ -437,7 +731,24 @@ def compare(data, vdd_lv):
         raise BenchError("ck2g does not toggle after settling")
     streams = [measure.sample_at(t, column(data, f"(d{index})"), edges, vdd_lv / 2)
                for index in range(8)]
+    return streams, edges
+
+
+def in_order(result):
+    """The rotation of the eight outputs' serial slots; any other order fails the bench."""
+    slots = result.alignment["slots"]
+    rotation = measure.slot_rotation(slots)
+    if rotation is None:
+        raise BenchError("the eight outputs carry serial slots " + " ".join(map(str, slots))
+                         + ", which is neither in order nor a rotation that rx_widen undoes")
+    return rotation
+
+
+def compare(data, vdd_lv):
+    t = data["time"]
+    streams, edges = sampled_streams(data, vdd_lv)
     result = measure.align_prbs(streams, prbs.prbs7(127, SEED), period_bits=8)
+    rotation = in_order(result)
 
     # setup and hold of d against the ck2g edge that samples it
     setup, hold = math.inf, math.inf
@@ -450,8 +761,56 @@ def compare(data, vdd_lv):
                 setup = min(setup, edge - before[-1])
             if after.size:
                 hold = min(hold, after[0] - edge)
-    return result, edges, setup, hold
+    return result, rotation, edges, setup, hold
 
+
+def compare_prbs31(data, vdd_lv, bits, segments):
+    """Errors and bits of the two segments, compared in order after latency."""
+    streams, _ = sampled_streams(data, vdd_lv)
+    result = measure.align_sequence(streams, bits, period_bits=8)
+    rotation = in_order(result)
+    errors = compared = 0
+    for serial, wrong in zip(result.alignment["serial"], result.alignment["wrong"]):
+        for index, miss in zip(serial, wrong):
+            if any(first <= index < last for first, last in segments):
+                compared += 1
+                errors += int(miss)
+    return errors, compared, result, rotation
+
+
+def clock_margins(t, la3, clock_edges, aperture, limit, after, step=MARGIN_STEP):
+    """How far the sampling instant can move early and late before the la3 eye falls below limit.
+
+    The sampling instants are the flip-flop's rising clock crossings plus its
+    aperture. Each bit keeps the level it has at the instant, and the eye at an
+    offset is its lowest one less its highest zero there. Returns the eye at
+    the instant and the early and late margins (seconds).
+    """
+    t = np.asarray(t, dtype=float)
+    la3 = np.asarray(la3, dtype=float)
+    instants = np.asarray(clock_edges, dtype=float) + aperture
+    instants = instants[(instants > after) & (instants + UI < t[-1])]
+    if instants.size < 16:
+        raise BenchError(f"only {instants.size} sampling instants after {after * 1e9:g} ns")
+    levels = np.interp(instants, t, la3) > 0
+    if levels.all() or not levels.any():
+        raise BenchError("la3 holds one level at every sampling instant")
+
+    def eye(offset):
+        values = np.interp(instants + offset, t, la3)
+        return float(values[levels].min() - values[~levels].max())
+
+    centre = eye(0.0)
+    margins = []
+    for sign in (-1, 1):
+        offset = 0.0
+        while offset + step <= UI and eye(sign * (offset + step)) >= limit:
+            offset += step
+        margins.append(offset if centre >= limit else 0.0)
+    return centre, margins[0], margins[1]
+
+
+# Deserialiser power, beside the lane run at tt
 
 def start_deser(setting, folder):
     """Start the deserialiser bench at this corner, beside the lane run."""
@@ -492,15 +851,13 @@ def deser_power(process, folder):
     return figures["deser8_mw"], figures["div8_mw"]
 
 
-def lane_figures(setting, folder, seed, clock_delay, code, eye_model, deser):
-    """Whole transistor lane: bits, eyes, pad DC and, beside the deserialiser deck, energy."""
+# Figures
+
+def prbs7_figures(setting, data, eye_model, aperture, deser):
+    """Bits, order, eyes, clock margins, pad DC and, beside the deserialiser deck, energy."""
     vdd = float(setting["SIGNOFF_VDD"])
     vdd_lv = float(setting["SIGNOFF_VDD_LV"])
-    data, lane_cpu, attempt = run_lane(setting, folder, seed, clock_delay, code)
     t = data["time"]
-    print(f"lane_setting = {attempt}")
-    print(f"cpu_s = {lane_cpu[0]:.1f}")
-    print(f"process_cpu_s = {lane_cpu[1]:.1f}")
 
     pad = column(data, "rxp")
     # the pattern reaches the pad a channel delay after it starts
@@ -508,20 +865,31 @@ def lane_figures(setting, folder, seed, clock_delay, code, eye_model, deser):
     pad_dc = float(np.max(np.abs(pad[quiet])))
     print(f"pad_dc_mv = {pad_dc * 1e3:.4f}")
 
-    result, edges, setup, hold = compare(data, vdd_lv)
+    result, rotation, edges, setup, hold = compare(data, vdd_lv)
     print(f"errors = {result.errors}")
     print(f"bits = {result.bits}")
+    print("serial slots of d0 to d7: " + " ".join(map(str, result.alignment["slots"])))
+    print(f"slot_rotation = {rotation}")
     print(f"latency_bits = {result.alignment['latency']}")
     print(f"d_setup_ps = {setup * 1e12:.1f}")
     print(f"d_hold_ps = {hold * 1e12:.1f}")
 
     after = t > PATTERN_START + 2e-9
     eye_pad, _ = measure.eye_height(t[after], pad[after], UI)
-    eye_pre, _ = measure.eye_height(t[after], column(data, "pre_p")[after], UI)
+    # about its own mean level, because the preamplifier's own offset is corrected after it
+    pre = column(data, "pre_p")[after]
+    eye_pre, _ = measure.eye_height(t[after], pre, UI, threshold=float(np.mean(pre)))
     print(f"eye_pad_mv = {eye_pad * 1e3:.3f}")
     print(f"eye_preamp_mv = {eye_pre * 1e3:.3f}")
     print(f"eye_model_mv = {eye_model:.3f}")
     print(f"eye_error_pct = {100 * abs(eye_model - eye_pre * 1e3) / (eye_pre * 1e3):.2f}")
+
+    clock_edges = measure.crossings(t, column(data, "ckf"), 0.0, "rise")
+    centre, early, late = clock_margins(t, column(data, "la3"), clock_edges, aperture,
+                                        DECISION_VPPD, PATTERN_START + 2e-9)
+    print(f"eye_la3_sampling_mv = {centre * 1e3:.2f}")
+    print(f"early_margin_ps = {early * 1e12:.2f}")
+    print(f"late_margin_ps = {late * 1e12:.2f}")
 
     if deser:
         window = (edges[0], edges[-1])
@@ -539,31 +907,91 @@ def lane_figures(setting, folder, seed, clock_delay, code, eye_model, deser):
         raise BenchError(f"pad differential DC {pad_dc * 1e3:.3f} mV exceeds 0.5 mV")
 
 
+def same_part(part, folder, core_seed, code, vdd_lv):
+    """lane_core's own operating point against the block runs of the scanned part.
+
+    lane_core is solved without self-heating, so it is held to the block runs'
+    sweeps without self-heating, and the model's residual, with self-heating,
+    is printed beside them. Returns the muted operating points' CPU seconds;
+    fails unless lane_core, muted at the applied code, gives the block runs'
+    residual within 0.5 mV.
+    """
+    (expected, sweep), (zero32, sweep32) = block_sweeps(part, folder / "expected", code, False)
+    (model_residual, _), _ = block_sweeps(part, folder / "expected_heating", code, True)
+    values, cpu = core_operating_points(part, folder / "muted", core_seed, code, vdd_lv)
+    residual = input_referred(sweep, "v(la3_p,la3_n)", values["muted_la3"], expected)
+    unmuted = input_referred(sweep, "v(la3_p,la3_n)",
+                             core_seed["xcore.la3_p"] - core_seed["xcore.la3_n"], expected)
+    raw = input_referred(sweep32, "v(xfe.la1_p,xfe.la1_n)", values["muted32_la1"], zero32)
+    print(f"raw_offset_lane_mv = {raw * 1e3:.4f}")
+    print(f"raw_offset_no_heating_mv = {zero32 * 1e3:.4f}")
+    print(f"residual_model_mv = {model_residual * 1e3:.4f}")
+    print(f"residual_expected_mv = {expected * 1e3:.4f}")
+    print(f"residual_lane_mv = {residual * 1e3:.4f}")
+    print(f"residual_lane_unmuted_mv = {unmuted * 1e3:.4f}")
+    print(f"residual_difference_mv = {abs(residual - expected) * 1e3:.4f}")
+    if abs(residual - expected) > RESIDUAL_TOLERANCE:
+        raise BenchError(f"muted at code {code}, the lane core's own operating point gives a residual "
+                         f"of {residual * 1e3:.3f} mV against the block runs' {expected * 1e3:.3f} mV "
+                         "without self-heating, so the lane is not the scanned part")
+    return cpu
+
+
 def main():
     setting = corner()
     folder = Path(setting["SIGNOFF_DIR"])
+    vdd_lv = float(setting["SIGNOFF_VDD_LV"])
+    forced = forced_code()
+    started = time.monotonic()
 
-    # model first: trim code and the model's preamplifier eye
-    code, eye_model = model_side(setting, folder / "model")
-    print(f"trim_code = {code}")
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        # the flip-flop's aperture from its own deck, and the nominal lane, beside the scan and the model
+        aperture_job = pool.submit(flip_flop_aperture, setting, folder / "aperture")
+        nominal_job = pool.submit(seed_operating_point, setting, folder / "nominal", 32)
 
-    seed_folder = folder / "seed"
-    seed_folder.mkdir(exist_ok=True)
-    seed, seed_cpu = seed_operating_point(setting, seed_folder, code)
-    print(f"seed_cpu_s = {seed_cpu:.1f}")
+        # the seed of ten with the largest raw offset
+        seed, offsets, scan_cpu = scan(setting, folder / "scan")
+        for number in SEEDS:
+            print(f"scan seed {number}: raw offset {offsets[number] * 1e3:.4f} mV", file=sys.stderr)
+        header, switched = mismatch_header(setting, seed, folder / "mismatch.spice")
+        part = dict(setting, SIGNOFF_HEADER=str(header))
+        print(f"part_seed = {seed}")
+        print(f"raw_offset_mv = {offsets[seed] * 1e3:.4f}")
+        print(f"scan_cpu_s = {scan_cpu:.1f}")
 
-    # clock phase at the middle of the 90% eye at the flip-flop input
-    phase_folder = folder / "phase"
-    phase_folder.mkdir(exist_ok=True)
-    eye, clock_phase, phase_cpu, phase_attempt = run_phase(setting, phase_folder, seed, code)
-    # The flip-flop bench puts its aperture within 0.7 ps of the clock crossing at
-    # every corner, a hundredth of a unit interval, so the bench takes it as zero.
-    shift = (eye.centre - clock_phase) % UI
+        # the model's block runs on that part, and the real logic's trim on the model
+        code, eye_model, params, trim = model_side(part, folder / "model", forced)
+        if abs(params["offset_mv"] * 1e-3 - offsets[seed]) > SAME_PART_TOLERANCE:
+            raise BenchError(f"the block runs give seed {seed} a raw offset of "
+                             f"{params['offset_mv']:.4f} mV against the scan's "
+                             f"{offsets[seed] * 1e3:.4f} mV")
+        print(f"trim_code = {code}")
+        print(f"trim_code_model = {trim['code']}")
+        if forced is not None:
+            print(f"LANE_CODE={forced}: the lane runs at code {forced}, not at the trimmed "
+                  f"code {trim['code']}", file=sys.stderr)
+        model_done = time.monotonic()
+
+        # lane_core's own operating point and the phase run, then the same-part check
+        eye, phase, core_seed, phase_op_cpu, phase_cpu, phase_attempt = run_phase(
+            part, folder / "phase", code)
+        muted_cpu = same_part(part, folder, core_seed, code, vdd_lv)
+        print(f"muted_cpu_s = {muted_cpu:.1f}")
+        nominal, seed_cpu = nominal_job.result()
+        print(f"seed_cpu_s = {seed_cpu:.1f}")
+        lane_seed = held_start(nominal, core_seed)
+        aperture = aperture_job.result()
+        ready = time.monotonic()
+
+    # the clock's crossing plus the aperture at the middle of the eye
+    shift = (eye.centre - aperture - phase) % UI
     clock_delay = CLOCK_START + shift
+    print(f"aperture_ps = {aperture * 1e12:.2f}")
     print(f"eye_la3_mv = {eye.height * 1e3:.3f}")
-    print(f"phase_margin_ps = {eye.width * 1e12:.2f}")
+    print(f"eye_flat_width_ps = {eye.width * 1e12:.2f}")
     print(f"clock_shift_ps = {shift * 1e12:.2f}")
     print(f"phase_setting = {phase_attempt}")
+    print(f"phase_op_cpu_s = {phase_op_cpu:.1f}")
     print(f"phase_cpu_s = {phase_cpu[0]:.1f}")
 
     # The energy row is judged at tt alone, so the deserialiser deck runs there only.
@@ -573,13 +1001,35 @@ def main():
         deser_folder.mkdir(exist_ok=True)
         deser = start_deser(setting, deser_folder)
 
-    lane_folder = folder / "lane"
-    lane_folder.mkdir(exist_ok=True)
     try:
-        lane_figures(setting, lane_folder, seed, clock_delay, code, eye_model, deser)
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            prbs7_job = pool.submit(run_prbs7, part, folder / "lane", lane_seed, code, clock_delay)
+            prbs31_job = pool.submit(run_prbs31, part, folder / "prbs31", lane_seed, code,
+                                     clock_delay)
+            data, lane_cpu, attempt = prbs7_job.result()
+            data31, cpu31, attempt31, bits31, segments = prbs31_job.result()
+        print(f"lane_setting = {attempt}")
+        print(f"cpu_s = {lane_cpu[0]:.1f}")
+        print(f"process_cpu_s = {lane_cpu[1]:.1f}")
+        prbs7_figures(setting, data, eye_model, aperture, deser)
     finally:
         if deser and deser.poll() is None:
             deser.kill()
+
+    errors31, bits_compared31, result31, rotation31 = compare_prbs31(data31, vdd_lv, bits31, segments)
+    print(f"prbs31_errors = {errors31}")
+    print(f"prbs31_bits = {bits_compared31}")
+    print(f"prbs31_all_errors = {result31.errors}")
+    print(f"prbs31_all_bits = {result31.bits}")
+    print(f"prbs31_latency_bits = {result31.alignment['latency']}")
+    print(f"prbs31_slot_rotation = {rotation31}")
+    print(f"prbs31_setting = {attempt31}")
+    print(f"prbs31_cpu_s = {cpu31[0]:.1f}")
+
+    finished = time.monotonic()
+    print(f"chain: model side {model_done - started:.0f} s, operating points and phase "
+          f"{ready - model_done:.0f} s, PRBS7 and PRBS31 runs {finished - ready:.0f} s "
+          "(wall clock)", file=sys.stderr)
     return 0
 
 

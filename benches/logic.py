@@ -14,6 +14,7 @@ BENCH_TOP = "tyrvik_logic_tb"
 FIGURES = ("failures", "checks", "unknown_outputs")
 FIGURE_LINE = re.compile(r"^(\w+) = (\d+)$")
 CHECK_LINE = re.compile(r"^check (\S+): (pass|FAIL)(?: .*)?$")
+SIGNOFF_VARIABLES = ("SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
 
 
 class BenchError(RuntimeError):
@@ -98,10 +99,10 @@ def figures(text):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise BenchError("SIGNOFF_DIR is not set")
-    folder = Path(folder)
+    missing = [name for name in SIGNOFF_VARIABLES if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"{', '.join(missing)} not set; the logic bench runs under signoff (make logic)")
+    folder = Path(os.environ["SIGNOFF_DIR"])
     folder.mkdir(parents=True, exist_ok=True)
     lint(folder)
     print("lint: Verilator -Wall clean on rtl/")
@@ -117,6 +118,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except BenchError as error:
+    except (BenchError, OSError) as error:
         print(f"logic bench: {error}", file=sys.stderr)
         sys.exit(1)

@@ -5,8 +5,10 @@ import functools
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -15,7 +17,9 @@ from scipy.special import erfc
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
+import lane  # noqa: E402
 from scripts import measure, prbs  # noqa: E402
 
 UI = prbs.UNIT_INTERVAL
@@ -32,7 +36,6 @@ SOURCE_VPPD = 40e-3
 PATTERN_START = 0.2e-9
 EYE_AFTER = PATTERN_START + 2e-9
 LANE_STOP = 12e-9
-CLOCK_VPPD = 400e-3
 MODEL_BITS = 16 * 127
 
 # Stage fits: poles up to 50 GHz hold the pulse of a 16 Gb/s bit
@@ -57,6 +60,10 @@ SOURCE_OHM = 50.0
 
 # Flip-flop data steps per side: full swing, then 40, 30 and 20 mVppd
 FLIP_FLOP_LEVELS = (0.125, 0.01, 0.0075, 0.005)
+# 25 mVppd, a level the fit does not use, for the model's agreement at the flip-flop
+FLIP_FLOP_CHECK_LEVEL = 0.00625
+FLIP_FLOP_DECK = ROOT / "benches" / "ff_retime.spice"
+STEP_BENCH = "ff_retime_step_tb.sv"
 
 
 class ModelError(RuntimeError):
@@ -99,7 +106,8 @@ def check_setting(setting):
 def prelude(setting, title):
     return "\n".join([f"* {title} at {setting['SIGNOFF_CORNER']}",
                       f".include {setting['SIGNOFF_HEADER']}",
-                      f".include {setting['SIGNOFF_NETLIST']}", ""])
+                      f".include {setting['SIGNOFF_NETLIST']}",
+                      f".include {ROOT / 'spice/front_end.spice'}", ""])
 
 
 def run_ngspice(folder, name, text):
@@ -147,22 +155,10 @@ def column(data, name):
 
 # Block runs
 
-CHAIN = """
-xbias vbn vbp vcc 0 bias_gen
-xla1 pre_p pre_n la1_p la1_n la1_ep la1_en vbn vcc 0 la_stage
-xdac la1_ep la1_en d0 d1 d2 d3 d4 d5 vbn vbp vcc 0 offset_dac
-xla2 la1_p la1_n la2_p la2_n la2_e la2_e vbn vcc 0 la_stage
-xla3 la2_p la2_n la3_p la3_n la3_e la3_e vbn vcc 0 la_stage
-
-* stage-to-stage wires, estimated at 0.2 fF/um over 50 um
-cw_pre_p pre_p 0 10f
-cw_pre_n pre_n 0 10f
-cw_la1_p la1_p 0 10f
-cw_la1_n la1_n 0 10f
-cw_la2_p la2_p 0 10f
-cw_la2_n la2_n 0 10f
-cw_la3_p la3_p 0 10f
-cw_la3_n la3_n 0 10f
+# The front end is spice/front_end.spice, placed first in every deck, so that
+# a mismatch seed draws the same part here as in the lane bench's decks.
+FRONT_END = """
+xfe {pad_p} {pad_n} mute d0 d1 d2 d3 d4 d5 la3_p la3_n vbn vcc 0 front_end
 
 * ff_retime data pair, estimated
 cff_p la3_p 0 30f
@@ -172,7 +168,17 @@ cff_n la3_n 0 30f
 cw_vbn vbn 0 200f
 """
 
-DIFFERENTIAL = "v(pre_p,pre_n) v(la1_p,la1_n) v(la2_p,la2_n) v(la3_p,la3_n)"
+DIFFERENTIAL = "v(xfe.pre_p,xfe.pre_n) v(xfe.la1_p,xfe.la1_n) v(xfe.la2_p,xfe.la2_n) v(la3_p,la3_n)"
+STAGE_NODES = ["v(xfe.pre_p,xfe.pre_n)", "v(xfe.la1_p,xfe.la1_n)", "v(xfe.la2_p,xfe.la2_n)",
+               "v(la3_p,la3_n)"]
+
+# DC sweeps at the pad: +/-160 mV in 2 mV steps, and around the residual in 0.1 mV steps
+DC_SPAN = (0.16, 0.002)
+RESIDUAL_SPAN = (0.01, 0.0001)
+
+
+def front_end(pad_p, pad_n):
+    return FRONT_END.replace("{pad_p}", pad_p).replace("{pad_n}", pad_n)
 
 
 def code_sources(code, vdd_lv):
@@ -183,26 +189,36 @@ def code_alters(code, vdd_lv):
     return "\n".join(f"alter vd{bit} dc = {vdd_lv if code >> bit & 1 else 0:g}" for bit in range(6))
 
 
-def dc_deck(setting):
-    """Front end at DC from a quiet input, swept at codes 0, 63 and 32."""
+def dc_deck(setting, codes=(0, 63, 32), span=DC_SPAN):
+    """Front end at DC from a quiet input, swept at each code; span is (half width, step) at the pad.
+
+    The source sees the 100 ohm termination, so it swings twice the pad's voltage.
+    """
     vdd_lv = float(setting["SIGNOFF_VDD_LV"])
+    half, step = span
     sweeps = []
-    for code in (0, 63, 32):
-        sweeps += [code_alters(code, vdd_lv), "dc vid -0.08 0.08 0.001",
-                   f"wrdata dc{code}.dat v(inp,inn) {DIFFERENTIAL}"]
+    # Each sweep starts at zero input and runs outward: an operating point at
+    # the far end of the sweep, with a mismatched part, can run the HBTs'
+    # thermal nodes to NaN (ss_cold, seed 1).
+    for code in codes:
+        if not 0 <= code <= 63:
+            raise ModelError(f"code {code} is outside 0 to 63")
+        sweeps += [code_alters(code, vdd_lv),
+                   f"dc vid 0 {2 * half:.6g} {2 * step:.6g}",
+                   f"wrdata dc{code}_up.dat v(inp,inn) {DIFFERENTIAL}",
+                   f"dc vid 0 {-2 * half:.6g} {-2 * step:.6g}",
+                   f"wrdata dc{code}_down.dat v(inp,inn) {DIFFERENTIAL}"]
     return prelude(setting, "Model block run, front end at DC") + f"""
+{front_end("inp", "inn")}
 vcc vcc 0 {{vdd}}
 
-* quiet input: centre tap and a differential source behind 50 ohm per side
-vct ctap 0 {{vdd/2}}
-vid sp ctap 0
-eid sn ctap sp ctap -1
+* quiet host: a floating differential source behind 50 ohm per side
+vid sp sn 0
 rsp sp inp 50
 rsn sn inn 50
 vmute mute 0 0
 {code_sources(32, vdd_lv)}
-xpre inp inn ctap mute pre_p pre_n vbn vcc 0 preamp
-{CHAIN}
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -213,35 +229,45 @@ set wr_vecnames
 """
 
 
-def driven_input(suffix=""):
-    return f"""
+def read_dc(folder, code):
+    """The two halves of dc_deck's sweep at a code, as one sweep in rising input."""
+    up = measure.read_wrdata(Path(folder) / f"dc{code}_up.dat")
+    down = measure.read_wrdata(Path(folder) / f"dc{code}_down.dat", falling=True)
+    if list(up) != list(down):
+        raise ModelError(f"the halves of the sweep at code {code} hold other vectors")
+    return {name: np.concatenate([down[name][:0:-1], up[name]]) for name in up}
+
+
+def driven_input(suffix="", termination=False):
+    lines = f"""
 rsp{suffix} sp{suffix} scp{suffix} 50
 rsn{suffix} sn{suffix} scn{suffix} 50
 csp{suffix} scp{suffix} padp{suffix} 100n
 csn{suffix} scn{suffix} padn{suffix} 100n
-xrx{suffix} padp{suffix} padn{suffix} ctap{suffix} vcc 0 rx_term
 """
+    if termination:
+        lines += f"xrx{suffix} padp{suffix} padn{suffix} ctap{suffix} vcc 0 rx_term\n"
+    return lines
 
 
-def ac_deck(setting):
-    """Small-signal chain from the pad at code 32, and a muted copy for the switch."""
+def ac_deck(setting, code=32):
+    """Small-signal chain from the pad at the given code, and a muted copy for the switch."""
     vdd_lv = float(setting["SIGNOFF_VDD_LV"])
     return prelude(setting, "Model block run, front end ac") + f"""
+{front_end("padp", "padn")}
 vcc vcc 0 {{vdd}}
 vmute mute 0 0
 vmuteh muteh 0 {{vdd_lv}}
-{code_sources(32, vdd_lv)}
+{code_sources(code, vdd_lv)}
 
 * live chain behind the bench driver's 50 ohm and coupling capacitors
 vsp sp 0 dc 0 ac 0.5
 vsn sn 0 dc 0 ac -0.5
 {driven_input()}
-xpre padp padn ctap mute pre_p pre_n vbn vcc 0 preamp
-{CHAIN}
 * muted copy, its input sensed for the switch current; la_stage1 input estimated
 vspm spm 0 dc 0 ac 0.5
 vsnm snm 0 dc 0 ac -0.5
-{driven_input("m")}
+{driven_input("m", termination=True)}
 vsensep padpm inpm 0
 vsensen padnm innm 0
 xprem inpm innm ctapm muteh prem_p prem_n vbn vcc 0 preamp
@@ -260,20 +286,19 @@ wrdata ac.dat v(padp,padn) {DIFFERENTIAL} v(inpm,innm) sense
 """
 
 
-def noise_deck(setting):
+def noise_deck(setting, code=32):
     """Output noise of the chain at la3 with the driver's resistors, Sparse solver."""
     vdd_lv = float(setting["SIGNOFF_VDD_LV"])
     return prelude(setting, "Model block run, front end noise") + f"""
 * KLU gives wrong .noise results, so this deck uses the Sparse solver
 .options sparse
+{front_end("padp", "padn")}
 vcc vcc 0 {{vdd}}
 vmute mute 0 0
-{code_sources(32, vdd_lv)}
+{code_sources(code, vdd_lv)}
 vsp sp 0 dc 0 ac 1
 vsn sn 0 dc 0
 {driven_input()}
-xpre padp padn ctap mute pre_p pre_n vbn vcc 0 preamp
-{CHAIN}
 .control
 set num_threads=1
 noise v(la3_p,la3_n) vsp dec 20 1meg 100g
@@ -285,55 +310,32 @@ echo "noise_out_v = $&noise_out_v"
 """
 
 
-def flip_flop_deck(setting):
-    """ff_retime on the real clock buffer: clock edge, decisions at three levels, aperture."""
-    amplitude = CLOCK_VPPD / 2
+def flip_flop_control():
+    """Control block for the circuit of benches/ff_retime.spice: clock edge, decisions, aperture.
+
+    Prints ck_edge_ps, decide0_ps to decide5_ps (FLIP_FLOP_LEVELS, the falling
+    30 mVppd step and FLIP_FLOP_CHECK_LEVEL) and aperture_ps.
+    """
     decisions = []
-    # the last run steps the data down, to tell an offset from a dead band
-    for index, level in enumerate(FLIP_FLOP_LEVELS + (-FLIP_FLOP_LEVELS[2],)):
+    # the falling step tells an offset from a dead band
+    levels = FLIP_FLOP_LEVELS + (-FLIP_FLOP_LEVELS[2], FLIP_FLOP_CHECK_LEVEL)
+    for index, level in enumerate(levels):
         decisions.append(f"""alterparam amp = {level}
 alterparam tedge = $tcentre
 reset
 tran 0.25p 0.8n 0 0.5p
 let qd = v(qp) - v(qn)
 meas tran t_q{index} when qd=0 cross=1 from=$tck
-let decide = (t_q{index} - $tck) * 1e12
-echo "decide{index}_ps = $&decide"
+let decide{index} = (t_q{index} - $tck) * 1e12
+echo "decide{index}_ps = $&decide{index}"
 """)
-    return prelude(setting, "Model block run, retiming flip-flop") + f"""
-.param tedge=2n amp=0.125 tedge_rise=15p
-.param dcm={{vdd-0.95}}
-vcc vcc 0 {{vdd}}
-xbias vbn vbp vcc 0 bias_gen
-cw_vbn vbn 0 200f
-
-* 16 GHz sine behind 50 ohm per side, AC-coupled outside the die
-vckp ckp_src 0 sin(0 {amplitude} 16g 0 0 0)
-vckn ckn_src 0 sin(0 {amplitude} 16g 0 0 180)
-rckp ckp_src ckp_ac 50
-rckn ckn_src ckn_ac 50
-ccp ckp_ac padp 100n
-ccn ckn_ac padn 100n
-xterm padp padn vcc 0 ck_term
-xbuf padp padn ckfp ckfn ckdp ckdn vbn vcc 0 clk_buf
-cckdp ckdp 0 40f
-cckdn ckdn 0 40f
-
-* data at EF level, one step at tedge, behind a follower's 40 ohm, estimated
-vdp dsp 0 pwl(0 {{dcm-amp}} {{tedge}} {{dcm-amp}} {{tedge+tedge_rise}} {{dcm+amp}})
-vdn dsn 0 pwl(0 {{dcm+amp}} {{tedge}} {{dcm+amp}} {{tedge+tedge_rise}} {{dcm-amp}})
-rdp dsp dp 40
-rdn dsn dn 40
-xff dp dn ckfp ckfn qp qn vbn vcc 0 ff_retime
-* two cml_latch data inputs per side on q, estimated
-cqp qp 0 30f
-cqn qn 0 30f
-
-.control
+    text = f""".control
 set num_threads=1
 save dp dn ckfp ckfn qp qn
 
-* the tenth rising ckf crossing samples; its 20-80% time sets the model's window
+* sampling edge, the tenth rising ckf crossing, and its 20-80% time
+alterparam tedge = 2n
+reset
 tran 0.25p 0.7n 0 0.5p
 let ckf = v(ckfp) - v(ckfn)
 meas tran t_ck when ckf=0 rise=10
@@ -350,8 +352,9 @@ set tck = $&t_ck
 let t_centre = t_ck - 31.25p - 7.5p
 set tcentre = $&t_centre
 
+* decisions with the data crossing half a UI ahead of the sampling edge
 {chr(10).join(decisions)}
-* aperture: bisection on the data edge at full swing, 1 ps at the end
+* aperture, bisection on the data edge at full swing
 alterparam amp = 0.125
 let early_v = $tck - 31.25p
 let late_v = $tck + 31.25p
@@ -376,8 +379,8 @@ end
 let aperture = (($early + $late) / 2 + 7.5p - $tck) * 1e12
 echo "aperture_ps = $&aperture"
 .endc
-.end
 """
+    return text.splitlines()
 
 
 def demux_deck(setting):
@@ -558,6 +561,14 @@ def fit_regeneration(clk_q, levels, times, full_swing=0.25):
 @model_errors
 def block_runs(setting, folder):
     """Block runs at this corner in folder; returns the model's parameters."""
+    params = front_end_runs(setting, folder)
+    params.update(flip_flop_runs(setting, folder))
+    return params
+
+
+@model_errors
+def front_end_runs(setting, folder):
+    """Front end, demux latch and converter at this corner; the model's parameters but the flip-flop's."""
     check_setting(setting)
     folder = Path(folder) / "blocks"
     folder.mkdir(parents=True, exist_ok=True)
@@ -567,7 +578,7 @@ def block_runs(setting, folder):
     run_ngspice(folder, "dc", dc_deck(setting))
     zeros = {}
     for code in (0, 63, 32):
-        data = measure.read_wrdata(folder / f"dc{code}.dat")
+        data = read_dc(folder, code)
         zeros[code] = crossing_zero(column(data, "v(inp,inn)"), column(data, "v(la3_p,la3_n)"))
     params["offset_mv"] = zeros[32] * 1e3
     params["trim_up_mv"] = (zeros[0] - zeros[32]) * 1e3
@@ -575,14 +586,19 @@ def block_runs(setting, folder):
     params["dac_step_mv"] = (zeros[0] - zeros[63]) / 63 * 1e3
     if params["dac_step_mv"] <= 0:
         raise ModelError(f"the DAC's correction falls with the code ({params['dac_step_mv']:.3f} mV)")
-    sweep = measure.read_wrdata(folder / "dc32.dat")
+    sweep = read_dc(folder, 32)
+
+    # The small-signal runs take the code nearest to nulling the offset: a part
+    # with several mV of offset leaves la3 compressed at code 32, and its fit
+    # would describe no trimmed lane.
+    params["small_signal_code"] = int(np.clip(round(32 + params["offset_mv"] / params["dac_step_mv"]),
+                                              0, 63))
 
     # ac: gain and poles of each stage, each loaded by the next
-    run_ngspice(folder, "ac", ac_deck(setting))
+    run_ngspice(folder, "ac", ac_deck(setting, params["small_signal_code"]))
     data = measure.read_wrdata(folder / "ac.dat")
     frequency = np.real(column(data, "frequency"))
-    nodes = ["v(padp,padn)", "v(pre_p,pre_n)", "v(la1_p,la1_n)", "v(la2_p,la2_n)",
-             "v(la3_p,la3_n)"]
+    nodes = ["v(padp,padn)"] + STAGE_NODES
     stages = ["preamp", "la1", "la2", "la3"]
     dc_nodes = ["v(inp,inn)"] + nodes[1:]
     for index, stage in enumerate(stages):
@@ -608,30 +624,12 @@ def block_runs(setting, folder):
     params["mute_tau_us"] = (2 * SOURCE_OHM + params["switch_ohm"]) * COUPLING_CAP / 2 * 1e6
 
     # noise at la3, referred to the pad by the chain's gain
-    log = run_ngspice(folder, "noise", noise_deck(setting))
+    log = run_ngspice(folder, "noise", noise_deck(setting, params["small_signal_code"]))
     if "KLU" in log:
         raise ModelError("the noise run used KLU, whose .noise results are wrong")
     noise_out = figures(log, ["noise_out_v"])["noise_out_v"]
     params["noise_out_mv_rms"] = noise_out * 1e3
     params["noise_mv_rms"] = noise_out / abs(chain[0]) * 1e3
-
-    # retiming flip-flop: decision time against level gives the regeneration time constant
-    log = run_ngspice(folder, "flip_flop", flip_flop_deck(setting))
-    found = figures(log, ["ck_edge_ps", "decide0_ps", "decide1_ps", "decide2_ps", "decide3_ps",
-                          "decide4_ps", "aperture_ps"])
-    levels = 2 * np.array(FLIP_FLOP_LEVELS)
-    times = np.array([found[f"decide{index}_ps"] for index in range(4)]) * 1e-12
-    tau, band, knee = fit_regeneration(times[0], levels[1:], times[1:], levels[0])
-    params["ff_clk_q_ps"] = float(times[0]) * 1e12
-    params["ff_tau_ps"] = tau * 1e12
-    params["ff_dead_band_mv"] = band * 1e3
-    params["ff_knee_mv"] = knee * 1e3
-    params["ff_decide_40mv_ps"] = found["decide1_ps"]
-    params["ff_decide_30mv_ps"] = found["decide2_ps"]
-    params["ff_decide_20mv_ps"] = found["decide3_ps"]
-    params["ff_decide_30mv_fall_ps"] = found["decide4_ps"]
-    params["ff_aperture_ps"] = found["aperture_ps"]
-    params["ff_window_ps"] = found["ck_edge_ps"]
 
     # demux latch and converter delays
     log = run_ngspice(folder, "demux", demux_deck(setting))
@@ -639,6 +637,100 @@ def block_runs(setting, folder):
     params["demux_latch_ps"] = found["latch_delay_ps"]
     params["converter_delay_ps"] = found["converter_delay_ps"]
     return params
+
+
+@model_errors
+def flip_flop_runs(setting, folder):
+    """The retiming flip-flop's parameters, measured in the circuit of its own bench.
+
+    The circuit of benches/ff_retime.spice (clock through ck_term and clk_buf,
+    the first demux level as load) runs from its held operating point under
+    flip_flop_control. Decision time against level gives the regeneration fit.
+    """
+    check_setting(setting)
+    folder = Path(folder) / "blocks" / "flip_flop"
+    started, children = time.monotonic(), resource.getrusage(resource.RUSAGE_CHILDREN)
+    body, _ = lane.held_deck_run(setting, FLIP_FLOP_DECK, "flip-flop characterisation",
+                                 control=flip_flop_control(), folder=folder)
+    finished = resource.getrusage(resource.RUSAGE_CHILDREN)
+    found = flip_flop_figures(body)
+    levels = 2 * np.array(FLIP_FLOP_LEVELS)
+    times = np.array([found[f"decide{index}_ps"] for index in range(4)]) * 1e-12
+    tau, band, knee = fit_regeneration(times[0], levels[1:], times[1:], levels[0])
+    return {"ff_clk_q_ps": float(times[0]) * 1e12,
+            "ff_tau_ps": tau * 1e12,
+            "ff_dead_band_mv": band * 1e3,
+            "ff_knee_mv": knee * 1e3,
+            "ff_decide_40mv_ps": found["decide1_ps"],
+            "ff_decide_30mv_ps": found["decide2_ps"],
+            "ff_decide_20mv_ps": found["decide3_ps"],
+            "ff_decide_30mv_fall_ps": found["decide4_ps"],
+            "ff_decide_25mv_ps": found["decide5_ps"],
+            "ff_aperture_ps": found["aperture_ps"],
+            "ff_window_ps": found["ck_edge_ps"],
+            "ff_run_cpu_s": (finished.ru_utime + finished.ru_stime
+                             - children.ru_utime - children.ru_stime),
+            "ff_run_wall_s": time.monotonic() - started}
+
+
+def flip_flop_figures(text):
+    """The figures flip_flop_control prints, every one required and finite."""
+    return figures(text, ["ck_edge_ps"] + [f"decide{index}_ps" for index in range(6)]
+                   + ["aperture_ps"])
+
+
+def decision_error_pct(model_ps, transistor_ps):
+    """Model decision time against the transistors', in percent of the transistors'."""
+    if not (math.isfinite(model_ps) and math.isfinite(transistor_ps)) or transistor_ps <= 0:
+        raise ModelError(f"no agreement between decision times {model_ps} and {transistor_ps} ps")
+    return 100 * abs(model_ps - transistor_ps) / transistor_ps
+
+
+def model_step_decision(params, level, folder):
+    """Decision time in ps of the model's ff_retime for a step of level V per side.
+
+    model/ff_retime_step_tb.sv holds the differential input at minus twice the
+    level, steps it to twice the level, and prints the decision of the first bit
+    after the step, as the model's flip-flop reports it in the lane.
+    """
+    needed = ["ff_clk_q_ps", "ff_tau_ps", "ff_knee_mv", "ff_dead_band_mv", "ff_aperture_ps",
+              "ff_window_ps"]
+    missing = [name for name in needed if name not in params]
+    if missing:
+        raise ModelError("flip-flop parameters missing: " + ", ".join(missing))
+    folder = Path(folder) / "model_step"
+    folder.mkdir(parents=True, exist_ok=True)
+    values = {"LEVEL_V": 2 * level, "APERTURE_S": params["ff_aperture_ps"] * 1e-12,
+              "WINDOW_S": params["ff_window_ps"] * 1e-12,
+              "CLK_Q_S": params["ff_clk_q_ps"] * 1e-12, "TAU_S": params["ff_tau_ps"] * 1e-12,
+              "KNEE_V": params["ff_knee_mv"] * 1e-3,
+              "DEAD_BAND_V": params["ff_dead_band_mv"] * 1e-3}
+    (folder / "step_params.svh").write_text(
+        "".join(f"localparam real {key} = {value:.9e};\n" for key, value in values.items()))
+    sources = [str(MODEL / name) for name in ("tyrvik_model_pkg.sv", "ff_retime.sv", STEP_BENCH)]
+    compile_run = subprocess.run(["iverilog", "-g2012", "-I", ".", "-s", "ff_retime_step_tb",
+                                  "-o", "step.vvp"] + sources, cwd=folder, capture_output=True,
+                                 text=True)
+    if compile_run.returncode != 0:
+        raise ModelError(f"iverilog failed in {folder}: {compile_run.stderr.strip()[:400]}")
+    result = subprocess.run(["vvp", "-n", "step.vvp"], cwd=folder, capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    (folder / "vvp.log").write_text(output)
+    complaints = [line for line in output.splitlines()
+                  if "ERROR" in line.upper() or "FATAL" in line.upper()]
+    if result.returncode != 0 or complaints:
+        raise ModelError(f"the flip-flop step in {folder} failed: "
+                         + (complaints[0] if complaints else f"exit {result.returncode}"))
+    return step_decision(output)
+
+
+def step_decision(text):
+    """Decision time in ps from the step bench's output, which must show q rising."""
+    found = figures(text, ["q_before", "q_after", "decide_ps"])
+    if found["q_before"] != 0 or found["q_after"] != 1:
+        raise ModelError(f"the model's flip-flop did not follow the step: q went from "
+                         f"{found['q_before']:g} to {found['q_after']:g}")
+    return found["decide_ps"]
 
 
 # The model in Icarus
@@ -787,11 +879,17 @@ def prbs_run(params, folder, name, clock_phase):
 
 @model_errors
 def preamp_eye_mv(params, folder):
-    """The model's eye height at the preamplifier output for the lane's own source."""
+    """The model's eye height at the preamplifier output for the lane's own source.
+
+    The eye is taken about its own mean level, as the lane bench takes the
+    transistors', because an offset there is no error: the DAC corrects it
+    after the preamplifier.
+    """
     wave, _, _, _ = prbs_run(params, folder, "model_eye", UI / 2)
     t = model_time(wave[:, 0])
     keep = (t > EYE_AFTER) & (t < LANE_STOP)
-    height, _ = measure.eye_height(t[keep], wave[keep, 2], UI)
+    height, _ = measure.eye_height(t[keep], wave[keep, 2], UI,
+                                   threshold=float(np.mean(wave[keep, 2])))
     return height * 1e3
 
 
@@ -1081,6 +1179,12 @@ def main():
 
     params = block_runs(setting, folder)
     print_figures(params)
+
+    # agreement at the flip-flop, at a level the fit does not use
+    model_decide = model_step_decision(params, FLIP_FLOP_CHECK_LEVEL, folder)
+    print_figures({"model_decide_25mv_ps": model_decide,
+                   "ff_decide_error_pct": decision_error_pct(model_decide,
+                                                             params["ff_decide_25mv_ps"])})
 
     print_figures({"preamp_eye_mv": preamp_eye_mv(params, folder)})
     print_figures(model_lane(params, folder))

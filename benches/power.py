@@ -59,6 +59,9 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (RuntimeError, FileNotFoundError, ValueError) as error:
+    except lane.BenchError as error:
+        print(f"power bench: {error}", file=sys.stderr)
+        sys.exit(1)
+    except (RuntimeError, OSError, ValueError) as error:
         print(f"power bench: {type(error).__name__}: {error}", file=sys.stderr)
         sys.exit(1)

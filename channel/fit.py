@@ -1,5 +1,7 @@
 """Host channel model: fit, netlist, ngspice checks and loss plot."""
 
+import argparse
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -46,6 +48,15 @@ TRANSIENT_STEP = 0.2e-12
 # Time step, band limit and tail wrap leave well under 1% of the peak, while a
 # wrong element value or delay moves the pulse by several percent.
 PULSE_BOUND = 0.02
+
+
+class FitError(RuntimeError):
+    pass
+
+
+class Parser(argparse.ArgumentParser):
+    def error(self, message):
+        self.exit(2, f"channel fit: {message}\n")
 
 
 def branch_shapes(frequency):
@@ -190,7 +201,16 @@ def run_ngspice(name, text):
                             text=True)
     log.write_text(result.stdout + result.stderr)
     if result.returncode != 0:
-        raise RuntimeError(f"ngspice failed on {deck}, see {log}")
+        raise FitError(f"ngspice failed on {deck}, see {log}")
+
+
+def read_pads(path, scale):
+    """Scale and differential pad voltage of one check run."""
+    data = read_wrdata(path)
+    absent = [name for name in (scale, "v(padp)", "v(padn)") if name not in data]
+    if absent:
+        raise FitError(f"{path} has no vector {', '.join(absent)}")
+    return data[scale], data["v(padp)"] - data["v(padn)"]
 
 
 def bench_text(title, analysis, output):
@@ -225,8 +245,7 @@ def ngspice_s21():
     step = 1 / WINDOW
     run_ngspice("channel_ac", bench_text(
         "channel ac", f"ac lin {points} {step:.6g} {points * step:.6g}", "channel_ac.txt"))
-    data = read_wrdata(RUN / "channel_ac.txt")
-    return data["frequency"], data["v(padp)"] - data["v(padn)"]
+    return read_pads(RUN / "channel_ac.txt", "frequency")
 
 
 def ngspice_pulse():
@@ -234,8 +253,7 @@ def ngspice_pulse():
         "channel pulse",
         f"tran {TRANSIENT_STEP:.6g} {TRANSIENT_STOP:.6g} 0 {TRANSIENT_STEP:.6g}",
         "channel_pulse.txt"))
-    data = read_wrdata(RUN / "channel_pulse.txt")
-    return data["time"], data["v(padp)"] - data["v(padn)"]
+    return read_pads(RUN / "channel_pulse.txt", "time")
 
 
 def pulse_spectrum(frequency):
@@ -280,7 +298,10 @@ def plot(frequency, loss, path):
     plt.close(figure)
 
 
-def main():
+def main(argv=None):
+    Parser(description=__doc__).parse_args(argv)
+    if shutil.which("ngspice") is None:
+        raise FitError("ngspice not found on PATH")
     RUN.mkdir(parents=True, exist_ok=True)
     # the 5.0 dB belongs to the bare ladder; the driver's 200 fF comes on top
     scale = brentq(lambda value: loss_db(Ladder(value), TARGET_FREQUENCY, 0.0)[0] - TARGET_DB,
@@ -330,4 +351,8 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except (FitError, OSError, ValueError) as error:
+        print(f"channel fit: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -3,7 +3,10 @@
 set -euo pipefail
 root="$(cd "$(dirname "$0")/.." && pwd)"
 
+# It empties build/flow and runs for about 12 minutes, so only the flow bench starts it
+[ -n "${SIGNOFF_DIR:-}" ] || { echo "flow/run.sh: SIGNOFF_DIR is not set; run the flow through signoff with make flow" >&2; exit 1; }
 [ -n "${FLOW_HOME:-}" ] && [ -f "$FLOW_HOME/Makefile" ] || { echo "flow/run.sh: FLOW_HOME does not hold OpenROAD-flow-scripts" >&2; exit 1; }
+[ -f "$FLOW_HOME/platforms/ihp-sg13g2/config.mk" ] || { echo "flow/run.sh: FLOW_HOME has no ihp-sg13g2 platform" >&2; exit 1; }
 
 # Fresh work folder, four threads
 work="$root/build/flow"

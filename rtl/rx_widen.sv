@@ -1,7 +1,7 @@
 // Last 1:2 of the demultiplexer: two 64-bit words at 250 MHz become one
-// 128-bit word at 125 MHz, with bit 0 the oldest. A divider that starts in
-// another state leaves the bits of every group of eight rotated across the
-// lanes, and the lane rotation puts them back in serial order.
+// 128-bit word at 125 MHz, with bit 0 the oldest. The lane rotation puts the
+// eight lanes of each group back in serial order after a rotation of them. A
+// divider's start state only moves the word boundary, which needs none.
 module rx_widen (
   input  logic         word_clk,
   input  logic         word_rst_n,

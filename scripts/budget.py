@@ -53,6 +53,11 @@ class BudgetError(RuntimeError):
     pass
 
 
+class Parser(argparse.ArgumentParser):
+    def error(self, message):
+        self.exit(2, f"budget: {message}\n")
+
+
 # Readers
 
 def parse_figures(text, required, where):
@@ -327,17 +332,26 @@ def budget(corners, channel_text, taps_path=model.TAPS_FILE, model_run=MODEL_RUN
     return "\n\n".join(parts) + "\n"
 
 
+def corner_list(text):
+    corners = [corner.strip() for corner in text.split(",")]
+    unknown = [corner for corner in corners if corner not in CORNERS]
+    if unknown:
+        raise argparse.ArgumentTypeError(f"unknown corner {', '.join(map(repr, unknown))}; "
+                                         f"the corners are {', '.join(CORNERS)}")
+    return corners
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = Parser(description=__doc__)
     parser.add_argument("--channel", default=str(CHANNEL_FIT),
                         help="what channel/fit.py printed")
-    parser.add_argument("--corners", default=",".join(CORNERS))
+    parser.add_argument("--corners", type=corner_list, default=list(CORNERS))
     arguments = parser.parse_args(argv)
     try:
         text = read_file(arguments.channel, "channel fit output",
                          "run 'build/venv/bin/python channel/fit.py' into it")
-        print(budget(arguments.corners.split(","), text), end="")
-    except (BudgetError, measure.WrdataError, ValueError) as error:
+        print(budget(arguments.corners, text), end="")
+    except (BudgetError, OSError, csv.Error, ValueError) as error:
         print(f"budget: {error}", file=sys.stderr)
         return 1
     return 0

@@ -106,6 +106,11 @@ class DatasheetError(RuntimeError):
     pass
 
 
+class Parser(argparse.ArgumentParser):
+    def error(self, message):
+        self.exit(2, f"datasheet: {message}\n")
+
+
 def need(path, what):
     path = Path(path)
     if not path.is_file():
@@ -145,12 +150,20 @@ def parse_report(text, where):
         report = json.loads(text)
     except json.JSONDecodeError as error:
         raise DatasheetError(f"{where}: {error}") from None
+    if not isinstance(report, dict):
+        raise DatasheetError(f"{where}: no report object")
     for key in ("name", "verdict", "checks"):
         if key not in report:
             raise DatasheetError(f"{where}: no {key}")
+    if not isinstance(report["checks"], dict):
+        raise DatasheetError(f"{where}: checks is not an object")
     for name, check in report["checks"].items():
-        if "status" not in check or not isinstance(check.get("items", []), list):
+        if not isinstance(check, dict) or "status" not in check or \
+                not isinstance(check.get("items", []), list):
             raise DatasheetError(f"{where}: check {name} has no status or items")
+        for item in check.get("items", []):
+            if not isinstance(item, dict) or "name" not in item or "status" not in item:
+                raise DatasheetError(f"{where}: an item of check {name} has no name or status")
     return report
 
 
@@ -277,7 +290,7 @@ def run_section(reports, run="the last sign-off run in build/signoff"):
         line = (f"Configuration `{name}`, {kind}: verdict SIGNOFF {report['verdict']} "
                 f"({statuses}).")
         if report.get("not_run"):
-            line += " Not run: " + ", ".join(report["not_run"]) + "."
+            line += " Not run: " + ", ".join(map(str, report["not_run"])) + "."
         if report.get("release"):
             line += (" A release run applies the release bars, so every failure is counted, "
                      "including those on the pending list.")
@@ -448,7 +461,7 @@ def unmet_section(tables, reports, pending):
     for name, (table, spec) in tables.items():
         by_about = {entry["Row"]: entry for entry in table}
         check = reports[name]["checks"].get("spec", {"items": []})
-        failed = {item["name"]: item["text"] for item in check["items"]
+        failed = {item["name"]: item.get("text", "") for item in check.get("items", [])
                   if item["status"] not in ("pass", "n/a")}
         for entry in table:
             key = next((key for key, row in spec.items() if row["about"] == entry["Row"]), None)
@@ -518,17 +531,17 @@ def datasheet(signoff=SIGNOFF, power_run=POWER_RUN, plots=ROOT / "doc" / "plots"
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = Parser(description=__doc__)
     parser.add_argument("--signoff", default=str(SIGNOFF), help="folder of the sign-off reports")
     parser.add_argument("--output", default=str(OUTPUT))
     parser.add_argument("--run", help="words naming the sign-off run, such as the commit it ran on")
     arguments = parser.parse_args(argv)
     try:
         text = datasheet(arguments.signoff, run=arguments.run)
-    except DatasheetError as error:
+        Path(arguments.output).write_text(text)
+    except (DatasheetError, BudgetError, OSError, ValueError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
-    Path(arguments.output).write_text(text)
     print(f"wrote {arguments.output}")
     return 0
 

@@ -12,12 +12,14 @@ class WrdataError(ValueError):
     pass
 
 
-def read_wrdata(path):
+def read_wrdata(path, falling=False):
     """Read a wrdata file written with wr_singlescale and wr_vecnames.
 
     Returns a dict of numpy arrays keyed by vector name, the scale (time or
     frequency) first. ngspice writes a complex vector as two columns under the
     same name, real then imaginary, and these come back as one complex array.
+    The scale must ascend, or descend where falling is set (a DC sweep run
+    downward).
     """
     path = Path(path)
     if not path.is_file():
@@ -59,8 +61,9 @@ def read_wrdata(path):
             data[name] = table[:, column]
             column += 1
     scale = data[names[0]]
-    if np.iscomplexobj(scale) or np.any(np.diff(scale) < 0):
-        raise WrdataError(f"{path}: scale {names[0]} is not real and ascending")
+    if np.iscomplexobj(scale) or np.any(np.diff(scale) > 0 if falling else np.diff(scale) < 0):
+        raise WrdataError(f"{path}: scale {names[0]} is not real and "
+                          + ("descending" if falling else "ascending"))
     return data
 
 
@@ -160,6 +163,77 @@ def align_prbs(streams, pattern, period_bits=8):
     bits = int(sum(array.size for array in arrays))
     return Alignment(total, bits, {"latency": latency, "slots": slots,
                                    "stream_errors": stream_errors})
+
+
+def slot_rotation(slots):
+    """r when stream k carries serial slot (k + r) mod n, as rx_widen can undo; else None.
+
+    r = 0 is the outputs in order. Any other permutation, a swapped pair or the
+    reversed order among them, is a wiring fault that no lane rotation repairs.
+    """
+    count = len(slots)
+    if count == 0 or sorted(slots) != list(range(count)):
+        return None
+    rotation = slots[0]
+    if all(slot == (index + rotation) % count for index, slot in enumerate(slots)):
+        return rotation
+    return None
+
+
+def align_sequence(streams, bits, period_bits=8):
+    """Compare demultiplexed streams with a finite sent sequence at the best alignment.
+
+    As align_prbs, stream k at sample i carries serial bit
+    period_bits*i + latency + slot[k], but bits is the whole sequence that was
+    sent, not one period, so a sample that falls outside it counts as an error.
+    Returns (errors, bits, alignment) with alignment = {latency, slots,
+    stream_errors, serial, wrong}: serial[k][i] is the sequence index that
+    sample i of stream k was compared with, and wrong[k][i] whether it differed.
+    """
+    sent = np.asarray(bits, dtype=int)
+    if sent.ndim != 1 or sent.size == 0 or not np.all((sent == 0) | (sent == 1)):
+        raise ValueError("the sent sequence must be a non-empty list of 0 and 1")
+    if len(streams) == 0:
+        raise ValueError("no streams")
+    if period_bits < len(streams):
+        raise ValueError(f"{len(streams)} streams cannot share {period_bits} serial slots")
+    arrays = []
+    for index, stream in enumerate(streams):
+        array = np.asarray(stream, dtype=int)
+        if array.ndim != 1 or array.size == 0:
+            raise ValueError(f"stream {index} is empty")
+        if not np.all((array == 0) | (array == 1)):
+            raise ValueError(f"stream {index} holds values other than 0 and 1")
+        arrays.append(array)
+    samples = max(array.size for array in arrays)
+
+    # mismatch[k, o]: errors of stream k when its first sample is serial bit o
+    offsets = np.arange(-period_bits * samples, sent.size)
+    mismatch = np.empty((len(arrays), offsets.size), dtype=int)
+    for index, array in enumerate(arrays):
+        serial = period_bits * np.arange(array.size)[None, :] + offsets[:, None]
+        inside = (serial >= 0) & (serial < sent.size)
+        expected = sent[np.clip(serial, 0, sent.size - 1)]
+        mismatch[index] = np.sum(~inside | (expected != array[None, :]), axis=1)
+
+    best = None
+    for start in range(offsets.size - period_bits + 1):
+        cost = mismatch[:, start:start + period_bits]
+        rows, slots = linear_sum_assignment(cost)
+        total = int(cost[rows, slots].sum())
+        if best is None or total < best[0]:
+            best = (total, int(offsets[start]), slots.tolist(), cost[rows, slots].tolist())
+    total, latency, slots, stream_errors = best
+    serial, wrong = [], []
+    for array, slot in zip(arrays, slots):
+        index = period_bits * np.arange(array.size) + latency + slot
+        inside = (index >= 0) & (index < sent.size)
+        serial.append(index.tolist())
+        wrong.append((~inside | (sent[np.clip(index, 0, sent.size - 1)] != array)).tolist())
+    count = int(sum(array.size for array in arrays))
+    return Alignment(total, count, {"latency": latency, "slots": slots,
+                                    "stream_errors": stream_errors, "serial": serial,
+                                    "wrong": wrong})
 
 
 def eye_heights(t, v, ui, phases=64, window=None, threshold=0.0):

@@ -21,15 +21,25 @@ class BathtubError(RuntimeError):
     pass
 
 
+class Parser(argparse.ArgumentParser):
+    def error(self, message):
+        self.exit(2, f"plot_bathtub: {message}\n")
+
+
 def read_bathtub(path):
     """Title comment, phases (UI) and BERs of a bathtub CSV."""
     try:
         lines = Path(path).read_text().splitlines()
     except OSError as error:
         raise BathtubError(f"cannot read {path}: {error}") from error
+    except UnicodeDecodeError:
+        raise BathtubError(f"{path} is not a text file") from None
     comments = [line[1:].strip() for line in lines if line.startswith("#")]
     body = [line for line in lines if not line.startswith("#")]
-    rows = list(csv.reader(body))
+    try:
+        rows = list(csv.reader(body))
+    except csv.Error as error:
+        raise BathtubError(f"{path}: {error}") from None
     if not comments:
         raise BathtubError(f"{path}: no comment line naming the noise and jitter assumed")
     if not rows or tuple(rows[0]) != COLUMNS:
@@ -87,13 +97,13 @@ def plot(source, output):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = Parser(description=__doc__)
     parser.add_argument("bathtub", help="bathtub.csv from the model bench")
     parser.add_argument("output", help="PNG to write")
     arguments = parser.parse_args(argv)
     try:
         width = plot(arguments.bathtub, arguments.output)
-    except BathtubError as error:
+    except (BathtubError, OSError, ValueError) as error:
         print(f"plot_bathtub: {error}", file=sys.stderr)
         return 1
     print(f"wrote {arguments.output}: {width:.3f} UI open at 1e-12 on the phase grid")

@@ -1,6 +1,7 @@
 """Eye diagram of a lane run's preamplifier output, written to a small PNG."""
 
 import argparse
+import math
 import sys
 from pathlib import Path
 
@@ -14,24 +15,38 @@ from scripts.measure import eye_height, read_wrdata  # noqa: E402
 UI = 62.5e-12
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("wrdata", help="lane.dat of a lane bench run")
-    parser.add_argument("--vector", default="pre_p", help="part of the vector's name")
-    parser.add_argument("--label", default="Preamplifier output")
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--after", type=float, default=2.2e-9, help="skip the start (s)")
-    parser.add_argument("--out", default=str(ROOT / "doc/plots/eye_preamp_tt.png"))
-    args = parser.parse_args(argv)
+class EyeError(RuntimeError):
+    pass
 
-    data = read_wrdata(args.wrdata)
-    names = [name for name in data if args.vector in name]
+
+class Parser(argparse.ArgumentParser):
+    def error(self, message):
+        self.exit(2, f"plot_eye: {message}\n")
+
+
+def waveform(path, vector, after):
+    if not math.isfinite(after):
+        raise EyeError(f"--after must be a finite time in seconds, got {after}")
+    try:
+        data = read_wrdata(path)
+    except UnicodeDecodeError:
+        raise EyeError(f"{path} is not a text file") from None
+    if "time" not in data:
+        raise EyeError(f"{path} holds no transient (no time vector)")
+    names = [name for name in data if vector in name]
     if len(names) != 1:
-        sys.exit(f"expected one vector with {args.vector!r} in {args.wrdata}, found {names}")
+        raise EyeError(f"expected one vector with {vector!r} in {path}, found {len(names)}: "
+                       f"{', '.join(names) or 'none'}")
     t = data["time"]
     v = data[names[0]]
-    keep = t > args.after
-    t, v = t[keep], v[keep]
+    keep = t > after
+    if np.count_nonzero(keep) < 2:
+        raise EyeError(f"{path} ends at {t[-1]:.4g} s, before the {after:.4g} s skipped at the start")
+    return t[keep], v[keep]
+
+
+def plot(args):
+    t, v = waveform(args.wrdata, args.vector, args.after)
     height, phase = eye_height(t, v, UI)
 
     import matplotlib
@@ -56,6 +71,22 @@ def main(argv=None):
     figure.savefig(args.out)
     print(f"eye_mv = {height * 1e3:.2f}")
     print(f"wrote {args.out}")
+
+
+def main(argv=None):
+    parser = Parser(description=__doc__)
+    parser.add_argument("wrdata", help="lane.dat of a lane bench run")
+    parser.add_argument("--vector", default="pre_p", help="part of the vector's name")
+    parser.add_argument("--label", default="Preamplifier output")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--after", type=float, default=2.2e-9, help="skip the start (s)")
+    parser.add_argument("--out", default=str(ROOT / "doc/plots/eye_preamp_tt.png"))
+    args = parser.parse_args(argv)
+    try:
+        plot(args)
+    except (EyeError, OSError, ValueError) as error:
+        print(f"plot_eye: {error}", file=sys.stderr)
+        return 1
     return 0
 
 

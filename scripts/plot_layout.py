@@ -1,8 +1,24 @@
 # Writes doc/plots/ff_retime_layout.png: klayout -zz -r scripts/plot_layout.py [-rd gds=PATH] [-rd png=PATH]
+import os
+import sys
+
 import pya
 
 gds_path = globals().get("gds") or "build/layout/ff_retime.gds"
 png_path = globals().get("png") or "doc/plots/ff_retime_layout.png"
+
+
+def refuse(message):
+    print(f"plot_layout: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+if not os.path.isfile(gds_path):
+    refuse(f"no GDS at {gds_path}; make ff-gds writes it")
+if os.path.getsize(gds_path) == 0:
+    refuse(f"{gds_path} is empty")
+if not os.path.isdir(os.path.dirname(os.path.abspath(png_path))):
+    refuse(f"no folder for {png_path}")
 
 # Layer, colour, stipple (0 solid, 1 hollow, 2+ hatches), label
 STYLE = [
@@ -20,8 +36,15 @@ STYLE = [
     ((50, 2), 0x000000, 1, "Metal4 pin"),
 ]
 
+# KLayout prints a script's uncaught error with its line, so each failure is caught here
 view = pya.LayoutView()
-view.load_layout(gds_path, False)
+try:
+    view.load_layout(gds_path, False)
+except RuntimeError as error:
+    refuse(f"cannot read {gds_path}: {str(error).splitlines()[0]}")
+top = view.active_cellview().cell
+if top is None:
+    refuse(f"{gds_path} holds no cell")
 view.clear_layers()
 for (layer, datatype), colour, stipple, name in STYLE:
     node = pya.LayerPropertiesNode()
@@ -41,8 +64,11 @@ view.set_config("default-text-size", "0.7")
 view.set_config("text-font", "0")
 view.set_config("cell-box-visible", "false")
 view.max_hier()
-view.zoom_box(view.active_cellview().cell.dbbox().enlarged(3.0, 1.5))
+view.zoom_box(top.dbbox().enlarged(3.0, 1.5))
 
 # Lines and text stay readable at this size, and the PNG stays small
-view.save_image(png_path, 1600, 760)
+try:
+    view.save_image(png_path, 1600, 760)
+except RuntimeError as error:
+    refuse(f"cannot write {png_path}: {str(error).splitlines()[0]}")
 print("wrote", png_path)

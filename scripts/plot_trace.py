@@ -17,12 +17,21 @@ class TraceError(RuntimeError):
     pass
 
 
+class Parser(argparse.ArgumentParser):
+    def error(self, message):
+        self.exit(2, f"plot_trace: {message}\n")
+
+
 def read_trace(path):
     try:
         with open(path, newline="") as handle:
             rows = list(csv.reader(handle))
     except OSError as error:
         raise TraceError(f"cannot read {path}: {error}") from error
+    except UnicodeDecodeError:
+        raise TraceError(f"{path} is not a text file") from None
+    except csv.Error as error:
+        raise TraceError(f"{path}: {error}") from None
     if not rows or tuple(rows[0]) != COLUMNS:
         raise TraceError(f"{path}: first line must be {','.join(COLUMNS)}")
     time_us, code, ones = [], [], []
@@ -61,13 +70,13 @@ def plot(trace, output):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = Parser(description=__doc__)
     parser.add_argument("trace", help="CSV from scripts/trim.py")
     parser.add_argument("output", help="PNG to write")
     arguments = parser.parse_args(argv)
     try:
         plot(Path(arguments.trace), Path(arguments.output))
-    except TraceError as error:
+    except (TraceError, OSError, ValueError) as error:
         print(f"plot_trace: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,4 +1,4 @@
-"""PRBS7 pattern and the differential PWL source that carries it into a bench."""
+"""PRBS7 and PRBS31 patterns and the differential PWL source that carries them into a bench."""
 
 import argparse
 import sys
@@ -27,6 +27,56 @@ def prbs7(count, seed=0x7F):
         state = ((state << 1) | new) & 0x7F
         bits.append(new)
     return bits
+
+
+PRBS31_MASK = (1 << 31) - 1
+
+
+def prbs31(count, seed=PRBS31_MASK):
+    """Return count bits of PRBS31 (x^31 + x^28 + 1) from a 31-bit seed state.
+
+    Every new bit is s[n] = s[n-28] xor s[n-31], where the seed holds the 31
+    bits before the first one (bit 30 the oldest).
+    """
+    state = int(seed)
+    if not 0 < state <= PRBS31_MASK:
+        raise ValueError(f"PRBS31 seed must be 1..2^31-1, got {seed}")
+    if count < 0:
+        raise ValueError(f"bit count must not be negative, got {count}")
+    bits = []
+    for _ in range(count):
+        new = ((state >> 30) ^ (state >> 27)) & 1
+        state = ((state << 1) | new) & PRBS31_MASK
+        bits.append(new)
+    return bits
+
+
+def prbs31_back(state, steps):
+    """The PRBS31 state steps bits earlier: s[n-31] = s[n] xor s[n-28]."""
+    state = int(state)
+    if not 0 < state <= PRBS31_MASK:
+        raise ValueError(f"PRBS31 state must be 1..2^31-1, got {state}")
+    for _ in range(steps):
+        oldest = (state ^ (state >> 28)) & 1
+        state = (state >> 1) | (oldest << 30)
+    return state
+
+
+def prbs31_run_segment(ones, before, after):
+    """PRBS31 around its longest run of ones (31 bits) or of zeros (30 bits).
+
+    Returns (bits, start, seed): before bits, the run, then after bits, all
+    consecutive bits of the sequence; start is the index of the run's first
+    bit and seed the state that prbs31 starts from to give these bits.
+    """
+    if before < 1 or after < 1:
+        raise ValueError("a run needs at least one bit either side to be a run")
+    # The state after the run: 31 ones, or 30 zeros behind the one that precedes them
+    length = 31 if ones else 30
+    end = PRBS31_MASK if ones else 1 << 30
+    seed = prbs31_back(end, length + before)
+    bits = prbs31(before + length + after, seed)
+    return bits, before, seed
 
 
 def pwl_points(bits, vppd, start, ui=UNIT_INTERVAL, edge=EDGE_20_80, vcm=0.0):
@@ -75,14 +125,15 @@ def pattern_comment(bits, per_line=64):
             for first in range(0, len(text), per_line)]
 
 
-def source_text(bits, vppd, start, seed, ui=UNIT_INTERVAL, edge=EDGE_20_80, vcm=0.0,
-                name="prbs_source"):
+def source_text(bits, vppd, start, seed=None, ui=UNIT_INTERVAL, edge=EDGE_20_80, vcm=0.0,
+                name="prbs_source", about=None):
     positive = pwl_points(bits, vppd, start, ui, edge, vcm)
     negative = mirror(positive, vcm)
     stop = start + len(bits) * ui
+    pattern = about or f"seed {seed:#x}"
     lines = [
-        "* PRBS7 differential source, written by scripts/prbs.py",
-        f"* seed {seed:#04x}, {len(bits)} bits from {start:.6g} s to {stop:.6g} s,"
+        "* PRBS differential source, written by scripts/prbs.py",
+        f"* {pattern}, {len(bits)} bits from {start:.6g} s to {stop:.6g} s,"
         f" ui {ui:.6g} s, 20-80 edge {edge:.6g} s",
         f"* {vppd * 1e3:.6g} mVppd into 100 ohm, so {2 * vppd * 1e3:.6g} mVppd open circuit",
         *pattern_comment(bits),
@@ -110,8 +161,10 @@ def parse_value(text):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--bits", type=int, required=True, help="number of bits")
-    parser.add_argument("--seed", type=lambda text: int(text, 0), default=0x7F,
-                        help="7-bit start state, 1..127 (default 0x7f)")
+    parser.add_argument("--pattern", choices=("prbs7", "prbs31"), default="prbs7")
+    parser.add_argument("--seed", type=lambda text: int(text, 0), default=None,
+                        help="start state, 1..127 for PRBS7 (default 0x7f), 1..2^31-1 for PRBS31 "
+                             "(default all ones)")
     parser.add_argument("--start", type=parse_value, required=True,
                         help="time of the first bit, zero differential before it (e.g. 2n)")
     parser.add_argument("--vppd", type=parse_value, required=True,
@@ -125,9 +178,14 @@ def main(argv=None):
     parser.add_argument("--out", required=True, help="file to write ('-' for stdout)")
     args = parser.parse_args(argv)
 
-    bits = prbs7(args.bits, args.seed)
-    text = source_text(bits, args.vppd, args.start, args.seed, args.ui, args.edge,
-                       args.vcm, args.name)
+    generator, default = (prbs7, 0x7F) if args.pattern == "prbs7" else (prbs31, PRBS31_MASK)
+    seed = default if args.seed is None else args.seed
+    try:
+        bits = generator(args.bits, seed)
+        text = source_text(bits, args.vppd, args.start, seed, args.ui, args.edge,
+                           args.vcm, args.name)
+    except ValueError as error:
+        parser.error(str(error))
     if args.out == "-":
         sys.stdout.write(text)
     else:

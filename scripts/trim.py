@@ -31,6 +31,11 @@ class TrimError(RuntimeError):
     pass
 
 
+class Parser(argparse.ArgumentParser):
+    def error(self, message):
+        self.exit(2, f"trim: {message}\n")
+
+
 def sources():
     rtl = sorted((ROOT / "rtl").glob("*.sv"))
     if not rtl:
@@ -171,7 +176,7 @@ def read_table(path):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = Parser(description=__doc__)
     parser.add_argument("--offset-mv", type=float, required=True)
     parser.add_argument("--dac-step-mv", type=float)
     parser.add_argument("--dac-table", help="file of 64 input-referred values in mV, code 0 first")
@@ -192,7 +197,7 @@ def main(argv=None):
                      traffic=arguments.traffic, traffic_mvppd=arguments.traffic_mvppd,
                      step_mv=arguments.step_mv, tau_us=arguments.tau_us, seed=arguments.seed,
                      trace=arguments.trace)
-    except TrimError as error:
+    except (TrimError, OSError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
     for name in ("code", "status", "error_code", "cal_time_us", "stuck"):

@@ -3,9 +3,12 @@
 
 * Serial order
 * Output dk carries serial bit 8i+k, where bit 0 of a word is the one taken
-* by path a of every level. The start states of the three dividers should
-* only rotate the word boundary by 0 to 7 bits, which the logic finds; no run
-* has shown the other start states yet.
+* by path a of every level. A divider's start state moves the word boundary,
+* and ck2 with it, but leaves d0 to d7 in serial order. Its other state moves
+* the boundary by one bit for xdiv8, two for xdiv4 and four for xdiv2, so the
+* eight start states give the eight boundaries with the same delay from the
+* input to d0 (demux_start bench at tt and ss_hot). In the logic bench the
+* PRBS checker locks on every boundary at lane rotation 0.
 
 .subckt demux_tree dp dn ck16p ck16n d0p d0n d1p d1n d2p d2n d3p d3n d4p d4n
 + d5p d5n d6p d6n d7p d7n ck2p ck2n vbn vcc vss

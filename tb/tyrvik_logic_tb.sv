@@ -139,6 +139,7 @@ module tyrvik_logic_tb;
     source.step_mv       = 0.0;
     source.tau_us        = 5.8;
     source.rotation      = 0;
+    source.slip          = 0;
     source.inject        = '0;
     source.injected      = 0;
     traffic_after_unmute = -1;
@@ -264,15 +265,20 @@ module tyrvik_logic_tb;
     step_armed = 1'b0;
   endtask
 
-  // Lock at one lane rotation, then injected errors counted exactly
-  task automatic lock_and_count(input bit prbs31, input int rotation);
+  // Lock at one lane rotation or word boundary, then injected errors counted
+  // exactly. A moved boundary keeps the serial order, so it locks at rotation 0.
+  task automatic lock_and_count(input bit prbs31, input int rotation, input int slip);
     string       name;
     logic [15:0] status;
     logic [15:0] count;
     int          errors;
-    name = $sformatf("%s_rotation%0d", pattern_name(prbs31), rotation);
+    if (slip == 0)
+      name = $sformatf("%s_rotation%0d", pattern_name(prbs31), rotation);
+    else
+      name = $sformatf("%s_rotation%0d_slip%0d", pattern_name(prbs31), rotation, slip);
     start_case(name, 1.5, 1'b1);
     source.rotation      = rotation;
+    source.slip          = slip;
     traffic_after_unmute = prbs31 ? source.PRBS31 : source.PRBS7;
     bus_write(SETTLE_WAIT, 16'd25);
     bus_write(RECHECK_WAIT, 16'd25);
@@ -287,7 +293,7 @@ module tyrvik_logic_tb;
     repeat (4) @(posedge bus_clk);
     bus_write(CONTROL, {14'b0, prbs31, 1'b1});
     repeat (4) @(posedge bus_clk);
-    errors = 3 + rotation + (prbs31 ? 8 : 0);
+    errors = 3 + rotation + slip + (prbs31 ? 8 : 0);
     for (int error = 0; error < errors; error++) begin
       @(posedge word_clk);
       source.inject[(7 * error + 5) % 64] = 1'b1;
@@ -423,9 +429,15 @@ module tyrvik_logic_tb;
 
     // Lock and exact error count at every lane rotation
     for (int rotation = 0; rotation < 8; rotation++)
-      lock_and_count(1'b0, rotation);
+      lock_and_count(1'b0, rotation, 0);
     for (int rotation = 0; rotation < 8; rotation++)
-      lock_and_count(1'b1, rotation);
+      lock_and_count(1'b1, rotation, 0);
+
+    // The same at every word boundary that a divider start state can leave
+    for (int slip = 1; slip < 8; slip++)
+      lock_and_count(1'b0, 0, slip);
+    for (int slip = 1; slip < 8; slip++)
+      lock_and_count(1'b1, 0, slip);
 
     // Error count saturates. The count is forced close to full, because
     // reaching it through the lane would take 4096 words of errors.

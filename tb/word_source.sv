@@ -27,6 +27,7 @@ module word_source #(
   realtime     step_start    = 0;
   bit          step_on       = 1'b0;
   int          rotation      = 0;
+  int          slip          = 0;
   int          noise_seed    = 1;
   int          traffic_seed  = 7;
   logic [63:0] inject        = '0;
@@ -34,6 +35,7 @@ module word_source #(
 
   logic [6:0]  prbs7_state  = 7'h7f;
   logic [30:0] prbs31_state = 31'h7fffffff;
+  logic [63:0] carried      = '0;
   logic [63:0] pipeline [LATENCY];
 
   initial begin
@@ -51,6 +53,7 @@ module word_source #(
   // Decision: v = v_host * g + v_offset + corr(code) + noise + decaying step
   always @(negedge word_clk) begin
     logic [63:0] serial;
+    logic [63:0] slipped;
     logic [63:0] lanes;
     real         gain;
     real         swing_mv;
@@ -104,10 +107,17 @@ module word_source #(
     serial ^= inject;
     inject = '0;
 
-    // Lanes rotated as a divider in another state leaves them
+    // Word boundary moved by slip bits, as a divider start state moves it
+    // The last slip bits of each word lead the next one, so lane k of cycle g
+    // carries serial bit 8g + k - slip.
+    for (int n = 0; n < 64; n++)
+      slipped[n] = n < slip ? carried[64 - slip + n] : serial[n - slip];
+    carried = serial;
+
+    // Lanes rotated within each group of eight
     for (int group = 0; group < 8; group++)
       for (int lane = 0; lane < 8; lane++)
-        lanes[8 * group + lane] = serial[8 * group + (lane + rotation) % 8];
+        lanes[8 * group + lane] = slipped[8 * group + (lane + rotation) % 8];
 
     // deser8 latency
     word <= pipeline[0];

@@ -34,3 +34,16 @@ def test_plot_writes_png(tmp_path):
     output = tmp_path / "bathtub.png"
     assert plot_bathtub.plot(CASES / "bathtub_good.csv", output) == pytest.approx(0.4)
     assert 0 < output.stat().st_size < 100_000
+
+
+def test_binary_file_fails(tmp_path):
+    path = tmp_path / "bathtub.csv"
+    path.write_bytes(b"\xff\xfe\x00phase")
+    with pytest.raises(plot_bathtub.BathtubError, match="not a text file"):
+        plot_bathtub.read_bathtub(path)
+
+
+def test_unwritable_plot_fails_in_one_line(tmp_path, capsys):
+    assert plot_bathtub.main([str(CASES / "bathtub_good.csv"), str(tmp_path / "none" / "b.png")]) == 1
+    error = capsys.readouterr().err
+    assert error.startswith("plot_bathtub: ") and error.count("\n") == 1

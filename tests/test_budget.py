@@ -166,3 +166,9 @@ def test_lane_eye_from_the_first_run_that_holds_it(tmp_path):
     assert budget.lane_figures("tt", [tmp_path / "run", tmp_path / "sim"])["eye_pad_mv"] == 19.1
     assert budget.lane_figures("tt", [tmp_path / "none", tmp_path / "sim"])["eye_pad_mv"] == 18.2
     assert budget.lane_figures("ss_hot", [tmp_path / "run", tmp_path / "sim"]) is None
+
+
+def test_corner_names_on_the_command_line():
+    assert budget.corner_list("tt, ss_hot") == ["tt", "ss_hot"]
+    with pytest.raises(budget.argparse.ArgumentTypeError, match="unknown corner 'slow'"):
+        budget.corner_list("tt,slow")

@@ -45,6 +45,18 @@ def test_report_garbled():
         datasheet.parse_report('{"name": "x", "checks": {}}', "case")
 
 
+@pytest.mark.parametrize("text, message", [
+    ("[]", "no report object"),
+    ('{"name": "x", "verdict": "PASS", "checks": []}', "checks is not an object"),
+    ('{"name": "x", "verdict": "PASS", "checks": {"spec": "pass"}}', "check spec has no status"),
+    ('{"name": "x", "verdict": "PASS", "checks": {"spec": {"status": "pass", "items": [{"name": "a"}]}}}',
+     "an item of check spec has no name or status"),
+])
+def test_report_of_the_wrong_shape(text, message):
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.parse_report(text, "case")
+
+
 def test_pending():
     rows = datasheet.parse_pending(case("datasheet_pending.txt"), "case")
     assert rows == [("tyrvik:spec:trim_range", "the reach falls short at ss_hot"),

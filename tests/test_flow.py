@@ -1,3 +1,4 @@
+import subprocess
 import sys
 from pathlib import Path
 
@@ -89,3 +90,26 @@ def test_slacks_checked_against_finish():
     swapped[("fast", "hold")], swapped[("slow", "hold")] = 0.1876, 0.3
     with pytest.raises(flow.BenchError, match="hold"):
         flow.check_against_finish(swapped, CASES / "flow_finish.json")
+
+
+# run outside signoff
+
+def test_no_flow_without_signoff(monkeypatch):
+    for name in flow.SIGNOFF_VARIABLES:
+        monkeypatch.delenv(name, raising=False)
+
+    def started(*arguments, **options):
+        raise AssertionError("flow/run.sh was started outside signoff")
+
+    monkeypatch.setattr(flow.subprocess, "run", started)
+    with pytest.raises(flow.BenchError, match="SIGNOFF_DIR, SIGNOFF_CORNER"):
+        flow.main()
+
+
+def test_short_refusal_of_the_flow_script_stays_one_line(monkeypatch):
+    refusal = "flow/run.sh: FLOW_HOME does not hold OpenROAD-flow-scripts\n"
+    monkeypatch.setattr(flow.subprocess, "run",
+                        lambda *arguments, **options: subprocess.CompletedProcess([], 1, refusal))
+    with pytest.raises(flow.BenchError) as caught:
+        flow.run_flow()
+    assert str(caught.value) == "flow/run.sh exited with 1: " + refusal.strip()

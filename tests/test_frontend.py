@@ -11,7 +11,8 @@ sys.path.insert(0, str(ROOT))
 import frontend  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
-NAMES = ["v-sweep", "v(index)", "v(padp,padn)", "v(la3_p,la3_n)", "v(pre_p,pre_n)", "v(la1_p,la1_n)", "i(vcc)"]
+NAMES = ["v-sweep", "v(index)", "v(padp,padn)", "v(la3_p,la3_n)", "v(xfe.pre_p,xfe.pre_n)",
+         "v(xfe.la1_p,xfe.la1_n)", "i(vcc)"]
 
 
 def write_sweeps(path, zeros, sign=1.0):
@@ -93,9 +94,68 @@ def test_subcircuits_reads_devices_and_continuations():
     assert table["bias_gen"]["npn"]["xq14"] == ["vcc", "r", "vbn"]
 
 
+def cells_netlist():
+    return (CASES / "frontend_cells.spice").read_text() + (CASES / "frontend_other_cells.spice").read_text()
+
+
+def test_front_end_file_lists_its_cells_in_order():
+    ports, cells = frontend.front_end_cells(frontend.FRONT_END.read_text())
+    assert ports == ["padp", "padn", "mute", "dac0", "dac1", "dac2", "dac3", "dac4", "dac5",
+                     "la3_p", "la3_n", "vbn", "vcc", "vss"]
+    assert list(cells) == ["xbias", "xrx", "xpre", "xla1", "xdac", "xla2", "xla3"]
+    assert cells["xdac"] == ("offset_dac", ["la1_ep", "la1_en", "dac0", "dac1", "dac2", "dac3", "dac4", "dac5",
+                                            "vbn", "vbp", "vcc", "vss"])
+
+
+def test_front_end_is_the_first_instance_of_the_circuit():
+    first = next(words for _, words in frontend.statements(frontend.circuit_text())
+                 if not words[0].startswith("."))
+    assert first[0] == "xfe" and first[-1] == "front_end"
+
+
+def test_garbled_front_end_fails():
+    with pytest.raises(frontend.BenchError, match="line 8 "):
+        frontend.front_end_cells((CASES / "frontend_front_end_garbled.spice").read_text())
+
+
+def test_cells_map_through_the_front_end():
+    placed = frontend.placed_cells(cells_netlist(), frontend.FRONT_END.read_text(), frontend.circuit_text())
+    assert placed["xfe.xdac"][1]["d3"] == "d3"
+    assert placed["xfe.xdac"][1]["tp"] == "xfe.la1_ep"
+    assert placed["xfe.xpre"][1]["ctap"] == "xfe.ctap"
+    assert placed["xfe.xla3"][1]["outp"] == "la3_p"
+    sources = frontend.current_sources(cells_netlist(), placed)
+    assert sources["xfe.xla2.xq17"] == ["xfe.la2_p", "vbn", "xfe.xla2.fp1"]
+    assert sources["xfe.xbias.xq14"] == ["vcc", "xfe.xbias.r", "vbn"]
+    assert "xfe.xbias.xq13" in sources and "xfe.xbias.xq1" not in sources
+    sinks = frontend.current_sinks(cells_netlist(), placed)
+    assert sinks["xfe.xla1.xm1"] == ["xfe.la1_ep", "xfe.xla1.vbt"]
+    assert sinks["xfe.xla2.xm1"] == ["xfe.la2_e", "xfe.xla2.vbt"]
+    low_voltage = frontend.low_voltage_devices(cells_netlist(), placed)
+    assert low_voltage["xfe.xla3.xm7"] == ["xfe.xla3.pg", "xfe.xla3.pg", "vcc", "vcc"]
+    assert low_voltage["xfe.xla1.xm1"][3] == "0"
+
+
 def test_missing_cell_fails():
-    with pytest.raises(frontend.BenchError, match="no subcircuit preamp"):
-        frontend.current_sources((CASES / "frontend_cells.spice").read_text())
+    netlist = (CASES / "frontend_cells.spice").read_text()
+    with pytest.raises(frontend.BenchError, match="no subcircuit rx_term"):
+        frontend.placed_cells(netlist, frontend.FRONT_END.read_text(), frontend.circuit_text())
+
+
+def test_port_count_mismatch_fails():
+    netlist = cells_netlist().replace("vbn vbp vcc vss\n.ends", "vbn vcc vss\n.ends")
+    with pytest.raises(frontend.BenchError, match="offset_dac has 11 ports, front_end connects 12"):
+        frontend.placed_cells(netlist, frontend.FRONT_END.read_text(), frontend.circuit_text())
+    circuit = frontend.circuit_text().replace(" vbn vcc 0 front_end", " vcc 0 front_end")
+    with pytest.raises(frontend.BenchError, match="front_end has 14 ports, the circuit connects 13"):
+        frontend.placed_cells(cells_netlist(), frontend.FRONT_END.read_text(), circuit)
+
+
+def test_no_tail_units_fails():
+    netlist = cells_netlist().replace("XQ17 outp vbn fp1", "XQ17 outp cp fp1")
+    placed = frontend.placed_cells(netlist, frontend.FRONT_END.read_text(), frontend.circuit_text())
+    with pytest.raises(frontend.BenchError, match="no tail units"):
+        frontend.current_sources(netlist, placed)
 
 
 def test_mismatch_fingerprints():

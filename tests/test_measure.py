@@ -256,3 +256,15 @@ def test_phase_interval_bad_input_raises():
     for fraction in (0.0, 1.5):
         with pytest.raises(ValueError):
             measure.eye_phase_interval(t, v, UI, fraction=fraction)
+
+
+def test_falling_scale_read_where_asked(tmp_path):
+    path = tmp_path / "down.dat"
+    path.write_text("v-sweep v(out)\n0 1\n-0.1 2\n-0.2 3\n")
+    with pytest.raises(measure.WrdataError, match="ascending"):
+        measure.read_wrdata(path)
+    assert list(measure.read_wrdata(path, falling=True)["v(out)"]) == [1, 2, 3]
+    rising = tmp_path / "up.dat"
+    rising.write_text("v-sweep v(out)\n0 1\n0.1 2\n")
+    with pytest.raises(measure.WrdataError, match="descending"):
+        measure.read_wrdata(rising, falling=True)

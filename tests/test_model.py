@@ -231,6 +231,64 @@ def test_figures_from_log():
         model.figures("aperture_ps = 1.2.3\n", ["aperture_ps"])
 
 
+# flip-flop characterisation and its agreement figure
+
+FLIP_FLOP_LOG = """Note: Simulation executed from .control section
+ck_edge_ps = 10.61
+decide0_ps = 9.66
+decide1_ps = 12.1
+decide2_ps = 14.2
+decide3_ps = 19.7
+decide4_ps = 14.3
+decide5_ps = 15.9
+aperture_ps = 1.2
+"""
+
+
+def test_flip_flop_figures():
+    found = model.flip_flop_figures(FLIP_FLOP_LOG)
+    assert found["decide5_ps"] == pytest.approx(15.9)
+    assert found["ck_edge_ps"] == pytest.approx(10.61)
+    assert len(found) == 8
+
+
+@pytest.mark.parametrize("old, new", [("decide5_ps = 15.9\n", ""),
+                                      ("decide5_ps = 15.9", "decide5_ps = 15.9.1"),
+                                      ("aperture_ps = 1.2", "aperture_ps = nan"),
+                                      ("ck_edge_ps = 10.61", "ck_edge_ps = inf")])
+def test_flip_flop_figures_garbled(old, new):
+    with pytest.raises(model.ModelError):
+        model.flip_flop_figures(FLIP_FLOP_LOG.replace(old, new))
+
+
+def test_flip_flop_control_prints_what_is_read():
+    lines = model.flip_flop_control()
+    assert lines[0] == ".control" and lines[-1] == ".endc"
+    assert "set num_threads=1" in lines
+    printed = [line.split('"')[1].split(" = ")[0] for line in lines if line.startswith("echo")]
+    assert sorted(printed) == sorted(model.flip_flop_figures(FLIP_FLOP_LOG))
+    assert "alterparam amp = 0.00625" in lines
+
+
+def test_decision_error_pct():
+    assert model.decision_error_pct(18.0, 20.0) == pytest.approx(10.0)
+    assert model.decision_error_pct(22.0, 20.0) == pytest.approx(10.0)
+    for transistor in (0.0, -5.0, math.nan):
+        with pytest.raises(model.ModelError):
+            model.decision_error_pct(18.0, transistor)
+    with pytest.raises(model.ModelError):
+        model.decision_error_pct(math.inf, 20.0)
+
+
+def test_step_decision_output():
+    text = "q_before = 0\nq_after = 1\ndecide_ps = 15.25\n"
+    assert model.step_decision(text) == pytest.approx(15.25)
+    for bad in (text.replace("q_after = 1", "q_after = 0"), text.replace("decide_ps = 15.25\n", ""),
+                text.replace("15.25", "x15")):
+        with pytest.raises(model.ModelError):
+            model.step_decision(bad)
+
+
 # the SystemVerilog model against the taps
 
 def linear_params(gain=2.0):
@@ -243,6 +301,31 @@ def linear_params(gain=2.0):
         params[f"{stage}_pole2_ghz"] = 0.0
         params[f"{stage}_swing_mv"] = 1e6
     return params
+
+
+def test_model_step_decision_follows_the_model(tmp_path):
+    if not shutil.which("iverilog") or not shutil.which("vvp"):
+        pytest.fail("Icarus Verilog (iverilog, vvp) is not installed")
+    params = {"ff_clk_q_ps": 9.0, "ff_tau_ps": 4.0, "ff_knee_mv": 45.0, "ff_dead_band_mv": 8.0,
+              "ff_aperture_ps": -1.0, "ff_window_ps": 10.0}
+    # 25 mVppd is 12.5 mV differential, between the dead band and the knee
+    expected = 9.0 + 4.0 * math.log((45.0 - 8.0) / (12.5 - 8.0))
+    assert model.model_step_decision(params, 0.00625, tmp_path) == pytest.approx(expected, abs=1e-4)
+    # above the knee the model decides in clk_q
+    assert model.model_step_decision(params, 0.05, tmp_path) == pytest.approx(9.0, abs=1e-4)
+    # inside the dead band q never follows the step
+    with pytest.raises(model.ModelError):
+        model.model_step_decision(params, 0.003, tmp_path)
+    with pytest.raises(model.ModelError):
+        model.model_step_decision({"ff_clk_q_ps": 9.0}, 0.00625, tmp_path)
+    if not shutil.which("verilator"):
+        pytest.fail("Verilator is not installed")
+    sources = [str(model.MODEL / name) for name in ("tyrvik_model_pkg.sv", "ff_retime.sv",
+                                                     model.STEP_BENCH)]
+    result = subprocess.run(["verilator", "--lint-only", "-Wall", "-Wno-BLKSEQ", "-I.",
+                             "--top-module", "ff_retime_step_tb"] + sources,
+                            cwd=tmp_path / "model_step", capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
 
 
 def test_model_follows_taps(tmp_path):
@@ -293,3 +376,20 @@ def test_lane_calls_fail_as_model_errors(tmp_path):
         model.preamp_eye_mv({}, tmp_path)
     with pytest.raises(model.ModelError):
         model.run_trim({}, tmp_path)
+
+
+def test_dc_halves_join_in_rising_input(tmp_path):
+    header = "v-sweep v(inp,inn) v(la3_p,la3_n)\n"
+    (tmp_path / "dc38_up.dat").write_text(header + "0 0 -0.1\n0.004 0.002 0.1\n0.008 0.004 0.2\n")
+    (tmp_path / "dc38_down.dat").write_text(header + "0 0 -0.1\n-0.004 -0.002 -0.2\n"
+                                            "-0.008 -0.004 -0.3\n")
+    data = model.read_dc(tmp_path, 38)
+    assert list(data["v(inp,inn)"]) == [-0.004, -0.002, 0.0, 0.002, 0.004]
+    assert list(data["v(la3_p,la3_n)"]) == [-0.3, -0.2, -0.1, 0.1, 0.2]
+
+
+def test_dc_halves_with_other_vectors_fail(tmp_path):
+    (tmp_path / "dc1_up.dat").write_text("v-sweep v(la3_p,la3_n)\n0 0\n0.004 0.1\n")
+    (tmp_path / "dc1_down.dat").write_text("v-sweep v(pre_p,pre_n)\n0 0\n-0.004 -0.1\n")
+    with pytest.raises(model.ModelError, match="other vectors"):
+        model.read_dc(tmp_path, 1)

@@ -32,3 +32,10 @@ def test_deck_splits_at_its_control_block():
     assert control[0] == ".control" and control[-1] == ".end"
     assert any(line.startswith("xdmx ") for line in circuit)
     assert not any("$ROOT" in line for line in circuit)
+
+
+def test_refuses_outside_signoff(monkeypatch):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(power.lane.BenchError, match="SIGNOFF_DIR"):
+        power.main()

@@ -84,3 +84,48 @@ def test_parse_value():
     assert prbs.parse_value("62.5p") == pytest.approx(62.5e-12)
     assert prbs.parse_value("40m") == pytest.approx(0.04)
     assert prbs.parse_value("2e-9") == pytest.approx(2e-9)
+
+
+# PRBS31
+
+def test_prbs31_recurrence():
+    bits = prbs.prbs31(3000, 0x1234567)
+    assert all(bits[n] == bits[n - 28] ^ bits[n - 31] for n in range(31, len(bits)))
+
+
+def test_prbs31_seed_holds_the_previous_bits():
+    seed = 0x5A5A5A5
+    history = [(seed >> (30 - index)) & 1 for index in range(31)]
+    bits = history + prbs.prbs31(100, seed)
+    assert all(bits[n] == bits[n - 28] ^ bits[n - 31] for n in range(31, len(bits)))
+
+
+def test_prbs31_back_undoes_forward():
+    state = 0x2468ACE
+    forward = state
+    for bit in prbs.prbs31(500, state):
+        forward = ((forward << 1) | bit) & prbs.PRBS31_MASK
+    assert prbs.prbs31_back(forward, 500) == state
+
+
+@pytest.mark.parametrize("ones, length", [(True, 31), (False, 30)])
+def test_longest_runs(ones, length):
+    bits, start, seed = prbs.prbs31_run_segment(ones, 8, 12)
+    assert len(bits) == 8 + length + 12
+    assert bits == prbs.prbs31(len(bits), seed)
+    run = bits[start:start + length]
+    assert run == [1 if ones else 0] * length
+    # the run is bounded by the other level on both sides
+    assert bits[start - 1] == bits[start + length] == (0 if ones else 1)
+
+
+def test_runs_need_bits_around():
+    with pytest.raises(ValueError):
+        prbs.prbs31_run_segment(True, 0, 4)
+
+
+def test_prbs31_bad_seed():
+    with pytest.raises(ValueError):
+        prbs.prbs31(4, 0)
+    with pytest.raises(ValueError):
+        prbs.prbs31(4, 1 << 31)

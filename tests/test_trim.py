@@ -109,3 +109,16 @@ def test_parse_good_log():
 def test_parse_bad_log(name):
     with pytest.raises(trim.TrimError):
         trim.parse((CASES / name).read_text())
+
+
+# Command line
+def test_garbled_table_fails():
+    with pytest.raises(trim.TrimError, match="x34.7"):
+        trim.read_table(CASES / "cli_dac_table_garbled.txt")
+
+
+def test_bad_number_on_the_command_line(capsys):
+    with pytest.raises(SystemExit) as stopped:
+        trim.main(["--offset-mv", "ten", "--dac-step-mv", "1.2"])
+    assert stopped.value.code == 2
+    assert capsys.readouterr().err == "trim: argument --offset-mv: invalid float value: 'ten'\n"

@@ -128,20 +128,30 @@ CI on a clean clone of commit ff87e58 took 53 minutes on 8 cores (267 CPU minute
 
 ## Set-up
 
-The machine needs ngspice, xschem, Icarus Verilog 13, Verilator, KLayout, Magic, Netgen, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff`, the project's sign-off tool. Python packages come from `scripts/requirements.txt` into `build/venv`.
+One command runs the main job, and CI runs the same through `.ci/run`.
+
+```
+make test
+```
+
+It needs the IHP SG13G2 kit under `$PDK_ROOT`, OpenROAD-flow-scripts with the `ihp-sg13g2` platform under `$FLOW_HOME` and `signoff`, the project's sign-off tool, on `PATH`. It takes about an hour on 8 cores. It writes the cell netlists, the flip-flop's GDS and `build/venv` first, runs the project's own tests and the channel check, and ends with `signoff run signoff/ff_retime.toml` and `signoff run signoff/tyrvik.toml`, whose last lines are their verdicts. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on `signoff/pending`, which lists every row, cell and fault of the specification that is not met or not built yet.
+
+The machine also needs ngspice, xschem, Icarus Verilog 13, Verilator, KLayout, Magic, Netgen, Yosys and OpenROAD. Python packages come from `scripts/requirements.txt` into `build/venv`. The Makefile sets `PDK` to `ihp-sg13g2` itself, because these machines set `PDK=sky130A` in the environment. Every target builds the netlists, the venv and the flip-flop's GDS that it needs, so each of the per-block targets below works on a fresh clone.
 
 ```
 make lane CORNER=slow   # PRBS7 through the channel on transistors at one corner (slow, typical, fast or a corner name)
+make lane-untrimmed     # the same lane at CORNER with the trim code held at 32
 make trim CORNER=tt     # offset loop around the model at one corner, out-of-range cases included, and the training trace
 make ff-layout          # flip-flop layout script, DRC, LVS and extraction, then the lane at CORNER on the extracted flip-flop
-make test               # netlists, own tests, channel check, then signoff run on the whole configuration
 make budget             # loss, offset and sensitivity budget beside the simulated figures
 make datasheet          # doc/datasheet.md from the last sign-off run and the power bench
 ```
 
-`make test` is the test command that CI runs. It ends with `signoff run signoff/ff_retime.toml` and `signoff run signoff/tyrvik.toml`, and the last line of each is its verdict. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on `signoff/pending`, which lists every row, cell and fault of the specification that is not met or not built yet.
+`make budget` and `make datasheet` first say what they will run and about how long it takes. The budget runs the model bench and the frontend bench at tt when their output is missing, a few minutes each on a quiet machine. The datasheet runs both sign-off configurations when no report is there, which takes about an hour on 8 cores, and the power bench when its output is missing.
 
 Other targets: `make model`, `make frontend`, `make deser` and `make input` run one bench at `CORNER`, `make logic` runs the logic bench, `make flow` the logic through the flow, `make power` the power bench at the four corners, `make bathtub` draws the model's bathtub, `make channel` fits and checks the channel, and `make netlists` writes the cell netlists. `make ff-gds` writes the flip-flop's GDS alone and `make ff-plot` draws its plot. `make frontend` at tt alone exits with 1 after printing its figures, because the offset_drift row is judged only at ss_cold and ss_hot. The crossed corners run by hand from `corners/crossed.toml`.
+
+The bench scripts and `flow/run.sh` run under signoff alone, and refuse when they are started by hand without its variables. Run them through the targets above or `signoff sim signoff/tyrvik.toml BENCH --corner tt`.
 
 ## Layout of the repository
 

@@ -54,6 +54,7 @@ Failures met while designing the first transistor lane, each with its cause and 
 - The base current of the tree's 94 tail units took 11% of a plain replica's 0.5 mA in the demux bench. The bench drives vbn from a buffered replica, and bias_gen drives vbn through a follower.
 - 1 and 2 mA clock followers gave 68.6 and 33.2 ps edges at ss_hot on the 2 and 4 GHz clocks. They run at 2 and 4 mA.
 - Clocking each level from its divider's master put level 1 only 8 ps after the data transition. Each level is clocked from the divider's slave.
+- In the demux bench's operating point every divider sits balanced, so the state each one starts in was left to numerical noise. The demux_start bench forces each of the three dividers into either state by `.ic`, from the levels of a latched output of the same latch size, checks at the first clock edge that the state took, and runs PRBS7 from each of the eight start states (`signoff sim signoff/tyrvik.toml demux_start --corner tt`, and `--corner ss_hot`, before CI). Every start state kept d0 to d7 in serial order with 0 errors in 144 bits. The other state of xdiv8 moves the word boundary by one bit, of xdiv4 by two and of xdiv2 by four, so the eight states give the eight boundaries with the same delay to d0 (14.6 UI at tt, 14.8 UI at ss_hot). A moved boundary keeps the serial order, so the PRBS checker locks at lane rotation 0. The logic bench's word source now moves the word boundary by 1 to 7 bits as well as rotating lanes, and the logic locks and counts injected errors exactly at every offset, for PRBS7 and PRBS31 (368 checks, 0 failures). The demux_start bench was not run at ss_cold or ff_cold.
 - The 8 GHz clock edges stay at 16 to 26 ps against a quarter of the half period (15.6 ps). The 16>8 divider's own output is that slow, because parallel Nx=1 latch devices run at 0.5 mA, far below their fT peak. Level 1 still has 21 to 29 ps of margin. A denser divider latch is the fix and is open.
 
 ## Converters, deserialiser and divider
@@ -116,6 +117,9 @@ The logic has three clocks: the 250 MHz word clock from div8, the 125 MHz clock 
 - The preamp falls faster than two poles above about 80 GHz, and a fit down to a tenth of its gain missed by 2.3 dB. Every stage is now fitted up to 50 GHz, where the preamp fit is within 0.2 dB.
 - ngspice drops a `meas` result once a later `tran` opens a new plot, so the aperture search lost the clock time after its first run. The flip-flop deck carries the clock time in a string variable, as the ff_retime bench does. Parameter braces such as `{vdd_lv/2}` are not evaluated inside `.control`, so the script writes such levels as numbers.
 - At ff_cold the flip-flop decided 40, 30 and 20 mVppd in 6.10, 6.57 and 6.06 ps against 5.76 ps at full swing, so the three small levels do not rise in turn and the dead-band fit had no solution. Regeneration does not set those times there, and the fit falls back to one logarithm through all four points with no dead band (a time constant of 0.16 ps).
+
+- The model took its flip-flop from a deck of its own with a 400 mVppd clock, 30 fF on q and 40 fF on ckd, while the flip-flop's row runs a 300 mVppd clock through ck_term and clk_buf with the first demux level as its load. The model's clock-to-output was 7.53 ps at tt and 8.92 ps at ss_hot against the row's 9.66 and 11.82 ps. The model bench now reads the circuit of `benches/ff_retime.spice` from that file and runs its own control block on it from the same held start (`signoff sim -j 1 --out ... signoff/tyrvik.toml model --corner tt,ss_hot`, before CI). Its clock-to-output and 30 mVppd decision equal the row's bench at both corners. A second agreement figure runs the model's own flip-flop in Icarus (`model/ff_retime_step_tb.sv`) on a 25 mVppd step, a level the fit does not use, against the transistors in that circuit: 12.06 against 12.12 ps at tt (0.45%) and 20.53 against 20.56 ps at ss_hot (0.16%). The project's own row ff_model_decision holds it at 20%. 25 mVppd lies between the fitted 30 and 20 mVppd, so the figure checks the fit between its points.
+- The characterisation takes 132 CPU seconds at tt and 371 at ss_hot, and the whole model bench 6.9 minutes at ss_hot, where it took about 1.2 before. The review asked for the characterisation to go into a bench of its own so that the model bench stays short. It stays in the model bench, because the model bench's sensitivity and horizontal margin rows need the flip-flop's parameters and benches share no results. The bench's limit is now 20 minutes, so the planted DAC fault, which reruns it at every corner, can't end in a time-out.
 
 ## Drawn flip-flop
 
@@ -225,6 +229,30 @@ med is almost five times its estimate, because the common emitter of eight devic
 
 - The lane at tt on the extracted flip-flop stopped with "timestep too small" at 43 ps, before the clock starts, at a tail device of the 8 GHz divider (`signoff sim signoff/tyrvik.toml lane` on 138eeec); ss_hot, ss_cold and ff_cold gave 0 errors in 144 bits each. While the clock is balanced the divider's tails sit with their base-collector junction 0.45 V forward (tt), and every node drifts from the held operating point. A 0.9 ps largest step ran tt past that point in a trial and then stopped ss_cold the same way at 99 ps. A relative tolerance of 5e-4 ran tt and ss_cold through 300 ps in trials, but in CI on a clean clone of 19ef1a4 (with the 5.4 um vcc strap, which moves the extracted loads slightly) it stopped tt at 71 ps and ss_hot at 200 ps at the same divider device, and the phase run at ff_cold, which has no divider and was not changed, stopped at 87 ps on vcc's branch. Only ss_cold ran through. Which setting passes changes from corner to corner and with the last digit of a wire load, so the setting is not the cause. Taking the lane's operating point with self-heating from the no-heating solution as a nodeset, so that nothing drifts at release, ran the thermal nodes to NaN in the first iterations at tt, ss_hot and ff_cold, as in D2. Gmin and source stepping then failed at tt and ff_cold, and the three runs were stopped unconverged after about 20 minutes. The lane bench now tries five solver settings in turn while a phase or lane run stops with "timestep too small", and prints which one ran through (phase_setting, lane_setting). This is a workaround. The fix at the cause is more headroom for the divider's tails (a higher ckd common mode), which is listed as divider_tail_headroom.
 - In CI on a clean clone of 1519e0c every phase and lane run ran through with the first setting, except the phase run at ff_cold, which stopped at 87 ps and ran through with the second. The lane on the extracted flip-flop gave 0 errors in 144 bits at all four corners, with phase margins of 23.1 (tt), 19.3 (ss_hot), 22.1 (ss_cold) and 25.9 ps (ff_cold) against 25.2, 19.9, 23.7 and 29.1 ps on the schematic with estimated wire loads.
+
+### Lane on a trimmed part with mismatch
+
+- The lane bench now runs a part with mismatch. At each corner it solves the front end at DC for the ten seeds of the frontend bench's samples, takes the seed with the largest raw offset, makes the model's block runs on it, lets the real logic trim it on the model and runs the whole lane with that seed's mismatch and the code found. signoff gives the lane's rows the nominal libraries, so the bench writes its own header from signoff's, with the kit's `_mismatch` sections and `.option seed`, as signoff writes a sample's.
+- The kit draws the mismatch factors in the order ngspice expands the instances, so the front end is one subcircuit, `spice/front_end.spice`, placed first in the scan, block-run, frontend-bench and lane decks. The block runs must give the scanned raw offset within 0.05 mV, and they do to the last digit, because they run the same deck. At tt the frontend bench's samples 1 and 2 gave the same stage outputs at zero input as the scan's seeds 1 and 2, to six digits. The draw order changed with it, so every sample is a new part and the frontend bench's figures of earlier runs don't carry over.
+- With mismatch the whole lane without self-heating found no operating point at tt on seed 5. Newton, dynamic and true gmin stepping, source stepping and the transient operating point all failed, from no nodeset, from the nominal lane's solution and from a solution that took lane_core's nodes from its own operating point. KLU and a 1 mA differential bias into the clock pads did not help either. The lane without its converters failed the same way, while lane_core alone solved in about a second, so the demux tree at a balanced clock is where Newton fails. Seed 1 solved in 6 s from the nominal solution.
+- With 10 Mohm from every node to ground instead of 1 Gohm the whole lane solved in 22 s, but that solution is wrong. It moved the drain node `rd` of the PMOS mirror in la_stage and offset_dac by 0.14 to 0.26 V, and la1's differential output at zero input by 3.3 mV, so the shunt was dropped.
+- The held start is now composed. lane_core (front end, clock path and flip-flop) comes from its own operating point with the part's mismatch, solved without self-heating, and the demux tree and converters from the nominal lane's. Each transient's own operating point then holds these nodes with the part's mismatch in every device and releases them at time zero. This is a workaround at the bench. Where it leaves the demux tree away from its own solution, the tree settles with the clock running, well before bits are compared at 3 ns.
+- The lane shows that it carries the scanned part. lane_core, muted at the code found and solved without self-heating, is referred to the input through the block runs' own DC sweeps without self-heating, and the bench fails if the residual differs by more than 0.5 mV. In the corner runs before CI (`signoff sim signoff/tyrvik.toml lane --corner ss_hot,ss_cold,ff_cold -j 3`) it differed by 0.0048 to 0.0093 mV. A first version held lane_core to the block runs with self-heating, and at ss_hot that differed by 0.81 mV, which is the self-heating below and not another part. The block runs that the model uses carry self-heating, and at DC the preamplifier's imbalance heats its pair unevenly. That moves the input-referred offset by 0.3 mV at tt and 1.2 to 1.4 mV at ss_hot (raw offset of seed 1 there: -10.37 mV with self-heating, -11.77 mV without). The bench prints both (residual_model_mv and residual_expected_mv).
+- A DC sweep that started at the far end (-160 mV at the pad) ran the HBTs' thermal nodes to NaN on seed 1 at ss_cold, and every stepping method failed. Each sweep of the block runs now starts at zero input and runs outward in two halves.
+- A part with several millivolts of offset leaves la3 compressed at code 32, and at ff_cold (seed 5, 6.4 mV) the ac fit of the last stage found no -3 dB point below 200 GHz. The ac and noise runs now take the code nearest to nulling the offset found at DC (small_signal_code), which is 32 for the nominal part.
+- The clock runs at 300 mVppd, the clock port's minimum, as in the flip-flop's own bench. The phase run's clock crossing plus the flip-flop's aperture, from that bench's deck at the same corner, goes to the middle of the la3 eye.
+- The compare takes each output's serial slot and fails unless the eight outputs are in order or in a rotation that rx_widen undoes. Every corner run so far gave the slots 0 to 7 in order.
+- In the first run at ss_hot (seed 1, -10.4 mV) the model's preamplifier eye read 14.7 mV against the transistors' 32.6 mV. The model lumps the part's offset at its input, so its preamplifier output sat 17.5 mV off zero, and an eye judged against zero called bits wrongly. On transistors the offset is spread over the stages and the DAC corrects it after the preamplifier. The model's eye run now leaves the offset out, and both eyes are taken about their own mean level.
+- `make lane-untrimmed CORNER=tt` runs the same part at code 32. Run on this tree as `LANE_CODE=32 signoff sim signoff/tyrvik.toml lane --corner tt --out build/signoff/lane_untrimmed` before CI, seed 5 (7.21 mV raw) gave 0 errors in 144 PRBS7 bits and in 93 PRBS31 bits, with a la3 eye of 433 mV at the sampling instant against 693 mV trimmed, and a 90% flatness width of 7.0 ps against 22.6 ps. The untrimmed lane at ss_hot was not run.
+
+### PRBS31's longest runs
+
+- `scripts/prbs.py` gives PRBS31 (x^31 + x^28 + 1) and its segments around the longest run of ones (31 bits) and of zeros (30 bits), found by stepping the generator back from the all-ones state and from the state that holds 30 zeros behind a one. The second lane transient carries 48 bits ahead of the run of ones to cover the settling time, the run and 16 bits after it, then 4 bits, the run of zeros, 16 bits after it and 24 more bits for the latency. It starts from the same held operating point as the PRBS7 run, beside it.
+- The compare is made against the whole sent sequence, where a sample that falls outside it counts as an error, so a wrong latency can't match by wrapping round. prbs31_errors and prbs31_bits count the bits of the two segments. At tt 93 of their 94 bits were compared, with no error.
+
+### Clock margins
+
+- The lane run saves la3 and the flip-flop's clock. At each rising clock crossing plus the aperture it takes la3, keeps each bit's level there, and moves the instant early and late in 0.25 ps steps until the eye (lowest one less highest zero) falls below 30 mVppd, the level the flip-flop's row decides. The first version searched half a unit interval each way and stopped the late margin there (31.25 ps at tt). The search now runs a whole unit interval, and on the same tt run it gives 24.5 ps early and 32.0 ps late, with a 693 mV eye at the instant. The clock therefore sits about 3.8 ps early of the middle of that window, because the phase run puts it at the middle of the 90% flatness interval of a deck with estimated loads. The flatness width is printed as eye_flat_width_ps (22.6 ps at tt).
 
 ## Planted faults
 
