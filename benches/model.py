@@ -707,21 +707,8 @@ def model_step_decision(params, level, folder):
               "DEAD_BAND_V": params["ff_dead_band_mv"] * 1e-3}
     (folder / "step_params.svh").write_text(
         "".join(f"localparam real {key} = {value:.9e};\n" for key, value in values.items()))
-    sources = [str(MODEL / name) for name in ("tyrvik_model_pkg.sv", "ff_retime.sv", STEP_BENCH)]
-    compile_run = subprocess.run(["iverilog", "-g2012", "-I", ".", "-s", "ff_retime_step_tb",
-                                  "-o", "step.vvp"] + sources, cwd=folder, capture_output=True,
-                                 text=True)
-    if compile_run.returncode != 0:
-        raise ModelError(f"iverilog failed in {folder}: {compile_run.stderr.strip()[:400]}")
-    result = subprocess.run(["vvp", "-n", "step.vvp"], cwd=folder, capture_output=True, text=True)
-    output = result.stdout + result.stderr
-    (folder / "vvp.log").write_text(output)
-    complaints = [line for line in output.splitlines()
-                  if "ERROR" in line.upper() or "FATAL" in line.upper()]
-    if result.returncode != 0 or complaints:
-        raise ModelError(f"the flip-flop step in {folder} failed: "
-                         + (complaints[0] if complaints else f"exit {result.returncode}"))
-    return step_decision(output)
+    sources = [MODEL / name for name in ("tyrvik_model_pkg.sv", "ff_retime.sv", STEP_BENCH)]
+    return step_decision(icarus(folder, sources, "ff_retime_step_tb", "the flip-flop step"))
 
 
 def step_decision(text):
@@ -820,21 +807,27 @@ def run_model(folder, name, values, bits, tail_steps):
     for stale in ("wave.txt", "decisions.txt"):
         (folder / stale).unlink(missing_ok=True)
 
-    sources = [str(MODEL / file) for file in MODEL_FILES]
-    compile_run = subprocess.run(["iverilog", "-g2012", "-I", ".", "-s", "lane_model_tb", "-o",
-                                  "lane.vvp"] + sources, cwd=folder, capture_output=True,
-                                 text=True)
+    icarus(folder, [MODEL / file for file in MODEL_FILES], "lane_model_tb", "the model run")
+    return read_model_output(folder)
+
+
+def icarus(folder, sources, top, what):
+    """Compile and run a testbench in folder; any error raises. Returns its output."""
+    compile_run = subprocess.run(["iverilog", "-g2012", "-I", ".", "-s", top, "-o", f"{top}.vvp"]
+                                 + [str(source) for source in sources], cwd=folder,
+                                 capture_output=True, text=True)
     if compile_run.returncode != 0:
         raise ModelError(f"iverilog failed in {folder}: {compile_run.stderr.strip()[:400]}")
-    result = subprocess.run(["vvp", "-n", "lane.vvp"], cwd=folder, capture_output=True,
+    result = subprocess.run(["vvp", "-n", f"{top}.vvp"], cwd=folder, capture_output=True,
                             text=True)
-    (folder / "vvp.log").write_text(result.stdout + result.stderr)
-    complaints = [line for line in (result.stdout + result.stderr).splitlines()
+    output = result.stdout + result.stderr
+    (folder / "vvp.log").write_text(output)
+    complaints = [line for line in output.splitlines()
                   if "ERROR" in line.upper() or "FATAL" in line.upper()]
     if result.returncode != 0 or complaints:
-        raise ModelError(f"the model run in {folder} failed: "
+        raise ModelError(f"{what} in {folder} failed: "
                          + (complaints[0] if complaints else f"exit {result.returncode}"))
-    return read_model_output(folder)
+    return output
 
 
 def read_model_output(folder):

@@ -113,6 +113,23 @@ class Alignment(NamedTuple):
     alignment: dict
 
 
+def bit_streams(streams, period_bits):
+    """The streams as arrays of 0 and 1, checked to fit period_bits serial slots."""
+    if len(streams) == 0:
+        raise ValueError("no streams")
+    if period_bits < len(streams):
+        raise ValueError(f"{len(streams)} streams cannot share {period_bits} serial slots")
+    arrays = []
+    for index, stream in enumerate(streams):
+        array = np.asarray(stream, dtype=int)
+        if array.ndim != 1 or array.size == 0:
+            raise ValueError(f"stream {index} is empty")
+        if not np.all((array == 0) | (array == 1)):
+            raise ValueError(f"stream {index} holds values other than 0 and 1")
+        arrays.append(array)
+    return arrays
+
+
 def align_prbs(streams, pattern, period_bits=8):
     """Compare demultiplexed streams with a periodic pattern at the best alignment.
 
@@ -131,18 +148,7 @@ def align_prbs(streams, pattern, period_bits=8):
     pattern = np.asarray(pattern, dtype=int)
     if pattern.ndim != 1 or pattern.size == 0 or not np.all((pattern == 0) | (pattern == 1)):
         raise ValueError("pattern must be a non-empty list of 0 and 1")
-    if len(streams) == 0:
-        raise ValueError("no streams")
-    if period_bits < len(streams):
-        raise ValueError(f"{len(streams)} streams cannot share {period_bits} serial slots")
-    arrays = []
-    for index, stream in enumerate(streams):
-        array = np.asarray(stream, dtype=int)
-        if array.ndim != 1 or array.size == 0:
-            raise ValueError(f"stream {index} is empty")
-        if not np.all((array == 0) | (array == 1)):
-            raise ValueError(f"stream {index} holds values other than 0 and 1")
-        arrays.append(array)
+    arrays = bit_streams(streams, period_bits)
 
     period = pattern.size
     offsets = np.arange(period)
@@ -193,18 +199,7 @@ def align_sequence(streams, bits, period_bits=8):
     sent = np.asarray(bits, dtype=int)
     if sent.ndim != 1 or sent.size == 0 or not np.all((sent == 0) | (sent == 1)):
         raise ValueError("the sent sequence must be a non-empty list of 0 and 1")
-    if len(streams) == 0:
-        raise ValueError("no streams")
-    if period_bits < len(streams):
-        raise ValueError(f"{len(streams)} streams cannot share {period_bits} serial slots")
-    arrays = []
-    for index, stream in enumerate(streams):
-        array = np.asarray(stream, dtype=int)
-        if array.ndim != 1 or array.size == 0:
-            raise ValueError(f"stream {index} is empty")
-        if not np.all((array == 0) | (array == 1)):
-            raise ValueError(f"stream {index} holds values other than 0 and 1")
-        arrays.append(array)
+    arrays = bit_streams(streams, period_bits)
     samples = max(array.size for array in arrays)
 
     # mismatch[k, o]: errors of stream k when its first sample is serial bit o
