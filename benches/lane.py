@@ -209,11 +209,14 @@ def model_side(part, folder, forced):
     return (int(code) if forced is None else forced), eye, params, trim
 
 
-def block_sweeps(part, folder, code, heating=True):
+def block_sweeps(part, folder, code, predicted, heating=True):
     """The block runs' DC sweeps of the part at the applied code and at code 32.
 
-    Returns each code's zero and sweep. Without heating the sweeps run on the
-    netlist with self-heating off, as the lane's held operating points do.
+    The sweep at the applied code runs in fine steps around zero, wide enough
+    for predicted, the residual that the block runs' offset and DAC step give
+    there (an untrimmed part at code 32 keeps its whole raw offset). Returns
+    each code's zero and sweep. Without heating the sweeps run on the netlist
+    with self-heating off, as the lane's held operating points do.
     """
     model = model_module()
     folder.mkdir(parents=True, exist_ok=True)
@@ -222,7 +225,9 @@ def block_sweeps(part, folder, code, heating=True):
         (folder / "cells_no_heating.spice").write_text(without_self_heating(cells, "the netlist"))
         part = dict(part, SIGNOFF_NETLIST=str(folder / "cells_no_heating.spice"))
     found = {}
-    for applied, span in ((code, model.RESIDUAL_SPAN), (32, model.DC_SPAN)):
+    half, step = model.RESIDUAL_SPAN
+    fine = (max(half, 2 * abs(predicted) + 5e-3), step)
+    for applied, span in ((code, fine), (32, model.DC_SPAN)):
         run = folder / f"code{applied}"
         run.mkdir(exist_ok=True)
         model.run_ngspice(run, "dc", model.dc_deck(part, codes=(applied,), span=span))
@@ -328,9 +333,8 @@ cckd_n ckd_n 0 40f
 """
 
 
-def write_source(folder, bits, name="source.spice"):
-    text = prbs.source_text(bits, DATA_VPPD, PATTERN_START, SEED)
-    (folder / name).write_text(text)
+def write_source(folder, bits):
+    (folder / "source.spice").write_text(prbs.source_text(bits, DATA_VPPD, PATTERN_START, SEED))
 
 
 def without_self_heating(cells, where):
@@ -547,14 +551,9 @@ def read_nodes(path):
     return nodes
 
 
-def initial(seed, rename=None):
-    """.ic lines from the seed, with node names mapped by rename (None drops a node)."""
-    lines = []
-    for node, value in seed.items():
-        name = rename(node) if rename else node
-        if name:
-            lines.append(f".ic v({name})={value:.9g}")
-    return "\n".join(lines) + "\n"
+def initial(seed):
+    """.ic lines that hold every node of the seed."""
+    return "".join(f".ic v({node})={value:.9g}\n" for node, value in seed.items())
 
 
 def failures(body):
@@ -907,7 +906,7 @@ def prbs7_figures(setting, data, eye_model, aperture, deser):
         raise BenchError(f"pad differential DC {pad_dc * 1e3:.3f} mV exceeds 0.5 mV")
 
 
-def same_part(part, folder, core_seed, code, vdd_lv):
+def same_part(part, folder, core_seed, code, params, vdd_lv):
     """lane_core's own operating point against the block runs of the scanned part.
 
     lane_core is solved without self-heating, so it is held to the block runs'
@@ -916,8 +915,10 @@ def same_part(part, folder, core_seed, code, vdd_lv):
     fails unless lane_core, muted at the applied code, gives the block runs'
     residual within 0.5 mV.
     """
-    (expected, sweep), (zero32, sweep32) = block_sweeps(part, folder / "expected", code, False)
-    (model_residual, _), _ = block_sweeps(part, folder / "expected_heating", code, True)
+    predicted = (params["offset_mv"] - (code - 32) * params["dac_step_mv"]) * 1e-3
+    (expected, sweep), (zero32, sweep32) = block_sweeps(part, folder / "expected", code, predicted,
+                                                        False)
+    (model_residual, _), _ = block_sweeps(part, folder / "expected_heating", code, predicted, True)
     values, cpu = core_operating_points(part, folder / "muted", core_seed, code, vdd_lv)
     residual = input_referred(sweep, "v(la3_p,la3_n)", values["muted_la3"], expected)
     unmuted = input_referred(sweep, "v(la3_p,la3_n)",
@@ -975,7 +976,7 @@ def main():
         # lane_core's own operating point and the phase run, then the same-part check
         eye, phase, core_seed, phase_op_cpu, phase_cpu, phase_attempt = run_phase(
             part, folder / "phase", code)
-        muted_cpu = same_part(part, folder, core_seed, code, vdd_lv)
+        muted_cpu = same_part(part, folder, core_seed, code, params, vdd_lv)
         print(f"muted_cpu_s = {muted_cpu:.1f}")
         nominal, seed_cpu = nominal_job.result()
         print(f"seed_cpu_s = {seed_cpu:.1f}")

@@ -116,7 +116,7 @@ The plan was reviewed twice before design work, each time by reading the specifi
      - medium
      - The lane bench put the clock at the argmax of a clipped eye over 36 bits, 11.9 ps early at ff_cold.
      - The phase run covers a whole PRBS7 period after settling, finds the phase interval where the eye at the flip-flop input is at least 90% of its height, and puts the clock in its middle.
-     - lane bench: phase_margin_ps at every corner.
+     - lane bench: the flatness width at every corner, now printed as eye_flat_width_ps; the margins to error are early_margin_ps and late_margin_ps (E6).
    * - D7
      - medium
      - The deserialiser deck ran inside the lane bench at every corner, beside signoff's own deser bench, and CI took 40 minutes or more.
@@ -131,12 +131,12 @@ The plan was reviewed twice before design work, each time by reading the specifi
      - high
      - The lane compare accepted any order of d0 to d7, so a swapped pair of nets in demux_tree or tyrvik_lane passed prbs7_errors while the logic never locks.
      - The lane bench fails unless the eight outputs carry their serial slots in order or in a rotation that rx_widen undoes, for PRBS7 and for the PRBS31 segments, and prints the slots, the rotation and the latency. The demux bench runs each of the eight divider start states, forced by ``.ic``, and the logic bench's word source moves the word boundary as a start state does.
-     - tests/test_lane_compare.py (a swapped pair, the reversed order and the review's scramble fail, rotations pass, a garbled stream fails). lane bench at every corner: slot_rotation and latency_bits (@CI@). demux_start bench at tt: the order of each start state. logic bench: lock at every boundary offset.
+     - tests/test_lane_compare.py (a swapped pair, the reversed order and the review's scramble fail, rotations pass, a garbled stream fails). lane bench at every corner: slot_rotation and latency_bits, in order at every corner (CI on a clean clone of b8087a6). demux_start bench at tt and ss_hot: every start state in order with 0 errors, the boundary moved by 0 to 7 bits. logic bench: lock at every boundary offset, 368 checks.
    * - E2
      - medium
      - The phase deck was held at the whole lane's operating point without the demux and converters that load vbn and ckd there, so it started away from its own solution.
      - The phase deck solves its own operating point (lane_core with the part's mismatch, about 2 CPU seconds) and is held there. The solver settings list stays until the divider's tails are mended (E3), and every stall is printed with its node and time.
-     - lane bench at every corner: phase_setting, lane_setting and prbs31_setting, and the stall lines in each corner's log (@CI@).
+     - lane bench at every corner: phase_setting, lane_setting and prbs31_setting, and the stall lines in each corner's log (CI on a clean clone of b8087a6).
    * - E3
      - high
      - The demux tails sit deeper in saturation in the lane than the demux bench shows.
@@ -146,32 +146,32 @@ The plan was reviewed twice before design work, each time by reading the specifi
      - medium
      - The model's flip-flop was characterised with a 400 mVppd clock and estimated loads, 20 to 25% faster than the row's flip-flop.
      - The model bench characterises the flip-flop in the circuit of its own row's deck (benches/ff_retime.spice, read from that file, held start) and compares the model's decision time of a 25 mVppd step, a level the fit does not use, with the transistors'.
-     - model bench at every corner: ff_clk_q_ps equals the flip-flop bench's clk_q_ps, and the ff_model_decision row (at most 20%) (@CI@).
+     - model bench at every corner: ff_clk_q_ps equals the flip-flop bench's clk_q_ps, and the ff_model_decision row (at most 20%) (CI on a clean clone of b8087a6).
    * - E5
      - medium
      - "After trim" had never carried an offset through the transistor lane, which had no mismatch and ran at code 32.
      - The lane bench scans ten seeds of the front end at DC, takes the one with the largest raw offset, runs the model's block runs on it, lets the real logic trim it on the model and runs the whole lane with that seed's mismatch and the code found. make lane-untrimmed runs the same part at code 32.
-     - lane bench at every corner: part_seed, raw_offset_mv, trim_code and the residual check (@CI@). make lane-untrimmed at tt, recorded in the README.
+     - lane bench at every corner: part_seed, raw_offset_mv, trim_code and the residual check (CI on a clean clone of b8087a6). make lane-untrimmed at tt, recorded in the README.
    * - E6
      - medium
      - The clock was put at the eye centre with the flip-flop's aperture taken as zero, and the printed phase margin was a flatness width.
      - The clock's crossing plus the aperture from the flip-flop's own deck goes to the eye centre. The lane run saves la3 and the flip-flop's clock and prints how far the sampling instant can move early and late before the la3 eye falls below the 30 mVppd the flip-flop's row decides. The flatness width is printed as eye_flat_width_ps.
-     - lane bench at every corner: aperture_ps, early_margin_ps and late_margin_ps (@CI@). tests/test_lane_compare.py: the margins of a known eye.
+     - lane bench at every corner: aperture_ps, early_margin_ps and late_margin_ps (CI on a clean clone of b8087a6). tests/test_lane_compare.py: the margins of a known eye.
    * - P1
      - high
      - The same seed is a different part in decks whose front-end instances come in another order, and a row without samples gets the nominal libraries.
      - The front end is one subcircuit, spice/front_end.spice, placed first in the scan, block-run, frontend-bench and lane decks. The lane bench writes its own mismatch header from signoff's. The block runs must give the scanned raw offset within 0.05 mV, and lane_core muted at the code found must give the block runs' residual within 0.5 mV, or the bench fails.
-     - lane bench at every corner: raw_offset_mv (scan), raw_offset_lane_mv, residual_expected_mv and residual_lane_mv (@CI@). frontend bench at tt, samples 1 and 2 against the scan's seeds 1 and 2 (same stage outputs to six digits).
+     - lane bench at every corner: raw_offset_mv (scan), raw_offset_lane_mv, residual_expected_mv and residual_lane_mv (CI on a clean clone of b8087a6). frontend bench at tt, samples 1 and 2 against the scan's seeds 1 and 2 (same stage outputs to six digits).
    * - P2
      - high
      - The lane at ss_hot becomes CI's critical path once the seed scan, the PRBS31 bits and the flip-flop characterisation are added in series.
      - The PRBS31 segments run as a second transient beside the PRBS7 run from the same held start. The scan, the nominal lane's operating point and the flip-flop's aperture run beside each other. The flip-flop's characterisation stays in the model bench, out of the lane's chain. The two configurations run side by side on 6 and 2 cores.
-     - CI time on a clean clone, with each corner's chain, in the README (@CI@).
+     - CI time on a clean clone, with each corner's chain, in the README (CI on a clean clone of b8087a6).
    * - P3
      - medium
      - Characterising the flip-flop in the model bench could push it past its time limit, and the planted DAC fault reruns it at every corner.
-     - Not done as planned. The characterisation stays in the model bench, because its sensitivity and horizontal margin rows need the flip-flop's parameters and benches share no results. The bench took 6.9 minutes at ss_hot, and its limit is now 20 minutes. The agreement is taken at 25 mVppd, a level the fit does not use.
-     - model bench at every corner and the faults check's time (@CI@).
+     - Not done as planned. The characterisation stays in the model bench, because its sensitivity and horizontal margin rows need the flip-flop's parameters and benches share no results. The bench took 6.9 minutes at ss_hot in a run before CI, and its limit is now 20 minutes. The agreement is taken at 25 mVppd, a level the fit does not use.
+     - model bench at every corner and the faults check's time (CI on a clean clone of b8087a6).
    * - P4
      - medium
      - The locked clk_buf figure comes from a deck with an ideal bias and a 40 fF load, and ck_term is a schematic.
@@ -181,4 +181,4 @@ The plan was reviewed twice before design work, each time by reading the specifi
      - medium
      - The lane ran its clock at 400 mVppd while the clock port's minimum is 300 mVppd.
      - The lane bench drives the clock at 300 mVppd.
-     - lane bench at every corner (@CI@).
+     - lane bench at every corner (CI on a clean clone of b8087a6).

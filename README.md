@@ -31,32 +31,41 @@ Every bench of `signoff/tyrvik.toml` that holds ff_retime (lane and model) simul
 
 ## Results
 
-Figures come either from the schematic (xschem netlists with estimated wire and pad loads, simulated in ngspice with the kit's corner models) or from the real-number model, whose parameters come from block runs on the schematic at the same corner. The retiming flip-flop is its extracted layout in every bench that holds it, and the rows marked so below come from it. Every row of the first table comes from `make test` in CI on a clean clone of commit ff87e58, which ran both `signoff/ff_retime.toml` and `signoff/tyrvik.toml` whole. `signoff/tyrvik.toml` ended SIGNOFF PASS, and `signoff/ff_retime.toml` SIGNOFF OPEN on its one `tool:` row. In that run the lane's phase run at ff_cold needed the second of the lane bench's solver settings, and every other phase and lane run the first (`doc/design_notes.md`, Lane on the extracted flip-flop). The 144 bits compared at each corner show that the path carries data, not a low error rate. Every rate at 1e-12 is a model estimate with the noise and jitter stated beside it.
+Figures come either from the schematic (xschem netlists with estimated wire and pad loads, simulated in ngspice with the kit's corner models) or from the real-number model, whose parameters come from block runs on the schematic at the same corner. The retiming flip-flop is its extracted layout in every bench that holds it, and the rows marked so below come from it. Every row of the first table comes from `make test` in CI on a clean clone of commit b8087a6, which ran both `signoff/ff_retime.toml` and `signoff/tyrvik.toml` whole. `signoff/tyrvik.toml` ended SIGNOFF PASS, and `signoff/ff_retime.toml` SIGNOFF OPEN on its one pending row.
+
+The lane bench runs a part with mismatch, trimmed as it would be in use. At each corner it solves the front end at DC for ten mismatch seeds, takes the one with the largest raw offset, makes the model's block runs on that part, lets the real logic trim it on the model and runs the whole transistor lane with that seed's mismatch and the code found, with the clock at 300 mVppd. The bench fails unless lane_core's own operating point, muted at that code, gives the block runs' residual within 0.5 mV, so the lane is shown to be the scanned part, and unless the eight outputs carry their serial slots in order or in a rotation that rx_widen undoes. Every phase and lane run in that CI ran with the first solver setting. The 144 PRBS7 bits and the two PRBS31 segments compared at each corner show that the path carries data, not a low error rate. Every rate at 1e-12 is a model estimate with the noise and jitter stated beside it.
 
 ![Preamplifier eye at tt](doc/plots/eye_preamp_tt.png)
 
-The eye above is drawn by `scripts/plot_eye.py` from the tt lane run of CI on 1519e0c, whose figures at tt the run on ff87e58 repeated. The channel's loss is in `doc/plots/channel_loss.png`, drawn by `channel/fit.py`.
+The eye above is drawn by `scripts/plot_eye.py` from the tt lane run of CI on b8087a6, the part of seed 5 trimmed to code 38. Its centre sits 12 mV below zero, because the preamplifier carries its own share of that part's offset, which the DAC corrects after it. The channel's loss is in `doc/plots/channel_loss.png`, drawn by `channel/fit.py`.
 
 | Figure | Specification or budget | Result | Corners | Source | Bench |
 |---|---|---|---|---|---|
-| PRBS7 errors at the eight demux outputs, 40 mVppd source, trim code from the model | 0 | tt 0 in 144, ss_hot 0 in 144, ss_cold 0 in 144, ff_cold 0 in 144 bits compared | all four | schematic, extracted flip-flop | lane |
-| DAC code that the logic found on the model, applied to the lane | | tt 32, ss_hot 32, ss_cold 32, ff_cold 32 | all four | model | lane |
-| Clock phase margin, width of the phases where the flip-flop's input eye is at least 90% of its height | | tt 23.1, ss_hot 19.3, ss_cold 22.1, ff_cold 25.9 ps | all four | schematic, extracted flip-flop | lane |
-| Pad differential DC through the operating point | at most 0.5 mV | 0.0091 mV worst | all four | schematic, extracted flip-flop | lane |
-| Inner eye at the pad, 40 mVppd source | about 18 mV budget | 18.6 to 19.6 mV | all four | schematic, extracted flip-flop | lane |
-| Eye at the preamplifier output, transistors and model | model within 20% | tt 38.5 and 38.3 mV (0.5%), ss_hot 32.5 and 31.6 mV (2.8%), ss_cold 35.7 and 34.7 mV (2.8%), ff_cold 43.2 and 44.3 mV (2.4%) | all four | schematic, extracted flip-flop, and model | lane |
-| Energy per bit, lane and deserialisers | at most 25 pJ/bit at tt | 16.47 pJ/bit (259 mW lane, 4.27 mW deser8 and div8) | tt | schematic, extracted flip-flop | lane |
+| PRBS7 errors at the eight demux outputs, 40 mVppd source, trimmed part with mismatch | 0 | tt 0 in 144, ss_hot 0 in 144, ss_cold 0 in 144, ff_cold 0 in 144 bits compared | all four | schematic, extracted flip-flop | lane |
+| PRBS31 errors over its longest run of ones and of zeros, each with the 16 bits after it | 0 in at least 64 bits | tt 0 in 93, ss_hot 0 in 92, ss_cold 0 in 93, ff_cold 0 in 93 bits compared | all four | schematic, extracted flip-flop | lane |
+| Serial slots of d0 to d7 and latency, PRBS7 and PRBS31 | in order, or a rotation rx_widen undoes | 0 to 7 in order at every corner, 22 to 25 bits of latency | all four | schematic, extracted flip-flop | lane |
+| Part run: seed of ten with the largest raw offset, and that offset | | tt seed 5 +7.21 mV, ss_hot seed 1 -10.37 mV, ss_cold seed 1 -7.88 mV, ff_cold seed 5 +6.38 mV | all four | schematic | lane |
+| DAC code that the logic found on the model for that part, applied to the lane | | tt 38, ss_hot 26, ss_cold 26, ff_cold 38 | all four | model | lane |
+| Residual of lane_core muted at that code against the block runs, both without self-heating | within 0.5 mV | 0.0048 to 0.0112 mV apart (residual -2.36 to +0.48 mV without self-heating, -1.14 to +0.22 mV with it) | all four | schematic, extracted flip-flop | lane |
+| Clock margins: how far the sampling instant moves before the la3 eye falls below 30 mVppd, early and late | | tt 24.5 and 32.0, ss_hot 27.5 and 28.5, ss_cold 25.0 and 31.5, ff_cold 23.5 and 33.0 ps | all four | schematic, extracted flip-flop | lane |
+| la3 eye at the sampling instant | at least 30 mVppd | 582 to 732 mV | all four | schematic, extracted flip-flop | lane |
+| Width of the phases where the flip-flop's input eye is at least 90% of its height (flatness) | | tt 22.6, ss_hot 19.6, ss_cold 22.7, ff_cold 25.1 ps | all four | schematic, extracted flip-flop | lane |
+| Pad differential DC through the operating point | at most 0.5 mV | 0.236 mV worst (ff_cold) | all four | schematic, extracted flip-flop | lane |
+| Inner eye at the pad, 40 mVppd source | about 18 mV budget | 18.6 to 19.7 mV | all four | schematic, extracted flip-flop | lane |
+| Eye at the preamplifier output about its mean level, transistors and model | model within 20% | tt 38.5 and 38.2 mV (0.6%), ss_hot 32.6 and 31.7 mV (2.9%), ss_cold 35.9 and 34.7 mV (3.2%), ff_cold 43.1 and 44.2 mV (2.5%) | all four | schematic, extracted flip-flop, and model | lane |
+| Energy per bit, lane and deserialisers | at most 25 pJ/bit at tt | 16.42 pJ/bit (258 mW lane, 4.27 mW deser8 and div8) | tt | schematic, extracted flip-flop | lane |
 | Offset calibration time from mute on | at most 40 us | 19.52 to 20.48 us (the lane's own offset and +/-25 mV, the specified reach) | all four | model | model |
 | Offset beyond the trim range flagged as a stuck code | flagged at both ends | flagged (5 mV beyond each end) | all four | model | model |
-| Estimated sensitivity at 1e-12 (stretch) | at most 25 mVppd | 13.0 to 18.9 mVppd (ss_hot), with 0.43 to 0.52 mV rms input noise from `.noise` and 0.3 ps rms random jitter assumed | all four | model | model |
+| Estimated sensitivity at 1e-12 (stretch) | at most 25 mVppd | 12.9 to 18.5 mVppd (ss_hot), with 0.43 to 0.52 mV rms input noise from `.noise` and 0.3 ps rms random jitter assumed | all four | model | model |
 | Estimated horizontal margin at 1e-12 (stretch) | at least 0.45 UI | 0.58 UI worst (ss_hot), same noise and jitter | all four | model | model |
+| Model decision time of a 25 mVppd step against the flip-flop in its own bench's circuit | within 20% (own row) | tt 12.06 and 12.12 ps (0.45%), ss_hot 20.53 and 20.56 ps (0.16%), ss_cold 15.06 and 15.11 ps (0.36%), ff_cold 8.45 and 8.49 ps (0.44%) | all four | model and extracted flip-flop | model |
 | PRBS7 through the model, its own demux | 0 errors | 0 in 2008 bits | all four | model | model |
-| Residual input-referred offset after trim, loop codes from the model | at most 3 mV | 1.27 mV worst (ss_hot, seed 2) | all four, ten seeds each | schematic and model | frontend |
-| Residual with the code found at the other end of the temperature range | at most 3 mV (own row) | 1.27 mV worst (ss_cold seed 2, held at 100 C) | ss_cold, ss_hot, ten seeds each | schematic and model | frontend |
-| Raw input offset, one sigma | 3 mV budget | 5.06 mV at tt, 4.27 to 6.65 mV over the corners | all four, ten seeds each | schematic | frontend |
-| Trim range, input-referred, smaller direction | at least 25 mV | 29.8 mV worst (ff_cold, seed 2) | all four, ten seeds each | schematic | frontend |
-| DAC step, input-referred | about 1 mV | 0.96 to 1.55 mV | all four, ten seeds each | schematic | frontend |
-| Smallest VCE and largest base-collector forward bias of any current-source HBT in the front end | no tail saturated | 0.965 V and -0.099 V | all four, ten seeds each | schematic | frontend |
+| Residual input-referred offset after trim, loop codes from the model | at most 3 mV | 1.84 mV worst (ss_hot, seed 7) | all four, ten seeds each | schematic and model | frontend |
+| Residual with the code found at the other end of the temperature range | at most 3 mV (own row) | 1.84 mV worst (ss_cold seed 7, held at 100 C) | ss_cold, ss_hot, ten seeds each | schematic and model | frontend |
+| Raw input offset, one sigma | 3 mV budget | 5.08 mV at tt, 4.28 to 6.69 mV over the corners | all four, ten seeds each | schematic | frontend |
+| Trim range, input-referred, smaller direction | at least 25 mV | 30.3 mV worst (ff_cold, seed 8) | all four, ten seeds each | schematic | frontend |
+| DAC step, input-referred | about 1 mV | 0.98 to 1.61 mV | all four, ten seeds each | schematic | frontend |
+| Smallest VCE and largest base-collector forward bias of any current-source HBT in the front end | no tail saturated | 0.943 V and -0.089 V | all four, ten seeds each | schematic | frontend |
 | Input return loss, 10 MHz to 4 GHz | at most -10 dB | -17.4 dB worst (ss_hot) | all four | schematic | input |
 | Input return loss, 4 to 8 GHz | at most -8 dB | -11.7 dB worst (ss_hot) | all four | schematic | input |
 | Capacitance per side on the pad | at most 250 fF | 195 to 208 fF | all four | schematic | input |
@@ -67,9 +76,13 @@ The eye above is drawn by `scripts/plot_eye.py` from the tt lane run of CI on 15
 | Flip-flop clock to output, full swing | | 7.9 to 11.8 ps | all four | extracted flip-flop | ff_retime (ff_retime.toml) |
 | Flip-flop supply current | 10 mA plan | 6.9 to 9.6 mA | all four | extracted flip-flop | ff_retime (ff_retime.toml) |
 | Area of the drawn flip-flop (stretch) | | 3434 um2 | | extracted layout | lvs (both configurations) |
-| Logic testbench around the model | 0 failures, at least 100 checks, no unknown output after reset | 0 failures in 270 checks, 0 unknown outputs | no corner | RTL and model | logic |
+| Logic testbench around the model, lock at every lane rotation and word boundary | 0 failures, at least 100 checks, no unknown output after reset | 0 failures in 368 checks, 0 unknown outputs | no corner | RTL and model | logic |
 
-The rows below come from block benches that CI does not run, because no locked row uses them. Each was run on the schematic with `signoff sim signoff/tyrvik.toml BENCH --corner tt,ss_hot,ss_cold,ff_cold` while its block was designed. The clock buffer, preamplifier and demultiplexer have not changed since those runs, the converter figures come from the cml2cmos bench on the present circuit, and the flip-flop and frontend figures from the CI run above.
+`make lane-untrimmed` runs the same part at code 32 for contrast. At tt (run before CI on the tree of b8087a6 with the same command and `--out build/signoff/lane_untrimmed`), seed 5 with its 7.21 mV of raw offset still gave 0 errors in 144 PRBS7 bits and 0 in 93 PRBS31 bits. Its la3 eye at the sampling instant was 433 mV against 693 mV trimmed, and its 90% flatness width 7.0 ps against 22.6 ps. The untrimmed lane was not run at the other corners.
+
+The model bench takes the flip-flop's parameters from the circuit of the flip-flop's own bench (`benches/ff_retime.spice`, 300 mVppd clock through ck_term and clk_buf, the first demux level as load), so the model's clock-to-output equals that bench's at every corner (9.66 ps at tt, 11.82 ps at ss_hot). `doc/design_notes.md` (Model) has the figures against the earlier deck.
+
+The rows below come from block benches that CI does not run, because no locked row uses them. Each was run on the schematic with `signoff sim signoff/tyrvik.toml BENCH --corner tt,ss_hot,ss_cold,ff_cold` while its block was designed, except demux_start, which was run at tt and ss_hot on the tree of b8087a6. The clock buffer, preamplifier and demultiplexer have not changed since those runs, the converter figures come from the cml2cmos bench on the present circuit, and the flip-flop and frontend figures from the CI run above.
 
 | Figure | Specification or budget | Result | Corners | Bench |
 |---|---|---|---|---|
@@ -78,6 +91,7 @@ The rows below come from block benches that CI does not run, because no locked r
 | First divider clock common mode | at least 1.1 V at ss_cold | 1.293 V at ss_cold | all four | clk_buf |
 | Demux errors at its eight outputs | 0 | 0 in 560 bits | all four | demux |
 | Demux level-one sampling margin | positive | 21 to 29 ps | all four | demux |
+| Order of d0 to d7 from each of the eight divider start states, forced by `.ic` | in order | 8 of 8 in order with 0 errors in 144 bits each; the states move the word boundary by 0 to 7 bits | tt, ss_hot | demux_start |
 
 The same block benches were run at seven crossings of process, supply and temperature outside the locked corners. `doc/crossed_corners.md` has the table and the commands. Nothing fails there now. The first converter circuit missed its common mode at one crossing and was mended.
 
@@ -103,7 +117,7 @@ The bathtub below is the model's estimate at tt at the flip-flop input, with the
 
 ![Bathtub at tt, model estimate](doc/plots/bathtub_tt.png)
 
-`make datasheet` writes `doc/datasheet.md` (here from CI on ff87e58) from signoff's own table, values and report of the last `signoff run` in `build/signoff` and from the power bench (`make power`), which gives the static power of each CML block from its own supply branch. It runs both sign-off configurations first when no report is there, which takes about an hour on 8 cores.
+`make datasheet` writes `doc/datasheet.md` (here from CI on b8087a6, with the power bench run on that clone after its CI) from signoff's own table, values and report of the last `signoff run` in `build/signoff` and from the power bench (`make power`), which gives the static power of each CML block from its own supply branch. It runs both sign-off configurations first when no report is there, which takes about an hour on 8 cores.
 
 ## Planted faults
 
@@ -116,15 +130,24 @@ Four slips a designer could make are kept as patches in `tests/cases/`. Each fir
 | preamp_mute_gate_label | the mute switch's gate wired to the level shifter instead of its driver, so the switch shorts the pads while unmuted | input return loss to 4 GHz |
 | offset_loop_wrong_sign | the offset loop steps the DAC code the wrong way | logic testbench failures |
 
-In CI on ff87e58 the faults checks caught all four: LVS found 27 nets in the layout against 25 in the schematic, the calibration time read 120 us (not done) at three corners of four, the return loss read -3.5 to -2.5 dB at every corner, and the logic testbench failed 89 of its 270 checks.
+In CI on b8087a6 the faults checks caught all four: the LVS fault of `signoff/ff_retime.toml` as before, the calibration time read 120 us (not done) at three corners of four, the return loss read -3.5 to -2.5 dB at every corner, and the logic testbench failed 131 of its 368 checks.
 
 ## Release run
 
-`signoff run CONFIG --release` applies the release bars, under which an item on the pending list fails too. On a clean clone of ff87e58, with the shared lock beside it, `signoff run signoff/tyrvik.toml --release` ended SIGNOFF PASS: lock compared, 24 of 24 spec items passed and the faults check caught all three of its faults. `signoff/ff_retime.toml` was tried with `--release` on a clean clone of 3cb7ef6, whose flip-flop, bench and limits are those of ff87e58. It ended SIGNOFF FAIL on its spec check alone, with ff_decision_30mv, the `tool:` row of `signoff/pending`, so the flip-flop's configuration can't be released until the clock path, bias_gen and the first demux level are drawn. The tyrvik release run on 3cb7ef6, before the flow was merged, failed on the six flow rows alone, and the copy of the shared folder beside that clone held no lock, so that run did not compare it.
+`signoff run CONFIG --release` applies the release bars, under which an item on the pending list fails too. On a clean clone of ff87e58, with the shared lock beside it, `signoff run signoff/tyrvik.toml --release` ended SIGNOFF PASS: lock compared, 24 of 24 spec items passed and the faults check caught all three of its faults. `signoff/ff_retime.toml` was tried with `--release` on a clean clone of 3cb7ef6, whose flip-flop, bench and limits are those of ff87e58. It ended SIGNOFF FAIL on its spec check alone, with ff_decision_30mv, which `signoff/pending` lists as a part not built yet, so the flip-flop's configuration can't be released until the clock path, bias_gen and the first demux level are drawn. Neither configuration was run with `--release` on b8087a6. The tyrvik release run on 3cb7ef6, before the flow was merged, failed on the six flow rows alone, and the copy of the shared folder beside that clone held no lock, so that run did not compare it.
 
 ## CI time
 
-CI on a clean clone of commit ff87e58 took 53 minutes on 8 cores (267 CPU minutes, with the budget and power benches niced beside it for part of the run) against a 30-minute aim. `signoff/ff_retime.toml` took about 14 minutes of it, most of them the flip-flop bench at ss_hot. In `signoff/tyrvik.toml` the spec check took 36 minutes and the faults check 5. The flow bench runs about 12 minutes on four threads beside the lane bench. In CI on 1519e0c the lane bench's ngspice time at each corner, as operating point, phase run and lane transient with Gear integration, was tt 50 + 254 + 1370 s, ss_hot 527 + 217 + 1356 s, ss_cold 34 + 172 + 1200 s and ff_cold 32 + 348 + 1664 s (the phase run at ff_cold includes one attempt that stopped early), besides about 3 CPU minutes of block runs and model at each corner. The frontend bench takes about 39 CPU minutes over its 44 runs and the deser bench about 9 a corner. `signoff/pending` lists the CI time as lane_ci_time.
+CI on a clean clone of commit b8087a6 (`HOME=$(mktemp -d) bash .ci/run`) took 42.6 minutes on 8 cores (246 CPU minutes) and exited 0, against a 30-minute aim. The two configurations run side by side on 6 and 2 cores. `signoff/ff_retime.toml` ended within the first 15 minutes. In `signoff/tyrvik.toml` the spec check took 31.4 minutes and the faults check 9.2. The lane at ss_hot sets the spec check's length. Each corner's lane chain, in wall-clock time under CI's load, with the CPU seconds of its ngspice runs:
+
+| Corner | Scan, block runs and trim | Operating points and phase run | PRBS7 and PRBS31 transients, side by side |
+|---|---|---|---|
+| tt | 119 s | 183 s (nominal lane 85 s, phase 156 s) | 834 s (829 and 749 s) |
+| ss_hot | 129 s | 629 s (nominal lane 752 s, phase 181 s) | 1123 s (1119 and 1069 s) |
+| ss_cold | 181 s | 179 s (nominal lane 77 s, phase 148 s) | 849 s (846 and 780 s) |
+| ff_cold | 173 s | 211 s (nominal lane 59 s, phase 164 s) | 896 s (893 and 819 s) |
+
+The nominal lane's operating point runs beside the scan and the block runs, and the flip-flop's aperture run beside both. At ss_hot the step from the 0 C solution to 100 C is the slow part: 345 s of ngspice time in a run before CI, and 514 s from a 50 C solution, so smaller temperature steps don't shorten it. The flow bench runs about 12 minutes on four threads beside the lanes. `signoff/pending` lists the CI time as lane_ci_time.
 
 ## Set-up
 
@@ -134,7 +157,7 @@ One command runs the main job, and CI runs the same through `.ci/run`.
 make test
 ```
 
-It needs the IHP SG13G2 kit under `$PDK_ROOT`, OpenROAD-flow-scripts with the `ihp-sg13g2` platform under `$FLOW_HOME` and `signoff`, the project's sign-off tool, on `PATH`. It takes about an hour on 8 cores. It writes the cell netlists, the flip-flop's GDS and `build/venv` first, runs the project's own tests and the channel check, and ends with `signoff run signoff/ff_retime.toml` and `signoff run signoff/tyrvik.toml`, whose last lines are their verdicts. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on `signoff/pending`, which lists every row, cell and fault of the specification that is not met or not built yet.
+It needs the IHP SG13G2 kit under `$PDK_ROOT`, OpenROAD-flow-scripts with the `ihp-sg13g2` platform under `$FLOW_HOME` and `signoff`, the project's sign-off tool, on `PATH`. It takes about 45 minutes on 8 cores. It writes the cell netlists, the flip-flop's GDS and `build/venv` first, runs the project's own tests and the channel check, and then runs `signoff run signoff/tyrvik.toml` on 6 cores, into `build/tyrvik.run.log`, beside `signoff run signoff/ff_retime.toml` on 2. It prints the flip-flop's run as it goes and the lane's log when it ends, so the last line is the lane's verdict, and each run's last line is its own verdict. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on `signoff/pending`, which lists every row, cell and fault of the specification that is not met or not built yet.
 
 The machine also needs ngspice, xschem, Icarus Verilog 13, Verilator, KLayout, Magic, Netgen, Yosys and OpenROAD. Python packages come from `scripts/requirements.txt` into `build/venv`. The Makefile sets `PDK` to `ihp-sg13g2` itself, because these machines set `PDK=sky130A` in the environment. Every target builds the netlists, the venv and the flip-flop's GDS that it needs, so each of the per-block targets below works on a fresh clone.
 

@@ -23,7 +23,7 @@ d[7:0], ck2g -> 8 x deser8 + div8 -> word[63:0] at 250 MHz -> tyrvik_logic -> da
 
 Every block up to the converters is CML on the 2.5 V supply (vcc), biased from one bias_gen. The converters take their input stage from vcc and drive 1.2 V CMOS (vdd), and the deserialisers and their divider run from vdd alone. The last 1:2 step, from 64 to 128 bits, is in the logic.
 
-The figures below come from CI on a clean clone of ff87e58 (`signoff run signoff/ff_retime.toml` and `signoff run signoff/tyrvik.toml`), except the power per block, which comes from the power bench (make power).
+The figures below come from CI on a clean clone of b8087a6 (`signoff run signoff/ff_retime.toml` and `signoff run signoff/tyrvik.toml`), except the power per block, which comes from the power bench (make power).
 
 Configuration `tyrvik`, run: verdict SIGNOFF PASS (lock pass, logic n/a, liberty n/a, arcs n/a, reference n/a, spec pass, rebuilt n/a, goals n/a, faults pass).
 
@@ -110,22 +110,24 @@ Configuration `tyrvik`:
 | PRBS7 bits compared after latency at the eight demux outputs, typical corner | at least 127 | 144 |  |  |  | bits | schematic (lane bench) | met on the schematic |
 | PRBS7 bit errors at 16 Gb/s from a 40 mVppd source after trim, extracted flip-flop | at most 0 | 0 | 0 | 0 | 0 | bits | schematic (lane bench) | met on the schematic |
 | PRBS7 bits compared after latency at the eight demux outputs | at least 127 | 144 | 144 | 144 | 144 | bits | schematic (lane bench) | met on the schematic |
-| Energy per bit, every block and clock buffer, lane run plus deserialiser bench | at most 25 | 16.47 |  |  |  | pJ/bit | schematic (lane bench) | met on the schematic |
-| Model eye height at the preamplifier output against the transistors | at most 20 | 0.51 | 2.78 | 2.8 | 2.43 | % | schematic (lane bench) | met on the schematic |
-| Residual input-referred offset after trim, loop codes from the model | at most 3 | 0.064 to 0.728 (10 samples) | 0.0332 to 1.273 (10 samples) | 0.0269 to 0.9152 (10 samples) | 0.1005 to 0.8115 (10 samples) | mV | schematic (frontend bench) | met on the schematic |
-| Raw input-referred offset before trim, one sigma | no limit | 5.057 | 6.651 | 5.056 | 4.271 | mV | schematic (frontend bench) | measured on the schematic (stretch) |
+| Energy per bit, every block and clock buffer, lane run plus deserialiser bench | at most 25 | 16.42 |  |  |  | pJ/bit | schematic (lane bench) | met on the schematic |
+| Model eye height at the preamplifier output against the transistors | at most 20 | 0.62 | 2.94 | 3.24 | 2.47 | % | schematic (lane bench) | met on the schematic |
+| Bit errors over two PRBS31 segments, one holding its longest run of ones (31 bits) and one its longest run of zeros (30 bits), each with the bits after it, 40 mVppd source after trim, compared in order at the eight demux outputs | at most 0 | 0 | 0 | 0 | 0 | bits | schematic (lane bench) | met on the schematic |
+| Bits of those PRBS31 segments compared in order after latency | at least 64 | 93 | 92 | 93 | 93 | bits | schematic (lane bench) | met on the schematic |
+| Residual input-referred offset after trim, loop codes from the model | at most 3 | 0.0284 to 0.713 (10 samples) | 0.1897 to 1.84 (10 samples) | 0.0816 to 1.361 (10 samples) | 0.0103 to 0.8017 (10 samples) | mV | schematic (frontend bench) | met on the schematic |
+| Raw input-referred offset before trim, one sigma | no limit | 5.077 | 6.686 | 5.08 | 4.285 | mV | schematic (frontend bench) | measured on the schematic (stretch) |
 | Trim range input-referred, the smaller of the two directions | at least 25 | 36.38 | 47.58 | 36.26 | 31.39 | mV | schematic (frontend bench) | met on the schematic |
 | Differential input return loss, worst from 10 MHz to 4 GHz | at most -10 | -18.11 | -17.37 | -17.43 | -18.22 | dB | schematic (input bench) | met on the schematic |
 | Differential input return loss, worst from 4 GHz to 8 GHz | at most -8 | -12.3 | -11.73 | -11.85 | -12.69 | dB | schematic (input bench) | met on the schematic |
 | Bit errors through a CML-to-CMOS converter and a 1:8 deserialiser at 2 Gb/s | at most 0 | 0 | 0 | 0 | 0 | bits | schematic (deser bench) | met on the schematic |
 | Bits compared at the 250 MHz word of the deserialiser bench | at least 64 | 160 | 160 | 160 | 160 | bits | schematic (deser bench) | met on the schematic |
-| Offset calibration time, model with this corner's block parameters | at most 40 | 20 | 19.52 | 20 | 20.48 | us | model, parameters from block runs on the schematic (model bench) | met on the schematic |
+| Offset calibration time, model with this corner's block parameters | at most 40 | 20.08 | 19.52 | 20.08 | 20.48 | us | model, parameters from block runs on the schematic (model bench) | met on the schematic |
 | Offset beyond the trim range flags a stuck code, model | at least 1 | 1 | 1 | 1 | 1 |  | model, parameters from block runs on the schematic (model bench) | met on the schematic |
-| Estimated sensitivity at 1e-12, model with its stated noise | at most 25 | 14.6 | 18.93 | 15.05 | 12.96 | mVppd | model, parameters from block runs on the schematic (model bench) | met on the schematic (stretch) |
-| Estimated horizontal margin at 1e-12, model with its stated noise and jitter | at least 0.45 | 0.6448 | 0.5779 | 0.6335 | 0.6691 | UI | model, parameters from block runs on the schematic (model bench) | met on the schematic (stretch) |
+| Estimated sensitivity at 1e-12, model with its stated noise | at most 25 | 14.5 | 18.53 | 14.92 | 12.92 | mVppd | model, parameters from block runs on the schematic (model bench) | met on the schematic (stretch) |
+| Estimated horizontal margin at 1e-12, model with its stated noise and jitter | at least 0.45 | 0.6462 | 0.5837 | 0.6354 | 0.6697 | UI | model, parameters from block runs on the schematic (model bench) | met on the schematic (stretch) |
 | Area of the drawn retiming flip-flop | no limit | 3434 (the bounding box of ff_retime) |  |  |  | um2 | drawn layout (ff_retime.area_um2) | measured (stretch) |
 | Failed checks of the logic bench, loops closed around the model | at most 0 | 0 |  |  |  |  | RTL in Icarus (logic bench) | met |
-| Checks that the logic bench evaluated | at least 100 | 270 |  |  |  |  | RTL in Icarus (logic bench) | met |
+| Checks that the logic bench evaluated | at least 100 | 368 |  |  |  |  | RTL in Icarus (logic bench) | met |
 | Outputs unknown after reset in Icarus | at most 0 | 0 |  |  |  |  | RTL in Icarus (logic bench) | met |
 | Routing violations after detailed route | at most 0 | 0 |  |  |  |  | logic placed and routed on the kit's cells (flow bench) | met |
 | Worst setup slack at the slow library corner with a 5% derate | at least 0 | 1.066 |  |  |  | ns | logic placed and routed on the kit's cells (flow bench) | met |
@@ -133,7 +135,8 @@ Configuration `tyrvik`:
 | Worst setup slack at the fast library corner with a 5% derate | at least 0 | 1.48 |  |  |  | ns | logic placed and routed on the kit's cells (flow bench) | met |
 | Worst hold slack at the fast library corner with a 5% derate | at least 0 | 0.0917 |  |  |  | ns | logic placed and routed on the kit's cells (flow bench) | met |
 | On-chip variation derate applied in the flow's timing, early and late | at least 5 | 5 |  |  |  | % | logic placed and routed on the kit's cells (flow bench) | met |
-| Residual input-referred offset at the other end of the temperature range, code found at this end | at most 3 |  | 0.027 to 0.916 (10 samples) | 0.0341 to 1.271 (10 samples) |  | mV | schematic (frontend bench) | met on the schematic |
+| Residual input-referred offset at the other end of the temperature range, code found at this end | at most 3 |  | 0.0851 to 1.353 (10 samples) | 0.1925 to 1.837 (10 samples) |  | mV | schematic (frontend bench) | met on the schematic |
+| Model decision time of a 25 mVppd step against the flip-flop in its own bench's circuit | at most 20 | 0.4537 | 0.1596 | 0.361 | 0.4415 | % | model, parameters from block runs on the schematic (model bench) | met on the schematic |
 
 Configuration `ff_retime`:
 
@@ -161,7 +164,7 @@ Static power of each CML block in mW, from the power bench (benches/power.spice,
 | cml2cmos | 25.30 | 20.79 | 19.26 | 31.76 |
 | **total** | 257.05 | 221.75 | 212.87 | 304.61 |
 
-At tt the lane bench (build/signoff/tyrvik) draws 259.18 mW from vcc and vdd together over its whole transient run, and the deserialisers and divider 4.27 mW more, 16.466 pJ/bit in all. The static sum above is 257.05 mW, -0.8% against the lane run.
+At tt the lane bench (build/signoff/tyrvik) draws 258.44 mW from vcc and vdd together over its whole transient run, and the deserialisers and divider 4.27 mW more, 16.419 pJ/bit in all. The static sum above is 257.05 mW, -0.5% against the lane run.
 
 ## Plots
 
@@ -192,7 +195,7 @@ Each fault is a patch applied to a copy of the project, and sign-off requires th
 | Configuration | Fault | Expected to fail | Caught by | Status | Outcome |
 |---|---|---|---|---|---|
 | tyrvik | `preamp_mute_gate_label` | spec:return_loss_4g | spec | pass | caught by spec:return_loss_4g: -2.49351 dB (at most -10) at ff_cold |
-| tyrvik | `offset_loop_wrong_sign` | spec:logic_failures | spec | pass | caught by spec:logic_failures: 89 (at most 0) at tt |
+| tyrvik | `offset_loop_wrong_sign` | spec:logic_failures | spec | pass | caught by spec:logic_failures: 131 (at most 0) at tt |
 | tyrvik | `offset_dac_reference_length` | spec:cal_time | spec | pass | caught by spec:cal_time: 120 us (at most 40) at tt |
 | ff_retime | `ff_layout_missing_via` | lvs | lvs | pass | caught by lvs:ff_retime: 27 nets in the layout, 25 in the schematic |
 
@@ -200,16 +203,20 @@ Each fault is a patch applied to a copy of the project, and sign-off requires th
 
 | Item | Row | Best figure | Where | Sign-off says | Reason |
 |---|---|---|---|---|---|
-| `ff_retime:ff_decision_30mv` | Retiming flip-flop decision of 30 mVppd at the eye centre, sampling clock crossing to output crossing, within 0.4 UI | 18.879 ps | ss_hot | bias_gen, ck_term, clk_buf, cml_latch, clk_ef has no layout yet; met on the schematic | tool: signoff counts this row as met after extraction only when every cell of its bench is drawn, and the bench drives the extracted flip-flop from the schematic clock path (ck_term, clk_buf), bias_gen and the first demux level (cml_latch, clk_ef), which are drawn nowhere; the item ff_decision_30mv/schematic holds the row on that bench at every corner, 18.88 ps worst (ss_hot, at most 25) |
+| `ff_retime:ff_decision_30mv` | Retiming flip-flop decision of 30 mVppd at the eye centre, sampling clock crossing to output crossing, within 0.4 UI | 18.879 ps | ss_hot | bias_gen, ck_term, clk_buf, cml_latch, clk_ef has no layout yet; met on the schematic | not built yet: signoff counts this row as met on extraction only once every cell of its bench is drawn, and the bench drives the extracted flip-flop from ck_term, clk_buf and bias_gen and loads it with the first demux level (cml_latch, clk_ef), none of which is drawn yet; until then the item ff_decision_30mv/schematic holds the row on that bench at every corner, 18.88 ps worst (ss_hot, at most 25) |
 
 The project's pending list holds these items, each still run and printed:
 
 | Item | Reason |
 |---|---|
-| `ff_retime:spec:ff_decision_30mv` | tool: signoff counts this row as met after extraction only when every cell of its bench is drawn, and the bench drives the extracted flip-flop from the schematic clock path (ck_term, clk_buf), bias_gen and the first demux level (cml_latch, clk_ef), which are drawn nowhere; the item ff_decision_30mv/schematic holds the row on that bench at every corner, 18.88 ps worst (ss_hot, at most 25) |
+| `ff_retime:spec:ff_decision_30mv` | not built yet: signoff counts this row as met on extraction only once every cell of its bench is drawn, and the bench drives the extracted flip-flop from ck_term, clk_buf and bias_gen and loads it with the first demux level (cml_latch, clk_ef), none of which is drawn yet; until then the item ff_decision_30mv/schematic holds the row on that bench at every corner, 18.88 ps worst (ss_hot, at most 25) |
+| `ck_term` | not built yet: the clock pad's termination is drawn nowhere, so signoff/ck_term.toml with the locked ck_input_capacitance row comes with its layout |
+| `clk_buf` | not built yet: the clock buffer is drawn nowhere, so signoff/clk_buf.toml with the locked clk_buf_swing row comes with its layout |
+| `bias_gen` | not built yet: the bias generator is drawn nowhere, so signoff/bias_gen.toml with the locked bias_startup row comes with its layout |
+| `divider` | not built yet: the 8 GHz divider's latch cell is drawn nowhere, so signoff/divider.toml with the locked divider_8g_edges row comes with its layout |
+| `clk_ef` | not built yet: the clock follower is drawn nowhere, so signoff/clk_ef.toml with the locked divider_2g_edges row comes with its layout |
 | `demux_8g_clock_edges` | the 8 GHz clock edges are 16 to 26 ps against a quarter of the half period, 15.6 ps; needs a denser divider latch (review R9) |
-| `divider_tail_headroom` | the 8 GHz divider's cml_latch tails sit about 0.45 V forward on the base-collector junction while the clock is balanced (tt), and with the extracted flip-flop the lane's phase and lane runs stop now and then with "timestep too small" in their first 200 ps; the lane bench tries up to five solver settings in turn (benches/lane.py), which is a workaround; the fix is a higher ckd common mode |
-| `divider_start_state` | no run yet shows that a divider starting in its other state only rotates the word boundary; the logic's lock search steps all eight lane rotations |
+| `divider_tail_headroom` | the 8 GHz divider's cml_latch tails sit about 0.45 V forward on the base-collector junction while the clock is balanced (tt), and with the extracted flip-flop the lane's runs stop now and then with "timestep too small" in their first 200 ps; the lane bench tries up to five solver settings in turn and prints each stall (benches/lane.py), which is a workaround; the fix is more headroom for the tails (review E3) |
 | `bias_tail_spread` | tails spread -12% to +9% over corners against 10%, because they follow rppd so that I_dac x R_E holds |
-| `offset_raw_budget` | the raw offset is 5.06 mV sigma at tt and 4.27 to 6.65 mV over the corners (ten seeds each, CI on ff87e58) against the plan's 3 mV budget; the smallest trim reach over the same seeds, 29.8 mV (ff_cold, seed 2), is 7.0 sigma of that corner and 4.5 sigma of the worst corner's spread |
-| `lane_ci_time` | CI took 53 minutes on 8 cores on a clean clone of ff87e58 (267 CPU minutes, with the budget and power benches niced beside it for part of the run) against its 30-minute aim; the flip-flop's configuration takes about 14 of them, the flow about 12 on four threads beside the lane, and on 1519e0c the lane bench at each corner took 27 to 38 CPU minutes, the frontend bench 39 over its 44 runs and the deser bench about 9 a corner |
+| `offset_raw_budget` | the raw offset is 5.08 mV sigma at tt and 4.28 to 6.69 mV over the corners (ten seeds each, CI on b8087a6) against the plan's 3 mV budget; the smallest trim reach over the same seeds, 30.3 mV (ff_cold, seed 8), is 7.1 sigma of that corner and 4.5 sigma of the worst corner's spread |
+| `lane_ci_time` | CI took 42.6 minutes on 8 cores on a clean clone of b8087a6 (246 CPU minutes) against its 30-minute aim; the tyrvik spec check took 31.4 minutes, set by the lane at ss_hot (scan and block runs 2 minutes, the nominal lane's operating point at 100 C about 10, PRBS7 and PRBS31 transients side by side 19), and the faults check 9.2 minutes, most of it the model bench rerun at every corner for the DAC fault |

@@ -74,7 +74,7 @@ Failures met while designing the first transistor lane, each with its cause and 
 - The bench now finds the operating point the same way at every corner. It solves the whole lane without self-heating at 0 C, then at the corner's own temperature with those voltages as nodesets. Each run holds every circuit node at that point with `.ic` while its own operating point solves the thermal and inner device nodes, and releases them at time zero. The self-heating correction settles within about 1 ns (vbn moves by 16 mV at ff_cold), well inside the 3 ns before bits are compared.
 - The first version of that method started at 27 C. At ff_cold's supplies the lane has no operating point at 27 C: in a CI run on a clean clone, gmin stepping, source stepping and the transient operating point all failed after 992 s, and ngspice still wrote a node file with NaN for every node. The bench stopped on the error lines of the log. Started at 0 C, the decks of the same run solved at every corner (no-heating operating point, then the corner's temperature, ngspice's own analysis time): tt 109 and 14 s, ss_cold 65 and 16 s, ss_hot 69 and 552 s, ff_cold 69 s. The bench now starts at 0 C and refuses a node file with a value that is not finite.
 - Two other start-up methods were tried at ff_cold and ss_hot and dropped. A transient from a supply ramp, with the driver's common mode precharging the 100 nF coupling capacitors, starts easily but must run for tens of nanoseconds, because vbn discharges through 4.2 kohm and 2.6 pF, the converters' replica loops slew about 0.1 V/ns and the thermal time constant of an Nx=1 HBT is about 5 ns. With coarse steps the same ramp stalls on bias_gen's Q13 and Q14 during start-up, with either integration method. An `optran` from full supply stalls at its first time point.
-- The clock phase came from the argmax of the la3 eye over 64 phases and 36 bits, which lands on a ripple of the clipped eye. The phase run now covers 130 bits after settling and finds the interval of phases where the eye is at least 90% of its largest height (128 phases per bit, edges interpolated). The clock goes to its middle, and its width is printed as `phase_margin_ps`. At tt the interval is 25.0 ps wide, and the argmax lies 6.7 ps before its middle.
+- The clock phase came from the argmax of the la3 eye over 64 phases and 36 bits, which lands on a ripple of the clipped eye. The phase run now covers 130 bits after settling and finds the interval of phases where the eye is at least 90% of its largest height (128 phases per bit, edges interpolated). The clock goes to its middle, and its width was printed as `phase_margin_ps` (now `eye_flat_width_ps`, see Clock margins below). At tt the interval is 25.0 ps wide, and the argmax lies 6.7 ps before its middle.
 - The deserialiser deck runs inside the lane bench at tt only, where the energy row is judged.
 
 ### prbs7_errors, prbs7_bits and model_eye_agreement at ff_cold
@@ -237,18 +237,24 @@ med is almost five times its estimate, because the common emitter of eight devic
 - With mismatch the whole lane without self-heating found no operating point at tt on seed 5. Newton, dynamic and true gmin stepping, source stepping and the transient operating point all failed, from no nodeset, from the nominal lane's solution and from a solution that took lane_core's nodes from its own operating point. KLU and a 1 mA differential bias into the clock pads did not help either. The lane without its converters failed the same way, while lane_core alone solved in about a second, so the demux tree at a balanced clock is where Newton fails. Seed 1 solved in 6 s from the nominal solution.
 - With 10 Mohm from every node to ground instead of 1 Gohm the whole lane solved in 22 s, but that solution is wrong. It moved the drain node `rd` of the PMOS mirror in la_stage and offset_dac by 0.14 to 0.26 V, and la1's differential output at zero input by 3.3 mV, so the shunt was dropped.
 - The held start is now composed. lane_core (front end, clock path and flip-flop) comes from its own operating point with the part's mismatch, solved without self-heating, and the demux tree and converters from the nominal lane's. Each transient's own operating point then holds these nodes with the part's mismatch in every device and releases them at time zero. This is a workaround at the bench. Where it leaves the demux tree away from its own solution, the tree settles with the clock running, well before bits are compared at 3 ns.
-- The lane shows that it carries the scanned part. lane_core, muted at the code found and solved without self-heating, is referred to the input through the block runs' own DC sweeps without self-heating, and the bench fails if the residual differs by more than 0.5 mV. In the corner runs before CI (`signoff sim signoff/tyrvik.toml lane --corner ss_hot,ss_cold,ff_cold -j 3`) it differed by 0.0048 to 0.0093 mV. A first version held lane_core to the block runs with self-heating, and at ss_hot that differed by 0.81 mV, which is the self-heating below and not another part. The block runs that the model uses carry self-heating, and at DC the preamplifier's imbalance heats its pair unevenly. That moves the input-referred offset by 0.3 mV at tt and 1.2 to 1.4 mV at ss_hot (raw offset of seed 1 there: -10.37 mV with self-heating, -11.77 mV without). The bench prints both (residual_model_mv and residual_expected_mv).
+- The lane shows that it carries the scanned part. lane_core, muted at the code found and solved without self-heating, is referred to the input through the block runs' own DC sweeps without self-heating, and the bench fails if the residual differs by more than 0.5 mV. In CI on a clean clone of b8087a6 it differed by 0.0048 to 0.0112 mV over the four corners. A first version held lane_core to the block runs with self-heating, and at ss_hot that differed by 0.81 mV, which is the self-heating below and not another part. The block runs that the model uses carry self-heating, and at DC the preamplifier's imbalance heats its pair unevenly. That moves the input-referred offset by 0.3 mV at tt and 1.2 to 1.4 mV at ss_hot (raw offset of seed 1 there: -10.37 mV with self-heating, -11.77 mV without). The bench prints both (residual_model_mv and residual_expected_mv).
 - A DC sweep that started at the far end (-160 mV at the pad) ran the HBTs' thermal nodes to NaN on seed 1 at ss_cold, and every stepping method failed. Each sweep of the block runs now starts at zero input and runs outward in two halves.
 - A part with several millivolts of offset leaves la3 compressed at code 32, and at ff_cold (seed 5, 6.4 mV) the ac fit of the last stage found no -3 dB point below 200 GHz. The ac and noise runs now take the code nearest to nulling the offset found at DC (small_signal_code), which is 32 for the nominal part.
+- With the phase deck on its own operating point, every phase, lane and PRBS31 run in CI on b8087a6 ran through with the first solver setting at every corner, and no stall was printed. The list of settings stays until the divider's tails are mended, because with forward-biased tails a stall can come back with the last digit of a wire load.
 - The clock runs at 300 mVppd, the clock port's minimum, as in the flip-flop's own bench. The phase run's clock crossing plus the flip-flop's aperture, from that bench's deck at the same corner, goes to the middle of the la3 eye.
 - The compare takes each output's serial slot and fails unless the eight outputs are in order or in a rotation that rx_widen undoes. Every corner run so far gave the slots 0 to 7 in order.
 - In the first run at ss_hot (seed 1, -10.4 mV) the model's preamplifier eye read 14.7 mV against the transistors' 32.6 mV. The model lumps the part's offset at its input, so its preamplifier output sat 17.5 mV off zero, and an eye judged against zero called bits wrongly. On transistors the offset is spread over the stages and the DAC corrects it after the preamplifier. The model's eye run now leaves the offset out, and both eyes are taken about their own mean level.
 - `make lane-untrimmed CORNER=tt` runs the same part at code 32. Run on this tree as `LANE_CODE=32 signoff sim signoff/tyrvik.toml lane --corner tt --out build/signoff/lane_untrimmed` before CI, seed 5 (7.21 mV raw) gave 0 errors in 144 PRBS7 bits and in 93 PRBS31 bits, with a la3 eye of 433 mV at the sampling instant against 693 mV trimmed, and a 90% flatness width of 7.0 ps against 22.6 ps. The untrimmed lane at ss_hot was not run.
 
+### CI time
+
+- The review estimated 85 to 115 minutes for CI if the scan, the PRBS31 bits and the flip-flop's characterisation were added to the lane in series. They run beside each other instead, and the configurations run side by side on 6 and 2 cores. CI on a clean clone of b8087a6 took 42.6 minutes (246 CPU minutes), against 53 on ff87e58, and the lane at ss_hot still sets it. Its whole-lane PRBS7 transient took 1119 CPU seconds in that CI against 2284 in the review's loaded run, with the same Gear setting.
+- lane_ci_time, attempt: the nominal lane's operating point at ss_hot was split into two temperature steps, 0 C to 50 C (8 s) and 50 C to 100 C (514 s), against 345 s for the single step from 0 C in the same run before CI. Smaller steps don't help, because Newton is slow at 100 C itself. The attempt was dropped. CI stays listed at 42.6 minutes against the 30-minute aim.
+
 ### PRBS31's longest runs
 
 - `scripts/prbs.py` gives PRBS31 (x^31 + x^28 + 1) and its segments around the longest run of ones (31 bits) and of zeros (30 bits), found by stepping the generator back from the all-ones state and from the state that holds 30 zeros behind a one. The second lane transient carries 48 bits ahead of the run of ones to cover the settling time, the run and 16 bits after it, then 4 bits, the run of zeros, 16 bits after it and 24 more bits for the latency. It starts from the same held operating point as the PRBS7 run, beside it.
-- The compare is made against the whole sent sequence, where a sample that falls outside it counts as an error, so a wrong latency can't match by wrapping round. prbs31_errors and prbs31_bits count the bits of the two segments. At tt 93 of their 94 bits were compared, with no error.
+- The compare is made against the whole sent sequence, where a sample that falls outside it counts as an error, so a wrong latency can't match by wrapping round. prbs31_errors and prbs31_bits count the bits of the two segments. In CI on b8087a6 92 or 93 of their 94 bits were compared at each corner, with no error.
 
 ### Clock margins
 
@@ -264,7 +270,7 @@ Each fault is a patch in `tests/cases/` that signoff applies to a copy of the pr
 | preamp_mute_gate_label | the mute switch's gate labelled with the level shifter's node, skipping the gate driver | return_loss_4g | input | -2.78 dB, against -17 dB |
 | offset_loop_wrong_sign | the offset loop steps the code up on more ones | logic_failures | logic | 89 failures in 270 checks |
 
-The figures are from `signoff sim signoff/tyrvik.toml BENCH --corner tt` on a patched clone (the logic bench has no corner). In CI on ff87e58 the faults check caught each at the same figures, the DAC fault at tt, ss_cold and ff_cold but not at ss_hot (20.48 us there), where the DAC's wider reach still covers 25 mV.
+The figures are from `signoff sim signoff/tyrvik.toml BENCH --corner tt` on a patched clone (the logic bench has no corner). In CI on ff87e58 the faults check caught each at the same figures, the DAC fault at tt, ss_cold and ff_cold but not at ss_hot (20.48 us there), where the DAC's wider reach still covers 25 mV. In CI on b8087a6 the DAC and mute faults gave the same figures, and the loop fault failed 131 of the logic bench's 368 checks, which now include the word-boundary cases.
 
 - The model bench first trimmed at 90% of the DAC's own reach each way, measured at the same corner. A DAC with too small a step then only moves the trim cases with it, and every model row still passed with the resistor fault in. The in-range trims now sit at the specified reach of 25 mV each way, which is what the calibration-time row is about. A trim there that ends on a stuck code is counted as not done within the trim harness's run of 120 us, so the row fails instead of the bench stopping. At tt the calibration time moved from 20.96 to 20 us with this change.
 - The resistor fault reduces the DAC step from 1.20 to 0.73 mV a code at tt in the model bench's DC run, far less than the tenfold resistor would suggest, because R1 sets only the flat half of the DAC's reference. An operating point of offset_dac alone at tt gives 97 uA through R1 and 211 uA into the unit mirror, the rest from bias_gen's vbp through M112. With R1 at 99 um these fall to 11.5 and 126 uA. The trim range falls to about 23 mV each way, under the 25 mV the model now trims, and both ends stick.
