@@ -151,7 +151,7 @@ The plan was reviewed twice before design work, each time by reading the specifi
      - medium
      - "After trim" had never carried an offset through the transistor lane, which had no mismatch and ran at code 32.
      - The lane bench scans ten seeds of the front end at DC, takes the one with the largest raw offset, runs the model's block runs on it, lets the real logic trim it on the model and runs the whole lane with that seed's mismatch and the code found. make lane-untrimmed runs the same part at code 32.
-     - lane bench at every corner: part_seed, raw_offset_mv, trim_code and the residual check (CI on a clean clone of b8087a6). make lane-untrimmed at tt, recorded in the README.
+     - lane bench at every corner: part_seed, raw_offset_mv, trim_code and the residual check (CI on a clean clone of b8087a6). make lane-untrimmed at tt (0 errors, a smaller eye) and ss_hot (36 errors in 144 PRBS7 bits), recorded in the README.
    * - E6
      - medium
      - The clock was put at the eye centre with the flip-flop's aperture taken as zero, and the printed phase margin was a flatness width.

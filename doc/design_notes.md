@@ -244,7 +244,7 @@ med is almost five times its estimate, because the common emitter of eight devic
 - The clock runs at 300 mVppd, the clock port's minimum, as in the flip-flop's own bench. The phase run's clock crossing plus the flip-flop's aperture, from that bench's deck at the same corner, goes to the middle of the la3 eye.
 - The compare takes each output's serial slot and fails unless the eight outputs are in order or in a rotation that rx_widen undoes. Every corner run so far gave the slots 0 to 7 in order.
 - In the first run at ss_hot (seed 1, -10.4 mV) the model's preamplifier eye read 14.7 mV against the transistors' 32.6 mV. The model lumps the part's offset at its input, so its preamplifier output sat 17.5 mV off zero, and an eye judged against zero called bits wrongly. On transistors the offset is spread over the stages and the DAC corrects it after the preamplifier. The model's eye run now leaves the offset out, and both eyes are taken about their own mean level.
-- `make lane-untrimmed CORNER=tt` runs the same part at code 32. Run on this tree as `LANE_CODE=32 signoff sim signoff/tyrvik.toml lane --corner tt --out build/signoff/lane_untrimmed` before CI, seed 5 (7.21 mV raw) gave 0 errors in 144 PRBS7 bits and in 93 PRBS31 bits, with a la3 eye of 433 mV at the sampling instant against 693 mV trimmed, and a 90% flatness width of 7.0 ps against 22.6 ps. The untrimmed lane at ss_hot was not run.
+- `make lane-untrimmed CORNER=tt` runs the same part at code 32. Run on this tree as `LANE_CODE=32 signoff sim signoff/tyrvik.toml lane --corner tt --out build/signoff/lane_untrimmed` before CI, seed 5 (7.21 mV raw) gave 0 errors in 144 PRBS7 bits and in 93 PRBS31 bits, with a la3 eye of 433 mV at the sampling instant against 693 mV trimmed, and a 90% flatness width of 7.0 ps against 22.6 ps. At ss_hot, run after CI the same way, seed 1 (-10.37 mV raw) at code 32 failed with 36 errors in 144 PRBS7 bits and 8 in 120 PRBS31 bits (counted from that run's waveforms with the bench's own functions), against none trimmed, and its flatness width fell from 19.6 to 6.25 ps. With that many errors the best assignment of slots wandered (6 1 2 3 4 5 0 7), so the bench stopped on its order check before printing the error counts. The bench should print the counts before it judges the order; that is left for the next change to the lane bench. The clock margins there are not meaningful either, because they take each bit's level from la3 at the instant, which holds only while there are no errors.
 
 ### CI time
 
