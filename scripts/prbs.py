@@ -10,23 +10,29 @@ EDGE_20_80 = 20e-12
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
 
 
+def shift_register(count, seed, length, tap, name):
+    """count bits of s[n] = s[n-tap] xor s[n-length] from a seed of the length bits before them."""
+    state = int(seed)
+    mask = (1 << length) - 1
+    if not 0 < state <= mask:
+        raise ValueError(f"{name} seed must be 1..{mask}, got {seed}")
+    if count < 0:
+        raise ValueError(f"bit count must not be negative, got {count}")
+    bits = []
+    for _ in range(count):
+        new = ((state >> (length - 1)) ^ (state >> (tap - 1))) & 1
+        state = ((state << 1) | new) & mask
+        bits.append(new)
+    return bits
+
+
 def prbs7(count, seed=0x7F):
     """Return count bits of PRBS7 (x^7 + x^6 + 1) from a 7-bit seed state.
 
     Every new bit is s[n] = s[n-6] xor s[n-7], where the seed holds the seven
     bits before the first one (bit 6 the oldest).
     """
-    state = int(seed)
-    if not 0 < state < 128:
-        raise ValueError(f"PRBS7 seed must be 1..127, got {seed}")
-    if count < 0:
-        raise ValueError(f"bit count must not be negative, got {count}")
-    bits = []
-    for _ in range(count):
-        new = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | new) & 0x7F
-        bits.append(new)
-    return bits
+    return shift_register(count, seed, 7, 6, "PRBS7")
 
 
 PRBS31_MASK = (1 << 31) - 1
@@ -38,17 +44,7 @@ def prbs31(count, seed=PRBS31_MASK):
     Every new bit is s[n] = s[n-28] xor s[n-31], where the seed holds the 31
     bits before the first one (bit 30 the oldest).
     """
-    state = int(seed)
-    if not 0 < state <= PRBS31_MASK:
-        raise ValueError(f"PRBS31 seed must be 1..2^31-1, got {seed}")
-    if count < 0:
-        raise ValueError(f"bit count must not be negative, got {count}")
-    bits = []
-    for _ in range(count):
-        new = ((state >> 30) ^ (state >> 27)) & 1
-        state = ((state << 1) | new) & PRBS31_MASK
-        bits.append(new)
-    return bits
+    return shift_register(count, seed, 31, 28, "PRBS31")
 
 
 def prbs31_back(state, steps):
