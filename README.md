@@ -80,7 +80,7 @@ The eye above is drawn by `scripts/plot_eye.py` from the tt lane run of CI on b8
 
 `make lane-untrimmed` runs the same part at code 32 for contrast. At tt (run before CI on the tree of b8087a6 with the same command and `--out build/signoff/lane_untrimmed`), seed 5 with its 7.21 mV of raw offset still gave 0 errors in 144 PRBS7 bits and 0 in 93 PRBS31 bits. Its la3 eye at the sampling instant was 433 mV against 693 mV trimmed, and its 90% flatness width 7.0 ps against 22.6 ps. At ss_hot (run after CI on c461901's tree with `--out build/signoff/lane_untrimmed_ss_hot`), seed 1 with -10.37 mV of raw offset failed: 36 errors in 144 PRBS7 bits and 8 in 120 PRBS31 bits, read from that run's waveforms, where the trimmed part gave none. The bench stopped on its order check there, because with that many errors the best assignment of slots is no longer in order, so it printed neither count itself. The untrimmed lane was not run at ss_cold or ff_cold.
 
-The model bench takes the flip-flop's parameters from the circuit of the flip-flop's own bench (`benches/ff_retime.spice`, 300 mVppd clock through ck_term and clk_buf, the first demux level as load), so the model's clock-to-output equals that bench's at every corner (9.66 ps at tt, 11.82 ps at ss_hot). `doc/design_notes.md` (Model) has the figures against the earlier deck.
+The model bench takes the flip-flop's parameters from the circuit of the flip-flop's own bench (`benches/ff_retime.spice`, 300 mVppd clock through ck_term and clk_buf, the first demux level as load), so the model's clock-to-output equals that bench's at every corner (9.66 ps at tt, 11.82 ps at ss_hot, model bench and flip-flop bench in CI on b8087a6, extracted flip-flop). `doc/design_notes.md` (Model) has the figures against the earlier deck.
 
 The rows below come from block benches that CI does not run, because no locked row uses them. Each was run on the schematic with `signoff sim signoff/tyrvik.toml BENCH --corner tt,ss_hot,ss_cold,ff_cold` while its block was designed, except demux_start, which was run at tt and ss_hot on the tree of b8087a6. The clock buffer, preamplifier and demultiplexer have not changed since those runs, the converter figures come from the cml2cmos bench on the present circuit, and the flip-flop and frontend figures from the CI run above.
 
@@ -147,7 +147,7 @@ CI on a clean clone of commit b8087a6 (`HOME=$(mktemp -d) bash .ci/run`) took 42
 | ss_cold | 181 s | 179 s (nominal lane 77 s, phase 148 s) | 849 s (846 and 780 s) |
 | ff_cold | 173 s | 211 s (nominal lane 59 s, phase 164 s) | 896 s (893 and 819 s) |
 
-The nominal lane's operating point runs beside the scan and the block runs, and the flip-flop's aperture run beside both. At ss_hot the step from the 0 C solution to 100 C is the slow part: 345 s of ngspice time in a run before CI, and 514 s from a 50 C solution, so smaller temperature steps don't shorten it. The flow bench runs about 12 minutes on four threads beside the lanes. CI on a clean clone of c461901, whose lane bench differs from b8087a6's only where an untrimmed part's residual is swept, ended the same way (tyrvik SIGNOFF PASS with 27 of 27 spec items and 3 of 3 faults, ff_retime SIGNOFF OPEN on its pending row) in 44.2 minutes, with the untrimmed lane at ss_hot running beside it. `signoff/pending` lists the CI time as lane_ci_time.
+The nominal lane's operating point runs beside the scan and the block runs, and the flip-flop's aperture run beside both. At ss_hot the step from the 0 C solution to 100 C is the slow part: 345 s of ngspice time in a run before CI, and 514 s from a 50 C solution, so smaller temperature steps don't shorten it. The flow bench runs about 12 minutes on four threads beside the lanes. CI on a clean clone of c461901, whose lane bench differs from b8087a6's only where an untrimmed part's residual is swept, ended the same way (tyrvik SIGNOFF PASS with 27 of 27 spec items and 3 of 3 faults, ff_retime SIGNOFF OPEN on its pending row) in 44.2 minutes, with the untrimmed lane at ss_hot running beside it. CI on a clean clone of 3fb2495, whose only code change is the shared PRBS generator with the same bits, ended the same way in 52.3 minutes with nothing else running; its lane at ss_hot took 107, 839 and 1498 s in the three stages of the table, so the same chain varies by about a third from run to run on this machine. `signoff/pending` lists the CI time as lane_ci_time.
 
 ## Set-up
 
