@@ -11,9 +11,9 @@ CORNER ?= tt
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 
-.PHONY: all netlists venv lane lane-untrimmed model frontend deser input logic flow channel test trim budget bathtub power ff-gds ff-layout ff-plot datasheet clean
+.PHONY: all netlists venv lane lane-untrimmed model frontend deser input logic flow channel test trim budget bathtub power ff-gds ff-layout ff-plot divider-gds divider-layout divider-plot datasheet clean
 
-all: netlists ff-gds
+all: netlists ff-gds divider-gds
 
 netlists: $(NETLISTS)
 
@@ -43,14 +43,14 @@ CORNER_fast := ff_cold
 LANE_CORNER = $(or $(CORNER_$(CORNER)),$(CORNER))
 
 # Benches that hold ff_retime simulate its extraction, so they need its GDS
-lane: netlists venv ff-gds
+lane: netlists venv ff-gds divider-gds
 	signoff sim signoff/tyrvik.toml lane --corner $(LANE_CORNER)
 
 # Lane at one corner with the trim code held at 32, the middle of the range
-lane-untrimmed: netlists venv ff-gds
+lane-untrimmed: netlists venv ff-gds divider-gds
 	LANE_CODE=32 signoff sim signoff/tyrvik.toml lane --corner $(LANE_CORNER)
 
-model: netlists venv ff-gds
+model: netlists venv ff-gds divider-gds
 	signoff sim signoff/tyrvik.toml model --corner $(LANE_CORNER)
 
 frontend: netlists venv
@@ -64,13 +64,13 @@ flow: venv
 	signoff sim signoff/tyrvik.toml flow
 
 # Offset loop around the model at one corner, out-of-range case included, and its trace
-trim: netlists venv ff-gds
+trim: netlists venv ff-gds divider-gds
 	signoff sim signoff/tyrvik.toml model --corner $(LANE_CORNER)
 	@trace=$$(ls build/signoff/tyrvik.sim.model/spec/model/$(LANE_CORNER)/training_trace.png 2>/dev/null); \
 	  [ -n "$$trace" ] || { echo "make trim: the model bench drew no training trace" >&2; exit 1; }; \
 	  mkdir -p doc/plots && cp $$trace doc/plots/training_trace.png && echo "wrote doc/plots/training_trace.png"
 
-deser: netlists venv
+deser: netlists venv divider-gds
 	signoff sim signoff/tyrvik.toml deser --corner $(LANE_CORNER)
 
 input: netlists
@@ -85,22 +85,41 @@ export KLAYOUT_PATH
 
 ff-gds: build/layout/ff_retime.gds
 
-build/layout/ff_retime.gds: layout/ff_retime.py
+build/layout/%.gds: layout/%.py layout/draw.py
 	@mkdir -p $(@D)
-	klayout -zz -rd out=$@ -r layout/ff_retime.py > build/layout/ff_retime.log 2>&1 || { cat build/layout/ff_retime.log; exit 1; }
-	@[ -s $@ ] || { echo "layout/ff_retime.py wrote no GDS, see build/layout/ff_retime.log" >&2; exit 1; }
+	klayout -zz -rd out=$@ -r $< > build/layout/$*.log 2>&1 || { cat build/layout/$*.log; exit 1; }
+	@[ -s $@ ] || { echo "$< wrote no GDS, see build/layout/$*.log" >&2; exit 1; }
 
 # DRC, LVS and extraction, then the lane at tt on the extracted flip-flop
-ff-layout: netlists venv ff-gds
+ff-layout: netlists venv ff-gds divider-gds
 	signoff run signoff/ff_retime.toml --only drc,lvs,pex
 	signoff sim signoff/tyrvik.toml lane --corner $(LANE_CORNER)
 
 ff-plot: ff-gds
 	klayout -zz -rd gds=build/layout/ff_retime.gds -rd png=doc/plots/ff_retime_layout.png -r scripts/plot_layout.py
 
-# Both configurations run side by side, each in its own folder under build/signoff,
-# on 2 and 6 of the 8 cores. The lane bench runs up to two transients at once.
-test: netlists venv ff-gds
+# Drawn latches, clock follower and tail bias of the demux tree
+DIVIDER_CELLS := cml_latch_8g cml_latch clk_ef tail_bias
+DIVIDER_GDS := $(DIVIDER_CELLS:%=build/layout/%.gds)
+
+divider-gds: $(DIVIDER_GDS)
+
+# DRC, LVS and extraction of the four cells, then the divider bench at one corner on them
+divider-layout: netlists venv ff-gds divider-gds
+	signoff run signoff/divider.toml --only drc,lvs,pex
+	signoff sim signoff/divider.toml divider --corner $(LANE_CORNER)
+
+divider-plot: divider-gds
+	@for cell in $(DIVIDER_CELLS); do \
+	  klayout -zz -rd gds=build/layout/$$cell.gds -rd png=doc/plots/$${cell}_layout.png -r scripts/plot_layout.py || exit 1; \
+	done
+
+# The configurations run side by side, each in its own folder under build/signoff:
+# tyrvik on 6 of the 8 cores, and the flip-flop, divider and follower ones in turn
+# on the other 2. The lane bench runs up to two transients at once.
+DRAWN_CONFIGS := ff_retime divider clk_ef
+
+test: netlists venv ff-gds divider-gds
 	$(PYTHON) -m pytest -q tests
 	$(PYTHON) channel/fit.py
 	@echo "== signoff/pending"
@@ -108,11 +127,14 @@ test: netlists venv ff-gds
 	@mkdir -p build
 	@signoff run signoff/tyrvik.toml -j 6 > build/tyrvik.run.log 2>&1 & tyrvik=$$!; \
 	  echo "signoff run signoff/tyrvik.toml -j 6 (output in build/tyrvik.run.log, printed below when it ends)"; \
-	  echo "signoff run signoff/ff_retime.toml -j 2"; \
-	  signoff run signoff/ff_retime.toml -j 2; ff=$$?; \
+	  failed=0; \
+	  for config in $(DRAWN_CONFIGS); do \
+	    echo "== signoff run signoff/$$config.toml -j 2"; \
+	    signoff run signoff/$$config.toml -j 2 || failed=1; \
+	  done; \
 	  wait $$tyrvik; status=$$?; \
 	  echo "== signoff run signoff/tyrvik.toml -j 6"; cat build/tyrvik.run.log; \
-	  exit $$(( ff || status ))
+	  exit $$(( failed || status ))
 
 # Budget at tt from the channel fit, the model bench and the frontend bench's ten samples.
 # Each bench runs once, when its output is missing; make clean or delete it to rerun.
@@ -120,7 +142,7 @@ test: netlists venv ff-gds
 MODEL_TT := build/signoff/tyrvik.sim.model/spec/model/tt/command.log
 FRONTEND_TT := build/signoff/tyrvik.sim.frontend/spec/values.csv
 CHANNEL_FIT := build/budget/channel_fit.txt
-BENCH_INPUTS := $(NETLISTS) build/venv/.done build/layout/ff_retime.gds
+BENCH_INPUTS := $(NETLISTS) build/venv/.done build/layout/ff_retime.gds $(DIVIDER_GDS)
 JOBS ?=
 SIGNOFF_JOBS := $(if $(JOBS),-j $(JOBS))
 
@@ -176,15 +198,17 @@ power $(POWER): | $(BENCH_INPUTS)
 
 # Datasheet from the last sign-off run; a missing run is made first.
 # A run that fails still leaves its report, and the datasheet prints its verdict.
-REPORTS := build/signoff/tyrvik/report.json build/signoff/ff_retime/report.json
+REPORTS := build/signoff/tyrvik/report.json $(DRAWN_CONFIGS:%=build/signoff/%/report.json)
 
 $(REPORTS) &: | $(BENCH_INPUTS)
-	signoff run signoff/ff_retime.toml || [ -f build/signoff/ff_retime/report.json ]
+	@for config in $(DRAWN_CONFIGS); do \
+	  signoff run signoff/$$config.toml || [ -f build/signoff/$$config/report.json ] || exit 1; \
+	done
 	signoff run signoff/tyrvik.toml || [ -f build/signoff/tyrvik/report.json ]
 
 ifneq ($(filter datasheet,$(MAKECMDGOALS)),)
 ifneq ($(call missing,$(REPORTS)),)
-$(info make datasheet: runs both sign-off configurations first, because build/signoff holds no report of them, which takes about an hour on 8 cores.)
+$(info make datasheet: runs the four sign-off configurations first, because build/signoff holds no report of some of them, which takes about an hour on 8 cores.)
 endif
 ifneq ($(call missing,$(POWER)),)
 $(info make datasheet: runs the power bench at the four corners first, because its output is missing, and signoff allows it 45 minutes a corner.)

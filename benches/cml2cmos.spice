@@ -10,6 +10,7 @@ Vss vss 0 0
 
 * bias, with the wire load of vbn across the die, est.
 Xbias vbn vbp vcc vss bias_gen
+Xtb vbn vbt vcc vss tail_bias
 Cvbn vbn vss 200f
 
 * 2 GHz clock at collector level through a transparent latch, as in the lane
@@ -19,7 +20,7 @@ Rcksp cksp_o cksp 400
 Rcksn cksn_o cksn 400
 Vtrp trp vcc -0.8
 Vtrn trn vcc -1.1
-Xlatc cksp cksn trp trn ckinp ckinn vbn vcc vss cml_latch
+Xlatc cksp cksn trp trn ckinp ckinn vbt vcc vss cml_latch
 
 * converter and its lane load: div8, the fan-out of the ck2g tree and wires, est.
 Xconv ckinp ckinn ck2g vbn vccc vdd vss cml2cmos

@@ -1,33 +1,16 @@
-Demux tree at 16 Gb/s, PRBS7 from a retimed collector-level source
+Demux tree at 16 Gb/s behind the lane's clock path and flip-flop, PRBS7
 .include $ROOT/spice/div2.spice
 .include $ROOT/spice/demux_1to2.spice
 .include $ROOT/spice/demux_tree.spice
+.include $ROOT/spice/tyrvik_lane.spice
+.include $ROOT/benches/back_end.spice
 .option warn=1
 
-* Supplies
-vcc vcc 0 {vdd}
-vtree vcc vcc_tree 0
-
-* Tail bias replica
-* The replica's base is driven through a buffer, as bias_gen will drive vbn,
-* because the base current of the 94 tail units would otherwise take about
-* 11% of the replica's 0.5 mA.
-ibias vcc vreplica 0.5m
-xreplica vreplica vbn ereplica 0 npn13G2 Nx=1
-xreplica_r ereplica 0 0 rppd w=1e-6 l=1.28e-6 m=1 b=0
-ebuffer vbn_buffer 0 vreplica 0 1
-rbuffer vbn_buffer vbn 10
-cvbn vbn 0 10p
-
-* 16 GHz clock from the clk_buf divider output, EF level, 500 mVppd
-vck16p ck16p_src 0 sin({vdd-0.95} 0.125 16g 0 0 0)
-vck16n ck16n_src 0 sin({vdd-0.95} 0.125 16g 0 0 180)
-rck16p ck16p_src ck16p 50
-rck16n ck16n_src ck16n 50
-
-* PRBS7 data, one period repeated
-* Each bit starts 20 ps after a rising clock crossing, 15 ps ramps, 0.3 V
-* per side behind the 150 ohm collector load of ff_retime.
+* PRBS7 data, one period repeated, at la3's EF level and 250 mVppd
+* Each bit starts 20 ps after a rising crossing of the clock source, delayed by
+* tdata, which the control block sets so that the bits change halfway between
+* the flip-flop's sampling edges.
+.param tdata=0
 vbit bit 0 pwl(
 + 0p 1 12.5p 1 27.5p 0 387.5p 0 402.5p 1 450p 1 465p 0 762.5p 0
 + 777.5p 1 887.5p 1 902.5p 0 1137.5p 0 1152.5p 1 1200p 1 1215p 0 1262.5p 0
@@ -46,75 +29,80 @@ vbit bit 0 pwl(
 + 6902.5p 1 7012.5p 1 7027.5p 0 7137.5p 0 7152.5p 1 7200p 1 7215p 0 7262.5p 0
 + 7277.5p 1 7325p 1 7340p 0 7387.5p 0 7402.5p 1 7450p 1 7465p 0 7512.5p 0
 + 7527.5p 1 7937.5p 1
-+ ) r=0
-vhigh high 0 {vdd}
-vlow low 0 {vdd-0.3}
-edp dp_src low bit 0 0.3
-edn dn_src high bit 0 -0.3
-rdp dp_src dp 150
-rdn dn_src dn 150
++ ) r=0 td={tdata}
+vlow low 0 {vdd-0.95-0.125}
+vhigh high 0 {vdd-0.95+0.125}
+edp dsp low bit 0 0.25
+edn dsn high bit 0 -0.25
 
-* Tree
-xtree dp dn ck16p ck16n d0p d0n d1p d1n d2p d2n d3p d3n d4p d4n d5p d5n
-+ d6p d6n d7p d7n ck2p ck2n vbn vcc_tree 0 demux_tree
-
-* Converter inputs, 25 fF per side est.
-cd0p d0p 0 25f
-cd0n d0n 0 25f
-cd1p d1p 0 25f
-cd1n d1n 0 25f
-cd2p d2p 0 25f
-cd2n d2n 0 25f
-cd3p d3p 0 25f
-cd3n d3n 0 25f
-cd4p d4p 0 25f
-cd4n d4n 0 25f
-cd5p d5p 0 25f
-cd5n d5n 0 25f
-cd6p d6p 0 25f
-cd6n d6n 0 25f
-cd7p d7p 0 25f
-cd7n d7n 0 25f
-cck2p ck2p 0 25f
-cck2n ck2n 0 25f
+* Saturation voltage of one sink unit at the tree's gate voltage: a bench
+* device on the tree's vbt with its drain held, read in the run (the tree's own
+* devices are renumbered in an extraction)
+xsink_probe sink_probe_d xback.xdmx.vbt 0 0 sg13_lv_nmos w=20u l=0.5u ng=4 m=1
+vsink_probe sink_probe_d 0 0.4
 
 .control
 set num_threads=1
-save dp dn ck16p ck16n d0p d0n d1p d1n d2p d2n d3p d3n d4p d4n d5p d5n d6p d6n
-+ d7p d7n ck2p ck2n xtree.c8p xtree.c8n xtree.c4p xtree.c4n xtree.c2p xtree.c2n
-+ xtree.l1ap xtree.l1an xtree.l1bp xtree.l1bn xtree.l2aap xtree.l2aan xtree.l2abp
-+ xtree.l2abn xtree.l2bap xtree.l2ban xtree.l2bbp xtree.l2bbn vtree#branch
-+ xtree.xdiv8.xmaster.x1.x1.nt xtree.xdiv8.xmaster.x1.x1.ne xtree.xl1.xa1.x1.x1.nt
-+ xtree.xl1.xa1.x1.x1.ne xtree.xl3aa.xa1.nt xtree.xl3aa.xa1.ne
-tran 1p 40n 0 2p
 
-let din = v(dp) - v(dn)
-let ck16 = v(ck16p) - v(ck16n)
-let ck8 = v(xtree.c8p) - v(xtree.c8n)
-let ck4 = v(xtree.c4p) - v(xtree.c4n)
-let ck2i = v(xtree.c2p) - v(xtree.c2n)
-let l1a = v(xtree.l1ap) - v(xtree.l1an)
-let l1b = v(xtree.l1bp) - v(xtree.l1bn)
-let l2aa = v(xtree.l2aap) - v(xtree.l2aan)
-let l2ab = v(xtree.l2abp) - v(xtree.l2abn)
-let l2ba = v(xtree.l2bap) - v(xtree.l2ban)
-let l2bb = v(xtree.l2bbp) - v(xtree.l2bbn)
-let d0 = v(d0p) - v(d0n)
-let d1 = v(d1p) - v(d1n)
-let d2 = v(d2p) - v(d2n)
-let d3 = v(d3p) - v(d3n)
-let d4 = v(d4p) - v(d4n)
-let d5 = v(d5p) - v(d5n)
-let d6 = v(d6p) - v(d6n)
-let d7 = v(d7p) - v(d7n)
-let ck2 = v(ck2p) - v(ck2n)
-let icc = vtree#branch
-let vce_div8 = v(xtree.xdiv8.xmaster.x1.x1.nt) - v(xtree.xdiv8.xmaster.x1.x1.ne)
-let vce_l1 = v(xtree.xl1.xa1.x1.x1.nt) - v(xtree.xl1.xa1.x1.x1.ne)
-let vce_l3 = v(xtree.xl3aa.xa1.nt) - v(xtree.xl3aa.xa1.ne)
+* Bits change halfway between ckf's rising crossings, 20 ps after the source's
+save ckfp ckfn
+tran 1p 1n 0 2p
+let ckf = v(ckfp) - v(ckfn)
+meas tran t_ck when ckf=0 rise=10
+let lag = t_ck - 62.5p * floor(t_ck / 62.5p)
+let shift = lag + 31.25p - 20p
+let shift = shift - 62.5p * floor(shift / 62.5p)
+echo "data_delay_ps = $&shift"
+alterparam tdata = $&shift
+reset
+
+save dp dn qp qn ckdp ckdn xback.ck2_p xback.ck2_n vbn xback.dm0_p xback.dm0_n xback.dm1_p xback.dm1_n xback.dm2_p xback.dm2_n xback.dm3_p xback.dm3_n xback.dm4_p xback.dm4_n
++ xback.dm5_p xback.dm5_n xback.dm6_p xback.dm6_n xback.dm7_p xback.dm7_n xback.xdmx.c8p xback.xdmx.c8n xback.xdmx.c4p xback.xdmx.c4n xback.xdmx.c2p xback.xdmx.c2n
++ xback.xdmx.l1ap xback.xdmx.l1an xback.xdmx.l1bp xback.xdmx.l1bn xback.xdmx.l2aap xback.xdmx.l2aan xback.xdmx.l2abp
++ xback.xdmx.l2abn xback.xdmx.l2bap xback.xdmx.l2ban xback.xdmx.l2bbp xback.xdmx.l2bbn vback#branch
++ xback.xdmx.xdiv8.xmaster.nt xback.xdmx.xdiv8.xslave.nt xback.xdmx.xl1.xa1.nt xback.xdmx.xdiv4.xmaster.x1.nt
++ xback.xdmx.xl2a.xa1.x1.nt xback.xdmx.xdiv2.xmaster.nt xback.xdmx.xl3aa.xa1.nt
++ @n.xsink_probe.nsg13_lv_nmos[vdss]
+tran 1p 20n 0 2p
+
+let din = v(qp) - v(qn)
+let ck16 = v(ckdp) - v(ckdn)
+let ck8 = v(xback.xdmx.c8p) - v(xback.xdmx.c8n)
+let ck4 = v(xback.xdmx.c4p) - v(xback.xdmx.c4n)
+let ck2i = v(xback.xdmx.c2p) - v(xback.xdmx.c2n)
+let l1a = v(xback.xdmx.l1ap) - v(xback.xdmx.l1an)
+let l1b = v(xback.xdmx.l1bp) - v(xback.xdmx.l1bn)
+let l2aa = v(xback.xdmx.l2aap) - v(xback.xdmx.l2aan)
+let l2ab = v(xback.xdmx.l2abp) - v(xback.xdmx.l2abn)
+let l2ba = v(xback.xdmx.l2bap) - v(xback.xdmx.l2ban)
+let l2bb = v(xback.xdmx.l2bbp) - v(xback.xdmx.l2bbn)
+let d0 = v(xback.dm0_p) - v(xback.dm0_n)
+let d1 = v(xback.dm1_p) - v(xback.dm1_n)
+let d2 = v(xback.dm2_p) - v(xback.dm2_n)
+let d3 = v(xback.dm3_p) - v(xback.dm3_n)
+let d4 = v(xback.dm4_p) - v(xback.dm4_n)
+let d5 = v(xback.dm5_p) - v(xback.dm5_n)
+let d6 = v(xback.dm6_p) - v(xback.dm6_n)
+let d7 = v(xback.dm7_p) - v(xback.dm7_n)
+let ck2 = v(xback.ck2_p) - v(xback.ck2_n)
+let nt_div8m = v(xback.xdmx.xdiv8.xmaster.nt)
+let nt_div8s = v(xback.xdmx.xdiv8.xslave.nt)
+let nt_l1 = v(xback.xdmx.xl1.xa1.nt)
+let nt_div4 = v(xback.xdmx.xdiv4.xmaster.x1.nt)
+let nt_l2 = v(xback.xdmx.xl2a.xa1.x1.nt)
+let nt_div2 = v(xback.xdmx.xdiv2.xmaster.nt)
+let nt_l3 = v(xback.xdmx.xl3aa.xa1.nt)
+
+* The followers' npn sinks: base at vbn, collector at the lower clock side
+let vbc_ef8 = v(vbn) - (v(xback.xdmx.c8p) + v(xback.xdmx.c8n) - abs(ck8)) / 2
+let vbc_ef4 = v(vbn) - (v(xback.xdmx.c4p) + v(xback.xdmx.c4n) - abs(ck4)) / 2
+let vbc_ef2 = v(vbn) - (v(xback.xdmx.c2p) + v(xback.xdmx.c2n) - abs(ck2i)) / 2
+let icc = vback#branch
+let sink_vdsat = @n.xsink_probe.nsg13_lv_nmos[vdss]
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata demux.txt din ck16 ck8 ck4 ck2i l1a l1b l2aa l2ab l2ba l2bb d0 d1 d2 d3 d4 d5 d6 d7 ck2 icc vce_div8 vce_l1 vce_l3
+wrdata demux.txt din ck16 ck8 ck4 ck2i l1a l1b l2aa l2ab l2ba l2bb d0 d1 d2 d3 d4 d5 d6 d7 ck2
++ nt_div8m nt_div8s nt_l1 nt_div4 nt_l2 nt_div2 nt_l3 vbc_ef8 vbc_ef4 vbc_ef2 icc sink_vdsat
 .endc
 .end

@@ -2,7 +2,6 @@
 """Demux bench from each start state of its three dividers, forced by .ic."""
 
 import itertools
-import os
 import re
 import subprocess
 import sys
@@ -15,7 +14,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "scripts"))
 
-from demux_post import output_bits  # noqa: E402
+import lane  # noqa: E402
+from demux import output_bits  # noqa: E402
 from measure import align_prbs, crossings, read_wrdata, sample_at, slot_rotation  # noqa: E402
 from prbs import PRBS7_PERIOD, UNIT_INTERVAL, prbs7  # noqa: E402
 
@@ -29,32 +29,24 @@ DECIDED = 0.1
 
 # Clock, master and slave outputs of each divider, from the 16 GHz clock down
 DIVIDERS = {
-    "xdiv8": (("ck16p", "ck16n"), ("xtree.m8p", "xtree.m8n"), ("xtree.s8p", "xtree.s8n")),
-    "xdiv4": (("xtree.c8p", "xtree.c8n"), ("xtree.m4p", "xtree.m4n"), ("xtree.s4p", "xtree.s4n")),
-    "xdiv2": (("xtree.c4p", "xtree.c4n"), ("xtree.m2p", "xtree.m2n"), ("ck2n", "ck2p")),
+    "xdiv8": (("ckdp", "ckdn"), ("xback.xdmx.m8p", "xback.xdmx.m8n"),
+              ("xback.xdmx.s8p", "xback.xdmx.s8n")),
+    "xdiv4": (("xback.xdmx.c8p", "xback.xdmx.c8n"), ("xback.xdmx.m4p", "xback.xdmx.m4n"),
+              ("xback.xdmx.s4p", "xback.xdmx.s4n")),
+    "xdiv2": (("xback.xdmx.c4p", "xback.xdmx.c4n"), ("xback.xdmx.m2p", "xback.xdmx.m2n"),
+              ("xback.ck2_n", "xback.ck2_p")),
 }
 
 # The dividers sit balanced in the deck's operating point, so their levels
-# are read from a latched demux output of the same size. l1a comes from x4
-# latches, l2aa from x2 and d0 from a single latch.
-LATCHED = {"xdiv8": ("xtree.l1ap", "xtree.l1an"), "xdiv4": ("xtree.l2aap", "xtree.l2aan"),
-           "xdiv2": ("d0p", "d0n")}
+# are read from a latched demux output of the same latch. l1a comes from the
+# 8 GHz latch, l2aa from two 0.5 mA latches side by side and d0 from one.
+LATCHED = {"xdiv8": ("xback.xdmx.l1ap", "xback.xdmx.l1an"),
+           "xdiv4": ("xback.xdmx.l2aap", "xback.xdmx.l2aan"),
+           "xdiv2": ("xback.dm0_p", "xback.dm0_n")}
 
 
 class BenchError(RuntimeError):
     pass
-
-
-def environment():
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError("run by signoff: " + ", ".join(missing) + " not set")
-    setting = {name: os.environ[name] for name in names}
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not Path(setting[name]).is_file():
-            raise BenchError(f"{name} names no file: {setting[name]}")
-    return setting
 
 
 def circuit():
@@ -63,6 +55,16 @@ def circuit():
     if ".control" not in lines:
         raise BenchError(f"{DECK} has no .control line")
     return lines[1:lines.index(".control")]
+
+
+def data_alignment():
+    """The deck's control lines that put the data bits halfway between ckf's edges."""
+    lines = DECK.read_text().splitlines()
+    marker = "* Bits change halfway between ckf's rising crossings, 20 ps after the source's"
+    if marker not in lines or "reset" not in lines:
+        raise BenchError(f"{DECK} has no data alignment block")
+    start = lines.index(marker)
+    return lines[start:lines.index("reset", start) + 1]
 
 
 def write_deck(setting, folder, title, extra, control):
@@ -88,25 +90,29 @@ def ngspice(folder):
     return body
 
 
-def latched_levels(setting, folder):
-    """High and low output of each divider's latch size, from the deck's operating point."""
-    nodes = [node for pair in LATCHED.values() for node in pair]
-    write_deck(setting, folder, "Demux operating point", [],
-               ["op", "print " + " ".join(f"v({node})" for node in nodes)])
-    body = ngspice(folder)
-    values = {}
-    for node in nodes:
-        match = re.search(rf"^v\({re.escape(node)}\) = (\S+)", body, re.MULTILINE)
-        if not match:
-            raise BenchError(f"{folder / 'run.log'} prints no v({node})")
-        values[node] = float(match.group(1))
+def seed_nodes(setting, folder):
+    """The deck's operating point without self-heating, solved as the bench
+    scripts' held start is (lane.cold_start), because Newton from a cold start
+    with the kit's self-heating model runs the thermal nodes to NaN here."""
+    folder.mkdir(parents=True, exist_ok=True)
+    cells = Path(setting["SIGNOFF_NETLIST"]).read_text()
+    (folder / "cells_no_heating.spice").write_text(lane.without_self_heating(cells, "the demux deck's netlists"))
+    lane.cold_start(setting, folder, [f".include {setting['SIGNOFF_HEADER']}", ".include cells_no_heating.spice"]
+                    + circuit(), "the demux deck")
+    return lane.read_nodes(folder / "seed.ic")
+
+
+def latched_levels(seed):
+    """High and low output of each divider's latch, from the deck's operating point."""
     levels = {}
     for divider, (positive, negative) in LATCHED.items():
-        high, low = sorted((values[positive], values[negative]), reverse=True)
+        if positive not in seed or negative not in seed:
+            raise BenchError(f"the operating point has no {positive} or {negative}")
+        high, low = sorted((seed[positive], seed[negative]), reverse=True)
         # A latch settled at full swing sits near 0.3 V here
         if not high - low > 0.15:
             raise BenchError(f"{positive} and {negative} are not latched in the operating point "
-                             f"({values[positive]:.4f} and {values[negative]:.4f} V)")
+                             f"({seed[positive]:.4f} and {seed[negative]:.4f} V)")
         levels[divider] = (high, low)
     return levels
 
@@ -144,18 +150,21 @@ def ic_lines(levels, states):
     return lines
 
 
-def start_run(setting, folder, levels, states):
-    nodes = ["dp", "dn", "d0p", "d0n", "d1p", "d1n", "d2p", "d2n", "d3p", "d3n", "d4p", "d4n",
-             "d5p", "d5n", "d6p", "d6n", "d7p", "d7n", "ck2p", "ck2n"]
+def start_run(setting, folder, seed, levels, states):
+    nodes = ["qp", "qn", "xback.ck2_p", "xback.ck2_n"]
+    nodes += [f"xback.dm{k}_{side}" for k in range(8) for side in "pn"]
     for clock, master, _ in DIVIDERS.values():
         nodes += list(clock) + list(master)
-    vectors = {"din": ("dp", "dn"), "ck2": ("ck2p", "ck2n")}
-    vectors.update({f"d{k}": (f"d{k}p", f"d{k}n") for k in range(8)})
+    vectors = {"din": ("qp", "qn"), "ck2": ("xback.ck2_p", "xback.ck2_n")}
+    vectors.update({f"d{k}": (f"xback.dm{k}_p", f"xback.dm{k}_n") for k in range(8)})
     for divider, (clock, master, _) in DIVIDERS.items():
         vectors[f"{divider}_clock"] = clock
         vectors[f"{divider}_master"] = master
-    write_deck(setting, folder, "Demux from a forced divider start", ic_lines(levels, states),
-               ["save " + " ".join(dict.fromkeys(nodes)),
+    # Every node is held at the operating point, and the dividers' outputs at
+    # the forced state, whose .ic lines come later and take precedence
+    write_deck(setting, folder, "Demux from a forced divider start",
+               [lane.initial(seed).rstrip("\n")] + ic_lines(levels, states),
+               data_alignment() + ["save " + " ".join(dict.fromkeys(nodes)),
                 f"tran 1p {STOP:.4g} 0 2p"]
                + [f"let {name} = v({p}) - v({n})" for name, (p, n) in vectors.items()]
                + ["set wr_singlescale", "set wr_vecnames", "option numdgt=7",
@@ -232,16 +241,17 @@ def judge(name, states, data):
 
 
 def main():
-    setting = environment()
+    setting = lane.corner()
     folder = Path(setting["SIGNOFF_DIR"])
-    levels = latched_levels(setting, folder / "operating_point")
+    seed = seed_nodes(setting, folder / "operating_point")
+    levels = latched_levels(seed)
     for divider, (high, low) in levels.items():
         print(f"{divider} forced to {high:.4f} and {low:.4f} V")
 
     combinations = list(itertools.product((-1, 1), repeat=len(DIVIDERS)))
 
     def run(states):
-        return start_run(setting, folder / f"start_{label(states)}", levels, states)
+        return start_run(setting, folder / f"start_{label(states)}", seed, levels, states)
 
     with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
         runs = dict(zip(combinations, pool.map(run, combinations)))
@@ -272,6 +282,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, OSError, ValueError) as error:
+    except (RuntimeError, OSError, ValueError) as error:
         print(f"demux_start bench: {error}", file=sys.stderr)
         sys.exit(1)

@@ -13,6 +13,7 @@ Vdd vdd 0 {vdd_lv}
 
 * bias as in the lane, with the wire load of vbn across the die, est.
 Xbias vbn vbp vcc 0 bias_gen
+Xtb vbn vbt vcc 0 tail_bias
 Cvbn vbn 0 200f
 
 * PRBS7 at 2 Gb/s, collector level behind 400 ohm, seed 0x7F, first bit at 640 ps
@@ -68,7 +69,7 @@ Vckdp ckdp_o vcc PULSE(-0.8 -1.1 500p 30p 30p 220p 500p)
 Vckdn ckdn_o vcc PULSE(-1.1 -0.8 500p 30p 30p 220p 500p)
 Rckdp ckdp_o ckdp 50
 Rckdn ckdn_o ckdn 50
-Xlatd datp datn ckdp ckdn dinp dinn vbn vcc 0 cml_latch
+Xlatd datp datn ckdp ckdn dinp dinn vbt vcc 0 cml_latch
 
 * 2 GHz clock at collector level through a transparent latch
 Vcksp cksp_o vcc PULSE(-0.3 0 500p 30p 30p 220p 500p)
@@ -77,7 +78,7 @@ Rcksp cksp_o cksp 400
 Rcksn cksn_o cksn 400
 Vtrp trp vcc -0.8
 Vtrn trn vcc -1.1
-Xlatc cksp cksn trp trn ckinp ckinn vbn vcc 0 cml_latch
+Xlatc cksp cksn trp trn ckinp ckinn vbt vcc 0 cml_latch
 
 * converters
 Xconvd dinp dinn d vbn vccd vddd 0 cml2cmos

@@ -58,17 +58,6 @@ PRBS31_TRAIL = 24
 # near the first data edge, at clk_buf's followers.
 INTEGRATION = "option method=gear"
 
-# Solver settings for the phase and lane runs, tried in this order while a run
-# stops with "timestep too small". This is a workaround: the 8 GHz divider's
-# tails sit forward-biased on their base-collector junction while the clock is
-# balanced (review row E3), which the divider's own issue mends. Each stall is
-# printed with its node and time.
-SETTINGS = [("default", "", "1p"),
-            ("reltol 5e-4", "option reltol=5e-4", "1p"),
-            ("step 0.9 ps", "", "0.9p"),
-            ("reltol 5e-4, step 0.9 ps", "option reltol=5e-4", "0.9p"),
-            ("step 0.5 ps", "", "0.5p")]
-
 LEVELS = ["spice/front_end.spice", "spice/div2.spice", "spice/demux_1to2.spice",
           "spice/demux_tree.spice", "spice/lane_core.spice", "spice/tyrvik_lane.spice",
           "channel/channel.spice"]
@@ -325,11 +314,12 @@ xcore rxp rxn ckp ckn mute dac0 dac1 dac2 dac3 dac4 dac5 q_p q_n ckd_p ckd_n vbn
 """
 
 CORE_LOADS = """
-* first demux level and first divider, estimated as their input capacitance
-cq_p q_p 0 30f
-cq_n q_n 0 30f
-cckd_p ckd_p 0 40f
-cckd_n ckd_n 0 40f
+* demux tree's input wire (10 fF est.) and first level's data pins (6 fF at tt, .ac)
+cq_p q_p 0 16f
+cq_n q_n 0 16f
+* 8 GHz divider's clock pins, 12 fF at tt (.ac), and their wiring, est.
+cckd_p ckd_p 0 14f
+cckd_n ckd_n 0 14f
 """
 
 
@@ -356,8 +346,7 @@ def circuit_no_heating(setting, instance, loads, code):
             f".include {ROOT / LEVELS[-1]}", instance, sources(code, CLOCK_START), loads]
 
 
-def seed_operating_point(setting, folder, code, instance=LANE_INSTANCE, loads=LANE_LOADS,
-                         what="the lane"):
+def seed_operating_point(setting, folder, code, instance, loads, what):
     """Node voltages of a deck at its operating point without self-heating.
 
     With the kit's self-heating HBT model, Newton finds no operating point for
@@ -375,20 +364,54 @@ def seed_operating_point(setting, folder, code, instance=LANE_INSTANCE, loads=LA
     return read_nodes(folder / "seed.ic"), cpu
 
 
+BACK_INSTANCE = """
+xback q_p q_n ckd_p ckd_n d0 d1 d2 d3 d4 d5 d6 d7 ck2g vbn vcc vdd 0 lane_back
+"""
+
+# lane_core's outputs into the back end
+CORE_OUTPUTS = ("q_p", "q_n", "ckd_p", "ckd_n", "vbn")
+
+
+def back_end_operating_point(setting, folder, core):
+    """Node voltages of the lane's back end (demux tree and converters) without
+    self-heating, with lane_core's outputs held at lane_core's own solution.
+
+    With the tree's sink bias, Newton ran bias_gen's nodes to NaN in the whole
+    lane at ff_cold from an all-zero guess, and gmin and source stepping
+    failed, while lane_core and the back end each solve alone. The lane's
+    held start is therefore made of the two (held_start).
+    """
+    folder.mkdir(parents=True, exist_ok=True)
+    cells_no_heating(setting, folder)
+    held = [f"vhold_{node} {node} 0 {core[node]:.9g}" for node in CORE_OUTPUTS]
+    circuit = [f".include {setting['SIGNOFF_HEADER']}", ".include cells_no_heating.spice",
+               "vcc vcc 0 {vdd}", "vdd vdd 0 {vdd_lv}", ".option rshunt=1e9"] + held + [
+               BACK_INSTANCE, LANE_LOADS]
+    cpu = cold_start(setting, folder, circuit, "the lane's back end")
+    return read_nodes(folder / "seed.ic"), cpu
+
+
 def cold_start(setting, folder, circuit, what):
     """Operating point of circuit at 0 C, then from there at the corner's temperature.
 
-    Writes cold.ic and seed.ic in folder and returns the CPU seconds of both runs.
+    At 0 C vcc is swept up from 0 V in a hundred DC steps, each solved from the
+    one before, and the last step is the operating point. Newton from an
+    all-zero guess at full supply ran bias_gen's nodes to NaN at ff_cold in
+    the lane and the demux bench once the tree had its sink bias, where gmin
+    and source stepping failed too. Writes cold.ic and seed.ic in folder and
+    returns the CPU seconds of both runs.
     """
     cpu = 0.0
-    steps = [("cold", "option temp=0", ""), ("seed", "", ".include cold_nodeset.spice")]
-    for name, option, include in steps:
+    supply = float(setting["SIGNOFF_VDD"])
+    ramp = f"dc vcc 0 {supply:g} {supply / 100:g}"
+    steps = [("cold", "option temp=0", "", ramp), ("seed", "", ".include cold_nodeset.spice", "op")]
+    for name, option, include, analysis in steps:
         text = "\n".join([f"* Operating point of {what} without self-heating at "
                           f"{setting['SIGNOFF_CORNER']}"] + circuit + [include, f"""
 .control
 set num_threads=1
 {option}
-op
+{analysis}
 wrnodev {name}.ic
 rusage time
 .endc
@@ -451,31 +474,35 @@ def core_operating_points(setting, folder, seed, code, vdd_lv):
     return values, analysis_seconds(body, log)
 
 
-def held_start(nominal, core):
-    """The lane's held start: the nominal lane, with lane_core's nodes from the part's own solution.
+def held_start(back, core):
+    """The lane's held start: lane_core's nodes from the part's own solution and
+    the back end's from its own solution at lane_core's outputs.
 
     With mismatch the whole lane without self-heating finds no operating point:
     at tt, seed 5, Newton, gmin stepping, source stepping and the transient
     operating point all fail, from no nodeset or from the nominal solution,
-    while lane_core alone solves in about a second. So the part's front end,
-    clock path and flip-flop come from lane_core's own operating point, and the
-    demux tree and converters from the nominal lane's. Each run's own
-    operating point then holds these with the part's mismatch in every device.
+    while lane_core alone solves in about a second, and with the tree's sink
+    bias the nominal lane failed too at ff_cold. So the part's front end, clock
+    path and flip-flop come from lane_core's own operating point, and the demux
+    tree and converters from the back end's. Each run's own operating point
+    then holds these with the part's mismatch in every device.
     """
-    merged = dict(nominal)
+    merged = {}
+    for node, value in back.items():
+        # the back end's inner nodes, and the lane's outputs and supplies
+        merged[f"xlane.{node}" if node.startswith("xback.") or node in CORE_OUTPUTS else node] = value
+    inner = sum(node.startswith("xback.") for node in back)
     replaced = 0
     for node, value in core.items():
-        if node.startswith("xcore.") or node in ("q_p", "q_n", "ckd_p", "ckd_n", "vbn"):
-            name = f"xlane.{node}"
+        if node.startswith("xcore.") or node in CORE_OUTPUTS:
+            merged[f"xlane.{node}"] = value
             replaced += 1
         else:
-            # sources, channel and clock, which the part's own solution holds at its code
-            name = node
-        if name not in merged:
-            raise BenchError(f"the nominal lane has no node {name}")
-        merged[name] = value
-    if replaced < 100:
-        raise BenchError(f"only {replaced} nodes of lane_core found in its operating point")
+            # sources, channel, clock and supplies, which the part's own solution holds at its code
+            merged[node] = value
+    if replaced < 100 or inner < 100:
+        raise BenchError(f"only {replaced} nodes of lane_core and {inner} of the back end found "
+                         "in their operating points")
     return merged
 
 
@@ -571,35 +598,22 @@ def stall(body):
 
 
 def run_ngspice(folder, deck_name, text, output, label):
-    """Run a transient deck, trying SETTINGS in turn while it stops early.
+    """Run a transient deck. A stall fails the bench with its node and time.
 
-    The deck holds {tolerance} and {max_step} for the setting. Every stall is
-    printed with its node and time. Returns the run's data, its time in seconds
-    twice (as ngspice logs it, and as the kernel counts the process's CPU time,
-    over every attempt) and the number of the setting that ran through.
+    Returns the run's data and its time in seconds twice: as ngspice logs it,
+    and as the kernel counts the process's CPU time.
     """
     deck = folder / deck_name
     log = folder / (deck.stem + ".log")
-    total = [0.0, 0.0]
-    for attempt, (setting_label, tolerance, max_step) in enumerate(SETTINGS, start=1):
-        (folder / output).unlink(missing_ok=True)
-        deck.write_text(text.replace("{tolerance}", tolerance).replace("{max_step}", max_step))
-        result, body, usage = ngspice(folder, deck, log)
-        total[1] += usage
-        fatal = failures(body)
-        if any("Timestep too small" in line for line in fatal) and attempt < len(SETTINGS):
-            times = re.findall(r"^Total analysis time \(seconds\) = (\S+)", body, re.MULTILINE)
-            total[0] += float(times[-1]) if times else 0.0
-            (folder / f"{deck.stem}.attempt{attempt}.log").write_text(body)
-            print(f"{label} stalled with setting {attempt} ({setting_label}): {stall(body)}",
-                  file=sys.stderr)
-            continue
-        if result != 0 or fatal or not (folder / output).is_file():
-            raise BenchError(f"ngspice failed on {deck} with setting {setting_label!r}, see {log}: "
-                             + (fatal[0] if fatal else f"exit {result}"))
-        total[0] += analysis_seconds(body, log)
-        return measure.read_wrdata(folder / output), tuple(total), attempt
-    raise BenchError(f"no setting ran {deck} through")
+    (folder / output).unlink(missing_ok=True)
+    deck.write_text(text)
+    result, body, usage = ngspice(folder, deck, log)
+    fatal = failures(body)
+    if any("Timestep too small" in line for line in fatal):
+        raise BenchError(f"the {label} stalled, see {log}: {stall(body)}")
+    if result != 0 or fatal or not (folder / output).is_file():
+        raise BenchError(f"ngspice failed on {deck}, see {log}: " + (fatal[0] if fatal else f"exit {result}"))
+    return measure.read_wrdata(folder / output), (analysis_seconds(body, log), usage)
 
 
 def ngspice(folder, deck, log):
@@ -632,8 +646,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 """ + INTEGRATION + """
-{tolerance}
-tran 0.5p """ + f"{stop:.4e}" + """ 0 {max_step}
+tran 0.5p """ + f"{stop:.4e}" + """ 0 1p
 wrdata run.dat """ + vectors + """
 rusage time
 .endc
@@ -652,7 +665,7 @@ def run_phase(setting, folder, code):
     text = "\n".join(prelude(setting, "Lane phase run") + [CORE_INSTANCE, sources(code, CLOCK_START),
                                                            CORE_LOADS]) + transient_control(
         PHASE_STOP, "v(xcore.la3_p,xcore.la3_n) v(xcore.ckf_p,xcore.ckf_n)")
-    data, cpu, attempt = run_ngspice(folder, "phase.sp", text, "run.dat", "phase run")
+    data, cpu = run_ngspice(folder, "phase.sp", text, "run.dat", "phase run")
     t = data["time"]
     keep = t > PHASE_SETTLE
     eye = measure.eye_phase_interval(t[keep], column(data, "la3")[keep], UI,
@@ -660,7 +673,7 @@ def run_phase(setting, folder, code):
     edges = measure.crossings(t[keep], column(data, "ckf")[keep], 0.0, "rise")
     if len(edges) < 8:
         raise BenchError("phase run: the flip-flop's clock does not toggle")
-    return eye, clock_phase(edges), seed, op_cpu, cpu, attempt
+    return eye, clock_phase(edges), seed, op_cpu, cpu
 
 
 def clock_phase(edges):
@@ -709,10 +722,10 @@ def run_prbs31(setting, folder, seed, code, clock_delay):
                          "ones, then around its longest run of zeros"))
     (folder / "initial.spice").write_text(initial(seed))
     stop = PATTERN_START + len(bits) * UI
-    data, cpu, attempt = run_ngspice(folder, "lane.sp", lane_deck(
+    data, cpu = run_ngspice(folder, "lane.sp", lane_deck(
         setting, code, clock_delay, stop, LANE_VECTORS, "Lane run, PRBS31 longest runs"),
         "run.dat", "PRBS31 run")
-    return data, cpu, attempt, bits, segments
+    return data, cpu, bits, segments
 
 
 def column(data, fragment):
@@ -945,10 +958,9 @@ def main():
     forced = forced_code()
     started = time.monotonic()
 
-    with ThreadPoolExecutor(max_workers=3) as pool:
-        # the flip-flop's aperture from its own deck, and the nominal lane, beside the scan and the model
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        # the flip-flop's aperture from its own deck, beside the scan and the model
         aperture_job = pool.submit(flip_flop_aperture, setting, folder / "aperture")
-        nominal_job = pool.submit(seed_operating_point, setting, folder / "nominal", 32)
 
         # the seed of ten with the largest raw offset
         seed, offsets, scan_cpu = scan(setting, folder / "scan")
@@ -974,13 +986,15 @@ def main():
         model_done = time.monotonic()
 
         # lane_core's own operating point and the phase run, then the same-part check
-        eye, phase, core_seed, phase_op_cpu, phase_cpu, phase_attempt = run_phase(
+        eye, phase, core_seed, phase_op_cpu, phase_cpu = run_phase(
             part, folder / "phase", code)
+        # the back end at lane_core's outputs, beside the same-part check
+        back_job = pool.submit(back_end_operating_point, setting, folder / "back_end", core_seed)
         muted_cpu = same_part(part, folder, core_seed, code, params, vdd_lv)
         print(f"muted_cpu_s = {muted_cpu:.1f}")
-        nominal, seed_cpu = nominal_job.result()
-        print(f"seed_cpu_s = {seed_cpu:.1f}")
-        lane_seed = held_start(nominal, core_seed)
+        back, back_cpu = back_job.result()
+        print(f"back_end_op_cpu_s = {back_cpu:.1f}")
+        lane_seed = held_start(back, core_seed)
         aperture = aperture_job.result()
         ready = time.monotonic()
 
@@ -991,7 +1005,6 @@ def main():
     print(f"eye_la3_mv = {eye.height * 1e3:.3f}")
     print(f"eye_flat_width_ps = {eye.width * 1e12:.2f}")
     print(f"clock_shift_ps = {shift * 1e12:.2f}")
-    print(f"phase_setting = {phase_attempt}")
     print(f"phase_op_cpu_s = {phase_op_cpu:.1f}")
     print(f"phase_cpu_s = {phase_cpu[0]:.1f}")
 
@@ -1007,9 +1020,8 @@ def main():
             prbs7_job = pool.submit(run_prbs7, part, folder / "lane", lane_seed, code, clock_delay)
             prbs31_job = pool.submit(run_prbs31, part, folder / "prbs31", lane_seed, code,
                                      clock_delay)
-            data, lane_cpu, attempt = prbs7_job.result()
-            data31, cpu31, attempt31, bits31, segments = prbs31_job.result()
-        print(f"lane_setting = {attempt}")
+            data, lane_cpu = prbs7_job.result()
+            data31, cpu31, bits31, segments = prbs31_job.result()
         print(f"cpu_s = {lane_cpu[0]:.1f}")
         print(f"process_cpu_s = {lane_cpu[1]:.1f}")
         prbs7_figures(setting, data, eye_model, aperture, deser)
@@ -1024,7 +1036,6 @@ def main():
     print(f"prbs31_all_bits = {result31.bits}")
     print(f"prbs31_latency_bits = {result31.alignment['latency']}")
     print(f"prbs31_slot_rotation = {rotation31}")
-    print(f"prbs31_setting = {attempt31}")
     print(f"prbs31_cpu_s = {cpu31[0]:.1f}")
 
     finished = time.monotonic()

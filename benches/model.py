@@ -403,7 +403,8 @@ vdp dsp 0 pwl(0 {vdd-0.3} 0.8n {vdd-0.3} 0.815n {vdd})
 vdn dsn 0 pwl(0 {vdd} 0.8n {vdd} 0.815n {vdd-0.3})
 rdp dsp dp 150
 rdn dsn dn 150
-xlatch dp dn ckp ckn qp qn vbn vcc 0 cml_latch
+xtb vbn vbt vcc 0 tail_bias
+xlatch dp dn ckp ckn qp qn vbt vcc 0 cml_latch
 xconv qp qn out vbn vcc vdd 0 cml2cmos
 * deser8 data input, estimated
 cout out 0 5f

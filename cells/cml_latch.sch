@@ -10,10 +10,10 @@ C {ipin.sym} -600 -80 0 0 {name=p3 lab=ckp}
 C {ipin.sym} -600 -20 0 0 {name=p4 lab=ckn}
 C {opin.sym} 900 -200 0 0 {name=p5 lab=qp}
 C {opin.sym} 900 -140 0 0 {name=p6 lab=qn}
-C {ipin.sym} -600 100 0 0 {name=p7 lab=vbn}
+C {ipin.sym} -600 100 0 0 {name=p7 lab=vbt}
 C {iopin.sym} -600 160 0 0 {name=p8 lab=vcc}
 C {iopin.sym} -600 220 0 0 {name=p9 lab=vss}
-T {HBT CML latch, 0.5 mA, transparent with ckp high. Rates are scaled by parallel cells.} -200 -520 0 0 0.3 0.3 {}
+T {HBT CML latch on an sg13_lv tail, 0.5 mA, transparent with ckp high. Rates are scaled by parallel cells.} -200 -520 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 0 -400 0 0 {name=R1 w=1e-6 l=2.05e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -430 0 1 {name=l10 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 0 -370 0 1 {name=l11 sig_type=std_logic lab=qn}
@@ -58,21 +58,9 @@ C {lab_pin.sym} 480 0 0 0 {name=l35 sig_type=std_logic lab=ckn}
 C {lab_pin.sym} 520 30 0 1 {name=l36 sig_type=std_logic lab=nt}
 C {lab_pin.sym} 520 0 0 1 {name=l37 sig_type=std_logic lab=vss}
 T {clock pair, Nx=1 at 0.5 mA, EF-level base} 540 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 300 200 0 0 {name=Q7 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=M1 l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 170 0 1 {name=l38 sig_type=std_logic lab=nt}
-C {lab_pin.sym} 280 200 0 0 {name=l39 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 320 230 0 1 {name=l40 sig_type=std_logic lab=ne}
+C {lab_pin.sym} 280 200 0 0 {name=l39 sig_type=std_logic lab=vbt}
+C {lab_pin.sym} 320 230 0 1 {name=l40 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 200 0 1 {name=l41 sig_type=std_logic lab=vss}
-T {tail unit 0.5 mA, VCE dips to 0.25 V at ss_cold and the current holds} 340 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 320 300 0 0 {name=R3 w=1e-6 l=1.28e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 320 270 0 1 {name=l42 sig_type=std_logic lab=ne}
-C {lab_pin.sym} 320 330 0 1 {name=l43 sig_type=std_logic lab=vss}
-T {tail unit, 400 ohm for 0.2 V} 360 250 0 0 0.2 0.2 {}
-C {capa.sym} 800 0 0 0 {name=C1 m=1 value=4f footprint=1206 device="wire load, est."}
-C {lab_pin.sym} 800 -30 0 1 {name=l44 sig_type=std_logic lab=qp}
-C {lab_pin.sym} 800 30 0 1 {name=l45 sig_type=std_logic lab=vss}
-T {output wire to the next latch, 4 fF est.} 840 -50 0 0 0.2 0.2 {}
-C {capa.sym} 900 0 0 0 {name=C2 m=1 value=4f footprint=1206 device="wire load, est."}
-C {lab_pin.sym} 900 -30 0 1 {name=l46 sig_type=std_logic lab=qn}
-C {lab_pin.sym} 900 30 0 1 {name=l47 sig_type=std_logic lab=vss}
-T {output wire to the next latch, 4 fF est.} 940 -50 0 0 0.2 0.2 {}
+T {tail sink 0.5 mA, one unit of tail_bias: an npn tail saturates under an EF-level clock pair, this holds its current down to 0.3 V of drain} 340 150 0 0 0.2 0.2 {}

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before design work, each time by reading the specification and the plan and working concrete cases by hand; nothing was simulated in the reviews. Each fault that held is listed here with its fix and the test or run that now covers it. Rows R1 to R10 come from the first review, rows C1 to C5 from the second, and rows D1 to D8 from the review of the first transistor lane, which read its netlists, benches and one CI run. Rows E1 to E6 come from the review of the built lane and rows P1 to P5 from the review of the plan that followed it. E3 and P4 belong to the divider's and the clock path's work, which has not started, so their lines say what is still open.
+The plan was reviewed twice before design work, each time by reading the specification and the plan and working concrete cases by hand; nothing was simulated in the reviews. Each fault that held is listed here with its fix and the test or run that now covers it. Rows R1 to R10 come from the first review, rows C1 to C5 from the second, and rows D1 to D8 from the review of the first transistor lane, which read its netlists, benches and one CI run. Rows E1 to E6 come from the review of the built lane and rows P1 to P5 from the review of the plan that followed it. P4 belongs to the clock path's work, which has not started, so its line says what is still open.
 
 .. list-table::
    :header-rows: 1
@@ -135,13 +135,13 @@ The plan was reviewed twice before design work, each time by reading the specifi
    * - E2
      - medium
      - The phase deck was held at the whole lane's operating point without the demux and converters that load vbn and ckd there, so it started away from its own solution.
-     - The phase deck solves its own operating point (lane_core with the part's mismatch, about 2 CPU seconds) and is held there. The solver settings list stays until the divider's tails are mended (E3), and every stall is printed with its node and time.
-     - lane bench at every corner: phase_setting, lane_setting and prbs31_setting, and the stall lines in each corner's log (CI on a clean clone of b8087a6).
+     - The phase deck solves its own operating point (lane_core with the part's mismatch, about 2 CPU seconds) and is held there. With the divider's tails mended (E3) the list of solver settings is gone, and a stall fails the bench with its node and time.
+     - lane bench at every corner on one solver setting (CI on a clean clone, see the README's CI time).
    * - E3
      - high
      - The demux tails sit deeper in saturation in the lane than the demux bench shows.
-     - Not built yet: the divider's own issue drives the demux bench from clk_buf and bias_gen and gives the tails headroom.
-     - Open in signoff/pending (divider_tail_headroom, demux_8g_clock_edges).
+     - No npn tail fits under an EF-level clock pair at 2.375 V, so every latch of the tree stands on an sg13_lv sink biased from vbn by a new cell, tail_bias. The 8 GHz divider and the first level use a 2 mA latch of single Nx=1 devices near their fT peak (cml_latch_8g), and the followers run at 3 mA. The demux bench carries the lane's back end from the clock pad, clk_buf and bias_gen, and a short divider bench holds the locked edge rows on the drawn latches, follower and tail bias.
+     - divider bench in signoff/divider.toml and signoff/clk_ef.toml at every corner on the extracted cells: 8 GHz edges 9.9 to 13.6 ps (divider_8g_edges), 2 GHz edges 23.0 to 39.0 ps (divider_2g_edges), every sink in saturation by at least 56 mV (ss_cold); both rows are held on the schematic until ck_term, clk_buf, bias_gen and cml2cmos are drawn (signoff/pending). The followers' npn pull-downs reach 30 mV forward at ss_cold (follower_sink_headroom). demux bench at every corner (README). Lane at every corner on one solver setting.
    * - E4
      - medium
      - The model's flip-flop was characterised with a 400 mVppd clock and estimated loads, 20 to 25% faster than the row's flip-flop.

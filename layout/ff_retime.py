@@ -1,72 +1,17 @@
 # Retiming flip-flop ff_retime, drawn from SG13_dev PCells with hand-placed wires
 import os
+import sys
+
 import pya
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from draw import CUTS, new_cell  # noqa: E402
 
 out_path = globals().get("out") or os.path.join("build", "layout", "ff_retime.gds")
 
-layout = pya.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("ff_retime")
-
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0),
-    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
-    "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0),
-}
-PINS = {"Metal2": (10, 2), "Metal3": (30, 2), "Metal4": (50, 2)}
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4"]
-CUTS = ["Via1", "Via2", "Via3"]
-CUT, CUT_PITCH = 0.19, 0.41
-
-
-def layer(name):
-    return layout.layer(*LAYERS[name])
-
-
-def box(name, x1, y1, x2, y2):
-    top.shapes(layer(name)).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def hwire(name, y, x1, x2, width=0.4):
-    half = width / 2
-    box(name, min(x1, x2) - half, y - half, max(x1, x2) + half, y + half)
-
-
-def vwire(name, x, y1, y2, width=0.4):
-    half = width / 2
-    box(name, x - half, min(y1, y2) - half, x + half, max(y1, y2) + half)
-
-
-def via(x, y, low, high):
-    # 0.4 um pads keep every landing above the 0.144 um2 minimum area
-    first, last = METALS.index(low), METALS.index(high)
-    for level in range(first, last + 1):
-        box(METALS[level], x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-    for level in range(first, last):
-        box(CUTS[level], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-
-
-# Cut arrays for current. Up to three rows the deck asks only 0.22 um between
-# cuts (V1.b to V3.b), so every array sits on a 0.41 um pitch.
-def via_array(x, y, columns, rows, low, high):
-    width = CUT + (columns - 1) * CUT_PITCH
-    height = CUT + (rows - 1) * CUT_PITCH
-    first, last = METALS.index(low), METALS.index(high)
-    for level in range(first, last + 1):
-        box(METALS[level], x - width / 2 - 0.05, y - height / 2 - 0.02, x + width / 2 + 0.05, y + height / 2 + 0.02)
-    for level in range(first, last):
-        for column_index in range(columns):
-            for row_index in range(rows):
-                cx = round(x - width / 2 + CUT / 2 + column_index * CUT_PITCH, 3)
-                cy = round(y - height / 2 + CUT / 2 + row_index * CUT_PITCH, 3)
-                box(CUTS[level], cx - 0.095, cy - 0.095, cx + 0.095, cy + 0.095)
-
-
-def pin(name, text, x1, y1, x2, y2):
-    box(name, x1, y1, x2, y2)
-    pin_layer = layout.layer(*PINS[name])
-    top.shapes(pin_layer).insert(pya.DBox(x1, y1, x2, y2))
-    top.shapes(pin_layer).insert(pya.DText(text, pya.DTrans(pya.DVector((x1 + x2) / 2, (y1 + y2) / 2))))
+layout, top, canvas = new_cell("ff_retime")
+box, hwire, vwire = canvas.box, canvas.hwire, canvas.vwire
+via, via_array, pin = canvas.via, canvas.via_array, canvas.pin
 
 
 # DTrans(x, y) with whole numbers is read as a rotation and a mirror flag,

@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 from scripts.budget import BudgetError, corner_of, parse_figures, parse_values  # noqa: E402,F401
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
-CONFIGURATIONS = ("tyrvik", "ff_retime")
+CONFIGURATIONS = ("tyrvik", "ff_retime", "divider", "clk_ef")
 SIGNOFF = ROOT / "build" / "signoff"
 POWER_RUN = SIGNOFF / "tyrvik.sim.power" / "spec" / "power"
 TEMPLATE = ROOT / "doc" / "datasheet.in.md"
@@ -99,6 +99,14 @@ PLOTS = (
      "+25 mV, the specified trim reach (make trim, model bench at tt on 3cb7ef6)."),
     ("ff_retime_layout.png", "Layout of the retiming flip-flop, drawn from the GDS that "
      "layout/ff_retime.py writes (make ff-plot), the drawn layout."),
+    ("cml_latch_8g_layout.png", "Layout of the 8 GHz latch of the divider and the first demux "
+     "level, drawn from the GDS that layout/cml_latch_8g.py writes (make divider-plot)."),
+    ("cml_latch_layout.png", "Layout of the 0.5 mA latch of the 4 and 2 GHz levels, drawn from "
+     "the GDS that layout/cml_latch.py writes (make divider-plot)."),
+    ("clk_ef_layout.png", "Layout of the clock follower, drawn from the GDS that "
+     "layout/clk_ef.py writes (make divider-plot)."),
+    ("tail_bias_layout.png", "Layout of the demux tree's tail bias, drawn from the GDS that "
+     "layout/tail_bias.py writes (make divider-plot)."),
 )
 
 
@@ -295,8 +303,8 @@ def run_section(reports, run="the last sign-off run in build/signoff"):
             line += (" A release run applies the release bars, so every failure is counted, "
                      "including those on the pending list.")
         lines.append(line)
-    intro = (f"The figures below come from {run} "
-             "(`signoff run signoff/ff_retime.toml` and `signoff run signoff/tyrvik.toml`), "
+    intro = (f"The figures below come from {run} ("
+             + ", ".join(f"`signoff run signoff/{name}.toml`" for name in CONFIGURATIONS) + "), "
              "except the power per block, which comes from the power bench (make power).")
     return intro + "\n\n" + "\n\n".join(lines)
 

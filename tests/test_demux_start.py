@@ -57,11 +57,11 @@ def test_forced_latches_agree_with_their_clock():
 def test_ic_lines_take_the_latched_levels():
     levels = {"xdiv8": (2.5, 2.2), "xdiv4": (2.49, 2.21), "xdiv2": (2.48, 2.22)}
     lines = demux_start.ic_lines(levels, (1, -1, 1))
-    assert lines[0] == (".ic v(xtree.m8p)=2.2 v(xtree.m8n)=2.5 v(xtree.s8p)=2.2 v(xtree.s8n)=2.5")
+    assert lines[0] == (".ic v(xback.xdmx.m8p)=2.2 v(xback.xdmx.m8n)=2.5 v(xback.xdmx.s8p)=2.2 v(xback.xdmx.s8n)=2.5")
     # xdiv8's slave starts low, so xdiv4's clock does and its master holds its slave's value
-    assert lines[1] == (".ic v(xtree.m4p)=2.49 v(xtree.m4n)=2.21 v(xtree.s4p)=2.49 v(xtree.s4n)=2.21")
-    # xdiv2's clock starts high, so its master is open; its slave outputs are ck2n and ck2p
-    assert lines[2] == (".ic v(xtree.m2p)=2.48 v(xtree.m2n)=2.22 v(ck2n)=2.22 v(ck2p)=2.48")
+    assert lines[1] == (".ic v(xback.xdmx.m4p)=2.49 v(xback.xdmx.m4n)=2.21 v(xback.xdmx.s4p)=2.49 v(xback.xdmx.s4n)=2.21")
+    # xdiv2's clock starts high, so its master is open; its slave outputs are ck2_n and ck2_p
+    assert lines[2] == (".ic v(xback.xdmx.m2p)=2.48 v(xback.xdmx.m2n)=2.22 v(xback.ck2_n)=2.22 v(xback.ck2_p)=2.48")
 
 
 def test_placement_counts_from_the_start():

@@ -1,6 +1,6 @@
-"""Figures of the demux bench from the waveforms that benches/demux.spice writes."""
+#!/usr/bin/env python3
+"""Demux bench: runs benches/demux.spice from a held operating point and prints its figures."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -8,9 +8,13 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(ROOT / "benches"))
 
+import lane  # noqa: E402
 from measure import align_prbs, crossings, read_wrdata, sample_at  # noqa: E402
 from prbs import PRBS7_PERIOD, prbs7  # noqa: E402
+
+DECK = ROOT / "benches" / "demux.spice"
 
 # The tree settles and every divider starts within the first 5 ns.
 SETTLE = 5e-9
@@ -41,21 +45,49 @@ def margin(data, clock, inputs):
     return worst
 
 
-def edge_time(t, v):
-    """Mean 20-80% time of the rising and falling edges of a differential clock."""
-    keep = t > SETTLE
+def edge_time(t, v, settle=SETTLE):
+    """Mean 20-80% time of the rising and falling edges of a differential clock.
+
+    Each edge is taken around a zero crossing, from the last crossing of its
+    first level before it to the first crossing of its second level after it,
+    so that a glitch on a flat top that dips under 80% is not read as an edge."""
+    keep = t > settle
     t, v = t[keep], v[keep]
     high, low = np.percentile(v, 98), np.percentile(v, 2)
     lower, upper = low + 0.2 * (high - low), low + 0.8 * (high - low)
     times = []
     for edge, first, second in (("rise", lower, upper), ("fall", upper, lower)):
+        middles = crossings(t, v, 0.0, edge)
         starts = crossings(t, v, first, edge)
         ends = crossings(t, v, second, edge)
-        for start in starts:
-            later = ends[ends > start]
-            if later.size:
-                times.append(later[0] - start)
+        for middle in middles:
+            before, after = starts[starts < middle], ends[ends > middle]
+            if before.size and after.size:
+                times.append(after[0] - before[-1])
+    if not times:
+        raise ValueError("the clock has no full 20 to 80% edge after it settles")
     return float(np.mean(times))
+
+
+# Drain of each kind of tail sink in the tree, and the followers' npn sinks
+SINK_DRAINS = ("nt_div8m", "nt_div8s", "nt_l1", "nt_div4", "nt_l2", "nt_div2", "nt_l3")
+FOLLOWER_SINKS = ("vbc_ef8", "vbc_ef4", "vbc_ef2")
+
+
+def headroom(data, settle=SETTLE):
+    """Least drain voltage of the latch sinks over the whole run, its margin over
+    the saturation voltage of one sink unit at the tree's gate voltage (the
+    deck's probe device), and the largest forward base-collector bias of the
+    followers' npn sinks with the clock balanced (the run's first point, its
+    operating point) or switching (after settle). The followers' sinks are left
+    out while the dividers start."""
+    vdsat = float(data["sink_vdsat"][0])
+    drain = min(float(np.min(data[name])) for name in SINK_DRAINS)
+    running = data["time"] > settle
+    forward = max(max(float(data[name][0]), float(np.max(data[name][running]))) for name in FOLLOWER_SINKS)
+    print(f"sink_drain_min_v = {drain:.3f}")
+    print(f"sink_margin_mv = {(drain - vdsat) * 1e3:.0f}")
+    print(f"tail_vbc_max_v = {forward:.3f}")
 
 
 def output_bits(data, settle=SETTLE):
@@ -68,7 +100,13 @@ def output_bits(data, settle=SETTLE):
 
 
 def main():
-    directory = Path(os.environ.get("SIGNOFF_DIR", "."))
+    setting = lane.corner()
+    directory = Path(setting["SIGNOFF_DIR"])
+
+    # The tree's latches and the flip-flop start near their metastable points,
+    # where Newton with the kit's self-heating model runs the thermal nodes to
+    # NaN at some corners, so the run starts from a held operating point.
+    lane.held_deck_run(setting, DECK, "demux bench")
     data = read_wrdata(directory / "demux.txt")
     t = data["time"]
 
@@ -93,14 +131,17 @@ def main():
     for name, vector in CLOCKS.items():
         print(f"{name} = {edge_time(t, data[vector]) * 1e12:.1f}")
 
-    # Headroom of the tail units at 8 and 2 GHz
-    keep = t > SETTLE
-    vce = min(np.min(data[name][keep]) for name in ("vce_div8", "vce_l1", "vce_l3"))
-    print(f"tail_vce_min_v = {vce:.3f}")
+    headroom(data)
 
+    keep = t > SETTLE
     icc = np.trapezoid(data["icc"][keep], t[keep]) / (t[keep][-1] - t[keep][0])
     print(f"icc_ma = {icc * 1e3:.2f}")
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        sys.exit(main())
+    except (RuntimeError, FileNotFoundError, ValueError) as error:
+        print(f"demux bench: {type(error).__name__}: {error}", file=sys.stderr)
+        sys.exit(1)

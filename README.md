@@ -29,6 +29,14 @@ Every bench of `signoff/tyrvik.toml` that holds ff_retime (lane and model) simul
 
 `signoff/ff_retime.toml` also plants the layout fault, `tests/cases/ff_layout_missing_via.patch`, applied to a copy of the project. It leaves out the via that lands each slave follower's output on its regeneration base, a slip of the script, and the LVS check catches it.
 
+## Drawn demux cells
+
+The demux tree's latches, its clock follower and its tail bias are drawn too, one KLayout script each in `layout/`, in the manner of the flip-flop: cml_latch_8g (the 2 mA latch of the 16 to 8 GHz divider and the first 1:2 level, single Nx=1 devices near their fT peak), cml_latch (the 0.5 mA latch of the 4 and 2 GHz levels), clk_ef (the 3 mA followers of the three clocks) and tail_bias (the gate bias of the latches' sg13_lv tail sinks). `make divider-layout` writes their GDS, runs DRC, LVS and the extraction (`signoff run signoff/divider.toml --only drc,lvs,pex`) and then the divider bench at `CORNER` on the extracted cells, and `make divider-plot` draws their plots. Every bench that holds them simulates their extraction.
+
+![cml_latch_8g layout](doc/plots/cml_latch_8g_layout.png)
+
+`signoff/divider.toml` and `signoff/clk_ef.toml` hold the locked divider_8g_edges and divider_2g_edges rows on one short bench, `divider`: the three dividers with their followers, clocked from clk_buf's 16 GHz output at a 300 mVppd clock, biased from bias_gen, with every latch of the tree and the 2 GHz clock's converter as the load each level drives in the lane. Both rows are met on the extracted cells at every corner. signoff still holds them on the schematic, because the bench's ck_term, clk_buf, bias_gen and converter are not drawn yet (`signoff/pending`). `doc/design_notes.md` (Demultiplexer, Drawn demux cells) has the cause and fix of the tails' saturation, the trials for the 8 GHz edge, the floor plans and the extracted capacitance of each net against the estimate it replaced.
+
 ## Results
 
 Figures come either from the schematic (xschem netlists with estimated wire and pad loads, simulated in ngspice with the kit's corner models) or from the real-number model, whose parameters come from block runs on the schematic at the same corner. The retiming flip-flop is its extracted layout in every bench that holds it, and the rows marked so below come from it. Every row of the first table comes from `make test` in CI on a clean clone of commit b8087a6, which ran both `signoff/ff_retime.toml` and `signoff/tyrvik.toml` whole. `signoff/tyrvik.toml` ended SIGNOFF PASS, and `signoff/ff_retime.toml` SIGNOFF OPEN on its one pending row.
@@ -117,7 +125,7 @@ The bathtub below is the model's estimate at tt at the flip-flop input, with the
 
 ![Bathtub at tt, model estimate](doc/plots/bathtub_tt.png)
 
-`make datasheet` writes `doc/datasheet.md` (here from CI on b8087a6, with the power bench run on that clone after its CI) from signoff's own table, values and report of the last `signoff run` in `build/signoff` and from the power bench (`make power`), which gives the static power of each CML block from its own supply branch. It runs both sign-off configurations first when no report is there, which takes about an hour on 8 cores.
+`make datasheet` writes `doc/datasheet.md` (here from CI on b8087a6, with the power bench run on that clone after its CI) from signoff's own table, values and report of the last `signoff run` in `build/signoff` and from the power bench (`make power`), which gives the static power of each CML block from its own supply branch. It runs the four sign-off configurations first when no report is there, which takes about an hour on 8 cores.
 
 ## Planted faults
 
@@ -157,22 +165,23 @@ One command runs the main job, and CI runs the same through `.ci/run`.
 make test
 ```
 
-It needs the IHP SG13G2 kit under `$PDK_ROOT`, OpenROAD-flow-scripts with the `ihp-sg13g2` platform under `$FLOW_HOME` and `signoff`, the project's sign-off tool, on `PATH`. It takes about 45 minutes on 8 cores. It writes the cell netlists, the flip-flop's GDS and `build/venv` first, runs the project's own tests and the channel check, and then runs `signoff run signoff/tyrvik.toml` on 6 cores, into `build/tyrvik.run.log`, beside `signoff run signoff/ff_retime.toml` on 2. It prints the flip-flop's run as it goes and the lane's log when it ends, so the last line is the lane's verdict, and each run's last line is its own verdict. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on `signoff/pending`, which lists every row, cell and fault of the specification that is not met or not built yet.
+It needs the IHP SG13G2 kit under `$PDK_ROOT`, OpenROAD-flow-scripts with the `ihp-sg13g2` platform under `$FLOW_HOME` and `signoff`, the project's sign-off tool, on `PATH`. It takes about 45 minutes on 8 cores. It writes the cell netlists, the drawn cells' GDS and `build/venv` first, runs the project's own tests and the channel check, and then runs `signoff run signoff/tyrvik.toml` on 6 cores, into `build/tyrvik.run.log`, beside `signoff/ff_retime.toml`, `signoff/divider.toml` and `signoff/clk_ef.toml` in turn on the other 2. It prints those three runs as they go and the lane's log when it ends, so the last line is the lane's verdict, and each run's last line is its own verdict. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on `signoff/pending`, which lists every row, cell and fault of the specification that is not met or not built yet.
 
-The machine also needs ngspice, xschem, Icarus Verilog 13, Verilator, KLayout, Magic, Netgen, Yosys and OpenROAD. Python packages come from `scripts/requirements.txt` into `build/venv`. The Makefile sets `PDK` to `ihp-sg13g2` itself, because these machines set `PDK=sky130A` in the environment. Every target builds the netlists, the venv and the flip-flop's GDS that it needs, so each of the per-block targets below works on a fresh clone.
+The machine also needs ngspice, xschem, Icarus Verilog 13, Verilator, KLayout, Magic, Netgen, Yosys and OpenROAD. Python packages come from `scripts/requirements.txt` into `build/venv`. The Makefile sets `PDK` to `ihp-sg13g2` itself, because these machines set `PDK=sky130A` in the environment. Every target builds the netlists, the venv and the drawn cells' GDS that it needs, so each of the per-block targets below works on a fresh clone.
 
 ```
 make lane CORNER=slow   # PRBS7 through the channel on transistors at one corner (slow, typical, fast or a corner name)
 make lane-untrimmed     # the same lane at CORNER with the trim code held at 32
 make trim CORNER=tt     # offset loop around the model at one corner, out-of-range cases included, and the training trace
 make ff-layout          # flip-flop layout script, DRC, LVS and extraction, then the lane at CORNER on the extracted flip-flop
+make divider-layout     # demux cells' layout scripts, DRC, LVS and extraction, then the divider bench at CORNER
 make budget             # loss, offset and sensitivity budget beside the simulated figures
 make datasheet          # doc/datasheet.md from the last sign-off run and the power bench
 ```
 
-`make budget` and `make datasheet` first say what they will run and about how long it takes. The budget runs the model bench and the frontend bench at tt when their output is missing, a few minutes each on a quiet machine. The datasheet runs both sign-off configurations when no report is there, which takes about an hour on 8 cores, and the power bench when its output is missing.
+`make budget` and `make datasheet` first say what they will run and about how long it takes. The budget runs the model bench and the frontend bench at tt when their output is missing, a few minutes each on a quiet machine. The datasheet runs the four sign-off configurations when no report is there, which takes about an hour on 8 cores, and the power bench when its output is missing.
 
-Other targets: `make model`, `make frontend`, `make deser` and `make input` run one bench at `CORNER`, `make logic` runs the logic bench, `make flow` the logic through the flow, `make power` the power bench at the four corners, `make bathtub` draws the model's bathtub, `make channel` fits and checks the channel, and `make netlists` writes the cell netlists. `make ff-gds` writes the flip-flop's GDS alone and `make ff-plot` draws its plot. `make frontend` at tt alone exits with 1 after printing its figures, because the offset_drift row is judged only at ss_cold and ss_hot. The crossed corners run by hand from `corners/crossed.toml`.
+Other targets: `make model`, `make frontend`, `make deser` and `make input` run one bench at `CORNER`, `make logic` runs the logic bench, `make flow` the logic through the flow, `make power` the power bench at the four corners, `make bathtub` draws the model's bathtub, `make channel` fits and checks the channel, and `make netlists` writes the cell netlists. `make ff-gds` writes the flip-flop's GDS alone and `make ff-plot` draws its plot, and `make divider-gds` and `make divider-plot` do the same for the demux cells. `make frontend` at tt alone exits with 1 after printing its figures, because the offset_drift row is judged only at ss_cold and ss_hot. The crossed corners run by hand from `corners/crossed.toml`.
 
 The bench scripts and `flow/run.sh` run under signoff alone, and refuse when they are started by hand without its variables. Run them through the targets above or `signoff sim signoff/tyrvik.toml BENCH --corner tt`.
 
@@ -181,14 +190,14 @@ The bench scripts and `flow/run.sh` run under signoff alone, and refuse when the
 | Folder | Contents |
 |---|---|
 | `cells/` | leaf blocks as xschem schematics, netlisted into `build/netlists/` |
-| `layout/` | the flip-flop's layout script, which writes `build/layout/ff_retime.gds` |
-| `spice/` | SPICE levels above the cells: `div2`, `demux_1to2`, `demux_tree`, `lane_core`, `tyrvik_lane` |
+| `layout/` | one layout script a drawn block (ff_retime, cml_latch_8g, cml_latch, clk_ef, tail_bias), each writing `build/layout/CELL.gds`, and `draw.py`, their layers and drawing primitives |
+| `spice/` | SPICE levels above the cells: `front_end`, `div2`, `demux_1to2`, `demux_tree`, `lane_core`, `tyrvik_lane` (with the back end, `lane_back`) |
 | `channel/` | the channel fit, its generated netlist, and the generator of the model's pulse taps with the taps it wrote |
 | `rtl/` | the logic in SystemVerilog, one module a file |
 | `model/` | real-number SystemVerilog models of the blocks and the channel |
 | `tb/` | the logic's self-checking testbench and the trim harness |
 | `flow/` | the OpenROAD flow's script, configuration, hooks and SDC for the logic, which work in `build/flow/` |
-| `benches/` | ngspice benches and the bench scripts (lane, model, frontend, ff_retime, logic, flow) |
+| `benches/` | ngspice benches and the bench scripts (lane, model, frontend, ff_retime, divider, demux, demux_start, logic, flow, power), and `back_end.spice`, the lane's clock path and back end that the divider and demux benches share |
 | `scripts/` | PRBS source, waveform measurements, the trim harness's driver, the trace plot and the layout plot |
 | `signoff/` | sign-off configuration, the copy of the locked limits, the pending list |
 | `corners/` | the crossed-corner configuration, run by hand |

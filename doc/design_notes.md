@@ -55,7 +55,30 @@ Failures met while designing the first transistor lane, each with its cause and 
 - 1 and 2 mA clock followers gave 68.6 and 33.2 ps edges at ss_hot on the 2 and 4 GHz clocks. They run at 2 and 4 mA.
 - Clocking each level from its divider's master put level 1 only 8 ps after the data transition. Each level is clocked from the divider's slave.
 - In the demux bench's operating point every divider sits balanced, so the state each one starts in was left to numerical noise. The demux_start bench forces each of the three dividers into either state by `.ic`, from the levels of a latched output of the same latch size, checks at the first clock edge that the state took, and runs PRBS7 from each of the eight start states (`signoff sim signoff/tyrvik.toml demux_start --corner tt`, and `--corner ss_hot`, before CI). Every start state kept d0 to d7 in serial order with 0 errors in 144 bits. The other state of xdiv8 moves the word boundary by one bit, of xdiv4 by two and of xdiv2 by four, so the eight states give the eight boundaries with the same delay to d0 (14.6 UI at tt, 14.8 UI at ss_hot). A moved boundary keeps the serial order, so the PRBS checker locks at lane rotation 0. The logic bench's word source now moves the word boundary by 1 to 7 bits as well as rotating lanes, and the logic locks and counts injected errors exactly at every offset, for PRBS7 and PRBS31 (368 checks, 0 failures). The demux_start bench was not run at ss_cold or ff_cold.
-- The 8 GHz clock edges stay at 16 to 26 ps against a quarter of the half period (15.6 ps). The 16>8 divider's own output is that slow, because parallel Nx=1 latch devices run at 0.5 mA, far below their fT peak. Level 1 still has 21 to 29 ps of margin. A denser divider latch is the fix and is open.
+- The 8 GHz clock edges were 16 to 26 ps against a quarter of the half period (15.6 ps), because the 16>8 divider ran four parallel Nx=1 latches at 0.5 mA each, far below their fT peak. The next subsection has the fix.
+- The bullets above on the 94 tail units and the 2 and 4 mA followers describe the tree before that fix. Its latches now stand on sg13_lv sinks and every follower runs at 3 mA.
+
+### Tail headroom and the 8 GHz clock
+
+In the lane's own operating point the tree's npn tails sat in saturation: the 8 GHz divider's tail had 0.45 V of forward base-collector bias at tt and 0.65 V at ss_cold, and the other tail units 0.58 V at ss_cold. The demux bench never showed it, because it clocked the tree at vdd - 0.95 V, 128 to 152 mV above clk_buf's ckd, and took vbn from an ideal buffer. The stack has no room for an npn tail at 2.375 V. The data pair's base sits at the previous latch's output level, vcc - 0.15 V, and the clock pair's at one follower VBE below it, so the clock pair's emitters sit at vcc - 0.15 V - 2 VBE, 0.33 to 0.45 V at ss_cold. An npn tail with 0.2 V of degeneration has its base at VBE + 0.2 V, about 1.06 V there, so its collector can never reach its base. A higher ckd would help the 8 GHz divider alone, because every other level is clocked from a follower of a latch output.
+
+- Every latch of the tree now stands on an sg13_lv NMOS sink, 20/0.5 um in four fingers for each 0.5 mA unit, as la_stage's tails do. A new cell, tail_bias, copies one npn tail unit at vbn (npn13G2 over 400 ohm, 0.5 mA) through a PMOS mirror into an NMOS diode of the same size, whose gate vbt drives all 74 sink units. Their gates, about 7 pF, hold vbt. bias_gen is unchanged, so the mismatch draws of the front end and the lane's scan are as before.
+- The demux bench (`benches/demux.py` around `benches/demux.spice`) now carries the lane's back end: the clock pad's ck_term, clk_buf at a 300 mVppd clock, bias_gen, the flip-flop with PRBS7 at la3's level, the tree from ckd and the nine converters (`benches/back_end.spice`, which the divider bench places as well). The bits are placed halfway between ckf's edges from a short first run. It prints the sinks' least drain voltage over the run, its margin over the saturation voltage of a sink unit (a bench device on the tree's vbt), and the largest forward base-collector bias of the followers' npn pull-downs, balanced and switching.
+- The 8 GHz divider and the first demux level use a latch of their own, cml_latch_8g: single Nx=1 devices at 2 mA on 150 ohm loads, the same 0.3 V swing and loop gain as the 0.5 mA cml_latch. An Nx=1 device at VCE 1 V has an fT of 215 GHz at 0.38 mA and 340 GHz at 1.9 to 2.5 mA (`.ac` sweep of the kit's model at tt), so the four parallel 0.5 mA devices ran at two thirds of the peak with four times the junction capacitance. The first level's data pins now take 6 fF a side and the divider's clock pins 12 fF (`.ac` at tt), against the lane bench's old estimates of 30 and 40 fF for the parallel latches, so the phase run's loads are now 16 and 14 fF.
+- With 2 mA followers the 8 GHz edge read 13.5 ps at ss_hot on the schematic cells. A 2.5 mA latch on 120 ohm gave 13.4 ps and 3 mA followers 12.3 ps (the divider bench at ss_hot, schematic cells without wire estimates), so the follower into the clock pins sets the edge, not the divider. clk_ef is now one cell at 3 mA a side (an Nx=1 follower over an Nx=6 pull-down on 67 ohm), used once for each of the three clocks. That costs 5 mA over the 2 mA followers.
+- At ff_cold the 8 GHz clock carries 16 GHz glitches from the divider on its flat tops, which dip under the 80% level. The first edge measure took such a dip as the start of a falling edge and read 25.6 ps. Each edge is now taken around its zero crossing, from the last crossing of its first level before it to the first crossing of its second level after it (tests/test_divider.py holds such a glitch).
+- With the 3 mA followers the divider deck found no operating point at tt from a cold start: the self-heating nodes ran to NaN and gmin and source stepping failed. The demux and divider benches now run from the held start of the flip-flop's bench (lane.held_deck_run), solved without self-heating at 0 C and then at the corner.
+
+The divider bench on the extracted latches, follower and tail bias (`signoff run signoff/divider.toml` and `signoff/clk_ef.toml` on this tree before commit; ck_term, clk_buf, bias_gen and cml2cmos are schematic):
+
+| Corner | 16 GHz edge (ps) | 8 GHz edge (ps, at most 15.6) | 4 GHz edge (ps) | 2 GHz edge, pins and converter (ps, at most 62.5) | Sinks' least drain (V) | Margin over saturation (mV) | Followers' pull-downs, largest forward VBC (V) | Tree current (mA) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 10.6 | 11.6 | 28.0 | 29.2 and 24.0 | 0.446 | 195 | -0.118 | 57.5 |
+| ss_hot | 12.2 | 13.6 | 34.3 | 39.0 and 29.8 | 0.415 | 123 | -0.104 | 51.2 |
+| ss_cold | 11.5 | 12.9 | 32.9 | 35.1 and 27.5 | 0.280 | 56 | +0.030 | 49.0 |
+| ff_cold | 9.1 | 9.9 | 21.1 | 23.0 and 19.0 | 0.543 | 300 | -0.201 | 66.0 |
+
+Every sink stays in saturation at every corner, balanced and switching, with its least margin at ss_cold on the first level's tail, where the 8 GHz clock's low side dips. The followers' npn pull-downs sit 0.14 to 0.31 V reverse with the clock balanced, but at ss_cold the bottom of the 16 GHz ripple on the 8 and 4 GHz clocks takes the 8 GHz one to 30 mV forward, against 59 mV reverse at its median. That is listed as follower_sink_headroom. A lower pull-down base needs a bias of its own, since vbn is the lane's.
 
 ## Converters, deserialiser and divider
 
@@ -259,6 +282,53 @@ med is almost five times its estimate, because the common emitter of eight devic
 ### Clock margins
 
 - The lane run saves la3 and the flip-flop's clock. At each rising clock crossing plus the aperture it takes la3, keeps each bit's level there, and moves the instant early and late in 0.25 ps steps until the eye (lowest one less highest zero) falls below 30 mVppd, the level the flip-flop's row decides. The first version searched half a unit interval each way and stopped the late margin there (31.25 ps at tt). The search now runs a whole unit interval, and on the same tt run it gives 24.5 ps early and 32.0 ps late, with a 693 mV eye at the instant. The clock therefore sits about 3.8 ps early of the middle of that window, because the phase run puts it at the middle of the 90% flatness interval of a deck with estimated loads. The flatness width is printed as eye_flat_width_ps (22.6 ps at tt).
+
+### One solver setting
+
+- With the tree's latches on sg13_lv sinks (Demultiplexer above) the list of solver settings is gone. Every phase, PRBS7 and PRBS31 run uses Gear integration with a 1 ps largest step, and a run that stalls fails the bench with its node and time. Before CI on this tree the lane ran through on that one setting at tt and ss_cold on the schematic tree and at ss_hot and ff_cold on the extracted cells, with 0 errors in 144 PRBS7 bits and in the PRBS31 segments at each corner. Its PRBS7 transient at ss_hot took 625 CPU seconds against 1119 in CI on b8087a6.
+- With the tree's sink bias the nominal whole lane found no operating point at ff_cold without self-heating: Newton ran bias_gen's nodes to NaN from the all-zero guess, and gmin and source stepping failed. Nodesets on vbn, vbp and vbt helped with one set of values and not with another, closer one, so they were dropped as luck. The lane's held start is now made of two solutions: lane_core's, with the part's mismatch (as before), and the back end's (demux tree and converters, `lane_back` in `spice/tyrvik_lane.spice`), solved without self-heating with lane_core's outputs q, ckd and vbn held at lane_core's values. The whole lane's own operating point is no longer solved, which took 220 s at ss_hot before CI and up to 750 s in earlier CI runs. Each transient's own operating point still starts from these nodes with every device of the part, as before.
+- The demux bench then failed the same way at ff_cold, while the divider bench, whose circuit differs only in a DC source for the data where the demux bench has a PWL source at the same level, solved. Newton from zero at full supply was on a knife's edge for these decks. Every cold start (lane.cold_start, used by every bench script's held start) now sweeps vcc up from 0 V in a hundred DC steps at 0 C, each solved from the step before, and takes the last step as the operating point, from which the corner's temperature is solved as before. The demux and divider decks at ff_cold then solved in about 10 s. This is continuation in the supply, a way to find the same operating point, not a change to the circuit.
+
+## Drawn demux cells
+
+The 8 GHz latch, the 0.5 mA latch, the clock follower and the tail bias are drawn by one KLayout script each (`layout/cml_latch_8g.py`, `layout/cml_latch.py`, `layout/clk_ef.py`, `layout/tail_bias.py`), from the kit's SG13_dev PCells with hand-placed wires, in the manner of the flip-flop. The five scripts share `layout/draw.py`, which holds the layer numbers and the primitives that every script had written out again (box, wire, via stack, cut array, pin); the flip-flop's GDS is the same shape for shape. `make divider-gds` writes the GDS, `make divider-layout` runs DRC, LVS and extraction and the divider bench at one corner, and `make divider-plot` draws `doc/plots/CELL_layout.png` from each GDS. Every bench of `signoff/tyrvik.toml`, `signoff/divider.toml`, `signoff/clk_ef.toml` and `signoff/ff_retime.toml` that holds them simulates their extraction.
+
+| Cell | Size (um) | Area (um2) | Extracted wiring (fF) | Devices matched |
+|---|---|---|---|---|
+| cml_latch_8g | 22.4 x 25.4 | 569 | 42.8 | 9 |
+| cml_latch | 24.0 x 17.8 | 427 | 23.7 | 9 |
+| clk_ef | 23.4 x 29.4 | 688 | 39.0 | 6 |
+| tail_bias | 22.3 x 24.1 | 538 | 30.5 | 7 |
+
+The figures come from `signoff run signoff/divider.toml` on this tree before commit: no DRC violation in the kit's deck, LVS matched, extraction of capacitance only.
+
+- cml_latch_8g. Q1 Q2 | Q3 Q4 on a 5 um pitch, the data pair on the left next to dp and dn and the regeneration pair on the right next to the outputs. Q2 and Q4 are turned over, so every qn terminal faces up and every qp terminal down, and the two outputs never cross. In the first drawing, with all four upright, qp and qn coupled 1.58 fF and the turned row brought that to 0.30 fF. The clock pair sits under the two pair centres, and the 80 um sink is four quarters of 20 um, two under each clock device, so nt is short. The regeneration loops are 6.7 and 6.9 um long.
+- cml_latch. The same row order, upright, with the loads side by side above it and the sink between the clock devices. qp and qn are both 29.4 um long. The loop is 10.4 um on the qn side and 14.8 um on the qp side. A 9 um qp loop brought the collector tracks 1 um closer and raised both outputs by 0.15 fF, so the longer loop was kept.
+- clk_ef. The two sides are mirrored about a horizontal centre line. Each side is one row, the Nx=6 pull-down on the left with its 6 um rppd beyond it, and the follower on the right next to the output pin. The pull-down's collector bar narrows with the current it carries.
+- tail_bias. The PMOS mirror is four 20 um fingers turned along the cell, in the order M1 M2 M2 M1 so that the diode and the copy share one centroid, in one n-well reaching equally far beyond both outer fingers. The NMOS diode is drawn as the tree's sink unit is.
+
+Extracted capacitance against the estimate it replaced (total on the net, coupling counted as to a quiet net):
+
+| Cell, net | Estimate before (fF) | Extracted (fF) |
+|---|---|---|
+| cml_latch qp, qn | 4 of output wire each | 4.84, 4.74 (2.27 and 2.08 to ground, 1.01 between them) |
+| cml_latch nd, nr, nt | none | 3.20, 3.36, 4.48 |
+| cml_latch_8g qp, qn | none in the cell; 16 each on the four 0.5 mA latches it replaces | 5.21, 4.87 (0.30 between them) |
+| cml_latch_8g nd, nr, nt | none | 3.56, 3.55, 11.30 |
+| cml_latch_8g ckp, ckn, dp, dn | none | 1.42, 1.42, 1.06, 1.22 |
+| clk_ef outp, outn | none | 5.90, 5.90 |
+| clk_ef inp, inn, e1, e2 | none | 2.82, 2.82, 7.75, 7.75 |
+| tail_bias vbt | none | 4.70 |
+
+The wire loads between cells (the tree's clock wires and level-to-level wires in `spice/demux_tree.spice`) stay estimates, because the tree itself is not drawn.
+
+Every wire and via that carries bias current is sized for its peak at ff_cold against the kit's technology LEF figures for average DC current density (1 mA/um on Metal1, 2 mA/um on Metal2 to Metal4, 0.4 mA for each Via1, Via2 or Via3 cut), as in the flip-flop: 2.4 mA for any one device of cml_latch_8g, 0.6 mA for cml_latch and tail_bias, and 3.5 mA a side for clk_ef. Two places are not covered. The kit's npn13G2 cell of Nx=1 has 8 Via1 on its emitter, 3.2 mA at the kit's figure, against the follower's 3.5 mA at ff_cold, and there is no room for another cut, so it is taken as the kit drew it, 9% over. The follower also carries about 8 mA while it charges the clock load, which the DC figures do not cover. The PCells' own metal is taken as drawn, as before.
+
+Traps met while drawing:
+- Magic counts sidewall coupling out to 8 um, so parallel output tracks a few um apart still couple about 1 fF. Spacing tracks, turning devices over and moving cuts off the strip's centre line (clk_ef's collector bar to the pull-down's emitter, 2.8 to 2.0 fF) brought each pair down.
+- pSD.j and EXTB.c were met by keeping the NMOS gates 0.37 um and the rppd EXTBlock 0.41 um from the npn pSD. The turned fingers of tail_bias's PMOS left 0.14 um gaps in their own pSD (pSD.b), so one pSD box covers the stack. A turned npn13G2's Activ reaches 0.45 um further than an upright one's, so cml_latch_8g's clock row sits 6.5 um below the pair row, not 6.0 (Act.b). A 0.3 um base stub under a 0.4 um via pad left a 0.09 um notch against a turned device's base strip (M1.b), so the stubs are as wide as the pads.
+- `pya.DTrans(R0, False, DVector)` has no matching form; the placement passes `DTrans(rotation, DVector)`.
+- The match merges the sink's fingers and tail_bias's single-finger PMOS PCells into the schematic's devices. The rppd bodies come out as floating nets with 1e15 ohm to ground, as in the flip-flop.
 
 ## Planted faults
 
