@@ -42,7 +42,7 @@ CORNER_typical := tt
 CORNER_fast := ff_cold
 LANE_CORNER = $(or $(CORNER_$(CORNER)),$(CORNER))
 
-# Benches that hold ff_retime simulate its extraction, so they need its GDS
+# Benches that hold the drawn cells simulate their extraction, so they need their GDS
 lane: netlists venv ff-gds divider-gds
 	signoff sim signoff/tyrvik.toml lane --corner $(LANE_CORNER)
 

@@ -37,6 +37,11 @@ DIVIDERS = {
               ("xback.ck2_n", "xback.ck2_p")),
 }
 
+# The dividers, their followers and the clocks they drive, which the held start
+# leaves to the forced state
+CLOCK_CHAIN = tuple(f"xback.xdmx.{block}." for block in ("xdiv8", "xdiv4", "xdiv2", "xef8", "xef4", "xef2"))
+CLOCK_NETS = {f"xback.xdmx.c{rate}{side}" for rate in (8, 4, 2) for side in "pn"}
+
 # The dividers sit balanced in the deck's operating point, so their levels
 # are read from a latched demux output of the same latch. l1a comes from the
 # 8 GHz latch, l2aa from two 0.5 mA latches side by side and d0 from one.
@@ -160,10 +165,15 @@ def start_run(setting, folder, seed, levels, states):
     for divider, (clock, master, _) in DIVIDERS.items():
         vectors[f"{divider}_clock"] = clock
         vectors[f"{divider}_master"] = master
-    # Every node is held at the operating point, and the dividers' outputs at
-    # the forced state, whose .ic lines come later and take precedence
+    # Every node outside the clock chain is held at the operating point, and the
+    # dividers' outputs at the forced state. The chain's other nodes are left to
+    # their own solution: held balanced, the 4 GHz clock crossed zero at the
+    # release, which the first-edge check then read as xdiv2's first falling edge.
+    forced = {node for _, master, slave in DIVIDERS.values() for node in master + slave}
+    held = {node: value for node, value in seed.items()
+            if node not in forced | CLOCK_NETS and not node.startswith(CLOCK_CHAIN)}
     write_deck(setting, folder, "Demux from a forced divider start",
-               [lane.initial(seed).rstrip("\n")] + ic_lines(levels, states),
+               [lane.initial(held).rstrip("\n")] + ic_lines(levels, states),
                data_alignment() + ["save " + " ".join(dict.fromkeys(nodes)),
                 f"tran 1p {STOP:.4g} 0 2p"]
                + [f"let {name} = v({p}) - v({n})" for name, (p, n) in vectors.items()]

@@ -91,7 +91,7 @@ The plan was reviewed twice before design work, each time by reading the specifi
      - high
      - Behind la_stage1, whose loads also carry the DAC current, la_stage2's HBT tail units ran at 0.32 V of VCE with 0.51 V forward on the base-collector junction at tt (0.65 V at ss_cold), and whole-lane transients stalled on them.
      - The la_stage tails are sg13_lv NMOS sinks, biased from a replica of vbn inside each stage, so the ports stay as they were. No emitter drop is needed under the pair.
-     - frontend bench: tail_vce_min_v and tail_vbc_max_v of every current-source HBT of the front end at codes 0, 32 and 63 with full swing, every corner and seed (0.965 V and -0.099 V worst). lane bench: one integration setting (Gear) for every transient at every corner, with no retries until the flip-flop was drawn. Not covered: the cml_latch tails of the 8 GHz divider still sit about 0.45 V forward while the clock is balanced, and with the extracted flip-flop the phase and lane runs stop there now and then, so the lane bench again tries up to five solver settings in turn (design notes, Lane on the extracted flip-flop; pending row divider_tail_headroom).
+     - frontend bench: tail_vce_min_v and tail_vbc_max_v of every current-source HBT of the front end at codes 0, 32 and 63 with full swing, every corner and seed (0.965 V and -0.099 V worst). lane bench: one integration setting (Gear) for every transient at every corner, with no retries until the flip-flop was drawn. The demux tree's npn tails then sat 0.45 V forward in the 8 GHz divider, and the lane bench tried up to five solver settings for a while, until the tree's latches moved onto sg13_lv sinks too (E3); the lane has run on one setting since, with 0 stalls in CI on 6edc537.
    * - D2
      - high
      - The whole lane found no operating point at ff_cold, and at ss_hot only after about half an hour of stepping.

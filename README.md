@@ -21,11 +21,11 @@ After reset the input is muted and the DAC code is 32. The sequencer, on the reg
 
 ## Drawn flip-flop
 
-The retiming flip-flop is the block that is drawn, because its regeneration is the lane's weak point at the slow corner. `layout/ff_retime.py` is a KLayout script that places the kit's own SG13_dev devices and draws every wire by hand: the master's data pair as four instances per side in A B B A A B B A, the two latches mirrored about the clock devices, each clock pin halfway between its two gates, and every path that carries bias current sized for its peak at ff_cold against the kit's current density figures. `make ff-layout` writes the GDS, runs DRC, LVS and the extraction (`signoff run signoff/ff_retime.toml --only drc,lvs,pex`) and then the lane at tt on the extracted flip-flop. In CI on a clean clone of 1519e0c the kit's deck found no DRC violation, LVS matched 38 devices and 9 ports, and the block is 86.5 by 39.7 um (3434 um2, extracted layout) with 131.6 fF of extracted wiring, capacitance only.
+The retiming flip-flop was drawn first, because its regeneration is the lane's weak point at the slow corner. `layout/ff_retime.py` is a KLayout script that places the kit's own SG13_dev devices and draws every wire by hand: the master's data pair as four instances per side in A B B A A B B A, the two latches mirrored about the clock devices, each clock pin halfway between its two gates, and every path that carries bias current sized for its peak at ff_cold against the kit's current density figures. `make ff-layout` writes the GDS, runs DRC, LVS and the extraction (`signoff run signoff/ff_retime.toml --only drc,lvs,pex`) and then the lane at tt on the extracted flip-flop. In CI on a clean clone of 1519e0c the kit's deck found no DRC violation, LVS matched 38 devices and 9 ports, and the block is 86.5 by 39.7 um (3434 um2, extracted layout) with 131.6 fF of extracted wiring, capacitance only.
 
 ![ff_retime layout](doc/plots/ff_retime_layout.png)
 
-Every bench of `signoff/tyrvik.toml` that holds ff_retime (lane and model) simulates the extracted netlist, and `signoff/ff_retime.toml` holds the flip-flop's own row on it. Its bench drives the flip-flop from the schematic clock buffer and loads it with the first demux level and its divider. `doc/design_notes.md` (Drawn flip-flop) has the floor plan, the current density table, the extracted capacitance of each net against the estimate it replaced and the problems met while drawing. The layout plot is drawn from the GDS by `make ff-plot`.
+Every bench of `signoff/tyrvik.toml` that holds ff_retime (lane and model) simulates the extracted netlist, and `signoff/ff_retime.toml` holds the flip-flop's own row on it. Its bench drives the flip-flop from the schematic clock buffer and loads it with the first demux level and its divider, now drawn too. `doc/design_notes.md` (Drawn flip-flop) has the floor plan, the current density table, the extracted capacitance of each net against the estimate it replaced and the problems met while drawing. The layout plot is drawn from the GDS by `make ff-plot`.
 
 `signoff/ff_retime.toml` also plants the layout fault, `tests/cases/ff_layout_missing_via.patch`, applied to a copy of the project. It leaves out the via that lands each slave follower's output on its regeneration base, a slip of the script, and the LVS check catches it.
 
@@ -39,9 +39,9 @@ The demux tree's latches, its clock follower and its tail bias are drawn too, on
 
 ## Results
 
-Figures come either from the schematic (xschem netlists with estimated wire and pad loads, simulated in ngspice with the kit's corner models) or from the real-number model, whose parameters come from block runs on the schematic at the same corner. The retiming flip-flop is its extracted layout in every bench that holds it, and the rows marked so below come from it. Every row of the first table comes from `make test` in CI on a clean clone of commit b8087a6, which ran both `signoff/ff_retime.toml` and `signoff/tyrvik.toml` whole. `signoff/tyrvik.toml` ended SIGNOFF PASS, and `signoff/ff_retime.toml` SIGNOFF OPEN on its one pending row.
+Figures come either from the schematic (xschem netlists with estimated wire and pad loads, simulated in ngspice with the kit's corner models) or from the real-number model, whose parameters come from block runs on the schematic at the same corner. The retiming flip-flop and the demux tree's latches, clock follower and tail bias are their extracted layouts in every bench that holds them, and the rows marked so below come from them. Every row of the first table comes from `make test` in CI on a clean clone of commit 6edc537, which ran `signoff/ff_retime.toml`, `signoff/divider.toml`, `signoff/clk_ef.toml` and `signoff/tyrvik.toml` whole. `signoff/tyrvik.toml` ended SIGNOFF PASS, and the other three SIGNOFF OPEN, each on its one pending row.
 
-The lane bench runs a part with mismatch, trimmed as it would be in use. At each corner it solves the front end at DC for ten mismatch seeds, takes the one with the largest raw offset, makes the model's block runs on that part, lets the real logic trim it on the model and runs the whole transistor lane with that seed's mismatch and the code found, with the clock at 300 mVppd. The bench fails unless lane_core's own operating point, muted at that code, gives the block runs' residual within 0.5 mV, so the lane is shown to be the scanned part, and unless the eight outputs carry their serial slots in order or in a rotation that rx_widen undoes. Every phase and lane run in that CI ran with the first solver setting. The 144 PRBS7 bits and the two PRBS31 segments compared at each corner show that the path carries data, not a low error rate. Every rate at 1e-12 is a model estimate with the noise and jitter stated beside it.
+The lane bench runs a part with mismatch, trimmed as it would be in use. At each corner it solves the front end at DC for ten mismatch seeds, takes the one with the largest raw offset, makes the model's block runs on that part, lets the real logic trim it on the model and runs the whole transistor lane with that seed's mismatch and the code found, with the clock at 300 mVppd. The bench fails unless lane_core's own operating point, muted at that code, gives the block runs' residual within 0.5 mV, so the lane is shown to be the scanned part, and unless the eight outputs carry their serial slots in order or in a rotation that rx_widen undoes. Every phase and lane run uses one solver setting, and a run that stalls fails the bench; none stalled in that CI. The 144 PRBS7 bits and the two PRBS31 segments compared at each corner show that the path carries data, not a low error rate. Every rate at 1e-12 is a model estimate with the noise and jitter stated beside it.
 
 ![Preamplifier eye at tt](doc/plots/eye_preamp_tt.png)
 
@@ -49,24 +49,24 @@ The eye above is drawn by `scripts/plot_eye.py` from the tt lane run of CI on b8
 
 | Figure | Specification or budget | Result | Corners | Source | Bench |
 |---|---|---|---|---|---|
-| PRBS7 errors at the eight demux outputs, 40 mVppd source, trimmed part with mismatch | 0 | tt 0 in 144, ss_hot 0 in 144, ss_cold 0 in 144, ff_cold 0 in 144 bits compared | all four | schematic, extracted flip-flop | lane |
-| PRBS31 errors over its longest run of ones and of zeros, each with the 16 bits after it | 0 in at least 64 bits | tt 0 in 93, ss_hot 0 in 92, ss_cold 0 in 93, ff_cold 0 in 93 bits compared | all four | schematic, extracted flip-flop | lane |
-| Serial slots of d0 to d7 and latency, PRBS7 and PRBS31 | in order, or a rotation rx_widen undoes | 0 to 7 in order at every corner, 22 to 25 bits of latency | all four | schematic, extracted flip-flop | lane |
+| PRBS7 errors at the eight demux outputs, 40 mVppd source, trimmed part with mismatch | 0 | tt 0 in 144, ss_hot 0 in 144, ss_cold 0 in 144, ff_cold 0 in 144 bits compared | all four | schematic, extracted flip-flop and demux cells | lane |
+| PRBS31 errors over its longest run of ones and of zeros, each with the 16 bits after it | 0 in at least 64 bits | 0 in 93 bits compared at each corner | all four | schematic, extracted flip-flop and demux cells | lane |
+| Serial slots of d0 to d7 and latency, PRBS7 and PRBS31 | in order, or a rotation rx_widen undoes | 0 to 7 in order at every corner, 20 to 22 bits of latency | all four | schematic, extracted flip-flop and demux cells | lane |
 | Part run: seed of ten with the largest raw offset, and that offset | | tt seed 5 +7.21 mV, ss_hot seed 1 -10.37 mV, ss_cold seed 1 -7.88 mV, ff_cold seed 5 +6.38 mV | all four | schematic | lane |
 | DAC code that the logic found on the model for that part, applied to the lane | | tt 38, ss_hot 26, ss_cold 26, ff_cold 38 | all four | model | lane |
 | Residual of lane_core muted at that code against the block runs, both without self-heating | within 0.5 mV | 0.0048 to 0.0112 mV apart (residual -2.36 to +0.48 mV without self-heating, -1.14 to +0.22 mV with it) | all four | schematic, extracted flip-flop | lane |
-| Clock margins: how far the sampling instant moves before the la3 eye falls below 30 mVppd, early and late | | tt 24.5 and 32.0, ss_hot 27.5 and 28.5, ss_cold 25.0 and 31.5, ff_cold 23.5 and 33.0 ps | all four | schematic, extracted flip-flop | lane |
-| la3 eye at the sampling instant | at least 30 mVppd | 582 to 732 mV | all four | schematic, extracted flip-flop | lane |
-| Width of the phases where the flip-flop's input eye is at least 90% of its height (flatness) | | tt 22.6, ss_hot 19.6, ss_cold 22.7, ff_cold 25.1 ps | all four | schematic, extracted flip-flop | lane |
+| Clock margins: how far the sampling instant moves before the la3 eye falls below 30 mVppd, early and late | | tt 24.5 and 31.75, ss_hot 27.5 and 28.5, ss_cold 25.25 and 31.5, ff_cold 23.5 and 32.75 ps | all four | schematic, extracted flip-flop and demux cells | lane |
+| la3 eye at the sampling instant | at least 30 mVppd | 584 to 734 mV | all four | schematic, extracted flip-flop and demux cells | lane |
+| Width of the phases where the flip-flop's input eye is at least 90% of its height (flatness) | | tt 22.8, ss_hot 19.6, ss_cold 22.9, ff_cold 25.3 ps | all four | schematic, extracted flip-flop | lane |
 | Pad differential DC through the operating point | at most 0.5 mV | 0.236 mV worst (ff_cold) | all four | schematic, extracted flip-flop | lane |
 | Inner eye at the pad, 40 mVppd source | about 18 mV budget | 18.6 to 19.7 mV | all four | schematic, extracted flip-flop | lane |
-| Eye at the preamplifier output about its mean level, transistors and model | model within 20% | tt 38.5 and 38.2 mV (0.6%), ss_hot 32.6 and 31.7 mV (2.9%), ss_cold 35.9 and 34.7 mV (3.2%), ff_cold 43.1 and 44.2 mV (2.5%) | all four | schematic, extracted flip-flop, and model | lane |
-| Energy per bit, lane and deserialisers | at most 25 pJ/bit at tt | 16.42 pJ/bit (258 mW lane, 4.27 mW deser8 and div8) | tt | schematic, extracted flip-flop | lane |
+| Eye at the preamplifier output about its mean level, transistors and model | model within 20% | tt 38.5 and 38.2 mV (0.6%), ss_hot 32.6 and 31.7 mV (3.0%), ss_cold 35.9 and 34.7 mV (3.2%), ff_cold 43.1 and 44.2 mV (2.5%) | all four | schematic, extracted flip-flop and demux cells, and model | lane |
+| Energy per bit, lane and deserialisers | at most 25 pJ/bit at tt | 17.98 pJ/bit (283 mW lane, 4.27 mW deser8 and div8) | tt | schematic, extracted flip-flop and demux cells | lane |
 | Offset calibration time from mute on | at most 40 us | 19.52 to 20.48 us (the lane's own offset and +/-25 mV, the specified reach) | all four | model | model |
 | Offset beyond the trim range flagged as a stuck code | flagged at both ends | flagged (5 mV beyond each end) | all four | model | model |
-| Estimated sensitivity at 1e-12 (stretch) | at most 25 mVppd | 12.9 to 18.5 mVppd (ss_hot), with 0.43 to 0.52 mV rms input noise from `.noise` and 0.3 ps rms random jitter assumed | all four | model | model |
+| Estimated sensitivity at 1e-12 (stretch) | at most 25 mVppd | 12.9 to 18.3 mVppd (ss_hot), with 0.43 to 0.52 mV rms input noise from `.noise` and 0.3 ps rms random jitter assumed | all four | model | model |
 | Estimated horizontal margin at 1e-12 (stretch) | at least 0.45 UI | 0.58 UI worst (ss_hot), same noise and jitter | all four | model | model |
-| Model decision time of a 25 mVppd step against the flip-flop in its own bench's circuit | within 20% (own row) | tt 12.06 and 12.12 ps (0.45%), ss_hot 20.53 and 20.56 ps (0.16%), ss_cold 15.06 and 15.11 ps (0.36%), ff_cold 8.45 and 8.49 ps (0.44%) | all four | model and extracted flip-flop | model |
+| Model decision time of a 25 mVppd step against the flip-flop in its own bench's circuit | within 20% (own row) | model and transistors: tt 10.07 and 10.12 ps (0.50%), ss_hot 17.19 and 17.21 ps (0.13%), ss_cold 12.48 and 12.52 ps (0.36%), ff_cold 6.94 and 6.99 ps (0.65%) | all four | model and extracted flip-flop and 8 GHz latch | model |
 | PRBS7 through the model, its own demux | 0 errors | 0 in 2008 bits | all four | model | model |
 | Residual input-referred offset after trim, loop codes from the model | at most 3 mV | 1.84 mV worst (ss_hot, seed 7) | all four, ten seeds each | schematic and model | frontend |
 | Residual with the code found at the other end of the temperature range | at most 3 mV (own row) | 1.84 mV worst (ss_cold seed 7, held at 100 C) | ss_cold, ss_hot, ten seeds each | schematic and model | frontend |
@@ -80,25 +80,31 @@ The eye above is drawn by `scripts/plot_eye.py` from the tt lane run of CI on b8
 | Deserialiser errors at 2 Gb/s | 0 | 0 in 160 bits at each corner | all four | schematic | deser |
 | Converter input common mode | 0.85 V +/- 50 mV | 0.813 to 0.883 V | all four | schematic | deser |
 | Word delay after the falling word clock edge | input delays of the flow | 241 to 536 ps | all four | schematic | deser |
-| Flip-flop decision of 30 mVppd at the eye centre, into the first demux level | at most 25 ps (0.4 UI) | tt 11.4, ss_hot 18.9, ss_cold 14.1, ff_cold 8.2 ps | all four | extracted flip-flop, schematic clock buffer and load | ff_retime (ff_retime.toml) |
-| Flip-flop clock to output, full swing | | 7.9 to 11.8 ps | all four | extracted flip-flop | ff_retime (ff_retime.toml) |
+| Flip-flop decision of 30 mVppd at the eye centre, into the first demux level | at most 25 ps (0.4 UI) | tt 9.4, ss_hot 15.8, ss_cold 11.6, ff_cold 6.7 ps | all four | extracted flip-flop, 8 GHz latch, follower and tail bias, schematic clock buffer and bias | ff_retime (ff_retime.toml) |
+| Flip-flop clock to output, full swing | | 6.5 to 9.1 ps | all four | extracted flip-flop | ff_retime (ff_retime.toml) |
 | Flip-flop supply current | 10 mA plan | 6.9 to 9.6 mA | all four | extracted flip-flop | ff_retime (ff_retime.toml) |
-| Area of the drawn flip-flop (stretch) | | 3434 um2 | | extracted layout | lvs (both configurations) |
+| Area of the drawn flip-flop (stretch) | | 3434 um2 | | extracted layout | lvs (ff_retime.toml, tyrvik.toml) |
+| 8 GHz clock edge at the first level's clock pins, from clk_buf's 16 GHz output | at most 15.6 ps | tt 11.6, ss_hot 13.6, ss_cold 12.9, ff_cold 9.9 ps | all four | extracted latches, follower and tail bias, schematic clock path, bias and converter | divider (divider.toml) |
+| 2 GHz clock edge at the third level's clock pins and its converter | at most 62.5 ps | tt 29.2, ss_hot 39.0, ss_cold 35.1, ff_cold 23.0 ps | all four | extracted latches, follower and tail bias, schematic clock path, bias and converter | divider (clk_ef.toml) |
+| Areas of the drawn demux cells | | cml_latch_8g 569, cml_latch 427, clk_ef 688, tail_bias 538 um2 | | extracted layout | lvs (divider.toml, clk_ef.toml) |
 | Logic testbench around the model, lock at every lane rotation and word boundary | 0 failures, at least 100 checks, no unknown output after reset | 0 failures in 368 checks, 0 unknown outputs | no corner | RTL and model | logic |
 
 `make lane-untrimmed` runs the same part at code 32 for contrast. At tt (run before CI on the tree of b8087a6 with the same command and `--out build/signoff/lane_untrimmed`), seed 5 with its 7.21 mV of raw offset still gave 0 errors in 144 PRBS7 bits and 0 in 93 PRBS31 bits. Its la3 eye at the sampling instant was 433 mV against 693 mV trimmed, and its 90% flatness width 7.0 ps against 22.6 ps. At ss_hot (run after CI on c461901's tree with `--out build/signoff/lane_untrimmed_ss_hot`), seed 1 with -10.37 mV of raw offset failed: 36 errors in 144 PRBS7 bits and 8 in 120 PRBS31 bits, read from that run's waveforms, where the trimmed part gave none. The bench stopped on its order check there, because with that many errors the best assignment of slots is no longer in order, so it printed neither count itself. The untrimmed lane was not run at ss_cold or ff_cold.
 
-The model bench takes the flip-flop's parameters from the circuit of the flip-flop's own bench (`benches/ff_retime.spice`, 300 mVppd clock through ck_term and clk_buf, the first demux level as load), so the model's clock-to-output equals that bench's at every corner (9.66 ps at tt, 11.82 ps at ss_hot, model bench and flip-flop bench in CI on b8087a6, extracted flip-flop). `doc/design_notes.md` (Model) has the figures against the earlier deck.
+The model bench takes the flip-flop's parameters from the circuit of the flip-flop's own bench (`benches/ff_retime.spice`, 300 mVppd clock through ck_term and clk_buf, the first demux level as load), so the model's clock-to-output equals that bench's at every corner (7.90 ps at tt, 9.12 ps at ss_hot, model bench and flip-flop bench in CI on 6edc537, extracted flip-flop and 8 GHz latch). `doc/design_notes.md` (Model) has the figures against the earlier deck.
 
-The rows below come from block benches that CI does not run, because no locked row uses them. Each was run on the schematic with `signoff sim signoff/tyrvik.toml BENCH --corner tt,ss_hot,ss_cold,ff_cold` while its block was designed, except demux_start, which was run at tt and ss_hot on the tree of b8087a6. The clock buffer, preamplifier and demultiplexer have not changed since those runs, the converter figures come from the cml2cmos bench on the present circuit, and the flip-flop and frontend figures from the CI run above.
+The rows below come from block benches that CI does not run, because no locked row uses them. Each was run with `signoff sim signoff/tyrvik.toml BENCH --corner tt,ss_hot,ss_cold,ff_cold` while its block was designed. The clock buffer and preamplifier have not changed since those runs, the converter figures come from the cml2cmos bench on the present circuit, and the flip-flop and frontend figures from the CI run above. The demux rows come from the demux bench on the tree of 6edc537, after its CI (`--out build/signoff/demux_final`), which carries the lane's back end from the clock pad with the extracted flip-flop and demux cells and schematic ck_term, clk_buf, bias_gen and converters, and PRBS7 at the flip-flop's input, and demux_start from the same tree at tt and ss_hot.
 
 | Figure | Specification or budget | Result | Corners | Bench |
 |---|---|---|---|---|
 | Largest sg13_lv terminal pair | at most 1.32 V | 1.295 V (preamp mute driver and the ck2g converter's output, ff_cold) | all four | preamp, ff_retime, clk_buf, frontend, cml2cmos |
 | Largest sg13_lv terminal pair of a converter with vdd at 0 V | at most 1.32 V | 0.978 V worst (ss_hot) | all four | cml2cmos |
 | First divider clock common mode | at least 1.1 V at ss_cold | 1.293 V at ss_cold | all four | clk_buf |
-| Demux errors at its eight outputs | 0 | 0 in 560 bits | all four | demux |
-| Demux level-one sampling margin | positive | 21 to 29 ps | all four | demux |
+| Demux errors at its eight outputs, in serial order | 0 | 0 in 240 bits at each corner, slots 0 to 7 | all four | demux |
+| Demux sampling margin, clock edge to the nearest data transition, levels one, two and three | positive | 24.6 to 29.1, 43.2 to 51.4 and 111.1 to 117.5 ps | all four | demux |
+| Clock edges, 20 to 80%, at 16, 8, 4 and 2 GHz (the 2 GHz clock at the third level's pins) | 8 GHz at most 15.6 ps, 2 GHz at most 62.5 ps | 9.1 to 12.2, 9.8 to 13.6, 20.9 to 33.9 and 22.9 to 38.4 ps | all four | demux |
+| Least margin of the tree's sg13_lv tail sinks over their saturation voltage, balanced and switching | positive | 56 mV (ss_cold) to 300 mV (ff_cold) | all four | demux |
+| Largest forward base-collector bias of the followers' npn pull-downs | none | +0.028 V at ss_cold, at the bottom of the 16 GHz ripple; -0.107 to -0.197 V elsewhere (listed as follower_sink_headroom) | all four | demux |
 | Order of d0 to d7 from each of the eight divider start states, forced by `.ic` | in order | 8 of 8 in order with 0 errors in 144 bits each; the states move the word boundary by 0 to 7 bits | tt, ss_hot | demux_start |
 
 The same block benches were run at seven crossings of process, supply and temperature outside the locked corners. `doc/crossed_corners.md` has the table and the commands. Nothing fails there now. The first converter circuit missed its common mode at one crossing and was mended.
@@ -125,7 +131,7 @@ The bathtub below is the model's estimate at tt at the flip-flop input, with the
 
 ![Bathtub at tt, model estimate](doc/plots/bathtub_tt.png)
 
-`make datasheet` writes `doc/datasheet.md` (here from CI on b8087a6, with the power bench run on that clone after its CI) from signoff's own table, values and report of the last `signoff run` in `build/signoff` and from the power bench (`make power`), which gives the static power of each CML block from its own supply branch. It runs the four sign-off configurations first when no report is there, which takes about an hour on 8 cores.
+`make datasheet` writes `doc/datasheet.md` (here from CI on b8087a6, with the power bench run on that clone after its CI; on the tree of 6edc537 the power bench finds no operating point, so the datasheet was not made again, see `signoff/pending`) from signoff's own table, values and report of the last `signoff run` in `build/signoff` and from the power bench (`make power`), which gives the static power of each CML block from its own supply branch. It runs the four sign-off configurations first when no report is there, which takes about an hour on 8 cores.
 
 ## Planted faults
 
@@ -138,7 +144,7 @@ Four slips a designer could make are kept as patches in `tests/cases/`. Each fir
 | preamp_mute_gate_label | the mute switch's gate wired to the level shifter instead of its driver, so the switch shorts the pads while unmuted | input return loss to 4 GHz |
 | offset_loop_wrong_sign | the offset loop steps the DAC code the wrong way | logic testbench failures |
 
-In CI on b8087a6 the faults checks caught all four: the LVS fault of `signoff/ff_retime.toml` as before, the calibration time read 120 us (not done) at three corners of four, the return loss read -3.5 to -2.5 dB at every corner, and the logic testbench failed 131 of its 368 checks.
+In CI on 6edc537 the faults checks caught all four: the LVS fault of `signoff/ff_retime.toml` as before, the calibration time read 120 us (not done) at three corners of four, the return loss read -3.5 to -2.5 dB at every corner, and the logic testbench failed 131 of its 368 checks.
 
 ## Release run
 
@@ -146,16 +152,16 @@ In CI on b8087a6 the faults checks caught all four: the LVS fault of `signoff/ff
 
 ## CI time
 
-CI on a clean clone of commit b8087a6 (`HOME=$(mktemp -d) bash .ci/run`) took 42.6 minutes on 8 cores (246 CPU minutes) and exited 0, against a 30-minute aim. The two configurations run side by side on 6 and 2 cores. `signoff/ff_retime.toml` ended within the first 15 minutes. In `signoff/tyrvik.toml` the spec check took 31.4 minutes and the faults check 9.2. The lane at ss_hot sets the spec check's length. Each corner's lane chain, in wall-clock time under CI's load, with the CPU seconds of its ngspice runs:
+CI on a clean clone of commit 6edc537 (`HOME=$(mktemp -d) bash .ci/run`) took 37.7 minutes on 8 cores and exited 0, against a 30-minute aim. `signoff/tyrvik.toml` runs on 6 cores, and `signoff/ff_retime.toml`, `signoff/divider.toml` and `signoff/clk_ef.toml` run in turn on the other 2 and ended after 16, 26 and 35.5 minutes. In `signoff/tyrvik.toml` the spec check took 29.5 minutes and the faults check 6.6. The lane at ss_hot sets the spec check's length. Each corner's lane chain, in wall-clock time under CI's load, with the CPU seconds of its ngspice runs:
 
 | Corner | Scan, block runs and trim | Operating points and phase run | PRBS7 and PRBS31 transients, side by side |
 |---|---|---|---|
-| tt | 119 s | 183 s (nominal lane 85 s, phase 156 s) | 834 s (829 and 749 s) |
-| ss_hot | 129 s | 629 s (nominal lane 752 s, phase 181 s) | 1123 s (1119 and 1069 s) |
-| ss_cold | 181 s | 179 s (nominal lane 77 s, phase 148 s) | 849 s (846 and 780 s) |
-| ff_cold | 173 s | 211 s (nominal lane 59 s, phase 164 s) | 896 s (893 and 819 s) |
+| tt | 66 s | 157 s (back end 50 s, phase 92 s) | 802 s (798 and 695 s) |
+| ss_hot | 89 s | 249 s (back end 126 s, phase 106 s) | 1120 s (1117 and 1008 s) |
+| ss_cold | 134 s | 188 s (back end 101 s, phase 81 s) | 809 s (807 and 747 s) |
+| ff_cold | 124 s | 164 s (back end 69 s, phase 85 s) | 888 s (884 and 834 s) |
 
-The nominal lane's operating point runs beside the scan and the block runs, and the flip-flop's aperture run beside both. At ss_hot the step from the 0 C solution to 100 C is the slow part: 345 s of ngspice time in a run before CI, and 514 s from a 50 C solution, so smaller temperature steps don't shorten it. The flow bench runs about 12 minutes on four threads beside the lanes. CI on a clean clone of c461901, whose lane bench differs from b8087a6's only where an untrimmed part's residual is swept, ended the same way (tyrvik SIGNOFF PASS with 27 of 27 spec items and 3 of 3 faults, ff_retime SIGNOFF OPEN on its pending row) in 44.2 minutes, with the untrimmed lane at ss_hot running beside it. CI on a clean clone of 3fb2495, whose only code change is the shared PRBS generator with the same bits, ended the same way in 52.3 minutes with nothing else running; its lane at ss_hot took 107, 839 and 1498 s in the three stages of the table, so the same chain varies by about a third from run to run on this machine. `signoff/pending` lists the CI time as lane_ci_time.
+The lane no longer solves its whole operating point, which took up to 750 s at ss_hot in earlier CI runs. Its held start comes from lane_core's and the back end's own operating points (`doc/design_notes.md`, One solver setting). The PRBS7 transient at ss_hot took 1117 s here against 625 s alone on a quiet machine before CI, so the load of eight busy cores nearly doubles it. CI on b8087a6, before the divider was rebuilt, took 42.6 minutes, and on 3fb2495 52.3. `signoff/pending` lists the CI time as lane_ci_time.
 
 ## Set-up
 
@@ -165,7 +171,7 @@ One command runs the main job, and CI runs the same through `.ci/run`.
 make test
 ```
 
-It needs the IHP SG13G2 kit under `$PDK_ROOT`, OpenROAD-flow-scripts with the `ihp-sg13g2` platform under `$FLOW_HOME` and `signoff`, the project's sign-off tool, on `PATH`. It takes about 45 minutes on 8 cores. It writes the cell netlists, the drawn cells' GDS and `build/venv` first, runs the project's own tests and the channel check, and then runs `signoff run signoff/tyrvik.toml` on 6 cores, into `build/tyrvik.run.log`, beside `signoff/ff_retime.toml`, `signoff/divider.toml` and `signoff/clk_ef.toml` in turn on the other 2. It prints those three runs as they go and the lane's log when it ends, so the last line is the lane's verdict, and each run's last line is its own verdict. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on `signoff/pending`, which lists every row, cell and fault of the specification that is not met or not built yet.
+It needs the IHP SG13G2 kit under `$PDK_ROOT`, OpenROAD-flow-scripts with the `ihp-sg13g2` platform under `$FLOW_HOME` and `signoff`, the project's sign-off tool, on `PATH`. It takes about 40 minutes on 8 cores. It writes the cell netlists, the drawn cells' GDS and `build/venv` first, runs the project's own tests and the channel check, and then runs `signoff run signoff/tyrvik.toml` on 6 cores, into `build/tyrvik.run.log`, beside `signoff/ff_retime.toml`, `signoff/divider.toml` and `signoff/clk_ef.toml` in turn on the other 2. It prints those three runs as they go and the lane's log when it ends, so the last line is the lane's verdict, and each run's last line is its own verdict. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on `signoff/pending`, which lists every row, cell and fault of the specification that is not met or not built yet.
 
 The machine also needs ngspice, xschem, Icarus Verilog 13, Verilator, KLayout, Magic, Netgen, Yosys and OpenROAD. Python packages come from `scripts/requirements.txt` into `build/venv`. The Makefile sets `PDK` to `ihp-sg13g2` itself, because these machines set `PDK=sky130A` in the environment. Every target builds the netlists, the venv and the drawn cells' GDS that it needs, so each of the per-block targets below works on a fresh clone.
 

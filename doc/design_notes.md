@@ -69,14 +69,14 @@ In the lane's own operating point the tree's npn tails sat in saturation: the 8 
 - At ff_cold the 8 GHz clock carries 16 GHz glitches from the divider on its flat tops, which dip under the 80% level. The first edge measure took such a dip as the start of a falling edge and read 25.6 ps. Each edge is now taken around its zero crossing, from the last crossing of its first level before it to the first crossing of its second level after it (tests/test_divider.py holds such a glitch).
 - With the 3 mA followers the divider deck found no operating point at tt from a cold start: the self-heating nodes ran to NaN and gmin and source stepping failed. The demux and divider benches now run from the held start of the flip-flop's bench (lane.held_deck_run), solved without self-heating at 0 C and then at the corner.
 
-The divider bench on the extracted latches, follower and tail bias (`signoff run signoff/divider.toml` and `signoff/clk_ef.toml` on this tree before commit; ck_term, clk_buf, bias_gen and cml2cmos are schematic):
+The divider bench on the extracted latches, follower and tail bias (`signoff/divider.toml` and `signoff/clk_ef.toml` in CI on a clean clone of 6edc537, the same figures in both; ck_term, clk_buf, bias_gen and cml2cmos are schematic):
 
-| Corner | 16 GHz edge (ps) | 8 GHz edge (ps, at most 15.6) | 4 GHz edge (ps) | 2 GHz edge, pins and converter (ps, at most 62.5) | Sinks' least drain (V) | Margin over saturation (mV) | Followers' pull-downs, largest forward VBC (V) | Tree current (mA) |
+| Corner | 16 GHz edge (ps) | 8 GHz edge (ps, at most 15.6) | 4 GHz edge (ps) | 2 GHz edge, pins and converter (ps, at most 62.5) | Sinks' least drain (V) | Margin over saturation (mV) | Followers' pull-downs, largest forward VBC (V) | Tree and converters, 2.5 V current (mA) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 10.6 | 11.6 | 28.0 | 29.2 and 24.0 | 0.446 | 195 | -0.118 | 57.5 |
-| ss_hot | 12.2 | 13.6 | 34.3 | 39.0 and 29.8 | 0.415 | 123 | -0.104 | 51.2 |
-| ss_cold | 11.5 | 12.9 | 32.9 | 35.1 and 27.5 | 0.280 | 56 | +0.030 | 49.0 |
-| ff_cold | 9.1 | 9.9 | 21.1 | 23.0 and 19.0 | 0.543 | 300 | -0.201 | 66.0 |
+| tt | 10.6 | 11.6 | 28.0 | 29.2 and 24.0 | 0.446 | 195 | -0.118 | 66.3 |
+| ss_hot | 12.2 | 13.6 | 34.3 | 39.0 and 29.8 | 0.415 | 123 | -0.104 | 59.0 |
+| ss_cold | 11.5 | 12.9 | 32.9 | 35.1 and 27.5 | 0.280 | 56 | +0.030 | 56.2 |
+| ff_cold | 9.1 | 9.9 | 21.1 | 23.0 and 19.0 | 0.543 | 300 | -0.201 | 76.4 |
 
 Every sink stays in saturation at every corner, balanced and switching, with its least margin at ss_cold on the first level's tail, where the 8 GHz clock's low side dips. The followers' npn pull-downs sit 0.14 to 0.31 V reverse with the clock balanced, but at ss_cold the bottom of the 16 GHz ripple on the 8 and 4 GHz clocks takes the 8 GHz one to 30 mV forward, against 59 mV reverse at its median. That is listed as follower_sink_headroom. A lower pull-down base needs a bias of its own, since vbn is the lane's.
 
@@ -250,7 +250,7 @@ med is almost five times its estimate, because the common emitter of eight devic
 
 ### Lane on the extracted flip-flop
 
-- The lane at tt on the extracted flip-flop stopped with "timestep too small" at 43 ps, before the clock starts, at a tail device of the 8 GHz divider (`signoff sim signoff/tyrvik.toml lane` on 138eeec); ss_hot, ss_cold and ff_cold gave 0 errors in 144 bits each. While the clock is balanced the divider's tails sit with their base-collector junction 0.45 V forward (tt), and every node drifts from the held operating point. A 0.9 ps largest step ran tt past that point in a trial and then stopped ss_cold the same way at 99 ps. A relative tolerance of 5e-4 ran tt and ss_cold through 300 ps in trials, but in CI on a clean clone of 19ef1a4 (with the 5.4 um vcc strap, which moves the extracted loads slightly) it stopped tt at 71 ps and ss_hot at 200 ps at the same divider device, and the phase run at ff_cold, which has no divider and was not changed, stopped at 87 ps on vcc's branch. Only ss_cold ran through. Which setting passes changes from corner to corner and with the last digit of a wire load, so the setting is not the cause. Taking the lane's operating point with self-heating from the no-heating solution as a nodeset, so that nothing drifts at release, ran the thermal nodes to NaN in the first iterations at tt, ss_hot and ff_cold, as in D2. Gmin and source stepping then failed at tt and ff_cold, and the three runs were stopped unconverged after about 20 minutes. The lane bench now tries five solver settings in turn while a phase or lane run stops with "timestep too small", and prints which one ran through (phase_setting, lane_setting). This is a workaround. The fix at the cause is more headroom for the divider's tails (a higher ckd common mode), which is listed as divider_tail_headroom.
+- The lane at tt on the extracted flip-flop stopped with "timestep too small" at 43 ps, before the clock starts, at a tail device of the 8 GHz divider (`signoff sim signoff/tyrvik.toml lane` on 138eeec); ss_hot, ss_cold and ff_cold gave 0 errors in 144 bits each. While the clock is balanced the divider's tails sit with their base-collector junction 0.45 V forward (tt), and every node drifts from the held operating point. A 0.9 ps largest step ran tt past that point in a trial and then stopped ss_cold the same way at 99 ps. A relative tolerance of 5e-4 ran tt and ss_cold through 300 ps in trials, but in CI on a clean clone of 19ef1a4 (with the 5.4 um vcc strap, which moves the extracted loads slightly) it stopped tt at 71 ps and ss_hot at 200 ps at the same divider device, and the phase run at ff_cold, which has no divider and was not changed, stopped at 87 ps on vcc's branch. Only ss_cold ran through. Which setting passes changes from corner to corner and with the last digit of a wire load, so the setting is not the cause. Taking the lane's operating point with self-heating from the no-heating solution as a nodeset, so that nothing drifts at release, ran the thermal nodes to NaN in the first iterations at tt, ss_hot and ff_cold, as in D2. Gmin and source stepping then failed at tt and ff_cold, and the three runs were stopped unconverged after about 20 minutes. The lane bench now tries five solver settings in turn while a phase or lane run stops with "timestep too small", and prints which one ran through (phase_setting, lane_setting). This was a workaround. The fix at the cause came with the tree's sg13_lv sinks (Demultiplexer, Tail headroom and the 8 GHz clock), and the list is gone (Lane, One solver setting).
 - In CI on a clean clone of 1519e0c every phase and lane run ran through with the first setting, except the phase run at ff_cold, which stopped at 87 ps and ran through with the second. The lane on the extracted flip-flop gave 0 errors in 144 bits at all four corners, with phase margins of 23.1 (tt), 19.3 (ss_hot), 22.1 (ss_cold) and 25.9 ps (ff_cold) against 25.2, 19.9, 23.7 and 29.1 ps on the schematic with estimated wire loads.
 
 ### Lane on a trimmed part with mismatch
@@ -273,6 +273,7 @@ med is almost five times its estimate, because the common emitter of eight devic
 
 - The review estimated 85 to 115 minutes for CI if the scan, the PRBS31 bits and the flip-flop's characterisation were added to the lane in series. They run beside each other instead, and the configurations run side by side on 6 and 2 cores. CI on a clean clone of b8087a6 took 42.6 minutes (246 CPU minutes), against 53 on ff87e58, and the lane at ss_hot still sets it. Its whole-lane PRBS7 transient took 1119 CPU seconds in that CI against 2284 in the review's loaded run, with the same Gear setting.
 - lane_ci_time, attempt: the nominal lane's operating point at ss_hot was split into two temperature steps, 0 C to 50 C (8 s) and 50 C to 100 C (514 s), against 345 s for the single step from 0 C in the same run before CI. Smaller steps don't help, because Newton is slow at 100 C itself. The attempt was dropped. CI stays listed at 42.6 minutes against the 30-minute aim.
+- lane_ci_time, attempt: with the tree's tails out of saturation and the lane's held start made of lane_core's and the back end's own operating points (One solver setting above), the whole lane's operating point is no longer solved, and the back end's takes 50 to 126 s under load. CI on a clean clone of 6edc537 took 37.7 minutes. The lane at ss_hot still sets it, its PRBS7 transient taking 1117 s under CI's load against 625 s on a quiet machine, and the three drawn configurations on their 2 cores ended only 2 minutes before it. CI stays listed.
 
 ### PRBS31's longest runs
 
@@ -289,6 +290,10 @@ med is almost five times its estimate, because the common emitter of eight devic
 - With the tree's sink bias the nominal whole lane found no operating point at ff_cold without self-heating: Newton ran bias_gen's nodes to NaN from the all-zero guess, and gmin and source stepping failed. Nodesets on vbn, vbp and vbt helped with one set of values and not with another, closer one, so they were dropped as luck. The lane's held start is now made of two solutions: lane_core's, with the part's mismatch (as before), and the back end's (demux tree and converters, `lane_back` in `spice/tyrvik_lane.spice`), solved without self-heating with lane_core's outputs q, ckd and vbn held at lane_core's values. The whole lane's own operating point is no longer solved, which took 220 s at ss_hot before CI and up to 750 s in earlier CI runs. Each transient's own operating point still starts from these nodes with every device of the part, as before.
 - The demux bench then failed the same way at ff_cold, while the divider bench, whose circuit differs only in a DC source for the data where the demux bench has a PWL source at the same level, solved. Newton from zero at full supply was on a knife's edge for these decks. Every cold start (lane.cold_start, used by every bench script's held start) now sweeps vcc up from 0 V in a hundred DC steps at 0 C, each solved from the step before, and takes the last step as the operating point, from which the corner's temperature is solved as before. The demux and divider decks at ff_cold then solved in about 10 s. This is continuation in the supply, a way to find the same operating point, not a change to the circuit.
 
+### Power bench start
+
+- The power bench (`benches/power.spice`, the lane written out block by block with a supply branch each) found no operating point on this tree at any corner, run after CI on a clean clone of 6edc537 (`make power JOBS=4`). Its held start goes through lane.cold_start, whose vcc ramp stopped at 1.975 V at tt and 0 C ("trouble with" bias_gen's Q1), at the same point with a four times finer step, and at 2.025 V at 27 C. That is a turning point of bias_gen's DC solution with the whole lane on vbn, where it leaves its low-current state, and a natural continuation in vcc can't pass it. The demux and divider decks, which hold bias_gen with the back end alone, ramp through. The lane bench does not solve the whole lane and is not affected. The power bench's start is left open (pending row power_bench_start), and `doc/datasheet.md` stays the one made from CI on b8087a6, whose circuit drew 257 mW at tt against the lane bench's 283 mW now. The fold sits below the 2.375 V supply minimum, but the bias bench of the next step, a supply ramp in time, has to show that bias_gen starts there.
+
 ## Drawn demux cells
 
 The 8 GHz latch, the 0.5 mA latch, the clock follower and the tail bias are drawn by one KLayout script each (`layout/cml_latch_8g.py`, `layout/cml_latch.py`, `layout/clk_ef.py`, `layout/tail_bias.py`), from the kit's SG13_dev PCells with hand-placed wires, in the manner of the flip-flop. The five scripts share `layout/draw.py`, which holds the layer numbers and the primitives that every script had written out again (box, wire, via stack, cut array, pin); the flip-flop's GDS is the same shape for shape. `make divider-gds` writes the GDS, `make divider-layout` runs DRC, LVS and extraction and the divider bench at one corner, and `make divider-plot` draws `doc/plots/CELL_layout.png` from each GDS. Every bench of `signoff/tyrvik.toml`, `signoff/divider.toml`, `signoff/clk_ef.toml` and `signoff/ff_retime.toml` that holds them simulates their extraction.
@@ -300,7 +305,7 @@ The 8 GHz latch, the 0.5 mA latch, the clock follower and the tail bias are draw
 | clk_ef | 23.4 x 29.4 | 688 | 39.0 | 6 |
 | tail_bias | 22.3 x 24.1 | 538 | 30.5 | 7 |
 
-The figures come from `signoff run signoff/divider.toml` on this tree before commit: no DRC violation in the kit's deck, LVS matched, extraction of capacitance only.
+The figures come from `signoff run signoff/divider.toml` in CI on a clean clone of 6edc537, where `signoff/clk_ef.toml` gave the same: no DRC violation in the kit's deck, LVS matched, extraction of capacitance only.
 
 - cml_latch_8g. Q1 Q2 | Q3 Q4 on a 5 um pitch, the data pair on the left next to dp and dn and the regeneration pair on the right next to the outputs. Q2 and Q4 are turned over, so every qn terminal faces up and every qp terminal down, and the two outputs never cross. In the first drawing, with all four upright, qp and qn coupled 1.58 fF and the turned row brought that to 0.30 fF. The clock pair sits under the two pair centres, and the 80 um sink is four quarters of 20 um, two under each clock device, so nt is short. The regeneration loops are 6.7 and 6.9 um long.
 - cml_latch. The same row order, upright, with the loads side by side above it and the sink between the clock devices. qp and qn are both 29.4 um long. The loop is 10.4 um on the qn side and 14.8 um on the qp side. A 9 um qp loop brought the collector tracks 1 um closer and raised both outputs by 0.15 fF, so the longer loop was kept.
