@@ -185,11 +185,17 @@ def start_run(setting, folder, seed, levels, states):
 
 
 def seen_states(data):
-    """Each divider's master output at the first falling edge of its clock."""
+    """Each divider's master output at the first falling edge of its clock.
+
+    The edge must follow a clock level clearly high, because a clock held
+    balanced at the start crosses zero at the release, which is no edge."""
     t = data["time"]
     seen = {}
     for divider in DIVIDERS:
-        falls = crossings(t, data[f"{divider}_clock"], 0.0, "fall")
+        clock = data[f"{divider}_clock"]
+        high = t[clock > DECIDED]
+        falls = crossings(t, clock, 0.0, "fall")
+        falls = falls[falls > high[0]] if high.size else falls[:0]
         if falls.size == 0:
             raise BenchError(f"the clock of {divider} never falls")
         seen[divider] = float(np.interp(falls[0], t, data[f"{divider}_master"]))

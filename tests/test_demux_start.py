@@ -77,3 +77,16 @@ def test_placement_counts_from_the_start():
     boundary, delay = demux_start.placement(data, strobes, result)
     assert boundary == 131 % 8
     assert delay == pytest.approx(1.4, abs=0.02)
+
+
+def test_a_zero_crossing_at_the_release_is_no_clock_edge():
+    # A clock held balanced at the start crosses zero at t = 0; the first edge is the later fall
+    t = np.arange(0, 200e-12, 0.1e-12)
+    clock = np.where(t < 1e-12, -t * 1e10, 0.4 * np.sin(2 * np.pi * 8e9 * t))
+    master = np.where(t < 40e-12, -0.3, 0.3)
+    data = {"time": t}
+    for divider in demux_start.DIVIDERS:
+        data[f"{divider}_clock"] = clock
+        data[f"{divider}_master"] = master
+    seen = demux_start.seen_states(data)
+    assert all(value == pytest.approx(0.3) for value in seen.values())
