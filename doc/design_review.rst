@@ -131,7 +131,7 @@ The plan was reviewed twice before design work, each time by reading the specifi
      - high
      - The lane compare accepted any order of d0 to d7, so a swapped pair of nets in demux_tree or tyrvik_lane passed prbs7_errors while the logic never locks.
      - The lane bench fails unless the eight outputs carry their serial slots in order or in a rotation that rx_widen undoes, for PRBS7 and for the PRBS31 segments, and prints the slots, the rotation and the latency. The demux bench runs each of the eight divider start states, forced by ``.ic``, and the logic bench's word source moves the word boundary as a start state does.
-     - tests/test_lane_compare.py (a swapped pair, the reversed order and the review's scramble fail, rotations pass, a garbled stream fails). lane bench at every corner: slot_rotation and latency_bits, in order at every corner (CI on a clean clone of b8087a6). demux_start bench at tt and ss_hot: every start state in order with 0 errors, the boundary moved by 0 to 7 bits. logic bench: lock at every boundary offset, 368 checks.
+     - tests/test_lane_compare.py (a swapped pair, the reversed order and the review's scramble fail, rotations pass, a garbled stream fails). lane bench at every corner: slot_rotation and latency_bits, in order at every corner (CI on a clean clone of b8087a6). demux_start bench at tt and ss_hot on the tree of b8087a6, and at tt on the rebuilt tree of 0e645a1: every start state in order with 0 errors, the boundary moved by 0 to 7 bits. logic bench: lock at every boundary offset, 368 checks.
    * - E2
      - medium
      - The phase deck was held at the whole lane's operating point without the demux and converters that load vbn and ckd there, so it started away from its own solution.

@@ -93,7 +93,7 @@ The eye above is drawn by `scripts/plot_eye.py` from the tt lane run of CI on b8
 
 The model bench takes the flip-flop's parameters from the circuit of the flip-flop's own bench (`benches/ff_retime.spice`, 300 mVppd clock through ck_term and clk_buf, the first demux level as load), so the model's clock-to-output equals that bench's at every corner (7.90 ps at tt, 9.12 ps at ss_hot, model bench and flip-flop bench in CI on 6edc537, extracted flip-flop and 8 GHz latch). `doc/design_notes.md` (Model) has the figures against the earlier deck.
 
-The rows below come from block benches that CI does not run, because no locked row uses them. Each was run with `signoff sim signoff/tyrvik.toml BENCH --corner tt,ss_hot,ss_cold,ff_cold` while its block was designed. The clock buffer and preamplifier have not changed since those runs, the converter figures come from the cml2cmos bench on the present circuit, and the flip-flop and frontend figures from the CI run above. The demux rows come from the demux bench on the tree of 6edc537, after its CI (`--out build/signoff/demux_final`), which carries the lane's back end from the clock pad with the extracted flip-flop and demux cells and schematic ck_term, clk_buf, bias_gen and converters, and PRBS7 at the flip-flop's input, and demux_start from the same tree at tt and ss_hot.
+The rows below come from block benches that CI does not run, because no locked row uses them. Each was run with `signoff sim signoff/tyrvik.toml BENCH --corner tt,ss_hot,ss_cold,ff_cold` while its block was designed. The clock buffer and preamplifier have not changed since those runs, the converter figures come from the cml2cmos bench on the present circuit, and the flip-flop and frontend figures from the CI run above. The demux rows come from the demux bench on the tree of 6edc537, after its CI (`--out build/signoff/demux_final`), which carries the lane's back end from the clock pad with the extracted flip-flop and demux cells and schematic ck_term, clk_buf, bias_gen and converters, and PRBS7 at the flip-flop's input, and demux_start from the same tree with its last fix (0e645a1) at tt. Its run at ss_hot on that tree was stopped unfinished for the session's time, so ss_hot rests on the tree of b8087a6.
 
 | Figure | Specification or budget | Result | Corners | Bench |
 |---|---|---|---|---|
@@ -105,7 +105,7 @@ The rows below come from block benches that CI does not run, because no locked r
 | Clock edges, 20 to 80%, at 16, 8, 4 and 2 GHz (the 2 GHz clock at the third level's pins) | 8 GHz at most 15.6 ps, 2 GHz at most 62.5 ps | 9.1 to 12.2, 9.8 to 13.6, 20.9 to 33.9 and 22.9 to 38.4 ps | all four | demux |
 | Least margin of the tree's sg13_lv tail sinks over their saturation voltage, balanced and switching | positive | 56 mV (ss_cold) to 300 mV (ff_cold) | all four | demux |
 | Largest forward base-collector bias of the followers' npn pull-downs | none | +0.028 V at ss_cold, at the bottom of the 16 GHz ripple; -0.107 to -0.197 V elsewhere (listed as follower_sink_headroom) | all four | demux |
-| Order of d0 to d7 from each of the eight divider start states, forced by `.ic` | in order | 8 of 8 in order with 0 errors in 144 bits each; the states move the word boundary by 0 to 7 bits | tt, ss_hot | demux_start |
+| Order of d0 to d7 from each of the eight divider start states, forced by `.ic` | in order | 8 of 8 in order with 0 errors in 144 bits each; the states give the eight word boundaries, with d0 14.7 UI behind the input | tt (ss_hot on the tree of b8087a6 only) | demux_start |
 
 The same block benches were run at seven crossings of process, supply and temperature outside the locked corners. `doc/crossed_corners.md` has the table and the commands. Nothing fails there now. The first converter circuit missed its common mode at one crossing and was mended.
 
@@ -161,7 +161,7 @@ CI on a clean clone of commit 6edc537 (`HOME=$(mktemp -d) bash .ci/run`) took 37
 | ss_cold | 134 s | 188 s (back end 101 s, phase 81 s) | 809 s (807 and 747 s) |
 | ff_cold | 124 s | 164 s (back end 69 s, phase 85 s) | 888 s (884 and 834 s) |
 
-The lane no longer solves its whole operating point, which took up to 750 s at ss_hot in earlier CI runs. Its held start comes from lane_core's and the back end's own operating points (`doc/design_notes.md`, One solver setting). The PRBS7 transient at ss_hot took 1117 s here against 625 s alone on a quiet machine before CI, so the load of eight busy cores nearly doubles it. CI on b8087a6, before the divider was rebuilt, took 42.6 minutes, and on 3fb2495 52.3. `signoff/pending` lists the CI time as lane_ci_time.
+The lane no longer solves its whole operating point, which took up to 750 s at ss_hot in earlier CI runs. Its held start comes from lane_core's and the back end's own operating points (`doc/design_notes.md`, One solver setting). The PRBS7 transient at ss_hot took 1117 s here against 625 s alone on a quiet machine before CI, so the load of eight busy cores nearly doubles it. CI on a clean clone of 0e645a1, whose changes to 6edc537 are the demux_start bench, which CI does not run, and the documents, ended the same way (tyrvik SIGNOFF PASS with 27 of 27 spec items and 3 of 3 faults, the other three SIGNOFF OPEN on their pending rows) in 51.8 minutes, with the demux_start bench running beside it on 2 cores. CI on b8087a6, before the divider was rebuilt, took 42.6 minutes, and on 3fb2495 52.3. `signoff/pending` lists the CI time as lane_ci_time.
 
 ## Set-up
 

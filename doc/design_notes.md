@@ -55,6 +55,7 @@ Failures met while designing the first transistor lane, each with its cause and 
 - 1 and 2 mA clock followers gave 68.6 and 33.2 ps edges at ss_hot on the 2 and 4 GHz clocks. They run at 2 and 4 mA.
 - Clocking each level from its divider's master put level 1 only 8 ps after the data transition. Each level is clocked from the divider's slave.
 - In the demux bench's operating point every divider sits balanced, so the state each one starts in was left to numerical noise. The demux_start bench forces each of the three dividers into either state by `.ic`, from the levels of a latched output of the same latch size, checks at the first clock edge that the state took, and runs PRBS7 from each of the eight start states (`signoff sim signoff/tyrvik.toml demux_start --corner tt`, and `--corner ss_hot`, before CI). Every start state kept d0 to d7 in serial order with 0 errors in 144 bits. The other state of xdiv8 moves the word boundary by one bit, of xdiv4 by two and of xdiv2 by four, so the eight states give the eight boundaries with the same delay to d0 (14.6 UI at tt, 14.8 UI at ss_hot). A moved boundary keeps the serial order, so the PRBS checker locks at lane rotation 0. The logic bench's word source now moves the word boundary by 1 to 7 bits as well as rotating lanes, and the logic locks and counts injected errors exactly at every offset, for PRBS7 and PRBS31 (368 checks, 0 failures). The demux_start bench was not run at ss_cold or ff_cold.
+- On the tree with the sg13_lv sinks the demux_start deck (now the lane's back end from the clock pad) found no cold operating point at tt, so it takes the held start of the other bench scripts: the deck's operating point from the vcc ramp, every node outside the dividers, their followers and the clocks they drive held there, and the dividers' outputs forced. Two first tries failed the bench's own check that the forcing took, both at tt. Held at the balanced point, the 4 GHz clock crossed zero at the release, and the check read that crossing as xdiv2's first falling edge (state 010). With the clock chain left free, the 16 GHz clock from clk_buf, held balanced at the start, did the same for xdiv8 (state 100), where the master then took its forced state at the first real edge 46 ps later. The check now takes the first falling edge after the clock has been clearly high (tests/test_demux_start.py holds such a start). With that, at tt on 0e645a1 (`signoff sim signoff/tyrvik.toml demux_start --corner tt --out build/signoff/demux_start_final`), every start state took, kept d0 to d7 in serial order with 0 errors in 144 bits, and the eight states gave the eight word boundaries with d0 14.68 to 14.69 UI behind the input. The ss_hot run on that tree was stopped unfinished, two states in, for the session's time.
 - The 8 GHz clock edges were 16 to 26 ps against a quarter of the half period (15.6 ps), because the 16>8 divider ran four parallel Nx=1 latches at 0.5 mA each, far below their fT peak. The next subsection has the fix.
 - The bullets above on the 94 tail units and the 2 and 4 mA followers describe the tree before that fix. Its latches now stand on sg13_lv sinks and every follower runs at 3 mA.
 
