@@ -11,9 +11,9 @@ CORNER ?= tt
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 
-.PHONY: all netlists venv lane lane-untrimmed model frontend deser input logic flow channel test trim budget bathtub power ff-gds ff-layout ff-plot divider-gds divider-layout divider-plot datasheet clean
+.PHONY: all netlists venv lane lane-untrimmed model frontend deser input logic flow channel test trim budget bathtub power ff-gds ff-layout ff-plot divider-gds divider-layout divider-plot clock-gds clock-layout clock-plot layouts datasheet clean
 
-all: netlists ff-gds divider-gds
+all: netlists layouts
 
 netlists: $(NETLISTS)
 
@@ -43,14 +43,14 @@ CORNER_fast := ff_cold
 LANE_CORNER = $(or $(CORNER_$(CORNER)),$(CORNER))
 
 # Benches that hold the drawn cells simulate their extraction, so they need their GDS
-lane: netlists venv ff-gds divider-gds
+lane: netlists venv layouts
 	signoff sim signoff/tyrvik.toml lane --corner $(LANE_CORNER)
 
 # Lane at one corner with the trim code held at 32, the middle of the range
-lane-untrimmed: netlists venv ff-gds divider-gds
+lane-untrimmed: netlists venv layouts
 	LANE_CODE=32 signoff sim signoff/tyrvik.toml lane --corner $(LANE_CORNER)
 
-model: netlists venv ff-gds divider-gds
+model: netlists venv layouts
 	signoff sim signoff/tyrvik.toml model --corner $(LANE_CORNER)
 
 frontend: netlists venv
@@ -64,13 +64,13 @@ flow: venv
 	signoff sim signoff/tyrvik.toml flow
 
 # Offset loop around the model at one corner, out-of-range case included, and its trace
-trim: netlists venv ff-gds divider-gds
+trim: netlists venv layouts
 	signoff sim signoff/tyrvik.toml model --corner $(LANE_CORNER)
 	@trace=$$(ls build/signoff/tyrvik.sim.model/spec/model/$(LANE_CORNER)/training_trace.png 2>/dev/null); \
 	  [ -n "$$trace" ] || { echo "make trim: the model bench drew no training trace" >&2; exit 1; }; \
 	  mkdir -p doc/plots && cp $$trace doc/plots/training_trace.png && echo "wrote doc/plots/training_trace.png"
 
-deser: netlists venv divider-gds
+deser: netlists venv layouts
 	signoff sim signoff/tyrvik.toml deser --corner $(LANE_CORNER)
 
 input: netlists
@@ -91,7 +91,7 @@ build/layout/%.gds: layout/%.py layout/draw.py
 	@[ -s $@ ] || { echo "$< wrote no GDS, see build/layout/$*.log" >&2; exit 1; }
 
 # DRC, LVS and extraction, then the lane at tt on the extracted flip-flop
-ff-layout: netlists venv ff-gds divider-gds
+ff-layout: netlists venv layouts
 	signoff run signoff/ff_retime.toml --only drc,lvs,pex
 	signoff sim signoff/tyrvik.toml lane --corner $(LANE_CORNER)
 
@@ -105,7 +105,7 @@ DIVIDER_GDS := $(DIVIDER_CELLS:%=build/layout/%.gds)
 divider-gds: $(DIVIDER_GDS)
 
 # DRC, LVS and extraction of the four cells, then the divider bench at one corner on them
-divider-layout: netlists venv ff-gds divider-gds
+divider-layout: netlists venv layouts
 	signoff run signoff/divider.toml --only drc,lvs,pex
 	signoff sim signoff/divider.toml divider --corner $(LANE_CORNER)
 
@@ -114,26 +114,55 @@ divider-plot: divider-gds
 	  klayout -zz -rd gds=build/layout/$$cell.gds -rd png=doc/plots/$${cell}_layout.png -r scripts/plot_layout.py || exit 1; \
 	done
 
-# The configurations run side by side, each in its own folder under build/signoff:
-# tyrvik on 6 of the 8 cores, and the flip-flop, divider and follower ones in turn
-# on the other 2. The lane bench runs up to two transients at once.
-DRAWN_CONFIGS := ff_retime divider clk_ef
+# Drawn clock path, bias and converter. ck_term holds the kit's ESD clamps,
+# which signoff's LVS does not match, so its netlist is our own extraction
+# (kit LVS deck for the devices, area and fringe capacitance for the wiring).
+CLOCK_CELLS := ck_term clk_buf bias_gen cml2cmos
+CLOCK_GDS := $(CLOCK_CELLS:%=build/layout/%.gds)
+CK_TERM_EXTRACTED := build/layout/ck_term_extracted.spice
 
-test: netlists venv ff-gds divider-gds
+clock-gds: $(CLOCK_GDS) $(CK_TERM_EXTRACTED)
+
+$(CK_TERM_EXTRACTED): build/layout/ck_term.gds layout/ck_term_extract.py
+	@[ -n "$(PYTHON_EXE)" ] || { echo "PYTHON_EXE is not set: the ck_term extraction needs a Python with the klayout module" >&2; exit 1; }
+	$(PYTHON_EXE) layout/ck_term_extract.py $< $@
+
+# DRC, LVS and extraction of the four cells, then their own benches at one corner
+clock-layout: netlists venv layouts
+	@for config in ck_term clk_buf bias_gen; do signoff run signoff/$$config.toml --only drc,lvs,pex || exit 1; done
+	signoff sim signoff/clk_buf.toml clk_buf --corner $(LANE_CORNER)
+	signoff sim signoff/bias_gen.toml bias --corner $(LANE_CORNER)
+	signoff sim signoff/ck_term.toml ck_input --corner $(LANE_CORNER)
+
+clock-plot: clock-gds
+	@for cell in $(CLOCK_CELLS); do \
+	  klayout -zz -rd gds=build/layout/$$cell.gds -rd png=doc/plots/$${cell}_layout.png -r scripts/plot_layout.py || exit 1; \
+	done
+
+# Every drawn cell and the ck_term extraction
+layouts: ff-gds divider-gds clock-gds
+
+# The configurations run side by side, each in its own folder under build/signoff:
+# tyrvik on 6 of the 8 cores, and the drawn blocks' ones in turn on the other 2.
+# The lane bench runs up to two transients at once. Each must end with SIGNOFF
+# PASS under --release, where nothing may stay open.
+DRAWN_CONFIGS := ff_retime divider clk_ef clk_buf bias_gen ck_term
+
+test: netlists venv layouts
 	$(PYTHON) -m pytest -q tests
 	$(PYTHON) channel/fit.py
 	@echo "== signoff/pending"
 	@cat signoff/pending
 	@mkdir -p build
-	@signoff run signoff/tyrvik.toml -j 6 > build/tyrvik.run.log 2>&1 & tyrvik=$$!; \
-	  echo "signoff run signoff/tyrvik.toml -j 6 (output in build/tyrvik.run.log, printed below when it ends)"; \
+	@signoff run signoff/tyrvik.toml -j 6 --release > build/tyrvik.run.log 2>&1 & tyrvik=$$!; \
+	  echo "signoff run signoff/tyrvik.toml -j 6 --release (output in build/tyrvik.run.log, printed below when it ends)"; \
 	  failed=0; \
 	  for config in $(DRAWN_CONFIGS); do \
-	    echo "== signoff run signoff/$$config.toml -j 2"; \
-	    signoff run signoff/$$config.toml -j 2 || failed=1; \
+	    echo "== signoff run signoff/$$config.toml -j 2 --release"; \
+	    signoff run signoff/$$config.toml -j 2 --release || failed=1; \
 	  done; \
 	  wait $$tyrvik; status=$$?; \
-	  echo "== signoff run signoff/tyrvik.toml -j 6"; cat build/tyrvik.run.log; \
+	  echo "== signoff run signoff/tyrvik.toml -j 6 --release"; cat build/tyrvik.run.log; \
 	  exit $$(( failed || status ))
 
 # Budget at tt from the channel fit, the model bench and the frontend bench's ten samples.
@@ -142,7 +171,7 @@ test: netlists venv ff-gds divider-gds
 MODEL_TT := build/signoff/tyrvik.sim.model/spec/model/tt/command.log
 FRONTEND_TT := build/signoff/tyrvik.sim.frontend/spec/values.csv
 CHANNEL_FIT := build/budget/channel_fit.txt
-BENCH_INPUTS := $(NETLISTS) build/venv/.done build/layout/ff_retime.gds $(DIVIDER_GDS)
+BENCH_INPUTS := $(NETLISTS) build/venv/.done build/layout/ff_retime.gds $(DIVIDER_GDS) $(CLOCK_GDS) $(CK_TERM_EXTRACTED)
 JOBS ?=
 SIGNOFF_JOBS := $(if $(JOBS),-j $(JOBS))
 
@@ -208,7 +237,7 @@ $(REPORTS) &: | $(BENCH_INPUTS)
 
 ifneq ($(filter datasheet,$(MAKECMDGOALS)),)
 ifneq ($(call missing,$(REPORTS)),)
-$(info make datasheet: runs the four sign-off configurations first, because build/signoff holds no report of some of them, which takes about an hour on 8 cores.)
+$(info make datasheet: runs the sign-off configurations first, because build/signoff holds no report of some of them, which takes about an hour on 8 cores.)
 endif
 ifneq ($(call missing,$(POWER)),)
 $(info make datasheet: runs the power bench at the four corners first, because its output is missing, and signoff allows it 45 minutes a corner.)

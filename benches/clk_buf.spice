@@ -1,47 +1,23 @@
-Clock buffer at 16 GHz into the retiming flip-flop and the first divider
+Clock buffer at 16 GHz into the retiming flip-flop and the first divider, biased from bias_gen
+.include $ROOT/spice/div2.spice
+.include $ROOT/spice/demux_1to2.spice
+.include $ROOT/benches/clock_in.spice
+.include $ROOT/benches/tree_head.spice
 .option warn=1
 
-* Supplies, one source per block for its current
 vcc vcc 0 {vdd}
-vbuf vcc vcc_buf 0
 vff vcc vcc_ff 0
 
-* Tail bias replica
-ibias vcc vbn 0.5m
-xreplica vbn vbn ereplica 0 npn13G2 Nx=1
-xreplica_r ereplica 0 0 rppd w=1e-6 l=1.28e-6 m=1 b=0
-cvbn vbn 0 10p
-
-* 16 GHz sine, 300 mVppd into a matched 100 ohm load, AC-coupled outside the die
-vckp ckp_src 0 sin(0 0.15 16g 0 0 0)
-vckn ckn_src 0 sin(0 0.15 16g 0 0 180)
-rckp ckp_src ckp_ac 50
-rckn ckn_src ckn_ac 50
-ccp ckp_ac padp 100n
-ccn ckn_ac padn 100n
-xterm padp padn vcc 0 ck_term
-
-* Block under test
-xbuf padp padn ckfp ckfn ckdp ckdn vbn vcc_buf 0 clk_buf
-
-* Flip-flop on ckf, data held at EF level
+* Flip-flop on ckf, data held at EF level behind a follower's 40 ohm est.
 vdata_p dsp 0 {vdd-0.95+0.1}
 vdata_n dsn 0 {vdd-0.95-0.1}
 rdata_p dsp dp 40
 rdata_n dsn dn 40
 xff dp dn ckfp ckfn qp qn vbn vcc_ff 0 ff_retime
-cqp qp 0 30f
-cqn qn 0 30f
-
-* Two cml_latch clock inputs per side on ckd, est.
-cckdp ckdp 0 40f
-cckdn ckdn 0 40f
 
 .control
 set num_threads=1
-save padp padn ckfp ckfn ckdp ckdn vcc_buf vbuf#branch xbuf.pg xbuf.pd xbuf.vg
-save @n.xff.xmmd.nsg13_lv_nmos[ids] @n.xff.xmmr.nsg13_lv_nmos[ids]
-save @n.xff.xmsd.nsg13_lv_nmos[ids] @n.xff.xmsr.nsg13_lv_nmos[ids]
+save padp padn ckfp ckfn ckdp ckdn vcc_buf vbuf#branch xbuf.pg xbuf.pd xbuf.vg vbn
 tran 0.2p 1.5n 0 0.5p
 
 let pad = v(padp) - v(padn)
@@ -49,8 +25,6 @@ let ckf = v(ckfp) - v(ckfn)
 let ckf_cm = (v(ckfp) + v(ckfn)) / 2
 let ckd = v(ckdp) - v(ckdn)
 let ckd_cm = (v(ckdp) + v(ckdn)) / 2
-let master = @n.xff.xmmd.nsg13_lv_nmos[ids] + @n.xff.xmmr.nsg13_lv_nmos[ids]
-let slave = @n.xff.xmsd.nsg13_lv_nmos[ids] + @n.xff.xmsr.nsg13_lv_nmos[ids]
 let ibuf = vbuf#branch
 
 * Terminal pairs of the replica devices (the mirror sources and bodies sit on vcc)
@@ -72,9 +46,8 @@ meas tran ckf_pp pp ckf from=1n to=1.5n
 meas tran ckf_avg avg ckf_cm from=1n to=1.5n
 meas tran ckd_pp pp ckd from=1n to=1.5n
 meas tran ckd_avg avg ckd_cm from=1n to=1.5n
-meas tran master_avg avg master from=1n to=1.5n
-meas tran slave_avg avg slave from=1n to=1.5n
 meas tran ibuf_avg avg ibuf from=1n to=1.5n
+meas tran vbn_avg avg v(vbn) from=1n to=1.5n
 meas tran t_pad when pad=0 rise=1 from=1n
 meas tran t_ckf when ckf=0 rise=1 from=$&t_pad
 
@@ -83,20 +56,18 @@ let ckf_vppd = ckf_pp
 let ckf_cm_v = ckf_avg
 let ckd_vppd = ckd_pp
 let ckd_cm_v = ckd_avg
-let latch_ma_master = master_avg * 1e3
-let latch_ma_slave = slave_avg * 1e3
 let icc_ma = ibuf_avg * 1e3
 let ck_delay_ps = (t_ckf - t_pad) * 1e12
 let lv_pair_max_v = lv_max
+let vbn_v = vbn_avg
 echo "pad_vppd = $&pad_vppd"
 echo "ckf_vppd = $&ckf_vppd"
 echo "ckf_cm_v = $&ckf_cm_v"
 echo "ckd_vppd = $&ckd_vppd"
 echo "ckd_cm_v = $&ckd_cm_v"
-echo "latch_ma_master = $&latch_ma_master"
-echo "latch_ma_slave = $&latch_ma_slave"
 echo "icc_ma = $&icc_ma"
 echo "ck_delay_ps = $&ck_delay_ps"
 echo "lv_pair_max_v = $&lv_pair_max_v"
+echo "vbn_v = $&vbn_v"
 .endc
 .end

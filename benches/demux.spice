@@ -3,6 +3,7 @@ Demux tree at 16 Gb/s behind the lane's clock path and flip-flop, PRBS7
 .include $ROOT/spice/demux_1to2.spice
 .include $ROOT/spice/demux_tree.spice
 .include $ROOT/spice/tyrvik_lane.spice
+.include $ROOT/benches/clock_in.spice
 .include $ROOT/benches/back_end.spice
 .option warn=1
 

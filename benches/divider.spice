@@ -3,6 +3,7 @@ Dividers and clock followers of the demux tree, clocked from clk_buf, data held
 .include $ROOT/spice/demux_1to2.spice
 .include $ROOT/spice/demux_tree.spice
 .include $ROOT/spice/tyrvik_lane.spice
+.include $ROOT/benches/clock_in.spice
 .include $ROOT/benches/back_end.spice
 .option warn=1
 

@@ -1,6 +1,8 @@
 Retiming flip-flop on the real clock buffer, loaded by the first demux level
 .include $ROOT/spice/div2.spice
 .include $ROOT/spice/demux_1to2.spice
+.include $ROOT/benches/clock_in.spice
+.include $ROOT/benches/tree_head.spice
 .option warn=1
 
 * Data edge time, amplitude per side and 0-100% edge time
@@ -9,28 +11,7 @@ Retiming flip-flop on the real clock buffer, loaded by the first demux level
 
 * Supplies, one source per block for its current
 vcc vcc 0 {vdd}
-vbuf vcc vcc_buf 0
 vff vcc vcc_ff 0
-
-* Bias as in the lane, with the wire load of vbn across the die, est.
-xbias vbn vbp vcc 0 bias_gen
-cvbn vbn 0 200f
-
-* 16 GHz sine, 300 mVppd into a matched 100 ohm load, AC-coupled outside the die
-vckp ckp_src 0 sin(0 0.15 16g 0 0 0)
-vckn ckn_src 0 sin(0 0.15 16g 0 0 180)
-rckp ckp_src ckp_ac 50
-rckn ckn_src ckn_ac 50
-ccp ckp_ac padp 100n
-ccn ckn_ac padn 100n
-xterm padp padn vcc 0 ck_term
-xbuf padp padn ckfp ckfn ckdp ckdn vbn vcc_buf 0 clk_buf
-
-* Clock wires as in the lane, 0.2 fF/um over 100 um est.
-cckfp ckfp 0 20f
-cckfn ckfn 0 20f
-cckdp ckdp 0 20f
-cckdn ckdn 0 20f
 
 * Data at EF level behind a follower's 40 ohm est. It sits at zero differential
 * until tsmall, about five clock cycles before the sampling edge, then takes the step's
@@ -44,21 +25,6 @@ rdn dsn dn 40
 
 * Block under test
 xff dp dn ckfp ckfn qp qn vbn vcc_ff 0 ff_retime
-
-* Next stage: the first 1:2 level with its 8 GHz divider, as in demux_tree
-* The wires from the flip-flop (lane) and into the tree (demux_tree), 10 fF each est.
-cqp qp 0 20f
-cqn qn 0 20f
-xtb vbn vbt vcc 0 tail_bias
-xdiv8 ckdp ckdn m8p m8n s8p s8n vbt vcc 0 div2_8g
-xef8 s8p s8n c8p c8n vbn vcc 0 clk_ef
-cc8p c8p 0 15f
-cc8n c8n 0 15f
-xl1 qp qn c8p c8n l1ap l1an l1bp l1bn vbt vcc 0 demux_1to2_8g
-cl1ap l1ap 0 10f
-cl1an l1an 0 10f
-cl1bp l1bp 0 10f
-cl1bn l1bn 0 10f
 
 .control
 set num_threads=1
@@ -115,11 +81,6 @@ let qd = v(qp) - v(qn)
 meas tran t_q30 when qd=0 cross=1 from=$tck
 let decide = (t_q30 - $tck) * 1e12
 set decide_ps = $&decide
-let ok = 0
-if decide <= 25
-  let ok = 1
-end
-set decide_30mv_ok = $&ok
 
 * Aperture, bisection on the data edge with full swing
 * aperture_ps is the data crossing at dp/dn minus the rising ckf crossing at
@@ -158,7 +119,6 @@ set aperture_ps = $&aperture
 
 echo "lv_pair_max_v = $lv_pair_max_v"
 echo "decide_ps = $decide_ps"
-echo "decide_30mv_ok = $decide_30mv_ok"
 echo "clk_q_ps = $clk_q_ps"
 echo "aperture_ps = $aperture_ps"
 echo "ff_icc_ma = $ff_icc_ma"

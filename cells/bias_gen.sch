@@ -16,43 +16,43 @@ C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vss}
 T {PTAT core, 1 unit} 40 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 320 0 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 340 -30 0 1 {name=l5 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 340 -30 0 1 {name=l5 sig_type=std_logic lab=c2}
 C {lab_pin.sym} 300 0 0 0 {name=l6 sig_type=std_logic lab=a}
 C {lab_pin.sym} 340 30 0 1 {name=l7 sig_type=std_logic lab=e2}
 C {lab_pin.sym} 340 0 0 1 {name=l8 sig_type=std_logic lab=vss}
 T {PTAT core, 8 separate units, VT ln 8 across R1} 360 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 640 0 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 660 -30 0 1 {name=l9 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 660 -30 0 1 {name=l9 sig_type=std_logic lab=c2}
 C {lab_pin.sym} 620 0 0 0 {name=l10 sig_type=std_logic lab=a}
 C {lab_pin.sym} 660 30 0 1 {name=l11 sig_type=std_logic lab=e2}
 C {lab_pin.sym} 660 0 0 1 {name=l12 sig_type=std_logic lab=vss}
 C {sg13g2_pr/npn13G2.sym} 960 0 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 980 -30 0 1 {name=l13 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 980 -30 0 1 {name=l13 sig_type=std_logic lab=c2}
 C {lab_pin.sym} 940 0 0 0 {name=l14 sig_type=std_logic lab=a}
 C {lab_pin.sym} 980 30 0 1 {name=l15 sig_type=std_logic lab=e2}
 C {lab_pin.sym} 980 0 0 1 {name=l16 sig_type=std_logic lab=vss}
 C {sg13g2_pr/npn13G2.sym} 1280 0 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1300 -30 0 1 {name=l17 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1300 -30 0 1 {name=l17 sig_type=std_logic lab=c2}
 C {lab_pin.sym} 1260 0 0 0 {name=l18 sig_type=std_logic lab=a}
 C {lab_pin.sym} 1300 30 0 1 {name=l19 sig_type=std_logic lab=e2}
 C {lab_pin.sym} 1300 0 0 1 {name=l20 sig_type=std_logic lab=vss}
 C {sg13g2_pr/npn13G2.sym} 1600 0 0 0 {name=Q6 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1620 -30 0 1 {name=l21 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1620 -30 0 1 {name=l21 sig_type=std_logic lab=c2}
 C {lab_pin.sym} 1580 0 0 0 {name=l22 sig_type=std_logic lab=a}
 C {lab_pin.sym} 1620 30 0 1 {name=l23 sig_type=std_logic lab=e2}
 C {lab_pin.sym} 1620 0 0 1 {name=l24 sig_type=std_logic lab=vss}
 C {sg13g2_pr/npn13G2.sym} 1920 0 0 0 {name=Q7 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1940 -30 0 1 {name=l25 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1940 -30 0 1 {name=l25 sig_type=std_logic lab=c2}
 C {lab_pin.sym} 1900 0 0 0 {name=l26 sig_type=std_logic lab=a}
 C {lab_pin.sym} 1940 30 0 1 {name=l27 sig_type=std_logic lab=e2}
 C {lab_pin.sym} 1940 0 0 1 {name=l28 sig_type=std_logic lab=vss}
 C {sg13g2_pr/npn13G2.sym} 2240 0 0 0 {name=Q8 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 2260 -30 0 1 {name=l29 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 2260 -30 0 1 {name=l29 sig_type=std_logic lab=c2}
 C {lab_pin.sym} 2220 0 0 0 {name=l30 sig_type=std_logic lab=a}
 C {lab_pin.sym} 2260 30 0 1 {name=l31 sig_type=std_logic lab=e2}
 C {lab_pin.sym} 2260 0 0 1 {name=l32 sig_type=std_logic lab=vss}
 C {sg13g2_pr/npn13G2.sym} 0 220 0 0 {name=Q9 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 20 190 0 1 {name=l33 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 20 190 0 1 {name=l33 sig_type=std_logic lab=c2}
 C {lab_pin.sym} -20 220 0 0 {name=l34 sig_type=std_logic lab=a}
 C {lab_pin.sym} 20 250 0 1 {name=l35 sig_type=std_logic lab=e2}
 C {lab_pin.sym} 20 220 0 1 {name=l36 sig_type=std_logic lab=vss}
@@ -61,7 +61,7 @@ C {lab_pin.sym} 320 190 0 1 {name=l37 sig_type=std_logic lab=e2}
 C {lab_pin.sym} 320 250 0 1 {name=l38 sig_type=std_logic lab=vss}
 T {2.1 kohm, 25 uA} 360 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 640 220 0 0 {name=Q10 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 660 190 0 1 {name=l39 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 660 190 0 1 {name=l39 sig_type=std_logic lab=c10}
 C {lab_pin.sym} 620 220 0 0 {name=l40 sig_type=std_logic lab=c1}
 C {lab_pin.sym} 660 250 0 1 {name=l41 sig_type=std_logic lab=a}
 C {lab_pin.sym} 660 220 0 1 {name=l42 sig_type=std_logic lab=vss}
@@ -131,7 +131,7 @@ C {lab_pin.sym} 1940 470 0 1 {name=l81 sig_type=std_logic lab=r}
 C {lab_pin.sym} 1940 440 0 1 {name=l82 sig_type=std_logic lab=vcc}
 T {VBE/R share, m=14, sets 0.5 mA flat over 0 to 100 C} 1960 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 2240 440 0 0 {name=Q13 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 2260 410 0 1 {name=l83 sig_type=std_logic lab=r}
+C {lab_pin.sym} 2260 410 0 1 {name=l83 sig_type=std_logic lab=c13}
 C {lab_pin.sym} 2220 440 0 0 {name=l84 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 2260 470 0 1 {name=l85 sig_type=std_logic lab=er}
 C {lab_pin.sym} 2260 440 0 1 {name=l86 sig_type=std_logic lab=vss}
@@ -154,3 +154,15 @@ C {sg13g2_pr/cap_cmim.sym} 960 660 0 0 {name=C1 model=cap_cmim w=40e-6 l=40e-6 m
 C {lab_pin.sym} 960 630 0 1 {name=l95 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 960 690 0 1 {name=l96 sig_type=std_logic lab=vss}
 T {vbn decoupling, 2.4 pF} 1000 600 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2600 0 0 0 {name=R8 w=0.5e-6 l=38.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2600 -30 0 1 {name=l200 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 2600 30 0 1 {name=l201 sig_type=std_logic lab=c2}
+T {20 kohm: 0.5 V off the eight units' VCE, 1.5 V at ff_cold like Q1's, under vce_max} 2640 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2600 220 0 0 {name=R10 w=0.5e-6 l=38.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2600 190 0 1 {name=l202 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 2600 250 0 1 {name=l203 sig_type=std_logic lab=c10}
+T {20 kohm: Q10 at 1.45 V VCE at ff_cold instead of 1.84} 2640 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2600 440 0 0 {name=R9 w=1e-6 l=3.85e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2600 410 0 1 {name=l204 sig_type=std_logic lab=r}
+C {lab_pin.sym} 2600 470 0 1 {name=l205 sig_type=std_logic lab=c13}
+T {1 kohm: replica VCE 1.2 V, nearer the lane's tails and under vce_max} 2640 380 0 0 0.2 0.2 {}

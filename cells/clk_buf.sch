@@ -283,21 +283,3 @@ C {lab_pin.sym} 1220 2100 0 1 {name=l180 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 1600 2100 0 0 {name=RQTD2 w=1e-6 l=1.28e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 2070 0 1 {name=l181 sig_type=std_logic lab=qtd_e2}
 C {lab_pin.sym} 1600 2130 0 1 {name=l182 sig_type=std_logic lab=vss}
-C {capa.sym} 2000 2100 0 0 {name=Cs1p m=1 value=4f footprint=1206 device="wire, est."}
-C {lab_pin.sym} 2000 2070 0 1 {name=l183 sig_type=std_logic lab=s1p}
-C {lab_pin.sym} 2000 2130 0 1 {name=l184 sig_type=std_logic lab=vss}
-C {capa.sym} 2400 2100 0 0 {name=Cs1n m=1 value=4f footprint=1206 device="wire, est."}
-C {lab_pin.sym} 2400 2070 0 1 {name=l185 sig_type=std_logic lab=s1n}
-C {lab_pin.sym} 2400 2130 0 1 {name=l186 sig_type=std_logic lab=vss}
-C {capa.sym} 2800 2100 0 0 {name=Cs2p m=1 value=6f footprint=1206 device="wire, est."}
-C {lab_pin.sym} 2800 2070 0 1 {name=l187 sig_type=std_logic lab=s2p}
-C {lab_pin.sym} 2800 2130 0 1 {name=l188 sig_type=std_logic lab=vss}
-C {capa.sym} 0 2400 0 0 {name=Cs2n m=1 value=6f footprint=1206 device="wire, est."}
-C {lab_pin.sym} 0 2370 0 1 {name=l189 sig_type=std_logic lab=s2n}
-C {lab_pin.sym} 0 2430 0 1 {name=l190 sig_type=std_logic lab=vss}
-C {capa.sym} 400 2400 0 0 {name=Cckfp m=1 value=10f footprint=1206 device="wire, est."}
-C {lab_pin.sym} 400 2370 0 1 {name=l191 sig_type=std_logic lab=ckfp}
-C {lab_pin.sym} 400 2430 0 1 {name=l192 sig_type=std_logic lab=vss}
-C {capa.sym} 800 2400 0 0 {name=Cckfn m=1 value=10f footprint=1206 device="wire, est."}
-C {lab_pin.sym} 800 2370 0 1 {name=l193 sig_type=std_logic lab=ckfn}
-C {lab_pin.sym} 800 2430 0 1 {name=l194 sig_type=std_logic lab=vss}

@@ -4,9 +4,10 @@ import pya
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
     "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
-    "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0),
+    "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0), "TopMetal2": (134, 0), "EXTBlock": (111, 0),
 }
-PINS = {"Metal2": (10, 2), "Metal3": (30, 2), "Metal4": (50, 2)}
+PINS = {"Metal2": (10, 2), "Metal3": (30, 2), "Metal4": (50, 2), "TopMetal2": (134, 2)}
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4"]
 CUTS = ["Via1", "Via2", "Via3"]
 CUT, CUT_PITCH = 0.19, 0.41

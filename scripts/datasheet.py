@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 from scripts.budget import BudgetError, corner_of, parse_figures, parse_values  # noqa: E402,F401
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
-CONFIGURATIONS = ("tyrvik", "ff_retime", "divider", "clk_ef")
+CONFIGURATIONS = ("tyrvik", "ff_retime", "divider", "clk_ef", "clk_buf", "bias_gen", "ck_term")
 SIGNOFF = ROOT / "build" / "signoff"
 POWER_RUN = SIGNOFF / "tyrvik.sim.power" / "spec" / "power"
 TEMPLATE = ROOT / "doc" / "datasheet.in.md"
@@ -107,6 +107,14 @@ PLOTS = (
      "layout/clk_ef.py writes (make divider-plot)."),
     ("tail_bias_layout.png", "Layout of the demux tree's tail bias, drawn from the GDS that "
      "layout/tail_bias.py writes (make divider-plot)."),
+    ("ck_term_layout.png", "Layout of the clock pads, their ESD clamps and the termination, drawn "
+     "from the GDS that layout/ck_term.py writes (make clock-plot)."),
+    ("clk_buf_layout.png", "Layout of the clock buffer, drawn from the GDS that layout/clk_buf.py "
+     "writes (make clock-plot)."),
+    ("bias_gen_layout.png", "Layout of the bias generator, drawn from the GDS that "
+     "layout/bias_gen.py writes (make clock-plot)."),
+    ("cml2cmos_layout.png", "Layout of the CML to CMOS converter, drawn from the GDS that "
+     "layout/cml2cmos.py writes (make clock-plot)."),
 )
 
 

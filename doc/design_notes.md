@@ -23,6 +23,19 @@ Failures met while designing the first transistor lane, each with its cause and 
 - The reference npn of the clock-gate replica reached 1.62 V of VCE at ff_cold with 6 um mirror PMOS. 4 um mirror devices take about 0.9 V of source-gate drop and lower its collector.
 - At 1 Vppd of clock the latch current fell 19% at ss_hot. 0.7 to 0.8 Vppd leaves the idle clock device about 10% of the on current and holds the latch current within 16% of tt.
 
+### Clock buffer bench
+
+The locked clk_buf_swing row was first the figure of a deck that biased clk_buf from an ideal 0.5 mA into a replica, loaded ckd with 40 fF in place of the divider and held ck_term as a schematic with estimated pads. `benches/clk_buf.spice` now takes the bias, the clock source, ck_term and clk_buf from `benches/clock_in.spice`, the same file as the flip-flop, divider and demux benches, and loads ckd with the real 8 GHz divider, its follower and the first level (`benches/tree_head.spice`, shared with the flip-flop bench). It runs from a held operating point (`benches/clk_buf.py`), because from a cold Newton start at ff_cold the self-heating model ran bias_gen's nodes to NaN on the extracted cells. The ck_input bench (`benches/ck_input.spice`) reads the capacitance at each pad at 16 GHz from a differential test voltage beside the 50 ohm clock source, with pads, clamps, termination and clk_buf's input biased from bias_gen.
+
+| Corner | ckf_vppd, old deck (schematic) | ckf_vppd, new deck (extracted) | ckd_vppd, old, new | ck_input c_side_ff (own extraction) |
+|---|---|---|---|---|
+| tt | 0.746 | 0.733 | 0.759, 0.821 | 155.7 |
+| ss_hot | 0.745 | 0.706 | 0.766, 0.763 | 157.2 |
+| ss_cold | 0.784 | 0.708 | 0.808, 0.776 | 155.1 |
+| ff_cold | 0.702 | 0.747 | 0.708, 0.848 | 155.3 |
+
+The old deck's figures are from `signoff sim signoff/tyrvik.toml clk_buf --schematic` on a checkout of 8b93bd3. Our own extraction of ck_term leaves out the pads' 23 to 25 fF to vcc and the other pad that Magic finds, so the pad capacitance is about 30 fF a side higher than ck_input reads, still well under 250 fF.
+
 ## Limiting stages, offset DAC and bias
 
 - The plan's DAC reach was off by a factor of 2. A DAC that only sinks changes each tail half by I_dac and R_E carries half the difference, so the reach is I_dac x R_E / 2 at the first stage's input. 0.5 mA and 130 ohm give only 16 mV input-referred. The DAC now carries 1.45 mA with R_E = 92 ohm, which also raises the first stage's split gain from 2 to 4.4 dB.
@@ -47,6 +60,21 @@ Failures met while designing the first transistor lane, each with its cause and 
 - The offset_drift row holds the code found at one end of the range at the other end. At ss_cold the bench trims at 0 C and measures the residual at 100 C, and at ss_hot the reverse. Both ends of one seed share their mismatch, which the bench's operating-point fingerprints and the raw offsets confirm (seed 1: -10.2109 mV at 100 C in the ss_cold run, -10.2111 mV in the ss_hot run). The first attempt, above, reaches 1.27 mV worst over the twenty runs, against 3 mV.
 
 - The DAC code table for the loop is built from code 32 and one code for each bit, by superposition. Codes 31 and 63 are measured as well, and the table misses them by 0.45 to 1.37 mV (dac_table_error_mv), most at ss_hot where the step is largest. The loop only uses the table to steer, and the residual is measured on transistors at the code it found, so this error shows up in the residual and nowhere else.
+
+### Bias start-up
+
+bias_gen's start-up is held by `signoff/bias_gen.toml` on the `bias` bench (`benches/bias.spice`): the supply ramps from 0 V to the corner's vdd in 100 ns, from every node at zero, and the bench prints the time from the supply reaching 95% until vbn stays within 1% of the running operating point. The load is what bias_gen drives in the lane, counted on the lane's netlist and written once in `benches/lane_bias_load.spice`: 43 tail units of 0.5 mA, 3 of 0.25 mA, 27 converter tails, the DAC's unit and the six Nx=6 follower sinks on vbn, and the DAC's PTAT mirror on vbp. Each tail's collector sits 1.85 V under vcc, as under an EF-level pair, so the tails saturate while the supply is low. The reference is an operating point at full supply steered to the running state, so a core that can also rest at zero current is compared with its running state. The bench also brings the supply up in 100 DC steps and prints how far vbn ends from the reference (vbn_dc_error_pct).
+
+A core that rests at zero current fails the bench. With R3, the PTAT core's start-up resistor, tied to vss instead of vcc in a copy of the netlist, vbn sat 6.4% low after the ramp and in the DC steps, and the bench read 3005 ns, the rest of its 3.1 us run (`signoff sim signoff/bias_gen.toml bias --corner tt`, schematic). With R3 simply removed the core still started, in the ramp and in the DC steps, because M1's leakage charges c1 with nothing to pull it down, so the model gives that core no zero-current state.
+
+The first runs of the bench showed bias_gen's own npn above the model's vce_max of 1.6 V in the running state: Q2 to Q9 at 1.97 V and Q10 at 1.84 V (collectors on vbp and vcc), and Q13, the tail replica, at 1.70 V (ff_cold, 2.625 V). R8 (20 kohm) now drops 0.5 V between vbp and the eight units' collectors, which leaves them at 1.47 V, close to Q1's 1.55 V; R10 (20 kohm) puts Q10 at 1.45 V; and R9 (1 kohm) in Q13's collector leaves the replica at 1.2 V, nearer the 0.4 to 0.7 V of the lane's tails. vbn moved from 1.0629 to 1.0653 V at ff_cold. The SOA check still reports the PTAT units at up to 1.61 V for a few ns during the ramp, while the core starts with its collectors high, and not afterwards.
+
+| Corner | vbn (V) | Settling after 95% (ns), schematic | Settling, extracted (signoff run signoff/bias_gen.toml --release, working tree) |
+|---|---|---|---|
+| tt | 1.0445 | 198 | 198 |
+| ss_hot | 0.9880 | 236 | 236 |
+| ss_cold | 1.0682 | 228 | 226 |
+| ff_cold | 1.0653 | 170 | 168 |
 
 ## Demultiplexer
 
@@ -335,6 +363,53 @@ Traps met while drawing:
 - pSD.j and EXTB.c were met by keeping the NMOS gates 0.37 um and the rppd EXTBlock 0.41 um from the npn pSD. The turned fingers of tail_bias's PMOS left 0.14 um gaps in their own pSD (pSD.b), so one pSD box covers the stack. A turned npn13G2's Activ reaches 0.45 um further than an upright one's, so cml_latch_8g's clock row sits 6.5 um below the pair row, not 6.0 (Act.b). A 0.3 um base stub under a 0.4 um via pad left a 0.09 um notch against a turned device's base strip (M1.b), so the stubs are as wide as the pads.
 - `pya.DTrans(R0, False, DVector)` has no matching form; the placement passes `DTrans(rotation, DVector)`.
 - The match merges the sink's fingers and tail_bias's single-finger PMOS PCells into the schematic's devices. The rppd bodies come out as floating nets with 1e15 ohm to ground, as in the flip-flop.
+
+## Drawn clock path, bias and converter
+
+The clock termination, the clock buffer, the bias generator and the converter are drawn by one KLayout script each (`layout/ck_term.py`, `layout/clk_buf.py`, `layout/bias_gen.py`, `layout/cml2cmos.py`) on the primitives of `layout/draw.py`, which now also holds the layers above Metal4 (Via4 to TopMetal2, EXTBlock). The four scripts were written by helpers and read line by line before they were committed. `make clock-gds` writes the GDS and ck_term's own extraction, `make clock-layout` runs DRC, LVS and extraction of the three configurations and their benches at one corner, and `make clock-plot` draws the plots. With these four every cell of the flip-flop, divider, follower, clock buffer, bias and termination benches is drawn, so their rows are held on the extracted netlists, and every bench of `signoff/tyrvik.toml` that holds them simulates their extraction.
+
+| Cell | Size (um) | Area (um2) | Extracted wiring (fF) | Devices matched |
+|---|---|---|---|---|
+| ck_term | 199.5 x 224.0 | 44688 | 417.9 (own extraction) | 9 |
+| clk_buf | 96.4 x 56.2 | 5418 | 222.4 | 61 |
+| bias_gen | 96.0 x 81.8 | 7853 | 497.4 | 31 |
+| cml2cmos | 68.2 x 39.2 | 2673 | 122.1 | 37 |
+
+The figures come from the private check runs of each script (`signoff run ... --only drc,lvs,pex`) and again from `signoff run signoff/ck_term.toml`, `signoff/clk_buf.toml` and `signoff/bias_gen.toml` with `--release` on the working tree before commit: no DRC violation in the kit's deck, LVS matched, extraction of capacitance only.
+
+- ck_term. Each side has an 80 um square bond pad (the kit's bondpad PCell, TopMetal2 over a TopMetal1 frame and nothing lower), its two clamps stacked beside it (the SG13_dev esd PCell, whose shapes equal the kit's cells in sg13g2_pr.gds), a vcc and a vss trunk, C5's two units mirrored about the centre line and the 50 ohm resistors under the pad routes. The padn side is the padp side mirrored. The clamps' Activ keeps the 11.2 um from the pad that Pad.d1R recommends. The ESD paths are sized from the kit's IO cells (a 61.6 um TopMetal1 tab from the pad, full via stacks over the clamps' pad combs, 25 um trunks of Metal3 and Metal4), not from a simulation of an ESD event.
+- clk_buf. The inp side sits above a horizontal centre line and the inn side below it, mirrored, every collector facing the line. The stages run left to right on one pair row, their loads between the pair row and the line, and the tail and pull-down units on an outer row with their rppd under the supply straps. QR, the replica's reference unit, is the last unit of the upper row, drawn as every other unit. MP1 and MP2 sit side by side in one n-well under CVG, next to MR. CCP and CCN form a mirrored column at the right edge, so the two ckf paths are mirror images, and the ckd pair runs either side of the line, 38.8 um each.
+- bias_gen. The 24 PMOS fingers stand in one n-well in the order M3 M4 M6 (14) M5 (6) M2 M1, so each mirror copy sits next to its diode. The PTAT core is a 3 x 3 array on a 6 um pitch with Q1 in the centre, its eight emitters joined on a Metal3 pinwheel of equal 12 um paths to R1. The long resistors are straight segments in series (R3 15, R5 7, R2 and R4 2), which the match merges. Each extra pair of heads adds about 78 ohm by the PCell's figure, 0.2 to 0.45% of those resistors.
+- cml2cmos. Three input columns on a 6 um pitch, P, N and the replica R, P drawn as N mirrored and R as N moved one pitch, then the sg13_lv amplifier, the inverters and the error amplifier, with RRB, RRT and RET along the bottom under the MIM. Each clamp PMOS has its own n-well tied to its source. out runs 36 um of Metal3 to the right edge (4.6 fF), because the straight 65.9 um RRB sets the cell's width.
+
+Extracted capacitance against the estimate it replaced (total on the net, coupling counted as to a quiet net):
+
+| Cell, net | Estimate before (fF) | Extracted (fF) |
+|---|---|---|
+| clk_buf s1p, s1n | 4 each | 4.38, 4.38 |
+| clk_buf s2p, s2n | 6 each | 7.53, 7.53 |
+| clk_buf ckfp, ckfn | 10 each | 7.27, 7.80 (the ckd wires end under CCN) |
+| clk_buf efp, efn, ckdp, ckdn, vg | none | 13.3, 13.3, 7.25, 7.36, 14.7 |
+| ck_term padp, padn | 92 of pad and 5 of route each | 95.9 each in our own extraction, 114.9 each in Magic's |
+| ck_term ctap | none | 20.1 (own), 27.5 (Magic) |
+| bias_gen vbn, vbp, r, ng2 | none | 20.6, 82.6, 107.8, 150.3 (mostly to vcc along the 32 um PMOS fingers) |
+| cml2cmos out, sp, sn, vctl | none | 4.59, 5.14, 5.01, 17.7 |
+
+Current density. Every wire and via that carries bias current is sized for its peak at ff_cold against the kit's technology LEF figures, as in the cells drawn before: 2.7 mA for clk_buf's first stage, 3.5 mA a side for its second stage, 2.4 mA DC (4 mA peaks into the coupling capacitors) for the ckf followers and 15 mA for its straps; 1 mA for bias_gen's output follower; 0.26 to 0.39 mA for the converter's branches (from an operating point of the schematic at ff_cold with the inputs held apart); 3 mA for ck_term's termination. The PCells' own metal is taken as drawn.
+
+### ck_term's own extraction
+
+signoff's LVS (Magic and netgen) does not match the kit's ESD clamps, so ck_term is simulated from an extraction of our own, `layout/ck_term_extract.py` (`extracted = "build/layout/ck_term_extracted.spice"` in every configuration that lists ck_term). It runs the kit's KLayout LVS deck in extraction mode for the devices and their nets, reorders each clamp's terminals from the deck's C B E to the model's VDD PAD VSS, and adds each net's capacitance to vss from our own connectivity of the metal stack: area where no lower metal lies under it and every edge, with the area and fringe figures of the nominal section of the kit's Magic extraction rules (`ihp-sg13g2-extract.tech`). Coupling between nets is left out. signoff matches this netlist to the schematic (9 devices, 4 ports) and compares its capacitance with Magic's: 417.9 fF against 569.7 fF, 73%, above the half that signoff asks. The pad alone is 56.4 fF in our figures (29.7 fF of TopMetal1 frame, 26.7 fF of TopMetal2), and the rest of each pad net is the tab to the clamps and the 118 um route to R1. Magic gives each pad net 89 to 91 fF to vss, near our 95.9 fF, and 23 to 25 fF more to vcc and to the other pad, which our extraction does not count. The ck_input bench at the pad therefore reads that much low (below).
+
+Traps met while drawing:
+- The kit's LVS deck reads labels only on the text purpose (.25), so every port of ck_term is labelled there as well as on the pin purpose. ctap is named by plain text on Metal2, which neither extraction takes for a port.
+- Pad.fR asks for 7 um of metal leaving a pad before it narrows, and Pad.d1R for 11.2 um from a pad to any Activ.
+- Cut fields of more than three rows need 0.29 um between cuts, and two fields on different grids that overlap give V3.a and V3.b errors, so the trunks' cuts stop short of the straps'.
+- The MIM PCell of SG13_dev is `cmim`; asking for `cap_cmim` returns nothing and no error.
+- R3 and R5 segment lengths off the 5 nm grid gave about 500 off-grid errors, so the segments are 33.335 and 27.145 um.
+- The deck derives nBuLay under any n-well wider than about 3 um, and an ntap1's own nBuLay 0.35 um from it failed NBL.b, so the error amplifier's tie ends level with the derived layer.
+- In clk_buf, R11 and R12 stand 0.3 um apart, under the 0.31 um of pSD.b and EXTB.b, so one pSD and EXTBlock box joins them across the centre line. The 18 um MIM's TopMetal1 sits 0.18 um inside its MIM and the 16.3 um one overhangs by 0.04 um, so a TopMetal1 extension that starts at the MIM edge left a notch (TM1.b).
+- The kit's PCell library failed to load once in a layout run (FileNotFoundError on one of its own files, which exists). The next run worked, and it has not happened again.
 
 ## Planted faults
 
