@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 sys.path.insert(0, str(ROOT / "benches"))
 
-import lane  # noqa: E402
+import spice_run  # noqa: E402
 from measure import align_prbs, crossings, read_wrdata, sample_at  # noqa: E402
 from prbs import PRBS7_PERIOD, prbs7  # noqa: E402
 
@@ -100,13 +100,13 @@ def output_bits(data, settle=SETTLE):
 
 
 def main():
-    setting = lane.corner()
+    setting = spice_run.corner()
     directory = Path(setting["SIGNOFF_DIR"])
 
     # The tree's latches and the flip-flop start near their metastable points,
     # where Newton with the kit's self-heating model runs the thermal nodes to
     # NaN at some corners, so the run starts from a held operating point.
-    lane.held_deck_run(setting, DECK, "demux bench")
+    spice_run.held_deck_run(setting, DECK, "demux bench")
     data = read_wrdata(directory / "demux.txt")
     t = data["time"]
 

@@ -2,8 +2,6 @@
 """Demux bench from each start state of its three dividers, forced by .ic."""
 
 import itertools
-import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -14,10 +12,11 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "scripts"))
 
-import lane  # noqa: E402
+import spice_run  # noqa: E402
 from demux import output_bits  # noqa: E402
 from measure import align_prbs, crossings, read_wrdata, sample_at, slot_rotation  # noqa: E402
 from prbs import PRBS7_PERIOD, UNIT_INTERVAL, prbs7  # noqa: E402
+from spice_run import BenchError  # noqa: E402
 
 DECK = ROOT / "benches" / "demux.spice"
 SETTLE = 2e-9
@@ -50,16 +49,10 @@ LATCHED = {"xdiv8": ("xback.xdmx.l1ap", "xback.xdmx.l1an"),
            "xdiv2": ("xback.dm0_p", "xback.dm0_n")}
 
 
-class BenchError(RuntimeError):
-    pass
-
-
 def circuit():
     """The demux deck between its title and its control block."""
-    lines = DECK.read_text().replace("$ROOT", str(ROOT)).splitlines()
-    if ".control" not in lines:
-        raise BenchError(f"{DECK} has no .control line")
-    return lines[1:lines.index(".control")]
+    lines, _ = spice_run.split_deck(DECK)
+    return lines
 
 
 def data_alignment():
@@ -72,39 +65,9 @@ def data_alignment():
     return lines[start:lines.index("reset", start) + 1]
 
 
-def write_deck(setting, folder, title, extra, control):
-    folder.mkdir(parents=True, exist_ok=True)
-    text = "\n".join([f"* {title} at {setting['SIGNOFF_CORNER']}",
-                      f".include {setting['SIGNOFF_HEADER']}",
-                      f".include {setting['SIGNOFF_NETLIST']}"] + circuit() + extra
+def deck_text(setting, title, extra, control):
+    return "\n".join(spice_run.prelude(setting, title) + circuit() + extra
                      + [".control", "set num_threads=1"] + control + [".endc", ".end"]) + "\n"
-    (folder / "run.sp").write_text(text)
-
-
-def ngspice(folder):
-    with open(folder / "run.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT)
-    body = (folder / "run.log").read_text(errors="replace")
-    fatal = [line.strip() for line in body.splitlines()
-             if re.match(r"\s*(error|fatal)", line, re.IGNORECASE)
-             or "Timestep too small" in line or "aborted" in line]
-    if result.returncode != 0 or fatal:
-        raise BenchError(f"ngspice failed in {folder / 'run.sp'}: "
-                         + (fatal[0] if fatal else f"exit {result.returncode}"))
-    return body
-
-
-def seed_nodes(setting, folder):
-    """The deck's operating point without self-heating, solved as the bench
-    scripts' held start is (lane.cold_start), because Newton from a cold start
-    with the kit's self-heating model runs the thermal nodes to NaN here."""
-    folder.mkdir(parents=True, exist_ok=True)
-    cells = Path(setting["SIGNOFF_NETLIST"]).read_text()
-    (folder / "cells_no_heating.spice").write_text(lane.without_self_heating(cells, "the demux deck's netlists"))
-    lane.cold_start(setting, folder, [f".include {setting['SIGNOFF_HEADER']}", ".include cells_no_heating.spice"]
-                    + circuit(), "the demux deck")
-    return lane.read_nodes(folder / "seed.ic")
 
 
 def latched_levels(seed):
@@ -172,15 +135,16 @@ def start_run(setting, folder, seed, levels, states):
     forced = {node for _, master, slave in DIVIDERS.values() for node in master + slave}
     held = {node: value for node, value in seed.items()
             if node not in forced | CLOCK_NETS and not node.startswith(CLOCK_CHAIN)}
-    write_deck(setting, folder, "Demux from a forced divider start",
-               [lane.initial(held).rstrip("\n")] + ic_lines(levels, states),
-               data_alignment() + ["save " + " ".join(dict.fromkeys(nodes)),
-                f"tran 1p {STOP:.4g} 0 2p"]
-               + [f"let {name} = v({p}) - v({n})" for name, (p, n) in vectors.items()]
-               + ["set wr_singlescale", "set wr_vecnames", "option numdgt=7",
-                  "wrdata start.txt " + " ".join(vectors)])
-    (folder / "start.txt").unlink(missing_ok=True)
-    ngspice(folder)
+    text = deck_text(setting, "Demux from a forced divider start",
+                     [spice_run.initial(held).rstrip("\n")] + ic_lines(levels, states),
+                     data_alignment() + ["save " + " ".join(dict.fromkeys(nodes)),
+                      f"tran 1p {STOP:.4g} 0 2p"]
+                     + [f"let {name} = v({p}) - v({n})" for name, (p, n) in vectors.items()]
+                     + ["set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+                        "wrdata start.txt " + " ".join(vectors)])
+    folder.mkdir(parents=True, exist_ok=True)
+    spice_run.run(folder, "run", text, f"the demux run from start state {label(states)}",
+                  outputs=["start.txt"])
     return read_wrdata(folder / "start.txt")
 
 
@@ -257,9 +221,11 @@ def judge(name, states, data):
 
 
 def main():
-    setting = lane.corner()
+    setting = spice_run.corner()
     folder = Path(setting["SIGNOFF_DIR"])
-    seed = seed_nodes(setting, folder / "operating_point")
+    # Newton from a cold start with the kit's self-heating model runs the
+    # thermal nodes to NaN here, so the operating point is solved without it.
+    seed = spice_run.seed_nodes(setting, folder / "operating_point", circuit(), "the demux deck")
     levels = latched_levels(seed)
     for divider, (high, low) in levels.items():
         print(f"{divider} forced to {high:.4f} and {low:.4f} V")

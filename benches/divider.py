@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 sys.path.insert(0, str(ROOT / "benches"))
 
-import lane  # noqa: E402
+import spice_run  # noqa: E402
 from demux import FOLLOWER_SINKS, SINK_DRAINS, edge_time, headroom  # noqa: E402
 from measure import read_wrdata  # noqa: E402
 
@@ -41,12 +41,12 @@ def figures(data):
 
 
 def main():
-    setting = lane.corner()
+    setting = spice_run.corner()
 
     # Every latch of the tree starts balanced, near its metastable point, where
     # Newton with the kit's self-heating model runs the thermal nodes to NaN at
     # tt, so the run starts from a held operating point.
-    lane.held_deck_run(setting, DECK, "divider bench")
+    spice_run.held_deck_run(setting, DECK, "divider bench")
     figures(read_wrdata(Path(setting["SIGNOFF_DIR"]) / "divider.txt"))
     return 0
 

@@ -8,14 +8,14 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
-import lane  # noqa: E402
+import spice_run  # noqa: E402
 
 DECK = ROOT / "benches" / "ff_retime.spice"
 FIGURES = ["lv_pair_max_v", "decide_ps", "decide_30mv_ok", "clk_q_ps", "aperture_ps", "ff_icc_ma"]
 
 
 def main():
-    setting = lane.corner()
+    setting = spice_run.corner()
 
     # At a zero or small input both latches sit near their metastable point, and
     # with the kit's self-heating HBT model Newton then runs the thermal nodes to
@@ -23,7 +23,7 @@ def main():
     # without self-heating. Holding every node there also keeps the data pair
     # thermally balanced, as a random data stream would, so the decision starts
     # from no thermal offset.
-    body, log = lane.held_deck_run(setting, DECK, "flip-flop bench")
+    body, log = spice_run.held_deck_run(setting, DECK, "flip-flop bench")
 
     figures = {}
     for line in body.splitlines():
@@ -32,7 +32,7 @@ def main():
             figures[match.group(1)] = match.group(2)
     missing = [name for name in FIGURES if name not in figures]
     if missing:
-        raise lane.BenchError(f"{log} printed no " + ", ".join(missing))
+        raise spice_run.BenchError(f"{log} printed no " + ", ".join(missing))
     for name in FIGURES:
         print(f"{name} = {figures[name]}")
     return 0

@@ -3,9 +3,7 @@
 
 import argparse
 import math
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -13,8 +11,11 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
+import spice_run  # noqa: E402
 from scripts import measure  # noqa: E402
+from spice_run import BenchError  # noqa: E402
 
 LOOP_NOISE_MV = 0.5
 LOOP_SEED = 1
@@ -85,24 +86,6 @@ def circuit_text():
                      f" - 2 * floor((v(code) + 0.5) / {2 << bit}))" for bit in range(6))
     return (CIRCUIT.replace("{SHIFT}", f"{NOMINAL_STEP_V * SOURCE_PER_PAD:.6e}")
             .replace("{STEPS}", steps).replace("{BITS}", bits))
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-def setting_from_environment():
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_TEMP",
-             "SIGNOFF_VDD_LV"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError("run by signoff: " + ", ".join(missing) + " not set")
-    setting = {name: os.environ[name] for name in names}
-    setting["SIGNOFF_SEED"] = os.environ.get("SIGNOFF_SEED", "")
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not Path(setting[name]).is_file():
-            raise BenchError(f"{name} names no file: {setting[name]}")
-    return setting
 
 
 # netlist reading
@@ -273,19 +256,9 @@ def code_lines(base, index=0, centre=0.0):
 
 
 def deck(setting, title, body):
-    return "\n".join([f"* {title} at {setting['SIGNOFF_CORNER']}",
-                      f".include {setting['SIGNOFF_HEADER']}",
-                      f".include {setting['SIGNOFF_NETLIST']}",
-                      f".include {FRONT_END}",
-                      ".include circuit.spice",
-                      ".option warn=1",
-                      ".control",
-                      "set num_threads=1",
-                      "set wr_singlescale",
-                      "set wr_vecnames",
-                      *body,
-                      ".endc",
-                      ".end", ""])
+    return "\n".join(spice_run.prelude(setting, title, [FRONT_END, "circuit.spice"])
+                     + [".option warn=1", ".control", "set num_threads=1", "set wr_singlescale",
+                        "set wr_vecnames", *body, ".endc", ".end", ""])
 
 
 def sweep_lines(name, span, step=SWEEP_STEP_V, codes=1, probes=""):
@@ -310,24 +283,6 @@ def fingerprint_lines(label):
                              "let print_pre = v(xfe.pre_p) - v(xfe.pre_n)",
                              "let print_la1 = v(xfe.la1_p) - v(xfe.la1_n)",
                              f'echo "fingerprint {label} $&print_pre $&print_la1"']
-
-
-def run_ngspice(folder, name, text):
-    path = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
-    path.write_text(text)
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT)
-    body = log.read_text(errors="replace")
-    fatal = [line for line in body.splitlines()
-             if re.match(r"\s*(error|fatal)", line, re.IGNORECASE)
-             or "Timestep too small" in line or "aborted" in line
-             or "no convergence" in line.lower()]
-    if result.returncode != 0 or fatal:
-        raise BenchError(f"ngspice failed on {path}, see {log}: "
-                         + (fatal[0].strip() if fatal else f"exit {result.returncode}"))
-    return body
 
 
 # measurements
@@ -468,7 +423,8 @@ def measure_step(setting, folder, devices, sinks, low_voltage):
     body += fingerprint_lines("measure")
     body += code_lines(32) + sweep_lines("raw", RAW_SPAN_V, 2 * SWEEP_STEP_V) + centre_lines()
     body += sweep_lines("codes", CODE_SPAN_V, codes=len(CODES))
-    log = run_ngspice(folder, "measure", deck(setting, "Front end raw offset and DAC codes", body))
+    log = spice_run.run(folder, "measure", deck(setting, "Front end raw offset and DAC codes", body),
+                        "the measuring deck").body
     return zeros_by_code(folder / "codes.dat", len(CODES)), single_zero(folder / "raw.dat"), fingerprints(log)["measure"]
 
 
@@ -481,7 +437,8 @@ def residual_step(setting, folder, code, expected, other_temp):
         body += code_lines(code) + sweep_lines("other_residual", RAW_SPAN_V, 2 * SWEEP_STEP_V)
         body += code_lines(32) + sweep_lines("other_raw", RAW_SPAN_V, 2 * SWEEP_STEP_V) + centre_lines()
         body += sweep_lines("other_codes", OTHER_SPAN_V, codes=3)
-    log = run_ngspice(folder, "residual", deck(setting, "Front end residual offset", body))
+    log = spice_run.run(folder, "residual", deck(setting, "Front end residual offset", body),
+                        "the residual deck").body
     return fingerprints(log)
 
 
@@ -490,7 +447,7 @@ def main():
     parser.add_argument("--code", type=int, help="hold this code instead of running the loop (by hand only)")
     arguments = parser.parse_args()
 
-    setting = setting_from_environment()
+    setting = spice_run.corner()
     folder = Path(setting["SIGNOFF_DIR"])
     corner = setting["SIGNOFF_CORNER"]
     netlist = Path(setting["SIGNOFF_NETLIST"]).read_text()

@@ -17,7 +17,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
+import spice_run  # noqa: E402
 from scripts import measure, prbs  # noqa: E402
+from spice_run import BenchError, analysis_seconds, initial, read_nodes  # noqa: E402
 
 UI = 62.5e-12
 CLOCK_HZ = 16e9
@@ -63,23 +65,6 @@ LEVELS = ["spice/front_end.spice", "spice/div2.spice", "spice/demux_1to2.spice",
           "channel/channel.spice"]
 
 
-class BenchError(RuntimeError):
-    pass
-
-
-def corner():
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER",
-             "SIGNOFF_VDD", "SIGNOFF_VDD_LV"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError("run by signoff: " + ", ".join(missing) + " not set")
-    setting = {name: value for name, value in os.environ.items() if name.startswith("SIGNOFF_")}
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not Path(setting[name]).is_file():
-            raise BenchError(f"{name} names no file: {setting[name]}")
-    return setting
-
-
 def forced_code():
     """LANE_CODE from the environment (make lane-untrimmed), or None to apply the trimmed code."""
     text = os.environ.get("LANE_CODE", "").strip()
@@ -91,11 +76,7 @@ def forced_code():
 
 
 def prelude(setting, title):
-    lines = [f"* {title} at {setting['SIGNOFF_CORNER']}",
-             f".include {setting['SIGNOFF_HEADER']}",
-             f".include {setting['SIGNOFF_NETLIST']}"]
-    lines += [f".include {ROOT / level}" for level in LEVELS]
-    return lines
+    return spice_run.prelude(setting, title, [ROOT / level for level in LEVELS])
 
 
 # Mismatch
@@ -152,9 +133,9 @@ def scan(setting, folder):
         part = dict(setting, SIGNOFF_HEADER=str(header))
         run = folder / f"seed{seed}"
         run.mkdir(exist_ok=True)
-        body = model.run_ngspice(run, "dc", model.dc_deck(part, codes=(32,)) .replace(
-            ".endc", "rusage time\n.endc"))
-        cpu += analysis_seconds(body, run / "dc.log")
+        done = spice_run.run(run, "dc", model.dc_deck(part, codes=(32,)).replace(
+            ".endc", "rusage time\n.endc"), f"the scan's DC run of seed {seed}")
+        cpu += analysis_seconds(done.body, done.log)
         data = model.read_dc(run, 32)
         offsets[seed] = model.crossing_zero(model.column(data, "v(inp,inn)"),
                                             model.column(data, "v(la3_p,la3_n)"))
@@ -210,16 +191,16 @@ def block_sweeps(part, folder, code, predicted, heating=True):
     model = model_module()
     folder.mkdir(parents=True, exist_ok=True)
     if not heating:
-        cells = Path(part["SIGNOFF_NETLIST"]).read_text()
-        (folder / "cells_no_heating.spice").write_text(without_self_heating(cells, "the netlist"))
-        part = dict(part, SIGNOFF_NETLIST=str(folder / "cells_no_heating.spice"))
+        cells = spice_run.cells_without_heating(part, folder, "the netlist")
+        part = dict(part, SIGNOFF_NETLIST=str(cells))
     found = {}
     half, step = model.RESIDUAL_SPAN
     fine = (max(half, 2 * abs(predicted) + 5e-3), step)
     for applied, span in ((code, fine), (32, model.DC_SPAN)):
         run = folder / f"code{applied}"
         run.mkdir(exist_ok=True)
-        model.run_ngspice(run, "dc", model.dc_deck(part, codes=(applied,), span=span))
+        spice_run.run(run, "dc", model.dc_deck(part, codes=(applied,), span=span),
+                      f"the block runs' DC sweep at code {applied}")
         data = model.read_dc(run, applied)
         zero = model.crossing_zero(model.column(data, "v(inp,inn)"),
                                    model.column(data, "v(la3_p,la3_n)"))
@@ -327,23 +308,14 @@ def write_source(folder, bits):
     (folder / "source.spice").write_text(prbs.source_text(bits, DATA_VPPD, PATTERN_START, SEED))
 
 
-def without_self_heating(cells, where):
-    """The netlist with every npn13G2 instance's self-heating switched off."""
-    cells, count = re.subn(r"(?im)^(x\S*\s[^\n]*\bnpn13G2\b[^\n]*)$", r"\1 selft=0", cells)
-    if count == 0:
-        raise BenchError(f"no npn13G2 instance found in {where}")
-    return cells
-
-
 def cells_no_heating(setting, folder):
-    cells = Path(setting["SIGNOFF_NETLIST"]).read_text() + "".join(
-        (ROOT / level).read_text() for level in LEVELS[:-1])
-    (folder / "cells_no_heating.spice").write_text(without_self_heating(cells, "the lane's netlists"))
+    spice_run.cells_without_heating(setting, folder, "the lane's netlists",
+                                    [ROOT / level for level in LEVELS[:-1]])
 
 
-def circuit_no_heating(setting, instance, loads, code):
-    return [f".include {setting['SIGNOFF_HEADER']}", ".include cells_no_heating.spice",
-            f".include {ROOT / LEVELS[-1]}", instance, sources(code, CLOCK_START), loads]
+def circuit_no_heating(instance, loads, code):
+    """The lines after the header and cells_no_heating.spice of a deck without self-heating."""
+    return [f".include {ROOT / LEVELS[-1]}", instance, sources(code, CLOCK_START), loads]
 
 
 def seed_operating_point(setting, folder, code, instance, loads, what):
@@ -360,7 +332,7 @@ def seed_operating_point(setting, folder, code, instance, loads, what):
     folder.mkdir(parents=True, exist_ok=True)
     cells_no_heating(setting, folder)
     write_source(folder, [0])
-    cpu = cold_start(setting, folder, circuit_no_heating(setting, instance, loads, code), what)
+    cpu = spice_run.cold_start(setting, folder, circuit_no_heating(instance, loads, code), what)
     return read_nodes(folder / "seed.ic"), cpu
 
 
@@ -384,53 +356,10 @@ def back_end_operating_point(setting, folder, core):
     folder.mkdir(parents=True, exist_ok=True)
     cells_no_heating(setting, folder)
     held = [f"vhold_{node} {node} 0 {core[node]:.9g}" for node in CORE_OUTPUTS]
-    circuit = [f".include {setting['SIGNOFF_HEADER']}", ".include cells_no_heating.spice",
-               "vcc vcc 0 {vdd}", "vdd vdd 0 {vdd_lv}", ".option rshunt=1e9"] + held + [
+    circuit = ["vcc vcc 0 {vdd}", "vdd vdd 0 {vdd_lv}", ".option rshunt=1e9"] + held + [
                BACK_INSTANCE, LANE_LOADS]
-    cpu = cold_start(setting, folder, circuit, "the lane's back end")
+    cpu = spice_run.cold_start(setting, folder, circuit, "the lane's back end")
     return read_nodes(folder / "seed.ic"), cpu
-
-
-def cold_start(setting, folder, circuit, what):
-    """Operating point of circuit at 0 C, then from there at the corner's temperature.
-
-    At 0 C vcc is swept up from 0 V in a hundred DC steps, each solved from the
-    one before, and the last step is the operating point. Newton from an
-    all-zero guess at full supply ran bias_gen's nodes to NaN at ff_cold in
-    the lane and the demux bench once the tree had its sink bias, where gmin
-    and source stepping failed too. Writes cold.ic and seed.ic in folder and
-    returns the CPU seconds of both runs.
-    """
-    cpu = 0.0
-    supply = float(setting["SIGNOFF_VDD"])
-    ramp = f"dc vcc 0 {supply:g} {supply / 100:g}"
-    steps = [("cold", "option temp=0", "", ramp), ("seed", "", ".include cold_nodeset.spice", "op")]
-    for name, option, include, analysis in steps:
-        text = "\n".join([f"* Operating point of {what} without self-heating at "
-                          f"{setting['SIGNOFF_CORNER']}"] + circuit + [include, f"""
-.control
-set num_threads=1
-{option}
-{analysis}
-wrnodev {name}.ic
-rusage time
-.endc
-.end
-"""])
-        deck = folder / f"{name}.sp"
-        log = folder / f"{name}.log"
-        deck.write_text(text)
-        (folder / f"{name}.ic").unlink(missing_ok=True)
-        result, body, _ = ngspice(folder, deck, log)
-        if result != 0 or failures(body) or not (folder / f"{name}.ic").is_file():
-            raise BenchError(f"no operating point for {what} without self-heating, see {log}: "
-                             + (failures(body) or [f"exit {result}"])[0])
-        cpu += analysis_seconds(body, log)
-        if name == "cold":
-            nodes = read_nodes(folder / "cold.ic")
-            (folder / "cold_nodeset.spice").write_text(
-                "".join(f".nodeset v({node})={value:.9g}\n" for node, value in nodes.items()))
-    return cpu
 
 
 def core_operating_points(setting, folder, seed, code, vdd_lv):
@@ -452,19 +381,14 @@ def core_operating_points(setting, folder, seed, code, vdd_lv):
                    "let la3 = v(xcore.la3_p) - v(xcore.la3_n)",
                    "let la1 = v(xcore.xfe.la1_p) - v(xcore.xfe.la1_n)",
                    f'echo "{label}_la3 = $&la3"', f'echo "{label}_la1 = $&la1"']
-    text = "\n".join([f"* Lane core muted at code {code} and 32, without self-heating, at "
-                      f"{setting['SIGNOFF_CORNER']}"]
-                     + circuit_no_heating(setting, CORE_INSTANCE, CORE_LOADS, code)
+    text = "\n".join(spice_run.prelude(setting, f"Lane core muted at code {code} and 32, "
+                                            "without self-heating", netlist="cells_no_heating.spice")
+                     + circuit_no_heating(CORE_INSTANCE, CORE_LOADS, code)
                      + [".include seed_nodeset.spice", ".control", "set num_threads=1",
                         f"alter vmute dc = {vdd_lv:g}"] + alters
                      + ["rusage time", ".endc", ".end", ""])
-    deck = folder / "muted.sp"
-    log = folder / "muted.log"
-    deck.write_text(text)
-    result, body, _ = ngspice(folder, deck, log)
-    if result != 0 or failures(body):
-        raise BenchError(f"no muted operating point of the lane core, see {log}: "
-                         + (failures(body) or [f"exit {result}"])[0])
+    done = spice_run.run(folder, "muted", text, "the lane core's muted operating points")
+    body, log = done.body, done.log
     values = {}
     for name in ("muted_la3", "muted_la1", "muted32_la3", "muted32_la1"):
         found = re.findall(rf"^{name} = (\S+)\s*$", body, re.MULTILINE)
@@ -506,135 +430,28 @@ def held_start(back, core):
     return merged
 
 
-def split_deck(path):
-    """A plain deck's circuit and its control block, with $ROOT filled in."""
-    lines = Path(path).read_text().replace("$ROOT", str(ROOT)).splitlines()
-    start = lines.index(".control")
-    return lines[1:start], lines[start:]
-
-
-def held_deck_run(setting, deck_path, what, control=None, folder=None):
-    """Run a plain deck from an operating point solved without self-heating.
-
-    The deck's circuit is solved without self-heating at 0 C and then at the corner, and
-    the run holds every node there while its own operating point solves the
-    HBTs' thermal nodes. control, a list of lines from .control to .endc, takes
-    the place of the deck's own. Returns the run's output and its log's path.
-    """
-    folder = Path(folder or setting["SIGNOFF_DIR"])
-    folder.mkdir(parents=True, exist_ok=True)
-    circuit, own_control = split_deck(deck_path)
-    control = own_control if control is None else list(control) + [".end"]
-
-    seed_folder = folder / "seed"
-    seed_folder.mkdir(exist_ok=True)
-    cells = Path(setting["SIGNOFF_NETLIST"]).read_text()
-    (seed_folder / "cells_no_heating.spice").write_text(
-        without_self_heating(cells, f"the {what}'s netlists"))
-    cold_start(setting, seed_folder, [f".include {setting['SIGNOFF_HEADER']}",
-                                      ".include cells_no_heating.spice"] + circuit, f"the {what}")
-    (folder / "initial.spice").write_text(initial(read_nodes(seed_folder / "seed.ic")))
-
-    text = "\n".join([f"* {what[0].upper()}{what[1:]} at {setting['SIGNOFF_CORNER']}",
-                      f".include {setting['SIGNOFF_HEADER']}",
-                      f".include {setting['SIGNOFF_NETLIST']}"] + circuit
-                     + [".include initial.spice"] + control) + "\n"
-    deck = folder / "run.sp"
-    log = folder / "run.log"
-    deck.write_text(text)
-    result, body, _ = ngspice(folder, deck, log)
-    fatal = failures(body)
-    if result != 0 or fatal:
-        raise BenchError(f"ngspice failed on {deck}, see {log}: "
-                         + (fatal[0] if fatal else f"exit {result}"))
-    return body, log
-
-
 def flip_flop_aperture(setting, folder):
     """The flip-flop's aperture from its own row's deck, benches/ff_retime.spice.
 
     It runs on the corner's nominal libraries: the flip-flop there is a
     different draw from the lane's in any case, and its row is judged nominal.
     """
-    body, log = held_deck_run(setting, ROOT / "benches/ff_retime.spice", "flip-flop bench",
-                              folder=folder)
+    body, log = spice_run.held_deck_run(setting, ROOT / "benches/ff_retime.spice", "flip-flop bench",
+                                        folder=folder)
     found = re.findall(r"^\s*aperture_ps = (\S+)\s*$", body, re.MULTILINE)
     if len(found) != 1 or not measure.is_number(found[0]):
         raise BenchError(f"{log} printed no single aperture_ps")
     return float(found[0]) * 1e-12
 
 
-def read_nodes(path):
-    """Circuit node voltages from a wrnodev file, without the HBTs' thermal nodes."""
-    nodes = {}
-    for line in path.read_text().splitlines():
-        match = re.match(r"\.ic v\(([^)#]+)\) = (\S+)\s*$", line)
-        if match and not match.group(1).endswith(".t"):
-            nodes[match.group(1)] = float(match.group(2))
-    # ngspice writes the last Newton iterate even when the operating point failed
-    bad = [node for node, value in nodes.items() if not math.isfinite(value)]
-    if bad or not nodes:
-        raise BenchError(f"{path} holds no usable operating point ({len(bad)} nodes not finite)")
-    return nodes
-
-
-def initial(seed):
-    """.ic lines that hold every node of the seed."""
-    return "".join(f".ic v({node})={value:.9g}\n" for node, value in seed.items())
-
-
-def failures(body):
-    return [line.strip() for line in body.splitlines()
-            if re.match(r"\s*(error|fatal)", line, re.IGNORECASE)
-            or "Timestep too small" in line or "aborted" in line]
-
-
-def stall(body):
-    """Where a run stopped: ngspice's line with the time and the node in trouble."""
-    for line in body.splitlines():
-        if "Timestep too small" in line or "trouble with node" in line:
-            return line.strip()
-    return "no stall line in the log"
-
-
-def run_ngspice(folder, deck_name, text, output, label):
-    """Run a transient deck. A stall fails the bench with its node and time.
+def transient(folder, deck_name, text, what):
+    """Run a transient deck that writes run.dat.
 
     Returns the run's data and its time in seconds twice: as ngspice logs it,
     and as the kernel counts the process's CPU time.
     """
-    deck = folder / deck_name
-    log = folder / (deck.stem + ".log")
-    (folder / output).unlink(missing_ok=True)
-    deck.write_text(text)
-    result, body, usage = ngspice(folder, deck, log)
-    fatal = failures(body)
-    if any("Timestep too small" in line for line in fatal):
-        raise BenchError(f"the {label} stalled, see {log}: {stall(body)}")
-    if result != 0 or fatal or not (folder / output).is_file():
-        raise BenchError(f"ngspice failed on {deck}, see {log}: " + (fatal[0] if fatal else f"exit {result}"))
-    return measure.read_wrdata(folder / output), (analysis_seconds(body, log), usage)
-
-
-def ngspice(folder, deck, log):
-    with open(log, "w") as handle:
-        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
-                                   stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
-    process.returncode = os.waitstatus_to_exitcode(status)
-    return process.returncode, log.read_text(errors="replace"), usage.ru_utime + usage.ru_stime
-
-
-def analysis_seconds(body, log):
-    """ngspice's 'Total analysis time' of one run, from 'rusage time' in its log.
-
-    This build of ngspice logs no other CPU figure. With one thread it agrees
-    with the kernel's count for the process within about 1.5%.
-    """
-    times = re.findall(r"^Total analysis time \(seconds\) = (\S+)", body, re.MULTILINE)
-    if not times:
-        raise BenchError(f"no analysis time in {log}")
-    return float(times[-1])
+    done = spice_run.run(folder, Path(deck_name).stem, text, what, outputs=["run.dat"])
+    return measure.read_wrdata(folder / "run.dat"), (analysis_seconds(done.body, done.log), done.cpu_s)
 
 
 def transient_control(stop, vectors):
@@ -665,7 +482,7 @@ def run_phase(setting, folder, code):
     text = "\n".join(prelude(setting, "Lane phase run") + [CORE_INSTANCE, sources(code, CLOCK_START),
                                                            CORE_LOADS]) + transient_control(
         PHASE_STOP, "v(xcore.la3_p,xcore.la3_n) v(xcore.ckf_p,xcore.ckf_n)")
-    data, cpu = run_ngspice(folder, "phase.sp", text, "run.dat", "phase run")
+    data, cpu = transient(folder, "phase.sp", text, "the phase run")
     t = data["time"]
     keep = t > PHASE_SETTLE
     eye = measure.eye_phase_interval(t[keep], column(data, "la3")[keep], UI,
@@ -700,8 +517,8 @@ def run_prbs7(setting, folder, seed, code, clock_delay):
     vectors = (LANE_VECTORS + " v(rxp,rxn) v(xlane.xcore.xfe.pre_p,xlane.xcore.xfe.pre_n)"
                " v(xlane.xcore.la3_p,xlane.xcore.la3_n) v(xlane.xcore.ckf_p,xlane.xcore.ckf_n)"
                " i(vcc) i(vdd)")
-    return run_ngspice(folder, "lane.sp", lane_deck(setting, code, clock_delay, LANE_STOP, vectors,
-                                                  "Lane run, PRBS7"), "run.dat", "lane run")
+    return transient(folder, "lane.sp", lane_deck(setting, code, clock_delay, LANE_STOP, vectors,
+                                                "Lane run, PRBS7"), "the lane run")
 
 
 def prbs31_pattern():
@@ -722,9 +539,9 @@ def run_prbs31(setting, folder, seed, code, clock_delay):
                          "ones, then around its longest run of zeros"))
     (folder / "initial.spice").write_text(initial(seed))
     stop = PATTERN_START + len(bits) * UI
-    data, cpu = run_ngspice(folder, "lane.sp", lane_deck(
+    data, cpu = transient(folder, "lane.sp", lane_deck(
         setting, code, clock_delay, stop, LANE_VECTORS, "Lane run, PRBS31 longest runs"),
-        "run.dat", "PRBS31 run")
+        "the PRBS31 run")
     return data, cpu, bits, segments
 
 
@@ -826,25 +643,14 @@ def clock_margins(t, la3, clock_edges, aperture, limit, after, step=MARGIN_STEP)
 
 def start_deser(setting, folder):
     """Start the deserialiser bench at this corner, beside the lane run."""
-    deck = (ROOT / "benches/deser.spice").read_text().splitlines()
-    body = [line.replace("$ROOT", str(ROOT)) for line in deck[1:]]
-    text = "\n".join([f"* Deserialiser bench at {setting['SIGNOFF_CORNER']}",
-                      f".include {setting['SIGNOFF_HEADER']}",
-                      f".include {setting['SIGNOFF_NETLIST']}"] + body) + "\n"
-    (folder / "run.sp").write_text(text)
-    log = open(folder / "run.log", "w")
-    return subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                            stderr=subprocess.STDOUT)
+    circuit, control = spice_run.split_deck(ROOT / "benches/deser.spice")
+    text = "\n".join(spice_run.prelude(setting, "Deserialiser bench") + circuit + control) + "\n"
+    return spice_run.Run(folder, "run", text, "the deserialiser deck")
 
 
-def deser_power(process, folder):
+def deser_power(deser, folder):
     """deser8 and div8 power from the deserialiser bench started by start_deser."""
-    log = folder / "run.log"
-    if process.wait() != 0:
-        raise BenchError(f"deserialiser deck failed, see {log}")
-    body = log.read_text(errors="replace")
-    if "Timestep too small" in body or "aborted" in body:
-        raise BenchError(f"deserialiser deck stopped early, see {log}")
+    body = deser.wait().body
     environment = dict(os.environ, SIGNOFF_DIR=str(folder))
     post = subprocess.run([sys.executable, str(ROOT / "benches/deser_post.py")], cwd=ROOT,
                           env=environment, capture_output=True, text=True)
@@ -952,7 +758,7 @@ def same_part(part, folder, core_seed, code, params, vdd_lv):
 
 
 def main():
-    setting = corner()
+    setting = spice_run.corner()
     folder = Path(setting["SIGNOFF_DIR"])
     vdd_lv = float(setting["SIGNOFF_VDD_LV"])
     forced = forced_code()
@@ -1026,8 +832,8 @@ def main():
         print(f"process_cpu_s = {lane_cpu[1]:.1f}")
         prbs7_figures(setting, data, eye_model, aperture, deser)
     finally:
-        if deser and deser.poll() is None:
-            deser.kill()
+        if deser:
+            deser.stop()
 
     errors31, bits_compared31, result31, rotation31 = compare_prbs31(data31, vdd_lv, bits31, segments)
     print(f"prbs31_errors = {errors31}")

@@ -3,7 +3,6 @@
 
 import functools
 import math
-import os
 import re
 import resource
 import subprocess
@@ -19,8 +18,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-import lane  # noqa: E402
+import spice_run  # noqa: E402
 from scripts import measure, prbs  # noqa: E402
+from spice_run import BenchError  # noqa: E402
 
 UI = prbs.UNIT_INTERVAL
 STEPS_PER_UI = 16
@@ -66,7 +66,7 @@ FLIP_FLOP_DECK = ROOT / "benches" / "ff_retime.spice"
 STEP_BENCH = "ff_retime_step_tb.sv"
 
 
-class ModelError(RuntimeError):
+class ModelError(BenchError):
     pass
 
 
@@ -83,49 +83,10 @@ def model_errors(function):
     return wrapper
 
 
-# Corner and ngspice
-
-def corner():
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER",
-             "SIGNOFF_VDD", "SIGNOFF_VDD_LV"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise ModelError("run by signoff: " + ", ".join(missing) + " not set")
-    return {name: os.environ[name] for name in names}
-
-
-def check_setting(setting):
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if name not in setting or not Path(setting[name]).is_file():
-            raise ModelError(f"{name} names no file: {setting.get(name)}")
-    for name in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_VDD_LV"):
-        if not setting.get(name):
-            raise ModelError(f"{name} is not set")
-
+# Block run decks
 
 def prelude(setting, title):
-    return "\n".join([f"* {title} at {setting['SIGNOFF_CORNER']}",
-                      f".include {setting['SIGNOFF_HEADER']}",
-                      f".include {setting['SIGNOFF_NETLIST']}",
-                      f".include {ROOT / 'spice/front_end.spice'}", ""])
-
-
-def run_ngspice(folder, name, text):
-    """Run one deck in folder and return its log; any error or early stop raises."""
-    deck = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
-    deck.write_text(text)
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT)
-    body = log.read_text(errors="replace")
-    fatal = [line for line in body.splitlines()
-             if re.match(r"\s*(error|fatal)", line, re.IGNORECASE)
-             or "Timestep too small" in line or "aborted" in line]
-    if result.returncode != 0 or fatal:
-        raise ModelError(f"ngspice failed on {deck}: "
-                         + (fatal[0].strip() if fatal else f"exit {result.returncode}"))
-    return body
+    return "\n".join(spice_run.prelude(setting, title, [ROOT / "spice/front_end.spice"]) + [""])
 
 
 def figures(text, names):
@@ -570,13 +531,13 @@ def block_runs(setting, folder):
 @model_errors
 def front_end_runs(setting, folder):
     """Front end, demux latch and converter at this corner; the model's parameters but the flip-flop's."""
-    check_setting(setting)
+    spice_run.check_setting(setting)
     folder = Path(folder) / "blocks"
     folder.mkdir(parents=True, exist_ok=True)
     params = {"corner": setting["SIGNOFF_CORNER"]}
 
     # DC: offset, DAC step and each stage's swing
-    run_ngspice(folder, "dc", dc_deck(setting))
+    spice_run.run(folder, "dc", dc_deck(setting), "the front end's DC block run")
     zeros = {}
     for code in (0, 63, 32):
         data = read_dc(folder, code)
@@ -596,7 +557,8 @@ def front_end_runs(setting, folder):
                                               0, 63))
 
     # ac: gain and poles of each stage, each loaded by the next
-    run_ngspice(folder, "ac", ac_deck(setting, params["small_signal_code"]))
+    spice_run.run(folder, "ac", ac_deck(setting, params["small_signal_code"]),
+                  "the front end's ac block run")
     data = measure.read_wrdata(folder / "ac.dat")
     frequency = np.real(column(data, "frequency"))
     nodes = ["v(padp,padn)"] + STAGE_NODES
@@ -625,7 +587,8 @@ def front_end_runs(setting, folder):
     params["mute_tau_us"] = (2 * SOURCE_OHM + params["switch_ohm"]) * COUPLING_CAP / 2 * 1e6
 
     # noise at la3, referred to the pad by the chain's gain
-    log = run_ngspice(folder, "noise", noise_deck(setting, params["small_signal_code"]))
+    log = spice_run.run(folder, "noise", noise_deck(setting, params["small_signal_code"]),
+                        "the front end's noise block run").body
     if "KLU" in log:
         raise ModelError("the noise run used KLU, whose .noise results are wrong")
     noise_out = figures(log, ["noise_out_v"])["noise_out_v"]
@@ -633,7 +596,8 @@ def front_end_runs(setting, folder):
     params["noise_mv_rms"] = noise_out / abs(chain[0]) * 1e3
 
     # demux latch and converter delays
-    log = run_ngspice(folder, "demux", demux_deck(setting))
+    log = spice_run.run(folder, "demux", demux_deck(setting),
+                        "the demux latch and converter block run").body
     found = figures(log, ["latch_delay_ps", "converter_delay_ps"])
     params["demux_latch_ps"] = found["latch_delay_ps"]
     params["converter_delay_ps"] = found["converter_delay_ps"]
@@ -648,11 +612,11 @@ def flip_flop_runs(setting, folder):
     the first demux level as load) runs from its held operating point under
     flip_flop_control. Decision time against level gives the regeneration fit.
     """
-    check_setting(setting)
+    spice_run.check_setting(setting)
     folder = Path(folder) / "blocks" / "flip_flop"
     started, children = time.monotonic(), resource.getrusage(resource.RUSAGE_CHILDREN)
-    body, _ = lane.held_deck_run(setting, FLIP_FLOP_DECK, "flip-flop characterisation",
-                                 control=flip_flop_control(), folder=folder)
+    body, _ = spice_run.held_deck_run(setting, FLIP_FLOP_DECK, "flip-flop characterisation",
+                                      control=flip_flop_control(), folder=folder)
     finished = resource.getrusage(resource.RUSAGE_CHILDREN)
     found = flip_flop_figures(body)
     levels = 2 * np.array(FLIP_FLOP_LEVELS)
@@ -1167,8 +1131,7 @@ def print_figures(values):
 
 
 def main():
-    setting = corner()
-    check_setting(setting)
+    setting = spice_run.corner()
     folder = Path(setting["SIGNOFF_DIR"])
 
     params = block_runs(setting, folder)
@@ -1195,6 +1158,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (ModelError, measure.WrdataError, FileNotFoundError, ValueError) as error:
+    except (BenchError, measure.WrdataError, FileNotFoundError, ValueError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         sys.exit(1)

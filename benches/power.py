@@ -9,7 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
-import lane  # noqa: E402
+import spice_run  # noqa: E402
 
 DECK = ROOT / "benches" / "power.spice"
 BLOCKS = ("bias_gen", "rx_term", "preamp", "la1", "offset_dac", "la2", "la3", "ck_term",
@@ -28,28 +28,28 @@ def read_figures(body, log):
             try:
                 figures[match.group(1)] = float(match.group(2))
             except ValueError:
-                raise lane.BenchError(f"{log}: {match.group(1)} printed as {match.group(2)!r}") \
+                raise spice_run.BenchError(f"{log}: {match.group(1)} printed as {match.group(2)!r}") \
                     from None
     missing = [name for name in FIGURES if name not in figures]
     if missing:
-        raise lane.BenchError(f"{log} printed no " + ", ".join(missing))
+        raise spice_run.BenchError(f"{log} printed no " + ", ".join(missing))
     bad = [name for name in FIGURES if not math.isfinite(figures[name])]
     if bad:
-        raise lane.BenchError(f"{log}: not a finite number: " + ", ".join(bad))
+        raise spice_run.BenchError(f"{log}: not a finite number: " + ", ".join(bad))
     return figures
 
 
 def main():
-    setting = lane.corner()
+    setting = spice_run.corner()
 
     # With self-heating, Newton runs the HBTs' thermal nodes to NaN, even from
     # a nodeset, so the run starts from the blocks solved without it, as the
     # lane bench does.
-    body, log = lane.held_deck_run(setting, DECK, "power bench")
+    body, log = spice_run.held_deck_run(setting, DECK, "power bench")
 
     figures = read_figures(body, log)
     if abs(figures["total_mw"] / figures["supply_mw"] - 1) > BALANCE:
-        raise lane.BenchError(f"the blocks draw {figures['total_mw']:.3f} mW and the supplies "
+        raise spice_run.BenchError(f"the blocks draw {figures['total_mw']:.3f} mW and the supplies "
                               f"{figures['supply_mw']:.3f} mW, so a branch is missing")
     for name in FIGURES:
         print(f"{name} = {figures[name]:.4f}")
@@ -59,7 +59,7 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except lane.BenchError as error:
+    except spice_run.BenchError as error:
         print(f"power bench: {error}", file=sys.stderr)
         sys.exit(1)
     except (RuntimeError, OSError, ValueError) as error:

@@ -1,0 +1,246 @@
+import os
+import shutil
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import spice_run  # noqa: E402
+from spice_run import BenchError  # noqa: E402
+
+
+# corner
+
+@pytest.fixture
+def signoff(tmp_path, monkeypatch):
+    """A run's variables as signoff sets them, with its header, netlist and folder made."""
+    for name in list(os.environ):
+        if name.startswith("SIGNOFF_"):
+            monkeypatch.delenv(name)
+    (tmp_path / "header.spice").write_text("* tt\n")
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    values = {"SIGNOFF_HEADER": tmp_path / "header.spice", "SIGNOFF_NETLIST": tmp_path / "cells.spice",
+              "SIGNOFF_DIR": tmp_path, "SIGNOFF_CORNER": "tt", "SIGNOFF_TEMP": "27",
+              "SIGNOFF_VDD": "2.5", "SIGNOFF_VDD_LV": "1.2", "SIGNOFF_SEED": "", "SIGNOFF_PROCESS": "tt"}
+    for name, value in values.items():
+        monkeypatch.setenv(name, str(value))
+    return tmp_path
+
+
+def test_corner_gives_every_signoff_variable(signoff):
+    setting = spice_run.corner()
+    assert setting["SIGNOFF_DIR"] == str(signoff)
+    assert setting["SIGNOFF_PROCESS"] == "tt" and setting["SIGNOFF_SEED"] == ""
+
+
+@pytest.mark.parametrize("name", spice_run.REQUIRED)
+def test_corner_refuses_a_missing_variable(signoff, monkeypatch, name):
+    monkeypatch.delenv(name)
+    with pytest.raises(BenchError, match=f"{name} not set"):
+        spice_run.corner()
+
+
+@pytest.mark.parametrize("name", spice_run.FILES)
+def test_corner_refuses_a_missing_file(signoff, monkeypatch, name):
+    monkeypatch.setenv(name, str(signoff / "none.spice"))
+    with pytest.raises(BenchError, match=f"{name} names no file"):
+        spice_run.corner()
+
+
+def test_corner_refuses_a_missing_folder(signoff, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(signoff / "none"))
+    with pytest.raises(BenchError, match="SIGNOFF_DIR names no folder"):
+        spice_run.corner()
+    monkeypatch.setenv("SIGNOFF_DIR", str(signoff / "header.spice"))
+    with pytest.raises(BenchError, match="SIGNOFF_DIR names no folder"):
+        spice_run.corner()
+
+
+@pytest.mark.parametrize("value", ["abc", "nan", "2.5V"])
+def test_corner_refuses_a_supply_that_is_no_number(signoff, monkeypatch, value):
+    monkeypatch.setenv("SIGNOFF_VDD_LV", value)
+    with pytest.raises(BenchError, match="SIGNOFF_VDD_LV is not a number"):
+        spice_run.corner()
+
+
+def test_a_setting_without_files_fails():
+    with pytest.raises(BenchError, match="not set"):
+        spice_run.check_setting({"SIGNOFF_CORNER": "tt"})
+
+
+def test_prelude_includes_header_netlist_and_levels():
+    setting = {"SIGNOFF_CORNER": "ss_hot", "SIGNOFF_HEADER": "/run/header.spice",
+               "SIGNOFF_NETLIST": "/run/cells.spice"}
+    assert spice_run.prelude(setting, "Lane run", ["/levels/a.spice"]) == [
+        "* Lane run at ss_hot", ".include /run/header.spice", ".include /run/cells.spice",
+        ".include /levels/a.spice"]
+    assert spice_run.prelude(setting, "Seed", netlist="cells_no_heating.spice")[2] == \
+        ".include cells_no_heating.spice"
+
+
+# failure patterns
+
+CLEAN_LOG = """Note: No compatibility mode selected!
+Circuit: * Lane run at tt
+Note: Starting dynamic gmin stepping
+Warning: Dynamic gmin stepping failed
+Note: Starting true gmin stepping
+Note: True gmin stepping completed
+Total analysis time (seconds) = 12.5
+"""
+
+
+def test_a_clean_log_has_no_failures():
+    assert spice_run.failures(CLEAN_LOG) == []
+
+
+@pytest.mark.parametrize("line", [
+    "Error: unknown subckt: x1 a 0 nosuch",
+    "  error on line 12",
+    "Fatal: out of memory",
+    "doAnalyses: TRAN:  Timestep too small; time = 1.2e-09, timestep = 1.25e-22",
+    "tran simulation(s) aborted",
+    "DC sweep: no convergence at vid = 0.1",
+    "foo: no such command available in ngspice",
+])
+def test_each_failure_is_found(line):
+    assert spice_run.failures(CLEAN_LOG + line + "\n") == [line.strip()]
+
+
+def test_stall_names_the_node():
+    log = CLEAN_LOG + "trouble with node \"xlane.ckf\"\nTimestep too small\n"
+    assert spice_run.stall(log) == "trouble with node \"xlane.ckf\""
+    assert spice_run.stall(CLEAN_LOG) == "no stall line in the log"
+
+
+def test_analysis_seconds_takes_the_last_total():
+    log = CLEAN_LOG + "Total analysis time (seconds) = 20.25\n"
+    assert spice_run.analysis_seconds(log, "case") == 20.25
+    with pytest.raises(BenchError, match="no analysis time"):
+        spice_run.analysis_seconds("Circuit: x\n", "case")
+
+
+# one thread
+
+def test_one_thread_is_added_to_the_control_block():
+    text = "* deck\nr1 a 0 1\n.control\nop\n.endc\n.end\n"
+    assert spice_run.one_thread(text) == "* deck\nr1 a 0 1\n.control\nset num_threads=1\nop\n.endc\n.end\n"
+
+
+def test_a_deck_with_one_thread_is_kept():
+    text = "* deck\n.control\nset num_threads=1\nop\n.endc\n.end\n"
+    assert spice_run.one_thread(text) == text
+
+
+def test_more_threads_or_no_control_block_fail():
+    with pytest.raises(BenchError, match="more than one thread"):
+        spice_run.one_thread("* deck\n.control\nset num_threads=4\nop\n.endc\n")
+    with pytest.raises(BenchError, match="no control block"):
+        spice_run.one_thread("* deck\nr1 a 0 1\n.op\n.end\n")
+
+
+# runs, with a stand-in for ngspice that prints a given log
+
+@pytest.fixture
+def fake_ngspice(tmp_path, monkeypatch):
+    """An ngspice on PATH that copies LOG to its output, writes OUTPUT and exits with STATUS."""
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    script = folder / "ngspice"
+    script.write_text("#!/bin/sh\ncat \"$FAKE_LOG\"\n[ -n \"$FAKE_OUTPUT\" ] && touch \"$FAKE_OUTPUT\"\n"
+                      "exit \"${FAKE_STATUS:-0}\"\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+    monkeypatch.delenv("FAKE_OUTPUT", raising=False)
+    monkeypatch.delenv("FAKE_STATUS", raising=False)
+
+    def run(log, status=0, output=None, outputs=()):
+        (tmp_path / "fake.log").write_text(log)
+        monkeypatch.setenv("FAKE_LOG", str(tmp_path / "fake.log"))
+        if output:
+            monkeypatch.setenv("FAKE_OUTPUT", output)
+        monkeypatch.setenv("FAKE_STATUS", str(status))
+        work = tmp_path / "work"
+        work.mkdir(exist_ok=True)
+        return spice_run.run(work, "deck", "* deck\n.control\nop\n.endc\n.end\n", "the test deck",
+                             outputs=outputs)
+    return run
+
+
+def test_a_clean_run_returns_its_log(fake_ngspice, tmp_path):
+    done = fake_ngspice(CLEAN_LOG)
+    assert done.body == CLEAN_LOG
+    assert done.log == tmp_path / "work" / "deck.log"
+    assert done.cpu_s >= 0
+    assert "set num_threads=1" in (tmp_path / "work" / "deck.sp").read_text()
+
+
+def test_a_failure_line_fails_the_run(fake_ngspice):
+    with pytest.raises(BenchError, match="ngspice failed on the test deck, see .*deck.log: Error: unknown"):
+        fake_ngspice(CLEAN_LOG + "Error: unknown subckt\n")
+
+
+def test_an_exit_status_fails_the_run(fake_ngspice):
+    with pytest.raises(BenchError, match="exit 1"):
+        fake_ngspice(CLEAN_LOG, status=1)
+
+
+def test_a_stall_names_its_node(fake_ngspice):
+    log = CLEAN_LOG + "trouble with node \"xff.qp\"\ntran: Timestep too small\n"
+    with pytest.raises(BenchError, match="the test deck stalled, see .*: trouble with node \"xff.qp\""):
+        fake_ngspice(log)
+
+
+def test_an_output_is_required_and_an_old_one_never_passes(fake_ngspice, tmp_path):
+    work = tmp_path / "work"
+    work.mkdir()
+    (work / "run.dat").write_text("old\n")
+    with pytest.raises(BenchError, match="wrote no run.dat"):
+        fake_ngspice(CLEAN_LOG, outputs=["run.dat"])
+    done = fake_ngspice(CLEAN_LOG, output=str(work / "run.dat"), outputs=["run.dat"])
+    assert (work / "run.dat").read_text() == ""
+    assert done.body == CLEAN_LOG
+
+
+def test_ngspice_runs_a_deck(tmp_path):
+    if not shutil.which("ngspice"):
+        pytest.fail("ngspice is not installed")
+    text = "* divider\nv1 a 0 2\nr1 a b 1k\nr2 b 0 1k\n.control\nop\nwrnodev op.ic\n.endc\n.end\n"
+    spice_run.run(tmp_path, "divider", text, "the divider deck", outputs=["op.ic"])
+    assert spice_run.read_nodes(tmp_path / "op.ic") == pytest.approx({"a": 2.0, "b": 1.0})
+    with pytest.raises(BenchError, match="Error: unknown subckt"):
+        spice_run.run(tmp_path, "broken", text.replace("r2 b 0 1k", "x2 b 0 nosuch"), "the broken deck")
+
+
+# held start
+
+def test_self_heating_is_switched_off_on_every_hbt():
+    cells = (".subckt pair a b vss\nXQ1 a b e vss npn13G2 Nx=1\nxq2 b a e vss npn13G2 Nx=1\n"
+             "R1 e vss 1k\n.ends\n")
+    text = spice_run.without_self_heating(cells, "case")
+    assert text.count("selft=0") == 2 and "R1 e vss 1k\n" in text
+    with pytest.raises(BenchError, match="no npn13G2 instance found in case"):
+        spice_run.without_self_heating("R1 a 0 1k\n", "case")
+
+
+def test_read_nodes_leaves_out_thermal_nodes_and_refuses_nan(tmp_path):
+    path = tmp_path / "seed.ic"
+    path.write_text(".ic v(a) = 1.5\n.ic v(xq1.t) = 0.01\n.ic v(xff.qp) = 2.3\n")
+    assert spice_run.read_nodes(path) == {"a": 1.5, "xff.qp": 2.3}
+    assert spice_run.initial({"a": 1.5}) == ".ic v(a)=1.5\n"
+    path.write_text(".ic v(a) = 1.5\n.ic v(b) = nan\n")
+    with pytest.raises(BenchError, match="1 nodes not finite"):
+        spice_run.read_nodes(path)
+    path.write_text("")
+    with pytest.raises(BenchError, match="no usable operating point"):
+        spice_run.read_nodes(path)
+
+
+def test_a_deck_without_control_block_cannot_be_split(tmp_path):
+    path = tmp_path / "plain.spice"
+    path.write_text("* plain\nr1 a 0 1k\n.op\n.end\n")
+    with pytest.raises(BenchError, match="has no .control line"):
+        spice_run.split_deck(path)
