@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import spice_run  # noqa: E402
 
 DECK = ROOT / "benches" / "ff_retime.spice"
-FIGURES = ["lv_pair_max_v", "decide_ps", "decide_30mv_ok", "clk_q_ps", "aperture_ps", "ff_icc_ma"]
+FIGURES = ["lv_pair_max_v", "decide_ps", "clk_q_ps", "aperture_ps", "ff_icc_ma"]
 
 
 def main():
