@@ -68,7 +68,7 @@ In the lane's own operating point the tree's npn tails sat in saturation: the 8 
 - The 8 GHz divider and the first demux level use a latch of their own, cml_latch_8g: single Nx=1 devices at 2 mA on 150 ohm loads, the same 0.3 V swing and loop gain as the 0.5 mA cml_latch. An Nx=1 device at VCE 1 V has an fT of 215 GHz at 0.38 mA and 340 GHz at 1.9 to 2.5 mA (`.ac` sweep of the kit's model at tt), so the four parallel 0.5 mA devices ran at two thirds of the peak with four times the junction capacitance. The first level's data pins now take 6 fF a side and the divider's clock pins 12 fF (`.ac` at tt), against the lane bench's old estimates of 30 and 40 fF for the parallel latches, so the phase run's loads are now 16 and 14 fF.
 - With 2 mA followers the 8 GHz edge read 13.5 ps at ss_hot on the schematic cells. A 2.5 mA latch on 120 ohm gave 13.4 ps and 3 mA followers 12.3 ps (the divider bench at ss_hot, schematic cells without wire estimates), so the follower into the clock pins sets the edge, not the divider. clk_ef is now one cell at 3 mA a side (an Nx=1 follower over an Nx=6 pull-down on 67 ohm), used once for each of the three clocks. That costs 5 mA over the 2 mA followers.
 - At ff_cold the 8 GHz clock carries 16 GHz glitches from the divider on its flat tops, which dip under the 80% level. The first edge measure took such a dip as the start of a falling edge and read 25.6 ps. Each edge is now taken around its zero crossing, from the last crossing of its first level before it to the first crossing of its second level after it (tests/test_divider.py holds such a glitch).
-- With the 3 mA followers the divider deck found no operating point at tt from a cold start: the self-heating nodes ran to NaN and gmin and source stepping failed. The demux and divider benches now run from the held start of the flip-flop's bench (lane.held_deck_run), solved without self-heating at 0 C and then at the corner.
+- With the 3 mA followers the divider deck found no operating point at tt from a cold start: the self-heating nodes ran to NaN and gmin and source stepping failed. The demux and divider benches now run from the held start of the flip-flop's bench (spice_run.held_deck_run), solved without self-heating at 0 C and then at the corner.
 
 The divider bench on the extracted latches, follower and tail bias (`signoff/divider.toml` and `signoff/clk_ef.toml` in CI on a clean clone of 6edc537, the same figures in both; ck_term, clk_buf, bias_gen and cml2cmos are schematic):
 
@@ -289,11 +289,15 @@ med is almost five times its estimate, because the common emitter of eight devic
 
 - With the tree's latches on sg13_lv sinks (Demultiplexer above) the list of solver settings is gone. Every phase, PRBS7 and PRBS31 run uses Gear integration with a 1 ps largest step, and a run that stalls fails the bench with its node and time. Before CI on this tree the lane ran through on that one setting at tt and ss_cold on the schematic tree and at ss_hot and ff_cold on the extracted cells, with 0 errors in 144 PRBS7 bits and in the PRBS31 segments at each corner. Its PRBS7 transient at ss_hot took 625 CPU seconds against 1119 in CI on b8087a6.
 - With the tree's sink bias the nominal whole lane found no operating point at ff_cold without self-heating: Newton ran bias_gen's nodes to NaN from the all-zero guess, and gmin and source stepping failed. Nodesets on vbn, vbp and vbt helped with one set of values and not with another, closer one, so they were dropped as luck. The lane's held start is now made of two solutions: lane_core's, with the part's mismatch (as before), and the back end's (demux tree and converters, `lane_back` in `spice/tyrvik_lane.spice`), solved without self-heating with lane_core's outputs q, ckd and vbn held at lane_core's values. The whole lane's own operating point is no longer solved, which took 220 s at ss_hot before CI and up to 750 s in earlier CI runs. Each transient's own operating point still starts from these nodes with every device of the part, as before.
-- The demux bench then failed the same way at ff_cold, while the divider bench, whose circuit differs only in a DC source for the data where the demux bench has a PWL source at the same level, solved. Newton from zero at full supply was on a knife's edge for these decks. Every cold start (lane.cold_start, used by every bench script's held start) now sweeps vcc up from 0 V in a hundred DC steps at 0 C, each solved from the step before, and takes the last step as the operating point, from which the corner's temperature is solved as before. The demux and divider decks at ff_cold then solved in about 10 s. This is continuation in the supply, a way to find the same operating point, not a change to the circuit.
+- The demux bench then failed the same way at ff_cold, while the divider bench, whose circuit differs only in a DC source for the data where the demux bench has a PWL source at the same level, solved. Newton from zero at full supply was on a knife's edge for these decks. Every cold start (spice_run.cold_start, used by every bench script's held start) now sweeps vcc up from 0 V in a hundred DC steps at 0 C, each solved from the step before, and takes the last step as the operating point, from which the corner's temperature is solved as before. The demux and divider decks at ff_cold then solved in about 10 s. This is continuation in the supply, a way to find the same operating point, not a change to the circuit.
 
 ### Power bench start
 
-- The power bench (`benches/power.spice`, the lane written out block by block with a supply branch each) found no operating point on this tree at any corner, run after CI on a clean clone of 6edc537 (`make power JOBS=4`). Its held start goes through lane.cold_start, whose vcc ramp stopped at 1.975 V at tt and 0 C ("trouble with" bias_gen's Q1), at the same point with a four times finer step, and at 2.025 V at 27 C. That is a turning point of bias_gen's DC solution with the whole lane on vbn, where it leaves its low-current state, and a natural continuation in vcc can't pass it. The demux and divider decks, which hold bias_gen with the back end alone, ramp through. The lane bench does not solve the whole lane and is not affected. The power bench's start is left open (pending row power_bench_start), and `doc/datasheet.md` stays the one made from CI on b8087a6, whose circuit drew 257 mW at tt against the lane bench's 283 mW now. The fold sits below the 2.375 V supply minimum, but the bias bench of the next step, a supply ramp in time, has to show that bias_gen starts there.
+- The power bench (`benches/power.spice`, the lane written out block by block with a supply branch each) found no operating point on this tree at any corner, run after CI on a clean clone of 6edc537 (`make power JOBS=4`). Its held start goes through spice_run.cold_start, whose vcc ramp stopped at 1.975 V at tt and 0 C ("trouble with" bias_gen's Q1), at the same point with a four times finer step, and at 2.025 V at 27 C. That is a turning point of bias_gen's DC solution with the whole lane on vbn, where it leaves its low-current state, and a natural continuation in vcc can't pass it. The demux and divider decks, which hold bias_gen with the back end alone, ramp through. The lane bench does not solve the whole lane and is not affected. The power bench's start is left open (pending row power_bench_start), and `doc/datasheet.md` stays the one made from CI on b8087a6, whose circuit drew 257 mW at tt against the lane bench's 283 mW now. The fold sits below the 2.375 V supply minimum, but the bias bench of the next step, a supply ramp in time, has to show that bias_gen starts there.
+
+### Bench scripts
+
+Every bench script takes its corner check, its ngspice runs and the held start from `benches/spice_run.py`. A run is written as NAME.sp in its own folder and runs with one thread. It fails on a line that starts with an error or fatal message, on "timestep too small" (named with the node in trouble), an aborted analysis, "no convergence" or a control line that ngspice does not know, on a non-zero exit and on an output file it did not write. The corner check asks for every SIGNOFF_* variable that any bench reads, the header and netlist as files, SIGNOFF_DIR as a folder and numbers for the supplies and temperature. The deserialiser's post script keeps its own check, because the run of a plain deck has no header or netlist file for it to find.
 
 ## Drawn demux cells
 
