@@ -203,7 +203,7 @@ The bench scripts and `flow/run.sh` run under signoff alone, and refuse when the
 | `model/` | real-number SystemVerilog models of the blocks and the channel |
 | `tb/` | the logic's self-checking testbench and the trim harness |
 | `flow/` | the OpenROAD flow's script, configuration, hooks and SDC for the logic, which work in `build/flow/` |
-| `benches/` | ngspice benches and the bench scripts (lane, model, frontend, ff_retime, divider, demux, demux_start, logic, flow, power), and `back_end.spice`, the lane's clock path and back end that the divider and demux benches share |
+| `benches/` | ngspice benches and the bench scripts (lane, model, frontend, ff_retime, divider, demux, demux_start, logic, flow, power), `spice_run.py`, the corner check, ngspice runner and held start that the scripts share, and `back_end.spice`, the lane's clock path and back end that the divider and demux benches share |
 | `scripts/` | PRBS source, waveform measurements, the trim harness's driver, the trace plot and the layout plot |
 | `signoff/` | sign-off configuration, the copy of the locked limits, the pending list |
 | `corners/` | the crossed-corner configuration, run by hand |
