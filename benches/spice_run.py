@@ -66,7 +66,7 @@ def prelude(setting, title, includes=(), netlist=None):
 # a control line that ngspice skipped as no command it knows.
 FAILURE = re.compile(r"^\s*(error|fatal)|timestep too small|aborted|no convergence|no such command",
                      re.IGNORECASE)
-STALL = re.compile(r"timestep too small|trouble with node", re.IGNORECASE)
+STALL = re.compile(r"timestep too small", re.IGNORECASE)
 
 
 def failures(body):
@@ -75,8 +75,16 @@ def failures(body):
 
 
 def stall(body):
-    """Where a run stopped: ngspice's line with the time and the node in trouble."""
-    for line in body.splitlines():
+    """Where a run stopped, from its log.
+
+    ngspice's line that names the node or device in trouble, else the first
+    line of a time step too small.
+    """
+    lines = body.splitlines()
+    for line in lines:
+        if "trouble with" in line:
+            return line.strip()
+    for line in lines:
         if STALL.search(line):
             return line.strip()
     return "no stall line in the log"

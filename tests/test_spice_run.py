@@ -113,7 +113,17 @@ def test_each_failure_is_found(line):
 def test_stall_names_the_node():
     log = CLEAN_LOG + "trouble with node \"xlane.ckf\"\nTimestep too small\n"
     assert spice_run.stall(log) == "trouble with node \"xlane.ckf\""
+    assert spice_run.stall(CLEAN_LOG + "tran: Timestep too small\n") == "tran: Timestep too small"
     assert spice_run.stall(CLEAN_LOG) == "no stall line in the log"
+
+
+def test_stall_prefers_the_device_in_trouble():
+    # as the power bench's cold start logged it at tt
+    log = CLEAN_LOG + ("Error: Transient op failed, timestep too small\n"
+                       "doAnalyses: DC:  Timestep too small;  vcc = 1.975: trouble with "
+                       "xbias.xq1:npn13g2_nx_vbic-instance q.xbias.xq1.qnpn13g2\n")
+    assert spice_run.stall(log).endswith("vcc = 1.975: trouble with xbias.xq1:npn13g2_nx_vbic-instance "
+                                         "q.xbias.xq1.qnpn13g2")
 
 
 def test_analysis_seconds_takes_the_last_total():
