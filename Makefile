@@ -143,10 +143,20 @@ clock-plot: clock-gds
 layouts: ff-gds divider-gds clock-gds
 
 # The configurations run side by side, each in its own folder under build/signoff:
-# tyrvik on 6 of the 8 cores, and the drawn blocks' ones in turn on the other 2.
-# The lane bench runs up to two transients at once. Each must end with SIGNOFF
-# PASS under --release, where nothing may stay open.
-DRAWN_CONFIGS := ff_retime divider clk_ef clk_buf bias_gen ck_term
+# tyrvik on 6 cores, and the drawn blocks' ones in two queues of 2. The divider
+# and follower configurations run the same divider bench, so they go in
+# different queues. Each must end with SIGNOFF PASS under --release, where
+# nothing may stay open. A queue's output is printed when it ends.
+DRAWN_QUEUE_A := divider clk_buf bias_gen
+DRAWN_QUEUE_B := clk_ef ff_retime ck_term
+DRAWN_CONFIGS := $(DRAWN_QUEUE_A) $(DRAWN_QUEUE_B)
+
+define drawn_queue
+for config in $(1); do \
+  echo "== signoff run signoff/$$config.toml -j 2 --release"; \
+  signoff run signoff/$$config.toml -j 2 --release || failed=1; \
+done; exit $$failed
+endef
 
 test: netlists venv layouts
 	$(PYTHON) -m pytest -q tests
@@ -155,15 +165,14 @@ test: netlists venv layouts
 	@cat signoff/pending
 	@mkdir -p build
 	@signoff run signoff/tyrvik.toml -j 6 --release > build/tyrvik.run.log 2>&1 & tyrvik=$$!; \
-	  echo "signoff run signoff/tyrvik.toml -j 6 --release (output in build/tyrvik.run.log, printed below when it ends)"; \
-	  failed=0; \
-	  for config in $(DRAWN_CONFIGS); do \
-	    echo "== signoff run signoff/$$config.toml -j 2 --release"; \
-	    signoff run signoff/$$config.toml -j 2 --release || failed=1; \
-	  done; \
+	  echo "signoff run signoff/tyrvik.toml -j 6 --release (output in build/tyrvik.run.log)"; \
+	  (failed=0; $(call drawn_queue,$(DRAWN_QUEUE_A))) > build/drawn_a.run.log 2>&1 & queue_a=$$!; \
+	  (failed=0; $(call drawn_queue,$(DRAWN_QUEUE_B))) > build/drawn_b.run.log 2>&1 & queue_b=$$!; \
+	  wait $$queue_a; status_a=$$?; cat build/drawn_a.run.log; \
+	  wait $$queue_b; status_b=$$?; cat build/drawn_b.run.log; \
 	  wait $$tyrvik; status=$$?; \
 	  echo "== signoff run signoff/tyrvik.toml -j 6 --release"; cat build/tyrvik.run.log; \
-	  exit $$(( failed || status ))
+	  exit $$(( status_a || status_b || status ))
 
 # Budget at tt from the channel fit, the model bench and the frontend bench's ten samples.
 # Each bench runs once, when its output is missing; make clean or delete it to rerun.
@@ -222,8 +231,9 @@ bathtub: $(MODEL_TT) venv
 # Static power of each CML block at the four corners
 POWER := build/signoff/tyrvik.sim.power/spec/power/tt/command.log
 
+# A power run that fails leaves its log, and the datasheet says where it stopped
 power $(POWER): | $(BENCH_INPUTS)
-	signoff sim signoff/tyrvik.toml power --corner tt,ss_hot,ss_cold,ff_cold $(SIGNOFF_JOBS)
+	signoff sim signoff/tyrvik.toml power --corner tt,ss_hot,ss_cold,ff_cold $(SIGNOFF_JOBS) || [ -f $(POWER) ]
 
 # Datasheet from the last sign-off run; a missing run is made first.
 # A run that fails still leaves its report, and the datasheet prints its verdict.

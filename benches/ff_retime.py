@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Flip-flop bench: runs benches/ff_retime.spice from a held operating point."""
 
-import re
 import sys
 from pathlib import Path
 
@@ -25,16 +24,7 @@ def main():
     # from no thermal offset.
     body, log = spice_run.held_deck_run(setting, DECK, "flip-flop bench")
 
-    figures = {}
-    for line in body.splitlines():
-        match = re.match(r"\s*(\w+) = ([-+0-9.eE]+)\s*$", line)
-        if match and match.group(1) in FIGURES:
-            figures[match.group(1)] = match.group(2)
-    missing = [name for name in FIGURES if name not in figures]
-    if missing:
-        raise spice_run.BenchError(f"{log} printed no " + ", ".join(missing))
-    for name in FIGURES:
-        print(f"{name} = {figures[name]}")
+    spice_run.print_figures(body, FIGURES, log)
     return 0
 
 

@@ -656,14 +656,7 @@ def deser_power(deser, folder):
                           env=environment, capture_output=True, text=True)
     if post.returncode != 0:
         raise BenchError(f"deserialiser post script failed: {post.stderr.strip()}")
-    figures = {}
-    for line in (body + post.stdout).splitlines():
-        match = re.match(r"\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", line)
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    for name in ("deser8_mw", "div8_mw"):
-        if name not in figures:
-            raise BenchError(f"the deserialiser bench printed no {name}")
+    figures = spice_run.printed(body + post.stdout, ("deser8_mw", "div8_mw"), "the deserialiser bench")
     return figures["deser8_mw"], figures["div8_mw"]
 
 

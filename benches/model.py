@@ -3,7 +3,6 @@
 
 import functools
 import math
-import re
 import resource
 import subprocess
 import sys
@@ -91,21 +90,7 @@ def prelude(setting, title):
 
 def figures(text, names):
     """Values printed as 'name = number' in a log, every name required."""
-    found = {}
-    for line in text.splitlines():
-        match = re.match(r"\s*(\w+)\s*=\s*(\S+)\s*$", line)
-        if match and match.group(1) in names:
-            try:
-                found[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise ModelError(f"{match.group(1)} printed as {match.group(2)!r}") from None
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise ModelError("the log holds no " + ", ".join(missing))
-    bad = [name for name in names if not math.isfinite(found[name])]
-    if bad:
-        raise ModelError("not a finite number: " + ", ".join(bad))
-    return found
+    return spice_run.printed(text, names, "the log", ModelError)
 
 
 def column(data, name):

@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
 """Power bench: benches/power.spice from a held operating point, as the lane bench runs."""
 
-import math
-import re
 import sys
 from pathlib import Path
 
@@ -21,22 +19,7 @@ BALANCE = 1e-3
 
 
 def read_figures(body, log):
-    figures = {}
-    for line in body.splitlines():
-        match = re.match(r"\s*(\w+) = (\S+)\s*$", line)
-        if match and match.group(1) in FIGURES:
-            try:
-                figures[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise spice_run.BenchError(f"{log}: {match.group(1)} printed as {match.group(2)!r}") \
-                    from None
-    missing = [name for name in FIGURES if name not in figures]
-    if missing:
-        raise spice_run.BenchError(f"{log} printed no " + ", ".join(missing))
-    bad = [name for name in FIGURES if not math.isfinite(figures[name])]
-    if bad:
-        raise spice_run.BenchError(f"{log}: not a finite number: " + ", ".join(bad))
-    return figures
+    return spice_run.printed(body, FIGURES, log)
 
 
 def main():
@@ -44,13 +27,16 @@ def main():
 
     # With self-heating, Newton runs the HBTs' thermal nodes to NaN, even from
     # a nodeset, so the run starts from the blocks solved without it, as the
-    # lane bench does.
-    body, log = spice_run.held_deck_run(setting, DECK, "power bench")
+    # lane bench does. The whole lane hangs on one bias_gen here, whose DC
+    # solution turns back near 2 V of supply, so the supply ramps in time,
+    # with the clock still as the DC steps would have it.
+    body, log = spice_run.held_deck_run(setting, DECK, "power bench", ramp="time",
+                                        still=("clock_amplitude",))
 
     figures = read_figures(body, log)
     if abs(figures["total_mw"] / figures["supply_mw"] - 1) > BALANCE:
         raise spice_run.BenchError(f"the blocks draw {figures['total_mw']:.3f} mW and the supplies "
-                              f"{figures['supply_mw']:.3f} mW, so a branch is missing")
+                                   f"{figures['supply_mw']:.3f} mW, so a branch is missing")
     for name in FIGURES:
         print(f"{name} = {figures[name]:.4f}")
     return 0

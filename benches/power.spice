@@ -1,4 +1,4 @@
-Static supply power of each CML block of the lane
+Supply power of each CML block of the lane, clock running and data at rest
 .include $ROOT/spice/div2.spice
 .include $ROOT/spice/demux_1to2.spice
 .include $ROOT/spice/demux_tree.spice
@@ -32,10 +32,12 @@ rdrv_p drv_p src_p 50
 rdrv_n drv_n src_n 50
 xchannel src_p src_n rxp rxn channel
 
-* Clock source at rest behind 50 ohm per side, AC-coupled, so both pads
-* sit balanced at ck_term's level
-vck_p ck_src_p 0 0
-vck_n ck_src_n 0 0
+* 16 GHz clock at 300 mVppd behind 50 ohm per side, AC-coupled, as in use.
+* With the clock at rest every divider latch sat at its balanced point and
+* the run stalled there, in the first level's latch at tt.
+.param clock_amplitude=0.15
+vck_p ck_src_p 0 sin(0 {clock_amplitude} 16g 0 0 0)
+vck_n ck_src_n 0 sin(0 {clock_amplitude} 16g 0 0 180)
 rck_p ck_src_p ck_ac_p 50
 rck_n ck_src_n ck_ac_n 50
 cck_p ck_ac_p ckp 100n
@@ -83,8 +85,10 @@ xcvk ck2_p ck2_n ck2g vbn vcc_conv vdd_conv 0 cml2cmos
 .control
 set num_threads=1
 
-* The last half of 1 ns at rest, long after every block's own edges
-tran 1p 1n 0 10p
+* The last half of 1 ns at rest, long after every block's own edges, on the
+* lane bench's one solver setting
+option method=gear
+tran 0.5p 1n 0 1p
 meas tran vcc_v avg v(vcc) from=0.5n to=1n
 meas tran vdd_v avg v(vdd) from=0.5n to=1n
 meas tran i_bias_gen avg i(vs_bias) from=0.5n to=1n

@@ -102,6 +102,33 @@ def analysis_seconds(body, log):
     return float(times[-1])
 
 
+# Printed figures
+
+def printed(body, names, where, error=BenchError):
+    """Values printed as 'name = number' in a log, every name required and finite."""
+    found = {}
+    for line in body.splitlines():
+        match = re.match(r"\s*(\w+)\s*=\s*(\S+)\s*$", line)
+        if match and match.group(1) in names:
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise error(f"{where}: {match.group(1)} printed as {match.group(2)!r}") from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise error(f"{where} printed no " + ", ".join(missing))
+    bad = [name for name in names if not math.isfinite(found[name])]
+    if bad:
+        raise error(f"{where}: not a finite number: " + ", ".join(bad))
+    return found
+
+
+def print_figures(body, names, where):
+    """Print the named figures of a log as the bench's own, with the digits the run printed."""
+    for name, value in printed(body, names, where).items():
+        print(f"{name} = {value!r}")
+
+
 # Runs
 
 def one_thread(text):
@@ -192,7 +219,7 @@ def cells_without_heating(setting, folder, where, levels=()):
     return path
 
 
-def cold_start(setting, folder, circuit, what):
+def cold_start(setting, folder, circuit, what, ramp="steps", still=()):
     """Operating point of circuit at 0 C, then from there at the corner's temperature.
 
     circuit follows the header and cells_no_heating.spice, which must be in
@@ -200,12 +227,26 @@ def cold_start(setting, folder, circuit, what):
     from the one before, and the last step is the operating point. Newton from
     an all-zero guess at full supply ran bias_gen's nodes to NaN at ff_cold in
     the lane and the demux bench once the tree had its sink bias, where gmin
-    and source stepping failed too. Writes cold.ic and seed.ic in folder and
-    returns the CPU seconds of both runs.
+    and source stepping failed too. With ramp="time" vcc instead rises from 0 V
+    in 100 ns of transient and the state 200 ns later is taken, as the supply
+    comes up on a board: with the whole lane on one bias_gen the DC steps meet
+    a turning point of the solution near 2 V, where the bias leaves its
+    low-current state and no next step exists. still names parameters set to
+    zero for the ramp, such as a clock's amplitude, which the DC steps never
+    see. Writes cold.ic and seed.ic in folder and returns the CPU seconds of
+    both runs.
     """
     cpu = 0.0
     supply = float(setting["SIGNOFF_VDD"])
-    ramp = f"dc vcc 0 {supply:g} {supply / 100:g}"
+    if ramp == "steps":
+        ramp = f"dc vcc 0 {supply:g} {supply / 100:g}"
+    elif ramp == "time":
+        # reset takes the circuit back to its netlist, so the temperature is set again after it
+        still_lines = [f"alterparam {name} = 0" for name in still] + ["reset", "option temp=0"]
+        ramp = "\n".join((still_lines if still else [])
+                          + [f"alter @vcc[pwl] = [ 0 0 100n {supply:g} ]", "tran 0.5n 300n 0 1n"])
+    else:
+        raise BenchError(f"no supply ramp called {ramp!r}")
     steps = [("cold", "option temp=0", "", ramp), ("seed", "", ".include cold_nodeset.spice", "op")]
     for name, option, include, analysis in steps:
         text = "\n".join(prelude(setting, f"Operating point of {what} without self-heating",
@@ -257,29 +298,30 @@ def split_deck(path):
     return lines[1:start], lines[start:]
 
 
-def seed_nodes(setting, folder, circuit, what):
+def seed_nodes(setting, folder, circuit, what, ramp="steps", still=()):
     """Every node of a deck's circuit at its operating point without self-heating, solved in folder."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     cells_without_heating(setting, folder, f"{what}'s netlists")
-    cold_start(setting, folder, circuit, what)
+    cold_start(setting, folder, circuit, what, ramp, still)
     return read_nodes(folder / "seed.ic")
 
 
-def held_deck_run(setting, deck_path, what, control=None, folder=None):
+def held_deck_run(setting, deck_path, what, control=None, folder=None, ramp="steps", still=()):
     """Run a plain deck from an operating point solved without self-heating.
 
     The deck's circuit is solved without self-heating at 0 C and then at the corner, and
     the run holds every node there while its own operating point solves the
     HBTs' thermal nodes. control, a list of lines from .control to .endc, takes
-    the place of the deck's own. Returns the run's output and its log's path.
+    the place of the deck's own, and ramp and still are cold_start's. Returns the run's
+    output and its log's path.
     """
     folder = Path(folder or setting["SIGNOFF_DIR"])
     folder.mkdir(parents=True, exist_ok=True)
     circuit, own_control = split_deck(deck_path)
     control = own_control if control is None else list(control) + [".end"]
 
-    seed = seed_nodes(setting, folder / "seed", circuit, f"the {what}")
+    seed = seed_nodes(setting, folder / "seed", circuit, f"the {what}", ramp, still)
     (folder / "initial.spice").write_text(initial(seed))
 
     text = "\n".join(prelude(setting, f"{what[0].upper()}{what[1:]}") + circuit

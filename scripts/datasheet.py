@@ -397,20 +397,39 @@ def electrical_section(configuration, table, values, rows):
     return markdown_table(["Row", "Limit", *CORNERS, "Unit", "Source", "Status"], lines)
 
 
-def power_section(power, lane, lane_folder):
+def bench_failure(path, error):
+    """The line where a bench's command log says why it stopped, or the parse error."""
+    lines = [line.strip() for line in Path(path).read_text(errors="replace").splitlines()
+             if "BenchError" in line or "stalled" in line]
+    return lines[-1] if lines else str(error)
+
+
+def power_section(power, lane, lane_folder, failed=None):
+    failed = failed or {}
+    if "tt" not in power:
+        text = ("The power bench (benches/power.spice, make power) did not complete at tt, so "
+                "the power of each block is not given here (signoff/pending, power_bench_start). "
+                f"Its run at tt stopped with: {failed.get('tt', 'no output')}")
+        if lane is not None:
+            text += (f"\n\nAt tt the lane bench ({lane_folder}) draws {lane['lane_mw']:.2f} mW "
+                     f"from vcc and vdd together over its whole transient run, and the "
+                     f"deserialisers and divider {lane['deser_mw']:.2f} mW more, "
+                     f"{lane['energy_pj_per_bit']:.3f} pJ/bit in all.")
+        return text
     rows = []
     for block in POWER_BLOCKS + ("total",):
         rows.append([block if block != "total" else "**total**"] +
-                    [f"{power[corner][f'{block}_mw']:.2f}" if corner in power else "not run"
+                    [f"{power[corner][f'{block}_mw']:.2f}" if corner in power
+                     else ("failed" if corner in failed else "not run")
                      for corner in CORNERS])
-    text = ("Static power of each CML block in mW, from the power bench (benches/power.spice, "
+    text = ("Power of each CML block in mW, from the power bench (benches/power.spice, "
             "run by make power as `signoff sim signoff/tyrvik.toml power --corner "
             "tt,ss_hot,ss_cold,ff_cold`, in the build folder of the run named above) on the schematic "
-            "with the extracted flip-flop. "
+            "with the extracted flip-flop, clock path, bias, converters and demux cells. "
             "The blocks are wired as in the lane "
-            "and each is fed from its own sensed branch of the supply. The clock and data "
-            "sources are at rest, so the clock pads sit balanced at ck_term's level, and the "
-            "figures are the currents at the lane's operating point with self-heating. CML "
+            "and each is fed from its own sensed branch of the supply. The 16 GHz clock runs at "
+            "300 mVppd and the data source is at rest, and the figures are the mean currents over "
+            "the last 0.5 ns of a 1 ns run with self-heating. CML "
             "current does not depend on the data. The CMOS deserialisers and divider are left "
             "out, because their power is dynamic and comes from the deser bench.\n\n")
     text += markdown_table(["Block", *CORNERS], rows)
@@ -422,7 +441,7 @@ def power_section(power, lane, lane_folder):
         text += (f"\n\nAt tt the lane bench ({lane_folder}) draws {lane['lane_mw']:.2f} mW from "
                  f"vcc and vdd together over its whole transient run, and the deserialisers and "
                  f"divider {lane['deser_mw']:.2f} mW more, {lane['energy_pj_per_bit']:.3f} pJ/bit "
-                 f"in all. The static sum above is {total:.2f} mW, "
+                 f"in all. The sum above is {total:.2f} mW, "
                  f"{100 * (total / lane['lane_mw'] - 1):+.1f}% against the lane run.")
     return text
 
@@ -514,9 +533,14 @@ def datasheet(signoff=SIGNOFF, power_run=POWER_RUN, plots=ROOT / "doc" / "plots"
         spec = spec_rows(name)
         tables[name] = (parse_table(table_text, folder / "spec" / "table.md"), spec)
         configurations[name] = tomllib.loads(need(ROOT / "signoff" / f"{name}.toml", "configuration"))
-    power = {corner: power_figures(corner, power_run) for corner in CORNERS
-             if (Path(power_run) / corner / "command.log").is_file()}
-    if "tt" not in power:
+    power, failed = {}, {}
+    for corner in CORNERS:
+        if (Path(power_run) / corner / "command.log").is_file():
+            try:
+                power[corner] = power_figures(corner, power_run)
+            except DatasheetError as error:
+                failed[corner] = bench_failure(Path(power_run) / corner / "command.log", error)
+    if "tt" not in power and "tt" not in failed:
         raise DatasheetError(f"no power bench output at tt in {power_run} (make power)")
 
     electrical = []
@@ -531,7 +555,7 @@ def datasheet(signoff=SIGNOFF, power_run=POWER_RUN, plots=ROOT / "doc" / "plots"
         "REGISTERS": registers_section(need(ROOT / "rtl" / "regs.sv", "register RTL")),
         "ELECTRICAL": "\n\n".join(electrical),
         "POWER": power_section(power, *lane_power([Path(signoff) / "tyrvik",
-                                                   Path(signoff) / "tyrvik.sim.lane"])),
+                                                   Path(signoff) / "tyrvik.sim.lane"]), failed),
         "PLOTS": plots_section(plots),
         "FAULTS": faults_section(reports, configurations),
         "UNMET": unmet_section(tables, reports,

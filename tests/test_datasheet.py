@@ -190,3 +190,11 @@ def test_run_is_named():
     report = datasheet.parse_report(case("datasheet_report.json"), "case")
     assert "come from CI on abc1234 (" in datasheet.run_section({"tyrvik": report}, "CI on abc1234")
     assert "come from the last sign-off run in build/signoff (" in datasheet.run_section({"tyrvik": report})
+
+
+def test_power_that_did_not_complete_is_said(tmp_path):
+    lane = {"lane_mw": 283.0, "deser_mw": 4.27, "energy_pj_per_bit": 17.98}
+    text = datasheet.power_section({}, lane, "lane folder", {"tt": "the power bench stalled at 537 ps"})
+    assert "did not complete at tt" in text and "stalled at 537 ps" in text and "283.00 mW" in text
+    (tmp_path / "command.log").write_text("power bench: BenchError: the power bench stalled\n")
+    assert "stalled" in datasheet.bench_failure(tmp_path / "command.log", "no figures")

@@ -254,3 +254,19 @@ def test_a_deck_without_control_block_cannot_be_split(tmp_path):
     path.write_text("* plain\nr1 a 0 1k\n.op\n.end\n")
     with pytest.raises(BenchError, match="has no .control line"):
         spice_run.split_deck(path)
+
+
+def test_an_unknown_supply_ramp_fails(signoff, tmp_path):
+    with pytest.raises(BenchError, match="no supply ramp"):
+        spice_run.cold_start(spice_run.corner(), tmp_path, [], "a deck", ramp="slow")
+
+
+def test_printed_figures_are_required_and_finite():
+    body = "decide_ps = 9.4298\nother = 1\nicc_ma = 8.14997\n"
+    assert spice_run.printed(body, ["decide_ps", "icc_ma"], "case") == {"decide_ps": 9.4298, "icc_ma": 8.14997}
+    with pytest.raises(BenchError, match="printed no icc_ma"):
+        spice_run.printed(body.replace("icc_ma", "icc"), ["decide_ps", "icc_ma"], "case")
+    with pytest.raises(BenchError, match="not a finite number"):
+        spice_run.printed(body.replace("8.14997", "nan"), ["icc_ma"], "case")
+    with pytest.raises(BenchError, match="printed as"):
+        spice_run.printed(body.replace("8.14997", "8.1x"), ["icc_ma"], "case")

@@ -25,7 +25,7 @@ The retiming flip-flop was drawn first, because its regeneration is the lane's w
 
 ![ff_retime layout](doc/plots/ff_retime_layout.png)
 
-Every bench of `signoff/tyrvik.toml` that holds ff_retime (lane and model) simulates the extracted netlist, and `signoff/ff_retime.toml` holds the flip-flop's own row on it. Its bench drives the flip-flop from the schematic clock buffer and loads it with the first demux level and its divider, now drawn too. `doc/design_notes.md` (Drawn flip-flop) has the floor plan, the current density table, the extracted capacitance of each net against the estimate it replaced and the problems met while drawing. The layout plot is drawn from the GDS by `make ff-plot`.
+Every bench of `signoff/tyrvik.toml` that holds ff_retime (lane and model) simulates the extracted netlist, and `signoff/ff_retime.toml` holds the flip-flop's own row on it. Its bench drives the flip-flop from ck_term and clk_buf, biases it from bias_gen and loads it with the first demux level and its divider, every one of them drawn, so the row is met on extracted netlists throughout. `doc/design_notes.md` (Drawn flip-flop) has the floor plan, the current density table, the extracted capacitance of each net against the estimate it replaced and the problems met while drawing. The layout plot is drawn from the GDS by `make ff-plot`.
 
 `signoff/ff_retime.toml` also plants the layout fault, `tests/cases/ff_layout_missing_via.patch`, applied to a copy of the project. It leaves out the via that lands each slave follower's output on its regeneration base, a slip of the script, and the LVS check catches it.
 
@@ -35,7 +35,17 @@ The demux tree's latches, its clock follower and its tail bias are drawn too, on
 
 ![cml_latch_8g layout](doc/plots/cml_latch_8g_layout.png)
 
-`signoff/divider.toml` and `signoff/clk_ef.toml` hold the locked divider_8g_edges and divider_2g_edges rows on one short bench, `divider`: the three dividers with their followers, clocked from clk_buf's 16 GHz output at a 300 mVppd clock, biased from bias_gen, with every latch of the tree and the 2 GHz clock's converter as the load each level drives in the lane. Both rows are met on the extracted cells at every corner. signoff still holds them on the schematic, because the bench's ck_term, clk_buf, bias_gen and converter are not drawn yet (`signoff/pending`). `doc/design_notes.md` (Demultiplexer, Drawn demux cells) has the cause and fix of the tails' saturation, the trials for the 8 GHz edge, the floor plans and the extracted capacitance of each net against the estimate it replaced.
+`signoff/divider.toml` and `signoff/clk_ef.toml` hold the locked divider_8g_edges and divider_2g_edges rows on one short bench, `divider`: the three dividers with their followers, clocked from clk_buf's 16 GHz output at a 300 mVppd clock, biased from bias_gen, with every latch of the tree and the 2 GHz clock's converter as the load each level drives in the lane. Both rows are met on the extracted netlists at every corner, with the bench's ck_term, clk_buf, bias_gen and converter drawn too. `doc/design_notes.md` (Demultiplexer, Drawn demux cells) has the cause and fix of the tails' saturation, the trials for the 8 GHz edge, the floor plans and the extracted capacitance of each net against the estimate it replaced.
+
+## Drawn clock path, bias and converter
+
+The clock pads with their ESD clamps and termination (ck_term), the clock buffer (clk_buf), the bias generator (bias_gen) and the CML to CMOS converter (cml2cmos) are drawn in the same manner, one KLayout script each, so every cell of the flip-flop's, the dividers', the clock buffer's and the bias generator's benches is a drawn layout. `make clock-layout` writes their GDS, runs DRC, LVS and extraction of their configurations and their benches at `CORNER`, and `make clock-plot` draws their plots.
+
+![clk_buf layout](doc/plots/clk_buf_layout.png)
+
+ck_term holds the kit's ESD clamps, which signoff's LVS does not match, so it is simulated from an extraction of our own, `layout/ck_term_extract.py`: the kit's KLayout LVS deck for the devices and each net's area and fringe capacitance to vss from the kit's extraction figures. signoff matches it to the schematic and finds 73% of Magic's capacitance in it, above the half it asks. The schematics lost their estimated pad and wire loads when the layouts came.
+
+Three configurations hold the locked rows of these blocks on the extracted netlists. `signoff/clk_buf.toml` holds the swing at the flip-flop's clock pins from a 300 mVppd clock, on a deck biased from bias_gen and loaded by the flip-flop and the real first divider with its level (P4 in `doc/design_review.rst`). `signoff/bias_gen.toml` holds the start-up: the supply ramps from 0 V in 100 ns with what bias_gen drives in the lane as its load (`benches/lane_bias_load.spice`), and vbn must settle within 1% of its running value within 1 us of the supply reaching 95%. A core that can rest at zero current fails that bench (design notes, Bias start-up). `signoff/ck_term.toml` holds the capacitance at each clock pad at 16 GHz, with pad, clamps, termination and clk_buf's input. `doc/design_notes.md` (Drawn clock path, bias and converter) has the floor plans, the extracted capacitance against the estimates it replaced, the current density sizing, the extraction and the traps met.
 
 ## Results
 
@@ -171,7 +181,7 @@ One command runs the main job, and CI runs the same through `.ci/run`.
 make test
 ```
 
-It needs the IHP SG13G2 kit under `$PDK_ROOT`, OpenROAD-flow-scripts with the `ihp-sg13g2` platform under `$FLOW_HOME` and `signoff`, the project's sign-off tool, on `PATH`. It takes about 40 minutes on 8 cores. It writes the cell netlists, the drawn cells' GDS and `build/venv` first, runs the project's own tests and the channel check, and then runs `signoff run signoff/tyrvik.toml` on 6 cores, into `build/tyrvik.run.log`, beside `signoff/ff_retime.toml`, `signoff/divider.toml` and `signoff/clk_ef.toml` in turn on the other 2. It prints those three runs as they go and the lane's log when it ends, so the last line is the lane's verdict, and each run's last line is its own verdict. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on `signoff/pending`, which lists every row, cell and fault of the specification that is not met or not built yet.
+It needs the IHP SG13G2 kit under `$PDK_ROOT`, OpenROAD-flow-scripts with the `ihp-sg13g2` platform under `$FLOW_HOME` and `signoff`, the project's sign-off tool, on `PATH`. It takes about 40 minutes on 8 cores. It writes the cell netlists, the drawn cells' GDS, ck_term's own extraction and `build/venv` first, runs the project's own tests and the channel check, and then runs every configuration with `--release`: `signoff run signoff/tyrvik.toml` on 6 cores, into `build/tyrvik.run.log`, beside two queues of the drawn blocks' configurations (`divider`, `clk_buf`, `bias_gen`, and `clk_ef`, `ff_retime`, `ck_term`), each on 2 cores. It prints each queue's runs and then the lane's log, so the last line is the lane's verdict, and each run's last line is its own verdict. Only a last line of `SIGNOFF PASS` is signed off, and under `--release` an item on `signoff/pending` fails too, so every configuration must pass whole. `signoff/pending` lists what the project's own rows and aims still miss.
 
 The machine also needs ngspice, xschem, Icarus Verilog 13, Verilator, KLayout, Magic, Netgen, Yosys and OpenROAD. Python packages come from `scripts/requirements.txt` into `build/venv`. The Makefile sets `PDK` to `ihp-sg13g2` itself, because these machines set `PDK=sky130A` in the environment. Every target builds the netlists, the venv and the drawn cells' GDS that it needs, so each of the per-block targets below works on a fresh clone.
 
@@ -181,13 +191,14 @@ make lane-untrimmed     # the same lane at CORNER with the trim code held at 32
 make trim CORNER=tt     # offset loop around the model at one corner, out-of-range cases included, and the training trace
 make ff-layout          # flip-flop layout script, DRC, LVS and extraction, then the lane at CORNER on the extracted flip-flop
 make divider-layout     # demux cells' layout scripts, DRC, LVS and extraction, then the divider bench at CORNER
+make clock-layout       # clock path, bias and converter layout scripts and ck_term's own extraction, DRC, LVS and extraction, then the clock buffer, bias and clock input benches at CORNER
 make budget             # loss, offset and sensitivity budget beside the simulated figures
 make datasheet          # doc/datasheet.md from the last sign-off run and the power bench
 ```
 
-`make budget` and `make datasheet` first say what they will run and about how long it takes. The budget runs the model bench and the frontend bench at tt when their output is missing, a few minutes each on a quiet machine. The datasheet runs the four sign-off configurations when no report is there, which takes about an hour on 8 cores, and the power bench when its output is missing.
+`make budget` and `make datasheet` first say what they will run and about how long it takes. The budget runs the model bench and the frontend bench at tt when their output is missing, a few minutes each on a quiet machine. The datasheet runs the seven sign-off configurations when no report is there, which takes about an hour on 8 cores, and the power bench when its output is missing.
 
-Other targets: `make model`, `make frontend`, `make deser` and `make input` run one bench at `CORNER`, `make logic` runs the logic bench, `make flow` the logic through the flow, `make power` the power bench at the four corners, `make bathtub` draws the model's bathtub, `make channel` fits and checks the channel, and `make netlists` writes the cell netlists. `make ff-gds` writes the flip-flop's GDS alone and `make ff-plot` draws its plot, and `make divider-gds` and `make divider-plot` do the same for the demux cells. `make frontend` at tt alone exits with 1 after printing its figures, because the offset_drift row is judged only at ss_cold and ss_hot. The crossed corners run by hand from `corners/crossed.toml`.
+Other targets: `make model`, `make frontend`, `make deser` and `make input` run one bench at `CORNER`, `make logic` runs the logic bench, `make flow` the logic through the flow, `make power` the power bench at the four corners, `make bathtub` draws the model's bathtub, `make channel` fits and checks the channel, and `make netlists` writes the cell netlists. `make ff-gds` writes the flip-flop's GDS alone and `make ff-plot` draws its plot, `make divider-gds` and `make divider-plot` do the same for the demux cells and `make clock-gds` and `make clock-plot` for the clock path, bias and converter, and `make layouts` writes every GDS. The ck_term extraction needs `PYTHON_EXE`, a Python with KLayout's `klayout` module, which the machine image sets. `make frontend` at tt alone exits with 1 after printing its figures, because the offset_drift row is judged only at ss_cold and ss_hot. The crossed corners run by hand from `corners/crossed.toml`.
 
 The bench scripts and `flow/run.sh` run under signoff alone, and refuse when they are started by hand without its variables. Run them through the targets above or `signoff sim signoff/tyrvik.toml BENCH --corner tt`.
 
@@ -196,16 +207,16 @@ The bench scripts and `flow/run.sh` run under signoff alone, and refuse when the
 | Folder | Contents |
 |---|---|
 | `cells/` | leaf blocks as xschem schematics, netlisted into `build/netlists/` |
-| `layout/` | one layout script a drawn block (ff_retime, cml_latch_8g, cml_latch, clk_ef, tail_bias), each writing `build/layout/CELL.gds`, and `draw.py`, their layers and drawing primitives |
+| `layout/` | one layout script a drawn block (ff_retime, cml_latch_8g, cml_latch, clk_ef, tail_bias, ck_term, clk_buf, bias_gen, cml2cmos), each writing `build/layout/CELL.gds`, `draw.py`, their layers and drawing primitives, and `ck_term_extract.py`, ck_term's own extraction |
 | `spice/` | SPICE levels above the cells: `front_end`, `div2`, `demux_1to2`, `demux_tree`, `lane_core`, `tyrvik_lane` (with the back end, `lane_back`) |
 | `channel/` | the channel fit, its generated netlist, and the generator of the model's pulse taps with the taps it wrote |
 | `rtl/` | the logic in SystemVerilog, one module a file |
 | `model/` | real-number SystemVerilog models of the blocks and the channel |
 | `tb/` | the logic's self-checking testbench and the trim harness |
 | `flow/` | the OpenROAD flow's script, configuration, hooks and SDC for the logic, which work in `build/flow/` |
-| `benches/` | ngspice benches and the bench scripts (lane, model, frontend, ff_retime, divider, demux, demux_start, logic, flow, power), `spice_run.py`, the corner check, ngspice runner and held start that the scripts share, and `back_end.spice`, the lane's clock path and back end that the divider and demux benches share |
+| `benches/` | ngspice benches and the bench scripts (lane, model, frontend, ff_retime, clk_buf, divider, demux, demux_start, logic, flow, power), `spice_run.py`, the corner check, ngspice runner, figure reader and held start that the scripts share, and the circuit pieces that several benches share: `clock_in.spice` (bias, 16 GHz clock source, ck_term and clk_buf), `tree_head.spice` (the first demux level and its divider), `back_end.spice` (the lane's back end) and `lane_bias_load.spice` (what bias_gen drives in the lane) |
 | `scripts/` | PRBS source, waveform measurements, the trim harness's driver, the trace plot and the layout plot |
-| `signoff/` | sign-off configuration, the copy of the locked limits, the pending list |
+| `signoff/` | the sign-off configurations (the lane, and one for each drawn block with a locked row: ff_retime, divider, clk_ef, clk_buf, bias_gen, ck_term), the copy of the locked limits, the pending list |
 | `corners/` | the crossed-corner configuration, run by hand |
 | `doc/` | design review table, design notes, crossed corners, plots |
 | `tests/` | tests of the measurement, model, frontend, trim, flow-report, budget, power and datasheet code, and in `tests/cases/` their inputs and the four planted faults' patches |
