@@ -150,16 +150,21 @@ def one_thread(text):
 
 
 class Run:
-    """ngspice in batch mode on NAME.sp in a folder, its output in NAME.log.
+    """ngspice in batch mode on NAME.sp in a folder, its output in NAME.log and NAME.err.
 
     The run starts when made; wait() checks it. outputs are files that the
-    run must write, removed first so that an old one never passes.
+    run must write, removed first so that an old one never passes. Standard
+    output and standard error go to separate files, because ngspice buffers
+    the one and not the other, and a line that a deck echoes was found cut in
+    two by a solver note in a shared file. body is the first followed by the
+    second.
     """
 
     def __init__(self, folder, name, text, what, outputs=()):
         self.folder = Path(folder)
         self.deck = self.folder / f"{name}.sp"
         self.log = self.folder / f"{name}.log"
+        self.err = self.folder / f"{name}.err"
         self.what = what
         self.outputs = [self.folder / output for output in outputs]
         self.body = None
@@ -167,16 +172,18 @@ class Run:
         for path in self.outputs:
             path.unlink(missing_ok=True)
         self.deck.write_text(one_thread(text))
-        with open(self.log, "w") as handle:
+        with open(self.log, "w") as output, open(self.err, "w") as errors:
             self.process = subprocess.Popen(["ngspice", "-b", self.deck.name], cwd=self.folder,
-                                            stdout=handle, stderr=subprocess.STDOUT)
+                                            stdout=output, stderr=errors)
 
     def wait(self):
         """Wait for the run, and raise unless it ended cleanly and wrote its outputs."""
         _, status, usage = os.wait4(self.process.pid, 0)
         self.process.returncode = os.waitstatus_to_exitcode(status)
         self.cpu_s = usage.ru_utime + usage.ru_stime
-        self.body = self.log.read_text(errors="replace")
+        output = self.log.read_text(errors="replace")
+        errors = self.err.read_text(errors="replace")
+        self.body = output + ("\n" if errors and not output.endswith("\n") else "") + errors
         fatal = failures(self.body)
         if any(STALL.search(line) for line in fatal):
             raise BenchError(f"{self.what} stalled, see {self.log}: {stall(self.body)}")

@@ -160,15 +160,17 @@ def fake_ngspice(tmp_path, monkeypatch):
     folder = tmp_path / "bin"
     folder.mkdir()
     script = folder / "ngspice"
-    script.write_text("#!/bin/sh\ncat \"$FAKE_LOG\"\n[ -n \"$FAKE_OUTPUT\" ] && touch \"$FAKE_OUTPUT\"\n"
+    script.write_text("#!/bin/sh\ncat \"$FAKE_LOG\"\nprintf '%s' \"$FAKE_ERR\" >&2\n"
+                      "[ -n \"$FAKE_OUTPUT\" ] && touch \"$FAKE_OUTPUT\"\n"
                       "exit \"${FAKE_STATUS:-0}\"\n")
     script.chmod(0o755)
     monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
     monkeypatch.delenv("FAKE_OUTPUT", raising=False)
     monkeypatch.delenv("FAKE_STATUS", raising=False)
 
-    def run(log, status=0, output=None, outputs=()):
+    def run(log, status=0, output=None, outputs=(), errors=""):
         (tmp_path / "fake.log").write_text(log)
+        monkeypatch.setenv("FAKE_ERR", errors)
         monkeypatch.setenv("FAKE_LOG", str(tmp_path / "fake.log"))
         if output:
             monkeypatch.setenv("FAKE_OUTPUT", output)
@@ -270,3 +272,11 @@ def test_printed_figures_are_required_and_finite():
         spice_run.printed(body.replace("8.14997", "nan"), ["icc_ma"], "case")
     with pytest.raises(BenchError, match="printed as"):
         spice_run.printed(body.replace("8.14997", "8.1x"), ["icc_ma"], "case")
+
+
+def test_standard_error_is_kept_apart_and_checked(fake_ngspice, tmp_path):
+    done = fake_ngspice("fingerprint measure 0.1 0.2\n", errors="Note: Starting dynamic gmin stepping\n")
+    assert "fingerprint measure 0.1 0.2\n" in (tmp_path / "work" / "deck.log").read_text()
+    assert done.body == "fingerprint measure 0.1 0.2\nNote: Starting dynamic gmin stepping\n"
+    with pytest.raises(BenchError, match="Error: unknown subckt"):
+        fake_ngspice(CLEAN_LOG, errors="Error: unknown subckt\n")

@@ -49,7 +49,7 @@ Three configurations hold the locked rows of these blocks on the extracted netli
 
 ## Results
 
-Figures come either from the schematic (xschem netlists with estimated wire and pad loads, simulated in ngspice with the kit's corner models) or from the real-number model, whose parameters come from block runs on the schematic at the same corner. The retiming flip-flop and the demux tree's latches, clock follower and tail bias are their extracted layouts in every bench that holds them, and the rows marked so below come from them. Every row of the first table comes from `make test` in CI on a clean clone of commit 6edc537, which ran `signoff/ff_retime.toml`, `signoff/divider.toml`, `signoff/clk_ef.toml` and `signoff/tyrvik.toml` whole. `signoff/tyrvik.toml` ended SIGNOFF PASS, and the other three SIGNOFF OPEN, each on its one pending row.
+Figures come either from transistor netlists simulated in ngspice with the kit's corner models or from the real-number model, whose parameters come from block runs at the same corner. The data front end (rx_term, preamp, la_stage, offset_dac) and the deserialisers are schematics, with estimated wire and pad loads. The retiming flip-flop, the demux tree's latches, clock follower and tail bias, the clock pads and termination, the clock buffer, the bias generator and the converters are their extracted layouts in every bench that holds them, and the source column says which. Every row of the first table comes from `make test` in CI on a clean clone of commit 6edc537, which ran `signoff/ff_retime.toml`, `signoff/divider.toml`, `signoff/clk_ef.toml` and `signoff/tyrvik.toml` whole. `signoff/tyrvik.toml` ended SIGNOFF PASS, and the other three SIGNOFF OPEN, each on its one pending row.
 
 The lane bench runs a part with mismatch, trimmed as it would be in use. At each corner it solves the front end at DC for ten mismatch seeds, takes the one with the largest raw offset, makes the model's block runs on that part, lets the real logic trim it on the model and runs the whole transistor lane with that seed's mismatch and the code found, with the clock at 300 mVppd. The bench fails unless lane_core's own operating point, muted at that code, gives the block runs' residual within 0.5 mV, so the lane is shown to be the scanned part, and unless the eight outputs carry their serial slots in order or in a rotation that rx_widen undoes. Every phase and lane run uses one solver setting, and a run that stalls fails the bench; none stalled in that CI. The 144 PRBS7 bits and the two PRBS31 segments compared at each corner show that the path carries data, not a low error rate. Every rate at 1e-12 is a model estimate with the noise and jitter stated beside it.
 
