@@ -141,7 +141,7 @@ The plan was reviewed twice before design work, each time by reading the specifi
      - high
      - The demux tails sit deeper in saturation in the lane than the demux bench shows.
      - No npn tail fits under an EF-level clock pair at 2.375 V, so every latch of the tree stands on an sg13_lv sink biased from vbn by a new cell, tail_bias. The 8 GHz divider and the first level use a 2 mA latch of single Nx=1 devices near their fT peak (cml_latch_8g), and the followers run at 3 mA. The demux bench carries the lane's back end from the clock pad, clk_buf and bias_gen, and a short divider bench holds the locked edge rows on the drawn latches, follower and tail bias.
-     - divider bench in signoff/divider.toml and signoff/clk_ef.toml at every corner on the extracted cells: 8 GHz edges 9.9 to 13.6 ps (divider_8g_edges), 2 GHz edges 23.0 to 39.0 ps (divider_2g_edges), every sink in saturation by at least 56 mV (ss_cold); with ck_term, clk_buf, bias_gen and cml2cmos drawn too, both rows are met on the extracted netlists and the two configurations end SIGNOFF PASS with --release. The followers' npn pull-downs reach 30 mV forward at ss_cold (follower_sink_headroom). demux bench at every corner (README). Lane at every corner on one solver setting.
+     - divider bench in signoff/divider.toml and signoff/clk_ef.toml at every corner, every cell of the bench extracted (CI on a clean clone of c4b5274): 8 GHz edges 10.0 to 13.4 ps (divider_8g_edges), 2 GHz edges 23.9 to 40.0 ps (divider_2g_edges), every sink in saturation by at least 58 mV (ss_cold); with ck_term, clk_buf, bias_gen and cml2cmos drawn too, both rows are met on the extracted netlists and the two configurations end SIGNOFF PASS with --release. The followers' npn pull-downs reach 30 mV forward at ss_cold (follower_sink_headroom). demux bench at every corner (README). Lane at every corner on one solver setting.
    * - E4
      - medium
      - The model's flip-flop was characterised with a 400 mVppd clock and estimated loads, 20 to 25% faster than the row's flip-flop.
@@ -176,7 +176,7 @@ The plan was reviewed twice before design work, each time by reading the specifi
      - medium
      - The locked clk_buf figure comes from a deck with an ideal bias and a 40 fF load, and ck_term is a schematic.
      - ck_term, clk_buf and bias_gen are drawn. ck_term keeps the kit's ESD clamps and is simulated from an extraction of the project's own, which signoff matches to the schematic and finds 73% of Magic's capacitance. The clk_buf row runs on a new deck that takes bias, clock source, ck_term and clk_buf from the file the flip-flop, divider and demux benches share, and loads ckd with the real 8 GHz divider, its follower and the first level. ck_term has its own row, the capacitance at each pad at 16 GHz.
-     - signoff/clk_buf.toml at every corner on the extracted cells: clk_buf_swing 0.706 to 0.747 V against the old deck's 0.702 to 0.784 V. signoff/ck_term.toml: ck_input_capacitance 155.1 to 157.2 fF a side (at most 250). signoff/bias_gen.toml: bias_startup 168 to 236 ns. Each ended SIGNOFF PASS with --release (see the README for the CI run).
+     - signoff/clk_buf.toml at every corner on the extracted cells: clk_buf_swing 0.706 to 0.747 V against the old deck's 0.702 to 0.784 V. signoff/ck_term.toml: ck_input_capacitance 155.1 to 157.2 fF a side (at most 250). signoff/bias_gen.toml: bias_startup 168 to 236 ns. Each ended SIGNOFF PASS with --release in CI on a clean clone of c4b5274.
    * - P5
      - medium
      - The lane ran its clock at 400 mVppd while the clock port's minimum is 300 mVppd.

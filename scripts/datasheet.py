@@ -397,6 +397,34 @@ def electrical_section(configuration, table, values, rows):
     return markdown_table(["Row", "Limit", *CORNERS, "Unit", "Source", "Status"], lines)
 
 
+def layout_section(reports):
+    """Area and extracted wiring of each drawn cell, from the figures of the reports."""
+    cells = {}
+    for name, report in reports.items():
+        figures = report.get("figures", {})
+        if not isinstance(figures, dict):
+            raise DatasheetError(f"the report of {name} has no figures object")
+        for key, value in figures.items():
+            cell, _, figure = key.partition(".")
+            if figure in ("area_um2", "wiring_fF"):
+                entry = cells.setdefault(cell, {"configurations": set()})
+                if figure in entry and abs(entry[figure] - value) > 1e-6 * max(1.0, abs(value)):
+                    raise DatasheetError(f"{key} is {entry[figure]} in one report and {value} in {name}")
+                entry[figure] = value
+                entry["configurations"].add(name)
+    if not cells:
+        raise DatasheetError("no report gives a drawn cell's area")
+    rows = [(f"`{cell}`", f"{entry['area_um2']:.0f}" if "area_um2" in entry else "not reported",
+             f"{entry['wiring_fF']:.1f}" if "wiring_fF" in entry else "not reported",
+             ", ".join(sorted(entry["configurations"])))
+            for cell, entry in sorted(cells.items())]
+    return ("Each drawn block is a KLayout script of its own (layout/CELL.py, plots below). The "
+            "area is the block's bounding box and the wiring the capacitance that the extraction "
+            "adds, as the sign-off runs named above report them; ck_term's comes from the "
+            "project's own extraction.\n\n"
+            + markdown_table(["Cell", "Area (um2)", "Extracted wiring (fF)", "Reported by"], rows))
+
+
 def bench_failure(path, error):
     """The line where a bench's command log says why it stopped, or the parse error."""
     lines = [line.strip() for line in Path(path).read_text(errors="replace").splitlines()
@@ -554,6 +582,7 @@ def datasheet(signoff=SIGNOFF, power_run=POWER_RUN, plots=ROOT / "doc" / "plots"
         "LOGIC_PORTS": logic_ports_section(need(ROOT / "rtl" / "tyrvik_logic.sv", "logic RTL")),
         "REGISTERS": registers_section(need(ROOT / "rtl" / "regs.sv", "register RTL")),
         "ELECTRICAL": "\n\n".join(electrical),
+        "LAYOUT": layout_section(reports),
         "POWER": power_section(power, *lane_power([Path(signoff) / "tyrvik",
                                                    Path(signoff) / "tyrvik.sim.lane"]), failed),
         "PLOTS": plots_section(plots),

@@ -198,3 +198,15 @@ def test_power_that_did_not_complete_is_said(tmp_path):
     assert "did not complete at tt" in text and "stalled at 537 ps" in text and "283.00 mW" in text
     (tmp_path / "command.log").write_text("power bench: BenchError: the power bench stalled\n")
     assert "stalled" in datasheet.bench_failure(tmp_path / "command.log", "no figures")
+
+
+def test_drawn_blocks_from_the_reports():
+    reports = {"clk_buf": {"figures": {"clk_buf.area_um2": 5417.7, "clk_buf.wiring_fF": 222.4,
+                                       "spec.clk_buf_swing": 0.7}},
+               "ck_term": {"figures": {"clk_buf.area_um2": 5417.7, "ck_term.area_um2": 44688.0}}}
+    text = datasheet.layout_section(reports)
+    assert "| `clk_buf` | 5418 | 222.4 | ck_term, clk_buf |" in text
+    assert "| `ck_term` | 44688 | not reported | ck_term |" in text
+    reports["ck_term"]["figures"]["clk_buf.area_um2"] = 5000.0
+    with pytest.raises(datasheet.DatasheetError, match="clk_buf.area_um2"):
+        datasheet.layout_section(reports)

@@ -49,7 +49,7 @@ Three configurations hold the locked rows of these blocks on the extracted netli
 
 ## Results
 
-Figures come either from transistor netlists simulated in ngspice with the kit's corner models or from the real-number model, whose parameters come from block runs at the same corner. The data front end (rx_term, preamp, la_stage, offset_dac) and the deserialisers are schematics, with estimated wire and pad loads. The retiming flip-flop, the demux tree's latches, clock follower and tail bias, the clock pads and termination, the clock buffer, the bias generator and the converters are their extracted layouts in every bench that holds them, and the source column says which. Every row of the first table comes from `make test` in CI on a clean clone of commit 6edc537, which ran `signoff/ff_retime.toml`, `signoff/divider.toml`, `signoff/clk_ef.toml` and `signoff/tyrvik.toml` whole. `signoff/tyrvik.toml` ended SIGNOFF PASS, and the other three SIGNOFF OPEN, each on its one pending row.
+Figures come either from transistor netlists simulated in ngspice with the kit's corner models or from the real-number model, whose parameters come from block runs at the same corner. The data front end (rx_term, preamp, la_stage, offset_dac) and the deserialisers are schematics, with estimated wire and pad loads. The retiming flip-flop, the demux tree's latches, clock follower and tail bias, the clock pads and termination, the clock buffer, the bias generator and the converters are their extracted layouts in every bench that holds them, and the source column says which. Every row of the first table comes from `make test` in CI on a clean clone of commit c4b5274, which ran the seven configurations whole with `--release`, and each ended SIGNOFF PASS.
 
 The lane bench runs a part with mismatch, trimmed as it would be in use. At each corner it solves the front end at DC for ten mismatch seeds, takes the one with the largest raw offset, makes the model's block runs on that part, lets the real logic trim it on the model and runs the whole transistor lane with that seed's mismatch and the code found, with the clock at 300 mVppd. The bench fails unless lane_core's own operating point, muted at that code, gives the block runs' residual within 0.5 mV, so the lane is shown to be the scanned part, and unless the eight outputs carry their serial slots in order or in a rotation that rx_widen undoes. Every phase and lane run uses one solver setting, and a run that stalls fails the bench; none stalled in that CI. The 144 PRBS7 bits and the two PRBS31 segments compared at each corner show that the path carries data, not a low error rate. Every rate at 1e-12 is a model estimate with the noise and jitter stated beside it.
 
@@ -59,57 +59,63 @@ The eye above is drawn by `scripts/plot_eye.py` from the tt lane run of CI on b8
 
 | Figure | Specification or budget | Result | Corners | Source | Bench |
 |---|---|---|---|---|---|
-| PRBS7 errors at the eight demux outputs, 40 mVppd source, trimmed part with mismatch | 0 | tt 0 in 144, ss_hot 0 in 144, ss_cold 0 in 144, ff_cold 0 in 144 bits compared | all four | schematic, extracted flip-flop and demux cells | lane |
-| PRBS31 errors over its longest run of ones and of zeros, each with the 16 bits after it | 0 in at least 64 bits | 0 in 93 bits compared at each corner | all four | schematic, extracted flip-flop and demux cells | lane |
-| Serial slots of d0 to d7 and latency, PRBS7 and PRBS31 | in order, or a rotation rx_widen undoes | 0 to 7 in order at every corner, 20 to 22 bits of latency | all four | schematic, extracted flip-flop and demux cells | lane |
-| Part run: seed of ten with the largest raw offset, and that offset | | tt seed 5 +7.21 mV, ss_hot seed 1 -10.37 mV, ss_cold seed 1 -7.88 mV, ff_cold seed 5 +6.38 mV | all four | schematic | lane |
-| DAC code that the logic found on the model for that part, applied to the lane | | tt 38, ss_hot 26, ss_cold 26, ff_cold 38 | all four | model | lane |
-| Residual of lane_core muted at that code against the block runs, both without self-heating | within 0.5 mV | 0.0048 to 0.0112 mV apart (residual -2.36 to +0.48 mV without self-heating, -1.14 to +0.22 mV with it) | all four | schematic, extracted flip-flop | lane |
-| Clock margins: how far the sampling instant moves before the la3 eye falls below 30 mVppd, early and late | | tt 24.5 and 31.75, ss_hot 27.5 and 28.5, ss_cold 25.25 and 31.5, ff_cold 23.5 and 32.75 ps | all four | schematic, extracted flip-flop and demux cells | lane |
-| la3 eye at the sampling instant | at least 30 mVppd | 584 to 734 mV | all four | schematic, extracted flip-flop and demux cells | lane |
-| Width of the phases where the flip-flop's input eye is at least 90% of its height (flatness) | | tt 22.8, ss_hot 19.6, ss_cold 22.9, ff_cold 25.3 ps | all four | schematic, extracted flip-flop | lane |
-| Pad differential DC through the operating point | at most 0.5 mV | 0.236 mV worst (ff_cold) | all four | schematic, extracted flip-flop | lane |
-| Inner eye at the pad, 40 mVppd source | about 18 mV budget | 18.6 to 19.7 mV | all four | schematic, extracted flip-flop | lane |
-| Eye at the preamplifier output about its mean level, transistors and model | model within 20% | tt 38.5 and 38.2 mV (0.6%), ss_hot 32.6 and 31.7 mV (3.0%), ss_cold 35.9 and 34.7 mV (3.2%), ff_cold 43.1 and 44.2 mV (2.5%) | all four | schematic, extracted flip-flop and demux cells, and model | lane |
-| Energy per bit, lane and deserialisers | at most 25 pJ/bit at tt | 17.98 pJ/bit (283 mW lane, 4.27 mW deser8 and div8) | tt | schematic, extracted flip-flop and demux cells | lane |
+| PRBS7 errors at the eight demux outputs, 40 mVppd source, trimmed part with mismatch | 0 | tt 0 in 144, ss_hot 0 in 144, ss_cold 0 in 144, ff_cold 0 in 136 bits compared | all four | schematic front end, extracted clock path, bias, flip-flop, demux cells and converters | lane |
+| PRBS31 errors over its longest run of ones and of zeros, each with the 16 bits after it | 0 in at least 64 bits | 0 in 93 bits compared at each corner | all four | schematic front end, extracted clock path, bias, flip-flop, demux cells and converters | lane |
+| Serial slots of d0 to d7 and latency, PRBS7 and PRBS31 | in order, or a rotation rx_widen undoes | 0 to 7 in order at every corner, 21 to 29 bits of latency (the divider's start state sets the word boundary) | all four | schematic front end, extracted clock path, bias, flip-flop, demux cells and converters | lane |
+| Part run: seed of ten with the largest raw offset, and that offset | | seed 7 at every corner: tt -14.96, ss_hot -21.12, ss_cold -15.74, ff_cold -11.82 mV | all four | schematic front end, extracted bias | lane |
+| DAC code that the logic found on the model for that part, applied to the lane | | tt 19, ss_hot 18, ss_cold 19, ff_cold 20 | all four | model | lane |
+| Residual of lane_core muted at that code against the block runs, both without self-heating | within 0.5 mV | 0.0159 to 0.0233 mV apart (residual -2.26 to -1.22 mV) | all four | schematic front end, extracted clock path, bias, flip-flop, demux cells and converters | lane |
+| Clock margins: how far the sampling instant moves before the la3 eye falls below 30 mVppd, early and late | | tt 24.5 and 31.5, ss_hot 27.5 and 28.0, ss_cold 25.25 and 31.0, ff_cold 23.5 and 32.5 ps | all four | schematic front end, extracted clock path, bias, flip-flop, demux cells and converters | lane |
+| la3 eye at the sampling instant | at least 30 mVppd | 540 to 723 mV | all four | schematic front end, extracted clock path, bias, flip-flop, demux cells and converters | lane |
+| Width of the phases where the flip-flop's input eye is at least 90% of its height (flatness) | | tt 22.7, ss_hot 19.5, ss_cold 22.1, ff_cold 25.8 ps | all four | schematic front end, extracted clock path, bias, flip-flop, demux cells and converters | lane |
+| Pad differential DC through the operating point | at most 0.5 mV | 0.123 mV worst (ff_cold) | all four | schematic front end, extracted clock path, bias, flip-flop, demux cells and converters | lane |
+| Inner eye at the pad, 40 mVppd source | about 18 mV budget | 18.6 to 19.6 mV | all four | schematic front end, extracted clock path, bias, flip-flop, demux cells and converters | lane |
+| Eye at the preamplifier output about its mean level, transistors and model | model within 20% | tt 38.1 and 37.8 mV (0.6%), ss_hot 32.1 and 31.2 mV (2.8%), ss_cold 35.3 and 34.3 mV (2.9%), ff_cold 42.7 and 43.8 mV (2.7%) | all four | schematic front end, extracted clock path, bias, flip-flop, demux cells and converters, and model | lane |
+| Energy per bit, lane and deserialisers | at most 25 pJ/bit at tt | 17.93 pJ/bit (282.7 mW lane, 4.27 mW deser8 and div8) | tt | schematic front end, extracted clock path, bias, flip-flop, demux cells and converters | lane |
 | Offset calibration time from mute on | at most 40 us | 19.52 to 20.48 us (the lane's own offset and +/-25 mV, the specified reach) | all four | model | model |
 | Offset beyond the trim range flagged as a stuck code | flagged at both ends | flagged (5 mV beyond each end) | all four | model | model |
 | Estimated sensitivity at 1e-12 (stretch) | at most 25 mVppd | 12.9 to 18.3 mVppd (ss_hot), with 0.43 to 0.52 mV rms input noise from `.noise` and 0.3 ps rms random jitter assumed | all four | model | model |
-| Estimated horizontal margin at 1e-12 (stretch) | at least 0.45 UI | 0.58 UI worst (ss_hot), same noise and jitter | all four | model | model |
-| Model decision time of a 25 mVppd step against the flip-flop in its own bench's circuit | within 20% (own row) | model and transistors: tt 10.07 and 10.12 ps (0.50%), ss_hot 17.19 and 17.21 ps (0.13%), ss_cold 12.48 and 12.52 ps (0.36%), ff_cold 6.94 and 6.99 ps (0.65%) | all four | model and extracted flip-flop and 8 GHz latch | model |
+| Estimated horizontal margin at 1e-12 (stretch) | at least 0.45 UI | 0.59 UI worst (ss_hot), same noise and jitter | all four | model | model |
+| Model decision time of a 25 mVppd step against the flip-flop in its own bench's circuit | within 20% (own row) | model and transistors: tt 8.83 and 8.86 ps (0.28%), ss_hot 17.29 and 17.31 ps (0.12%), ss_cold 12.57 and 12.62 ps (0.36%), ff_cold 6.86 and 6.91 ps (0.69%) | all four | model and the flip-flop bench's circuit, every cell extracted | model |
 | PRBS7 through the model, its own demux | 0 errors | 0 in 2008 bits | all four | model | model |
-| Residual input-referred offset after trim, loop codes from the model | at most 3 mV | 1.84 mV worst (ss_hot, seed 7) | all four, ten seeds each | schematic and model | frontend |
-| Residual with the code found at the other end of the temperature range | at most 3 mV (own row) | 1.84 mV worst (ss_cold seed 7, held at 100 C) | ss_cold, ss_hot, ten seeds each | schematic and model | frontend |
-| Raw input offset, one sigma | 3 mV budget | 5.08 mV at tt, 4.28 to 6.69 mV over the corners | all four, ten seeds each | schematic | frontend |
-| Trim range, input-referred, smaller direction | at least 25 mV | 30.3 mV worst (ff_cold, seed 8) | all four, ten seeds each | schematic | frontend |
-| DAC step, input-referred | about 1 mV | 0.98 to 1.61 mV | all four, ten seeds each | schematic | frontend |
-| Smallest VCE and largest base-collector forward bias of any current-source HBT in the front end | no tail saturated | 0.943 V and -0.089 V | all four, ten seeds each | schematic | frontend |
+| Residual input-referred offset after trim, loop codes from the model | at most 3 mV | 1.18 mV worst (ss_hot, seed 6) | all four, ten seeds each | schematic front end, extracted bias, and model | frontend |
+| Residual with the code found at the other end of the temperature range | at most 3 mV (own row) | 1.18 mV worst (ss_cold seed 6, held at 100 C) | ss_cold, ss_hot, ten seeds each | schematic front end, extracted bias, and model | frontend |
+| Raw input offset, one sigma | 3 mV budget | 7.80 mV at tt, 6.07 to 11.05 mV over the corners (other parts than before, see below the table) | all four, ten seeds each | schematic front end, extracted bias | frontend |
+| Trim range, input-referred, smaller direction | at least 25 mV | 29.8 mV worst (ff_cold) | all four, ten seeds each | schematic front end, extracted bias | frontend |
+| DAC step, input-referred | about 1 mV | 0.96 to 1.62 mV | all four, ten seeds each | schematic front end, extracted bias | frontend |
+| Smallest VCE and largest base-collector forward bias of any current-source HBT in the front end | no tail saturated | 0.942 V and -0.090 V | all four, ten seeds each | schematic front end, extracted bias | frontend |
 | Input return loss, 10 MHz to 4 GHz | at most -10 dB | -17.4 dB worst (ss_hot) | all four | schematic | input |
 | Input return loss, 4 to 8 GHz | at most -8 dB | -11.7 dB worst (ss_hot) | all four | schematic | input |
 | Capacitance per side on the pad | at most 250 fF | 195 to 208 fF | all four | schematic | input |
-| Deserialiser errors at 2 Gb/s | 0 | 0 in 160 bits at each corner | all four | schematic | deser |
+| Deserialiser errors at 2 Gb/s | 0 | 0 in 160 bits (152 at ff_cold) | all four | schematic deserialisers, extracted converters and bias | deser |
 | Converter input common mode | 0.85 V +/- 50 mV | 0.813 to 0.883 V | all four | schematic | deser |
 | Word delay after the falling word clock edge | input delays of the flow | 241 to 536 ps | all four | schematic | deser |
-| Flip-flop decision of 30 mVppd at the eye centre, into the first demux level | at most 25 ps (0.4 UI) | tt 9.4, ss_hot 15.8, ss_cold 11.6, ff_cold 6.7 ps | all four | extracted flip-flop, 8 GHz latch, follower and tail bias, schematic clock buffer and bias | ff_retime (ff_retime.toml) |
-| Flip-flop clock to output, full swing | | 6.5 to 9.1 ps | all four | extracted flip-flop | ff_retime (ff_retime.toml) |
-| Flip-flop supply current | 10 mA plan | 6.9 to 9.6 mA | all four | extracted flip-flop | ff_retime (ff_retime.toml) |
+| Flip-flop decision of 30 mVppd at the eye centre, into the first demux level | at most 25 ps (0.4 UI) | tt 8.5, ss_hot 15.9, ss_cold 11.7, ff_cold 6.7 ps | all four | extracted, every cell of the bench | ff_retime (ff_retime.toml) |
+| Flip-flop clock to output, full swing | | 6.4 to 9.1 ps | all four | extracted | ff_retime (ff_retime.toml) |
+| Flip-flop supply current | 10 mA plan | 6.9 to 9.7 mA | all four | extracted | ff_retime (ff_retime.toml) |
 | Area of the drawn flip-flop (stretch) | | 3434 um2 | | extracted layout | lvs (ff_retime.toml, tyrvik.toml) |
-| 8 GHz clock edge at the first level's clock pins, from clk_buf's 16 GHz output | at most 15.6 ps | tt 11.6, ss_hot 13.6, ss_cold 12.9, ff_cold 9.9 ps | all four | extracted latches, follower and tail bias, schematic clock path, bias and converter | divider (divider.toml) |
-| 2 GHz clock edge at the third level's clock pins and its converter | at most 62.5 ps | tt 29.2, ss_hot 39.0, ss_cold 35.1, ff_cold 23.0 ps | all four | extracted latches, follower and tail bias, schematic clock path, bias and converter | divider (clk_ef.toml) |
+| 8 GHz clock edge at the first level's clock pins, from clk_buf's 16 GHz output | at most 15.6 ps | tt 11.6, ss_hot 13.4, ss_cold 12.7, ff_cold 10.0 ps | all four | extracted, every cell of the bench | divider (divider.toml) |
+| 2 GHz clock edge at the third level's clock pins and its converter | at most 62.5 ps | tt 30.0, ss_hot 40.0, ss_cold 36.1, ff_cold 23.9 ps | all four | extracted, every cell of the bench | divider (clk_ef.toml) |
+| Clock swing at the flip-flop's clock pins from a 300 mVppd clock, loaded by the flip-flop and the first divider | at least 0.5 Vppd | tt 0.733, ss_hot 0.706, ss_cold 0.708, ff_cold 0.747 V | all four | extracted, every cell of the bench | clk_buf (clk_buf.toml) |
+| Bias start-up: vbn within 1% after a 100 ns supply ramp reaches 95%, loaded as in the lane | at most 1000 ns | tt 198, ss_hot 236, ss_cold 226, ff_cold 168 ns | all four | extracted bias_gen | bias (bias_gen.toml) |
+| Capacitance per side at the clock pad at 16 GHz, pad, clamps, termination and clk_buf's input | at most 250 fF | 155.1 to 157.2 fF (our own extraction of ck_term, which leaves out about 30 fF a side that Magic finds to vcc and the other pad) | all four | extracted | ck_input (ck_term.toml) |
 | Areas of the drawn demux cells | | cml_latch_8g 569, cml_latch 427, clk_ef 688, tail_bias 538 um2 | | extracted layout | lvs (divider.toml, clk_ef.toml) |
+| Areas of the drawn clock path, bias and converter | | ck_term 44688 (two 80 um pads), clk_buf 5418, bias_gen 7853, cml2cmos 2673 um2 | | extracted layout | lvs (ck_term.toml, clk_buf.toml, bias_gen.toml, divider.toml) |
 | Logic testbench around the model, lock at every lane rotation and word boundary | 0 failures, at least 100 checks, no unknown output after reset | 0 failures in 368 checks, 0 unknown outputs | no corner | RTL and model | logic |
+
+The seeds of the lane, frontend and model benches are other parts than in earlier runs: the kit draws one mismatch factor per npn13G2 instance in the order ngspice expands them, and the extracted bias_gen, which is placed first in the front end, brings its devices in another order. The raw offset's sigma over ten seeds rose from 4.28 to 6.69 mV over the corners to 6.07 to 11.05 mV, and the lane's part is now seed 7 at every corner with up to 21 mV of raw offset, which the logic trims to within 2.3 mV on the lane. Ten seeds give a wide spread of sigma, and this change was not looked into further.
 
 `make lane-untrimmed` runs the same part at code 32 for contrast. At tt (run before CI on the tree of b8087a6 with the same command and `--out build/signoff/lane_untrimmed`), seed 5 with its 7.21 mV of raw offset still gave 0 errors in 144 PRBS7 bits and 0 in 93 PRBS31 bits. Its la3 eye at the sampling instant was 433 mV against 693 mV trimmed, and its 90% flatness width 7.0 ps against 22.6 ps. At ss_hot (run after CI on c461901's tree with `--out build/signoff/lane_untrimmed_ss_hot`), seed 1 with -10.37 mV of raw offset failed: 36 errors in 144 PRBS7 bits and 8 in 120 PRBS31 bits, read from that run's waveforms, where the trimmed part gave none. The bench stopped on its order check there, because with that many errors the best assignment of slots is no longer in order, so it printed neither count itself. The untrimmed lane was not run at ss_cold or ff_cold.
 
-The model bench takes the flip-flop's parameters from the circuit of the flip-flop's own bench (`benches/ff_retime.spice`, 300 mVppd clock through ck_term and clk_buf, the first demux level as load), so the model's clock-to-output equals that bench's at every corner (7.90 ps at tt, 9.12 ps at ss_hot, model bench and flip-flop bench in CI on 6edc537, extracted flip-flop and 8 GHz latch). `doc/design_notes.md` (Model) has the figures against the earlier deck.
+The model bench takes the flip-flop's parameters from the circuit of the flip-flop's own bench (`benches/ff_retime.spice`, 300 mVppd clock through ck_term and clk_buf, the first demux level as load), so the model's clock-to-output equals that bench's at every corner (7.73 ps at tt, 9.10 ps at ss_hot, model bench and flip-flop bench in CI on c4b5274, every cell of that circuit extracted). `doc/design_notes.md` (Model) has the figures against the earlier deck.
 
-The rows below come from block benches that CI does not run, because no locked row uses them. Each was run with `signoff sim signoff/tyrvik.toml BENCH --corner tt,ss_hot,ss_cold,ff_cold` while its block was designed. The clock buffer and preamplifier have not changed since those runs, the converter figures come from the cml2cmos bench on the present circuit, and the flip-flop and frontend figures from the CI run above. The demux rows come from the demux bench on the tree of 6edc537, after its CI (`--out build/signoff/demux_final`), which carries the lane's back end from the clock pad with the extracted flip-flop and demux cells and schematic ck_term, clk_buf, bias_gen and converters, and PRBS7 at the flip-flop's input, and demux_start from the same tree with its last fix (0e645a1) at tt. Its run at ss_hot on that tree was stopped unfinished for the session's time, so ss_hot rests on the tree of b8087a6.
+The rows below come from block benches that CI does not run, because no locked row uses them. Each was run with `signoff sim signoff/tyrvik.toml BENCH --corner tt,ss_hot,ss_cold,ff_cold` while its block was designed. The preamplifier has not changed since those runs, the converter figures come from the cml2cmos bench on the schematic converter, the flip-flop, clock buffer and frontend figures from the CI run above. The demux rows come from the demux bench on the tree of 6edc537, after its CI (`--out build/signoff/demux_final`), which carries the lane's back end from the clock pad with the extracted flip-flop and demux cells and schematic ck_term, clk_buf, bias_gen and converters, and PRBS7 at the flip-flop's input, and demux_start from the same tree with its last fix (0e645a1) at tt. They were not run again on the drawn clock path; the divider bench's edges and sink margins in the first table are. Its run at ss_hot on that tree was stopped unfinished for the session's time, so ss_hot rests on the tree of b8087a6.
 
 | Figure | Specification or budget | Result | Corners | Bench |
 |---|---|---|---|---|
 | Largest sg13_lv terminal pair | at most 1.32 V | 1.295 V (preamp mute driver and the ck2g converter's output, ff_cold) | all four | preamp, ff_retime, clk_buf, frontend, cml2cmos |
 | Largest sg13_lv terminal pair of a converter with vdd at 0 V | at most 1.32 V | 0.978 V worst (ss_hot) | all four | cml2cmos |
-| First divider clock common mode | at least 1.1 V at ss_cold | 1.293 V at ss_cold | all four | clk_buf |
+| First divider clock common mode | at least 1.1 V at ss_cold | 1.314 V at ss_cold | all four | clk_buf (clk_buf.toml, extracted) |
 | Demux errors at its eight outputs, in serial order | 0 | 0 in 240 bits at each corner, slots 0 to 7 | all four | demux |
 | Demux sampling margin, clock edge to the nearest data transition, levels one, two and three | positive | 24.6 to 29.1, 43.2 to 51.4 and 111.1 to 117.5 ps | all four | demux |
 | Clock edges, 20 to 80%, at 16, 8, 4 and 2 GHz (the 2 GHz clock at the third level's pins) | 8 GHz at most 15.6 ps, 2 GHz at most 62.5 ps | 9.1 to 12.2, 9.8 to 13.6, 20.9 to 33.9 and 22.9 to 38.4 ps | all four | demux |
@@ -141,7 +147,7 @@ The bathtub below is the model's estimate at tt at the flip-flop input, with the
 
 ![Bathtub at tt, model estimate](doc/plots/bathtub_tt.png)
 
-`make datasheet` writes `doc/datasheet.md` (here from CI on b8087a6, with the power bench run on that clone after its CI; on the tree of 6edc537 the power bench finds no operating point, so the datasheet was not made again, see `signoff/pending`) from signoff's own table, values and report of the last `signoff run` in `build/signoff` and from the power bench (`make power`), which gives the static power of each CML block from its own supply branch. It runs the four sign-off configurations first when no report is there, which takes about an hour on 8 cores.
+`make datasheet` writes `doc/datasheet.md` (here from CI on c4b5274, with the power bench run on that clone after its CI) from signoff's own table, values and report of the last `signoff run` of each configuration in `build/signoff`, with the drawn blocks' areas and extracted wiring and their layout plots, and from the power bench (`make power`), which gives the power of each CML block from its own supply branch. The power bench does not complete yet (`signoff/pending`, power_bench_start), so the datasheet says where its run stopped and gives the lane bench's own power instead. It runs the sign-off configurations first when no report is there, which takes about an hour on 8 cores.
 
 ## Planted faults
 
@@ -158,20 +164,11 @@ In CI on 6edc537 the faults checks caught all four: the LVS fault of `signoff/ff
 
 ## Release run
 
-`signoff run CONFIG --release` applies the release bars, under which an item on the pending list fails too. On a clean clone of ff87e58, with the shared lock beside it, `signoff run signoff/tyrvik.toml --release` ended SIGNOFF PASS: lock compared, 24 of 24 spec items passed and the faults check caught all three of its faults. `signoff/ff_retime.toml` was tried with `--release` on a clean clone of 3cb7ef6, whose flip-flop, bench and limits are those of ff87e58. It ended SIGNOFF FAIL on its spec check alone, with ff_decision_30mv, which `signoff/pending` lists as a part not built yet, so the flip-flop's configuration can't be released until the clock path, bias_gen and the first demux level are drawn. Neither configuration was run with `--release` on b8087a6. The tyrvik release run on 3cb7ef6, before the flow was merged, failed on the six flow rows alone, and the copy of the shared folder beside that clone held no lock, so that run did not compare it.
+`signoff run CONFIG --release` applies the release bars, under which an item on the pending list fails too, and `make test` runs every configuration that way. In CI on a clean clone of c4b5274, with the shared lock beside it, all seven ended SIGNOFF PASS: `signoff/tyrvik.toml` (lock compared, 27 of 27 spec items, the faults check catching all three of its faults), `signoff/ff_retime.toml` (its layout fault caught by LVS), `signoff/divider.toml`, `signoff/clk_ef.toml`, `signoff/clk_buf.toml`, `signoff/bias_gen.toml` and `signoff/ck_term.toml`, each with DRC clean, LVS matched and its row met on the extracted netlists at every corner. `signoff/pending` now holds only the project's own rows and aims.
 
 ## CI time
 
-CI on a clean clone of commit 6edc537 (`HOME=$(mktemp -d) bash .ci/run`) took 37.7 minutes on 8 cores and exited 0, against a 30-minute aim. `signoff/tyrvik.toml` runs on 6 cores, and `signoff/ff_retime.toml`, `signoff/divider.toml` and `signoff/clk_ef.toml` run in turn on the other 2 and ended after 16, 26 and 35.5 minutes. In `signoff/tyrvik.toml` the spec check took 29.5 minutes and the faults check 6.6. The lane at ss_hot sets the spec check's length. Each corner's lane chain, in wall-clock time under CI's load, with the CPU seconds of its ngspice runs:
-
-| Corner | Scan, block runs and trim | Operating points and phase run | PRBS7 and PRBS31 transients, side by side |
-|---|---|---|---|
-| tt | 66 s | 157 s (back end 50 s, phase 92 s) | 802 s (798 and 695 s) |
-| ss_hot | 89 s | 249 s (back end 126 s, phase 106 s) | 1120 s (1117 and 1008 s) |
-| ss_cold | 134 s | 188 s (back end 101 s, phase 81 s) | 809 s (807 and 747 s) |
-| ff_cold | 124 s | 164 s (back end 69 s, phase 85 s) | 888 s (884 and 834 s) |
-
-The lane no longer solves its whole operating point, which took up to 750 s at ss_hot in earlier CI runs. Its held start comes from lane_core's and the back end's own operating points (`doc/design_notes.md`, One solver setting). The PRBS7 transient at ss_hot took 1117 s here against 625 s alone on a quiet machine before CI, so the load of eight busy cores nearly doubles it. CI on a clean clone of 0e645a1, whose changes to 6edc537 are the demux_start bench, which CI does not run, and the documents, ended the same way (tyrvik SIGNOFF PASS with 27 of 27 spec items and 3 of 3 faults, the other three SIGNOFF OPEN on their pending rows) in 51.8 minutes, with the demux_start bench running beside it on 2 cores. CI on b8087a6, before the divider was rebuilt, took 42.6 minutes, and on 3fb2495 52.3. `signoff/pending` lists the CI time as lane_ci_time.
+CI on a clean clone of commit c4b5274 (`HOME=$(mktemp -d) bash .ci/run`) took 52.4 minutes on 8 cores and exited 0, against a 30-minute aim. `signoff/tyrvik.toml` runs on 6 cores, its spec check taking 41 minutes and its faults check 9, and the six drawn blocks' configurations run with `--release` in two queues of 2 cores beside it, which ended after 29 and 35 minutes. The lane at ss_hot sets the length: it now carries the extracted clock buffer, bias generator and nine converters, and its PRBS7 transient took 1371 CPU seconds there under CI's load. CI on 6edc537, with the clock path still schematic and three drawn configurations, took 37.7 minutes. `signoff/pending` lists the CI time as lane_ci_time, with three recorded attempts in `doc/design_notes.md` (CI time).
 
 ## Set-up
 
@@ -181,7 +178,7 @@ One command runs the main job, and CI runs the same through `.ci/run`.
 make test
 ```
 
-It needs the IHP SG13G2 kit under `$PDK_ROOT`, OpenROAD-flow-scripts with the `ihp-sg13g2` platform under `$FLOW_HOME` and `signoff`, the project's sign-off tool, on `PATH`. It takes about 40 minutes on 8 cores. It writes the cell netlists, the drawn cells' GDS, ck_term's own extraction and `build/venv` first, runs the project's own tests and the channel check, and then runs every configuration with `--release`: `signoff run signoff/tyrvik.toml` on 6 cores, into `build/tyrvik.run.log`, beside two queues of the drawn blocks' configurations (`divider`, `clk_buf`, `bias_gen`, and `clk_ef`, `ff_retime`, `ck_term`), each on 2 cores. It prints each queue's runs and then the lane's log, so the last line is the lane's verdict, and each run's last line is its own verdict. Only a last line of `SIGNOFF PASS` is signed off, and under `--release` an item on `signoff/pending` fails too, so every configuration must pass whole. `signoff/pending` lists what the project's own rows and aims still miss.
+It needs the IHP SG13G2 kit under `$PDK_ROOT`, OpenROAD-flow-scripts with the `ihp-sg13g2` platform under `$FLOW_HOME` and `signoff`, the project's sign-off tool, on `PATH`. It takes about 55 minutes on 8 cores. It writes the cell netlists, the drawn cells' GDS, ck_term's own extraction and `build/venv` first, runs the project's own tests and the channel check, and then runs every configuration with `--release`: `signoff run signoff/tyrvik.toml` on 6 cores, into `build/tyrvik.run.log`, beside two queues of the drawn blocks' configurations (`divider`, `clk_buf`, `bias_gen`, and `clk_ef`, `ff_retime`, `ck_term`), each on 2 cores. It prints each queue's runs and then the lane's log, so the last line is the lane's verdict, and each run's last line is its own verdict. Only a last line of `SIGNOFF PASS` is signed off, and under `--release` an item on `signoff/pending` fails too, so every configuration must pass whole. `signoff/pending` lists what the project's own rows and aims still miss.
 
 The machine also needs ngspice, xschem, Icarus Verilog 13, Verilator, KLayout, Magic, Netgen, Yosys and OpenROAD. Python packages come from `scripts/requirements.txt` into `build/venv`. The Makefile sets `PDK` to `ihp-sg13g2` itself, because these machines set `PDK=sky130A` in the environment. Every target builds the netlists, the venv and the drawn cells' GDS that it needs, so each of the per-block targets below works on a fresh clone.
 

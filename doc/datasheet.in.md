@@ -43,9 +43,13 @@ Registers are written on the rising bus clock edge with bus_write_enable high. R
 
 ## Electrical characteristics
 
-The source column says whether a figure comes from the model, the schematic or an extracted layout, and which bench made it. The retiming flip-flop is its extracted layout in every bench that holds it, but signoff names a bench's netlist as the schematic while any other cell of that bench is still a schematic. A row with mismatch samples gives the range over its samples, and an empty cell is a corner at which the row is not judged. Rates at 1e-12 are model estimates with the noise and jitter of the bathtub below, and the bit counts of the transistor runs show that the path carries data, not a low error rate.
+The source column says whether a figure comes from the model, the schematic or an extracted layout, and which bench made it. The flip-flop, the demux tree's cells, the clock pads and termination, the clock buffer, the bias generator and the converters are their extracted layouts in every bench that holds them (ck_term from the project's own extraction), but signoff names a bench's netlist as the schematic while any other cell of that bench is still a schematic, as the data front end and the deserialisers are. A row with mismatch samples gives the range over its samples, and an empty cell is a corner at which the row is not judged. Rates at 1e-12 are model estimates with the noise and jitter of the bathtub below, and the bit counts of the transistor runs show that the path carries data, not a low error rate.
 
 @ELECTRICAL@
+
+## Drawn blocks
+
+@LAYOUT@
 
 ## Power
 

@@ -27,7 +27,7 @@ Failures met while designing the first transistor lane, each with its cause and 
 
 The locked clk_buf_swing row was first the figure of a deck that biased clk_buf from an ideal 0.5 mA into a replica, loaded ckd with 40 fF in place of the divider and held ck_term as a schematic with estimated pads. `benches/clk_buf.spice` now takes the bias, the clock source, ck_term and clk_buf from `benches/clock_in.spice`, the same file as the flip-flop, divider and demux benches, and loads ckd with the real 8 GHz divider, its follower and the first level (`benches/tree_head.spice`, shared with the flip-flop bench). It runs from a held operating point (`benches/clk_buf.py`), because from a cold Newton start at ff_cold the self-heating model ran bias_gen's nodes to NaN on the extracted cells. The ck_input bench (`benches/ck_input.spice`) reads the capacitance at each pad at 16 GHz from a differential test voltage beside the 50 ohm clock source, with pads, clamps, termination and clk_buf's input biased from bias_gen.
 
-| Corner | ckf_vppd, old deck (schematic) | ckf_vppd, new deck (extracted) | ckd_vppd, old, new | ck_input c_side_ff (own extraction) |
+| Corner | ckf_vppd, old deck (schematic) | ckf_vppd, new deck (extracted, CI on c4b5274) | ckd_vppd, old, new | ck_input c_side_ff (own extraction, same CI) |
 |---|---|---|---|---|
 | tt | 0.746 | 0.733 | 0.759, 0.821 | 155.7 |
 | ss_hot | 0.745 | 0.706 | 0.766, 0.763 | 157.2 |
@@ -69,7 +69,7 @@ A core that rests at zero current fails the bench. With R3, the PTAT core's star
 
 The first runs of the bench showed bias_gen's own npn above the model's vce_max of 1.6 V in the running state: Q2 to Q9 at 1.97 V and Q10 at 1.84 V (collectors on vbp and vcc), and Q13, the tail replica, at 1.70 V (ff_cold, 2.625 V). R8 (20 kohm) now drops 0.5 V between vbp and the eight units' collectors, which leaves them at 1.47 V, close to Q1's 1.55 V; R10 (20 kohm) puts Q10 at 1.45 V; and R9 (1 kohm) in Q13's collector leaves the replica at 1.2 V, nearer the 0.4 to 0.7 V of the lane's tails. vbn moved from 1.0629 to 1.0653 V at ff_cold. The SOA check still reports the PTAT units at up to 1.61 V for a few ns during the ramp, while the core starts with its collectors high, and not afterwards.
 
-| Corner | vbn (V) | Settling after 95% (ns), schematic | Settling, extracted (signoff run signoff/bias_gen.toml --release, working tree) |
+| Corner | vbn (V) | Settling after 95% (ns), schematic | Settling, extracted (CI on c4b5274) |
 |---|---|---|---|
 | tt | 1.0445 | 198 | 198 |
 | ss_hot | 0.9880 | 236 | 236 |
@@ -221,7 +221,7 @@ A few things are not covered. The PCells' own metal (the npn13G2 emitter, collec
 
 ### Results
 
-`signoff run signoff/ff_retime.toml` at commit 19ef1a4, and again in CI on a clean clone of 1519e0c with the same figures, reports no DRC violation in the kit's deck, an LVS match of 38 devices and 9 ports, 131.6 fF of extracted wiring and 3434 um2, and the layout fault caught by LVS. The flip-flop bench (`benches/ff_retime.py` around `benches/ff_retime.spice`) drives the extracted flip-flop from the schematic clock buffer and loads it with the first demux level and its 8 GHz divider. Its figures in that run are below. The row ff_decision_30mv is met at every corner, and signoff still lists it as open, because the bench's clock buffer, bias and demux latches have no layout (see `signoff/pending`). Mismatch was not simulated.
+`signoff run signoff/ff_retime.toml` at commit 19ef1a4, and again in CI on a clean clone of 1519e0c with the same figures, reports no DRC violation in the kit's deck, an LVS match of 38 devices and 9 ports, 131.6 fF of extracted wiring and 3434 um2, and the layout fault caught by LVS. The flip-flop bench (`benches/ff_retime.py` around `benches/ff_retime.spice`) drives the extracted flip-flop from the schematic clock buffer and loads it with the first demux level and its 8 GHz divider. Its figures in that run are below. The row ff_decision_30mv is met at every corner. It was held on the schematic then, because the bench's clock buffer, bias and demux latches had no layout. With every cell of the bench drawn it is met on extracted netlists throughout: 8.50, 15.85, 11.66 and 6.65 ps at tt, ss_hot, ss_cold and ff_cold (CI on c4b5274, `signoff/ff_retime.toml` SIGNOFF PASS with --release). Mismatch was not simulated.
 
 | Corner | decide_ps (at most 25) | clk_q_ps | aperture_ps | ff_icc_ma | lv_pair_max_v |
 |---|---|---|---|---|---|
@@ -303,6 +303,7 @@ med is almost five times its estimate, because the common emitter of eight devic
 - The review estimated 85 to 115 minutes for CI if the scan, the PRBS31 bits and the flip-flop's characterisation were added to the lane in series. They run beside each other instead, and the configurations run side by side on 6 and 2 cores. CI on a clean clone of b8087a6 took 42.6 minutes (246 CPU minutes), against 53 on ff87e58, and the lane at ss_hot still sets it. Its whole-lane PRBS7 transient took 1119 CPU seconds in that CI against 2284 in the review's loaded run, with the same Gear setting.
 - lane_ci_time, attempt: the nominal lane's operating point at ss_hot was split into two temperature steps, 0 C to 50 C (8 s) and 50 C to 100 C (514 s), against 345 s for the single step from 0 C in the same run before CI. Smaller steps don't help, because Newton is slow at 100 C itself. The attempt was dropped. CI stays listed at 42.6 minutes against the 30-minute aim.
 - lane_ci_time, attempt: with the tree's tails out of saturation and the lane's held start made of lane_core's and the back end's own operating points (One solver setting above), the whole lane's operating point is no longer solved, and the back end's takes 50 to 126 s under load. CI on a clean clone of 6edc537 took 37.7 minutes. The lane at ss_hot still sets it, its PRBS7 transient taking 1117 s under CI's load against 625 s on a quiet machine, and the three drawn configurations on their 2 cores ended only 2 minutes before it. CI stays listed.
+- lane_ci_time, attempt: the six drawn blocks' configurations run in two queues of 2 cores beside the lane (divider, clk_buf, bias_gen and clk_ef, ff_retime, ck_term), because the divider and follower configurations run the same divider bench and took 26 minutes in turn. CI on a clean clone of c4b5274 took 52.4 minutes, with the queues done after 29 and 35 minutes and the tyrvik spec check alone 41. The lane now carries the extracted clock buffer, bias and nine converters, and its PRBS7 transient at ss_hot took 1371 CPU seconds against 1117 on 6edc537. CI stays listed with this third attempt and its figure.
 
 ### PRBS31's longest runs
 
@@ -381,7 +382,7 @@ The clock termination, the clock buffer, the bias generator and the converter ar
 | bias_gen | 96.0 x 81.8 | 7853 | 497.4 | 31 |
 | cml2cmos | 68.2 x 39.2 | 2673 | 122.1 | 37 |
 
-The figures come from the private check runs of each script (`signoff run ... --only drc,lvs,pex`) and again from `signoff run signoff/ck_term.toml`, `signoff/clk_buf.toml` and `signoff/bias_gen.toml` with `--release` on the working tree before commit: no DRC violation in the kit's deck, LVS matched, extraction of capacitance only.
+The figures come from the private check runs of each script (`signoff run ... --only drc,lvs,pex`) and again from `signoff run signoff/ck_term.toml`, `signoff/clk_buf.toml` and `signoff/bias_gen.toml` with `--release` in CI on a clean clone of c4b5274: no DRC violation in the kit's deck, LVS matched, extraction of capacitance only.
 
 - ck_term. Each side has an 80 um square bond pad (the kit's bondpad PCell, TopMetal2 over a TopMetal1 frame and nothing lower), its two clamps stacked beside it (the SG13_dev esd PCell, whose shapes equal the kit's cells in sg13g2_pr.gds), a vcc and a vss trunk, C5's two units mirrored about the centre line and the 50 ohm resistors under the pad routes. The padn side is the padp side mirrored. The clamps' Activ keeps the 11.2 um from the pad that Pad.d1R recommends. The ESD paths are sized from the kit's IO cells (a 61.6 um TopMetal1 tab from the pad, full via stacks over the clamps' pad combs, 25 um trunks of Metal3 and Metal4), not from a simulation of an ESD event.
 - clk_buf. The inp side sits above a horizontal centre line and the inn side below it, mirrored, every collector facing the line. The stages run left to right on one pair row, their loads between the pair row and the line, and the tail and pull-down units on an outer row with their rppd under the supply straps. QR, the replica's reference unit, is the last unit of the upper row, drawn as every other unit. MP1 and MP2 sit side by side in one n-well under CVG, next to MR. CCP and CCN form a mirrored column at the right edge, so the two ckf paths are mirror images, and the ckd pair runs either side of the line, 38.8 um each.
