@@ -435,9 +435,19 @@ def bench_failure(path, error):
 def power_section(power, lane, lane_folder, failed=None):
     failed = failed or {}
     if "tt" not in power:
-        text = ("The power bench (benches/power.spice, make power) did not complete at tt, so "
-                "the power of each block is not given here (signoff/pending, power_bench_start). "
+        text = ("The power bench (benches/power.spice, make power) did not complete at tt "
+                "(signoff/pending, power_bench_start). "
                 f"Its run at tt stopped with: {failed.get('tt', 'no output')}")
+        if power:
+            text += ("\n\nPower of each CML block in mW where it completed, each block fed from its "
+                     "own sensed branch of the supply, the 16 GHz clock at 300 mVppd and the data "
+                     "source at rest, mean over the last 0.5 ns of a 1 ns run:\n\n")
+            text += markdown_table(
+                ["Block", *CORNERS],
+                [[block if block != "total" else "**total**"] +
+                 [f"{power[corner][f'{block}_mw']:.2f}" if corner in power
+                  else ("failed" if corner in failed else "not run") for corner in CORNERS]
+                 for block in POWER_BLOCKS + ("total",)])
         if lane is not None:
             text += (f"\n\nAt tt the lane bench ({lane_folder}) draws {lane['lane_mw']:.2f} mW "
                      f"from vcc and vdd together over its whole transient run, and the "

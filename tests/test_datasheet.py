@@ -210,3 +210,9 @@ def test_drawn_blocks_from_the_reports():
     reports["ck_term"]["figures"]["clk_buf.area_um2"] = 5000.0
     with pytest.raises(datasheet.DatasheetError, match="clk_buf.area_um2"):
         datasheet.layout_section(reports)
+
+
+def test_power_of_the_corners_that_completed_is_shown():
+    figures = datasheet.parse_figures((CASES / "power.log").read_text(), [], "case")
+    text = datasheet.power_section({"ss_hot": figures}, None, None, {"tt": "stalled", "ss_cold": "stalled"})
+    assert "did not complete at tt" in text and "| **total** | failed |" in text and "not run" in text

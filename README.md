@@ -147,7 +147,7 @@ The bathtub below is the model's estimate at tt at the flip-flop input, with the
 
 ![Bathtub at tt, model estimate](doc/plots/bathtub_tt.png)
 
-`make datasheet` writes `doc/datasheet.md` (here from CI on c4b5274, with the power bench run on that clone after its CI) from signoff's own table, values and report of the last `signoff run` of each configuration in `build/signoff`, with the drawn blocks' areas and extracted wiring and their layout plots, and from the power bench (`make power`), which gives the power of each CML block from its own supply branch. The power bench does not complete yet (`signoff/pending`, power_bench_start), so the datasheet says where its run stopped and gives the lane bench's own power instead. It runs the sign-off configurations first when no report is there, which takes about an hour on 8 cores.
+`make datasheet` writes `doc/datasheet.md` (here from CI on c4b5274, with the power bench run on that clone after its CI) from signoff's own table, values and report of the last `signoff run` of each configuration in `build/signoff`, with the drawn blocks' areas and extracted wiring and their layout plots, and from the power bench (`make power`), which gives the power of each CML block from its own supply branch. The power bench completes only at ss_hot, where the CML blocks draw 247.3 mW, and stalls in the 8 GHz divider's latch at the other corners (`signoff/pending`, power_bench_start), so the datasheet says where each run stopped and gives the lane bench's own power at tt, 282.7 mW. It runs the sign-off configurations first when no report is there, which takes about an hour on 8 cores.
 
 ## Planted faults
 

@@ -23,11 +23,21 @@ d[7:0], ck2g -> 8 x deser8 + div8 -> word[63:0] at 250 MHz -> tyrvik_logic -> da
 
 Every block up to the converters is CML on the 2.5 V supply (vcc), biased from one bias_gen. The converters take their input stage from vcc and drive 1.2 V CMOS (vdd), and the deserialisers and their divider run from vdd alone. The last 1:2 step, from 64 to 128 bits, is in the logic.
 
-The figures below come from CI on a clean clone of b8087a6 (`signoff run signoff/ff_retime.toml` and `signoff run signoff/tyrvik.toml`), except the power per block, which comes from the power bench (make power).
+The figures below come from CI on a clean clone of c4b5274 (`signoff run signoff/tyrvik.toml`, `signoff run signoff/ff_retime.toml`, `signoff run signoff/divider.toml`, `signoff run signoff/clk_ef.toml`, `signoff run signoff/clk_buf.toml`, `signoff run signoff/bias_gen.toml`, `signoff run signoff/ck_term.toml`), except the power per block, which comes from the power bench (make power).
 
-Configuration `tyrvik`, run: verdict SIGNOFF PASS (lock pass, logic n/a, liberty n/a, arcs n/a, reference n/a, spec pass, rebuilt n/a, goals n/a, faults pass).
+Configuration `tyrvik`, release run: verdict SIGNOFF PASS (lock pass, logic n/a, liberty n/a, arcs n/a, reference n/a, spec pass, rebuilt n/a, goals n/a, faults pass). A release run applies the release bars, so every failure is counted, including those on the pending list.
 
-Configuration `ff_retime`, run: verdict SIGNOFF OPEN (lock pass, drc pass, lvs pass, pex pass, lef n/a, spec open, rebuilt n/a, goals n/a, faults pass).
+Configuration `ff_retime`, release run: verdict SIGNOFF PASS (lock pass, drc pass, lvs pass, pex pass, lef n/a, spec pass, rebuilt n/a, goals n/a, faults pass). A release run applies the release bars, so every failure is counted, including those on the pending list.
+
+Configuration `divider`, release run: verdict SIGNOFF PASS (lock pass, drc pass, lvs pass, pex pass, lef n/a, spec pass, rebuilt n/a, goals n/a, faults n/a). A release run applies the release bars, so every failure is counted, including those on the pending list.
+
+Configuration `clk_ef`, release run: verdict SIGNOFF PASS (lock pass, drc pass, lvs pass, pex pass, lef n/a, spec pass, rebuilt n/a, goals n/a, faults n/a). A release run applies the release bars, so every failure is counted, including those on the pending list.
+
+Configuration `clk_buf`, release run: verdict SIGNOFF PASS (lock pass, drc pass, lvs pass, pex pass, lef n/a, spec pass, rebuilt n/a, goals n/a, faults n/a). A release run applies the release bars, so every failure is counted, including those on the pending list.
+
+Configuration `bias_gen`, release run: verdict SIGNOFF PASS (lock pass, drc pass, lvs pass, pex pass, lef n/a, spec pass, rebuilt n/a, goals n/a, faults n/a). A release run applies the release bars, so every failure is counted, including those on the pending list.
+
+Configuration `ck_term`, release run: verdict SIGNOFF PASS (lock pass, drc pass, lvs pass, pex pass, lef n/a, spec pass, rebuilt n/a, goals n/a, faults n/a). A release run applies the release bars, so every failure is counted, including those on the pending list.
 
 ## Ports of the lane
 
@@ -100,7 +110,7 @@ Registers are written on the rising bus clock edge with bus_write_enable high. R
 
 ## Electrical characteristics
 
-The source column says whether a figure comes from the model, the schematic or an extracted layout, and which bench made it. The retiming flip-flop is its extracted layout in every bench that holds it, but signoff names a bench's netlist as the schematic while any other cell of that bench is still a schematic. A row with mismatch samples gives the range over its samples, and an empty cell is a corner at which the row is not judged. Rates at 1e-12 are model estimates with the noise and jitter of the bathtub below, and the bit counts of the transistor runs show that the path carries data, not a low error rate.
+The source column says whether a figure comes from the model, the schematic or an extracted layout, and which bench made it. The flip-flop, the demux tree's cells, the clock pads and termination, the clock buffer, the bias generator and the converters are their extracted layouts in every bench that holds them (ck_term from the project's own extraction), but signoff names a bench's netlist as the schematic while any other cell of that bench is still a schematic, as the data front end and the deserialisers are. A row with mismatch samples gives the range over its samples, and an empty cell is a corner at which the row is not judged. Rates at 1e-12 are model estimates with the noise and jitter of the bathtub below, and the bit counts of the transistor runs show that the path carries data, not a low error rate.
 
 Configuration `tyrvik`:
 
@@ -109,22 +119,22 @@ Configuration `tyrvik`:
 | PRBS7 bit errors at 16 Gb/s from a 40 mVppd source, typical corner | at most 0 | 0 |  |  |  | bits | schematic (lane bench) | met on the schematic |
 | PRBS7 bits compared after latency at the eight demux outputs, typical corner | at least 127 | 144 |  |  |  | bits | schematic (lane bench) | met on the schematic |
 | PRBS7 bit errors at 16 Gb/s from a 40 mVppd source after trim, extracted flip-flop | at most 0 | 0 | 0 | 0 | 0 | bits | schematic (lane bench) | met on the schematic |
-| PRBS7 bits compared after latency at the eight demux outputs | at least 127 | 144 | 144 | 144 | 144 | bits | schematic (lane bench) | met on the schematic |
-| Energy per bit, every block and clock buffer, lane run plus deserialiser bench | at most 25 | 16.42 |  |  |  | pJ/bit | schematic (lane bench) | met on the schematic |
-| Model eye height at the preamplifier output against the transistors | at most 20 | 0.62 | 2.94 | 3.24 | 2.47 | % | schematic (lane bench) | met on the schematic |
+| PRBS7 bits compared after latency at the eight demux outputs | at least 127 | 144 | 144 | 144 | 136 | bits | schematic (lane bench) | met on the schematic |
+| Energy per bit, every block and clock buffer, lane run plus deserialiser bench | at most 25 | 17.93 |  |  |  | pJ/bit | schematic (lane bench) | met on the schematic |
+| Model eye height at the preamplifier output against the transistors | at most 20 | 0.56 | 2.8 | 2.94 | 2.71 | % | schematic (lane bench) | met on the schematic |
 | Bit errors over two PRBS31 segments, one holding its longest run of ones (31 bits) and one its longest run of zeros (30 bits), each with the bits after it, 40 mVppd source after trim, compared in order at the eight demux outputs | at most 0 | 0 | 0 | 0 | 0 | bits | schematic (lane bench) | met on the schematic |
-| Bits of those PRBS31 segments compared in order after latency | at least 64 | 93 | 92 | 93 | 93 | bits | schematic (lane bench) | met on the schematic |
-| Residual input-referred offset after trim, loop codes from the model | at most 3 | 0.0284 to 0.713 (10 samples) | 0.1897 to 1.84 (10 samples) | 0.0816 to 1.361 (10 samples) | 0.0103 to 0.8017 (10 samples) | mV | schematic (frontend bench) | met on the schematic |
-| Raw input-referred offset before trim, one sigma | no limit | 5.077 | 6.686 | 5.08 | 4.285 | mV | schematic (frontend bench) | measured on the schematic (stretch) |
-| Trim range input-referred, the smaller of the two directions | at least 25 | 36.38 | 47.58 | 36.26 | 31.39 | mV | schematic (frontend bench) | met on the schematic |
+| Bits of those PRBS31 segments compared in order after latency | at least 64 | 93 | 93 | 93 | 93 | bits | schematic (lane bench) | met on the schematic |
+| Residual input-referred offset after trim, loop codes from the model | at most 3 | 0.0166 to 0.6606 (10 samples) | 0.0092 to 1.185 (10 samples) | 0.0058 to 0.7096 (10 samples) | 0.0252 to 0.3099 (10 samples) | mV | schematic (frontend bench) | met on the schematic |
+| Raw input-referred offset before trim, one sigma | no limit | 7.796 | 11.05 | 8.369 | 6.071 | mV | schematic (frontend bench) | measured on the schematic (stretch) |
+| Trim range input-referred, the smaller of the two directions | at least 25 | 36.33 | 47.49 | 36.29 | 31.32 | mV | schematic (frontend bench) | met on the schematic |
 | Differential input return loss, worst from 10 MHz to 4 GHz | at most -10 | -18.11 | -17.37 | -17.43 | -18.22 | dB | schematic (input bench) | met on the schematic |
 | Differential input return loss, worst from 4 GHz to 8 GHz | at most -8 | -12.3 | -11.73 | -11.85 | -12.69 | dB | schematic (input bench) | met on the schematic |
 | Bit errors through a CML-to-CMOS converter and a 1:8 deserialiser at 2 Gb/s | at most 0 | 0 | 0 | 0 | 0 | bits | schematic (deser bench) | met on the schematic |
-| Bits compared at the 250 MHz word of the deserialiser bench | at least 64 | 160 | 160 | 160 | 160 | bits | schematic (deser bench) | met on the schematic |
+| Bits compared at the 250 MHz word of the deserialiser bench | at least 64 | 160 | 160 | 160 | 152 | bits | schematic (deser bench) | met on the schematic |
 | Offset calibration time, model with this corner's block parameters | at most 40 | 20.08 | 19.52 | 20.08 | 20.48 | us | model, parameters from block runs on the schematic (model bench) | met on the schematic |
 | Offset beyond the trim range flags a stuck code, model | at least 1 | 1 | 1 | 1 | 1 |  | model, parameters from block runs on the schematic (model bench) | met on the schematic |
-| Estimated sensitivity at 1e-12, model with its stated noise | at most 25 | 14.5 | 18.53 | 14.92 | 12.92 | mVppd | model, parameters from block runs on the schematic (model bench) | met on the schematic (stretch) |
-| Estimated horizontal margin at 1e-12, model with its stated noise and jitter | at least 0.45 | 0.6462 | 0.5837 | 0.6354 | 0.6697 | UI | model, parameters from block runs on the schematic (model bench) | met on the schematic (stretch) |
+| Estimated sensitivity at 1e-12, model with its stated noise | at most 25 | 14.47 | 18.31 | 14.88 | 12.93 | mVppd | model, parameters from block runs on the schematic (model bench) | met on the schematic (stretch) |
+| Estimated horizontal margin at 1e-12, model with its stated noise and jitter | at least 0.45 | 0.6468 | 0.5869 | 0.6361 | 0.6696 | UI | model, parameters from block runs on the schematic (model bench) | met on the schematic (stretch) |
 | Area of the drawn retiming flip-flop | no limit | 3434 (the bounding box of ff_retime) |  |  |  | um2 | drawn layout (ff_retime.area_um2) | measured (stretch) |
 | Failed checks of the logic bench, loops closed around the model | at most 0 | 0 |  |  |  |  | RTL in Icarus (logic bench) | met |
 | Checks that the logic bench evaluated | at least 100 | 368 |  |  |  |  | RTL in Icarus (logic bench) | met |
@@ -135,36 +145,84 @@ Configuration `tyrvik`:
 | Worst setup slack at the fast library corner with a 5% derate | at least 0 | 1.48 |  |  |  | ns | logic placed and routed on the kit's cells (flow bench) | met |
 | Worst hold slack at the fast library corner with a 5% derate | at least 0 | 0.0917 |  |  |  | ns | logic placed and routed on the kit's cells (flow bench) | met |
 | On-chip variation derate applied in the flow's timing, early and late | at least 5 | 5 |  |  |  | % | logic placed and routed on the kit's cells (flow bench) | met |
-| Residual input-referred offset at the other end of the temperature range, code found at this end | at most 3 |  | 0.0851 to 1.353 (10 samples) | 0.1925 to 1.837 (10 samples) |  | mV | schematic (frontend bench) | met on the schematic |
-| Model decision time of a 25 mVppd step against the flip-flop in its own bench's circuit | at most 20 | 0.4537 | 0.1596 | 0.361 | 0.4415 | % | model, parameters from block runs on the schematic (model bench) | met on the schematic |
+| Residual input-referred offset at the other end of the temperature range, code found at this end | at most 3 |  | 0.0057 to 0.7584 (10 samples) | 0.0088 to 1.183 (10 samples) |  | mV | schematic (frontend bench) | met on the schematic |
+| Model decision time of a 25 mVppd step against the flip-flop in its own bench's circuit | at most 20 | 0.284 | 0.1228 | 0.3593 | 0.6873 | % | model, parameters from block runs on the schematic (model bench) | met on the schematic |
 
 Configuration `ff_retime`:
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Unit | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| Retiming flip-flop decision of 30 mVppd at the eye centre, sampling clock crossing to output crossing, within 0.4 UI | at most 25 | 11.37 | 18.88 | 14.09 | 8.235 | ps | schematic (ff_retime bench) | met on the schematic |
+| Retiming flip-flop decision of 30 mVppd at the eye centre, sampling clock crossing to output crossing, within 0.4 UI | at most 25 | 8.497 | 15.85 | 11.66 | 6.655 | ps | layout (ff_retime bench) | met |
+
+Configuration `divider`:
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Unit | Source | Status |
+|---|---|---|---|---|---|---|---|---|
+| 20 to 80% edge of the 8 GHz clock at the first demux level's clock pins, divided from clk_buf's 16 GHz output, at most a quarter of its half period | at most 15.6 | 11.6 | 13.4 | 12.7 | 10 | ps | layout (divider bench) | met |
+
+Configuration `clk_ef`:
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Unit | Source | Status |
+|---|---|---|---|---|---|---|---|---|
+| 20 to 80% edge of the 2 GHz clock at the third demux level's clock pins and its converter, driven by its follower, at most a quarter of its half period | at most 62.5 | 30 | 40 | 36.1 | 23.9 | ps | layout (divider bench) | met |
+
+Configuration `clk_buf`:
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Unit | Source | Status |
+|---|---|---|---|---|---|---|---|---|
+| Differential 16 GHz clock swing at the retiming flip-flop's clock pins, from a 300 mVppd clock behind 50 ohm per side, loaded by the flip-flop and the first divider | at least 0.5 | 0.7335 | 0.7058 | 0.7079 | 0.7469 | V | layout (clk_buf bench) | met |
+
+Configuration `bias_gen`:
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Unit | Source | Status |
+|---|---|---|---|---|---|---|---|---|
+| Time from the 2.5 V supply reaching 95% on a 100 ns ramp from 0 V to vbn within 1% of its final value, loaded as in the lane | at most 1000 | 198 | 236 | 226 | 168 | ns | layout (bias bench) | met |
+
+Configuration `ck_term`:
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Unit | Source | Status |
+|---|---|---|---|---|---|---|---|---|
+| Capacitance per side at the clock pad at 16 GHz, with pad, ESD clamps, termination and clk_buf's input | at most 250 | 155.7 | 157.2 | 155.1 | 155.3 | fF | layout (ck_input bench) | met |
+
+## Drawn blocks
+
+Each drawn block is a KLayout script of its own (layout/CELL.py, plots below). The area is the block's bounding box and the wiring the capacitance that the extraction adds, as the sign-off runs named above report them; ck_term's comes from the project's own extraction.
+
+| Cell | Area (um2) | Extracted wiring (fF) | Reported by |
+|---|---|---|---|
+| `bias_gen` | 7853 | 497.4 | bias_gen, ck_term, clk_buf, clk_ef, divider, ff_retime |
+| `ck_term` | 44688 | 417.9 | ck_term, clk_buf, clk_ef, divider, ff_retime |
+| `clk_buf` | 5418 | 222.4 | ck_term, clk_buf, clk_ef, divider, ff_retime |
+| `clk_ef` | 688 | 39.0 | clk_buf, clk_ef, divider, ff_retime |
+| `cml2cmos` | 2673 | 122.0 | clk_ef, divider |
+| `cml_latch` | 427 | 23.7 | clk_ef, divider |
+| `cml_latch_8g` | 569 | 42.8 | clk_buf, clk_ef, divider, ff_retime |
+| `ff_retime` | 3434 | 131.6 | clk_buf, clk_ef, divider, ff_retime |
+| `tail_bias` | 538 | 30.5 | clk_buf, clk_ef, divider, ff_retime |
 
 ## Power
 
-Static power of each CML block in mW, from the power bench (benches/power.spice, run by make power as `signoff sim signoff/tyrvik.toml power --corner tt,ss_hot,ss_cold,ff_cold`, in the build folder of the run named above) on the schematic with the extracted flip-flop. The blocks are wired as in the lane and each is fed from its own sensed branch of the supply. The clock and data sources are at rest, so the clock pads sit balanced at ck_term's level, and the figures are the currents at the lane's operating point with self-heating. CML current does not depend on the data. The CMOS deserialisers and divider are left out, because their power is dynamic and comes from the deser bench.
+The power bench (benches/power.spice, make power) did not complete at tt (signoff/pending, power_bench_start). Its run at tt stopped with: power bench: the power bench stalled, see /tmp/ci7/main/build/signoff/tyrvik.sim.power/spec/power/tt/run.log: doAnalyses: TRAN:  Timestep too small; time = 5.37108e-10, timestep = 1.25e-24: trouble with xdmx.xdiv8.xmaster.xq2:npn13g2_nx_vbic-instance q.xdmx.xdiv8.xmaster.xq2.qnpn13g2
+
+Power of each CML block in mW where it completed, each block fed from its own sensed branch of the supply, the 16 GHz clock at 300 mVppd and the data source at rest, mean over the last 0.5 ns of a 1 ns run:
 
 | Block | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| bias_gen | 2.37 | 2.37 | 2.10 | 2.66 |
-| rx_term | 0.76 | 0.62 | 0.63 | 0.93 |
-| preamp | 15.48 | 13.18 | 12.07 | 18.88 |
-| la1 | 18.76 | 16.46 | 15.41 | 22.09 |
-| offset_dac | 0.78 | 0.73 | 0.64 | 0.88 |
-| la2 | 14.41 | 12.40 | 11.92 | 17.10 |
-| la3 | 14.53 | 12.49 | 12.04 | 17.24 |
-| ck_term | 0.76 | 0.62 | 0.62 | 0.93 |
-| clk_buf | 30.22 | 25.99 | 24.89 | 35.96 |
-| ff_retime | 18.06 | 14.93 | 14.41 | 22.28 |
-| demux_tree | 115.61 | 101.17 | 98.88 | 133.91 |
-| cml2cmos | 25.30 | 20.79 | 19.26 | 31.76 |
-| **total** | 257.05 | 221.75 | 212.87 | 304.61 |
+| bias_gen | failed | 2.21 | failed | failed |
+| rx_term | failed | 0.62 | failed | failed |
+| preamp | failed | 13.24 | failed | failed |
+| la1 | failed | 16.47 | failed | failed |
+| offset_dac | failed | 0.73 | failed | failed |
+| la2 | failed | 12.43 | failed | failed |
+| la3 | failed | 12.52 | failed | failed |
+| ck_term | failed | 0.62 | failed | failed |
+| clk_buf | failed | 26.29 | failed | failed |
+| ff_retime | failed | 16.24 | failed | failed |
+| demux_tree | failed | 125.70 | failed | failed |
+| cml2cmos | failed | 20.18 | failed | failed |
+| **total** | failed | 247.27 | failed | failed |
 
-At tt the lane bench (build/signoff/tyrvik) draws 258.44 mW from vcc and vdd together over its whole transient run, and the deserialisers and divider 4.27 mW more, 16.419 pJ/bit in all. The static sum above is 257.05 mW, -0.5% against the lane run.
+At tt the lane bench (build/signoff/tyrvik) draws 282.68 mW from vcc and vdd together over its whole transient run, and the deserialisers and divider 4.27 mW more, 17.934 pJ/bit in all.
 
 ## Plots
 
@@ -188,6 +246,38 @@ Offset training at tt, the real logic on the model with an offset of +25 mV, the
 
 Layout of the retiming flip-flop, drawn from the GDS that layout/ff_retime.py writes (make ff-plot), the drawn layout.
 
+![Layout of the 8 GHz latch of the divider and the first demux level, drawn from the GDS that layout/cml_latch_8g.py writes (make divider-plot).](plots/cml_latch_8g_layout.png)
+
+Layout of the 8 GHz latch of the divider and the first demux level, drawn from the GDS that layout/cml_latch_8g.py writes (make divider-plot).
+
+![Layout of the 0.5 mA latch of the 4 and 2 GHz levels, drawn from the GDS that layout/cml_latch.py writes (make divider-plot).](plots/cml_latch_layout.png)
+
+Layout of the 0.5 mA latch of the 4 and 2 GHz levels, drawn from the GDS that layout/cml_latch.py writes (make divider-plot).
+
+![Layout of the clock follower, drawn from the GDS that layout/clk_ef.py writes (make divider-plot).](plots/clk_ef_layout.png)
+
+Layout of the clock follower, drawn from the GDS that layout/clk_ef.py writes (make divider-plot).
+
+![Layout of the demux tree's tail bias, drawn from the GDS that layout/tail_bias.py writes (make divider-plot).](plots/tail_bias_layout.png)
+
+Layout of the demux tree's tail bias, drawn from the GDS that layout/tail_bias.py writes (make divider-plot).
+
+![Layout of the clock pads, their ESD clamps and the termination, drawn from the GDS that layout/ck_term.py writes (make clock-plot).](plots/ck_term_layout.png)
+
+Layout of the clock pads, their ESD clamps and the termination, drawn from the GDS that layout/ck_term.py writes (make clock-plot).
+
+![Layout of the clock buffer, drawn from the GDS that layout/clk_buf.py writes (make clock-plot).](plots/clk_buf_layout.png)
+
+Layout of the clock buffer, drawn from the GDS that layout/clk_buf.py writes (make clock-plot).
+
+![Layout of the bias generator, drawn from the GDS that layout/bias_gen.py writes (make clock-plot).](plots/bias_gen_layout.png)
+
+Layout of the bias generator, drawn from the GDS that layout/bias_gen.py writes (make clock-plot).
+
+![Layout of the CML to CMOS converter, drawn from the GDS that layout/cml2cmos.py writes (make clock-plot).](plots/cml2cmos_layout.png)
+
+Layout of the CML to CMOS converter, drawn from the GDS that layout/cml2cmos.py writes (make clock-plot).
+
 ## Planted faults
 
 Each fault is a patch applied to a copy of the project, and sign-off requires that a check fails on that copy.
@@ -201,22 +291,14 @@ Each fault is a patch applied to a copy of the project, and sign-off requires th
 
 ## Unmet rows and open items
 
-| Item | Row | Best figure | Where | Sign-off says | Reason |
-|---|---|---|---|---|---|
-| `ff_retime:ff_decision_30mv` | Retiming flip-flop decision of 30 mVppd at the eye centre, sampling clock crossing to output crossing, within 0.4 UI | 18.879 ps | ss_hot | bias_gen, ck_term, clk_buf, cml_latch, clk_ef has no layout yet; met on the schematic | not built yet: signoff counts this row as met on extraction only once every cell of its bench is drawn, and the bench drives the extracted flip-flop from ck_term, clk_buf and bias_gen and loads it with the first demux level (cml_latch, clk_ef), none of which is drawn yet; until then the item ff_decision_30mv/schematic holds the row on that bench at every corner, 18.88 ps worst (ss_hot, at most 25) |
+Every row of the specification is met in this run.
 
 The project's pending list holds these items, each still run and printed:
 
 | Item | Reason |
 |---|---|
-| `ff_retime:spec:ff_decision_30mv` | not built yet: signoff counts this row as met on extraction only once every cell of its bench is drawn, and the bench drives the extracted flip-flop from ck_term, clk_buf and bias_gen and loads it with the first demux level (cml_latch, clk_ef), none of which is drawn yet; until then the item ff_decision_30mv/schematic holds the row on that bench at every corner, 18.88 ps worst (ss_hot, at most 25) |
-| `ck_term` | not built yet: the clock pad's termination is drawn nowhere, so signoff/ck_term.toml with the locked ck_input_capacitance row comes with its layout |
-| `clk_buf` | not built yet: the clock buffer is drawn nowhere, so signoff/clk_buf.toml with the locked clk_buf_swing row comes with its layout |
-| `bias_gen` | not built yet: the bias generator is drawn nowhere, so signoff/bias_gen.toml with the locked bias_startup row comes with its layout |
-| `divider` | not built yet: the 8 GHz divider's latch cell is drawn nowhere, so signoff/divider.toml with the locked divider_8g_edges row comes with its layout |
-| `clk_ef` | not built yet: the clock follower is drawn nowhere, so signoff/clk_ef.toml with the locked divider_2g_edges row comes with its layout |
-| `demux_8g_clock_edges` | the 8 GHz clock edges are 16 to 26 ps against a quarter of the half period, 15.6 ps; needs a denser divider latch (review R9) |
-| `divider_tail_headroom` | the 8 GHz divider's cml_latch tails sit about 0.45 V forward on the base-collector junction while the clock is balanced (tt), and with the extracted flip-flop the lane's runs stop now and then with "timestep too small" in their first 200 ps; the lane bench tries up to five solver settings in turn and prints each stall (benches/lane.py), which is a workaround; the fix is more headroom for the tails (review E3) |
 | `bias_tail_spread` | tails spread -12% to +9% over corners against 10%, because they follow rppd so that I_dac x R_E holds |
 | `offset_raw_budget` | the raw offset is 5.08 mV sigma at tt and 4.28 to 6.69 mV over the corners (ten seeds each, CI on b8087a6) against the plan's 3 mV budget; the smallest trim reach over the same seeds, 30.3 mV (ff_cold, seed 8), is 7.1 sigma of that corner and 4.5 sigma of the worst corner's spread |
-| `lane_ci_time` | CI took 42.6 minutes on 8 cores on a clean clone of b8087a6 (246 CPU minutes) against its 30-minute aim; the tyrvik spec check took 31.4 minutes, set by the lane at ss_hot (scan and block runs 2 minutes, the nominal lane's operating point at 100 C about 10, PRBS7 and PRBS31 transients side by side 19), and the faults check 9.2 minutes, most of it the model bench rerun at every corner for the DAC fault |
+| `lane_ci_time` | CI took 37.7 minutes on 8 cores on a clean clone of 6edc537 against its 30-minute aim; the tyrvik spec check took 29.5 minutes, set by the lane at ss_hot (scan, block runs and trim 1.5 minutes, operating points and phase 4, PRBS7 and PRBS31 transients side by side 19, about twice their time on a quiet machine), and the faults check 6.6; the flip-flop, divider and follower configurations ran in turn beside it on 2 cores and ended at 35.5 minutes |
+| `follower_sink_headroom` | the latch tails of the demux tree are sg13_lv sinks, in saturation by at least 56 mV at every corner, but the clock followers' npn pull-downs (clk_ef) reach 30 mV of forward base-collector bias at ss_cold at the bottom of the 16 GHz ripple on the 8 GHz clock, and sit 60 mV reverse between the ripples (divider bench on the extracted cells) |
+| `power_bench_start` | the power bench does not complete: its held start now ramps the supply in time and passes the turning point of bias_gen's DC solution near 2 V where DC steps stopped (1.975 V at 0 C, 2.025 V at 27 C), but its 1 ns transient of the whole lane stalls at tt, at 230 ps in the 2 GHz converter's tail (trapezoidal rule), at 674 ps in the first level's latch (Gear, 1 ps, clock at rest) and at 537 ps in the 8 GHz divider's master (Gear, 1 ps, clock running), four recorded attempts in the design notes (Power bench start); the lane bench's own figure, 283 mW at tt, stands in, and the datasheet says so |

@@ -324,11 +324,11 @@ med is almost five times its estimate, because the common emitter of eight devic
 
 - The power bench (`benches/power.spice`, the lane written out block by block with a supply branch each) found no operating point on this tree at any corner, run after CI on a clean clone of 6edc537 (`make power JOBS=4`). Its held start goes through spice_run.cold_start, whose vcc ramp stopped at 1.975 V at tt and 0 C ("trouble with" bias_gen's Q1), at the same point with a four times finer step, and at 2.025 V at 27 C. That is a turning point of bias_gen's DC solution with the whole lane on vbn, where it leaves its low-current state, and a natural continuation in vcc can't pass it. The demux and divider decks, which hold bias_gen with the back end alone, ramp through. The lane bench does not solve the whole lane and is not affected. The power bench's start is left open (pending row power_bench_start), and `doc/datasheet.md` stays the one made from CI on b8087a6, whose circuit drew 257 mW at tt against the lane bench's 283 mW now. The fold sits below the 2.375 V supply minimum, but the bias bench of the next step, a supply ramp in time, has to show that bias_gen starts there.
 
-  The bias bench now shows it: with what bias_gen drives in the lane as its load, vbn settles 168 to 236 ns after a 100 ns supply ramp reaches 95% (Bias start-up). The power bench's held start therefore ramps the supply in time as well: `spice_run.cold_start(..., ramp="time")` raises vcc from 0 V in 100 ns of transient without self-heating at 0 C and takes the state at 300 ns, where DC steps stopped at the turning point. That is a different way to find the operating point, not a change of the circuit, and every other bench keeps the DC steps, so that their figures stay as they were. At tt the ramp took 15 s of analysis and ended with vbn at 1.061 V. The bench's 1 ns transient then stalled twice: at 230 ps in the 2 GHz converter's tail on the trapezoidal rule, which the lane left for Gear long ago, and at 674 ps in the first level's latch on the lane's setting (Gear, 1 ps), with every divider latch held at its balanced point because the clock source was at rest. The power deck now runs on the lane's solver setting with the 16 GHz clock at 300 mVppd, as the lane is used (the clock's amplitude is held at zero during the supply ramp, as the DC steps have it). This too is a bench change, not a circuit fix: a divider with no clock sits at its balanced point, which no part in use does. With the clock running the run stalled again, at 537 ps in the 8 GHz divider's master latch (tt, `signoff sim signoff/tyrvik.toml power --corner tt` on the working tree before CI). The lane bench, whose transients carry the same cells on the same setting, has not stalled, and the difference between the two held starts is not found yet. The bench stays listed as power_bench_start with these four attempts, and the datasheet gives the lane bench's own power in place of the per-block table.
+  The bias bench now shows it: with what bias_gen drives in the lane as its load, vbn settles 168 to 236 ns after a 100 ns supply ramp reaches 95% (Bias start-up). The power bench's held start therefore ramps the supply in time as well: `spice_run.cold_start(..., ramp="time")` raises vcc from 0 V in 100 ns of transient without self-heating at 0 C and takes the state at 300 ns, where DC steps stopped at the turning point. That is a different way to find the operating point, not a change of the circuit, and every other bench keeps the DC steps, so that their figures stay as they were. At tt the ramp took 15 s of analysis and ended with vbn at 1.061 V. The bench's 1 ns transient then stalled twice: at 230 ps in the 2 GHz converter's tail on the trapezoidal rule, which the lane left for Gear long ago, and at 674 ps in the first level's latch on the lane's setting (Gear, 1 ps), with every divider latch held at its balanced point because the clock source was at rest. The power deck now runs on the lane's solver setting with the 16 GHz clock at 300 mVppd, as the lane is used (the clock's amplitude is held at zero during the supply ramp, as the DC steps have it). This too is a bench change, not a circuit fix: a divider with no clock sits at its balanced point, which no part in use does. With the clock running the run stalled again, at 537 ps in the 8 GHz divider's master latch (tt, `signoff sim signoff/tyrvik.toml power --corner tt` on the working tree before CI). The lane bench, whose transients carry the same cells on the same setting, has not stalled, and the difference between the two held starts is not found yet. Run at the four corners on the clean clone of c4b5274 after its CI (`make datasheet`), it completed at ss_hot only (247.3 mW of CML blocks) and stalled in the 8 GHz divider's master latch at tt (537 ps), ss_cold (260 ps) and ff_cold (724 ps). The bench stays listed as power_bench_start with these attempts, and the datasheet gives the ss_hot column and the lane bench's own power at tt.
 
 ### Bench scripts
 
-Every bench script takes its corner check, its ngspice runs and the held start from `benches/spice_run.py`. A run is written as NAME.sp in its own folder and runs with one thread. It fails on a line that starts with an error or fatal message, on "timestep too small" (named with the node in trouble), an aborted analysis, "no convergence" or a control line that ngspice does not know, on a non-zero exit and on an output file it did not write. The corner check asks for every SIGNOFF_* variable that any bench reads, the header and netlist as files, SIGNOFF_DIR as a folder and numbers for the supplies and temperature. The deserialiser's post script keeps its own check, because the run of a plain deck has no header or netlist file for it to find. Figures printed as "name = number" are read by one function there as well (the flip-flop, clock buffer, power, model and the lane's deserialiser run), which asks for every name and a finite number. Limits live only in signoff's rows: the flip-flop deck no longer prints its own pass flag against 25 ps, and the lane no longer stops on the deserialiser deck's errors, which the deser_errors row judges. The checks that stay in bench code guard a run's own meaning, such as the same part in two runs or the outputs' order. The circuit pieces that several decks place are written once too: the bias, the 16 GHz clock source and its coupling, ck_term and clk_buf in `benches/clock_in.spice` (flip-flop, clock buffer, clock input, divider and demux benches), the tree's head in `benches/tree_head.spice` (flip-flop and clock buffer benches) and bias_gen's load in `benches/lane_bias_load.spice`. At tt every figure of every bench that was touched printed the same before and after, CPU times aside (a before-and-after table of 190 figures, working tree of the branch, extracted flip-flop and demux cells, the clock path still schematic).
+Every bench script takes its corner check, its ngspice runs and the held start from `benches/spice_run.py`. A run is written as NAME.sp in its own folder and runs with one thread. It fails on a line that starts with an error or fatal message, on "timestep too small" (named with the node in trouble), an aborted analysis, "no convergence" or a control line that ngspice does not know, on a non-zero exit and on an output file it did not write. The corner check asks for every SIGNOFF_* variable that any bench reads, the header and netlist as files, SIGNOFF_DIR as a folder and numbers for the supplies and temperature. The deserialiser's post script keeps its own check, because the run of a plain deck has no header or netlist file for it to find. Figures printed as "name = number" are read by one function there as well (the flip-flop, clock buffer, power, model and the lane's deserialiser run), which asks for every name and a finite number. Limits live only in signoff's rows: the flip-flop deck no longer prints its own pass flag against 25 ps, and the lane no longer stops on the deserialiser deck's errors, which the deser_errors row judges. The checks that stay in bench code guard a run's own meaning, such as the same part in two runs or the outputs' order. The circuit pieces that several decks place are written once too: the bias, the 16 GHz clock source and its coupling, ck_term and clk_buf in `benches/clock_in.spice` (flip-flop, clock buffer, clock input, divider and demux benches), the tree's head in `benches/tree_head.spice` (flip-flop and clock buffer benches) and bias_gen's load in `benches/lane_bias_load.spice`. ngspice's standard output and standard error now go to separate files (NAME.log and NAME.err), because in CI on ec2765e a solver note on standard error cut a fingerprint line that the frontend deck echoes in two, at ss_cold sample 9, and the bench stopped with no fingerprint. The echo is buffered and the note is not, so any echoed line can be cut where the buffer happens to end. At tt every figure of every bench that was touched printed the same before and after, CPU times aside (a before-and-after table of 190 figures, working tree of the branch, extracted flip-flop and demux cells, the clock path still schematic).
 
 ## Drawn demux cells
 
