@@ -9,26 +9,11 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import spice_run  # noqa: E402
 
-DECK = ROOT / "benches" / "clk_buf.spice"
 FIGURES = ["pad_vppd", "ckf_vppd", "ckf_cm_v", "ckd_vppd", "ckd_cm_v", "icc_ma", "ck_delay_ps",
            "lv_pair_max_v", "vbn_v"]
 
-
-def main():
-    setting = spice_run.corner()
-
-    # From a cold Newton start at ff_cold the kit's self-heating HBT model ran
-    # bias_gen's nodes to NaN on the extracted cells, so the run starts from an
-    # operating point solved without self-heating, as the flip-flop bench does.
-    body, log = spice_run.held_deck_run(setting, DECK, "clock buffer bench")
-
-    spice_run.print_figures(body, FIGURES, log)
-    return 0
-
-
+# From a cold Newton start at ff_cold the kit's self-heating HBT model ran
+# bias_gen's nodes to NaN on the extracted cells, so the run starts from an
+# operating point solved without self-heating, as the flip-flop bench does.
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (RuntimeError, FileNotFoundError, ValueError) as error:
-        print(f"clk_buf bench: {type(error).__name__}: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(spice_run.held_deck_bench(ROOT / "benches" / "clk_buf.spice", "clock buffer bench", FIGURES))

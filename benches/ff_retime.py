@@ -9,28 +9,13 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import spice_run  # noqa: E402
 
-DECK = ROOT / "benches" / "ff_retime.spice"
 FIGURES = ["lv_pair_max_v", "decide_ps", "clk_q_ps", "aperture_ps", "ff_icc_ma"]
 
-
-def main():
-    setting = spice_run.corner()
-
-    # At a zero or small input both latches sit near their metastable point, and
-    # with the kit's self-heating HBT model Newton then runs the thermal nodes to
-    # NaN at some corners, so the run starts from an operating point solved
-    # without self-heating. Holding every node there also keeps the data pair
-    # thermally balanced, as a random data stream would, so the decision starts
-    # from no thermal offset.
-    body, log = spice_run.held_deck_run(setting, DECK, "flip-flop bench")
-
-    spice_run.print_figures(body, FIGURES, log)
-    return 0
-
-
+# At a zero or small input both latches sit near their metastable point, and
+# with the kit's self-heating HBT model Newton then runs the thermal nodes to
+# NaN at some corners, so the run starts from an operating point solved
+# without self-heating. Holding every node there also keeps the data pair
+# thermally balanced, as a random data stream would, so the decision starts
+# from no thermal offset.
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (RuntimeError, FileNotFoundError, ValueError) as error:
-        print(f"ff_retime bench: {type(error).__name__}: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(spice_run.held_deck_bench(ROOT / "benches" / "ff_retime.spice", "flip-flop bench", FIGURES))

@@ -4,6 +4,7 @@ import math
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -127,6 +128,20 @@ def print_figures(body, names, where):
     """Print the named figures of a log as the bench's own, with the digits the run printed."""
     for name, value in printed(body, names, where).items():
         print(f"{name} = {value!r}")
+
+
+def held_deck_bench(deck, what, names):
+    """A whole bench script: run deck from its held start and print the named figures.
+
+    Returns the exit status, 1 with the reason on standard error when a run fails.
+    """
+    try:
+        body, log = held_deck_run(corner(), deck, what)
+        print_figures(body, names, log)
+    except (RuntimeError, FileNotFoundError, ValueError) as error:
+        print(f"{what}: {type(error).__name__}: {error}", file=sys.stderr)
+        return 1
+    return 0
 
 
 # Runs
