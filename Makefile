@@ -142,37 +142,50 @@ clock-plot: clock-gds
 # Every drawn cell and the ck_term extraction
 layouts: ff-gds divider-gds clock-gds
 
-# The configurations run side by side, each in its own folder under build/signoff:
-# tyrvik on 6 cores, and the drawn blocks' ones in two queues of 2. The divider
-# and follower configurations run the same divider bench, so they go in
-# different queues. Each must end with SIGNOFF PASS under --release, where
-# nothing may stay open. A queue's output is printed when it ends.
+# Every configuration runs in its own folder under build/signoff and must end with
+# SIGNOFF PASS under --release, where nothing may stay open. The job counts follow
+# the machine's cores: from six cores up, tyrvik runs on all but four of them beside
+# two queues of the drawn blocks' configurations on two cores each; below that every
+# configuration runs in turn on all the cores. The same checks run either way. The
+# divider and follower configurations run the same divider bench, so they go in
+# different queues. A queue's output is printed when it ends.
+CORES ?= $(shell nproc)
 DRAWN_QUEUE_A := divider clk_buf bias_gen
 DRAWN_QUEUE_B := clk_ef ff_retime ck_term
 DRAWN_CONFIGS := $(DRAWN_QUEUE_A) $(DRAWN_QUEUE_B)
+SIDE_BY_SIDE := $(shell [ $(CORES) -ge 6 ] && echo yes)
+LANE_JOBS := $(if $(SIDE_BY_SIDE),$(shell echo $$(( $(CORES) - 4 ))),$(CORES))
+QUEUE_JOBS := $(if $(SIDE_BY_SIDE),2,$(CORES))
 
 define drawn_queue
 for config in $(1); do \
-  echo "== signoff run signoff/$$config.toml -j 2 --release"; \
-  signoff run signoff/$$config.toml -j 2 --release || failed=1; \
+  echo "== signoff run signoff/$$config.toml -j $(QUEUE_JOBS) --release"; \
+  signoff run signoff/$$config.toml -j $(QUEUE_JOBS) --release || failed=1; \
 done; exit $$failed
 endef
 
 test: netlists venv layouts
+	@[ "$(CORES)" -ge 1 ] 2>/dev/null || { echo "make test: CORES must be a whole number of cores, got '$(CORES)'" >&2; exit 1; }
 	$(PYTHON) -m pytest -q tests
 	$(PYTHON) channel/fit.py
 	@echo "== signoff/pending"
 	@cat signoff/pending
 	@mkdir -p build
-	@signoff run signoff/tyrvik.toml -j 6 --release > build/tyrvik.run.log 2>&1 & tyrvik=$$!; \
-	  echo "signoff run signoff/tyrvik.toml -j 6 --release (output in build/tyrvik.run.log)"; \
+	@echo "$(CORES) cores: tyrvik on $(LANE_JOBS), the drawn blocks' configurations on $(QUEUE_JOBS)$(if $(SIDE_BY_SIDE), in two queues beside it, before it)"
+	@if [ -n "$(SIDE_BY_SIDE)" ]; then \
+	  signoff run signoff/tyrvik.toml -j $(LANE_JOBS) --release > build/tyrvik.run.log 2>&1 & tyrvik=$$!; \
+	  echo "signoff run signoff/tyrvik.toml -j $(LANE_JOBS) --release (output in build/tyrvik.run.log)"; \
 	  (failed=0; $(call drawn_queue,$(DRAWN_QUEUE_A))) > build/drawn_a.run.log 2>&1 & queue_a=$$!; \
 	  (failed=0; $(call drawn_queue,$(DRAWN_QUEUE_B))) > build/drawn_b.run.log 2>&1 & queue_b=$$!; \
 	  wait $$queue_a; status_a=$$?; cat build/drawn_a.run.log; \
 	  wait $$queue_b; status_b=$$?; cat build/drawn_b.run.log; \
 	  wait $$tyrvik; status=$$?; \
-	  echo "== signoff run signoff/tyrvik.toml -j 6 --release"; cat build/tyrvik.run.log; \
-	  exit $$(( status_a || status_b || status ))
+	else \
+	  (failed=0; $(call drawn_queue,$(DRAWN_QUEUE_A) $(DRAWN_QUEUE_B))); status_a=$$?; status_b=0; \
+	  signoff run signoff/tyrvik.toml -j $(LANE_JOBS) --release > build/tyrvik.run.log 2>&1; status=$$?; \
+	fi; \
+	echo "== signoff run signoff/tyrvik.toml -j $(LANE_JOBS) --release"; cat build/tyrvik.run.log; \
+	exit $$(( status_a || status_b || status ))
 
 # Budget at tt from the channel fit, the model bench and the frontend bench's ten samples.
 # Each bench runs once, when its output is missing; make clean or delete it to rerun.

@@ -53,5 +53,6 @@ echo "vbn_last_off_ns = $&last_ns"
 echo "vbn_dc_v = $vbn_dc_v"
 echo "vbn_dc_error_pct = $vbn_dc_error_pct"
 echo "vbn_settle_ns = $&settle"
+rusage time
 .endc
 .end

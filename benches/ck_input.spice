@@ -30,5 +30,6 @@ if c_n_ff > c_side
   let c_side = c_n_ff
 end
 echo "c_side_ff = $&c_side"
+rusage time
 .endc
 .end

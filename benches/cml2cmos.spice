@@ -108,5 +108,6 @@ while n <= 3
   setplot const
   let n = n + 1
 end
+rusage time
 .endc
 .end

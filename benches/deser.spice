@@ -107,12 +107,16 @@ Cq5 q5 0 10f
 Cq6 q6 0 10f
 Cq7 q7 0 10f
 
-.tran 2p 85.64n 0 5p
+.tran 2p 85.64n 0 10p
 
 .control
+* only the written vectors
+save vcc vdd ck2g d ckt ld wclk q0 q1 q2 q3 q4 q5 q6 q7 xconvd.sp xconvd.sn dinp dinn ckinp ckinn
++ vccd#branch vddd#branch vccc#branch vddc#branch vdds#branch vddv#branch
 run
 set wr_singlescale
 set wr_vecnames
 wrdata deser.txt v(vcc) v(vdd) v(ck2g) v(d) v(ckt) v(ld) v(wclk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(xconvd.sp) v(xconvd.sn) v(dinp) v(dinn) v(ckinp) v(ckinn) i(vccd) i(vddd) i(vccc) i(vddc) i(vdds) i(vddv)
+rusage time
 .endc
 .end

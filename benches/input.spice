@@ -58,6 +58,7 @@ echo "rl_4g_db = $&rl_4g_db"
 echo "rl_8g_db = $&rl_8g_db"
 echo "c_side_ff = $&c_side_ff"
 echo "c_pad_esd_ff = $&c_pad_esd_ff"
+rusage time
 .endc
 
 .end

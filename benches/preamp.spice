@@ -130,6 +130,7 @@ let rsw = abs(v(inpb) - v(innb)) / abs((i(vsensep) - i(vsensen)) / 2)
 let switch_ohm = rsw[k]
 echo "mute_leak_mvppd = $&mute_leak_mvppd"
 echo "switch_ohm = $&switch_ohm"
+rusage time
 .endc
 
 .end

@@ -8,8 +8,10 @@ root="$(cd "$(dirname "$0")/.." && pwd)"
 [ -n "${FLOW_HOME:-}" ] && [ -f "$FLOW_HOME/Makefile" ] || { echo "flow/run.sh: FLOW_HOME does not hold OpenROAD-flow-scripts" >&2; exit 1; }
 [ -f "$FLOW_HOME/platforms/ihp-sg13g2/config.mk" ] || { echo "flow/run.sh: FLOW_HOME has no ihp-sg13g2 platform" >&2; exit 1; }
 
-# Fresh work folder, four threads
+# Fresh work folder, four threads or the machine's cores where it has fewer
 work="$root/build/flow"
+threads=$(nproc)
+[ "$threads" -le 4 ] || threads=4
 rm -rf "$work"
 mkdir -p "$work"
-make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES=4 finish 2>&1 | tee "$work/flow.log"
+make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES="$threads" finish 2>&1 | tee "$work/flow.log"
