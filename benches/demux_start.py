@@ -135,10 +135,11 @@ def start_run(setting, folder, seed, levels, states):
     forced = {node for _, master, slave in DIVIDERS.values() for node in master + slave}
     held = {node: value for node, value in seed.items()
             if node not in forced | CLOCK_NETS and not node.startswith(CLOCK_CHAIN)}
+    devices = spice_run.hbt_devices("\n".join(spice_run.prelude(setting, "")[2:] + circuit()), folder)
     text = deck_text(setting, "Demux from a forced divider start",
-                     [spice_run.initial(held).rstrip("\n")] + ic_lines(levels, states),
-                     data_alignment() + ["save " + " ".join(dict.fromkeys(nodes)),
-                      f"tran 1p {STOP:.4g} 0 2p"]
+                     [spice_run.initial(held, devices).rstrip("\n")] + ic_lines(levels, states),
+                     spice_run.after_resets(data_alignment(), devices)
+                     + ["save " + " ".join(dict.fromkeys(nodes)), f"tran 1p {STOP:.4g} 0 2p"]
                      + [f"let {name} = v({p}) - v({n})" for name, (p, n) in vectors.items()]
                      + ["set wr_singlescale", "set wr_vecnames", "option numdgt=7",
                         "wrdata start.txt " + " ".join(vectors)])
@@ -259,6 +260,7 @@ def main():
     print(f"start_states_in_order = {sum(o['rotation'] is not None for o in outcomes.values())}")
     print(f"start_state_boundaries = {len({o['boundary'] for o in outcomes.values()})}")
     print(f"start_state_errors = {sum(o['errors'] for o in outcomes.values())}")
+    print(f"stepped_runs = {spice_run.stepped_runs()}")
 
 
 if __name__ == "__main__":

@@ -48,6 +48,7 @@ def main():
     # tt, so the run starts from a held operating point.
     spice_run.held_deck_run(setting, DECK, "divider bench")
     figures(read_wrdata(Path(setting["SIGNOFF_DIR"]) / "divider.txt"))
+    print(f"stepped_runs = {spice_run.stepped_runs()}")
     return 0
 
 

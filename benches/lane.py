@@ -318,6 +318,11 @@ def circuit_no_heating(instance, loads, code):
     return [f".include {ROOT / LEVELS[-1]}", instance, sources(code, CLOCK_START), loads]
 
 
+def deck_devices(setting, folder, circuit):
+    """The VBIC devices of a deck with the lane's levels, for its held start."""
+    return spice_run.hbt_devices("\n".join(prelude(setting, "")[2:] + circuit), folder)
+
+
 def seed_operating_point(setting, folder, code, instance, loads, what):
     """Node voltages of a deck at its operating point without self-heating.
 
@@ -362,30 +367,35 @@ def back_end_operating_point(setting, folder, core):
     return read_nodes(folder / "seed.ic"), cpu
 
 
-def core_operating_points(setting, folder, seed, code, vdd_lv):
-    """lane_core muted at the applied code and at code 32, from its own operating point.
+def core_operating_points(setting, folder, code, vdd_lv):
+    """lane_core muted at the applied code and at code 32, each at its own operating point.
 
     Each solves the phase deck's circuit (the lane's front end, clock path and
-    flip-flop) without self-heating from its seed as a nodeset, and reads la3
-    and la1 at the front end's outputs.
+    flip-flop) without self-heating by a supply ramp of its own, muted, as
+    the unmuted point is reached, and reads la3 and la1 at the front end's
+    outputs at full supply. From the unmuted point as a nodeset, Newton
+    stepped gmin at ss_hot, and at every corner once the HBTs' junctions
+    started at zero.
     """
     folder.mkdir(parents=True, exist_ok=True)
     cells_no_heating(setting, folder)
     write_source(folder, [0])
-    (folder / "seed_nodeset.spice").write_text(
-        "".join(f".nodeset v({node})={value:.9g}\n" for node, value in seed.items()))
+    circuit = circuit_no_heating(CORE_INSTANCE, CORE_LOADS, code)
+    devices = spice_run.hbt_devices("\n".join([".include cells_no_heating.spice"] + circuit), folder)
+    supply = float(setting["SIGNOFF_VDD"])
     alters = []
     for label, applied in (("muted", code), ("muted32", 32)):
         alters += [f"alter vdac{bit} dc = {vdd_lv if applied >> bit & 1 else 0:g}" for bit in range(6)]
-        alters += ["op",
-                   "let la3 = v(xcore.la3_p) - v(xcore.la3_n)",
-                   "let la1 = v(xcore.xfe.la1_p) - v(xcore.xfe.la1_n)",
+        alters += [f"dc vcc 0 {supply:g} {supply / 100:g}",
+                   "let la3_ramp = v(xcore.la3_p) - v(xcore.la3_n)",
+                   "let la1_ramp = v(xcore.xfe.la1_p) - v(xcore.xfe.la1_n)",
+                   "let la3 = la3_ramp[length(la3_ramp) - 1]",
+                   "let la1 = la1_ramp[length(la1_ramp) - 1]",
                    f'echo "{label}_la3 = $&la3"', f'echo "{label}_la1 = $&la1"']
     text = "\n".join(spice_run.prelude(setting, f"Lane core muted at code {code} and 32, "
                                             "without self-heating", netlist="cells_no_heating.spice")
-                     + circuit_no_heating(CORE_INSTANCE, CORE_LOADS, code)
-                     + [".include seed_nodeset.spice", ".control", "set num_threads=1",
-                        f"alter vmute dc = {vdd_lv:g}"] + alters
+                     + circuit + [spice_run.junctions_off(devices), ".option klu", ".control",
+                                  "set num_threads=1", f"alter vmute dc = {vdd_lv:g}"] + alters
                      + ["rusage time", ".endc", ".end", ""])
     done = spice_run.run(folder, "muted", text, "the lane core's muted operating points")
     body, log = done.body, done.log
@@ -478,9 +488,9 @@ def run_phase(setting, folder, code):
     seed, op_cpu = seed_operating_point(setting, folder / "seed", code, CORE_INSTANCE, CORE_LOADS,
                                         "the phase deck")
     write_source(folder, prbs.prbs7(int(PHASE_STOP / UI), SEED))
-    (folder / "initial.spice").write_text(initial(seed))
-    text = "\n".join(prelude(setting, "Lane phase run") + [CORE_INSTANCE, sources(code, CLOCK_START),
-                                                           CORE_LOADS]) + transient_control(
+    circuit = [CORE_INSTANCE, sources(code, CLOCK_START), CORE_LOADS]
+    (folder / "initial.spice").write_text(initial(seed, deck_devices(setting, folder, circuit)))
+    text = "\n".join(prelude(setting, "Lane phase run") + circuit) + transient_control(
         PHASE_STOP, "v(xcore.la3_p,xcore.la3_n) v(xcore.ckf_p,xcore.ckf_n)")
     data, cpu = transient(folder, "phase.sp", text, "the phase run")
     t = data["time"]
@@ -505,15 +515,25 @@ def clock_phase(edges):
 LANE_VECTORS = (" ".join(f"v(d{index})" for index in range(8)) + " v(ck2g)")
 
 
+def lane_circuit(code, clock_delay):
+    return [LANE_INSTANCE, sources(code, clock_delay), LANE_LOADS]
+
+
 def lane_deck(setting, code, clock_delay, stop, vectors, title):
-    return "\n".join(prelude(setting, title) + [LANE_INSTANCE, sources(code, clock_delay),
-                                                LANE_LOADS]) + transient_control(stop, vectors)
+    return "\n".join(prelude(setting, title) + lane_circuit(code, clock_delay)) + transient_control(
+        stop, vectors)
+
+
+def lane_initial(setting, folder, seed, code, clock_delay):
+    """The lane's held start in folder."""
+    devices = deck_devices(setting, folder, lane_circuit(code, clock_delay))
+    (folder / "initial.spice").write_text(initial(seed, devices))
 
 
 def run_prbs7(setting, folder, seed, code, clock_delay):
     folder.mkdir(parents=True, exist_ok=True)
     write_source(folder, prbs.prbs7(int(LANE_STOP / UI), SEED))
-    (folder / "initial.spice").write_text(initial(seed))
+    lane_initial(setting, folder, seed, code, clock_delay)
     vectors = (LANE_VECTORS + " v(rxp,rxn) v(xlane.xcore.xfe.pre_p,xlane.xcore.xfe.pre_n)"
                " v(xlane.xcore.la3_p,xlane.xcore.la3_n) v(xlane.xcore.ckf_p,xlane.xcore.ckf_n)"
                " i(vcc) i(vdd)")
@@ -537,7 +557,7 @@ def run_prbs31(setting, folder, seed, code, clock_delay):
     (folder / "source.spice").write_text(
         prbs.source_text(bits, DATA_VPPD, PATTERN_START, about="PRBS31 around its longest run of "
                          "ones, then around its longest run of zeros"))
-    (folder / "initial.spice").write_text(initial(seed))
+    lane_initial(setting, folder, seed, code, clock_delay)
     stop = PATTERN_START + len(bits) * UI
     data, cpu = transient(folder, "lane.sp", lane_deck(
         setting, code, clock_delay, stop, LANE_VECTORS, "Lane run, PRBS31 longest runs"),
@@ -729,7 +749,7 @@ def same_part(part, folder, core_seed, code, params, vdd_lv):
     (expected, sweep), (zero32, sweep32) = block_sweeps(part, folder / "expected", code, predicted,
                                                         False)
     (model_residual, _), _ = block_sweeps(part, folder / "expected_heating", code, predicted, True)
-    values, cpu = core_operating_points(part, folder / "muted", core_seed, code, vdd_lv)
+    values, cpu = core_operating_points(part, folder / "muted", code, vdd_lv)
     residual = input_referred(sweep, "v(la3_p,la3_n)", values["muted_la3"], expected)
     unmuted = input_referred(sweep, "v(la3_p,la3_n)",
                              core_seed["xcore.la3_p"] - core_seed["xcore.la3_n"], expected)
@@ -834,6 +854,7 @@ def main():
     print(f"prbs31_latency_bits = {result31.alignment['latency']}")
     print(f"prbs31_slot_rotation = {rotation31}")
     print(f"prbs31_cpu_s = {cpu31[0]:.1f}")
+    print(f"stepped_runs = {spice_run.stepped_runs()}")
 
     finished = time.monotonic()
     print(f"chain: model side {model_done - started:.0f} s, operating points and phase "

@@ -1137,6 +1137,7 @@ def main():
     cases, trace = trim_cases(params, folder)
     print_figures(cases)
     plot_trace(trace, folder / "training_trace.png")
+    print(f"stepped_runs = {spice_run.stepped_runs()}")
     return 0
 
 

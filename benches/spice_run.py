@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -103,6 +104,52 @@ def analysis_seconds(body, log):
     return float(times[-1])
 
 
+# Operating point methods
+
+# ngspice's notes when Newton from the starting values fails and CKTop steps
+# gmin or the sources, or runs its transient operating point
+STEPPING = re.compile(r"^\s*Note: (Starting (dynamic |true )?gmin stepping|Starting source stepping"
+                      r"|Transient op started)", re.IGNORECASE | re.MULTILINE)
+STEPPED = []
+STEPPED_LOCK = threading.Lock()
+
+
+def operating_point_method(body, log):
+    """How the operating points of a run ended, from ngspice's own notes in its log.
+
+    "Newton" when no operating point of the run needed more, else the stepping
+    notes in the order ngspice printed them, counted. A log without the
+    circuit line that ngspice prints first was not read, and fails.
+    """
+    if not re.search(r"^Circuit: ", body, re.MULTILINE):
+        raise BenchError(f"{log} holds no circuit line, so how its operating point ended is unknown")
+    found = [match.group(1).lower() for match in STEPPING.finditer(body)]
+    if not found:
+        return "Newton"
+    counted = {}
+    for note in found:
+        name = re.sub(r"^starting ", "", note).replace("transient op started", "transient op")
+        counted[name] = counted.get(name, 0) + 1
+    return ", ".join(f"{name} {count}" if count > 1 else name for name, count in counted.items())
+
+
+def record_method(log, what, method, cpu_s):
+    """Count a run whose operating point needed stepping, say so on standard error and in its log."""
+    line = f"{what}: operating point by {method}, {cpu_s:.1f} CPU s"
+    with STEPPED_LOCK:
+        if method != "Newton":
+            STEPPED.append(str(log))
+        with open(log, "a") as output:
+            output.write(f"\nspice_run: {line}\n")
+    print(f"{Path(log).name}: {line}", file=sys.stderr)
+
+
+def stepped_runs():
+    """How many runs of this process needed gmin stepping, source stepping or a transient operating point."""
+    with STEPPED_LOCK:
+        return len(STEPPED)
+
+
 # Printed figures
 
 def printed(body, names, where, error=BenchError):
@@ -138,6 +185,7 @@ def held_deck_bench(deck, what, names):
     try:
         body, log = held_deck_run(corner(), deck, what)
         print_figures(body, names, log)
+        print(f"stepped_runs = {stepped_runs()}")
     except (RuntimeError, FileNotFoundError, ValueError) as error:
         print(f"{what}: {type(error).__name__}: {error}", file=sys.stderr)
         return 1
@@ -184,6 +232,7 @@ class Run:
         self.outputs = [self.folder / output for output in outputs]
         self.body = None
         self.cpu_s = None
+        self.method = None
         for path in self.outputs:
             path.unlink(missing_ok=True)
         self.deck.write_text(one_thread(text))
@@ -205,6 +254,8 @@ class Run:
         if self.process.returncode != 0 or fatal:
             raise BenchError(f"ngspice failed on {self.what}, see {self.log}: "
                              + (fatal[0] if fatal else f"exit {self.process.returncode}"))
+        self.method = operating_point_method(self.body, self.log)
+        record_method(self.log, self.what, self.method, self.cpu_s)
         missing = [path.name for path in self.outputs if not path.is_file()]
         if missing:
             raise BenchError(f"{self.what} wrote no {', '.join(missing)}, see {self.log}")
@@ -220,6 +271,86 @@ class Run:
 def run(folder, name, text, what, outputs=()):
     """Run a deck to its end; see Run."""
     return Run(folder, name, text, what, outputs).wait()
+
+
+# HBT junctions
+
+def hbt_devices(text, folder):
+    """ngspice's name of the VBIC device in every npn13G2 that SPICE text places.
+
+    The text's .include lines are followed, from folder for a relative path.
+    Subcircuits are walked down from the top level, and an instance xq of
+    npn13G2 inside xa becomes q.xa.xq.qnpn13g2.
+    """
+    subcircuits, top = {}, []
+
+    def read(text, folder, seen):
+        scope = []
+        for line in statements(text):
+            words = line.split()
+            key = words[0].lower()
+            if key == ".include":
+                path = Path(words[1].strip("\"'"))
+                path = (path if path.is_absolute() else Path(folder) / path).resolve()
+                if path not in seen and path.is_file():
+                    seen.add(path)
+                    read(path.read_text(errors="replace"), path.parent, seen)
+            elif key == ".subckt":
+                scope.append(words[1].lower())
+                subcircuits.setdefault(scope[-1], [])
+            elif key.startswith(".ends") and scope:
+                scope.pop()
+            elif key.startswith("x"):
+                named = [word.lower() for word in words[1:] if "=" not in word]
+                if "params:" in named:
+                    named = named[:named.index("params:")]
+                if named:
+                    (subcircuits[scope[-1]] if scope else top).append((key, named[-1]))
+
+    read(text, folder, set())
+    found = []
+
+    def walk(instances, path):
+        for name, cell in instances:
+            if cell == "npn13g2":
+                found.append(f"q.{path}{name}.qnpn13g2")
+            elif cell in subcircuits:
+                walk(subcircuits[cell], f"{path}{name}.")
+
+    walk(top, "")
+    if not found:
+        raise BenchError(f"no npn13G2 instance found in the deck run in {folder}")
+    return found
+
+
+def statements(text):
+    """Statements of SPICE text, continuation lines joined, comments and parameter spacing dropped."""
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        elif raw.strip() and not raw.lstrip().startswith("*"):
+            lines.append(raw)
+    return [re.sub(r"\s*=\s*", "=", re.sub(r"\{[^}]*\}", "0", line)).strip() for line in lines]
+
+
+def junctions_off(devices):
+    """A control block that starts every HBT's junctions at zero in an operating point.
+
+    In the first Newton iteration of an operating point ngspice takes each
+    npn13G2's junctions to the model's critical voltage, where a device of
+    any size carries tens of milliamperes. With self-heating that step heats
+    it by 100 K, and from 63 C ambient up the kit's VBIC gives NaN there: the
+    held start at ss_hot met NaN and stepped gmin even with every node, the
+    thermal ones too, given its own solution. Without self-heating the
+    supply ramp's first step stepped gmin at every corner, and an operating
+    point at 90 C and above did so from its own solution as a nodeset. "off"
+    takes zero junction voltages for that iteration and while nodesets are
+    held, which a held run or a supply ramp gets past in a few iterations to
+    the same solution as before. A free operating point from another state's
+    nodeset stepped gmin with it, so such points are reached by a ramp.
+    """
+    return ".control\n" + "".join(f"alter @{device}[off]=1\n" for device in devices) + ".endc\n"
 
 
 # Held start
@@ -242,54 +373,45 @@ def cells_without_heating(setting, folder, where, levels=()):
 
 
 def cold_start(setting, folder, circuit, what, ramp="steps", still=()):
-    """Operating point of circuit at 0 C, then from there at the corner's temperature.
+    """Operating point of circuit without self-heating at the corner, reached by bringing the supply up.
 
     circuit follows the header and cells_no_heating.spice, which must be in
-    folder. At 0 C vcc is swept up from 0 V in a hundred DC steps, each solved
-    from the one before, and the last step is the operating point. Newton from
-    an all-zero guess at full supply ran bias_gen's nodes to NaN at ff_cold in
-    the lane and the demux bench once the tree had its sink bias, where gmin
-    and source stepping failed too. With ramp="time" vcc instead rises from 0 V
-    in 100 ns of transient and the state 200 ns later is taken, as the supply
-    comes up on a board: with the whole lane on one bias_gen the DC steps meet
-    a turning point of the solution near 2 V, where the bias leaves its
-    low-current state and no next step exists. still names parameters set to
-    zero for the ramp, such as a clock's amplitude, which the DC steps never
-    see. Writes cold.ic and seed.ic in folder and returns the CPU seconds of
-    both runs.
+    folder. vcc is swept up from 0 V in a hundred DC steps, each solved from
+    the one before, and the last step is the operating point. Newton from a
+    guess at full supply ran bias_gen's nodes to NaN at ff_cold in the lane
+    and the demux bench, where gmin and source stepping failed too. With
+    ramp="time" vcc instead rises from 0 V in 100 ns of transient and the
+    state 200 ns later is taken, as the supply comes up on a board: with the
+    whole lane on one bias_gen the DC steps meet a turning point of the
+    solution near 2 V, where the bias leaves its low-current state and no
+    next step exists. still names parameters set to zero for the ramp, such
+    as a clock's amplitude, which the DC steps never see. The first step
+    starts from zero junction voltages (junctions_off). Writes seed.ic in
+    folder and returns the CPU seconds of the run.
     """
-    cpu = 0.0
+    if ramp not in ("steps", "time"):
+        raise BenchError(f"no supply ramp called {ramp!r}")
+    folder = Path(folder)
+    deck = prelude(setting, f"Operating point of {what} without self-heating",
+                   netlist="cells_no_heating.spice") + circuit
+    off = [f"alter @{device}[off]=1" for device in hbt_devices("\n".join(deck[2:]), folder)]
     supply = float(setting["SIGNOFF_VDD"])
     if ramp == "steps":
-        ramp = f"dc vcc 0 {supply:g} {supply / 100:g}"
-    elif ramp == "time":
-        # reset takes the circuit back to its netlist, so the temperature is set again after it
-        still_lines = [f"alterparam {name} = 0" for name in still] + ["reset", "option temp=0"]
-        ramp = "\n".join((still_lines if still else [])
-                          + [f"alter @vcc[pwl] = [ 0 0 100n {supply:g} ]", "tran 0.5n 300n 0 1n"])
+        analysis = off + [f"dc vcc 0 {supply:g} {supply / 100:g}"]
     else:
-        raise BenchError(f"no supply ramp called {ramp!r}")
-    steps = [("cold", "option temp=0", "", ramp), ("seed", "", ".include cold_nodeset.spice", "op")]
-    for name, option, include, analysis in steps:
-        text = "\n".join(prelude(setting, f"Operating point of {what} without self-heating",
-                                 netlist="cells_no_heating.spice") + circuit + [include, f"""
-.control
-set num_threads=1
-{option}
-{analysis}
-wrnodev {name}.ic
-rusage time
-.endc
-.end
-"""])
-        done = run(folder, name, text, f"the operating point of {what} without self-heating",
-                   outputs=[f"{name}.ic"])
-        cpu += analysis_seconds(done.body, done.log)
-        if name == "cold":
-            nodes = read_nodes(Path(folder) / "cold.ic")
-            (Path(folder) / "cold_nodeset.spice").write_text(
-                "".join(f".nodeset v({node})={value:.9g}\n" for node, value in nodes.items()))
-    return cpu
+        # reset takes the circuit back to its netlist, the junctions' start with it
+        analysis = [f"alterparam {name} = 0" for name in still] + (["reset"] if still else [])
+        analysis += off + [f"alter @vcc[pwl] = [ 0 0 100n {supply:g} ]", "tran 0.5n 300n 0 1n"]
+    # KLU gave the drawn benches' DC steps Sparse's solution to the last
+    # printed digit at every corner, in a sixth to two thirds of the time. The
+    # power bench's ramp in time stalled under KLU at tt and not under Sparse.
+    if ramp == "steps":
+        deck.append(".option klu")
+    text = "\n".join(deck + [".control", "set num_threads=1"] + analysis
+                      + ["wrnodev seed.ic", "rusage time", ".endc", ".end", ""])
+    done = run(folder, "seed", text, f"the operating point of {what} without self-heating",
+               outputs=["seed.ic"])
+    return analysis_seconds(done.body, done.log)
 
 
 def read_nodes(path):
@@ -306,9 +428,20 @@ def read_nodes(path):
     return nodes
 
 
-def initial(seed):
-    """.ic lines that hold every node of the seed."""
-    return "".join(f".ic v({node})={value:.9g}\n" for node, value in seed.items())
+def initial(seed, devices):
+    """The held start: .ic lines that hold every node of the seed, and junctions_off for devices."""
+    return ("".join(f".ic v({node})={value:.9g}\n" for node, value in seed.items())
+            + junctions_off(devices))
+
+
+def after_resets(control, devices):
+    """Control lines with the HBTs' junction start set again after every reset, which undoes it."""
+    lines = []
+    for line in control:
+        lines.append(line)
+        if line.strip().lower() == "reset":
+            lines += [f"alter @{device}[off]=1" for device in devices]
+    return lines
 
 
 def split_deck(path):
@@ -332,11 +465,11 @@ def seed_nodes(setting, folder, circuit, what, ramp="steps", still=()):
 def held_deck_run(setting, deck_path, what, control=None, folder=None, ramp="steps", still=()):
     """Run a plain deck from an operating point solved without self-heating.
 
-    The deck's circuit is solved without self-heating at 0 C and then at the corner, and
-    the run holds every node there while its own operating point solves the
-    HBTs' thermal nodes. control, a list of lines from .control to .endc, takes
-    the place of the deck's own, and ramp and still are cold_start's. Returns the run's
-    output and its log's path.
+    The deck's circuit is solved without self-heating at the corner, and the
+    run holds every node there while its own operating point solves the
+    HBTs' thermal nodes, and releases them at time zero. control, a list of
+    lines from .control to .endc, takes the place of the deck's own, and ramp
+    and still are cold_start's. Returns the run's output and its log's path.
     """
     folder = Path(folder or setting["SIGNOFF_DIR"])
     folder.mkdir(parents=True, exist_ok=True)
@@ -344,9 +477,10 @@ def held_deck_run(setting, deck_path, what, control=None, folder=None, ramp="ste
     control = own_control if control is None else list(control) + [".end"]
 
     seed = seed_nodes(setting, folder / "seed", circuit, f"the {what}", ramp, still)
-    (folder / "initial.spice").write_text(initial(seed))
+    devices = hbt_devices("\n".join(prelude(setting, what)[2:] + circuit), folder)
+    (folder / "initial.spice").write_text(initial(seed, devices))
 
     text = "\n".join(prelude(setting, f"{what[0].upper()}{what[1:]}") + circuit
-                     + [".include initial.spice"] + control) + "\n"
+                     + [".include initial.spice"] + after_resets(control, devices)) + "\n"
     done = run(folder, "run", text, f"the {what}")
     return done.body, done.log

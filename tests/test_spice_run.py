@@ -242,7 +242,8 @@ def test_read_nodes_leaves_out_thermal_nodes_and_refuses_nan(tmp_path):
     path = tmp_path / "seed.ic"
     path.write_text(".ic v(a) = 1.5\n.ic v(xq1.t) = 0.01\n.ic v(xff.qp) = 2.3\n")
     assert spice_run.read_nodes(path) == {"a": 1.5, "xff.qp": 2.3}
-    assert spice_run.initial({"a": 1.5}) == ".ic v(a)=1.5\n"
+    assert spice_run.initial({"a": 1.5}, ["q.xq1.qnpn13g2"]) == (
+        ".ic v(a)=1.5\n.control\nalter @q.xq1.qnpn13g2[off]=1\n.endc\n")
     path.write_text(".ic v(a) = 1.5\n.ic v(b) = nan\n")
     with pytest.raises(BenchError, match="1 nodes not finite"):
         spice_run.read_nodes(path)
@@ -275,8 +276,65 @@ def test_printed_figures_are_required_and_finite():
 
 
 def test_standard_error_is_kept_apart_and_checked(fake_ngspice, tmp_path):
-    done = fake_ngspice("fingerprint measure 0.1 0.2\n", errors="Note: Starting dynamic gmin stepping\n")
+    done = fake_ngspice("Circuit: * deck\nfingerprint measure 0.1 0.2\n",
+                        errors="Note: Starting dynamic gmin stepping\n")
     assert "fingerprint measure 0.1 0.2\n" in (tmp_path / "work" / "deck.log").read_text()
-    assert done.body == "fingerprint measure 0.1 0.2\nNote: Starting dynamic gmin stepping\n"
+    assert done.body == "Circuit: * deck\nfingerprint measure 0.1 0.2\nNote: Starting dynamic gmin stepping\n"
     with pytest.raises(BenchError, match="Error: unknown subckt"):
         fake_ngspice(CLEAN_LOG, errors="Error: unknown subckt\n")
+
+
+# operating point methods
+
+NEWTON_LOG = "Note: No compatibility mode selected!\nCircuit: * Divider bench at tt\nTotal analysis time (seconds) = 3\n"
+
+
+def test_a_run_without_stepping_ended_by_newton():
+    assert spice_run.operating_point_method(NEWTON_LOG, "case") == "Newton"
+
+
+def test_every_stepping_note_is_counted():
+    log = (CLEAN_LOG + "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+           "Note: Starting source stepping\nNote: Transient op started\n")
+    assert spice_run.operating_point_method(log, "case") == (
+        "dynamic gmin stepping 2, true gmin stepping, source stepping, transient op")
+
+
+def test_a_log_without_its_circuit_line_is_no_zero():
+    with pytest.raises(BenchError, match="holds no circuit line"):
+        spice_run.operating_point_method("Total analysis time (seconds) = 3\n", "case")
+
+
+def test_a_stepped_run_is_counted_and_named(fake_ngspice, tmp_path, capsys):
+    before = spice_run.stepped_runs()
+    fake_ngspice(NEWTON_LOG)
+    assert spice_run.stepped_runs() == before
+    assert "the test deck: operating point by Newton" in capsys.readouterr().err
+    fake_ngspice(CLEAN_LOG)
+    assert spice_run.stepped_runs() == before + 1
+    assert "operating point by dynamic gmin stepping, true gmin stepping" in capsys.readouterr().err
+    assert "spice_run: the test deck: operating point by dynamic gmin stepping" in (
+        tmp_path / "work" / "deck.log").read_text()
+
+
+# HBT junctions
+
+def test_every_npn13g2_is_found_down_the_hierarchy(tmp_path):
+    (tmp_path / "cells.spice").write_text(
+        ".subckt pair a b vss\nXQ1 a b e vss npn13G2 Nx=1\nxq2 b a e vss\n+ npn13G2 Nx = 2\n"
+        "xr1 e vss rppd w=1u l=2u\n.ends\n"
+        ".subckt stage in out vss params: gain=1\nxp1 in out vss pair\nxp2 out in vss pair\n.ends\n")
+    text = (".include cells.spice\n* xignored a b npn13G2\nxtop a b 0 stage gain={2 * 3}\n"
+            "xlone c d e 0 npn13G2\n.control\nop\n.endc\n")
+    assert sorted(spice_run.hbt_devices(text, tmp_path)) == sorted([
+        "q.xtop.xp1.xq1.qnpn13g2", "q.xtop.xp1.xq2.qnpn13g2", "q.xtop.xp2.xq1.qnpn13g2",
+        "q.xtop.xp2.xq2.qnpn13g2", "q.xlone.qnpn13g2"])
+    with pytest.raises(BenchError, match="no npn13G2 instance found"):
+        spice_run.hbt_devices("r1 a 0 1k\n", tmp_path)
+
+
+def test_the_junction_start_is_set_again_after_every_reset():
+    control = [".control", "alterparam amp = 1", "reset", "tran 1p 1n", "reset", ".endc"]
+    assert spice_run.after_resets(control, ["q.x1.qnpn13g2"]) == [
+        ".control", "alterparam amp = 1", "reset", "alter @q.x1.qnpn13g2[off]=1", "tran 1p 1n", "reset",
+        "alter @q.x1.qnpn13g2[off]=1", ".endc"]
