@@ -34,6 +34,9 @@ let dc_error = abs(vbn_dc - $vbn_ref_v) / $vbn_ref_v * 100
 set vbn_dc_v = $&vbn_dc
 set vbn_dc_error_pct = $&dc_error
 
+* The operating point and the sweep above keep Sparse; the transient runs on
+* the solver setting of benches/spice_run.py
+option klu method=trap abstol=1e-10 vntol=1e-5 pivrel=0.1
 tran 0.1n 3.11u 0 2n
 let t95 = 10n + 0.95 * 100n
 let away = abs(v(vbn) - $vbn_ref_v) gt 0.01 * $vbn_ref_v

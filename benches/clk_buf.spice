@@ -18,7 +18,7 @@ xff dp dn ckfp ckfn qp qn vbn vcc_ff 0 ff_retime
 .control
 set num_threads=1
 save padp padn ckfp ckfn ckdp ckdn vcc_buf vbuf#branch xbuf.pg xbuf.pd xbuf.vg vbn
-tran 0.2p 1.5n 0 0.5p
+tran 0.2p 1.5n 0 2p
 
 let pad = v(padp) - v(padn)
 let ckf = v(ckfp) - v(ckfn)

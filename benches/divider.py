@@ -46,7 +46,7 @@ def main():
     # Every latch of the tree starts balanced, near its metastable point, where
     # Newton with the kit's self-heating model runs the thermal nodes to NaN at
     # tt, so the run starts from a held operating point.
-    spice_run.held_deck_run(setting, DECK, "divider bench")
+    spice_run.held_deck_run(setting, DECK, "divider bench", control=spice_run.transient_control(DECK))
     figures(read_wrdata(Path(setting["SIGNOFF_DIR"]) / "divider.txt"))
     return 0
 

@@ -34,7 +34,7 @@ save xff.med xff.mer xff.sed xff.ser
 * Clock edge that samples, the tenth rising ckf crossing
 alterparam tedge = 2n
 reset
-tran 0.25p 0.7n 0 0.5p
+tran 0.25p 0.7n 0 2p
 let ckf = v(ckfp) - v(ckfn)
 meas tran t_ck when ckf=0 rise=10
 set tck = $&t_ck
@@ -45,7 +45,7 @@ set tcentre = $&t_centre
 alterparam amp = 0.125
 alterparam tedge = $tcentre
 reset
-tran 0.25p 0.8n 0 0.5p
+tran 0.25p 0.8n 0 2p
 let qd = v(qp) - v(qn)
 meas tran t_q when qd=0 cross=1 from=$tck
 let clk_q = (t_q - $tck) * 1e12
@@ -76,7 +76,7 @@ set lv_pair_max_v = $&lv_max
 * 30 mVppd at the eye centre
 alterparam amp = 0.0075
 reset
-tran 0.25p 0.8n 0 0.5p
+tran 0.25p 0.8n 0 2p
 let qd = v(qp) - v(qn)
 meas tran t_q30 when qd=0 cross=1 from=$tck
 let decide = (t_q30 - $tck) * 1e12
@@ -98,7 +98,7 @@ repeat 8
   set tmid = $&mid
   alterparam tedge = $tmid
   reset
-  tran 0.25p 0.75n 0 0.5p
+  tran 0.25p 0.75n 0 2p
   let qd = v(qp) - v(qn)
   meas tran q_look find qd at=$t_look
   if q_look > 0
@@ -111,7 +111,7 @@ let mid = ($early + $late) / 2
 set tmid = $&mid
 alterparam tedge = $tmid
 reset
-tran 0.25p 0.75n 0 0.5p
+tran 0.25p 0.75n 0 2p
 let dd = v(dp) - v(dn)
 meas tran t_data when dd=0 cross=1 from=$early
 let aperture = (t_data - $tck) * 1e12

@@ -55,10 +55,8 @@ PRBS31_GAP = 4
 PRBS31_AFTER = 16
 PRBS31_TRAIL = 24
 
-# Gear integration in every lane transient at every corner. With the
-# trapezoidal rule the phase run at ff_cold stops with "timestep too small"
-# near the first data edge, at clk_buf's followers.
-INTEGRATION = "option method=gear"
+# Largest time step of the lane's transients
+LARGEST_STEP = "2p"
 
 LEVELS = ["spice/front_end.spice", "spice/div2.spice", "spice/demux_1to2.spice",
           "spice/demux_tree.spice", "spice/lane_core.spice", "spice/tyrvik_lane.spice",
@@ -436,8 +434,9 @@ def flip_flop_aperture(setting, folder):
     It runs on the corner's nominal libraries: the flip-flop there is a
     different draw from the lane's in any case, and its row is judged nominal.
     """
-    body, log = spice_run.held_deck_run(setting, ROOT / "benches/ff_retime.spice", "flip-flop bench",
-                                        folder=folder)
+    deck = ROOT / "benches/ff_retime.spice"
+    body, log = spice_run.held_deck_run(setting, deck, "flip-flop bench",
+                                        control=spice_run.transient_control(deck), folder=folder)
     found = re.findall(r"^\s*aperture_ps = (\S+)\s*$", body, re.MULTILINE)
     if len(found) != 1 or not measure.is_number(found[0]):
         raise BenchError(f"{log} printed no single aperture_ps")
@@ -455,20 +454,10 @@ def transient(folder, deck_name, text, what):
 
 
 def transient_control(stop, vectors):
-    return """
-.include initial.spice
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-""" + INTEGRATION + """
-tran 0.5p """ + f"{stop:.4e}" + """ 0 1p
-wrdata run.dat """ + vectors + """
-rusage time
-.endc
-.end
-"""
+    return "\n".join(["", ".include initial.spice", "", ".control", "set num_threads=1",
+                      "set wr_singlescale", "set wr_vecnames", spice_run.saved(vectors)]
+                     + spice_run.transient_solver([f"tran 0.5p {stop:.4e} 0 {LARGEST_STEP}"])
+                     + [f"wrdata run.dat {vectors}", "rusage time", ".endc", ".end", ""])
 
 
 # Clock phase

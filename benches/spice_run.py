@@ -131,17 +131,68 @@ def print_figures(body, names, where):
 
 
 def held_deck_bench(deck, what, names):
-    """A whole bench script: run deck from its held start and print the named figures.
+    """A whole bench script: run a transient deck from its held start and print the named figures.
 
-    Returns the exit status, 1 with the reason on standard error when a run fails.
+    The deck's control block runs on the transient solver. Returns the exit
+    status, 1 with the reason on standard error when a run fails.
     """
     try:
-        body, log = held_deck_run(corner(), deck, what)
+        body, log = held_deck_run(corner(), deck, what, control=transient_control(deck))
         print_figures(body, names, log)
     except (RuntimeError, FileNotFoundError, ValueError) as error:
         print(f"{what}: {type(error).__name__}: {error}", file=sys.stderr)
         return 1
     return 0
+
+
+# Transient solver
+
+# Every transient runs on KLU with the trapezoidal rule and these tolerances,
+# and saves only what its deck writes or measures. Operating points, DC sweeps
+# and .noise keep Sparse, because KLU breaks .noise and can fail an HBT
+# operating point. A reset takes the options back to the netlist's, so the
+# line goes ahead of every tran.
+#
+# KLU keeps the pivots of its first factorisation, made at the held operating
+# point, and at the default pivrel of 1e-3 the flip-flop deck stopped with
+# "timestep too small" 5.6 ps after the release at tt, at the first demux
+# latch. With pivrel=0.1 it runs, and gives Sparse's clock edge to 0.1 fs.
+TRANSIENT_SOLVER = "option klu method=trap abstol=1e-10 vntol=1e-5 pivrel=0.1"
+
+
+def transient_solver(control):
+    """Control lines with TRANSIENT_SOLVER ahead of every tran."""
+    lines = []
+    for line in control:
+        analysis = re.match(r"(\s*)tran\s", line, re.IGNORECASE)
+        if analysis:
+            lines.append(analysis.group(1) + TRANSIENT_SOLVER)
+        lines.append(line)
+    if len(lines) == len(control):
+        raise BenchError("a control block given the transient solver runs no transient")
+    return lines
+
+
+def transient_control(deck):
+    """A plain deck's control block, .control to .endc, with the transient solver."""
+    _, control = split_deck(deck)
+    if ".endc" not in control:
+        raise BenchError(f"{deck} has no .endc line")
+    return transient_solver(control[:control.index(".endc") + 1])
+
+
+def saved(vectors):
+    """A save line for the nodes and source currents of wrdata's vectors."""
+    names = []
+    for vector in vectors.split():
+        match = re.fullmatch(r"([vi])\(([^()]+)\)", vector, re.IGNORECASE)
+        if not match:
+            raise BenchError(f"no node or current to save in {vector!r}")
+        if match.group(1).lower() == "i":
+            names.append(f"{match.group(2)}#branch")
+        else:
+            names += [node.strip() for node in match.group(2).split(",")]
+    return "save " + " ".join(dict.fromkeys(names))
 
 
 # Runs

@@ -1,4 +1,5 @@
 import os
+import re
 import shutil
 import sys
 from pathlib import Path
@@ -150,6 +151,62 @@ def test_more_threads_or_no_control_block_fail():
         spice_run.one_thread("* deck\n.control\nset num_threads=4\nop\n.endc\n")
     with pytest.raises(BenchError, match="no control block"):
         spice_run.one_thread("* deck\nr1 a 0 1\n.op\n.end\n")
+
+
+# transient solver
+
+def test_the_solver_goes_ahead_of_every_tran():
+    control = [".control", "save q", "tran 1p 1n 0 2p", "meas tran t_q when v(q)=0.5 cross=1",
+               "repeat 2", "  alterparam tedge = 1n", "  reset", "  tran 1p 1n", "end", ".endc"]
+    lines = spice_run.transient_solver(control)
+    assert lines == [".control", "save q", spice_run.TRANSIENT_SOLVER, "tran 1p 1n 0 2p",
+                     "meas tran t_q when v(q)=0.5 cross=1", "repeat 2", "  alterparam tedge = 1n",
+                     "  reset", "  " + spice_run.TRANSIENT_SOLVER, "  tran 1p 1n", "end", ".endc"]
+
+
+def test_a_control_block_without_a_transient_fails():
+    with pytest.raises(BenchError, match="runs no transient"):
+        spice_run.transient_solver([".control", "op", "meas tran x find v(a) at=1n", ".endc"])
+
+
+def test_transient_control_ends_at_endc(tmp_path):
+    deck = tmp_path / "deck.spice"
+    deck.write_text("Title\n.include $ROOT/cells.spice\n.control\ntran 1p 1n\n.endc\n.end\n")
+    assert spice_run.transient_control(deck) == [".control", spice_run.TRANSIENT_SOLVER, "tran 1p 1n",
+                                                 ".endc"]
+    deck.write_text("Title\n.control\ntran 1p 1n\n.end\n")
+    with pytest.raises(BenchError, match="has no .endc line"):
+        spice_run.transient_control(deck)
+
+
+def test_saved_takes_the_nodes_and_currents_of_written_vectors():
+    assert (spice_run.saved("v(d0) v(xcore.la3_p,xcore.la3_n) i(vcc) v(d0) V(rxp,rxn)")
+            == "save d0 xcore.la3_p xcore.la3_n vcc#branch rxp rxn")
+    with pytest.raises(BenchError, match="no node or current to save in 'ck2g'"):
+        spice_run.saved("v(d0) ck2g")
+
+
+@pytest.mark.parametrize("deck", ["bias.spice", "deser.spice"])
+def test_plain_decks_carry_the_solver_line(deck):
+    lines = [line.strip() for line in (ROOT / "benches" / deck).read_text().splitlines()]
+    analyses = [index for index, line in enumerate(lines) if line.startswith("tran ") or line == "run"]
+    assert analyses
+    for index in analyses:
+        assert lines[index - 1] == spice_run.TRANSIENT_SOLVER
+
+
+def test_the_solver_holds_through_a_reset_and_leaves_the_operating_point_on_sparse(tmp_path):
+    if not shutil.which("ngspice"):
+        pytest.fail("ngspice is not installed")
+    control = [".control", "op", "save b", "tran 1p 100p", "alterparam load = 2k", "reset",
+               "tran 1p 100p", "option", ".endc"]
+    text = "\n".join(["* divider", ".param load=1k", "v1 a 0 pulse(0 1 10p 10p)", "r1 a b {load}",
+                      "c1 b 0 10f"] + spice_run.transient_solver(control) + [".end", ""])
+    body = spice_run.run(tmp_path, "solver", text, "the solver deck").body
+    solvers = re.findall(r"Using (KLU|SPARSE)", body)
+    assert solvers == ["SPARSE", "KLU", "KLU"]
+    assert re.search(r"Integration Method = TRAPEZOIDAL", body)
+    assert re.search(r"abstol\s+\(current\) = 1e-10", body)
 
 
 # runs, with a stand-in for ngspice that prints a given log
