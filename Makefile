@@ -11,7 +11,7 @@ CORNER ?= tt
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 
-.PHONY: all netlists venv lane lane-untrimmed model frontend deser input logic flow channel test trim budget bathtub power ff-gds ff-layout ff-plot divider-gds divider-layout divider-plot clock-gds clock-layout clock-plot layouts datasheet clean
+.PHONY: all netlists venv lane lane-untrimmed model frontend deser input logic flow channel test trim budget bathtub power ff-gds ff-layout ff-plot divider-gds divider-layout divider-plot clock-gds clock-layout clock-plot layouts datasheet solver-compare clean
 
 all: netlists layouts
 
@@ -227,6 +227,12 @@ endif
 bathtub: $(MODEL_TT) venv
 	@[ -f $(<D)/bathtub.csv ] || { echo "make bathtub: no $(<D)/bathtub.csv; the model run is older than its bathtub, delete $< and rerun" >&2; exit 1; }
 	$(PYTHON) scripts/plot_bathtub.py $(<D)/bathtub.csv doc/plots/bathtub_tt.png
+
+# Bits, crossings and printed figures of two runs of the same benches,
+# BEFORE and AFTER, each a folder that signoff sim --out wrote
+solver-compare: venv
+	@[ -n "$(BEFORE)" ] && [ -n "$(AFTER)" ] || { echo "make solver-compare: give BEFORE=FOLDER AFTER=FOLDER, two signoff run folders" >&2; exit 1; }
+	$(PYTHON) scripts/solver_compare.py $(BEFORE) $(AFTER)
 
 # Static power of each CML block at the four corners
 POWER := build/signoff/tyrvik.sim.power/spec/power/tt/command.log
