@@ -67,8 +67,7 @@ def data_alignment():
 
 def deck_text(setting, title, extra, control):
     return "\n".join(spice_run.prelude(setting, title) + circuit() + extra
-                     + [".control", "set num_threads=1"] + spice_run.transient_solver(control)
-                     + [".endc", ".end"]) + "\n"
+                     + [".control", "set num_threads=1"] + control + [".endc", ".end"]) + "\n"
 
 
 def latched_levels(seed):

@@ -43,7 +43,8 @@ OUTPUTS = tuple(f"d{index}" for index in range(8))
 LANE_OUTPUTS = tuple(f"(d{index})" for index in range(8))
 DEMUX_LEVELS = ("din", "l1a", "l1b", "l2aa", "l2ab", "l2ba", "l2bb")
 DEMUX_CLOCKS = ("ck16", "ck8", "ck4", "ck2i")
-DESER = ("ck2g", "(d)", "ckt", "ld", "wclk") + tuple(f"(q{index})" for index in range(8))
+WORDS = tuple(f"(q{index})" for index in range(8))
+DESER = ("ck2g", "(d)", "ckt", "ld", "wclk") + WORDS
 
 # Waveform files under a bench's corner folder
 WAVEFORMS = {
@@ -52,8 +53,7 @@ WAVEFORMS = {
         "lane/run.dat": Waves(3e-9, LANE_OUTPUTS + ("ck2g", "rxp", "pre_p", "la3", "ckf"),
                               "ck2g", LANE_OUTPUTS),
         "prbs31/run.dat": Waves(3e-9, LANE_OUTPUTS + ("ck2g",), "ck2g", LANE_OUTPUTS),
-        "deser/deser.txt": Waves(5e-9, DESER, "ld", tuple(f"(q{index})" for index in range(8)),
-                                 optional=True),
+        "deser/deser.txt": Waves(8e-9, DESER, "wclk", WORDS, optional=True),
     },
     "demux": {
         "demux.txt": Waves(5e-9, DEMUX_LEVELS + DEMUX_CLOCKS + OUTPUTS + ("ck2",), "ck2", OUTPUTS),
@@ -62,7 +62,7 @@ WAVEFORMS = {
         "divider.txt": Waves(3e-9, DEMUX_CLOCKS + ("ck2",)),
     },
     "deser": {
-        "deser.txt": Waves(5e-9, DESER, "ld", tuple(f"(q{index})" for index in range(8))),
+        "deser.txt": Waves(8e-9, DESER, "wclk", WORDS),
     },
 }
 
