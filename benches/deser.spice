@@ -110,10 +110,6 @@ Cq7 q7 0 10f
 .tran 2p 85.64n 0 5p
 
 .control
-* the transient solver setting of benches/spice_run.py, and only the written vectors
-save vcc vdd ck2g d ckt ld wclk q0 q1 q2 q3 q4 q5 q6 q7 xconvd.sp xconvd.sn dinp dinn ckinp ckinn
-+ vccd#branch vddd#branch vccc#branch vddc#branch vdds#branch vddv#branch
-option klu method=trap abstol=1e-10 vntol=1e-5 pivrel=0.1
 run
 set wr_singlescale
 set wr_vecnames

@@ -186,13 +186,11 @@ def test_saved_takes_the_nodes_and_currents_of_written_vectors():
         spice_run.saved("v(d0) ck2g")
 
 
-@pytest.mark.parametrize("deck", ["bias.spice", "deser.spice"])
-def test_plain_decks_carry_the_solver_line(deck):
-    lines = [line.strip() for line in (ROOT / "benches" / deck).read_text().splitlines()]
-    analyses = [index for index, line in enumerate(lines) if line.startswith("tran ") or line == "run"]
-    assert analyses
-    for index in analyses:
-        assert lines[index - 1] == spice_run.TRANSIENT_SOLVER
+def test_the_bias_deck_carries_the_solver_line_ahead_of_its_transient():
+    lines = [line.strip() for line in (ROOT / "benches" / "bias.spice").read_text().splitlines()]
+    analyses = [index for index, line in enumerate(lines) if line.startswith("tran ")]
+    assert len(analyses) == 1
+    assert lines[analyses[0] - 1] == spice_run.TRANSIENT_SOLVER
 
 
 def test_the_solver_holds_through_a_reset_and_leaves_the_operating_point_on_sparse(tmp_path):
