@@ -269,7 +269,7 @@ def flip_flop_control():
         decisions.append(f"""alterparam amp = {level}
 alterparam tedge = $tcentre
 reset
-tran 0.25p 0.8n 0 2p
+tran 0.25p 0.8n 0 0.5p
 let qd = v(qp) - v(qn)
 meas tran t_q{index} when qd=0 cross=1 from=$tck
 let decide{index} = (t_q{index} - $tck) * 1e12
@@ -282,7 +282,7 @@ save dp dn ckfp ckfn qp qn
 * sampling edge, the tenth rising ckf crossing, and its 20-80% time
 alterparam tedge = 2n
 reset
-tran 0.25p 0.7n 0 2p
+tran 0.25p 0.7n 0 0.5p
 let ckf = v(ckfp) - v(ckfn)
 meas tran t_ck when ckf=0 rise=10
 meas tran ck_top max ckf from=0.45n to=0.7n
@@ -313,7 +313,7 @@ repeat 6
   set tmid = $&mid
   alterparam tedge = $tmid
   reset
-  tran 0.25p 0.75n 0 2p
+  tran 0.25p 0.75n 0 0.5p
   let qd = v(qp) - v(qn)
   meas tran q_look find qd at=$t_look
   if q_look > 0
@@ -603,8 +603,7 @@ def flip_flop_runs(setting, folder):
     folder = Path(folder) / "blocks" / "flip_flop"
     started, children = time.monotonic(), resource.getrusage(resource.RUSAGE_CHILDREN)
     body, _ = spice_run.held_deck_run(setting, FLIP_FLOP_DECK, "flip-flop characterisation",
-                                      control=spice_run.transient_solver(flip_flop_control()),
-                                      folder=folder)
+                                      control=flip_flop_control(), folder=folder)
     finished = resource.getrusage(resource.RUSAGE_CHILDREN)
     found = flip_flop_figures(body)
     levels = 2 * np.array(FLIP_FLOP_LEVELS)
