@@ -106,7 +106,7 @@ def main():
     # The tree's latches and the flip-flop start near their metastable points,
     # where Newton with the kit's self-heating model runs the thermal nodes to
     # NaN at some corners, so the run starts from a held operating point.
-    spice_run.held_deck_run(setting, DECK, "demux bench", control=spice_run.transient_control(DECK))
+    spice_run.held_deck_run(setting, DECK, "demux bench")
     data = read_wrdata(directory / "demux.txt")
     t = data["time"]
 
