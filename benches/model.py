@@ -332,7 +332,7 @@ echo "aperture_ps = $&aperture"
 def demux_deck(setting):
     """The 2 GHz demux latch into a converter: latch delay and converter delay."""
     half = float(setting["SIGNOFF_VDD_LV"]) / 2
-    return prelude(setting, "Model block run, demux latch and converter") + """
+    text = prelude(setting, "Model block run, demux latch and converter") + """
 vcc vcc 0 {vdd}
 vdd vdd 0 {vdd_lv}
 xbias vbn vbp vcc 0 bias_gen
@@ -357,6 +357,7 @@ cout out 0 5f
 
 .control
 set num_threads=1
+save dp dn qp qn ckp ckn out
 tran 1p 1.6n 0 2p
 let dd = v(dp) - v(dn)
 let qd = v(qp) - v(qn)
@@ -376,6 +377,7 @@ echo "converter_delay_ps = $&converter"
 .endc
 .end
 """.replace("HALF", f"{half:g}")
+    return "\n".join(spice_run.transient_solver(text.splitlines())) + "\n"
 
 
 def crossing_zero(x, y):
