@@ -139,10 +139,12 @@ def front_end_cells(text):
     """Ports of the front_end subcircuit, and each of its cell instances as (cell, nodes).
 
     The file must hold front_end alone, and every line inside it must place a
-    cell or a capacitor. Any other line fails, because a garbled line read past
-    would leave a smaller front end that still looks whole.
+    cell, a capacitor or a zero-volt source from the vcc port to a supply
+    branch of its own. Any other line fails, because a garbled line read past
+    would leave a smaller front end that still looks whole. A branch that no
+    cell takes fails too.
     """
-    ports, cells, inside = None, {}, False
+    ports, cells, branches, inside = None, {}, {}, False
     for number, words in statements(text):
         key = words[0].lower()
         line = " ".join(words)
@@ -157,10 +159,21 @@ def front_end_cells(text):
             if not nodes or key in cells:
                 raise BenchError(f"front end line {number} cannot be read: {line}")
             cells[key] = (cell, nodes)
+        elif inside and key.startswith("v") and len(words) == 4:
+            positive, branch, value = (word.lower() for word in words[1:])
+            if positive != "vcc" or "vcc" not in ports or value != "0" or branch in ports \
+                    or branch in branches.values() or key in branches:
+                raise BenchError(f"front end line {number} is no supply branch of its own: {line}")
+            branches[key] = branch
         elif not (inside and key.startswith("c") and len(words) == 4):
-            raise BenchError(f"front end line {number} is not a cell or capacitor of front_end: {line}")
+            raise BenchError(f"front end line {number} is not a cell, capacitor or supply branch "
+                             f"of front_end: {line}")
     if ports is None or inside or not cells:
         raise BenchError("the front end file holds no closed .subckt front_end with cells")
+    taken = {node for _, nodes in cells.values() for node in nodes}
+    unused = [name for name, branch in branches.items() if branch not in taken]
+    if unused:
+        raise BenchError("no cell of front_end takes the supply branch of " + ", ".join(unused))
     return ports, cells
 
 

@@ -454,6 +454,11 @@ def transient(folder, deck_name, text, what):
     return measure.read_wrdata(folder / "run.dat"), (analysis_seconds(done.body, done.log), done.cpu_s)
 
 
+def transient_lines(stop):
+    """The lane's solver setting and transient command, for every transient of the whole lane."""
+    return [INTEGRATION, f"tran 0.5p {stop:.4e} 0 1p"]
+
+
 def transient_control(stop, vectors):
     return """
 .include initial.spice
@@ -462,8 +467,7 @@ def transient_control(stop, vectors):
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-""" + INTEGRATION + """
-tran 0.5p """ + f"{stop:.4e}" + """ 0 1p
+""" + "\n".join(transient_lines(stop)) + """
 wrdata run.dat """ + vectors + """
 rusage time
 .endc

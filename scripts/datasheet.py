@@ -439,9 +439,9 @@ def power_section(power, lane, lane_folder, failed=None):
                 "(signoff/pending, power_bench_start). "
                 f"Its run at tt stopped with: {failed.get('tt', 'no output')}")
         if power:
-            text += ("\n\nPower of each CML block in mW where it completed, each block fed from its "
-                     "own sensed branch of the supply, the 16 GHz clock at 300 mVppd and the data "
-                     "source at rest, mean over the last 0.5 ns of a 1 ns run:\n\n")
+            text += ("\n\nPower of each CML block in mW where it completed, each block read from "
+                     "its own sensed branch of the supply in the lane carrying PRBS7, mean over the "
+                     "last 1 ns of a 3 ns run:\n\n")
             text += markdown_table(
                 ["Block", *CORNERS],
                 [[block if block != "total" else "**total**"] +
@@ -464,11 +464,11 @@ def power_section(power, lane, lane_folder, failed=None):
             "run by make power as `signoff sim signoff/tyrvik.toml power --corner "
             "tt,ss_hot,ss_cold,ff_cold`, in the build folder of the run named above) on the schematic "
             "with the extracted flip-flop, clock path, bias, converters and demux cells. "
-            "The blocks are wired as in the lane "
-            "and each is fed from its own sensed branch of the supply. The 16 GHz clock runs at "
-            "300 mVppd and the data source is at rest, and the figures are the mean currents over "
-            "the last 0.5 ns of a 1 ns run with self-heating. CML "
-            "current does not depend on the data. The CMOS deserialisers and divider are left "
+            "The bench places the lane itself, nominal at offset code 32, and reads each block "
+            "from the zero-volt branch that feeds it from the supply. The lane carries PRBS7 at "
+            "16 Gb/s with the 16 GHz clock at 300 mVppd, as in the lane bench, and the figures are "
+            "the mean currents over the last 1 ns of a 3 ns run with self-heating. CML "
+            "current hardly depends on the data. The CMOS deserialisers and divider are left "
             "out, because their power is dynamic and comes from the deser bench.\n\n")
     text += markdown_table(["Block", *CORNERS], rows)
     if lane is None:

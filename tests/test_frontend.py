@@ -104,7 +104,40 @@ def test_front_end_file_lists_its_cells_in_order():
                      "la3_p", "la3_n", "vbn", "vcc", "vss"]
     assert list(cells) == ["xbias", "xrx", "xpre", "xla1", "xdac", "xla2", "xla3"]
     assert cells["xdac"] == ("offset_dac", ["la1_ep", "la1_en", "dac0", "dac1", "dac2", "dac3", "dac4", "dac5",
-                                            "vbn", "vbp", "vcc", "vss"])
+                                            "vbn", "vbp", "vcc_dac", "vss"])
+
+
+def test_each_cell_takes_vcc_through_a_branch_of_its_own():
+    _, cells = frontend.front_end_cells(frontend.FRONT_END.read_text())
+    supplies = [nodes[-2] for _, nodes in cells.values()]
+    assert all(supply.startswith("vcc_") for supply in supplies)
+    assert len(set(supplies)) == len(supplies)
+
+
+FRONT_END_WITH_BRANCH = """.subckt front_end padp padn vbn vcc vss
+{branch}
+xbias vbn vbp vcc_bias vss bias_gen
+xrx padp padn ctap vcc vss rx_term
+.ends front_end
+"""
+
+
+@pytest.mark.parametrize("branch", [
+    "vsup_bias vcc vcc_bias 1m",
+    "vsup_bias vss vcc_bias 0",
+    "vsup_bias vcc vbn 0",
+    "vsup_bias vcc vcc_bias",
+    "vsup_bias vcc vcc_bias 0\nvsup_two vcc vcc_bias 0",
+    "vsup_bias vcc vcc_bias 0\nvsup_idle vcc vcc_idle 0",
+])
+def test_a_supply_branch_that_is_not_one_fails(branch):
+    with pytest.raises(frontend.BenchError):
+        frontend.front_end_cells(FRONT_END_WITH_BRANCH.format(branch=branch))
+
+
+def test_a_supply_branch_is_read():
+    _, cells = frontend.front_end_cells(FRONT_END_WITH_BRANCH.format(branch="vsup_bias vcc vcc_bias 0"))
+    assert cells["xbias"] == ("bias_gen", ["vbn", "vbp", "vcc_bias", "vss"])
 
 
 def test_front_end_is_the_first_instance_of_the_circuit():
@@ -124,15 +157,16 @@ def test_cells_map_through_the_front_end():
     assert placed["xfe.xdac"][1]["tp"] == "xfe.la1_ep"
     assert placed["xfe.xpre"][1]["ctap"] == "xfe.ctap"
     assert placed["xfe.xla3"][1]["outp"] == "la3_p"
+    assert placed["xfe.xpre"][1]["vcc"] == "xfe.vcc_pre"
     sources = frontend.current_sources(cells_netlist(), placed)
     assert sources["xfe.xla2.xq17"] == ["xfe.la2_p", "vbn", "xfe.xla2.fp1"]
-    assert sources["xfe.xbias.xq14"] == ["vcc", "xfe.xbias.r", "vbn"]
+    assert sources["xfe.xbias.xq14"] == ["xfe.vcc_bias", "xfe.xbias.r", "vbn"]
     assert "xfe.xbias.xq13" in sources and "xfe.xbias.xq1" not in sources
     sinks = frontend.current_sinks(cells_netlist(), placed)
     assert sinks["xfe.xla1.xm1"] == ["xfe.la1_ep", "xfe.xla1.vbt"]
     assert sinks["xfe.xla2.xm1"] == ["xfe.la2_e", "xfe.xla2.vbt"]
     low_voltage = frontend.low_voltage_devices(cells_netlist(), placed)
-    assert low_voltage["xfe.xla3.xm7"] == ["xfe.xla3.pg", "xfe.xla3.pg", "vcc", "vcc"]
+    assert low_voltage["xfe.xla3.xm7"] == ["xfe.xla3.pg", "xfe.xla3.pg", "xfe.vcc_la3", "xfe.vcc_la3"]
     assert low_voltage["xfe.xla1.xm1"][3] == "0"
 
 
