@@ -463,10 +463,15 @@ def transient(folder, deck_name, text, what):
     return measure.read_wrdata(folder / "run.dat"), (analysis_seconds(done.body, done.log), done.cpu_s)
 
 
+def transient_lines(stop):
+    """The lane's solver setting and transient command, for every transient of the whole lane."""
+    return spice_run.transient_solver([f"tran 0.5p {stop:.4e} 0 {LARGEST_STEP}"])
+
+
 def transient_control(stop, vectors):
     return "\n".join(["", ".include initial.spice", "", ".control", "set num_threads=1",
                       "set wr_singlescale", "set wr_vecnames", spice_run.saved(vectors)]
-                     + spice_run.transient_solver([f"tran 0.5p {stop:.4e} 0 {LARGEST_STEP}"])
+                     + transient_lines(stop)
                      + [f"wrdata run.dat {vectors}", "rusage time", ".endc", ".end", ""])
 
 
