@@ -423,43 +423,29 @@ def cells_without_heating(setting, folder, where, levels=()):
     return path
 
 
-def cold_start(setting, folder, circuit, what, ramp="steps", still=()):
+def cold_start(setting, folder, circuit, what):
     """Operating point of circuit without self-heating at the corner, reached by bringing the supply up.
 
     circuit follows the header and cells_no_heating.spice, which must be in
     folder. vcc is swept up from 0 V in a hundred DC steps, each solved from
     the one before, and the last step is the operating point. Newton from a
     guess at full supply ran bias_gen's nodes to NaN at ff_cold in the lane
-    and the demux bench, where gmin and source stepping failed too. With
-    ramp="time" vcc instead rises from 0 V in 100 ns of transient and the
-    state 200 ns later is taken, as the supply comes up on a board: with the
-    whole lane on one bias_gen the DC steps meet a turning point of the
-    solution near 2 V, where the bias leaves its low-current state and no
-    next step exists. still names parameters set to zero for the ramp, such
-    as a clock's amplitude, which the DC steps never see. The first step
-    starts from zero junction voltages (junctions_off). Writes seed.ic in
+    and the demux bench, where gmin and source stepping failed too. The first
+    step starts from zero junction voltages (junctions_off). Writes seed.ic in
     folder and returns the CPU seconds of the run.
     """
-    if ramp not in ("steps", "time"):
-        raise BenchError(f"no supply ramp called {ramp!r}")
     folder = Path(folder)
     deck = prelude(setting, f"Operating point of {what} without self-heating",
                    netlist="cells_no_heating.spice") + circuit
     off = [f"alter @{device}[off]=1" for device in hbt_devices("\n".join(deck[2:]), folder)]
     supply = float(setting["SIGNOFF_VDD"])
-    if ramp == "steps":
-        analysis = off + [f"dc vcc 0 {supply:g} {supply / 100:g}"]
-    else:
-        # reset takes the circuit back to its netlist, the junctions' start with it
-        analysis = [f"alterparam {name} = 0" for name in still] + (["reset"] if still else [])
-        analysis += off + [f"alter @vcc[pwl] = [ 0 0 100n {supply:g} ]", "tran 0.5n 300n 0 1n"]
+
     # KLU gave the drawn benches' DC steps Sparse's solution to the last
-    # printed digit at every corner, in a sixth to two thirds of the time. The
-    # power bench's ramp in time stalled under KLU at tt and not under Sparse.
-    if ramp == "steps":
-        deck.append(".option klu")
-    text = "\n".join(deck + [".control", "set num_threads=1"] + analysis
-                      + ["wrnodev seed.ic", "rusage time", ".endc", ".end", ""])
+    # printed digit at every corner, in a sixth to two thirds of the time
+    deck.append(".option klu")
+    text = "\n".join(deck + [".control", "set num_threads=1"] + off
+                      + [f"dc vcc 0 {supply:g} {supply / 100:g}", "wrnodev seed.ic", "rusage time",
+                         ".endc", ".end", ""])
     done = run(folder, "seed", text, f"the operating point of {what} without self-heating",
                outputs=["seed.ic"])
     return analysis_seconds(done.body, done.log)
@@ -504,30 +490,30 @@ def split_deck(path):
     return lines[1:start], lines[start:]
 
 
-def seed_nodes(setting, folder, circuit, what, ramp="steps", still=()):
+def seed_nodes(setting, folder, circuit, what):
     """Every node of a deck's circuit at its operating point without self-heating, solved in folder."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     cells_without_heating(setting, folder, f"{what}'s netlists")
-    cold_start(setting, folder, circuit, what, ramp, still)
+    cold_start(setting, folder, circuit, what)
     return read_nodes(folder / "seed.ic")
 
 
-def held_deck_run(setting, deck_path, what, control=None, folder=None, ramp="steps", still=()):
+def held_deck_run(setting, deck_path, what, control=None, folder=None):
     """Run a plain deck from an operating point solved without self-heating.
 
     The deck's circuit is solved without self-heating at the corner, and the
     run holds every node there while its own operating point solves the
     HBTs' thermal nodes, and releases them at time zero. control, a list of
-    lines from .control to .endc, takes the place of the deck's own, and ramp
-    and still are cold_start's. Returns the run's output and its log's path.
+    lines from .control to .endc, takes the place of the deck's own. Returns
+    the run's output and its log's path.
     """
     folder = Path(folder or setting["SIGNOFF_DIR"])
     folder.mkdir(parents=True, exist_ok=True)
     circuit, own_control = split_deck(deck_path)
     control = own_control if control is None else list(control) + [".end"]
 
-    seed = seed_nodes(setting, folder / "seed", circuit, f"the {what}", ramp, still)
+    seed = seed_nodes(setting, folder / "seed", circuit, f"the {what}")
     devices = hbt_devices("\n".join(prelude(setting, what)[2:] + circuit), folder)
     (folder / "initial.spice").write_text(initial(seed, devices))
 

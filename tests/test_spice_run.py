@@ -314,11 +314,6 @@ def test_a_deck_without_control_block_cannot_be_split(tmp_path):
         spice_run.split_deck(path)
 
 
-def test_an_unknown_supply_ramp_fails(signoff, tmp_path):
-    with pytest.raises(BenchError, match="no supply ramp"):
-        spice_run.cold_start(spice_run.corner(), tmp_path, [], "a deck", ramp="slow")
-
-
 def test_printed_figures_are_required_and_finite():
     body = "decide_ps = 9.4298\nother = 1\nicc_ma = 8.14997\n"
     assert spice_run.printed(body, ["decide_ps", "icc_ma"], "case") == {"decide_ps": 9.4298, "icc_ma": 8.14997}
