@@ -136,7 +136,7 @@ def main():
     keep = t > SETTLE
     icc = np.trapezoid(data["icc"][keep], t[keep]) / (t[keep][-1] - t[keep][0])
     print(f"icc_ma = {icc * 1e3:.2f}")
-    print(f"stepped_runs = {spice_run.stepped_runs()}")
+    spice_run.print_cost()
     return 0
 
 

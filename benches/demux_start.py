@@ -260,7 +260,7 @@ def main():
     print(f"start_states_in_order = {sum(o['rotation'] is not None for o in outcomes.values())}")
     print(f"start_state_boundaries = {len({o['boundary'] for o in outcomes.values()})}")
     print(f"start_state_errors = {sum(o['errors'] for o in outcomes.values())}")
-    print(f"stepped_runs = {spice_run.stepped_runs()}")
+    spice_run.print_cost()
 
 
 if __name__ == "__main__":

@@ -48,7 +48,7 @@ def main():
     # tt, so the run starts from a held operating point.
     spice_run.held_deck_run(setting, DECK, "divider bench", control=spice_run.transient_control(DECK))
     figures(read_wrdata(Path(setting["SIGNOFF_DIR"]) / "divider.txt"))
-    print(f"stepped_runs = {spice_run.stepped_runs()}")
+    spice_run.print_cost()
     return 0
 
 

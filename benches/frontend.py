@@ -525,7 +525,7 @@ def main():
     for key in ("vce", "vbc", "vgd", "pair"):
         print(f"worst {key} at {worst[key][1]}", file=sys.stderr)
     print(f"fingerprint: {print_measure}", file=sys.stderr)
-    print(f"stepped_runs = {spice_run.stepped_runs()}")
+    spice_run.print_cost()
     return 0
 
 

@@ -848,7 +848,7 @@ def main():
     print(f"prbs31_latency_bits = {result31.alignment['latency']}")
     print(f"prbs31_slot_rotation = {rotation31}")
     print(f"prbs31_cpu_s = {cpu31[0]:.1f}")
-    print(f"stepped_runs = {spice_run.stepped_runs()}")
+    spice_run.print_cost()
 
     finished = time.monotonic()
     print(f"chain: model side {model_done - started:.0f} s, operating points and phase "

@@ -1139,7 +1139,7 @@ def main():
     cases, trace = trim_cases(params, folder)
     print_figures(cases)
     plot_trace(trace, folder / "training_trace.png")
-    print(f"stepped_runs = {spice_run.stepped_runs()}")
+    spice_run.print_cost()
     return 0
 
 

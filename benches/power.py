@@ -139,7 +139,7 @@ def main():
         print(f"{name} = {figures[name]:.4f}")
     print(f"start_cpu_s = {start_cpu:.1f}")
     print(f"cpu_s = {start_cpu + run_cpu:.1f}")
-    print(f"stepped_runs = {spice_run.stepped_runs()}")
+    spice_run.print_cost()
     return 0
 
 

@@ -3,6 +3,7 @@
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 import threading
@@ -150,6 +151,15 @@ def stepped_runs():
         return len(STEPPED)
 
 
+def print_cost():
+    """A bench's last figures: its runs that stepped, and the CPU seconds of the script and its runs."""
+    seconds = sum(usage.ru_utime + usage.ru_stime
+                  for usage in (resource.getrusage(resource.RUSAGE_SELF),
+                                resource.getrusage(resource.RUSAGE_CHILDREN)))
+    print(f"stepped_runs = {stepped_runs()}")
+    print(f"bench_cpu_s = {seconds:.1f}")
+
+
 # Printed figures
 
 def printed(body, names, where, error=BenchError):
@@ -186,7 +196,7 @@ def held_deck_bench(deck, what, names):
     try:
         body, log = held_deck_run(corner(), deck, what, control=transient_control(deck))
         print_figures(body, names, log)
-        print(f"stepped_runs = {stepped_runs()}")
+        print_cost()
     except (RuntimeError, FileNotFoundError, ValueError) as error:
         print(f"{what}: {type(error).__name__}: {error}", file=sys.stderr)
         return 1
