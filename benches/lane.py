@@ -329,10 +329,9 @@ def seed_operating_point(setting, folder, code, instance, loads, what):
     With the kit's self-heating HBT model, Newton finds no operating point for
     the whole lane at ff_cold and needs about half an hour at ss_hot, because
     the thermal nodes run to NaN in the first iterations. Without self-heating
-    it converges at 0 C at every corner, and from there at the corner's own
-    temperature. At ff_cold's supplies it does not converge at 27 C. Each run
-    holds every circuit node at this point while its own operating point
-    solves the thermal and inner device nodes, then releases them at time zero.
+    the supply ramp reaches it at every corner. Each run holds every circuit
+    node at this point while its own operating point solves the thermal and
+    inner device nodes, then releases them at time zero.
     """
     folder.mkdir(parents=True, exist_ok=True)
     cells_no_heating(setting, folder)
