@@ -316,9 +316,10 @@ def circuit_no_heating(instance, loads, code):
     return [f".include {ROOT / LEVELS[-1]}", instance, sources(code, CLOCK_START), loads]
 
 
-def deck_devices(setting, folder, circuit):
-    """The VBIC devices of a deck with the lane's levels, for its held start."""
-    return spice_run.hbt_devices("\n".join(prelude(setting, "")[2:] + circuit), folder)
+def deck_initial(setting, folder, seed, circuit):
+    """The held start of a deck with the lane's levels: its .ic lines and junction block."""
+    text = "\n".join(prelude(setting, "")[2:] + circuit)
+    return initial(seed, spice_run.hbt_devices(text, folder), spice_run.sourced_nodes(text, folder))
 
 
 def seed_operating_point(setting, folder, code, instance, loads, what):
@@ -482,7 +483,7 @@ def run_phase(setting, folder, code):
                                         "the phase deck")
     write_source(folder, prbs.prbs7(int(PHASE_STOP / UI), SEED))
     circuit = [CORE_INSTANCE, sources(code, CLOCK_START), CORE_LOADS]
-    (folder / "initial.spice").write_text(initial(seed, deck_devices(setting, folder, circuit)))
+    (folder / "initial.spice").write_text(deck_initial(setting, folder, seed, circuit))
     text = "\n".join(prelude(setting, "Lane phase run") + circuit) + transient_control(
         PHASE_STOP, "v(xcore.la3_p,xcore.la3_n) v(xcore.ckf_p,xcore.ckf_n)")
     data, cpu = transient(folder, "phase.sp", text, "the phase run")
@@ -519,8 +520,8 @@ def lane_deck(setting, code, clock_delay, stop, vectors, title):
 
 def lane_initial(setting, folder, seed, code, clock_delay):
     """The lane's held start in folder."""
-    devices = deck_devices(setting, folder, lane_circuit(code, clock_delay))
-    (folder / "initial.spice").write_text(initial(seed, devices))
+    (folder / "initial.spice").write_text(deck_initial(setting, folder, seed,
+                                                       lane_circuit(code, clock_delay)))
 
 
 def run_prbs7(setting, folder, seed, code, clock_delay):

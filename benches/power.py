@@ -108,8 +108,8 @@ def held_start(setting, folder):
                                                lane.CORE_LOADS, "the lane core")
     back, back_cpu = lane.back_end_operating_point(setting, folder / "back_end", core)
     start = split_dividers(lane.held_start(back, core))
-    devices = lane.deck_devices(setting, folder, lane.lane_circuit(CODE, lane.CLOCK_START))
-    return [spice_run.initial(start, devices).rstrip("\n")], core_cpu + back_cpu
+    text = lane.deck_initial(setting, folder, start, lane.lane_circuit(CODE, lane.CLOCK_START))
+    return [text.rstrip("\n")], core_cpu + back_cpu
 
 
 def deck_text(setting, start):

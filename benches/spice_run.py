@@ -336,12 +336,11 @@ def run(folder, name, text, what, outputs=()):
 
 # HBT junctions
 
-def hbt_devices(text, folder):
-    """ngspice's name of the VBIC device in every npn13G2 that SPICE text places.
+def deck_tree(text, folder):
+    """The subcircuits and top-level statements of SPICE text, its .include lines followed.
 
-    The text's .include lines are followed, from folder for a relative path.
-    Subcircuits are walked down from the top level, and an instance xq of
-    npn13G2 inside xa becomes q.xa.xq.qnpn13g2.
+    A relative include is read from folder. Returns a dict of each
+    subcircuit's ports and statements, and the top level's statements.
     """
     subcircuits, top = {}, []
 
@@ -357,31 +356,91 @@ def hbt_devices(text, folder):
                     seen.add(path)
                     read(path.read_text(errors="replace"), path.parent, seen)
             elif key == ".subckt":
+                ports = [word.lower() for word in words[2:] if "=" not in word and word.lower() != "params:"]
                 scope.append(words[1].lower())
-                subcircuits.setdefault(scope[-1], [])
+                subcircuits.setdefault(scope[-1], (ports, []))
             elif key.startswith(".ends") and scope:
                 scope.pop()
-            elif key.startswith("x"):
-                named = [word.lower() for word in words[1:] if "=" not in word]
-                if "params:" in named:
-                    named = named[:named.index("params:")]
-                if named:
-                    (subcircuits[scope[-1]] if scope else top).append((key, named[-1]))
+            elif not key.startswith("."):
+                (subcircuits[scope[-1]][1] if scope else top).append(words)
 
     read(text, folder, set())
+    return subcircuits, top
+
+
+def instance_cell(words):
+    """The nodes and the cell of an X line."""
+    named = [word.lower() for word in words[1:] if "=" not in word]
+    if "params:" in named:
+        named = named[:named.index("params:")]
+    return named[:-1], named[-1] if named else ""
+
+
+def hbt_devices(text, folder):
+    """ngspice's name of the VBIC device in every npn13G2 that SPICE text places.
+
+    Subcircuits are walked down from the top level, and an instance xq of
+    npn13G2 inside xa becomes q.xa.xq.qnpn13g2.
+    """
+    subcircuits, top = deck_tree(text, folder)
     found = []
 
-    def walk(instances, path):
-        for name, cell in instances:
+    def walk(lines, path):
+        for words in lines:
+            if not words[0].lower().startswith("x"):
+                continue
+            _, cell = instance_cell(words)
             if cell == "npn13g2":
-                found.append(f"q.{path}{name}.qnpn13g2")
+                found.append(f"q.{path}{words[0].lower()}.qnpn13g2")
             elif cell in subcircuits:
-                walk(subcircuits[cell], f"{path}{name}.")
+                walk(subcircuits[cell][1], f"{path}{words[0].lower()}.")
 
     walk(top, "")
     if not found:
         raise BenchError(f"no npn13G2 instance found in the deck run in {folder}")
     return found
+
+
+def sourced_nodes(text, folder):
+    """The nodes that voltage sources alone tie to ground, named as ngspice names them.
+
+    Such a node has no conductance of its own in the matrix when only
+    sources meet there, as a level's zero-volt supply branches behind a
+    bench's own sense source do, and KLU then refuses an .ic on it. Its
+    voltage is the sources' in any case, so a held start leaves it out.
+    """
+    subcircuits, top = deck_tree(text, folder)
+    links = []
+
+    def walk(lines, path, mapping):
+        def name(node):
+            node = node.lower()
+            if node in ("0", "gnd"):
+                return "0"
+            return mapping.get(node, f"{path}{node}")
+
+        for words in lines:
+            key = words[0].lower()
+            if key.startswith("v") and len(words) >= 3:
+                links.append((name(words[1]), name(words[2])))
+            elif key.startswith("x"):
+                nodes, cell = instance_cell(words)
+                if cell in subcircuits:
+                    ports = subcircuits[cell][0]
+                    walk(subcircuits[cell][1], f"{path}{key}.",
+                         dict(zip(ports, (name(node) for node in nodes))))
+
+    walk(top, "", {})
+    held = {"0"}
+    grown = True
+    while grown:
+        grown = False
+        for one, other in links:
+            if (one in held) != (other in held):
+                held.update((one, other))
+                grown = True
+    held.discard("0")
+    return held
 
 
 def statements(text):
@@ -475,9 +534,11 @@ def read_nodes(path):
     return nodes
 
 
-def initial(seed, devices):
-    """The held start: .ic lines that hold every node of the seed, and junctions_off for devices."""
-    return ("".join(f".ic v({node})={value:.9g}\n" for node, value in seed.items())
+def initial(seed, devices, sourced=()):
+    """The held start: .ic lines that hold every node of the seed but the sourced ones, and
+    junctions_off for devices."""
+    return ("".join(f".ic v({node})={value:.9g}\n" for node, value in seed.items()
+                    if node.lower() not in sourced)
             + junctions_off(devices))
 
 
@@ -524,8 +585,9 @@ def held_deck_run(setting, deck_path, what, control=None, folder=None):
     control = own_control if control is None else list(control) + [".end"]
 
     seed = seed_nodes(setting, folder / "seed", circuit, f"the {what}")
-    devices = hbt_devices("\n".join(prelude(setting, what)[2:] + circuit), folder)
-    (folder / "initial.spice").write_text(initial(seed, devices))
+    text = "\n".join(prelude(setting, what)[2:] + circuit)
+    devices = hbt_devices(text, folder)
+    (folder / "initial.spice").write_text(initial(seed, devices, sourced_nodes(text, folder)))
 
     text = "\n".join(prelude(setting, f"{what[0].upper()}{what[1:]}") + circuit
                      + [".include initial.spice"] + after_resets(control, devices)) + "\n"

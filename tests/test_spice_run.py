@@ -388,3 +388,23 @@ def test_the_junction_start_is_set_again_after_every_reset():
     assert spice_run.after_resets(control, ["q.x1.qnpn13g2"]) == [
         ".control", "alterparam amp = 1", "reset", "alter @q.x1.qnpn13g2[off]=1", "tran 1p 1n", "reset",
         "alter @q.x1.qnpn13g2[off]=1", ".endc"]
+
+
+def test_nodes_that_sources_alone_hold(tmp_path):
+    text = """
+.subckt block vcc vdd vss
+vsup vcc vcc_own 0
+vsup_lv vdd vdd_own 0
+r1 vcc_own vss 1k
+m1 vdd_own vcc_own vss vss nmos
+.ends block
+vcc vcc 0 2.5
+vdd vdd 0 1.2
+vsense vcc vcc_block 0
+xblock vcc_block vdd 0 block
+rload vcc out 1k
+"""
+    assert spice_run.sourced_nodes(text, tmp_path) == {
+        "vcc", "vdd", "vcc_block", "xblock.vcc_own", "xblock.vdd_own"}
+    assert spice_run.initial({"vdd": 1.2, "out": 2.0}, [], {"vdd"}) == (
+        ".ic v(out)=2\n.control\n.endc\n")

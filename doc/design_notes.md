@@ -437,3 +437,40 @@ The figures are from `signoff sim signoff/tyrvik.toml BENCH --corner tt` on a pa
 
 - The power bench was first a plain deck with an operating point. With the kit's self-heating HBT model, Newton ran the thermal nodes to NaN from a cold start, from a nodeset, with ngspice's transient operating point and with ramped supplies. `benches/power.py` now runs the deck as the lane bench runs its lane: it solves the blocks without self-heating, holds every node there while the deck's own operating point solves the thermal nodes, and reads the supply branches over the last half of 1 ns of transient. At ss_hot the solve without self-heating alone took 14 minutes.
 - The data input sits behind the channel's 100 nF coupling capacitors, so the bench driver cannot set its level at DC. The data path rests at its own offset, and the converters' figure includes whatever CMOS current that leaves.
+
+## Operating points without stepping
+
+In CI on f3c7745 the divider bench at ss_hot needed dynamic gmin stepping for its operating point without self-heating at 100 C (648 s of analysis against 14 to 17 s at the other corners), and its transient's own operating point met "The temperature limiting function received NaN" and stepped again. The clock buffer and flip-flop benches at ss_hot and the frontend's measuring deck at ff_cold did the same, and the divider's cold start at tt fell through gmin and source stepping into 910 s.
+
+The cause is the first Newton iteration of every operating point. There ngspice sets each VBIC device's junctions to the model's critical voltage whatever the nodes or nodesets say, and an npn13G2 of any size then carries about 18 mA. With self-heating that first step heats each device by some 100 K, and from an ambient of 63 C up the kit's model returns NaN. A single follower (1.8 V base, 1 mA sink, hbt_wcs) converges by Newton up to 62 C and meets NaN at 63 C and above, even from its own solution as a nodeset. Without self-heating the same start failed the first step of every supply ramp (vcc at 0 V, the other sources at full value) and any operating point at 90 C and above. We checked the three suspects of the review. Holding every node pins each VBE while the thermal nodes rise (below), but once the junction start was mended it no longer stopped Newton. Giving the thermal nodes their heated values in the held start still stepped. A second branch was found at tt, where the flip-flop bench's 0 C ramp fell through to ngspice's transient operating point and left the flip-flop latched (qp 2.491 V, qn 2.275 V) while the other corners left it balanced, as its bench asks.
+
+The fix is in `benches/spice_run.py`. `hbt_devices` names the VBIC device inside every npn13G2 that a deck places, and `junctions_off` sets `off` on each (`alter @q.x....qnpn13g2[off]=1`), so that the first iteration starts from zero junction voltages. That changes only the start of Newton, and every run reaches the same solution as before. The held run carries the block in `initial.spice` and sets it again after every `reset`, which undoes it (the flip-flop bench resets twelve times and had stepped twelve times at ss_hot). The cold start is now one run: a hundred DC steps of vcc at the corner's own temperature under KLU, which gave Sparse's solution to the last printed digit in a sixth to two thirds of the time. The 0 C ramp and the separate operating point at the corner's temperature are gone. lane_core's two muted points are each reached by a ramp of their own, because from the unmuted point as a nodeset Newton stepped. Every run now appends how its operating point ended to its log and says it on standard error, and every bench prints stepped_runs and bench_cpu_s last.
+
+| Bench | Corner | Before: ramp / point / run | Start CPU s | Run CPU s | After: ramp / run | Start CPU s | Run CPU s |
+|---|---|---|---|---|---|---|---|
+| divider | tt | dgmin 2, tgmin, src, optran / N / N | 222.6 | 186.9 | N / N | 5.6 | 124.4 |
+| divider | ss_hot | dgmin / dgmin / dgmin | 201.0 | 351.5 | N / N | 4.7 | 135.8 |
+| divider | ss_cold | dgmin / N / N | 49.5 | 215.8 | N / N | 8.4 | 164.6 |
+| divider | ff_cold | dgmin / N / N | 52.2 | 221.3 | N / N | 5.3 | 154.5 |
+| clk_buf | tt | dgmin 3, tgmin, src, optran / N / N | 24.0 | 29.2 | N / N | 1.2 | 18.9 |
+| clk_buf | ss_hot | dgmin / dgmin / dgmin | 14.2 | 32.7 | N / N | 1.4 | 16.2 |
+| clk_buf | ss_cold | dgmin / N / N | 5.9 | 33.5 | N / N | 1.8 | 15.4 |
+| clk_buf | ff_cold | N / N / N | 3.2 | 24.8 | N / N | 1.1 | 19.1 |
+| ff_retime | tt | dgmin 7, tgmin, src, optran / N / N | 38.0 | 185.1 | N / N | 1.0 | 121.4 |
+| ff_retime | ss_hot | N / dgmin / dgmin 12 | 11.2 | 339.3 | N / N | 1.8 | 117.7 |
+| ff_retime | ss_cold | N / N / N | 4.2 | 197.8 | N / N | 2.0 | 124.8 |
+| ff_retime | ff_cold | N / N / N | 3.5 | 181.7 | N / N | 1.1 | 144.7 |
+
+N is Newton, dgmin and tgmin dynamic and true gmin stepping, src source stepping and optran the transient operating point. The figures are `signoff sim signoff/CONFIG.toml BENCH --corner C` on f3c7745 and on the branch of this change, before the transient solver changed, CPU seconds by the kernel's count on a loaded machine. The twelve starts cost 629.5 CPU s before and 35.4 after. Every printed figure stayed the same to its last digit except the divider's sink_drain_min_v at tt (0.450 to 0.449 V), two clock-buffer figures by 1 uV at three corners, and the flip-flop bench at tt, where the start is now balanced as at the other corners: decide_ps 8.4972 to 9.4459, clk_q_ps 7.7277 to 7.8744 and aperture_ps 2.0509 to 0.8524, with the 25 ps row met either way.
+
+Two attempts were dropped. 25 ramp steps instead of 100 stepped gmin in the divider and clock buffer at three corners, and an operating point at full supply with `off` ran to NaN. A held start with self-heating (the heated circuit ramped and every node, thermal ones too, held) ran by Newton for the divider and clock buffer and starts at thermal equilibrium, but its ramp stalled on the flip-flop bench's balanced latch at tt and ss_cold, so it was not taken. It showed that the held start still runs hot: at ss_hot the divider's 8 GHz followers sit 7.7 K above the heated circuit's own operating point, and the clock buffer's ckf common mode reads about 8 mV high in its 1 to 1.5 ns window (0.5 mV at 11.5 to 12 ns, since the error decays with the 5 ns thermal time constant). That is a matter of the start's accuracy and stays as it was.
+
+Still stepping after this change, and listed in `signoff/pending` with their counts: the lane's back-end ramp near vcc = 1.85 V at every corner (a turning point of the back end's DC solution, with a singular matrix at xback.xcv0.es), the frontend bench's own sweeps, which restart Newton at each sweep's first point, and the bias and clock input decks, which signoff runs itself.
+
+## Power bench on the lane's levels
+
+The power bench used to write the lane out again block by block. Each level now brings its blocks' supply branches out itself as zero-volt sources from its supply port to a node of the block's own (`front_end`: vsup_bias, vsup_rx, vsup_pre, vsup_la1, vsup_dac, vsup_la2, vsup_la3; `lane_core`: vsup_ck, vsup_cb, vsup_ff; `lane_back`: vsup_dmx and, for the nine converters together, vsup_cv and vsup_cv_lv). Every deck that places a level gets the same netlist, and ngspice reads a branch inside a subcircuit as `i(v.xlane.xcore.xfe.vsup_pre)`. We kept the levels' ports as they were, because new supply ports would have changed every bench's instance line. The frontend bench's reader of `spice/front_end.spice` takes such a source and nothing looser. The frontend scan at tt with two samples printed the same 17 figures and fingerprints before and after, so the sources move no mismatch draw. The bench places `tyrvik_lane` with the lane bench's own sources and loads, and `benches/power.spice` holds only its measurements.
+
+The review's cause of the stall (G1) held. The lane's held start leaves every divider at its balanced point, because the clock sits at zero in the operating point and the nominal part has no mismatch to tip it. Forcing each divider to latched levels with `.ic`, as demux_start does, completed at tt and ff_cold but stalled at ss_cold at 83.4 ps in the first level's latch (xl1.xa1). The forced dividers drive the 8, 4 and 2 GHz clocks to full swing in the run's own operating point while the latches on those clocks stay held at a balanced clock's tail and emitter voltages, so their clock devices pass whatever current the held nodes ask, and one sat 58 K above ambient. demux_start forces its dividers the same way and carries the same flaw, although it passed at tt and ss_hot. Each divider's master and slave split by 15 mV about the balanced point, every other node held, is the start now. With the data at rest and offset code 33, which holds the data path fully decided from the start, that split still stalled at tt and ff_cold within 250 ps in the same latch xl1.xa1, whose data and hold-pair devices then sit 0.31 to 0.39 V into forward base-collector bias and whose high output overshoots vcc by 16 to 54 mV on the clock edges. Three such latches alone with static data ran 10 ns without a stall, so it was not reproduced outside the lane. The bench therefore runs as the lane is used, at code 32 with PRBS7 at 40 mVppd from 0.2 ns, which completed at every corner. That is a workaround at the bench, and the first level's saturation with a fully decided input is left open as a circuit finding (pending row first_level_saturation).
+
+The run is 3 ns on the lane's transient setting and the bench reads the last nanosecond, two periods of the 2 GHz clock. The release from an operating point without self-heating lets the total fall as the devices heat, mostly in the demux tree as its sink bias settles (296.5 mW over 0.5 to 1 ns at tt, 288.4 mW over 3.5 to 4 ns in a longer run of the same deck). The bench fails unless the branches add up to the supplies' draw within 0.1% and ck2g swings over 80% of vdd, so that a divider standing still fails it. The supply ramp in time that its old start needed is gone from spice_run.
