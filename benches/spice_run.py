@@ -147,11 +147,12 @@ def held_deck_bench(deck, what, names):
 
 # Transient solver
 
-# Every transient runs on KLU with the trapezoidal rule and these tolerances,
-# and saves only what its deck writes or measures. Operating points, DC sweeps
-# and .noise keep Sparse, because KLU breaks .noise and can fail an HBT
-# operating point. A reset takes the options back to the netlist's, so the
-# line goes ahead of every tran.
+# The benches' transients run on KLU with the trapezoidal rule and these
+# tolerances, and save only what their decks write or measure. Operating
+# points, DC sweeps and .noise keep Sparse, because KLU breaks .noise and can
+# fail an HBT operating point; so does the deserialiser deck, whose cold
+# operating point fails under KLU at ss_hot. A reset takes the options back to
+# the netlist's, so the line goes ahead of every tran.
 #
 # KLU keeps the pivots of its first factorisation, made at the held operating
 # point, and at the default pivrel of 1e-3 the flip-flop deck stopped with
