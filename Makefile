@@ -150,6 +150,9 @@ layouts: ff-gds divider-gds clock-gds
 # divider and follower configurations run the same divider bench, so they go in
 # different queues. A queue's output is printed when it ends.
 CORES ?= $(shell nproc)
+ifneq ($(shell [ "$(CORES)" -ge 1 ] 2>/dev/null && echo ok),ok)
+$(error CORES must be a whole number of cores, got '$(CORES)')
+endif
 DRAWN_QUEUE_A := divider clk_buf bias_gen
 DRAWN_QUEUE_B := clk_ef ff_retime ck_term
 DRAWN_CONFIGS := $(DRAWN_QUEUE_A) $(DRAWN_QUEUE_B)
@@ -165,7 +168,6 @@ done; exit $$failed
 endef
 
 test: netlists venv layouts
-	@[ "$(CORES)" -ge 1 ] 2>/dev/null || { echo "make test: CORES must be a whole number of cores, got '$(CORES)'" >&2; exit 1; }
 	$(PYTHON) -m pytest -q tests
 	$(PYTHON) channel/fit.py
 	@echo "== signoff/pending"

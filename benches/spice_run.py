@@ -208,8 +208,9 @@ def held_deck_bench(deck, what, names):
 # The benches' transients run on KLU with the trapezoidal rule and these
 # tolerances, and save only what their decks write or measure. Operating
 # points, DC sweeps and .noise keep Sparse, because KLU breaks .noise and can
-# fail an HBT operating point; so does the deserialiser deck, whose cold
-# operating point fails under KLU at ss_hot. A reset takes the options back to
+# fail an HBT operating point, except the held starts' supply ramps, which
+# cold_start runs under KLU. The deserialiser deck keeps Sparse too, because
+# its cold operating point fails under KLU at ss_hot. A reset takes the options back to
 # the netlist's, so the line goes ahead of every tran.
 #
 # KLU keeps the pivots of its first factorisation, made at the held operating

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before design work, each time by reading the specification and the plan and working concrete cases by hand; nothing was simulated in the reviews. Each fault that held is listed here with its fix and the test or run that now covers it. Rows R1 to R10 come from the first review, rows C1 to C5 from the second, and rows D1 to D8 from the review of the first transistor lane, which read its netlists, benches and one CI run. Rows E1 to E6 come from the review of the built lane and rows P1 to P5 from the review of the plan that followed it.
+The plan was reviewed twice before design work, each time by reading the specification and the plan and working concrete cases by hand; nothing was simulated in the reviews. Each fault that held is listed here with its fix and the test or run that now covers it. Rows R1 to R10 come from the first review, rows C1 to C5 from the second, and rows D1 to D8 from the review of the first transistor lane, which read its netlists, benches and one CI run. Rows E1 to E6 come from the review of the built lane and rows P1 to P5 from the review of the plan that followed it. Rows Q1 to Q5 come from the review of the plan beyond the specification, and their parts are not built yet. Rows G1 to G4 come from the review of the signed-off lane.
 
 .. list-table::
    :header-rows: 1
@@ -182,3 +182,48 @@ The plan was reviewed twice before design work, each time by reading the specifi
      - The lane ran its clock at 400 mVppd while the clock port's minimum is 300 mVppd.
      - The lane bench drives the clock at 300 mVppd.
      - lane bench at every corner (CI on a clean clone of b8087a6).
+   * - Q1
+     - high
+     - One clock phase serves both lanes of the pair, and lane b's data delayed by half its pattern puts its bit centres inside its crossing at the slow corners.
+     - Not built yet (the pair is the next issue but one, pending row pair). Lane b carries PRBS7 delayed by 64 whole bits, the pair specifies 0.2 UI of lane-to-lane skew and prints each lane's margins.
+     - Nothing yet. The pair bench at ss_hot at +0.2 and -0.2 UI of skew, and `make pair`, once built.
+   * - Q2
+     - high
+     - In a deck of two front ends lane b takes mismatch draws that no scan or block-run deck makes, so it runs an unscanned part.
+     - Not built yet (pending row pair). One subcircuit of the shared bias and both front ends placed first in the pair's scan, block runs and lane decks.
+     - Nothing yet. The pair bench printing each lane's raw offset from the scan and its own operating point.
+   * - Q3
+     - high
+     - An inverted PRBS7 never locks prbs_check, and one sequencer for two lanes steps lane a's rotation away and mutes both.
+     - Not built yet (pending row pair). tyrvik_logic_x2 with each lane's own mute, trim, lock, rotation, code, error code and ready.
+     - Nothing yet. The logic bench of tyrvik_logic_x2 with lane b inverted, silent and out of trim range.
+   * - Q4
+     - high
+     - The pair's transient and chain would take CI near its 120-minute limit.
+     - The proof was made cheaper first: the transient solver setting, starts without stepping and job counts that follow the machine's cores (this issue). CI runs the pair at ss_hot only once built.
+     - CI's wall time and CPU total printed by `.ci/run` (README, CI time). The pair's own chain is not built yet.
+   * - Q5
+     - high
+     - offset_dac drives bit 5's switches from the same minimum inverters as bit 0, so a step across a carry passes far codes for about a nanosecond.
+     - Not built yet (pending rows front_end_drawn and margin). Each bit's driver sized for its switches, and MARGIN waits a settle time.
+     - Nothing yet. The dac_step bench and a lane_core run stepping the code at ss_hot, once built.
+   * - G1
+     - high
+     - The power bench's held start leaves the 8 GHz divider at its balanced point, where ngspice stalls (tt, ss_cold, ff_cold), and the bench writes the lane out again.
+     - The bench places the lane's own levels, which bring each block's supply branch out as a zero-volt source, starts from the lane's held start with each divider's master and slave split by 15 mV, and carries PRBS7 at code 32 as the lane. Forcing the dividers to latched levels stalled at ss_cold (design notes, Power bench on the lane's levels).
+     - Power bench at every corner (`make power`), run on the clean clone after CI (README, Budget and datasheet).
+   * - G2
+     - medium
+     - The demux tree's sg13_lv sinks hold saturation only at the four locked corners, and come within 4 mV of vdss at a crossed corner.
+     - Not mended in this issue, which made the proof cheaper and its starts sure first.
+     - Nothing yet. That crossing in corners/crossed.toml with the divider bench printing its sink margin.
+   * - G3
+     - high
+     - The divider bench at ss_hot reached its operating point only through gmin stepping (648 s), its transient met NaN in the temperature limiting function, and CI's verdict turned on machine load.
+     - Every HBT's junctions start off in the first Newton iteration, in held runs (again after every reset) and in the one supply ramp at the corner's temperature, which now runs under KLU. Every run logs how its operating point ended, and every bench prints stepped_runs (design notes, Operating points without stepping).
+     - Divider, clock buffer and flip-flop benches at every corner, operating point and transient by Newton (CI, stepped_runs = 0). The runs that still step are listed in signoff/pending with their counts.
+   * - G4
+     - medium
+     - The lane's printed clock margins are not shown to be margins to error.
+     - Not mended in this issue (the issue after next holds them to errors).
+     - Nothing yet. Lane runs bracketing each margin at ss_hot and ss_cold.

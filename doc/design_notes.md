@@ -474,3 +474,33 @@ The power bench used to write the lane out again block by block. Each level now 
 The review's cause of the stall (G1) held. The lane's held start leaves every divider at its balanced point, because the clock sits at zero in the operating point and the nominal part has no mismatch to tip it. Forcing each divider to latched levels with `.ic`, as demux_start does, completed at tt and ff_cold but stalled at ss_cold at 83.4 ps in the first level's latch (xl1.xa1). The forced dividers drive the 8, 4 and 2 GHz clocks to full swing in the run's own operating point while the latches on those clocks stay held at a balanced clock's tail and emitter voltages, so their clock devices pass whatever current the held nodes ask, and one sat 58 K above ambient. demux_start forces its dividers the same way and carries the same flaw, although it passed at tt and ss_hot. Each divider's master and slave split by 15 mV about the balanced point, every other node held, is the start now. With the data at rest and offset code 33, which holds the data path fully decided from the start, that split still stalled at tt and ff_cold within 250 ps in the same latch xl1.xa1, whose data and hold-pair devices then sit 0.31 to 0.39 V into forward base-collector bias and whose high output overshoots vcc by 16 to 54 mV on the clock edges. Three such latches alone with static data ran 10 ns without a stall, so it was not reproduced outside the lane. The bench therefore runs as the lane is used, at code 32 with PRBS7 at 40 mVppd from 0.2 ns, which completed at every corner. That is a workaround at the bench, and the first level's saturation with a fully decided input is left open as a circuit finding (pending row first_level_saturation).
 
 The run is 3 ns on the lane's transient setting and the bench reads the last nanosecond, two periods of the 2 GHz clock. The release from an operating point without self-heating lets the total fall as the devices heat, mostly in the demux tree as its sink bias settles (296.5 mW over 0.5 to 1 ns at tt, 288.4 mW over 3.5 to 4 ns in a longer run of the same deck). The bench fails unless the branches add up to the supplies' draw within 0.1% and ck2g swings over 80% of vdd, so that a divider standing still fails it. The supply ramp in time that its old start needed is gone from spice_run.
+
+## Deserialiser deck's step
+
+The deser deck (85.64 ns of cml2cmos, deser8 and div8 on transistors) took 7.6 to 8.7 CPU minutes a corner and runs five times in CI (four corners and the lane's energy run at tt). Nearly all of its 19670 time points sat at the 5 ps cap, about 20 ms each in device evaluation of 525 MOS devices. KLU alone cut it by 15% at tt and gave the same figures, but its operating point failed at ss_hot, ss_cold and ff_cold ("Transient op failed, timestep too small"), so the deck keeps Sparse. A 10 ps cap with only the written vectors saved gives 11107 points and 4.7 to 5.6 minutes a corner, and every figure holds within 0.8 ps:
+
+| Corner | Word delay min/max before (ps) | After | Setup/hold before (ps) | After | Wall time before | After |
+|---|---|---|---|---|---|---|
+| tt | 333.5/372.8 | 333.7/372.9 | 233.7/263.8 | 234.3/263.2 | 7m35 | 5m07 |
+| ss_hot | 479.5/537.0 | 479.6/537.1 | 312.7/182.9 | 313.2/182.5 | 8m15 | 5m36 |
+| ss_cold | 471.5/544.2 | 471.6/544.1 | 302.4/189.6 | 303.0/189.0 | 8m44 | 4m41 |
+| ff_cold | 241.1/264.3 | 241.4/264.6 | 174.4/318.6 | 175.2/317.8 | 8m16 | 4m46 |
+
+Errors, bits, latency, duty cycle, common mode and power were the same at every corner (0 errors in 160 bits, 152 at ff_cold). Runs: `signoff sim signoff/tyrvik.toml deser --corner C` on f3c7745 (before) and on the working tree (after), wall time of each run on a loaded machine, about equal to its CPU time there.
+
+## Transient solver setting
+
+Every deck factored with Sparse, because none set KLU, and the lane's transients sat at their 1 ps cap for 94% of their steps. Every transient of the lane, flip-flop, clock buffer, divider and bias benches now runs on KLU with the trapezoidal rule, abstol 1e-10, vntol 1e-5 and pivrel 0.1, and saves only the vectors that its deck writes or measures. The line is written once, as `spice_run.TRANSIENT_SOLVER`, and `spice_run.transient_solver` puts it ahead of every `tran` of a control block, because a `reset` takes the options back to the netlist's. The 16 GHz decks step at most 2 ps. Operating points, DC sweeps and `.noise` keep Sparse, and the supply ramps of the held starts run on KLU (Operating points without stepping). KLU keeps the pivots of its first factorisation, made at the held operating point, and at the default pivrel of 1e-3 the flip-flop deck stopped with "timestep too small" 5.6 ps after the release at tt, at the first demux latch. With pivrel 0.1 it runs and gives Sparse's clock edge to 0.1 fs.
+
+Three decks keep their own setting. The model bench's flip-flop characterisation keeps Sparse and its 0.5 ps step, because at 2 ps its 20 to 80% clock window moved 0.53 ps at ff_cold and its 40 mVppd decision, 1.7 fs slower than full swing, came out 9 fs faster, which the regeneration fit refuses. The deser deck keeps Sparse, because under KLU its operating point failed at ss_hot, ss_cold and ff_cold ("Transient op failed, timestep too small"), and takes a 10 ps cap instead (below). The demux bench keeps its own setting, because its held start on f3c7745 stalled at tt before any transient, so no run could compare the setting there.
+
+`make solver-compare BEFORE=... AFTER=...` (scripts/solver_compare.py) sets two signoff runs of the same bench side by side. It samples every output on its clock and compares the bits, gives the largest shift of every listed crossing, and prints every figure of both runs with its difference, failing a figure that moved by more than its step (0.25 ps for the clock margins, the bisection's last interval for the apertures) and any count or code that moved at all. A missing or unreadable file fails it. Runs before on f3c7745 and after on the branch of this change, each `signoff sim signoff/tyrvik.toml lane --corner C` (PRBS7 and PRBS31 CPU seconds by the kernel's count):
+
+| Corner | Bits equal | Largest crossing shift | PRBS7 CPU s before / after | PRBS31 CPU s before / after | Figures that moved |
+|---|---|---|---|---|---|
+| tt | 144 PRBS7, 128 PRBS31, 160 deserialiser bits | 0.033 ps | 628.6 / 321.5 | 598.7 / 289.2 | eye_la3_mv 685.104 to 685.030, pad_dc_mv 0.0835 to 0.0806, energy 17.934 to 17.935 pJ/bit |
+| ss_hot | 144, 120 | 0.015 ps | 790.4 / 316.6 | 751.6 / 266.6 | eye_la3_mv 512.636 to 512.594, eye_la3_sampling_mv 540.21 to 539.64 |
+| ss_cold | 144, 128 | 0.028 ps | 676.5 / 318.3 | 583.8 / 289.2 | eye_la3_mv 631.195 to 631.014, aperture_ps 1.39 to 1.40 |
+| ff_cold | 136, 120 | 0.091 ps | 693.9 / 330.2 | 607.6 / 271.8 | early_margin_ps 23.5 to 23.75 (one step), eye_la3_sampling_mv 723.48 to 723.08 |
+
+Codes, seeds, errors, bits, latencies, slots, residuals and the other margins were the same at every corner, and PRBS7 costs 1.7 CPU s a simulated bit (192 bits) against 3.3 to 4.1 before. The short decks at all four corners, the same way: the divider's edges the same to 0.1 ps (largest crossing shift 0.005 ps), the clock buffer's ckf swing up 0.6 to 2.8 mV (0.706 to 0.750 V), the flip-flop's 30 mVppd decision 0.011 to 0.018 ps faster and its aperture within 0.005 ps, and the bias start-up times the same to the nanosecond.
