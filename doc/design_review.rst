@@ -211,7 +211,7 @@ The plan was reviewed twice before design work, each time by reading the specifi
      - high
      - The power bench's held start leaves the 8 GHz divider at its balanced point, where ngspice stalls (tt, ss_cold, ff_cold), and the bench writes the lane out again.
      - The bench places the lane's own levels, which bring each block's supply branch out as a zero-volt source, starts from the lane's held start with each divider's master and slave split by 15 mV, and carries PRBS7 at code 32 as the lane. Forcing the dividers to latched levels stalled at ss_cold (design notes, Power bench on the lane's levels).
-     - Power bench at every corner (`make power`), run on the clean clone after CI (README, Budget and datasheet).
+     - Power bench at every corner (`make power` on the clean clone of e78f286, beside its CI): 289.85 mW at tt against the lane bench's 282.63 mW, 244.59, 234.24 and 350.66 mW at ss_hot, ss_cold and ff_cold.
    * - G2
      - medium
      - The demux tree's sg13_lv sinks hold saturation only at the four locked corners, and come within 4 mV of vdss at a crossed corner.
@@ -221,7 +221,7 @@ The plan was reviewed twice before design work, each time by reading the specifi
      - high
      - The divider bench at ss_hot reached its operating point only through gmin stepping (648 s), its transient met NaN in the temperature limiting function, and CI's verdict turned on machine load.
      - Every HBT's junctions start off in the first Newton iteration, in held runs (again after every reset) and in the one supply ramp at the corner's temperature, which now runs under KLU. Every run logs how its operating point ended, and every bench prints stepped_runs (design notes, Operating points without stepping).
-     - Divider, clock buffer and flip-flop benches at every corner, operating point and transient by Newton (CI, stepped_runs = 0). The runs that still step are listed in signoff/pending with their counts.
+     - Clock buffer and flip-flop benches at every corner and the divider bench at tt, ss_hot and ff_cold, every operating point by Newton (stepped_runs = 0, CI on a clean clone of e78f286). The divider's supply ramp at ss_cold stepped once there, and it and the other runs that still step are listed in signoff/pending with their counts.
    * - G4
      - medium
      - The lane's printed clock margins are not shown to be margins to error.

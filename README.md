@@ -49,7 +49,7 @@ Three configurations hold the locked rows of these blocks on the extracted netli
 
 ## Results
 
-Figures come either from transistor netlists simulated in ngspice with the kit's corner models or from the real-number model, whose parameters come from block runs at the same corner. The data front end (rx_term, preamp, la_stage, offset_dac) and the deserialisers are schematics, with estimated wire and pad loads. The retiming flip-flop, the demux tree's latches, clock follower and tail bias, the clock pads and termination, the clock buffer, the bias generator and the converters are their extracted layouts in every bench that holds them, and the source column says which. Every row of the first table comes from `make test` in CI on a clean clone of commit c4b5274, which ran the seven configurations whole with `--release`, and each ended SIGNOFF PASS.
+Figures come either from transistor netlists simulated in ngspice with the kit's corner models or from the real-number model, whose parameters come from block runs at the same corner. The data front end (rx_term, preamp, la_stage, offset_dac) and the deserialisers are schematics, with estimated wire and pad loads. The retiming flip-flop, the demux tree's latches, clock follower and tail bias, the clock pads and termination, the clock buffer, the bias generator and the converters are their extracted layouts in every bench that holds them, and the source column says which. Every row of the first table comes from `make test` in CI on a clean clone of commit e78f286, which ran the seven configurations whole with `--release`, and each ended SIGNOFF PASS.
 
 The lane bench runs a part with mismatch, trimmed as it would be in use. At each corner it solves the front end at DC for ten mismatch seeds, takes the one with the largest raw offset, makes the model's block runs on that part, lets the real logic trim it on the model and runs the whole transistor lane with that seed's mismatch and the code found, with the clock at 300 mVppd. The bench fails unless lane_core's own operating point, muted at that code, gives the block runs' residual within 0.5 mV, so the lane is shown to be the scanned part, and unless the eight outputs carry their serial slots in order or in a rotation that rx_widen undoes. Every phase and lane run uses one solver setting, and a run that stalls fails the bench; none stalled in that CI. The 144 PRBS7 bits and the two PRBS31 segments compared at each corner show that the path carries data, not a low error rate. Every rate at 1e-12 is a model estimate with the noise and jitter stated beside it.
 
@@ -65,18 +65,18 @@ The eye above is drawn by `scripts/plot_eye.py` from the tt lane run of CI on b8
 | Part run: seed of ten with the largest raw offset, and that offset | | seed 7 at every corner: tt -14.96, ss_hot -21.12, ss_cold -15.74, ff_cold -11.82 mV | all four | schematic front end, extracted bias | lane |
 | DAC code that the logic found on the model for that part, applied to the lane | | tt 19, ss_hot 18, ss_cold 19, ff_cold 20 | all four | model | lane |
 | Residual of lane_core muted at that code against the block runs, both without self-heating | within 0.5 mV | 0.0159 to 0.0233 mV apart (residual -2.26 to -1.22 mV) | all four | schematic front end, extracted clock path, bias, flip-flop, demux cells and converters | lane |
-| Clock margins: how far the sampling instant moves before the la3 eye falls below 30 mVppd, early and late | | tt 24.5 and 31.5, ss_hot 27.5 and 28.0, ss_cold 25.25 and 31.0, ff_cold 23.5 and 32.5 ps | all four | schematic front end, extracted clock path, bias, flip-flop, demux cells and converters | lane |
+| Clock margins: how far the sampling instant moves before the la3 eye falls below 30 mVppd, early and late | | tt 24.5 and 31.5, ss_hot 27.5 and 28.0, ss_cold 25.25 and 31.0, ff_cold 23.75 and 32.5 ps | all four | schematic front end, extracted clock path, bias, flip-flop, demux cells and converters | lane |
 | la3 eye at the sampling instant | at least 30 mVppd | 540 to 723 mV | all four | schematic front end, extracted clock path, bias, flip-flop, demux cells and converters | lane |
-| Width of the phases where the flip-flop's input eye is at least 90% of its height (flatness) | | tt 22.7, ss_hot 19.5, ss_cold 22.1, ff_cold 25.8 ps | all four | schematic front end, extracted clock path, bias, flip-flop, demux cells and converters | lane |
-| Pad differential DC through the operating point | at most 0.5 mV | 0.123 mV worst (ff_cold) | all four | schematic front end, extracted clock path, bias, flip-flop, demux cells and converters | lane |
+| Width of the phases where the flip-flop's input eye is at least 90% of its height (flatness) | | tt 22.7, ss_hot 19.5, ss_cold 22.0, ff_cold 25.9 ps | all four | schematic front end, extracted clock path, bias, flip-flop, demux cells and converters | lane |
+| Pad differential DC through the operating point | at most 0.5 mV | 0.118 mV worst (ff_cold) | all four | schematic front end, extracted clock path, bias, flip-flop, demux cells and converters | lane |
 | Inner eye at the pad, 40 mVppd source | about 18 mV budget | 18.6 to 19.6 mV | all four | schematic front end, extracted clock path, bias, flip-flop, demux cells and converters | lane |
-| Eye at the preamplifier output about its mean level, transistors and model | model within 20% | tt 38.1 and 37.8 mV (0.6%), ss_hot 32.1 and 31.2 mV (2.8%), ss_cold 35.3 and 34.3 mV (2.9%), ff_cold 42.7 and 43.8 mV (2.7%) | all four | schematic front end, extracted clock path, bias, flip-flop, demux cells and converters, and model | lane |
-| Energy per bit, lane and deserialisers | at most 25 pJ/bit at tt | 17.93 pJ/bit (282.7 mW lane, 4.27 mW deser8 and div8) | tt | schematic front end, extracted clock path, bias, flip-flop, demux cells and converters | lane |
+| Eye at the preamplifier output about its mean level, transistors and model | model within 20% | tt 38.0 and 37.8 mV (0.5%), ss_hot 32.1 and 31.2 mV (2.7%), ss_cold 35.3 and 34.3 mV (2.9%), ff_cold 42.6 and 43.8 mV (2.7%) | all four | schematic front end, extracted clock path, bias, flip-flop, demux cells and converters, and model | lane |
+| Energy per bit, lane and deserialisers | at most 25 pJ/bit at tt | 17.93 pJ/bit (282.6 mW lane, 4.27 mW deser8 and div8) | tt | schematic front end, extracted clock path, bias, flip-flop, demux cells and converters | lane |
 | Offset calibration time from mute on | at most 40 us | 19.52 to 20.48 us (the lane's own offset and +/-25 mV, the specified reach) | all four | model | model |
 | Offset beyond the trim range flagged as a stuck code | flagged at both ends | flagged (5 mV beyond each end) | all four | model | model |
 | Estimated sensitivity at 1e-12 (stretch) | at most 25 mVppd | 12.9 to 18.3 mVppd (ss_hot), with 0.43 to 0.52 mV rms input noise from `.noise` and 0.3 ps rms random jitter assumed | all four | model | model |
 | Estimated horizontal margin at 1e-12 (stretch) | at least 0.45 UI | 0.59 UI worst (ss_hot), same noise and jitter | all four | model | model |
-| Model decision time of a 25 mVppd step against the flip-flop in its own bench's circuit | within 20% (own row) | model and transistors: tt 8.83 and 8.86 ps (0.28%), ss_hot 17.29 and 17.31 ps (0.12%), ss_cold 12.57 and 12.62 ps (0.36%), ff_cold 6.86 and 6.91 ps (0.69%) | all four | model and the flip-flop bench's circuit, every cell extracted | model |
+| Model decision time of a 25 mVppd step against the flip-flop in its own bench's circuit | within 20% (own row) | model and transistors: tt 10.10 and 10.15 ps (0.50%), ss_hot 17.29 and 17.31 ps (0.12%), ss_cold 12.57 and 12.62 ps (0.36%), ff_cold 6.86 and 6.91 ps (0.69%) | all four | model and the flip-flop bench's circuit, every cell extracted | model |
 | PRBS7 through the model, its own demux | 0 errors | 0 in 2008 bits | all four | model | model |
 | Residual input-referred offset after trim, loop codes from the model | at most 3 mV | 1.18 mV worst (ss_hot, seed 6) | all four, ten seeds each | schematic front end, extracted bias, and model | frontend |
 | Residual with the code found at the other end of the temperature range | at most 3 mV (own row) | 1.18 mV worst (ss_cold seed 6, held at 100 C) | ss_cold, ss_hot, ten seeds each | schematic front end, extracted bias, and model | frontend |
@@ -89,14 +89,14 @@ The eye above is drawn by `scripts/plot_eye.py` from the tt lane run of CI on b8
 | Capacitance per side on the pad | at most 250 fF | 195 to 208 fF | all four | schematic | input |
 | Deserialiser errors at 2 Gb/s | 0 | 0 in 160 bits (152 at ff_cold) | all four | schematic deserialisers, extracted converters and bias | deser |
 | Converter input common mode | 0.85 V +/- 50 mV | 0.813 to 0.883 V | all four | schematic | deser |
-| Word delay after the falling word clock edge | input delays of the flow | 241 to 536 ps | all four | schematic | deser |
-| Flip-flop decision of 30 mVppd at the eye centre, into the first demux level | at most 25 ps (0.4 UI) | tt 8.5, ss_hot 15.9, ss_cold 11.7, ff_cold 6.7 ps | all four | extracted, every cell of the bench | ff_retime (ff_retime.toml) |
+| Word delay after the falling word clock edge | input delays of the flow | 241 to 537 ps | all four | schematic | deser |
+| Flip-flop decision of 30 mVppd at the eye centre, into the first demux level | at most 25 ps (0.4 UI) | tt 9.4, ss_hot 15.8, ss_cold 11.6, ff_cold 6.6 ps | all four | extracted, every cell of the bench | ff_retime (ff_retime.toml) |
 | Flip-flop clock to output, full swing | | 6.4 to 9.1 ps | all four | extracted | ff_retime (ff_retime.toml) |
 | Flip-flop supply current | 10 mA plan | 6.9 to 9.7 mA | all four | extracted | ff_retime (ff_retime.toml) |
 | Area of the drawn flip-flop (stretch) | | 3434 um2 | | extracted layout | lvs (ff_retime.toml, tyrvik.toml) |
 | 8 GHz clock edge at the first level's clock pins, from clk_buf's 16 GHz output | at most 15.6 ps | tt 11.6, ss_hot 13.4, ss_cold 12.7, ff_cold 10.0 ps | all four | extracted, every cell of the bench | divider (divider.toml) |
 | 2 GHz clock edge at the third level's clock pins and its converter | at most 62.5 ps | tt 30.0, ss_hot 40.0, ss_cold 36.1, ff_cold 23.9 ps | all four | extracted, every cell of the bench | divider (clk_ef.toml) |
-| Clock swing at the flip-flop's clock pins from a 300 mVppd clock, loaded by the flip-flop and the first divider | at least 0.5 Vppd | tt 0.733, ss_hot 0.706, ss_cold 0.708, ff_cold 0.747 V | all four | extracted, every cell of the bench | clk_buf (clk_buf.toml) |
+| Clock swing at the flip-flop's clock pins from a 300 mVppd clock, loaded by the flip-flop and the first divider | at least 0.5 Vppd | tt 0.735, ss_hot 0.706, ss_cold 0.709, ff_cold 0.750 V | all four | extracted, every cell of the bench | clk_buf (clk_buf.toml) |
 | Bias start-up: vbn within 1% after a 100 ns supply ramp reaches 95%, loaded as in the lane | at most 1000 ns | tt 198, ss_hot 236, ss_cold 226, ff_cold 168 ns | all four | extracted bias_gen | bias (bias_gen.toml) |
 | Capacitance per side at the clock pad at 16 GHz, pad, clamps, termination and clk_buf's input | at most 250 fF | 155.1 to 157.2 fF (our own extraction of ck_term, which leaves out about 30 fF a side that Magic finds to vcc and the other pad) | all four | extracted | ck_input (ck_term.toml) |
 | Areas of the drawn demux cells | | cml_latch_8g 569, cml_latch 427, clk_ef 688, tail_bias 538 um2 | | extracted layout | lvs (divider.toml, clk_ef.toml) |
@@ -107,7 +107,7 @@ The seeds of the lane, frontend and model benches are other parts than in earlie
 
 `make lane-untrimmed` runs the same part at code 32 for contrast. At tt (run before CI on the tree of b8087a6 with the same command and `--out build/signoff/lane_untrimmed`), seed 5 with its 7.21 mV of raw offset still gave 0 errors in 144 PRBS7 bits and 0 in 93 PRBS31 bits. Its la3 eye at the sampling instant was 433 mV against 693 mV trimmed, and its 90% flatness width 7.0 ps against 22.6 ps. At ss_hot (run after CI on c461901's tree with `--out build/signoff/lane_untrimmed_ss_hot`), seed 1 with -10.37 mV of raw offset failed: 36 errors in 144 PRBS7 bits and 8 in 120 PRBS31 bits, read from that run's waveforms, where the trimmed part gave none. The bench stopped on its order check there, because with that many errors the best assignment of slots is no longer in order, so it printed neither count itself. The untrimmed lane was not run at ss_cold or ff_cold.
 
-The model bench takes the flip-flop's parameters from the circuit of the flip-flop's own bench (`benches/ff_retime.spice`, 300 mVppd clock through ck_term and clk_buf, the first demux level as load), so the model's clock-to-output equals that bench's at every corner (7.73 ps at tt, 9.10 ps at ss_hot, model bench and flip-flop bench in CI on c4b5274, every cell of that circuit extracted). `doc/design_notes.md` (Model) has the figures against the earlier deck.
+The model bench takes the flip-flop's parameters from the circuit of the flip-flop's own bench (`benches/ff_retime.spice`, 300 mVppd clock through ck_term and clk_buf, the first demux level as load), so the model's clock-to-output equals that bench's at every corner (7.87 ps at tt, 9.10 ps at ss_hot, model bench in CI on e78f286, every cell of that circuit extracted; 7.73 ps at tt on c4b5274, whose start left the flip-flop latched at tt). `doc/design_notes.md` (Model) has the figures against the earlier deck.
 
 The rows below come from block benches that CI does not run, because no locked row uses them. Each was run with `signoff sim signoff/tyrvik.toml BENCH --corner tt,ss_hot,ss_cold,ff_cold` while its block was designed. The preamplifier has not changed since those runs, the converter figures come from the cml2cmos bench on the schematic converter, the flip-flop, clock buffer and frontend figures from the CI run above. The demux rows come from the demux bench on the tree of 6edc537, after its CI (`--out build/signoff/demux_final`), which carries the lane's back end from the clock pad with the extracted flip-flop and demux cells and schematic ck_term, clk_buf, bias_gen and converters, and PRBS7 at the flip-flop's input, and demux_start from the same tree with its last fix (0e645a1) at tt. They were not run again on the drawn clock path; the divider bench's edges and sink margins in the first table are. Its run at ss_hot on that tree was stopped unfinished for the session's time, so ss_hot rests on the tree of b8087a6.
 
@@ -141,13 +141,13 @@ The figures come from the flow bench in CI on ff87e58 and equal those of `signof
 
 ## Budget and datasheet
 
-`make budget` prints the lane's loss, offset and sensitivity budgets, each term with its source, beside the simulated figures that they predict. It takes the channel fit, the model bench's block runs at each corner that has run and the frontend bench's ten samples at tt, and runs the model and frontend benches at tt first if their output is missing. `make budget` on the clean clone of ff87e58, after its CI, gave at tt: a PRBS7 pad eye of 19.06 mV by superposition of the channel's pulse against 19.08 mV from the lane bench, 4.5 sigma of raw offset (5.06 mV sigma, frontend bench) of 22.8 mV against the model's smallest trim reach of 37.1 mV, half a DAC step of 0.60 mV against the worst simulated residual of 0.73 mV, and an eye of 7.9 mVppd needed at the pad for the noise, residual and dead band, which asks for 11.1 (main cursor alone) to 18.6 mVppd (worst-pattern ISI) at the source against the model's sensitivity estimate of 14.6 mVppd. The transistor figures are from the schematic with the extracted flip-flop.
+`make budget` prints the lane's loss, offset and sensitivity budgets, each term with its source, beside the simulated figures that they predict. It takes the channel fit, the model bench's block runs at each corner that has run and the frontend bench's ten samples at tt, and runs the model and frontend benches at tt first if their output is missing. `make budget` on the clean clone of e78f286, run beside its CI, gave at tt: a PRBS7 pad eye of 19.06 mV by superposition of the channel's pulse against 19.13 mV from the lane bench, 4.5 sigma of raw offset (7.80 mV sigma, frontend bench, ten seeds) of 35.1 mV against the model's smallest trim reach of 36.3 mV, so the reach is 4.7 sigma, half a DAC step of 0.59 mV against the worst simulated residual of 0.66 mV, and an eye of 7.8 mVppd needed at the pad for the noise, residual and dead band, which asks for 11.0 (main cursor alone) to 18.4 mVppd (worst-pattern ISI) at the source against the model's sensitivity estimate of 14.5 mVppd. The transistor figures are from the schematic front end with the extracted flip-flop, clock path, bias and demux cells. The raw offset's sigma is 7.80 mV where ff87e58 gave 5.06 mV, because the extracted bias_gen changed the order of the mismatch draws (below the first table), so the raw-offset budget of 3 mV stays listed as offset_raw_budget.
 
 The bathtub below is the model's estimate at tt at the flip-flop input, with the input-referred noise from `.noise` and 0.3 ps rms of random jitter assumed (`make bathtub`, from the model bench's `bathtub.csv`, drawn on the clean clone of ff87e58).
 
 ![Bathtub at tt, model estimate](doc/plots/bathtub_tt.png)
 
-`make datasheet` writes `doc/datasheet.md` (here from CI on c4b5274, with the power bench run on that clone after its CI) from signoff's own table, values and report of the last `signoff run` of each configuration in `build/signoff`, with the drawn blocks' areas and extracted wiring and their layout plots, and from the power bench (`make power`), which gives the power of each CML block from its own supply branch. The power bench completes only at ss_hot, where the CML blocks draw 247.3 mW, and stalls in the 8 GHz divider's latch at the other corners (`signoff/pending`, power_bench_start), so the datasheet says where each run stopped and gives the lane bench's own power at tt, 282.7 mW. It runs the sign-off configurations first when no report is there, which takes about an hour on 8 cores.
+`make datasheet` writes `doc/datasheet.md` (here from CI on a clean clone of e78f286, with the power bench run on that clone beside its CI) from signoff's own table, values and report of the last `signoff run` of each configuration in `build/signoff`, with the drawn blocks' areas and extracted wiring and their layout plots, and from the power bench (`make power`), which gives the power of each CML block from its own supply branch. The power bench places the lane's own levels, whose blocks each take their supply through a zero-volt branch of their own, starts from the lane's held start with each divider split 15 mV off its balanced point, and carries PRBS7 as the lane does. It completes at every corner, with 289.85 mW at tt against the lane bench's 282.63 mW in the same CI (2.6% more, because it reads 2 to 3 ns after the release, while the devices still heat, and runs the nominal part at code 32), and 244.59, 234.24 and 350.66 mW at ss_hot, ss_cold and ff_cold. The datasheet runs the sign-off configurations first when no report is there, which takes about an hour on 8 cores.
 
 ## Planted faults
 
@@ -164,11 +164,11 @@ In CI on 6edc537 the faults checks caught all four: the LVS fault of `signoff/ff
 
 ## Release run
 
-`signoff run CONFIG --release` applies the release bars, under which an item on the pending list fails too, and `make test` runs every configuration that way. In CI on a clean clone of c4b5274, with the shared lock beside it, all seven ended SIGNOFF PASS: `signoff/tyrvik.toml` (lock compared, 27 of 27 spec items, the faults check catching all three of its faults), `signoff/ff_retime.toml` (its layout fault caught by LVS), `signoff/divider.toml`, `signoff/clk_ef.toml`, `signoff/clk_buf.toml`, `signoff/bias_gen.toml` and `signoff/ck_term.toml`, each with DRC clean, LVS matched and its row met on the extracted netlists at every corner. `signoff/pending` now holds only the project's own rows and aims.
+`signoff run CONFIG --release` applies the release bars, under which an item on the pending list fails too, and `make test` runs every configuration that way. In CI on a clean clone of e78f286, with the shared lock beside it, all seven ended SIGNOFF PASS: `signoff/tyrvik.toml` (lock compared, 27 of 27 spec items, the faults check catching all three of its faults), `signoff/ff_retime.toml` (its layout fault caught by LVS), `signoff/divider.toml`, `signoff/clk_ef.toml`, `signoff/clk_buf.toml`, `signoff/bias_gen.toml` and `signoff/ck_term.toml`, each with DRC clean, LVS matched and its row met on the extracted netlists at every corner. `signoff/pending` now holds only the project's own rows and aims.
 
 ## CI time
 
-CI on a clean clone of commit c4b5274 (`HOME=$(mktemp -d) bash .ci/run`) took 52.4 minutes on 8 cores and exited 0, against a 30-minute aim. `signoff/tyrvik.toml` runs on 6 cores, its spec check taking 41 minutes and its faults check 9, and the six drawn blocks' configurations run with `--release` in two queues of 2 cores beside it, which ended after 29 and 35 minutes. The lane at ss_hot sets the length: it now carries the extracted clock buffer, bias generator and nine converters, and its PRBS7 transient took 1371 CPU seconds there under CI's load. CI on 6edc537, with the clock path still schematic and three drawn configurations, took 37.7 minutes. `signoff/pending` lists the CI time as lane_ci_time, with three recorded attempts in `doc/design_notes.md` (CI time).
+CI on a clean clone of commit e78f286 (`HOME=$(mktemp -d) bash .ci/run`) exited 0 after 68.3 minutes on 8 cores, against a 30-minute aim, on a machine that ran helper simulations on three to five more cores for its first 45 minutes. `signoff/tyrvik.toml` ran on 4 cores, its spec check taking 54 minutes and its faults check 12, and the six drawn blocks' configurations ran with `--release` in two queues of 2 cores beside it, which ended after about 21 and 30 minutes. That run printed a CPU total of 0.0 minutes, because `.ci/run` read bash's `times` in a command substitution, whose subshell has no children; it now writes `times` from its own shell. The benches' own counts in that CI (bench_cpu_s of every python bench and ngspice's analysis time of the plain decks, faults included) add up to 174 CPU minutes, and the flow's logs to 14 more. DRC, LVS and extraction, the logic bench, the tests and the builds are not in that count, so CI's total was about 200 to 210 CPU minutes against the aim of 200 (signoff/pending, ci_cpu_total). The largest shares were the lane (66 minutes over four corners, PRBS7 and PRBS31 about 5 minutes each a corner), the frontend bench (40 minutes for 44 runs), the deserialiser deck (17), the model bench (15, and 11 more under the planted DAC fault), the divider bench in its two configurations (19) and the flow (14). CI on c4b5274, before the transient solver setting and the starts without stepping, took 52.4 minutes on a quiet machine and about 350 CPU minutes.
 
 ## Set-up
 

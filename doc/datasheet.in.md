@@ -2,7 +2,7 @@
 
 Tyrvik is the receive retimer on the host side of an optical module, made in IHP SG13G2. It takes one NRZ lane at 16 Gb/s from the electrical input pad and delivers it to the logic as 128-bit words at 125 MHz. The lane has no equaliser. The data is retimed at full rate by a master-slave flip-flop clocked at 16 GHz from the host, then demultiplexed 1:8 in CML and deserialised in CMOS.
 
-The decision circuit is where such a lane fails on silicon. The offset of the limiting amplifier moves with tail current and temperature, and the latch regenerates slowly at the slow corner. We trim the offset with a 6-bit DAC that the logic sets during training, and the retiming flip-flop is a low-voltage BiCMOS latch whose npn13G2 data and regeneration pairs stack on sg13_lv clock pairs, so it fits in 2.5 V at 0 C. The flip-flop is the one block drawn so far.
+The decision circuit is where such a lane fails on silicon. The offset of the limiting amplifier moves with tail current and temperature, and the latch regenerates slowly at the slow corner. We trim the offset with a 6-bit DAC that the logic sets during training, and the retiming flip-flop is a low-voltage BiCMOS latch whose npn13G2 data and regeneration pairs stack on sg13_lv clock pairs, so it fits in 2.5 V at 0 C. The retiming flip-flop, the demux tree's latches, clock follower and tail bias, the clock pads and termination, the clock buffer, the bias generator and the converters are drawn, and the data front end and the deserialisers are still schematics.
 
 The channel is a short host-to-module trace and connector, modelled as an RLGC ladder with skin and dielectric loss of 5 dB at 8 GHz and 200 fF of pad and ESD at each end. The host drives it from 50 ohm with 20 ps edges. No compliance with any standard is claimed.
 

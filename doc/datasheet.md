@@ -4,7 +4,7 @@
 
 Tyrvik is the receive retimer on the host side of an optical module, made in IHP SG13G2. It takes one NRZ lane at 16 Gb/s from the electrical input pad and delivers it to the logic as 128-bit words at 125 MHz. The lane has no equaliser. The data is retimed at full rate by a master-slave flip-flop clocked at 16 GHz from the host, then demultiplexed 1:8 in CML and deserialised in CMOS.
 
-The decision circuit is where such a lane fails on silicon. The offset of the limiting amplifier moves with tail current and temperature, and the latch regenerates slowly at the slow corner. We trim the offset with a 6-bit DAC that the logic sets during training, and the retiming flip-flop is a low-voltage BiCMOS latch whose npn13G2 data and regeneration pairs stack on sg13_lv clock pairs, so it fits in 2.5 V at 0 C. The flip-flop is the one block drawn so far.
+The decision circuit is where such a lane fails on silicon. The offset of the limiting amplifier moves with tail current and temperature, and the latch regenerates slowly at the slow corner. We trim the offset with a 6-bit DAC that the logic sets during training, and the retiming flip-flop is a low-voltage BiCMOS latch whose npn13G2 data and regeneration pairs stack on sg13_lv clock pairs, so it fits in 2.5 V at 0 C. The retiming flip-flop, the demux tree's latches, clock follower and tail bias, the clock pads and termination, the clock buffer, the bias generator and the converters are drawn, and the data front end and the deserialisers are still schematics.
 
 The channel is a short host-to-module trace and connector, modelled as an RLGC ladder with skin and dielectric loss of 5 dB at 8 GHz and 200 fF of pad and ESD at each end. The host drives it from 50 ohm with 20 ps edges. No compliance with any standard is claimed.
 
@@ -23,7 +23,7 @@ d[7:0], ck2g -> 8 x deser8 + div8 -> word[63:0] at 250 MHz -> tyrvik_logic -> da
 
 Every block up to the converters is CML on the 2.5 V supply (vcc), biased from one bias_gen. The converters take their input stage from vcc and drive 1.2 V CMOS (vdd), and the deserialisers and their divider run from vdd alone. The last 1:2 step, from 64 to 128 bits, is in the logic.
 
-The figures below come from CI on a clean clone of c4b5274 (`signoff run signoff/tyrvik.toml`, `signoff run signoff/ff_retime.toml`, `signoff run signoff/divider.toml`, `signoff run signoff/clk_ef.toml`, `signoff run signoff/clk_buf.toml`, `signoff run signoff/bias_gen.toml`, `signoff run signoff/ck_term.toml`), except the power per block, which comes from the power bench (make power).
+The figures below come from CI on a clean clone of e78f286 (`signoff run signoff/tyrvik.toml`, `signoff run signoff/ff_retime.toml`, `signoff run signoff/divider.toml`, `signoff run signoff/clk_ef.toml`, `signoff run signoff/clk_buf.toml`, `signoff run signoff/bias_gen.toml`, `signoff run signoff/ck_term.toml`), except the power per block, which comes from the power bench (make power).
 
 Configuration `tyrvik`, release run: verdict SIGNOFF PASS (lock pass, logic n/a, liberty n/a, arcs n/a, reference n/a, spec pass, rebuilt n/a, goals n/a, faults pass). A release run applies the release bars, so every failure is counted, including those on the pending list.
 
@@ -121,7 +121,7 @@ Configuration `tyrvik`:
 | PRBS7 bit errors at 16 Gb/s from a 40 mVppd source after trim, extracted flip-flop | at most 0 | 0 | 0 | 0 | 0 | bits | schematic (lane bench) | met on the schematic |
 | PRBS7 bits compared after latency at the eight demux outputs | at least 127 | 144 | 144 | 144 | 136 | bits | schematic (lane bench) | met on the schematic |
 | Energy per bit, every block and clock buffer, lane run plus deserialiser bench | at most 25 | 17.93 |  |  |  | pJ/bit | schematic (lane bench) | met on the schematic |
-| Model eye height at the preamplifier output against the transistors | at most 20 | 0.56 | 2.8 | 2.94 | 2.71 | % | schematic (lane bench) | met on the schematic |
+| Model eye height at the preamplifier output against the transistors | at most 20 | 0.46 | 2.69 | 2.92 | 2.73 | % | schematic (lane bench) | met on the schematic |
 | Bit errors over two PRBS31 segments, one holding its longest run of ones (31 bits) and one its longest run of zeros (30 bits), each with the bits after it, 40 mVppd source after trim, compared in order at the eight demux outputs | at most 0 | 0 | 0 | 0 | 0 | bits | schematic (lane bench) | met on the schematic |
 | Bits of those PRBS31 segments compared in order after latency | at least 64 | 93 | 93 | 93 | 93 | bits | schematic (lane bench) | met on the schematic |
 | Residual input-referred offset after trim, loop codes from the model | at most 3 | 0.0166 to 0.6606 (10 samples) | 0.0092 to 1.185 (10 samples) | 0.0058 to 0.7096 (10 samples) | 0.0252 to 0.3099 (10 samples) | mV | schematic (frontend bench) | met on the schematic |
@@ -133,8 +133,8 @@ Configuration `tyrvik`:
 | Bits compared at the 250 MHz word of the deserialiser bench | at least 64 | 160 | 160 | 160 | 152 | bits | schematic (deser bench) | met on the schematic |
 | Offset calibration time, model with this corner's block parameters | at most 40 | 20.08 | 19.52 | 20.08 | 20.48 | us | model, parameters from block runs on the schematic (model bench) | met on the schematic |
 | Offset beyond the trim range flags a stuck code, model | at least 1 | 1 | 1 | 1 | 1 |  | model, parameters from block runs on the schematic (model bench) | met on the schematic |
-| Estimated sensitivity at 1e-12, model with its stated noise | at most 25 | 14.47 | 18.31 | 14.88 | 12.93 | mVppd | model, parameters from block runs on the schematic (model bench) | met on the schematic (stretch) |
-| Estimated horizontal margin at 1e-12, model with its stated noise and jitter | at least 0.45 | 0.6468 | 0.5869 | 0.6361 | 0.6696 | UI | model, parameters from block runs on the schematic (model bench) | met on the schematic (stretch) |
+| Estimated sensitivity at 1e-12, model with its stated noise | at most 25 | 14.48 | 18.31 | 14.88 | 12.93 | mVppd | model, parameters from block runs on the schematic (model bench) | met on the schematic (stretch) |
+| Estimated horizontal margin at 1e-12, model with its stated noise and jitter | at least 0.45 | 0.6465 | 0.5869 | 0.6361 | 0.6696 | UI | model, parameters from block runs on the schematic (model bench) | met on the schematic (stretch) |
 | Area of the drawn retiming flip-flop | no limit | 3434 (the bounding box of ff_retime) |  |  |  | um2 | drawn layout (ff_retime.area_um2) | measured (stretch) |
 | Failed checks of the logic bench, loops closed around the model | at most 0 | 0 |  |  |  |  | RTL in Icarus (logic bench) | met |
 | Checks that the logic bench evaluated | at least 100 | 368 |  |  |  |  | RTL in Icarus (logic bench) | met |
@@ -146,13 +146,13 @@ Configuration `tyrvik`:
 | Worst hold slack at the fast library corner with a 5% derate | at least 0 | 0.0917 |  |  |  | ns | logic placed and routed on the kit's cells (flow bench) | met |
 | On-chip variation derate applied in the flow's timing, early and late | at least 5 | 5 |  |  |  | % | logic placed and routed on the kit's cells (flow bench) | met |
 | Residual input-referred offset at the other end of the temperature range, code found at this end | at most 3 |  | 0.0057 to 0.7584 (10 samples) | 0.0088 to 1.183 (10 samples) |  | mV | schematic (frontend bench) | met on the schematic |
-| Model decision time of a 25 mVppd step against the flip-flop in its own bench's circuit | at most 20 | 0.284 | 0.1228 | 0.3593 | 0.6873 | % | model, parameters from block runs on the schematic (model bench) | met on the schematic |
+| Model decision time of a 25 mVppd step against the flip-flop in its own bench's circuit | at most 20 | 0.4971 | 0.123 | 0.3582 | 0.6873 | % | model, parameters from block runs on the schematic (model bench) | met on the schematic |
 
 Configuration `ff_retime`:
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Unit | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| Retiming flip-flop decision of 30 mVppd at the eye centre, sampling clock crossing to output crossing, within 0.4 UI | at most 25 | 8.497 | 15.85 | 11.66 | 6.655 | ps | layout (ff_retime bench) | met |
+| Retiming flip-flop decision of 30 mVppd at the eye centre, sampling clock crossing to output crossing, within 0.4 UI | at most 25 | 9.432 | 15.83 | 11.65 | 6.637 | ps | layout (ff_retime bench) | met |
 
 Configuration `divider`:
 
@@ -170,7 +170,7 @@ Configuration `clk_buf`:
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Unit | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| Differential 16 GHz clock swing at the retiming flip-flop's clock pins, from a 300 mVppd clock behind 50 ohm per side, loaded by the flip-flop and the first divider | at least 0.5 | 0.7335 | 0.7058 | 0.7079 | 0.7469 | V | layout (clk_buf bench) | met |
+| Differential 16 GHz clock swing at the retiming flip-flop's clock pins, from a 300 mVppd clock behind 50 ohm per side, loaded by the flip-flop and the first divider | at least 0.5 | 0.735 | 0.7065 | 0.7086 | 0.7497 | V | layout (clk_buf bench) | met |
 
 Configuration `bias_gen`:
 
@@ -202,27 +202,25 @@ Each drawn block is a KLayout script of its own (layout/CELL.py, plots below). T
 
 ## Power
 
-The power bench (benches/power.spice, make power) did not complete at tt (signoff/pending, power_bench_start). Its run at tt stopped with: power bench: the power bench stalled, see /tmp/ci7/main/build/signoff/tyrvik.sim.power/spec/power/tt/run.log: doAnalyses: TRAN:  Timestep too small; time = 5.37108e-10, timestep = 1.25e-24: trouble with xdmx.xdiv8.xmaster.xq2:npn13g2_nx_vbic-instance q.xdmx.xdiv8.xmaster.xq2.qnpn13g2
-
-Power of each CML block in mW where it completed, each block fed from its own sensed branch of the supply, the 16 GHz clock at 300 mVppd and the data source at rest, mean over the last 0.5 ns of a 1 ns run:
+Power of each CML block in mW, from the power bench (benches/power.spice, run by make power as `signoff sim signoff/tyrvik.toml power --corner tt,ss_hot,ss_cold,ff_cold`, in the build folder of the run named above) on the schematic with the extracted flip-flop, clock path, bias, converters and demux cells. The bench places the lane itself, nominal at offset code 32, and reads each block from the zero-volt branch that feeds it from the supply. The lane carries PRBS7 at 16 Gb/s with the 16 GHz clock at 300 mVppd, as in the lane bench, and the figures are the mean currents over the last 1 ns of a 3 ns run with self-heating. CML current hardly depends on the data. The CMOS deserialisers and divider are left out, because their power is dynamic and comes from the deser bench.
 
 | Block | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| bias_gen | failed | 2.21 | failed | failed |
-| rx_term | failed | 0.62 | failed | failed |
-| preamp | failed | 13.24 | failed | failed |
-| la1 | failed | 16.47 | failed | failed |
-| offset_dac | failed | 0.73 | failed | failed |
-| la2 | failed | 12.43 | failed | failed |
-| la3 | failed | 12.52 | failed | failed |
-| ck_term | failed | 0.62 | failed | failed |
-| clk_buf | failed | 26.29 | failed | failed |
-| ff_retime | failed | 16.24 | failed | failed |
-| demux_tree | failed | 125.70 | failed | failed |
-| cml2cmos | failed | 20.18 | failed | failed |
-| **total** | failed | 247.27 | failed | failed |
+| bias_gen | 2.38 | 2.26 | 2.10 | 2.69 |
+| rx_term | 0.76 | 0.62 | 0.63 | 0.93 |
+| preamp | 15.60 | 13.21 | 12.13 | 19.09 |
+| la1 | 18.77 | 16.42 | 15.41 | 22.15 |
+| offset_dac | 0.78 | 0.73 | 0.63 | 0.88 |
+| la2 | 14.45 | 12.39 | 11.93 | 17.19 |
+| la3 | 14.65 | 12.51 | 12.13 | 17.48 |
+| ck_term | 0.76 | 0.62 | 0.62 | 0.93 |
+| clk_buf | 30.68 | 26.17 | 25.19 | 36.75 |
+| ff_retime | 19.78 | 16.07 | 15.91 | 24.31 |
+| demux_tree | 146.41 | 123.11 | 118.59 | 177.13 |
+| cml2cmos | 24.84 | 20.47 | 18.97 | 31.15 |
+| **total** | 289.85 | 244.59 | 234.24 | 350.66 |
 
-At tt the lane bench (build/signoff/tyrvik) draws 282.68 mW from vcc and vdd together over its whole transient run, and the deserialisers and divider 4.27 mW more, 17.934 pJ/bit in all.
+At tt the lane bench (build/signoff/tyrvik) draws 282.63 mW from vcc and vdd together over its whole transient run, and the deserialisers and divider 4.27 mW more, 17.931 pJ/bit in all. The sum above is 289.85 mW, +2.6% against the lane run.
 
 ## Plots
 
@@ -298,7 +296,15 @@ The project's pending list holds these items, each still run and printed:
 | Item | Reason |
 |---|---|
 | `bias_tail_spread` | tails spread -12% to +9% over corners against 10%, because they follow rppd so that I_dac x R_E holds |
-| `offset_raw_budget` | the raw offset is 5.08 mV sigma at tt and 4.28 to 6.69 mV over the corners (ten seeds each, CI on b8087a6) against the plan's 3 mV budget; the smallest trim reach over the same seeds, 30.3 mV (ff_cold, seed 8), is 7.1 sigma of that corner and 4.5 sigma of the worst corner's spread |
-| `lane_ci_time` | CI took 37.7 minutes on 8 cores on a clean clone of 6edc537 against its 30-minute aim; the tyrvik spec check took 29.5 minutes, set by the lane at ss_hot (scan, block runs and trim 1.5 minutes, operating points and phase 4, PRBS7 and PRBS31 transients side by side 19, about twice their time on a quiet machine), and the faults check 6.6; the flip-flop, divider and follower configurations ran in turn beside it on 2 cores and ended at 35.5 minutes |
-| `follower_sink_headroom` | the latch tails of the demux tree are sg13_lv sinks, in saturation by at least 56 mV at every corner, but the clock followers' npn pull-downs (clk_ef) reach 30 mV of forward base-collector bias at ss_cold at the bottom of the 16 GHz ripple on the 8 GHz clock, and sit 60 mV reverse between the ripples (divider bench on the extracted cells) |
-| `power_bench_start` | the power bench does not complete: its held start now ramps the supply in time and passes the turning point of bias_gen's DC solution near 2 V where DC steps stopped (1.975 V at 0 C, 2.025 V at 27 C), but its 1 ns transient of the whole lane stalls at tt, at 230 ps in the 2 GHz converter's tail (trapezoidal rule), at 674 ps in the first level's latch (Gear, 1 ps, clock at rest) and at 537 ps in the 8 GHz divider's master (Gear, 1 ps, clock running), four recorded attempts in the design notes (Power bench start); the lane bench's own figure, 283 mW at tt, stands in, and the datasheet says so |
+| `offset_raw_budget` | the raw offset is 7.80 mV sigma at tt over ten seeds (frontend bench, CI on a clean clone of e78f286; other parts than before because the extracted bias_gen changed the order of the mismatch draws; 5.08 mV on b8087a6) against the plan's 3 mV budget; the smallest trim reach at tt, 36.3 mV, is 4.7 sigma of it (make budget on that clone) |
+| `lane_ci_time` | CI took 52.4 minutes on 8 cores on a clean clone of c4b5274 against its 30-minute aim (third recorded attempt; 37.7 minutes on 6edc537); the tyrvik spec check took 41 minutes, set by the lane on the extracted clock path, bias and converters, and its faults check 9; the six drawn blocks' configurations ran with --release in two queues of 2 cores beside it and ended after 29 and 35 minutes |
+| `follower_sink_headroom` | the latch tails of the demux tree are sg13_lv sinks, in saturation by at least 58 mV at every corner, but the clock followers' npn pull-downs (clk_ef) reach 30 mV of forward base-collector bias at ss_cold at the bottom of the 16 GHz ripple on the 8 GHz clock, and sit 60 mV reverse between the ripples (divider bench, every cell extracted, CI on c4b5274) |
+| `front_end_drawn` | not built yet: rx_term, preamp, la_stage and offset_dac are schematics with estimated pad and wire loads, and their configurations (data_input_capacitance, preamp_bandwidth, la_chain_bandwidth, dac_step_settle, whose limits files are copied from the lock) are not written yet |
+| `pair` | not built yet: the second lane on the shared clock distribution and its bench; pair.limits.toml is copied from the lock and no configuration includes it |
+| `margin` | not built yet: the MARGIN command and its voltage-margin runs; margin.limits.toml is copied from the lock and no configuration includes it |
+| `lane_start_stepping` | the lane bench's operating points still step: 19 runs a corner (20 at tt) of CI on e78f286 stepped dynamic gmin, namely the scan's ten DC decks, the four block-run decks (dc, ac, noise, demux), the four block sweeps of the same-part check, the back end's supply ramp near vcc = 1.85 V and, at tt, the deser deck; the phase, PRBS7 and PRBS31 runs and lane_core's points are Newton. A vcc-following hold of lane_core's outputs for the back-end ramp (Newton at every corner, 3.6 to 5.3 CPU s) and nodeset starts for the block decks were tried on a branch and not brought in (design notes, Operating points without stepping) |
+| `model_start_stepping` | the model bench's four block decks (dc, ac, noise, demux) step dynamic gmin at every corner (CI on e78f286, stepped_runs = 4) |
+| `frontend_start_stepping` | the frontend bench's measuring and residual decks step dynamic gmin inside their sweeps, 2 runs of every sample at every corner (CI on e78f286) |
+| `deck_start_stepping` | the plain decks that signoff runs step in their operating points: bias (bias_gen.toml) at every corner, ck_input (ck_term.toml) at ss_hot and ff_cold, deser at every corner and input at ss_hot (CI on e78f286); they cannot name the extracted netlists' devices for the junction start |
+| `divider_ramp_stepping` | the divider bench's supply ramp at ss_cold stepped dynamic gmin once (12.3 CPU s) in CI on e78f286, in divider.toml and clk_ef.toml, after the levels gained their supply branches; the same ramp under Sparse runs by Newton (28 s of analysis against 10 s) and was not taken in this session |
+| `first_level_saturation` | with the data path held fully decided from the start (offset code 33, data at rest), the first demux level's latch xl1.xa1 sits 0.31 to 0.39 V into forward base-collector bias and ngspice stalled there within 250 ps at tt and ff_cold in the power bench; the bench now carries PRBS7 at code 32 as the lane does, a workaround (design notes, Power bench on the lane's levels) |

@@ -304,6 +304,7 @@ med is almost five times its estimate, because the common emitter of eight devic
 - lane_ci_time, attempt: the nominal lane's operating point at ss_hot was split into two temperature steps, 0 C to 50 C (8 s) and 50 C to 100 C (514 s), against 345 s for the single step from 0 C in the same run before CI. Smaller steps don't help, because Newton is slow at 100 C itself. The attempt was dropped. CI stays listed at 42.6 minutes against the 30-minute aim.
 - lane_ci_time, attempt: with the tree's tails out of saturation and the lane's held start made of lane_core's and the back end's own operating points (One solver setting above), the whole lane's operating point is no longer solved, and the back end's takes 50 to 126 s under load. CI on a clean clone of 6edc537 took 37.7 minutes. The lane at ss_hot still sets it, its PRBS7 transient taking 1117 s under CI's load against 625 s on a quiet machine, and the three drawn configurations on their 2 cores ended only 2 minutes before it. CI stays listed.
 - lane_ci_time, attempt: the six drawn blocks' configurations run in two queues of 2 cores beside the lane (divider, clk_buf, bias_gen and clk_ef, ff_retime, ck_term), because the divider and follower configurations run the same divider bench and took 26 minutes in turn. CI on a clean clone of c4b5274 took 52.4 minutes, with the queues done after 29 and 35 minutes and the tyrvik spec check alone 41. The lane now carries the extracted clock buffer, bias and nine converters, and its PRBS7 transient at ss_hot took 1371 CPU seconds against 1117 on 6edc537. CI stays listed with this third attempt and its figure.
+- lane_ci_time and ci_cpu_total, attempt: the transient solver setting, the starts without stepping, the deserialiser's 10 ps cap and job counts that follow the machine's cores (tyrvik on all but four, two queues of 2 beside it). CI on a clean clone of e78f286 exited 0 after 68.3 minutes, on a machine that ran helper simulations on three to five more cores for its first 45 minutes; the tyrvik spec check took 54 minutes and its faults check 12. Its printed CPU total read 0.0 minutes, because `.ci/run` read bash's `times` inside a command substitution, whose subshell has no children. The script now writes `times` from its own shell. Counted from the benches' bench_cpu_s and the plain decks' analysis times (faults included) the run took 174 CPU minutes and the flow 14 more, against about 350 on c4b5274. DRC, LVS, extraction, the logic bench, the tests and the builds are not in that count, so the total was about 200 to 210 CPU minutes. The lane took 66 of them over four corners (PRBS7 and PRBS31 at 1.7 CPU s a bit), the frontend bench 40 for its 44 runs, whose sweeps still step gmin, the deserialiser deck 17 and the model bench 15 (11 more under the planted DAC fault, since its flip-flop characterisation keeps Sparse and 0.5 ps). Both rows stay listed, ci_cpu_total with this first attempt.
 
 ### PRBS31's longest runs
 
@@ -465,7 +466,9 @@ N is Newton, dgmin and tgmin dynamic and true gmin stepping, src source stepping
 
 Two attempts were dropped. 25 ramp steps instead of 100 stepped gmin in the divider and clock buffer at three corners, and an operating point at full supply with `off` ran to NaN. A held start with self-heating (the heated circuit ramped and every node, thermal ones too, held) ran by Newton for the divider and clock buffer and starts at thermal equilibrium, but its ramp stalled on the flip-flop bench's balanced latch at tt and ss_cold, so it was not taken. It showed that the held start still runs hot: at ss_hot the divider's 8 GHz followers sit 7.7 K above the heated circuit's own operating point, and the clock buffer's ckf common mode reads about 8 mV high in its 1 to 1.5 ns window (0.5 mV at 11.5 to 12 ns, since the error decays with the 5 ns thermal time constant). That is a matter of the start's accuracy and stays as it was.
 
-Still stepping after this change, and listed in `signoff/pending` with their counts: the lane's back-end ramp near vcc = 1.85 V at every corner (a turning point of the back end's DC solution, with a singular matrix at xback.xcv0.es), the frontend bench's own sweeps, which restart Newton at each sweep's first point, and the bias and clock input decks, which signoff runs itself.
+Still stepping after this change, in CI on a clean clone of e78f286, and listed in `signoff/pending` with their counts: the lane bench's scan, block runs and block sweeps (its DC, ac, noise and demux decks from benches/model.py) and its back end's supply ramp near vcc = 1.85 V, 19 runs a corner and 20 at tt with the deser deck, the model bench's four block decks, the frontend bench's measuring and residual decks inside their sweeps, the divider bench's supply ramp at ss_cold once (after the levels gained their supply branches), and the plain decks that signoff runs itself (bias at every corner, ck_input at ss_hot and ff_cold, deser at every corner and input at ss_hot), which cannot name the extracted netlists' devices for the junction block.
+
+Two further attempts were made on a branch and not brought in, because neither went through the whole lane and a CI run in this session. The back end's ramp held lane_core's five outputs at their full-supply values with plain sources while vcc rose from 0 V, so the tree's inputs sat up to 2.5 V above a supply of a few hundred millivolts, a state the lane never passes through, and on that path the ramp's solution turned near 1.85 V. Holding them with sources that follow vcc (`ehold_NODE NODE 0 vcc 0 K`, K the output over the supply) gave Newton at every corner in 3.6 to 5.3 CPU s against 12.1 to 27.9, with solutions within 150 uV of the old ones. The model's block decks solved by Newton at tt and ss_hot with a `.nodeset` of every node of a supply ramp of the same circuit without self-heating, its thermal nodes included, with rshunt in that ramp (nodes that touch only devices still off had no path to ground at vcc = 0.15 V) and, from 63 C up, the junction block. At ss_cold and ff_cold the DC sweeps still stepped at their second and third points, and their block runs took longer (46.6 to 55.6 CPU s at ss_cold, 33.8 to 64.5 at ff_cold). The divider's ramp at ss_cold runs by Newton under Sparse (28 s of analysis against KLU's 10 s and one gmin step), and with rshunt under KLU, which moves a bias_gen node by 3.1 mV.
 
 ## Power bench on the lane's levels
 
