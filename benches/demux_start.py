@@ -135,9 +135,8 @@ def start_run(setting, folder, seed, levels, states):
     forced = {node for _, master, slave in DIVIDERS.values() for node in master + slave}
     held = {node: value for node, value in seed.items()
             if node not in forced | CLOCK_NETS and not node.startswith(CLOCK_CHAIN)}
-    netlist = "\n".join(spice_run.prelude(setting, "")[2:] + circuit())
-    devices = spice_run.hbt_devices(netlist, folder)
-    start = spice_run.initial(held, devices, spice_run.sourced_nodes(netlist, folder))
+    start, devices = spice_run.held_start(
+        held, "\n".join(spice_run.prelude(setting, "")[2:] + circuit()), folder)
     text = deck_text(setting, "Demux from a forced divider start",
                      [start.rstrip("\n")] + ic_lines(levels, states),
                      spice_run.after_resets(data_alignment(), devices)

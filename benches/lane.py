@@ -19,7 +19,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import spice_run  # noqa: E402
 from scripts import measure, prbs  # noqa: E402
-from spice_run import BenchError, analysis_seconds, initial, read_nodes  # noqa: E402
+from spice_run import BenchError, analysis_seconds, read_nodes  # noqa: E402
 
 UI = 62.5e-12
 CLOCK_HZ = 16e9
@@ -318,8 +318,7 @@ def circuit_no_heating(instance, loads, code):
 
 def deck_initial(setting, folder, seed, circuit):
     """The held start of a deck with the lane's levels: its .ic lines and junction block."""
-    text = "\n".join(prelude(setting, "")[2:] + circuit)
-    return initial(seed, spice_run.hbt_devices(text, folder), spice_run.sourced_nodes(text, folder))
+    return spice_run.held_start(seed, "\n".join(prelude(setting, "")[2:] + circuit), folder)[0]
 
 
 def seed_operating_point(setting, folder, code, instance, loads, what):
@@ -380,11 +379,10 @@ def core_operating_points(setting, folder, code, vdd_lv):
     write_source(folder, [0])
     circuit = circuit_no_heating(CORE_INSTANCE, CORE_LOADS, code)
     devices = spice_run.hbt_devices("\n".join([".include cells_no_heating.spice"] + circuit), folder)
-    supply = float(setting["SIGNOFF_VDD"])
     alters = []
     for label, applied in (("muted", code), ("muted32", 32)):
         alters += [f"alter vdac{bit} dc = {vdd_lv if applied >> bit & 1 else 0:g}" for bit in range(6)]
-        alters += [f"dc vcc 0 {supply:g} {supply / 100:g}",
+        alters += [spice_run.supply_ramp(setting),
                    "let la3_ramp = v(xcore.la3_p) - v(xcore.la3_n)",
                    "let la1_ramp = v(xcore.xfe.la1_p) - v(xcore.xfe.la1_n)",
                    "let la3 = la3_ramp[length(la3_ramp) - 1]",
@@ -392,7 +390,7 @@ def core_operating_points(setting, folder, code, vdd_lv):
                    f'echo "{label}_la3 = $&la3"', f'echo "{label}_la1 = $&la1"']
     text = "\n".join(spice_run.prelude(setting, f"Lane core muted at code {code} and 32, "
                                             "without self-heating", netlist="cells_no_heating.spice")
-                     + circuit + [spice_run.junctions_off(devices), ".option klu", ".control",
+                     + circuit + [spice_run.junctions_off(devices), spice_run.RAMP_SOLVER, ".control",
                                   "set num_threads=1", f"alter vmute dc = {vdd_lv:g}"] + alters
                      + ["rusage time", ".endc", ".end", ""])
     done = spice_run.run(folder, "muted", text, "the lane core's muted operating points")

@@ -494,6 +494,17 @@ def cells_without_heating(setting, folder, where, levels=()):
     return path
 
 
+# KLU gave the drawn benches' DC steps Sparse's solution to the last printed
+# digit at every corner, in a sixth to two thirds of the time
+RAMP_SOLVER = ".option klu"
+
+
+def supply_ramp(setting):
+    """The DC sweep of vcc from 0 V to the corner's supply in a hundred steps."""
+    supply = float(setting["SIGNOFF_VDD"])
+    return f"dc vcc 0 {supply:g} {supply / 100:g}"
+
+
 def cold_start(setting, folder, circuit, what):
     """Operating point of circuit without self-heating at the corner, reached by bringing the supply up.
 
@@ -509,14 +520,8 @@ def cold_start(setting, folder, circuit, what):
     deck = prelude(setting, f"Operating point of {what} without self-heating",
                    netlist="cells_no_heating.spice") + circuit
     off = [f"alter @{device}[off]=1" for device in hbt_devices("\n".join(deck[2:]), folder)]
-    supply = float(setting["SIGNOFF_VDD"])
-
-    # KLU gave the drawn benches' DC steps Sparse's solution to the last
-    # printed digit at every corner, in a sixth to two thirds of the time
-    deck.append(".option klu")
-    text = "\n".join(deck + [".control", "set num_threads=1"] + off
-                      + [f"dc vcc 0 {supply:g} {supply / 100:g}", "wrnodev seed.ic", "rusage time",
-                         ".endc", ".end", ""])
+    text = "\n".join(deck + [RAMP_SOLVER, ".control", "set num_threads=1"] + off
+                      + [supply_ramp(setting), "wrnodev seed.ic", "rusage time", ".endc", ".end", ""])
     done = run(folder, "seed", text, f"the operating point of {what} without self-heating",
                outputs=["seed.ic"])
     return analysis_seconds(done.body, done.log)
@@ -542,6 +547,13 @@ def initial(seed, devices, sourced=()):
     return ("".join(f".ic v({node})={value:.9g}\n" for node, value in seed.items()
                     if node.lower() not in sourced)
             + junctions_off(devices))
+
+
+def held_start(seed, text, folder):
+    """The held start of a deck whose circuit is text (with its includes): initial's
+    lines for seed, and the deck's HBT devices for after_resets."""
+    devices = hbt_devices(text, folder)
+    return initial(seed, devices, sourced_nodes(text, folder)), devices
 
 
 def after_resets(control, devices):
@@ -587,9 +599,8 @@ def held_deck_run(setting, deck_path, what, control=None, folder=None):
     control = own_control if control is None else list(control) + [".end"]
 
     seed = seed_nodes(setting, folder / "seed", circuit, f"the {what}")
-    text = "\n".join(prelude(setting, what)[2:] + circuit)
-    devices = hbt_devices(text, folder)
-    (folder / "initial.spice").write_text(initial(seed, devices, sourced_nodes(text, folder)))
+    start, devices = held_start(seed, "\n".join(prelude(setting, what)[2:] + circuit), folder)
+    (folder / "initial.spice").write_text(start)
 
     text = "\n".join(prelude(setting, f"{what[0].upper()}{what[1:]}") + circuit
                      + [".include initial.spice"] + after_resets(control, devices)) + "\n"
