@@ -147,7 +147,7 @@ The bathtub below is the model's estimate at tt at the flip-flop input, with the
 
 ![Bathtub at tt, model estimate](doc/plots/bathtub_tt.png)
 
-`make datasheet` writes `doc/datasheet.md` (here from CI on a clean clone of e78f286, with the power bench run on that clone beside its CI) from signoff's own table, values and report of the last `signoff run` of each configuration in `build/signoff`, with the drawn blocks' areas and extracted wiring and their layout plots, and from the power bench (`make power`), which gives the power of each CML block from its own supply branch. The power bench places the lane's own levels, whose blocks each take their supply through a zero-volt branch of their own, starts from the lane's held start with each divider split 15 mV off its balanced point, and carries PRBS7 as the lane does. It completes at every corner, with 289.85 mW at tt against the lane bench's 282.63 mW in the same CI (2.6% more, because it reads 2 to 3 ns after the release, while the devices still heat, and runs the nominal part at code 32), and 244.59, 234.24 and 350.66 mW at ss_hot, ss_cold and ff_cold. The datasheet runs the sign-off configurations first when no report is there, which takes about an hour on 8 cores.
+`make datasheet` writes `doc/datasheet.md` (here from CI on a clean clone of e78f286, with the power bench run on that clone beside its CI) from signoff's own table, values and report of the last `signoff run` of each configuration in `build/signoff`, with the drawn blocks' areas and extracted wiring and their layout plots, and from the power bench (`make power`), which gives the power of each CML block from its own supply branch. The power bench places the lane's own levels, whose blocks each take their supply through a zero-volt branch of their own, starts from the lane's held start with each divider split 15 mV off its balanced point, and carries PRBS7 as the lane does. It completes at every corner, on the schematic front end with the extracted clock path, bias, flip-flop, demux cells and converters, with 289.85 mW at tt against the lane bench's 282.63 mW in the same CI (2.6% more, because it reads 2 to 3 ns after the release, while the devices still heat, and runs the nominal part at code 32), and 244.59, 234.24 and 350.66 mW at ss_hot, ss_cold and ff_cold. The datasheet runs the sign-off configurations first when no report is there, which takes about an hour on 8 cores.
 
 ## Planted faults
 

@@ -464,6 +464,8 @@ The fix is in `benches/spice_run.py`. `hbt_devices` names the VBIC device inside
 
 N is Newton, dgmin and tgmin dynamic and true gmin stepping, src source stepping and optran the transient operating point. The figures are `signoff sim signoff/CONFIG.toml BENCH --corner C` on f3c7745 and on the branch of this change, before the transient solver changed, CPU seconds by the kernel's count on a loaded machine. The twelve starts cost 629.5 CPU s before and 35.4 after. Every printed figure stayed the same to its last digit except the divider's sink_drain_min_v at tt (0.450 to 0.449 V), two clock-buffer figures by 1 uV at three corners, and the flip-flop bench at tt, where the start is now balanced as at the other corners: decide_ps 8.4972 to 9.4459, clk_q_ps 7.7277 to 7.8744 and aperture_ps 2.0509 to 0.8524, with the 25 ps row met either way.
 
+In the first CI try after the levels gained their supply branches (Power bench on the lane's levels) the divider bench stopped at every corner with "KLU mode cannot create a new element" and then "doAnalyses: out of memory" ahead of its transient. The cause was the held start's `.ic` on nodes that voltage sources alone hold, such as the bench's vcc_back behind its own sense source and the level's vsup branches: such a node has no conductance of its own in the matrix, and KLU cannot add the element that an `.ic` needs there, where Sparse can. `spice_run.sourced_nodes` finds the nodes that sources alone tie to ground, through every subcircuit, and the held start leaves them out, since their voltage is the sources' in any case. The divider bench at tt then gave the same figures as before (11.6 and 30.0 ps).
+
 Two attempts were dropped. 25 ramp steps instead of 100 stepped gmin in the divider and clock buffer at three corners, and an operating point at full supply with `off` ran to NaN. A held start with self-heating (the heated circuit ramped and every node, thermal ones too, held) ran by Newton for the divider and clock buffer and starts at thermal equilibrium, but its ramp stalled on the flip-flop bench's balanced latch at tt and ss_cold, so it was not taken. It showed that the held start still runs hot: at ss_hot the divider's 8 GHz followers sit 7.7 K above the heated circuit's own operating point, and the clock buffer's ckf common mode reads about 8 mV high in its 1 to 1.5 ns window (0.5 mV at 11.5 to 12 ns, since the error decays with the 5 ns thermal time constant). That is a matter of the start's accuracy and stays as it was.
 
 Still stepping after this change, in CI on a clean clone of e78f286, and listed in `signoff/pending` with their counts: the lane bench's scan, block runs and block sweeps (its DC, ac, noise and demux decks from benches/model.py) and its back end's supply ramp near vcc = 1.85 V, 19 runs a corner and 20 at tt with the deser deck, the model bench's four block decks, the frontend bench's measuring and residual decks inside their sweeps, the divider bench's supply ramp at ss_cold once (after the levels gained their supply branches), and the plain decks that signoff runs itself (bias at every corner, ck_input at ss_hot and ff_cold, deser at every corner and input at ss_hot), which cannot name the extracted netlists' devices for the junction block.
