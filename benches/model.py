@@ -326,7 +326,7 @@ let aperture = (($early + $late) / 2 + 7.5p - $tck) * 1e12
 echo "aperture_ps = $&aperture"
 .endc
 """
-    return text.splitlines()
+    return spice_run.transient_solver(text.splitlines(), spice_run.FACTOR_SOLVER)
 
 
 def demux_deck(setting):

@@ -220,13 +220,17 @@ def held_deck_bench(deck, what, names):
 TRANSIENT_SOLVER = "option klu method=trap abstol=1e-10 vntol=1e-5 pivrel=0.1"
 
 
-def transient_solver(control):
-    """Control lines with TRANSIENT_SOLVER ahead of every tran."""
+# KLU alone, for a deck that keeps Sparse's Gear integration and its own step
+FACTOR_SOLVER = "option klu pivrel=0.1"
+
+
+def transient_solver(control, solver=TRANSIENT_SOLVER):
+    """Control lines with solver (TRANSIENT_SOLVER unless given) ahead of every tran."""
     lines = []
     for line in control:
         analysis = re.match(r"(\s*)tran\s", line, re.IGNORECASE)
         if analysis:
-            lines.append(analysis.group(1) + TRANSIENT_SOLVER)
+            lines.append(analysis.group(1) + solver)
         lines.append(line)
     if len(lines) == len(control):
         raise BenchError("a control block given the transient solver runs no transient")
@@ -495,8 +499,10 @@ def cells_without_heating(setting, folder, where, levels=()):
 
 
 # KLU gave the drawn benches' DC steps Sparse's solution to the last printed
-# digit at every corner, in a sixth to two thirds of the time
-RAMP_SOLVER = ".option klu"
+# digit at every corner, in a sixth to two thirds of the time. It keeps the
+# pivots of its first factorisation, at vcc = 0, and at the default pivrel the
+# divider's ramp at ss_cold failed Newton where the converters' outputs fall.
+RAMP_SOLVER = ".option klu pivrel=0.1"
 
 
 def supply_ramp(setting):

@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import model  # noqa: E402
+import spice_run  # noqa: E402
 from scripts.prbs import prbs7  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
@@ -268,6 +269,9 @@ def test_flip_flop_control_prints_what_is_read():
     printed = [line.split('"')[1].split(" = ")[0] for line in lines if line.startswith("echo")]
     assert sorted(printed) == sorted(model.flip_flop_figures(FLIP_FLOP_LOG))
     assert "alterparam amp = 0.00625" in lines
+    transients = [index for index, line in enumerate(lines) if line.strip().startswith("tran ")]
+    assert len(transients) == 8
+    assert all(lines[index - 1].strip() == spice_run.FACTOR_SOLVER for index in transients)
 
 
 def test_decision_error_pct():

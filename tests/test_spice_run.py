@@ -164,6 +164,13 @@ def test_the_solver_goes_ahead_of_every_tran():
                      "  reset", "  " + spice_run.TRANSIENT_SOLVER, "  tran 1p 1n", "end", ".endc"]
 
 
+def test_another_solver_goes_ahead_of_every_tran():
+    lines = spice_run.transient_solver([".control", "tran 1p 1n", "reset", "tran 1p 2n", ".endc"],
+                                       spice_run.FACTOR_SOLVER)
+    assert lines == [".control", spice_run.FACTOR_SOLVER, "tran 1p 1n", "reset",
+                     spice_run.FACTOR_SOLVER, "tran 1p 2n", ".endc"]
+
+
 def test_a_control_block_without_a_transient_fails():
     with pytest.raises(BenchError, match="runs no transient"):
         spice_run.transient_solver([".control", "op", "meas tran x find v(a) at=1n", ".endc"])
