@@ -354,10 +354,16 @@ def back_end_operating_point(setting, folder, core):
     lane at ff_cold from an all-zero guess, and gmin and source stepping
     failed, while lane_core and the back end each solve alone. The lane's
     held start is therefore made of the two (held_start).
+
+    lane_core's outputs follow vcc up the supply ramp, as they do in the
+    lane, and reach lane_core's solution at full supply. Held at their full
+    values from vcc = 0 V, the ramp's solution turned near vcc = 1.85 V
+    (singular matrix at xback.xcv0.es) and ngspice stepped gmin there at
+    every corner.
     """
     folder.mkdir(parents=True, exist_ok=True)
     cells_no_heating(setting, folder)
-    held = [f"vhold_{node} {node} 0 {core[node]:.9g}" for node in CORE_OUTPUTS]
+    held = spice_run.supply_following({node: core[node] for node in CORE_OUTPUTS}, setting)
     circuit = ["vcc vcc 0 {vdd}", "vdd vdd 0 {vdd_lv}", ".option rshunt=1e9"] + held + [
                BACK_INSTANCE, LANE_LOADS]
     cpu = spice_run.cold_start(setting, folder, circuit, "the lane's back end")

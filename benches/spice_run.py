@@ -505,6 +505,13 @@ def supply_ramp(setting):
     return f"dc vcc 0 {supply:g} {supply / 100:g}"
 
 
+def supply_following(values, setting):
+    """Sources that hold each node at its value's share of the corner's supply, taken from vcc,
+    so that it comes up with a supply ramp and reaches its value at full supply."""
+    supply = float(setting["SIGNOFF_VDD"])
+    return [f"ehold_{node} {node} 0 vcc 0 {value / supply:.12g}" for node, value in values.items()]
+
+
 def cold_start(setting, folder, circuit, what):
     """Operating point of circuit without self-heating at the corner, reached by bringing the supply up.
 

@@ -177,3 +177,21 @@ def test_lane_code(monkeypatch):
     assert lane.forced_code() == 32
     monkeypatch.delenv("LANE_CODE")
     assert lane.forced_code() is None
+
+
+def test_the_back_end_ramp_brings_the_core_outputs_up_with_vcc(tmp_path, monkeypatch):
+    ramps = []
+
+    def ramp(setting, folder, circuit, what):
+        ramps.append(circuit)
+        (Path(folder) / "seed.ic").write_text(".ic v(xback.xdmx.b1p) = 2.1\n")
+        return 2.0
+
+    monkeypatch.setattr(lane, "cells_no_heating", lambda setting, folder: None)
+    monkeypatch.setattr(lane.spice_run, "cold_start", ramp)
+    core = {"q_p": 2.0, "q_n": 1.75, "ckd_p": 1.5, "ckd_n": 1.25, "vbn": 0.875, "xcore.a": 1.0}
+    nodes, cpu = lane.back_end_operating_point({"SIGNOFF_VDD": "2.5"}, tmp_path / "back", core)
+    assert nodes == {"xback.xdmx.b1p": 2.1} and cpu == 2.0
+    held = [line for line in ramps[0] if line.startswith(("ehold", "vhold"))]
+    assert held == ["ehold_q_p q_p 0 vcc 0 0.8", "ehold_q_n q_n 0 vcc 0 0.7", "ehold_ckd_p ckd_p 0 vcc 0 0.6",
+                    "ehold_ckd_n ckd_n 0 vcc 0 0.5", "ehold_vbn vbn 0 vcc 0 0.35"]

@@ -408,3 +408,8 @@ rload vcc out 1k
         "vcc", "vdd", "vcc_block", "xblock.vcc_own", "xblock.vdd_own"}
     assert spice_run.initial({"vdd": 1.2, "out": 2.0}, [], {"vdd"}) == (
         ".ic v(out)=2\n.control\n.endc\n")
+
+
+def test_held_values_follow_the_supply():
+    assert spice_run.supply_following({"q_p": 2.3, "vbn": 0.9}, {"SIGNOFF_VDD": "2.5"}) == [
+        "ehold_q_p q_p 0 vcc 0 0.92", "ehold_vbn vbn 0 vcc 0 0.36"]
