@@ -534,12 +534,12 @@ def cold_start(setting, folder, circuit, what):
     return analysis_seconds(done.body, done.log)
 
 
-def read_nodes(path):
-    """Circuit node voltages from a wrnodev file, without the HBTs' thermal nodes."""
+def read_nodes(path, thermal=False):
+    """Circuit node voltages from a wrnodev file, with the HBTs' thermal nodes if thermal."""
     nodes = {}
     for line in Path(path).read_text().splitlines():
         match = re.match(r"\.ic v\(([^)#]+)\) = (\S+)\s*$", line)
-        if match and not match.group(1).endswith(".t"):
+        if match and (thermal or not match.group(1).endswith(".t")):
             nodes[match.group(1)] = float(match.group(2))
     # ngspice writes the last Newton iterate even when the operating point failed
     bad = [node for node, value in nodes.items() if not math.isfinite(value)]

@@ -1,5 +1,6 @@
 import math
 import shutil
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -393,3 +394,63 @@ def test_dc_halves_with_other_vectors_fail(tmp_path):
     (tmp_path / "dc1_down.dat").write_text("v-sweep v(pre_p,pre_n)\n0 0\n-0.004 -0.1\n")
     with pytest.raises(model.ModelError, match="other vectors"):
         model.read_dc(tmp_path, 1)
+
+
+def seeded_setting(tmp_path):
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "cells.spice"
+    header.write_text(".param vdd=2.5\n")
+    netlist.write_text("XQ1 c b e 0 npn13G2 nx=1\n")
+    return {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_CORNER": "tt",
+            "SIGNOFF_VDD": "2.5", "SIGNOFF_VDD_LV": "1.2", "SIGNOFF_TEMP": "27"}
+
+
+def fake_ramp(ramps, monkeypatch):
+    def ramp(setting, folder, circuit, what):
+        ramps.append(circuit)
+        (Path(folder) / "seed.ic").write_text(".ic v(vcc) = 2.5\n.ic v(xfe.xq1.t) = 0\n")
+        return 1.5
+
+    monkeypatch.setattr(model.spice_run, "cold_start", ramp)
+
+
+def test_seeded_deck_sets_every_node_thermal_ones_too(tmp_path, monkeypatch):
+    setting = seeded_setting(tmp_path)
+    ramps = []
+    fake_ramp(ramps, monkeypatch)
+    deck, seconds = model.seeded(setting, tmp_path, "ac", model.ac_deck(setting, code=63), "case")
+    lines = deck.splitlines()
+    start = lines.index(".control")
+    assert seconds == 1.5
+    assert lines[start - 2:start] == [".nodeset v(vcc)=2.5", ".nodeset v(xfe.xq1.t)=0"]
+    assert ramps[0][-1] == ".option rshunt=1e9" and "vd5 d5 0 1.2" in ramps[0]
+    assert not any(line.startswith(".include") for line in ramps[0])
+    assert "selft=0" in (tmp_path / "ac_seed" / "cells_no_heating.spice").read_text()
+    assert "[off]=1" not in deck
+    hot, _ = model.seeded(dict(setting, SIGNOFF_TEMP="100"), tmp_path, "ac",
+                          model.ac_deck(setting, code=63), "case")
+    assert "[off]=1" in hot
+
+
+def test_the_demux_ramp_brings_its_clock_and_data_up_with_vcc(tmp_path, monkeypatch):
+    setting = seeded_setting(tmp_path)
+    ramps = []
+    fake_ramp(ramps, monkeypatch)
+    deck, _ = model.seeded(setting, tmp_path, "demux", model.demux_deck(setting), "case",
+                           model.demux_drive(setting))
+    assert [line for line in ramps[0] if line.startswith(("ehold", "vck", "vdp", "vdn"))] == [
+        "ehold_ckp_src ckp_src 0 vcc 0 0.62", "ehold_ckn_src ckn_src 0 vcc 0 0.62",
+        "ehold_dsp dsp 0 vcc 0 0.88", "ehold_dsn dsn 0 vcc 0 1"]
+    assert "vckp ckp_src 0 sin({vdd-0.95} 0.125 2g 0 0 0)" in deck.splitlines()
+    assert "ehold" not in deck
+
+
+def test_the_demux_drive_is_the_deck_at_time_zero():
+    setting = {"SIGNOFF_CORNER": "tt", "SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice",
+               "SIGNOFF_VDD": "2.5", "SIGNOFF_VDD_LV": "1.2"}
+    starts = {}
+    for line in model.demux_deck(setting).splitlines():
+        found = re.match(r"(v\w+) \S+ 0 (?:sin\(|pwl\(0 )\{vdd(-[\d.]+)?\}", line)
+        if found:
+            starts[found.group(1)] = 2.5 + float(found.group(2) or 0)
+    assert starts == pytest.approx(model.demux_drive(setting))

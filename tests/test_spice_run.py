@@ -297,6 +297,7 @@ def test_read_nodes_leaves_out_thermal_nodes_and_refuses_nan(tmp_path):
     path = tmp_path / "seed.ic"
     path.write_text(".ic v(a) = 1.5\n.ic v(xq1.t) = 0.01\n.ic v(xff.qp) = 2.3\n")
     assert spice_run.read_nodes(path) == {"a": 1.5, "xff.qp": 2.3}
+    assert spice_run.read_nodes(path, thermal=True) == {"a": 1.5, "xq1.t": 0.01, "xff.qp": 2.3}
     assert spice_run.initial({"a": 1.5}, ["q.xq1.qnpn13g2"]) == (
         ".ic v(a)=1.5\n.control\nalter @q.xq1.qnpn13g2[off]=1\n.endc\n")
     path.write_text(".ic v(a) = 1.5\n.ic v(b) = nan\n")
