@@ -511,6 +511,13 @@ def supply_ramp(setting):
     return f"dc vcc 0 {supply:g} {supply / 100:g}"
 
 
+def supply_following(values, setting):
+    """Sources that hold each node at its value's share of the corner's supply, taken from vcc,
+    so that it comes up with a supply ramp and reaches its value at full supply."""
+    supply = float(setting["SIGNOFF_VDD"])
+    return [f"ehold_{node} {node} 0 vcc 0 {value / supply:.12g}" for node, value in values.items()]
+
+
 def cold_start(setting, folder, circuit, what):
     """Operating point of circuit without self-heating at the corner, reached by bringing the supply up.
 
@@ -533,12 +540,12 @@ def cold_start(setting, folder, circuit, what):
     return analysis_seconds(done.body, done.log)
 
 
-def read_nodes(path):
-    """Circuit node voltages from a wrnodev file, without the HBTs' thermal nodes."""
+def read_nodes(path, thermal=False):
+    """Circuit node voltages from a wrnodev file, with the HBTs' thermal nodes if thermal."""
     nodes = {}
     for line in Path(path).read_text().splitlines():
         match = re.match(r"\.ic v\(([^)#]+)\) = (\S+)\s*$", line)
-        if match and not match.group(1).endswith(".t"):
+        if match and (thermal or not match.group(1).endswith(".t")):
             nodes[match.group(1)] = float(match.group(2))
     # ngspice writes the last Newton iterate even when the operating point failed
     bad = [node for node, value in nodes.items() if not math.isfinite(value)]

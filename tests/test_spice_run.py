@@ -304,6 +304,7 @@ def test_read_nodes_leaves_out_thermal_nodes_and_refuses_nan(tmp_path):
     path = tmp_path / "seed.ic"
     path.write_text(".ic v(a) = 1.5\n.ic v(xq1.t) = 0.01\n.ic v(xff.qp) = 2.3\n")
     assert spice_run.read_nodes(path) == {"a": 1.5, "xff.qp": 2.3}
+    assert spice_run.read_nodes(path, thermal=True) == {"a": 1.5, "xq1.t": 0.01, "xff.qp": 2.3}
     assert spice_run.initial({"a": 1.5}, ["q.xq1.qnpn13g2"]) == (
         ".ic v(a)=1.5\n.control\nalter @q.xq1.qnpn13g2[off]=1\n.endc\n")
     path.write_text(".ic v(a) = 1.5\n.ic v(b) = nan\n")
@@ -415,3 +416,8 @@ rload vcc out 1k
         "vcc", "vdd", "vcc_block", "xblock.vcc_own", "xblock.vdd_own"}
     assert spice_run.initial({"vdd": 1.2, "out": 2.0}, [], {"vdd"}) == (
         ".ic v(out)=2\n.control\n.endc\n")
+
+
+def test_held_values_follow_the_supply():
+    assert spice_run.supply_following({"q_p": 2.3, "vbn": 0.9}, {"SIGNOFF_VDD": "2.5"}) == [
+        "ehold_q_p q_p 0 vcc 0 0.92", "ehold_vbn vbn 0 vcc 0 0.36"]
