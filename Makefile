@@ -73,7 +73,7 @@ trim: netlists venv layouts
 deser: netlists venv layouts
 	signoff sim signoff/tyrvik.toml deser --corner $(LANE_CORNER)
 
-input: netlists
+input: netlists venv
 	signoff sim signoff/tyrvik.toml input --corner $(LANE_CORNER)
 
 channel: venv

@@ -36,7 +36,7 @@ def mean_over(t, v, t0, t1):
 def read_run():
     missing = [name for name in SIGNOFF_VARIABLES if not os.environ.get(name)]
     if missing:
-        raise PostError(f"{', '.join(missing)} not set; signoff runs this script after the deser deck "
+        raise PostError(f"{', '.join(missing)} not set; benches/deser.py runs it after the deser deck "
                         "(make deser)")
     path = Path(os.environ["SIGNOFF_DIR"]) / "deser.txt"
     data = read_wrdata(path)

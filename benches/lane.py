@@ -17,6 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
+import deser as deser_bench  # noqa: E402
 import spice_run  # noqa: E402
 from scripts import measure, prbs  # noqa: E402
 from spice_run import BenchError, analysis_seconds, read_nodes  # noqa: E402
@@ -660,10 +661,8 @@ def clock_margins(t, la3, clock_edges, aperture, limit, after, step=MARGIN_STEP)
 # Deserialiser power, beside the lane run at tt
 
 def start_deser(setting, folder):
-    """Start the deserialiser bench at this corner, beside the lane run."""
-    circuit, control = spice_run.split_deck(ROOT / "benches/deser.spice")
-    text = "\n".join(spice_run.prelude(setting, "Deserialiser bench") + circuit + control) + "\n"
-    return spice_run.Run(folder, "run", text, "the deserialiser deck")
+    """Start the deserialiser bench at this corner from its own held start, beside the lane run."""
+    return deser_bench.start(setting, folder)
 
 
 def deser_power(deser, folder):

@@ -88,56 +88,6 @@ def prelude(setting, title):
     return "\n".join(spice_run.prelude(setting, title, [ROOT / "spice/front_end.spice"]) + [""])
 
 
-# The ambient from which one npn13G2 gave NaN after the junction start
-HOT_JUNCTION_START_C = 63.0
-
-
-def seeded(setting, folder, name, deck, what, following=None):
-    """deck with a .nodeset of every node at its circuit's operating point without self-heating,
-    and the analysis seconds of the ramp that found it.
-
-    The block decks' operating points from ngspice's own start stepped gmin
-    at tt, with and without self-heating, and the HBTs' junction start alone
-    did not mend it. The nodeset takes every node from a supply ramp of the
-    same circuit without self-heating, solved in folder/NAME_seed, the HBTs'
-    thermal nodes too: held at zero rise while the nodesets hold, they cannot
-    run to NaN, and Newton then finds the heated point. The ramp gives every
-    node 1 Gohm to ground, since near vcc = 0.17 V nodes that touch only
-    devices still off had no path and Newton failed a step.
-
-    From HOT_JUNCTION_START_C up, the HBTs' junctions also start at zero
-    (spice_run.junctions_off): there the kit's VBIC gives NaN after ngspice's
-    junction start whatever the nodeset, and every deck stepped gmin at
-    ss_hot without it. Below, the same block with the nodeset ran the
-    thermal nodes to NaN at tt and ss_cold on release of the nodeset.
-
-    following names the deck's voltage sources that the ramp brings up with
-    vcc, each to its value at time zero (spice_run.supply_following). The
-    demux deck's clock and data held at full value from vcc = 0 V stepped
-    gmin in its ramp at ss_hot.
-    """
-    lines = deck.splitlines()
-    start = lines.index(".control")
-    circuit = []
-    for line in lines[len(prelude(setting, "").splitlines()):start]:
-        words = line.split()
-        if following and words and words[0] in following:
-            circuit += spice_run.supply_following({words[1]: following[words[0]]}, setting)
-        else:
-            circuit.append(line)
-    seed = Path(folder) / f"{name}_seed"
-    seed.mkdir(parents=True, exist_ok=True)
-    spice_run.cells_without_heating(setting, seed, "the front end's netlists",
-                                    [ROOT / "spice/front_end.spice"])
-    seconds = spice_run.cold_start(setting, seed, circuit + [".option rshunt=1e9"], what)
-    nodes = spice_run.read_nodes(seed / "seed.ic", thermal=True)
-    nodesets = [f".nodeset v({node})={value:.9g}" for node, value in nodes.items()]
-    if float(setting["SIGNOFF_TEMP"]) >= HOT_JUNCTION_START_C:
-        devices = spice_run.hbt_devices("\n".join(lines[1:]), folder)
-        nodesets += spice_run.junctions_off(devices).splitlines()
-    return "\n".join(lines[:start] + nodesets + lines[start:]) + "\n", seconds
-
-
 def figures(text, names):
     """Values printed as 'name = number' in a log, every name required."""
     return spice_run.printed(text, names, "the log", ModelError)
@@ -234,17 +184,6 @@ def read_dc(folder, code):
     return {name: np.concatenate([down[name][:0:-1], up[name]]) for name in up}
 
 
-# Newton from seeded's nodeset stops within reltol of the operating point,
-# where gmin stepping's last steps had landed much closer: at the default
-# 1e-3 the ac run's response moved by up to 8e-4 of a tight solution's
-# (reltol 1e-7), at 1e-5 by 7e-7, as its printed digits allow. Only the
-# operating point of a linear analysis uses it.
-OPERATING_POINT_TOLERANCE = """
-* Newton from the nodeset, finished to 1e-5
-.option reltol=1e-5
-"""
-
-
 def driven_input(suffix="", termination=False):
     lines = f"""
 rsp{suffix} sp{suffix} scp{suffix} 50
@@ -261,7 +200,7 @@ def ac_deck(setting, code=32):
     """Small-signal chain from the pad at the given code, and a muted copy for the switch."""
     vdd_lv = float(setting["SIGNOFF_VDD_LV"])
     return prelude(setting, "Model block run, front end ac") + f"""
-{OPERATING_POINT_TOLERANCE}
+{spice_run.OPERATING_POINT_TOLERANCE}
 {front_end("padp", "padn")}
 vcc vcc 0 {{vdd}}
 vmute mute 0 0
@@ -300,7 +239,7 @@ def noise_deck(setting, code=32):
     return prelude(setting, "Model block run, front end noise") + f"""
 * KLU gives wrong .noise results, so this deck uses the Sparse solver
 .options sparse
-{OPERATING_POINT_TOLERANCE}
+{spice_run.OPERATING_POINT_TOLERANCE}
 {front_end("padp", "padn")}
 vcc vcc 0 {{vdd}}
 vmute mute 0 0
@@ -614,7 +553,7 @@ def front_end_runs(setting, folder):
 
     # ac: gain and poles of each stage, each loaded by the next
     what = "the front end's ac block run"
-    deck, _ = seeded(setting, folder, "ac", ac_deck(setting, params["small_signal_code"]), what)
+    deck, _ = spice_run.seeded(setting, folder, "ac", ac_deck(setting, params["small_signal_code"]), what)
     spice_run.run(folder, "ac", deck, what)
     data = measure.read_wrdata(folder / "ac.dat")
     frequency = np.real(column(data, "frequency"))
@@ -645,7 +584,7 @@ def front_end_runs(setting, folder):
 
     # noise at la3, referred to the pad by the chain's gain
     what = "the front end's noise block run"
-    deck, _ = seeded(setting, folder, "noise", noise_deck(setting, params["small_signal_code"]), what)
+    deck, _ = spice_run.seeded(setting, folder, "noise", noise_deck(setting, params["small_signal_code"]), what)
     log = spice_run.run(folder, "noise", deck, what).body
     if "KLU" in log:
         raise ModelError("the noise run used KLU, whose .noise results are wrong")
@@ -655,7 +594,7 @@ def front_end_runs(setting, folder):
 
     # demux latch and converter delays
     what = "the demux latch and converter block run"
-    deck, _ = seeded(setting, folder, "demux", demux_deck(setting), what, demux_drive(setting))
+    deck, _ = spice_run.seeded(setting, folder, "demux", demux_deck(setting), what, demux_drive(setting))
     log = spice_run.run(folder, "demux", deck, what).body
     found = figures(log, ["latch_delay_ps", "converter_delay_ps"])
     params["demux_latch_ps"] = found["latch_delay_ps"]

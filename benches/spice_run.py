@@ -588,34 +588,178 @@ def split_deck(path):
     return lines[1:start], lines[start:]
 
 
-def seed_nodes(setting, folder, circuit, what):
-    """Every node of a deck's circuit at its operating point without self-heating, solved in folder."""
+def seed_nodes(setting, folder, circuit, what, following=None):
+    """Every node of a deck's circuit at its operating point without self-heating, solved in folder.
+
+    following maps voltage sources to their values at time zero, which the
+    ramp brings up with vcc (following_sources), and the ramp then gives
+    every node 1 Gohm to ground, as seeded's does.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    if following:
+        circuit = following_sources(circuit, following, setting) + [".option rshunt=1e9"]
     cells_without_heating(setting, folder, f"{what}'s netlists")
     cold_start(setting, folder, circuit, what)
     return read_nodes(folder / "seed.ic")
 
 
-def held_deck_run(setting, deck_path, what, control=None, folder=None):
-    """Run a plain deck from an operating point solved without self-heating.
+def held_deck(setting, deck_path, what, control=None, folder=None, following=None):
+    """A plain deck with its held start, ready to run in folder (SIGNOFF_DIR unless given).
 
-    The deck's circuit is solved without self-heating at the corner, and the
-    run holds every node there while its own operating point solves the
-    HBTs' thermal nodes, and releases them at time zero. control, a list of
-    lines from .control to .endc, takes the place of the deck's own. Returns
-    the run's output and its log's path.
+    The deck's circuit is solved without self-heating at the corner, in
+    folder/seed, and the run holds every node there while its own operating
+    point solves the HBTs' thermal nodes, and releases them at time zero.
+    control, a list of lines from .control to .endc, takes the place of the
+    deck's own, and following goes to seed_nodes. Returns the deck's text,
+    which includes initial.spice from folder.
     """
     folder = Path(folder or setting["SIGNOFF_DIR"])
     folder.mkdir(parents=True, exist_ok=True)
     circuit, own_control = split_deck(deck_path)
     control = own_control if control is None else list(control) + [".end"]
 
-    seed = seed_nodes(setting, folder / "seed", circuit, f"the {what}")
+    seed = seed_nodes(setting, folder / "seed", circuit, f"the {what}", following)
     start, devices = held_start(seed, "\n".join(prelude(setting, what)[2:] + circuit), folder)
     (folder / "initial.spice").write_text(start)
 
-    text = "\n".join(prelude(setting, f"{what[0].upper()}{what[1:]}") + circuit
+    return "\n".join(prelude(setting, f"{what[0].upper()}{what[1:]}") + circuit
                      + [".include initial.spice"] + after_resets(control, devices)) + "\n"
-    done = run(folder, "run", text, f"the {what}")
+
+
+def held_deck_run(setting, deck_path, what, control=None, folder=None):
+    """Run a plain deck from its held start (held_deck) to its end.
+
+    Returns the run's output and its log's path.
+    """
+    folder = Path(folder or setting["SIGNOFF_DIR"])
+    done = run(folder, "run", held_deck(setting, deck_path, what, control, folder), f"the {what}")
     return done.body, done.log
+
+
+# Seeded operating point
+
+# The ambient from which one npn13G2 gave NaN after the junction start
+HOT_JUNCTION_START_C = 63.0
+
+# Newton from seeded's nodeset stops within reltol of the operating point,
+# where gmin stepping's last steps had landed much closer: at the default
+# 1e-3 the model bench's ac run moved by up to 8e-4 of a tight solution's
+# (reltol 1e-7), at 1e-5 by 7e-7, as its printed digits allow. Only the
+# operating point of a linear analysis uses it.
+OPERATING_POINT_TOLERANCE = """
+* Newton from the nodeset, finished to 1e-5
+.option reltol=1e-5
+"""
+
+
+def ramp_circuit(setting, lines, following=None):
+    """The circuit lines of a deck for its supply ramp, and the levels that it includes.
+
+    The corner's header and netlist are left to cold_start, and every other
+    .include becomes a level of cells_no_heating.spice. The deck's own
+    .nodeset and .ic lines are left out, because the ramp finds every node
+    itself, and HBTs that the deck places itself lose their self-heating too.
+    following maps voltage sources to their values at time zero, which the
+    ramp brings up with vcc (supply_following).
+    """
+    own = {setting["SIGNOFF_HEADER"], setting["SIGNOFF_NETLIST"]}
+    circuit, levels = [], []
+    for line in lines:
+        words = line.split()
+        key = words[0].lower() if words else ""
+        if key == ".include" and len(words) > 1:
+            if words[1].strip("\"'") not in own:
+                levels.append(words[1].strip("\"'"))
+        elif key in (".nodeset", ".ic"):
+            continue
+        else:
+            circuit.append(line)
+    circuit = re.sub(r"(?im)^(x\S*\s[^\n]*\bnpn13G2\b[^\n]*)$", r"\1 selft=0", "\n".join(circuit))
+    return following_sources(circuit.split("\n"), following or {}, setting), levels
+
+
+def following_sources(lines, following, setting):
+    """Circuit lines with each voltage source named in following replaced by one that comes up
+    with vcc to the value given (supply_following)."""
+    circuit = []
+    for line in lines:
+        words = line.split()
+        if words and words[0] in following:
+            circuit += supply_following({words[1]: following[words[0]]}, setting)
+        else:
+            circuit.append(line)
+    return circuit
+
+
+def seeded(setting, folder, name, deck, what, following=None, scale=None):
+    """deck with a .nodeset of every node at its circuit's operating point without self-heating,
+    and the analysis seconds of the ramp that found it.
+
+    deck is a whole deck, the corner's header and netlist included, up to a
+    .control line. Its operating points from ngspice's own start stepped gmin
+    with and without self-heating, and the HBTs' junction start alone did not
+    mend it. The nodeset takes every node from a supply ramp of the same
+    circuit without self-heating (ramp_circuit), solved in folder/NAME_seed,
+    the HBTs' thermal nodes too: held at zero rise while the nodesets hold,
+    they cannot run to NaN, and Newton then finds the heated point. The ramp
+    gives every node 1 Gohm to ground, since near vcc = 0.17 V nodes that
+    touch only devices still off had no path and Newton failed a step.
+
+    From HOT_JUNCTION_START_C up, the HBTs' junctions also start at zero
+    (junctions_off): there the kit's VBIC gives NaN after ngspice's junction
+    start whatever the nodeset, and every block deck of the model bench
+    stepped gmin at ss_hot without it. Below, the same block with the
+    nodeset ran the thermal nodes to NaN at tt and ss_cold on release of the
+    nodeset.
+
+    following names the deck's voltage sources that the ramp brings up with
+    vcc, each to its value at time zero (supply_following). The model
+    bench's demux deck, its clock and data held at full value from vcc = 0 V,
+    stepped gmin in its ramp at ss_hot.
+
+    The seed takes the place of the deck's own .nodeset lines. scale names a
+    parameter, 1 here, by which every nodeset is multiplied, so that the
+    deck's control block can take them all to zero (alterparam and reset)
+    for the analyses that follow.
+    """
+    lines = deck.splitlines()
+    start = lines.index(".control")
+    circuit, levels = ramp_circuit(setting, lines[1:start], following)
+    seed = Path(folder) / f"{name}_seed"
+    seed.mkdir(parents=True, exist_ok=True)
+    cells_without_heating(setting, seed, f"the netlists of {what}", levels)
+    seconds = cold_start(setting, seed, circuit + [".option rshunt=1e9"], what)
+    nodes = read_nodes(seed / "seed.ic", thermal=True)
+    if scale:
+        nodesets = [f".param {scale}=1"] + [f".nodeset v({node})={{{scale}*({value:.9g})}}"
+                                            for node, value in nodes.items()]
+    else:
+        nodesets = [f".nodeset v({node})={value:.9g}" for node, value in nodes.items()]
+    if float(setting["SIGNOFF_TEMP"]) >= HOT_JUNCTION_START_C:
+        nodesets += junctions_off(hbt_devices("\n".join(lines[1:]), folder)).splitlines()
+    kept = [line for line in lines[:start] if not line.lower().startswith(".nodeset")]
+    return "\n".join(kept + nodesets + lines[start:]) + "\n", seconds
+
+
+def seeded_deck_bench(deck, what, names):
+    """A whole bench script: run a plain deck of a linear analysis from seeded's nodeset, its
+    operating point finished to OPERATING_POINT_TOLERANCE, and print the named figures.
+
+    Returns the exit status, 1 with the reason on standard error when a run
+    fails.
+    """
+    try:
+        setting = corner()
+        folder = Path(setting["SIGNOFF_DIR"])
+        circuit, control = split_deck(deck)
+        text = "\n".join(prelude(setting, f"{what[0].upper()}{what[1:]}")
+                         + OPERATING_POINT_TOLERANCE.splitlines() + circuit + control) + "\n"
+        text, _ = seeded(setting, folder, "run", text, f"the {what}")
+        done = run(folder, "run", text, f"the {what}")
+        print_figures(done.body, names, done.log)
+        print_cost()
+    except (RuntimeError, FileNotFoundError, ValueError) as error:
+        print(f"{what}: {type(error).__name__}: {error}", file=sys.stderr)
+        return 1
+    return 0

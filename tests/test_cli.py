@@ -48,7 +48,8 @@ def binary(tmp_path):
 # Benches outside signoff
 
 @pytest.mark.parametrize("script", ["benches/flow.py", "benches/logic.py", "benches/power.py",
-                                    "benches/deser_post.py"])
+                                    "benches/deser_post.py", "benches/deser.py", "benches/bias.py",
+                                    "benches/input.py", "benches/ck_input.py"])
 def test_bench_without_signoff_refuses(script):
     refused(run(script), "SIGNOFF_DIR")
 

@@ -422,7 +422,7 @@ def test_seeded_deck_sets_every_node_thermal_ones_too(tmp_path, monkeypatch):
     setting = seeded_setting(tmp_path)
     ramps = []
     fake_ramp(ramps, monkeypatch)
-    deck, seconds = model.seeded(setting, tmp_path, "ac", model.ac_deck(setting, code=63), "case")
+    deck, seconds = model.spice_run.seeded(setting, tmp_path, "ac", model.ac_deck(setting, code=63), "case")
     lines = deck.splitlines()
     start = lines.index(".control")
     assert seconds == 1.5
@@ -431,7 +431,7 @@ def test_seeded_deck_sets_every_node_thermal_ones_too(tmp_path, monkeypatch):
     assert not any(line.startswith(".include") for line in ramps[0])
     assert "selft=0" in (tmp_path / "ac_seed" / "cells_no_heating.spice").read_text()
     assert "[off]=1" not in deck
-    hot, _ = model.seeded(dict(setting, SIGNOFF_TEMP="100"), tmp_path, "ac",
+    hot, _ = model.spice_run.seeded(dict(setting, SIGNOFF_TEMP="100"), tmp_path, "ac",
                           model.ac_deck(setting, code=63), "case")
     assert "[off]=1" in hot
 
@@ -440,7 +440,7 @@ def test_the_demux_ramp_brings_its_clock_and_data_up_with_vcc(tmp_path, monkeypa
     setting = seeded_setting(tmp_path)
     ramps = []
     fake_ramp(ramps, monkeypatch)
-    deck, _ = model.seeded(setting, tmp_path, "demux", model.demux_deck(setting), "case",
+    deck, _ = model.spice_run.seeded(setting, tmp_path, "demux", model.demux_deck(setting), "case",
                            model.demux_drive(setting))
     assert [line for line in ramps[0] if line.startswith(("ehold", "vck", "vdp", "vdn"))] == [
         "ehold_ckp_src ckp_src 0 vcc 0 0.62", "ehold_ckn_src ckn_src 0 vcc 0 0.62",

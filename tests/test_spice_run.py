@@ -421,3 +421,129 @@ rload vcc out 1k
 def test_held_values_follow_the_supply():
     assert spice_run.supply_following({"q_p": 2.3, "vbn": 0.9}, {"SIGNOFF_VDD": "2.5"}) == [
         "ehold_q_p q_p 0 vcc 0 0.92", "ehold_vbn vbn 0 vcc 0 0.36"]
+
+
+def test_following_sources_come_up_with_vcc():
+    lines = ["vcc vcc 0 {vdd}", "vdd vdd 0 {vdd_lv}", "r1 vdd 0 1k"]
+    assert spice_run.following_sources(lines, {"vdd": 1.2}, {"SIGNOFF_VDD": "2.5"}) == [
+        "vcc vcc 0 {vdd}", "ehold_vdd vdd 0 vcc 0 0.48", "r1 vdd 0 1k"]
+
+
+def test_a_held_start_ramp_with_following_supplies_has_a_shunt(tmp_path, monkeypatch):
+    setting = seeded_setting(tmp_path)
+    ramps = []
+
+    def ramp(setting, folder, circuit, what):
+        ramps.append(circuit)
+        (Path(folder) / "seed.ic").write_text(".ic v(vdd) = 1.2\n.ic v(xq1.t) = 0\n")
+        return 1.0
+
+    monkeypatch.setattr(spice_run, "cold_start", ramp)
+    circuit = ["vcc vcc 0 {vdd}", "vdd vdd 0 {vdd_lv}"]
+    assert spice_run.seed_nodes(setting, tmp_path / "seed", circuit, "case", {"vdd": 1.2}) == {"vdd": 1.2}
+    assert ramps[0] == ["vcc vcc 0 {vdd}", "ehold_vdd vdd 0 vcc 0 0.48", ".option rshunt=1e9"]
+    spice_run.seed_nodes(setting, tmp_path / "plain", circuit, "case")
+    assert ramps[1] == circuit
+
+
+def test_a_held_deck_holds_its_seed_and_keeps_its_own_control(tmp_path, monkeypatch):
+    setting = seeded_setting(tmp_path)
+    deck = tmp_path / "deck.spice"
+    deck.write_text("Case deck\nvcc vcc 0 {vdd}\nxq c b e 0 npn13G2\n.control\nrun\n.endc\n.end\n")
+    calls = []
+
+    def seed(setting, folder, circuit, what, following=None):
+        calls.append((circuit, following))
+        return {"b": 0.9, "vcc": 2.5}
+
+    monkeypatch.setattr(spice_run, "seed_nodes", seed)
+    text = spice_run.held_deck(setting, deck, "case bench", folder=tmp_path / "run", following={"vdd": 1.2})
+    assert calls == [(["vcc vcc 0 {vdd}", "xq c b e 0 npn13G2"], {"vdd": 1.2})]
+    assert text.splitlines()[0] == "* Case bench at tt"
+    assert ".include initial.spice\n.control\nrun\n.endc\n.end\n" in text
+    assert (tmp_path / "run" / "initial.spice").read_text() == (
+        ".ic v(b)=0.9\n.control\nalter @q.xq1.qnpn13g2[off]=1\nalter @q.xq.qnpn13g2[off]=1\n.endc\n")
+
+
+def seeded_setting(tmp_path):
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "cells.spice"
+    header.write_text(".param vdd=2.5\n")
+    netlist.write_text("XQ1 c b e 0 npn13G2 nx=1\n")
+    return {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_CORNER": "tt",
+            "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "2.5", "SIGNOFF_VDD_LV": "1.2",
+            "SIGNOFF_TEMP": "27"}
+
+
+# seeded operating point
+
+def test_the_ramp_circuit_takes_levels_and_drops_the_decks_own_guesses(tmp_path):
+    setting = seeded_setting(tmp_path)
+    lines = [f".include {setting['SIGNOFF_HEADER']}", f".include {setting['SIGNOFF_NETLIST']}",
+             ".include /levels/load.spice", "vcc vcc 0 {vdd}", "vck ck 0 {vdd-1}",
+             "xqbias vbn vbn e 0 npn13G2 Nx=1", ".nodeset v(vbn)=0.9", ".ic v(ck)=1", ".option warn=1"]
+    circuit, levels = spice_run.ramp_circuit(setting, lines, {"vck": 1.5})
+    assert levels == ["/levels/load.spice"]
+    assert circuit == ["vcc vcc 0 {vdd}", "ehold_ck ck 0 vcc 0 0.6", "xqbias vbn vbn e 0 npn13G2 Nx=1 selft=0",
+                       ".option warn=1"]
+
+
+def fake_seed_ramp(ramps, monkeypatch):
+    def ramp(setting, folder, circuit, what):
+        ramps.append(circuit)
+        (Path(folder) / "seed.ic").write_text(".ic v(vbn) = -0.5\n.ic v(xq1.t) = 0\n")
+        return 2.0
+
+    monkeypatch.setattr(spice_run, "cold_start", ramp)
+
+
+def test_a_seeded_deck_replaces_its_own_nodeset_and_may_scale_the_seed(tmp_path, monkeypatch):
+    setting = seeded_setting(tmp_path)
+    level = tmp_path / "load.spice"
+    level.write_text(".subckt load b\nxq b b 0 0 npn13G2\n.ends\n")
+    deck = "\n".join(spice_run.prelude(setting, "Case") + [
+        f".include {level}", "vcc vcc 0 {vdd}", "xl vbn load", ".nodeset v(vbn)=0.9",
+        ".control", "op", ".endc", ".end", ""])
+    ramps = []
+    fake_seed_ramp(ramps, monkeypatch)
+    text, seconds = spice_run.seeded(setting, tmp_path, "run", deck, "the case", scale="seed_scale")
+    lines = text.splitlines()
+    start = lines.index(".control")
+    assert seconds == 2.0
+    assert lines[start - 3:start] == [".param seed_scale=1", ".nodeset v(vbn)={seed_scale*(-0.5)}",
+                                      ".nodeset v(xq1.t)={seed_scale*(0)}"]
+    assert ".nodeset v(vbn)=0.9" not in lines and f".include {level}" in lines
+    assert ramps[0] == ["vcc vcc 0 {vdd}", "xl vbn load", ".option rshunt=1e9"]
+    cells = (tmp_path / "run_seed" / "cells_no_heating.spice").read_text()
+    assert cells.count("selft=0") == 2
+    plain, _ = spice_run.seeded(setting, tmp_path, "run", deck, "the case")
+    assert ".nodeset v(vbn)=-0.5" in plain.splitlines() and "seed_scale" not in plain
+    hot, _ = spice_run.seeded(dict(setting, SIGNOFF_TEMP="100"), tmp_path, "run", deck, "the case")
+    assert "alter @q.xl.xq.qnpn13g2[off]=1" in hot.splitlines()
+
+
+def test_a_seeded_deck_bench_finishes_its_operating_point_and_prints_its_figures(
+        signoff, monkeypatch, capsys):
+    deck = signoff / "case.spice"
+    deck.write_text("Case deck\nvcc vcc 0 {vdd}\n.control\nac lin 3 1g 2g\necho \"gain_db = 3.5\"\n"
+                    ".endc\n.end\n")
+    texts = []
+
+    def seeded(setting, folder, name, text, what, following=None, scale=None):
+        texts.append(text)
+        return text.replace(".control", ".nodeset v(vcc)=2.5\n.control"), 1.0
+
+    class Done:
+        body = "gain_db = 3.5\n"
+        log = signoff / "run.log"
+
+    runs = []
+    monkeypatch.setattr(spice_run, "seeded", seeded)
+    monkeypatch.setattr(spice_run, "run", lambda folder, name, text, what: runs.append(text) or Done())
+    assert spice_run.seeded_deck_bench(deck, "case bench", ["gain_db"]) == 0
+    assert texts[0].splitlines()[0] == "* Case bench at tt"
+    assert ".option reltol=1e-5" in texts[0].splitlines()
+    assert ".nodeset v(vcc)=2.5" in runs[0]
+    assert capsys.readouterr().out.splitlines()[0] == "gain_db = 3.5"
+    assert spice_run.seeded_deck_bench(deck, "case bench", ["loss_db"]) == 1
+    assert "printed no loss_db" in capsys.readouterr().err

@@ -1,0 +1,72 @@
+#!/usr/bin/env python3
+"""Deserialiser bench: runs benches/deser.spice from a held operating point and prints its figures."""
+
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import deser_post  # noqa: E402
+import spice_run  # noqa: E402
+
+DECK = ROOT / "benches" / "deser.spice"
+WHAT = "deserialiser bench"
+
+
+def converter_supplies(setting):
+    """The deck's sources that supply its converters, each with its value: {vdd} or {vdd_lv}."""
+    circuit, _ = spice_run.split_deck(DECK)
+    pins = set()
+    for line in circuit:
+        words = line.split()
+        if words and words[0].lower().startswith("x") and words[-1].lower() == "cml2cmos":
+            pins.update(word.lower() for word in words[1:-1])
+    values = {"{vdd}": float(setting["SIGNOFF_VDD"]), "{vdd_lv}": float(setting["SIGNOFF_VDD_LV"])}
+    found = {}
+    for line in circuit:
+        words = line.split()
+        if (len(words) == 4 and words[0].lower().startswith("v") and words[1].lower() in pins
+                and words[2] == "0" and words[3] in values):
+            found[words[0]] = values[words[3]]
+    if not found:
+        raise spice_run.BenchError(f"{DECK.name} has no supply source of its own for a converter")
+    return found
+
+
+def start(setting, folder):
+    """The deserialiser deck from its held start, running in folder: the Run to wait for.
+
+    From ngspice's junction start the self-heating HBT model gave NaN and
+    the transient operating point stepped gmin at every corner, and the
+    HBTs' "off" alone did not mend it. The deck keeps Sparse and its own
+    Gear step. The lane bench starts the same run beside its PRBS7 run.
+
+    The seed's supply ramp brings the converters' supplies up with vcc, and
+    gives every node 1 Gohm to ground. With them at full supply from
+    vcc = 0 V its first step met a singular matrix in a converter and stepped
+    gmin. deser8 and div8 stay at full supply, and their latches still need
+    gmin stepping in that first step, which puts div8 in the state that the
+    deck's own operating point gave at every corner. Brought up with vcc
+    too, their latches stepped gmin further up the ramp at ss_hot, ss_cold
+    and ff_cold, and at tt div8 started in another state, which moved the
+    word clock and dropped a word.
+    """
+    text = spice_run.held_deck(setting, DECK, WHAT, folder=folder, following=converter_supplies(setting))
+    return spice_run.Run(folder, "run", text, f"the {WHAT}")
+
+
+def main():
+    setting = spice_run.corner()
+    start(setting, Path(setting["SIGNOFF_DIR"])).wait()
+    deser_post.main()
+    spice_run.print_cost()
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (RuntimeError, FileNotFoundError, ValueError) as error:
+        print(f"{WHAT}: {type(error).__name__}: {error}", file=sys.stderr)
+        sys.exit(1)
