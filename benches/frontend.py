@@ -3,7 +3,6 @@
 
 import argparse
 import math
-import re
 import sys
 from pathlib import Path
 
@@ -47,7 +46,9 @@ PRE = "v(xfe.pre_p,xfe.pre_n)"
 LA1 = "v(xfe.la1_p,xfe.la1_n)"
 
 # The front end is placed first, so that a mismatch seed draws the same part
-# here as in the lane bench's scan and the model bench's block runs.
+# here as in the lane bench's scan and the model bench's block runs. The decks
+# drive rail, sweep, centring, code and codebase along the path of each
+# analysis.
 CIRCUIT = """
 * front end
 xfe padp padn mute d0 d1 d2 d3 d4 d5 la3_p la3_n vbn vcc 0 front_end
@@ -59,33 +60,28 @@ cff_n la3_n 0 30f
 * vbn across the die, est. 200 fF
 cw_vbn vbn 0 200f
 
-* supplies
-vcc vcc 0 {vdd}
+* supplies, at rail times their value
+vcc vcc supply 0
+bsupply supply 0 v = {vdd} * v(rail)
 vlv lv 0 {vdd_lv}
 
 * quiet host: a floating differential source behind 50 ohm per side, DC
 * coupled. The source is the sweep plus a centre, less the nominal reach of
 * the code's distance from codebase, so that every code's sweep sees its zero.
-vsweep sweep 0 0
 vcentre centre 0 0
-bid sp sn v = v(sweep) + v(centre) - (v(code) - v(codebase)) * {SHIFT}
+bid sp sn v = v(rail) * (v(sweep) + v(centre) * v(centring) - (v(code) - v(codebase)) * {SHIFT})
 rsp sp padp 50
 rsn sn padn 50
 vmute mute 0 0
 
-* offset code: codebase plus the step that index selects, as 1.2 V logic
-vcodebase codebase 0 32
-vindex index 0 0
-bcode code 0 v = v(codebase) + pwl(v(index), {STEPS})
+* offset code as 1.2 V logic, at rail times its level
 {BITS}
 """
 
 def circuit_text():
-    steps = ", ".join(f"{index}, {code - 32}" for index, code in enumerate(CODES))
-    bits = "\n".join(f"bd{bit} d{bit} 0 v = {{vdd_lv}} * (floor((v(code) + 0.5) / {1 << bit})"
+    bits = "\n".join(f"bd{bit} d{bit} 0 v = {{vdd_lv}} * v(rail) * (floor((v(code) + 0.5) / {1 << bit})"
                      f" - 2 * floor((v(code) + 0.5) / {2 << bit}))" for bit in range(6))
-    return (CIRCUIT.replace("{SHIFT}", f"{NOMINAL_STEP_V * SOURCE_PER_PAD:.6e}")
-            .replace("{STEPS}", steps).replace("{BITS}", bits))
+    return CIRCUIT.replace("{SHIFT}", f"{NOMINAL_STEP_V * SOURCE_PER_PAD:.6e}").replace("{BITS}", bits)
 
 
 # netlist reading
@@ -262,40 +258,143 @@ def voltage(node):
 
 # decks
 
-def code_lines(base, index=0, centre=0.0):
-    if not 0 <= base + CODES[index] - 32 <= 63:
-        raise BenchError(f"code {base + CODES[index] - 32} is outside 0 to 63")
-    return [f"alter vcodebase dc = {base}", f"alter vindex dc = {index}", f"alter vcentre dc = {centre:.6e}"]
+# Every analysis is one DC sweep of vpath along a path of points at one code.
+# Its first points bring the rail up from 0 V, and it then moves the sweep in
+# steps no larger than SWEEP_MOVE_V between the points it measures. ngspice
+# zeroes its state vectors at the start of every analysis, and the first
+# points of a sweep are solved from that zeroed state, which at the cold
+# corners failed Newton even with nothing changed; near 0 V the zeroed state
+# is the solution. The code does not change inside an analysis: a bit that
+# steps failed Newton at ff_cold, and one that moves on a line failed where
+# the DAC's bit inverters switch.
+RAMP_POINTS = 50
+SWEEP_MOVE_V = 0.01
+
+# Newton's iterations at a sweep point, ngspice's itl2. At 0 V nearly every
+# node floats on gmin, and the first point of the code-40 analysis at
+# ff_cold took 179 iterations to solve by Newton, past the default of 50.
+SWEEP_ITERATIONS = 200
 
 
-def deck(setting, title, body):
+# Columns of every sweep file, as the measurements read them
+COLUMNS = ["v(padp,padn)", "v(la3_p,la3_n)", PRE, LA1, "i(vcc)"]
+
+DRIVEN = ["rail", "sweep", "centring", "code", "codebase"]
+
+
+class SweepPath:
+    """The points of a deck's analyses, with the driven nodes at each and the row it gives.
+
+    A row is (file, code index, sweep source) or None for a point passed on
+    the way.
+    """
+
+    def __init__(self):
+        self.points = []
+        self.starts = []
+
+    def start(self, code, codebase, sweep, centring=0.0, row=None):
+        """A new analysis at code from 0 V, ending at full rail on the given sweep, which gives row."""
+        self.starts.append(len(self.points))
+        for step in range(RAMP_POINTS + 1):
+            self.points.append({"rail": step / RAMP_POINTS, "sweep": sweep, "centring": centring,
+                                "code": code, "codebase": codebase, "row": None})
+        self.points[-1]["row"] = row
+
+    def move(self, row=None, **target):
+        """Points on a line from the last one to target, which ends exactly there and gives row."""
+        last = self.points[-1]
+        unknown = set(target) - {"sweep", "centring"}
+        if unknown:
+            raise BenchError(f"a path moves only the sweep and centring inside an analysis, not {sorted(unknown)}")
+        count = max(1, math.ceil(abs(target.get("sweep", last["sweep"]) - last["sweep"]) / SWEEP_MOVE_V - 1e-9))
+        for step in range(1, count):
+            point = {key: last[key] + (target.get(key, last[key]) - last[key]) * step / count for key in DRIVEN}
+            self.points.append(dict(point, row=None))
+        self.points.append(dict(last, **target, row=row))
+
+    def measure(self, name, index, values):
+        for value in values:
+            self.move(row=(name, index, value), sweep=value)
+
+    def analyses(self):
+        """First and last point of each analysis."""
+        ends = self.starts[1:] + [len(self.points)]
+        return [(first, end - 1) for first, end in zip(self.starts, ends)]
+
+
+def grid(span, step, descending=False):
+    """Source values of a sweep over a span and step given at the pad."""
+    high, step = span * SOURCE_PER_PAD, step * SOURCE_PER_PAD
+    values = [round(-high + count * step, 12) for count in range(round(2 * high / step) + 1)]
+    return values[::-1] if descending else values
+
+
+def path_deck(setting, title, path, analyses, columns):
+    """A deck that runs each analysis of path with its own lines before and after.
+
+    analyses holds (name, before, after) for each analysis, in order: the
+    sweep writes NAME.dat.
+    """
+    text = "\n".join(spice_run.prelude(setting, title, [FRONT_END, "circuit.spice"])[2:])
+    devices = spice_run.hbt_devices(text, setting["SIGNOFF_DIR"])
+    body = [f"alter @{device}[off]=1" for device in devices]
+    for (name, before, after), (first, last) in zip(analyses, path.analyses()):
+        body += before + [f"dc vpath {first} {last} 1",
+                          f"wrdata {name}.dat v(rail) v(sweep) v(code) {' '.join(columns)}"] + after
+    indices = range(len(path.points))
+    sources = [spice_run.path_source(node, indices, [point[node] for point in path.points]) for node in DRIVEN]
     return "\n".join(spice_run.prelude(setting, title, [FRONT_END, "circuit.spice"])
-                     + [".option warn=1", ".control", "set num_threads=1", "set wr_singlescale",
-                        "set wr_vecnames", *body, ".endc", ".end", ""])
+                     + ["", "* path", "vpath path 0 0", *sources, f".option warn=1 itl2={SWEEP_ITERATIONS}", ".control",
+                        "set num_threads=1", "set wr_singlescale", "set wr_vecnames", *body, ".endc", ".end", ""])
 
 
-def sweep_lines(name, span, step=SWEEP_STEP_V, codes=1, probes=""):
-    """DC sweep of the source over a span and step given at the pad, through the first codes."""
-    high = span * SOURCE_PER_PAD
-    step = step * SOURCE_PER_PAD
-    outer = f" vindex 0 {codes - 1} 1" if codes > 1 else ""
-    return [f"dc vsweep {-high:.6f} {high:.6f} {step:.6f}{outer}",
-            f"wrdata {name}.dat v(index) v(padp,padn) v(la3_p,la3_n) {PRE} {LA1} i(vcc) {probes}".rstrip()]
+def centre_lines(first, last):
+    """Centre later analyses on the source that zeroed the output between the points first and last.
 
-
-def centre_lines():
-    """Centre later sweeps on the source that zeroed the output in the last one."""
+    The output is zero at 0 V too, so the search starts after the ramp.
+    """
     return ["let output = v(la3_p) - v(la3_n)",
-            "meas dc zero_source when output=0 cross=1",
+            f"meas dc zero_source find v(sweep) when output=0 cross=1 from={first} to={last}",
             "alter vcentre dc = $&zero_source"]
 
 
-def fingerprint_lines(label):
-    """Operating point at code 32 with no input, which carries the sample's mismatch."""
-    return code_lines(32) + ["alter vsweep dc = 0", "op",
-                             "let print_pre = v(xfe.pre_p) - v(xfe.pre_n)",
-                             "let print_la1 = v(xfe.la1_p) - v(xfe.la1_n)",
-                             f'echo "fingerprint {label} $&print_pre $&print_la1"']
+def path_rows(folder, path, names, columns):
+    """Write each file of the path's rows in the form read_sweeps reads, from the analyses' NAMEs.
+
+    Rows are checked against the path at full rail, and come in the order of
+    code index and sweep source. Returns the rows of each file.
+    """
+    files = {}
+    for name in names:
+        table = read_table(Path(folder) / f"{name}.dat")
+        for values in table:
+            point = path.points[round(values["v-sweep"])]
+            if point["row"] is None:
+                continue
+            if values["v(rail)"] != 1 or abs(values["v(sweep)"] - point["sweep"]) > 1e-12 \
+                    or abs(values["v(code)"] - point["code"]) > 1e-9:
+                raise BenchError(f"{name}.dat: point {values['v-sweep']:g} is not the path's {point}")
+            file, index, _ = point["row"]
+            files.setdefault(file, []).append([point["sweep"], index] + [values[column] for column in columns])
+    for file, rows in files.items():
+        rows.sort(key=lambda row: (row[1], row[0]))
+        lines = [" ".join(["v-sweep", "v(index)"] + columns)]
+        lines += [" ".join(f"{value:.12e}" for value in row) for row in rows]
+        (Path(folder) / f"{file}.dat").write_text("\n".join(lines) + "\n")
+    return files
+
+
+def read_table(path):
+    """Rows of a wrdata file as dicts by vector name."""
+    text = Path(path).read_text().splitlines()
+    if not text or measure.is_number(text[0].split()[0]):
+        raise BenchError(f"{path}: no vector names on line 1")
+    names = text[0].split()
+    rows = [line.split() for line in text[1:] if line.strip()]
+    if not rows or any(len(row) != len(names) for row in rows):
+        raise BenchError(f"{path}: rows do not match the {len(names)} names")
+    return [dict(zip(names, map(float, row))) for row in rows]
 
 
 # measurements
@@ -411,11 +510,11 @@ def code_table(zeros):
     return np.array(table)
 
 
-def fingerprints(log):
-    found = re.findall(r"^fingerprint (\w+) (\S+) (\S+)\s*$", log, re.MULTILINE)
-    if not found:
-        raise BenchError("a deck printed no fingerprint")
-    return {label: (float(pre), float(la1)) for label, pre, la1 in found}
+def fingerprint(rows, where):
+    """Operating point at code 32 with no input, which carries the sample's mismatch, from its one row."""
+    if len(rows) != 1:
+        raise BenchError(f"{where}: {len(rows)} fingerprint rows, not one")
+    return rows[0][2 + COLUMNS.index(PRE)], rows[0][2 + COLUMNS.index(LA1)]
 
 
 def same_mismatch(first, second):
@@ -427,32 +526,105 @@ def same_mismatch(first, second):
     return all(math.isclose(x, y, rel_tol=1e-4, abs_tol=1e-6) for x, y in zip(first, second))
 
 
+def measure_deck(setting, probes):
+    """The measuring deck, an analysis for each code, and its path and columns.
+
+    Code 32 comes first with the raw sweep and headroom, and the source that
+    zeroes the raw sweep centres the table's sweeps. Codes 0 and 63 carry
+    their headroom before their table sweep.
+    """
+    columns = COLUMNS + probes
+    path = SweepPath()
+    raw = grid(RAW_SPAN_V, 2 * SWEEP_STEP_V)
+    headroom = grid(FULL_SWING_V, FULL_SWING_V)
+    table = grid(CODE_SPAN_V, SWEEP_STEP_V)
+
+    # raw sweep and headroom at code 32
+    path.start(32, 32, raw[0])
+    raw_start = len(path.points)
+    path.measure("raw", 0, raw)
+    path.measure("headroom", 0, headroom[::-1])
+    analyses = [("path_32", ["alter vcentre dc = 0"], centre_lines(raw_start, raw_start + len(raw) - 1))]
+
+    # headroom at codes 0 and 63, then each code of the table
+    for index in list(range(1, len(CODES))) + [0]:
+        code = CODES[index]
+        if index in (1, 2):
+            path.start(code, 32, headroom[0])
+            path.measure("headroom", index, headroom)
+            path.move(centring=1.0)
+            path.move(sweep=table[0])
+            path.measure("codes", index, table)
+        else:
+            path.start(code, 32, table[0], centring=1.0)
+            path.measure("codes", index, table)
+        analyses.append((f"path_{index}", [], []))
+    return path_deck(setting, "Front end raw offset and DAC codes", path, analyses, columns), path, analyses, columns
+
+
 def measure_step(setting, folder, devices, sinks, low_voltage):
     """Headroom, raw offset and the codes of the table, in one deck."""
     nodes = sorted({node for group in (devices, sinks, low_voltage) for terminals in group.values()
                     for node in terminals} - {"0"})
-    probes = " ".join(voltage(node) for node in nodes)
-    body = code_lines(32) + sweep_lines("headroom", FULL_SWING_V, FULL_SWING_V, 3, probes)
-    body += fingerprint_lines("measure")
-    body += code_lines(32) + sweep_lines("raw", RAW_SPAN_V, 2 * SWEEP_STEP_V) + centre_lines()
-    body += sweep_lines("codes", CODE_SPAN_V, codes=len(CODES))
-    log = spice_run.run(folder, "measure", deck(setting, "Front end raw offset and DAC codes", body),
-                        "the measuring deck").body
-    return zeros_by_code(folder / "codes.dat", len(CODES)), single_zero(folder / "raw.dat"), fingerprints(log)["measure"]
+    text, path, analyses, columns = measure_deck(setting, [voltage(node) for node in nodes])
+    spice_run.run(folder, "measure", text, "the measuring deck")
+    rows = path_rows(folder, path, [name for name, _, _ in analyses], columns)
+    return (zeros_by_code(folder / "codes.dat", len(CODES)), single_zero(folder / "raw.dat"),
+            fingerprint([row for row in rows["raw"] if row[0] == 0.0], "the measuring deck"))
+
+
+def residual_deck(setting, code, expected, other_temp):
+    """The residual deck at the loop's code, with the other end of the range if asked: its text, path and analyses.
+
+    The fingerprint is taken at code 32 with no input, and the residual sweep
+    at the loop's code goes on in the same analysis when that is 32 too.
+    """
+    centre = f"{expected * SOURCE_PER_PAD:.6e}"
+    residual = grid(CODE_SPAN_V, SWEEP_STEP_V)
+    path = SweepPath()
+    path.start(32, 32, 0.0, row=("fingerprint", 0, 0.0))
+    analyses = [("path_32", [f"alter vcentre dc = {centre}"], [])]
+    if code == 32:
+        path.move(sweep=residual[0])
+        path.move(centring=1.0)
+    else:
+        path.start(code, code, residual[0], centring=1.0)
+        analyses.append(("path_residual", [], []))
+    path.measure("residual", 0, residual)
+
+    if other_temp is not None:
+        # fingerprint, raw sweep and residual at the loop's code, then codes 32, 0 and 63
+        other = grid(RAW_SPAN_V, 2 * SWEEP_STEP_V)
+        path.start(32, 32, 0.0, row=("other_fingerprint", 0, 0.0))
+        path.move(sweep=other[0])
+        raw_start = len(path.points)
+        path.measure("other_raw", 0, other)
+        analyses.append(("path_other_32", [f"option temp={other_temp}", "alter vcentre dc = 0"],
+                         centre_lines(raw_start, raw_start + len(other) - 1)))
+        if code == 32:
+            path.move(sweep=other[0])
+            path.measure("other_residual", 0, other)
+        else:
+            path.start(code, code, other[0])
+            path.measure("other_residual", 0, other)
+            analyses.append(("path_other_residual", [], []))
+        for index in (1, 2, 0):
+            codes = grid(OTHER_SPAN_V, SWEEP_STEP_V)
+            path.start(CODES[index], 32, codes[0], centring=1.0)
+            path.measure("other_codes", index, codes)
+            analyses.append((f"path_other_{index}", [], []))
+    return path_deck(setting, "Front end residual offset", path, analyses, COLUMNS), path, analyses
 
 
 def residual_step(setting, folder, code, expected, other_temp):
     """Input-referred offset at the loop's code, and at the other end of the range if asked."""
-    body = fingerprint_lines("residual")
-    body += code_lines(code, centre=expected * SOURCE_PER_PAD) + sweep_lines("residual", CODE_SPAN_V)
+    text, path, analyses = residual_deck(setting, code, expected, other_temp)
+    spice_run.run(folder, "residual", text, "the residual deck")
+    rows = path_rows(folder, path, [name for name, _, _ in analyses], COLUMNS)
+    prints = {"residual": fingerprint(rows.get("fingerprint", []), "the residual deck")}
     if other_temp is not None:
-        body += [f"option temp={other_temp}"] + fingerprint_lines("other")
-        body += code_lines(code) + sweep_lines("other_residual", RAW_SPAN_V, 2 * SWEEP_STEP_V)
-        body += code_lines(32) + sweep_lines("other_raw", RAW_SPAN_V, 2 * SWEEP_STEP_V) + centre_lines()
-        body += sweep_lines("other_codes", OTHER_SPAN_V, codes=3)
-    log = spice_run.run(folder, "residual", deck(setting, "Front end residual offset", body),
-                        "the residual deck").body
-    return fingerprints(log)
+        prints["other"] = fingerprint(rows.get("other_fingerprint", []), "the residual deck at the other end")
+    return prints
 
 
 def main():

@@ -606,3 +606,23 @@ def held_deck_run(setting, deck_path, what, control=None, folder=None):
                      + [".include initial.spice"] + after_resets(control, devices)) + "\n"
     done = run(folder, "run", text, f"the {what}")
     return done.body, done.log
+
+
+# DC paths
+
+def path_source(node, path, values):
+    """A source that holds node at values along the path node's points, and between them on straight lines.
+
+    Points where the line does not bend are left out of the table.
+    """
+    points = list(zip(path, values))
+    if len(points) < 2 or any(later[0] <= earlier[0] for earlier, later in zip(points, points[1:])):
+        raise BenchError(f"the path of {node} needs two or more points in rising order")
+    kept = [points[0]]
+    for (x0, y0), (x1, y1), (x2, y2) in zip(points, points[1:], points[2:]):
+        bend = (y1 - y0) * (x2 - x1) - (y2 - y1) * (x1 - x0)
+        if abs(bend) > 1e-12 * max(abs(y0), abs(y1), abs(y2), 1.0) * (x2 - x0):
+            kept.append((x1, y1))
+    kept.append(points[-1])
+    table = ", ".join(f"{x!r}, {y!r}" for x, y in kept)
+    return f"b{node} {node} 0 v = pwl(v(path), {table})"

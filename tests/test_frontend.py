@@ -196,3 +196,49 @@ def test_mismatch_fingerprints():
     assert frontend.same_mismatch((0.011904, 0.020668), (0.011904, 0.020668))
     assert not frontend.same_mismatch((0.011904, 0.020668), (0.006717, 0.012664))
     assert not frontend.same_mismatch((0.006717, 0.012664), (0.011904, 0.020668))
+
+
+def test_a_path_ramps_then_moves_in_bounded_steps():
+    path = frontend.SweepPath()
+    path.start(40, 32, -0.1)
+    assert len(path.points) == frontend.RAMP_POINTS + 1
+    assert [point["rail"] for point in path.points[:2]] == [0.0, 1 / frontend.RAMP_POINTS]
+    assert path.points[-1]["rail"] == 1.0 and path.points[-1]["code"] == 40
+    path.measure("raw", 0, [-0.1, 0.0])
+    path.move(centring=1.0)
+    steps = list(zip(path.points, path.points[1:]))
+    assert all(abs(b["sweep"] - a["sweep"]) <= frontend.SWEEP_MOVE_V + 1e-12 for a, b in steps)
+    assert [point["row"] for point in path.points if point["row"]] == [("raw", 0, -0.1), ("raw", 0, 0.0)]
+    assert path.points[-1]["centring"] == 1.0 and path.points[-1]["rail"] == 1.0
+    with pytest.raises(frontend.BenchError, match="only the sweep"):
+        path.move(code=0)
+    path.start(0, 32, 0.0)
+    assert path.analyses() == [(0, path.starts[1] - 1), (path.starts[1], len(path.points) - 1)]
+
+
+def test_grid_is_the_pad_grid_in_source_volts():
+    assert frontend.grid(0.04, 0.04) == [-0.08, 0.0, 0.08]
+    values = frontend.grid(0.05, 0.002)
+    assert len(values) == 51 and values[25] == 0.0 and values[-1] == 0.1
+    assert frontend.grid(0.014, 0.001, descending=True)[0] == 0.028
+
+
+def test_path_rows_sort_and_check_the_path(tmp_path):
+    path = frontend.SweepPath()
+    path.start(32, 32, 0.02)
+    path.measure("raw", 0, [0.02, -0.02])
+    columns = frontend.COLUMNS
+    names = ["v-sweep", "v(rail)", "v(sweep)", "v(code)"] + columns
+    rows = [[number, point["rail"], point["sweep"], point["code"]] + [0.0] * len(columns)
+            for number, point in enumerate(path.points)]
+    (tmp_path / "run.dat").write_text(" ".join(names) + "\n"
+                                      + "\n".join(" ".join(f"{x:.12e}" for x in row) for row in rows) + "\n")
+    written = frontend.path_rows(tmp_path, path, ["run"], columns)
+    assert [row[0] for row in written["raw"]] == [-0.02, 0.02]
+    groups = frontend.read_sweeps(tmp_path / "raw.dat")
+    assert list(groups) == [0] and list(groups[0]["v-sweep"]) == [-0.02, 0.02]
+    rows[-1][2] += 1e-6
+    (tmp_path / "run.dat").write_text(" ".join(names) + "\n"
+                                      + "\n".join(" ".join(f"{x:.12e}" for x in row) for row in rows) + "\n")
+    with pytest.raises(frontend.BenchError, match="not the path"):
+        frontend.path_rows(tmp_path, path, ["run"], columns)

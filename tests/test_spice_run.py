@@ -408,3 +408,10 @@ rload vcc out 1k
         "vcc", "vdd", "vcc_block", "xblock.vcc_own", "xblock.vdd_own"}
     assert spice_run.initial({"vdd": 1.2, "out": 2.0}, [], {"vdd"}) == (
         ".ic v(out)=2\n.control\n.endc\n")
+
+
+def test_a_path_source_keeps_only_the_bends():
+    line = spice_run.path_source("rail", range(5), [0.0, 0.5, 1.0, 1.0, 1.0])
+    assert line == "brail rail 0 v = pwl(v(path), 0, 0.0, 2, 1.0, 4, 1.0)"
+    with pytest.raises(spice_run.BenchError, match="rising order"):
+        spice_run.path_source("rail", [0, 0], [0.0, 1.0])
