@@ -76,12 +76,30 @@ vmute mute 0 0
 
 * offset code as 1.2 V logic, at rail times its level
 {BITS}
+
+* ramp aid: the nodes of bias_gen and of the offset DAC float while the rail
+* is low and their devices are all off (vbn biases the DAC's mirror and
+* supplies its bit inverters), and the nominal part's ramps at ss_cold lost
+* their solution there at 16% of the rail. Each node gets 1 nS to ground
+* while the rail comes up, falling with the rail and zero from 80% of it on,
+* so that the points at full rail see the circuit alone.
+{AID}
 """
+
+# Nodes that float at low rail, and the rail from which their aid is zero
+FLOATING = ([f"xfe.xbias.{node}" for node in ("a", "c1", "c2", "e2", "c10", "x", "y", "ng2", "r", "c13", "er")]
+            + [f"xfe.xdac.{node}" for node in ("pg", "rd", "re", "ng", "xd")]
+            + [f"xfe.xdac.{node}{bit}" for node in ("x", "db", "dd") for bit in range(6)])
+RAIL_AID_END = 0.8
+
 
 def circuit_text():
     bits = "\n".join(f"bd{bit} d{bit} 0 v = {{vdd_lv}} * v(rail) * (floor((v(code) + 0.5) / {1 << bit})"
                      f" - 2 * floor((v(code) + 0.5) / {2 << bit}))" for bit in range(6))
-    return CIRCUIT.replace("{SHIFT}", f"{NOMINAL_STEP_V * SOURCE_PER_PAD:.6e}").replace("{BITS}", bits)
+    aid = "\n".join(f"baid{index} {node} 0 i = 1n * v({node}) * max(0, 1 - v(rail) / {RAIL_AID_END})"
+                    for index, node in enumerate(FLOATING))
+    return (CIRCUIT.replace("{SHIFT}", f"{NOMINAL_STEP_V * SOURCE_PER_PAD:.6e}")
+            .replace("{BITS}", bits).replace("{AID}", aid))
 
 
 # netlist reading
@@ -270,11 +288,6 @@ def voltage(node):
 RAMP_POINTS = 50
 SWEEP_MOVE_V = 0.01
 
-# Newton's iterations at a sweep point, ngspice's itl2. At 0 V nearly every
-# node floats on gmin, and the first point of the code-40 analysis at
-# ff_cold took 179 iterations to solve by Newton, past the default of 50.
-SWEEP_ITERATIONS = 200
-
 
 # Columns of every sweep file, as the measurements read them
 COLUMNS = ["v(padp,padn)", "v(la3_p,la3_n)", PRE, LA1, "i(vcc)"]
@@ -345,7 +358,7 @@ def path_deck(setting, title, path, analyses, columns):
     indices = range(len(path.points))
     sources = [spice_run.path_source(node, indices, [point[node] for point in path.points]) for node in DRIVEN]
     return "\n".join(spice_run.prelude(setting, title, [FRONT_END, "circuit.spice"])
-                     + ["", "* path", "vpath path 0 0", *sources, f".option warn=1 itl2={SWEEP_ITERATIONS}", ".control",
+                     + ["", "* path", "vpath path 0 0", *sources, ".option warn=1", ".control",
                         "set num_threads=1", "set wr_singlescale", "set wr_vecnames", *body, ".endc", ".end", ""])
 
 
