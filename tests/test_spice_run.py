@@ -547,3 +547,10 @@ def test_a_seeded_deck_bench_finishes_its_operating_point_and_prints_its_figures
     assert capsys.readouterr().out.splitlines()[0] == "gain_db = 3.5"
     assert spice_run.seeded_deck_bench(deck, "case bench", ["loss_db"]) == 1
     assert "printed no loss_db" in capsys.readouterr().err
+
+
+def test_a_path_source_keeps_only_the_bends():
+    line = spice_run.path_source("rail", range(5), [0.0, 0.5, 1.0, 1.0, 1.0])
+    assert line == "brail rail 0 v = pwl(v(path), 0, 0.0, 2, 1.0, 4, 1.0)"
+    with pytest.raises(spice_run.BenchError, match="rising order"):
+        spice_run.path_source("rail", [0, 0], [0.0, 1.0])
