@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import spice_run  # noqa: E402
+import sweep_path  # noqa: E402
 from scripts import measure  # noqa: E402
 from spice_run import BenchError  # noqa: E402
 
@@ -77,29 +78,14 @@ vmute mute 0 0
 * offset code as 1.2 V logic, at rail times its level
 {BITS}
 
-* ramp aid: the nodes of bias_gen and of the offset DAC float while the rail
-* is low and their devices are all off (vbn biases the DAC's mirror and
-* supplies its bit inverters), and the nominal part's ramps at ss_cold lost
-* their solution there at 16% of the rail. Each node gets 1 nS to ground
-* while the rail comes up, falling with the rail and zero from 80% of it on,
-* so that the points at full rail see the circuit alone.
+* ramp aid on the nodes that float at low rail, zero from 80% of the rail on
 {AID}
 """
 
-# Nodes that float at low rail, and the rail from which their aid is zero
-FLOATING = ([f"xfe.xbias.{node}" for node in ("a", "c1", "c2", "e2", "c10", "x", "y", "ng2", "r", "c13", "er")]
-            + [f"xfe.xdac.{node}" for node in ("pg", "rd", "re", "ng", "xd")]
-            + [f"xfe.xdac.{node}{bit}" for node in ("x", "db", "dd") for bit in range(6)])
-RAIL_AID_END = 0.8
-
 
 def circuit_text():
-    bits = "\n".join(f"bd{bit} d{bit} 0 v = {{vdd_lv}} * v(rail) * (floor((v(code) + 0.5) / {1 << bit})"
-                     f" - 2 * floor((v(code) + 0.5) / {2 << bit}))" for bit in range(6))
-    aid = "\n".join(f"baid{index} {node} 0 i = 1n * v({node}) * max(0, 1 - v(rail) / {RAIL_AID_END})"
-                    for index, node in enumerate(FLOATING))
     return (CIRCUIT.replace("{SHIFT}", f"{NOMINAL_STEP_V * SOURCE_PER_PAD:.6e}")
-            .replace("{BITS}", bits).replace("{AID}", aid))
+            .replace("{BITS}", sweep_path.code_bits()).replace("{AID}", sweep_path.ramp_aid("xfe")))
 
 
 # netlist reading
@@ -276,64 +262,23 @@ def voltage(node):
 
 # decks
 
-# Every analysis is one DC sweep of vpath along a path of points at one code.
-# Its first points bring the rail up from 0 V, and it then moves the sweep in
-# steps no larger than SWEEP_MOVE_V between the points it measures. ngspice
-# zeroes its state vectors at the start of every analysis, and the first
-# points of a sweep are solved from that zeroed state, which at the cold
-# corners failed Newton even with nothing changed; near 0 V the zeroed state
-# is the solution. The code does not change inside an analysis: a bit that
-# steps failed Newton at ff_cold, and one that moves on a line failed where
-# the DAC's bit inverters switch.
-RAMP_POINTS = 50
-SWEEP_MOVE_V = 0.01
-
-
 # Columns of every sweep file, as the measurements read them
 COLUMNS = ["v(padp,padn)", "v(la3_p,la3_n)", PRE, LA1, "i(vcc)"]
 
-DRIVEN = ["rail", "sweep", "centring", "code", "codebase"]
 
-
-class SweepPath:
-    """The points of a deck's analyses, with the driven nodes at each and the row it gives.
+class SweepPath(sweep_path.SweepPath):
+    """The analyses of a deck at one code each, moving the sweep and the centring.
 
     A row is (file, code index, sweep source) or None for a point passed on
     the way.
     """
 
     def __init__(self):
-        self.points = []
-        self.starts = []
+        super().__init__(moved=["sweep", "centring"], held=["code", "codebase"])
 
     def start(self, code, codebase, sweep, centring=0.0, row=None):
         """A new analysis at code from 0 V, ending at full rail on the given sweep, which gives row."""
-        self.starts.append(len(self.points))
-        for step in range(RAMP_POINTS + 1):
-            self.points.append({"rail": step / RAMP_POINTS, "sweep": sweep, "centring": centring,
-                                "code": code, "codebase": codebase, "row": None})
-        self.points[-1]["row"] = row
-
-    def move(self, row=None, **target):
-        """Points on a line from the last one to target, which ends exactly there and gives row."""
-        last = self.points[-1]
-        unknown = set(target) - {"sweep", "centring"}
-        if unknown:
-            raise BenchError(f"a path moves only the sweep and centring inside an analysis, not {sorted(unknown)}")
-        count = max(1, math.ceil(abs(target.get("sweep", last["sweep"]) - last["sweep"]) / SWEEP_MOVE_V - 1e-9))
-        for step in range(1, count):
-            point = {key: last[key] + (target.get(key, last[key]) - last[key]) * step / count for key in DRIVEN}
-            self.points.append(dict(point, row=None))
-        self.points.append(dict(last, **target, row=row))
-
-    def measure(self, name, index, values):
-        for value in values:
-            self.move(row=(name, index, value), sweep=value)
-
-    def analyses(self):
-        """First and last point of each analysis."""
-        ends = self.starts[1:] + [len(self.points)]
-        return [(first, end - 1) for first, end in zip(self.starts, ends)]
+        super().start(row, code=code, codebase=codebase, sweep=sweep, centring=centring)
 
 
 def grid(span, step, descending=False):
@@ -350,15 +295,11 @@ def path_deck(setting, title, path, analyses, columns):
     sweep writes NAME.dat.
     """
     text = "\n".join(spice_run.prelude(setting, title, [FRONT_END, "circuit.spice"])[2:])
-    devices = spice_run.hbt_devices(text, setting["SIGNOFF_DIR"])
-    body = [f"alter @{device}[off]=1" for device in devices]
-    for (name, before, after), (first, last) in zip(analyses, path.analyses()):
-        body += before + [f"dc vpath {first} {last} 1",
-                          f"wrdata {name}.dat v(rail) v(sweep) v(code) {' '.join(columns)}"] + after
-    indices = range(len(path.points))
-    sources = [spice_run.path_source(node, indices, [point[node] for point in path.points]) for node in DRIVEN]
+    body = sweep_path.hbts_off(text, setting["SIGNOFF_DIR"])
+    for number, (name, before, after) in enumerate(analyses):
+        body += before + path.analysis(number, name, columns) + after
     return "\n".join(spice_run.prelude(setting, title, [FRONT_END, "circuit.spice"])
-                     + ["", "* path", "vpath path 0 0", *sources, ".option warn=1", ".control",
+                     + ["", "* path", *path.sources(), ".option warn=1", ".control",
                         "set num_threads=1", "set wr_singlescale", "set wr_vecnames", *body, ".endc", ".end", ""])
 
 
@@ -379,35 +320,14 @@ def path_rows(folder, path, names, columns):
     code index and sweep source. Returns the rows of each file.
     """
     files = {}
-    for name in names:
-        table = read_table(Path(folder) / f"{name}.dat")
-        for values in table:
-            point = path.points[round(values["v-sweep"])]
-            if point["row"] is None:
-                continue
-            if values["v(rail)"] != 1 or abs(values["v(sweep)"] - point["sweep"]) > 1e-12 \
-                    or abs(values["v(code)"] - point["code"]) > 1e-9:
-                raise BenchError(f"{name}.dat: point {values['v-sweep']:g} is not the path's {point}")
-            file, index, _ = point["row"]
-            files.setdefault(file, []).append([point["sweep"], index] + [values[column] for column in columns])
+    for (file, index, sweep), values in sweep_path.measured_rows(folder, path, names):
+        files.setdefault(file, []).append([sweep, index] + [values[column] for column in columns])
     for file, rows in files.items():
         rows.sort(key=lambda row: (row[1], row[0]))
         lines = [" ".join(["v-sweep", "v(index)"] + columns)]
         lines += [" ".join(f"{value:.12e}" for value in row) for row in rows]
         (Path(folder) / f"{file}.dat").write_text("\n".join(lines) + "\n")
     return files
-
-
-def read_table(path):
-    """Rows of a wrdata file as dicts by vector name."""
-    text = Path(path).read_text().splitlines()
-    if not text or measure.is_number(text[0].split()[0]):
-        raise BenchError(f"{path}: no vector names on line 1")
-    names = text[0].split()
-    rows = [line.split() for line in text[1:] if line.strip()]
-    if not rows or any(len(row) != len(names) for row in rows):
-        raise BenchError(f"{path}: rows do not match the {len(names)} names")
-    return [dict(zip(names, map(float, row))) for row in rows]
 
 
 # measurements

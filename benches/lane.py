@@ -132,8 +132,8 @@ def scan(setting, folder):
         part = dict(setting, SIGNOFF_HEADER=str(header))
         run = folder / f"seed{seed}"
         run.mkdir(exist_ok=True)
-        done = spice_run.run(run, "dc", model.dc_deck(part, codes=(32,)).replace(
-            ".endc", "rusage time\n.endc"), f"the scan's DC run of seed {seed}")
+        done = model.dc_run(part, run, f"the scan's DC run of seed {seed}", codes=(32,),
+                            control=["rusage time"])
         cpu += analysis_seconds(done.body, done.log)
         data = model.read_dc(run, 32)
         offsets[seed] = model.crossing_zero(model.column(data, "v(inp,inn)"),
@@ -198,8 +198,7 @@ def block_sweeps(part, folder, code, predicted, heating=True):
     for applied, span in ((code, fine), (32, model.DC_SPAN)):
         run = folder / f"code{applied}"
         run.mkdir(exist_ok=True)
-        spice_run.run(run, "dc", model.dc_deck(part, codes=(applied,), span=span),
-                      f"the block runs' DC sweep at code {applied}")
+        model.dc_run(part, run, f"the block runs' DC sweep at code {applied}", codes=(applied,), span=span)
         data = model.read_dc(run, applied)
         zero = model.crossing_zero(model.column(data, "v(inp,inn)"),
                                    model.column(data, "v(la3_p,la3_n)"))

@@ -18,6 +18,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import spice_run  # noqa: E402
+import sweep_path  # noqa: E402
 from scripts import measure, prbs  # noqa: E402
 from spice_run import BenchError  # noqa: E402
 
@@ -131,52 +132,94 @@ def code_sources(code, vdd_lv):
     return "\n".join(f"vd{bit} d{bit} 0 {vdd_lv if code >> bit & 1 else 0:g}" for bit in range(6))
 
 
-def code_alters(code, vdd_lv):
-    return "\n".join(f"alter vd{bit} dc = {vdd_lv if code >> bit & 1 else 0:g}" for bit in range(6))
+# Halves of each code's DC sweep, from zero input outward
+DC_HALVES = (("up", 1), ("down", -1))
 
 
-def dc_deck(setting, codes=(0, 63, 32), span=DC_SPAN):
-    """Front end at DC from a quiet input, swept at each code; span is (half width, step) at the pad.
+def dc_names(codes):
+    return [f"dc{code}_{half}" for code in codes for half, _ in DC_HALVES]
 
-    The source sees the 100 ohm termination, so it swings twice the pad's voltage.
+
+def dc_path(codes, span):
+    """The analyses of dc_deck, one for each half of each code's sweep, with rows (file, code, source).
+
+    Each half runs from zero input outward, because an operating point at the
+    far end of the sweep, with a mismatched part, ran the HBTs' thermal nodes
+    to NaN (ss_cold, seed 1).
     """
-    vdd_lv = float(setting["SIGNOFF_VDD_LV"])
-    half, step = span
-    sweeps = []
-    # Each sweep starts at zero input and runs outward: an operating point at
-    # the far end of the sweep, with a mismatched part, can run the HBTs'
-    # thermal nodes to NaN (ss_cold, seed 1).
+    width, step = span
+    stop, step = float(f"{2 * width:.6g}"), float(f"{2 * step:.6g}")
+    count = math.floor(stop / step + 1e-9)
+    path = sweep_path.SweepPath(moved=["sweep"], held=["code"])
     for code in codes:
         if not 0 <= code <= 63:
             raise ModelError(f"code {code} is outside 0 to 63")
-        sweeps += [code_alters(code, vdd_lv),
-                   f"dc vid 0 {2 * half:.6g} {2 * step:.6g}",
-                   f"wrdata dc{code}_up.dat v(inp,inn) {DIFFERENTIAL}",
-                   f"dc vid 0 {-2 * half:.6g} {-2 * step:.6g}",
-                   f"wrdata dc{code}_down.dat v(inp,inn) {DIFFERENTIAL}"]
-    return prelude(setting, "Model block run, front end at DC") + f"""
+        for half, sign in DC_HALVES:
+            name = f"dc{code}_{half}"
+            path.start(row=(name, code, 0.0), code=code, sweep=0.0)
+            path.measure(name, code, [round(sign * number * step, 12) for number in range(1, count + 1)])
+    return path
+
+
+def dc_deck(setting, codes=(0, 63, 32), span=DC_SPAN, control=()):
+    """Front end at DC from a quiet input, swept at each code; span is (half width, step) at the pad.
+
+    The source sees the 100 ohm termination, so it swings twice the pad's
+    voltage. Each half of a code's sweep is an analysis of dc_path that writes
+    NAME_path.dat, and control goes at the end of the control block.
+    """
+    path = dc_path(codes, span)
+    lines = spice_run.prelude(setting, "Model block run, front end at DC", [ROOT / "spice/front_end.spice"])
+    circuit = f"""
 {front_end("inp", "inn")}
-vcc vcc 0 {{vdd}}
+bvcc vcc 0 v = {{vdd}} * v(rail)
 
 * quiet host: a floating differential source behind 50 ohm per side
-vid sp sn 0
+bid sp sn v = v(rail) * v(sweep)
 rsp sp inp 50
 rsn sn inn 50
 vmute mute 0 0
-{code_sources(32, vdd_lv)}
 
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-{chr(10).join(sweeps)}
-.endc
-.end
+* offset code as 1.2 V logic, at rail times its level
+{sweep_path.code_bits()}
+
+* ramp aid on the nodes that float at low rail, zero from 80% of the rail on
+{sweep_path.ramp_aid("xfe")}
 """
+    body = sweep_path.hbts_off("\n".join(lines[2:]) + circuit, setting["SIGNOFF_DIR"])
+    for number, name in enumerate(dc_names(codes)):
+        body += path.analysis(number, f"{name}_path", ["v(inp,inn)"] + STAGE_NODES)
+    return "\n".join(lines + [circuit, "* path", *path.sources(), ".option warn=1", ".control",
+                              "set num_threads=1", "set wr_singlescale", "set wr_vecnames", *body, *control,
+                              ".endc", ".end", ""])
+
+
+def dc_files(folder, codes=(0, 63, 32), span=DC_SPAN):
+    """Write dcCODE_up.dat and dcCODE_down.dat from dc_deck's analyses at codes and span, checked against its path.
+
+    Each is in the form of a wrdata file of a DC sweep from zero input
+    outward, with the source as its scale.
+    """
+    names = dc_names(codes)
+    halves = {name: [] for name in names}
+    path = dc_path(codes, span)
+    for (name, _, source), values in sweep_path.measured_rows(folder, path, [f"{name}_path" for name in names]):
+        halves[name].append([source] + [values[node] for node in ["v(inp,inn)"] + STAGE_NODES])
+    for name, rows in halves.items():
+        lines = [" ".join(["v-sweep", "v(inp,inn)"] + STAGE_NODES)]
+        lines += [" ".join(f"{value:.12e}" for value in row) for row in rows]
+        (Path(folder) / f"{name}.dat").write_text("\n".join(lines) + "\n")
+
+
+def dc_run(setting, folder, what, codes=(0, 63, 32), span=DC_SPAN, control=()):
+    """Run dc_deck in folder and write the halves of each code's sweep; returns the run."""
+    done = spice_run.run(folder, "dc", dc_deck(setting, codes, span, control), what)
+    dc_files(folder, codes, span)
+    return done
 
 
 def read_dc(folder, code):
-    """The two halves of dc_deck's sweep at a code, as one sweep in rising input."""
+    """The two halves of dc_run's sweep at a code, as one sweep in rising input."""
     up = measure.read_wrdata(Path(folder) / f"dc{code}_up.dat")
     down = measure.read_wrdata(Path(folder) / f"dc{code}_down.dat", falling=True)
     if list(up) != list(down):
@@ -532,7 +575,7 @@ def front_end_runs(setting, folder):
     params = {"corner": setting["SIGNOFF_CORNER"]}
 
     # DC: offset, DAC step and each stage's swing
-    spice_run.run(folder, "dc", dc_deck(setting), "the front end's DC block run")
+    dc_run(setting, folder, "the front end's DC block run")
     zeros = {}
     for code in (0, 63, 32):
         data = read_dc(folder, code)

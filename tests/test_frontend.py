@@ -9,6 +9,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
 import frontend  # noqa: E402
+import sweep_path  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 NAMES = ["v-sweep", "v(index)", "v(padp,padn)", "v(la3_p,la3_n)", "v(xfe.pre_p,xfe.pre_n)",
@@ -201,13 +202,13 @@ def test_mismatch_fingerprints():
 def test_a_path_ramps_then_moves_in_bounded_steps():
     path = frontend.SweepPath()
     path.start(40, 32, -0.1)
-    assert len(path.points) == frontend.RAMP_POINTS + 1
-    assert [point["rail"] for point in path.points[:2]] == [0.0, 1 / frontend.RAMP_POINTS]
+    assert len(path.points) == sweep_path.RAMP_POINTS + 1
+    assert [point["rail"] for point in path.points[:2]] == [0.0, 1 / sweep_path.RAMP_POINTS]
     assert path.points[-1]["rail"] == 1.0 and path.points[-1]["code"] == 40
     path.measure("raw", 0, [-0.1, 0.0])
     path.move(centring=1.0)
     steps = list(zip(path.points, path.points[1:]))
-    assert all(abs(b["sweep"] - a["sweep"]) <= frontend.SWEEP_MOVE_V + 1e-12 for a, b in steps)
+    assert all(abs(b["sweep"] - a["sweep"]) <= sweep_path.SWEEP_MOVE_V + 1e-12 for a, b in steps)
     assert [point["row"] for point in path.points if point["row"]] == [("raw", 0, -0.1), ("raw", 0, 0.0)]
     assert path.points[-1]["centring"] == 1.0 and path.points[-1]["rail"] == 1.0
     with pytest.raises(frontend.BenchError, match="only the sweep"):
@@ -228,8 +229,8 @@ def test_path_rows_sort_and_check_the_path(tmp_path):
     path.start(32, 32, 0.02)
     path.measure("raw", 0, [0.02, -0.02])
     columns = frontend.COLUMNS
-    names = ["v-sweep", "v(rail)", "v(sweep)", "v(code)"] + columns
-    rows = [[number, point["rail"], point["sweep"], point["code"]] + [0.0] * len(columns)
+    names = ["v-sweep"] + [f"v({node})" for node in path.driven] + columns
+    rows = [[number] + [point[node] for node in path.driven] + [0.0] * len(columns)
             for number, point in enumerate(path.points)]
     (tmp_path / "run.dat").write_text(" ".join(names) + "\n"
                                       + "\n".join(" ".join(f"{x:.12e}" for x in row) for row in rows) + "\n")
@@ -237,7 +238,7 @@ def test_path_rows_sort_and_check_the_path(tmp_path):
     assert [row[0] for row in written["raw"]] == [-0.02, 0.02]
     groups = frontend.read_sweeps(tmp_path / "raw.dat")
     assert list(groups) == [0] and list(groups[0]["v-sweep"]) == [-0.02, 0.02]
-    rows[-1][2] += 1e-6
+    rows[-1][names.index("v(sweep)")] += 1e-6
     (tmp_path / "run.dat").write_text(" ".join(names) + "\n"
                                       + "\n".join(" ".join(f"{x:.12e}" for x in row) for row in rows) + "\n")
     with pytest.raises(frontend.BenchError, match="not the path"):

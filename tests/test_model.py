@@ -458,3 +458,45 @@ def test_the_demux_drive_is_the_deck_at_time_zero():
         if found:
             starts[found.group(1)] = 2.5 + float(found.group(2) or 0)
     assert starts == pytest.approx(model.demux_drive(setting))
+
+
+def test_dc_halves_keep_the_sweeps_grid():
+    path = model.dc_path((0, 63), model.DC_SPAN)
+    rows = [point["row"] for point in path.points if point["row"]]
+    up = [source for name, code, source in rows if name == "dc0_up"]
+    down = [source for name, code, source in rows if name == "dc63_down"]
+    assert up == [round(0.004 * number, 12) for number in range(81)] and up[-1] == 0.32
+    assert down == [-value for value in up]
+    assert len(path.starts) == 4 and {point["code"] for point in path.points[path.starts[2]:]} == {63}
+    fine = model.dc_path((19,), (0.00746, 0.0001))
+    assert max(point["sweep"] for point in fine.points) == 0.0148
+    with pytest.raises(model.ModelError, match="outside"):
+        model.dc_path((64,), model.DC_SPAN)
+
+
+def test_dc_deck_runs_one_analysis_per_half_from_a_ramp(tmp_path):
+    setting = dict(seeded_setting(tmp_path), SIGNOFF_DIR=str(tmp_path))
+    lines = model.dc_deck(setting, codes=(32,), control=["rusage time"]).splitlines()
+    sweeps = [line for line in lines if line.startswith("dc ")]
+    assert len(sweeps) == 2 and sweeps[0].startswith("dc vpath 0 ")
+    assert lines[lines.index(".endc") - 1] == "rusage time"
+    assert any(line.endswith("[off]=1") for line in lines)
+    assert "bvcc vcc 0 v = {vdd} * v(rail)" in lines
+    assert [line for line in lines if line.startswith("wrdata")][1].startswith("wrdata dc32_down_path.dat ")
+
+
+def test_dc_files_are_read_as_one_rising_sweep(tmp_path):
+    path = model.dc_path((38,), (0.004, 0.002))
+    names = ["v-sweep"] + [f"v({node})" for node in path.driven] + ["v(inp,inn)"] + model.STAGE_NODES
+    for number, (first, last) in enumerate(path.analyses()):
+        rows = [[index] + [path.points[index][node] for node in path.driven]
+                + [path.points[index]["sweep"] / 2] + [0.0] * len(model.STAGE_NODES)
+                for index in range(first, last + 1)]
+        (tmp_path / f"{model.dc_names((38,))[number]}_path.dat").write_text(
+            " ".join(names) + "\n" + "\n".join(" ".join(f"{x:.12e}" for x in row) for row in rows) + "\n")
+    model.dc_files(tmp_path, (38,), (0.004, 0.002))
+    assert (tmp_path / "dc38_up.dat").read_text().splitlines()[0].split() == ["v-sweep", "v(inp,inn)"] \
+        + model.STAGE_NODES
+    data = model.read_dc(tmp_path, 38)
+    assert list(data["v-sweep"]) == [-0.008, -0.004, 0.0, 0.004, 0.008]
+    assert list(data["v(inp,inn)"]) == [-0.004, -0.002, 0.0, 0.002, 0.004]
