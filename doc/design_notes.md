@@ -329,7 +329,7 @@ med is almost five times its estimate, because the common emitter of eight devic
 
 ### Bench scripts
 
-Every bench script takes its corner check, its ngspice runs and the held start from `benches/spice_run.py`. A run is written as NAME.sp in its own folder and runs with one thread. It fails on a line that starts with an error or fatal message, on "timestep too small" (named with the node in trouble), an aborted analysis, "no convergence" or a control line that ngspice does not know, on a non-zero exit and on an output file it did not write. The corner check asks for every SIGNOFF_* variable that any bench reads, the header and netlist as files, SIGNOFF_DIR as a folder and numbers for the supplies and temperature. The deserialiser's post script keeps its own check, because the run of a plain deck has no header or netlist file for it to find. Figures printed as "name = number" are read by one function there as well (the flip-flop, clock buffer, power, model and the lane's deserialiser run), which asks for every name and a finite number. Limits live only in signoff's rows: the flip-flop deck no longer prints its own pass flag against 25 ps, and the lane no longer stops on the deserialiser deck's errors, which the deser_errors row judges. The checks that stay in bench code guard a run's own meaning, such as the same part in two runs or the outputs' order. The circuit pieces that several decks place are written once too: the bias, the 16 GHz clock source and its coupling, ck_term and clk_buf in `benches/clock_in.spice` (flip-flop, clock buffer, clock input, divider and demux benches), the tree's head in `benches/tree_head.spice` (flip-flop and clock buffer benches) and bias_gen's load in `benches/lane_bias_load.spice`. ngspice's standard output and standard error now go to separate files (NAME.log and NAME.err), because in CI on ec2765e a solver note on standard error cut a fingerprint line that the frontend deck echoes in two, at ss_cold sample 9, and the bench stopped with no fingerprint. The echo is buffered and the note is not, so any echoed line can be cut where the buffer happens to end. At tt every figure of every bench that was touched printed the same before and after, CPU times aside (a before-and-after table of 190 figures, working tree of the branch, extracted flip-flop and demux cells, the clock path still schematic).
+Every bench script takes its corner check, its ngspice runs and the held start from `benches/spice_run.py`. A run is written as NAME.sp in its own folder and runs with one thread. It fails on a line that starts with an error or fatal message, on "timestep too small" (named with the node in trouble), an aborted analysis, "no convergence" or a control line that ngspice does not know, on a non-zero exit and on an output file it did not write. The corner check asks for every SIGNOFF_* variable that any bench reads, the header and netlist as files, SIGNOFF_DIR as a folder and numbers for the supplies and temperature. The deserialiser's post script, which `benches/deser.py` calls after its run, keeps its own check of the variables it reads. Figures printed as "name = number" are read by one function there as well (the flip-flop, clock buffer, power, model and the lane's deserialiser run), which asks for every name and a finite number. Limits live only in signoff's rows: the flip-flop deck no longer prints its own pass flag against 25 ps, and the lane no longer stops on the deserialiser deck's errors, which the deser_errors row judges. The checks that stay in bench code guard a run's own meaning, such as the same part in two runs or the outputs' order. The circuit pieces that several decks place are written once too: the bias, the 16 GHz clock source and its coupling, ck_term and clk_buf in `benches/clock_in.spice` (flip-flop, clock buffer, clock input, divider and demux benches), the tree's head in `benches/tree_head.spice` (flip-flop and clock buffer benches) and bias_gen's load in `benches/lane_bias_load.spice`. ngspice's standard output and standard error now go to separate files (NAME.log and NAME.err), because in CI on ec2765e a solver note on standard error cut a fingerprint line that the frontend deck echoes in two, at ss_cold sample 9, and the bench stopped with no fingerprint. The echo is buffered and the note is not, so any echoed line can be cut where the buffer happens to end. At tt every figure of every bench that was touched printed the same before and after, CPU times aside (a before-and-after table of 190 figures, working tree of the branch, extracted flip-flop and demux cells, the clock path still schematic).
 
 ## Drawn demux cells
 
@@ -468,9 +468,39 @@ In the first CI try after the levels gained their supply branches (Power bench o
 
 Two attempts were dropped. 25 ramp steps instead of 100 stepped gmin in the divider and clock buffer at three corners, and an operating point at full supply with `off` ran to NaN. A held start with self-heating (the heated circuit ramped and every node, thermal ones too, held) ran by Newton for the divider and clock buffer and starts at thermal equilibrium, but its ramp stalled on the flip-flop bench's balanced latch at tt and ss_cold, so it was not taken. It showed that the held start still runs hot: at ss_hot the divider's 8 GHz followers sit 7.7 K above the heated circuit's own operating point, and the clock buffer's ckf common mode reads about 8 mV high in its 1 to 1.5 ns window (0.5 mV at 11.5 to 12 ns, since the error decays with the 5 ns thermal time constant). That is a matter of the start's accuracy and stays as it was.
 
-Still stepping after this change, in CI on a clean clone of e78f286, and listed in `signoff/pending` with their counts: the lane bench's scan, block runs and block sweeps (its DC, ac, noise and demux decks from benches/model.py) and its back end's supply ramp near vcc = 1.85 V, 19 runs a corner and 20 at tt with the deser deck, the model bench's four block decks, the frontend bench's measuring and residual decks inside their sweeps, the divider bench's supply ramp at ss_cold once (after the levels gained their supply branches), and the plain decks that signoff runs itself (bias at every corner, ck_input at ss_hot and ff_cold, deser at every corner and input at ss_hot), which cannot name the extracted netlists' devices for the junction block.
+In CI on a clean clone of e78f286 these still stepped: the lane bench's scan, block runs and block sweeps and its back end's supply ramp near vcc = 1.85 V (19 runs a corner, 20 at tt with the deser deck), the model bench's four block decks, the frontend bench's decks inside their sweeps, the divider bench's supply ramp at ss_cold, and the plain decks bias, ck_input, deser and input. The next sections mend them, all but the deserialiser deck's seed ramp.
 
-Two further attempts were made on a branch and not brought in, because neither went through the whole lane and a CI run in this session. The back end's ramp held lane_core's five outputs at their full-supply values with plain sources while vcc rose from 0 V, so the tree's inputs sat up to 2.5 V above a supply of a few hundred millivolts, a state the lane never passes through, and on that path the ramp's solution turned near 1.85 V. Holding them with sources that follow vcc (`ehold_NODE NODE 0 vcc 0 K`, K the output over the supply) gave Newton at every corner in 3.6 to 5.3 CPU s against 12.1 to 27.9, with solutions within 150 uV of the old ones. The model's block decks solved by Newton at tt and ss_hot with a `.nodeset` of every node of a supply ramp of the same circuit without self-heating, its thermal nodes included, with rshunt in that ramp (nodes that touch only devices still off had no path to ground at vcc = 0.15 V) and, from 63 C up, the junction block. At ss_cold and ff_cold the DC sweeps still stepped at their second and third points, and their block runs took longer (46.6 to 55.6 CPU s at ss_cold, 33.8 to 64.5 at ff_cold). The divider's ramp at ss_cold runs by Newton under Sparse (28 s of analysis against KLU's 10 s and one gmin step), and with rshunt under KLU, which moves a bias_gen node by 3.1 mV.
+### The back end's ramp and the block decks' nodesets
+
+The back end's ramp held lane_core's five outputs at their full-supply values with plain sources while vcc rose from 0 V, so the tree's inputs sat up to 2.5 V above a supply of a few hundred millivolts, a state the lane never passes through, and on that path the ramp's solution turned near 1.85 V. They are now held by sources that follow vcc (`spice_run.supply_following`, `ehold_NODE NODE 0 vcc 0 K` with K the output over the supply). The ramp runs by Newton at every corner, 2.8 CPU s at tt against 12.9 with dynamic gmin, true gmin and source stepping, and its solution moved by 94 uV at most.
+
+The model's ac, noise and demux block decks start from `spice_run.seeded`: a `.nodeset` of every node, thermal nodes included, from a supply ramp of the same circuit without self-heating, with 1 Gohm from every node to ground in that ramp alone (nodes that touch only devices still off had no path at vcc = 0.15 V), and from 63 C up the junction block. Newton from a nodeset stops within reltol of the point where gmin stepping had landed much closer, and at the default tolerance ten figures of the model bench moved in their sixth digit, so these decks finish their operating points to reltol 1e-5, which only their operating points use. The demux deck's ramp brings its clock and data up with vcc too, since held at full value they stepped gmin at ss_hot. At tt the three runs went from 5.0 CPU s, each stepped, to 4.7 with their ramps. The model bench at tt printed every figure as before, and at ss_hot la1_pole1_ghz went from 419.31 to 419.311 (its two poles lie at 419 and 423 GHz, beyond the 200 GHz sweep, so the fit is ill-conditioned) and converter_delay_ps from 236.707 to 236.708 (1 fs of the converter's transient start). The lane at tt (`signoff sim signoff/tyrvik.toml lane --corner tt`) gave the same 144, 120 and 160 sampled bits, crossings within 0.001 ps and every figure to its printed digit.
+
+### Ramps under KLU at pivrel 0.1
+
+The divider bench's supply ramp at ss_cold stepped gmin once, at its 70th step (vcc from 1.64 to 1.66 V), in divider.toml and clk_ef.toml. Across that step the converters' bias node ob rises from 0.42 to 0.64 V and their CMOS outputs fall from 1.14 V to about 0, a steep but single-valued turn. KLU keeps the pivots of its first factorisation, made at vcc = 0, and at its default pivrel of 1e-3 Newton failed that step where Sparse took it. `spice_run.RAMP_SOLVER` is now `.option klu pivrel=0.1`, as the transients have it. On CI's seed deck of e78f286 the ramp then ran by Newton in 5.2 CPU s against 5.3 with the stepping, with the same solution to the written digit on all 2022 nodes. The 47 other ramp decks of that CI, rerun the same way, kept their methods and their solutions within 0.1 mV, except the flip-flop bench's seed at ss_cold. There the first demux level's latch l1a, the flip-flop's load with its clock at zero in the ramp, came up in its other state (l1ap and l1an 2.179 and 2.305 V swapped), and the flip-flop bench at ss_cold still printed every figure as CI did, since that latch is clocked several times before the sampling edge.
+
+The model bench's flip-flop characterisation factors with KLU at pivrel 0.1 too (`spice_run.FACTOR_SOLVER`) and keeps Gear and its 0.5 ps step. By hand on CI's decks of e78f286 its eight figures came out the same to the printed digit at every corner, in 83.8, 85.5, 83.9 and 88.0 CPU s against 95.3, 95.5, 92.2 and 98.4 at tt, ss_hot, ss_cold and ff_cold.
+
+### Plain decks
+
+A plain deck cannot name the extracted cells' devices for the junction block, so bias, ck_input, deser and input are now run by short scripts of the same names (`benches/bias.py` and so on) that give each deck its start, and the configurations name them with `command =` and the cells of each bench. input and ck_input start from `spice_run.seeded`. The deser deck and the lane's copy of it start from a held start (`spice_run.held_deck`), whose ramp brings the converters' supplies up with vcc. The bias deck's reference `op` starts from `seeded`'s nodeset, which takes the place of the deck's own nodeset on vbn and vbp and lands on the same running state. Before the DC sweep and the start-up transient the script takes those nodesets to zero (a parameter and `reset`), sets every HBT `off` and factors the sweep with KLU at pivrel 0.1, since at vcc = 0 V every node at zero is the only solution, so the start-up from zero supply is no easier than before.
+
+Every operating point of these decks is now Newton at the four corners (`signoff sim signoff/CONFIG.toml BENCH --corner C`). input printed every figure as before. bias did too but vbn_dc_error_pct, which is the gap of about 2 uV between two Newton solutions and moved by 1 to 2 nV. deser kept its errors, bits and latency and moved its delays and setup and hold by 0.15 ps at most, against the 0.8 ps its step allows, because the held start releases the converters from their operating point without self-heating. ck_input's capacitances moved by one or two steps of 0.1518 fF at three corners. Its test voltage reaches each pad through a 1 F capacitor, so the pad current is the difference of two nearly equal node voltages times 1e11 S, and one unit in the last place is one step of that lattice. With 1 mF instead, by hand, the old and new starts agree to 1.5e-4 fF at every corner, about 0.26 fF above what the deck prints, against a 250 fF limit, so the deck was left as it is.
+
+The deser seed still steps gmin once a corner, in its first step and without self-heating. deser8 and div8 stay at full supply from vcc = 0 V, and Newton does not find a latched state of their CMOS latches from every node at zero. That step puts div8 in the state the deck's own operating point had, so the word clock keeps its phase. With their supplies brought up with vcc as well the latches stepped further up the ramp at three corners, and at tt div8 came up in the other state and a word was lost (152 bits, latency 8 against 160 and 3). Nodesets on deser8's and div8's outputs alone did not mend it. It stays listed in `signoff/pending` (deser_seed_stepping).
+
+## DC sweeps from zeroed state
+
+Every DC sweep of the frontend bench stepped gmin at its start, and at the cold corners at its second and third points as well (29 steppings in the measuring deck at ff_cold), and each stepping cost about as much as 40 points of the sweep. Two things in ngspice cause it. An analysis command (`dc`, `op`) sets the circuit up again and so zeroes its state vectors, and the first point of every sweep, and of every inner sweep of a nested one, is a junction start. From its second point a sweep runs in predictor mode and rotates the state vectors before each point, so that up to point maxord+1 its newest state is one of those zeroed vectors. The count of failing points followed maxord exactly (2 with maxord=1, 3 by default, 5 with Gear at maxord=4, 7 with maxord=6), it came with no change in the circuit at all (a dummy source swept into 1 kohm), with self-heating off, and with a Gummel-Poon BJT as with the kit's VBIC once the junction carried tens of milliamperes, and neither itl2, nodesets, the step's size, bypass nor KLU changed it. At tt the front end's Newton found its way back within 50 iterations, and at the cold corners it did not. Near 0 V a zeroed state is the solution, which is why the supply ramps of the held starts run by Newton.
+
+Each deck of the frontend bench is now a set of DC analyses of one source, `vpath`, one analysis per code, along a path of points that B-sources follow (`frontend.SweepPath`, `spice_run.path_source`). Each analysis first brings the rail up from 0 V in 50 points, with the supply, the code's logic levels and the host source scaled by it and every HBT `off`, and then runs the sweeps at that code, moving the source by at most 10 mV between measured points, each sweep in its old direction (a sweep run downwards moved reach_code0_mv by 1 uV at ff_cold, through the thermal nodes). The code does not change inside an analysis, because a code step failed Newton at ff_cold. The fingerprint is the raw sweep's row at no input. The ramps at ss_cold on the nominal part lost their solution at 16% of the rail, where vbn is still 50 nV and the nodes of the offset DAC and of bias_gen sit between devices that are all off. Each of those 34 nodes gets 1 nS to ground while the rail comes up, falling with the rail and exactly zero from 80% of it on (`frontend.FLOATING`), so every measured point at full rail sees the circuit alone. `.option rshunt=1e9` had mended the ramp too, but it stays on at the measured points and moved reach_code0_mv from 37.5447 to 37.6137 mV at tt.
+
+`signoff sim signoff/tyrvik.toml frontend --corner C --samples 2` on 1b8aedc and on the branch of this change, at the four corners, each on the nominal part and samples 1 and 2: every deck now runs by Newton, stepped_runs went from 2 to 0, every printed figure stayed the same to its printed digit, and bench_cpu_s went from 14.6 to 21.2 s to 11.4 to 11.9 s at tt, from 40.2 to 45.8 to 14.1 to 14.8 at ss_hot, from 34.3 to 35.0 to 14.8 to 15.4 at ss_cold and from 40.4 to 47.0 to 11.0 to 11.5 at ff_cold.
+
+The model bench's DC block run, the lane's scan and its block sweeps share one deck, `model.dc_deck`, and take the same start from `benches/sweep_path.py`, which the frontend bench now uses too (the path, its sources, the code's bits and the ramp aid). Each half of each code's sweep is one analysis that ramps the rail and then sweeps from zero input outward on the old grid, in its old direction. `signoff sim signoff/tyrvik.toml model --corner C` at the four corners: the DC block run went from dgmin 6 (tt, ss_hot) and 18 (ss_cold, ff_cold) in 6.4 to 19.2 CPU s to Newton in 4.9 to 5.2 s, and stepped_runs from 1 to 0. Every figure stayed the same but two that sit at the solver's resolution: offset_mv, the nominal part's numerical zero of about 1e-7 mV, moved by up to 0.06 nV at every corner, and model_eye_ff_mv at ss_cold went from 365.362 to 365.361 (365.3615133 to 365.3614974 unrounded). By hand at tt and ss_cold, the scan's fourteen runs a corner went from dgmin 2 (tt) and 6 (ss_cold) each to Newton, the scan from 31.7 to 21.0 CPU s at tt and from 63.4 to 23.2 at ss_cold, the worst seed (7) and every block sweep's zero stayed the same to the nanovolt (code 19 with heating at tt to 1 nV), and five seeds' offsets moved by 0.16 to 0.60 uV. Those seeds' zeros fall among a half's first three points, which gmin stepping had solved and Newton now reaches from the ramp, and at reltol 1e-5 the old and new decks agree within 3 nV there, so the move is what the default tolerance resolves. The lane at tt then gave every figure, bit and crossing as before, stepped_runs 1 (the deser seed) against 16, and scan_cpu_s 14.7 against 30.2.
+
+A DC sweep after a transient in the same run integrates the charges with the transient's last coefficients, since those are not reset with the state vectors, so no deck runs a DC analysis after a transient.
 
 ## Power bench on the lane's levels
 
