@@ -220,8 +220,8 @@ The plan was reviewed twice before design work, each time by reading the specifi
    * - G3
      - high
      - The divider bench at ss_hot reached its operating point only through gmin stepping (648 s), its transient met NaN in the temperature limiting function, and CI's verdict turned on machine load.
-     - Every HBT's junctions start off in the first Newton iteration, in held runs (again after every reset) and in the one supply ramp at the corner's temperature, which now runs under KLU. Every run logs how its operating point ended, and every bench prints stepped_runs (design notes, Operating points without stepping).
-     - Clock buffer and flip-flop benches at every corner and the divider bench at tt, ss_hot and ff_cold, every operating point by Newton (stepped_runs = 0, CI on a clean clone of e78f286). The divider's supply ramp at ss_cold stepped once there, and it and the other runs that still step are listed in signoff/pending with their counts.
+     - Every HBT's junctions start off in the first Newton iteration, in held runs (again after every reset) and in the one supply ramp at the corner's temperature, which runs under KLU at pivrel 0.1. The linear block decks and the plain decks start from a nodeset of a ramp without self-heating, and every DC analysis first brings the rail up from 0 V, because ngspice solves a sweep's first points from zeroed state vectors. Every run logs how its operating point ended, and every bench prints stepped_runs (design notes, Operating points without stepping, DC sweeps from zeroed state).
+     - CI on a clean clone of e88395c: every operating point of the divider, clock buffer, flip-flop, bias, clock input, input and model benches by Newton at every corner (stepped_runs = 0), and of the frontend bench and the lane but for four mismatch samples of the frontend bench (three at ff_cold, one at tt), two scan runs of the lane at ff_cold and the deserialiser bench's seed ramp (one step without self-heating), which signoff/pending lists as frontend_start_stepping, lane_start_stepping and deser_seed_stepping.
    * - G4
      - medium
      - The lane's printed clock margins are not shown to be margins to error.

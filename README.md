@@ -49,7 +49,7 @@ Three configurations hold the locked rows of these blocks on the extracted netli
 
 ## Results
 
-Figures come either from transistor netlists simulated in ngspice with the kit's corner models or from the real-number model, whose parameters come from block runs at the same corner. The data front end (rx_term, preamp, la_stage, offset_dac) and the deserialisers are schematics, with estimated wire and pad loads. The retiming flip-flop, the demux tree's latches, clock follower and tail bias, the clock pads and termination, the clock buffer, the bias generator and the converters are their extracted layouts in every bench that holds them, and the source column says which. Every row of the first table comes from `make test` in CI on a clean clone of commit e78f286, which ran the seven configurations whole with `--release`, and each ended SIGNOFF PASS.
+Figures come either from transistor netlists simulated in ngspice with the kit's corner models or from the real-number model, whose parameters come from block runs at the same corner. The data front end (rx_term, preamp, la_stage, offset_dac) and the deserialisers are schematics, with estimated wire and pad loads. The retiming flip-flop, the demux tree's latches, clock follower and tail bias, the clock pads and termination, the clock buffer, the bias generator and the converters are their extracted layouts in every bench that holds them, and the source column says which. Every row of the first table comes from `make test` in CI on a clean clone of commit e88395c, which ran the seven configurations whole with `--release`, and each ended SIGNOFF PASS.
 
 The lane bench runs a part with mismatch, trimmed as it would be in use. At each corner it solves the front end at DC for ten mismatch seeds, takes the one with the largest raw offset, makes the model's block runs on that part, lets the real logic trim it on the model and runs the whole transistor lane with that seed's mismatch and the code found, with the clock at 300 mVppd. The bench fails unless lane_core's own operating point, muted at that code, gives the block runs' residual within 0.5 mV, so the lane is shown to be the scanned part, and unless the eight outputs carry their serial slots in order or in a rotation that rx_widen undoes. Every phase and lane run uses one solver setting, and a run that stalls fails the bench; none stalled in that CI. The 144 PRBS7 bits and the two PRBS31 segments compared at each corner show that the path carries data, not a low error rate. Every rate at 1e-12 is a model estimate with the noise and jitter stated beside it.
 
@@ -98,7 +98,7 @@ The eye above is drawn by `scripts/plot_eye.py` from the tt lane run of CI on b8
 | 2 GHz clock edge at the third level's clock pins and its converter | at most 62.5 ps | tt 30.0, ss_hot 40.0, ss_cold 36.1, ff_cold 23.9 ps | all four | extracted, every cell of the bench | divider (clk_ef.toml) |
 | Clock swing at the flip-flop's clock pins from a 300 mVppd clock, loaded by the flip-flop and the first divider | at least 0.5 Vppd | tt 0.735, ss_hot 0.706, ss_cold 0.709, ff_cold 0.750 V | all four | extracted, every cell of the bench | clk_buf (clk_buf.toml) |
 | Bias start-up: vbn within 1% after a 100 ns supply ramp reaches 95%, loaded as in the lane | at most 1000 ns | tt 198, ss_hot 236, ss_cold 226, ff_cold 168 ns | all four | extracted bias_gen | bias (bias_gen.toml) |
-| Capacitance per side at the clock pad at 16 GHz, pad, clamps, termination and clk_buf's input | at most 250 fF | 155.1 to 157.2 fF (our own extraction of ck_term, which leaves out about 30 fF a side that Magic finds to vcc and the other pad) | all four | extracted | ck_input (ck_term.toml) |
+| Capacitance per side at the clock pad at 16 GHz, pad, clamps, termination and clk_buf's input | at most 250 fF | 154.8 to 157.2 fF (our own extraction of ck_term, which leaves out about 30 fF a side that Magic finds to vcc and the other pad) | all four | extracted | ck_input (ck_term.toml) |
 | Areas of the drawn demux cells | | cml_latch_8g 569, cml_latch 427, clk_ef 688, tail_bias 538 um2 | | extracted layout | lvs (divider.toml, clk_ef.toml) |
 | Areas of the drawn clock path, bias and converter | | ck_term 44688 (two 80 um pads), clk_buf 5418, bias_gen 7853, cml2cmos 2673 um2 | | extracted layout | lvs (ck_term.toml, clk_buf.toml, bias_gen.toml, divider.toml) |
 | Logic testbench around the model, lock at every lane rotation and word boundary | 0 failures, at least 100 checks, no unknown output after reset | 0 failures in 368 checks, 0 unknown outputs | no corner | RTL and model | logic |
@@ -164,11 +164,11 @@ In CI on 6edc537 the faults checks caught all four: the LVS fault of `signoff/ff
 
 ## Release run
 
-`signoff run CONFIG --release` applies the release bars, under which an item on the pending list fails too, and `make test` runs every configuration that way. In CI on a clean clone of e78f286, with the shared lock beside it, all seven ended SIGNOFF PASS: `signoff/tyrvik.toml` (lock compared, 27 of 27 spec items, the faults check catching all three of its faults), `signoff/ff_retime.toml` (its layout fault caught by LVS), `signoff/divider.toml`, `signoff/clk_ef.toml`, `signoff/clk_buf.toml`, `signoff/bias_gen.toml` and `signoff/ck_term.toml`, each with DRC clean, LVS matched and its row met on the extracted netlists at every corner. `signoff/pending` now holds only the project's own rows and aims.
+`signoff run CONFIG --release` applies the release bars, under which an item on the pending list fails too, and `make test` runs every configuration that way. In CI on a clean clone of e88395c, with the shared lock beside it, all seven ended SIGNOFF PASS: `signoff/tyrvik.toml` (lock compared, 27 of 27 spec items, the faults check catching all three of its faults), `signoff/ff_retime.toml` (its layout fault caught by LVS), `signoff/divider.toml`, `signoff/clk_ef.toml`, `signoff/clk_buf.toml`, `signoff/bias_gen.toml` and `signoff/ck_term.toml`, each with DRC clean, LVS matched and its row met on the extracted netlists at every corner. `signoff/pending` now holds only the project's own rows and aims.
 
 ## CI time
 
-CI on a clean clone of commit e78f286 (`HOME=$(mktemp -d) bash .ci/run`) exited 0 after 68.3 minutes on 8 cores, against a 30-minute aim, on a machine that ran helper simulations on three to five more cores for its first 45 minutes. `signoff/tyrvik.toml` ran on 4 cores, its spec check taking 54 minutes and its faults check 12, and the six drawn blocks' configurations ran with `--release` in two queues of 2 cores beside it, which ended after about 21 and 30 minutes. That run printed a CPU total of 0.0 minutes, because `.ci/run` read bash's `times` in a command substitution, whose subshell has no children; it now writes `times` from its own shell. The benches' own counts in that CI (bench_cpu_s of every python bench and ngspice's analysis time of the plain decks, faults included) add up to 174 CPU minutes, and the flow's logs to 14 more. DRC, LVS and extraction, the logic bench, the tests and the builds are not in that count, so CI's total was about 200 to 210 CPU minutes against the aim of 200 (signoff/pending, ci_cpu_total). The largest shares were the lane (66 minutes over four corners, PRBS7 and PRBS31 about 5 minutes each a corner), the frontend bench (40 minutes for 44 runs), the deserialiser deck (17), the model bench (15, and 11 more under the planted DAC fault), the divider bench in its two configurations (19) and the flow (14). CI on c4b5274, before the transient solver setting and the starts without stepping, took 52.4 minutes on a quiet machine and about 350 CPU minutes.
+CI on a clean clone of commit e88395c (`HOME=$(mktemp -d) bash .ci/run`, with no other work on the machine) exited 0 after 33.9 minutes on 8 cores, against a 30-minute aim, and printed a CPU total of 103.9 minutes, the user and system time of every process it waited for, against the aim of at most 200. The builds and the project's tests took its first 1.7 minutes. `signoff/tyrvik.toml` then ran on 4 cores for 32.3 minutes, its spec check taking 24.4 minutes and its faults check 7.9. The six drawn blocks' configurations ran with `--release` in two queues of 2 cores beside it, divider (4.6 minutes), clk_buf (0.8) and bias_gen (0.3) in one and clk_ef (4.4), ff_retime (2.3) and ck_term (0.3) in the other, so the queues ended after 5.8 and 7.0 minutes and four cores stood idle for the last 25 (signoff/pending, lane_ci_time). By the benches' own counts (bench_cpu_s), the largest shares were the lane (35.7 CPU minutes over four corners), the divider bench in its two configurations (11.2), the flow (10.5), the frontend bench (10.3 for its 44 runs), the deserialiser bench (8.6) and the model bench (7.9, and 7.7 more under the planted DAC fault). CI on e78f286 took 68.3 minutes beside helper simulations and about 200 to 210 CPU minutes, and CI on c4b5274, before the transient solver setting and the starts without stepping, about 350.
 
 ## Set-up
 
@@ -211,7 +211,7 @@ The bench scripts and `flow/run.sh` run under signoff alone, and refuse when the
 | `model/` | real-number SystemVerilog models of the blocks and the channel |
 | `tb/` | the logic's self-checking testbench and the trim harness |
 | `flow/` | the OpenROAD flow's script, configuration, hooks and SDC for the logic, which work in `build/flow/` |
-| `benches/` | ngspice benches and the bench scripts (lane, model, frontend, ff_retime, clk_buf, divider, demux, demux_start, logic, flow, power), `spice_run.py`, the corner check, ngspice runner, figure reader and held start that the scripts share, and the circuit pieces that several benches share: `clock_in.spice` (bias, 16 GHz clock source, ck_term and clk_buf), `tree_head.spice` (the first demux level and its divider), `back_end.spice` (the lane's back end) and `lane_bias_load.spice` (what bias_gen drives in the lane) |
+| `benches/` | ngspice benches and the bench scripts (lane, model, frontend, ff_retime, clk_buf, divider, demux, demux_start, logic, flow, power, and input, ck_input, bias and deser, which give those decks their starts), `spice_run.py`, the corner check, ngspice runner, figure reader, held start and seeded start that the scripts share, `sweep_path.py`, the DC analyses along a path that bring the rail up from 0 V first (design notes, DC sweeps from zeroed state), and the circuit pieces that several benches share: `clock_in.spice` (bias, 16 GHz clock source, ck_term and clk_buf), `tree_head.spice` (the first demux level and its divider), `back_end.spice` (the lane's back end) and `lane_bias_load.spice` (what bias_gen drives in the lane) |
 | `scripts/` | PRBS source, waveform measurements, the trim harness's driver, the trace plot and the layout plot |
 | `signoff/` | the sign-off configurations (the lane, and one for each drawn block with a locked row: ff_retime, divider, clk_ef, clk_buf, bias_gen, ck_term), the copy of the locked limits, the pending list |
 | `corners/` | the crossed-corner configuration, run by hand |
