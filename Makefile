@@ -144,9 +144,10 @@ layouts: ff-gds divider-gds clock-gds
 
 # Every configuration runs in its own folder under build/signoff and must end with
 # SIGNOFF PASS under --release, where nothing may stay open. The job counts follow
-# the machine's cores: from six cores up, tyrvik runs on all but four of them beside
-# two queues of the drawn blocks' configurations on two cores each; below that every
-# configuration runs in turn on all the cores. The same checks run either way. The
+# the machine's cores: from six cores up, tyrvik runs on all of them beside two
+# queues of the drawn blocks' configurations on two cores each, which end within
+# its first minutes; below that every configuration runs in turn on all the cores.
+# The same checks run either way. The
 # divider and follower configurations run the same divider bench, so they go in
 # different queues. A queue's output is printed when it ends.
 CORES ?= $(shell nproc)
@@ -157,7 +158,7 @@ DRAWN_QUEUE_A := divider clk_buf bias_gen
 DRAWN_QUEUE_B := clk_ef ff_retime ck_term
 DRAWN_CONFIGS := $(DRAWN_QUEUE_A) $(DRAWN_QUEUE_B)
 SIDE_BY_SIDE := $(shell [ $(CORES) -ge 6 ] && echo yes)
-LANE_JOBS := $(if $(SIDE_BY_SIDE),$(shell echo $$(( $(CORES) - 4 ))),$(CORES))
+LANE_JOBS := $(CORES)
 QUEUE_JOBS := $(if $(SIDE_BY_SIDE),2,$(CORES))
 
 define drawn_queue

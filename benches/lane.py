@@ -346,7 +346,7 @@ xback q_p q_n ckd_p ckd_n d0 d1 d2 d3 d4 d5 d6 d7 ck2g vbn vcc vdd 0 lane_back
 CORE_OUTPUTS = ("q_p", "q_n", "ckd_p", "ckd_n", "vbn")
 
 
-def back_end_operating_point(setting, folder, core):
+def back_end_operating_point(setting, folder, core, following=True):
     """Node voltages of the lane's back end (demux tree and converters) without
     self-heating, with lane_core's outputs held at lane_core's own solution.
 
@@ -359,11 +359,15 @@ def back_end_operating_point(setting, folder, core):
     lane, and reach lane_core's solution at full supply. Held at their full
     values from vcc = 0 V, the ramp's solution turned near vcc = 1.85 V
     (singular matrix at xback.xcv0.es) and ngspice stepped gmin there at
-    every corner.
+    every corner. Unless following, they are held at those full values.
     """
     folder.mkdir(parents=True, exist_ok=True)
     cells_no_heating(setting, folder)
-    held = spice_run.supply_following({node: core[node] for node in CORE_OUTPUTS}, setting)
+    values = {node: core[node] for node in CORE_OUTPUTS}
+    if following:
+        held = spice_run.supply_following(values, setting)
+    else:
+        held = [f"vhold_{node} {node} 0 {value:.9g}" for node, value in values.items()]
     circuit = ["vcc vcc 0 {vdd}", "vdd vdd 0 {vdd_lv}", ".option rshunt=1e9"] + held + [
                BACK_INSTANCE, LANE_LOADS]
     cpu = spice_run.cold_start(setting, folder, circuit, "the lane's back end")

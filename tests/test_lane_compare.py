@@ -195,3 +195,8 @@ def test_the_back_end_ramp_brings_the_core_outputs_up_with_vcc(tmp_path, monkeyp
     held = [line for line in ramps[0] if line.startswith(("ehold", "vhold"))]
     assert held == ["ehold_q_p q_p 0 vcc 0 0.8", "ehold_q_n q_n 0 vcc 0 0.7", "ehold_ckd_p ckd_p 0 vcc 0 0.6",
                     "ehold_ckd_n ckd_n 0 vcc 0 0.5", "ehold_vbn vbn 0 vcc 0 0.35"]
+
+    lane.back_end_operating_point({"SIGNOFF_VDD": "2.5"}, tmp_path / "held", core, following=False)
+    held = [line for line in ramps[1] if line.startswith(("ehold", "vhold"))]
+    assert held == ["vhold_q_p q_p 0 2", "vhold_q_n q_n 0 1.75", "vhold_ckd_p ckd_p 0 1.5",
+                    "vhold_ckd_n ckd_n 0 1.25", "vhold_vbn vbn 0 0.875"]

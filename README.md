@@ -178,7 +178,7 @@ One command runs the main job, and CI runs the same through `.ci/run`.
 make test
 ```
 
-It needs the IHP SG13G2 kit under `$PDK_ROOT`, OpenROAD-flow-scripts with the `ihp-sg13g2` platform under `$FLOW_HOME` and `signoff`, the project's sign-off tool, on `PATH`. It writes the cell netlists, the drawn cells' GDS, ck_term's own extraction and `build/venv` first, runs the project's own tests and the channel check, and then runs every configuration with `--release`. The job counts follow the machine's cores (`nproc`, or `CORES=N`). From six cores up, `signoff run signoff/tyrvik.toml` runs on all but four of them, into `build/tyrvik.run.log`, beside two queues of the drawn blocks' configurations (`divider`, `clk_buf`, `bias_gen`, and `clk_ef`, `ff_retime`, `ck_term`) on 2 cores each. Below six cores every configuration runs in turn on all the cores, the drawn blocks first. The same checks run either way. It prints the drawn blocks' runs and then the lane's log, and each run's last line is its own verdict. Only a last line of `SIGNOFF PASS` is signed off, and under `--release` an item on `signoff/pending` fails too, so every configuration must pass whole. `.ci/run` prints CI's wall time and CPU total last. `signoff/pending` lists what the project's own rows and aims still miss.
+It needs the IHP SG13G2 kit under `$PDK_ROOT`, OpenROAD-flow-scripts with the `ihp-sg13g2` platform under `$FLOW_HOME` and `signoff`, the project's sign-off tool, on `PATH`. It writes the cell netlists, the drawn cells' GDS, ck_term's own extraction and `build/venv` first, runs the project's own tests and the channel check, and then runs every configuration with `--release`. The job counts follow the machine's cores (`nproc`, or `CORES=N`). From six cores up, `signoff run signoff/tyrvik.toml` runs on all of them, into `build/tyrvik.run.log`, beside two queues of the drawn blocks' configurations (`divider`, `clk_buf`, `bias_gen`, and `clk_ef`, `ff_retime`, `ck_term`) on 2 cores each, which end within its first minutes. Below six cores every configuration runs in turn on all the cores, the drawn blocks first. The same checks run either way. It prints the drawn blocks' runs and then the lane's log, and each run's last line is its own verdict. Only a last line of `SIGNOFF PASS` is signed off, and under `--release` an item on `signoff/pending` fails too, so every configuration must pass whole. `.ci/run` prints CI's wall time and CPU total last. `signoff/pending` lists what the project's own rows and aims still miss.
 
 The machine also needs ngspice, xschem, Icarus Verilog 13, Verilator, KLayout, Magic, Netgen, Yosys and OpenROAD. Python packages come from `scripts/requirements.txt` into `build/venv`. The Makefile sets `PDK` to `ihp-sg13g2` itself, because these machines set `PDK=sky130A` in the environment. Every target builds the netlists, the venv and the drawn cells' GDS that it needs, so each of the per-block targets below works on a fresh clone.
 

@@ -475,6 +475,8 @@ In CI on a clean clone of e78f286 these still stepped: the lane bench's scan, bl
 
 The back end's ramp held lane_core's five outputs at their full-supply values with plain sources while vcc rose from 0 V, so the tree's inputs sat up to 2.5 V above a supply of a few hundred millivolts, a state the lane never passes through, and on that path the ramp's solution turned near 1.85 V. They are now held by sources that follow vcc (`spice_run.supply_following`, `ehold_NODE NODE 0 vcc 0 K` with K the output over the supply). The ramp runs by Newton at every corner, 2.8 CPU s at tt against 12.9 with dynamic gmin, true gmin and source stepping, and its solution moved by 94 uV at most.
 
+The power bench takes the same back end with lane_core's outputs held at their full values, as before. Its core rests at code 32 with q_p and q_n equal, and with those outputs following vcc its ramp failed at ff_cold (singular matrix in the tree's tail_bias at vcc = 2.18 V, on the clean clone of e88395c), where held at full value it runs by Newton and the bench gave 350.664 mW as before.
+
 The model's ac, noise and demux block decks start from `spice_run.seeded`: a `.nodeset` of every node, thermal nodes included, from a supply ramp of the same circuit without self-heating, with 1 Gohm from every node to ground in that ramp alone (nodes that touch only devices still off had no path at vcc = 0.15 V), and from 63 C up the junction block. Newton from a nodeset stops within reltol of the point where gmin stepping had landed much closer, and at the default tolerance ten figures of the model bench moved in their sixth digit, so these decks finish their operating points to reltol 1e-5, which only their operating points use. The demux deck's ramp brings its clock and data up with vcc too, since held at full value they stepped gmin at ss_hot. At tt the three runs went from 5.0 CPU s, each stepped, to 4.7 with their ramps. The model bench at tt printed every figure as before, and at ss_hot la1_pole1_ghz went from 419.31 to 419.311 (its two poles lie at 419 and 423 GHz, beyond the 200 GHz sweep, so the fit is ill-conditioned) and converter_delay_ps from 236.707 to 236.708 (1 fs of the converter's transient start). The lane at tt (`signoff sim signoff/tyrvik.toml lane --corner tt`) gave the same 144, 120 and 160 sampled bits, crossings within 0.001 ps and every figure to its printed digit.
 
 ### Ramps under KLU at pivrel 0.1
