@@ -15,9 +15,12 @@ from spice_run import BenchError
 # Newton even with nothing changed; near 0 V the zeroed state is the solution.
 # The code does not change inside an analysis: a bit that steps failed Newton
 # at ff_cold, and one that moves on a line failed where the DAC's bit
-# inverters switch.
-RAMP_POINTS = 50
-SWEEP_MOVE_V = 0.01
+# inverters switch. With 50 ramp points the ramps of two mismatch parts at
+# ff_cold failed Newton at 70% of the rail, where la1 to la3's tails turn on,
+# and a 10 mV move across the zero, where the chain's gain is highest, failed
+# in another; moves are now no larger than the raw sweep's step.
+RAMP_POINTS = 100
+SWEEP_MOVE_V = 0.004
 
 # Nodes of the front end that float at low rail, and the rail from which their aid is zero
 FLOATING = ([f"xbias.{node}" for node in ("a", "c1", "c2", "e2", "c10", "x", "y", "ng2", "r", "c13", "er")]
