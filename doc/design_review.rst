@@ -211,7 +211,7 @@ The plan was reviewed twice before design work, each time by reading the specifi
      - high
      - The power bench's held start leaves the 8 GHz divider at its balanced point, where ngspice stalls (tt, ss_cold, ff_cold), and the bench writes the lane out again.
      - The bench places the lane's own levels, which bring each block's supply branch out as a zero-volt source, starts from the lane's held start with each divider's master and slave split by 15 mV, and carries PRBS7 at code 32 as the lane. Forcing the dividers to latched levels stalled at ss_cold (design notes, Power bench on the lane's levels).
-     - Power bench at every corner (`make power` on the clean clones of e78f286 and bfb8f7e, the same figures on both): 289.85 mW at tt against the lane bench's 282.63 mW, 244.59, 234.24 and 350.66 mW at ss_hot, ss_cold and ff_cold.
+     - Power bench at every corner (`make power` on the clean clones of e78f286, bfb8f7e and ef7f508, the same figures on each): 289.85 mW at tt against the lane bench's 282.63 mW, 244.59, 234.24 and 350.66 mW at ss_hot, ss_cold and ff_cold.
    * - G2
      - medium
      - The demux tree's sg13_lv sinks hold saturation only at the four locked corners, and come within 4 mV of vdss at a crossed corner.
@@ -221,7 +221,7 @@ The plan was reviewed twice before design work, each time by reading the specifi
      - high
      - The divider bench at ss_hot reached its operating point only through gmin stepping (648 s), its transient met NaN in the temperature limiting function, and CI's verdict turned on machine load.
      - Every HBT's junctions start off in the first Newton iteration, in held runs (again after every reset) and in the one supply ramp at the corner's temperature, which runs under KLU at pivrel 0.1. The linear block decks and the plain decks start from a nodeset of a ramp without self-heating, and every DC analysis first brings the rail up from 0 V, because ngspice solves a sweep's first points from zeroed state vectors. Every run logs how its operating point ended, and every bench prints stepped_runs (design notes, Operating points without stepping, DC sweeps from zeroed state).
-     - CI on clean clones of e88395c and bfb8f7e: every operating point of the divider, clock buffer, flip-flop, bias, clock input, input and model benches by Newton at every corner (stepped_runs = 0), and of the frontend bench and the lane but for four mismatch samples of the frontend bench (three at ff_cold, one at tt), two scan runs of the lane at ff_cold and the deserialiser bench's seed ramp (one step without self-heating), which signoff/pending lists as frontend_start_stepping, lane_start_stepping and deser_seed_stepping.
+     - CI on a clean clone of ef7f508: every operating point of every bench by Newton at every corner but the deserialiser bench's seed ramp, one step without self-heating at each corner and in the lane's copy at tt, which signoff/pending lists as deser_seed_stepping. The power bench, which CI does not run, steps in its back end's ramp at three corners (power_back_end_stepping).
    * - G4
      - medium
      - The lane's printed clock margins are not shown to be margins to error.

@@ -23,7 +23,7 @@ d[7:0], ck2g -> 8 x deser8 + div8 -> word[63:0] at 250 MHz -> tyrvik_logic -> da
 
 Every block up to the converters is CML on the 2.5 V supply (vcc), biased from one bias_gen. The converters take their input stage from vcc and drive 1.2 V CMOS (vdd), and the deserialisers and their divider run from vdd alone. The last 1:2 step, from 64 to 128 bits, is in the logic.
 
-The figures below come from CI on a clean clone of bfb8f7e (`signoff run signoff/tyrvik.toml`, `signoff run signoff/ff_retime.toml`, `signoff run signoff/divider.toml`, `signoff run signoff/clk_ef.toml`, `signoff run signoff/clk_buf.toml`, `signoff run signoff/bias_gen.toml`, `signoff run signoff/ck_term.toml`), except the power per block, which comes from the power bench (make power).
+The figures below come from CI on a clean clone of ef7f508 (`signoff run signoff/tyrvik.toml`, `signoff run signoff/ff_retime.toml`, `signoff run signoff/divider.toml`, `signoff run signoff/clk_ef.toml`, `signoff run signoff/clk_buf.toml`, `signoff run signoff/bias_gen.toml`, `signoff run signoff/ck_term.toml`), except the power per block, which comes from the power bench (make power).
 
 Configuration `tyrvik`, release run: verdict SIGNOFF PASS (lock pass, logic n/a, liberty n/a, arcs n/a, reference n/a, spec pass, rebuilt n/a, goals n/a, faults pass). A release run applies the release bars, so every failure is counted, including those on the pending list.
 
@@ -297,13 +297,11 @@ The project's pending list holds these items, each still run and printed:
 |---|---|
 | `bias_tail_spread` | tails spread -12% to +9% over corners against 10%, because they follow rppd so that I_dac x R_E holds |
 | `offset_raw_budget` | the raw offset is 7.80 mV sigma at tt over ten seeds (frontend bench, CI on a clean clone of e78f286; other parts than before because the extracted bias_gen changed the order of the mismatch draws; 5.08 mV on b8087a6) against the plan's 3 mV budget; the smallest trim reach at tt, 36.3 mV, is 4.7 sigma of it (make budget on that clone) |
-| `lane_ci_time` | CI took 31.4 minutes on 8 cores on a clean clone of bfb8f7e with no other work on the machine, against its 30-minute aim (sixth recorded attempt, tyrvik on all 8 cores beside the drawn blocks' queues; 33.9 minutes on e88395c with tyrvik on 4): the tyrvik spec check's end is set by the flow's detailed routing, about 10 minutes on one thread, which started only when the simulations left it a slot (design notes, CI time) |
+| `lane_ci_time` | CI took 32.6 minutes on 8 cores on a clean clone of ef7f508 with no other work on the machine, against its 30-minute aim (31.4 on bfb8f7e in the sixth recorded attempt, tyrvik on all 8 cores beside the drawn blocks' queues; 33.9 on e88395c with tyrvik on 4): the tyrvik spec check's end is set by the flow's detailed routing, about 10 minutes on one thread, which starts only when the simulations leave it a slot (design notes, CI time) |
 | `follower_sink_headroom` | the latch tails of the demux tree are sg13_lv sinks, in saturation by at least 58 mV at every corner, but the clock followers' npn pull-downs (clk_ef) reach 30 mV of forward base-collector bias at ss_cold at the bottom of the 16 GHz ripple on the 8 GHz clock, and sit 60 mV reverse between the ripples (divider bench, every cell extracted, CI on c4b5274) |
 | `front_end_drawn` | not built yet: rx_term, preamp, la_stage and offset_dac are schematics with estimated pad and wire loads, and their configurations (data_input_capacitance, preamp_bandwidth, la_chain_bandwidth, dac_step_settle, whose limits files are copied from the lock) are not written yet |
 | `pair` | not built yet: the second lane on the shared clock distribution and its bench; pair.limits.toml is copied from the lock and no configuration includes it |
 | `margin` | not built yet: the MARGIN command and its voltage-margin runs; margin.limits.toml is copied from the lock and no configuration includes it |
-| `frontend_start_stepping` | in CI on e88395c and on bfb8f7e the frontend bench's decks stepped dynamic gmin for four of its 40 mismatch samples: at ff_cold sample 3 (measuring deck 10 times, residual deck twice), sample 4 (measuring deck twice) and sample 5 (10 and 2), and at tt sample 3 (residual deck once); the nominal part and the other samples are Newton at every corner. Seeds 3 and 5 are the parts whose scan runs step at ff_cold in the lane (lane_start_stepping), at the rail's ramp where la1 to la3's tails turn on |
-| `lane_start_stepping` | in CI on e88395c and on bfb8f7e the lane bench's scan stepped dynamic gmin twice in the DC runs of seeds 3 and 5 at ff_cold, at the 35th point of the rail's ramp (0.70 of the rail, vcc 1.84 V), where la1 to la3's tail nodes rise 0.16 V as their tails turn on; every other run of the lane is Newton at every corner but the deserialiser seed at tt (deser_seed_stepping) |
 | `first_level_saturation` | with the data path held fully decided from the start (offset code 33, data at rest), the first demux level's latch xl1.xa1 sits 0.31 to 0.39 V into forward base-collector bias and ngspice stalled there within 250 ps at tt and ff_cold in the power bench; the bench now carries PRBS7 at code 32 as the lane does, a workaround (design notes, Power bench on the lane's levels) |
 | `deser_seed_stepping` | the deserialiser bench's seed ramp, solved without self-heating, steps dynamic gmin once at every corner in its first step, where deser8's and div8's CMOS latches sit at full supply with every node at zero (signoff sim deser at the four corners on the branch of the plain decks' starts); its own run is Newton (design notes, Plain decks) |
-| `power_back_end_stepping` | the power bench (make power, which CI does not run) steps gmin in its back end's supply ramp with lane_core's balanced outputs held at full value: dynamic gmin twice and true gmin at tt, twice at ss_hot and three times at ss_cold, Newton at ff_cold (make power on the clean clone of bfb8f7e); with those outputs following vcc, as the lane holds them, the ramp failed at ff_cold (design notes, The back end's ramp and the block decks' nodesets) |
+| `power_back_end_stepping` | the power bench (make power, which CI does not run) steps gmin in its back end's supply ramp with lane_core's balanced outputs held at full value: dynamic gmin twice and true gmin at tt, twice at ss_hot and three times at ss_cold, Newton at ff_cold (make power on the clean clones of bfb8f7e and ef7f508); with those outputs following vcc, as the lane holds them, the ramp failed at ff_cold (design notes, The back end's ramp and the block decks' nodesets) |

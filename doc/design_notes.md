@@ -306,7 +306,7 @@ med is almost five times its estimate, because the common emitter of eight devic
 - lane_ci_time, attempt: the six drawn blocks' configurations run in two queues of 2 cores beside the lane (divider, clk_buf, bias_gen and clk_ef, ff_retime, ck_term), because the divider and follower configurations run the same divider bench and took 26 minutes in turn. CI on a clean clone of c4b5274 took 52.4 minutes, with the queues done after 29 and 35 minutes and the tyrvik spec check alone 41. The lane now carries the extracted clock buffer, bias and nine converters, and its PRBS7 transient at ss_hot took 1371 CPU seconds against 1117 on 6edc537. CI stays listed with this third attempt and its figure.
 - lane_ci_time and ci_cpu_total, attempt: the transient solver setting, the starts without stepping, the deserialiser's 10 ps cap and job counts that follow the machine's cores (tyrvik on all but four, two queues of 2 beside it). CI on a clean clone of e78f286 exited 0 after 68.3 minutes, on a machine that ran helper simulations on three to five more cores for its first 45 minutes; the tyrvik spec check took 54 minutes and its faults check 12. Its printed CPU total read 0.0 minutes, because `.ci/run` read bash's `times` inside a command substitution, whose subshell has no children. The script now writes `times` from its own shell. Counted from the benches' bench_cpu_s and the plain decks' analysis times (faults included) the run took 174 CPU minutes and the flow 14 more, against about 350 on c4b5274. DRC, LVS, extraction, the logic bench, the tests and the builds are not in that count, so the total was about 200 to 210 CPU minutes. The lane took 66 of them over four corners (PRBS7 and PRBS31 at 1.7 CPU s a bit), the frontend bench 40 for its 44 runs, whose sweeps still step gmin, the deserialiser deck 17 and the model bench 15 (11 more under the planted DAC fault, since its flip-flop characterisation keeps Sparse and 0.5 ps). Both rows stay listed, ci_cpu_total with this first attempt.
 - lane_ci_time and ci_cpu_total, attempt: every DC analysis and operating point started by Newton (DC sweeps from zeroed state, Plain decks), supply ramps at pivrel 0.1 and the flip-flop characterisation under KLU. CI on a clean clone of e88395c, with no other work on the machine, exited 0 after 33.9 minutes on 8 cores and printed a CPU total of 103.9 minutes, so ci_cpu_total is met and its row is gone. By the benches' own counts the lane took 35.7 CPU minutes over four corners, the frontend bench 10.3 for its 44 runs (40 in CI on e78f286), the deserialiser bench 8.6, the model bench 7.9 and 7.7 more under the planted DAC fault, the divider bench 11.2 in its two configurations, and the flow 10.5. signoff/tyrvik.toml ran on 4 cores for 32.3 minutes (spec 24.4, faults 7.9), and the drawn blocks' queues ended after 5.8 and 7.0 minutes, so four cores stood idle for the last 25 minutes. A tyrvik run on all the cores once the queues end is the next step. lane_ci_time stays listed with this fifth attempt and its figure.
-- lane_ci_time, attempt: tyrvik on all the cores beside the drawn blocks' two queues of 2. CI on a clean clone of bfb8f7e exited 0 after 31.4 minutes on 8 cores and 131.6 CPU minutes. The queues ended after 10.2 and 12.1 minutes against 5.8 and 7.0, and the tyrvik run took 29.5 minutes against 32.3 (spec 25.0 against 24.4, faults 4.6 against 7.9), because the spec check's end is set by the flow: its detailed routing runs on one thread for about 10 minutes and started only when the simulations left it a slot. The busier machine cost about a quarter more CPU for the same runs (the lane 46.8 CPU minutes against 35.7). Starting the flow first is the next step. lane_ci_time stays listed with this sixth attempt and its figure.
+- lane_ci_time, attempt: tyrvik on all the cores beside the drawn blocks' two queues of 2. CI on a clean clone of bfb8f7e exited 0 after 31.4 minutes on 8 cores and 131.6 CPU minutes. The queues ended after 10.2 and 12.1 minutes against 5.8 and 7.0, and the tyrvik run took 29.5 minutes against 32.3 (spec 25.0 against 24.4, faults 4.6 against 7.9), because the spec check's end is set by the flow: its detailed routing runs on one thread for about 10 minutes and started only when the simulations left it a slot. The busier machine cost about a quarter more CPU for the same runs (the lane 46.8 CPU minutes against 35.7). Starting the flow first is the next step. CI on a clean clone of ef7f508, with the same job counts and the DC paths' finer ramps, took 32.6 minutes and 135.7 CPU minutes. lane_ci_time stays listed with this sixth attempt and its figure.
 
 ### PRBS31's longest runs
 
@@ -504,7 +504,7 @@ Each deck of the frontend bench is now a set of DC analyses of one source, `vpat
 
 The model bench's DC block run, the lane's scan and its block sweeps share one deck, `model.dc_deck`, and take the same start from `benches/sweep_path.py`, which the frontend bench now uses too (the path, its sources, the code's bits and the ramp aid). Each half of each code's sweep is one analysis that ramps the rail and then sweeps from zero input outward on the old grid, in its old direction. `signoff sim signoff/tyrvik.toml model --corner C` at the four corners: the DC block run went from dgmin 6 (tt, ss_hot) and 18 (ss_cold, ff_cold) in 6.4 to 19.2 CPU s to Newton in 4.9 to 5.2 s, and stepped_runs from 1 to 0. Every figure stayed the same but two that sit at the solver's resolution: offset_mv, the nominal part's numerical zero of about 1e-7 mV, moved by up to 0.06 nV at every corner, and model_eye_ff_mv at ss_cold went from 365.362 to 365.361 (365.3615133 to 365.3614974 unrounded). By hand at tt and ss_cold, the scan's fourteen runs a corner went from dgmin 2 (tt) and 6 (ss_cold) each to Newton, the scan from 31.7 to 21.0 CPU s at tt and from 63.4 to 23.2 at ss_cold, the worst seed (7) and every block sweep's zero stayed the same to the nanovolt (code 19 with heating at tt to 1 nV), and five seeds' offsets moved by 0.16 to 0.60 uV. Those seeds' zeros fall among a half's first three points, which gmin stepping had solved and Newton now reaches from the ramp, and at reltol 1e-5 the old and new decks agree within 3 nV there, so the move is what the default tolerance resolves. The lane at tt then gave every figure, bit and crossing as before, stepped_runs 1 (the deser seed) against 16, and scan_cpu_s 14.7 against 30.2.
 
-CI on clean clones of e88395c and bfb8f7e ran both benches on every part, and in each four of the frontend bench's 40 mismatch samples still stepped gmin: ff_cold samples 3, 4 and 5 (measuring deck 10, 2 and 10 times, residual deck 2, 0 and 2) and tt sample 3 (residual deck once). The lane's scan stepped twice for seeds 3 and 5 at ff_cold, the same parts, since the front end is placed first in both. By hand on that CI's deck of seed 3, the ramp's first 34 points run by Newton and its 35th (0.70 of the rail, vcc 1.84 V) steps, where la1 to la3's tail nodes rd rise by 0.16 V as the tails turn on and the thermal nodes by 1.5 K. This is not mended yet; signoff/pending lists frontend_start_stepping and lane_start_stepping with these counts. The bench's cost was 10.3 CPU minutes for its 44 runs in that CI, against 40 in CI on e78f286.
+CI on clean clones of e88395c and bfb8f7e ran both benches on every part, and in each four of the frontend bench's 40 mismatch samples still stepped gmin: ff_cold samples 3, 4 and 5 (measuring deck 10, 2 and 10 times, residual deck 2, 0 and 2) and tt sample 3 (residual deck once). The lane's scan stepped twice for seeds 3 and 5 at ff_cold, the same parts, since the front end is placed first in both. By hand on that CI's deck of seed 3, the ramp's first 34 points ran by Newton and its 35th (0.70 of the rail, vcc 1.84 V) stepped, where la1 to la3's tail nodes rd rise by 0.16 V as the tails turn on and the thermal nodes by 1.5 K, and with the sweep's step halved the deck ran by Newton. Sample 4 stepped in its measuring deck's first and third analyses where the source moved down across the zero in 10 mV steps after the raw sweep, toward the headroom points, since the chain's gain is highest there. The ramps now take 100 points and the moves at most 4 mV, the raw sweep's own step (`sweep_path.RAMP_POINTS`, `SWEEP_MOVE_V`). `signoff sim signoff/tyrvik.toml frontend` at ff_cold with samples 1 to 5 and at tt with samples 1 to 3 then ran by Newton with every figure as in CI on bfb8f7e, and the lane at ff_cold ran by Newton (stepped_runs 2 to 0) with the same bits, crossings within 0.001 ps and every figure but three as before: residual_lane_mv -1.1994 to -1.1998, residual_lane_unmuted_mv -1.1956 to -1.1959 and residual_difference_mv 0.0163 to 0.0159, which read the block sweep's first points near the code's zero, the same solver resolution as above (seed 5's scan offset on standard error went from 0.7682 to 0.7684 mV).
 
 A DC sweep after a transient in the same run integrates the charges with the transient's last coefficients, since those are not reset with the state vectors, so no deck runs a DC analysis after a transient.
 
