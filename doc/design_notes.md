@@ -498,7 +498,7 @@ The deser seed still steps gmin once a corner, in its first step and without sel
 
 Every DC sweep of the frontend bench stepped gmin at its start, and at the cold corners at its second and third points as well (29 steppings in the measuring deck at ff_cold), and each stepping cost about as much as 40 points of the sweep. Two things in ngspice cause it. An analysis command (`dc`, `op`) sets the circuit up again and so zeroes its state vectors, and the first point of every sweep, and of every inner sweep of a nested one, is a junction start. From its second point a sweep runs in predictor mode and rotates the state vectors before each point, so that up to point maxord+1 its newest state is one of those zeroed vectors. The count of failing points followed maxord exactly (2 with maxord=1, 3 by default, 5 with Gear at maxord=4, 7 with maxord=6), it came with no change in the circuit at all (a dummy source swept into 1 kohm), with self-heating off, and with a Gummel-Poon BJT as with the kit's VBIC once the junction carried tens of milliamperes, and neither itl2, nodesets, the step's size, bypass nor KLU changed it. At tt the front end's Newton found its way back within 50 iterations, and at the cold corners it did not. Near 0 V a zeroed state is the solution, which is why the supply ramps of the held starts run by Newton.
 
-Each deck of the frontend bench is now a set of DC analyses of one source, `vpath`, one analysis per code, along a path of points that B-sources follow (`frontend.SweepPath`, `spice_run.path_source`). Each analysis first brings the rail up from 0 V in 50 points, with the supply, the code's logic levels and the host source scaled by it and every HBT `off`, and then runs the sweeps at that code, moving the source by at most 10 mV between measured points, each sweep in its old direction (a sweep run downwards moved reach_code0_mv by 1 uV at ff_cold, through the thermal nodes). The code does not change inside an analysis, because a code step failed Newton at ff_cold. The fingerprint is the raw sweep's row at no input. The ramps at ss_cold on the nominal part lost their solution at 16% of the rail, where vbn is still 50 nV and the nodes of the offset DAC and of bias_gen sit between devices that are all off. Each of those 34 nodes gets 1 nS to ground while the rail comes up, falling with the rail and exactly zero from 80% of it on (`frontend.FLOATING`), so every measured point at full rail sees the circuit alone. `.option rshunt=1e9` had mended the ramp too, but it stays on at the measured points and moved reach_code0_mv from 37.5447 to 37.6137 mV at tt.
+Each deck of the frontend bench is now a set of DC analyses of one source, `vpath`, one analysis per code, along a path of points that B-sources follow (`frontend.SweepPath`, `spice_run.path_source`). Each analysis first brings the rail up from 0 V, in 50 points at first and in 100 now (below), with the supply, the code's logic levels and the host source scaled by it and every HBT `off`, and then runs the sweeps at that code, moving the source by at most 10 mV between measured points at first and 4 mV now, each sweep in its old direction (a sweep run downwards moved reach_code0_mv by 1 uV at ff_cold, through the thermal nodes). The code does not change inside an analysis, because a code step failed Newton at ff_cold. The fingerprint is the raw sweep's row at no input. The ramps at ss_cold on the nominal part lost their solution at 16% of the rail, where vbn is still 50 nV and the nodes of the offset DAC and of bias_gen sit between devices that are all off. Each of those 34 nodes gets 1 nS to ground while the rail comes up, falling with the rail and exactly zero from 80% of it on (`frontend.FLOATING`), so every measured point at full rail sees the circuit alone. `.option rshunt=1e9` had mended the ramp too, but it stays on at the measured points and moved reach_code0_mv from 37.5447 to 37.6137 mV at tt.
 
 `signoff sim signoff/tyrvik.toml frontend --corner C --samples 2` on 1b8aedc and on the branch of this change, at the four corners, each on the nominal part and samples 1 and 2: every deck now runs by Newton, stepped_runs went from 2 to 0, every printed figure stayed the same to its printed digit, and bench_cpu_s went from 14.6 to 21.2 s to 11.4 to 11.9 s at tt, from 40.2 to 45.8 to 14.1 to 14.8 at ss_hot, from 34.3 to 35.0 to 14.8 to 15.4 at ss_cold and from 40.4 to 47.0 to 11.0 to 11.5 at ff_cold.
 
