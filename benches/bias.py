@@ -58,8 +58,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (RuntimeError, FileNotFoundError, ValueError) as error:
-        print(f"{WHAT}: {type(error).__name__}: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(spice_run.run_bench(main, WHAT))

@@ -141,8 +141,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (RuntimeError, FileNotFoundError, ValueError) as error:
-        print(f"demux bench: {type(error).__name__}: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(spice_run.run_bench(main, "demux bench"))

@@ -742,6 +742,15 @@ def seeded(setting, folder, name, deck, what, following=None, scale=None):
     return "\n".join(kept + nodesets + lines[start:]) + "\n", seconds
 
 
+def run_bench(main, what):
+    """A bench script's exit status: main's, or 1 with the reason on standard error when a run fails."""
+    try:
+        return main()
+    except (RuntimeError, FileNotFoundError, ValueError) as error:
+        print(f"{what}: {type(error).__name__}: {error}", file=sys.stderr)
+        return 1
+
+
 def seeded_deck_bench(deck, what, names):
     """A whole bench script: run a plain deck of a linear analysis from seeded's nodeset, its
     operating point finished to OPERATING_POINT_TOLERANCE, and print the named figures.
@@ -749,7 +758,7 @@ def seeded_deck_bench(deck, what, names):
     Returns the exit status, 1 with the reason on standard error when a run
     fails.
     """
-    try:
+    def main():
         setting = corner()
         folder = Path(setting["SIGNOFF_DIR"])
         circuit, control = split_deck(deck)
@@ -759,10 +768,9 @@ def seeded_deck_bench(deck, what, names):
         done = run(folder, "run", text, f"the {what}")
         print_figures(done.body, names, done.log)
         print_cost()
-    except (RuntimeError, FileNotFoundError, ValueError) as error:
-        print(f"{what}: {type(error).__name__}: {error}", file=sys.stderr)
-        return 1
-    return 0
+        return 0
+
+    return run_bench(main, what)
 
 
 # DC paths

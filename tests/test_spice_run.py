@@ -554,3 +554,12 @@ def test_a_path_source_keeps_only_the_bends():
     assert line == "brail rail 0 v = pwl(v(path), 0, 0.0, 2, 1.0, 4, 1.0)"
     with pytest.raises(spice_run.BenchError, match="rising order"):
         spice_run.path_source("rail", [0, 0], [0.0, 1.0])
+
+
+def test_a_bench_that_fails_exits_with_its_reason(capsys):
+    def failing():
+        raise BenchError("no operating point")
+
+    assert spice_run.run_bench(lambda: 0, "case bench") == 0
+    assert spice_run.run_bench(failing, "case bench") == 1
+    assert capsys.readouterr().err == "case bench: BenchError: no operating point\n"
