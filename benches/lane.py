@@ -345,8 +345,26 @@ xback q_p q_n ckd_p ckd_n d0 d1 d2 d3 d4 d5 d6 d7 ck2g vbn vcc vdd 0 lane_back
 # lane_core's outputs into the back end
 CORE_OUTPUTS = ("q_p", "q_n", "ckd_p", "ckd_n", "vbn")
 
+# The least difference of q_p and q_n that the back end's ramp holds
+DATA_SPLIT = 15e-3
 
-def back_end_operating_point(setting, folder, core, following=True):
+
+def split_pair(values, positive, negative, difference):
+    """values with positive and negative moved about their middle to differ by difference."""
+    middle = (values[positive] + values[negative]) / 2
+    return dict(values, **{positive: middle + difference / 2, negative: middle - difference / 2})
+
+
+def decided(values, positive, negative, least):
+    """values with positive and negative at least least apart, in the sign of their difference
+    (positive above when they are equal)."""
+    difference = values[positive] - values[negative]
+    if abs(difference) >= least:
+        return dict(values)
+    return split_pair(values, positive, negative, least if difference >= 0 else -least)
+
+
+def back_end_operating_point(setting, folder, core):
     """Node voltages of the lane's back end (demux tree and converters) without
     self-heating, with lane_core's outputs held at lane_core's own solution.
 
@@ -359,17 +377,20 @@ def back_end_operating_point(setting, folder, core, following=True):
     lane, and reach lane_core's solution at full supply. Held at their full
     values from vcc = 0 V, the ramp's solution turned near vcc = 1.85 V
     (singular matrix at xback.xcv0.es) and ngspice stepped gmin there at
-    every corner. Unless following, they are held at those full values.
+    every corner.
+
+    q_p and q_n are held at least DATA_SPLIT apart, as a part in use has
+    them. The nominal lane_core at code 32 with its clock at zero leaves its
+    flip-flop balanced at ff_cold, with q_p equal to q_n. Every data latch of
+    the nominal tree then stays at its balanced point up the ramp until its
+    gain passes one, and there the ramp failed (singular matrix at vcc =
+    2.18 V). A 1 mV split was enough and 0.1 mV was not.
     """
     folder.mkdir(parents=True, exist_ok=True)
     cells_no_heating(setting, folder)
-    values = {node: core[node] for node in CORE_OUTPUTS}
-    if following:
-        held = spice_run.supply_following(values, setting)
-    else:
-        held = [f"vhold_{node} {node} 0 {value:.9g}" for node, value in values.items()]
-    circuit = ["vcc vcc 0 {vdd}", "vdd vdd 0 {vdd_lv}", ".option rshunt=1e9"] + held + [
-               BACK_INSTANCE, LANE_LOADS]
+    values = decided({node: core[node] for node in CORE_OUTPUTS}, "q_p", "q_n", DATA_SPLIT)
+    circuit = (["vcc vcc 0 {vdd}", "vdd vdd 0 {vdd_lv}", ".option rshunt=1e9"]
+               + spice_run.supply_following(values, setting) + [BACK_INSTANCE, LANE_LOADS])
     cpu = spice_run.cold_start(setting, folder, circuit, "the lane's back end")
     return read_nodes(folder / "seed.ic"), cpu
 

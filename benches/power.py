@@ -96,9 +96,7 @@ def split_dividers(seed):
                 raise spice_run.BenchError(
                     f"{divider}'s {latch} is not balanced in the held start "
                     f"({seed[positive]:.4f} and {seed[negative]:.4f} V)")
-            middle = (seed[positive] + seed[negative]) / 2
-            start[positive] = middle + sign * SPLIT / 2
-            start[negative] = middle - sign * SPLIT / 2
+            start = lane.split_pair(start, positive, negative, sign * SPLIT)
     return start
 
 
@@ -106,11 +104,7 @@ def held_start(setting, folder):
     """.ic lines of the lane bench's held start at CODE with the dividers split, and its CPU seconds."""
     core, core_cpu = lane.seed_operating_point(setting, folder / "core", CODE, lane.CORE_INSTANCE,
                                                lane.CORE_LOADS, "the lane core")
-    # The power bench's core rests at code 32 with q_p and q_n equal, and with
-    # those outputs following vcc the back end's ramp failed at ff_cold (singular
-    # matrix in the tree's tail_bias at vcc = 2.18 V), where held at full value
-    # it runs by Newton.
-    back, back_cpu = lane.back_end_operating_point(setting, folder / "back_end", core, following=False)
+    back, back_cpu = lane.back_end_operating_point(setting, folder / "back_end", core)
     start = split_dividers(lane.held_start(back, core))
     text = lane.deck_initial(setting, folder, start, lane.lane_circuit(CODE, lane.CLOCK_START))
     return [text.rstrip("\n")], core_cpu + back_cpu

@@ -196,7 +196,24 @@ def test_the_back_end_ramp_brings_the_core_outputs_up_with_vcc(tmp_path, monkeyp
     assert held == ["ehold_q_p q_p 0 vcc 0 0.8", "ehold_q_n q_n 0 vcc 0 0.7", "ehold_ckd_p ckd_p 0 vcc 0 0.6",
                     "ehold_ckd_n ckd_n 0 vcc 0 0.5", "ehold_vbn vbn 0 vcc 0 0.35"]
 
-    lane.back_end_operating_point({"SIGNOFF_VDD": "2.5"}, tmp_path / "held", core, following=False)
-    held = [line for line in ramps[1] if line.startswith(("ehold", "vhold"))]
-    assert held == ["vhold_q_p q_p 0 2", "vhold_q_n q_n 0 1.75", "vhold_ckd_p ckd_p 0 1.5",
-                    "vhold_ckd_n ckd_n 0 1.25", "vhold_vbn vbn 0 0.875"]
+
+    # a balanced flip-flop's outputs are held apart
+    lane.back_end_operating_point({"SIGNOFF_VDD": "2.5"}, tmp_path / "balanced", dict(core, q_n=2.0))
+    held = [line for line in ramps[1] if line.startswith("ehold_q")]
+    assert held == ["ehold_q_p q_p 0 vcc 0 0.803", "ehold_q_n q_n 0 vcc 0 0.797"]
+
+
+def test_a_pair_is_split_about_its_middle():
+    values = {"a": 2.0, "b": 1.9, "c": 1.0}
+    split = lane.split_pair(values, "a", "b", -0.02)
+    assert split["a"] == pytest.approx(1.94) and split["b"] == pytest.approx(1.96) and split["c"] == 1.0
+    assert values == {"a": 2.0, "b": 1.9, "c": 1.0}
+
+
+def test_a_balanced_pair_is_decided():
+    assert lane.decided({"p": 2.0, "n": 1.9}, "p", "n", 0.015) == {"p": 2.0, "n": 1.9}
+    assert lane.decided({"p": 1.9, "n": 2.0}, "p", "n", 0.015) == {"p": 1.9, "n": 2.0}
+    equal = lane.decided({"p": 2.0, "n": 2.0}, "p", "n", 0.015)
+    assert equal["p"] == pytest.approx(2.0075) and equal["n"] == pytest.approx(1.9925)
+    close = lane.decided({"p": 2.0, "n": 2.002}, "p", "n", 0.015)
+    assert close["p"] == pytest.approx(1.9935) and close["n"] == pytest.approx(2.0085)
