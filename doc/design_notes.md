@@ -476,7 +476,9 @@ In CI on a clean clone of e78f286 these still stepped: the lane bench's scan, bl
 
 The back end's ramp held lane_core's five outputs at their full-supply values with plain sources while vcc rose from 0 V, so the tree's inputs sat up to 2.5 V above a supply of a few hundred millivolts, a state the lane never passes through, and on that path the ramp's solution turned near 1.85 V. They are now held by sources that follow vcc (`spice_run.supply_following`, `ehold_NODE NODE 0 vcc 0 K` with K the output over the supply). The ramp runs by Newton at every corner, 2.8 CPU s at tt against 12.9 with dynamic gmin, true gmin and source stepping, and its solution moved by 94 uV at most.
 
-The power bench takes the same back end with lane_core's outputs held at their full values, as before. Its core rests at code 32 with q_p and q_n equal, and with those outputs following vcc its ramp failed at ff_cold (singular matrix in the tree's tail_bias at vcc = 2.18 V, on the clean clone of e88395c), where held at full value it runs by Newton and the bench gave 350.664 mW as before.
+The power bench took the same back end with lane_core's outputs held at their full values, and its ramp stepped gmin at tt, ss_hot and ss_cold (make power on the clean clones of bfb8f7e and ef7f508). With those outputs following vcc the ramp failed at ff_cold (singular matrix in the tree's tail_bias at vcc = 2.18 V, on the clean clone of e88395c). The cause is the nominal part's balanced flip-flop. lane_core at code 32 with its clock at zero leaves the flip-flop balanced at ff_cold, with q_p and q_n both at 2.49838 V (80 to 100 mV apart at tt and ss_cold, 1.8 mV at ss_hot). With an equal input every data latch of the nominal tree stays at its balanced point as vcc rises, until the latches' gain passes one and that point turns unstable: in that deck the second level's output difference grew from 5e-14 V at 2.05 V to 1.2e-10 V at 2.15 V, all roundoff, and the matrix went singular at 2.18 V. The dividers are not the cause, since splitting ckd by 15 mV did not help.
+
+The back end's ramp now holds q_p and q_n at least 15 mV apart about their middle, in the sign of their own difference (`lane.decided`, `lane.DATA_SPLIT`), as a part in use has them, and the lane and the power bench take the same back-end start with the outputs following vcc. By hand on CI's ff_cold deck a 1 mV split ran by Newton and 0.1 mV still stepped. The lane's q differ by 0.24 V at every corner, so its deck is unchanged: at tt it gave the same eight rows, bits and crossings (0.000 ps) as CI on ef7f508 (`signoff sim signoff/tyrvik.toml lane --corner tt`, branch power2). `signoff sim signoff/tyrvik.toml power` at the four corners on that branch then ran every operating point by Newton, the back end's ramp in 2.8 to 4.6 CPU s against 14.4 to 22.9 with stepping, and gave 289.853, 244.585, 234.241 and 350.680 mW at tt, ss_hot, ss_cold and ff_cold against 289.853, 244.585, 234.243 and 350.664. At ff_cold the old start had every data latch of the tree balanced and the new one has it decided, and the demux tree's branch moved from 177.127 to 177.145 mW; the bench reads 2 to 3 ns, long after PRBS7 has passed through the tree.
 
 The model's ac, noise and demux block decks start from `spice_run.seeded`: a `.nodeset` of every node, thermal nodes included, from a supply ramp of the same circuit without self-heating, with 1 Gohm from every node to ground in that ramp alone (nodes that touch only devices still off had no path at vcc = 0.15 V), and from 63 C up the junction block. Newton from a nodeset stops within reltol of the point where gmin stepping had landed much closer, and at the default tolerance ten figures of the model bench moved in their sixth digit, so these decks finish their operating points to reltol 1e-5, which only their operating points use. The demux deck's ramp brings its clock and data up with vcc too, since held at full value they stepped gmin at ss_hot. At tt the three runs went from 5.0 CPU s, each stepped, to 4.7 with their ramps. The model bench at tt printed every figure as before, and at ss_hot la1_pole1_ghz went from 419.31 to 419.311 (its two poles lie at 419 and 423 GHz, beyond the 200 GHz sweep, so the fit is ill-conditioned) and converter_delay_ps from 236.707 to 236.708 (1 fs of the converter's transient start). The lane at tt (`signoff sim signoff/tyrvik.toml lane --corner tt`) gave the same 144, 120 and 160 sampled bits, crossings within 0.001 ps and every figure to its printed digit.
 
