@@ -12,6 +12,7 @@ import spice_run  # noqa: E402
 
 DECK = ROOT / "benches" / "deser.spice"
 WHAT = "deserialiser bench"
+LOGIC = ("deser8", "div8")
 
 
 def converter_supplies(setting):
@@ -45,14 +46,16 @@ def start(setting, folder):
     The seed's supply ramp brings the converters' supplies up with vcc, and
     gives every node 1 Gohm to ground. With them at full supply from
     vcc = 0 V its first step met a singular matrix in a converter and stepped
-    gmin. deser8 and div8 stay at full supply, and their latches still need
-    gmin stepping in that first step, which puts div8 in the state that the
-    deck's own operating point gave at every corner. Brought up with vcc
-    too, their latches stepped gmin further up the ramp at ss_hot, ss_cold
-    and ff_cold, and at tt div8 started in another state, which moved the
-    word clock and dropped a word.
+    gmin. deser8 and div8 stay at full supply, and the ramp's first point
+    starts their latches in a defined state (spice_run.logic_nodesets), every
+    latch that holds with its stored node low. That is the state in which
+    gmin stepping had left div8 at every corner, so the word clock keeps its
+    phase. Brought up with vcc instead, their latches stepped gmin further up
+    the ramp at ss_hot, ss_cold and ff_cold, and at tt div8 started in the
+    other state, which moved the word clock and dropped a word.
     """
-    text = spice_run.held_deck(setting, DECK, WHAT, folder=folder, following=converter_supplies(setting))
+    text = spice_run.held_deck(setting, DECK, WHAT, folder=folder, following=converter_supplies(setting),
+                               logic=LOGIC)
     return spice_run.Run(folder, "run", text, f"the {WHAT}")
 
 

@@ -588,38 +588,190 @@ def split_deck(path):
     return lines[1:start], lines[start:]
 
 
-def seed_nodes(setting, folder, circuit, what, following=None):
+# Logic at power-up
+
+def logic_devices(text, folder, cells):
+    """The MOS devices inside every instance of the named cells that SPICE text places, and the
+    nets of those instances that other elements than capacitors share.
+
+    Each device is (kind, drain, gate, source, bulk), kind "n" or "p", its
+    nodes named as ngspice names them (xdiv.f0_m). Capacitors inside the
+    cells are passed over, and any other element is refused.
+    """
+    subcircuits, top = deck_tree(text, folder)
+    cells = {cell.lower() for cell in cells}
+    devices, ports, shared = [], set(), set()
+
+    def walk(lines, path, mapping):
+        def name(node):
+            node = node.lower()
+            if node in ("0", "gnd"):
+                return "0"
+            return mapping.get(node, f"{path}{node}")
+
+        for words in lines:
+            key = words[0].lower()
+            nodes, cell = instance_cell(words) if key.startswith("x") else ([], "")
+            if cell.endswith(("_nmos", "_pmos")) and len(nodes) == 4:
+                devices.append((cell[-4],) + tuple(name(node) for node in nodes))
+            elif cell in subcircuits:
+                walk(subcircuits[cell][1], f"{path}{key}.",
+                     dict(zip(subcircuits[cell][0], (name(node) for node in nodes))))
+            elif not key.startswith("c"):
+                raise BenchError(f"{words[0]} in {path.rstrip('.')} is not a MOS device")
+
+    for words in top:
+        key = words[0].lower()
+        nodes, cell = instance_cell(words) if key.startswith("x") else ([], "")
+        nodes = ["0" if node == "gnd" else node for node in nodes]
+        if cell in cells:
+            ports.update(nodes)
+            walk(subcircuits[cell][1], f"{key}.", dict(zip(subcircuits[cell][0], nodes)))
+        elif not key.startswith("c"):
+            shared.update(word.lower() for word in words[1:])
+    if not devices:
+        raise BenchError(f"no instance of {', '.join(sorted(cells))} found")
+    return devices, ports & shared
+
+
+def keeper_devices(devices, rails):
+    """Indices of the devices that form clocked keepers: two devices of one kind in series
+    from their rail through a node of their own to a node whose inverter drives the outer
+    device's gate. rails maps each rail to its level."""
+    inverters = {}
+    for kind, drain, gate, source, _ in devices:
+        level = 0 if kind == "n" else 1
+        for rail, other in ((drain, source), (source, drain)):
+            if rails.get(rail) == level:
+                inverters.setdefault((gate, other), set()).add(kind)
+    inverters = {pair for pair, kinds in inverters.items() if kinds == {"n", "p"}}
+
+    gates, touches = {device[2] for device in devices}, {}
+    for index, (_, drain, _, source, _) in enumerate(devices):
+        for node in {drain, source}:
+            touches.setdefault(node, []).append(index)
+    keepers = set()
+    for middle, pair in touches.items():
+        if middle in rails or middle in gates or len(pair) != 2:
+            continue
+        one, other = (devices[index] for index in pair)
+        if one[0] != other[0]:
+            continue
+        level = 0 if one[0] == "n" else 1
+        far = [{device[1], device[3]} - {middle} for device in (one, other)]
+        for outer, rail, held in ((one, far[0], far[1]), (other, far[1], far[0])):
+            if (len(rail) == len(held) == 1 and rails.get(min(rail)) == level
+                    and (min(held), outer[2]) in inverters):
+                keepers.update(pair)
+    return keepers
+
+
+def settled_levels(devices, fixed, levels):
+    """levels after switch-level steps to a fixed point: a node takes the level of the fixed
+    nodes that conducting devices tie it to, and 0 where they tie it to none."""
+    for _ in range(len(levels) + 2):
+        parent = {node: node for node in levels}
+
+        def root(node):
+            while parent[node] != node:
+                parent[node] = parent[parent[node]]
+                node = parent[node]
+            return node
+
+        for kind, drain, gate, source, _ in devices:
+            if levels[gate] == (1 if kind == "n" else 0):
+                parent[root(drain)] = root(source)
+        tied = {}
+        for node, level in fixed.items():
+            tied.setdefault(root(node), set()).add(level)
+        settled = dict(levels)
+        for node in levels:
+            if node not in fixed:
+                ties = tied.get(root(node), set())
+                if len(ties) > 1:
+                    raise BenchError(f"the logic ties {node} to both levels")
+                settled[node] = min(ties, default=0)
+        if settled == levels:
+            return levels
+        levels = settled
+    raise BenchError("the logic's levels did not settle")
+
+
+def logic_levels(devices, fixed):
+    """The switch-level state, 0 or 1, of every node of devices that fixed does not give.
+
+    fixed gives the rails and the inputs. A node that no conducting path
+    ties to a fixed node sits at 0, and the clocked keepers are left out until
+    the rest has settled, so every latch that holds starts with the node its
+    keeper holds low, and a transparent one follows its input. The keepers
+    then hold that state and set their own middle nodes.
+    """
+    nodes = {node for device in devices for node in device[1:4]}
+    fixed = {node: level for node, level in fixed.items() if node in nodes}
+    levels = {node: fixed.get(node, 0) for node in nodes}
+    keepers = keeper_devices(devices, {device[4]: 0 if device[0] == "n" else 1 for device in devices})
+    levels = settled_levels([device for index, device in enumerate(devices) if index not in keepers],
+                            fixed, levels)
+    levels = settled_levels(devices, fixed, levels)
+    return {node: level for node, level in levels.items() if node not in fixed}
+
+
+def logic_nodesets(text, folder, cells, supply):
+    """.nodeset lines that give every node of the named CMOS cells its logic_levels state,
+    for the first point of a supply ramp that leaves those cells at full supply.
+
+    The cells' rails are their devices' bulk nets, at 0 and supply. Their
+    inputs from other blocks are taken at 0 V, which holds where those
+    blocks' supplies come up with vcc from 0 V.
+    """
+    devices, inputs = logic_devices(text, folder, cells)
+    fixed = {device[4]: 0 if device[0] == "n" else 1 for device in devices}
+    fixed.update({node: 0 for node in inputs if node not in fixed})
+    return [f".nodeset v({node})={level * supply:g}"
+            for node, level in sorted(logic_levels(devices, fixed).items())]
+
+
+def seed_nodes(setting, folder, circuit, what, following=None, logic=()):
     """Every node of a deck's circuit at its operating point without self-heating, solved in folder.
 
     following maps voltage sources to their values at time zero, which the
     ramp brings up with vcc (following_sources), and the ramp then gives
     every node 1 Gohm to ground, as seeded's does.
+
+    logic names CMOS cells on vdd_lv that stay at full supply through the
+    ramp. From every node at zero Newton found no state of their latches in
+    the ramp's first point and stepped gmin, so that point starts from
+    logic_nodesets. Nodesets act only while Newton starts a sweep's first
+    point, and the rest of the ramp sees the circuit alone.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     if following:
         circuit = following_sources(circuit, following, setting) + [".option rshunt=1e9"]
+    if logic:
+        circuit = circuit + logic_nodesets("\n".join(prelude(setting, what)[2:] + circuit), folder, logic,
+                                           float(setting["SIGNOFF_VDD_LV"]))
     cells_without_heating(setting, folder, f"{what}'s netlists")
     cold_start(setting, folder, circuit, what)
     return read_nodes(folder / "seed.ic")
 
 
-def held_deck(setting, deck_path, what, control=None, folder=None, following=None):
+def held_deck(setting, deck_path, what, control=None, folder=None, following=None, logic=()):
     """A plain deck with its held start, ready to run in folder (SIGNOFF_DIR unless given).
 
     The deck's circuit is solved without self-heating at the corner, in
     folder/seed, and the run holds every node there while its own operating
     point solves the HBTs' thermal nodes, and releases them at time zero.
     control, a list of lines from .control to .endc, takes the place of the
-    deck's own, and following goes to seed_nodes. Returns the deck's text,
-    which includes initial.spice from folder.
+    deck's own, and following and logic go to seed_nodes. Returns the deck's
+    text, which includes initial.spice from folder.
     """
     folder = Path(folder or setting["SIGNOFF_DIR"])
     folder.mkdir(parents=True, exist_ok=True)
     circuit, own_control = split_deck(deck_path)
     control = own_control if control is None else list(control) + [".end"]
 
-    seed = seed_nodes(setting, folder / "seed", circuit, f"the {what}", following)
+    seed = seed_nodes(setting, folder / "seed", circuit, f"the {what}", following, logic)
     start, devices = held_start(seed, "\n".join(prelude(setting, what)[2:] + circuit), folder)
     (folder / "initial.spice").write_text(start)
 

@@ -62,8 +62,8 @@ def test_the_deser_ramp_brings_the_converters_supplies_up():
 def test_the_lane_starts_the_deser_deck_as_its_bench_does(tmp_path, monkeypatch):
     calls = []
 
-    def held(setting, deck, what, control=None, folder=None, following=None):
-        calls.append((deck, what, folder, following))
+    def held(setting, deck, what, control=None, folder=None, following=None, logic=()):
+        calls.append((deck, what, folder, following, logic))
         return "* deser\n.control\nrun\n.endc\n.end\n"
 
     class Started:
@@ -73,6 +73,6 @@ def test_the_lane_starts_the_deser_deck_as_its_bench_does(tmp_path, monkeypatch)
     monkeypatch.setattr(spice_run, "held_deck", held)
     monkeypatch.setattr(spice_run, "Run", Started)
     started = lane.start_deser(SETTING, tmp_path)
-    assert calls == [(deser.DECK, deser.WHAT, tmp_path, deser.converter_supplies(SETTING))]
+    assert calls == [(deser.DECK, deser.WHAT, tmp_path, deser.converter_supplies(SETTING), ("deser8", "div8"))]
     assert started.args == (tmp_path, "run", "* deser\n.control\nrun\n.endc\n.end\n",
                             "the deserialiser bench")

@@ -452,17 +452,119 @@ def test_a_held_deck_holds_its_seed_and_keeps_its_own_control(tmp_path, monkeypa
     deck.write_text("Case deck\nvcc vcc 0 {vdd}\nxq c b e 0 npn13G2\n.control\nrun\n.endc\n.end\n")
     calls = []
 
-    def seed(setting, folder, circuit, what, following=None):
-        calls.append((circuit, following))
+    def seed(setting, folder, circuit, what, following=None, logic=()):
+        calls.append((circuit, following, logic))
         return {"b": 0.9, "vcc": 2.5}
 
     monkeypatch.setattr(spice_run, "seed_nodes", seed)
-    text = spice_run.held_deck(setting, deck, "case bench", folder=tmp_path / "run", following={"vdd": 1.2})
-    assert calls == [(["vcc vcc 0 {vdd}", "xq c b e 0 npn13G2"], {"vdd": 1.2})]
+    text = spice_run.held_deck(setting, deck, "case bench", folder=tmp_path / "run", following={"vdd": 1.2},
+                               logic=("dff",))
+    assert calls == [(["vcc vcc 0 {vdd}", "xq c b e 0 npn13G2"], {"vdd": 1.2}, ("dff",))]
     assert text.splitlines()[0] == "* Case bench at tt"
     assert ".include initial.spice\n.control\nrun\n.endc\n.end\n" in text
     assert (tmp_path / "run" / "initial.spice").read_text() == (
         ".ic v(b)=0.9\n.control\nalter @q.xq1.qnpn13g2[off]=1\nalter @q.xq.qnpn13g2[off]=1\n.endc\n")
+
+
+# logic at power-up
+
+FLIP_FLOP = """
+.subckt dff d ck q vdd vss
+XMC1 ckb ck vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMC2 ckb ck vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMC3 ckp ckb vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMC4 ckp ckb vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMT1 m ckb d vss sg13_lv_nmos w=0.3u l=0.13u
+XMT2 m ckp d vdd sg13_lv_pmos w=0.3u l=0.13u
+XMI1 mb m vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMI2 mb m vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMK1 k1p mb vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMK2 m ckb k1p vdd sg13_lv_pmos w=0.3u l=0.13u
+XMK3 m ckp k1n vss sg13_lv_nmos w=0.3u l=0.13u
+XMK4 k1n mb vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMT3 s ckp mb vss sg13_lv_nmos w=0.3u l=0.13u
+XMT4 s ckb mb vdd sg13_lv_pmos w=0.3u l=0.13u
+XMI3 sb s vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMI4 sb s vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMK5 k2p sb vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMK6 s ckp k2p vdd sg13_lv_pmos w=0.3u l=0.13u
+XMK7 s ckb k2n vss sg13_lv_nmos w=0.3u l=0.13u
+XMK8 k2n sb vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMQ1 q s vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMQ2 q s vdd vdd sg13_lv_pmos w=1u l=0.13u
+Cq q vss 1f
+.ends
+Vdd vdd 0 1.2
+Xin a b din vdd 0 converter
+Xf din ck q vdd 0 dff
+Xg q ck q2 vdd 0 dff
+Cq2 q2 0 10f
+"""
+
+
+def flip_flops(tmp_path):
+    return spice_run.logic_devices(FLIP_FLOP, tmp_path, ("dff",))
+
+
+def test_the_logic_devices_are_named_as_ngspice_names_them(tmp_path):
+    devices, inputs = flip_flops(tmp_path)
+    assert len(devices) == 44
+    assert devices[4] == ("n", "xf.m", "xf.ckb", "din", "0")
+    assert devices[-1] == ("p", "q2", "xg.s", "vdd", "vdd")
+    assert inputs == {"din", "vdd", "0"}
+    with pytest.raises(spice_run.BenchError, match="XR1 in xf is not a MOS device"):
+        spice_run.logic_devices(FLIP_FLOP.replace("Cq q vss 1f", "XR1 q vss rppd w=1u l=1u"), tmp_path, ("dff",))
+
+
+def test_the_keepers_are_the_clocked_stacks_on_a_latchs_own_inverter(tmp_path):
+    devices, _ = flip_flops(tmp_path)
+    keepers = spice_run.keeper_devices(devices[:22], {"0": 0, "vdd": 1})
+    assert sorted(keepers) == [8, 9, 10, 11, 16, 17, 18, 19]
+
+
+def test_every_latch_that_holds_starts_with_its_stored_node_low(tmp_path):
+    devices, _ = flip_flops(tmp_path)
+    low = spice_run.logic_levels(devices, {"0": 0, "vdd": 1, "din": 0, "ck": 0})
+    assert {node: low[node] for node in ("xf.m", "xf.mb", "xf.s", "xf.sb", "q", "xg.m", "xg.s", "q2")} == {
+        "xf.m": 0, "xf.mb": 1, "xf.s": 0, "xf.sb": 1, "q": 1, "xg.m": 1, "xg.s": 0, "q2": 1}
+    high = spice_run.logic_levels(devices, {"0": 0, "vdd": 1, "din": 1, "ck": 1})
+    assert {node: high[node] for node in ("xf.m", "xf.mb", "xf.s", "q", "xg.m", "xg.s", "q2")} == {
+        "xf.m": 0, "xf.mb": 1, "xf.s": 1, "q": 0, "xg.m": 0, "xg.s": 1, "q2": 0}
+
+
+def test_logic_that_never_settles_or_shorts_its_rails_is_refused():
+    ring = [("n", "b", "a", "0", "0"), ("p", "b", "a", "vdd", "vdd"), ("n", "c", "b", "0", "0"),
+            ("p", "c", "b", "vdd", "vdd"), ("n", "a", "c", "0", "0"), ("p", "a", "c", "vdd", "vdd")]
+    with pytest.raises(spice_run.BenchError, match="did not settle"):
+        spice_run.logic_levels(ring, {"0": 0, "vdd": 1})
+    with pytest.raises(spice_run.BenchError, match="ties b to both levels"):
+        spice_run.logic_levels(ring[:2] + [("n", "b", "vdd", "0", "0")], {"0": 0, "vdd": 1})
+
+
+def test_the_logic_nodesets_hold_its_inputs_at_zero(tmp_path):
+    lines = spice_run.logic_nodesets(FLIP_FLOP, tmp_path, ("dff",), 1.2)
+    assert len(lines) == len(set(lines)) == 23
+    for line in (".nodeset v(ck)=0", ".nodeset v(q)=1.2", ".nodeset v(xf.s)=0", ".nodeset v(xf.sb)=1.2",
+                 ".nodeset v(xg.m)=1.2", ".nodeset v(xg.k2n)=0", ".nodeset v(xg.k1p)=1.2"):
+        assert line in lines
+    assert not any(f"v({node})" in line for line in lines for node in ("din", "vdd", "0"))
+
+
+def test_a_held_start_ramp_starts_its_logic_from_nodesets(tmp_path, monkeypatch):
+    setting = seeded_setting(tmp_path)
+    Path(setting["SIGNOFF_NETLIST"]).write_text(FLIP_FLOP.split("Vdd")[0] + "XQ1 c b e 0 npn13G2 nx=1\n")
+    ramps = []
+
+    def ramp(setting, folder, circuit, what):
+        ramps.append(circuit)
+        (Path(folder) / "seed.ic").write_text(".ic v(q) = 1.2\n")
+        return 1.0
+
+    monkeypatch.setattr(spice_run, "cold_start", ramp)
+    circuit = ["vcc vcc 0 {vdd}", "vdd vdd 0 {vdd_lv}", "xf din ck q vdd 0 dff", "vck ck 0 0", "vd din 0 0"]
+    spice_run.seed_nodes(setting, tmp_path / "seed", circuit, "case", logic=("dff",))
+    assert ramps[0][:5] == circuit
+    assert ".nodeset v(q)=1.2" in ramps[0] and ".nodeset v(xf.s)=0" in ramps[0]
 
 
 def seeded_setting(tmp_path):
