@@ -494,7 +494,11 @@ A plain deck cannot name the extracted cells' devices for the junction block, so
 
 Every operating point of these decks is now Newton at the four corners (`signoff sim signoff/CONFIG.toml BENCH --corner C`). input printed every figure as before. bias did too but vbn_dc_error_pct, which is the gap of about 2 uV between two Newton solutions and moved by 1 to 2 nV. deser kept its errors, bits and latency and moved its delays and setup and hold by 0.15 ps at most, against the 0.8 ps its step allows, because the held start releases the converters from their operating point without self-heating. ck_input's capacitances moved by one or two steps of 0.1518 fF at three corners. Its test voltage reaches each pad through a 1 F capacitor, so the pad current is the difference of two nearly equal node voltages times 1e11 S, and one unit in the last place is one step of that lattice. With 1 mF instead, by hand, the old and new starts agree to 1.5e-4 fF at every corner, about 0.26 fF above what the deck prints, against a 250 fF limit, so the deck was left as it is.
 
-The deser seed still steps gmin once a corner, in its first step and without self-heating. deser8 and div8 stay at full supply from vcc = 0 V, and Newton does not find a latched state of their CMOS latches from every node at zero. That step puts div8 in the state the deck's own operating point had, so the word clock keeps its phase. With their supplies brought up with vcc as well the latches stepped further up the ramp at three corners, and at tt div8 came up in the other state and a word was lost (152 bits, latency 8 against 160 and 3). Nodesets on deser8's and div8's outputs alone did not mend it. It stays listed in `signoff/pending` (deser_seed_stepping).
+The deser seed ramp stepped dynamic gmin once at every corner, in its first point. There vcc is at 0 V, the converters' supplies follow it and their outputs d and ck2g sit at 0 V, while deser8 and div8 have their full vdd_lv with every node at zero. The cause is the logic alone. Without deser8 and div8 that point solved by Newton, with either of them left in it stepped, and div8 alone at full supply with its clock at 0 V stepped in a plain `op`, as did an `op` of the whole seed circuit at vcc = 0 with itl1 at 1000. With the clock at rest each of the 20 flip-flops has one latch that holds, with two stable states and nothing to choose between them. Bringing deser8's and div8's supplies up with vcc stepped further up the ramp at three corners, and at tt left div8 in the other state and lost a word (152 bits, latency 8 against 160 and 3). Nodesets of 0 V on each latch's stored node alone, and 1 uS or 100 uS from each stored node to ground in the first point, stepped as well. A nodeset of every node of the two cells taken from CI's own stepped seed ran the ramp by Newton, so a consistent state for every node is what Newton needs.
+
+The seed's first point now starts from a nodeset of every node of deser8 and div8 in a logic state derived from the netlist at switch level (`spice_run.logic_nodesets`, through `held_deck(..., logic=deser.LOGIC)`). Each latch's clocked keeper is found in the netlist (160 devices, four in each of the 40 latches) and left out while the cells settle with their inputs at 0 V, as at vcc = 0, so every latch that holds starts with its stored node low and every transparent one follows its input. For div8 that is q0, q2 and q3 high, q1 low, wclk high and ld low, the state in which gmin stepping had left it at every corner, so the word clock keeps its phase. The 233 nodesets go into the seed deck alone. A nodeset acts only while Newton starts a sweep's first point, so the rest of the ramp, the held start and the run see the circuit alone, and the run's deck is the same as before.
+
+`signoff sim signoff/tyrvik.toml deser --corner C` on branch seed4 then ran the seed, the run and every other operating point by Newton at the four corners, the seed in 2.1 to 2.3 CPU s against 3.7 to 5.1 with the stepping in CI on ef7f508. Every printed figure but the CPU times stayed as in that CI, 0 errors in 160 bits with latency 3 (152 bits and latency 10 at ff_cold), except deser8_mw at ss_cold, 0.276 to 0.275 mW (0.275500 to 0.275497 unrounded). The seed's end point is CI's within 13 nV on every node outside deser8, and on deser8 too at tt and ff_cold. At ss_hot and ss_cold gmin stepping had left 76 and 55 of deser8's nodes in other states, two latches near mid-rail, and the register now starts there in the same state as at the other corners. Its first words are read before 8 ns, where the post script does not look, and from 8 ns the outputs agree with CI's within 1.2 mV. The lane at tt on that branch started its copy of the deser run by Newton too (stepped_runs 1 to 0), with every other figure the same to its last digit.
 
 ## DC sweeps from zeroed state
 
