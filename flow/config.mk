@@ -19,11 +19,13 @@ export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 
 # Floorplan and placement
 # One free site either side of every cell leaves the router room for pin
-# access on Metal2. The density sits just above the 0.49 that the padded cells
-# need, so they spread evenly rather than pack at a higher target. Each pass
-# of the detailed router then runs about a third faster.
-export CORE_UTILIZATION = 35
-export PLACE_DENSITY    = 0.50
+# access on Metal2. The density sits just above the 0.34 that the padded cells
+# need, so they spread evenly rather than pack at a higher target. Most of the
+# detailed router's first violations are Metal2 conflicts at cell pins, and
+# its passes take time with the pin density, so at 25% rather than 35%
+# utilisation the first pass runs about a quarter faster.
+export CORE_UTILIZATION = 25
+export PLACE_DENSITY    = 0.37
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
@@ -36,6 +38,12 @@ export GPL_TIMING_DRIVEN = 0
 export SETUP_SLACK_MARGIN = 0.05
 export HOLD_SLACK_MARGIN  = 0.05
 export TNS_END_PERCENT    = 100
+
+# Clock ports on the bottom edge. Their nets carry the tree's double-spacing
+# rule, and on the left and right edges a Metal3 port one track from a rail's
+# via stack into the core ring cannot meet it: data_clk there held one
+# violation for 16 passes of the detailed router.
+export IO_CONSTRAINTS = $(FLOW_DIR)/io_constraints.tcl
 
 # The half clock's root net keeps no port buffer
 export POST_GLOBAL_PLACE_TCL = $(FLOW_DIR)/post_global_place.tcl

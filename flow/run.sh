@@ -8,7 +8,9 @@ root="$(cd "$(dirname "$0")/.." && pwd)"
 [ -n "${FLOW_HOME:-}" ] && [ -f "$FLOW_HOME/Makefile" ] || { echo "flow/run.sh: FLOW_HOME does not hold OpenROAD-flow-scripts" >&2; exit 1; }
 [ -f "$FLOW_HOME/platforms/ihp-sg13g2/config.mk" ] || { echo "flow/run.sh: FLOW_HOME has no ihp-sg13g2 platform" >&2; exit 1; }
 
-# Fresh work folder, four threads or the machine's cores where it has fewer
+# Fresh work folder, and as many threads as nproc gives, at most four.
+# nproc follows OMP_NUM_THREADS, which signoff sets to 1 for its jobs, so
+# under signoff the whole flow, detailed routing included, runs on one thread.
 work="$root/build/flow"
 threads=$(nproc)
 [ "$threads" -le 4 ] || threads=4
