@@ -19,13 +19,14 @@ export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 
 # Floorplan and placement
 # One free site either side of every cell leaves the router room for pin
-# access on Metal2. The density sits just above the 0.34 that the padded cells
+# access on Metal2. The density sits a little above what the padded cells
 # need, so they spread evenly rather than pack at a higher target. Most of the
 # detailed router's first violations are Metal2 conflicts at cell pins, and
-# its passes take time with the pin density, so at 25% rather than 35%
-# utilisation the first pass runs about a quarter faster.
-export CORE_UTILIZATION = 25
-export PLACE_DENSITY    = 0.37
+# its passes take time with the pin density: at 30% rather than 35%
+# utilisation detailed routing takes about 40% less time on a die of 16% more
+# area. At 25% it was only 13% faster again, on a die 38% larger than at 35%.
+export CORE_UTILIZATION = 30
+export PLACE_DENSITY    = 0.44
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
