@@ -211,7 +211,7 @@ The plan was reviewed twice before design work, each time by reading the specifi
      - high
      - The power bench's held start leaves the 8 GHz divider at its balanced point, where ngspice stalls (tt, ss_cold, ff_cold), and the bench writes the lane out again.
      - The bench places the lane's own levels, which bring each block's supply branch out as a zero-volt source, starts from the lane's held start with each divider's master and slave split by 15 mV, and carries PRBS7 at code 32 as the lane. Forcing the dividers to latched levels stalled at ss_cold (design notes, Power bench on the lane's levels).
-     - Power bench at every corner (`make power` on the clean clones of e78f286, bfb8f7e and ef7f508, the same figures on each): 289.85 mW at tt against the lane bench's 282.63 mW, 244.59, 234.24 and 350.66 mW at ss_hot, ss_cold and ff_cold.
+     - Power bench at every corner (`make power` on the clean clones of e78f286, bfb8f7e and ef7f508, the same figures on each, and on b47fe1e with its start by Newton): 289.85 mW at tt against the lane bench's 282.63 mW, 244.59, 234.24 and 350.68 mW at ss_hot, ss_cold and ff_cold (350.66 before the decided start).
    * - G2
      - medium
      - The demux tree's sg13_lv sinks hold saturation only at the four locked corners, and come within 4 mV of vdss at a crossed corner.
@@ -220,8 +220,8 @@ The plan was reviewed twice before design work, each time by reading the specifi
    * - G3
      - high
      - The divider bench at ss_hot reached its operating point only through gmin stepping (648 s), its transient met NaN in the temperature limiting function, and CI's verdict turned on machine load.
-     - Every HBT's junctions start off in the first Newton iteration, in held runs (again after every reset) and in the one supply ramp at the corner's temperature, which runs under KLU at pivrel 0.1. The linear block decks and the plain decks start from a nodeset of a ramp without self-heating, and every DC analysis first brings the rail up from 0 V, because ngspice solves a sweep's first points from zeroed state vectors. Every run logs how its operating point ended, and every bench prints stepped_runs (design notes, Operating points without stepping, DC sweeps from zeroed state).
-     - CI on a clean clone of ef7f508: every operating point of every bench by Newton at every corner but the deserialiser bench's seed ramp, one step without self-heating at each corner and in the lane's copy at tt, which signoff/pending lists as deser_seed_stepping. The power bench, which CI does not run, steps in its back end's ramp at three corners (power_back_end_stepping).
+     - Every HBT's junctions start off in the first Newton iteration, in held runs (again after every reset) and in the one supply ramp at the corner's temperature, which runs under KLU at pivrel 0.1. The linear block decks and the plain decks start from a nodeset of a ramp without self-heating, and every DC analysis first brings the rail up from 0 V, because ngspice solves a sweep's first points from zeroed state vectors. The deserialiser seed's first point starts deser8 and div8 from a nodeset of their latches' switch-level state, and the back end's ramp holds the flip-flop's outputs at least 15 mV apart, as a part in use has them. Every run logs how its operating point ended, and every bench prints stepped_runs (design notes, Operating points without stepping, Plain decks, DC sweeps from zeroed state).
+     - CI on a clean clone of b47fe1e: no .log or .err of any configuration's runs names gmin or source stepping, at any corner. The deserialiser seed's first point starts deser8 and div8 from a switch-level state of their latches, and the power bench, which CI does not run, holds its balanced flip-flop's outputs 15 mV apart in the back end's ramp, so that ramp too runs by Newton at every corner (`make power` on the same clone).
    * - G4
      - medium
      - The lane's printed clock margins are not shown to be margins to error.

@@ -49,7 +49,7 @@ Three configurations hold the locked rows of these blocks on the extracted netli
 
 ## Results
 
-Figures come either from transistor netlists simulated in ngspice with the kit's corner models or from the real-number model, whose parameters come from block runs at the same corner. The data front end (rx_term, preamp, la_stage, offset_dac) and the deserialisers are schematics, with estimated wire and pad loads. The retiming flip-flop, the demux tree's latches, clock follower and tail bias, the clock pads and termination, the clock buffer, the bias generator and the converters are their extracted layouts in every bench that holds them, and the source column says which. Every row of the first table comes from `make test` in CI on a clean clone of commit ef7f508, which ran the seven configurations whole with `--release`, and each ended SIGNOFF PASS.
+Figures come either from transistor netlists simulated in ngspice with the kit's corner models or from the real-number model, whose parameters come from block runs at the same corner. The data front end (rx_term, preamp, la_stage, offset_dac) and the deserialisers are schematics, with estimated wire and pad loads. The retiming flip-flop, the demux tree's latches, clock follower and tail bias, the clock pads and termination, the clock buffer, the bias generator and the converters are their extracted layouts in every bench that holds them, and the source column says which. Every row of the first table comes from `make test` in CI on a clean clone of commit b47fe1e, which ran the seven configurations whole with `--release`, and each ended SIGNOFF PASS.
 
 The lane bench runs a part with mismatch, trimmed as it would be in use. At each corner it solves the front end at DC for ten mismatch seeds, takes the one with the largest raw offset, makes the model's block runs on that part, lets the real logic trim it on the model and runs the whole transistor lane with that seed's mismatch and the code found, with the clock at 300 mVppd. The bench fails unless lane_core's own operating point, muted at that code, gives the block runs' residual within 0.5 mV, so the lane is shown to be the scanned part, and unless the eight outputs carry their serial slots in order or in a rotation that rx_widen undoes. Every phase and lane run uses one solver setting, and a run that stalls fails the bench; none stalled in that CI. The 144 PRBS7 bits and the two PRBS31 segments compared at each corner show that the path carries data, not a low error rate. Every rate at 1e-12 is a model estimate with the noise and jitter stated beside it.
 
@@ -132,12 +132,12 @@ The same block benches were run at seven crossings of process, supply and temper
 | Figure | Specification | Result |
 |---|---|---|
 | Routing violations after detailed routing | 0 | 0 |
-| Worst setup slack, slow / fast library | at least 0 | 1.066 / 1.480 ns |
-| Worst hold slack, slow / fast library | at least 0 | 0.236 / 0.092 ns |
+| Worst setup slack, slow / fast library | at least 0 | 0.929 / 1.472 ns |
+| Worst hold slack, slow / fast library | at least 0 | 0.287 / 0.121 ns |
 | Derate, early and late, cells and nets | at least 5% | 5% |
-| Standard cells, without fill | | 9678 cells, 148253 um2 |
+| Standard cells, without fill | | 9725 cells, 149907 um2 on a 689 um square die |
 
-The figures come from the flow bench in CI on ff87e58 and equal those of `signoff sim signoff/tyrvik.toml flow` on c2bff19, where the flow took about 12 minutes on four threads, 7 of them in detailed routing.
+The figures come from the flow bench in CI on a clean clone of b47fe1e, where the flow took 8.8 minutes on one thread, 5.4 of them in detailed routing. Under signoff every job runs on one thread, since signoff sets OMP_NUM_THREADS=1 and `nproc` in `flow/run.sh` follows it.
 
 ## Budget and datasheet
 
@@ -147,7 +147,7 @@ The bathtub below is the model's estimate at tt at the flip-flop input, with the
 
 ![Bathtub at tt, model estimate](doc/plots/bathtub_tt.png)
 
-`make datasheet` writes `doc/datasheet.md` (here from CI on a clean clone of ef7f508, with the power bench run on that clone after its CI) from signoff's own table, values and report of the last `signoff run` of each configuration in `build/signoff`, with the drawn blocks' areas and extracted wiring and their layout plots, and from the power bench (`make power`), which gives the power of each CML block from its own supply branch. The power bench places the lane's own levels, whose blocks each take their supply through a zero-volt branch of their own, starts from the lane's held start with each divider split 15 mV off its balanced point, and carries PRBS7 as the lane does. It completes at every corner, on the schematic front end with the extracted clock path, bias, flip-flop, demux cells and converters, with 289.85 mW at tt against the lane bench's 282.63 mW in the same CI (2.6% more, because it reads 2 to 3 ns after the release, while the devices still heat, and runs the nominal part at code 32), and 244.59, 234.24 and 350.66 mW at ss_hot, ss_cold and ff_cold. The datasheet runs the sign-off configurations first when no report is there, which takes about an hour on 8 cores.
+`make datasheet` writes `doc/datasheet.md` (here from CI on a clean clone of b47fe1e, with the power bench run on that clone after its CI) from signoff's own table, values and report of the last `signoff run` of each configuration in `build/signoff`, with the drawn blocks' areas and extracted wiring and their layout plots, and from the power bench (`make power`), which gives the power of each CML block from its own supply branch. The power bench places the lane's own levels, whose blocks each take their supply through a zero-volt branch of their own, starts from the lane's held start with each divider split 15 mV off its balanced point, and carries PRBS7 as the lane does. It completes at every corner, every operating point by Newton, on the schematic front end with the extracted clock path, bias, flip-flop, demux cells and converters, with 289.85 mW at tt against the lane bench's 282.63 mW in the same CI (2.6% more, because it reads 2 to 3 ns after the release, while the devices still heat, and runs the nominal part at code 32), and 244.59, 234.24 and 350.68 mW at ss_hot, ss_cold and ff_cold. The datasheet runs the sign-off configurations first when no report is there, which takes about an hour on 8 cores.
 
 ## Planted faults
 
@@ -164,11 +164,11 @@ In CI on 6edc537 the faults checks caught all four: the LVS fault of `signoff/ff
 
 ## Release run
 
-`signoff run CONFIG --release` applies the release bars, under which an item on the pending list fails too, and `make test` runs every configuration that way. In CI on a clean clone of ef7f508, with the shared lock beside it, all seven ended SIGNOFF PASS: `signoff/tyrvik.toml` (lock compared, 27 of 27 spec items, the faults check catching all three of its faults), `signoff/ff_retime.toml` (its layout fault caught by LVS), `signoff/divider.toml`, `signoff/clk_ef.toml`, `signoff/clk_buf.toml`, `signoff/bias_gen.toml` and `signoff/ck_term.toml`, each with DRC clean, LVS matched and its row met on the extracted netlists at every corner. `signoff/pending` now holds only the project's own rows and aims.
+`signoff run CONFIG --release` applies the release bars, under which an item on the pending list fails too, and `make test` runs every configuration that way. In CI on a clean clone of b47fe1e, with the shared lock beside it, all seven ended SIGNOFF PASS: `signoff/tyrvik.toml` (lock compared, 27 of 27 spec items, the faults check catching all three of its faults), `signoff/ff_retime.toml` (its layout fault caught by LVS), `signoff/divider.toml`, `signoff/clk_ef.toml`, `signoff/clk_buf.toml`, `signoff/bias_gen.toml` and `signoff/ck_term.toml`, each with DRC clean, LVS matched and its row met on the extracted netlists at every corner. `signoff/pending` now holds only the project's own rows and aims.
 
 ## CI time
 
-CI on a clean clone of commit ef7f508 (`HOME=$(mktemp -d) bash .ci/run`, with no other work on the machine) exited 0 after 32.6 minutes on 8 cores, against a 30-minute aim, and printed a CPU total of 135.7 minutes, the user and system time of every process it waited for, against the aim of at most 200. The builds and the project's tests took its first 2.2 minutes. `signoff/tyrvik.toml` then ran on all 8 cores for 30.4 minutes, its spec check taking 25.2 minutes and its faults check 5.2. The six drawn blocks' configurations ran with `--release` beside it in two queues of 2 cores, divider (7.6 minutes), clk_buf (1.5) and bias_gen (0.7) in one and clk_ef (7.9), ff_retime (4.0) and ck_term (0.5) in the other, which ended after 9.8 and 12.4 minutes. The spec check's end is set by the flow, whose detailed routing runs on one thread for about 10 minutes and starts only when the simulations leave it a slot (signoff/pending, lane_ci_time). By the benches' own counts (bench_cpu_s), the largest shares were the lane (46.7 CPU minutes over four corners), the frontend bench (17.2 for its 44 runs), the divider bench in its two configurations (14.3), the deserialiser bench (11.9), the flow (11.9) and the model bench (8.7, and 10.1 more under the planted DAC fault). CI on e88395c, with tyrvik on 4 cores beside the queues, took 33.9 minutes and 103.9 CPU minutes, so the busier machine costs about a quarter more CPU for much the same work. CI on e78f286 took 68.3 minutes beside helper simulations and about 200 to 210 CPU minutes, and CI on c4b5274, before the transient solver setting and the starts without stepping, about 350.
+CI on a clean clone of commit b47fe1e (`HOME=$(mktemp -d) bash .ci/run`, with no other work on the machine) exited 0 after 27.2 minutes on 8 cores, within its 30-minute aim, and printed a CPU total of 120.8 minutes, the user and system time of every process it waited for, against the aim of at most 200. The builds and the project's tests took its first 2.0 minutes. `signoff/tyrvik.toml` then ran on all 8 cores for 25.2 minutes, its spec check taking 20.4 minutes and its faults check 4.8. The six drawn blocks' configurations ran with `--release` beside it in two queues of 2 cores, divider (7.1 minutes), clk_buf (1.3) and bias_gen (0.6) in one and clk_ef (7.2), ff_retime (3.3) and ck_term (0.5) in the other, which ended after 9.0 and 11.0 minutes. The simulations of the spec check ended after 13.8 minutes, and its end is set by the flow, which signoff starts last, 11.5 minutes in, and which runs on one thread for 8.8 minutes. By the benches' own counts (bench_cpu_s), the largest shares were the lane (41.4 CPU minutes over four corners), the frontend bench (15.6 for its 44 runs), the divider bench in its two configurations (12.7), the deserialiser bench (10.4), the model bench (9.4, and 9.3 more under the planted DAC fault) and the flow (8.3, from its stages' logs). CI on ef7f508, before the flow's faster routing, took 32.6 minutes and 135.7 CPU minutes, CI on e78f286 68.3 minutes beside helper simulations and about 200 to 210 CPU minutes, and CI on c4b5274, before the transient solver setting and the starts without stepping, about 350.
 
 ## Set-up
 

@@ -23,7 +23,7 @@ d[7:0], ck2g -> 8 x deser8 + div8 -> word[63:0] at 250 MHz -> tyrvik_logic -> da
 
 Every block up to the converters is CML on the 2.5 V supply (vcc), biased from one bias_gen. The converters take their input stage from vcc and drive 1.2 V CMOS (vdd), and the deserialisers and their divider run from vdd alone. The last 1:2 step, from 64 to 128 bits, is in the logic.
 
-The figures below come from CI on a clean clone of ef7f508 (`signoff run signoff/tyrvik.toml`, `signoff run signoff/ff_retime.toml`, `signoff run signoff/divider.toml`, `signoff run signoff/clk_ef.toml`, `signoff run signoff/clk_buf.toml`, `signoff run signoff/bias_gen.toml`, `signoff run signoff/ck_term.toml`), except the power per block, which comes from the power bench (make power).
+The figures below come from CI on a clean clone of b47fe1e (`signoff run signoff/tyrvik.toml`, `signoff run signoff/ff_retime.toml`, `signoff run signoff/divider.toml`, `signoff run signoff/clk_ef.toml`, `signoff run signoff/clk_buf.toml`, `signoff run signoff/bias_gen.toml`, `signoff run signoff/ck_term.toml`), except the power per block, which comes from the power bench (make power).
 
 Configuration `tyrvik`, release run: verdict SIGNOFF PASS (lock pass, logic n/a, liberty n/a, arcs n/a, reference n/a, spec pass, rebuilt n/a, goals n/a, faults pass). A release run applies the release bars, so every failure is counted, including those on the pending list.
 
@@ -140,10 +140,10 @@ Configuration `tyrvik`:
 | Checks that the logic bench evaluated | at least 100 | 368 |  |  |  |  | RTL in Icarus (logic bench) | met |
 | Outputs unknown after reset in Icarus | at most 0 | 0 |  |  |  |  | RTL in Icarus (logic bench) | met |
 | Routing violations after detailed route | at most 0 | 0 |  |  |  |  | logic placed and routed on the kit's cells (flow bench) | met |
-| Worst setup slack at the slow library corner with a 5% derate | at least 0 | 1.066 |  |  |  | ns | logic placed and routed on the kit's cells (flow bench) | met |
-| Worst hold slack at the slow library corner with a 5% derate | at least 0 | 0.2357 |  |  |  | ns | logic placed and routed on the kit's cells (flow bench) | met |
-| Worst setup slack at the fast library corner with a 5% derate | at least 0 | 1.48 |  |  |  | ns | logic placed and routed on the kit's cells (flow bench) | met |
-| Worst hold slack at the fast library corner with a 5% derate | at least 0 | 0.0917 |  |  |  | ns | logic placed and routed on the kit's cells (flow bench) | met |
+| Worst setup slack at the slow library corner with a 5% derate | at least 0 | 0.9286 |  |  |  | ns | logic placed and routed on the kit's cells (flow bench) | met |
+| Worst hold slack at the slow library corner with a 5% derate | at least 0 | 0.2865 |  |  |  | ns | logic placed and routed on the kit's cells (flow bench) | met |
+| Worst setup slack at the fast library corner with a 5% derate | at least 0 | 1.472 |  |  |  | ns | logic placed and routed on the kit's cells (flow bench) | met |
+| Worst hold slack at the fast library corner with a 5% derate | at least 0 | 0.1207 |  |  |  | ns | logic placed and routed on the kit's cells (flow bench) | met |
 | On-chip variation derate applied in the flow's timing, early and late | at least 5 | 5 |  |  |  | % | logic placed and routed on the kit's cells (flow bench) | met |
 | Residual input-referred offset at the other end of the temperature range, code found at this end | at most 3 |  | 0.0057 to 0.7584 (10 samples) | 0.0088 to 1.183 (10 samples) |  | mV | schematic (frontend bench) | met on the schematic |
 | Model decision time of a 25 mVppd step against the flip-flop in its own bench's circuit | at most 20 | 0.4971 | 0.123 | 0.3582 | 0.6873 | % | model, parameters from block runs on the schematic (model bench) | met on the schematic |
@@ -216,9 +216,9 @@ Power of each CML block in mW, from the power bench (benches/power.spice, run by
 | ck_term | 0.76 | 0.62 | 0.62 | 0.93 |
 | clk_buf | 30.68 | 26.17 | 25.19 | 36.75 |
 | ff_retime | 19.78 | 16.07 | 15.91 | 24.31 |
-| demux_tree | 146.41 | 123.11 | 118.59 | 177.13 |
+| demux_tree | 146.41 | 123.11 | 118.59 | 177.15 |
 | cml2cmos | 24.84 | 20.47 | 18.97 | 31.15 |
-| **total** | 289.85 | 244.59 | 234.24 | 350.66 |
+| **total** | 289.85 | 244.59 | 234.24 | 350.68 |
 
 At tt the lane bench (build/signoff/tyrvik) draws 282.63 mW from vcc and vdd together over its whole transient run, and the deserialisers and divider 4.27 mW more, 17.931 pJ/bit in all. The sum above is 289.85 mW, +2.6% against the lane run.
 
@@ -297,11 +297,8 @@ The project's pending list holds these items, each still run and printed:
 |---|---|
 | `bias_tail_spread` | tails spread -12% to +9% over corners against 10%, because they follow rppd so that I_dac x R_E holds |
 | `offset_raw_budget` | the raw offset is 7.80 mV sigma at tt over ten seeds (frontend bench, CI on a clean clone of e78f286; other parts than before because the extracted bias_gen changed the order of the mismatch draws; 5.08 mV on b8087a6) against the plan's 3 mV budget; the smallest trim reach at tt, 36.3 mV, is 4.7 sigma of it (make budget on that clone) |
-| `lane_ci_time` | CI took 32.6 minutes on 8 cores on a clean clone of ef7f508 with no other work on the machine, against its 30-minute aim (31.4 on bfb8f7e in the sixth recorded attempt, tyrvik on all 8 cores beside the drawn blocks' queues; 33.9 on e88395c with tyrvik on 4): the tyrvik spec check's end is set by the flow's detailed routing, about 10 minutes on one thread, which starts only when the simulations leave it a slot (design notes, CI time) |
 | `follower_sink_headroom` | the latch tails of the demux tree are sg13_lv sinks, in saturation by at least 58 mV at every corner, but the clock followers' npn pull-downs (clk_ef) reach 30 mV of forward base-collector bias at ss_cold at the bottom of the 16 GHz ripple on the 8 GHz clock, and sit 60 mV reverse between the ripples (divider bench, every cell extracted, CI on c4b5274) |
 | `front_end_drawn` | not built yet: rx_term, preamp, la_stage and offset_dac are schematics with estimated pad and wire loads, and their configurations (data_input_capacitance, preamp_bandwidth, la_chain_bandwidth, dac_step_settle, whose limits files are copied from the lock) are not written yet |
 | `pair` | not built yet: the second lane on the shared clock distribution and its bench; pair.limits.toml is copied from the lock and no configuration includes it |
 | `margin` | not built yet: the MARGIN command and its voltage-margin runs; margin.limits.toml is copied from the lock and no configuration includes it |
 | `first_level_saturation` | with the data path held fully decided from the start (offset code 33, data at rest), the first demux level's latch xl1.xa1 sits 0.31 to 0.39 V into forward base-collector bias and ngspice stalled there within 250 ps at tt and ff_cold in the power bench; the bench now carries PRBS7 at code 32 as the lane does, a workaround (design notes, Power bench on the lane's levels) |
-| `deser_seed_stepping` | the deserialiser bench's seed ramp, solved without self-heating, steps dynamic gmin once at every corner in its first step, where deser8's and div8's CMOS latches sit at full supply with every node at zero (signoff sim deser at the four corners on the branch of the plain decks' starts); its own run is Newton (design notes, Plain decks) |
-| `power_back_end_stepping` | the power bench (make power, which CI does not run) steps gmin in its back end's supply ramp with lane_core's balanced outputs held at full value: dynamic gmin twice and true gmin at tt, twice at ss_hot and three times at ss_cold, Newton at ff_cold (make power on the clean clones of bfb8f7e and ef7f508); with those outputs following vcc, as the lane holds them, the ramp failed at ff_cold (design notes, The back end's ramp and the block decks' nodesets) |

@@ -160,6 +160,10 @@ The logic has three clocks: the 250 MHz word clock from div8, the 125 MHz clock 
 - The flow's port buffer on `data_clk` sits on the half clock's root net and looks like an existing clock buffer, so the tree builder skipped the whole net and left 561 registers on one wire. `flow/post_global_place.tcl` removes that buffer before the tree is built.
 - The `pair` register of `rx_widen` loads only on word clock edges where the half clock falls, so its hold margin into the half domain is one word period. Without a hold multicycle the flow packed hold buffers into those paths and then missed setup. With both corners loaded in one session, the half clock's latency up to its divider is taken from the other corner, which adds about 0.9 ns of pessimism to the word-to-half setup paths. Their slack stays positive.
 - Detailed routing first took 976 of the flow's 1222 s on four threads. Its first passes had 1100 to 2900 violations, mostly Metal2 shorts and spacing, and reached zero at pass 16, although global routing showed no overflow. The global router does not count the Via1 landings of pin access on Metal2, so Metal2 now has a layer adjustment of 0.6 against 0.3 on the other layers, and placement is spread at 35% utilisation and a density of 0.50 (from 40% and 0.65). Detailed routing then took 404 s and the whole flow about 12 minutes. In that run two word clock tree buffers that had driven 16 sinks each, against the library's fanout limit of 8, were gone as well.
+- Under signoff the flow runs on one thread. signoff sets OMP_NUM_THREADS=1 for its jobs and `nproc` in `flow/run.sh` follows it, so every stage logs "Using 1 thread(s)", where the script's comment had claimed four. In CI on a clean clone of ef7f508 detailed routing took 570 s of the flow's 12.4 minutes on that thread, and it ended the spec check, since the flow's rows come last and signoff starts it last.
+- Read in a hand run from that CI's global route (`detailed_route -droute_end_iter 0`, the same 1862 violations), the router's first pass left 986 Recheck markers, where it removed redundant wire after the pass, 330 Metal2 spacing violations inside one net, mostly notches between a Via2 landing (0.21 um wide on a 0.20 um wire) and a short wrong-way Metal2 jog, 284 Metal2 shorts, 234 of them over a cell that holds a pin of one of the two nets, and 71 Metal3 shorts. They were spread evenly over the die, so the second pass reworked every tile again and cost about as much as the first.
+- One violation lived from pass 4 to pass 19, about 3 minutes: Metal3 spacing between data_clk and VDD at the right edge. The clock nets carry the tree's double-spacing rule (0.42 um on Metal3), and the pin placer had put data_clk one track from a rail's via stack into the core ring, 0.22 um away. Those stacks sit on the left and right edges only, so `flow/io_constraints.tcl` keeps word_clk, bus_clk and data_clk on the bottom edge.
+- Metal2's global-routing adjustment went from 0.6 to 0.8, so more vertical runs go to Metal4 and fewer cross the cells' pins (68 Metal2 shorts after the first pass against 289, at the old placement), and placement from 35% utilisation at a density of 0.50 to 30% at 0.44. Hand runs through the flow from the same tree (branch route) took detailed routing from 548 s to 336 s, and in CI on a clean clone of b47fe1e the stage took 321 s against 570, with setup and hold slack of 0.929 and 0.287 ns at the slow corner and 1.472 and 0.121 ns at the fast one, on a die of 689 um against 641 um square (16% more area) and 9725 cells of 149907 um2 against 9678 of 148253, since the longer wires take more repair buffers. At 25% and 0.37 it took 293 s on a 752 um die, with 0.707 ns of slow setup slack, and `signoff sim signoff/tyrvik.toml flow` there ran 7.7 minutes against 12.5. We kept 30%, since a quarter more area again bought 43 s. Every placement tried left 1360 to 1860 markers after the first pass, and even at 20% (836 um die) the first two passes took about 195 s, so 3 minutes of detailed routing was not reached. Two free sites either side of every cell, 45% utilisation, 0.5 on every layer, Metal3 as the lowest routing layer and at least five access points per pin were slower. In three variants a net that broke the antenna rule after routing got a diode and the whole detailed route ran again, 80 to 140 s more. The committed placement has no such net, but an RTL change can bring one back.
 - Fill cells go in after detailed routing, as in the stock flow, because the antenna repair after routing legalises its diodes with detailed placement, which fails once fillers take every free site.
 
 ## Model
@@ -307,6 +311,7 @@ med is almost five times its estimate, because the common emitter of eight devic
 - lane_ci_time and ci_cpu_total, attempt: the transient solver setting, the starts without stepping, the deserialiser's 10 ps cap and job counts that follow the machine's cores (tyrvik on all but four, two queues of 2 beside it). CI on a clean clone of e78f286 exited 0 after 68.3 minutes, on a machine that ran helper simulations on three to five more cores for its first 45 minutes; the tyrvik spec check took 54 minutes and its faults check 12. Its printed CPU total read 0.0 minutes, because `.ci/run` read bash's `times` inside a command substitution, whose subshell has no children. The script now writes `times` from its own shell. Counted from the benches' bench_cpu_s and the plain decks' analysis times (faults included) the run took 174 CPU minutes and the flow 14 more, against about 350 on c4b5274. DRC, LVS, extraction, the logic bench, the tests and the builds are not in that count, so the total was about 200 to 210 CPU minutes. The lane took 66 of them over four corners (PRBS7 and PRBS31 at 1.7 CPU s a bit), the frontend bench 40 for its 44 runs, whose sweeps still step gmin, the deserialiser deck 17 and the model bench 15 (11 more under the planted DAC fault, since its flip-flop characterisation keeps Sparse and 0.5 ps). Both rows stay listed, ci_cpu_total with this first attempt.
 - lane_ci_time and ci_cpu_total, attempt: every DC analysis and operating point started by Newton (DC sweeps from zeroed state, Plain decks), supply ramps at pivrel 0.1 and the flip-flop characterisation under KLU. CI on a clean clone of e88395c, with no other work on the machine, exited 0 after 33.9 minutes on 8 cores and printed a CPU total of 103.9 minutes, so ci_cpu_total is met and its row is gone. By the benches' own counts the lane took 35.7 CPU minutes over four corners, the frontend bench 10.3 for its 44 runs (40 in CI on e78f286), the deserialiser bench 8.6, the model bench 7.9 and 7.7 more under the planted DAC fault, the divider bench 11.2 in its two configurations, and the flow 10.5. signoff/tyrvik.toml ran on 4 cores for 32.3 minutes (spec 24.4, faults 7.9), and the drawn blocks' queues ended after 5.8 and 7.0 minutes, so four cores stood idle for the last 25 minutes. A tyrvik run on all the cores once the queues end is the next step. lane_ci_time stays listed with this fifth attempt and its figure.
 - lane_ci_time, attempt: tyrvik on all the cores beside the drawn blocks' two queues of 2. CI on a clean clone of bfb8f7e exited 0 after 31.4 minutes on 8 cores and 131.6 CPU minutes. The queues ended after 10.2 and 12.1 minutes against 5.8 and 7.0, and the tyrvik run took 29.5 minutes against 32.3 (spec 25.0 against 24.4, faults 4.6 against 7.9), because the spec check's end is set by the flow: its detailed routing runs on one thread for about 10 minutes and started only when the simulations left it a slot. The busier machine cost about a quarter more CPU for the same runs (the lane 46.8 CPU minutes against 35.7). Starting the flow first is the next step. CI on a clean clone of ef7f508, with the same job counts and the DC paths' finer ramps, took 32.6 minutes and 135.7 CPU minutes. lane_ci_time stays listed with this sixth attempt and its figure.
+- lane_ci_time, attempt: the flow's detailed routing cut from 570 to 321 s on its one thread (Logic through the flow), the deserialiser seed and the power bench's back end started by Newton. CI on a clean clone of b47fe1e, with no other work on the machine, exited 0 after 27.2 minutes on 8 cores and printed a CPU total of 120.8 minutes, so the aim is met in this seventh recorded attempt and the row is gone. signoff/tyrvik.toml ran for 25.2 minutes (spec 20.4, faults 4.8). Its simulations ended 13.8 minutes in, and the flow, which signoff starts last, ran from 11.5 to 20.4 minutes and still sets the spec check's end. The drawn blocks' queues ended after 9.0 and 11.0 minutes. Every figure of every configuration was the same as in CI on ef7f508 but the flow's four slacks, which are the hand run's at 30% utilisation to the printed digit.
 
 ### PRBS31's longest runs
 
