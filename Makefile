@@ -11,7 +11,7 @@ CORNER ?= tt
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 
-.PHONY: all netlists venv lane lane-untrimmed model frontend deser input logic flow channel test trim budget bathtub power ff-gds ff-layout ff-plot divider-gds divider-layout divider-plot clock-gds clock-layout clock-plot layouts datasheet solver-compare clean
+.PHONY: all netlists venv lane lane-untrimmed model frontend deser input logic flow channel test trim budget bathtub power ff-gds ff-layout ff-plot divider-gds divider-layout divider-plot clock-gds clock-layout clock-plot rx-gds rx-layout rx-plot layouts datasheet solver-compare clean
 
 all: netlists layouts
 
@@ -139,8 +139,32 @@ clock-plot: clock-gds
 	  klayout -zz -rd gds=build/layout/$$cell.gds -rd png=doc/plots/$${cell}_layout.png -r scripts/plot_layout.py || exit 1; \
 	done
 
-# Every drawn cell and the ck_term extraction
-layouts: ff-gds divider-gds clock-gds
+# Drawn data input termination, ck_term's drawing with ctap as a port, and its
+# own extraction by the same script as ck_term's
+RX_CELLS := rx_term
+RX_GDS := $(RX_CELLS:%=build/layout/%.gds)
+RX_TERM_EXTRACTED := build/layout/rx_term_extracted.spice
+
+build/layout/ck_term.gds build/layout/rx_term.gds: layout/termination.py
+
+rx-gds: $(RX_GDS) $(RX_TERM_EXTRACTED)
+
+$(RX_TERM_EXTRACTED): build/layout/rx_term.gds layout/ck_term_extract.py
+	@[ -n "$(PYTHON_EXE)" ] || { echo "PYTHON_EXE is not set: the rx_term extraction needs a Python with the klayout module" >&2; exit 1; }
+	$(PYTHON_EXE) layout/ck_term_extract.py $< $@ rx_term
+
+# DRC, the match of our own extraction and Magic's capacitance, then the input bench at one corner
+rx-layout: netlists venv layouts
+	signoff run signoff/rx_term.toml --only drc,lvs,pex
+	signoff sim signoff/rx_term.toml input --corner $(LANE_CORNER)
+
+rx-plot: rx-gds
+	@for cell in $(RX_CELLS); do \
+	  klayout -zz -rd gds=build/layout/$$cell.gds -rd png=doc/plots/$${cell}_layout.png -r scripts/plot_layout.py || exit 1; \
+	done
+
+# Every drawn cell and the ck_term and rx_term extractions
+layouts: ff-gds divider-gds clock-gds rx-gds
 
 # Every configuration runs in its own folder under build/signoff and must end with
 # SIGNOFF PASS under --release, where nothing may stay open. The job counts follow

@@ -9,20 +9,9 @@ C {iopin.sym} -400 -360 0 0 {name=p2 lab=padn}
 C {iopin.sym} -400 -320 0 0 {name=p3 lab=ctap}
 C {iopin.sym} -400 -280 0 0 {name=p4 lab=vcc}
 C {iopin.sym} -400 -240 0 0 {name=p5 lab=vss}
-T {Pad capacitance: TopMetal1 to substrate with no metal below, the area capacitances of
-SG13G2 Process Specification, 2.17 Parasitic Capacitances, in series (9.1 aF/um2 target,
-10.8 aF/um2 max). Fringe taken as widening each edge by the 6 um height of TopMetal1
-(2.16 Layer Thickness Values): 92 x 92 um at the max figure gives 92 fF.} -400 700 0 0 0.3 0.3 {}
+T {The pads are drawn in the layout; their capacitance comes from its extraction.} -400 700 0 0 0.3 0.3 {}
 T {ctap sits slightly above vcc/2 so that vcc - ctap, the mute switch gate drive,
 stays under 1.32 V at ff_cold (1.29 V) while ctap stays within 1.15 to 1.35 V.} -400 900 0 0 0.3 0.3 {}
-C {capa.sym} 0 0 0 0 {name=C1 m=1 value=92f footprint=1206 device="pad, est."}
-T {pad 80 x 80 um, TopMetal2 over TopMetal1 only: 92 fF (see note)} 40 -60 0 0 0.2 0.2 {}
-C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=padp}
-C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=vss}
-C {capa.sym} 0 200 0 0 {name=C3 m=1 value=5f footprint=1206 device="wire load, est."}
-T {route from pad to preamp, 40 um TopMetal1, 5 fF est.} 40 140 0 0 0.2 0.2 {}
-C {lab_pin.sym} 0 170 0 0 {name=l3 sig_type=std_logic lab=padp}
-C {lab_pin.sym} 0 230 0 0 {name=l4 sig_type=std_logic lab=vss}
 C {sg13g2_pr/diodevdd_2kv.sym} 200 0 0 0 {name=D1 model=diodevdd_2kv m=1 spiceprefix=X}
 T {kit 2 kV clamp, about 25 fF at 1.2 V reverse} 240 -60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 200 -30 0 0 {name=l5 sig_type=std_logic lab=vcc}
@@ -37,14 +26,6 @@ C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=R1 w=5e-6 l=0.69e-6 model=rppd body=vss s
 T {50 ohm termination} 440 -60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 400 -30 0 0 {name=l11 sig_type=std_logic lab=padp}
 C {lab_pin.sym} 400 30 0 0 {name=l12 sig_type=std_logic lab=ctap}
-C {capa.sym} 600 0 0 0 {name=C2 m=1 value=92f footprint=1206 device="pad, est."}
-T {pad, 92 fF as padp} 640 -60 0 0 0.2 0.2 {}
-C {lab_pin.sym} 600 -30 0 0 {name=l13 sig_type=std_logic lab=padn}
-C {lab_pin.sym} 600 30 0 0 {name=l14 sig_type=std_logic lab=vss}
-C {capa.sym} 600 200 0 0 {name=C4 m=1 value=5f footprint=1206 device="wire load, est."}
-T {route from pad to preamp, 40 um TopMetal1, 5 fF est.} 640 140 0 0 0.2 0.2 {}
-C {lab_pin.sym} 600 170 0 0 {name=l15 sig_type=std_logic lab=padn}
-C {lab_pin.sym} 600 230 0 0 {name=l16 sig_type=std_logic lab=vss}
 C {sg13g2_pr/diodevdd_2kv.sym} 800 0 0 0 {name=D3 model=diodevdd_2kv m=1 spiceprefix=X}
 T {kit 2 kV clamp, about 25 fF at 1.2 V reverse} 840 -60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 800 -30 0 0 {name=l17 sig_type=std_logic lab=vcc}

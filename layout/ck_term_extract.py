@@ -1,12 +1,12 @@
-# Extraction of ck_term: $PYTHON_EXE layout/ck_term_extract.py GDS SPICE
+# Extraction of ck_term or rx_term: $PYTHON_EXE layout/ck_term_extract.py GDS SPICE [CELL]
 import os
 import subprocess
 import sys
 
 import klayout.db as db
 
-CELL = "ck_term"
-PORTS = ["padp", "padn", "vcc", "vss"]
+# Cells with the kit's ESD clamps, and their ports in the schematic's order
+PORTS = {"ck_term": ["padp", "padn", "vcc", "vss"], "rx_term": ["padp", "padn", "ctap", "vcc", "vss"]}
 
 # Conductors from Metal1 up, each with the cut above it
 METALS = [
@@ -36,25 +36,28 @@ def refuse(message):
     sys.exit(1)
 
 
-if len(sys.argv) != 3:
-    refuse("usage: ck_term_extract.py GDS SPICE")
+if len(sys.argv) not in (3, 4):
+    refuse("usage: ck_term_extract.py GDS SPICE [CELL]")
 gds_path, out_path = sys.argv[1], sys.argv[2]
+cell = sys.argv[3] if len(sys.argv) == 4 else "ck_term"
+if cell not in PORTS:
+    refuse(f"no ports known for {cell}")
 if not os.path.isfile(gds_path):
     refuse(f"no GDS at {gds_path}")
-work = os.path.join(os.path.dirname(os.path.abspath(out_path)), "ck_term_extract")
+work = os.path.join(os.path.dirname(os.path.abspath(out_path)), f"{cell}_extract")
 os.makedirs(work, exist_ok=True)
 
 layout = db.Layout()
 layout.read(gds_path)
-top = layout.cell(CELL)
+top = layout.cell(cell)
 if top is None:
-    refuse(f"{gds_path} has no cell {CELL}")
+    refuse(f"{gds_path} has no cell {cell}")
 
 # Devices and nets from the kit's KLayout LVS deck, extraction only. The deck
 # names nets from labels on the text purpose (.25) alone.
 deck = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout", "tech", "lvs", "sg13g2.lvs")
 switches = {
-    "input": os.path.abspath(gds_path), "topcell": CELL, "report": os.path.join(work, "kit.lvsdb"), "log": os.path.join(work, "kit.log"),
+    "input": os.path.abspath(gds_path), "topcell": cell, "report": os.path.join(work, "kit.lvsdb"), "log": os.path.join(work, "kit.log"),
     "target_netlist": os.path.join(work, "kit.cir"), "run_mode": "flat", "net_only": "true",
     "no_net_names": "false", "spice_comments": "false", "top_lvl_pins": "true", "no_simplify": "false",
     "no_series_res": "false", "no_parallel_res": "false", "combine_devices": "false",
@@ -128,7 +131,7 @@ for name, metal, _ in METALS:
     lower = (lower + db.Region(top.begin_shapes_rec(layout.layer(*metal)))).merged()
 
 capacitance = {}
-for net in wiring.netlist().circuit_by_name(CELL).each_net():
+for net in wiring.netlist().circuit_by_name(cell).each_net():
     total = 0.0
     for name, _, _ in METALS:
         shapes = wiring.shapes_of_net(net, regions[name], True).merged()
@@ -144,8 +147,8 @@ for net in wiring.netlist().circuit_by_name(CELL).each_net():
     capacitance[net.name] = capacitance.get(net.name, 0.0) + total / 1000.0
 
 with open(out_path, "w") as spice:
-    spice.write(f"* {CELL} from {gds_path}: devices by the kit's KLayout LVS deck, wiring capacitance to vss\n")
-    spice.write(f".subckt {CELL} {' '.join(PORTS)}\n")
+    spice.write(f"* {cell} from {gds_path}: devices by the kit's KLayout LVS deck, wiring capacitance to vss\n")
+    spice.write(f".subckt {cell} {' '.join(PORTS[cell])}\n")
     spice.write("\n".join(lines) + "\n")
     for index, (name, femtofarads) in enumerate(sorted(capacitance.items()), start=1):
         if name != "vss":
