@@ -6,11 +6,8 @@
 vcc vcc 0 {vdd}
 vmute mute 0 0
 
-* tail bias replica, replaced by bias_gen in the lane
-ibias vcc vbn 0.5m
-xqbias vbn vbn ebias 0 npn13G2 Nx=1
-xrbias ebias 0 0 rppd w=1e-6 l=1.28e-6 m=1 b=0
-cbias vbn 0 10p
+* bias as in the lane
+xbias vbn vbp vcc 0 bias_gen
 
 * port: 50 ohm per side through the external coupling capacitors, sensed at the pad
 vsp sp 0 dc 0 ac 0.5
@@ -23,9 +20,22 @@ vsensep senp padp 0
 vsensen senn padn 0
 xterm padp padn ctap vcc 0 rx_term
 xpre padp padn ctap mute outp outn vbn vcc 0 preamp
-* la_stage input, 30 fF per side estimated
-clp outp 0 30f
-cln outn 0 30f
+
+* la_stage1 as the preamplifier's load, with la_stage2 behind it as in the
+* lane. la_stage1's emitters are left to its own tails, since the offset DAC
+* that trims them is not in this bench.
+xla1 outp outn la1_p la1_n la1_ep la1_en vbn vcc 0 la_stage
+xla2 la1_p la1_n la2_p la2_n la2_e la2_e vbn vcc 0 la_stage
+
+* stage-to-stage wires, estimated at 0.2 fF/um over 50 um as in the lane
+cwoutp outp 0 10f
+cwoutn outn 0 10f
+cwla1p la1_p 0 10f
+cwla1n la1_n 0 10f
+
+* la_stage3's input and its wire behind la_stage2, 30 fF per side estimated
+cla3p la2_p 0 30f
+cla3n la2_n 0 30f
 
 * the same termination alone, for the pad and ESD capacitance
 vbarep barep 0 dc 0 ac 0.5
