@@ -220,7 +220,7 @@ test: netlists venv layouts
 MODEL_TT := build/signoff/tyrvik.sim.model/spec/model/tt/command.log
 FRONTEND_TT := build/signoff/tyrvik.sim.frontend/spec/values.csv
 CHANNEL_FIT := build/budget/channel_fit.txt
-BENCH_INPUTS := $(NETLISTS) build/venv/.done build/layout/ff_retime.gds $(DIVIDER_GDS) $(CLOCK_GDS) $(CK_TERM_EXTRACTED)
+BENCH_INPUTS := $(NETLISTS) build/venv/.done build/layout/ff_retime.gds $(DIVIDER_GDS) $(CLOCK_GDS) $(CK_TERM_EXTRACTED) $(RX_GDS) $(RX_TERM_EXTRACTED)
 JOBS ?=
 SIGNOFF_JOBS := $(if $(JOBS),-j $(JOBS))
 
