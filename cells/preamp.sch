@@ -73,7 +73,7 @@ C {lab_pin.sym} 0 -570 0 0 {name=l42 sig_type=std_logic lab=cn}
 C {sg13g2_pr/rppd.sym} 200 -600 0 0 {name=R2 w=3e-6 l=0.655e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -630 0 0 {name=l43 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 200 -570 0 0 {name=l44 sig_type=std_logic lab=cp}
-C {sg13g2_pr/rppd.sym} 400 -600 0 0 {name=R3 w=10e-6 l=0.693e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 -600 0 0 {name=R3 w=10e-6 l=0.695e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 T {25 ohm degeneration, 0.3 dB compression at 100 mVppd} 440 -660 0 0 0.2 0.2 {}
 C {lab_pin.sym} 400 -630 0 0 {name=l45 sig_type=std_logic lab=ea}
 C {lab_pin.sym} 400 -570 0 0 {name=l46 sig_type=std_logic lab=eb}
@@ -148,22 +148,6 @@ C {lab_pin.sym} 3020 300 0 1 {name=l92 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 3000 500 0 0 {name=R11 w=1e-6 l=1.28e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3000 470 0 0 {name=l93 sig_type=std_logic lab=ten2}
 C {lab_pin.sym} 3000 530 0 0 {name=l94 sig_type=std_logic lab=vss}
-C {capa.sym} 3400 0 0 0 {name=C1 m=1 value=5f footprint=1206 device="wire load, est."}
-T {collector route, 5f est.} 3440 -60 0 0 0.2 0.2 {}
-C {lab_pin.sym} 3400 -30 0 0 {name=l95 sig_type=std_logic lab=cn}
-C {lab_pin.sym} 3400 30 0 0 {name=l96 sig_type=std_logic lab=vss}
-C {capa.sym} 3600 0 0 0 {name=C2 m=1 value=5f footprint=1206 device="wire load, est."}
-T {collector route, 5f est.} 3640 -60 0 0 0.2 0.2 {}
-C {lab_pin.sym} 3600 -30 0 0 {name=l97 sig_type=std_logic lab=cp}
-C {lab_pin.sym} 3600 30 0 0 {name=l98 sig_type=std_logic lab=vss}
-C {capa.sym} 3800 0 0 0 {name=C3 m=1 value=8f footprint=1206 device="wire load, est."}
-T {output route to la_stage, 8f est.} 3840 -60 0 0 0.2 0.2 {}
-C {lab_pin.sym} 3800 -30 0 0 {name=l99 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 3800 30 0 0 {name=l100 sig_type=std_logic lab=vss}
-C {capa.sym} 4000 0 0 0 {name=C4 m=1 value=8f footprint=1206 device="wire load, est."}
-T {output route to la_stage, 8f est.} 4040 -60 0 0 0.2 0.2 {}
-C {lab_pin.sym} 4000 -30 0 0 {name=l101 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 4000 30 0 0 {name=l102 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 1600 -600 0 0 {name=R15 w=1e-6 l=11.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 T {3 k, with R16 0.2 mA, cascode at 0.76 vcc} 1640 -660 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1600 -630 0 0 {name=l103 sig_type=std_logic lab=vcc}
