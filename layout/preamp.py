@@ -380,7 +380,7 @@ via_array(OUTN_RISE, TAIL_TRACK, 2, 2, "Metal2", "Metal3")
 OUTN_Y = -11.6
 vwire("Metal3", OUTN_RISE, TAIL_TRACK, OUTN_Y)
 hwire("Metal3", OUTN_Y, OUTN_RISE, RIGHT - 0.2)
-hwire("Metal4", CASCODE_Y, OUTP_X, RIGHT - 0.2, FOLLOWER_WIDTH)
+hwire("Metal4", CASCODE_Y, OUTP_X, RIGHT - FOLLOWER_WIDTH / 2, FOLLOWER_WIDTH)
 
 # Supplies
 box("Metal4", LEFT, VCC_STRAP[0], RIGHT, VCC_STRAP[1])
