@@ -12,8 +12,8 @@ import spice_run  # noqa: E402
 FIGURES = ["la1_dc_mv", "preamp_gain_db", "preamp_peak_db", "preamp_bw_ghz", "la_gain_db", "la_peak_db",
            "la_bw_ghz"]
 
-# The front end's operating point from ngspice's own start stepped gmin in
-# every block deck of the model bench, so every node starts from a supply ramp
-# without self-heating, as the input bench does.
+# Run as a plain deck, both operating points (op and the ac's) stepped gmin
+# at tt and ss_hot, so every node starts from a supply ramp without
+# self-heating, as the input bench does.
 if __name__ == "__main__":
     sys.exit(spice_run.seeded_deck_bench(ROOT / "benches" / "front_ac.spice", "front-end ac bench", FIGURES))
