@@ -27,7 +27,7 @@ def resistor(width, length):
 single = layout.create_cell("npn13G2", "SG13_dev", {"Nx": 1})
 double = layout.create_cell("npn13G2", "SG13_dev", {"Nx": 2})
 load = resistor(3, 0.655)
-# 0.695 um in place of the schematic's 0.693, which is off the 5 nm grid
+# R3 is 0.695 um long, since 0.693 puts its far head off the 5 nm grid
 degeneration = resistor(10, 0.695)
 pair_tail = resistor(2, 2.02)
 follower_tail = resistor(1, 1.28)
@@ -78,7 +78,7 @@ VBN_Y = -17.6
 LEFT, RIGHT = -54.0, 46.0
 BOTTOM, TOP = -37.0, VCC_STRAP[1]
 
-# Current widths at ff_cold: 1.9 mA in each half of the pair, 2.1 mA in each follower
+# Current widths at ff_cold: 1.8 mA in each half of the pair, 1.7 mA in each follower
 HALF_WIDTH = 1.0
 FOLLOWER_WIDTH = 1.1
 
@@ -303,7 +303,7 @@ vwire("Metal2", R13_X, LD_Y, HEAD_Y)
 hwire("Metal2", LD_Y, LD_EDGE, R13_X)
 via(LD_EDGE, LD_Y, "Metal2", "Metal3")
 
-# XM4 sinks the mute driver's 0.75 mA, so each stripe takes its current on
+# XM4 sinks the mute driver's 0.63 mA, so each stripe takes its current on
 # cuts spread along it into a Metal2 strap of its own: the drain strap runs
 # down to ld, the source straps out to the tie, the right one over on Metal3
 place(mute_sink, XM4_X, XM4_Y)
