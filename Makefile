@@ -11,7 +11,7 @@ CORNER ?= tt
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 
-.PHONY: all netlists venv lane lane-untrimmed model frontend deser input logic flow channel test trim budget bathtub power ff-gds ff-layout ff-plot divider-gds divider-layout divider-plot clock-gds clock-layout clock-plot layouts datasheet solver-compare clean
+.PHONY: all netlists venv lane lane-untrimmed model frontend deser input logic flow channel test trim budget bathtub power ff-gds ff-layout ff-plot divider-gds divider-layout divider-plot clock-gds clock-layout clock-plot front-gds front-layout front-plot layouts datasheet solver-compare clean
 
 all: netlists layouts
 
@@ -139,8 +139,24 @@ clock-plot: clock-gds
 	  klayout -zz -rd gds=build/layout/$$cell.gds -rd png=doc/plots/$${cell}_layout.png -r scripts/plot_layout.py || exit 1; \
 	done
 
+# Drawn limiting stage, one cell placed three times in the front end
+FRONT_CELLS := la_stage
+FRONT_GDS := $(FRONT_CELLS:%=build/layout/%.gds)
+
+front-gds: $(FRONT_GDS)
+
+# DRC, LVS and extraction of la_stage, then its chain bandwidth at one corner
+front-layout: netlists venv layouts
+	signoff run signoff/la_stage.toml --only drc,lvs,pex
+	signoff sim signoff/la_stage.toml front_ac --corner $(LANE_CORNER)
+
+front-plot: front-gds
+	@for cell in $(FRONT_CELLS); do \
+	  klayout -zz -rd gds=build/layout/$$cell.gds -rd png=doc/plots/$${cell}_layout.png -r scripts/plot_layout.py || exit 1; \
+	done
+
 # Every drawn cell and the ck_term extraction
-layouts: ff-gds divider-gds clock-gds
+layouts: ff-gds divider-gds clock-gds front-gds
 
 # Every configuration runs in its own folder under build/signoff and must end with
 # SIGNOFF PASS under --release, where nothing may stay open. The job counts follow

@@ -128,22 +128,6 @@ C {lab_pin.sym} 340 880 0 1 {name=l112 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 640 880 0 0 {name=R13 w=1e-6 l=1.28e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 640 850 0 1 {name=l113 sig_type=std_logic lab=fn2}
 C {lab_pin.sym} 640 910 0 1 {name=l114 sig_type=std_logic lab=vss}
-C {capa.sym} 960 880 0 0 {name=C1 m=1 value=5f footprint=1206 device="wire load, est."}
-C {lab_pin.sym} 960 850 0 1 {name=l115 sig_type=std_logic lab=cp}
-C {lab_pin.sym} 960 910 0 1 {name=l116 sig_type=std_logic lab=vss}
-T {collector wire, est. 5 fF} 1000 820 0 0 0.2 0.2 {}
-C {capa.sym} 1280 880 0 0 {name=C2 m=1 value=5f footprint=1206 device="wire load, est."}
-C {lab_pin.sym} 1280 850 0 1 {name=l117 sig_type=std_logic lab=cn}
-C {lab_pin.sym} 1280 910 0 1 {name=l118 sig_type=std_logic lab=vss}
-T {collector wire, est. 5 fF} 1320 820 0 0 0.2 0.2 {}
-C {capa.sym} 1600 880 0 0 {name=C3 m=1 value=10f footprint=1206 device="wire load, est."}
-C {lab_pin.sym} 1600 850 0 1 {name=l119 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 1600 910 0 1 {name=l120 sig_type=std_logic lab=vss}
-T {output wire, est. 10 fF} 1640 820 0 0 0.2 0.2 {}
-C {capa.sym} 1920 880 0 0 {name=C4 m=1 value=10f footprint=1206 device="wire load, est."}
-C {lab_pin.sym} 1920 850 0 1 {name=l121 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 1920 910 0 1 {name=l122 sig_type=std_logic lab=vss}
-T {output wire, est. 10 fF} 1960 820 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1100 0 0 {name=M1 l=2u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1070 0 1 {name=l200 sig_type=std_logic lab=ep}
 C {lab_pin.sym} -20 1100 0 0 {name=l201 sig_type=std_logic lab=vbt}
