@@ -67,18 +67,18 @@ VSS_CROSSING = 40.4
 # Pair row and its tracks
 ROW_PAIR = 50.0
 PAIR_X = [35.75 + k * PITCH for k in range(8)]
-INP, INN = 48.2, 47.4
+INP, INN = 48.2, 46.8
+INN_LEFT, INN_JOG = 43.0, 33.0
 EP_TRACK, EN_TRACK = 45.4, 43.0
 EMITTER_TRACK_WIDTH = 2.0
-CN, CP = 52.3, 54.2
-COLLECTOR_TRACK_WIDTH = 1.4
+CN, CP = 52.3, 55.6
 
 # Followers over pull-downs at the right, the pair row's pitch carried on
 COLUMNS = [74.25 + (k + 1) * PITCH for k in range(4)]
 ROW_FOLLOWER = 59.0
 TAIL_Y = 41.58
 VBN_RIGHT = 48.0
-CN_LINE, CP_LINE, OUTN_LINE, OUTP_LINE = 54.8, 55.6, 56.4, 57.2
+CN_LINE, OUTN_LINE, OUTP_LINE = 53.6, 54.6, 57.0
 VBN = 57.5
 
 
@@ -141,7 +141,7 @@ vwire("Metal3", SINK_LEFT - 0.5, VBT_CROSSING, 54.39)
 box("Metal4", 0.0, 0.0, BAY[0] - 0.5, 2.6)
 box("Metal4", BAY[1], 0.0, WIDTH, 2.6)
 box("Metal4", 0.0, 0.0, SPINE, 49.42)
-box("Metal4", WIDTH - SPINE, 0.0, WIDTH, 59.6)
+box("Metal4", WIDTH - SPINE, 0.0, WIDTH, 52.0)
 hwire("Metal4", VSS_CROSSING, 0.3, WIDTH - 0.3, 0.6)
 
 # Pair QA = Q1-4 (inp onto cn, emitter ep) and QB = Q5-8 (inn onto cp, emitter en),
@@ -163,7 +163,12 @@ for kind, x in zip(pair_kinds, PAIR_X):
         vwire("Metal3", x, EN_TRACK, ROW_PAIR, 0.8)
 
 hwire("Metal2", INP, 0.2, PAIR_X[7] - 0.5)
-hwire("Metal2", INN, 0.2, PAIR_X[6] - 0.5)
+hwire("Metal2", INN, INN_JOG, PAIR_X[6] - 0.5)
+
+# inn leaves the pair row 4 um below inp, which couples the inputs far less
+# than a pair of tracks 0.4 um apart along the whole cell
+vwire("Metal2", INN_JOG, INN_LEFT, INN)
+hwire("Metal2", INN_LEFT, 0.2, INN_JOG)
 
 # Emitter tracks: ep on Metal4 from its riser, en on Metal3 into its riser
 hwire("Metal4", EP_TRACK, EP_RISER, PAIR_X[7], EMITTER_TRACK_WIDTH)
@@ -179,14 +184,21 @@ via_array(R3_X + 2.0, R3_Y + 1.15 + 0.28, 9, 1, "Metal1", "Metal3")
 via_array(R3_X + 2.0, R3_Y - 0.28, 9, 1, "Metal1", "Metal4")
 box("Metal4", R3_X, R3_Y - 0.58, R3_X + 4.0, EP_TRACK + 1.0)
 
-# Collector tracks, 1.4 um where two devices' current meets
-hwire("Metal2", CN, PAIR_X[0], 77.2, COLLECTOR_TRACK_WIDTH)
-hwire("Metal2", CP, PAIR_X[1], 75.8, COLLECTOR_TRACK_WIDTH)
+# Collector tracks 3.3 um apart, each 1.4 um only where two devices' current
+# meets on its way to the load. At 0.5 um apart and 1.4 um wide all along,
+# cn and cp coupled 6.2 fF.
+R1_X, R2_X = 50.0, 56.0
+for track, segments in [
+        (CN, [(PAIR_X[0], R1_X + 2.0, 0.8), (R1_X + 2.0, PAIR_X[4], 1.4), (PAIR_X[4], PAIR_X[7], 0.8),
+              (PAIR_X[7], 77.2, 0.4)]),
+        (CP, [(PAIR_X[1], PAIR_X[2], 0.8), (PAIR_X[2], PAIR_X[5], 1.4), (PAIR_X[5], PAIR_X[6], 0.8),
+              (PAIR_X[6], COLUMNS[3] - 0.5, 0.4)])]:
+    for start, end, width in segments:
+        hwire("Metal2", track, start, end, width)
 
 # Loads over the pair's centre, R1 on cn and R2 on cp. Each head takes a Metal1
 # tab so that two rows of cuts fit. cn drops on Metal3 across cp.
-R1_X, R2_X = 50.0, 56.0
-LOAD_Y = 57.28
+LOAD_Y = 57.68
 LOW_HEAD, HIGH_HEAD = LOAD_Y - 0.62, LOAD_Y + 1.41 + 0.62
 for x in (R1_X, R2_X):
     place(load, x, LOAD_Y)
@@ -200,13 +212,9 @@ via_array(R1_X + 2.0, CN, 7, 2, "Metal2", "Metal3")
 via_array(R2_X + 2.0, LOW_HEAD, 9, 2, "Metal1", "Metal2")
 box("Metal2", R2_X + 0.6, CP, R2_X + 3.4, LOW_HEAD + 0.3)
 
-# cn and cp out to the follower bases: cn jogs up on Metal3 across cp
-via(77.2, CN, "Metal2", "Metal3")
-vwire("Metal3", 77.2, CN, CN_LINE, 0.5)
-via(77.2, CN_LINE, "Metal2", "Metal3")
+# cn up to its own line at the follower bases, 2 um under cp's
+vwire("Metal2", 77.2, CN, CN_LINE)
 hwire("Metal2", CN_LINE, 77.2, COLUMNS[1] - 0.5)
-vwire("Metal2", 75.8, CP, CP_LINE)
-hwire("Metal2", CP_LINE, 75.8, COLUMNS[3] - 0.5)
 
 # Followers Q16 Q22 (cn, outn) and Q15 Q21 (cp, outp) over pull-downs Q19 Q20
 # and Q17 Q18, each pull-down over its rppd tail
@@ -215,7 +223,7 @@ for side, x in zip(outputs, COLUMNS):
     place(npn, x, ROW_FOLLOWER)
     via_array(x, ROW_FOLLOWER + COLLECTOR_Y, 3, 1, "Metal1", "Metal4")
     vwire("Metal4", x, ROW_FOLLOWER + COLLECTOR_Y, VCC_STRAP[0] + 0.5, 0.8)
-    line = CN_LINE if side == "n" else CP_LINE
+    line = CN_LINE if side == "n" else CP
     vwire("Metal1", x - 0.5, ROW_FOLLOWER + BASE_Y, line, 0.3)
     via(x - 0.5, line, "Metal1", "Metal2")
     via_array(x, ROW_FOLLOWER, 2, 1, "Metal2", "Metal3")
@@ -224,7 +232,7 @@ for side, x in zip(outputs, COLUMNS):
     box("Metal1", x - 0.4, ROW_PAIR + STRIP_BOTTOM, x + 0.4, ROW_PAIR + 2.25)
     via_array(x, ROW_PAIR + 2.0, 2, 1, "Metal1", "Metal3")
     vwire("Metal3", x, ROW_PAIR + 2.0, ROW_FOLLOWER, 0.5)
-    via_array(x, OUTN_LINE if side == "n" else OUTP_LINE, 2, 1, "Metal2", "Metal3")
+    via_array(x, OUTN_LINE if side == "n" else OUTP_LINE, 2, 1, "Metal3", "Metal4")
 
     vwire("Metal1", x - 0.5, ROW_PAIR + BASE_Y, VBN_RIGHT, 0.3)
     via(x - 0.5, VBN_RIGHT, "Metal1", "Metal2")
@@ -234,8 +242,10 @@ for side, x in zip(outputs, COLUMNS):
     via_array(x, TAIL_Y + 1.28 + 0.28, 2, 1, "Metal1", "Metal3")
     via_array(x, TAIL_Y - 0.28, 2, 1, "Metal1", "Metal4")
 box("Metal4", EN_RISER + 1.0, 40.1, WIDTH, 41.8)
-hwire("Metal2", OUTN_LINE, COLUMNS[0], WIDTH - 0.2)
-hwire("Metal2", OUTP_LINE, COLUMNS[2], WIDTH - 0.2)
+
+# Outputs on Metal4, between and above the Metal2 lines of cn and cp
+hwire("Metal4", OUTN_LINE, COLUMNS[0], WIDTH - 0.2)
+hwire("Metal4", OUTP_LINE, COLUMNS[2], WIDTH - 0.2)
 
 # vbn: Metal4 from the left edge over the pair, down at the right to the pull-down bases
 hwire("Metal4", VBN, 0.2, 78.0)
@@ -359,7 +369,8 @@ vwire("Metal3", TAB_X, M9_Y + 11.89, TAB_Y)
 # Substrate ties at the right end of the follower and pull-down rows
 for y in (ROW_PAIR, ROW_FOLLOWER):
     place(ptap, 100.3, y - 0.39)
-    via(100.69, y, "Metal1", "Metal4")
+via(100.69, ROW_PAIR, "Metal1", "Metal4")
+vwire("Metal1", 100.69, ROW_PAIR, ROW_FOLLOWER)
 
 # Supplies
 box("Metal4", 0.0, VCC_STRAP[0], WIDTH, VCC_STRAP[1])
@@ -367,9 +378,9 @@ box("Metal4", 0.0, VCC_STRAP[0], WIDTH, VCC_STRAP[1])
 # Ports
 EDGE = 0.5
 pin("Metal2", "inp", 0.0, INP - 0.2, EDGE, INP + 0.2)
-pin("Metal2", "inn", 0.0, INN - 0.2, EDGE, INN + 0.2)
-pin("Metal2", "outp", WIDTH - EDGE, OUTP_LINE - 0.2, WIDTH, OUTP_LINE + 0.2)
-pin("Metal2", "outn", WIDTH - EDGE, OUTN_LINE - 0.2, WIDTH, OUTN_LINE + 0.2)
+pin("Metal2", "inn", 0.0, INN_LEFT - 0.2, EDGE, INN_LEFT + 0.2)
+pin("Metal4", "outp", WIDTH - EDGE, OUTP_LINE - 0.2, WIDTH, OUTP_LINE + 0.2)
+pin("Metal4", "outn", WIDTH - EDGE, OUTN_LINE - 0.2, WIDTH, OUTN_LINE + 0.2)
 pin("Metal3", "ep", EP_RISER - 1.0, 0.0, EP_RISER + 1.0, EDGE)
 pin("Metal3", "en", EN_RISER - 1.0, 0.0, EN_RISER + 1.0, EDGE)
 pin("Metal4", "vbn", 0.0, VBN - 0.2, EDGE, VBN + 0.2)
