@@ -172,7 +172,7 @@ hwire("Metal2", INN_LEFT, 0.2, INN_JOG)
 
 # Emitter tracks: ep on Metal4 from its riser, en on Metal3 into its riser
 hwire("Metal4", EP_TRACK, EP_RISER, PAIR_X[7], EMITTER_TRACK_WIDTH)
-via_array(EP_RISER, EP_TRACK, 4, 2, "Metal3", "Metal4")
+via_array(EP_RISER, EP_TRACK, 5, 2, "Metal3", "Metal4")
 hwire("Metal3", EN_TRACK, PAIR_X[1], EN_RISER, EMITTER_TRACK_WIDTH)
 
 # R3 between the emitter tracks at the centre: its upper head under en, the
