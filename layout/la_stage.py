@@ -52,15 +52,16 @@ VCC_STRAP = (64.5, TOP)
 SPINE = 2.2
 
 # Tail sinks: three per half, stacked at the bottom corners. The bay between
-# the halves, x 24.5 to 76.5 and y 0 to 39.9, is left empty for offset_dac's
-# unit array, which meets ep and en on their Metal3 risers.
+# the halves, x 24.0 to 76.5 and y 0 to 40.0, holds no shape of this cell. It
+# is kept for offset_dac's unit array, which meets ep and en on their Metal3
+# risers along the bay's walls.
 SINK_LEFT = 2.0
 SINK_RIGHT = WIDTH - 2.0 - 19.34
 SINK_ROWS = (3.0, 15.5, 28.0)
 STRIPE = 2.38
 EP_RISER, EN_RISER = 23.0, 78.0
 RISER_WIDTH = 2.0
-BAY = (24.5, 76.5)
+BAY = (24.0, 76.5)
 VBT_CROSSING = 40.3
 VSS_CROSSING = 40.4
 
@@ -79,12 +80,14 @@ ROW_FOLLOWER = 59.0
 TAIL_Y = 41.58
 VBN_RIGHT = 48.0
 CN_LINE, OUTN_LINE, OUTP_LINE = 53.6, 54.6, 57.0
+CN_JOG, VBN_DROP = 77.2, 78.0
 VBN = 57.5
 
 
 def sink_unit(x, y, gate_side):
-    """One 80/2 um sink. Sources down to a Metal1 bus, drains up on Metal2 to a
-    bus over the gate bar; gate_side -1 takes the gate out at the left end, +1 at the right."""
+    """One 80/2 um sink: sources down to a Metal1 bus, drains on Metal2 up past
+    the gate bar to a bus. The gate leaves at the left end for gate_side -1 and
+    at the right end for +1."""
     place(sink, x, y)
     for stripe in range(9):
         sx = x + 0.15 + stripe * STRIPE
@@ -126,8 +129,9 @@ for y in SINK_ROWS:
     sink_unit(SINK_RIGHT, y, +1)
 
 # ep and en risers, open to the bay over their whole height
-box("Metal3", EP_RISER - 1.0, 0.0, EP_RISER + 1.0, EP_TRACK + 1.0)
-box("Metal3", EN_RISER - 1.0, 0.0, EN_RISER + 1.0, EN_TRACK + 1.0)
+half = RISER_WIDTH / 2
+box("Metal3", EP_RISER - half, 0.0, EP_RISER + half, EP_TRACK + EMITTER_TRACK_WIDTH / 2)
+box("Metal3", EN_RISER - half, 0.0, EN_RISER + half, EN_TRACK + EMITTER_TRACK_WIDTH / 2)
 
 # vbt: a Metal3 line up each outer edge through the gate vias, joined across
 # over the bay on Metal2
@@ -138,7 +142,7 @@ hwire("Metal2", VBT_CROSSING, SINK_LEFT - 0.5, SINK_RIGHT + 19.84)
 vwire("Metal3", SINK_LEFT - 0.5, VBT_CROSSING, 54.39)
 
 # vss: bottom straps beside the bay, edge spines and a crossing over the bay
-box("Metal4", 0.0, 0.0, BAY[0] - 0.5, 2.6)
+box("Metal4", 0.0, 0.0, BAY[0], 2.6)
 box("Metal4", BAY[1], 0.0, WIDTH, 2.6)
 box("Metal4", 0.0, 0.0, SPINE, 49.42)
 box("Metal4", WIDTH - SPINE, 0.0, WIDTH, 52.0)
@@ -190,7 +194,7 @@ box("Metal4", R3_X, R3_Y - 0.58, R3_X + 4.0, EP_TRACK + 1.0)
 R1_X, R2_X = 50.0, 56.0
 for track, segments in [
         (CN, [(PAIR_X[0], R1_X + 2.0, 0.8), (R1_X + 2.0, PAIR_X[4], 1.4), (PAIR_X[4], PAIR_X[7], 0.8),
-              (PAIR_X[7], 77.2, 0.4)]),
+              (PAIR_X[7], CN_JOG, 0.4)]),
         (CP, [(PAIR_X[1], PAIR_X[2], 0.8), (PAIR_X[2], PAIR_X[5], 1.4), (PAIR_X[5], PAIR_X[6], 0.8),
               (PAIR_X[6], COLUMNS[3] - 0.5, 0.4)])]:
     for start, end, width in segments:
@@ -213,13 +217,14 @@ via_array(R2_X + 2.0, LOW_HEAD, 9, 2, "Metal1", "Metal2")
 box("Metal2", R2_X + 0.6, CP, R2_X + 3.4, LOW_HEAD + 0.3)
 
 # cn up to its own line at the follower bases, 2 um under cp's
-vwire("Metal2", 77.2, CN, CN_LINE)
-hwire("Metal2", CN_LINE, 77.2, COLUMNS[1] - 0.5)
+vwire("Metal2", CN_JOG, CN, CN_LINE)
+hwire("Metal2", CN_LINE, CN_JOG, COLUMNS[1] - 0.5)
 
 # Followers Q16 Q22 (cn, outn) and Q15 Q21 (cp, outp) over pull-downs Q19 Q20
 # and Q17 Q18, each pull-down over its rppd tail
 outputs = ["n", "n", "p", "p"]
 for side, x in zip(outputs, COLUMNS):
+    # Follower
     place(npn, x, ROW_FOLLOWER)
     via_array(x, ROW_FOLLOWER + COLLECTOR_Y, 3, 1, "Metal1", "Metal4")
     vwire("Metal4", x, ROW_FOLLOWER + COLLECTOR_Y, VCC_STRAP[0] + 0.5, 0.8)
@@ -228,12 +233,14 @@ for side, x in zip(outputs, COLUMNS):
     via(x - 0.5, line, "Metal1", "Metal2")
     via_array(x, ROW_FOLLOWER, 2, 1, "Metal2", "Metal3")
 
+    # Pull-down collector up to the follower's emitter
     place(npn, x, ROW_PAIR)
     box("Metal1", x - 0.4, ROW_PAIR + STRIP_BOTTOM, x + 0.4, ROW_PAIR + 2.25)
     via_array(x, ROW_PAIR + 2.0, 2, 1, "Metal1", "Metal3")
     vwire("Metal3", x, ROW_PAIR + 2.0, ROW_FOLLOWER, 0.5)
     via_array(x, OUTN_LINE if side == "n" else OUTP_LINE, 2, 1, "Metal3", "Metal4")
 
+    # Pull-down base and emitter, tail to vss
     vwire("Metal1", x - 0.5, ROW_PAIR + BASE_Y, VBN_RIGHT, 0.3)
     via(x - 0.5, VBN_RIGHT, "Metal1", "Metal2")
     via_array(x, ROW_PAIR, 2, 1, "Metal2", "Metal3")
@@ -243,16 +250,17 @@ for side, x in zip(outputs, COLUMNS):
     via_array(x, TAIL_Y - 0.28, 2, 1, "Metal1", "Metal4")
 box("Metal4", EN_RISER + 1.0, 40.1, WIDTH, 41.8)
 
-# Outputs on Metal4, between and above the Metal2 lines of cn and cp
+# Outputs on Metal4, between and above the Metal2 lines of cn and cp. On Metal2
+# 0.4 um from cp's line, outn coupled 2.1 fF to cp.
 hwire("Metal4", OUTN_LINE, COLUMNS[0], WIDTH - 0.2)
 hwire("Metal4", OUTP_LINE, COLUMNS[2], WIDTH - 0.2)
 
 # vbn: Metal4 from the left edge over the pair, down at the right to the pull-down bases
-hwire("Metal4", VBN, 0.2, 78.0)
-via(78.0, VBN, "Metal3", "Metal4")
-vwire("Metal3", 78.0, VBN_RIGHT, VBN, 0.5)
-via(78.0, VBN_RIGHT, "Metal2", "Metal3")
-hwire("Metal2", VBN_RIGHT, 78.0, COLUMNS[3] - 0.5)
+hwire("Metal4", VBN, 0.2, VBN_DROP)
+via(VBN_DROP, VBN, "Metal3", "Metal4")
+vwire("Metal3", VBN_DROP, VBN_RIGHT, VBN, 0.5)
+via(VBN_DROP, VBN_RIGHT, "Metal2", "Metal3")
+hwire("Metal2", VBN_RIGHT, VBN_DROP, COLUMNS[3] - 0.5)
 
 # Replica: Q23 with R14 to vss and R15 up to the mirror's gate
 Q23_X, Q23_Y = 25.5, 56.5
