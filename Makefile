@@ -11,7 +11,7 @@ CORNER ?= tt
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 
-.PHONY: all netlists venv lane lane-untrimmed model frontend deser input logic flow channel test trim budget bathtub power ff-gds ff-layout ff-plot divider-gds divider-layout divider-plot clock-gds clock-layout clock-plot rx-gds rx-layout rx-plot preamp-gds preamp-layout preamp-plot layouts datasheet solver-compare clean
+.PHONY: all netlists venv lane lane-untrimmed model frontend deser input logic flow channel test trim budget bathtub power ff-gds ff-layout ff-plot divider-gds divider-layout divider-plot clock-gds clock-layout clock-plot rx-gds rx-layout rx-plot preamp-gds preamp-layout preamp-plot la-gds la-layout la-plot layouts datasheet solver-compare clean
 
 all: netlists layouts
 
@@ -179,8 +179,24 @@ preamp-plot: preamp-gds
 	  klayout -zz -rd gds=build/layout/$$cell.gds -rd png=doc/plots/$${cell}_layout.png -r scripts/plot_layout.py || exit 1; \
 	done
 
+# Drawn limiting stage, one cell placed three times in the front end
+LA_CELLS := la_stage
+LA_GDS := $(LA_CELLS:%=build/layout/%.gds)
+
+la-gds: $(LA_GDS)
+
+# DRC, LVS and extraction of la_stage, then its chain bandwidth at one corner
+la-layout: netlists venv layouts
+	signoff run signoff/la_stage.toml --only drc,lvs,pex
+	signoff sim signoff/la_stage.toml front_ac --corner $(LANE_CORNER)
+
+la-plot: la-gds
+	@for cell in $(LA_CELLS); do \
+	  klayout -zz -rd gds=build/layout/$$cell.gds -rd png=doc/plots/$${cell}_layout.png -r scripts/plot_layout.py || exit 1; \
+	done
+
 # Every drawn cell and the ck_term and rx_term extractions
-layouts: ff-gds divider-gds clock-gds rx-gds preamp-gds
+layouts: ff-gds divider-gds clock-gds rx-gds preamp-gds la-gds
 
 # Every configuration runs in its own folder under build/signoff and must end with
 # SIGNOFF PASS under --release, where nothing may stay open. The job counts follow
