@@ -430,24 +430,26 @@ C {lab_pin.sym} 2260 2010 0 1 {name=l315 sig_type=std_logic lab=x0}
 C {lab_pin.sym} 2260 1980 0 1 {name=l316 sig_type=std_logic lab=vss}
 T {switch to tn, m=1} 2280 1920 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2200 0 0 {name=M78 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {bit 0, minimum size for one switch gate and the second inverter} 40 2120 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 2170 0 1 {name=l317 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} -20 2200 0 0 {name=l318 sig_type=std_logic lab=d0}
 C {lab_pin.sym} 20 2230 0 1 {name=l319 sig_type=std_logic lab=db0}
 C {lab_pin.sym} 20 2200 0 1 {name=l320 sig_type=std_logic lab=vbn}
 T {inverters on vbn drive both switch gates to the same high level} 40 2140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 2200 0 0 {name=M79 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {bit 0, minimum size} 360 2140 0 0 0.2 0.2 {}
 C {lab_pin.sym} 340 2170 0 1 {name=l321 sig_type=std_logic lab=db0}
 C {lab_pin.sym} 300 2200 0 0 {name=l322 sig_type=std_logic lab=d0}
 C {lab_pin.sym} 340 2230 0 1 {name=l323 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 340 2200 0 1 {name=l324 sig_type=std_logic lab=vss}
-T {inverter, minimum size} 360 2140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 2200 0 0 {name=M80 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {bit 0, minimum size} 680 2140 0 0 0.2 0.2 {}
 C {lab_pin.sym} 660 2170 0 1 {name=l325 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 620 2200 0 0 {name=l326 sig_type=std_logic lab=db0}
 C {lab_pin.sym} 660 2230 0 1 {name=l327 sig_type=std_logic lab=dd0}
 C {lab_pin.sym} 660 2200 0 1 {name=l328 sig_type=std_logic lab=vbn}
-T {inverter} 680 2140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 2200 0 0 {name=M81 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {bit 0, minimum size} 1000 2140 0 0 0.2 0.2 {}
 C {lab_pin.sym} 980 2170 0 1 {name=l329 sig_type=std_logic lab=dd0}
 C {lab_pin.sym} 940 2200 0 0 {name=l330 sig_type=std_logic lab=db0}
 C {lab_pin.sym} 980 2230 0 1 {name=l331 sig_type=std_logic lab=vss}
@@ -464,24 +466,26 @@ C {lab_pin.sym} 1580 2200 0 0 {name=l338 sig_type=std_logic lab=db1}
 C {lab_pin.sym} 1620 2230 0 1 {name=l339 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 1620 2200 0 1 {name=l340 sig_type=std_logic lab=vss}
 T {switch to tn, m=2} 1640 2140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1920 2200 0 0 {name=M84 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1920 2200 0 0 {name=M84 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {bit 1, 2 x the bit 0 inverter for 2 x its switch gate, so that every bit switches in the same time} 1960 2140 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1940 2170 0 1 {name=l341 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1900 2200 0 0 {name=l342 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 1940 2230 0 1 {name=l343 sig_type=std_logic lab=db1}
 C {lab_pin.sym} 1940 2200 0 1 {name=l344 sig_type=std_logic lab=vbn}
-T {inverter} 1960 2140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2240 2200 0 0 {name=M85 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 2200 0 0 {name=M85 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {bit 1, 2 x the bit 0 device, as its switches} 2280 2140 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2260 2170 0 1 {name=l345 sig_type=std_logic lab=db1}
 C {lab_pin.sym} 2220 2200 0 0 {name=l346 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 2260 2230 0 1 {name=l347 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2260 2200 0 1 {name=l348 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2420 0 0 {name=M86 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2420 0 0 {name=M86 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {bit 1, 2 x the bit 0 device, as its switches} 40 2360 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 2390 0 1 {name=l349 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} -20 2420 0 0 {name=l350 sig_type=std_logic lab=db1}
 C {lab_pin.sym} 20 2450 0 1 {name=l351 sig_type=std_logic lab=dd1}
 C {lab_pin.sym} 20 2420 0 1 {name=l352 sig_type=std_logic lab=vbn}
-T {inverter} 40 2360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 2420 0 0 {name=M87 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 2420 0 0 {name=M87 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {bit 1, 2 x the bit 0 device, as its switches} 360 2360 0 0 0.2 0.2 {}
 C {lab_pin.sym} 340 2390 0 1 {name=l353 sig_type=std_logic lab=dd1}
 C {lab_pin.sym} 300 2420 0 0 {name=l354 sig_type=std_logic lab=db1}
 C {lab_pin.sym} 340 2450 0 1 {name=l355 sig_type=std_logic lab=vss}
@@ -498,24 +502,26 @@ C {lab_pin.sym} 940 2420 0 0 {name=l362 sig_type=std_logic lab=db2}
 C {lab_pin.sym} 980 2450 0 1 {name=l363 sig_type=std_logic lab=x2}
 C {lab_pin.sym} 980 2420 0 1 {name=l364 sig_type=std_logic lab=vss}
 T {switch to tn, m=4} 1000 2360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 2420 0 0 {name=M90 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 2420 0 0 {name=M90 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {bit 2, 4 x the bit 0 inverter for 4 x its switch gate, so that every bit switches in the same time} 1320 2360 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1300 2390 0 1 {name=l365 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1260 2420 0 0 {name=l366 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 1300 2450 0 1 {name=l367 sig_type=std_logic lab=db2}
 C {lab_pin.sym} 1300 2420 0 1 {name=l368 sig_type=std_logic lab=vbn}
-T {inverter} 1320 2360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2420 0 0 {name=M91 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2420 0 0 {name=M91 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {bit 2, 4 x the bit 0 device, as its switches} 1640 2360 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1620 2390 0 1 {name=l369 sig_type=std_logic lab=db2}
 C {lab_pin.sym} 1580 2420 0 0 {name=l370 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 1620 2450 0 1 {name=l371 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1620 2420 0 1 {name=l372 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1920 2420 0 0 {name=M92 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1920 2420 0 0 {name=M92 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {bit 2, 4 x the bit 0 device, as its switches} 1960 2360 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1940 2390 0 1 {name=l373 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1900 2420 0 0 {name=l374 sig_type=std_logic lab=db2}
 C {lab_pin.sym} 1940 2450 0 1 {name=l375 sig_type=std_logic lab=dd2}
 C {lab_pin.sym} 1940 2420 0 1 {name=l376 sig_type=std_logic lab=vbn}
-T {inverter} 1960 2360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2240 2420 0 0 {name=M93 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 2420 0 0 {name=M93 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {bit 2, 4 x the bit 0 device, as its switches} 2280 2360 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2260 2390 0 1 {name=l377 sig_type=std_logic lab=dd2}
 C {lab_pin.sym} 2220 2420 0 0 {name=l378 sig_type=std_logic lab=db2}
 C {lab_pin.sym} 2260 2450 0 1 {name=l379 sig_type=std_logic lab=vss}
@@ -532,24 +538,26 @@ C {lab_pin.sym} 300 2640 0 0 {name=l386 sig_type=std_logic lab=db3}
 C {lab_pin.sym} 340 2670 0 1 {name=l387 sig_type=std_logic lab=x3}
 C {lab_pin.sym} 340 2640 0 1 {name=l388 sig_type=std_logic lab=vss}
 T {switch to tn, m=8} 360 2580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 2640 0 0 {name=M96 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 2640 0 0 {name=M96 l=0.13u w=2.4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {bit 3, 8 x the bit 0 inverter for 8 x its switch gate, so that every bit switches in the same time} 680 2580 0 0 0.2 0.2 {}
 C {lab_pin.sym} 660 2610 0 1 {name=l389 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 620 2640 0 0 {name=l390 sig_type=std_logic lab=d3}
 C {lab_pin.sym} 660 2670 0 1 {name=l391 sig_type=std_logic lab=db3}
 C {lab_pin.sym} 660 2640 0 1 {name=l392 sig_type=std_logic lab=vbn}
-T {inverter} 680 2580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 2640 0 0 {name=M97 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 2640 0 0 {name=M97 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {bit 3, 8 x the bit 0 device, as its switches} 1000 2580 0 0 0.2 0.2 {}
 C {lab_pin.sym} 980 2610 0 1 {name=l393 sig_type=std_logic lab=db3}
 C {lab_pin.sym} 940 2640 0 0 {name=l394 sig_type=std_logic lab=d3}
 C {lab_pin.sym} 980 2670 0 1 {name=l395 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 980 2640 0 1 {name=l396 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 2640 0 0 {name=M98 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 2640 0 0 {name=M98 l=0.13u w=2.4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {bit 3, 8 x the bit 0 device, as its switches} 1320 2580 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1300 2610 0 1 {name=l397 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1260 2640 0 0 {name=l398 sig_type=std_logic lab=db3}
 C {lab_pin.sym} 1300 2670 0 1 {name=l399 sig_type=std_logic lab=dd3}
 C {lab_pin.sym} 1300 2640 0 1 {name=l400 sig_type=std_logic lab=vbn}
-T {inverter} 1320 2580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2640 0 0 {name=M99 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2640 0 0 {name=M99 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {bit 3, 8 x the bit 0 device, as its switches} 1640 2580 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1620 2610 0 1 {name=l401 sig_type=std_logic lab=dd3}
 C {lab_pin.sym} 1580 2640 0 0 {name=l402 sig_type=std_logic lab=db3}
 C {lab_pin.sym} 1620 2670 0 1 {name=l403 sig_type=std_logic lab=vss}
@@ -566,24 +574,26 @@ C {lab_pin.sym} 2220 2640 0 0 {name=l410 sig_type=std_logic lab=db4}
 C {lab_pin.sym} 2260 2670 0 1 {name=l411 sig_type=std_logic lab=x4}
 C {lab_pin.sym} 2260 2640 0 1 {name=l412 sig_type=std_logic lab=vss}
 T {switch to tn, m=16} 2280 2580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2860 0 0 {name=M102 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2860 0 0 {name=M102 l=0.13u w=4.8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {bit 4, 16 x the bit 0 inverter for 16 x its switch gate, so that every bit switches in the same time} 40 2800 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 2830 0 1 {name=l413 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} -20 2860 0 0 {name=l414 sig_type=std_logic lab=d4}
 C {lab_pin.sym} 20 2890 0 1 {name=l415 sig_type=std_logic lab=db4}
 C {lab_pin.sym} 20 2860 0 1 {name=l416 sig_type=std_logic lab=vbn}
-T {inverter} 40 2800 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 2860 0 0 {name=M103 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 2860 0 0 {name=M103 l=0.13u w=2.4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {bit 4, 16 x the bit 0 device, as its switches} 360 2800 0 0 0.2 0.2 {}
 C {lab_pin.sym} 340 2830 0 1 {name=l417 sig_type=std_logic lab=db4}
 C {lab_pin.sym} 300 2860 0 0 {name=l418 sig_type=std_logic lab=d4}
 C {lab_pin.sym} 340 2890 0 1 {name=l419 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 340 2860 0 1 {name=l420 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 2860 0 0 {name=M104 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 2860 0 0 {name=M104 l=0.13u w=4.8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {bit 4, 16 x the bit 0 device, as its switches} 680 2800 0 0 0.2 0.2 {}
 C {lab_pin.sym} 660 2830 0 1 {name=l421 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 620 2860 0 0 {name=l422 sig_type=std_logic lab=db4}
 C {lab_pin.sym} 660 2890 0 1 {name=l423 sig_type=std_logic lab=dd4}
 C {lab_pin.sym} 660 2860 0 1 {name=l424 sig_type=std_logic lab=vbn}
-T {inverter} 680 2800 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 2860 0 0 {name=M105 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 2860 0 0 {name=M105 l=0.13u w=2.4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {bit 4, 16 x the bit 0 device, as its switches} 1000 2800 0 0 0.2 0.2 {}
 C {lab_pin.sym} 980 2830 0 1 {name=l425 sig_type=std_logic lab=dd4}
 C {lab_pin.sym} 940 2860 0 0 {name=l426 sig_type=std_logic lab=db4}
 C {lab_pin.sym} 980 2890 0 1 {name=l427 sig_type=std_logic lab=vss}
@@ -600,24 +610,26 @@ C {lab_pin.sym} 1580 2860 0 0 {name=l434 sig_type=std_logic lab=db5}
 C {lab_pin.sym} 1620 2890 0 1 {name=l435 sig_type=std_logic lab=x5}
 C {lab_pin.sym} 1620 2860 0 1 {name=l436 sig_type=std_logic lab=vss}
 T {switch to tn, m=32} 1640 2800 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1920 2860 0 0 {name=M108 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1920 2860 0 0 {name=M108 l=0.13u w=9.6u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {bit 5, 32 x the bit 0 inverter for 32 x its switch gate, so that every bit switches in the same time} 1960 2800 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1940 2830 0 1 {name=l437 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1900 2860 0 0 {name=l438 sig_type=std_logic lab=d5}
 C {lab_pin.sym} 1940 2890 0 1 {name=l439 sig_type=std_logic lab=db5}
 C {lab_pin.sym} 1940 2860 0 1 {name=l440 sig_type=std_logic lab=vbn}
-T {inverter} 1960 2800 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2240 2860 0 0 {name=M109 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 2860 0 0 {name=M109 l=0.13u w=4.8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {bit 5, 32 x the bit 0 device, as its switches} 2280 2800 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2260 2830 0 1 {name=l441 sig_type=std_logic lab=db5}
 C {lab_pin.sym} 2220 2860 0 0 {name=l442 sig_type=std_logic lab=d5}
 C {lab_pin.sym} 2260 2890 0 1 {name=l443 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2260 2860 0 1 {name=l444 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 3080 0 0 {name=M110 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3080 0 0 {name=M110 l=0.13u w=9.6u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {bit 5, 32 x the bit 0 device, as its switches} 40 3020 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 3050 0 1 {name=l445 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} -20 3080 0 0 {name=l446 sig_type=std_logic lab=db5}
 C {lab_pin.sym} 20 3110 0 1 {name=l447 sig_type=std_logic lab=dd5}
 C {lab_pin.sym} 20 3080 0 1 {name=l448 sig_type=std_logic lab=vbn}
-T {inverter} 40 3020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 3080 0 0 {name=M111 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 3080 0 0 {name=M111 l=0.13u w=4.8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {bit 5, 32 x the bit 0 device, as its switches} 360 3020 0 0 0.2 0.2 {}
 C {lab_pin.sym} 340 3050 0 1 {name=l449 sig_type=std_logic lab=dd5}
 C {lab_pin.sym} 300 3080 0 0 {name=l450 sig_type=std_logic lab=db5}
 C {lab_pin.sym} 340 3110 0 1 {name=l451 sig_type=std_logic lab=vss}

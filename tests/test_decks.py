@@ -8,6 +8,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import bias  # noqa: E402
 import ck_input  # noqa: E402
+import dac_step  # noqa: E402
 import deser  # noqa: E402
 import input as input_bench  # noqa: E402
 import lane  # noqa: E402
@@ -76,3 +77,14 @@ def test_the_lane_starts_the_deser_deck_as_its_bench_does(tmp_path, monkeypatch)
     assert calls == [(deser.DECK, deser.WHAT, tmp_path, deser.converter_supplies(SETTING), ("deser8", "div8"))]
     assert started.args == (tmp_path, "run", "* deser\n.control\nrun\n.endc\n.end\n",
                             "the deserialiser bench")
+
+
+# offset DAC step bench
+
+def test_the_dac_step_deck_prints_every_figure_and_holds_the_ramp_aid_line():
+    text = dac_step.DECK.read_text()
+    assert dac_step.AID in text.splitlines()
+    assert "foreach step " + " ".join(dac_step.STEPS) in text
+    for name in dac_step.FIGURES:
+        each = name.replace(next((step for step in dac_step.STEPS if step in name), "-"), "{$step}")
+        assert f'echo "{name} = ' in text or f'echo "{each} = ' in text
