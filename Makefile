@@ -11,7 +11,7 @@ CORNER ?= tt
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 
-.PHONY: all netlists venv lane lane-untrimmed model frontend deser input logic flow channel test trim budget bathtub power ff-gds ff-layout ff-plot divider-gds divider-layout divider-plot clock-gds clock-layout clock-plot layouts datasheet solver-compare clean
+.PHONY: all netlists venv lane lane-untrimmed model frontend deser input logic flow channel test trim budget bathtub power ff-gds ff-layout ff-plot divider-gds divider-layout divider-plot clock-gds clock-layout clock-plot dac-gds dac-layout dac-plot layouts datasheet solver-compare clean
 
 all: netlists layouts
 
@@ -139,8 +139,25 @@ clock-plot: clock-gds
 	  klayout -zz -rd gds=build/layout/$$cell.gds -rd png=doc/plots/$${cell}_layout.png -r scripts/plot_layout.py || exit 1; \
 	done
 
+# Drawn offset DAC. It is drawn in la_stage's coordinates, so that its unit
+# array fills the bay between la_stage1's tail halves.
+DAC_CELLS := offset_dac
+DAC_GDS := $(DAC_CELLS:%=build/layout/%.gds)
+
+dac-gds: $(DAC_GDS)
+
+# DRC, LVS and extraction, then the code step bench at one corner on it
+dac-layout: netlists venv layouts
+	signoff run signoff/offset_dac.toml --only drc,lvs,pex
+	signoff sim signoff/offset_dac.toml dac_step --corner $(LANE_CORNER)
+
+dac-plot: dac-gds
+	@for cell in $(DAC_CELLS); do \
+	  klayout -zz -rd gds=build/layout/$$cell.gds -rd png=doc/plots/$${cell}_layout.png -r scripts/plot_layout.py || exit 1; \
+	done
+
 # Every drawn cell and the ck_term extraction
-layouts: ff-gds divider-gds clock-gds
+layouts: ff-gds divider-gds clock-gds dac-gds
 
 # Every configuration runs in its own folder under build/signoff and must end with
 # SIGNOFF PASS under --release, where nothing may stay open. The job counts follow
@@ -196,7 +213,7 @@ test: netlists venv layouts
 MODEL_TT := build/signoff/tyrvik.sim.model/spec/model/tt/command.log
 FRONTEND_TT := build/signoff/tyrvik.sim.frontend/spec/values.csv
 CHANNEL_FIT := build/budget/channel_fit.txt
-BENCH_INPUTS := $(NETLISTS) build/venv/.done build/layout/ff_retime.gds $(DIVIDER_GDS) $(CLOCK_GDS) $(CK_TERM_EXTRACTED)
+BENCH_INPUTS := $(NETLISTS) build/venv/.done build/layout/ff_retime.gds $(DIVIDER_GDS) $(CLOCK_GDS) $(CK_TERM_EXTRACTED) $(DAC_GDS)
 JOBS ?=
 SIGNOFF_JOBS := $(if $(JOBS),-j $(JOBS))
 

@@ -538,7 +538,7 @@ C {lab_pin.sym} 300 2640 0 0 {name=l386 sig_type=std_logic lab=db3}
 C {lab_pin.sym} 340 2670 0 1 {name=l387 sig_type=std_logic lab=x3}
 C {lab_pin.sym} 340 2640 0 1 {name=l388 sig_type=std_logic lab=vss}
 T {switch to tn, m=8} 360 2580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 2640 0 0 {name=M96 l=0.13u w=2.4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 2640 0 0 {name=M96 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {bit 3, 8 x the bit 0 inverter for 8 x its switch gate, so that every bit switches in the same time} 680 2580 0 0 0.2 0.2 {}
 C {lab_pin.sym} 660 2610 0 1 {name=l389 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 620 2640 0 0 {name=l390 sig_type=std_logic lab=d3}
@@ -550,7 +550,7 @@ C {lab_pin.sym} 980 2610 0 1 {name=l393 sig_type=std_logic lab=db3}
 C {lab_pin.sym} 940 2640 0 0 {name=l394 sig_type=std_logic lab=d3}
 C {lab_pin.sym} 980 2670 0 1 {name=l395 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 980 2640 0 1 {name=l396 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 2640 0 0 {name=M98 l=0.13u w=2.4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 2640 0 0 {name=M98 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {bit 3, 8 x the bit 0 device, as its switches} 1320 2580 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1300 2610 0 1 {name=l397 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1260 2640 0 0 {name=l398 sig_type=std_logic lab=db3}
@@ -574,7 +574,7 @@ C {lab_pin.sym} 2220 2640 0 0 {name=l410 sig_type=std_logic lab=db4}
 C {lab_pin.sym} 2260 2670 0 1 {name=l411 sig_type=std_logic lab=x4}
 C {lab_pin.sym} 2260 2640 0 1 {name=l412 sig_type=std_logic lab=vss}
 T {switch to tn, m=16} 2280 2580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2860 0 0 {name=M102 l=0.13u w=4.8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2860 0 0 {name=M102 l=0.13u w=4.8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {bit 4, 16 x the bit 0 inverter for 16 x its switch gate, so that every bit switches in the same time} 40 2800 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 2830 0 1 {name=l413 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} -20 2860 0 0 {name=l414 sig_type=std_logic lab=d4}
@@ -586,7 +586,7 @@ C {lab_pin.sym} 340 2830 0 1 {name=l417 sig_type=std_logic lab=db4}
 C {lab_pin.sym} 300 2860 0 0 {name=l418 sig_type=std_logic lab=d4}
 C {lab_pin.sym} 340 2890 0 1 {name=l419 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 340 2860 0 1 {name=l420 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 2860 0 0 {name=M104 l=0.13u w=4.8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 2860 0 0 {name=M104 l=0.13u w=4.8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {bit 4, 16 x the bit 0 device, as its switches} 680 2800 0 0 0.2 0.2 {}
 C {lab_pin.sym} 660 2830 0 1 {name=l421 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 620 2860 0 0 {name=l422 sig_type=std_logic lab=db4}
@@ -610,7 +610,7 @@ C {lab_pin.sym} 1580 2860 0 0 {name=l434 sig_type=std_logic lab=db5}
 C {lab_pin.sym} 1620 2890 0 1 {name=l435 sig_type=std_logic lab=x5}
 C {lab_pin.sym} 1620 2860 0 1 {name=l436 sig_type=std_logic lab=vss}
 T {switch to tn, m=32} 1640 2800 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1920 2860 0 0 {name=M108 l=0.13u w=9.6u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1920 2860 0 0 {name=M108 l=0.13u w=9.6u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {bit 5, 32 x the bit 0 inverter for 32 x its switch gate, so that every bit switches in the same time} 1960 2800 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1940 2830 0 1 {name=l437 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1900 2860 0 0 {name=l438 sig_type=std_logic lab=d5}
@@ -622,7 +622,7 @@ C {lab_pin.sym} 2260 2830 0 1 {name=l441 sig_type=std_logic lab=db5}
 C {lab_pin.sym} 2220 2860 0 0 {name=l442 sig_type=std_logic lab=d5}
 C {lab_pin.sym} 2260 2890 0 1 {name=l443 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2260 2860 0 1 {name=l444 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 3080 0 0 {name=M110 l=0.13u w=9.6u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3080 0 0 {name=M110 l=0.13u w=9.6u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {bit 5, 32 x the bit 0 device, as its switches} 40 3020 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 3050 0 1 {name=l445 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} -20 3080 0 0 {name=l446 sig_type=std_logic lab=db5}
