@@ -77,7 +77,12 @@ foreach step 15_16 16_15 31_32 32_31
   meas tran after avg la1 from=$&tail to=$&finish
   let half = abs(after - before) / 2
   let error = abs(la1 - after)
+  * a failed meas keeps its old value, so each starts from zero
+  let settled = 0
   meas tran settled when error=$&half fall=last from=$&start to=$&finish
+  if settled <= start
+    echo "error: la1 never settles after step $step"
+  end
   meas tran peak max error from=$&start to=$&finish
   let settle = (settled - start) * 1e9
   let step_mv = 2 * half * 1e3
