@@ -49,10 +49,13 @@ end
 
 let half = vdd_lv_value / 2
 echo "vdd_lv_v = $&vdd_lv_value"
+set analyses = ( )
+set figures = ( )
 
 * rail up: common mode, duty cycle and device voltages over 10 ns
 tran 2p 10n
-set analyses = ( $curplot )
+set analyses = ( $analyses $curplot )
+set figures = ( $figures lv_pair_max_v )
 meas tran cm_p avg v(xconv.sp) from=5n to=9n
 meas tran cm_n avg v(xconv.sn) from=5n to=9n
 let cm_in_v = (cm_p + cm_n) / 2
@@ -73,17 +76,19 @@ echo "duty_pct = $&duty_pct"
 alter vdd dc = 0
 tran 2p 3n
 set analyses = ( $analyses $curplot )
+set figures = ( $figures lv_pair_max_v_vdd_off )
 
 * rail ramping from 0 V with the input held, as at power-up
 dc vdd 0 $&vdd_lv_value 0.01
 set analyses = ( $analyses $curplot )
+set figures = ( $figures lv_pair_max_v_vdd_ramp )
 
 * Lists index from 1 in ngspice. The loop counter lives in the const plot
 * because every analysis has its own plot.
-set figures = ( lv_pair_max_v lv_pair_max_v_vdd_off lv_pair_max_v_vdd_ramp )
 setplot const
 let n = 1
-while n <= 3
+let count = $#analyses
+while n <= count
   setplot $analyses[$&n]
   let pair_max = 0
   let k = 0
