@@ -426,6 +426,20 @@ Traps met while drawing:
 - In clk_buf, R11 and R12 stand 0.3 um apart, under the 0.31 um of pSD.b and EXTB.b, so one pSD and EXTBlock box joins them across the centre line. The 18 um MIM's TopMetal1 sits 0.18 um inside its MIM and the 16.3 um one overhangs by 0.04 um, so a TopMetal1 extension that starts at the MIM edge left a notch (TM1.b).
 - The kit's PCell library failed to load once in a layout run (FileNotFoundError on one of its own files, which exists). The next run worked, and it has not happened again.
 
+## The data front end drawn
+
+rx_term is ck_term's circuit with ctap brought out to the preamplifier, so both are drawn by one function, `draw_termination` in `layout/termination.py`, which `layout/ck_term.py` and `layout/rx_term.py` call with their own cell name. ck_term's GDS from it equals the old one shape for shape on all 38 layers, with the same labels, and its own extraction is the same file byte for byte. In rx_term ctap leaves the centre-line stack on a 1.2 um Metal3 bar to the right edge, where the preamplifier takes it. The cell is 199.5 by 224.0 um. `layout/ck_term_extract.py` takes the cell as a third argument, and `make rx-gds` writes rx_term's GDS and its own extraction. The pad estimates (92 fF of pad and 5 fF of route a side) left `cells/rx_term.sch`, which now holds the nine devices, and every bench of `signoff/tyrvik.toml` that places rx_term simulates the extraction.
+
+`signoff run signoff/rx_term.toml -j 2` on branch rx22: no DRC violation in the kit's deck, the extraction matched to the schematic with 9 devices and 5 ports, and 418.4 fF of wiring against 570.1 fF in Magic's extraction of the same GDS. Each pad net carries 95.93 fF against the 97 fF of estimates it replaced, and ctap 20.54 fF. The configuration still ends SIGNOFF FAIL, since its row is met only on the schematic preamplifier and la_stage, and it is not part of `make test` yet.
+
+Our extraction counts capacitance to vss only, as ck_term's does, so it leaves out each pad's 19 to 21 fF to vcc and the 4.35 fF between the pads that Magic finds, and data_input_capacitance and ck_term's clock-pad row read low by that much. With Magic's capacitances between the labelled nets put in place of ours in a hand-edited copy of the extracted netlist, the input bench gave c_side_ff 222.04 fF at tt and 229.91 fF at ss_hot against the 250 fF limit, and rl_8g_db -11.45 and -10.92 dB against -8. Until the script counts coupling to the other nets it stays listed in `signoff/pending` (termination_extraction_coupling).
+
+The input bench now biases the preamplifier from bias_gen, where an ideal 0.5 mA into a replica stood, and loads it with la_stage1 with la_stage2 behind it, where 30 fF a side stood. la_stage3's input behind la_stage2 (30 fF a side) and the stage-to-stage wires (10 fF) are still estimates, written as such in the deck, and la_stage1's emitters are left to its own tails because the DAC is not in this bench. On every schematic cell the new bench gave the old figures to every printed digit, since the preamplifier's input pair is biased from ctap and its cascode keeps la_stage1 off the pad. On the extracted rx_term c_side_ff fell by the 1.07 fF that the pad nets lost (198.91 fF at tt, `signoff sim signoff/tyrvik.toml input --corner tt`). The preamp block bench, a plain deck until now, stepped dynamic gmin at every corner from ngspice's own start (on the clean clone of b47fe1e) and now starts from the seeded operating point, with the same figures at tt.
+
+The extracted rx_term lists its resistors in another order than the schematic, and the kit draws a mismatch factor per resistor too, so each seed of the front end is another part than before, as when bias_gen was drawn. At tt sample 1 the raw offset went from -6.266 to -6.148 mV and sample 2 from 4.319 to 4.323 mV (`signoff sim signoff/tyrvik.toml frontend --corner tt --samples 2`).
+
+The preamplifier and la_stage are drawn on branch front22 and not yet placed in the lane (`layout/preamp.py`, `layout/la_stage.py`, `signoff/preamp.toml`, `signoff/la_stage.toml` and the `front_ac` bench). Their wire estimates left their schematics, which signoff's LVS matches without ideal capacitors, so the lane takes them only together with their extraction. The planted fault preamp_mute_gate_label patches the preamplifier's schematic, which an extracted preamplifier in the lane would not see, so it has to be drawn into the layout's wiring as well before the lane can take the drawn cell. With the drawn preamplifier the input bench read 223.8 fF a side at tt, against 200.0 fF, mostly input wiring and the coupling of inp and inn (16.7 fF in the first drawing, 6.2 fF with the tracks spaced apart). preamp_bw_ghz on the extracted preamplifier, `signoff run signoff/preamp.toml` on branch pre22, was 54.6, 40.1, 45.1 and 71.9 GHz at tt, ss_hot, ss_cold and ff_cold (at least 20). la_bw_ghz on the extracted la_stage, `signoff sim signoff/la_stage.toml front_ac` on branch la22, was 27.65, 20.38, 24.03 and 36.07 GHz (at least 15), against 31.54, 22.99, 27.68 and 41.27 on the schematic with estimates. Its first drawing gave 22.64 GHz at tt, since the collector nets cn and cp carried 16.6 and 15.1 fF against 5 fF estimated and coupled 6.2 fF. With the collector tracks 3.3 um apart, inn on its own track and the outputs on Metal4 they carry 12.9 and 11.6 fF. The front_ac bench holds the flip-flop's clock at ckf's tt levels with ckn high, at every corner, and code 32, which is the nominal part's zero (la1_dc_mv about 1e-6 mV). la_stage's load R1 carries 5.33 mA when la_stage1 is driven fully at ff_cold (400 mV at the pad), 1.33 mA/um against rppd's 1.2 mA/um. A load 4.5 um wide and 1.59 um long keeps the resistance within the current limit, and that schematic change is not made yet.
+
 ## Planted faults
 
 Each fault is a patch in `tests/cases/` that signoff applies to a copy of the project, rebuilds what it touches, and reruns the one row named in the fault at every corner of that row. We aimed each at a short bench, because the lane bench takes half an hour a corner.
@@ -504,6 +518,35 @@ The deser seed ramp stepped dynamic gmin once at every corner, in its first poin
 The seed's first point now starts from a nodeset of every node of deser8 and div8 in a logic state derived from the netlist at switch level (`spice_run.logic_nodesets`, through `held_deck(..., logic=deser.LOGIC)`). Each latch's clocked keeper is found in the netlist (160 devices, four in each of the 40 latches) and left out while the cells settle with their inputs at 0 V, as at vcc = 0, so every latch that holds starts with its stored node low and every transparent one follows its input. For div8 that is q0, q2 and q3 high, q1 low, wclk high and ld low, the state in which gmin stepping had left it at every corner, so the word clock keeps its phase. The 233 nodesets go into the seed deck alone. A nodeset acts only while Newton starts a sweep's first point, so the rest of the ramp, the held start and the run see the circuit alone, and the run's deck is the same as before.
 
 `signoff sim signoff/tyrvik.toml deser --corner C` on branch seed4 then ran the seed, the run and every other operating point by Newton at the four corners, the seed in 2.1 to 2.3 CPU s against 3.7 to 5.1 with the stepping in CI on ef7f508. Every printed figure but the CPU times stayed as in that CI, 0 errors in 160 bits with latency 3 (152 bits and latency 10 at ff_cold), except deser8_mw at ss_cold, 0.276 to 0.275 mW (0.275500 to 0.275497 unrounded). The seed's end point is CI's within 13 nV on every node outside deser8, and on deser8 too at tt and ff_cold. At ss_hot and ss_cold gmin stepping had left 76 and 55 of deser8's nodes in other states, two latches near mid-rail, and the register now starts there in the same state as at the other corners. Its first words are read before 8 ns, where the post script does not look, and from 8 ns the outputs agree with CI's within 1.2 mV. The lane at tt on that branch started its copy of the deser run by Newton too (stepped_runs 1 to 0), with every other figure the same to its last digit.
+
+### Converter bench
+
+The cml2cmos bench (`benches/cml2cmos.spice`) ran as a plain deck, and on a clean clone of b47fe1e (`signoff sim signoff/tyrvik.toml cml2cmos --corner tt,ss_hot,ss_cold,ff_cold -j 2`) it stepped dynamic gmin twice at tt, ss_cold and ff_cold and three times at ss_hot. Both transients stepped at every corner. The rail-up transient's operating point has div8 at full supply with every node at zero, and the rail-down one started from ngspice's junction start, where the self-heating HBT model gave NaN ("The temperature limiting function received NaN"). The DC sweep ran after both transients in the same run, and it stepped in its first point at ss_hot.
+
+`benches/cml2cmos.py` now runs each of the deck's three analyses in a run of its own, and the configuration names it with `command =` and the cells bias_gen, tail_bias, cml_latch, cml2cmos and div8 (also in `corners/crossed.toml`). The script splits the deck's control block at its analyses (`cml2cmos.controls`), and each run gets the block's head, one analysis with its measurements, and the loop over device terminals. The deck therefore lists each analysis's figure beside it (`set figures = ( $figures ... )`), and the loop runs over the analyses done, so the deck still runs whole by hand. Each run starts from `spice_run.seeded`'s nodeset of every node, taken from a supply ramp without self-heating. The ramp brings vccc up with vcc and holds vdd at its value in that analysis (1.2 V in the rail-up run, 0 V in the two others). The transients keep the deck's own solver setting (Sparse, trapezoidal rule, default tolerances), so that the figures compare with the old deck's.
+
+The DC sweep's first point then solved by Newton at every corner. At ss_cold its second to fourth points still stepped gmin under Sparse, since a sweep predicts those points from zeroed state (DC sweeps from zeroed state). A sweep of three points stepped and one point alone did not. Setting every HBT `off` made it worse (true gmin stepping after dynamic gmin failed). Factored with KLU at pivrel 0.1 (`spice_run.FACTOR_SOLVER`), as the bias bench's sweep is, the sweep ran by Newton with the same figure to the printed digit.
+
+We also tried the held start (`spice_run.held_deck`) for the two transients. With vdd brought up with vcc, and with vdd at full supply and div8 started from `logic_nodesets`, the runs went by Newton at every corner. However, the release from the hold without self-heating moved the rail-up figures. At ss_hot cm_p went from 0.81737 to 0.81756 V and duty_pct from 48.272 to 48.323%. Its thermal nodes, solved with every electrical node held at the unheated point, started up to 1 K warmer than in the old deck's operating point and were still settling through the 5 to 9 ns window. The seeded start lets Newton find the heated operating point itself, and gives the old deck's figures.
+
+`signoff sim signoff/tyrvik.toml cml2cmos --corner tt,ss_hot,ss_cold,ff_cold -j 1` on branch conv ran every run by Newton, the seeds too (six runs a corner), with stepped_runs 0 and bench_cpu_s 32.0 to 32.9 s. Every printed figure stayed as in the CI run on b47fe1e except these:
+
+| Figure | Corner | Before (b47fe1e) | After (conv) |
+|---|---|---|---|
+| duty_pct | tt | 50.107 | 50.111 |
+| duty_pct | ss_hot | 48.272 | 48.274 |
+| duty_pct | ss_cold | 47.581 | 47.582 |
+| duty_pct | ff_cold | 51.34 | 51.339 |
+| fall_a | ss_hot | 5.0397e-09 | 5.0396e-09 |
+| lv_pair_max_v_vdd_ramp | tt | 1.2 | 1.2044 |
+| lv_pair_max_v_vdd_ramp | ss_hot | 1.14 | 1.2133 |
+| lv_pair_max_v_vdd_ramp | ss_cold | 1.14 | 1.2086 |
+
+The duty cycle moved by 0.004 points at most, which is 0.02 ps of the 500 ps period. div8 now starts in a state other than the one that gmin stepping had left: every stage the other way at tt and ff_cold, and q2 at ss_hot and ss_cold. A divider's state at power-up is arbitrary, and the bench does not read it.
+
+lv_pair_max_v_vdd_ramp moved because the old sweep ran after the transients. Run alone by hand from ngspice's own start (the CI deck with both transients taken out, stepping gmin once or twice), the same sweep gives 1.20438, 1.21329, 1.20855 and 1.26 V, the new figures. Its largest pair is now sn to vss of the converter's input follower, at the clamp device XMCN, where the old sweep had found vdd to vss. In the old sweep sp and sn stayed below 0.92 V at tt, against 1.087 and 1.204 V in the sweep alone. 1.2133 V at ss_hot is still within the kit's 1.32 V for a terminal pair.
+
+`signoff sim corners/crossed.toml cml2cmos --corner ss_cold_hv,ff_hot_lv,ff_hot_hv,ff_rc_slow,ss_rc_fast,sf_hot_lv,fs_hot_lv -j 1` on branch conv also ran every run by Newton, with stepped_runs 0 at all seven crossed corners. The old deck was not run at those corners, so there are no figures to compare with there. lv_pair_max_v_vdd_ramp reached 1.3009 V at ss_cold_hv (sn to vss, with vdd_lv at 1.26 V), which is 19 mV inside the 1.32 V limit.
 
 ## DC sweeps from zeroed state
 
