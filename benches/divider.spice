@@ -14,7 +14,7 @@ vdsn dsn 0 {vdd-0.95-0.125}
 * Saturation voltage of one sink unit at the tree's gate voltage: a bench
 * device on the tree's vbt with its drain held, read in the run (the tree's own
 * devices are renumbered in an extraction)
-xsink_probe sink_probe_d xback.xdmx.vbt 0 0 sg13_lv_nmos w=20u l=0.5u ng=4 m=1
+xsink_probe sink_probe_d xback.xdmx.vbt 0 0 sg13_lv_nmos w=30u l=0.5u ng=4 m=1
 vsink_probe sink_probe_d 0 0.4
 
 .control

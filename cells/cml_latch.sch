@@ -58,9 +58,9 @@ C {lab_pin.sym} 480 0 0 0 {name=l35 sig_type=std_logic lab=ckn}
 C {lab_pin.sym} 520 30 0 1 {name=l36 sig_type=std_logic lab=nt}
 C {lab_pin.sym} 520 0 0 1 {name=l37 sig_type=std_logic lab=vss}
 T {clock pair, Nx=1 at 0.5 mA, EF-level base} 540 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=M1 l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=M1 l=0.5u w=30u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 170 0 1 {name=l38 sig_type=std_logic lab=nt}
 C {lab_pin.sym} 280 200 0 0 {name=l39 sig_type=std_logic lab=vbt}
 C {lab_pin.sym} 320 230 0 1 {name=l40 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 200 0 1 {name=l41 sig_type=std_logic lab=vss}
-T {tail sink 0.5 mA, one unit of tail_bias: an npn tail saturates under an EF-level clock pair, this holds its current down to 0.3 V of drain} 340 150 0 0 0.2 0.2 {}
+T {tail sink 0.5 mA, one unit of tail_bias: an npn tail saturates under an EF-level clock pair, this holds its current down to 0.3 V of drain. 30 um for a lower vdss, since at ss with bcs rppd and 0 C the 20 um unit needed 0.25 V} 340 150 0 0 0.2 0.2 {}

@@ -58,9 +58,9 @@ C {lab_pin.sym} 480 0 0 0 {name=l35 sig_type=std_logic lab=ckn}
 C {lab_pin.sym} 520 30 0 1 {name=l36 sig_type=std_logic lab=nt}
 C {lab_pin.sym} 520 0 0 1 {name=l37 sig_type=std_logic lab=vss}
 T {clock pair, Nx=1 at 2 mA, EF-level base} 540 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=M1 l=0.5u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=M1 l=0.5u w=120u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 170 0 1 {name=l38 sig_type=std_logic lab=nt}
 C {lab_pin.sym} 280 200 0 0 {name=l39 sig_type=std_logic lab=vbt}
 C {lab_pin.sym} 320 230 0 1 {name=l40 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 200 0 1 {name=l41 sig_type=std_logic lab=vss}
-T {tail sink 2 mA, four units of tail_bias} 340 150 0 0 0.2 0.2 {}
+T {tail sink 2 mA, four units of tail_bias, 7.5 um fingers: at ss with bcs rppd and 0 C the 80 um sink had 4 mV over its vdss under the 8 GHz clock pair} 340 150 0 0 0.2 0.2 {}

@@ -39,9 +39,9 @@ C {sg13g2_pr/rppd.sym} 1600 0 0 0 {name=R3 w=1e-6 l=7.4e-6 model=rppd body=vss s
 C {lab_pin.sym} 1600 -30 0 1 {name=l17 sig_type=std_logic lab=rd}
 C {lab_pin.sym} 1600 30 0 1 {name=l18 sig_type=std_logic lab=vbt}
 T {2 kohm, drops M2's drain into the 1.32 V limit} 1640 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1920 0 0 0 {name=M3 l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 0 0 0 {name=M3 l=0.5u w=30u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1940 -30 0 1 {name=l19 sig_type=std_logic lab=vbt}
 C {lab_pin.sym} 1900 0 0 0 {name=l20 sig_type=std_logic lab=vbt}
 C {lab_pin.sym} 1940 30 0 1 {name=l21 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1940 0 0 1 {name=l22 sig_type=std_logic lab=vss}
-T {sink diode, one tail unit} 1960 -60 0 0 0.2 0.2 {}
+T {sink diode, one tail unit, 7.5 um fingers as every sink of the tree} 1960 -60 0 0 0.2 0.2 {}

@@ -22,7 +22,8 @@ def place(cell, x, y):
 # Schematic sizes
 npn = layout.create_cell("npn13G2", "SG13_dev", {"Nx": 1})
 load = layout.create_cell("rppd", "SG13_dev", {"Calculate": "l", "w": "1u", "l": "2.05u", "b": 0})
-nmos = layout.create_cell("nmos", "SG13_dev", {"w": "20u", "l": "0.5u", "ng": 4})
+FINGER_LENGTH = 7.5
+nmos = layout.create_cell("nmos", "SG13_dev", {"w": f"{4 * FINGER_LENGTH:g}u", "l": "0.5u", "ng": 4})
 ptap = layout.create_cell("ptap1", "SG13_dev", {"w": "0.78u", "l": "0.78u"})
 
 # Grid: each pair straddles its own centre, data pair left and regeneration pair right
@@ -30,7 +31,8 @@ PAIR, HALF = 5.75, 2.75
 Q1, Q2, Q3, Q4 = -PAIR - HALF, -PAIR + HALF, PAIR - HALF, PAIR + HALF
 Q5, Q6 = -PAIR, PAIR
 ROW_B, ROW_C = 0.0, -6.0
-LEFT, RIGHT, BOTTOM, TOP = -12.0, 12.0, -9.8, 8.0
+NMOS_Y = -3.7 - FINGER_LENGTH
+LEFT, RIGHT, BOTTOM, TOP = -12.0, 12.0, NMOS_Y - 1.1, 8.0
 
 # npn13G2 pins, relative to the emitter centre
 COLLECTOR_Y, BASE_Y = 1.13, -1.14
@@ -45,8 +47,9 @@ QP_DROP, QN_DROP = 4.6, 7.1
 LOAD_Y, LOAD_X = 4.9, 1.0
 LOAD_LOW, LOAD_HIGH = LOAD_Y - 0.28, LOAD_Y + 2.33
 VCC_STRAP = (6.6, TOP)
-VSS_STRAP = (BOTTOM, -7.6)
-STACK_Y = -8.0
+VSS_STRAP = (BOTTOM, NMOS_Y + 1.1)
+STACK_Y = NMOS_Y + 0.7
+CLOCK_VIA_Y = -8.0
 
 
 def base(x, y, track):
@@ -118,22 +121,23 @@ for x, clock_x in [(Q5, Q5 + BASE_X), (Q6, Q6 - BASE_X)]:
     via_array(x, ROW_C + COLLECTOR_Y, 4, 1, "Metal1", "Metal3")
     vwire("Metal3", x, ROW_C + COLLECTOR_Y, ROW_B)
     via_array(x, ROW_B, 2, 1, "Metal2", "Metal3")
-    vwire("Metal1", clock_x, ROW_C + BASE_Y, STACK_Y, 0.3)
-    via(clock_x, STACK_Y, "Metal1", "Metal3")
-    vwire("Metal3", clock_x, STACK_Y, BOTTOM + 0.2)
+    vwire("Metal1", clock_x, ROW_C + BASE_Y, CLOCK_VIA_Y, 0.3)
+    via(clock_x, CLOCK_VIA_Y, "Metal1", "Metal3")
+    vwire("Metal3", clock_x, CLOCK_VIA_Y, BOTTOM + 0.2)
 
 # nt joins the clock emitters through the tail sink
 hwire("Metal2", ROW_C, Q5, Q6)
 
-# Tail sink between the clock devices. The stripes are widened to 0.3 um
-# so none carries more than 1 mA/um. Drains take one Via1 each under nt,
-# sources a stack to the vss strap near their lower end.
-NMOS_X, NMOS_Y = -1.91, -8.7
+# Tail sink between the clock devices, its fingers reaching down from
+# under nt. The stripes are widened to 0.3 um so none carries more than
+# 1 mA/um. Drains take one Via1 each under nt, sources a stack to the vss
+# strap near their lower end.
+NMOS_X = -1.91
 STRIPE, FINGER = 0.88, 0.59
 place(nmos, NMOS_X, NMOS_Y)
 for stripe in range(5):
     sx = NMOS_X + 0.15 + stripe * STRIPE
-    box("Metal1", sx - 0.15, NMOS_Y, sx + 0.15, NMOS_Y + 5.0)
+    box("Metal1", sx - 0.15, NMOS_Y, sx + 0.15, NMOS_Y + FINGER_LENGTH)
     if stripe % 2:
         box("Via1", sx - 0.095, ROW_C - 0.095, sx + 0.095, ROW_C + 0.095)
     else:

@@ -21,17 +21,18 @@ def place(cell, x, y, turned=False):
     top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(rotation, pya.DVector(x, y))))
 
 
-# Schematic sizes. The sink is drawn as four quarters of 20 um in 4 fingers of 5 um,
-# which the match merges into the schematic's 80 um in 16 fingers.
+# Schematic sizes. The sink is drawn as four quarters of 4 fingers each, which
+# the match merges into the schematic's 16 fingers.
+FINGER_LENGTH = 7.5
 npn = layout.create_cell("npn13G2", "SG13_dev", {"Nx": 1})
 load = layout.create_cell("rppd", "SG13_dev", {"Calculate": "l", "w": "4u", "l": "2.05u", "b": 0})
-sink = layout.create_cell("nmos", "SG13_dev", {"w": "20u", "l": "0.5u", "ng": 4})
+sink = layout.create_cell("nmos", "SG13_dev", {"w": f"{4 * FINGER_LENGTH:g}u", "l": "0.5u", "ng": 4})
 ptap = layout.create_cell("ptap1", "SG13_dev", {"w": "0.78u", "l": "0.78u"})
 
 # Grid
 PITCH = 5.0
-ROW_Y, CLOCK_Y, SINK_Y = 0.0, -6.5, -15.7
-LEFT, RIGHT, BOTTOM = -11.2, 11.2, -16.7
+ROW_Y, CLOCK_Y, SINK_Y = 0.0, -6.5, -10.7 - FINGER_LENGTH
+LEFT, RIGHT, BOTTOM = -11.2, 11.2, SINK_Y - 1.0
 Q1, Q2, Q3, Q4 = -1.5 * PITCH, -0.5 * PITCH, 0.5 * PITCH, 1.5 * PITCH
 Q5, Q6 = -PITCH, PITCH
 
@@ -135,7 +136,7 @@ for x in (Q5, Q6):
 SINK_WIDTH = 3.82
 FINGER = 0.88
 CHANNEL = 1.08
-DRAIN_BUS = SINK_Y + 5.5
+DRAIN_BUS = SINK_Y + FINGER_LENGTH + 0.5
 VSS_STRAP = (BOTTOM, SINK_Y + 2.0)
 quarters = []
 for clock_x in (Q5, Q6):
@@ -159,7 +160,7 @@ for x0, clock_x in quarters:
     drains = []
     for stripe in range(5):
         sx = x0 + 0.15 + stripe * FINGER
-        box("Metal1", sx - 0.13, SINK_Y, sx + 0.13, SINK_Y + 5.0)
+        box("Metal1", sx - 0.13, SINK_Y, sx + 0.13, SINK_Y + FINGER_LENGTH)
         if stripe % 2 == 0:
             for dy in (0.7, 1.5):
                 for cut in CUTS:
@@ -167,9 +168,9 @@ for x0, clock_x in quarters:
             box("Metal2", sx - 0.13, SINK_Y + 0.555, sx + 0.13, SINK_Y + 1.645)
             box("Metal3", sx - 0.13, SINK_Y + 0.555, sx + 0.13, SINK_Y + 1.645)
         else:
-            for dy in (3.5, 4.3):
+            for dy in (FINGER_LENGTH - 1.5, FINGER_LENGTH - 0.7):
                 box("Via1", sx - 0.095, SINK_Y + dy - 0.095, sx + 0.095, SINK_Y + dy + 0.095)
-            box("Metal2", sx - 0.15, SINK_Y + 3.355, sx + 0.15, DRAIN_BUS)
+            box("Metal2", sx - 0.15, SINK_Y + FINGER_LENGTH - 1.645, sx + 0.15, DRAIN_BUS)
             drains.append(sx)
 
     # Each quarter rises to the nt strip from the drain nearest its clock

@@ -27,13 +27,14 @@ npn = layout.create_cell("npn13G2", "SG13_dev", {"Nx": 1})
 short_resistor = layout.create_cell("rppd", "SG13_dev", {"Calculate": "l", "w": "1u", "l": "1.28u", "b": 0})
 long_resistor = layout.create_cell("rppd", "SG13_dev", {"Calculate": "l", "w": "1u", "l": "7.4u", "b": 0})
 pmos = layout.create_cell("pmos", "SG13_dev", {"w": "20u", "l": "1u", "ng": 1})
-nmos = layout.create_cell("nmos", "SG13_dev", {"w": "20u", "l": "0.5u", "ng": 4})
+FINGER_LENGTH = 7.5
+nmos = layout.create_cell("nmos", "SG13_dev", {"w": f"{4 * FINGER_LENGTH:g}u", "l": "0.5u", "ng": 4})
 ptap = layout.create_cell("ptap1", "SG13_dev", {"w": "0.78u", "l": "0.78u"})
 ntap = layout.create_cell("ntap1", "SG13_dev", {"w": "20u", "l": "1u"})
 
 # Grid
 LEFT, RIGHT, TOP = 0.0, 22.3, 24.13
-VSS_STRAP = (0.0, 2.6)
+VSS_STRAP = (6.6 - FINGER_LENGTH, 2.6)
 VCC_STRAP = (TOP - 2.2, TOP)
 BRANCH_WIDTH = 0.6
 
@@ -129,27 +130,29 @@ via_array(VBT_HEAD_X, HEAD_Y, 1, 2, "Metal1", "Metal2")
 # M3 under R3's right head, as the tree's sink unit is drawn. Stripes: sources
 # at 0, 2 and 4 down to a Metal1 bus on the vss strap, drains at 1 and 3 up to
 # a Metal2 bus over the gate bar, which the drain fingers tie to the gates.
-M3_X, M3_Y = VBT_HEAD_X - 1.91, 2.8
+# Its fingers reach down into the vss strap, which the cell grows for.
+M3_X, M3_Y = VBT_HEAD_X - 1.91, 7.8 - FINGER_LENGTH
+M3_TOP = M3_Y + FINGER_LENGTH
 STRIPE_PITCH = 0.88
-VBT_BUS = M3_Y + 6.1
+VBT_BUS = M3_TOP + 1.1
 place(nmos, M3_X, M3_Y)
 
-box("GatPoly", M3_X + 0.25, M3_Y + 5.18, M3_X + 3.57, M3_Y + 5.6)
+box("GatPoly", M3_X + 0.25, M3_TOP + 0.18, M3_X + 3.57, M3_TOP + 0.6)
 for finger in range(4):
     cx = M3_X + 0.59 + finger * STRIPE_PITCH
-    box("Cont", cx - 0.08, M3_Y + 5.31, cx + 0.08, M3_Y + 5.47)
-box("Metal1", M3_X + 0.25, M3_Y + 5.26, M3_X + 3.57, M3_Y + 5.52)
+    box("Cont", cx - 0.08, M3_TOP + 0.31, cx + 0.08, M3_TOP + 0.47)
+box("Metal1", M3_X + 0.25, M3_TOP + 0.26, M3_X + 3.57, M3_TOP + 0.52)
 
 SOURCE_BUS = M3_Y - 0.5
 for stripe in range(5):
     sx = M3_X + 0.15 + stripe * STRIPE_PITCH
     if stripe % 2 == 0:
-        box("Metal1", sx - 0.17, SOURCE_BUS, sx + 0.17, M3_Y + 5.0)
+        box("Metal1", sx - 0.17, SOURCE_BUS, sx + 0.17, M3_TOP)
     else:
-        box("Metal1", sx - 0.135, M3_Y, sx + 0.135, M3_Y + 5.0)
-        for dy in (1.25, 3.75):
+        box("Metal1", sx - 0.135, M3_Y, sx + 0.135, M3_TOP)
+        for dy in [1.25 + 2.5 * k for k in range(int(FINGER_LENGTH / 2.5))]:
             box("Via1", sx - 0.095, M3_Y + dy - 0.095, sx + 0.095, M3_Y + dy + 0.095)
-        box("Via1", sx - 0.095, M3_Y + 5.295, sx + 0.095, M3_Y + 5.485)
+        box("Via1", sx - 0.095, M3_TOP + 0.295, sx + 0.095, M3_TOP + 0.485)
         box("Metal2", sx - 0.2, M3_Y + 1.05, sx + 0.2, VBT_BUS)
 hwire("Metal1", SOURCE_BUS, M3_X - 0.02, M3_X + 3.99, BRANCH_WIDTH)
 for x in (M3_X + 1.03, M3_X + 2.79):

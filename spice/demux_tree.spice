@@ -16,7 +16,7 @@
 * Tail sinks
 * Every latch stands on an sg13_lv sink whose gate is vbt, because an npn tail
 * under an EF-level clock pair sits in saturation at ss_cold. The sinks' gates,
-* about 7 pF, hold vbt.
+* about 10 pF, hold vbt.
 xtb vbn vbt vcc vss tail_bias
 
 * Input wire from ff_retime, 10 fF est.
