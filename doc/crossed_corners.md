@@ -13,6 +13,7 @@ Every figure on this page comes from the schematic (xschem netlists with estimat
 | ff_hot_hv | ff | bcs | bcs | 2.625 | 1.26 | 100 C | lowest VBE at the highest vcc, so the highest follower levels and sg13_lv terminal pairs |
 | ff_rc_slow | ff | bcs | wcs | 2.625 | 1.14 | 0 C | fast transistors with slow passives, with the highest demux level into the converters against the lowest vref |
 | ss_rc_fast | ss | wcs | bcs | 2.375 | 1.26 | 100 C | slow transistors with fast passives, with the rails split the other way |
+| ss_rc_fast_cold | ss | wcs | bcs | 2.375 | 1.14 | 0 C | slow transistors with fast passives at 0 C, where the tails follow rppd up and the first demux level's sinks have the least drain voltage |
 | sf_hot_lv | sf | typ | typ | 2.375 | 1.14 | 100 C | skewed MOS for the sg13_lv clock pairs, the converter's duty cycle and the 1.2 V shift registers |
 | fs_hot_lv | fs | typ | typ | 2.375 | 1.14 | 100 C | the other skew |
 
@@ -132,6 +133,19 @@ The first attempt at ff_hot_lv was slow, not stalled. Its log shows "the tempera
 
 The level-1 margin spans 22.6 to 26.2 ps here and the 8 GHz edges take 17.9 to 23.5 ps. Both lie inside the spans that the Demultiplexer section of the design notes gives for them (21 to 29 ps and 16 to 26 ps).
 
+### divider (demux tree's dividers, followers and sinks)
+
+Run at ss_rc_fast_cold only, the crossing where the first demux level's sg13_lv sinks come closest to their saturation voltage. The bench (`benches/divider.py`) clocks the three dividers from clk_buf with the tree's data held, and prints the sinks' least drain voltage over the whole run and its margin over the saturation voltage of one sink unit. The first row is the tree with 20/0.5 um sink units (commit 1eeb303), the second the tree with 30/0.5 um units and a diode of the same size in tail_bias (commit 47e83a5). Unlike the other tables on this page, these runs take the extracted netlists, because every cell of the bench is drawn. In both runs the least drain is the first level's, 35 ps after the held start is released. Over the last 3 ns of the run it is 0.302 V before and 0.314 V after, 61 and 105 mV over saturation.
+
+| Sink unit | edge_8g_ps | edge_4g_ps | edge_2g_ps | sink_drain_min_v | sink_vdsat_v | sink_margin_mv | tail_vbc_max_v | icc_ma | Result |
+|---|---|---|---|---|---|---|---|---|---|
+| 20/0.5 um | 12.0 | 30.0 | 32.0 | 0.254 | 0.241 | 14 | 0.067 | 68.14 | pass |
+| 30/0.5 um | 12.7 | 30.9 | 31.3 | 0.244 | 0.208 | 35 | 0.082 | 68.93 | pass |
+
+The followers' npn pull-downs reach 67 and 82 mV of forward base-collector bias here, against 30 and 45 mV at the locked ss_cold. That is the follower_sink_headroom item of the design notes, and the wider sinks' tail capacitance makes it slightly worse.
+
+The demux bench at this crossing (`signoff sim corners/crossed.toml demux --corner ss_rc_fast_cold`) gave 0 errors in 240 bits on both trees, with a level-1 margin of 26.4 ps before and 25.5 ps after and the 8 GHz edge at 11.9 and 12.7 ps. On the tree with 30/0.5 um units its operating point without self-heating needed dynamic gmin stepping at one step of its vcc ramp, near 1.40 V, where the old tree's was found by Newton. Its cause is not known yet.
+
 ### cml2cmos
 
 Run on commit 3b0c693. The bench drives the clock converter from a cml_latch at 2 GHz, biased from bias_gen and loaded with div8 as in the lane. It prints the largest terminal pair of every sg13_lv device with vdd up (`lv_pair_max_v`), with vdd at 0 V and vcc up (`lv_pair_max_v_vdd_off`), and over a DC sweep of vdd from 0 V to its corner value with the input held (`lv_pair_max_v_vdd_ramp`). The figures equal those of the run on commit 05ed998 to every printed digit. Neither the converter nor the bench changed in between, and bias_gen changed only by bringing its PTAT net out as the new vbp port, which the bench leaves unloaded.
@@ -172,6 +186,12 @@ Each bench was run at its crossings one corner at a time. The frontend and cml2c
 signoff sim corners/crossed.toml frontend --corner ss_cold_hv,ff_hot_lv,ff_hot_hv,ff_rc_slow,ss_rc_fast,sf_hot_lv,fs_hot_lv -j 1
 signoff sim corners/crossed.toml cml2cmos --corner ss_cold_hv,ff_hot_lv,ff_hot_hv,ff_rc_slow,ss_rc_fast,sf_hot_lv,fs_hot_lv -j 1
 signoff sim corners/crossed.toml demux --corner CORNER -j 1 --out build/signoff/crossed.sim.demux.CORNER
+```
+
+The divider runs were made with this command, on each tree:
+
+```
+signoff sim corners/crossed.toml divider --corner ss_rc_fast_cold --out build/signoff/OUT
 ```
 
 The earlier tables came from these:
