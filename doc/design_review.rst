@@ -205,8 +205,8 @@ The plan was reviewed twice before design work, each time by reading the specifi
    * - Q5
      - high
      - offset_dac drives bit 5's switches from the same minimum inverters as bit 0, so a step across a carry passes far codes for about a nanosecond.
-     - Not built yet (pending rows front_end_drawn and margin). Each bit's driver sized for its switches, and MARGIN waits a settle time.
-     - Nothing yet. The dac_step bench and a lane_core run stepping the code at ss_hot, once built.
+     - Each bit's two inverters are 2^k times bit 0's, on branch front22 with the dac_step bench and the drawn DAC, not yet on main (the lane's ramps are not run on the larger drivers). MARGIN's settle time is not built (pending row margin).
+     - `signoff sim signoff/offset_dac.toml dac_step` on branch front22: the worst carry settles in 0.43 to 0.74 ns at the four corners against 2.05 to 4.21 ns with the old drivers (at most 2), and 0.43 to 0.74 ns on the drawn DAC. The lane_core run stepping the code at ss_hot is not built.
    * - G1
      - high
      - The power bench's held start leaves the 8 GHz divider at its balanced point, where ngspice stalls (tt, ss_cold, ff_cold), and the bench writes the lane out again.
@@ -215,8 +215,8 @@ The plan was reviewed twice before design work, each time by reading the specifi
    * - G2
      - medium
      - The demux tree's sg13_lv sinks hold saturation only at the four locked corners, and come within 4 mV of vdss at a crossed corner.
-     - Not mended in this issue, which made the proof cheaper and its starts sure first.
-     - Nothing yet. That crossing in corners/crossed.toml with the divider bench printing its sink margin.
+     - On branch front22, not yet on main: every sink unit and the tail_bias diode 30/0.5 um per 0.5 mA unit in place of 20/0.5 um, for a lower vdss at the same current, and the crossing ss_rc_fast_cold in corners/crossed.toml with the divider bench.
+     - `signoff sim corners/crossed.toml divider --corner ss_rc_fast_cold` on that branch: least sink margin 35 mV against 14 mV, 75 mV at ss_cold, 8 GHz edge at most 14.2 ps (ss_hot). The demux bench at the crossing steps gmin once in its seed ramp there, not yet mended.
    * - G3
      - high
      - The divider bench at ss_hot reached its operating point only through gmin stepping (648 s), its transient met NaN in the temperature limiting function, and CI's verdict turned on machine load.

@@ -47,9 +47,13 @@ ck_term holds the kit's ESD clamps, which signoff's LVS does not match, so it is
 
 Three configurations hold the locked rows of these blocks on the extracted netlists. `signoff/clk_buf.toml` holds the swing at the flip-flop's clock pins from a 300 mVppd clock, on a deck biased from bias_gen and loaded by the flip-flop and the real first divider with its level (P4 in `doc/design_review.rst`). `signoff/bias_gen.toml` holds the start-up: the supply ramps from 0 V in 100 ns with what bias_gen drives in the lane as its load (`benches/lane_bias_load.spice`), and vbn must settle within 1% of its running value within 1 us of the supply reaching 95%. A core that can rest at zero current fails that bench (design notes, Bias start-up). `signoff/ck_term.toml` holds the capacitance at each clock pad at 16 GHz, with pad, clamps, termination and clk_buf's input. `doc/design_notes.md` (Drawn clock path, bias and converter) has the floor plans, the extracted capacitance against the estimates it replaced, the current density sizing, the extraction and the traps met.
 
+The data front end is being drawn. rx_term, the data pads with their ESD clamps, termination and ctap divider, is ck_term's drawing with ctap brought out (`layout/termination.py`), simulated from the same own extraction in every bench that places it, and `signoff/rx_term.toml` holds data_input_capacitance on the input bench, which now biases the preamplifier from bias_gen and loads it with la_stage1. That configuration is not in `make test` yet, because its row counts as met on extraction only once the preamplifier and la_stage are drawn too. They are drawn, with the offset DAC, its drivers sized for their switches, and the front_ac and dac_step benches, on branch front22, which the lane does not take yet (`doc/design_notes.md`, The data front end drawn, and `signoff/pending`, front_end_drawn).
+
+![rx_term layout](doc/plots/rx_term_layout.png)
+
 ## Results
 
-Figures come either from transistor netlists simulated in ngspice with the kit's corner models or from the real-number model, whose parameters come from block runs at the same corner. The data front end (rx_term, preamp, la_stage, offset_dac) and the deserialisers are schematics, with estimated wire and pad loads. The retiming flip-flop, the demux tree's latches, clock follower and tail bias, the clock pads and termination, the clock buffer, the bias generator and the converters are their extracted layouts in every bench that holds them, and the source column says which. Every row of the first table comes from `make test` in CI on a clean clone of commit b47fe1e, which ran the seven configurations whole with `--release`, and each ended SIGNOFF PASS.
+Figures come either from transistor netlists simulated in ngspice with the kit's corner models or from the real-number model, whose parameters come from block runs at the same corner. The data front end's preamp, la_stage and offset_dac and the deserialisers are schematics, with estimated wire loads, and rx_term is drawn and simulated from its own extraction. The retiming flip-flop, the demux tree's latches, clock follower and tail bias, the clock pads and termination, the clock buffer, the bias generator and the converters are their extracted layouts in every bench that holds them, and the source column says which. Every row of the first table comes from `make test` in CI on a clean clone of commit fe49bbe, which ran the seven configurations whole with `--release`, and each ended SIGNOFF PASS.
 
 The lane bench runs a part with mismatch, trimmed as it would be in use. At each corner it solves the front end at DC for ten mismatch seeds, takes the one with the largest raw offset, makes the model's block runs on that part, lets the real logic trim it on the model and runs the whole transistor lane with that seed's mismatch and the code found, with the clock at 300 mVppd. The bench fails unless lane_core's own operating point, muted at that code, gives the block runs' residual within 0.5 mV, so the lane is shown to be the scanned part, and unless the eight outputs carry their serial slots in order or in a rotation that rx_widen undoes. Every phase and lane run uses one solver setting, and a run that stalls fails the bench; none stalled in that CI. The 144 PRBS7 bits and the two PRBS31 segments compared at each corner show that the path carries data, not a low error rate. Every rate at 1e-12 is a model estimate with the noise and jitter stated beside it.
 
@@ -59,34 +63,34 @@ The eye above is drawn by `scripts/plot_eye.py` from the tt lane run of CI on b8
 
 | Figure | Specification or budget | Result | Corners | Source | Bench |
 |---|---|---|---|---|---|
-| PRBS7 errors at the eight demux outputs, 40 mVppd source, trimmed part with mismatch | 0 | tt 0 in 144, ss_hot 0 in 144, ss_cold 0 in 144, ff_cold 0 in 136 bits compared | all four | schematic front end, extracted clock path, bias, flip-flop, demux cells and converters | lane |
-| PRBS31 errors over its longest run of ones and of zeros, each with the 16 bits after it | 0 in at least 64 bits | 0 in 93 bits compared at each corner | all four | schematic front end, extracted clock path, bias, flip-flop, demux cells and converters | lane |
-| Serial slots of d0 to d7 and latency, PRBS7 and PRBS31 | in order, or a rotation rx_widen undoes | 0 to 7 in order at every corner, 21 to 29 bits of latency (the divider's start state sets the word boundary) | all four | schematic front end, extracted clock path, bias, flip-flop, demux cells and converters | lane |
-| Part run: seed of ten with the largest raw offset, and that offset | | seed 7 at every corner: tt -14.96, ss_hot -21.12, ss_cold -15.74, ff_cold -11.82 mV | all four | schematic front end, extracted bias | lane |
+| PRBS7 errors at the eight demux outputs, 40 mVppd source, trimmed part with mismatch | 0 | tt 0 in 144, ss_hot 0 in 144, ss_cold 0 in 144, ff_cold 0 in 136 bits compared | all four | schematic front end with extracted rx_term, extracted clock path, bias, flip-flop, demux cells and converters | lane |
+| PRBS31 errors over its longest run of ones and of zeros, each with the 16 bits after it | 0 in at least 64 bits | 0 in 93 bits compared at each corner | all four | schematic front end with extracted rx_term, extracted clock path, bias, flip-flop, demux cells and converters | lane |
+| Serial slots of d0 to d7 and latency, PRBS7 and PRBS31 | in order, or a rotation rx_widen undoes | 0 to 7 in order at every corner, 21 to 29 bits of latency (the divider's start state sets the word boundary) | all four | schematic front end with extracted rx_term, extracted clock path, bias, flip-flop, demux cells and converters | lane |
+| Part run: seed of ten with the largest raw offset, and that offset | | seed 7 at every corner: tt -14.98, ss_hot -21.17, ss_cold -15.78, ff_cold -11.82 mV | all four | schematic front end with extracted rx_term and bias | lane |
 | DAC code that the logic found on the model for that part, applied to the lane | | tt 19, ss_hot 18, ss_cold 19, ff_cold 20 | all four | model | lane |
-| Residual of lane_core muted at that code against the block runs, both without self-heating | within 0.5 mV | 0.0159 to 0.0233 mV apart (residual -2.26 to -1.22 mV) | all four | schematic front end, extracted clock path, bias, flip-flop, demux cells and converters | lane |
-| Clock margins: how far the sampling instant moves before the la3 eye falls below 30 mVppd, early and late | | tt 24.5 and 31.5, ss_hot 27.5 and 28.0, ss_cold 25.25 and 31.0, ff_cold 23.75 and 32.5 ps | all four | schematic front end, extracted clock path, bias, flip-flop, demux cells and converters | lane |
-| la3 eye at the sampling instant | at least 30 mVppd | 540 to 723 mV | all four | schematic front end, extracted clock path, bias, flip-flop, demux cells and converters | lane |
-| Width of the phases where the flip-flop's input eye is at least 90% of its height (flatness) | | tt 22.7, ss_hot 19.5, ss_cold 22.0, ff_cold 25.9 ps | all four | schematic front end, extracted clock path, bias, flip-flop, demux cells and converters | lane |
-| Pad differential DC through the operating point | at most 0.5 mV | 0.118 mV worst (ff_cold) | all four | schematic front end, extracted clock path, bias, flip-flop, demux cells and converters | lane |
-| Inner eye at the pad, 40 mVppd source | about 18 mV budget | 18.6 to 19.6 mV | all four | schematic front end, extracted clock path, bias, flip-flop, demux cells and converters | lane |
-| Eye at the preamplifier output about its mean level, transistors and model | model within 20% | tt 38.0 and 37.8 mV (0.5%), ss_hot 32.1 and 31.2 mV (2.7%), ss_cold 35.3 and 34.3 mV (2.9%), ff_cold 42.6 and 43.8 mV (2.7%) | all four | schematic front end, extracted clock path, bias, flip-flop, demux cells and converters, and model | lane |
-| Energy per bit, lane and deserialisers | at most 25 pJ/bit at tt | 17.93 pJ/bit (282.6 mW lane, 4.27 mW deser8 and div8) | tt | schematic front end, extracted clock path, bias, flip-flop, demux cells and converters | lane |
+| Residual of lane_core muted at that code against the block runs, both without self-heating | within 0.5 mV | 0.0161 to 0.0220 mV apart (residual -2.20 to -1.16 mV) | all four | schematic front end with extracted rx_term, extracted clock path, bias, flip-flop, demux cells and converters | lane |
+| Clock margins: how far the sampling instant moves before the la3 eye falls below 30 mVppd, early and late | | tt 24.5 and 31.25, ss_hot 27.5 and 28.0, ss_cold 25.25 and 31.0, ff_cold 23.75 and 32.5 ps | all four | schematic front end with extracted rx_term, extracted clock path, bias, flip-flop, demux cells and converters | lane |
+| la3 eye at the sampling instant | at least 30 mVppd | 539 to 723 mV | all four | schematic front end with extracted rx_term, extracted clock path, bias, flip-flop, demux cells and converters | lane |
+| Width of the phases where the flip-flop's input eye is at least 90% of its height (flatness) | | tt 22.7, ss_hot 19.5, ss_cold 22.0, ff_cold 25.8 ps | all four | schematic front end with extracted rx_term, extracted clock path, bias, flip-flop, demux cells and converters | lane |
+| Pad differential DC through the operating point | at most 0.5 mV | 0.117 mV worst (ff_cold) | all four | schematic front end with extracted rx_term, extracted clock path, bias, flip-flop, demux cells and converters | lane |
+| Inner eye at the pad, 40 mVppd source | about 18 mV budget | 18.7 to 19.7 mV | all four | schematic front end with extracted rx_term, extracted clock path, bias, flip-flop, demux cells and converters | lane |
+| Eye at the preamplifier output about its mean level, transistors and model | model within 20% | tt 38.0 and 37.7 mV (0.9%), ss_hot 32.1 and 31.1 mV (3.1%), ss_cold 35.3 and 34.1 mV (3.3%), ff_cold 42.6 and 43.6 mV (2.3%) | all four | schematic front end with extracted rx_term, extracted clock path, bias, flip-flop, demux cells and converters, and model | lane |
+| Energy per bit, lane and deserialisers | at most 25 pJ/bit at tt | 17.93 pJ/bit (282.6 mW lane, 4.27 mW deser8 and div8) | tt | schematic front end with extracted rx_term, extracted clock path, bias, flip-flop, demux cells and converters | lane |
 | Offset calibration time from mute on | at most 40 us | 19.52 to 20.48 us (the lane's own offset and +/-25 mV, the specified reach) | all four | model | model |
 | Offset beyond the trim range flagged as a stuck code | flagged at both ends | flagged (5 mV beyond each end) | all four | model | model |
 | Estimated sensitivity at 1e-12 (stretch) | at most 25 mVppd | 12.9 to 18.3 mVppd (ss_hot), with 0.43 to 0.52 mV rms input noise from `.noise` and 0.3 ps rms random jitter assumed | all four | model | model |
 | Estimated horizontal margin at 1e-12 (stretch) | at least 0.45 UI | 0.59 UI worst (ss_hot), same noise and jitter | all four | model | model |
 | Model decision time of a 25 mVppd step against the flip-flop in its own bench's circuit | within 20% (own row) | model and transistors: tt 10.10 and 10.15 ps (0.50%), ss_hot 17.29 and 17.31 ps (0.12%), ss_cold 12.57 and 12.62 ps (0.36%), ff_cold 6.86 and 6.91 ps (0.69%) | all four | model and the flip-flop bench's circuit, every cell extracted | model |
 | PRBS7 through the model, its own demux | 0 errors | 0 in 2008 bits | all four | model | model |
-| Residual input-referred offset after trim, loop codes from the model | at most 3 mV | 1.18 mV worst (ss_hot, seed 6) | all four, ten seeds each | schematic front end, extracted bias, and model | frontend |
-| Residual with the code found at the other end of the temperature range | at most 3 mV (own row) | 1.18 mV worst (ss_cold seed 6, held at 100 C) | ss_cold, ss_hot, ten seeds each | schematic front end, extracted bias, and model | frontend |
-| Raw input offset, one sigma | 3 mV budget | 7.80 mV at tt, 6.07 to 11.05 mV over the corners (other parts than before, see below the table) | all four, ten seeds each | schematic front end, extracted bias | frontend |
-| Trim range, input-referred, smaller direction | at least 25 mV | 29.8 mV worst (ff_cold) | all four, ten seeds each | schematic front end, extracted bias | frontend |
-| DAC step, input-referred | about 1 mV | 0.96 to 1.62 mV | all four, ten seeds each | schematic front end, extracted bias | frontend |
-| Smallest VCE and largest base-collector forward bias of any current-source HBT in the front end | no tail saturated | 0.942 V and -0.090 V | all four, ten seeds each | schematic front end, extracted bias | frontend |
-| Input return loss, 10 MHz to 4 GHz | at most -10 dB | -17.4 dB worst (ss_hot) | all four | schematic | input |
-| Input return loss, 4 to 8 GHz | at most -8 dB | -11.7 dB worst (ss_hot) | all four | schematic | input |
-| Capacitance per side on the pad | at most 250 fF | 195 to 208 fF | all four | schematic | input |
+| Residual input-referred offset after trim, loop codes from the model | at most 3 mV | 1.23 mV worst (ss_hot, seed 6) | all four, ten seeds each | schematic front end with extracted rx_term and bias, and model | frontend |
+| Residual with the code found at the other end of the temperature range | at most 3 mV (own row) | 1.23 mV worst (ss_cold seed 6, held at 100 C) | ss_cold, ss_hot, ten seeds each | schematic front end with extracted rx_term and bias, and model | frontend |
+| Raw input offset, one sigma | 3 mV budget | 7.79 mV at tt, 6.07 to 11.05 mV over the corners (other parts than before, see below the table) | all four, ten seeds each | schematic front end with extracted rx_term and bias | frontend |
+| Trim range, input-referred, smaller direction | at least 25 mV | 29.7 mV worst (ff_cold) | all four, ten seeds each | schematic front end with extracted rx_term and bias | frontend |
+| DAC step, input-referred | about 1 mV | 0.96 to 1.61 mV | all four, ten seeds each | schematic front end with extracted rx_term and bias | frontend |
+| Smallest VCE and largest base-collector forward bias of any current-source HBT in the front end | no tail saturated | 0.942 V and -0.090 V | all four, ten seeds each | schematic front end with extracted rx_term and bias | frontend |
+| Input return loss, 10 MHz to 4 GHz | at most -10 dB | -17.4 dB worst (ss_hot) | all four | extracted rx_term (own extraction) and bias, schematic preamp and la_stage | input |
+| Input return loss, 4 to 8 GHz | at most -8 dB | -11.8 dB worst (ss_hot) | all four | extracted rx_term (own extraction) and bias, schematic preamp and la_stage | input |
+| Capacitance per side on the pad | at most 250 fF | 194 to 207 fF (about 23 fF more with Magic's coupling to vcc, see the design notes) | all four | extracted rx_term (own extraction) and bias, schematic preamp and la_stage | input |
 | Deserialiser errors at 2 Gb/s | 0 | 0 in 160 bits (152 at ff_cold) | all four | schematic deserialisers, extracted converters and bias | deser |
 | Converter input common mode | 0.85 V +/- 50 mV | 0.813 to 0.883 V | all four | schematic | deser |
 | Word delay after the falling word clock edge | input delays of the flow | 241 to 537 ps | all four | schematic | deser |
@@ -147,7 +151,7 @@ The bathtub below is the model's estimate at tt at the flip-flop input, with the
 
 ![Bathtub at tt, model estimate](doc/plots/bathtub_tt.png)
 
-`make datasheet` writes `doc/datasheet.md` (here from CI on a clean clone of b47fe1e, with the power bench run on that clone after its CI) from signoff's own table, values and report of the last `signoff run` of each configuration in `build/signoff`, with the drawn blocks' areas and extracted wiring and their layout plots, and from the power bench (`make power`), which gives the power of each CML block from its own supply branch. The power bench places the lane's own levels, whose blocks each take their supply through a zero-volt branch of their own, starts from the lane's held start with each divider split 15 mV off its balanced point, and carries PRBS7 as the lane does. It completes at every corner, every operating point by Newton, on the schematic front end with the extracted clock path, bias, flip-flop, demux cells and converters, with 289.85 mW at tt against the lane bench's 282.63 mW in the same CI (2.6% more, because it reads 2 to 3 ns after the release, while the devices still heat, and runs the nominal part at code 32), and 244.59, 234.24 and 350.68 mW at ss_hot, ss_cold and ff_cold. The datasheet runs the sign-off configurations first when no report is there, which takes about an hour on 8 cores.
+`make datasheet` writes `doc/datasheet.md` (here from CI on a clean clone of fe49bbe, with the power bench run on that clone after its CI) from signoff's own table, values and report of the last `signoff run` of each configuration in `build/signoff`, with the drawn blocks' areas and extracted wiring and their layout plots, and from the power bench (`make power`), which gives the power of each CML block from its own supply branch. The power bench places the lane's own levels, whose blocks each take their supply through a zero-volt branch of their own, starts from the lane's held start with each divider split 15 mV off its balanced point, and carries PRBS7 as the lane does. It completes at every corner, every operating point by Newton, on the schematic front end with the extracted rx_term, clock path, bias, flip-flop, demux cells and converters, with 289.85 mW at tt against the lane bench's 282.56 mW in the same CI (2.6% more, because it reads 2 to 3 ns after the release, while the devices still heat, and runs the nominal part at code 32), and 244.59, 234.24 and 350.68 mW at ss_hot, ss_cold and ff_cold. The datasheet runs the sign-off configurations first when no report is there, which takes about an hour on 8 cores.
 
 ## Planted faults
 
@@ -164,11 +168,11 @@ In CI on 6edc537 the faults checks caught all four: the LVS fault of `signoff/ff
 
 ## Release run
 
-`signoff run CONFIG --release` applies the release bars, under which an item on the pending list fails too, and `make test` runs every configuration that way. In CI on a clean clone of b47fe1e, with the shared lock beside it, all seven ended SIGNOFF PASS: `signoff/tyrvik.toml` (lock compared, 27 of 27 spec items, the faults check catching all three of its faults), `signoff/ff_retime.toml` (its layout fault caught by LVS), `signoff/divider.toml`, `signoff/clk_ef.toml`, `signoff/clk_buf.toml`, `signoff/bias_gen.toml` and `signoff/ck_term.toml`, each with DRC clean, LVS matched and its row met on the extracted netlists at every corner. `signoff/pending` now holds only the project's own rows and aims.
+`signoff run CONFIG --release` applies the release bars, under which an item on the pending list fails too, and `make test` runs every configuration that way. In CI on a clean clone of fe49bbe, with the shared lock beside it, all seven ended SIGNOFF PASS: `signoff/tyrvik.toml` (lock compared, 27 of 27 spec items, the faults check catching all three of its faults), `signoff/ff_retime.toml` (its layout fault caught by LVS), `signoff/divider.toml`, `signoff/clk_ef.toml`, `signoff/clk_buf.toml`, `signoff/bias_gen.toml` and `signoff/ck_term.toml`, each with DRC clean, LVS matched and its row met on the extracted netlists at every corner. `signoff/pending` now holds only the project's own rows and aims.
 
 ## CI time
 
-CI on a clean clone of commit b47fe1e (`HOME=$(mktemp -d) bash .ci/run`, with no other work on the machine) exited 0 after 27.2 minutes on 8 cores, within its 30-minute aim, and printed a CPU total of 120.8 minutes, the user and system time of every process it waited for, against the aim of at most 200. The builds and the project's tests took its first 2.0 minutes. `signoff/tyrvik.toml` then ran on all 8 cores for 25.2 minutes, its spec check taking 20.4 minutes and its faults check 4.8. The six drawn blocks' configurations ran with `--release` beside it in two queues of 2 cores, divider (7.1 minutes), clk_buf (1.3) and bias_gen (0.6) in one and clk_ef (7.2), ff_retime (3.3) and ck_term (0.5) in the other, which ended after 9.0 and 11.0 minutes. The simulations of the spec check ended after 13.8 minutes, and its end is set by the flow, which signoff starts last, 11.5 minutes in, and which runs on one thread for 8.8 minutes. By the benches' own counts (bench_cpu_s), the largest shares were the lane (41.4 CPU minutes over four corners), the frontend bench (15.6 for its 44 runs), the divider bench in its two configurations (12.7), the deserialiser bench (10.4), the model bench (9.4, and 9.3 more under the planted DAC fault) and the flow (8.3, from its stages' logs). CI on ef7f508, before the flow's faster routing, took 32.6 minutes and 135.7 CPU minutes, CI on e78f286 68.3 minutes beside helper simulations and about 200 to 210 CPU minutes, and CI on c4b5274, before the transient solver setting and the starts without stepping, about 350.
+CI on a clean clone of commit b47fe1e (`HOME=$(mktemp -d) bash .ci/run`, with no other work on the machine) exited 0 after 27.2 minutes on 8 cores, within its 30-minute aim, and printed a CPU total of 120.8 minutes, the user and system time of every process it waited for, against the aim of at most 200. The builds and the project's tests took its first 2.0 minutes. `signoff/tyrvik.toml` then ran on all 8 cores for 25.2 minutes, its spec check taking 20.4 minutes and its faults check 4.8. The six drawn blocks' configurations ran with `--release` beside it in two queues of 2 cores, divider (7.1 minutes), clk_buf (1.3) and bias_gen (0.6) in one and clk_ef (7.2), ff_retime (3.3) and ck_term (0.5) in the other, which ended after 9.0 and 11.0 minutes. The simulations of the spec check ended after 13.8 minutes, and its end is set by the flow, which signoff starts last, 11.5 minutes in, and which runs on one thread for 8.8 minutes. By the benches' own counts (bench_cpu_s), the largest shares were the lane (41.4 CPU minutes over four corners), the frontend bench (15.6 for its 44 runs), the divider bench in its two configurations (12.7), the deserialiser bench (10.4), the model bench (9.4, and 9.3 more under the planted DAC fault) and the flow (8.3, from its stages' logs). CI on a clean clone of fe49bbe, the tree of the first table, with rx_term's extraction in the lane and other simulations on two to four cores beside it for its first ten minutes, exited 0 after 30.4 minutes and 127.0 CPU minutes (tyrvik 27.7 minutes, spec 22.7 and faults 5.0; the queues 11.5 and 13.7 minutes). CI on ef7f508, before the flow's faster routing, took 32.6 minutes and 135.7 CPU minutes, CI on e78f286 68.3 minutes beside helper simulations and about 200 to 210 CPU minutes, and CI on c4b5274, before the transient solver setting and the starts without stepping, about 350.
 
 ## Set-up
 
@@ -204,16 +208,16 @@ The bench scripts and `flow/run.sh` run under signoff alone, and refuse when the
 | Folder | Contents |
 |---|---|
 | `cells/` | leaf blocks as xschem schematics, netlisted into `build/netlists/` |
-| `layout/` | one layout script a drawn block (ff_retime, cml_latch_8g, cml_latch, clk_ef, tail_bias, ck_term, clk_buf, bias_gen, cml2cmos), each writing `build/layout/CELL.gds`, `draw.py`, their layers and drawing primitives, and `ck_term_extract.py`, ck_term's own extraction |
+| `layout/` | one layout script a drawn block (ff_retime, cml_latch_8g, cml_latch, clk_ef, tail_bias, ck_term, rx_term, clk_buf, bias_gen, cml2cmos), each writing `build/layout/CELL.gds`, `draw.py`, their layers and drawing primitives, `termination.py`, the drawing that ck_term and rx_term share, and `ck_term_extract.py`, their own extraction |
 | `spice/` | SPICE levels above the cells: `front_end`, `div2`, `demux_1to2`, `demux_tree`, `lane_core`, `tyrvik_lane` (with the back end, `lane_back`) |
 | `channel/` | the channel fit, its generated netlist, and the generator of the model's pulse taps with the taps it wrote |
 | `rtl/` | the logic in SystemVerilog, one module a file |
 | `model/` | real-number SystemVerilog models of the blocks and the channel |
 | `tb/` | the logic's self-checking testbench and the trim harness |
 | `flow/` | the OpenROAD flow's script, configuration, hooks and SDC for the logic, which work in `build/flow/` |
-| `benches/` | ngspice benches and the bench scripts (lane, model, frontend, ff_retime, clk_buf, divider, demux, demux_start, logic, flow, power, and input, ck_input, bias and deser, which give those decks their starts), `spice_run.py`, the corner check, ngspice runner, figure reader, held start and seeded start that the scripts share, `sweep_path.py`, the DC analyses along a path that bring the rail up from 0 V first (design notes, DC sweeps from zeroed state), and the circuit pieces that several benches share: `clock_in.spice` (bias, 16 GHz clock source, ck_term and clk_buf), `tree_head.spice` (the first demux level and its divider), `back_end.spice` (the lane's back end) and `lane_bias_load.spice` (what bias_gen drives in the lane) |
+| `benches/` | ngspice benches and the bench scripts (lane, model, frontend, ff_retime, clk_buf, divider, demux, demux_start, logic, flow, power, and input, ck_input, bias, deser, preamp and cml2cmos, which give those decks their starts), `spice_run.py`, the corner check, ngspice runner, figure reader, held start and seeded start that the scripts share, `sweep_path.py`, the DC analyses along a path that bring the rail up from 0 V first (design notes, DC sweeps from zeroed state), and the circuit pieces that several benches share: `clock_in.spice` (bias, 16 GHz clock source, ck_term and clk_buf), `tree_head.spice` (the first demux level and its divider), `back_end.spice` (the lane's back end) and `lane_bias_load.spice` (what bias_gen drives in the lane) |
 | `scripts/` | PRBS source, waveform measurements, the trim harness's driver, the trace plot and the layout plot |
-| `signoff/` | the sign-off configurations (the lane, and one for each drawn block with a locked row: ff_retime, divider, clk_ef, clk_buf, bias_gen, ck_term), the copy of the locked limits, the pending list |
+| `signoff/` | the sign-off configurations (the lane, and one for each drawn block with a locked row: ff_retime, divider, clk_ef, clk_buf, bias_gen, ck_term, and rx_term, which `make test` does not run until the rest of the front end is drawn), the copy of the locked limits, the pending list |
 | `corners/` | the crossed-corner configuration, run by hand |
 | `doc/` | design review table, design notes, crossed corners, plots |
 | `tests/` | tests of the measurement, model, frontend, trim, flow-report, budget, power and datasheet code, and in `tests/cases/` their inputs and the four planted faults' patches |

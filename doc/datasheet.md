@@ -23,7 +23,7 @@ d[7:0], ck2g -> 8 x deser8 + div8 -> word[63:0] at 250 MHz -> tyrvik_logic -> da
 
 Every block up to the converters is CML on the 2.5 V supply (vcc), biased from one bias_gen. The converters take their input stage from vcc and drive 1.2 V CMOS (vdd), and the deserialisers and their divider run from vdd alone. The last 1:2 step, from 64 to 128 bits, is in the logic.
 
-The figures below come from CI on a clean clone of b47fe1e (`signoff run signoff/tyrvik.toml`, `signoff run signoff/ff_retime.toml`, `signoff run signoff/divider.toml`, `signoff run signoff/clk_ef.toml`, `signoff run signoff/clk_buf.toml`, `signoff run signoff/bias_gen.toml`, `signoff run signoff/ck_term.toml`), except the power per block, which comes from the power bench (make power).
+The figures below come from CI on a clean clone of fe49bbe (`signoff run signoff/tyrvik.toml`, `signoff run signoff/ff_retime.toml`, `signoff run signoff/divider.toml`, `signoff run signoff/clk_ef.toml`, `signoff run signoff/clk_buf.toml`, `signoff run signoff/bias_gen.toml`, `signoff run signoff/ck_term.toml`), except the power per block, which comes from the power bench (make power).
 
 Configuration `tyrvik`, release run: verdict SIGNOFF PASS (lock pass, logic n/a, liberty n/a, arcs n/a, reference n/a, spec pass, rebuilt n/a, goals n/a, faults pass). A release run applies the release bars, so every failure is counted, including those on the pending list.
 
@@ -121,20 +121,20 @@ Configuration `tyrvik`:
 | PRBS7 bit errors at 16 Gb/s from a 40 mVppd source after trim, extracted flip-flop | at most 0 | 0 | 0 | 0 | 0 | bits | schematic (lane bench) | met on the schematic |
 | PRBS7 bits compared after latency at the eight demux outputs | at least 127 | 144 | 144 | 144 | 136 | bits | schematic (lane bench) | met on the schematic |
 | Energy per bit, every block and clock buffer, lane run plus deserialiser bench | at most 25 | 17.93 |  |  |  | pJ/bit | schematic (lane bench) | met on the schematic |
-| Model eye height at the preamplifier output against the transistors | at most 20 | 0.46 | 2.69 | 2.92 | 2.73 | % | schematic (lane bench) | met on the schematic |
+| Model eye height at the preamplifier output against the transistors | at most 20 | 0.85 | 3.09 | 3.29 | 2.31 | % | schematic (lane bench) | met on the schematic |
 | Bit errors over two PRBS31 segments, one holding its longest run of ones (31 bits) and one its longest run of zeros (30 bits), each with the bits after it, 40 mVppd source after trim, compared in order at the eight demux outputs | at most 0 | 0 | 0 | 0 | 0 | bits | schematic (lane bench) | met on the schematic |
 | Bits of those PRBS31 segments compared in order after latency | at least 64 | 93 | 93 | 93 | 93 | bits | schematic (lane bench) | met on the schematic |
-| Residual input-referred offset after trim, loop codes from the model | at most 3 | 0.0166 to 0.6606 (10 samples) | 0.0092 to 1.185 (10 samples) | 0.0058 to 0.7096 (10 samples) | 0.0252 to 0.3099 (10 samples) | mV | schematic (frontend bench) | met on the schematic |
-| Raw input-referred offset before trim, one sigma | no limit | 7.796 | 11.05 | 8.369 | 6.071 | mV | schematic (frontend bench) | measured on the schematic (stretch) |
+| Residual input-referred offset after trim, loop codes from the model | at most 3 | 0.0261 to 0.6778 (10 samples) | 0.0658 to 1.228 (10 samples) | 0.0046 to 0.7514 (10 samples) | 0.0136 to 0.353 (10 samples) | mV | schematic (frontend bench) | met on the schematic |
+| Raw input-referred offset before trim, one sigma | no limit | 7.793 | 11.05 | 8.364 | 6.07 | mV | schematic (frontend bench) | measured on the schematic (stretch) |
 | Trim range input-referred, the smaller of the two directions | at least 25 | 36.33 | 47.49 | 36.29 | 31.32 | mV | schematic (frontend bench) | met on the schematic |
-| Differential input return loss, worst from 10 MHz to 4 GHz | at most -10 | -18.11 | -17.37 | -17.43 | -18.22 | dB | schematic (input bench) | met on the schematic |
-| Differential input return loss, worst from 4 GHz to 8 GHz | at most -8 | -12.3 | -11.73 | -11.85 | -12.69 | dB | schematic (input bench) | met on the schematic |
+| Differential input return loss, worst from 10 MHz to 4 GHz | at most -10 | -18.16 | -17.41 | -17.47 | -18.26 | dB | schematic (input bench) | met on the schematic |
+| Differential input return loss, worst from 4 GHz to 8 GHz | at most -8 | -12.35 | -11.77 | -11.89 | -12.74 | dB | schematic (input bench) | met on the schematic |
 | Bit errors through a CML-to-CMOS converter and a 1:8 deserialiser at 2 Gb/s | at most 0 | 0 | 0 | 0 | 0 | bits | schematic (deser bench) | met on the schematic |
 | Bits compared at the 250 MHz word of the deserialiser bench | at least 64 | 160 | 160 | 160 | 152 | bits | schematic (deser bench) | met on the schematic |
 | Offset calibration time, model with this corner's block parameters | at most 40 | 20.08 | 19.52 | 20.08 | 20.48 | us | model, parameters from block runs on the schematic (model bench) | met on the schematic |
 | Offset beyond the trim range flags a stuck code, model | at least 1 | 1 | 1 | 1 | 1 |  | model, parameters from block runs on the schematic (model bench) | met on the schematic |
-| Estimated sensitivity at 1e-12, model with its stated noise | at most 25 | 14.48 | 18.31 | 14.88 | 12.93 | mVppd | model, parameters from block runs on the schematic (model bench) | met on the schematic (stretch) |
-| Estimated horizontal margin at 1e-12, model with its stated noise and jitter | at least 0.45 | 0.6465 | 0.5869 | 0.6361 | 0.6696 | UI | model, parameters from block runs on the schematic (model bench) | met on the schematic (stretch) |
+| Estimated sensitivity at 1e-12, model with its stated noise | at most 25 | 14.49 | 18.31 | 14.88 | 12.93 | mVppd | model, parameters from block runs on the schematic (model bench) | met on the schematic (stretch) |
+| Estimated horizontal margin at 1e-12, model with its stated noise and jitter | at least 0.45 | 0.6465 | 0.5869 | 0.636 | 0.6696 | UI | model, parameters from block runs on the schematic (model bench) | met on the schematic (stretch) |
 | Area of the drawn retiming flip-flop | no limit | 3434 (the bounding box of ff_retime) |  |  |  | um2 | drawn layout (ff_retime.area_um2) | measured (stretch) |
 | Failed checks of the logic bench, loops closed around the model | at most 0 | 0 |  |  |  |  | RTL in Icarus (logic bench) | met |
 | Checks that the logic bench evaluated | at least 100 | 368 |  |  |  |  | RTL in Icarus (logic bench) | met |
@@ -145,7 +145,7 @@ Configuration `tyrvik`:
 | Worst setup slack at the fast library corner with a 5% derate | at least 0 | 1.472 |  |  |  | ns | logic placed and routed on the kit's cells (flow bench) | met |
 | Worst hold slack at the fast library corner with a 5% derate | at least 0 | 0.1207 |  |  |  | ns | logic placed and routed on the kit's cells (flow bench) | met |
 | On-chip variation derate applied in the flow's timing, early and late | at least 5 | 5 |  |  |  | % | logic placed and routed on the kit's cells (flow bench) | met |
-| Residual input-referred offset at the other end of the temperature range, code found at this end | at most 3 |  | 0.0057 to 0.7584 (10 samples) | 0.0088 to 1.183 (10 samples) |  | mV | schematic (frontend bench) | met on the schematic |
+| Residual input-referred offset at the other end of the temperature range, code found at this end | at most 3 |  | 0.0044 to 0.7553 (10 samples) | 0.0658 to 1.226 (10 samples) |  | mV | schematic (frontend bench) | met on the schematic |
 | Model decision time of a 25 mVppd step against the flip-flop in its own bench's circuit | at most 20 | 0.4971 | 0.123 | 0.3582 | 0.6873 | % | model, parameters from block runs on the schematic (model bench) | met on the schematic |
 
 Configuration `ff_retime`:
@@ -220,7 +220,7 @@ Power of each CML block in mW, from the power bench (benches/power.spice, run by
 | cml2cmos | 24.84 | 20.47 | 18.97 | 31.15 |
 | **total** | 289.85 | 244.59 | 234.24 | 350.68 |
 
-At tt the lane bench (build/signoff/tyrvik) draws 282.63 mW from vcc and vdd together over its whole transient run, and the deserialisers and divider 4.27 mW more, 17.931 pJ/bit in all. The sum above is 289.85 mW, +2.6% against the lane run.
+At tt the lane bench (build/signoff/tyrvik) draws 282.56 mW from vcc and vdd together over its whole transient run, and the deserialisers and divider 4.27 mW more, 17.927 pJ/bit in all. The sum above is 289.85 mW, +2.6% against the lane run.
 
 ## Plots
 
@@ -282,7 +282,7 @@ Each fault is a patch applied to a copy of the project, and sign-off requires th
 
 | Configuration | Fault | Expected to fail | Caught by | Status | Outcome |
 |---|---|---|---|---|---|
-| tyrvik | `preamp_mute_gate_label` | spec:return_loss_4g | spec | pass | caught by spec:return_loss_4g: -2.49351 dB (at most -10) at ff_cold |
+| tyrvik | `preamp_mute_gate_label` | spec:return_loss_4g | spec | pass | caught by spec:return_loss_4g: -2.49354 dB (at most -10) at ff_cold |
 | tyrvik | `offset_loop_wrong_sign` | spec:logic_failures | spec | pass | caught by spec:logic_failures: 131 (at most 0) at tt |
 | tyrvik | `offset_dac_reference_length` | spec:cal_time | spec | pass | caught by spec:cal_time: 120 us (at most 40) at tt |
 | ff_retime | `ff_layout_missing_via` | lvs | lvs | pass | caught by lvs:ff_retime: 27 nets in the layout, 25 in the schematic |
@@ -298,7 +298,9 @@ The project's pending list holds these items, each still run and printed:
 | `bias_tail_spread` | tails spread -12% to +9% over corners against 10%, because they follow rppd so that I_dac x R_E holds |
 | `offset_raw_budget` | the raw offset is 7.80 mV sigma at tt over ten seeds (frontend bench, CI on a clean clone of e78f286; other parts than before because the extracted bias_gen changed the order of the mismatch draws; 5.08 mV on b8087a6) against the plan's 3 mV budget; the smallest trim reach at tt, 36.3 mV, is 4.7 sigma of it (make budget on that clone) |
 | `follower_sink_headroom` | the latch tails of the demux tree are sg13_lv sinks, in saturation by at least 58 mV at every corner, but the clock followers' npn pull-downs (clk_ef) reach 30 mV of forward base-collector bias at ss_cold at the bottom of the 16 GHz ripple on the 8 GHz clock, and sit 60 mV reverse between the ripples (divider bench, every cell extracted, CI on c4b5274) |
-| `front_end_drawn` | not built yet: rx_term, preamp, la_stage and offset_dac are schematics with estimated pad and wire loads, and their configurations (data_input_capacitance, preamp_bandwidth, la_chain_bandwidth, dac_step_settle, whose limits files are copied from the lock) are not written yet |
+| `front_end_drawn` | partly built: rx_term is drawn and every bench simulates its own extraction; preamp and la_stage are drawn on branch front22 (DRC and LVS clean, preamp_bandwidth and la_chain_bandwidth met there on their extractions) and not yet placed in the lane; offset_dac is not drawn; signoff/rx_term.toml is written and its row is met only on the schematic preamp and la_stage, so it is not run by make test; the preamp, la_stage and offset_dac configurations and the dac_step bench are not on main, the stage-to-stage wire estimates of spice/front_end.spice stay, the trim reach over the sensitivity sigma is not built, and G2's wider demux sinks with the ss_rc_fast_cold crossing are on front22 too (design notes, The data front end drawn) |
+| `termination_extraction_coupling` | the project's own extraction of rx_term and ck_term counts wiring capacitance to vss only; Magic finds 19 to 21 fF from each data pad to vcc and 4.35 fF between the pads, with which the input bench gave c_side_ff 222.04 fF at tt and 229.91 fF at ss_hot against 198.91 and 206.79 (limit 250), by hand on a copy of the extracted netlist (design notes, The data front end drawn) |
 | `pair` | not built yet: the second lane on the shared clock distribution and its bench; pair.limits.toml is copied from the lock and no configuration includes it |
 | `margin` | not built yet: the MARGIN command and its voltage-margin runs; margin.limits.toml is copied from the lock and no configuration includes it |
 | `first_level_saturation` | with the data path held fully decided from the start (offset code 33, data at rest), the first demux level's latch xl1.xa1 sits 0.31 to 0.39 V into forward base-collector bias and ngspice stalled there within 250 ps at tt and ff_cold in the power bench; the bench now carries PRBS7 at code 32 as the lane does, a workaround (design notes, Power bench on the lane's levels) |
+| `demux_start_stepping` | the demux_start bench, which CI does not run, steps at ss_hot: its first forced runs met NaN in the temperature limiting function and ended by true gmin stepping (clean clone of b47fe1e); with a seed of each forced state (branch dstart) every run solved by Newton at ss_hot, and the seeds of states 100 to 111 stepped dynamic gmin in their ramps (design notes, Forced divider starts) |

@@ -440,6 +440,10 @@ The extracted rx_term lists its resistors in another order than the schematic, a
 
 The preamplifier and la_stage are drawn on branch front22 and not yet placed in the lane (`layout/preamp.py`, `layout/la_stage.py`, `signoff/preamp.toml`, `signoff/la_stage.toml` and the `front_ac` bench). Their wire estimates left their schematics, which signoff's LVS matches without ideal capacitors, so the lane takes them only together with their extraction. The planted fault preamp_mute_gate_label patches the preamplifier's schematic, which an extracted preamplifier in the lane would not see, so it has to be drawn into the layout's wiring as well before the lane can take the drawn cell. With the drawn preamplifier the input bench read 223.8 fF a side at tt, against 200.0 fF, mostly input wiring and the coupling of inp and inn (16.7 fF in the first drawing, 6.2 fF with the tracks spaced apart). preamp_bw_ghz on the extracted preamplifier, `signoff run signoff/preamp.toml` on branch pre22, was 54.6, 40.1, 45.1 and 71.9 GHz at tt, ss_hot, ss_cold and ff_cold (at least 20). la_bw_ghz on the extracted la_stage, `signoff sim signoff/la_stage.toml front_ac` on branch la22, was 27.65, 20.38, 24.03 and 36.07 GHz (at least 15), against 31.54, 22.99, 27.68 and 41.27 on the schematic with estimates. Its first drawing gave 22.64 GHz at tt, since the collector nets cn and cp carried 16.6 and 15.1 fF against 5 fF estimated and coupled 6.2 fF. With the collector tracks 3.3 um apart, inn on its own track and the outputs on Metal4 they carry 12.9 and 11.6 fF. The front_ac bench holds the flip-flop's clock at ckf's tt levels with ckn high, at every corner, and code 32, which is the nominal part's zero (la1_dc_mv about 1e-6 mV). la_stage's load R1 carries 5.33 mA when la_stage1 is driven fully at ff_cold (400 mV at the pad), 1.33 mA/um against rppd's 1.2 mA/um. A load 4.5 um wide and 1.59 um long keeps the resistance within the current limit, and that schematic change is not made yet.
 
+The offset DAC's drivers are sized for their switches on branch front22 (Q5 of the review). Each bit's switches grow from one 1.5/0.13 um device to 32, while both inverters of every bit were the same 0.3/0.15 um devices on vbn, so at tt bit 5's switch gate rose over about 2 ns after a 31 to 32 step where bit 0's fell in 0.3 ns, and la1 read -49.6 mV half a nanosecond after the step against a final -1.6 mV. Bit k's two inverters are now 2^k times bit 0's. The new `dac_step` bench places `front_end` muted, drives the code from PWL sources through the kit's `sg13g2_buf_1` on vdd_lv, walks 15, 16, 15, 31, 32, 31 in 5 ns windows and prints the worst time until la1's differential output stays within half a step of its final value. `signoff sim signoff/offset_dac.toml dac_step` on that branch gave 2.773, 4.214, 3.601 and 2.047 ns at tt, ss_hot, ss_cold and ff_cold with the old drivers and 0.542, 0.743, 0.665 and 0.433 ns with the new ones (at most 2), and 0.530, 0.743, 0.692 and 0.426 ns on the drawn DAC's extraction. The frontend bench printed the same digits with either driver at tt on two samples, since the drivers carry no DC current into the path. With the larger drivers the bench's supply ramp at tt stepped gmin, because the bit inverters sit on vbn and float at low rail, and the bench now takes the frontend bench's ramp aid; the lane's own ramps have not been run with these drivers, so they stay off main until the lane is run on them. The carry still passes up to 28 to 47 steps at la1 for about 0.3 ns, inside the settle time, probably because each bit's tn gate moves one inverter delay before its tp gate, which no run has checked yet. The DAC is drawn as one array of 64 units in four rows of sixteen inside the bay that la_stage1 leaves between its tail halves, with poly-only dummies at the ends so that no new device moves the kit's mismatch draws (DRC clean, LVS matched, 627.7 fF of wiring, tp and tn 24.8 and 26.9 fF).
+
+G2 of the review is mended on branch front22 and not yet on main. All 74 sink units of the demux tree share one gate voltage, vbt, so a wider first-level sink alone would carry more current. Every sink unit and the tail_bias diode it copies are therefore widened together, from 20/0.5 um to 30/0.5 um per 0.5 mA unit (cml_latch, cml_latch_8g, tail_bias, schematic and layout), which lowers vdss at the same current. At the crossing of ss MOS, wcs HBT, bcs rppd and MIM, 0 C and 2.375 V, now `ss_rc_fast_cold` in `corners/crossed.toml`, the divider bench's least sink margin went from 14 to 35 mV, and 61 to 105 mV once the tree runs. At the locked corners it went from 199, 126, 58 and 302 mV to 215, 149, 75 and 314 mV, and the 8 GHz edge from 11.6, 13.4, 12.7 and 10.0 ps to 12.4, 14.2, 13.5 and 10.9 ps against 15.6, since the wider drains load the clocks. Units of 40/0.5 um gave 47 mV at the crossing but a 14.7 ps edge at ss_hot, too close to its row. The followers' pull-downs sit about 15 mV further into forward base-collector bias (follower_sink_headroom), and the tree draws about 2% more. The lane at tt on that tree met every row (18.021 pJ/bit against 17.931, 0 errors in 144 PRBS7 and 93 PRBS31 bits). The demux bench at the crossing then stepped dynamic gmin once in its seed ramp, at vcc 1.38 to 1.40 V where every sink is still off, where the old tree ran by Newton; its cause is not found.
+
 ## Planted faults
 
 Each fault is a patch in `tests/cases/` that signoff applies to a copy of the project, rebuilds what it touches, and reruns the one row named in the fault at every corner of that row. We aimed each at a short bench, because the lane bench takes half an hour a corner.
@@ -547,6 +551,10 @@ The duty cycle moved by 0.004 points at most, which is 0.02 ps of the 500 ps per
 lv_pair_max_v_vdd_ramp moved because the old sweep ran after the transients. Run alone by hand from ngspice's own start (the CI deck with both transients taken out, stepping gmin once or twice), the same sweep gives 1.20438, 1.21329, 1.20855 and 1.26 V, the new figures. Its largest pair is now sn to vss of the converter's input follower, at the clamp device XMCN, where the old sweep had found vdd to vss. In the old sweep sp and sn stayed below 0.92 V at tt, against 1.087 and 1.204 V in the sweep alone. 1.2133 V at ss_hot is still within the kit's 1.32 V for a terminal pair.
 
 `signoff sim corners/crossed.toml cml2cmos --corner ss_cold_hv,ff_hot_lv,ff_hot_hv,ff_rc_slow,ss_rc_fast,sf_hot_lv,fs_hot_lv -j 1` on branch conv also ran every run by Newton, with stepped_runs 0 at all seven crossed corners. The old deck was not run at those corners, so there are no figures to compare with there. lv_pair_max_v_vdd_ramp reached 1.3009 V at ss_cold_hv (sn to vss, with vdd_lv at 1.26 V), which is 19 mV inside the 1.32 V limit.
+
+### Forced divider starts
+
+The demux_start bench, which CI does not run, forces each of the dividers' eight start states with `.ic` on their outputs. On a clean clone of b47fe1e (`signoff sim signoff/tyrvik.toml demux_start --corner tt,ss_hot,ss_cold,ff_cold -j 2`) its runs at tt and ss_cold ran by Newton, and at ss_hot the first two forced runs met "The temperature limiting function received NaN", dynamic gmin failed and true gmin stepping ended them, at about 1500 CPU s a run against 223 to 304 by Newton, so the run was stopped there. The cause is the power bench's (Power bench on the lane's levels): the forced dividers drive their clocks to full swing in the run's own operating point while the latches on those clocks stay held at a balanced clock's tail and emitter voltages. On branch dstart each state gets a seed of its own, a supply ramp without self-heating with the dividers' outputs held at the state's levels by sources that follow vcc, and every run's operating point at ss_hot then solved by Newton with all eight states in order and 0 errors. The seeds of states 100 to 111, where xdiv8's master is held in a state that it opposes with its clock at zero, still stepped dynamic gmin in their ramps, so the change is not on main and the bench stays listed in `signoff/pending` (demux_start_stepping).
 
 ## DC sweeps from zeroed state
 
