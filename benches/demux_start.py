@@ -36,11 +36,6 @@ DIVIDERS = {
               ("xback.ck2_n", "xback.ck2_p")),
 }
 
-# The dividers, their followers and the clocks they drive, which the held start
-# leaves to the forced state
-CLOCK_CHAIN = tuple(f"xback.xdmx.{block}." for block in ("xdiv8", "xdiv4", "xdiv2", "xef8", "xef4", "xef2"))
-CLOCK_NETS = {f"xback.xdmx.c{rate}{side}" for rate in (8, 4, 2) for side in "pn"}
-
 # The dividers sit balanced in the deck's operating point, so their levels
 # are read from a latched demux output of the same latch. l1a comes from the
 # 8 GHz latch, l2aa from two 0.5 mA latches side by side and d0 from one.
@@ -105,20 +100,36 @@ def forced_outputs(states):
     return signs
 
 
-def ic_lines(levels, states):
-    lines = []
+def forced_levels(levels, states):
+    """Voltage of each divider's master and slave outputs in a start state."""
+    values = {}
     for divider, (master, slave) in forced_outputs(states).items():
         high, low = levels[divider]
         _, master_nodes, slave_nodes = DIVIDERS[divider]
-        values = []
         for sign, (positive, negative) in ((master, master_nodes), (slave, slave_nodes)):
-            values += [f"v({positive})={high if sign > 0 else low:.6g}",
-                       f"v({negative})={low if sign > 0 else high:.6g}"]
-        lines.append(".ic " + " ".join(values))
-    return lines
+            values[positive], values[negative] = (high, low) if sign > 0 else (low, high)
+    return values
 
 
-def start_run(setting, folder, seed, levels, states):
+def forced_seed(setting, folder, levels, states):
+    """Every node of the demux deck without self-heating, its dividers held in a start state.
+
+    Forced by .ic on the outputs alone, the dividers drove the 8, 4 and 2 GHz
+    clocks to full swing in the run's own operating point while the latches
+    on those clocks stayed held at a balanced clock's tail and emitter
+    voltages. Their clock devices then passed whatever current the held nodes
+    asked and heated up, and at ss_hot the thermal nodes ran to NaN and the
+    operating point stepped gmin. The ramp here holds the dividers' outputs at
+    the state's levels with sources that follow vcc, so every other node,
+    the clocked latches' tails included, is solved in that state.
+    """
+    lines = (circuit() + spice_run.supply_following(forced_levels(levels, states), setting)
+             + [".option rshunt=1e9"])
+    return spice_run.seed_nodes(setting, folder, lines,
+                                f"the demux deck in start state {label(states)}")
+
+
+def start_run(setting, folder, levels, states):
     nodes = ["qp", "qn", "xback.ck2_p", "xback.ck2_n"]
     nodes += [f"xback.dm{k}_{side}" for k in range(8) for side in "pn"]
     for clock, master, _ in DIVIDERS.values():
@@ -128,17 +139,11 @@ def start_run(setting, folder, seed, levels, states):
     for divider, (clock, master, _) in DIVIDERS.items():
         vectors[f"{divider}_clock"] = clock
         vectors[f"{divider}_master"] = master
-    # Every node outside the clock chain is held at the operating point, and the
-    # dividers' outputs at the forced state. The chain's other nodes are left to
-    # their own solution: held balanced, the 4 GHz clock crossed zero at the
-    # release, which the first-edge check then read as xdiv2's first falling edge.
-    forced = {node for _, master, slave in DIVIDERS.values() for node in master + slave}
-    held = {node: value for node, value in seed.items()
-            if node not in forced | CLOCK_NETS and not node.startswith(CLOCK_CHAIN)}
+    held = forced_seed(setting, folder / "seed", levels, states)
     start, devices = spice_run.held_start(
         held, "\n".join(spice_run.prelude(setting, "")[2:] + circuit()), folder)
     text = deck_text(setting, "Demux from a forced divider start",
-                     [start.rstrip("\n")] + ic_lines(levels, states),
+                     [start.rstrip("\n")],
                      spice_run.after_resets(data_alignment(), devices)
                      + ["save " + " ".join(dict.fromkeys(nodes)), f"tran 1p {STOP:.4g} 0 2p"]
                      + [f"let {name} = v({p}) - v({n})" for name, (p, n) in vectors.items()]
@@ -235,7 +240,7 @@ def main():
     combinations = list(itertools.product((-1, 1), repeat=len(DIVIDERS)))
 
     def run(states):
-        return start_run(setting, folder / f"start_{label(states)}", seed, levels, states)
+        return start_run(setting, folder / f"start_{label(states)}", levels, states)
 
     with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
         runs = dict(zip(combinations, pool.map(run, combinations)))

@@ -54,14 +54,18 @@ def test_forced_latches_agree_with_their_clock():
             clock = slave
 
 
-def test_ic_lines_take_the_latched_levels():
+def test_forced_levels_take_the_latched_levels():
     levels = {"xdiv8": (2.5, 2.2), "xdiv4": (2.49, 2.21), "xdiv2": (2.48, 2.22)}
-    lines = demux_start.ic_lines(levels, (1, -1, 1))
-    assert lines[0] == (".ic v(xback.xdmx.m8p)=2.2 v(xback.xdmx.m8n)=2.5 v(xback.xdmx.s8p)=2.2 v(xback.xdmx.s8n)=2.5")
+    values = demux_start.forced_levels(levels, (1, -1, 1))
+    assert len(values) == 12
+    assert [values[node] for node in ("xback.xdmx.m8p", "xback.xdmx.m8n", "xback.xdmx.s8p",
+                                      "xback.xdmx.s8n")] == [2.2, 2.5, 2.2, 2.5]
     # xdiv8's slave starts low, so xdiv4's clock does and its master holds its slave's value
-    assert lines[1] == (".ic v(xback.xdmx.m4p)=2.49 v(xback.xdmx.m4n)=2.21 v(xback.xdmx.s4p)=2.49 v(xback.xdmx.s4n)=2.21")
+    assert [values[node] for node in ("xback.xdmx.m4p", "xback.xdmx.m4n", "xback.xdmx.s4p",
+                                      "xback.xdmx.s4n")] == [2.49, 2.21, 2.49, 2.21]
     # xdiv2's clock starts high, so its master is open; its slave outputs are ck2_n and ck2_p
-    assert lines[2] == (".ic v(xback.xdmx.m2p)=2.48 v(xback.xdmx.m2n)=2.22 v(xback.ck2_n)=2.22 v(xback.ck2_p)=2.48")
+    assert [values[node] for node in ("xback.xdmx.m2p", "xback.xdmx.m2n", "xback.ck2_n",
+                                      "xback.ck2_p")] == [2.48, 2.22, 2.22, 2.48]
 
 
 def test_placement_counts_from_the_start():
