@@ -215,7 +215,7 @@ The plan was reviewed twice before design work, each time by reading the specifi
    * - G2
      - medium
      - The demux tree's sg13_lv sinks hold saturation only at the four locked corners, and come within 4 mV of vdss at a crossed corner.
-     - On branch front22, not yet on main: every sink unit and the tail_bias diode 30/0.5 um per 0.5 mA unit in place of 20/0.5 um, for a lower vdss at the same current, and the crossing ss_rc_fast_cold in corners/crossed.toml with the divider bench.
+     - On branch front22 (commit fd0fbc7, kept in main's history), not yet on main: every sink unit and the tail_bias diode 30/0.5 um per 0.5 mA unit in place of 20/0.5 um, for a lower vdss at the same current, and the crossing ss_rc_fast_cold in corners/crossed.toml with the divider bench.
      - `signoff sim corners/crossed.toml divider --corner ss_rc_fast_cold` on that branch: least sink margin 35 mV against 14 mV, 75 mV at ss_cold, 8 GHz edge at most 14.2 ps (ss_hot). The demux bench at the crossing steps gmin once in its seed ramp there, not yet mended.
    * - G3
      - high

@@ -47,7 +47,7 @@ ck_term holds the kit's ESD clamps, which signoff's LVS does not match, so it is
 
 Three configurations hold the locked rows of these blocks on the extracted netlists. `signoff/clk_buf.toml` holds the swing at the flip-flop's clock pins from a 300 mVppd clock, on a deck biased from bias_gen and loaded by the flip-flop and the real first divider with its level (P4 in `doc/design_review.rst`). `signoff/bias_gen.toml` holds the start-up: the supply ramps from 0 V in 100 ns with what bias_gen drives in the lane as its load (`benches/lane_bias_load.spice`), and vbn must settle within 1% of its running value within 1 us of the supply reaching 95%. A core that can rest at zero current fails that bench (design notes, Bias start-up). `signoff/ck_term.toml` holds the capacitance at each clock pad at 16 GHz, with pad, clamps, termination and clk_buf's input. `doc/design_notes.md` (Drawn clock path, bias and converter) has the floor plans, the extracted capacitance against the estimates it replaced, the current density sizing, the extraction and the traps met.
 
-The data front end is being drawn. rx_term, the data pads with their ESD clamps, termination and ctap divider, is ck_term's drawing with ctap brought out (`layout/termination.py`), simulated from the same own extraction in every bench that places it, and `signoff/rx_term.toml` holds data_input_capacitance on the input bench, which now biases the preamplifier from bias_gen and loads it with la_stage1. That configuration is not in `make test` yet, because its row counts as met on extraction only once the preamplifier and la_stage are drawn too. They are drawn, with the offset DAC, its drivers sized for their switches, and the front_ac and dac_step benches, on branch front22, which the lane does not take yet (`doc/design_notes.md`, The data front end drawn, and `signoff/pending`, front_end_drawn).
+The data front end is being drawn. rx_term, the data pads with their ESD clamps, termination and ctap divider, is ck_term's drawing with ctap brought out (`layout/termination.py`), simulated from the same own extraction in every bench that places it, and `signoff/rx_term.toml` holds data_input_capacitance on the input bench, which now biases the preamplifier from bias_gen and loads it with la_stage1. That configuration is not in `make test` yet, because its row counts as met on extraction only once the preamplifier and la_stage are drawn too. They are drawn, with the offset DAC, its drivers sized for their switches, and the front_ac and dac_step benches, on branch front22 (commit fd0fbc7, kept in main's history), which the lane does not take yet (`doc/design_notes.md`, The data front end drawn, and `signoff/pending`, front_end_drawn).
 
 ![rx_term layout](doc/plots/rx_term_layout.png)
 

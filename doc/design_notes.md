@@ -438,7 +438,7 @@ The input bench now biases the preamplifier from bias_gen, where an ideal 0.5 mA
 
 The extracted rx_term lists its resistors in another order than the schematic, and the kit draws a mismatch factor per resistor too, so each seed of the front end is another part than before, as when bias_gen was drawn. At tt sample 1 the raw offset went from -6.266 to -6.148 mV and sample 2 from 4.319 to 4.323 mV (`signoff sim signoff/tyrvik.toml frontend --corner tt --samples 2`).
 
-The preamplifier and la_stage are drawn on branch front22 and not yet placed in the lane (`layout/preamp.py`, `layout/la_stage.py`, `signoff/preamp.toml`, `signoff/la_stage.toml` and the `front_ac` bench). Their wire estimates left their schematics, which signoff's LVS matches without ideal capacitors, so the lane takes them only together with their extraction. The planted fault preamp_mute_gate_label patches the preamplifier's schematic, which an extracted preamplifier in the lane would not see, so it has to be drawn into the layout's wiring as well before the lane can take the drawn cell. With the drawn preamplifier the input bench read 223.8 fF a side at tt, against 200.0 fF, mostly input wiring and the coupling of inp and inn (16.7 fF in the first drawing, 6.2 fF with the tracks spaced apart). preamp_bw_ghz on the extracted preamplifier, `signoff run signoff/preamp.toml` on branch pre22, was 54.6, 40.1, 45.1 and 71.9 GHz at tt, ss_hot, ss_cold and ff_cold (at least 20). la_bw_ghz on the extracted la_stage, `signoff sim signoff/la_stage.toml front_ac` on branch la22, was 27.65, 20.38, 24.03 and 36.07 GHz (at least 15), against 31.54, 22.99, 27.68 and 41.27 on the schematic with estimates. Its first drawing gave 22.64 GHz at tt, since the collector nets cn and cp carried 16.6 and 15.1 fF against 5 fF estimated and coupled 6.2 fF. With the collector tracks 3.3 um apart, inn on its own track and the outputs on Metal4 they carry 12.9 and 11.6 fF. The front_ac bench holds the flip-flop's clock at ckf's tt levels with ckn high, at every corner, and code 32, which is the nominal part's zero (la1_dc_mv about 1e-6 mV). la_stage's load R1 carries 5.33 mA when la_stage1 is driven fully at ff_cold (400 mV at the pad), 1.33 mA/um against rppd's 1.2 mA/um. A load 4.5 um wide and 1.59 um long keeps the resistance within the current limit, and that schematic change is not made yet.
+The preamplifier and la_stage are drawn on branch front22 and not yet placed in the lane. That branch is kept in main's history by a merge that leaves main's tree as it was, so its files come from commit fd0fbc7 (`git checkout fd0fbc7 -- PATH`) when the lane takes them, and the offset DAC and G2 below are on it too. The preamplifier's and la_stage's drawings are `layout/preamp.py` and `layout/la_stage.py` there, with `signoff/preamp.toml`, `signoff/la_stage.toml` and the `front_ac` bench. Their wire estimates left their schematics, which signoff's LVS matches without ideal capacitors, so the lane takes them only together with their extraction. The planted fault preamp_mute_gate_label patches the preamplifier's schematic, which an extracted preamplifier in the lane would not see, so it has to be drawn into the layout's wiring as well before the lane can take the drawn cell. With the drawn preamplifier the input bench read 223.8 fF a side at tt, against 200.0 fF, mostly input wiring and the coupling of inp and inn (16.7 fF in the first drawing, 6.2 fF with the tracks spaced apart). preamp_bw_ghz on the extracted preamplifier, `signoff run signoff/preamp.toml` on branch pre22, was 54.6, 40.1, 45.1 and 71.9 GHz at tt, ss_hot, ss_cold and ff_cold (at least 20). la_bw_ghz on the extracted la_stage, `signoff sim signoff/la_stage.toml front_ac` on branch la22, was 27.65, 20.38, 24.03 and 36.07 GHz (at least 15), against 31.54, 22.99, 27.68 and 41.27 on the schematic with estimates. Its first drawing gave 22.64 GHz at tt, since the collector nets cn and cp carried 16.6 and 15.1 fF against 5 fF estimated and coupled 6.2 fF. With the collector tracks 3.3 um apart, inn on its own track and the outputs on Metal4 they carry 12.9 and 11.6 fF. The front_ac bench holds the flip-flop's clock at ckf's tt levels with ckn high, at every corner, and code 32, which is the nominal part's zero (la1_dc_mv about 1e-6 mV). la_stage's load R1 carries 5.33 mA when la_stage1 is driven fully at ff_cold (400 mV at the pad), 1.33 mA/um against rppd's 1.2 mA/um. A load 4.5 um wide and 1.59 um long keeps the resistance within the current limit, and that schematic change is not made yet.
 
 The offset DAC's drivers are sized for their switches on branch front22 (Q5 of the review). Each bit's switches grow from one 1.5/0.13 um device to 32, while both inverters of every bit were the same 0.3/0.15 um devices on vbn, so at tt bit 5's switch gate rose over about 2 ns after a 31 to 32 step where bit 0's fell in 0.3 ns, and la1 read -49.6 mV half a nanosecond after the step against a final -1.6 mV. Bit k's two inverters are now 2^k times bit 0's. The new `dac_step` bench places `front_end` muted, drives the code from PWL sources through the kit's `sg13g2_buf_1` on vdd_lv, walks 15, 16, 15, 31, 32, 31 in 5 ns windows and prints the worst time until la1's differential output stays within half a step of its final value. `signoff sim signoff/offset_dac.toml dac_step` on that branch gave 2.773, 4.214, 3.601 and 2.047 ns at tt, ss_hot, ss_cold and ff_cold with the old drivers and 0.542, 0.743, 0.665 and 0.433 ns with the new ones (at most 2), and 0.530, 0.743, 0.692 and 0.426 ns on the drawn DAC's extraction. The frontend bench printed the same digits with either driver at tt on two samples, since the drivers carry no DC current into the path. With the larger drivers the bench's supply ramp at tt stepped gmin, because the bit inverters sit on vbn and float at low rail, and the bench now takes the frontend bench's ramp aid; the lane's own ramps have not been run with these drivers, so they stay off main until the lane is run on them. The carry still passes up to 28 to 47 steps at la1 for about 0.3 ns, inside the settle time, probably because each bit's tn gate moves one inverter delay before its tp gate, which no run has checked yet. The DAC is drawn as one array of 64 units in four rows of sixteen inside the bay that la_stage1 leaves between its tail halves, with poly-only dummies at the ends so that no new device moves the kit's mismatch draws (DRC clean, LVS matched, 627.7 fF of wiring, tp and tn 24.8 and 26.9 fF).
 
@@ -554,7 +554,7 @@ lv_pair_max_v_vdd_ramp moved because the old sweep ran after the transients. Run
 
 ### Forced divider starts
 
-The demux_start bench, which CI does not run, forces each of the dividers' eight start states with `.ic` on their outputs. On a clean clone of b47fe1e (`signoff sim signoff/tyrvik.toml demux_start --corner tt,ss_hot,ss_cold,ff_cold -j 2`) its runs at tt and ss_cold ran by Newton, and at ss_hot the first two forced runs met "The temperature limiting function received NaN", dynamic gmin failed and true gmin stepping ended them, at about 1500 CPU s a run against 223 to 304 by Newton, so the run was stopped there. The cause is the power bench's (Power bench on the lane's levels): the forced dividers drive their clocks to full swing in the run's own operating point while the latches on those clocks stay held at a balanced clock's tail and emitter voltages. On branch dstart each state gets a seed of its own, a supply ramp without self-heating with the dividers' outputs held at the state's levels by sources that follow vcc, and every run's operating point at ss_hot then solved by Newton with all eight states in order and 0 errors. The seeds of states 100 to 111, where xdiv8's master is held in a state that it opposes with its clock at zero, still stepped dynamic gmin in their ramps, so the change is not on main and the bench stays listed in `signoff/pending` (demux_start_stepping).
+The demux_start bench, which CI does not run, forces each of the dividers' eight start states with `.ic` on their outputs. On a clean clone of b47fe1e (`signoff sim signoff/tyrvik.toml demux_start --corner tt,ss_hot,ss_cold,ff_cold -j 2`) its runs at tt and ss_cold ran by Newton, and at ss_hot the first two forced runs met "The temperature limiting function received NaN", dynamic gmin failed and true gmin stepping ended them, at about 1500 CPU s a run against 223 to 304 by Newton, so the run was stopped there. The cause is the power bench's (Power bench on the lane's levels): the forced dividers drive their clocks to full swing in the run's own operating point while the latches on those clocks stay held at a balanced clock's tail and emitter voltages. On branch dstart (commit eda6406, kept in main's history) each state gets a seed of its own, a supply ramp without self-heating with the dividers' outputs held at the state's levels by sources that follow vcc, and every run's operating point at ss_hot then solved by Newton with all eight states in order and 0 errors. The seeds of states 100 to 111, where xdiv8's master is held in a state that it opposes with its clock at zero, still stepped dynamic gmin in their ramps, so the change is not on main and the bench stays listed in `signoff/pending` (demux_start_stepping).
 
 ## DC sweeps from zeroed state
 
