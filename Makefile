@@ -123,10 +123,6 @@ CK_TERM_EXTRACTED := build/layout/ck_term_extracted.spice
 
 clock-gds: $(CLOCK_GDS) $(CK_TERM_EXTRACTED)
 
-$(CK_TERM_EXTRACTED): build/layout/ck_term.gds layout/ck_term_extract.py
-	@[ -n "$(PYTHON_EXE)" ] || { echo "PYTHON_EXE is not set: the ck_term extraction needs a Python with the klayout module" >&2; exit 1; }
-	$(PYTHON_EXE) layout/ck_term_extract.py $< $@
-
 # DRC, LVS and extraction of the four cells, then their own benches at one corner
 clock-layout: netlists venv layouts
 	@for config in ck_term clk_buf bias_gen; do signoff run signoff/$$config.toml --only drc,lvs,pex || exit 1; done
@@ -149,9 +145,10 @@ build/layout/ck_term.gds build/layout/rx_term.gds: layout/termination.py
 
 rx-gds: $(RX_GDS) $(RX_TERM_EXTRACTED)
 
-$(RX_TERM_EXTRACTED): build/layout/rx_term.gds layout/ck_term_extract.py
-	@[ -n "$(PYTHON_EXE)" ] || { echo "PYTHON_EXE is not set: the rx_term extraction needs a Python with the klayout module" >&2; exit 1; }
-	$(PYTHON_EXE) layout/ck_term_extract.py $< $@ rx_term
+# The termination cells' own extraction, one script for both
+$(CK_TERM_EXTRACTED) $(RX_TERM_EXTRACTED): build/layout/%_extracted.spice: build/layout/%.gds layout/ck_term_extract.py
+	@[ -n "$(PYTHON_EXE)" ] || { echo "PYTHON_EXE is not set: the $* extraction needs a Python with the klayout module" >&2; exit 1; }
+	$(PYTHON_EXE) layout/ck_term_extract.py $< $@ $*
 
 # DRC, the match of our own extraction and Magic's capacitance, then the input bench at one corner
 rx-layout: netlists venv layouts

@@ -407,6 +407,15 @@ def hbt_devices(text, folder):
     return found
 
 
+def flat_node(node, path, mapping):
+    """A subcircuit's node as ngspice names it in the flat circuit: ground, a port's outer
+    node from mapping, or the node under the instance path."""
+    node = node.lower()
+    if node in ("0", "gnd"):
+        return "0"
+    return mapping.get(node, f"{path}{node}")
+
+
 def sourced_nodes(text, folder):
     """The nodes that voltage sources alone tie to ground, named as ngspice names them.
 
@@ -420,10 +429,7 @@ def sourced_nodes(text, folder):
 
     def walk(lines, path, mapping):
         def name(node):
-            node = node.lower()
-            if node in ("0", "gnd"):
-                return "0"
-            return mapping.get(node, f"{path}{node}")
+            return flat_node(node, path, mapping)
 
         for words in lines:
             key = words[0].lower()
@@ -604,10 +610,7 @@ def logic_devices(text, folder, cells):
 
     def walk(lines, path, mapping):
         def name(node):
-            node = node.lower()
-            if node in ("0", "gnd"):
-                return "0"
-            return mapping.get(node, f"{path}{node}")
+            return flat_node(node, path, mapping)
 
         for words in lines:
             key = words[0].lower()

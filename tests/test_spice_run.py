@@ -429,16 +429,22 @@ def test_following_sources_come_up_with_vcc():
         "vcc vcc 0 {vdd}", "ehold_vdd vdd 0 vcc 0 0.48", "r1 vdd 0 1k"]
 
 
-def test_a_held_start_ramp_with_following_supplies_has_a_shunt(tmp_path, monkeypatch):
-    setting = seeded_setting(tmp_path)
+def recorded_ramps(monkeypatch, seed):
+    """The circuits that seed_nodes hands to cold_start, which writes seed as its seed.ic."""
     ramps = []
 
     def ramp(setting, folder, circuit, what):
         ramps.append(circuit)
-        (Path(folder) / "seed.ic").write_text(".ic v(vdd) = 1.2\n.ic v(xq1.t) = 0\n")
+        (Path(folder) / "seed.ic").write_text(seed)
         return 1.0
 
     monkeypatch.setattr(spice_run, "cold_start", ramp)
+    return ramps
+
+
+def test_a_held_start_ramp_with_following_supplies_has_a_shunt(tmp_path, monkeypatch):
+    setting = seeded_setting(tmp_path)
+    ramps = recorded_ramps(monkeypatch, ".ic v(vdd) = 1.2\n.ic v(xq1.t) = 0\n")
     circuit = ["vcc vcc 0 {vdd}", "vdd vdd 0 {vdd_lv}"]
     assert spice_run.seed_nodes(setting, tmp_path / "seed", circuit, "case", {"vdd": 1.2}) == {"vdd": 1.2}
     assert ramps[0] == ["vcc vcc 0 {vdd}", "ehold_vdd vdd 0 vcc 0 0.48", ".option rshunt=1e9"]
@@ -553,14 +559,7 @@ def test_the_logic_nodesets_hold_its_inputs_at_zero(tmp_path):
 def test_a_held_start_ramp_starts_its_logic_from_nodesets(tmp_path, monkeypatch):
     setting = seeded_setting(tmp_path)
     Path(setting["SIGNOFF_NETLIST"]).write_text(FLIP_FLOP.split("Vdd")[0] + "XQ1 c b e 0 npn13G2 nx=1\n")
-    ramps = []
-
-    def ramp(setting, folder, circuit, what):
-        ramps.append(circuit)
-        (Path(folder) / "seed.ic").write_text(".ic v(q) = 1.2\n")
-        return 1.0
-
-    monkeypatch.setattr(spice_run, "cold_start", ramp)
+    ramps = recorded_ramps(monkeypatch, ".ic v(q) = 1.2\n")
     circuit = ["vcc vcc 0 {vdd}", "vdd vdd 0 {vdd_lv}", "xf din ck q vdd 0 dff", "vck ck 0 0", "vd din 0 0"]
     spice_run.seed_nodes(setting, tmp_path / "seed", circuit, "case", logic=("dff",))
     assert ramps[0][:5] == circuit
