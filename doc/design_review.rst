@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before design work, each time by reading the specification and the plan and working concrete cases by hand; nothing was simulated in the reviews. Each fault that held is listed here with its fix and the test or run that now covers it. Rows R1 to R10 come from the first review, rows C1 to C5 from the second, and rows D1 to D8 from the review of the first transistor lane, which read its netlists, benches and one CI run. Rows E1 to E6 come from the review of the built lane and rows P1 to P5 from the review of the plan that followed it. Rows Q1 to Q5 come from the review of the plan beyond the specification, and their parts are not built yet. Rows G1 to G4 come from the review of the signed-off lane.
+The plan was reviewed twice before design work, each time by reading the specification and the plan and working concrete cases by hand; nothing was simulated in the reviews. Each fault that held is listed here with its fix and the test or run that now covers it. Rows R1 to R10 come from the first review, rows C1 to C5 from the second, and rows D1 to D8 from the review of the first transistor lane, which read its netlists, benches and one CI run. Rows E1 to E6 come from the review of the built lane and rows P1 to P5 from the review of the plan that followed it. Rows Q1 to Q5 come from the review of the plan beyond the specification, and their parts are not built yet. Rows G1 to G4 come from the review of the signed-off lane, and row B1 from a review of bring-up.
 
 .. list-table::
    :header-rows: 1
@@ -110,8 +110,8 @@ The plan was reviewed twice before design work, each time by reading the specifi
    * - D5
      - medium
      - With vcc up and the 1.2 V rail at 0 V, the converter's sg13_lv gates sat one VBE below the demux outputs, 1.80 V at ff_cold.
-     - A 2/0.13 um sg13_lv PMOS from each amplifier input to ground, gated by vdd, conducts only while vdd is down. No power-up order is needed.
-     - cml2cmos bench: lv_pair_max_v_vdd_off at every corner (0.953 V at ff_cold), and over a ramp of vdd from 0 V.
+     - A 2/0.13 um sg13_lv PMOS from each amplifier input to ground, gated by vdd, conducts only while vdd is down, so the converters need no power-up order. Whichever rail comes first, the preamplifier's mute switch and its driver exceed 1.32 V while the pads' common mode charges the coupling capacitors after power-up (README, supplies paragraph).
+     - cml2cmos bench: lv_pair_max_v_vdd_off at every corner (0.953 V at ff_cold), and over a ramp of vdd from 0 V. No project bench runs the preamplifier through power-up.
    * - D6
      - medium
      - The lane bench put the clock at the argmax of a clipped eye over 36 bits, 11.9 ps early at ff_cold.
@@ -227,3 +227,8 @@ The plan was reviewed twice before design work, each time by reading the specifi
      - The lane's printed clock margins are not shown to be margins to error.
      - Not mended in this issue (the issue after next holds them to errors).
      - Nothing yet. Lane runs bracketing each margin at ss_hot and ss_cold.
+   * - B1
+     - medium
+     - Enable soon after power-up trims on pads still charging through the ctap divider; settled, the residual can exceed 3 mV.
+     - Documents: enable at least 2.5 ms after vcc (0.43 ms time constant).
+     - Computed from rx_term's resistors; no bench.

@@ -75,7 +75,11 @@ REGISTERS = {
     "OVERRIDE": ("rw", "[5:0]", "DAC code used while code_override is set"),
     "BIAS_WAIT": ("rw", "[15:0]", "bus clocks from enable to the word clock check"),
     "CLOCK_TIMEOUT": ("rw", "[15:0]", "bus clocks allowed for the word clock to appear"),
-    "SETTLE_WAIT": ("rw", "[15:0]", "bus clocks with the input muted before the first trim"),
+    "SETTLE_WAIT": ("rw", "[15:0]", "bus clocks with the input muted before the first trim, for the "
+                    "differential charge of the coupling capacitors only. Their common mode charges "
+                    "through the ctap divider after power-up with a time constant of 0.43 ms (0.47 ms "
+                    "at the kit's highest rppd sheet resistance) and must have settled before the first "
+                    "trim: write enable no sooner than 2.5 ms after vcc is up, with 100 nF capacitors"),
     "TRIM_TIMEOUT": ("rw", "[15:0]", "bus clocks allowed for each trim"),
     "RECHECK_WAIT": ("rw", "[15:0]", "bus clocks from the end of a trim to its repeat"),
     "LOCK_DWELL": ("rw", "[15:0]", "bus clocks at each lane rotation while looking for lock"),

@@ -11,13 +11,15 @@ ckp/ckn -> ck_term -> clk_buf --- ckf (sg13_lv clock pairs) ------------+       
 d[7:0], ck2g -> 8 x deser8 + div8 -> 64 b at 250 MHz -> rtl/tyrvik_logic: rx_widen (128 b at 125 MHz), prbs_check, offset_loop, sequencer, regs
 ```
 
-Supplies are 2.5 V (vcc) and 1.2 V (vdd), 5% either way, over 0 to 100 C. The 1.2 V rail may come up before or after the 2.5 V rail, because the converters clamp their sg13_lv inputs while vdd is down.
+Supplies are 2.5 V (vcc) and 1.2 V (vdd), 5% either way, over 0 to 100 C. The converters let the 1.2 V rail come up before or after the 2.5 V rail, because they clamp their sg13_lv inputs while vdd is down. Whichever rail comes first, the preamplifier's mute switch (M1) and its driver (M2 and M3) exceed 1.32 V across an sg13_lv terminal pair while the pads' common mode charges the coupling capacitors after power-up: they sit between vcc and rx_term's ctap, which rises with the pads (Training gives the time constant). The specification sets no device rating, and the 1.32 V limit of the tables below is held at the operating point only.
 
 ## Training
 
-After reset the input is muted and the DAC code is 32. The sequencer, on the register bus clock, waits for the bias and the word clock, waits 10 us for the coupling capacitors to settle behind the mute switch, and lets the offset loop step the code by the sign of the ones count until it dithers. Each trim ends by checking that the input is quiet three codes either side of its result. A second trim 6 us later must land within one code of the first, else trim runs again, and the input is then unmuted. The PRBS checker steps the lane rotation until it locks. The real logic runs this on the model at each corner in the model bench, with the DAC step, mute leak, noise and coupling time constant measured on the schematic at that corner. The trace below is the model bench's case at +25 mV, the specified trim reach, at tt (`make trim`, drawn from `signoff sim signoff/tyrvik.toml model --corner tt` on commit 3cb7ef6, model).
+After reset the input is muted and the DAC code is 32. The sequencer, on the register bus clock, waits for the bias and the word clock, waits 10 us (SETTLE_WAIT) for the differential charge of the coupling capacitors to settle behind the mute switch, and lets the offset loop step the code by the sign of the ones count until it dithers. Each trim ends by checking that the input is quiet three codes either side of its result. A second trim 6 us later must land within one code of the first, else trim runs again, and the input is then unmuted. The PRBS checker steps the lane rotation until it locks. The real logic runs this on the model at each corner in the model bench, with the DAC step, mute leak, noise and coupling time constant measured on the schematic at that corner. The trace below is the model bench's case at +25 mV, the specified trim reach, at tt (`make trim`, drawn from `signoff sim signoff/tyrvik.toml model --corner tt` on commit 3cb7ef6, model).
 
 ![Training trace at tt, model](doc/plots/training_trace.png)
+
+SETTLE waits for the coupling capacitors' differential charge only. After power-up the pads' common mode starts at 0 V and charges both 100 nF coupling capacitors through rx_term's ctap divider. Its resistors, 4.08 and 4.25 kohm at tt, are 2.08 kohm together, and with the two 50 ohm terminations and the host's two 50 ohm sources in parallel, 50 ohm more, the time constant is 2.13 kohm times 200 nF, 0.43 ms (0.38 to 0.47 ms over the kit's rppd sheet resistance of 234 to 286 ohm/sq). The common mode comes within 10 mV of its 1.27 V after ln(127) = 4.8 time constants, 2.1 ms (2.3 ms at the high end). The preamplifier's input pair takes its bias from the pad common mode, so the offset, and the code that trims it, follow the common mode while it rises, and a trim taken while the pads are still low can leave more than the specification's 3 mV once they settle. The host must therefore write enable no sooner than 2.5 ms after vcc has come up, for the documented 100 nF capacitors and longer in proportion for larger ones, and the same holds for an enable written again after a no_word_clock error. SETTLE_WAIT cannot stand in for this wait, since its largest value, 65535 bus clocks, is 1.31 ms at 50 MHz. These times are computed from the schematic's resistor values and the capacitors, not simulated. The benches that trim do so at the settled operating point, and no project bench trims while the common mode rises.
 
 ## Drawn flip-flop
 
@@ -117,7 +119,7 @@ The rows below come from block benches that CI does not run, because no locked r
 
 | Figure | Specification or budget | Result | Corners | Bench |
 |---|---|---|---|---|
-| Largest sg13_lv terminal pair | at most 1.32 V | 1.295 V (preamp mute driver and the ck2g converter's output, ff_cold) | all four | preamp, ff_retime, clk_buf, frontend, cml2cmos |
+| Largest sg13_lv terminal pair at the operating point (not during power-up, see the supplies paragraph) | at most 1.32 V | 1.295 V (preamp mute driver and the ck2g converter's output, ff_cold) | all four | preamp, ff_retime, clk_buf, frontend, cml2cmos |
 | Largest sg13_lv terminal pair of a converter with vdd at 0 V | at most 1.32 V | 0.978 V worst (ss_hot) | all four | cml2cmos |
 | First divider clock common mode | at least 1.1 V at ss_cold | 1.314 V at ss_cold | all four | clk_buf (clk_buf.toml, extracted) |
 | Demux errors at its eight outputs, in serial order | 0 | 0 in 240 bits at each corner, slots 0 to 7 | all four | demux |
@@ -251,7 +253,7 @@ The sequencer steps through these states:
 | 0 | IDLE | on | waits for enable |
 | 1 | BIAS | on | waits BIAS_WAIT for the bias to settle |
 | 2 | CLOCK | on | waits for four edges of a 7.8 MHz heartbeat from the word clock domain |
-| 3 | SETTLE | on | waits SETTLE_WAIT for the coupling network, whose time constant is 5.8 us when muted. CAL_TIME starts counting here |
+| 3 | SETTLE | on | waits SETTLE_WAIT for the differential charge of the coupling capacitors, whose time constant is 5.8 us when muted. Their common mode charges through the ctap divider after power-up with a time constant of 0.43 ms and is not waited for here: enable must come at least 2.5 ms after vcc is up (Training). CAL_TIME starts counting here |
 | 4 | TRIM | on | offset loop from the present code to a dither point, then the quiet-input check three codes either side |
 | 5 | HOLD | on | waits RECHECK_WAIT |
 | 6 | RECHECK | on | trims again from the present code. A move of more than one code goes back to HOLD, at most twice |
