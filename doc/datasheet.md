@@ -23,7 +23,7 @@ d[7:0], ck2g -> 8 x deser8 + div8 -> word[63:0] at 250 MHz -> tyrvik_logic -> da
 
 Every block up to the converters is CML on the 2.5 V supply (vcc), biased from one bias_gen. The converters take their input stage from vcc and drive 1.2 V CMOS (vdd), and the deserialisers and their divider run from vdd alone. The last 1:2 step, from 64 to 128 bits, is in the logic.
 
-The figures below come from CI on a clean clone of fe49bbe (`signoff run signoff/tyrvik.toml`, `signoff run signoff/ff_retime.toml`, `signoff run signoff/divider.toml`, `signoff run signoff/clk_ef.toml`, `signoff run signoff/clk_buf.toml`, `signoff run signoff/bias_gen.toml`, `signoff run signoff/ck_term.toml`), except the power per block, which comes from the power bench (make power).
+The figures below come from CI on a clean clone of 0ab167c (`signoff run signoff/tyrvik.toml`, `signoff run signoff/ff_retime.toml`, `signoff run signoff/divider.toml`, `signoff run signoff/clk_ef.toml`, `signoff run signoff/clk_buf.toml`, `signoff run signoff/bias_gen.toml`, `signoff run signoff/ck_term.toml`), except the power per block, which comes from the power bench (make power).
 
 Configuration `tyrvik`, release run: verdict SIGNOFF PASS (lock pass, logic n/a, liberty n/a, arcs n/a, reference n/a, spec pass, rebuilt n/a, goals n/a, faults pass). A release run applies the release bars, so every failure is counted, including those on the pending list.
 
@@ -98,7 +98,7 @@ Registers are written on the rising bus clock edge with bus_write_enable high. R
 | 0x1 | OVERRIDE | rw | [5:0] | 32 | DAC code used while code_override is set |
 | 0x2 | BIAS_WAIT | rw | [15:0] | 50 | bus clocks from enable to the word clock check |
 | 0x3 | CLOCK_TIMEOUT | rw | [15:0] | 250 | bus clocks allowed for the word clock to appear |
-| 0x4 | SETTLE_WAIT | rw | [15:0] | 500 | bus clocks with the input muted before the first trim |
+| 0x4 | SETTLE_WAIT | rw | [15:0] | 500 | bus clocks with the input muted before the first trim, for the differential charge of the coupling capacitors only. Their common mode charges through the ctap divider after power-up with a time constant of 0.43 ms (0.47 ms at the kit's highest rppd sheet resistance) and must have settled before the first trim: write enable no sooner than 2.5 ms after vcc is up, with 100 nF capacitors |
 | 0x5 | TRIM_TIMEOUT | rw | [15:0] | 400 | bus clocks allowed for each trim |
 | 0x6 | RECHECK_WAIT | rw | [15:0] | 300 | bus clocks from the end of a trim to its repeat |
 | 0x7 | LOCK_DWELL | rw | [15:0] | 50 | bus clocks at each lane rotation while looking for lock |
@@ -298,9 +298,10 @@ The project's pending list holds these items, each still run and printed:
 | `bias_tail_spread` | tails spread -12% to +9% over corners against 10%, because they follow rppd so that I_dac x R_E holds |
 | `offset_raw_budget` | the raw offset is 7.80 mV sigma at tt over ten seeds (frontend bench, CI on a clean clone of e78f286; other parts than before because the extracted bias_gen changed the order of the mismatch draws; 5.08 mV on b8087a6) against the plan's 3 mV budget; the smallest trim reach at tt, 36.3 mV, is 4.7 sigma of it (make budget on that clone) |
 | `follower_sink_headroom` | the latch tails of the demux tree are sg13_lv sinks, in saturation by at least 58 mV at every corner, but the clock followers' npn pull-downs (clk_ef) reach 30 mV of forward base-collector bias at ss_cold at the bottom of the 16 GHz ripple on the 8 GHz clock, and sit 60 mV reverse between the ripples (divider bench, every cell extracted, CI on c4b5274) |
-| `front_end_drawn` | partly built: rx_term is drawn and every bench simulates its own extraction; preamp and la_stage are drawn on branch front22 (DRC and LVS clean, preamp_bandwidth and la_chain_bandwidth met there on their extractions) and not yet placed in the lane; offset_dac is not drawn; signoff/rx_term.toml is written and its row is met only on the schematic preamp and la_stage, so it is not run by make test; the preamp, la_stage and offset_dac configurations and the dac_step bench are not on main, the stage-to-stage wire estimates of spice/front_end.spice stay, the trim reach over the sensitivity sigma is not built, and G2's wider demux sinks with the ss_rc_fast_cold crossing are on front22 too (design notes, The data front end drawn) |
+| `front_end_drawn` | partly built: rx_term is drawn and every bench simulates its own extraction; preamp and la_stage are drawn on branch front22 (commit fd0fbc7, kept in main's history) (DRC and LVS clean, preamp_bandwidth and la_chain_bandwidth met there on their extractions) and not yet placed in the lane; offset_dac is not drawn; signoff/rx_term.toml is written and its row is met only on the schematic preamp and la_stage, so it is not run by make test; the preamp, la_stage and offset_dac configurations and the dac_step bench are not on main, the stage-to-stage wire estimates of spice/front_end.spice stay, the trim reach over the sensitivity sigma is not built, and G2's wider demux sinks with the ss_rc_fast_cold crossing are on front22 too (design notes, The data front end drawn) |
 | `termination_extraction_coupling` | the project's own extraction of rx_term and ck_term counts wiring capacitance to vss only; Magic finds 19 to 21 fF from each data pad to vcc and 4.35 fF between the pads, with which the input bench gave c_side_ff 222.04 fF at tt and 229.91 fF at ss_hot against 198.91 and 206.79 (limit 250), by hand on a copy of the extracted netlist (design notes, The data front end drawn) |
 | `pair` | not built yet: the second lane on the shared clock distribution and its bench; pair.limits.toml is copied from the lock and no configuration includes it |
 | `margin` | not built yet: the MARGIN command and its voltage-margin runs; margin.limits.toml is copied from the lock and no configuration includes it |
 | `first_level_saturation` | with the data path held fully decided from the start (offset code 33, data at rest), the first demux level's latch xl1.xa1 sits 0.31 to 0.39 V into forward base-collector bias and ngspice stalled there within 250 ps at tt and ff_cold in the power bench; the bench now carries PRBS7 at code 32 as the lane does, a workaround (design notes, Power bench on the lane's levels) |
-| `demux_start_stepping` | the demux_start bench, which CI does not run, steps at ss_hot: its first forced runs met NaN in the temperature limiting function and ended by true gmin stepping (clean clone of b47fe1e); with a seed of each forced state (branch dstart) every run solved by Newton at ss_hot, and the seeds of states 100 to 111 stepped dynamic gmin in their ramps (design notes, Forced divider starts) |
+| `demux_start_stepping` | the demux_start bench, which CI does not run, steps at ss_hot: its first forced runs met NaN in the temperature limiting function and ended by true gmin stepping (clean clone of b47fe1e); with a seed of each forced state (branch dstart (commit eda6406, kept in main's history)) every run solved by Newton at ss_hot, and the seeds of states 100 to 111 stepped dynamic gmin in their ramps (design notes, Forced divider starts) |
+| `la_stage_load_density` | on branch front22 la_stage's load R1 carries 5.33 mA when la_stage1 is driven fully at ff_cold (400 mV at the pad), 1.33 mA/um against rppd's 1.2 mA/um; a load 4.5 um wide and 1.59 um long keeps the resistance within the limit, not drawn yet (design notes, The data front end drawn) |
