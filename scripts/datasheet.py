@@ -77,9 +77,10 @@ REGISTERS = {
     "CLOCK_TIMEOUT": ("rw", "[15:0]", "bus clocks allowed for the word clock to appear"),
     "SETTLE_WAIT": ("rw", "[15:0]", "bus clocks with the input muted before the first trim, for the "
                     "differential charge of the coupling capacitors only. Their common mode charges "
-                    "through the ctap divider after power-up with a time constant of 0.43 ms (0.47 ms "
-                    "at the kit's highest rppd sheet resistance) and must have settled before the first "
-                    "trim: write enable no sooner than 2.5 ms after vcc is up, with 100 nF capacitors"),
+                    "through the ctap divider after power-up, with a time constant of 0.43 ms (0.47 ms "
+                    "at the kit's highest rppd sheet resistance) computed from the schematic's resistors "
+                    "and two 100 nF capacitors, not simulated: write enable no sooner than 2.5 ms after "
+                    "vcc is up"),
     "TRIM_TIMEOUT": ("rw", "[15:0]", "bus clocks allowed for each trim"),
     "RECHECK_WAIT": ("rw", "[15:0]", "bus clocks from the end of a trim to its repeat"),
     "LOCK_DWELL": ("rw", "[15:0]", "bus clocks at each lane rotation while looking for lock"),

@@ -153,7 +153,7 @@ The bathtub below is the model's estimate at tt at the flip-flop input, with the
 
 ![Bathtub at tt, model estimate](doc/plots/bathtub_tt.png)
 
-`make datasheet` writes `doc/datasheet.md` (here from CI on a clean clone of 0ab167c, with the power bench run on that clone after its CI, every figure as from fe49bbe) from signoff's own table, values and report of the last `signoff run` of each configuration in `build/signoff`, with the drawn blocks' areas and extracted wiring and their layout plots, and from the power bench (`make power`), which gives the power of each CML block from its own supply branch. The power bench places the lane's own levels, whose blocks each take their supply through a zero-volt branch of their own, starts from the lane's held start with each divider split 15 mV off its balanced point, and carries PRBS7 as the lane does. It completes at every corner, every operating point by Newton, on the schematic front end with the extracted rx_term, clock path, bias, flip-flop, demux cells and converters, with 289.85 mW at tt against the lane bench's 282.56 mW in the same CI (2.6% more, because it reads 2 to 3 ns after the release, while the devices still heat, and runs the nominal part at code 32), and 244.59, 234.24 and 350.68 mW at ss_hot, ss_cold and ff_cold. The datasheet runs the sign-off configurations first when no report is there, which takes about an hour on 8 cores.
+`make datasheet` writes `doc/datasheet.md` (here from CI on a clean clone of 18295b9, with the power bench run on that clone after its CI, every figure as from fe49bbe) from signoff's own table, values and report of the last `signoff run` of each configuration in `build/signoff`, with the drawn blocks' areas and extracted wiring and their layout plots, and from the power bench (`make power`), which gives the power of each CML block from its own supply branch. The power bench places the lane's own levels, whose blocks each take their supply through a zero-volt branch of their own, starts from the lane's held start with each divider split 15 mV off its balanced point, and carries PRBS7 as the lane does. It completes at every corner, every operating point by Newton, on the schematic front end with the extracted rx_term, clock path, bias, flip-flop, demux cells and converters, with 289.85 mW at tt against the lane bench's 282.56 mW in the same CI (2.6% more, because it reads 2 to 3 ns after the release, while the devices still heat, and runs the nominal part at code 32), and 244.59, 234.24 and 350.68 mW at ss_hot, ss_cold and ff_cold. The datasheet runs the sign-off configurations first when no report is there, which takes about an hour on 8 cores.
 
 ## Planted faults
 
@@ -174,7 +174,7 @@ In CI on 6edc537 the faults checks caught all four: the LVS fault of `signoff/ff
 
 ## CI time
 
-CI on a clean clone of commit b47fe1e (`HOME=$(mktemp -d) bash .ci/run`, with no other work on the machine) exited 0 after 27.2 minutes on 8 cores, within its 30-minute aim, and printed a CPU total of 120.8 minutes, the user and system time of every process it waited for, against the aim of at most 200. The builds and the project's tests took its first 2.0 minutes. `signoff/tyrvik.toml` then ran on all 8 cores for 25.2 minutes, its spec check taking 20.4 minutes and its faults check 4.8. The six drawn blocks' configurations ran with `--release` beside it in two queues of 2 cores, divider (7.1 minutes), clk_buf (1.3) and bias_gen (0.6) in one and clk_ef (7.2), ff_retime (3.3) and ck_term (0.5) in the other, which ended after 9.0 and 11.0 minutes. The simulations of the spec check ended after 13.8 minutes, and its end is set by the flow, which signoff starts last, 11.5 minutes in, and which runs on one thread for 8.8 minutes. By the benches' own counts (bench_cpu_s), the largest shares were the lane (41.4 CPU minutes over four corners), the frontend bench (15.6 for its 44 runs), the divider bench in its two configurations (12.7), the deserialiser bench (10.4), the model bench (9.4, and 9.3 more under the planted DAC fault) and the flow (8.3, from its stages' logs). CI on a clean clone of fe49bbe, the tree of the first table, with rx_term's extraction in the lane and other simulations on two to four cores beside it for its first ten minutes, exited 0 after 30.4 minutes and 127.0 CPU minutes (tyrvik 27.7 minutes, spec 22.7 and faults 5.0; the queues 11.5 and 13.7 minutes). CI on a clean clone of ad90dcb, whose tree differs from fe49bbe in documents only, exited 0 after 28.3 minutes and 129.4 CPU minutes with no other work on the machine, every configuration SIGNOFF PASS with --release and every value the same. CI on a clean clone of 0ab167c, whose tree differs from 14e37f6 in documents and the datasheet generator's register text only, exited 0 after 24.3 minutes and 108.6 CPU minutes with no other work on the machine, every configuration SIGNOFF PASS with --release and every figure of the datasheet the same as from fe49bbe, the power bench's too. CI on ef7f508, before the flow's faster routing, took 32.6 minutes and 135.7 CPU minutes, CI on e78f286 68.3 minutes beside helper simulations and about 200 to 210 CPU minutes, and CI on c4b5274, before the transient solver setting and the starts without stepping, about 350.
+CI on a clean clone of commit b47fe1e (`HOME=$(mktemp -d) bash .ci/run`, with no other work on the machine) exited 0 after 27.2 minutes on 8 cores, within its 30-minute aim, and printed a CPU total of 120.8 minutes, the user and system time of every process it waited for, against the aim of at most 200. The builds and the project's tests took its first 2.0 minutes. `signoff/tyrvik.toml` then ran on all 8 cores for 25.2 minutes, its spec check taking 20.4 minutes and its faults check 4.8. The six drawn blocks' configurations ran with `--release` beside it in two queues of 2 cores, divider (7.1 minutes), clk_buf (1.3) and bias_gen (0.6) in one and clk_ef (7.2), ff_retime (3.3) and ck_term (0.5) in the other, which ended after 9.0 and 11.0 minutes. The simulations of the spec check ended after 13.8 minutes, and its end is set by the flow, which signoff starts last, 11.5 minutes in, and which runs on one thread for 8.8 minutes. By the benches' own counts (bench_cpu_s), the largest shares were the lane (41.4 CPU minutes over four corners), the frontend bench (15.6 for its 44 runs), the divider bench in its two configurations (12.7), the deserialiser bench (10.4), the model bench (9.4, and 9.3 more under the planted DAC fault) and the flow (8.3, from its stages' logs). CI on a clean clone of fe49bbe, the tree of the first table, with rx_term's extraction in the lane and other simulations on two to four cores beside it for its first ten minutes, exited 0 after 30.4 minutes and 127.0 CPU minutes (tyrvik 27.7 minutes, spec 22.7 and faults 5.0; the queues 11.5 and 13.7 minutes). CI on a clean clone of ad90dcb, whose tree differs from fe49bbe in documents only, exited 0 after 28.3 minutes and 129.4 CPU minutes with no other work on the machine, every configuration SIGNOFF PASS with --release and every value the same. CI on a clean clone of 0ab167c, whose tree differs from 14e37f6 in documents and the datasheet generator's register text only, exited 0 after 24.3 minutes and 108.6 CPU minutes with no other work on the machine, every configuration SIGNOFF PASS with --release and every figure of the datasheet the same as from fe49bbe, the power bench's too. CI on a clean clone of 18295b9, which adds only the datasheet and this README to 0ab167c, exited 0 after 25.7 minutes and 114.9 CPU minutes with no other work on the machine, every configuration SIGNOFF PASS with --release and every figure of the datasheet again the same. CI on ef7f508, before the flow's faster routing, took 32.6 minutes and 135.7 CPU minutes, CI on e78f286 68.3 minutes beside helper simulations and about 200 to 210 CPU minutes, and CI on c4b5274, before the transient solver setting and the starts without stepping, about 350.
 
 ## Set-up
 

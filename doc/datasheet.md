@@ -23,7 +23,7 @@ d[7:0], ck2g -> 8 x deser8 + div8 -> word[63:0] at 250 MHz -> tyrvik_logic -> da
 
 Every block up to the converters is CML on the 2.5 V supply (vcc), biased from one bias_gen. The converters take their input stage from vcc and drive 1.2 V CMOS (vdd), and the deserialisers and their divider run from vdd alone. The last 1:2 step, from 64 to 128 bits, is in the logic.
 
-The figures below come from CI on a clean clone of 0ab167c (`signoff run signoff/tyrvik.toml`, `signoff run signoff/ff_retime.toml`, `signoff run signoff/divider.toml`, `signoff run signoff/clk_ef.toml`, `signoff run signoff/clk_buf.toml`, `signoff run signoff/bias_gen.toml`, `signoff run signoff/ck_term.toml`), except the power per block, which comes from the power bench (make power).
+The figures below come from CI on a clean clone of 18295b9 (`signoff run signoff/tyrvik.toml`, `signoff run signoff/ff_retime.toml`, `signoff run signoff/divider.toml`, `signoff run signoff/clk_ef.toml`, `signoff run signoff/clk_buf.toml`, `signoff run signoff/bias_gen.toml`, `signoff run signoff/ck_term.toml`), except the power per block, which comes from the power bench (make power).
 
 Configuration `tyrvik`, release run: verdict SIGNOFF PASS (lock pass, logic n/a, liberty n/a, arcs n/a, reference n/a, spec pass, rebuilt n/a, goals n/a, faults pass). A release run applies the release bars, so every failure is counted, including those on the pending list.
 
@@ -98,7 +98,7 @@ Registers are written on the rising bus clock edge with bus_write_enable high. R
 | 0x1 | OVERRIDE | rw | [5:0] | 32 | DAC code used while code_override is set |
 | 0x2 | BIAS_WAIT | rw | [15:0] | 50 | bus clocks from enable to the word clock check |
 | 0x3 | CLOCK_TIMEOUT | rw | [15:0] | 250 | bus clocks allowed for the word clock to appear |
-| 0x4 | SETTLE_WAIT | rw | [15:0] | 500 | bus clocks with the input muted before the first trim, for the differential charge of the coupling capacitors only. Their common mode charges through the ctap divider after power-up with a time constant of 0.43 ms (0.47 ms at the kit's highest rppd sheet resistance) and must have settled before the first trim: write enable no sooner than 2.5 ms after vcc is up, with 100 nF capacitors |
+| 0x4 | SETTLE_WAIT | rw | [15:0] | 500 | bus clocks with the input muted before the first trim, for the differential charge of the coupling capacitors only. Their common mode charges through the ctap divider after power-up, with a time constant of 0.43 ms (0.47 ms at the kit's highest rppd sheet resistance) computed from the schematic's resistors and two 100 nF capacitors, not simulated: write enable no sooner than 2.5 ms after vcc is up |
 | 0x5 | TRIM_TIMEOUT | rw | [15:0] | 400 | bus clocks allowed for each trim |
 | 0x6 | RECHECK_WAIT | rw | [15:0] | 300 | bus clocks from the end of a trim to its repeat |
 | 0x7 | LOCK_DWELL | rw | [15:0] | 50 | bus clocks at each lane rotation while looking for lock |
